@@ -7,6 +7,8 @@ export PDK ?= ihp-sg13g2
 
 .PHONY: all netlists check test signoff lock clean
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 all: netlists
 
 netlists: $(NETLISTS)
@@ -20,6 +22,20 @@ build/%.sp: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; the last line of each is its verdict
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: netlists test signoff
+
+# typical loop and its plot
+lock: netlists
+	signoff sim signoff/cooqclk.toml loop --corner tt
+	$(PYTHON) -m cooqclk.plots lock build/signoff/cooqclk.sim.loop/spec/loop/tt doc/plots/lock.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,1 @@
+"""Scripts of the cooqclk clock generator."""

@@ -1,0 +1,338 @@
+"""Closed-loop bench of cooqclk at one corner.
+
+We fit the oscillator on the transistor top (band search and lock voltage), then
+make two runs from the same start: forty reference cycles with every analog block
+as transistors, and a settling run of at least 150 cycles in which the transistor
+pfd, cp, lpf and bias drive an oscillator and divider fitted at this corner.
+"""
+
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cooqclk import measure
+
+ROOT = Path.cwd()
+N = 32
+F_REF = 200e6
+T_REF = 1.0 / F_REF
+START_ERROR = 100e-12
+QUIET_CYCLES = 4
+TRANSISTOR_CYCLES = 40
+SETTLING_CYCLES = 160
+LOAD = "200f"
+DIVIDER_DELAY = 0.5e-9
+
+KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# run folder and ngspice
+
+def run_dir():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop"))
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1"] + [f"osdi '{osdi / name}'" for name in KIT_OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def ngspice(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                          capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    failed = done.returncode != 0 or "Error" in log or "simulation(s) aborted" in log
+    if failed:
+        tail = "\n".join(log.splitlines()[-15:])
+        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}):\n{tail}")
+    return cpu
+
+
+def includes():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    spice = ROOT / "spice"
+    files = [header, netlist] + [spice / f for f in ("coil.sp", "tspc_div16.sp", "wires.sp", "cooqclk.sp")]
+    return "\n".join(f'.include "{f}"' for f in files)
+
+
+def control_bits(vdd, band, trims=(32, 32, 32)):
+    """Static inputs of the top from bench sources through 1 kohm."""
+    lines = []
+    bits = {f"band{k}": (band >> k) & 1 for k in range(5)}
+    for prefix, code in zip(("trq", "trib", "trqb"), trims):
+        bits.update({f"{prefix}{k}": (code >> k) & 1 for k in range(6)})
+    bits.update({"pd": 0, "preset": 0, "cnt_en": 1})
+    for name, level in bits.items():
+        lines.append(f"v_{name} src_{name} 0 {level * vdd}")
+        lines.append(f"r_{name} src_{name} {name} 1k")
+    return "\n".join(lines)
+
+
+TOP_PINS = ("ref pd en preset cnt_en band0 band1 band2 band3 band4 "
+            "trq0 trq1 trq2 trq3 trq4 trq5 trib0 trib1 trib2 trib3 trib4 trib5 "
+            "trqb0 trqb1 trqb2 trqb3 trqb4 trqb5 ck_i ck_q ck_ib ck_qb div s0 s1 s2 s3 wide vctrl")
+
+OUTPUT_LOADS = "\n".join(f"c_{p} {p} 0 {LOAD}" for p in ("ck_i", "ck_q", "ck_ib", "ck_qb"))
+
+
+def tank_kick(vdd):
+    """The tank starts from a small differential offset, or the symmetric core never leaves its balance point."""
+    return f".ic v(xtop.outp)={0.55 * vdd + 0.05:.4f} v(xtop.outn)={0.55 * vdd - 0.05:.4f}"
+
+
+# oscillator fit on the transistor top
+
+def fit_deck(vdd, band, vctrl, stop):
+    return f"""* cooqclk oscillator fit, band {band}, vctrl {vctrl:.4f}
+{includes()}
+vsup vdd 0 {vdd}
+{control_bits(vdd, band)}
+v_en src_en 0 0
+r_en src_en en 1k
+v_ref src_ref 0 0
+r_ref src_ref ref 100
+v_vctrl src_vctrl 0 {vctrl}
+r_vctrl src_vctrl vctrl 100
+{OUTPUT_LOADS}
+xtop vdd 0 {TOP_PINS} cooqclk
+{tank_kick(vdd)}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+option method=trap
+tran 2p {stop}
+wrdata fit.txt v(xtop.outp) v(xtop.outn)
+.endc
+.end
+"""
+
+
+def tank_frequency(folder, t_skip):
+    wave = measure.read_wrdata(folder / "fit.txt")
+    t = wave["time"]
+    diff = wave["v(xtop.outp)"] - wave["v(xtop.outn)"]
+    keep = t >= t_skip
+    return measure.frequency(t[keep], diff[keep], 0.0)
+
+
+class Fitter:
+    def __init__(self, folder, vdd):
+        self.folder = folder
+        self.vdd = vdd
+        self.cpu = 0.0
+        self.points = {}
+
+    def frequency(self, band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in self.points:
+            self.cpu += ngspice(self.folder, "fit", fit_deck(self.vdd, band, vctrl, "6n"))
+            self.points[key] = tank_frequency(self.folder, 2.5e-9)
+        return self.points[key]
+
+    def search(self, target, vmid):
+        """Successive approximation on the band code, then the nearer neighbour."""
+        code = 0
+        for bit in reversed(range(5)):
+            trial = code | (1 << bit)
+            if self.frequency(trial, vmid) > target:
+                code = trial
+        nearest = min((c for c in (code - 1, code, code + 1) if 0 <= c < 32),
+                      key=lambda c: abs(self.frequency(c, vmid) - target))
+        return nearest
+
+
+def lock_fit(fitter, band, target, vmid):
+    volts = np.array([vmid - 0.1, vmid, vmid + 0.1])
+    freqs = np.array([fitter.frequency(band, v) for v in volts])
+    k2, k1, k0 = np.polyfit(volts - vmid, freqs, 2)
+    roots = np.roots([k2, k1, k0 - target]) if abs(k2) > 0 else np.array([-(k0 - target) / k1])
+    real = [r.real for r in roots if abs(r.imag) < 1e-9 and abs(r.real) < 0.4]
+    if not real:
+        raise BenchError(f"band {band} does not reach {target / 1e9:.4f} GHz within vmid +- 0.4 V")
+    offset = min(real, key=abs)
+    vlock = vmid + offset
+    kvco = k1 + 2 * k2 * offset
+    return vlock, kvco, k2, freqs
+
+
+# closed-loop runs
+
+def reference_source(vdd, delay):
+    edge = 30e-12
+    high = T_REF / 2 - edge
+    return (f"v_ref src_ref 0 pulse(0 {vdd} {delay:.6e} {edge} {edge} {high:.6e} {T_REF:.6e})\n"
+            f"r_ref src_ref ref 100")
+
+
+def enable_source(vdd, t_on):
+    return (f"v_en src_en 0 pwl(0 0 {t_on:.6e} 0 {t_on + 50e-12:.6e} {vdd})\n"
+            f"r_en src_en en 1k")
+
+
+def transistor_deck(vdd, band, vlock, ref_delay, stop, probes):
+    t_on = QUIET_CYCLES * T_REF
+    return f"""* cooqclk closed loop, all transistors
+{includes()}
+vsup vdd 0 {vdd}
+{control_bits(vdd, band)}
+{enable_source(vdd, t_on)}
+{reference_source(vdd, ref_delay)}
+{OUTPUT_LOADS}
+xtop vdd 0 {TOP_PINS} cooqclk
+{tank_kick(vdd)} v(vctrl)={vlock:.5f} v(xtop.xlpf.{FILTER_NODE})={vlock:.5f}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+option method=trap
+tran 2p {stop:.6e}
+wrdata loop.txt {probes}
+.endc
+.end
+"""
+
+
+def settling_deck(vdd, band_fit, vlock, ref_delay, stop):
+    f0, kvco, k2, cvctrl = band_fit
+    t_on = QUIET_CYCLES * T_REF
+    return f"""* cooqclk settling run, transistor pump with a fitted oscillator
+{includes()}
+.include "{ROOT / 'spice' / 'osc_fit.sp'}"
+vsup vdd 0 {vdd}
+v_pd src_pd 0 0
+r_pd src_pd pd 1k
+v_preset src_preset 0 0
+r_preset src_preset preset 1k
+{enable_source(vdd, t_on)}
+{reference_source(vdd, ref_delay)}
+xbias vdd 0 pd icp vbp vbn vmid vvar bias
+xpfd vdd 0 ref div up upb dn dnb wide pfd
+xcp vdd 0 up upb dn dnb icp en preset vmid vctrl cp
+xlpf vctrl 0 lpf
+xosc vdd 0 vctrl div osc_fit f0={f0:.6e} v0={vlock:.5f} kvco={kvco:.6e} k2={k2:.6e} cvctrl={cvctrl:.4e} tdiv={DIVIDER_DELAY:.3e}
+xwpump 0 ref up upb dn dnb wide icp vmid en preset pd wires_pump
+cvbp vbp 0 100f
+cvbn vbn 0 100f
+cvvar vvar 0 100f
+.ic v(vctrl)={vlock:.5f} v(xlpf.{FILTER_NODE})={vlock:.5f}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+option method=trap
+tran 5p {stop:.6e}
+wrdata settle.txt v(ref) v(div) v(vctrl)
+.endc
+.end
+"""
+
+
+FILTER_NODE = "zero"
+
+
+def rising(wave, name, vdd, after=0.0):
+    edges = measure.crossings(wave["time"], wave[name], vdd / 2)
+    return edges[edges > after]
+
+
+def start_delay(div_edges, t_on):
+    """Reference delay that puts the first enabled reference edge START_ERROR ahead of the divider."""
+    if len(div_edges) < 2:
+        raise BenchError("the divider gave fewer than two edges before the pump was enabled")
+    period = div_edges[-1] - div_edges[-2]
+    target = div_edges[-1]
+    while target < t_on:
+        target += period
+    return (target - START_ERROR) % T_REF
+
+
+def cycle_log(folder, name, errors):
+    lines = [f"{k} {e * 1e12:.3f}" for k, e in enumerate(errors)]
+    (folder / f"{name}_errors.txt").write_text("cycle error_ps\n" + "\n".join(lines) + "\n")
+
+
+def main():
+    folder = run_dir()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    target = N * F_REF
+    vmid = vdd / 2
+    t_on = QUIET_CYCLES * T_REF
+
+    # oscillator fit
+    fitter = Fitter(folder, vdd)
+    band = fitter.search(target, vmid)
+    vlock, kvco, k2, curve = lock_fit(fitter, band, target, vmid)
+    print(f"* {corner}: band {band}, vlock {vlock:.4f} V, kvco {kvco / 1e6:.1f} MHz/V, "
+          f"f(vmid-0.1, vmid, vmid+0.1) = {', '.join(f'{f / 1e9:.4f}' for f in curve)} GHz")
+    print(f"fit_cpu_s = {fitter.cpu:.1f}")
+
+    # transistor run: quiet cycles to find the divider phase, then the 40 cycles
+    probes = "v(ref) v(div) v(ck_i) v(ck_q) v(ck_ib) v(ck_qb) v(vctrl) v(xtop.outp) v(xtop.outn) i(vsup)"
+    ngspice(folder, "phase", transistor_deck(vdd, band, vlock, 0.0, t_on, probes))
+    quiet = measure.read_wrdata(folder / "loop.txt")
+    delay = start_delay(rising(quiet, "v(div)", vdd), t_on)
+
+    stop = t_on + TRANSISTOR_CYCLES * T_REF + 0.2e-9
+    cpu_transistor = ngspice(folder, "transistor", transistor_deck(vdd, band, vlock, delay, stop, probes))
+    wave = measure.read_wrdata(folder / "loop.txt")
+    ref = rising(wave, "v(ref)", vdd, t_on - 0.1e-9)
+    div = rising(wave, "v(div)", vdd, t_on - T_REF / 2)
+    errors = measure.phase_errors(ref, div)
+    cycle_log(folder, "transistor", errors)
+    t = wave["time"]
+    tank = wave["v(xtop.outp)"] - wave["v(xtop.outn)"]
+    osc = measure.crossings(t, tank, 0.0)
+    edges = {p: rising(wave, f"v(ck_{p})", vdd, t_on) for p in ("i", "q", "ib", "qb")}
+    window = t >= stop - 20 * T_REF
+    power = -np.trapezoid(wave["i(vsup)"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd
+
+    print(f"count_errors = {measure.count_errors(div, osc, n=N, skip=3)}")
+    print(f"correction_ratio = {measure.correction_ratio(errors, after=10):.4f}")
+    print(f"phase_order_errors = {measure.phase_order_errors(edges)}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"transistor_cpu_s = {cpu_transistor:.1f}")
+    print("* transistor run, phase error by cycle (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+
+    # settling run on the fitted oscillator
+    cvctrl = 0.1e-12
+    f0 = fitter.frequency(band, vmid) + kvco * (vlock - vmid) + k2 * (vlock - vmid) ** 2
+    fitted = (f0, kvco, k2, cvctrl)
+    ngspice(folder, "settle_phase", settling_deck(vdd, fitted, vlock, 0.0, t_on))
+    quiet = measure.read_wrdata(folder / "settle.txt")
+    delay = start_delay(rising(quiet, "v(div)", vdd), t_on)
+    stop = t_on + SETTLING_CYCLES * T_REF + 0.2e-9
+    cpu_settling = ngspice(folder, "settling", settling_deck(vdd, fitted, vlock, delay, stop))
+    wave = measure.read_wrdata(folder / "settle.txt")
+    ref = rising(wave, "v(ref)", vdd, t_on - 0.1e-9)
+    div = rising(wave, "v(div)", vdd, t_on - T_REF / 2)
+    errors = measure.phase_errors(ref, div)
+    cycle_log(folder, "settling", errors)
+    print(f"held_cycles = {measure.held_cycles(errors)}")
+    print(f"settling_cpu_s = {cpu_settling:.1f}")
+    print("* settling run, phase error by cycle (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, KeyError, OSError) as fault:
+        print(f"loop bench failed: {fault}", file=sys.stderr)
+        sys.exit(1)

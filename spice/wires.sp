@@ -1,0 +1,51 @@
+* cooqclk estimated wire loads, one subcircuit a block
+* Capacitance to vss only, from route lengths guessed on the floorplan and about
+* 0.2 fF/um for Metal3-Metal5 over substrate. A drawn block drops its entry.
+
+* tank: short, wide Metal5 from the coil to the core and the divider
+.subckt wires_vco vss outp outn vctrl vvar vbp band0 band1 band2 band3 band4
+ctankp outp vss 8f
+ctankn outn vss 8f
+cvctrl vctrl vss 15f
+cvvar vvar vss 20f
+cvbp vbp vss 20f
+cb0 band0 vss 10f
+cb1 band1 vss 10f
+cb2 band2 vss 10f
+cb3 band3 vss 10f
+cb4 band4 vss 10f
+.ends
+
+* divider outputs into the spine drivers, trim buses from the logic
+.subckt wires_qdiv vss vbn ck_i ck_q ck_ib ck_qb
+cvbn vbn vss 20f
+ci ck_i vss 10f
+cq ck_q vss 10f
+cib ck_ib vss 10f
+cqb ck_qb vss 10f
+.ends
+
+* feedback divider and its stage taps to the logic
+.subckt wires_div vss div cnt_en s0 s1 s2 s3
+cdiv div vss 15f
+cen cnt_en vss 10f
+cs0 s0 vss 10f
+cs1 s1 vss 10f
+cs2 s2 vss 10f
+cs3 s3 vss 10f
+.ends
+
+* detector, pump and bias
+.subckt wires_pump vss ref up upb dn dnb wide icp vmid en preset pd
+cref ref vss 15f
+cup up vss 5f
+cupb upb vss 5f
+cdn dn vss 5f
+cdnb dnb vss 5f
+cwide wide vss 10f
+cicp icp vss 20f
+cvmid vmid vss 20f
+cen en vss 10f
+cpre preset vss 10f
+cpd pd vss 10f
+.ends

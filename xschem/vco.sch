@@ -1,0 +1,186 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 -540 0 0 {name=p3 lab=outp}
+C {iopin.sym} -400 -510 0 0 {name=p4 lab=outn}
+C {ipin.sym} -400 -480 0 0 {name=p5 lab=vctrl}
+C {ipin.sym} -400 -450 0 0 {name=p6 lab=vvar}
+C {ipin.sym} -400 -420 0 0 {name=p7 lab=band0}
+C {ipin.sym} -400 -390 0 0 {name=p8 lab=band1}
+C {ipin.sym} -400 -360 0 0 {name=p9 lab=band2}
+C {ipin.sym} -400 -330 0 0 {name=p10 lab=band3}
+C {ipin.sym} -400 -300 0 0 {name=p11 lab=band4}
+C {ipin.sym} -400 -270 0 0 {name=p12 lab=vbp}
+T {cooqclk oscillator core, bank and varactors} -400 -700 0 0 0.3 0.3 {}
+C {lvpmos.sym} 0 -500 0 0 {name=MT w=240u l=0.3u ng=40 ad=45.6p as=47.4p pd=255.2u ps=267.8u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -530 2 0 {name=l1 sig_type=std_logic lab=vtail}
+C {lab_pin.sym} -20 -500 0 0 {name=l2 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 -470 2 0 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -500 2 0 {name=l4 sig_type=std_logic lab=vdd}
+T {tail, 2.5 mA; long L and wide W keep Vds near 0.15 V at ss_hot} 90 -520 0 0 0.15 0.15 {}
+C {lvpmos.sym} -150 -350 0 0 {name=MP1 w=96u l=0.13u ng=32 ad=18.24p as=19.14p pd=108.2u ps=114.8u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -130 -380 2 0 {name=l5 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -170 -350 0 0 {name=l6 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -130 -320 2 0 {name=l7 sig_type=std_logic lab=vtail}
+C {lab_pin.sym} -130 -350 2 0 {name=l8 sig_type=std_logic lab=vtail}
+C {lvpmos.sym} 150 -350 0 0 {name=MP2 w=96u l=0.13u ng=32 ad=18.24p as=19.14p pd=108.2u ps=114.8u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 -380 2 0 {name=l9 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 130 -350 0 0 {name=l10 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 170 -320 2 0 {name=l11 sig_type=std_logic lab=vtail}
+C {lab_pin.sym} 170 -350 2 0 {name=l12 sig_type=std_logic lab=vtail}
+T {PMOS pair, bulk on vtail for headroom} 240 -370 0 0 0.15 0.15 {}
+C {lvnmos.sym} -150 -200 0 0 {name=MN1 w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -130 -230 2 0 {name=l13 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -170 -200 0 0 {name=l14 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -130 -170 2 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -130 -200 2 0 {name=l16 sig_type=std_logic lab=vss}
+C {lvnmos.sym} 150 -200 0 0 {name=MN2 w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 -230 2 0 {name=l17 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 130 -200 0 0 {name=l18 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 170 -170 2 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 170 -200 2 0 {name=l20 sig_type=std_logic lab=vss}
+T {NMOS pair, sets the tank near 0.65 V} 240 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -450 0 0 {name=CCP model=cap_cmim w=21e-6 l=21e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 -480 3 0 {name=l21 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 500 -420 1 0 {name=l22 sig_type=std_logic lab=gatep}
+T {coupling, over 4x the varactor's top C} 530 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -450 0 0 {name=CCN model=cap_cmim w=21e-6 l=21e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -480 3 0 {name=l23 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 800 -420 1 0 {name=l24 sig_type=std_logic lab=gaten}
+C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=RVP w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -330 3 0 {name=l25 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 500 -270 1 0 {name=l26 sig_type=std_logic lab=gatep}
+T {gate bias, about 20 kOhm} 530 -310 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 800 -300 0 0 {name=RVN w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -330 3 0 {name=l27 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 800 -270 1 0 {name=l28 sig_type=std_logic lab=gaten}
+C {lvnmos_rf.sym} 500 -150 0 0 {name=MVP w=20u l=0.5u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {lab_pin.sym} 520 -180 2 0 {name=l29 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 480 -150 0 0 {name=l30 sig_type=std_logic lab=gatep}
+C {lab_pin.sym} 520 -120 2 0 {name=l31 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 520 -150 2 0 {name=l32 sig_type=std_logic lab=vss}
+C {lvnmos_rf.sym} 800 -150 0 0 {name=MVN w=20u l=0.5u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {lab_pin.sym} 820 -180 2 0 {name=l33 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 780 -150 0 0 {name=l34 sig_type=std_logic lab=gaten}
+C {lab_pin.sym} 820 -120 2 0 {name=l35 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 820 -150 2 0 {name=l36 sig_type=std_logic lab=vss}
+T {varactors, 75 MHz/V per side at vmid} 890 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=CFA model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -480 3 0 {name=l37 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1100 -420 1 0 {name=l38 sig_type=std_logic lab=outn}
+T {fixed tank C, halves reversed} 1130 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -450 0 0 {name=CFB model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -480 3 0 {name=l39 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1300 -420 1 0 {name=l40 sig_type=std_logic lab=outp}
+C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CB0P model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 170 3 0 {name=l41 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -300 230 1 0 {name=l42 sig_type=std_logic lab=bankp0}
+T {bit 0, 1x unit} -270 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} -300 500 0 0 {name=CB0N model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 470 3 0 {name=l43 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -300 530 1 0 {name=l44 sig_type=std_logic lab=bankn0}
+C {lvnmos.sym} -260 350 0 0 {name=MS0 w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -240 320 2 0 {name=l45 sig_type=std_logic lab=bankp0}
+C {lab_pin.sym} -280 350 0 0 {name=l46 sig_type=std_logic lab=band0}
+C {lab_pin.sym} -240 380 2 0 {name=l47 sig_type=std_logic lab=bankn0}
+C {lab_pin.sym} -240 350 2 0 {name=l48 sig_type=std_logic lab=vss}
+T {switch, Q over 30} -170 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -150 260 0 0 {name=RB0P w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -150 230 3 0 {name=l49 sig_type=std_logic lab=bankp0}
+C {lab_pin.sym} -150 290 1 0 {name=l50 sig_type=std_logic lab=bandb0}
+C {sg13g2_pr/rppd.sym} -150 440 0 0 {name=RB0N w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -150 410 3 0 {name=l51 sig_type=std_logic lab=bankn0}
+C {lab_pin.sym} -150 470 1 0 {name=l52 sig_type=std_logic lab=bandb0}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -220 620 0 0 {name=XI0 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -260 620 0 0 {name=l53 sig_type=std_logic lab=band0}
+C {lab_pin.sym} -180 620 2 0 {name=l54 sig_type=std_logic lab=bandb0}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CB1P model=cap_cmim w=5.091e-6 l=5.091e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 170 3 0 {name=l55 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 0 230 1 0 {name=l56 sig_type=std_logic lab=bankp1}
+T {2x unit} 30 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CB1N model=cap_cmim w=5.091e-6 l=5.091e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 470 3 0 {name=l57 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 0 530 1 0 {name=l58 sig_type=std_logic lab=bankn1}
+C {lvnmos.sym} 40 350 0 0 {name=MS1 w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 320 2 0 {name=l59 sig_type=std_logic lab=bankp1}
+C {lab_pin.sym} 20 350 0 0 {name=l60 sig_type=std_logic lab=band1}
+C {lab_pin.sym} 60 380 2 0 {name=l61 sig_type=std_logic lab=bankn1}
+C {lab_pin.sym} 60 350 2 0 {name=l62 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 150 260 0 0 {name=RB1P w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 230 3 0 {name=l63 sig_type=std_logic lab=bankp1}
+C {lab_pin.sym} 150 290 1 0 {name=l64 sig_type=std_logic lab=bandb1}
+C {sg13g2_pr/rppd.sym} 150 440 0 0 {name=RB1N w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 410 3 0 {name=l65 sig_type=std_logic lab=bankn1}
+C {lab_pin.sym} 150 470 1 0 {name=l66 sig_type=std_logic lab=bandb1}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 80 620 0 0 {name=XI1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 40 620 0 0 {name=l67 sig_type=std_logic lab=band1}
+C {lab_pin.sym} 120 620 2 0 {name=l68 sig_type=std_logic lab=bandb1}
+C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=CB2P model=cap_cmim w=7.2e-6 l=7.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 170 3 0 {name=l69 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 300 230 1 0 {name=l70 sig_type=std_logic lab=bankp2}
+T {4x unit} 330 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CB2N model=cap_cmim w=7.2e-6 l=7.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 470 3 0 {name=l71 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 300 530 1 0 {name=l72 sig_type=std_logic lab=bankn2}
+C {lvnmos.sym} 340 350 0 0 {name=MS2 w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 320 2 0 {name=l73 sig_type=std_logic lab=bankp2}
+C {lab_pin.sym} 320 350 0 0 {name=l74 sig_type=std_logic lab=band2}
+C {lab_pin.sym} 360 380 2 0 {name=l75 sig_type=std_logic lab=bankn2}
+C {lab_pin.sym} 360 350 2 0 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 450 260 0 0 {name=RB2P w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 230 3 0 {name=l77 sig_type=std_logic lab=bankp2}
+C {lab_pin.sym} 450 290 1 0 {name=l78 sig_type=std_logic lab=bandb2}
+C {sg13g2_pr/rppd.sym} 450 440 0 0 {name=RB2N w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 410 3 0 {name=l79 sig_type=std_logic lab=bankn2}
+C {lab_pin.sym} 450 470 1 0 {name=l80 sig_type=std_logic lab=bandb2}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 380 620 0 0 {name=XI2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 340 620 0 0 {name=l81 sig_type=std_logic lab=band2}
+C {lab_pin.sym} 420 620 2 0 {name=l82 sig_type=std_logic lab=bandb2}
+C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CB3P model=cap_cmim w=10.18e-6 l=10.18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 170 3 0 {name=l83 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 600 230 1 0 {name=l84 sig_type=std_logic lab=bankp3}
+T {8x unit} 630 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CB3N model=cap_cmim w=10.18e-6 l=10.18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 470 3 0 {name=l85 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 600 530 1 0 {name=l86 sig_type=std_logic lab=bankn3}
+C {lvnmos.sym} 640 350 0 0 {name=MS3 w=48u l=0.13u ng=16 ad=9.12p as=10.02p pd=54.08u ps=60.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 320 2 0 {name=l87 sig_type=std_logic lab=bankp3}
+C {lab_pin.sym} 620 350 0 0 {name=l88 sig_type=std_logic lab=band3}
+C {lab_pin.sym} 660 380 2 0 {name=l89 sig_type=std_logic lab=bankn3}
+C {lab_pin.sym} 660 350 2 0 {name=l90 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 750 260 0 0 {name=RB3P w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 750 230 3 0 {name=l91 sig_type=std_logic lab=bankp3}
+C {lab_pin.sym} 750 290 1 0 {name=l92 sig_type=std_logic lab=bandb3}
+C {sg13g2_pr/rppd.sym} 750 440 0 0 {name=RB3N w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 750 410 3 0 {name=l93 sig_type=std_logic lab=bankn3}
+C {lab_pin.sym} 750 470 1 0 {name=l94 sig_type=std_logic lab=bandb3}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 620 0 0 {name=XI3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 640 620 0 0 {name=l95 sig_type=std_logic lab=band3}
+C {lab_pin.sym} 720 620 2 0 {name=l96 sig_type=std_logic lab=bandb3}
+C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=CB4P model=cap_cmim w=14.4e-6 l=14.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 170 3 0 {name=l97 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 900 230 1 0 {name=l98 sig_type=std_logic lab=bankp4}
+T {16x unit} 930 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=CB4N model=cap_cmim w=14.4e-6 l=14.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 470 3 0 {name=l99 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 900 530 1 0 {name=l100 sig_type=std_logic lab=bankn4}
+C {lvnmos.sym} 940 350 0 0 {name=MS4 w=96u l=0.13u ng=32 ad=18.24p as=19.14p pd=108.2u ps=114.8u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 320 2 0 {name=l101 sig_type=std_logic lab=bankp4}
+C {lab_pin.sym} 920 350 0 0 {name=l102 sig_type=std_logic lab=band4}
+C {lab_pin.sym} 960 380 2 0 {name=l103 sig_type=std_logic lab=bankn4}
+C {lab_pin.sym} 960 350 2 0 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1050 260 0 0 {name=RB4P w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1050 230 3 0 {name=l105 sig_type=std_logic lab=bankp4}
+C {lab_pin.sym} 1050 290 1 0 {name=l106 sig_type=std_logic lab=bandb4}
+C {sg13g2_pr/rppd.sym} 1050 440 0 0 {name=RB4N w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1050 410 3 0 {name=l107 sig_type=std_logic lab=bankn4}
+C {lab_pin.sym} 1050 470 1 0 {name=l108 sig_type=std_logic lab=bandb4}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 980 620 0 0 {name=XI4 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 940 620 0 0 {name=l109 sig_type=std_logic lab=band4}
+C {lab_pin.sym} 1020 620 2 0 {name=l110 sig_type=std_logic lab=bandb4}
+T {Off switches sit with both ends at vdd through the rppd pulls, so their junctions stay reverse biased over the swing.} -300 700 0 0 0.2 0.2 {}
