@@ -3,7 +3,7 @@
 CELLS := vco qdiv tspc_div2 pfd cp lpf bias
 NETLISTS := $(CELLS:%=build/%.sp)
 PYTHON ?= python3
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 .PHONY: all netlists check test signoff lock clean
 

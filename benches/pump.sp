@@ -15,10 +15,10 @@ vddc vddc 0 {vdd}
 vddo vddo 0 {vdd}
 
 * bench clocks, 30 ps edges through 50 Ohm into kit buffers
-vrefs refsrc 0 pulse(0 {vdd} 5n {tedge} {tedge} {tref/2-tedge} {tref})
+vrefs refsrc 0 pulse(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
 rrefs refsrc refin 50
 xbref ref refin vddc 0 sg13g2_buf_4
-vdivs divsrc 0 pulse(0 {vdd} 5n {tedge} {tedge} {tref/2-tedge} {tref})
+vdivs divsrc 0 pulse(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
 rdivs divsrc divin 50
 xbdiv div divin vddc 0 sg13g2_buf_4
 
@@ -63,9 +63,10 @@ istep 0 vctrl pulse(0 0 1 10p 10p 100p 1)
 set num_threads=1
 set pumpok = 1
 
-* spur run: free vctrl, clocks aligned, 20 reference cycles read from 40 ns
+* spur run: free vctrl, clocks aligned; the first edges clear the pfd while preset
+* still holds the pump off, and ten cycles are read once the pump bias has settled
 save v(vctrl) v(outp) v(outn) v(vdd) i(vdd) i(vpump)
-tran 3p 141n 0 3p
+tran 3p 91n 0 3p
 let vdd_v = v(vdd)[0]
 let vmid_v = vdd_v/2
 let vlo_v = 0.3
@@ -76,9 +77,9 @@ set vlo_s = "$&vlo_v"
 set vhi_s = "$&vhi_v"
 let swing = -1
 let vlock = -1
-meas tran vlock avg v(vctrl) from=40n to=140n
-meas tran swing pp v(outp) from=40n to=140n
-meas tran idd_spur avg i(vdd) from=40n to=140n
+meas tran vlock avg v(vctrl) from=40n to=90n
+meas tran swing pp v(outp) from=40n to=90n
+meas tran idd_spur avg i(vdd) from=40n to=90n
 if swing < 0.2
   echo "pump bench: the oscillator is not running in the spur run"
   set pumpok = 0
@@ -100,7 +101,7 @@ set pcpb_s = "$&pcpb"
 linearize v(vctrl)
 let tt = time
 let x = v(vctrl)
-let w = (tt ge 40n) and (tt lt 140n)
+let w = (tt ge 40n) and (tt lt 90n)
 let nw = mean(w)
 let mt = mean(w*tt)/nw
 let mx = mean(w*x)/nw
@@ -183,8 +184,8 @@ save v(ref) i(vpump)
 tran 3p 14n 0 3p
 let tref_edge = -1
 let tpump = -1
-meas tran tref_edge when v(ref)=$vmid_s rise=2
-meas tran tpump when i(vpump)=200e-6 rise=2
+meas tran tref_edge when v(ref)=$vmid_s rise=1 td=9n
+meas tran tpump when i(vpump)=200e-6 rise=1 td=9n
 let dly = 0
 if tref_edge > 0 and tpump > tref_edge
   let dly = (tpump - tref_edge)*1e9
@@ -194,37 +195,38 @@ else
 end
 set dly_s = "$&dly"
 
-* static currents at 0.3 V, vmid and vdd - 0.3 V; both clocks clear the pfd at 1 ns, then one keeps pumping
-alter @vforce[pwl] = [ 0 $vlo_s 10e-9 $vlo_s 10.5e-9 $vmid_s 20e-9 $vmid_s 20.5e-9 $vhi_s 30e-9 $vhi_s ]
+* static currents at 0.3 V, vmid and vdd - 0.3 V; both clocks clear the pfd at 1 ns, then one keeps pumping.
+* The idle side drags the dummy node to a rail, which upsets the shared bias for about 20 ns, so the first step dwells longer.
+alter @vforce[pwl] = [ 0 $vlo_s 30e-9 $vlo_s 30.5e-9 $vmid_s 45e-9 $vmid_s 45.5e-9 $vhi_s 60e-9 $vhi_s ]
 alter @vrefs[pulse] = [ 0 $vdd_s 1e-9 30e-12 30e-12 0.97e-9 2e-9 ]
 alter @vdivs[pulse] = [ 0 $vdd_s 1e-9 30e-12 30e-12 0.5e-6 1e-6 ]
 save i(vpump)
-tran 10p 30n 0 20p
+tran 10p 60n 0 20p
 let iup_lo = 0
 let iup_mid = 0
 let iup_hi = 0
-meas tran iup_lo avg i(vpump) from=8n to=10n
-meas tran iup_mid avg i(vpump) from=18n to=20n
-meas tran iup_hi avg i(vpump) from=28n to=30n
-set up_s = "$&iup_lo $&iup_mid $&iup_hi"
+meas tran iup_lo avg i(vpump) from=28n to=30n
+meas tran iup_mid avg i(vpump) from=43n to=45n
+meas tran iup_hi avg i(vpump) from=58n to=60n
+let u0 = 1e6*iup_lo
+let u1 = 1e6*iup_mid
+let u2 = 1e6*iup_hi
+set u0_s = "$&u0"
+set u1_s = "$&u1"
+set u2_s = "$&u2"
 alter @vrefs[pulse] = [ 0 $vdd_s 1e-9 30e-12 30e-12 0.5e-6 1e-6 ]
 alter @vdivs[pulse] = [ 0 $vdd_s 1e-9 30e-12 30e-12 0.97e-9 2e-9 ]
-tran 10p 30n 0 20p
+tran 10p 60n 0 20p
 let idn_lo = 0
 let idn_mid = 0
 let idn_hi = 0
-meas tran idn_lo avg i(vpump) from=8n to=10n
-meas tran idn_mid avg i(vpump) from=18n to=20n
-meas tran idn_hi avg i(vpump) from=28n to=30n
-let u = 1e6*vector(3)
-let u[0] = 1e6*iup_lo
-let u[1] = 1e6*iup_mid
-let u[2] = 1e6*iup_hi
-let d = vector(3)
-let d[0] = -1e6*idn_lo
-let d[1] = -1e6*idn_mid
-let d[2] = -1e6*idn_hi
-if vecmin(u) < 100 or vecmin(d) < 100
+meas tran idn_lo avg i(vpump) from=28n to=30n
+meas tran idn_mid avg i(vpump) from=43n to=45n
+meas tran idn_hi avg i(vpump) from=58n to=60n
+let d0 = -1e6*idn_lo
+let d1 = -1e6*idn_mid
+let d2 = -1e6*idn_hi
+if $u0_s < 100 or $u1_s < 100 or $u2_s < 100 or d0 < 100 or d1 < 100 or d2 < 100
   echo "pump bench: static pump currents missing or far below 400 uA"
   set pumpok = 0
 end
@@ -244,9 +246,8 @@ echo "vctrl_cap_pf = $&cpf"
 echo "ref_to_pump_ns = $dly_s"
 echo "* kvco_mhz_per_v = $&kmhz at vctrl $vlock_s V"
 echo "* vctrl_fundamental_uv = $&ampuv, drift taken out $slope_s V/s"
-echo "* icp_up_ua = $&u[0] $&u[1] $&u[2] at vctrl $vlo_s $vmid_s $vhi_s V"
-echo "* icp_dn_ua = $&d[0] $&d[1] $&d[2] at vctrl $vlo_s $vmid_s $vhi_s V"
+echo "* icp_up_ua = $u0_s $u1_s $u2_s at vctrl $vlo_s $vmid_s $vhi_s V"
+echo "* icp_dn_ua = $&d0 $&d1 $&d2 at vctrl $vlo_s $vmid_s $vhi_s V"
 echo "* cp_bias_mw = $pcpb_s in the spur run"
-shell awk '{printf "pump_cpu_s = %.1f\n", ($14 + $15) / 100}' /proc/$PPID/stat
 .endc
 .end

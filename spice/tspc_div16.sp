@@ -1,12 +1,39 @@
 * tspc_div16 and its clock dummy
 
+* TSPC D flip-flop that samples the enable
+* Its clock-to-output delay stays well under half a clk period at every corner,
+* so en_sync only moves while the gate latch is closed or just opened.
+.subckt tspc_en_sampler vdd vss clk d q
+* stage 1, follows d while clk is low
+XM1 top d vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.08p as=0.136p pd=0.4u ps=1.48u
+XM2 first clk top vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.08p pd=1.48u ps=0.4u
+XM3 first d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* stage 2, precharged while clk is low
+XM4 pre clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XM5 pre first pre_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.12p pd=1.88u ps=0.4u
+XM6 pre_mid clk vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.12p as=0.204p pd=0.4u ps=1.88u
+* stage 3, output is the inverse of d
+XM7 held pre vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XM8 held clk held_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.12p pd=1.88u ps=0.4u
+XM9 held_mid pre vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.12p as=0.204p pd=0.4u ps=1.88u
+* output inverter
+XM10 q held vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XM11 q held vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+.ends tspc_en_sampler
+
 .subckt tspc_div16 vdd vss clk cnt_en div s0 s1 s2 s3
 
 * retimed clock gate
-* cnt_en is asynchronous to clk. The flop gives it a cycle to settle, and the
-* gate latch only opens while clk is low, so gclk never carries a runt.
-xsync en_sync en_sync_n clk cnt_en vdd vdd vss sg13g2_dfrbp_1
-xgate gclk clk en_sync vdd vss sg13g2_lgcp_1
+* cnt_en is asynchronous to clk. The sampler hands the gate latch a level that
+* has had most of a cycle to settle, and the latch is only open while clk is
+* low, so gclk never carries a runt.
+xsync vdd vss clk cnt_en en_sync tspc_en_sampler
+xgate gclk_0 clk en_sync vdd vss sg13g2_lgcp_1
+
+* The gate cell alone leaves gclk high for only about a third of the cycle
+* at ss_hot, too short for the first stage to evaluate. The buffer brings
+* the high time back to about 40 %.
+xclk gclk gclk_0 vdd vss sg13g2_buf_2
 
 * ripple chain
 x0 vdd vss gclk s0 s0b tspc_div2
@@ -21,6 +48,6 @@ xdiv div s3 vdd vss sg13g2_buf_2
 * Same clock pin load as tspc_div16, one on each of ck_q, ck_ib and ck_qb.
 * The gate stays open, so its output switches like the real one.
 .subckt tspc_dummy vdd vss clk
-xsync en_sync en_sync_n clk vdd vdd vdd vss sg13g2_dfrbp_1
+xsync vdd vss clk vdd en_sync tspc_en_sampler
 xgate gclk clk en_sync vdd vss sg13g2_lgcp_1
 .ends tspc_dummy

@@ -85,22 +85,22 @@ T {down sink, 400 uA} 1060 410 0 0 0.15 0.15 {}
 T {steering pairs, each side matched to its dummy; about 35 mV drop at 400 uA} 1210 -320 0 0 0.15 0.15 {}
 C {lvpmos.sym} 1250 -200 0 0 {name=MP7 w=56u l=0.13u ng=4 ad=9.52p as=14.28p pd=1.36u ps=58.04u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 -230 2 0 {name=l45 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1230 -200 0 0 {name=l46 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 1230 -200 0 0 {name=l46 sig_type=std_logic lab=gup}
 C {lab_pin.sym} 1270 -170 2 0 {name=l47 sig_type=std_logic lab=pout}
 C {lab_pin.sym} 1270 -200 2 0 {name=l48 sig_type=std_logic lab=vdd}
 C {lvpmos.sym} 1500 -200 0 0 {name=MP8 w=56u l=0.13u ng=4 ad=9.52p as=14.28p pd=1.36u ps=58.04u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -230 2 0 {name=l49 sig_type=std_logic lab=dum}
-C {lab_pin.sym} 1480 -200 0 0 {name=l50 sig_type=std_logic lab=up}
+C {lab_pin.sym} 1480 -200 0 0 {name=l50 sig_type=std_logic lab=gupd}
 C {lab_pin.sym} 1520 -170 2 0 {name=l51 sig_type=std_logic lab=pout}
 C {lab_pin.sym} 1520 -200 2 0 {name=l52 sig_type=std_logic lab=vdd}
 C {lvnmos.sym} 1250 0 0 0 {name=MN7 w=20u l=0.13u ng=2 ad=3.4p as=6.8p pd=0.68u ps=41.36u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 -30 2 0 {name=l53 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1230 0 0 0 {name=l54 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1230 0 0 0 {name=l54 sig_type=std_logic lab=gdn}
 C {lab_pin.sym} 1270 30 2 0 {name=l55 sig_type=std_logic lab=nout}
 C {lab_pin.sym} 1270 0 2 0 {name=l56 sig_type=std_logic lab=vss}
 C {lvnmos.sym} 1500 0 0 0 {name=MN8 w=20u l=0.13u ng=2 ad=3.4p as=6.8p pd=0.68u ps=41.36u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 2 0 {name=l57 sig_type=std_logic lab=dum}
-C {lab_pin.sym} 1480 0 0 0 {name=l58 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 1480 0 0 0 {name=l58 sig_type=std_logic lab=gdnd}
 C {lab_pin.sym} 1520 30 2 0 {name=l59 sig_type=std_logic lab=nout}
 C {lab_pin.sym} 1520 0 2 0 {name=l60 sig_type=std_logic lab=vss}
 T {unity-gain buffer holding dum at vctrl; NMOS and PMOS pairs in parallel} 1710 -760 0 0 0.15 0.15 {}
@@ -160,7 +160,7 @@ C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=CD model=cap_cmim w=25.7e-6 l=25.7
 C {lab_pin.sym} 2000 170 3 0 {name=l101 sig_type=std_logic lab=dum}
 C {lab_pin.sym} 2000 230 1 0 {name=l102 sig_type=std_logic lab=vss}
 T {1 pF holds dum through a single-sided pulse, the buffer only trims it} 2060 240 0 0 0.15 0.15 {}
-T {pump runs only with en high and preset low} -40 460 0 0 0.15 0.15 {}
+T {pump drives vctrl only with en high and preset low} -40 460 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 600 0 0 {name=XI1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -40 600 0 0 {name=l103 sig_type=std_logic lab=en}
 C {lab_pin.sym} 40 600 2 0 {name=l104 sig_type=std_logic lab=enb}
@@ -174,26 +174,59 @@ C {lab_pin.sym} 540 600 2 0 {name=l109 sig_type=std_logic lab=off}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 750 600 0 0 {name=XI4 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 710 600 0 0 {name=l110 sig_type=std_logic lab=preset}
 C {lab_pin.sym} 790 600 2 0 {name=l111 sig_type=std_logic lab=presetb}
-C {lvnmos.sym} 250 400 0 0 {name=MN9 w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 370 2 0 {name=l112 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 230 400 0 0 {name=l113 sig_type=std_logic lab=off}
-C {lab_pin.sym} 270 430 2 0 {name=l114 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 270 400 2 0 {name=l115 sig_type=std_logic lab=vss}
-T {off: NMOS gates to vss} 310 410 0 0 0.15 0.15 {}
-C {lvpmos.sym} 750 -600 0 0 {name=MP9 w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 -630 2 0 {name=l116 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 730 -600 0 0 {name=l117 sig_type=std_logic lab=on}
-C {lab_pin.sym} 770 -570 2 0 {name=l118 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 770 -600 2 0 {name=l119 sig_type=std_logic lab=vdd}
-T {off: PMOS gates to vdd} 810 -590 0 0 0.15 0.15 {}
+T {off parks both switch pairs on the dummy side and leaves the mirrors biased, so the first pulse after en carries full current} -40 820 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 0 1000 0 0 {name=XU1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -60 980 0 0 {name=l112 sig_type=std_logic lab=up}
+C {lab_pin.sym} -60 1020 0 0 {name=l113 sig_type=std_logic lab=on}
+C {lab_pin.sym} 60 1000 2 0 {name=l114 sig_type=std_logic lab=upa}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 0 1200 0 0 {name=XU2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -60 1180 0 0 {name=l115 sig_type=std_logic lab=upb}
+C {lab_pin.sym} -60 1220 0 0 {name=l116 sig_type=std_logic lab=off}
+C {lab_pin.sym} 60 1200 2 0 {name=l117 sig_type=std_logic lab=upn}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 250 1000 0 0 {name=XU3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 210 1000 0 0 {name=l118 sig_type=std_logic lab=upa}
+C {lab_pin.sym} 290 1000 2 0 {name=l119 sig_type=std_logic lab=gupd}
+T {56 um PMOS gate} 190 1040 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 250 1200 0 0 {name=XU4 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 210 1200 0 0 {name=l120 sig_type=std_logic lab=upn}
+C {lab_pin.sym} 290 1200 2 0 {name=l121 sig_type=std_logic lab=gup}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 1000 0 0 {name=XU5 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 460 1000 0 0 {name=l122 sig_type=std_logic lab=gupd}
+C {lab_pin.sym} 540 1000 2 0 {name=l123 sig_type=std_logic lab=gup}
+T {cross pair aligns the two edges} 440 1040 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 1200 0 0 {name=XU6 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 460 1200 0 0 {name=l124 sig_type=std_logic lab=gup}
+C {lab_pin.sym} 540 1200 2 0 {name=l125 sig_type=std_logic lab=gupd}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 750 1000 0 0 {name=XD1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 690 980 0 0 {name=l126 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 690 1020 0 0 {name=l127 sig_type=std_logic lab=on}
+C {lab_pin.sym} 810 1000 2 0 {name=l128 sig_type=std_logic lab=dna}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 750 1200 0 0 {name=XD2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 690 1180 0 0 {name=l129 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 690 1220 0 0 {name=l130 sig_type=std_logic lab=off}
+C {lab_pin.sym} 810 1200 2 0 {name=l131 sig_type=std_logic lab=dnn}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1000 1000 0 0 {name=XD3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 960 1000 0 0 {name=l132 sig_type=std_logic lab=dna}
+C {lab_pin.sym} 1040 1000 2 0 {name=l133 sig_type=std_logic lab=gdn}
+T {20 um NMOS gate} 940 1040 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1000 1200 0 0 {name=XD4 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 960 1200 0 0 {name=l134 sig_type=std_logic lab=dnn}
+C {lab_pin.sym} 1040 1200 2 0 {name=l135 sig_type=std_logic lab=gdnd}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1250 1000 0 0 {name=XD5 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1210 1000 0 0 {name=l136 sig_type=std_logic lab=gdn}
+C {lab_pin.sym} 1290 1000 2 0 {name=l137 sig_type=std_logic lab=gdnd}
+T {cross pair aligns the two edges} 1190 1040 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1250 1200 0 0 {name=XD6 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1210 1200 0 0 {name=l138 sig_type=std_logic lab=gdnd}
+C {lab_pin.sym} 1290 1200 2 0 {name=l139 sig_type=std_logic lab=gdn}
 T {preset gate, about 300 Ohm} 1460 460 0 0 0.15 0.15 {}
 C {lvnmos.sym} 1500 600 0 0 {name=MN10 w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=9.36u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 570 2 0 {name=l120 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1480 600 0 0 {name=l121 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 1520 630 2 0 {name=l122 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1520 600 2 0 {name=l123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 570 2 0 {name=l140 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1480 600 0 0 {name=l141 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 1520 630 2 0 {name=l142 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1520 600 2 0 {name=l143 sig_type=std_logic lab=vss}
 C {lvpmos.sym} 1750 600 0 0 {name=MP10 w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=0.68u ps=17.36u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1770 570 2 0 {name=l124 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1730 600 0 0 {name=l125 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} 1770 630 2 0 {name=l126 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1770 600 2 0 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1770 570 2 0 {name=l144 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1730 600 0 0 {name=l145 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 1770 630 2 0 {name=l146 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1770 600 2 0 {name=l147 sig_type=std_logic lab=vdd}

@@ -16,83 +16,86 @@ C {ipin.sym} -400 -360 0 0 {name=p9 lab=band2}
 C {ipin.sym} -400 -330 0 0 {name=p10 lab=band3}
 C {ipin.sym} -400 -300 0 0 {name=p11 lab=band4}
 C {ipin.sym} -400 -270 0 0 {name=p12 lab=vbp}
-T {cooqclk oscillator core, bank and varactors} -400 -700 0 0 0.3 0.3 {}
-C {lvpmos.sym} 0 -500 0 0 {name=MT w=240u l=0.3u ng=40 ad=45.6p as=47.4p pd=255.2u ps=267.8u model=sg13_lv_pmos spiceprefix=X}
+T {cooqclk LC oscillator core, varactors and band bank} -400 -700 0 0 0.3 0.3 {}
+C {lvpmos.sym} 0 -500 0 0 {name=MT w=360u l=0.3u ng=40 ad=68.4p as=71.1p pd=375.2u ps=393.8u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 2 0 {name=l1 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -470 2 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -500 2 0 {name=l4 sig_type=std_logic lab=vdd}
-T {tail, 2.5 mA; long L and wide W keep Vds near 0.15 V at ss_hot} 90 -520 0 0 0.15 0.15 {}
-C {lvpmos.sym} -150 -350 0 0 {name=MP1 w=96u l=0.13u ng=32 ad=18.24p as=19.14p pd=108.2u ps=114.8u model=sg13_lv_pmos spiceprefix=X}
+T {tail 2.5 mA, 1:10 copy of the bias diode. Wide so Vds stays over 0.15 V at ss_hot, L 0.3u for output resistance} 90 -520 0 0 0.15 0.15 {}
+C {lvpmos.sym} -150 -350 0 0 {name=MP1 w=256u l=0.13u ng=64 ad=48.64p as=49.84p pd=280.3u ps=288.9u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -130 -380 2 0 {name=l5 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -170 -350 0 0 {name=l6 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -130 -320 2 0 {name=l7 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} -130 -350 2 0 {name=l8 sig_type=std_logic lab=vtail}
-C {lvpmos.sym} 150 -350 0 0 {name=MP2 w=96u l=0.13u ng=32 ad=18.24p as=19.14p pd=108.2u ps=114.8u model=sg13_lv_pmos spiceprefix=X}
+T {PMOS pair, wide for a low Vgs so the tail keeps its headroom} -60 -370 0 0 0.15 0.15 {}
+C {lvpmos.sym} 150 -350 0 0 {name=MP2 w=256u l=0.13u ng=64 ad=48.64p as=49.84p pd=280.3u ps=288.9u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 -380 2 0 {name=l9 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 130 -350 0 0 {name=l10 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 170 -320 2 0 {name=l11 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 170 -350 2 0 {name=l12 sig_type=std_logic lab=vtail}
-T {PMOS pair, bulk on vtail for headroom} 240 -370 0 0 0.15 0.15 {}
-C {lvnmos.sym} -150 -200 0 0 {name=MN1 w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u model=sg13_lv_nmos spiceprefix=X}
+T {bulk on vtail, no body effect} 240 -370 0 0 0.15 0.15 {}
+C {lvnmos.sym} -150 -200 0 0 {name=MN1 w=36u l=0.13u ng=12 ad=6.84p as=7.74p pd=40.56u ps=47.16u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -130 -230 2 0 {name=l13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -170 -200 0 0 {name=l14 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -130 -170 2 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -130 -200 2 0 {name=l16 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 150 -200 0 0 {name=MN2 w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u model=sg13_lv_nmos spiceprefix=X}
+T {NMOS pair, Vgs sets the tank near 0.53 V} -60 -220 0 0 0.15 0.15 {}
+C {lvnmos.sym} 150 -200 0 0 {name=MN2 w=36u l=0.13u ng=12 ad=6.84p as=7.74p pd=40.56u ps=47.16u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 -230 2 0 {name=l17 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 130 -200 0 0 {name=l18 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 170 -170 2 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 170 -200 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {NMOS pair, sets the tank near 0.65 V} 240 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -450 0 0 {name=CCP model=cap_cmim w=21e-6 l=21e-6 m=1 spiceprefix=X}
+T {with the PMOS pair, gm over 3x the tank loss} 240 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -450 0 0 {name=CCP model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -480 3 0 {name=l21 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 500 -420 1 0 {name=l22 sig_type=std_logic lab=gatep}
-T {coupling, over 4x the varactor's top C} 530 -460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -450 0 0 {name=CCN model=cap_cmim w=21e-6 l=21e-6 m=1 spiceprefix=X}
+T {coupling 400 fF, about 5x the varactor top C (82 fF)} 530 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -450 0 0 {name=CCN model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -480 3 0 {name=l23 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 800 -420 1 0 {name=l24 sig_type=std_logic lab=gaten}
-C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=RVP w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=RVP w=0.5e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -330 3 0 {name=l25 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 500 -270 1 0 {name=l26 sig_type=std_logic lab=gatep}
-T {gate bias, about 20 kOhm} 530 -310 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 800 -300 0 0 {name=RVN w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 6 kOhm, gate settles in 3 ns, under 5 % of tank loss} 530 -310 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 800 -300 0 0 {name=RVN w=0.5e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -330 3 0 {name=l27 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 800 -270 1 0 {name=l28 sig_type=std_logic lab=gaten}
-C {lvnmos_rf.sym} 500 -150 0 0 {name=MVP w=20u l=0.5u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {lvnmos_rf.sym} 500 -150 0 0 {name=MVP w=12u l=0.5u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 520 -180 2 0 {name=l29 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 480 -150 0 0 {name=l30 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 520 -120 2 0 {name=l31 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 520 -150 2 0 {name=l32 sig_type=std_logic lab=vss}
-C {lvnmos_rf.sym} 800 -150 0 0 {name=MVN w=20u l=0.5u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {lvnmos_rf.sym} 800 -150 0 0 {name=MVN w=12u l=0.5u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 820 -180 2 0 {name=l33 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 780 -150 0 0 {name=l34 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 820 -120 2 0 {name=l35 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 820 -150 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {varactors, 75 MHz/V per side at vmid} 890 -170 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=CFA model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
+T {varactor, area set for 150 MHz/V at vmid, rfmode=1} 890 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=CFA model=cap_cmim w=5.9e-6 l=5.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -480 3 0 {name=l37 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1100 -420 1 0 {name=l38 sig_type=std_logic lab=outn}
-T {fixed tank C, halves reversed} 1130 -460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -450 0 0 {name=CFB model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
+T {fixed tank C, brings the bank centre to 6.4 GHz} 1130 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -450 0 0 {name=CFB model=cap_cmim w=5.9e-6 l=5.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -480 3 0 {name=l39 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1300 -420 1 0 {name=l40 sig_type=std_logic lab=outp}
 C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CB0P model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 170 3 0 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -300 230 1 0 {name=l42 sig_type=std_logic lab=bankp0}
-T {bit 0, 1x unit} -270 190 0 0 0.15 0.15 {}
+T {bit 0, unit 20 fF per side, about 30 MHz a step} -270 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -300 500 0 0 {name=CB0N model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 470 3 0 {name=l43 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -300 530 1 0 {name=l44 sig_type=std_logic lab=bankn0}
-C {lvnmos.sym} -260 350 0 0 {name=MS0 w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} -260 350 0 0 {name=MS0 w=15u l=0.13u ng=4 ad=2.85p as=3.975p pd=16.52u ps=24.62u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -240 320 2 0 {name=l45 sig_type=std_logic lab=bankp0}
 C {lab_pin.sym} -280 350 0 0 {name=l46 sig_type=std_logic lab=band0}
 C {lab_pin.sym} -240 380 2 0 {name=l47 sig_type=std_logic lab=bankn0}
 C {lab_pin.sym} -240 350 2 0 {name=l48 sig_type=std_logic lab=vss}
-T {switch, Q over 30} -170 330 0 0 0.15 0.15 {}
+T {switch 4 fingers of 3.75u per unit, branch Q 36 at ss_hot} -170 330 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -150 260 0 0 {name=RB0P w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -150 230 3 0 {name=l49 sig_type=std_logic lab=bankp0}
 C {lab_pin.sym} -150 290 1 0 {name=l50 sig_type=std_logic lab=bandb0}
+T {about 21 kOhm, far above the branch impedance} -120 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -150 440 0 0 {name=RB0N w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -150 410 3 0 {name=l51 sig_type=std_logic lab=bankn0}
 C {lab_pin.sym} -150 470 1 0 {name=l52 sig_type=std_logic lab=bandb0}
@@ -106,7 +109,7 @@ T {2x unit} 30 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CB1N model=cap_cmim w=5.091e-6 l=5.091e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 3 0 {name=l57 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 0 530 1 0 {name=l58 sig_type=std_logic lab=bankn1}
-C {lvnmos.sym} 40 350 0 0 {name=MS1 w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 40 350 0 0 {name=MS1 w=30u l=0.13u ng=8 ad=5.7p as=6.825p pd=33.04u ps=41.14u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 320 2 0 {name=l59 sig_type=std_logic lab=bankp1}
 C {lab_pin.sym} 20 350 0 0 {name=l60 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 60 380 2 0 {name=l61 sig_type=std_logic lab=bankn1}
@@ -127,7 +130,7 @@ T {4x unit} 330 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CB2N model=cap_cmim w=7.2e-6 l=7.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 470 3 0 {name=l71 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 300 530 1 0 {name=l72 sig_type=std_logic lab=bankn2}
-C {lvnmos.sym} 340 350 0 0 {name=MS2 w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 340 350 0 0 {name=MS2 w=60u l=0.13u ng=16 ad=11.4p as=12.53p pd=66.08u ps=74.18u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 320 2 0 {name=l73 sig_type=std_logic lab=bankp2}
 C {lab_pin.sym} 320 350 0 0 {name=l74 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 360 380 2 0 {name=l75 sig_type=std_logic lab=bankn2}
@@ -148,7 +151,7 @@ T {8x unit} 630 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CB3N model=cap_cmim w=10.18e-6 l=10.18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 470 3 0 {name=l85 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 600 530 1 0 {name=l86 sig_type=std_logic lab=bankn3}
-C {lvnmos.sym} 640 350 0 0 {name=MS3 w=48u l=0.13u ng=16 ad=9.12p as=10.02p pd=54.08u ps=60.68u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 640 350 0 0 {name=MS3 w=120u l=0.13u ng=32 ad=22.8p as=23.93p pd=132.2u ps=140.3u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 320 2 0 {name=l87 sig_type=std_logic lab=bankp3}
 C {lab_pin.sym} 620 350 0 0 {name=l88 sig_type=std_logic lab=band3}
 C {lab_pin.sym} 660 380 2 0 {name=l89 sig_type=std_logic lab=bankn3}
@@ -169,7 +172,7 @@ T {16x unit} 930 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=CB4N model=cap_cmim w=14.4e-6 l=14.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 470 3 0 {name=l99 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 900 530 1 0 {name=l100 sig_type=std_logic lab=bankn4}
-C {lvnmos.sym} 940 350 0 0 {name=MS4 w=96u l=0.13u ng=32 ad=18.24p as=19.14p pd=108.2u ps=114.8u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 940 350 0 0 {name=MS4 w=240u l=0.13u ng=64 ad=45.6p as=46.72p pd=264.3u ps=272.4u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 320 2 0 {name=l101 sig_type=std_logic lab=bankp4}
 C {lab_pin.sym} 920 350 0 0 {name=l102 sig_type=std_logic lab=band4}
 C {lab_pin.sym} 960 380 2 0 {name=l103 sig_type=std_logic lab=bankn4}
@@ -183,4 +186,4 @@ C {lab_pin.sym} 1050 470 1 0 {name=l108 sig_type=std_logic lab=bandb4}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 980 620 0 0 {name=XI4 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 940 620 0 0 {name=l109 sig_type=std_logic lab=band4}
 C {lab_pin.sym} 1020 620 2 0 {name=l110 sig_type=std_logic lab=bandb4}
-T {Off switches sit with both ends at vdd through the rppd pulls, so their junctions stay reverse biased over the swing.} -300 700 0 0 0.2 0.2 {}
+T {An off switch has both ends pulled to vdd through the rppd pulls, so its junctions stay reverse biased over the swing. An on switch has them at vss and a full Vgs.} -300 700 0 0 0.2 0.2 {}
