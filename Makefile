@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.sp)
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists check test signoff lock clean
+.PHONY: all netlists check test signoff lock long-run clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -36,6 +36,10 @@ check: netlists test signoff
 lock: netlists
 	signoff sim signoff/cooqclk.toml loop --corner tt
 	$(PYTHON) -m cooqclk.plots lock build/signoff/cooqclk.sim.loop/spec/loop/tt doc/plots/lock.png
+
+# 150 cycles all on transistors at ss_hot, for its CPU time (hours; outside CI)
+long-run: netlists
+	$(PYTHON) -m cooqclk.loopbench --long 150 ss_hot | tee build/long_ss_hot.log
 
 clean:
 	rm -rf build

@@ -4,7 +4,6 @@ cooqclk pump bench: pfd, cp, lpf and bias with the oscillator on vctrl
 
 .param fref=200e6 tref={1/fref} tedge=30p
 .param band=16
-.param tmax=3p
 .option method=trap
 
 * supplies: cp and bias alone on vdd, so their power reads apart; the
@@ -12,19 +11,22 @@ cooqclk pump bench: pfd, cp, lpf and bias with the oscillator on vctrl
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 vddc vddc 0 {vdd}
-vddo vddo 0 {vdd}
+vddo vddo 0 0
 
 * bench clocks, 30 ps edges through 50 Ohm into kit buffers
 vrefs refsrc 0 pulse(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
 rrefs refsrc refin 50
 xbref ref refin vddc 0 sg13g2_buf_4
-vdivs divsrc 0 pulse(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
+vdivs divsrc divhold pulse(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
 rdivs divsrc divin 50
 xbdiv div divin vddc 0 sg13g2_buf_4
 
+* vdivhold cancels single div edges and puts them back 1 ns later in the turn-on run
+vdivhold divhold 0 pwl(0 0 1 0)
+
 * control pins
 vpd pd 0 0
-ven en 0 {vdd}
+ven en 0 pwl(0 {vdd} 1 {vdd})
 vpre preset 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 vb0 band0 0 {vdd*(band-2*floor(band/2))}
 vb1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
@@ -51,9 +53,9 @@ xloadbn 0 vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=0.68u ps=21.
 xwvco 0 outp outn vctrl vvar vbp band0 band1 band2 band3 band4 wires_vco
 xwpump 0 ref up upb dn dnb wide icp vmid en preset pd wires_pump
 
-* vctrl is held through rforce only in the Kvco and static-current runs
+* vctrl is held at vdd/2 through rforce except in the spur and capacitance runs
 vforce force 0 pwl(0 {vdd/2} 1 {vdd/2})
-rforce force vctrl 1e12
+rforce force vctrl 1
 
 * oscillator start-up kick and the charge-step source for the capacitance run
 ikick outp outn pulse(0 1m 0.1n 10p 10p 100p 1)
@@ -62,24 +64,66 @@ istep 0 vctrl pulse(0 0 1 10p 10p 100p 1)
 .control
 set num_threads=1
 set pumpok = 1
-
-* spur run: free vctrl, clocks aligned; the first edges clear the pfd while preset
-* still holds the pump off, and ten cycles are read once the pump bias has settled
-save v(vctrl) v(outp) v(outn) v(vdd) i(vdd) i(vpump)
-tran 3p 91n 0 3p
-let vdd_v = v(vdd)[0]
+let vdd_v = @vdd[dc]
 let vmid_v = vdd_v/2
-let vlo_v = 0.3
-let vhi_v = vdd_v - 0.3
 set vdd_s = "$&vdd_v"
 set vmid_s = "$&vmid_v"
-set vlo_s = "$&vlo_v"
-set vhi_s = "$&vhi_v"
+
+* static phase offset
+* Net charge per cycle with vctrl held at vmid and the oscillator off, at two div
+* delays and then at the secant's estimate. The spur run uses the last secant step.
+save i(vpump)
+let delay = 0
+let qnet = vector(3)
+let dnet = vector(3)
+let dnet[1] = 50e-12
+let k = 0
+while k < 3
+  if k = 2
+    let dnet[2] = dnet[0] - qnet[0]*(dnet[1] - dnet[0])/(qnet[1] - qnet[0])
+  end
+  let delay = 1e-9 + dnet[k]
+  set delay_s = "$&delay"
+  alter @vdivs[pulse] = [ 0 $vdd_s $delay_s 30e-12 30e-12 2.47e-9 5e-9 ]
+  tran 10p 15.5n 0 10p
+  let q = 1
+  meas tran q integ i(vpump) from=5.5n to=15.5n
+  if q = 1
+    echo "pump bench: no net charge at div delay $delay_s s"
+    set pumpok = 0
+    let q = 0
+  end
+  let qnet[k] = q/2
+  let k = k + 1
+end
+let islope = (qnet[1] - qnet[0])/(dnet[1] - dnet[0])
+if islope < 200e-6 or islope > 600e-6
+  echo "pump bench: net charge does not follow the div delay"
+  set pumpok = 0
+end
+let doffset = dnet[2] - qnet[2]*(dnet[2] - dnet[1])/(qnet[2] - qnet[1])
+let delay = 1e-9 + doffset
+set delay_s = "$&delay"
+let offset_ps = doffset*1e12
+let q0_fc = qnet[0]*1e15
+let qres_fc = qnet[2]*1e15
+set offset_s = "$&offset_ps"
+set q0_s = "$&q0_fc"
+set qres_s = "$&qres_fc"
+
+* spur run
+* Free vctrl at the static phase offset, oscillator running. Four whole reference
+* cycles are read once the oscillator and its varactor bias have settled.
+alter vddo dc=$vdd_s
+alter rforce resistance=1e12
+save v(vctrl) v(outp) v(outn) i(vdd)
+tran 3p 30.5n 0 3p
 let swing = -1
 let vlock = -1
-meas tran vlock avg v(vctrl) from=40n to=90n
-meas tran swing pp v(outp) from=40n to=90n
-meas tran idd_spur avg i(vdd) from=40n to=90n
+let idd_spur = 1
+meas tran vlock avg v(vctrl) from=10.5n to=30.5n
+meas tran swing pp v(outp) from=10.5n to=30.5n
+meas tran idd_spur avg i(vdd) from=10.5n to=30.5n
 if swing < 0.2
   echo "pump bench: the oscillator is not running in the spur run"
   set pumpok = 0
@@ -97,11 +141,11 @@ set vminus_s = "$&vminus"
 let pcpb = -idd_spur*vdd_v*1e3
 set pcpb_s = "$&pcpb"
 
-* fundamental of vctrl at fref over whole cycles, after a straight-line fit is taken out
+* fundamental at fref after a straight-line fit is taken out
 linearize v(vctrl)
 let tt = time
 let x = v(vctrl)
-let w = (tt ge 40n) and (tt lt 90n)
+let w = (tt ge 10.5n) and (tt lt 30.5n)
 let nw = mean(w)
 let mt = mean(w*tt)/nw
 let mx = mean(w*x)/nw
@@ -114,12 +158,13 @@ let amp = sqrt(cc*cc + ss*ss)
 set amp_s = "$&amp"
 set slope_s = "$&slope"
 
-* Kvco from two short oscillator runs 25 mV either side of the lock voltage, pump off
-alter ven dc=0
+* Kvco at the lock voltage
+* Two short oscillator runs 25 mV either side, pump off.
+alter @ven[pwl] = [ 0 0 1 0 ]
 alter rforce resistance=1
 alter @vforce[pwl] = [ 0 $vplus_s 1 $vplus_s ]
 save v(outp) v(outn)
-tran 3p 10n 0 3p
+tran 3p 8.5n 0 3p
 let ta = -1
 let tb = -1
 meas tran ta when v(outp)=v(outn) rise=20
@@ -133,7 +178,7 @@ else
 end
 set fplus_s = "$&fplus"
 alter @vforce[pwl] = [ 0 $vminus_s 1 $vminus_s ]
-tran 3p 10n 0 3p
+tran 3p 8.5n 0 3p
 let ta = -1
 let tb = -1
 meas tran ta when v(outp)=v(outn) rise=20
@@ -147,14 +192,15 @@ else
 end
 set fminus_s = "$&fminus"
 
-* vctrl capacitance: 20 fC into the free node, clocks stopped, read back before R lets it into C1
+* vctrl capacitance
+* 20 fC into the free node with the clocks stopped, read back before R lets it into C1.
 alter rforce resistance=1e12
 alter @vrefs[pulse] = [ 0 0 1e-9 30e-12 30e-12 1e-6 2e-6 ]
 alter @vdivs[pulse] = [ 0 0 1e-9 30e-12 30e-12 1e-6 2e-6 ]
 alter @vpre[pwl] = [ 0 $vdd_s 4e-9 $vdd_s 4.1e-9 0 ]
 alter @istep[pulse] = [ 0 200e-6 6e-9 10e-12 10e-12 90e-12 1 ]
 save v(vctrl)
-tran 3p 9n 0 3p
+tran 3p 8.3n 0 3p
 let m0 = -1
 let m1 = -1
 let m2 = -1
@@ -171,21 +217,22 @@ else
 end
 set cvctrl_s = "$&cvctrl"
 
-* reference edge to pump current: div 1 ns late, vctrl held at vmid, oscillator off
+* reference edge to pump current
+* div 1 ns late, vctrl held at vmid, oscillator off.
 alter @istep[pulse] = [ 0 0 1 10e-12 10e-12 90e-12 1 ]
 alter @vpre[pwl] = [ 0 0 1 0 ]
 alter vddo dc=0
-alter ven dc=$vdd_s
+alter @ven[pwl] = [ 0 $vdd_s 1 $vdd_s ]
 alter rforce resistance=1
 alter @vforce[pwl] = [ 0 $vmid_s 1 $vmid_s ]
-alter @vrefs[pulse] = [ 0 $vdd_s 5e-9 30e-12 30e-12 2.47e-9 5e-9 ]
-alter @vdivs[pulse] = [ 0 $vdd_s 6e-9 30e-12 30e-12 2.47e-9 5e-9 ]
+alter @vrefs[pulse] = [ 0 $vdd_s 1e-9 30e-12 30e-12 2.47e-9 5e-9 ]
+alter @vdivs[pulse] = [ 0 $vdd_s 2e-9 30e-12 30e-12 2.47e-9 5e-9 ]
 save v(ref) i(vpump)
-tran 3p 14n 0 3p
+tran 5p 8n 0 5p
 let tref_edge = -1
 let tpump = -1
-meas tran tref_edge when v(ref)=$vmid_s rise=1 td=9n
-meas tran tpump when i(vpump)=200e-6 rise=1 td=9n
+meas tran tref_edge when v(ref)=$vmid_s rise=1 td=4n
+meas tran tpump when i(vpump)=200e-6 rise=1 td=4n
 let dly = 0
 if tref_edge > 0 and tpump > tref_edge
   let dly = (tpump - tref_edge)*1e9
@@ -195,41 +242,31 @@ else
 end
 set dly_s = "$&dly"
 
-* static currents at 0.3 V, vmid and vdd - 0.3 V; both clocks clear the pfd at 1 ns, then one keeps pumping.
-* The idle side drags the dummy node to a rail, which upsets the shared bias for about 20 ns, so the first step dwells longer.
-alter @vforce[pwl] = [ 0 $vlo_s 30e-9 $vlo_s 30.5e-9 $vmid_s 45e-9 $vmid_s 45.5e-9 $vhi_s 60e-9 $vhi_s ]
-alter @vrefs[pulse] = [ 0 $vdd_s 1e-9 30e-12 30e-12 0.97e-9 2e-9 ]
-alter @vdivs[pulse] = [ 0 $vdd_s 1e-9 30e-12 30e-12 0.5e-6 1e-6 ]
+* turn-on
+* en rises 1 ns before a reference edge whose div edge is held back 1 ns. The same
+* pulse four cycles later, after aligned cycles, is the steady charge.
+alter @ven[pwl] = [ 0 0 5e-9 0 5.05e-9 $vdd_s ]
+alter @vdivs[pulse] = [ 0 $vdd_s 1e-9 30e-12 30e-12 2.47e-9 5e-9 ]
+let vlow = -vdd_v
+set vlow_s = "$&vlow"
+alter @vdivhold[pwl] = [ 0 0 6e-9 0 6.03e-9 $vlow_s 6.97e-9 $vlow_s 7e-9 0 26e-9 0 26.03e-9 $vlow_s 26.97e-9 $vlow_s 27e-9 0 ]
 save i(vpump)
-tran 10p 60n 0 20p
-let iup_lo = 0
-let iup_mid = 0
-let iup_hi = 0
-meas tran iup_lo avg i(vpump) from=28n to=30n
-meas tran iup_mid avg i(vpump) from=43n to=45n
-meas tran iup_hi avg i(vpump) from=58n to=60n
-let u0 = 1e6*iup_lo
-let u1 = 1e6*iup_mid
-let u2 = 1e6*iup_hi
-set u0_s = "$&u0"
-set u1_s = "$&u1"
-set u2_s = "$&u2"
-alter @vrefs[pulse] = [ 0 $vdd_s 1e-9 30e-12 30e-12 0.5e-6 1e-6 ]
-alter @vdivs[pulse] = [ 0 $vdd_s 1e-9 30e-12 30e-12 0.97e-9 2e-9 ]
-tran 10p 60n 0 20p
-let idn_lo = 0
-let idn_mid = 0
-let idn_hi = 0
-meas tran idn_lo avg i(vpump) from=28n to=30n
-meas tran idn_mid avg i(vpump) from=43n to=45n
-meas tran idn_hi avg i(vpump) from=58n to=60n
-let d0 = -1e6*idn_lo
-let d1 = -1e6*idn_mid
-let d2 = -1e6*idn_hi
-if $u0_s < 100 or $u1_s < 100 or $u2_s < 100 or d0 < 100 or d1 < 100 or d2 < 100
-  echo "pump bench: static pump currents missing or far below 400 uA"
+tran 10p 30.5n 0 10p
+let qfirst = 0
+let qsteady = 0
+meas tran qfirst integ i(vpump) from=5.5n to=10.5n
+meas tran qsteady integ i(vpump) from=25.5n to=30.5n
+let first_pct = 0
+if qsteady > 100e-15
+  let first_pct = 100*qfirst/qsteady
+else
+  echo "pump bench: no steady pulse charge in the turn-on run"
   set pumpok = 0
 end
+set first_s = "$&first_pct"
+
+* CPU time of this ngspice process, from /proc through the shell's parent
+shell python3 -c "import os; f = open('/proc/%d/stat' % os.getppid()).read().rsplit(')', 1)[1].split(); s = open('/proc/%s/stat' % f[1]).read(); assert 'ngspice' in s.split(')')[0], 'no ngspice process'; t = s.rsplit(')', 1)[1].split(); print('pump_cpu_s', chr(61), round((int(t[11]) + int(t[12]))/os.sysconf('SC_CLK_TCK'), 1))"
 
 * figures
 if $pumpok = 0
@@ -246,8 +283,8 @@ echo "vctrl_cap_pf = $&cpf"
 echo "ref_to_pump_ns = $dly_s"
 echo "* kvco_mhz_per_v = $&kmhz at vctrl $vlock_s V"
 echo "* vctrl_fundamental_uv = $&ampuv, drift taken out $slope_s V/s"
-echo "* icp_up_ua = $u0_s $u1_s $u2_s at vctrl $vlo_s $vmid_s $vhi_s V"
-echo "* icp_dn_ua = $&d0 $&d1 $&d2 at vctrl $vlo_s $vmid_s $vhi_s V"
+echo "* static_offset_ps = $offset_s (div late), net charge $q0_s fC a cycle aligned and $qres_s fC at the estimate"
+echo "* first_pulse_pct = $first_s of the steady charge, 1 ns after en rises"
 echo "* cp_bias_mw = $pcpb_s in the spur run"
 .endc
 .end

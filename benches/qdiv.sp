@@ -4,18 +4,21 @@
 vdd vdd 0 {vdd}
 vdd_load vdd_load 0 {vdd}
 
-* Stand-in for the bias cell's vbn: the same 10u/0.5u diode at the pump current
-ibias vdd vbn 400u
+* Stand-in for the bias cell's vbn: 100 uA into the same 10u/0.5u diode
+ibias vdd vbn 100u
 xmbias vbn vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=0.68u ps=21.36u
 
 * tank drive
-* A 50 ohm differential sine with the tank's common mode and swing stands in for the
-* oscillator, with the coil's end capacitance on each node. To run from the vco cell,
-* delete the six lines below and add the oscillator with its coil and control sources:
+* A 50 ohm differential sine stands in for the oscillator so that the frequency can be set.
+* It copies the vco cell's own tank at band 16 and vctrl = vdd/2, 0.52 V common mode and
+* 0.42 V peak per side, the smallest of the three corners (ss_hot 0.42, tt 0.46 and
+* ff_cold 0.47 V, from short hand runs of build/vco.sp with the coil). The coil's end
+* capacitance is on each node. To run from the vco cell, delete the six lines below and
+* add the oscillator with its coil and control sources:
 *   .include spice/coil.sp
 *   xvco vdd 0 clkp clkn vctrl vvar band0 band1 band2 band3 band4 vbp vco
 *   xcoil clkp clkn coil
-.param fosc=6.4g vcm=0.7 vswing=0.4
+.param fosc=6.4g vcm=0.52 vswing=0.42
 vtankp srcp 0 sin({vcm} {vswing} {fosc})
 vtankn srcn 0 sin({vcm} {-vswing} {fosc})
 rtankp srcp clkp 50

@@ -30,6 +30,8 @@ def read_run(folder, freq, vdd):
     tank = data["v(clkp)"]
     tank_rises = measure.crossings(t, tank, float(np.mean(tank[t >= start])))
     tank_rises = tank_rises[tank_rises >= start]
+    if tank_rises.size < 17:
+        raise measure.MeasureError(f"{freq}: {tank_rises.size} tank edges after settling")
     f_tank = (tank_rises.size - 1) / (tank_rises[-1] - tank_rises[0])
     f_out = {}
     for phase in PHASES:
@@ -37,8 +39,8 @@ def read_run(folder, freq, vdd):
         if rises.size < 9:
             raise measure.MeasureError(f"{freq}: {rises.size} {phase} edges after settling")
         f_out[phase] = (rises.size - 1) / (rises[-1] - rises[0])
-    ratio = {phase: f_tank / f for phase, f in f_out.items()}
-    if any(abs(r - 2.0) > 1e-3 for r in ratio.values()):
+    ratio = {phase: f_tank / value for phase, value in f_out.items()}
+    if any(abs(value - 2.0) > 1e-3 for value in ratio.values()):
         raise measure.MeasureError(f"{freq}: divide ratio {ratio}, not 2")
 
     spacing = measure.spacings_deg(edges, start, stop)
@@ -62,7 +64,7 @@ def cpu_seconds(folder):
     found = re.findall(r"Total analysis time \(seconds\) = *([0-9.eE+-]+)", text)
     if len(found) != len(FREQUENCIES):
         raise measure.MeasureError(f"{log} reports {len(found)} transients, {len(FREQUENCIES)} expected")
-    return sum(float(x) for x in found)
+    return sum(float(value) for value in found)
 
 
 def main():
@@ -76,15 +78,15 @@ def main():
         print(f"qdiv bench failed: {error}", file=sys.stderr)
         return 1
 
-    for freq, r in results.items():
-        print(f"* {float(freq) / 1e9:.2f} GHz: settled at {r['start'] * 1e9:.2f} ns, "
-              f"tank {r['f_tank'] / 1e9:.4f} GHz, ratio {r['ratio']:.5f}, "
-              f"spacings {' '.join(f'{s:.2f}' for s in r['spacing'])} deg, "
-              f"quad {r['quad']:.3f} deg, duty {' '.join(f'{d:.2f}' for d in r['duty'])} %, "
-              f"power {r['power_mw']:.2f} mW")
-    print(f"quad_untrimmed_deg = {max(r['quad'] for r in results.values()):.4f}")
-    print(f"duty_min_pct = {min(min(r['duty']) for r in results.values()):.3f}")
-    print(f"duty_max_pct = {max(max(r['duty']) for r in results.values()):.3f}")
+    for freq, result in results.items():
+        print(f"* {float(freq) / 1e9:.2f} GHz: settled at {result['start'] * 1e9:.2f} ns, "
+              f"tank {result['f_tank'] / 1e9:.4f} GHz, ratio {result['ratio']:.5f}, "
+              f"spacings {' '.join(f'{value:.2f}' for value in result['spacing'])} deg, "
+              f"quad {result['quad']:.3f} deg, duty {' '.join(f'{value:.2f}' for value in result['duty'])} %, "
+              f"power {result['power_mw']:.2f} mW")
+    print(f"quad_untrimmed_deg = {max(result['quad'] for result in results.values()):.4f}")
+    print(f"duty_min_pct = {min(min(result['duty']) for result in results.values()):.3f}")
+    print(f"duty_max_pct = {max(max(result['duty']) for result in results.values()):.3f}")
     print(f"qdiv_power_mw = {results['6.4e9']['power_mw']:.3f}")
     try:
         print(f"qdiv_cpu_s = {cpu_seconds(folder):.1f}")

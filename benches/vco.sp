@@ -58,7 +58,8 @@ echo "* supply $supply V, vvar $&v(vvar) V, vctrl window $vlow to $vhigh V"
 destroy all
 
 * frequency over 20 cycles after 3 ns of start-up
-* The sentinels stay negative when a measure fails, and a failed run is never printed.
+* The sentinels stay negative when a measure fails. A run also fails below 0.3 V of
+* differential swing, because a dead tank still rings at its own frequency after the kick.
 set failures = 0
 set flow = ( )
 set fhigh = ( )
@@ -85,13 +86,15 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     else
       alter vtune dc = $vhigh
     end
-    tran 3p 6.7n 0 3p
+    tran 3p 6.9n 0 3p
     let diff = v(outp) - v(outn)
     let tstart = -1
     let tstop = -1
     meas tran tstart when diff=0 rise=1 td=3n
     meas tran tstop when diff=0 rise=21 td=3n
-    if tstart > 0 and tstop > tstart
+    let swing = -1
+    meas tran swing pp diff from=3n to=6.9n
+    if tstart > 0 and tstop > tstart and swing > 0.3
       let f = 20/(tstop - tstart)/1e9
     else
       let f = -1
@@ -176,13 +179,15 @@ foreach code $kvcobands
     foreach step -0.025 0.025
       let vc = $vmidpoint + $offset + $step
       alter vtune dc = $&vc
-      tran 3p 6.7n 0 3p
+      tran 3p 6.9n 0 3p
       let diff = v(outp) - v(outn)
       let tstart = -1
       let tstop = -1
       meas tran tstart when diff=0 rise=1 td=3n
       meas tran tstop when diff=0 rise=21 td=3n
-      if tstart > 0 and tstop > tstart
+      let swing = -1
+      meas tran swing pp diff from=3n to=6.9n
+      if tstart > 0 and tstop > tstart and swing > 0.3
         let f = 20/(tstop - tstart)/1e9
       else
         let f = -1
@@ -192,12 +197,12 @@ foreach code $kvcobands
       if $offset eq 0 and $step eq 0.025
         let vdsmeas = -1
         let imeas = 1
-        meas tran vdsmeas avg v(xvco.vtail) from=3n to=6.7n
-        meas tran imeas avg i(vsup) from=3n to=6.7n
+        meas tran vdsmeas avg v(xvco.vtail) from=3n to=6.9n
+        meas tran imeas avg i(vsup) from=3n to=6.9n
         let cmmeas = -1
         let swingmeas = -1
-        meas tran cmmeas avg v(outp) from=3n to=6.7n
-        meas tran swingmeas pp v(outp) from=3n to=6.7n
+        meas tran cmmeas avg v(outp) from=3n to=6.9n
+        meas tran swingmeas pp v(outp) from=3n to=6.9n
         let vdstail = $supply - vdsmeas
         let icore = -imeas*1e3
         set tailvds = "$&vdstail"

@@ -26,7 +26,10 @@ QUIET_CYCLES = 4
 TRANSISTOR_CYCLES = 40
 SETTLING_CYCLES = 160
 LOAD = "200f"
+STEP = "3p"
 DIVIDER_DELAY = 0.5e-9
+# estimate of the varactors' share of the capacitance on vctrl (the pump bench measures the total)
+CVCTRL = 0.1e-12
 
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -99,26 +102,31 @@ def tank_kick(vdd):
 # oscillator fit on the transistor top
 
 def fit_deck(vdd, band, vctrl, stop):
+    """The oscillator with its bias, coil, wire loads and divider load, vctrl from the bench."""
+    bits = "\n".join(f"v_band{k} band{k} 0 {((band >> k) & 1) * vdd}" for k in range(5))
+    trims = " ".join(["0"] * 5 + ["vdd"]) 
     return f"""* cooqclk oscillator fit, band {band}, vctrl {vctrl:.4f}
 {includes()}
 vsup vdd 0 {vdd}
-{control_bits(vdd, band)}
-v_en src_en 0 0
-r_en src_en en 1k
-v_ref src_ref 0 0
-r_ref src_ref ref 100
+{bits}
 v_vctrl src_vctrl 0 {vctrl}
 r_vctrl src_vctrl vctrl 100
+xbias vdd 0 0 icp vbp vbn vmid vvar bias
+v_icp icp_sink 0 0
+r_icp icp icp_sink 1k
+xvco vdd 0 outp outn vctrl vvar band0 band1 band2 band3 band4 vbp vco
+xcoil outp outn coil
+xqdiv vdd 0 outp outn vbn {trims} {trims} {trims} ck_i ck_q ck_ib ck_qb qdiv
+xwvco 0 outp outn vctrl vvar vbp band0 band1 band2 band3 band4 wires_vco
 {OUTPUT_LOADS}
-xtop vdd 0 {TOP_PINS} cooqclk
-{tank_kick(vdd)}
+.ic v(outp)={0.55 * vdd + 0.05:.4f} v(outn)={0.55 * vdd - 0.05:.4f}
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option method=trap
-tran 2p {stop}
-wrdata fit.txt v(xtop.outp) v(xtop.outn)
+tran {STEP} {stop}
+wrdata fit.txt v(outp) v(outn)
 .endc
 .end
 """
@@ -127,7 +135,7 @@ wrdata fit.txt v(xtop.outp) v(xtop.outn)
 def tank_frequency(folder, t_skip):
     wave = measure.read_wrdata(folder / "fit.txt")
     t = wave["time"]
-    diff = wave["v(xtop.outp)"] - wave["v(xtop.outn)"]
+    diff = wave["v(outp)"] - wave["v(outn)"]
     keep = t >= t_skip
     return measure.frequency(t[keep], diff[keep], 0.0)
 
@@ -202,7 +210,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option method=trap
-tran 2p {stop:.6e}
+tran {STEP} {stop:.6e}
 wrdata loop.txt {probes}
 .endc
 .end
@@ -268,31 +276,34 @@ def cycle_log(folder, name, errors):
     (folder / f"{name}_errors.txt").write_text("cycle error_ps\n" + "\n".join(lines) + "\n")
 
 
-def main():
-    folder = run_dir()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+def fit(folder, vdd, corner):
+    """Band from the search, then the lock voltage and gain on that band."""
     target = N * F_REF
     vmid = vdd / 2
-    t_on = QUIET_CYCLES * T_REF
-
-    # oscillator fit
     fitter = Fitter(folder, vdd)
     band = fitter.search(target, vmid)
     vlock, kvco, k2, curve = lock_fit(fitter, band, target, vmid)
     print(f"* {corner}: band {band}, vlock {vlock:.4f} V, kvco {kvco / 1e6:.1f} MHz/V, "
           f"f(vmid-0.1, vmid, vmid+0.1) = {', '.join(f'{f / 1e9:.4f}' for f in curve)} GHz")
     print(f"fit_cpu_s = {fitter.cpu:.1f}")
+    return band, vlock, kvco, k2
 
-    # transistor run: quiet cycles to find the divider phase, then the 40 cycles
+
+def transistor_run(folder, vdd, band, vlock, cycles):
+    """Quiet cycles to find the divider phase, then `cycles` reference cycles with the pump on."""
+    t_on = QUIET_CYCLES * T_REF
     probes = "v(ref) v(div) v(ck_i) v(ck_q) v(ck_ib) v(ck_qb) v(vctrl) v(xtop.outp) v(xtop.outn) i(vsup)"
     ngspice(folder, "phase", transistor_deck(vdd, band, vlock, 0.0, t_on, probes))
     quiet = measure.read_wrdata(folder / "loop.txt")
     delay = start_delay(rising(quiet, "v(div)", vdd), t_on)
 
-    stop = t_on + TRANSISTOR_CYCLES * T_REF + 0.2e-9
-    cpu_transistor = ngspice(folder, "transistor", transistor_deck(vdd, band, vlock, delay, stop, probes))
-    wave = measure.read_wrdata(folder / "loop.txt")
+    stop = t_on + cycles * T_REF + 0.2e-9
+    cpu = ngspice(folder, "transistor", transistor_deck(vdd, band, vlock, delay, stop, probes))
+    return measure.read_wrdata(folder / "loop.txt"), stop, cpu
+
+
+def transistor_figures(folder, vdd, wave, stop):
+    t_on = QUIET_CYCLES * T_REF
     ref = rising(wave, "v(ref)", vdd, t_on - 0.1e-9)
     div = rising(wave, "v(div)", vdd, t_on - T_REF / 2)
     errors = measure.phase_errors(ref, div)
@@ -308,31 +319,82 @@ def main():
     print(f"correction_ratio = {measure.correction_ratio(errors, after=10):.4f}")
     print(f"phase_order_errors = {measure.phase_order_errors(edges)}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"transistor_cpu_s = {cpu_transistor:.1f}")
     print("* transistor run, phase error by cycle (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
 
-    # settling run on the fitted oscillator
-    cvctrl = 0.1e-12
-    f0 = fitter.frequency(band, vmid) + kvco * (vlock - vmid) + k2 * (vlock - vmid) ** 2
-    fitted = (f0, kvco, k2, cvctrl)
+
+def settling_run(folder, vdd, vlock, kvco, k2):
+    t_on = QUIET_CYCLES * T_REF
+    fitted = (N * F_REF, kvco, k2, CVCTRL)
     ngspice(folder, "settle_phase", settling_deck(vdd, fitted, vlock, 0.0, t_on))
     quiet = measure.read_wrdata(folder / "settle.txt")
     delay = start_delay(rising(quiet, "v(div)", vdd), t_on)
+
     stop = t_on + SETTLING_CYCLES * T_REF + 0.2e-9
-    cpu_settling = ngspice(folder, "settling", settling_deck(vdd, fitted, vlock, delay, stop))
+    cpu = ngspice(folder, "settling", settling_deck(vdd, fitted, vlock, delay, stop))
     wave = measure.read_wrdata(folder / "settle.txt")
     ref = rising(wave, "v(ref)", vdd, t_on - 0.1e-9)
     div = rising(wave, "v(div)", vdd, t_on - T_REF / 2)
     errors = measure.phase_errors(ref, div)
     cycle_log(folder, "settling", errors)
     print(f"held_cycles = {measure.held_cycles(errors)}")
-    print(f"settling_cpu_s = {cpu_settling:.1f}")
+    print(f"settling_cpu_s = {cpu:.1f}")
     print("* settling run, phase error by cycle (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+
+
+CORNERS = {
+    "tt": ("tt", "typ", 1.2, 25),
+    "ss_hot": ("ss", "wcs", 1.14, 105),
+    "ff_cold": ("ff", "bcs", 1.26, -40),
+}
+
+
+def own_setup(corner, folder):
+    """Header and cell list for a run outside signoff (the long make target)."""
+    process, passives, vdd, temp = CORNERS[corner]
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    libs = [("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
+            ("cornerRES.lib", f"res_{passives}"), ("cornerCAP.lib", f"cap_{passives}"),
+            ("cornerHBT.lib", f"hbt_{passives}"), ("cornerDIO.lib", f"dio_{process}")]
+    header = [f"* {corner}"] + [f".lib {models / name} {section}" for name, section in libs]
+    header += [f".include {models / 'sg13g2_bondpad.lib'}", f'.include "{cells}"',
+               ".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    netlists = [f'.include "{ROOT / "build" / (cell + ".sp")}"' for cell in
+                ("vco", "qdiv", "tspc_div2", "pfd", "cp", "lpf", "bias")]
+    (folder / "cells.spice").write_text("\n".join(netlists) + "\n")
+    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                      SIGNOFF_VDD=str(vdd), SIGNOFF_CORNER=corner)
+
+
+def main(argv):
+    if argv[:1] == ["--long"]:
+        os.environ["SIGNOFF_DIR"] = str(ROOT / "build" / f"long_{argv[2]}")
+        own_setup(argv[2], run_dir())
+    folder = run_dir()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    band, vlock, kvco, k2 = fit(folder, vdd, corner)
+
+    # the long all-transistor run that decides the settling run's form: make long-run, outside CI
+    if argv[:1] == ["--long"]:
+        cycles = int(argv[1])
+        wave, stop, cpu = transistor_run(folder, vdd, band, vlock, cycles)
+        cycle_log(folder, "long", measure.phase_errors(rising(wave, "v(ref)", vdd, QUIET_CYCLES * T_REF - 0.1e-9),
+                                                       rising(wave, "v(div)", vdd, QUIET_CYCLES * T_REF - T_REF / 2)))
+        print(f"long_run_cycles = {cycles}")
+        print(f"long_run_cpu_s = {cpu:.1f}")
+        return
+
+    wave, stop, cpu = transistor_run(folder, vdd, band, vlock, TRANSISTOR_CYCLES)
+    transistor_figures(folder, vdd, wave, stop)
+    print(f"transistor_cpu_s = {cpu:.1f}")
+    settling_run(folder, vdd, vlock, kvco, k2)
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (BenchError, measure.MeasureError, KeyError, OSError) as fault:
+        main(sys.argv[1:])
+    except (BenchError, measure.MeasureError, KeyError, OSError, ValueError) as fault:
         print(f"loop bench failed: {fault}", file=sys.stderr)
         sys.exit(1)

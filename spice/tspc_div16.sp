@@ -30,10 +30,15 @@ XM11 q held vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28
 xsync vdd vss clk cnt_en en_sync tspc_en_sampler
 xgate gclk_0 clk en_sync vdd vss sg13g2_lgcp_1
 
-* The gate cell alone leaves gclk high for only about a third of the cycle
-* at ss_hot, too short for the first stage to evaluate. The buffer brings
-* the high time back to about 40 %.
-xclk gclk gclk_0 vdd vss sg13g2_buf_2
+* skewed clock buffer
+* The gate cell rises slowly into the first stage and leaves a short high
+* phase, in which the stage cannot finish evaluating at ss_hot. Both inverters
+* favour the rising edge of gclk, which brings the high phase to just over
+* half a cycle. More skew starves the low phase instead.
+XB1 gclk_n gclk_0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XB2 gclk_n gclk_0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XB3 gclk gclk_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+XB4 gclk gclk_n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * ripple chain
 x0 vdd vss gclk s0 s0b tspc_div2

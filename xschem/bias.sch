@@ -107,35 +107,17 @@ C {lab_pin.sym} 2230 0 0 0 {name=l62 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2270 30 2 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2270 0 2 0 {name=l64 sig_type=std_logic lab=vss}
 T {vbn: 100 uA in 10u/0.5u} 2310 10 0 0 0.15 0.15 {}
-C {lvnmos.sym} 2500 0 0 0 {name=MNP w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=0.68u ps=21.36u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 2500 0 0 0 {name=MNP w=28u l=0.5u ng=4 ad=4.76p as=7.14p pd=1.36u ps=16.04u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -30 2 0 {name=l65 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2480 0 0 0 {name=l66 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2520 30 2 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 0 2 0 {name=l68 sig_type=std_logic lab=vss}
-C {lvpmos.sym} 2500 -400 0 0 {name=MPD w=4.8u l=0.4u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 2500 -400 0 0 {name=MPD w=36u l=0.3u ng=4 ad=6.12p as=9.18p pd=1.36u ps=20.04u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -430 2 0 {name=l69 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2480 -400 0 0 {name=l70 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2520 -370 2 0 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2520 -400 2 0 {name=l72 sig_type=std_logic lab=vdd}
-T {vbp: 100 uA in 4.8u/0.4u, 1/25 of the oscillator tail} 2560 -390 0 0 0.15 0.15 {}
-T {vvar sits one varactor midpoint above vmid; replica L matches the varactor} 2710 -560 0 0 0.15 0.15 {}
-C {lvpmos.sym} 2750 -400 0 0 {name=MPR w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2770 -430 2 0 {name=l73 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 2730 -400 0 0 {name=l74 sig_type=std_logic lab=vpg}
-C {lab_pin.sym} 2770 -370 2 0 {name=l75 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2770 -400 2 0 {name=l76 sig_type=std_logic lab=vdd}
-T {6 uA} 2810 -390 0 0 0.15 0.15 {}
-C {lvnmos.sym} 2750 0 0 0 {name=MNR w=3.6u l=0.5u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2770 -30 2 0 {name=l77 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 2730 0 0 0 {name=l78 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 2770 30 2 0 {name=l79 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 2770 0 2 0 {name=l80 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 3000 200 0 0 {name=MNK w=0.625u l=0.5u ng=1 ad=0.2125p as=0.2125p pd=1.93u ps=1.93u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 170 2 0 {name=l81 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 2980 200 0 0 {name=l82 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 3020 230 2 0 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 200 2 0 {name=l84 sig_type=std_logic lab=vss}
-T {takes the replica current back out of vmid} 3060 210 0 0 0.15 0.15 {}
+T {vbp: 280 uA in a 1:10 copy of the oscillator tail} 2560 -390 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 -400 0 0 {name=CV model=cap_cmim w=25.7e-6 l=25.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -430 3 0 {name=l85 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 3000 -370 1 0 {name=l86 sig_type=std_logic lab=vss}
@@ -165,3 +147,40 @@ C {lab_pin.sym} 270 370 2 0 {name=l103 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 230 400 0 0 {name=l104 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 270 430 2 0 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 270 400 2 0 {name=l106 sig_type=std_logic lab=vss}
+T {vvar: a divider of rppd units, the top one shorter to offset the power-down switches, so the varactor midpoint sits near vmid (1.09 V at 1.2 V, tt)} 2710 -560 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2750 -400 0 0 {name=RV0 w=0.5e-6 l=11.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2750 -430 3 0 {name=lv0 sig_type=std_logic lab=dtop}
+C {lab_pin.sym} 2750 -370 1 0 {name=lv1 sig_type=std_logic lab=vvar}
+C {sg13g2_pr/rppd.sym} 2850 -400 0 0 {name=RV1 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2850 -430 3 0 {name=lv2 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 2850 -370 1 0 {name=lv3 sig_type=std_logic lab=vv1}
+C {sg13g2_pr/rppd.sym} 2950 -400 0 0 {name=RV2 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2950 -430 3 0 {name=lv4 sig_type=std_logic lab=vv1}
+C {lab_pin.sym} 2950 -370 1 0 {name=lv5 sig_type=std_logic lab=vv2}
+C {sg13g2_pr/rppd.sym} 3050 -400 0 0 {name=RV3 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3050 -430 3 0 {name=lv6 sig_type=std_logic lab=vv2}
+C {lab_pin.sym} 3050 -370 1 0 {name=lv7 sig_type=std_logic lab=vv3}
+C {sg13g2_pr/rppd.sym} 3150 -400 0 0 {name=RV4 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3150 -430 3 0 {name=lv8 sig_type=std_logic lab=vv3}
+C {lab_pin.sym} 3150 -370 1 0 {name=lv9 sig_type=std_logic lab=vv4}
+C {sg13g2_pr/rppd.sym} 3250 -400 0 0 {name=RV5 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3250 -430 3 0 {name=lv10 sig_type=std_logic lab=vv4}
+C {lab_pin.sym} 3250 -370 1 0 {name=lv11 sig_type=std_logic lab=vv5}
+C {sg13g2_pr/rppd.sym} 3350 -400 0 0 {name=RV6 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3350 -430 3 0 {name=lv12 sig_type=std_logic lab=vv5}
+C {lab_pin.sym} 3350 -370 1 0 {name=lv13 sig_type=std_logic lab=vv6}
+C {sg13g2_pr/rppd.sym} 3450 -400 0 0 {name=RV7 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3450 -430 3 0 {name=lv14 sig_type=std_logic lab=vv6}
+C {lab_pin.sym} 3450 -370 1 0 {name=lv15 sig_type=std_logic lab=vv7}
+C {sg13g2_pr/rppd.sym} 3550 -400 0 0 {name=RV8 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3550 -430 3 0 {name=lv16 sig_type=std_logic lab=vv7}
+C {lab_pin.sym} 3550 -370 1 0 {name=lv17 sig_type=std_logic lab=vv8}
+C {sg13g2_pr/rppd.sym} 3650 -400 0 0 {name=RV9 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3650 -430 3 0 {name=lv18 sig_type=std_logic lab=vv8}
+C {lab_pin.sym} 3650 -370 1 0 {name=lv19 sig_type=std_logic lab=vv9}
+C {sg13g2_pr/rppd.sym} 3750 -400 0 0 {name=RV10 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3750 -430 3 0 {name=lv20 sig_type=std_logic lab=vv9}
+C {lab_pin.sym} 3750 -370 1 0 {name=lv21 sig_type=std_logic lab=vv10}
+C {sg13g2_pr/rppd.sym} 3850 -400 0 0 {name=RV11 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3850 -430 3 0 {name=lv22 sig_type=std_logic lab=vv10}
+C {lab_pin.sym} 3850 -370 1 0 {name=lv23 sig_type=std_logic lab=dbot}

@@ -179,6 +179,7 @@ C {sg13g2_stdcells/sg13g2_nand2_2.sym} 0 1000 0 0 {name=XU1 VDD=vdd VSS=vss pref
 C {lab_pin.sym} -60 980 0 0 {name=l112 sig_type=std_logic lab=up}
 C {lab_pin.sym} -60 1020 0 0 {name=l113 sig_type=std_logic lab=on}
 C {lab_pin.sym} 60 1000 2 0 {name=l114 sig_type=std_logic lab=upa}
+T {x2 gates feed the inv_4 drivers} -60 1040 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_nor2_2.sym} 0 1200 0 0 {name=XU2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -60 1180 0 0 {name=l115 sig_type=std_logic lab=upb}
 C {lab_pin.sym} -60 1220 0 0 {name=l116 sig_type=std_logic lab=off}
@@ -201,6 +202,7 @@ C {sg13g2_stdcells/sg13g2_nand2_2.sym} 750 1000 0 0 {name=XD1 VDD=vdd VSS=vss pr
 C {lab_pin.sym} 690 980 0 0 {name=l126 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 690 1020 0 0 {name=l127 sig_type=std_logic lab=on}
 C {lab_pin.sym} 810 1000 2 0 {name=l128 sig_type=std_logic lab=dna}
+T {x2 to match the up side} 690 1040 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_nor2_2.sym} 750 1200 0 0 {name=XD2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 690 1180 0 0 {name=l129 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 690 1220 0 0 {name=l130 sig_type=std_logic lab=off}

@@ -68,7 +68,7 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 600 0 0 {name=xidle VDD=vdd VSS=vss pref
 C {lab_pin.sym} -60 580 0 0 {name=l42 sig_type=std_logic lab=qu}
 C {lab_pin.sym} -60 620 0 0 {name=l43 sig_type=std_logic lab=qd}
 C {lab_pin.sym} 60 600 2 0 {name=l44 sig_type=std_logic lab=idle}
-C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=R1 w=0.5e-6 l=35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=R1 w=0.5e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 570 0 0 {name=l45 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 200 630 0 0 {name=l46 sig_type=std_logic lab=ramp}
 T {1 ns RC, rppd and MIM track corners} 230 635 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 -530 2 0 {name=l1 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -470 2 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -500 2 0 {name=l4 sig_type=std_logic lab=vdd}
-T {tail 2.5 mA, 1:10 copy of the bias diode. Wide so Vds stays over 0.15 V at ss_hot, L 0.3u for output resistance} 90 -520 0 0 0.15 0.15 {}
+T {tail 2.45 mA at tt, 1:10 copy of the bias diode. Wide so Vds stays over 0.15 V at ss_hot, L 0.3u for output resistance} 90 -520 0 0 0.15 0.15 {}
 C {lvpmos.sym} -150 -350 0 0 {name=MP1 w=256u l=0.13u ng=64 ad=48.64p as=49.84p pd=280.3u ps=288.9u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -130 -380 2 0 {name=l5 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -170 -350 0 0 {name=l6 sig_type=std_logic lab=outn}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 170 -230 2 0 {name=l17 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 130 -200 0 0 {name=l18 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 170 -170 2 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 170 -200 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {with the PMOS pair, gm over 3x the tank loss} 240 -220 0 0 0.15 0.15 {}
+T {sized with the PMOS pair to start on every code at ss_hot} 240 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 500 -450 0 0 {name=CCP model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -480 3 0 {name=l21 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 500 -420 1 0 {name=l22 sig_type=std_logic lab=gatep}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 1300 -420 1 0 {name=l40 sig_type=std_logic lab=outp}
 C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CB0P model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 170 3 0 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -300 230 1 0 {name=l42 sig_type=std_logic lab=bankp0}
-T {bit 0, unit 20 fF per side, about 30 MHz a step} -270 190 0 0 0.15 0.15 {}
+T {bit 0, unit 20 fF per side, 22 to 33 MHz a step at tt} -270 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -300 500 0 0 {name=CB0N model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 470 3 0 {name=l43 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -300 530 1 0 {name=l44 sig_type=std_logic lab=bankn0}

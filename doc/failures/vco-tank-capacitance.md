@@ -4,4 +4,4 @@
 
 **Cause.** The plan's 0.77 pF of differential tank capacitance assumed that the core, bank and load parasitics would make up most of it. In the schematic they came to only about 0.36 pF differential on code 16.
 
-**Fix.** Two fixed cap_cmim across outp/outn, turned opposite ways so that each side carries one bottom plate, now set the bank centre. With the wider core devices that followed, code 16 moved to 6.27 to 6.35 GHz over the vctrl window (bench benches/vco.sp, tt, schematic).
+**Fix.** Two fixed cap_cmim across outp/outn, turned opposite ways so that each side carries one bottom plate, now set the bank centre. With the wider core devices and switches that followed, code 16 covers 6.33 to 6.40 GHz over the vctrl window (benches/vco.sp, tt, schematic).
