@@ -74,10 +74,12 @@ set numdgt=12
 
 * lowest lock frequency, nominal, and above the highest (6.56 GHz); 3 ps is 50 steps at 6.6 GHz
 * rusage time reports the CPU time of each transient, which benches/qdiv_post.py adds up.
+* Each run starts from power-up (uic). With mismatch, the operating point of the two latches
+* at the clock crossing can fail to converge, and the divider starts on its own from zero.
 foreach freq 6.24e9 6.4e9 6.6e9
   alterparam fosc=$freq
   reset
-  tran 3p 15n 0 3p
+  tran 3p 15n 0 3p uic
   rusage time
   let supply_current = -i(vdd)
   wrdata qdiv_$freq v(clkp) v(ck_i) v(ck_q) v(ck_ib) v(ck_qb) supply_current

@@ -27,7 +27,8 @@ TRANSISTOR_CYCLES = 40
 SETTLING_CYCLES = 160
 LOAD = "200f"
 STEP = "3p"
-DIVIDER_DELAY = 0.5e-9
+# ck_i to div through tspc_div16 (hand decks at 3.2 GHz) plus about 0.15 ns of tank to ck_i
+DIVIDER_DELAY = {"tt": 1.05e-9, "ss_hot": 1.41e-9, "ff_cold": 0.82e-9}
 # estimate of the varactors' share of the capacitance on vctrl (the pump bench measures the total)
 CVCTRL = 0.1e-12
 
@@ -217,7 +218,7 @@ wrdata loop.txt {probes}
 """
 
 
-def settling_deck(vdd, band_fit, vlock, ref_delay, stop):
+def settling_deck(vdd, band_fit, vlock, ref_delay, stop, tdiv):
     f0, kvco, k2, cvctrl = band_fit
     t_on = QUIET_CYCLES * T_REF
     return f"""* cooqclk settling run, transistor pump with a fitted oscillator
@@ -234,7 +235,7 @@ xbias vdd 0 pd icp vbp vbn vmid vvar bias
 xpfd vdd 0 ref div up upb dn dnb wide pfd
 xcp vdd 0 up upb dn dnb icp en preset vmid vctrl cp
 xlpf vctrl 0 lpf
-xosc vdd 0 vctrl div osc_fit f0={f0:.6e} v0={vlock:.5f} kvco={kvco:.6e} k2={k2:.6e} cvctrl={cvctrl:.4e} tdiv={DIVIDER_DELAY:.3e}
+xosc vdd 0 vctrl div osc_fit f0={f0:.6e} v0={vlock:.5f} kvco={kvco:.6e} k2={k2:.6e} cvctrl={cvctrl:.4e} tdiv={tdiv:.3e}
 xwpump 0 ref up upb dn dnb wide icp vmid en preset pd wires_pump
 cvbp vbp 0 100f
 cvbn vbn 0 100f
@@ -245,7 +246,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option method=trap
-tran 5p {stop:.6e}
+tran 10p {stop:.6e}
 wrdata settle.txt v(ref) v(div) v(vctrl)
 .endc
 .end
@@ -322,15 +323,15 @@ def transistor_figures(folder, vdd, wave, stop):
     print("* transistor run, phase error by cycle (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
 
 
-def settling_run(folder, vdd, vlock, kvco, k2):
+def settling_run(folder, vdd, vlock, kvco, k2, corner):
     t_on = QUIET_CYCLES * T_REF
     fitted = (N * F_REF, kvco, k2, CVCTRL)
-    ngspice(folder, "settle_phase", settling_deck(vdd, fitted, vlock, 0.0, t_on))
+    ngspice(folder, "settle_phase", settling_deck(vdd, fitted, vlock, 0.0, t_on, DIVIDER_DELAY[corner]))
     quiet = measure.read_wrdata(folder / "settle.txt")
     delay = start_delay(rising(quiet, "v(div)", vdd), t_on)
 
     stop = t_on + SETTLING_CYCLES * T_REF + 0.2e-9
-    cpu = ngspice(folder, "settling", settling_deck(vdd, fitted, vlock, delay, stop))
+    cpu = ngspice(folder, "settling", settling_deck(vdd, fitted, vlock, delay, stop, DIVIDER_DELAY[corner]))
     wave = measure.read_wrdata(folder / "settle.txt")
     ref = rising(wave, "v(ref)", vdd, t_on - 0.1e-9)
     div = rising(wave, "v(div)", vdd, t_on - T_REF / 2)
@@ -389,7 +390,7 @@ def main(argv):
     wave, stop, cpu = transistor_run(folder, vdd, band, vlock, TRANSISTOR_CYCLES)
     transistor_figures(folder, vdd, wave, stop)
     print(f"transistor_cpu_s = {cpu:.1f}")
-    settling_run(folder, vdd, vlock, kvco, k2)
+    settling_run(folder, vdd, vlock, kvco, k2, corner)
 
 
 if __name__ == "__main__":

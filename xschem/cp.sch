@@ -191,13 +191,7 @@ T {56 um PMOS gate} 190 1040 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 250 1200 0 0 {name=XU4 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 210 1200 0 0 {name=l120 sig_type=std_logic lab=upn}
 C {lab_pin.sym} 290 1200 2 0 {name=l121 sig_type=std_logic lab=gup}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 1000 0 0 {name=XU5 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 460 1000 0 0 {name=l122 sig_type=std_logic lab=gupd}
-C {lab_pin.sym} 540 1000 2 0 {name=l123 sig_type=std_logic lab=gup}
-T {cross pair aligns the two edges} 440 1040 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 1200 0 0 {name=XU6 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 460 1200 0 0 {name=l124 sig_type=std_logic lab=gup}
-C {lab_pin.sym} 540 1200 2 0 {name=l125 sig_type=std_logic lab=gupd}
+T {no cross pair on the switch gates: it held each crossing at vdd/2, where both switches of a pair are off} 440 1100 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} 750 1000 0 0 {name=XD1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 690 980 0 0 {name=l126 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 690 1020 0 0 {name=l127 sig_type=std_logic lab=on}
@@ -214,13 +208,6 @@ T {20 um NMOS gate} 940 1040 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 1000 1200 0 0 {name=XD4 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 960 1200 0 0 {name=l134 sig_type=std_logic lab=dnn}
 C {lab_pin.sym} 1040 1200 2 0 {name=l135 sig_type=std_logic lab=gdnd}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1250 1000 0 0 {name=XD5 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1210 1000 0 0 {name=l136 sig_type=std_logic lab=gdn}
-C {lab_pin.sym} 1290 1000 2 0 {name=l137 sig_type=std_logic lab=gdnd}
-T {cross pair aligns the two edges} 1190 1040 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1250 1200 0 0 {name=XD6 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1210 1200 0 0 {name=l138 sig_type=std_logic lab=gdnd}
-C {lab_pin.sym} 1290 1200 2 0 {name=l139 sig_type=std_logic lab=gdn}
 T {preset gate, about 300 Ohm} 1460 460 0 0 0.15 0.15 {}
 C {lvnmos.sym} 1500 600 0 0 {name=MN10 w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=9.36u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 2 0 {name=l140 sig_type=std_logic lab=vctrl}

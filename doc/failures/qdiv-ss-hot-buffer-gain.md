@@ -4,6 +4,6 @@
 
 **Cause.** Two things add up. The PMOS loads of each latch cannot carry the 1 mA that the tail mirror asks for, so the tail sits in triode (20 to 70 mV at ss_hot, 40 to 100 mV at tt) and the latch current and swing are set by the loads, which are weakest at ss_hot. The self-biased inverter sits at its trip point, where its gain-bandwidth at ss_hot is only a little above the 3.2 GHz output rate.
 
-**Fix.** The latch was rebuilt without a tail (see qdiv-tail-headroom.md). With 3 um clocked loads beside 1u x 5u rppd loads, the master output swings 0.44 to 1.05 V at ss_hot and the latches draw 1.4 mW there. The first two buffer stages are now the same size (4 um NMOS, 8.8 um PMOS), so the second one adds gain instead of a fan-out of 3, and the first stage output spans 0.15 to 1.04 V at ss_hot. The outputs switch rail to rail at every corner. The duty cycle moves with the corner (about 48 % at ss_hot and 52.9 % at tt), and the last stage's P/N ratio of 1.8 was chosen to centre that spread.
+**Fix.** The latch was rebuilt without a tail (see qdiv-tail-headroom.md). With 1 um clocked loads beside 1u x 5u rppd loads, the master output swings 0.46 to 1.04 V at ss_hot and the latches draw 1.3 mW there. The buffer front end was resized so that no stage drives more than a fan-out of about 3, and the third stage is AC-coupled and self-biased like the first (qdiv-duty-over-corners.md). The outputs switch rail to rail at every corner.
 
 **Run.** qdiv testbench at ss_hot (schematic), and single-frequency probe runs of the same deck at 6.4 GHz with latch and buffer nodes saved, before and after the fix.
