@@ -261,15 +261,21 @@ def rising(wave, name, vdd, after=0.0):
     return edges[edges > after]
 
 
-def start_delay(div_edges, t_on):
-    """Reference delay that puts the first enabled reference edge START_ERROR ahead of the divider."""
+def start_delay(quiet, vdd, t_on):
+    """Reference delay that puts the first enabled reference edge START_ERROR ahead of the divider.
+
+    The quiet run has the reference source undelayed, so its first crossing gives the
+    source's own lag (half its edge and the source resistance) to take off.
+    """
+    div_edges = rising(quiet, "v(div)", vdd)
     if len(div_edges) < 2:
         raise BenchError("the divider gave fewer than two edges before the pump was enabled")
+    lag = rising(quiet, "v(ref)", vdd)[0] % T_REF
     period = div_edges[-1] - div_edges[-2]
     target = div_edges[-1]
     while target < t_on:
         target += period
-    return (target - START_ERROR) % T_REF
+    return (target - START_ERROR - lag) % T_REF
 
 
 def cycle_log(folder, name, errors):
@@ -296,7 +302,7 @@ def transistor_run(folder, vdd, band, vlock, cycles):
     probes = "v(ref) v(div) v(ck_i) v(ck_q) v(ck_ib) v(ck_qb) v(vctrl) v(xtop.outp) v(xtop.outn) i(vsup)"
     ngspice(folder, "phase", transistor_deck(vdd, band, vlock, 0.0, t_on, probes))
     quiet = measure.read_wrdata(folder / "loop.txt")
-    delay = start_delay(rising(quiet, "v(div)", vdd), t_on)
+    delay = start_delay(quiet, vdd, t_on)
 
     stop = t_on + cycles * T_REF + 0.2e-9
     cpu = ngspice(folder, "transistor", transistor_deck(vdd, band, vlock, delay, stop, probes))
@@ -328,7 +334,7 @@ def settling_run(folder, vdd, vlock, kvco, k2, corner):
     fitted = (N * F_REF, kvco, k2, CVCTRL)
     ngspice(folder, "settle_phase", settling_deck(vdd, fitted, vlock, 0.0, t_on, DIVIDER_DELAY[corner]))
     quiet = measure.read_wrdata(folder / "settle.txt")
-    delay = start_delay(rising(quiet, "v(div)", vdd), t_on)
+    delay = start_delay(quiet, vdd, t_on)
 
     stop = t_on + SETTLING_CYCLES * T_REF + 0.2e-9
     cpu = ngspice(folder, "settling", settling_deck(vdd, fitted, vlock, delay, stop, DIVIDER_DELAY[corner]))

@@ -104,54 +104,55 @@ C {lab_pin.sym} 1480 0 0 0 {name=l58 sig_type=std_logic lab=gdnd}
 C {lab_pin.sym} 1520 30 2 0 {name=l59 sig_type=std_logic lab=nout}
 C {lab_pin.sym} 1520 0 2 0 {name=l60 sig_type=std_logic lab=vss}
 T {unity-gain buffer holding dum at vctrl; NMOS and PMOS pairs in parallel} 1710 -760 0 0 0.15 0.15 {}
-C {lvpmos.sym} 1750 -600 0 0 {name=MP11 w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_pmos spiceprefix=X}
+T {100 uA and L = 1 um per pair: each mV between dum and vctrl moves the static offset by about 0.5 ps} 1710 -730 0 0 0.15 0.15 {}
+C {lvpmos.sym} 1750 -600 0 0 {name=MP11 w=32u l=1u ng=8 ad=5.44p as=6.8p pd=2.72u ps=11.4u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 -630 2 0 {name=l61 sig_type=std_logic lab=na}
 C {lab_pin.sym} 1730 -600 0 0 {name=l62 sig_type=std_logic lab=na}
 C {lab_pin.sym} 1770 -570 2 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1770 -600 2 0 {name=l64 sig_type=std_logic lab=vdd}
-C {lvpmos.sym} 2000 -600 0 0 {name=MP12 w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 2000 -600 0 0 {name=MP12 w=32u l=1u ng=8 ad=5.44p as=6.8p pd=2.72u ps=11.4u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -630 2 0 {name=l65 sig_type=std_logic lab=dum}
 C {lab_pin.sym} 1980 -600 0 0 {name=l66 sig_type=std_logic lab=na}
 C {lab_pin.sym} 2020 -570 2 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 -600 2 0 {name=l68 sig_type=std_logic lab=vdd}
-C {lvnmos.sym} 1750 -400 0 0 {name=MN12 w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 1750 -400 0 0 {name=MN12 w=32u l=1u ng=8 ad=5.44p as=6.8p pd=2.72u ps=11.4u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 -430 2 0 {name=l69 sig_type=std_logic lab=na}
 C {lab_pin.sym} 1730 -400 0 0 {name=l70 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1770 -370 2 0 {name=l71 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1770 -400 2 0 {name=l72 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 2000 -400 0 0 {name=MN13 w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 2000 -400 0 0 {name=MN13 w=32u l=1u ng=8 ad=5.44p as=6.8p pd=2.72u ps=11.4u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -430 2 0 {name=l73 sig_type=std_logic lab=dum}
 C {lab_pin.sym} 1980 -400 0 0 {name=l74 sig_type=std_logic lab=dum}
 C {lab_pin.sym} 2020 -370 2 0 {name=l75 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 2020 -400 2 0 {name=l76 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 1750 -200 0 0 {name=MN11 w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 1750 -200 0 0 {name=MN11 w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=1.36u ps=10.04u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 -230 2 0 {name=l77 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1730 -200 0 0 {name=l78 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1770 -170 2 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1770 -200 2 0 {name=l80 sig_type=std_logic lab=vss}
-T {25 uA} 1810 -190 0 0 0.15 0.15 {}
-C {lvpmos.sym} 2250 -200 0 0 {name=MP13 w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u model=sg13_lv_pmos spiceprefix=X}
+T {100 uA} 1810 -190 0 0 0.15 0.15 {}
+C {lvpmos.sym} 2250 -200 0 0 {name=MP13 w=40u l=0.5u ng=4 ad=6.8p as=10.2p pd=1.36u ps=22.04u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2270 -230 2 0 {name=l81 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 2230 -200 0 0 {name=l82 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2270 -170 2 0 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2270 -200 2 0 {name=l84 sig_type=std_logic lab=vdd}
-T {25 uA} 2310 -190 0 0 0.15 0.15 {}
-C {lvpmos.sym} 2250 0 0 0 {name=MP14 w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=0.68u ps=17.36u model=sg13_lv_pmos spiceprefix=X}
+T {100 uA} 2310 -190 0 0 0.15 0.15 {}
+C {lvpmos.sym} 2250 0 0 0 {name=MP14 w=64u l=1u ng=16 ad=10.88p as=12.24p pd=5.44u ps=14.12u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2270 -30 2 0 {name=l85 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 2230 0 0 0 {name=l86 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2270 30 2 0 {name=l87 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 2270 0 2 0 {name=l88 sig_type=std_logic lab=vdd}
-C {lvpmos.sym} 2500 0 0 0 {name=MP15 w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=0.68u ps=17.36u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 2500 0 0 0 {name=MP15 w=64u l=1u ng=16 ad=10.88p as=12.24p pd=5.44u ps=14.12u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -30 2 0 {name=l89 sig_type=std_logic lab=dum}
 C {lab_pin.sym} 2480 0 0 0 {name=l90 sig_type=std_logic lab=dum}
 C {lab_pin.sym} 2520 30 2 0 {name=l91 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 2520 0 2 0 {name=l92 sig_type=std_logic lab=vdd}
-C {lvnmos.sym} 2250 200 0 0 {name=MN14 w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 2250 200 0 0 {name=MN14 w=16u l=1u ng=8 ad=2.72p as=3.4p pd=2.72u ps=7.4u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2270 170 2 0 {name=l93 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 2230 200 0 0 {name=l94 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 2270 230 2 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2270 200 2 0 {name=l96 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 2500 200 0 0 {name=MN15 w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 2500 200 0 0 {name=MN15 w=16u l=1u ng=8 ad=2.72p as=3.4p pd=2.72u ps=7.4u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 170 2 0 {name=l97 sig_type=std_logic lab=dum}
 C {lab_pin.sym} 2480 200 0 0 {name=l98 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 2520 230 2 0 {name=l99 sig_type=std_logic lab=vss}

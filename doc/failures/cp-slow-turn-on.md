@@ -4,7 +4,7 @@
 
 **Cause.** The off state pulled nbias to vss and pbias to vdd. On enable, the large mirror gates had to recharge from the 100 uA reference through 1.4 kOhm, the NMOS side faster than the PMOS side.
 
-**Fix.** The mirrors now stay biased whatever en and preset do. Each switch gate is driven by a NAND2 or NOR2 with the enable, then an inverter, with a cross-coupled inverter pair to line up the edges of each pair (as in the pfd's outputs). With en low or preset high both switch pairs sit on the dummy side, so up and down currents cancel in the dummy node and vctrl is left to the preset gate. The gating adds about two gate delays between the pfd and the switches.
+**Fix.** The mirrors now stay biased whatever en and preset do. Each switch gate is driven by a NAND2 or NOR2 with the enable, then an inverter. A cross-coupled inverter pair on each switch pair was later removed because it added to the static offset (see loop-static-offset.md). With en low or preset high both switch pairs sit on the dummy side, so up and down currents cancel in the dummy node and vctrl is left to the preset gate. The gating adds about two gate delays between the pfd and the switches.
 
 **Run.** Hand runs of pfd, cp and bias with vctrl held at vdd/2, an up or down pulse 1 ns after en rises (or preset falls), compared with the same pulse 30 ns later (schematic). First pulse against settled charge:
 
