@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.sp)
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists check test signoff lock long-run clean
+.PHONY: all netlists check test signoff lock long-run plots clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -36,6 +36,12 @@ check: netlists test signoff
 lock: netlists
 	signoff sim signoff/cooqclk.toml loop --corner tt
 	$(PYTHON) -m cooqclk.plots lock build/signoff/cooqclk.sim.loop/spec/loop/tt doc/plots/lock.png
+
+# datasheet plots from the last whole signoff run
+RUNS := build/signoff/cooqclk/spec
+plots:
+	$(PYTHON) -m cooqclk.plots lock $(RUNS)/loop/tt doc/plots/lock.png
+	$(PYTHON) -m cooqclk.plots tuning $(RUNS)/vco/tt/run.log $(RUNS)/vco/ss_hot/run.log $(RUNS)/vco/ff_cold/run.log doc/plots/tuning.png
 
 # 150 cycles all on transistors at ss_hot, for its CPU time (hours; outside CI)
 long-run: netlists

@@ -32,6 +32,9 @@ DIVIDER_DELAY = {"tt": 1.05e-9, "ss_hot": 1.41e-9, "ff_cold": 0.82e-9}
 # estimate of the varactors' share of the capacitance on vctrl (the pump bench measures the total)
 CVCTRL = 0.1e-12
 
+# Every deck puts 1 Gohm from each node to ground (option rshunt): without it the operating
+# point of the whole top fails at ss_hot, because the divider latches and the bias have
+# more than one solution. It leaks 0.6 nA from vctrl, far below the pump's 400 uA.
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -126,6 +129,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option method=trap
+option rshunt=1e9
 tran {STEP} {stop}
 wrdata fit.txt v(outp) v(outn)
 .endc
@@ -211,6 +215,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option method=trap
+option rshunt=1e9
 tran {STEP} {stop:.6e}
 wrdata loop.txt {probes}
 .endc
@@ -246,6 +251,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option method=trap
+option rshunt=1e9
 tran 10p {stop:.6e}
 wrdata settle.txt v(ref) v(div) v(vctrl)
 .endc

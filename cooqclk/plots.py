@@ -56,7 +56,44 @@ def lock(folder, out):
     figure.savefig(out, dpi=90)
 
 
+def read_bands(log):
+    """The band table that the vco bench prints as comment lines."""
+    rows = []
+    table = False
+    for line in Path(log).read_text().splitlines():
+        if line.startswith("* code  f at vctrl low"):
+            table = True
+            continue
+        fields = line.split()
+        if table and len(fields) == 4 and fields[0] == "*":
+            rows.append((int(fields[1]), float(fields[2]), float(fields[3])))
+        elif table:
+            table = False
+    if len(rows) != 32:
+        raise measure.MeasureError(f"{log}: {len(rows)} band rows, 32 expected")
+    return np.array(rows)
+
+
+def tuning(logs, out):
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for offset, (corner, log) in enumerate(logs):
+        bands = read_bands(log)
+        codes = bands[:, 0] + 0.25 * (offset - 1)
+        axis.vlines(codes, bands[:, 1], bands[:, 2], lw=2.5, color=f"C{offset}", label=corner)
+    axis.axhspan(6.24, 6.56, color="0.9", zorder=0)
+    axis.set_xlabel("band code")
+    axis.set_ylabel("frequency over vctrl 0.3 V to vdd - 0.3 V (GHz)")
+    axis.legend(fontsize=8)
+    figure.suptitle("cooqclk oscillator bands (schematic, vco bench)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] != "lock":
-        sys.exit("usage: python3 -m cooqclk.plots lock RUN_FOLDER OUT.png")
-    lock(sys.argv[2], sys.argv[3])
+    if len(sys.argv) == 4 and sys.argv[1] == "lock":
+        lock(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) >= 4 and sys.argv[1] == "tuning":
+        tuning([(Path(log).parent.name, log) for log in sys.argv[2:-1]], sys.argv[-1])
+    else:
+        sys.exit("usage: python3 -m cooqclk.plots lock RUN_FOLDER OUT.png\n"
+                 "       python3 -m cooqclk.plots tuning VCO_RUN_LOG... OUT.png")

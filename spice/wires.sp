@@ -1,5 +1,5 @@
 * cooqclk estimated wire loads, one subcircuit a block
-* Capacitance to vss only, from route lengths guessed on the floorplan and about
+* Capacitance to vss only, from estimated route lengths (no floorplan yet) and about
 * 0.2 fF/um for Metal3-Metal5 over substrate. A drawn block drops its entry.
 
 * tank: short, wide Metal5 from the coil to the core and the divider
