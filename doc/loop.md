@@ -45,7 +45,7 @@ correction, the phase order and the power on transistors alone.
 |---|---|---|---|---|
 | transistor run | tt | 40 (+4 quiet) | 1601 s | loop bench, schematic |
 | settling run (5 ps step) | tt | 160 (+4 quiet) | 1094 s | loop bench, schematic |
-| all transistors, long | ss_hot | 150 (+4 quiet) | LONG_RUN_CPU | `make long-run`, schematic |
+| all transistors, long | ss_hot | 150 (+4 quiet) | not finished yet | `make long-run`, schematic |
 
 The settling run now uses a 10 ps maximum step. At tt its phase error agreed with a
 5 ps run within 0.5 ps at every cycle and took 472 s instead of 1011 s (hand runs of
@@ -53,7 +53,25 @@ the same deck).
 
 ## What a typical run shows
 
-TYPICAL_RUN
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, lock voltage | 16, 0.609 V | 17, 0.549 V | 13, 0.608 V |
+| Kvco at lock (fit) | 153 MHz/V | 166 MHz/V | 152 MHz/V |
+| starting error | 100.8 ps | 100.6 ps | 100.6 ps |
+| error at cycle 10 (transistors) | 63.1 ps | 42.4 ps | 84.2 ps |
+| count errors, phase order errors | 0, 0 | 0, 0 | 0, 0 |
+| power in lock | 21.1 mW | 16.3 mW | 25.3 mW |
+| held cycles (settling run) | 98 | 81 | 106 |
+| CPU: fit, transistor run, settling run | 73 s, 1816 s, 564 s | 83 s, 1608 s, 661 s | 76 s, 1862 s, 589 s |
+
+tt and ff_cold come from the first whole signoff run, ss_hot from `signoff sim` after
+the operating-point fix. At ff_cold the error first grows from 100.6 to 107.3 ps and
+is still 84.2 ps at cycle 10, so lock_correction reads 0.837 against its limit of 0.8
+(listed in `signoff/pending`). The quiet cycles show why: with vctrl preset to the
+fitted lock voltage the whole top runs about 0.1 % slow, so the fit deck (oscillator,
+bias and divider load only, read 2.5 to 6 ns after start) does not quite match the
+top. Reading the fit later, or correcting the preset from the quiet cycles' own
+period, is the next step.
 
 The transistor run corrects more slowly than the settling run (0.73 of the starting
 error at cycle 10 against about 0.3). In the transistor run vctrl rises to about
