@@ -35,7 +35,7 @@ Every run logs its phase error cycle by cycle (`transistor_errors.txt`,
 
 The 40-cycle transistor run took 1601 s of CPU at tt (loop bench through `signoff sim`,
 schematic, one ngspice thread). A 150-cycle run with every block as transistors at
-ss_hot is the make target `make long-run`; its CPU time is recorded below. Both are well
+ss_hot is the make target `make long-run`, and took 5928 s of CPU (99 minutes). Both are well
 over the 30 minutes a corner that the specification allows for a single settling run,
 so the settling run keeps the pump, detector, filter and bias as transistors and fits
 the oscillator and dividers, and the 40-cycle run shows the count, the sign of the
@@ -45,7 +45,7 @@ correction, the phase order and the power on transistors alone.
 |---|---|---|---|---|
 | transistor run | tt | 40 (+4 quiet) | 1601 s | loop bench, schematic |
 | settling run (5 ps step) | tt | 160 (+4 quiet) | 1094 s | loop bench, schematic |
-| all transistors, long | ss_hot | 150 (+4 quiet) | not finished yet | `make long-run`, schematic |
+| all transistors, long | ss_hot | 150 (+4 quiet) | 5928 s | `make long-run`, schematic |
 
 The settling run now uses a 10 ps maximum step. At tt its phase error agreed with a
 5 ps run within 0.5 ps at every cycle and took 472 s instead of 1011 s (hand runs of
@@ -73,8 +73,20 @@ bias and divider load only, read 2.5 to 6 ns after start) does not quite match t
 top. Reading the fit later, or correcting the preset from the quiet cycles' own
 period, is the next step.
 
-The transistor run corrects more slowly than the settling run (0.73 of the starting
-error at cycle 10 against about 0.3). In the transistor run vctrl rises to about
-0.78 V before it turns, above the fit's window of vmid ± 0.1 V, so the fitted
-oscillator's gain is extrapolated there. The comparison of the two runs, cycle by
-cycle, is the model agreement row, which comes with the model bench.
+The transistor run corrects more slowly than the settling run, mostly through the
+slow start described above. The cycle-by-cycle comparison of the two, and of the model,
+is the model agreement row, which comes with the model bench.
+
+## The long run at ss_hot
+
+The 150-cycle all-transistor run at ss_hot (`make long-run`, schematic) corrected as
+the 40-cycle run did (0.45 of the starting error at cycle 10), but it settled at a
+static phase offset of about -48.5 ps, still moving by 0.08 ps a cycle at cycle 150.
+By the held-cycle rule (10-cycle mean within 25 ps) that run holds no cycles. The
+settling run at the same corner, which the lock_corners row reads, settles near -22 ps
+and holds 81 cycles. The difference is a DC current on vctrl that the fitted
+oscillator does not have: osc_fit loads vctrl with a capacitor only, while the real
+varactors put their source and drain junctions and the coupled tank swing on vctrl,
+and at 105 °C that leak is large enough to move the offset by about 25 ps. Until the
+fit carries the oscillator's DC vctrl current, the settling run flatters the hot
+corner. This is listed in `signoff/pending`.
