@@ -19,8 +19,8 @@ vvarsrc vvar vmid 0.5
 
 * vctrl through the loop filter's series resistor, with C2 on the node
 vtune vtune vss 0.6
-xrtune vtune vctrl vss rppd w=1e-6 l=3.5e-6 m=1 b=0
-xcfilter vctrl vss cap_cmim w=22e-6 l=22e-6 m=1
+xrtune vtune vctrl vss rppd w=1e-6 l=3.5e-6 b=0
+xcfilter vctrl vss cap_cmim w=22e-6 l=22e-6
 
 * band code
 vband0 band0 vss 0
