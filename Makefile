@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.sp)
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists check test signoff lock long-run plots clean
+.PHONY: all netlists check test signoff lock long-run plots cosim-order clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -46,6 +46,10 @@ plots:
 # 150 cycles all on transistors at ss_hot, for its CPU time (hours; outside CI)
 long-run: netlists
 	$(PYTHON) -m cooqclk.loopbench --long 150 ss_hot | tee build/long_ss_hot.log
+
+# d_cosim bit order of the logic, on a known pattern in ngspice
+cosim-order:
+	$(PYTHON) tests/cosim_order.py
 
 clean:
 	rm -rf build
