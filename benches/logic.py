@@ -36,8 +36,10 @@ def compile_bench(folder, bench, output):
 def parse_cases(text):
     """Cases, failures and the case lines from the testbench output."""
     lines = [line for line in text.splitlines() if re.match(r"(PASS|MISS) \S+", line)]
+    shown = [line for line in text.splitlines()
+             if re.match(r"(PASS|MISS) \S+", line) or line.startswith("  ")]
     summary = {}
-    for name in ("cases", "failures", "cold_lock_us"):
+    for name in ("cases", "failures"):
         match = re.search(rf"^{name} = ([-+0-9.eE]+)$", text, re.M)
         if match is None:
             raise BenchError(f"testbench printed no {name}")
@@ -47,7 +49,7 @@ def parse_cases(text):
     misses = sum(line.startswith("MISS") for line in lines)
     if misses and summary["failures"] == 0:
         raise BenchError("cases listed as missed with no failed check")
-    return int(summary["cases"]), int(summary["failures"]), summary["cold_lock_us"], lines
+    return int(summary["cases"]), int(summary["failures"]), shown
 
 
 def parse_reset(text):
@@ -66,7 +68,7 @@ def main():
 
     try:
         compile_bench(folder, BENCH, "logic.vvp")
-        cases, failures, lock_us, lines = parse_cases(run(["vvp", "-n", "logic.vvp"], folder,
+        cases, failures, lines = parse_cases(run(["vvp", "-n", "logic.vvp"], folder,
                                                           "logic.log"))
         compile_bench(folder, RESET_BENCH, "reset.vvp")
         reset = parse_reset(run(["vvp", "-n", "reset.vvp"], folder, "reset.log"))
@@ -87,7 +89,6 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     print(f"reset_unknown = {unknown}")
-    print(f"cold_lock_us = {lock_us:.3f}")
     print(f"logic_cpu_s = {cpu:.1f}")
     return 0
 

@@ -313,6 +313,8 @@ module logic_tb;
         failures = failures + case_failures;
         if (case_failures == 0)
             $display("PASS %s: %s", case_name, case_notes);
+        else if (case_notes.len() == 0)
+            $display("MISS %s: %0d checks failed", case_name, case_failures);
         else
             $display("MISS %s: %0d checks failed, %s", case_name, case_failures, case_notes);
     endtask
@@ -403,8 +405,6 @@ module logic_tb;
     endtask
 
     // cold start to ready, then holding lock
-    real worst_lock_us = 0.0;
-
     task automatic case_cold_lock(input real mhz);
         bit   reached;
         int   rises;
@@ -416,8 +416,6 @@ module logic_tb;
         lock_us = since_release_us();
         check(reached, "ready not asserted within 20 us");
         if (reached) begin
-            if (lock_us > worst_lock_us)
-                worst_lock_us = lock_us;
             note($sformatf("ready after %.2f us, band %0d", lock_us, band));
             check_settled("at ready:");
             rises = ready_rises;
@@ -651,6 +649,41 @@ module logic_tb;
         end_case();
     endtask
 
+    // drift in ready, followed by the background trim at one decision every 1024 cycles
+    task automatic case_drift();
+        bit   reached;
+        int   rises;
+        int   pairs;
+        logic was_settled;
+        real  drifted;
+        begin_case("drift_in_ready");
+        power_up();
+        wait_ready(20.0, reached);
+        check(reached, "ready not asserted within 20 us");
+        if (reached) begin
+            mismatch_q = mismatch_q + 0.6;
+            mismatch_qb = mismatch_qb - 0.5;
+            phase_errors();
+            drifted = quad_error_deg();
+            rises = ready_rises;
+            released_at = $realtime;
+            pairs = 0;
+            was_settled = 1'b1;
+            while (pairs < 2 && since_release_us() < 1500.0) begin
+                @(posedge clk);
+                if (dut.trim.state == 3'd3 && !was_settled)
+                    pairs = pairs + 1;
+                was_settled = dut.trim.state == 3'd3;
+            end
+            check(pairs == 2, "two background passes not finished within 1500 us");
+            check(ready && ready_rises == rises, "ready dropped while the trim followed the drift");
+            check_settled("after the drift:");
+            note($sformatf("quadrature error %.2f deg after the drift, %.2f deg %.0f us later",
+                 drifted, quad_error_deg(), since_release_us()));
+        end
+        end_case();
+    endtask
+
     // a reset in the middle of each sequencer state
     task automatic case_reset_in_state(input int state, input string name);
         bit reached;
@@ -694,6 +727,7 @@ module logic_tb;
         case_detector_offset();
         case_relock();
         case_registers();
+        case_drift();
         case_reset_in_state(BIAS, "bias");
         case_reset_in_state(PRESET, "preset");
         case_reset_in_state(SEARCH, "search");
@@ -701,7 +735,6 @@ module logic_tb;
         case_reset_in_state(TRACK, "track");
         case_reset_in_state(READY, "ready");
         case_reset_in_state(HALT, "halt");
-        $display("cold_lock_us = %.3f", worst_lock_us);
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
         $finish;
