@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.sp)
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists check test signoff lock long-run plots cosim-order clean
+.PHONY: all netlists check test signoff lock long-run plots cosim-order logic lint-logic clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -46,6 +46,19 @@ plots:
 # 150 cycles all on transistors at ss_hot, for its CPU time (hours; outside CI)
 long-run: netlists
 	$(PYTHON) -m cooqclk.loopbench --long 150 ss_hot | tee build/long_ss_hot.log
+
+# logic bench, lint and a generic synthesis for the cell count
+RTL := rtl/ctrl.sv rtl/div_count.sv rtl/band_search.sv rtl/lock_detect.sv rtl/qtrim.sv
+
+logic:
+	$(PYTHON) benches/logic.py
+
+lint-logic:
+	verilator --lint-only -Wall --top-module ctrl $(RTL)
+	verilator --lint-only -Wall --top-module ctrl_cosim rtl/ctrl_cosim.v $(RTL)
+	@mkdir -p build/yosys
+	yosys -q -l build/yosys/ctrl.log -p "read_slang $(RTL); synth -top ctrl; tee -o build/yosys/ctrl_stat.txt stat"
+	@grep -E "^ +[0-9]+ +cells" build/yosys/ctrl_stat.txt
 
 # d_cosim bit order of the logic, on a known pattern in ngspice
 cosim-order:

@@ -40,6 +40,9 @@ module band_search (
     logic [3:0]  stage_before;
 
     // fine count of the window just closed
+    // The stage outputs count down, so the stage difference is added with its sign.
+    // Taking it mod 16 would count a divider edge twice whenever the window ends on a
+    // higher stage value than it began.
     logic [7:0]  div_edges;
     logic [11:0] count;
     assign div_edges = div_count - count_before;

@@ -1,9 +1,9 @@
 // Lock and loss of lock from the pfd wide flag and the reference-minus-divider count.
 // While tracking, the difference between the reference count (two a logic cycle) and
-// the synchronised divider count must stay within one of its value at the start; a
-// move of two restarts the qualification. Lock needs the difference held for
-// HOLD_CYCLES and wide low for the last 32 cycles. Once locked, a move of two or wide
-// high for four samples in a row (eight reference cycles) reports a loss.
+// the synchronised divider count must stay within one of where it started, and a move
+// of two starts the qualification again. Lock needs that for HOLD_CYCLES with wide low
+// for the last 32 cycles. Once locked, a move of two or wide high on four samples in a
+// row (eight reference cycles) is a loss.
 module lock_detect (
     input  logic       clk,
     input  logic       rst_n,
