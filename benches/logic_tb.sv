@@ -479,6 +479,8 @@ module logic_tb;
         trqb_in = 6'($rtoi(32.0 - mismatch_qb / deg_per_code + 0.5));
         start_vctrl = vmid + (target - band_hz(code)) / kvco_hz;
         power_up();
+        check(!pd && !preset && !en && cnt_en && band == 5'(code) && trq == trq_in,
+              "stored codes, bias, preset, pump or divider wrong in reset");
         @(posedge clk);
         #1000;
         check(!pd && !preset && !en && cnt_en, "first cycle: bias, preset, pump or divider wrong");

@@ -110,9 +110,16 @@ module ctrl (
         .stage_sync(stage_sync)
     );
 
+    // sequencer state
+    logic [2:0] state;
+
+    // In reset and START, warm high puts the stored codes on the pins with the bias
+    // on, the pump off and the divider running, so the analog part holds its state
+    // until the first clock after release takes the codes in.
+    logic stored;
+    assign stored = state == START && warm;
+
     // band search
-    logic [2:0]  state;
-    logic        warm_load;
     logic        search_cnt_en;
     logic [4:0]  search_band;
     logic        search_done;
@@ -123,7 +130,7 @@ module ctrl (
         .clk(clk),
         .rst_n(rst_n),
         .run(state == SEARCH),
-        .load(warm_load),
+        .load(stored),
         .band_in(band_in),
         .div_count(div_count),
         .stage(stage_sync),
@@ -161,7 +168,7 @@ module ctrl (
         .clk(clk),
         .rst_n(rst_n),
         .start(tracking && !trim_override),
-        .load(warm_load),
+        .load(stored),
         .trq_in(trq_in),
         .trib_in(trib_in),
         .trqb_in(trqb_in),
@@ -177,6 +184,8 @@ module ctrl (
     );
 
     // sequencer
+    logic       pd_reg;
+    logic       preset_reg;
     logic [2:0] next_state;
     logic [6:0] timer;
     logic       trim_ok;
@@ -208,15 +217,13 @@ module ctrl (
             next_state = PRESET;
     end
 
-    assign warm_load = state == START && warm;
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= START;
             timer <= 7'd0;
-            pd <= 1'b1;
+            pd_reg <= 1'b1;
             en <= 1'b0;
-            preset <= 1'b1;
+            preset_reg <= 1'b1;
             ready <= 1'b0;
             cal_fail <= 1'b0;
         end else begin
@@ -233,8 +240,8 @@ module ctrl (
                 timer <= timer - 7'd1;
             end
 
-            pd <= next_state == START;
-            preset <= next_state != QUIET && next_state != TRACK && next_state != READY;
+            pd_reg <= next_state == START;
+            preset_reg <= next_state != QUIET && next_state != TRACK && next_state != READY;
             en <= next_state == TRACK || next_state == READY;
             ready <= next_state == READY;
 
@@ -248,13 +255,15 @@ module ctrl (
     // The divider runs whenever the search is not holding it, so that the lock
     // detector and the pfd see it from the first quiet cycle.
     assign cnt_en = state == SEARCH ? search_cnt_en :
-                    (state == QUIET || state == TRACK || state == READY);
+                    (stored || state == QUIET || state == TRACK || state == READY);
 
     // outputs with their overrides
-    assign band = band_override ? band_reg : search_band;
-    assign trq = trim_override ? trq_reg : trim_q;
-    assign trib = trim_override ? trib_reg : trim_ib;
-    assign trqb = trim_override ? trqb_reg : trim_qb;
+    assign pd = pd_reg && !stored;
+    assign preset = preset_reg && !stored;
+    assign band = band_override ? band_reg : stored ? band_in : search_band;
+    assign trq = trim_override ? trq_reg : stored ? trq_in : trim_q;
+    assign trib = trim_override ? trib_reg : stored ? trib_in : trim_ib;
+    assign trqb = trim_override ? trqb_reg : stored ? trqb_in : trim_qb;
     assign trim_fail = trim_failed;
 
     // read back

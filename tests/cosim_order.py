@@ -11,13 +11,16 @@ sys.path.insert(0, str(ROOT))
 from cooqclk import cosim  # noqa: E402
 
 # held inputs, all distinct when read backwards
-PATTERN = {"warm": 1, "div": 0, "wide": 0, "cmp": 0, "stage": 0b1001,
+PATTERN = {"div": 0, "wide": 0, "cmp": 0, "stage": 0b1001,
            "band_in": 0b10110, "trq_in": 0b000101, "trib_in": 0b110000, "trqb_in": 0b000011}
 
-# in reset, then after the warm start has loaded the codes and enabled the pump
+# in reset with warm low, in reset with warm high (stored codes on the pins), then
+# after the warm start has taken the codes and enabled the pump
 EXPECTED = {
-    22e-9: {"pd": 1, "en": 0, "preset": 1, "cnt_en": 0, "ready": 0, "cal_fail": 0, "trim_fail": 0,
+    12e-9: {"pd": 1, "en": 0, "preset": 1, "cnt_en": 0, "ready": 0, "cal_fail": 0, "trim_fail": 0,
             "chop": 0, "sel": 0, "band": 16, "trq": 32, "trib": 32, "trqb": 32},
+    22e-9: {"pd": 0, "en": 0, "preset": 0, "cnt_en": 1, "band": 0b10110, "trq": 0b000101,
+            "trib": 0b110000, "trqb": 0b000011},
     57e-9: {"pd": 0, "en": 1, "preset": 0, "cnt_en": 1, "ready": 0, "cal_fail": 0, "trim_fail": 0,
             "chop": 0, "sel": 0, "band": 0b10110, "trq": 0b000101, "trib": 0b110000, "trqb": 0b000011},
     75e-9: {"sel": 1, "trq": 0b000101},
@@ -26,7 +29,7 @@ EXPECTED = {
 
 def input_levels():
     levels = {}
-    for name in ("warm", "div", "wide", "cmp"):
+    for name in ("div", "wide", "cmp"):
         levels[name] = PATTERN[name]
     for name, width in (("stage", 4), ("band_in", 5), ("trq_in", 6), ("trib_in", 6), ("trqb_in", 6)):
         prefix = "s" if name == "stage" else name
@@ -39,6 +42,7 @@ def deck(library):
     lines = ["* d_cosim bit order of ctrl_cosim", ""]
     lines.append("vclk aclk 0 pulse(0 1.2 10n 0.1n 0.1n 4.9n 10n)")
     lines.append("vrst arst_n 0 pwl(0 0 25n 0 25.1n 1.2)")
+    lines.append("vwarm awarm 0 pwl(0 0 15n 0 15.1n 1.2)")
     for name, level in input_levels().items():
         lines.append(f"v{name} a{name} 0 {1.2 * level}")
     lines.append(f"a_in [{' '.join('a' + n for n in cosim.INPUTS)}] [{' '.join(cosim.INPUTS)}] adc")

@@ -37,8 +37,10 @@ dead oscillator or a bank that cannot reach the target never hangs the logic.
 
 ### Warm start
 
-With warm high at the first clock after reset, the sequencer loads band_in and the
-three trim codes from their pins and goes straight to QUIET. The divider runs from
+While reset is held with warm high, the band and trim pins already show band_in and
+the three stored trim codes, with the bias on, vctrl not preset, the pump off and the
+divider running. At the first clock after release the sequencer takes the codes in
+and goes straight to QUIET. The divider runs from
 the first cycle, the pump is enabled after the two quiet logic cycles, and the trim
 starts its two tracking passes from the loaded codes without a search. This is how
 the loop bench starts its 12-cycle transistor run in lock, and how a PHY that kept its
@@ -115,7 +117,7 @@ to 3r, with r in degrees of B lateness.
 |---|---|---|---|
 | clk | in | 1 | logic clock lclk (reference / 2) |
 | rst_n | in | 1 | asynchronous reset, active low |
-| warm | in | 1 | sampled at the first clock after reset: warm start from the *_in pins |
+| warm | in | 1 | warm start from the *_in pins, sampled at the first clock after reset |
 | div | in | 1 | divider output, clock of the Gray counter |
 | stage | in | 4 | {s3, s2, s1, s0} of tspc_div16 |
 | wide | in | 1 | pfd wide flag |
@@ -138,8 +140,9 @@ to 3r, with r in degrees of B lateness.
 | cal_fail | out | 1 | band search failed |
 | trim_fail | out | 1 | trim failed |
 
-After reset pd and preset are high, en and cnt_en are low, the band is 16, every trim
-code is 32 and the flags are low.
+In reset with warm low, pd and preset are high, en and cnt_en are low, the band is
+16, every trim code is 32 and the flags are low. With warm high the stored codes are
+on the pins instead, and pd and preset are low with cnt_en high.
 
 ## Registers
 
@@ -210,7 +213,7 @@ search's compare turned round) gives failures 52 on a patched copy.
 
 `make lint-logic` runs `verilator --lint-only -Wall` on ctrl and on ctrl_cosim, both
 clean, and a generic Yosys synthesis (`read_slang`, `synth -top ctrl`), which gives
-2235 cells, 290 of them flip-flops.
+2276 cells, 290 of them flip-flops.
 
 `cooqclk.cosim.build_logic(folder)` builds ctrl_cosim.so with ngspice's vlnggen in the
 given folder. The shim that vlnggen compiles masks bits with a plain int (`1 << bit`),
