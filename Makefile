@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.sp)
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists check test signoff lock long-run plots cosim-order logic lint-logic clean
+.PHONY: all netlists check test signoff lock long-run plots cosim-order logic logic-verilator lint-logic clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -52,6 +52,12 @@ RTL := rtl/ctrl.sv rtl/div_count.sv rtl/band_search.sv rtl/lock_detect.sv rtl/qt
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# the same testbench in Verilator, as a check that both simulators agree
+logic-verilator:
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -j 2 --Mdir build/logic_vlt \
+	  --top-module logic_tb -o logic_tb benches/logic_tb.sv $(RTL)
+	build/logic_vlt/logic_tb
 
 lint-logic:
 	verilator --lint-only -Wall --top-module ctrl $(RTL)

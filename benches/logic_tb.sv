@@ -131,10 +131,26 @@ module logic_tb;
     real    osc_now;
 
     // Divider edges are placed inside the reference period from the count, so the
-    // Gray counter and its synchroniser see them at their true times.
+    // Gray counter and its synchroniser see them at their true times. They go through
+    // a queue, which both Icarus and Verilator play back in order.
+    real    edge_time [0:63];
+    logic   edge_level [0:63];
+    int     edge_head = 0;
+    int     edge_tail = 0;
+
     task automatic place_div_edge(input logic level, input real delay_ps);
-        div <= #(delay_ps) level;
+        edge_time[edge_tail] = $realtime + delay_ps;
+        edge_level[edge_tail] = level;
+        edge_tail = (edge_tail + 1) % 64;
     endtask
+
+    initial forever begin
+        wait (edge_head != edge_tail);
+        if (edge_time[edge_head] > $realtime)
+            #(edge_time[edge_head] - $realtime);
+        div = edge_level[edge_head];
+        edge_head = (edge_head + 1) % 64;
+    end
 
     function automatic logic [3:0] stage_of(input real n);
         int whole;
