@@ -111,9 +111,9 @@ with chop low and at -d with chop high) cancels in the mean. A residual that is 
 to both chops (late flips at +r in both) does not cancel. It moves the spacings by up
 to 3r, with r in degrees of B lateness.
 
-Note that each pass balances the codes at its own offset, so a chop offset d moves a
-pass's codes by up to 4d (ib) or 3d (q and qb) of lateness from where the mean will
-end. With d = 0.5° the ib code of one pass sits up to 2° (8 codes) from its mean, and
+Note that each pass balances the codes at its own offset, so a chop offset d puts
+the ib phase of a pass up to 4d, and the q and qb phases up to 3d, from where the mean
+will end. With d = 0.5° the ib code of one pass sits up to 2° (8 codes) from its mean, and
 a part whose mismatch already uses most of the ±7.7° range can reach code 0 or 63 in
 one pass and report trim_fail.
 
