@@ -211,8 +211,8 @@ rdata at all eight addresses, once in reset and once 20 cycles after release, wi
 warm low and with warm high. reset_unknown is the sum of the four counts.
 
 Results of `signoff sim signoff/cooqclk.toml logic --corner tt` on this tree (RTL
-simulation in Icarus, no corner): failures 0, cases 21, reset_unknown 0, 27 CPU
-seconds. `make logic-verilator` runs the same testbench in Verilator, the simulator
+simulation in Icarus, no corner): failures 0, cases 21, reset_unknown 0, 22.6
+CPU seconds. `make logic-verilator` runs the same testbench in Verilator, the simulator
 behind d_cosim, and prints the same 21 case lines. The deliberate fault `tests/faults/logic_band_compare_sign.patch` (the band
 search's compare turned round) gives failures 53 on a patched copy.
 
