@@ -578,12 +578,13 @@ module logic_tb;
         end_case();
     endtask
 
-    // a detector offset of two steps, which chopping turns into opposite signs
-    task automatic case_detector_offset();
+    // detector offsets for each chop
+    task automatic case_detector_offset(input string name, input real low_deg,
+                                        input real high_deg);
         bit reached;
-        begin_case("detector_offset");
-        offset_low_deg = 0.5;
-        offset_high_deg = -0.5;
+        begin_case(name);
+        offset_low_deg = low_deg;
+        offset_high_deg = high_deg;
         power_up();
         wait_ready(20.0, reached);
         check(reached, "ready not asserted within 20 us");
@@ -742,7 +743,12 @@ module logic_tb;
         case_cal_fail("bank_short_60mhz", -60);
         case_trim_fail("trim_code_at_limit", 1'b0);
         case_trim_fail("stuck_comparator", 1'b1);
-        case_detector_offset();
+        case_detector_offset("detector_offset", 0.5, -0.5);
+
+        // A residual common to both chops does not cancel in the mean of the two passes,
+        // so this case misses the 0.6 deg check.
+        case_detector_offset("detector_offset_residual", 0.6, -0.4);
+
         case_relock();
         case_registers();
         case_drift();
