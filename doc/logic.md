@@ -200,6 +200,7 @@ within half a band step and one count of the target, every spacing within 0.6° 
 | trim_code_at_limit | q error of -9.5°, beyond the trim range | trim_fail at 7.38 µs with q at 63, codes frozen, never ready |
 | stuck_comparator | cmp stuck low | trim_fail at 7.38 µs, codes frozen, never ready |
 | detector_offset | offsets of +0.5° and -0.5° (two steps) | ready at 7.88 µs, 0.14° |
+| detector_offset_residual | offsets of +0.6° and -0.4° (two steps and a common 0.1°) | **miss**: ready at 7.75 µs, 0.72° against 0.6° |
 | relock | band override three bands up while locked, then a restart | loss after 0.23 µs, no lock on the overridden band, relock 6.43 µs after the restart |
 | registers | read back in READY, trim override, release | last count 1023, status and overrides as written, trim back after release |
 | drift_in_ready | q +0.6° and qb -0.5° while ready | 0.70° right after the drift, 0.22° after two background pass pairs (584 µs), ready held |
@@ -210,11 +211,25 @@ divider clock is stopped. It counts every output bit of ctrl that is X or Z, and
 rdata at all eight addresses, once in reset and once 20 cycles after release, with
 warm low and with warm high. reset_unknown is the sum of the four counts.
 
-Results of `signoff sim signoff/cooqclk.toml logic --corner tt` on this tree (RTL
-simulation in Icarus, no corner): failures 0, cases 21, reset_unknown 0, 22.6
-CPU seconds. `make logic-verilator` runs the same testbench in Verilator, the simulator
-behind d_cosim, and prints the same 21 case lines. The deliberate fault `tests/faults/logic_band_compare_sign.patch` (the band
-search's compare turned round) gives failures 53 on a patched copy.
+detector_offset_residual is a known miss and stays in the bench. The mean of the two
+tracking passes cancels only the part of the detector offset that changes sign with
+chop, and a common residual r moves the spacings by up to 3r plus the code steps (see
+`doc/failures/trim-common-residual.md`). Its failed check counts into failures, so
+logic_bench fails on this tree.
+
+Results of `signoff sim signoff/cooqclk.toml logic --corner tt` (RTL simulation in
+Icarus, no corner):
+
+| Tree | failures | cases | reset_unknown | logic_cpu_s |
+|---|---|---|---|---|
+| this tree | 1 (detector_offset_residual) | 22 | 0 | 27.8 |
+| with `tests/faults/logic_cal_fail_reset.patch` | 2 | 22 | 8 | 28.0 |
+
+The deliberate fault leaves cal_fail out of the sequencer's asynchronous reset, a slip
+that the reset test catches. cal_fail and status bit 2 are unknown in reset and after
+release, two bits in each of the four counts. In the testbench the same fault adds a
+miss in reset_in_halt, where cal_fail stays high through the reset. `make logic-verilator` runs the same testbench in
+Verilator, the simulator behind d_cosim, and prints the same 22 case lines.
 
 ## Lint, synthesis and d_cosim
 
