@@ -1,6 +1,6 @@
 # cooqclk build and checks
 
-CELLS := vco qdiv tspc_div2 pfd cp lpf bias
+CELLS := vco qdiv tspc_div2 pfd cp lpf bias qdet latch_cmp
 NETLISTS := $(CELLS:%=build/%.sp)
 PYTHON ?= python3
 export PDK := ihp-sg13g2
