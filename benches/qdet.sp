@@ -65,7 +65,7 @@ xcapture cmp_load cmp vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save vdd outp outn cmp xdut.en vdet#branch vcmp#branch
+save vdd outp outn cmp xdut.n_window vdet#branch vcmp#branch
 
 op
 let supply = v(vdd)
@@ -90,6 +90,10 @@ foreach skew $skews
     let comparatorcurrent = 1
     meas tran detectorcurrent avg i(vdet) from=2n to=62n
     meas tran comparatorcurrent avg i(vcmp) from=2n to=62n
+    let detectorpower = -detectorcurrent*$supply*1e6
+    let comparatorpower = -comparatorcurrent*$supply*1e6
+    set detectorpower = "$&detectorpower"
+    set comparatorpower = "$&comparatorpower"
   else
     let windows = 6
     tran 10p 59.2n
@@ -100,7 +104,7 @@ foreach skew $skews
     let index = k*9 + w
     let tfrom = starts[w] + 4.9e-9
     let tend = -1
-    meas tran tend when v(xdut.en)=0.6 fall=1 td=$&tfrom
+    meas tran tend when v(xdut.n_window)=0.6 fall=1 td=$&tfrom
     if tend < 0
       set failures = 1
       echo "* skew $skew window $&w: the window never closed"
@@ -181,7 +185,11 @@ let phases[0] = readings[18]/gains[0]
 let phases[1] = readings[24]/gains[0]
 let phases[2] = readings[25]/gains[0]
 let phases[3] = readings[26]/gains[0]
-echo "* reading at 0, 1/4, 1/2, 3/4 of an output period (deg): $&phases[0] $&phases[1] $&phases[2] $&phases[3]"
+let p0 = phases[0]
+let p1 = phases[1]
+let p2 = phases[2]
+let p3 = phases[3]
+echo "* reading at 0, 1/4, 1/2, 3/4 of an output period (deg): $&p0 $&p1 $&p2 $&p3"
 let sensitivity = vecmax(phases) - vecmin(phases)
 
 * decisions at -0.5 and +0.5 deg; late = cmp xor chop
@@ -194,14 +202,23 @@ while m < 6
   let errors = errors + (lateearly > 0.5) + (latelate < 0.5)
   let m = m + 1
 end
-echo "* decisions, late = cmp xor chop, at -0.5 deg: $&decisions[0] $&decisions[1] $&decisions[2] $&decisions[3] $&decisions[4] $&decisions[5]"
-echo "* decisions at +0.5 deg: $&decisions[9] $&decisions[10] $&decisions[11] $&decisions[12] $&decisions[13] $&decisions[14]"
+set lateearly = ( )
+set latelate = ( )
+let m = 0
+while m < 6
+  let c = m - 2*floor(m/2)
+  let a = abs(decisions[m] - c)
+  let b = abs(decisions[9 + m] - c)
+  set lateearly = ( $lateearly "$&a" )
+  set latelate = ( $latelate "$&b" )
+  let m = m + 1
+end
+echo "* late decisions at -0.5 deg: $lateearly"
+echo "* late decisions at +0.5 deg: $latelate"
 
 let gainmin = vecmin(gains)*1e3
-let detectorpower = -detectorcurrent*$supply*1e6
-let comparatorpower = -comparatorcurrent*$supply*1e6
-echo "* power: qdet $&detectorpower uW, latch_cmp $&comparatorpower uW"
-let totalpower = detectorpower + comparatorpower
+echo "* power: qdet $detectorpower uW, latch_cmp $comparatorpower uW"
+let totalpower = $detectorpower + $comparatorpower
 if $failures eq 0
   echo "qdet_gain_mv_per_deg = $&gainmin"
   echo "qdet_offset_low_deg = $&worstlow"

@@ -14,6 +14,7 @@ PINS = {
     "sg13g2_pr/cap_cmim.sym": {"c0": (0, -30), "c1": (0, 30)},
     "sg13g2_stdcells/sg13g2_inv_1.sym": {"A": (-40, 0), "Y": (40, 0)},
     "sg13g2_stdcells/sg13g2_inv_2.sym": {"A": (-40, 0), "Y": (40, 0)},
+    "sg13g2_stdcells/sg13g2_inv_4.sym": {"A": (-40, 0), "Y": (40, 0)},
     "sg13g2_stdcells/sg13g2_buf_2.sym": {"A": (-40, 0), "X": (40, 0)},
     "sg13g2_stdcells/sg13g2_nand2_1.sym": {"A": (-60, -20), "B": (-60, 20), "Y": (60, 0)},
     "sg13g2_stdcells/sg13g2_nor2_1.sym": {"A": (-60, -20), "B": (-60, 20), "Y": (60, 0)},
@@ -168,7 +169,7 @@ def qdet():
     sheet.text("Path n integrates A to B on outn and path p integrates B to C on outp while chop is low. "
                "chop swaps the phases entering the two paths, so every offset behind the selectors changes sign.",
                0, 0, 0.25)
-    sheet.text("The window opens and closes on the B edge after clk, so it always spans whole periods "
+    sheet.text("The window opens and closes on the C edge after clk, so it always spans whole periods "
                "and its edges fall where neither path conducts.", 0, 40, 0.25)
 
     sheet.section("phase inputs")
@@ -177,16 +178,22 @@ def qdet():
                        "the only load on the clock phase, about 4 fF of gate" if phase == "i" else "")
 
     sheet.section("selection decode, static")
-    sheet.cell("xsel0_b", "inv_1", {"A": "sel0", "Y": "sel0_b"}, "retime selector bits, C = sel + 1")
-    sheet.cell("xsel1_b", "inv_1", {"A": "sel1", "Y": "sel1_b"})
     sheet.cell("xsame", "xnor2_1", {"A": "sel1", "B": "sel0", "Y": "sel_same"}, "bit 1 of sel - 1")
-    sheet.cell("xa0", "xnor2_1", {"A": "sel0", "B": "chop", "Y": "a0"}, "a = sel - 1 + chop, the lead of path n")
-    sheet.cell("xa0_b", "inv_1", {"A": "a0", "Y": "a0_b"})
-    sheet.cell("xa1", "mux2_1", {"A0": "sel_same", "A1": "sel1", "S": "chop", "X": "a1"})
-    sheet.cell("xa1_b", "inv_1", {"A": "a1", "Y": "a1_b"})
-    sheet.cell("xb1", "mux2_1", {"A0": "sel1", "A1": "sel_same", "S": "chop", "X": "b1"},
+    sheet.cell("xa0", "xnor2_1", {"A": "sel0", "B": "chop", "Y": "a0_raw"}, "a = sel - 1 + chop, the lead of path n")
+    sheet.cell("xa1", "mux2_1", {"A0": "sel_same", "A1": "sel1", "S": "chop", "X": "a1_raw"})
+    sheet.cell("xb1", "mux2_1", {"A0": "sel1", "A1": "sel_same", "S": "chop", "X": "b1_raw"},
                "b = sel - chop, the lead of path p; bit 0 of b is a0_b")
-    sheet.cell("xb1_b", "inv_1", {"A": "b1", "Y": "b1_b"})
+    sheet.text("Every gate line of the selectors has its own inv_4 and 380 fF. The transmission gates kick "
+               "these lines at each edge, and a ripple of 30 mV moved the delay of one selector against "
+               "another by more than a picosecond.", 0, sheet.y + 220)
+    for bit, raw in (("a0", "a0_raw"), ("a1", "a1_raw"), ("b1", "b1_raw"), ("r0", "sel0"), ("r1", "sel1")):
+        first = bit == "a0"
+        sheet.cell(f"x{bit}_inv", "inv_1", {"A": raw, "Y": f"{bit}_inv"})
+        sheet.cell(f"x{bit}_drive", "inv_4", {"A": f"{bit}_inv", "Y": bit},
+                   "strong enough to settle 380 fF in 0.5 ns" if first else "")
+        sheet.cell(f"x{bit}_b_drive", "inv_4", {"A": raw, "Y": f"{bit}_b"})
+        sheet.capacitor(f"C{bit}", 16, bit, "vss", "holds the line still" if first else "")
+        sheet.capacitor(f"C{bit}_b", 16, f"{bit}_b", "vss")
 
     a0, a1 = ("a0", "a0_b"), ("a1", "a1_b")
     b0, b1 = ("a0_b", "a0"), ("b1", "b1_b")
@@ -194,27 +201,38 @@ def qdet():
     selector(sheet, "ntrail", 1, a0, a1, "B with chop low, C with chop high")
     selector(sheet, "plead", 0, b0, b1, "B with chop low, A with chop high")
     selector(sheet, "ptrail", 1, b0, b1, "C with chop low, B with chop high")
-    selector(sheet, "retime", 0, ("sel0", "sel0_b"), ("sel1", "sel1_b"), "B for every chop")
+    selector(sheet, "retime", 1, ("r0", "r0_b"), ("r1", "r1_b"), "C for every chop")
 
     sheet.section("switch drivers")
     for path in ("n", "p"):
-        sheet.inverter(f"{path}lead_d1", 0.5, 0.75, f"{path}lead_x", f"{path}lead_mux",
-                       "lead: two stages, high while the lead phase is high" if path == "n" else "")
-        sheet.inverter(f"{path}lead_d2", 1.0, 1.5, f"{path}lead", f"{path}lead_x")
-        sheet.inverter(f"{path}trail_d1", 0.5, 0.75, f"{path}trail_x1", f"{path}trail_mux",
-                       "trail: three stages, low once the trailing phase rises" if path == "n" else "")
-        sheet.inverter(f"{path}trail_d2", 0.5, 0.75, f"{path}trail_x2", f"{path}trail_x1")
-        sheet.inverter(f"{path}trail_d3", 1.0, 1.5, f"{path}trail_b", f"{path}trail_x2")
-    sheet.text("The trail has one stage more than the lead in both paths, so the pulses are "
-               "narrower by one stage delay and the paths stay alike.", 0, sheet.y + 200)
+        first = path == "n"
+        for chain, stages, last in (("lead", 6, f"{path}lead"), ("trail", 5, f"{path}trail_b")):
+            source = f"{path}{chain}_mux"
+            for k in range(1, stages + 1):
+                target = last if k == stages else f"{path}{chain}_x{k}"
+                note = ""
+                if first and k == 1:
+                    note = ("lead: six stages, high while the lead phase is high" if chain == "lead"
+                            else "trail: five stages, low once the trailing phase rises")
+                if first and k == stages:
+                    note = "drives one 3 um switch"
+                if k == stages:
+                    sheet.inverter(f"{path}{chain}_d{k}", 1.0, 1.5, target, source, note)
+                else:
+                    sheet.inverter(f"{path}{chain}_d{k}", 0.5, 0.75, target, source, note)
+                source = target
+    sheet.text("The lead has one stage more than the trail in both paths, so a pulse lasts a quarter period less "
+               "one stage, about 50 ps, and the difference of the two trains is a larger share of their charge. "
+               "The chains are as long as the path from C to the window switches, so the window edges stay "
+               "between the pulses at every corner.", 0, sheet.y + 200)
 
-    sheet.section("window retiming, two TSPC flip-flops on the B edge")
+    sheet.section("window retiming, two TSPC flip-flops on the C edge")
     sheet.inverter("retime_d1", 0.5, 0.75, "retime_x", "retime_mux",
-                   "the window edges land about 150 ps after B, after B to C has ended and before A to B starts")
+                   "the window edges land after B to C has ended and before A to B starts")
     sheet.inverter("retime_d2", 0.75, 1.1, "retime_clock", "retime_x")
-    sheet.text("clk has no fixed phase against B, so the first flip-flop can go metastable. "
+    sheet.text("clk has no fixed phase against C, so the first flip-flop can go metastable. "
                "The second one samples it a whole period later, and both window edges then sit at the same "
-               "delay after B.", 0, sheet.y + 230)
+               "delay after C.", 0, sheet.y + 230)
     for stage, data, output in (("first", "clk", "sync_b"), ("second", "sync_b", "window")):
         note = stage == "first"
         sheet.mos(f"M{stage}1", "p", 0.75, 0.13, 1, f"{stage}_t1", data, "vdd",
@@ -229,9 +247,11 @@ def qdet():
                   "output stage, inverted" if note else "")
         sheet.mos(f"M{stage}8", "n", 1.0, 0.13, 1, output, "retime_clock", f"{stage}_t3")
         sheet.mos(f"M{stage}9", "n", 1.0, 0.13, 1, f"{stage}_t3", f"{stage}_s2", "vss")
-    sheet.inverter("en_d1", 1.0, 0.5, "en_b", "window",
+    sheet.inverter("window_d", 1.0, 0.5, "en_b", "window",
                    "skewed against the slower rising output of the flip-flop, so the window opens and closes at the same delay")
-    sheet.inverter("en_d2", 0.8, 2.0, "en", "en_b", "drives the two window switches, 12 fF")
+    sheet.inverter("n_window_d", 0.8, 2.0, "n_window", "en_b",
+                   "one driver for each window switch. A shared one couples the end of one pulse into the next pulse of the other path")
+    sheet.inverter("p_window_d", 0.8, 2.0, "p_window", "en_b")
 
     sheet.section("integrators")
     sheet.text("Each path has its own bias. A shared one is kicked by the pulses of one path while "
@@ -239,21 +259,21 @@ def qdet():
     for path, out in (("n", "outn"), ("p", "outp")):
         first = path == "n"
         sheet.resistor(f"R{path}_bias", 40, "vdd", f"{path}_bias", "20.8 kOhm, about 30 uA into the diode" if first else "")
-        sheet.mos(f"M{path}_bias", "n", 1.5, 0.5, 1, f"{path}_bias", f"{path}_bias", "vss", "diode, 3:8 to the sink" if first else "")
+        sheet.mos(f"M{path}_bias", "n", 1.5, 0.5, 1, f"{path}_bias", f"{path}_bias", "vss", "diode, 3:16 to the sink" if first else "")
         sheet.capacitor(f"C{path}_bias", 11.5, f"{path}_bias", "vss", "200 fF holds the sink gate against the switch edges" if first else "")
-        sheet.mos(f"M{path}_window", "n", 3.0, 0.13, 2, out, "en", f"{path}_top",
+        sheet.mos(f"M{path}_window", "n", 3.0, 0.13, 2, out, f"{path}_window", f"{path}_top",
                   "window switch next to the capacitor, so no 3.2 GHz gate couples to it outside the window" if first else "")
         sheet.mos(f"M{path}_trail", "n", 3.0, 0.13, 2, f"{path}_top", f"{path}trail_b", f"{path}_mid",
-                  "3 um, small drop at 80 uA and a fast edge" if first else "")
+                  "3 um, small drop at 160 uA and a fast edge" if first else "")
         sheet.mos(f"M{path}_lead", "n", 3.0, 0.13, 2, f"{path}_mid", f"{path}lead", f"{path}_sink")
-        sheet.mos(f"M{path}_sink", "n", 4.0, 0.5, 2, f"{path}_sink", f"{path}_bias", "vss",
-                  "about 80 uA while both switches conduct; 0.5 um for output resistance" if first else "")
+        sheet.mos(f"M{path}_sink", "n", 8.0, 0.5, 4, f"{path}_sink", f"{path}_bias", "vss",
+                  "about 160 uA while both switches conduct; 0.5 um for output resistance" if first else "")
         sheet.capacitor(f"C{path}", 11.5, out, "vss",
                         "198 fF; 16 pulses take it down by about 0.5 V, which leaves the comparator 0.7 V of common mode" if first else "")
         sheet.mos(f"M{path}_reset", "p", 2.0, 0.13, 1, out, "reset_b", "vdd",
                   "resets to vdd, 0.2 ns with the capacitor" if first else "")
 
-    sheet.section("reset, from about 3 ns after clk falls until clk rises")
+    sheet.section("reset, from about 1.7 ns after clk falls until clk rises")
     sheet.resistor("Rdelay", 85, "clk", "clk_rc", "44 kOhm with 100 fF, well after the comparator has decided")
     sheet.capacitor("Cdelay", 8.2, "clk_rc", "vss")
     sheet.cell("xdelay1", "inv_1", {"A": "clk_rc", "Y": "clk_late_b"})
@@ -267,15 +287,23 @@ def qdet():
 def latch_cmp():
     sheet = Sheet("StrongARM comparator with an SR latch")
     sheet.ports(LATCH_PORTS)
-    sheet.text("It decides about 1 ns after clk falls, once the detector window has closed, "
+    sheet.text("It decides about 0.8 ns after clk falls, once the detector window has closed, "
                "so out is settled long before the next rising edge of clk.", 0, 0, 0.25)
 
-    sheet.section("evaluation clock")
-    sheet.resistor("Rdelay", 27, "clk", "clk_rc", "14 kOhm with 50 fF, about 1 ns, later than the retimed window end")
+    sheet.section("evaluation pulse, about 0.8 to 1.4 ns after clk falls")
+    sheet.resistor("Rdelay", 27, "clk", "clk_rc", "14 kOhm with 50 fF, later than the retimed window end")
     sheet.capacitor("Cdelay", 5.8, "clk_rc", "vss")
     sheet.cell("xdelay1", "inv_1", {"A": "clk_rc", "Y": "clk_late_b"})
     sheet.cell("xdelay2", "inv_1", {"A": "clk_late_b", "Y": "clk_late"})
-    sheet.cell("xeval", "inv_2", {"A": "clk_late", "Y": "eval"}, "high while deciding")
+    sheet.resistor("Rhold", 19, "clk_late", "late_rc", "10 kOhm with 50 fF sets the length of the pulse")
+    sheet.capacitor("Chold", 5.8, "late_rc", "vss")
+    sheet.cell("xhold", "inv_1", {"A": "late_rc", "Y": "clk_later_b"})
+    sheet.cell("xpulse", "nor2_1", {"A": "clk_late", "B": "clk_later_b", "Y": "eval_x"})
+    sheet.cell("xeval_b", "inv_1", {"A": "eval_x", "Y": "eval_b"})
+    sheet.cell("xeval", "inv_2", {"A": "eval_b", "Y": "eval"}, "high while deciding")
+    sheet.text("The comparator must be back in precharge before the detector resets. Precharge pulls the "
+               "channel charge out of the input pair, and while the capacitors integrate that kick was "
+               "more than 0.1 V and depended on the last decision.", 0, sheet.y + 220)
 
     sheet.section("StrongARM")
     sheet.mos("Mtail", "n", 4.0, 0.13, 2, "tail", "eval", "vss", "tail switch")
