@@ -151,12 +151,12 @@ def selector(sheet, name, rotation, bit0, bit1, note):
     sheet.section(f"{name} selector: {note}")
     for k in range(4):
         phase = PHASES[(k + rotation) % 4]
-        sheet.inverter(f"{name}_in{k}", 0.5, 0.75, f"{name}_{k}", f"{phase}_inv",
+        sheet.inverter(f"{name}_in{k}", 1.0, 1.5, f"{name}_{k}", f"{phase}_buf",
                        "own input inverter, so the load on each phase is the same for every selection" if k == 0 else "")
     for pair, first in (("01", 0), ("23", 2)):
         for k, (on_n, on_p) in zip((first, first + 1), ((bit0_b, bit0), (bit0, bit0_b))):
             sheet.mos(f"M{name}_tg{k}n", "n", 0.5, 0.13, 1, f"{name}_{pair}", on_n, f"{name}_{k}",
-                      "minimum gate, the tree sees only one inverter input" if k == 0 else "")
+                      "small, the channel charge of the gates slows the tree more than their resistance" if k == 0 else "")
             sheet.mos(f"M{name}_tg{k}p", "p", 0.75, 0.13, 1, f"{name}_{pair}", on_p, f"{name}_{k}")
     for pair, (on_n, on_p) in (("01", (bit1_b, bit1)), ("23", (bit1, bit1_b))):
         sheet.mos(f"M{name}_tg{pair}n", "n", 0.5, 0.13, 1, f"{name}_mux", on_n, f"{name}_{pair}")
@@ -174,8 +174,11 @@ def qdet():
 
     sheet.section("phase inputs")
     for phase in PHASES:
-        sheet.inverter(f"{phase}_in", 1.0, 1.5, f"{phase}_inv", phase,
-                       "the only load on the clock phase, about 4 fF of gate" if phase == "i" else "")
+        first = phase == "i"
+        sheet.inverter(f"{phase}_in", 1.0, 1.5, f"{phase}_bar", phase,
+                       "the only load on the clock phase, about 4 fF of gate" if first else "")
+        sheet.inverter(f"{phase}_buf", 4.0, 6.0, f"{phase}_buf", f"{phase}_bar",
+                       "drives the eight selector inputs, about 30 fF" if first else "", fingers=2)
 
     sheet.section("selection decode, static")
     sheet.cell("xsame", "xnor2_1", {"A": "sel1", "B": "sel0", "Y": "sel_same"}, "bit 1 of sel - 1")
@@ -202,18 +205,27 @@ def qdet():
     selector(sheet, "plead", 0, b0, b1, "B with chop low, A with chop high")
     selector(sheet, "ptrail", 1, b0, b1, "C with chop low, B with chop high")
     selector(sheet, "retime", 1, ("r0", "r0_b"), ("r1", "r1_b"), "C for every chop")
+    sheet.text("Three dummy selectors take A once and the unused phase D twice, so every phase drives exactly "
+               "two selected inputs in every selection. With A once, B twice, C twice and D never, the Miller "
+               "load on the phase inverters made B 0.3 ps slower than A.", 0, sheet.y + 220)
+    selector(sheet, "dummy_a", 3, ("r0", "r0_b"), ("r1", "r1_b"), "A, load only")
+    selector(sheet, "dummy_d1", 2, ("r0", "r0_b"), ("r1", "r1_b"), "D, load only")
+    selector(sheet, "dummy_d2", 2, ("r0", "r0_b"), ("r1", "r1_b"), "D, load only")
+    for name in ("dummy_a", "dummy_d1", "dummy_d2"):
+        sheet.inverter(f"{name}_load", 0.5, 0.75, f"{name}_x", f"{name}_mux",
+                       "the first stage of a switch driver" if name == "dummy_a" else "")
 
     sheet.section("switch drivers")
     for path in ("n", "p"):
         first = path == "n"
-        for chain, stages, last in (("lead", 6, f"{path}lead"), ("trail", 5, f"{path}trail_b")):
+        for chain, stages, last in (("lead", 7, f"{path}lead"), ("trail", 6, f"{path}trail_b")):
             source = f"{path}{chain}_mux"
             for k in range(1, stages + 1):
                 target = last if k == stages else f"{path}{chain}_x{k}"
                 note = ""
                 if first and k == 1:
-                    note = ("lead: six stages, high while the lead phase is high" if chain == "lead"
-                            else "trail: five stages, low once the trailing phase rises")
+                    note = ("lead: seven stages, high while the lead phase is high" if chain == "lead"
+                            else "trail: six stages, low once the trailing phase rises")
                 if first and k == stages:
                     note = "drives one 3 um switch"
                 if k == stages:
@@ -227,9 +239,10 @@ def qdet():
                "between the pulses at every corner.", 0, sheet.y + 200)
 
     sheet.section("window retiming, two TSPC flip-flops on the C edge")
-    sheet.inverter("retime_d1", 0.5, 0.75, "retime_x", "retime_mux",
-                   "the window edges land after B to C has ended and before A to B starts")
-    sheet.inverter("retime_d2", 0.75, 1.1, "retime_clock", "retime_x")
+    sheet.inverter("retime_d1", 0.5, 0.75, "retime_x1", "retime_mux",
+                   "three stages; the window edges land after B to C has ended and before A to B starts")
+    sheet.inverter("retime_d2", 0.5, 0.75, "retime_x2", "retime_x1")
+    sheet.inverter("retime_d3", 1.0, 1.5, "retime_clock", "retime_x2")
     sheet.text("clk has no fixed phase against C, so the first flip-flop can go metastable. "
                "The second one samples it a whole period later, and both window edges then sit at the same "
                "delay after C.", 0, sheet.y + 230)
@@ -247,7 +260,7 @@ def qdet():
                   "output stage, inverted" if note else "")
         sheet.mos(f"M{stage}8", "n", 1.0, 0.13, 1, output, "retime_clock", f"{stage}_t3")
         sheet.mos(f"M{stage}9", "n", 1.0, 0.13, 1, f"{stage}_t3", f"{stage}_s2", "vss")
-    sheet.inverter("window_d", 1.0, 0.5, "en_b", "window",
+    sheet.inverter("window_d", 1.0, 0.75, "en_b", "window",
                    "skewed against the slower rising output of the flip-flop, so the window opens and closes at the same delay")
     sheet.inverter("n_window_d", 0.8, 2.0, "n_window", "en_b",
                    "one driver for each window switch. A shared one couples the end of one pulse into the next pulse of the other path")
