@@ -286,11 +286,17 @@ def qdet():
         sheet.mos(f"M{path}_reset", "p", 2.0, 0.13, 1, out, "reset_b", "vdd",
                   "resets to vdd, 0.2 ns with the capacitor" if first else "")
 
-    sheet.section("reset, from about 1.7 ns after clk falls until clk rises")
-    sheet.resistor("Rdelay", 85, "clk", "clk_rc", "44 kOhm with 100 fF, well after the comparator has decided")
-    sheet.capacitor("Cdelay", 8.2, "clk_rc", "vss")
-    sheet.cell("xdelay1", "inv_1", {"A": "clk_rc", "Y": "clk_late_b"})
-    sheet.cell("xdelay2", "inv_1", {"A": "clk_late_b", "Y": "clk_late"})
+    sheet.section("reset, from about 2 ns after clk falls until clk rises")
+    sheet.text("Two short RC stages, each settled within the low half of clk, so the delay does not "
+               "depend on how far a long one had charged.", 0, sheet.y + 220)
+    sheet.resistor("Rdelay1", 46, "clk", "clk_rc1", "24 kOhm with 50 fF, about 1 ns a stage")
+    sheet.capacitor("Cdelay1", 5.8, "clk_rc1", "vss")
+    sheet.cell("xdelay1", "inv_1", {"A": "clk_rc1", "Y": "clk_mid_b"})
+    sheet.cell("xdelay2", "inv_1", {"A": "clk_mid_b", "Y": "clk_mid"})
+    sheet.resistor("Rdelay2", 46, "clk_mid", "clk_rc2")
+    sheet.capacitor("Cdelay2", 5.8, "clk_rc2", "vss")
+    sheet.cell("xdelay3", "inv_1", {"A": "clk_rc2", "Y": "clk_late_b"})
+    sheet.cell("xdelay4", "inv_1", {"A": "clk_late_b", "Y": "clk_late"})
     sheet.cell("xreset", "nor2_1", {"A": "clk", "B": "clk_late", "Y": "reset"}, "ends as soon as clk rises")
     sheet.cell("xreset_b", "inv_2", {"A": "reset", "Y": "reset_b"})
     sheet.write(HERE / "qdet.sch")
@@ -300,15 +306,15 @@ def qdet():
 def latch_cmp():
     sheet = Sheet("StrongARM comparator with an SR latch")
     sheet.ports(LATCH_PORTS)
-    sheet.text("It decides about 0.8 ns after clk falls, once the detector window has closed, "
+    sheet.text("It decides about 1.1 ns after clk falls, once the detector window has closed, "
                "so out is settled long before the next rising edge of clk.", 0, 0, 0.25)
 
-    sheet.section("evaluation pulse, about 0.8 to 1.4 ns after clk falls")
-    sheet.resistor("Rdelay", 27, "clk", "clk_rc", "14 kOhm with 50 fF, later than the retimed window end")
+    sheet.section("evaluation pulse, about 1.1 to 1.5 ns after clk falls")
+    sheet.resistor("Rdelay", 37, "clk", "clk_rc", "19 kOhm with 50 fF, later than the retimed window end at every corner")
     sheet.capacitor("Cdelay", 5.8, "clk_rc", "vss")
     sheet.cell("xdelay1", "inv_1", {"A": "clk_rc", "Y": "clk_late_b"})
     sheet.cell("xdelay2", "inv_1", {"A": "clk_late_b", "Y": "clk_late"})
-    sheet.resistor("Rhold", 19, "clk_late", "late_rc", "10 kOhm with 50 fF sets the length of the pulse")
+    sheet.resistor("Rhold", 14, "clk_late", "late_rc", "7 kOhm with 50 fF sets the pulse to about 0.4 ns")
     sheet.capacitor("Chold", 5.8, "late_rc", "vss")
     sheet.cell("xhold", "inv_1", {"A": "late_rc", "Y": "clk_later_b"})
     sheet.cell("xpulse", "nor2_1", {"A": "clk_late", "B": "clk_later_b", "Y": "eval_x"})
