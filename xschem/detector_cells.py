@@ -16,6 +16,7 @@ PINS = {
     "sg13g2_stdcells/sg13g2_inv_2.sym": {"A": (-40, 0), "Y": (40, 0)},
     "sg13g2_stdcells/sg13g2_inv_4.sym": {"A": (-40, 0), "Y": (40, 0)},
     "sg13g2_stdcells/sg13g2_buf_2.sym": {"A": (-40, 0), "X": (40, 0)},
+    "sg13g2_stdcells/sg13g2_buf_4.sym": {"A": (-40, 0), "X": (40, 0)},
     "sg13g2_stdcells/sg13g2_nand2_1.sym": {"A": (-60, -20), "B": (-60, 20), "Y": (60, 0)},
     "sg13g2_stdcells/sg13g2_nor2_1.sym": {"A": (-60, -20), "B": (-60, 20), "Y": (60, 0)},
     "sg13g2_stdcells/sg13g2_xnor2_1.sym": {"A": (-60, -20), "B": (-60, 20), "Y": (60, 0)},
@@ -144,23 +145,19 @@ LATCH_PORTS = [("vdd", "inout"), ("vss", "inout"), ("clk", "in"), ("inp", "in"),
                ("inn", "in"), ("out", "out")]
 
 
-def selector(sheet, name, rotation, bit0, bit1, note):
-    """4:1 transmission-gate tree; position k passes phase k + rotation."""
-    bit0, bit0_b = bit0
-    bit1, bit1_b = bit1
+def selector(sheet, name, rotation, lines, note):
+    """4:1 selector of tristate inverters on one node; position k passes phase k + rotation."""
     sheet.section(f"{name} selector: {note}")
     for k in range(4):
         phase = PHASES[(k + rotation) % 4]
-        sheet.inverter(f"{name}_in{k}", 1.0, 1.5, f"{name}_{k}", f"{phase}_buf",
-                       "own input inverter, so the load on each phase is the same for every selection" if k == 0 else "")
-    for pair, first in (("01", 0), ("23", 2)):
-        for k, (on_n, on_p) in zip((first, first + 1), ((bit0_b, bit0), (bit0, bit0_b))):
-            sheet.mos(f"M{name}_tg{k}n", "n", 0.5, 0.13, 1, f"{name}_{pair}", on_n, f"{name}_{k}",
-                      "small, the channel charge of the gates slows the tree more than their resistance" if k == 0 else "")
-            sheet.mos(f"M{name}_tg{k}p", "p", 0.75, 0.13, 1, f"{name}_{pair}", on_p, f"{name}_{k}")
-    for pair, (on_n, on_p) in (("01", (bit1_b, bit1)), ("23", (bit1, bit1_b))):
-        sheet.mos(f"M{name}_tg{pair}n", "n", 0.5, 0.13, 1, f"{name}_mux", on_n, f"{name}_{pair}")
-        sheet.mos(f"M{name}_tg{pair}p", "p", 0.75, 0.13, 1, f"{name}_mux", on_p, f"{name}_{pair}")
+        first = k == 0
+        sheet.mos(f"M{name}_{k}pa", "p", 1.5, 0.13, 1, f"{name}_{k}p", f"{phase}_buf", "vdd",
+                  "every position is the same circuit, so the delay does not depend on which one is selected"
+                  if first else "")
+        sheet.mos(f"M{name}_{k}pe", "p", 1.5, 0.13, 1, f"{name}_mux", f"{lines}{k}_b", f"{name}_{k}p",
+                  "enable next to the output, so a disabled phase cannot reach it" if first else "")
+        sheet.mos(f"M{name}_{k}ne", "n", 1.0, 0.13, 1, f"{name}_mux", f"{lines}{k}", f"{name}_{k}n")
+        sheet.mos(f"M{name}_{k}na", "n", 1.0, 0.13, 1, f"{name}_{k}n", f"{phase}_buf", "vss")
 
 
 def qdet():
@@ -175,42 +172,54 @@ def qdet():
     sheet.section("phase inputs")
     for phase in PHASES:
         first = phase == "i"
-        sheet.inverter(f"{phase}_in", 1.0, 1.5, f"{phase}_bar", phase,
-                       "the only load on the clock phase, about 4 fF of gate" if first else "")
+        sheet.inverter(f"{phase}_in", 1.5, 2.25, f"{phase}_bar", phase,
+                       "the only load on the clock phase, about 6 fF of gate" if first else "")
         sheet.inverter(f"{phase}_buf", 4.0, 6.0, f"{phase}_buf", f"{phase}_bar",
-                       "drives the eight selector inputs, about 30 fF" if first else "", fingers=2)
+                       "drives the eight selector inputs, about 20 fF" if first else "", fingers=2)
 
     sheet.section("selection decode, static")
     sheet.cell("xsame", "xnor2_1", {"A": "sel1", "B": "sel0", "Y": "sel_same"}, "bit 1 of sel - 1")
-    sheet.cell("xa0", "xnor2_1", {"A": "sel0", "B": "chop", "Y": "a0_raw"}, "a = sel - 1 + chop, the lead of path n")
-    sheet.cell("xa1", "mux2_1", {"A0": "sel_same", "A1": "sel1", "S": "chop", "X": "a1_raw"})
-    sheet.cell("xb1", "mux2_1", {"A0": "sel1", "A1": "sel_same", "S": "chop", "X": "b1_raw"},
-               "b = sel - chop, the lead of path p; bit 0 of b is a0_b")
-    sheet.text("Every gate line of the selectors has its own inv_4 and 380 fF. The transmission gates kick "
-               "these lines at each edge, and a ripple of 30 mV moved the delay of one selector against "
-               "another by more than a picosecond.", 0, sheet.y + 220)
-    for bit, raw in (("a0", "a0_raw"), ("a1", "a1_raw"), ("b1", "b1_raw"), ("r0", "sel0"), ("r1", "sel1")):
-        first = bit == "a0"
-        sheet.cell(f"x{bit}_inv", "inv_1", {"A": raw, "Y": f"{bit}_inv"})
-        sheet.cell(f"x{bit}_drive", "inv_4", {"A": f"{bit}_inv", "Y": bit},
-                   "strong enough to settle 380 fF in 0.5 ns" if first else "")
-        sheet.cell(f"x{bit}_b_drive", "inv_4", {"A": raw, "Y": f"{bit}_b"})
-        sheet.capacitor(f"C{bit}", 16, bit, "vss", "holds the line still" if first else "")
-        sheet.capacitor(f"C{bit}_b", 16, f"{bit}_b", "vss")
+    sheet.cell("xa0", "xnor2_1", {"A": "sel0", "B": "chop", "Y": "bit_a0"}, "a = sel - 1 + chop, the lead of path n")
+    sheet.cell("xa1", "mux2_1", {"A0": "sel_same", "A1": "sel1", "S": "chop", "X": "bit_a1"})
+    sheet.cell("xb1", "mux2_1", {"A0": "sel1", "A1": "sel_same", "S": "chop", "X": "bit_b1"},
+               "b = sel - chop, the lead of path p; bit 0 of b is bit_a0_b")
+    sheet.cell("xa0_b", "inv_1", {"A": "bit_a0", "Y": "bit_a0_b"}, "bit 0 of b")
+    sheet.cell("xa1_b", "inv_1", {"A": "bit_a1", "Y": "bit_a1_b"})
+    sheet.cell("xb1_b", "inv_1", {"A": "bit_b1", "Y": "bit_b1_b"})
+    sheet.cell("xsel0_b", "inv_1", {"A": "sel0", "Y": "sel0_b"})
+    sheet.cell("xsel1_b", "inv_1", {"A": "sel1", "Y": "sel1_b"})
+    sheet.cell("xsame_b", "inv_1", {"A": "sel_same", "Y": "sel_same_b"})
+    sheet.text("Every selector line has its own buf_4 and 380 fF. The selectors kick these lines at each "
+               "edge, and a line shared by several selectors must not carry that from one to another.",
+               0, sheet.y + 220)
+    bits = {"a": (("bit_a1", "bit_a1_b"), ("bit_a0", "bit_a0_b")),
+            "b": (("bit_b1", "bit_b1_b"), ("bit_a0_b", "bit_a0")),
+            "s": (("sel1", "sel1_b"), ("sel0", "sel0_b")),
+            "t": (("sel_same", "sel_same_b"), ("sel0_b", "sel0"))}
+    for group, ((high, high_b), (low, low_b)) in bits.items():
+        for k in range(4):
+            first = group == "a" and k == 0
+            inputs = {"A": high_b if k & 2 else high, "B": low_b if k & 1 else low}
+            sheet.cell(f"x{group}{k}_decode", "nor2_1", dict(inputs, Y=f"line_{group}{k}_raw"),
+                       f"line {group}{k} is high when the index is {k}" if first else "")
+            sheet.cell(f"x{group}{k}_drive", "buf_4", {"A": f"line_{group}{k}_raw", "X": f"line_{group}{k}"},
+                       "settles 380 fF in 0.5 ns" if first else "")
+            sheet.cell(f"x{group}{k}_b_drive", "inv_4", {"A": f"line_{group}{k}_raw", "Y": f"line_{group}{k}_b"})
+            sheet.capacitor(f"C{group}{k}", 16, f"line_{group}{k}", "vss", "holds the line still" if first else "")
+            sheet.capacitor(f"C{group}{k}_b", 16, f"line_{group}{k}_b", "vss")
 
-    a0, a1 = ("a0", "a0_b"), ("a1", "a1_b")
-    b0, b1 = ("a0_b", "a0"), ("b1", "b1_b")
-    selector(sheet, "nlead", 0, a0, a1, "A with chop low, B with chop high")
-    selector(sheet, "ntrail", 1, a0, a1, "B with chop low, C with chop high")
-    selector(sheet, "plead", 0, b0, b1, "B with chop low, A with chop high")
-    selector(sheet, "ptrail", 1, b0, b1, "C with chop low, B with chop high")
-    selector(sheet, "retime", 1, ("r0", "r0_b"), ("r1", "r1_b"), "C for every chop")
+    selector(sheet, "nlead", 0, "line_a", "A with chop low, B with chop high")
+    selector(sheet, "ntrail", 1, "line_a", "B with chop low, C with chop high")
+    selector(sheet, "plead", 0, "line_b", "B with chop low, A with chop high")
+    selector(sheet, "ptrail", 1, "line_b", "C with chop low, B with chop high")
+    selector(sheet, "retime", 2, "line_t", "C for every chop")
     sheet.text("Three dummy selectors take A once and the unused phase D twice, so every phase drives exactly "
-               "two selected inputs in every selection. With A once, B twice, C twice and D never, the Miller "
-               "load on the phase inverters made B 0.3 ps slower than A.", 0, sheet.y + 220)
-    selector(sheet, "dummy_a", 3, ("r0", "r0_b"), ("r1", "r1_b"), "A, load only")
-    selector(sheet, "dummy_d1", 2, ("r0", "r0_b"), ("r1", "r1_b"), "D, load only")
-    selector(sheet, "dummy_d2", 2, ("r0", "r0_b"), ("r1", "r1_b"), "D, load only")
+               "two enabled inputs in every selection, one at position sel - 1 and one at sel. Unequal counts "
+               "or positions change the Miller load on the phase buffers and made B read up to 1 degree late.",
+               0, sheet.y + 220)
+    selector(sheet, "dummy_a", 3, "line_s", "A, load only")
+    selector(sheet, "dummy_d1", 3, "line_t", "D, load only")
+    selector(sheet, "dummy_d2", 2, "line_s", "D, load only")
     for name in ("dummy_a", "dummy_d1", "dummy_d2"):
         sheet.inverter(f"{name}_load", 0.5, 0.75, f"{name}_x", f"{name}_mux",
                        "the first stage of a switch driver" if name == "dummy_a" else "")
@@ -241,8 +250,8 @@ def qdet():
     sheet.section("window retiming, two TSPC flip-flops on the C edge")
     sheet.inverter("retime_d1", 0.5, 0.75, "retime_x1", "retime_mux",
                    "three stages; the window edges land after B to C has ended and before A to B starts")
-    sheet.inverter("retime_d2", 0.5, 0.75, "retime_x2", "retime_x1")
-    sheet.inverter("retime_d3", 1.0, 1.5, "retime_clock", "retime_x2")
+    sheet.inverter("retime_d2", 1.0, 1.5, "retime_x2", "retime_x1")
+    sheet.inverter("retime_d3", 2.0, 3.0, "retime_clock", "retime_x2", "drives the clocks of both flip-flops", fingers=2)
     sheet.text("clk has no fixed phase against C, so the first flip-flop can go metastable. "
                "The second one samples it a whole period later, and both window edges then sit at the same "
                "delay after C.", 0, sheet.y + 230)
@@ -333,10 +342,14 @@ def latch_cmp():
     sheet.mos("Mcross_nb", "n", 2.0, 0.13, 1, "ob", "oa", "xb")
     sheet.mos("Mcross_pa", "p", 2.0, 0.13, 1, "oa", "ob", "vdd", "cross-coupled loads")
     sheet.mos("Mcross_pb", "p", 2.0, 0.13, 1, "ob", "oa", "vdd")
-    sheet.mos("Mpre_oa", "p", 1.0, 0.13, 1, "oa", "eval", "vdd", "precharge, all four nodes")
+    sheet.mos("Mpre_oa", "p", 1.0, 0.13, 1, "oa", "eval", "vdd", "precharge")
     sheet.mos("Mpre_ob", "p", 1.0, 0.13, 1, "ob", "eval", "vdd")
     sheet.mos("Mpre_xa", "p", 1.0, 0.13, 1, "xa", "eval", "vdd")
     sheet.mos("Mpre_xb", "p", 1.0, 0.13, 1, "xb", "eval", "vdd")
+    sheet.mos("Mpre_tail", "p", 1.0, 0.13, 1, "tail", "eval", "vdd",
+              "tail to vdd as well, so the input pair is off while the capacitors integrate")
+    sheet.text("Without the tail precharge the input pair works as a source follower on the higher input, "
+               "and its 50 fF of channel couples the two capacitors in the order of the pulses.", 0, sheet.y + 220)
 
     sheet.section("SR latch, holds while the StrongARM precharges")
     sheet.cell("xset", "nand2_1", {"A": "oa", "B": "hold_b", "Y": "hold"}, "oa falls when inp > inn")
