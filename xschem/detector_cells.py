@@ -151,13 +151,14 @@ def selector(sheet, name, rotation, lines, note):
     for k in range(4):
         phase = PHASES[(k + rotation) % 4]
         first = k == 0
-        sheet.mos(f"M{name}_{k}pa", "p", 1.5, 0.13, 1, f"{name}_{k}p", f"{phase}_buf", "vdd",
+        sheet.mos(f"M{name}_{k}pa", "p", 4.0, 0.13, 2, f"{name}_{k}p", f"{phase}_buf", "vdd",
                   "every position is the same circuit, so the delay does not depend on which one is selected"
                   if first else "")
-        sheet.mos(f"M{name}_{k}pe", "p", 1.5, 0.13, 1, f"{name}_mux", f"{lines}{k}_b", f"{name}_{k}p",
+        sheet.mos(f"M{name}_{k}pe", "p", 4.0, 0.13, 2, f"{name}_mux", f"{lines}{k}_b", f"{name}_{k}p",
                   "enable next to the output, so a disabled phase cannot reach it" if first else "")
-        sheet.mos(f"M{name}_{k}ne", "n", 1.0, 0.13, 1, f"{name}_mux", f"{lines}{k}", f"{name}_{k}n")
-        sheet.mos(f"M{name}_{k}na", "n", 1.0, 0.13, 1, f"{name}_{k}n", f"{phase}_buf", "vss")
+        sheet.mos(f"M{name}_{k}ne", "n", 1.5, 0.13, 1, f"{name}_mux", f"{lines}{k}", f"{name}_{k}n",
+                  "4 um stacked PMOS against 1.5 um NMOS, so the output still swings fully at ss_hot" if first else "")
+        sheet.mos(f"M{name}_{k}na", "n", 1.5, 0.13, 1, f"{name}_{k}n", f"{phase}_buf", "vss")
 
 
 def qdet():
@@ -172,10 +173,10 @@ def qdet():
     sheet.section("phase inputs")
     for phase in PHASES:
         first = phase == "i"
-        sheet.inverter(f"{phase}_in", 1.5, 2.25, f"{phase}_bar", phase,
-                       "the only load on the clock phase, about 6 fF of gate" if first else "")
-        sheet.inverter(f"{phase}_buf", 4.0, 6.0, f"{phase}_buf", f"{phase}_bar",
-                       "drives the eight selector inputs, about 20 fF" if first else "", fingers=2)
+        sheet.inverter(f"{phase}_in", 1.5, 3.0, f"{phase}_bar", phase,
+                       "the only load on the clock phase, about 7 fF of gate; P/N 2 keeps the duty cycle at ss_hot" if first else "")
+        sheet.inverter(f"{phase}_buf", 6.0, 12.0, f"{phase}_buf", f"{phase}_bar",
+                       "drives the eight selector inputs, about 40 fF" if first else "", fingers=2)
 
     sheet.section("selection decode, static")
     sheet.cell("xsame", "xnor2_1", {"A": "sel1", "B": "sel0", "Y": "sel_same"}, "bit 1 of sel - 1")
@@ -221,7 +222,7 @@ def qdet():
     selector(sheet, "dummy_d1", 3, "line_t", "D, load only")
     selector(sheet, "dummy_d2", 2, "line_s", "D, load only")
     for name in ("dummy_a", "dummy_d1", "dummy_d2"):
-        sheet.inverter(f"{name}_load", 0.5, 0.75, f"{name}_x", f"{name}_mux",
+        sheet.inverter(f"{name}_load", 0.5, 1.0, f"{name}_x", f"{name}_mux",
                        "the first stage of a switch driver" if name == "dummy_a" else "")
 
     sheet.section("switch drivers")
@@ -238,9 +239,9 @@ def qdet():
                 if first and k == stages:
                     note = "drives one 3 um switch"
                 if k == stages:
-                    sheet.inverter(f"{path}{chain}_d{k}", 1.0, 1.5, target, source, note)
+                    sheet.inverter(f"{path}{chain}_d{k}", 1.0, 2.0, target, source, note)
                 else:
-                    sheet.inverter(f"{path}{chain}_d{k}", 0.5, 0.75, target, source, note)
+                    sheet.inverter(f"{path}{chain}_d{k}", 0.5, 1.0, target, source, note)
                 source = target
     sheet.text("The lead has one stage more than the trail in both paths, so a pulse lasts a quarter period less "
                "one stage, about 50 ps, and the difference of the two trains is a larger share of their charge. "
@@ -248,10 +249,10 @@ def qdet():
                "between the pulses at every corner.", 0, sheet.y + 200)
 
     sheet.section("window retiming, two TSPC flip-flops on the C edge")
-    sheet.inverter("retime_d1", 0.5, 0.75, "retime_x1", "retime_mux",
+    sheet.inverter("retime_d1", 0.5, 1.0, "retime_x1", "retime_mux",
                    "three stages; the window edges land after B to C has ended and before A to B starts")
-    sheet.inverter("retime_d2", 1.0, 1.5, "retime_x2", "retime_x1")
-    sheet.inverter("retime_d3", 2.0, 3.0, "retime_clock", "retime_x2", "drives the clocks of both flip-flops", fingers=2)
+    sheet.inverter("retime_d2", 1.0, 2.0, "retime_x2", "retime_x1")
+    sheet.inverter("retime_d3", 2.0, 4.0, "retime_clock", "retime_x2", "drives the clocks of both flip-flops", fingers=2)
     sheet.text("clk has no fixed phase against C, so the first flip-flop can go metastable. "
                "The second one samples it a whole period later, and both window edges then sit at the same "
                "delay after C.", 0, sheet.y + 230)
