@@ -157,7 +157,7 @@ def selector(sheet, name, rotation, lines, note):
         sheet.mos(f"M{name}_{k}pe", "p", 4.0, 0.13, 2, f"{name}_mux", f"{lines}{k}_b", f"{name}_{k}p",
                   "enable next to the output, so a disabled phase cannot reach it" if first else "")
         sheet.mos(f"M{name}_{k}ne", "n", 1.5, 0.13, 1, f"{name}_mux", f"{lines}{k}", f"{name}_{k}n",
-                  "4 um stacked PMOS against 1.5 um NMOS, so the output still swings fully at ss_hot" if first else "")
+                  "4 um stacked PMOS against 1.5 um NMOS" if first else "")
         sheet.mos(f"M{name}_{k}na", "n", 1.5, 0.13, 1, f"{name}_{k}n", f"{phase}_buf", "vss")
 
 
@@ -174,9 +174,9 @@ def qdet():
     for phase in PHASES:
         first = phase == "i"
         sheet.inverter(f"{phase}_in", 1.5, 3.0, f"{phase}_bar", phase,
-                       "the only load on the clock phase, about 7 fF of gate; P/N 2 keeps the duty cycle at ss_hot" if first else "")
+                       "the only load on the clock phase, about 7 fF of gate" if first else "")
         sheet.inverter(f"{phase}_buf", 6.0, 12.0, f"{phase}_buf", f"{phase}_bar",
-                       "drives the eight selector inputs, about 40 fF" if first else "", fingers=2)
+                       "drives the eight selector inputs, about 60 fF" if first else "", fingers=2)
 
     sheet.section("selection decode, static")
     sheet.cell("xsame", "xnor2_1", {"A": "sel1", "B": "sel0", "Y": "sel_same"}, "bit 1 of sel - 1")
