@@ -1,6 +1,6 @@
 cooqclk qdet bench: detector gain, chop offsets and reading against the logic clock phase
 
-.options method=trap noinit reltol=2e-3 trtol=10
+.options method=trap noinit
 
 * supplies, one for each measured block
 vsup vdd 0 {vdd}
