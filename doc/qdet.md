@@ -50,7 +50,11 @@ The capacitors are 198 fF of cap_cmim. With about 160 uA for 52 ps, 16 or 17 pul
 
 ## Results
 
-RESULTS
+All figures come from the schematic netlists through `signoff sim signoff/cooqclk.toml qdet --corner CORNER --samples 0`, in the run folders build/sim/qdet_tt7 and build/sim/qdet_ff7. At ss_hot the detector does not work yet. The selector outputs no longer swing fully, the window never opens and the bench prints no figures (doc/failures/qdet-ss-hot-selectors.md). No mismatch run and no crossing has been made yet (doc/corners/qdet.md).
+
+TABLE
+
+The project's own rows hold the residual within 0.3 deg (the quadrature budget's detector residual), no wrong decision at 0.5 deg, a reading that moves by less than 0.1 deg with the logic-clock phase, and a gain of at least 10 mV/deg, so that one trim step (0.25 deg) gives at least 2.5 mV against the comparator's 2.8 mV sigma. The residual row is repeated with three mismatch samples.
 
 ## Bench
 

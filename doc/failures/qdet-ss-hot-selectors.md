@@ -6,4 +6,4 @@
 
 **Fix.** Not found yet. The next step is a selector whose output edge only follows the rising phase edges (a pulse or a set-reset stage), so that duty-cycle loss along the chains no longer matters, and a taper sized for the 60 fF load at ss_hot.
 
-**Run.** Hand testbenches build/dbgss/d2.sp and d4.sp from the ss_hot deck of `signoff sim signoff/cooqclk.toml qdet --corner ss_hot` (run build/sim/qdet_ss4 on an earlier netlist, which printed "the window never closed" for every window); not kept in the project.
+**Run.** Hand testbenches build/dbgss/d2.sp and d4.sp from the ss_hot deck of `signoff sim signoff/cooqclk.toml qdet --corner ss_hot` (run build/sim/qdet_ss4 on an earlier netlist, which printed "the window never closed" for every window), rerun with the default tolerances; not kept in the project.
