@@ -119,7 +119,7 @@ foreach skew $skews
       meas tran vdecide find v(cmp) at=$&tdecide
       let readings[index] = vread*(1 - 2*chops[w])
       let commons[index] = vcommon
-      let decisions[index] = vdecide > $supply/2
+      let decisions[index] = vdecide gt $supply/2
       if vread < -5 or vdecide < -5
         set failures = 1
         echo "* skew $skew window $&w: reading missing"
@@ -199,7 +199,7 @@ while m < 6
   let c = m - 2*floor(m/2)
   let lateearly = abs(decisions[m] - c)
   let latelate = abs(decisions[9 + m] - c)
-  let errors = errors + (lateearly > 0.5) + (latelate < 0.5)
+  let errors = errors + (lateearly gt 0.5) + (latelate lt 0.5)
   let m = m + 1
 end
 set lateearly = ( )
