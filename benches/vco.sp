@@ -1,41 +1,63 @@
-cooqclk vco bench: band map, tuning range and local gain
+cooqclk vco bench: band map, tuning gain and drift with the divider on the tank
 
 .include spice/coil.sp
+.include spice/wires.sp
 .options method=trap noinit
 
-* supplies
+* supplies, the oscillator core alone on vsup
+* The divider and its loads power up with the tank. Their flip-flops see a mid-rail clock
+* at DC and leave the operating point with no clear solution if they start powered.
 vsup vdd 0 {vdd}
-vsupbias vddbias 0 {vdd}
+vsupdiv vdd_div 0 pwl(0 0 0.5n {vdd})
+vsupload vdd_load 0 pwl(0 0 0.5n {vdd})
+vsupbias vdd_bias 0 {vdd}
 vgnd vss 0 0
-vmidsrc vmid 0 {vdd/2}
+vpd pd vss 0
 
-* tail bias, a 1:10 copy of the tail
-xbias vbp vbp vddbias vddbias sg13_lv_pmos w=36u l=0.3u ng=4 ad=6.84p as=9.54p pd=37.52u ps=56.12u
-ibias vbp vss 280u
-
-* vvar a fixed 0.5 V above vmid, which centres the varactor's large-signal C-V
-* curve on vmid at all three corners
-vvarsrc vvar vmid 0.5
+* bias cell, with the pump's reference input on icp
+xbias vdd_bias vss pd icp vbp vbn vmid vvar bias
+xrpump icp pump_nbias vss rppd w=1e-6 l=5.15e-6 b=0
+xmpump2 pump_nbias icp pump_nref vss sg13_lv_nmos w=32u l=0.5u ng=4 ad=5.44p as=8.16p pd=1.36u ps=34.04u
+xmpump1 pump_nref pump_nbias vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=1.36u ps=18.04u
 
 * vctrl through the loop filter's series resistor, with C2 on the node
-vtune vtune vss 0.6
+vtune vtune vss pwl(0 0.3 1 0.3)
 xrtune vtune vctrl vss rppd w=1e-6 l=3.5e-6 b=0
 xcfilter vctrl vss cap_cmim w=22e-6 l=22e-6
 
-* band code
-vband0 band0 vss 0
-vband1 band1 vss 0
-vband2 band2 vss 0
-vband3 band3 vss 0
-vband4 band4 vss 0
+* band bits from logic drivers, stepped in time by the control block
+vband0 band0_drive vss pwl(0 0 1 0)
+vband1 band1_drive vss pwl(0 0 1 0)
+vband2 band2_drive vss pwl(0 0 1 0)
+vband3 band3_drive vss pwl(0 0 1 0)
+vband4 band4_drive vss pwl(0 0 1 0)
+rband0 band0_drive band0 200
+rband1 band1_drive band1 200
+rband2 band2_drive band2 200
+rband3 band3_drive band3 200
+rband4 band4_drive band4 200
 
 xvco vdd vss outp outn vctrl vvar band0 band1 band2 band3 band4 vbp vco
 xcoil outp outn coil
 
-* qdiv clock load stand-in, 100 fF of sg13_lv gate per side
-* It stays until xschem/qdiv.sch can be hung on the tank.
-xloadp vss outp vss vss sg13_lv_nmos w=17u l=0.5u ng=5 ad=3.74p as=3.74p pd=22.6u ps=22.6u
-xloadn vss outn vss vss sg13_lv_nmos w=17u l=0.5u ng=5 ad=3.74p as=3.74p pd=22.6u ps=22.6u
+* divider on the tank, trims at mid code
+xqdiv vdd_div vss outp outn vbn vss vss vss vss vss vdd_div vss vss vss vss vss vdd_div
++ vss vss vss vss vss vdd_div ck_i ck_q ck_ib ck_qb qdiv
+
+* spine loads, and the feedback divider's first stage on every phase
+cspine_i ck_i vss 200f
+cspine_q ck_q vss 200f
+cspine_ib ck_ib vss 200f
+cspine_qb ck_qb vss 200f
+xload_i vdd_load vss ck_i div_i div_ib tspc_div2
+xload_q vdd_load vss ck_q dummy_q dummy_qn tspc_div2
+xload_ib vdd_load vss ck_ib dummy_ib dummy_ibn tspc_div2
+xload_qb vdd_load vss ck_qb dummy_qb dummy_qbn tspc_div2
+
+* wire loads
+xwvco vss outp outn vctrl vvar vbp band0 band1 band2 band3 band4 wires_vco
+xwqdiv vss vbn ck_i ck_q ck_ib ck_qb wires_qdiv
+xwpump vss vss vss vss vss vss vss icp vmid vss vss pd wires_pump
 
 * start-up kick
 * A transient has no noise, so a 150 fC differential pulse starts the tank.
@@ -43,76 +65,233 @@ ikick outn outp pulse(0 5m 20p 10p 10p 30p 1)
 
 .control
 set num_threads=1
-save outp outn vdd vmid vvar vctrl xvco.vtail vsup#branch
+save outp outn vctrl vmid vvar xvco.vtail vsup#branch
 
-op
-let supply = v(vdd)
-let vmidpoint = v(vmid)
-set supply = "$&supply"
-set vmidpoint = "$&vmidpoint"
+let supply = @vsup[dc]
 let vlow = 0.3
 let vhigh = supply - 0.3
-set vlow = "$&vlow"
-set vhigh = "$&vhigh"
-echo "* supply $supply V, vvar $&v(vvar) V, vctrl window $vlow to $vhigh V"
-destroy all
-
-* frequency over 20 cycles after 3 ns of start-up
-* The sentinels stay negative when a measure fails. A run also fails below 0.3 V of
-* differential swing, because a dead tank still rings at its own frequency after the kick.
+let vmid_guess = supply/2
 set failures = 0
-set flow = ( )
-set fhigh = ( )
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let c = $code
-  let bit0 = c - 2*floor(c/2)
-  let bit1 = floor(c/2) - 2*floor(c/4)
-  let bit2 = floor(c/4) - 2*floor(c/8)
-  let bit3 = floor(c/8) - 2*floor(c/16)
-  let bit4 = floor(c/16)
-  let v0 = bit0*$supply
-  let v1 = bit1*$supply
-  let v2 = bit2*$supply
-  let v3 = bit3*$supply
-  let v4 = bit4*$supply
-  alter vband0 dc = $&v0
-  alter vband1 dc = $&v1
-  alter vband2 dc = $&v2
-  alter vband3 dc = $&v3
-  alter vband4 dc = $&v4
-  foreach side 0 1
-    if $side eq 0
-      alter vtune dc = $vlow
-    else
-      alter vtune dc = $vhigh
-    end
-    tran 3p 6.9n 0 3p
-    let diff = v(outp) - v(outn)
-    let tstart = -1
-    let tstop = -1
-    meas tran tstart when diff=0 rise=1 td=3n
-    meas tran tstop when diff=0 rise=21 td=3n
-    let swing = -1
-    meas tran swing pp diff from=3n to=6.9n
-    if tstart > 0 and tstop > tstart and swing > 0.3
-      let f = 20/(tstop - tstart)/1e9
-    else
-      let f = -1
-      set failures = 1
-      echo "* code $code, window end $side: no oscillation measured"
-    end
-    if $side eq 0
-      set flow = ( $flow "$&f" )
-    else
-      set fhigh = ( $fhigh "$&f" )
-    end
-    destroy all
+
+* map schedule
+* Six passes of 16 codes in Gray order, so every step flips one bank bit: codes 0 to 15
+* at vlow, vmid and vhigh, then 16 to 31 at vhigh, vmid and vlow. A step waits by the bit
+* it flips. Turning a bit off takes longer, because its bank node climbs back to vdd
+* through a 21 kOhm pull, and the larger bits kick the varactor gates harder.
+let dwellon = vector(5)
+let dwellon[0] = 1.4e-9
+let dwellon[1] = 1.6e-9
+let dwellon[2] = 2.2e-9
+let dwellon[3] = 3e-9
+let dwellon[4] = 4.5e-9
+let dwelloff = vector(5)
+let dwelloff[0] = 1.4e-9
+let dwelloff[1] = 1.6e-9
+let dwelloff[2] = 3e-9
+let dwelloff[3] = 6e-9
+let dwelloff[4] = 8e-9
+let start_time = 6e-9
+let level_time = 4.5e-9
+let edge = 50e-12
+let passlevel = 0*vector(6)
+let passlevel[1] = 1
+let passlevel[2] = 2
+let passlevel[3] = 2
+let passlevel[4] = 1
+let mapcode = vector(96)
+let maplevel = vector(96)
+let mapend = vector(96)
+let n = 0
+let previous = 0
+let previouslevel = 0
+let now = 0
+while n < 96
+  let pass = floor(n/16)
+  let j = n - 16*pass
+  let k = j
+  if pass - 2*floor(pass/2) = 1
+    let k = 15 - j
   end
+  let b0 = k - 2*floor(k/2)
+  let b1 = floor(k/2) - 2*floor(k/4)
+  let b2 = floor(k/4) - 2*floor(k/8)
+  let b3 = floor(k/8)
+  let code = abs(b0 - b1) + 2*abs(b1 - b2) + 4*abs(b2 - b3) + 8*b3
+  if pass > 2
+    let code = code + 16
+  end
+  let level = passlevel[pass]
+  let wait = start_time
+  if n > 0
+    let wait = 0
+    if level <> previouslevel
+      let wait = level_time
+    end
+    let bit = 0
+    while bit < 5
+      let weight = 2^bit
+      let newbit = floor(code/weight) - 2*floor(code/(2*weight))
+      let oldbit = floor(previous/weight) - 2*floor(previous/(2*weight))
+      if newbit > oldbit and dwellon[bit] > wait
+        let wait = dwellon[bit]
+      end
+      if newbit < oldbit and dwelloff[bit] > wait
+        let wait = dwelloff[bit]
+      end
+      let bit = bit + 1
+    end
+  end
+  let now = now + wait
+  let mapcode[n] = code
+  let maplevel[n] = level
+  let mapend[n] = now
+  let previous = code
+  let previouslevel = level
+  let n = n + 1
+end
+let mapstop = now
+
+* drive waveforms for the map
+let levelvolts = vector(3)
+let levelvolts[0] = vlow
+let levelvolts[1] = vmid_guess
+let levelvolts[2] = vhigh
+set tunepoints = ( 0 "$&vlow" )
+set bitpoints0 = ( 0 0 )
+set bitpoints1 = ( 0 0 )
+set bitpoints2 = ( 0 0 )
+set bitpoints3 = ( 0 0 )
+set bitpoints4 = ( 0 0 )
+let n = 1
+while n < 96
+  let change = mapend[n - 1]
+  let after = change + edge
+  if maplevel[n] <> maplevel[n - 1]
+    let before = levelvolts[maplevel[n - 1]]
+    let next = levelvolts[maplevel[n]]
+    set tunepoints = ( $tunepoints "$&change" "$&before" "$&after" "$&next" )
+  end
+  let old = mapcode[n - 1]
+  let new = mapcode[n]
+  let oldbit = old - 2*floor(old/2)
+  let newbit = new - 2*floor(new/2)
+  if oldbit <> newbit
+    let before = oldbit*supply
+    let next = newbit*supply
+    set bitpoints0 = ( $bitpoints0 "$&change" "$&before" "$&after" "$&next" )
+  end
+  let oldbit = floor(old/2) - 2*floor(old/4)
+  let newbit = floor(new/2) - 2*floor(new/4)
+  if oldbit <> newbit
+    let before = oldbit*supply
+    let next = newbit*supply
+    set bitpoints1 = ( $bitpoints1 "$&change" "$&before" "$&after" "$&next" )
+  end
+  let oldbit = floor(old/4) - 2*floor(old/8)
+  let newbit = floor(new/4) - 2*floor(new/8)
+  if oldbit <> newbit
+    let before = oldbit*supply
+    let next = newbit*supply
+    set bitpoints2 = ( $bitpoints2 "$&change" "$&before" "$&after" "$&next" )
+  end
+  let oldbit = floor(old/8) - 2*floor(old/16)
+  let newbit = floor(new/8) - 2*floor(new/16)
+  if oldbit <> newbit
+    let before = oldbit*supply
+    let next = newbit*supply
+    set bitpoints3 = ( $bitpoints3 "$&change" "$&before" "$&after" "$&next" )
+  end
+  let oldbit = floor(old/16)
+  let newbit = floor(new/16)
+  if oldbit <> newbit
+    let before = oldbit*supply
+    let next = newbit*supply
+    set bitpoints4 = ( $bitpoints4 "$&change" "$&before" "$&after" "$&next" )
+  end
+  let n = n + 1
+end
+compose tunewave values $tunepoints
+compose bitwave0 values $bitpoints0
+compose bitwave1 values $bitpoints1
+compose bitwave2 values $bitpoints2
+compose bitwave3 values $bitpoints3
+compose bitwave4 values $bitpoints4
+alter @vtune[pwl] = tunewave
+alter @vband0[pwl] = bitwave0
+alter @vband1[pwl] = bitwave1
+alter @vband2[pwl] = bitwave2
+alter @vband3[pwl] = bitwave3
+alter @vband4[pwl] = bitwave4
+
+* The vmid guess only sets the middle passes. The bias cell's own vmid is read at the
+* first stop, and the gain runs after the map use it.
+let sweep = 10e-9
+let bandwait = 6e-9
+let span = 0.23
+let total = mapstop + 3*(bandwait + 2*sweep)
+stop when time > $&mapstop
+tran 3p $&total 0 3p
+delete all
+set mainplot = $curplot
+let midpoint = v(vmid)[length(v(vmid)) - 1]
+let varnow = v(vvar)[length(v(vvar)) - 1]
+echo "* supply $&supply V, vmid $&midpoint V, vvar $&varnow V, vctrl window $&vlow to $&vhigh V"
+
+* frequency at the end of each map step
+* Four periods from rising zero crossings of the tank. Its two halves show how far the
+* step had settled.
+let diff = v(outp) - v(outn)
+let mapfreq = vector(96)
+let mapvctrl = vector(96)
+let settle = 0
+let n = 0
+while n < 96
+  let window = mapend[n] - 0.85e-9
+  let t1 = -1
+  let t3 = -1
+  let t5 = -1
+  meas tran t1 when diff=0 rise=1 td=$&window
+  meas tran t3 when diff=0 rise=3 td=$&window
+  meas tran t5 when diff=0 rise=5 td=$&window
+  let vc = -1
+  if t5 > t1 and t1 > 0
+    meas tran vc avg v(vctrl) from=$&t1 to=$&t5
+  end
+  if t1 > 0 and t3 > t1 and t5 > t3 and t5 < mapend[n]
+    let mapfreq[n] = 4/(t5 - t1)
+    let mapvctrl[n] = vc
+    let drift = abs(2/(t5 - t3) - 2/(t3 - t1))
+    if drift > settle
+      let settle = drift
+    end
+  else
+    let mapfreq[n] = -1
+    set failures = 1
+    let code = mapcode[n]
+    echo "* map step $&n, code $&code: no oscillation measured"
+  end
+  let n = n + 1
 end
 
-* band map and coverage
-compose bandlow values $flow
-compose bandhigh values $fhigh
+* band map
+* ngspice's vector(n) counts 0 to n - 1, so a missed entry must not pass for a band
+let bandlow = 0*vector(32) - 1
+let bandmid = 0*vector(32) - 1
+let bandhigh = 0*vector(32) - 1
+let n = 0
+while n < 96
+  let code = mapcode[n]
+  if maplevel[n] = 0
+    let bandlow[code] = mapfreq[n]/1e9
+  end
+  if maplevel[n] = 1
+    let bandmid[code] = mapfreq[n]/1e9
+  end
+  if maplevel[n] = 2
+    let bandhigh[code] = mapfreq[n]/1e9
+  end
+  let n = n + 1
+end
 echo "* code  f at vctrl low (GHz)  f at vctrl high (GHz)"
 let k = 0
 while k < 32
@@ -121,123 +300,289 @@ while k < 32
   echo "* $&k  $&low  $&high"
   let k = k + 1
 end
-let overlap = 1e9
+echo "* code  f at vmid (GHz)"
 let k = 0
-while k < 31
-  let gap = (bandhigh[k + 1] - bandlow[k])*1e3
-  if gap < overlap
-    let overlap = gap
+while k < 32
+  let middle = bandmid[k]
+  echo "* $&k  $&middle"
+  let k = k + 1
+end
+let settlemhz = settle/1e6
+echo "* largest change between the two halves of a map step's window: $&settlemhz MHz"
+
+* overlap, reach of the window from vmid, widest band step
+let overlap = 1e9
+let reach = 1e9
+let widest = 0
+let k = 0
+while k < 32
+  let up = (bandhigh[k] - bandmid[k])*1e3
+  let down = (bandmid[k] - bandlow[k])*1e3
+  if up < reach
+    let reach = up
+  end
+  if down < reach
+    let reach = down
+  end
+  if k < 31
+    let gap = (bandhigh[k + 1] - bandlow[k])*1e3
+    if gap < overlap
+      let overlap = gap
+    end
+    let stepsize = abs(bandmid[k] - bandmid[k + 1])*1e3
+    if stepsize > widest
+      let widest = stepsize
+    end
   end
   let k = k + 1
 end
 
-* bands nearest 6.24, 6.4 and 6.56 GHz at mid window
-let centre = (bandlow + bandhigh)/2
-set kvcobands = ( )
-foreach target 6.24 6.4 6.56
+* bands nearest 6.24, 6.4 and 6.56 GHz at vmid
+let gainband = vector(3)
+let targets = vector(3)
+let targets[0] = 6.24
+let targets[1] = 6.4
+let targets[2] = 6.56
+let i = 0
+while i < 3
   let best = 0
   let k = 0
   while k < 32
-    if abs(centre[k] - $target) < abs(centre[best] - $target)
+    if abs(bandmid[k] - targets[i]) < abs(bandmid[best] - targets[i])
       let best = k
     end
     let k = k + 1
   end
-  set kvcobands = ( $kvcobands "$&best" )
+  let gainband[i] = best
+  let i = i + 1
 end
+let lockband = gainband[1]
+
+* gain schedule
+* Each gain band is swept up and back down across vmid +- 0.23 V after its bank settles.
+* vctrl is read where it is, so the filter's lag does not matter. A bank that is still
+* settling adds its drift to the slope with opposite signs on the way up and down, and
+* the varactor gates' lag shifts the two curves by about 15 mV either way, so the gain
+* is the mean of the two slopes.
+let gainstart = vector(3)
+let gainturn = vector(3)
+let gainstop = vector(3)
+let now = mapstop
+let old = mapcode[95]
+let begin = midpoint - span
+let finish = midpoint + span
+let i = 0
+while i < 3
+  let new = gainband[i]
+  let change = now
+  let after = now + edge
+  if i = 0
+    set tunepoints = ( $tunepoints "$&change" "$&vlow" "$&after" "$&begin" )
+  end
+  let bit = 0
+  while bit < 5
+    let weight = 2^bit
+    let oldbit = floor(old/weight) - 2*floor(old/(2*weight))
+    let newbit = floor(new/weight) - 2*floor(new/(2*weight))
+    if oldbit <> newbit
+      let before = oldbit*supply
+      let next = newbit*supply
+      if bit = 0
+        set bitpoints0 = ( $bitpoints0 "$&change" "$&before" "$&after" "$&next" )
+      end
+      if bit = 1
+        set bitpoints1 = ( $bitpoints1 "$&change" "$&before" "$&after" "$&next" )
+      end
+      if bit = 2
+        set bitpoints2 = ( $bitpoints2 "$&change" "$&before" "$&after" "$&next" )
+      end
+      if bit = 3
+        set bitpoints3 = ( $bitpoints3 "$&change" "$&before" "$&after" "$&next" )
+      end
+      if bit = 4
+        set bitpoints4 = ( $bitpoints4 "$&change" "$&before" "$&after" "$&next" )
+      end
+    end
+    let bit = bit + 1
+  end
+  let now = now + bandwait
+  let gainstart[i] = now
+  let gstart = now
+  let now = now + sweep
+  let gainturn[i] = now
+  let gturn = now
+  let now = now + sweep
+  let gainstop[i] = now
+  let gstop = now
+  set tunepoints = ( $tunepoints "$&gstart" "$&begin" "$&gturn" "$&finish" "$&gstop" "$&begin" )
+  let old = new
+  let i = i + 1
+end
+let gainend = now
+compose tunewave values $tunepoints
+compose bitwave0 values $bitpoints0
+compose bitwave1 values $bitpoints1
+compose bitwave2 values $bitpoints2
+compose bitwave3 values $bitpoints3
+compose bitwave4 values $bitpoints4
+alter @vtune[pwl] = tunewave
+alter @vband0[pwl] = bitwave0
+alter @vband1[pwl] = bitwave1
+alter @vband2[pwl] = bitwave2
+alter @vband3[pwl] = bitwave3
+alter @vband4[pwl] = bitwave4
+resume
+
+* local gain at vmid and vmid +- 0.15 V
+* Four periods from where vctrl crosses 25 mV below and above each point, on the way up
+* and on the way down.
+let diff = v(outp) - v(outn)
+let gains = vector(9)
+echo "* code  vctrl (V)  Kvco (MHz/V)  f (GHz)"
+let i = 0
+while i < 3
+  let gstart = gainstart[i]
+  let gturn = gainturn[i]
+  let gstop = gainstop[i]
+  let code = gainband[i]
+  let j = 0
+  while j < 3
+    let centre = midpoint + 0.15*(j - 1)
+    let slopes = vector(2)
+    let fsum = 0
+    let direction = 0
+    while direction < 2
+      let fpair = vector(2)
+      let vpair = vector(2)
+      let side = 0
+      while side < 2
+        let level = centre + 0.05*(side - 0.5)
+        let cross = -1
+        if direction = 0
+          meas tran cross when v(vctrl)=$&level rise=1 td=$&gstart
+          let limit = gturn
+        else
+          meas tran cross when v(vctrl)=$&level fall=1 td=$&gturn
+          let limit = gstop
+        end
+        let t1 = -1
+        let t5 = -1
+        let vc = -1
+        if cross > 0
+          let window = cross - 0.35e-9
+          meas tran t1 when diff=0 rise=1 td=$&window
+          meas tran t5 when diff=0 rise=5 td=$&window
+          if t5 > t1 and t1 > 0
+            meas tran vc avg v(vctrl) from=$&t1 to=$&t5
+          end
+        end
+        if cross > 0 and t1 > 0 and t5 > t1 and t5 < limit
+          let fpair[side] = 4/(t5 - t1)
+          let vpair[side] = vc
+        else
+          let fpair[side] = 0
+          let vpair[side] = side
+          set failures = 1
+          echo "* gain band $&code, vctrl $&level: no oscillation measured"
+        end
+        let side = side + 1
+      end
+      let slopes[direction] = (fpair[1] - fpair[0])/(vpair[1] - vpair[0])/1e6
+      let fsum = fsum + (fpair[0] + fpair[1])/4e9
+      if i = 1 and j = 1 and direction = 0
+        let pick = cross - 1e-9
+        let tailmeas = -1
+        let imeas = 1
+        let cmmeas = -1
+        let swingmeas = -1
+        meas tran tailmeas avg v(xvco.vtail) from=$&pick to=$&cross
+        meas tran imeas avg i(vsup) from=$&pick to=$&cross
+        meas tran cmmeas avg v(outp) from=$&pick to=$&cross
+        meas tran swingmeas pp v(outp) from=$&pick to=$&cross
+      end
+      let direction = direction + 1
+    end
+    let gain = (slopes[0] + slopes[1])/2
+    let gains[3*i + j] = gain
+    let up = slopes[0]
+    let down = slopes[1]
+    echo "* $&code  $&centre  $&gain  $&fsum  (up $&up, down $&down)"
+    let j = j + 1
+  end
+  let i = i + 1
+end
+let tailvds = supply - tailmeas
+let corecurrent = -imeas*1e3
+let corepower = corecurrent*supply
+let tankcm = cmmeas
+let tankswing = swingmeas
+
+* drift of the lock band at vmid from -40 to 105 C
+* One start at each temperature, on the same band and vctrl.
+let lock0 = supply*(lockband - 2*floor(lockband/2))
+let lock1 = supply*(floor(lockband/2) - 2*floor(lockband/4))
+let lock2 = supply*(floor(lockband/4) - 2*floor(lockband/8))
+let lock3 = supply*(floor(lockband/8) - 2*floor(lockband/16))
+let lock4 = supply*floor(lockband/16)
+compose tunewave values 0 $&midpoint 1 $&midpoint
+compose bitwave0 values 0 $&lock0 1 $&lock0
+compose bitwave1 values 0 $&lock1 1 $&lock1
+compose bitwave2 values 0 $&lock2 1 $&lock2
+compose bitwave3 values 0 $&lock3 1 $&lock3
+compose bitwave4 values 0 $&lock4 1 $&lock4
+alter @vtune[pwl] = tunewave
+alter @vband0[pwl] = bitwave0
+alter @vband1[pwl] = bitwave1
+alter @vband2[pwl] = bitwave2
+alter @vband3[pwl] = bitwave3
+alter @vband4[pwl] = bitwave4
+set lockbandtext = "$&lockband"
+set templock = ( )
+foreach temperature -40 105
+  option temp=$temperature
+  tran 3p 8n 0 3p
+  let diff = v(outp) - v(outn)
+  let t1 = -1
+  let t11 = -1
+  meas tran t1 when diff=0 rise=1 td=6n
+  meas tran t11 when diff=0 rise=11 td=6n
+  let fhot = -1
+  if t1 > 0 and t11 > t1
+    let fhot = 10/(t11 - t1)/1e9
+  else
+    set failures = 1
+    echo "* drift run at $temperature C: no oscillation measured"
+  end
+  echo "* band $lockbandtext at vmid, $temperature C: $&fhot GHz"
+  set templock = ( $templock "$&fhot" )
+  destroy $curplot
+end
+setplot $mainplot
+compose lockfreq values $templock
+let drift = (lockfreq[1] - lockfreq[0])*1e3
+let margin = reach - widest/2 - 6.25 - abs(drift)
+echo "* least reach from vmid $&reach MHz, widest band step $&widest MHz"
+
 if $failures eq 0
   let flowest = vecmin(bandlow)
   let fhighest = vecmax(bandhigh)
   echo "f_low_ghz = $&flowest"
   echo "f_high_ghz = $&fhighest"
   echo "overlap_mhz = $&overlap"
-end
-destroy all
-
-* local gain from two points 25 mV either side
-set kvcolist = ( )
-echo "* code  vctrl (V)  Kvco (MHz/V)  f (GHz)"
-foreach code $kvcobands
-  let c = $code
-  let bit0 = c - 2*floor(c/2)
-  let bit1 = floor(c/2) - 2*floor(c/4)
-  let bit2 = floor(c/4) - 2*floor(c/8)
-  let bit3 = floor(c/8) - 2*floor(c/16)
-  let bit4 = floor(c/16)
-  let v0 = bit0*$supply
-  let v1 = bit1*$supply
-  let v2 = bit2*$supply
-  let v3 = bit3*$supply
-  let v4 = bit4*$supply
-  alter vband0 dc = $&v0
-  alter vband1 dc = $&v1
-  alter vband2 dc = $&v2
-  alter vband3 dc = $&v3
-  alter vband4 dc = $&v4
-  foreach offset -0.15 0 0.15
-    set fpair = ( )
-    foreach step -0.025 0.025
-      let vc = $vmidpoint + $offset + $step
-      alter vtune dc = $&vc
-      tran 3p 6.9n 0 3p
-      let diff = v(outp) - v(outn)
-      let tstart = -1
-      let tstop = -1
-      meas tran tstart when diff=0 rise=1 td=3n
-      meas tran tstop when diff=0 rise=21 td=3n
-      let swing = -1
-      meas tran swing pp diff from=3n to=6.9n
-      if tstart > 0 and tstop > tstart and swing > 0.3
-        let f = 20/(tstop - tstart)/1e9
-      else
-        let f = -1
-        set failures = 1
-        echo "* code $code, vctrl $&vc: no oscillation measured"
-      end
-      if $offset eq 0 and $step eq 0.025
-        let vdsmeas = -1
-        let imeas = 1
-        meas tran vdsmeas avg v(xvco.vtail) from=3n to=6.9n
-        meas tran imeas avg i(vsup) from=3n to=6.9n
-        let cmmeas = -1
-        let swingmeas = -1
-        meas tran cmmeas avg v(outp) from=3n to=6.9n
-        meas tran swingmeas pp v(outp) from=3n to=6.9n
-        let vdstail = $supply - vdsmeas
-        let icore = -imeas*1e3
-        set tailvds = "$&vdstail"
-        set corecurrent = "$&icore"
-        let pcore = icore*$supply
-        set corepower = "$&pcore"
-        set tankcm = "$&cmmeas"
-        set tankswing = "$&swingmeas"
-      end
-      set fpair = ( $fpair "$&f" )
-      destroy all
-    end
-    compose pair values $fpair
-    let kvco = (pair[1] - pair[0])/0.05*1e3
-    let fcentre = (pair[0] + pair[1])/2
-    let vcentre = $vmidpoint + $offset
-    echo "* $code  $&vcentre  $&kvco  $&fcentre"
-    set kvcolist = ( $kvcolist "$&kvco" )
-    destroy all
-  end
-end
-
-compose gains values $kvcolist
-if $failures eq 0
-  let kvcolock = gains[4]
-  echo "kvco_mhz_per_v = $&kvcolock"
-  let kvcolowest = vecmin(gains)
-  let kvcohighest = vecmax(gains)
-  echo "kvco_min_mhz_per_v = $&kvcolowest"
-  echo "kvco_max_mhz_per_v = $&kvcohighest"
-  echo "tail_vds_v = $tailvds"
-  echo "vco_current_ma = $corecurrent"
-  echo "vco_power_mw = $corepower"
-  echo "tank_cm_v = $tankcm"
-  echo "tank_swing_vpp = $tankswing"
+  let gainlock = gains[4]
+  echo "kvco_mhz_per_v = $&gainlock"
+  let gainlowest = vecmin(gains)
+  let gainhighest = vecmax(gains)
+  echo "kvco_min_mhz_per_v = $&gainlowest"
+  echo "kvco_max_mhz_per_v = $&gainhighest"
+  echo "drift_mhz = $&drift"
+  echo "drift_margin_mhz = $&margin"
+  echo "settle_mhz = $&settlemhz"
+  echo "tail_vds_v = $&tailvds"
+  echo "vco_current_ma = $&corecurrent"
+  echo "vco_power_mw = $&corepower"
+  echo "tank_cm_v = $&tankcm"
+  echo "tank_swing_vpp = $&tankswing"
 end
 shell exec python3 -c "import os; t = open('/proc/%d/stat' % os.getppid()).read().rsplit(')', 1)[1].split(); print(); print('vco_cpu_s', '=', (int(t[11]) + int(t[12])) / os.sysconf('SC_CLK_TCK'))"
 .endc

@@ -147,40 +147,10 @@ C {lab_pin.sym} 270 370 2 0 {name=l103 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 230 400 0 0 {name=l104 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 270 430 2 0 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 270 400 2 0 {name=l106 sig_type=std_logic lab=vss}
-T {vvar: a divider of rppd units, the top one shorter to offset the power-down switches, so the varactor midpoint sits near vmid (1.09 V at 1.2 V, tt)} 2710 -560 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2750 -400 0 0 {name=RV0 w=0.5e-6 l=11.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {vvar: rsil over rhigh, 0.93 of vdd at 25 C. rhigh falls with temperature (-2300 ppm/K) and rsil rises (+3100 ppm/K), so vvar drops about 50 mV from -40 to 105 C and the varactor curve follows its threshold and the tank drift} 2710 -560 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 2750 -400 0 0 {name=RV0 w=0.5e-6 l=273e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2750 -430 3 0 {name=lv0 sig_type=std_logic lab=dtop}
 C {lab_pin.sym} 2750 -370 1 0 {name=lv1 sig_type=std_logic lab=vvar}
-C {sg13g2_pr/rppd.sym} 2850 -400 0 0 {name=RV1 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2850 -400 0 0 {name=RV1 w=0.5e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2850 -430 3 0 {name=lv2 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 2850 -370 1 0 {name=lv3 sig_type=std_logic lab=vv1}
-C {sg13g2_pr/rppd.sym} 2950 -400 0 0 {name=RV2 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2950 -430 3 0 {name=lv4 sig_type=std_logic lab=vv1}
-C {lab_pin.sym} 2950 -370 1 0 {name=lv5 sig_type=std_logic lab=vv2}
-C {sg13g2_pr/rppd.sym} 3050 -400 0 0 {name=RV3 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3050 -430 3 0 {name=lv6 sig_type=std_logic lab=vv2}
-C {lab_pin.sym} 3050 -370 1 0 {name=lv7 sig_type=std_logic lab=vv3}
-C {sg13g2_pr/rppd.sym} 3150 -400 0 0 {name=RV4 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3150 -430 3 0 {name=lv8 sig_type=std_logic lab=vv3}
-C {lab_pin.sym} 3150 -370 1 0 {name=lv9 sig_type=std_logic lab=vv4}
-C {sg13g2_pr/rppd.sym} 3250 -400 0 0 {name=RV5 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3250 -430 3 0 {name=lv10 sig_type=std_logic lab=vv4}
-C {lab_pin.sym} 3250 -370 1 0 {name=lv11 sig_type=std_logic lab=vv5}
-C {sg13g2_pr/rppd.sym} 3350 -400 0 0 {name=RV6 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3350 -430 3 0 {name=lv12 sig_type=std_logic lab=vv5}
-C {lab_pin.sym} 3350 -370 1 0 {name=lv13 sig_type=std_logic lab=vv6}
-C {sg13g2_pr/rppd.sym} 3450 -400 0 0 {name=RV7 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3450 -430 3 0 {name=lv14 sig_type=std_logic lab=vv6}
-C {lab_pin.sym} 3450 -370 1 0 {name=lv15 sig_type=std_logic lab=vv7}
-C {sg13g2_pr/rppd.sym} 3550 -400 0 0 {name=RV8 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3550 -430 3 0 {name=lv16 sig_type=std_logic lab=vv7}
-C {lab_pin.sym} 3550 -370 1 0 {name=lv17 sig_type=std_logic lab=vv8}
-C {sg13g2_pr/rppd.sym} 3650 -400 0 0 {name=RV9 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3650 -430 3 0 {name=lv18 sig_type=std_logic lab=vv8}
-C {lab_pin.sym} 3650 -370 1 0 {name=lv19 sig_type=std_logic lab=vv9}
-C {sg13g2_pr/rppd.sym} 3750 -400 0 0 {name=RV10 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3750 -430 3 0 {name=lv20 sig_type=std_logic lab=vv9}
-C {lab_pin.sym} 3750 -370 1 0 {name=lv21 sig_type=std_logic lab=vv10}
-C {sg13g2_pr/rppd.sym} 3850 -400 0 0 {name=RV11 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3850 -430 3 0 {name=lv22 sig_type=std_logic lab=vv10}
-C {lab_pin.sym} 3850 -370 1 0 {name=lv23 sig_type=std_logic lab=dbot}
+C {lab_pin.sym} 2850 -370 1 0 {name=lv3 sig_type=std_logic lab=dbot}
