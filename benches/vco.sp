@@ -226,9 +226,10 @@ alter @vband4[pwl] = bitwave4
 * The vmid guess only sets the middle passes. The bias cell's own vmid is read at the
 * first stop, and the gain runs after the map use it.
 let sweep = 10e-9
+let hold = 1e-9
 let bandwait = 6e-9
-let span = 0.23
-let total = mapstop + 3*(bandwait + 2*sweep)
+let span = 0.26
+let total = mapstop + 3*(bandwait + 2*sweep + 2*hold)
 stop when time > $&mapstop
 tran 3p $&total 0 3p
 delete all
@@ -359,7 +360,8 @@ end
 let lockband = gainband[1]
 
 * gain schedule
-* Each gain band is swept up and back down across vmid +- 0.23 V after its bank settles.
+* Each gain band is swept up and back down across vmid +- 0.26 V after its bank settles,
+* with a 1 ns hold at each end for the filter's lag.
 * vctrl is read where it is, so the filter's lag does not matter. A bank that is still
 * settling adds its drift to the slope with opposite signs on the way up and down, and
 * the varactor gates' lag shifts the two curves by about 15 mV either way, so the gain
@@ -411,10 +413,12 @@ while i < 3
   let now = now + sweep
   let gainturn[i] = now
   let gturn = now
-  let now = now + sweep
+  let held = now + hold
+  let now = now + hold + sweep
   let gainstop[i] = now
   let gstop = now
-  set tunepoints = ( $tunepoints "$&gstart" "$&begin" "$&gturn" "$&finish" "$&gstop" "$&begin" )
+  set tunepoints = ( $tunepoints "$&gstart" "$&begin" "$&gturn" "$&finish" "$&held" "$&finish" "$&gstop" "$&begin" )
+  let now = now + hold
   let old = new
   let i = i + 1
 end
@@ -460,10 +464,10 @@ while i < 3
         let cross = -1
         if direction = 0
           meas tran cross when v(vctrl)=$&level rise=1 td=$&gstart
-          let limit = gturn
+          let limit = gturn + hold
         else
           meas tran cross when v(vctrl)=$&level fall=1 td=$&gturn
-          let limit = gstop
+          let limit = gstop + hold
         end
         let t1 = -1
         let t5 = -1
