@@ -8,7 +8,7 @@ series resistor. After one start the band code is stepped in Gray order in six p
 (vctrl at 0.3 V, vmid and vdd - 0.3 V for each half of the bank), then the bands nearest
 6.24, 6.4 and 6.56 GHz are swept up and down across vmid for the local gain. Two more
 starts, at -40 and 105 C, give the drift of the band nearest 6.4 GHz at vmid. Every figure
-below is from the schematic (no layout is drawn for these cells).
+below is from the schematic netlists.
 
 ## Corners
 

@@ -17,7 +17,7 @@ product pays the same delay at every decision.
 **Fix.** Each bank node has an NMOS pull-down driven by its own band bit, sized with the
 bit (0.3 um for bit 0 up to 4.8 um for bit 4). Off, it adds a few fF of junction to a
 node that is already reverse biased. In the same hand-run pass with 1.2 ns a code, the
-bit 4 node falls below 0.05 V within 0.7 ns, and what remains is the varactor gates
+bit 4 node falls below 0.05 V within 0.8 ns, and what remains is the varactor gates
 settling from the tank's common-mode kick (about 2 ns). The bench's map steps now wait
 1.4 to 8 ns by the bit they flip. Turning a large bit off is still slower, because its
 node climbs back through the 21 kOhm pull, and a strong pull-up there would load the
