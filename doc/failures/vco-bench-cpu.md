@@ -4,7 +4,7 @@
 (`signoff sim signoff/cooqclk.toml vco --corner CORNER --out build/sim/vco_CORNER`,
 schematic), where the CI budget allows about 180 s. At tt the map and gain transient has
 92746 points for 276 ns, so every step sits at the 3 ps maximum, and the two drift starts
-add 2697 points each.
+add about 2700 points each.
 
 **Cause.** The cost is the number of 3 ps steps times about 8 ms a step, and neither
 factor moves without moving the figures. We cut 6 ns decks from the bench's tt deck
