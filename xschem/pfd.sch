@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 0 0 0 {name=xup VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -90 -20 0 0 {name=l1 sig_type=std_logic lab=ref}
+C {lab_pin.sym} -90 -20 0 0 {name=l1 sig_type=std_logic lab=refd}
 C {lab_pin.sym} -90 0 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -90 20 0 0 {name=l3 sig_type=std_logic lab=rst_n}
 C {lab_pin.sym} 90 -20 2 0 {name=l4 sig_type=std_logic lab=qu}
 C {lab_pin.sym} 90 0 2 0 {name=l5 sig_type=std_logic lab=qub}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 300 0 0 {name=xdn VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -90 280 0 0 {name=l6 sig_type=std_logic lab=div}
+C {lab_pin.sym} -90 280 0 0 {name=l6 sig_type=std_logic lab=divd}
 C {lab_pin.sym} -90 300 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -90 320 0 0 {name=l8 sig_type=std_logic lab=rst_n}
 C {lab_pin.sym} 90 280 2 0 {name=l9 sig_type=std_logic lab=qd}
@@ -97,4 +97,14 @@ C {opin.sym} -400 200 0 0 {name=p6 lab=upb}
 C {opin.sym} -400 240 0 0 {name=p7 lab=dn}
 C {opin.sym} -400 280 0 0 {name=p8 lab=dnb}
 C {opin.sym} -400 320 0 0 {name=p9 lab=wide}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 0 -300 0 0 {name=xrin VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -40 -300 0 0 {name=l58 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 40 -300 2 0 {name=l59 sig_type=std_logic lab=refd}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 200 -300 0 0 {name=xrld VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 160 -300 0 0 {name=l60 sig_type=std_logic lab=refd}
+C {lab_pin.sym} 240 -300 2 0 {name=l61 sig_type=std_logic lab=refload}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 0 -200 0 0 {name=xdin VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -40 -200 0 0 {name=l62 sig_type=std_logic lab=div}
+C {lab_pin.sym} 40 -200 2 0 {name=l63 sig_type=std_logic lab=divd}
+T {matched input buffers; the dummy inv_2 on refd holds the up flop back by about 35 ps at tt, which cancels the slow div edge from tspc_div16 and the pump's own lead of up over down} -40 -360 0 0 0.2 0.2 {}
 T {Tristate PFD with a wide-pulse flag} -400 -160 0 0 0.3 0.3 {}
