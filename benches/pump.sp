@@ -315,8 +315,8 @@ meas tran td1 when v(div)=$vhalf_s rise=3
 let skew1 = td1 - tr1
 let w0 = tr1 - 0.5e-9
 let w1 = tr1 + 4.5e-9
-meas tran q1m integ i(vpump) from=$&w0 to=$&w1
-let q1 = q1m
+meas tran q1m avg i(vpump) from=$&w0 to=$&w1
+let q1 = q1m*(w1 - w0)
 let guess = skew1 - q1/icp
 let divstart = 1.92e-9 + guess - skew1
 set divstart_s = "$&divstart"
@@ -332,9 +332,9 @@ set divstart_s = "$&divstart"
 alter vddo dc=$vdd_s
 alter @vrefs[pulse] = [ 0 $vdd_s 2e-9 30e-12 30e-12 2.47e-9 5e-9 4 ]
 alter @vdivs[pulse] = [ 0 $vdd_s $divstart_s 30e-12 30e-12 2.47e-9 5e-9 4 ]
-alter @istep[pulse] = [ 0 200e-6 21.5e-9 10e-12 10e-12 90e-12 1 ]
+alter @istep[pulse] = [ 0 200e-6 22e-9 10e-12 10e-12 90e-12 1 ]
 save v(ref) v(div) v(vctrl) v(outp) v(outn) i(vpump) i(vleak) i(vdd)
-tran 8p 23.8n 0 8p
+tran 8p 24.3n 0 8p
 let tr2 = 0
 let td2 = 0
 meas tran tr2 when v(ref)=$vhalf_s rise=4
@@ -346,26 +346,32 @@ let c0 = 0
 let c1 = 0
 meas tran c0 when v(outp)=v(outn) rise=1 td=$&w0
 meas tran c1 when v(outp)=v(outn) rise=1 td=$&w1
+* Charges are read as averages over the window. meas integ gave charges of the
+* tank's fast current on vctrl that were wrong by several fC against the averages.
 let q2m = 0
 let ql = 0
-meas tran q2m integ i(vpump) from=$&w0 to=$&w1
-meas tran ql integ i(vleak) from=$&c0 to=$&c1
+meas tran q2m avg i(vpump) from=$&w0 to=$&w1
+meas tran ql avg i(vleak) from=$&c0 to=$&c1
 let va = 0
 let vb = 0
+let s0 = 0
+let s1 = 0
 let ja = 0
 let jb = 0
 let qs = 0
 meas tran va find v(vctrl) at=$&c0
 meas tran vb find v(vctrl) at=$&c1
-meas tran ja find v(vctrl) at=21.45n
-meas tran jb find v(vctrl) at=21.7n
-meas tran qs integ i(vleak) from=21.45n to=21.7n
+meas tran s0 when v(outp)=v(outn) rise=1 td=21.85n
+meas tran s1 when v(outp)=v(outn) rise=1 td=22.25n
+meas tran ja find v(vctrl) at=$&s0
+meas tran jb find v(vctrl) at=$&s1
+meas tran qs avg i(vleak) from=$&s0 to=$&s1
 let cosc = 0
 if jb > ja
-  let cosc = qs/(jb - ja)
+  let cosc = qs*(s1 - s0)/(jb - ja)
 end
-let ileak = (ql - cosc*(vb - va))/(c1 - c0)
-let q2 = q2m
+let ileak = ql - cosc*(vb - va)/(c1 - c0)
+let q2 = q2m*(w1 - w0)
 let offset = skew2 - (q2 - ileak*5e-9)/icp
 let vlr = 0
 let swing = 0
@@ -384,9 +390,9 @@ end
 let m0 = -1
 let m1 = -1
 let m2 = -1
-meas tran m0 avg v(vctrl) from=20.5n to=21.5n
-meas tran m1 avg v(vctrl) from=21.8n to=22.8n
-meas tran m2 avg v(vctrl) from=22.8n to=23.8n
+meas tran m0 avg v(vctrl) from=21n to=22n
+meas tran m1 avg v(vctrl) from=22.3n to=23.3n
+meas tran m2 avg v(vctrl) from=23.3n to=24.3n
 let cvctrl = 0
 if m1 > m0
   let vjump = m1 - m0 - (m2 - m1)*0.75
@@ -419,7 +425,7 @@ alter @istep[pulse] = [ 0 0 1 10e-12 10e-12 90e-12 1 ]
 alter @vrefs[pulse] = [ 0 $vdd_s 1e-9 30e-12 30e-12 2.47e-9 5e-9 ]
 alter @vdivs[pulse] = [ 0 $vdd_s 2e-9 30e-12 30e-12 2.47e-9 5e-9 ]
 save v(ref) i(vpump)
-tran 5p 6.8n 0 5p
+tran 5p 7.5n 0 5p
 let tref_edge = -1
 let tpump = -1
 meas tran tref_edge when v(ref)=$vhalf_s rise=2
