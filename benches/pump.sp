@@ -133,9 +133,9 @@ let cosc = 0
 
 * band nearest 6.4 GHz and the lock voltage
 * Pump off, clocks stopped, vctrl held. Each run reads 10 tank periods after
-* 1.8 ns of start-up. Band 16 at vmid and 0.1 V
-* towards the target give the gain. A band step of 35 MHz, then the step between
-* the bands run, points to at most two more bands at vmid.
+* 1.8 ns of start-up. Band 16 at vmid and 0.1 V towards the target give the
+* gain. A band step of 35 MHz, then the step between the bands run, points to at
+* most two more bands at vmid.
 let run = 0
 let band = 16
 let best = 16
