@@ -28,4 +28,6 @@ The reference-to-pump delay grows by about 90 ps at tt, which the loop model's d
 
 Note that the compensation assumes a reference edge about as fast as the loop bench's (30 ps through 100 Ohm). If the reference reaches the pfd as slowly as div does, the offset moves by the first row above the other way, to about +11 ps at tt. A stronger div driver in tspc_div16 (sg13g2_buf_8 in place of buf_2) would remove most of the first effect at its source.
 
+Mismatch moves the offset far more than the corners do. The five mismatch samples at tt gave +6.7, -6.3, -10.3, -30.2 and +11.8 ps, with up/down matches of 1.65, 1.38, 0.19, 1.36 and 2.75 % (build/sim/pump_samples, 190 to 247 s of CPU each). The static_offset row holds at the three corners, and the spur stays at or below -64.9 dBc in every sample, but the fourth sample would miss the held rule. The pump's mismatch figure comes from a second pump in the same deck, so it is a separate draw from the one that sets that sample's offset.
+
 **Run.** fe: two sg13g2_dfrbp_1 clocked at the same moment, one through 100 Ohm from a 30 ps source and one through sg13g2_buf_2 with 15 fF, hand deck at each corner. free_r100: pfd, cp, lpf and bias with the lpf's zero node held at 0.549 V and vctrl free, 200 ns, hand deck at ss_hot (225 s of CPU). leak_long: vco, coil, bias and qdiv with its loads, vctrl held at 0.549 V, 120 ns, hand deck at ss_hot (about 190 s). screen v0: the pump bench's pump-only run with the pfd before the fix, hand deck. lock_8p: the bench's lock run at tt by hand, with its waveform kept. Bench: benches/pump.sp through `signoff sim`, before the fix build/sim/pump_v3_tt (tt) and the screen at ss_hot, after it build/sim/p10_tt, p10_ss and p10_ff (229 to 247 s of CPU each).
