@@ -1,0 +1,1058 @@
+"""Model bench of cooqclk."""
+
+import math
+import os
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from cooqclk import measure
+from cooqclk.model import Loop, phase_margin_deg, unity_gain_hz
+
+ROOT = Path(__file__).resolve().parents[1]
+N = 32
+F_REF = 200e6
+T_REF = 1 / F_REF
+COUNT_HZ = 6.25e6
+STEP = "3p"
+LOAD = "200f"
+KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+TRIMS = ("trq", "trib", "trqb")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# run folder and ngspice
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: str
+    netlist: str
+    folder: Path
+    cpu: dict = field(default_factory=dict)
+
+    @property
+    def vmid(self):
+        return self.vdd / 2
+
+    @property
+    def window(self):
+        return 0.3, self.vdd - 0.3
+
+
+def corner_from(env, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = Path(env["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1"] + [f"osdi '{osdi / name}'" for name in KIT_OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return Corner(env.get("SIGNOFF_CORNER", "tt"), float(env["SIGNOFF_VDD"]),
+                  float(env.get("SIGNOFF_TEMP", 25)), env["SIGNOFF_HEADER"],
+                  env["SIGNOFF_NETLIST"], folder)
+
+
+def ngspice(folder, name, deck, cpu=None):
+    """Run one deck in batch mode, charging its own CPU time to cpu[name]."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log_file:
+        child = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                 stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    if cpu is not None:
+        cpu[name] = cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+    if child.returncode != 0 or "Error" in log or "simulation(s) aborted" in log:
+        tail = "\n".join(log.splitlines()[-15:])
+        raise BenchError(f"ngspice failed in {name} (exit {child.returncode}):\n{tail}")
+    return log
+
+
+def includes(corner, top=True):
+    files = [corner.header, corner.netlist]
+    if top:
+        files += [ROOT / "spice" / f for f in ("coil.sp", "tspc_div16.sp", "wires.sp", "cooqclk.sp")]
+    return "\n".join(f'.include "{f}"' for f in files)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def bit_steps(codes, times, bit, vdd, edge=30e-12):
+    """PWL of one bit of a code that changes at the given times."""
+    level = ((codes[0] >> bit) & 1) * vdd
+    points = [(0.0, level)]
+    for t, code in zip(times[1:], codes[1:]):
+        new = ((code >> bit) & 1) * vdd
+        if new != level:
+            points += [(t, level), (t + edge, new)]
+            level = new
+    return points
+
+
+def segment_times(segments, start=0.0):
+    """Start times of consecutive segments given as (..., dwell) tuples, and the stop time."""
+    times = []
+    t = start
+    for segment in segments:
+        times.append(t)
+        t += segment[-1]
+    return times, t
+
+
+def mean_frequency(t, diff, t0, t1):
+    edges = measure.crossings(t, diff, 0.0)
+    edges = edges[(edges >= t0) & (edges <= t1)]
+    if edges.size < 4:
+        raise BenchError(f"{edges.size} tank edges in [{t0 * 1e9:.2f}, {t1 * 1e9:.2f}] ns, the tank is not running")
+    return (edges.size - 1) / (edges[-1] - edges[0]), edges
+
+
+# oscillator runs
+
+OSC_PROBES = "v(outp) v(outn) v(vctrl) i(v_force)"
+DIVIDER_PROBES = OSC_PROBES + " v(ck_i) v(ck_q) v(ck_ib) v(ck_qb) v(s0) v(s1) v(s2) v(s3) v(div)"
+WINDOW = 1.0e-9
+
+
+@dataclass
+class Schedule:
+    """Piecewise-constant band, trim codes and vctrl of one oscillator run."""
+    bands: list
+    vctrl: list
+    dwell: list
+    trims: list = None
+
+    def __post_init__(self):
+        if self.trims is None:
+            self.trims = [(32, 32, 32)] * len(self.bands)
+        self.times, self.stop = segment_times([(d,) for d in self.dwell])
+
+    def windows(self):
+        return [(t + d - WINDOW, t + d) for t, d in zip(self.times, self.dwell)]
+
+
+def schedule_sources(schedule, vdd):
+    lines = []
+    for k in range(5):
+        lines.append(f"v_band{k} src_band{k} 0 {pwl(bit_steps(schedule.bands, schedule.times, k, vdd))}")
+        lines.append(f"r_band{k} src_band{k} band{k} 1k")
+    for j, prefix in enumerate(TRIMS):
+        codes = [trim[j] for trim in schedule.trims]
+        for k in range(6):
+            lines.append(f"v_{prefix}{k} src_{prefix}{k} 0 {pwl(bit_steps(codes, schedule.times, k, vdd))}")
+            lines.append(f"r_{prefix}{k} src_{prefix}{k} {prefix}{k} 1k")
+    points = [(0.0, schedule.vctrl[0])]
+    for t, v, last in zip(schedule.times[1:], schedule.vctrl[1:], schedule.vctrl):
+        if v != last:
+            points += [(t, last), (t + 50e-12, v)]
+    lines.append(f"v_force src_vctrl 0 {pwl(points)}")
+    lines.append("r_force src_vctrl vctrl 10")
+    return "\n".join(lines)
+
+
+def oscillator_deck(corner, schedule, divider=False, temp=None):
+    """The oscillator with its bias, coil, wire loads and qdiv, vctrl held from the bench.
+
+    With divider, tspc_div16 runs on ck_i and its dummies load the other phases as in the top.
+    """
+    vdd = corner.vdd
+    trims = " ".join(f"{p}{k}" for p in TRIMS for k in range(6))
+    dividers = ""
+    probes = OSC_PROBES
+    if divider:
+        dividers = (f"v_cnt_en cnt_en 0 {vdd}\nxdiv vdd 0 ck_i cnt_en div s0 s1 s2 s3 tspc_div16\n"
+                    "xdummyq vdd 0 ck_q tspc_dummy\nxdummyib vdd 0 ck_ib tspc_dummy\n"
+                    "xdummyqb vdd 0 ck_qb tspc_dummy\nxwdiv 0 div cnt_en s0 s1 s2 s3 wires_div")
+        probes = DIVIDER_PROBES
+    option = f"option temp={temp}\n" if temp is not None else ""
+    loads = "\n".join(f"c_{p} {p} 0 {LOAD}" for p in ("ck_i", "ck_q", "ck_ib", "ck_qb"))
+    return f"""* cooqclk model bench, oscillator and dividers
+{includes(corner)}
+vsup vdd 0 {vdd}
+{schedule_sources(schedule, vdd)}
+v_pd pd 0 0
+xbias vdd 0 pd icp vbp vbn vmid vvar bias
+v_icp icp_sink 0 0
+r_icp icp icp_sink 1k
+xvco vdd 0 outp outn vctrl vvar band0 band1 band2 band3 band4 vbp vco
+xcoil outp outn coil
+xqdiv vdd 0 outp outn vbn {trims} ck_i ck_q ck_ib ck_qb qdiv
+xwvco 0 outp outn vctrl vvar vbp band0 band1 band2 band3 band4 wires_vco
+xwqdiv 0 vbn ck_i ck_q ck_ib ck_qb wires_qdiv
+{loads}
+{dividers}
+.ic v(outp)={0.55 * vdd + 0.05:.4f} v(outn)={0.55 * vdd - 0.05:.4f}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+{option}option method=trap
+option rshunt=1e9
+tran {STEP} {schedule.stop:.6e}
+wrdata osc.txt {probes}
+.endc
+.end
+"""
+
+
+def run_schedule(corner, name, schedule, divider=False, temp=None):
+    folder = corner.folder / name
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text((corner.folder / ".spiceinit").read_text())
+    ngspice(folder, name, oscillator_deck(corner, schedule, divider, temp), corner.cpu)
+    return measure.read_wrdata(folder / "osc.txt")
+
+
+def segment_frequencies(wave, schedule):
+    t = wave["time"]
+    diff = wave["v(outp)"] - wave["v(outn)"]
+    return [mean_frequency(t, diff, t0, t1)[0] for t0, t1 in schedule.windows()]
+
+
+# band map and gain
+
+# The bank switches off within about a nanosecond but takes several to switch on,
+# because the switch nodes discharge through the rppd pulls. We therefore clear one
+# bit at a time from code 31 and get the other codes from the sum of the branch
+# capacitances, which 1/f^2 follows.
+CHAIN = (31, 30, 28, 24, 16, 0)
+START_DWELL = 3.5e-9
+GAIN_DWELL = 1.5e-9
+# switch-off time grows with the branch: bits 0 to 4 cleared on the way down the chain
+BAND_DWELL = (1.6e-9, 1.8e-9, 2.2e-9, 3.0e-9, 4.5e-9)
+GAIN_BAND = 16
+
+
+def staircase(vmid, low, high):
+    """Equal vctrl steps upwards, so the varactor gates' slow relaxation lags every point alike."""
+    step = (high - low) / 4
+    return [low - step] + [low + k * step for k in range(5)]
+
+
+def band_schedule(corner):
+    vmid = corner.vmid
+    low, high = corner.window
+    side = [vmid - 0.3, vmid - 0.15, vmid, vmid + 0.15]
+    rows = [(31, vmid, START_DWELL)] + [(31, v, GAIN_DWELL) for v in side]
+    rows += [(code, vmid, BAND_DWELL[k]) for k, code in enumerate(CHAIN[1:5])]
+    rows += [(GAIN_BAND, v, GAIN_DWELL) for v in staircase(vmid, low, high)]
+    rows += [(0, vmid, BAND_DWELL[4])] + [(0, v, GAIN_DWELL) for v in side]
+    return Schedule([r[0] for r in rows], [r[1] for r in rows], [r[2] for r in rows])
+
+
+def band_map(chain_hz):
+    """All 32 band frequencies from codes 31, 30, 28, 24, 16 and 0 measured at vmid."""
+    chain = dict(zip(CHAIN, chain_hz))
+    if len(chain) != len(CHAIN) or any(not f > 0 for f in chain.values()):
+        raise BenchError("the band chain needs a positive frequency for each of codes " + str(CHAIN))
+    inverse = {code: 1 / f ** 2 for code, f in chain.items()}
+    weights = [inverse[CHAIN[4 - k]] - inverse[CHAIN[5 - k]] for k in range(5)]
+    weights.reverse()
+    if any(w <= 0 for w in weights):
+        raise BenchError("a bank bit does not lower the frequency")
+    codes = np.arange(32)
+    total = inverse[0] + sum(((codes >> k) & 1) * w for k, w in enumerate(weights))
+    return 1 / np.sqrt(total)
+
+
+@dataclass
+class Tuning:
+    """f(band, v) = fmap[band] + (fmap[band] / fmap[GAIN_BAND])^p * (k1 dv + k2 dv^2 + k3 dv^3), dv = v - vmid."""
+    fmap: np.ndarray
+    vmid: float
+    k: tuple
+    p: float
+
+    def scale(self, band):
+        return (self.fmap[band] / self.fmap[GAIN_BAND]) ** self.p
+
+    def frequency(self, band, v):
+        dv = v - self.vmid
+        k1, k2, k3 = self.k
+        return self.fmap[band] + self.scale(band) * (k1 * dv + k2 * dv ** 2 + k3 * dv ** 3)
+
+    def gain(self, band, v):
+        dv = v - self.vmid
+        k1, k2, k3 = self.k
+        return self.scale(band) * (k1 + 2 * k2 * dv + 3 * k3 * dv ** 2)
+
+    def search(self, target):
+        """The band nearest the target at vmid, as the band search ends."""
+        return int(np.argmin(np.abs(self.fmap - target)))
+
+    def lock_voltage(self, band, target, window):
+        low, high = window
+        v = np.linspace(low - 0.1, high + 0.1, 2001)
+        error = self.frequency(band, v) - target
+        change = np.flatnonzero(np.sign(error[:-1]) != np.sign(error[1:]))
+        if change.size == 0:
+            raise BenchError(f"band {band} does not reach {target / 1e9:.4f} GHz near the vctrl window")
+        k = change[np.argmin(np.abs(v[change] - self.vmid))]
+        return float(v[k] - error[k] * (v[k + 1] - v[k]) / (error[k + 1] - error[k]))
+
+
+def fit_tuning(fmap, vmid, gain_points, side_gains):
+    """Cubic through the gain band's staircase, and the exponent of the gain's scaling with frequency.
+
+    gain_points: (v, f) on GAIN_BAND; side_gains: {band: slope over vmid +- 0.15 V}.
+    The staircase shares one lag, so only the shape of the cubic is kept and the
+    band map sets its value at vmid.
+    """
+    v = np.array([p[0] for p in gain_points]) - vmid
+    f = np.array([p[1] for p in gain_points])
+    if v.size < 4:
+        raise BenchError("the gain band needs at least four points")
+    k3, k2, k1, _ = np.polyfit(v, f, 3)
+    k = (k1, k2, k3)
+    middle = k1 + k3 * 0.15 ** 2
+    if middle <= 0:
+        raise BenchError(f"the gain band's slope at vmid is {middle / 1e6:.1f} MHz/V")
+    exponents = []
+    for band, slope in side_gains.items():
+        ratio = fmap[band] / fmap[GAIN_BAND]
+        if slope <= 0 or abs(math.log(ratio)) < 1e-3:
+            raise BenchError(f"band {band} gives a gain of {slope / 1e6:.1f} MHz/V")
+        exponents.append(math.log(slope / middle) / math.log(ratio))
+    return Tuning(np.asarray(fmap, float), vmid, tuple(float(x) for x in k), float(np.mean(exponents)))
+
+
+def measure_bands(corner):
+    schedule = band_schedule(corner)
+    wave = run_schedule(corner, "bands", schedule)
+    freqs = segment_frequencies(wave, schedule)
+    rows = list(zip(schedule.bands, schedule.vctrl, freqs))
+    vmid = corner.vmid
+    first = {}
+    for k, (band, v, f) in enumerate(rows):
+        first.setdefault(band, k)
+    fmap = band_map([rows[first[code]][2] for code in CHAIN])
+    side = {}
+    for band in (31, 0):
+        points = rows[first[band] + 2:first[band] + 5]
+        side[band] = (points[2][2] - points[0][2]) / (points[2][1] - points[0][1])
+    points = [(v, f) for band, v, f in rows[first[GAIN_BAND] + 2:first[GAIN_BAND] + 7]]
+    tuning = fit_tuning(fmap, vmid, points, side)
+
+    # vctrl load of the oscillator
+    # The charge into vctrl after the staircase step onto vmid, over whole tank
+    # periods so that the varactors' ripple current cancels.
+    t = wave["time"]
+    current = wave["i(v_force)"]
+    diff = wave["v(outp)"] - wave["v(outn)"]
+    step = first[GAIN_BAND] + 4
+    delta = rows[step][1] - rows[step - 1][1]
+    _, before = mean_frequency(t, diff, *schedule.windows()[step - 1])
+    keep = (t >= before[0]) & (t <= before[-1])
+    base = np.trapezoid(current[keep], t[keep]) / (before[-1] - before[0])
+    _, after = mean_frequency(t, diff, schedule.times[step], schedule.times[step] + schedule.dwell[step])
+    keep = (t >= schedule.times[step]) & (t <= after[-1])
+    cap = -np.trapezoid(current[keep] - base, t[keep]) / delta
+    print(f"* gain over vmid +- 0.15 V: band 31 {side[31] / 1e6:.1f}, band 0 {side[0] / 1e6:.1f} MHz/V (oscillator run)")
+    return tuning, rows, cap
+
+
+# pump, detector and filter
+
+def pump_dc_deck(corner, voltages, band):
+    vdd = corner.vdd
+    bits = "\n".join(f"v_band{k} band{k} 0 {((band >> k) & 1) * vdd}" for k in range(5))
+    lines = []
+    states = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0), "off": (0, vdd, 0, vdd)}
+    for state, (up, upb, dn, dnb) in states.items():
+        lines += [f"alter v_up dc={up}", f"alter v_upb dc={upb}", f"alter v_dn dc={dn}", f"alter v_dnb dc={dnb}"]
+        for v in voltages:
+            lines += [f"alter v_out dc={v:.5f}", "op", "let i = i(v_out)",
+                      f"echo point {state} {v:.5f} $&i"]
+    body = "\n".join(lines)
+    return f"""* cooqclk model bench, pump currents and DC current into vctrl
+{includes(corner, top=False)}
+.include "{ROOT / 'spice' / 'coil.sp'}"
+vsup vdd 0 {vdd}
+v_pd pd 0 0
+xbias vdd 0 pd icp vbp vbn vmid vvar bias
+v_up src_up 0 0
+r_up src_up up 1k
+v_upb src_upb 0 {vdd}
+r_upb src_upb upb 1k
+v_dn src_dn 0 0
+r_dn src_dn dn 1k
+v_dnb src_dnb 0 {vdd}
+r_dnb src_dnb dnb 1k
+v_en src_en 0 {vdd}
+r_en src_en en 1k
+v_preset src_preset 0 0
+r_preset src_preset preset 1k
+xcp vdd 0 up upb dn dnb icp en preset vmid vctrl cp
+{bits}
+xvco vdd 0 outp outn vctrl vvar band0 band1 band2 band3 band4 vbp vco
+xcoil outp outn coil
+v_out vctrl 0 {corner.vmid}
+.control
+option rshunt=1e9
+{body}
+.endc
+.end
+"""
+
+
+def pump_timing_deck(corner, vlock):
+    vdd = corner.vdd
+    edge = 30e-12
+    return f"""* cooqclk model bench, reference to pump delay and reset pulse
+{includes(corner, top=False)}
+.include "{ROOT / 'spice' / 'wires.sp'}"
+vsup vdd 0 {vdd}
+v_pd pd 0 0
+xbias vdd 0 pd icp vbp vbn vmid vvar bias
+v_ref src_ref 0 pwl(0 0 1n 0 {1e-9 + edge:.4e} {vdd} 3.5n {vdd} {3.5e-9 + edge:.4e} 0 6n 0 {6e-9 + edge:.4e} {vdd})
+r_ref src_ref ref 100
+v_div src_div 0 pwl(0 0 1n 0 {1e-9 + edge:.4e} {vdd} 3.5n {vdd} {3.5e-9 + edge:.4e} 0 7n 0 {7e-9 + edge:.4e} {vdd})
+r_div src_div div 100
+v_en src_en 0 {vdd}
+r_en src_en en 1k
+v_preset src_preset 0 0
+r_preset src_preset preset 1k
+xpfd vdd 0 ref div up upb dn dnb wide pfd
+xcp vdd 0 up upb dn dnb icp en preset vmid vctrl cp
+xwpump 0 ref up upb dn dnb wide icp vmid en preset pd wires_pump
+v_out vctrl 0 {vlock:.5f}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+option method=trap
+option rshunt=1e9
+tran 5p 9n
+wrdata pump.txt v(ref) v(div) v(up) v(dn) i(v_out)
+.endc
+.end
+"""
+
+
+def filter_deck(corner, vlock):
+    vdd = corner.vdd
+    return f"""* cooqclk model bench, loop filter and pump output admittance
+{includes(corner, top=False)}
+vsup vdd 0 {vdd}
+v_lpf lpf_in 0 dc {vlock:.5f} ac 1
+xlpf lpf_in 0 lpf
+v_pd pd 0 0
+xbias vdd 0 pd icp vbp vbn vmid vvar bias
+v_up up 0 0
+v_upb upb 0 {vdd}
+v_dn dn 0 0
+v_dnb dnb 0 {vdd}
+v_en en 0 {vdd}
+v_preset preset 0 0
+xcp vdd 0 up upb dn dnb icp en preset vmid cp_out cp
+v_cp cp_out 0 dc {vlock:.5f} ac 1
+.control
+option rshunt=1e9
+ac dec 10 100k 1g
+let ylpf = -i(v_lpf)
+let ycp = -i(v_cp)
+wrdata filter.txt real(ylpf) imag(ylpf) real(ycp) imag(ycp)
+.endc
+.end
+"""
+
+
+def fit_filter(freqs, admittance):
+    """R, C1 and C2 of a series R-C1 branch beside C2, from its admittance at a set of frequencies."""
+    from scipy.optimize import least_squares
+
+    freqs = np.asarray(freqs, float)
+    y = np.asarray(admittance, complex)
+    if freqs.size < 3 or freqs.size != y.size or not np.all(np.isfinite(y)):
+        raise BenchError("the filter admittance needs at least three finite points")
+    w = 2 * np.pi * freqs
+    total = np.imag(y[0]) / w[0]
+    r0 = 1 / np.real(y[-1]) if np.real(y[-1]) > 0 else 1e4
+    start = np.log([r0, 0.95 * total, 0.05 * total])
+    if not np.all(np.isfinite(start)):
+        raise BenchError("the filter admittance is not that of a capacitive network")
+
+    def residual(x):
+        r, c1, c2 = np.exp(x)
+        model = 1j * w * c2 + 1 / (r + 1 / (1j * w * c1))
+        error = (model - y) / np.abs(y)
+        return np.concatenate([error.real, error.imag])
+
+    best = least_squares(residual, start, xtol=1e-12, ftol=1e-12)
+    if np.max(np.abs(residual(best.x))) > 0.05:
+        raise BenchError("the filter admittance does not fit R in series with C1 beside C2")
+    return tuple(float(x) for x in np.exp(best.x))
+
+
+def read_points(log):
+    points = {}
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) == 4 and parts[0] == "point":
+            points.setdefault(parts[1], []).append((float(parts[2]), float(parts[3])))
+    if set(points) != {"up", "dn", "off"} or len({len(v) for v in points.values()}) != 1:
+        raise BenchError("the pump run printed an incomplete set of points")
+    return points
+
+
+def measure_pump(corner, vlock, band):
+    low, high = corner.window
+    voltages = sorted({low, corner.vmid - 0.15, vlock, corner.vmid + 0.15, high})
+    folder = corner.folder / "pump"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text((corner.folder / ".spiceinit").read_text())
+    points = read_points(ngspice(folder, "pump_dc", pump_dc_deck(corner, voltages, band), corner.cpu))
+    off = np.array([i for _, i in points["off"]])
+    up = np.array([i for _, i in points["up"]]) - off
+    dn = off - np.array([i for _, i in points["dn"]])
+    at = voltages.index(vlock)
+    if not np.all(up > 0) or not np.all(dn > 0):
+        raise BenchError("the pump does not source on up and sink on dn over the window")
+
+    ngspice(folder, "pump_timing", pump_timing_deck(corner, vlock), corner.cpu)
+    wave = measure.read_wrdata(folder / "pump.txt")
+    t = wave["time"]
+    half = corner.vdd / 2
+    ref = measure.crossings(t, wave["v(ref)"], half)
+    up_rise = measure.crossings(t, wave["v(up)"], half)
+    up_fall = measure.crossings(t, wave["v(up)"], half, rising=False)
+    current = measure.crossings(t, wave["i(v_out)"], up[at] / 2)
+    late = ref[ref > 5.5e-9]
+    aligned = up_rise[(up_rise > 0.9e-9) & (up_rise < 3e-9)]
+    if late.size == 0 or aligned.size == 0 or current[current > 5.5e-9].size == 0:
+        raise BenchError("the pump timing run shows no up pulse")
+    tpump = current[current > late[0]][0] - late[0]
+    reset = up_fall[up_fall > aligned[0]][0] - aligned[0]
+
+    ngspice(folder, "filter", filter_deck(corner, vlock), corner.cpu)
+    table = np.loadtxt(folder / "filter.txt")
+    freqs = table[:, 0]
+    # wrdata gives each vector its own frequency column
+    lpf = table[:, 1] + 1j * table[:, 3]
+    cp = table[:, 5] + 1j * table[:, 7]
+    r, c1, c2 = fit_filter(freqs, lpf)
+    band = (freqs >= 1e6) & (freqs <= 100e6)
+    cp_cap = float(np.median(cp.imag[band] / (2 * np.pi * freqs[band])))
+    return {"voltages": voltages, "up": up, "dn": dn, "icp_up": up[at], "icp_dn": dn[at],
+            "leak": off[at], "tpump": tpump, "treset": reset, "r": r, "c1": c1,
+            "c2_lpf": c2, "cp_cap": cp_cap}
+
+
+# divider delay and trim curves
+
+def rising_before(edges, t):
+    earlier = edges[edges < t]
+    if earlier.size == 0:
+        raise BenchError(f"no edge before {t * 1e9:.3f} ns to trace the divider back to")
+    return earlier[-1]
+
+
+def divider_delay(t, wave, vdd, after):
+    """ck_i rising edge to div rising edge through the ripple chain, and tank to ck_i."""
+    half = vdd / 2
+    edges = {name: measure.crossings(t, wave[f"v({name})"], half) for name in
+             ("ck_i", "s0", "s1", "s2", "s3", "div")}
+    divs = edges["div"][edges["div"] > after]
+    if divs.size == 0:
+        raise BenchError("the divider gave no rising edge in the divider run")
+    delays = []
+    for edge in divs:
+        source = edge
+        for name in ("s3", "s2", "s1", "s0", "ck_i"):
+            source = rising_before(edges[name], source)
+        delays.append(edge - source)
+    tank = measure.crossings(t, wave["v(outp)"] - wave["v(outn)"], 0.0)
+    clocks = edges["ck_i"][edges["ck_i"] > after]
+    lags = [c - rising_before(tank, c) for c in clocks]
+    return float(np.mean(delays)), float(np.mean(lags))
+
+
+def positions(t, wave, vdd, t0, t1):
+    """Rising-edge positions of q, ib and qb after i (deg), over whole i periods in the window."""
+    edges = {p: measure.crossings(t, wave[f"v(ck_{p})"], vdd / 2) for p in measure.PHASES}
+    spacing = measure.spacings_deg(edges, t0, t1, min_cycles=6)
+    return np.cumsum(spacing)[:3]
+
+
+TRIM_STATES = ((32, 32, 32), (0, 0, 0), (63, 63, 63), (16, 16, 16), (48, 48, 48))
+TRIM_DWELL = 3.0e-9
+
+
+def fit_trims(codes, rows):
+    """Offset, slope and curvature of each phase's position against its own code (from code 32)."""
+    n = np.array(codes, float) - 32
+    if len(set(n)) < 3:
+        raise BenchError("trim curves need at least three codes")
+    rows = np.asarray(rows, float)
+    fits = []
+    for j in range(3):
+        c2, c1, c0 = np.polyfit(n, rows[:, j], 2)
+        fits.append((c0, c1, c2))
+    return fits
+
+
+def measure_divider(corner, band, vlock, trims):
+    states = TRIM_STATES if trims else TRIM_STATES[:1]
+    # the first div edge comes within 16 ck_i cycles and the ripple of the start
+    dwell = [START_DWELL + 2.5e-9] + [TRIM_DWELL] * (len(states) - 1)
+    if not trims:
+        dwell = [8.0e-9]
+    schedule = Schedule([band] * len(states), [vlock] * len(states), dwell, list(states))
+    wave = run_schedule(corner, "divider", schedule, divider=True)
+    t = wave["time"]
+    tdiv, tank = divider_delay(t, wave, corner.vdd, 2.5e-9)
+    result = {"tdiv_ck": tdiv, "tank_ck": tank}
+    if trims:
+        rows = [positions(t, wave, corner.vdd, t1 - 2.2e-9, t1) for _, t1 in schedule.windows()]
+        result["trim_rows"] = rows
+        result["trim_fit"] = fit_trims([s[0] for s in states], rows)
+    return result
+
+
+# drift between the temperature extremes
+
+DRIFT_TEMPS = (-40, 105)
+
+
+def measure_drift(corner, band, pool):
+    vmid = corner.vmid
+    schedule = Schedule([band] * 3, [vmid, vmid - 0.15, vmid + 0.15], [START_DWELL, GAIN_DWELL, GAIN_DWELL])
+    jobs = [pool.submit(run_schedule, corner, f"drift_{'cold' if temp < 0 else 'hot'}", schedule, False, temp)
+            for temp in DRIFT_TEMPS]
+    curves = []
+    for job in jobs:
+        f_mid, f_low, f_high = segment_frequencies(job.result(), schedule)
+        k1 = (f_high - f_low) / 0.3
+        k2 = (f_high + f_low - 2 * f_mid) / (2 * 0.15 ** 2)
+        curves.append((f_mid, k1, k2))
+    return curves
+
+
+# loop figures
+
+def loop_at_corner(tuning, pump, cap_osc, tdiv, band, vlock):
+    c2 = pump["c2_lpf"] + pump["cp_cap"] + cap_osc
+    icp = (pump["icp_up"] + pump["icp_dn"]) / 2
+    return Loop(icp=icp, r=pump["r"], c1=pump["c1"], c2=c2, kvco=tuning.gain(band, vlock),
+                n=N, fref=F_REF, td=tdiv + pump["tpump"])
+
+
+# behavioural loop
+
+def compile_models(folder):
+    built = {}
+    for name in ("osc", "quad"):
+        target = Path(folder) / f"{name}.osdi"
+        done = subprocess.run(["openvaf", str(ROOT / "model" / f"{name}.va"), "-o", str(target)],
+                              capture_output=True, text=True)
+        if done.returncode != 0 or not target.exists():
+            raise BenchError(f"openvaf failed on model/{name}.va:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
+        built[name] = target
+    return built
+
+
+@dataclass
+class Plant:
+    """Everything the behavioural loop takes from the block measurements."""
+    vdd: float
+    f0: float
+    v0: float
+    k: tuple
+    tdiv: float
+    tpump: float
+    treset: float
+    pump_v: tuple
+    pump_up: tuple
+    pump_dn: tuple
+    leak: float
+    c_extra: float
+    filter: tuple = None
+
+
+def table(xs, ys):
+    return ", ".join(f"{x:.6g}, {y:.6g}" for x, y in zip(xs, ys))
+
+
+def loop_lines(plant, pump_on, fband, gain, cnt_en):
+    """Oscillator, detector, pump and filter between the nodes ref and vctrl."""
+    vdd = plant.vdd
+    k1, k2, k3 = plant.k
+    if plant.filter is None:
+        filter_lines = "xlpf vctrl 0 lpf"
+    else:
+        r, c1 = plant.filter
+        filter_lines = f"r_filter vctrl zero {r:.6g}\nc_filter zero 0 {c1:.6g}"
+    return f"""* oscillator and dividers
+b_fband fband 0 v = {fband}
+b_gain gain 0 v = {gain}
+n_osc vctrl fband gain {cnt_en} div s0 s1 s2 s3 vdd 0 osc_model
+.model osc_model cooqclk_osc f0={plant.f0:.9g} v0={plant.v0:.6g} k1={k1:.6g} k2={k2:.6g} k3={k3:.6g} tdiv={plant.tdiv:.6g}
+c_div div 0 10f
+c_s0 s0 0 10f
+c_s1 s1 0 10f
+c_s2 s2 0 10f
+c_s3 s3 0 10f
+
+* tristate detector
+a_detect [ref div vdd] [refd divd one] threshold
+a_up one refd null reset up upb flop
+a_dn one divd null reset dn dnb flop
+a_reset [up dn] reset resetgate
+a_pump [up dn] [upa dna] level
+.model threshold adc_bridge(in_low={vdd / 2 - 1e-3:.6g} in_high={vdd / 2 + 1e-3:.6g} rise_delay=1e-12 fall_delay=1e-12)
+.model flop d_dff(clk_delay={plant.tpump:.6g} reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
+.model resetgate d_and(rise_delay={plant.treset:.6g} fall_delay=1e-12)
+.model level dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20e-12 t_fall=20e-12)
+
+* wide flag: up or dn longer than 1 ns, held about a reference cycle
+b_width 0 width i = (v(upa) + v(dna) > 0.5) ? 1e-3 : -v(width) / 100
+c_width width 0 1p
+b_hold 0 hold i = v(width) > 1 ? (1 - v(hold)) * 1e-2 : -v(hold) / 7.5e3
+c_hold hold 0 1p
+
+* pump, leak and filter
+b_pump 0 vctrl i = ({pump_on}) * (v(upa) * pwl(v(vctrl), {table(plant.pump_v, plant.pump_up)}) - v(dna) * pwl(v(vctrl), {table(plant.pump_v, plant.pump_dn)}))
+i_leak 0 vctrl dc {plant.leak:.6g}
+c_extra vctrl 0 {plant.c_extra:.6g}
+{filter_lines}
+"""
+
+
+def errors_from(wave, vdd, after):
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(ref)"], vdd / 2)
+    div = measure.crossings(t, wave["v(div)"], vdd / 2)
+    ref = ref[ref > after]
+    return measure.phase_errors(ref[:-1], div), ref
+
+
+def model_control(stop, probes, step="20p", extra=""):
+    return f""".control
+pre_osdi osc.osdi
+pre_osdi quad.osdi
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+option method=trap reltol=1e-5
+{extra}
+tran {step} {stop:.6e}
+wrdata model.txt {probes}
+.endc
+.end
+"""
+
+
+def phase_step(folder, params, cycles, start_error):
+    """Phase error (s) at each reference edge of the behavioural loop after a phase step.
+
+    The first entry is the starting error, so the array holds cycles + 1 values.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    compile_models(folder)
+    required = ("vdd", "vlock", "kvco", "k2", "icp_up", "icp_dn", "r", "c1", "c2", "i_leak", "tdiv", "tpump")
+    missing = [key for key in required if key not in params]
+    if missing:
+        raise BenchError("phase_step lacks " + ", ".join(missing))
+    p = {key: float(params[key]) for key in required}
+    fref = float(params.get("fref", F_REF))
+    period = 1 / fref
+    f0 = N * fref
+    window = (p["vlock"] - 0.5, p["vlock"] + 0.5)
+    plant = Plant(p["vdd"], f0, p["vlock"], (p["kvco"], p["k2"], 0.0), p["tdiv"], p["tpump"],
+                  float(params.get("treset", 150e-12)), window, (p["icp_up"],) * 2, (p["icp_dn"],) * 2,
+                  p["i_leak"], p["c2"], (p["r"], p["c1"]))
+
+    # first divider edge of the model: ck_i edge 1 plus tdiv
+    first_div = 2 / f0 + p["tdiv"]
+    quiet = 2
+    first_ref = first_div + quiet * period - start_error
+    t_on = first_ref - period / 2
+    ref_start = first_ref - period * math.floor(first_ref / period)
+    edge = 30e-12
+    stop = first_ref + (cycles + 1.5) * period
+    deck = f"""* cooqclk model, phase step
+vsup vdd 0 {p['vdd']}
+v_ref ref 0 pulse(0 {p['vdd']} {ref_start - edge / 2:.9e} {edge} {edge} {period / 2 - edge:.9e} {period:.9e})
+v_on pump_on 0 pwl(0 0 {t_on:.9e} 0 {t_on + 10e-12:.9e} 1)
+{loop_lines(plant, 'v(pump_on)', f'{f0 / 1e9:.12g}', '1', 'vdd')}
+.ic v(vctrl)={p['vlock']:.6g} v(zero)={p['vlock']:.6g}
+{model_control(stop, 'v(ref) v(div) v(vctrl)', step='10p')}"""
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    ngspice(folder, "phase_step", deck)
+    wave = measure.read_wrdata(folder / "model.txt")
+    errors, _ = errors_from(wave, p["vdd"], t_on)
+    if errors.size < cycles + 1:
+        raise BenchError(f"the phase-step model gave {errors.size} cycles, {cycles + 1} needed")
+    return errors[:cycles + 1]
+
+
+# temperature drift in the model
+
+DRIFT_HOLD = 1.0e-6
+DRIFT_RAMP = 2.0e-6
+
+
+def plant_from(corner, tuning, pump, cap_osc, tdiv):
+    return Plant(corner.vdd, N * F_REF, corner.vmid, tuning.k, tdiv, pump["tpump"], pump["treset"],
+                 tuple(pump["voltages"]), tuple(pump["up"]), tuple(pump["dn"]),
+                 pump["leak"], pump["cp_cap"] + cap_osc)
+
+
+def model_folder(corner, name):
+    folder = corner.folder / name
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text((corner.folder / ".spiceinit").read_text())
+    compile_models(folder)
+    return folder
+
+
+def drift_run(corner, plant, target, cold, hot, name):
+    """Lock at -40 C with the band held, warm to 105 C, and read vctrl at both ends."""
+    folder = model_folder(corner, name)
+    (f_cold, k1_cold, k2_cold), (f_hot, k1_hot, _) = cold, hot
+    fref = target / N
+    period = 1 / fref
+    plant = Plant(**{**plant.__dict__, "f0": target, "k": (k1_cold, k2_cold, 0.0)})
+    curve = Tuning(np.array([f_cold] * 32), corner.vmid, (k1_cold, k2_cold, 0.0), 0.0)
+    v_cold = curve.lock_voltage(GAIN_BAND, target, (0.0, corner.vdd))
+    t1 = DRIFT_HOLD
+    t2 = t1 + DRIFT_RAMP
+    stop = t2 + DRIFT_HOLD
+    fband = f"pwl(time, 0, {f_cold / 1e9:.9g}, {t1:.4e}, {f_cold / 1e9:.9g}, {t2:.4e}, {f_hot / 1e9:.9g})"
+    gain = f"pwl(time, 0, 1, {t1:.4e}, 1, {t2:.4e}, {k1_hot / k1_cold:.6g})"
+    first_div = 2 / target + plant.tdiv
+    ref_start = first_div - period * math.floor(first_div / period)
+    edge = 30e-12
+    deck = f"""* cooqclk model, lock at -40 C and warm to 105 C with the band held
+{includes(corner, top=False)}
+vsup vdd 0 {corner.vdd}
+v_ref ref 0 pulse(0 {corner.vdd} {ref_start - edge / 2:.9e} {edge} {edge} {period / 2 - edge:.9e} {period:.9e})
+{loop_lines(plant, '1', fband, gain, 'vdd')}
+.ic v(vctrl)={v_cold:.6g} v(xlpf.zero)={v_cold:.6g}
+{model_control(stop, 'v(ref) v(div) v(vctrl)')}"""
+    ngspice(folder, name, deck, corner.cpu)
+    wave = measure.read_wrdata(folder / "model.txt")
+    t = wave["time"]
+    v = wave["v(vctrl)"]
+    errors, ref = errors_from(wave, corner.vdd, 0.0)
+    ends = []
+    for t_end in (t1, stop):
+        keep = (t >= t_end - 0.3e-6) & (t <= t_end)
+        ends.append(float(np.mean(v[keep])))
+        tail = errors[(ref[:-1] >= t_end - 0.3e-6) & (ref[:-1] <= t_end)]
+        if tail.size == 0 or np.max(np.abs(tail)) > 100e-12:
+            raise BenchError(f"{name}: the model loop is not locked at {t_end * 1e6:.1f} us")
+    return v_cold, ends
+
+
+def drift_figures(corner, tuning, plant, band, curves, pool):
+    """The band's lowest and highest reference targets at -40 C, each warmed to 105 C."""
+    cold, hot = curves
+    ratio = cold[0] / tuning.fmap[band]
+    upper = (tuning.fmap[band - 1] - tuning.fmap[band]) / 2 if band > 0 else 0.0
+    lower = (tuning.fmap[band] - tuning.fmap[band + 1]) / 2 if band < 31 else 0.0
+    targets = {"drift_low": cold[0] - ratio * lower - COUNT_HZ,
+               "drift_high": cold[0] + ratio * upper + COUNT_HZ}
+    jobs = {name: pool.submit(drift_run, corner, plant, target, cold, hot, name)
+            for name, target in targets.items()}
+    return targets, {name: job.result() for name, job in jobs.items()}
+
+
+# cold start with the logic
+
+COLD_TARGETS = (195e6, 200e6, 205e6)
+COLD_STOP = 24e-6
+RESET_RELEASE = 50e-9
+LOGIC_INPUTS = (["clk", "div_d", "rst_n", "warm", "wide_d", "cmp_d"] + [f"stage{k}" for k in (3, 2, 1, 0)]
+                + ["low"] * 23)
+LOGIC_OUTPUTS = (["pd", "en", "preset", "cnt_en", "ready", "cal_fail", "trim_fail", "chop", "sel1", "sel0"]
+                 + [f"band{k}" for k in (4, 3, 2, 1, 0)]
+                 + [f"{p}{k}" for p in TRIMS for k in (5, 4, 3, 2, 1, 0)])
+
+
+def logic_library(folder):
+    """The logic's d_cosim library, or None while the logic is not in the tree."""
+    try:
+        from cooqclk import cosim
+    except ImportError:
+        return None
+    if len(cosim.INPUTS) != len(LOGIC_INPUTS) or len(cosim.OUTPUTS) != len(LOGIC_OUTPUTS):
+        raise BenchError(f"the logic wrapper has {len(cosim.INPUTS)} inputs and {len(cosim.OUTPUTS)} "
+                         f"outputs, {len(LOGIC_INPUTS)} and {len(LOGIC_OUTPUTS)} expected")
+    return Path(cosim.build_logic(folder))
+
+
+def band_source(tuning):
+    code = " + ".join(f"{1 << k} * (v(band{k}) > {0.5})" for k in range(5))
+    points = ", ".join(f"{b}, {f / 1e9:.9g}" for b, f in enumerate(tuning.fmap))
+    return code, f"pwl(v(code), {points})"
+
+
+def cold_start_deck(corner, tuning, plant, quad, library, fref):
+    vdd = corner.vdd
+    period = 1 / fref
+    edge = 30e-12
+    code, fband = band_source(tuning)
+    gain = f"(v(fband) / {tuning.fmap[GAIN_BAND] / 1e9:.9g}) ^ {tuning.p:.6g}"
+    analog_outputs = [n for n in LOGIC_OUTPUTS]
+    bridges = " ".join(f"{n}_d" for n in analog_outputs)
+    trims = " ".join(f"{p}{k}" for p in TRIMS for k in range(6))
+    (q, ib, qb), (offset_low, offset_high) = quad
+    ins = " ".join("low_d" if n == "low" else (n if n in ("clk", "rst_n", "warm") or n.endswith("_d")
+                                                else f"{n}_d") for n in LOGIC_INPUTS)
+    return f"""* cooqclk model, cold start with the logic
+{includes(corner, top=False)}
+vsup vdd 0 {vdd}
+v_ref ref 0 pulse(0 {vdd} {period / 2:.9e} {edge} {edge} {period / 2 - edge:.9e} {period:.9e})
+v_rst rst_a 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {vdd})
+v_low low_a 0 0
+b_code code 0 v = {code}
+{loop_lines(plant, f'v(en) / {vdd} * (1 - v(pd) / {vdd})', fband, gain, 'cnt_en')}
+b_preset 0 vctrl i = v(preset) / {vdd} * ({corner.vmid} - v(vctrl)) / 500
+
+* quadrature plant
+n_quad {trims} sel0 sel1 chop cmp vdd 0 quad_model
+.model quad_model cooqclk_quad q0={q[0]:.6g} q1={q[1]:.6g} q2={q[2]:.6g} ib0={ib[0]:.6g} ib1={ib[1]:.6g}
++ ib2={ib[2]:.6g} qb0={qb[0]:.6g} qb1={qb[1]:.6g} qb2={qb[2]:.6g} offset_low={offset_low:.6g} offset_high={offset_high:.6g}
+c_cmp cmp 0 10f
+
+* logic clock, the reference divided by 2
+a_lclk clkb refd null null clk clkb toggle
+.model toggle d_dff(clk_delay=50e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
+
+* logic
+a_in [rst_a low_a div hold cmp s3 s2 s1 s0] [rst_n low_d div_d wide_d cmp_d stage3_d stage2_d stage1_d stage0_d] threshold
+a_warm [low_a] [warm] threshold
+a_ctrl [{ins}] [{bridges}] ctrl_model
+.model ctrl_model d_cosim(simulation="{library}")
+a_out [{bridges}] [{' '.join(analog_outputs)}] outlevel
+.model outlevel dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20e-12 t_fall=20e-12)
+.ic v(vctrl)={corner.vmid} v(xlpf.zero)={corner.vmid}
+{model_control(COLD_STOP, 'v(ref) v(div) v(vctrl) v(ready) v(cal_fail) v(trim_fail) v(band0) v(band1) v(band2) v(band3) v(band4)', step='50p')}"""
+
+
+def cold_start(corner, tuning, plant, quad, library, fref):
+    name = f"cold_{fref / 1e6:.0f}"
+    folder = model_folder(corner, name)
+    ngspice(folder, name, cold_start_deck(corner, tuning, plant, quad, library, fref), corner.cpu)
+    wave = measure.read_wrdata(folder / "model.txt")
+    t = wave["time"]
+    half = corner.vdd / 2
+    for flag in ("cal_fail", "trim_fail"):
+        if np.any(wave[f"v({flag})"] > half):
+            raise BenchError(f"{name}: {flag} rose in the cold start")
+    ready = measure.crossings(t, wave["v(ready)"], half)
+    if ready.size == 0:
+        raise BenchError(f"{name}: ready never rose within {COLD_STOP * 1e6:.0f} us")
+    band = sum(int(wave[f"v(band{k})"][-1] > half) << k for k in range(5))
+    return float(ready[0]), band, float(wave["v(vctrl)"][-1])
+
+
+# model mode
+
+DETECTOR_OFFSETS = None
+
+
+def detector_offsets(corner):
+    """qdet's chop-low and chop-high offsets (deg), or None while qdet is not in the tree."""
+    return DETECTOR_OFFSETS
+
+
+def model_figures(folder, env):
+    from concurrent.futures import ThreadPoolExecutor
+
+    corner = corner_from(env, folder)
+    figures = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        library = logic_library(corner.folder)
+
+        # oscillator at the corner
+        tuning, rows, cap_osc = measure_bands(corner)
+        target = N * F_REF
+        band = tuning.search(target)
+        vlock = tuning.lock_voltage(band, target, corner.window)
+        kvco = tuning.gain(band, vlock)
+        print(f"* {corner.name}: band map at vmid (GHz, oscillator run): "
+              + " ".join(f"{f / 1e9:.4f}" for f in tuning.fmap))
+        print(f"* gain polynomial on band {GAIN_BAND}: {tuning.k[0] / 1e6:.1f} MHz/V, "
+              f"{tuning.k[1] / 1e6:.1f} MHz/V^2, {tuning.k[2] / 1e6:.1f} MHz/V^3, scaled by f^{tuning.p:.2f}")
+        print(f"* lock at 200 MHz: band {band}, vlock {vlock:.4f} V, kvco {kvco / 1e6:.1f} MHz/V")
+        figures.update(lock_band=band, vlock_v=vlock, kvco_mhz_per_v=kvco / 1e6,
+                       vctrl_cap_osc_ff=cap_osc * 1e15)
+
+        # pump, filter, divider and drift
+        pump_job = pool.submit(measure_pump, corner, vlock, band)
+        divider_job = pool.submit(measure_divider, corner, band, vlock, library is not None)
+        pump = pump_job.result()
+        curves = measure_drift(corner, band, pool)
+        divider = divider_job.result()
+        tdiv = divider["tdiv_ck"] + divider["tank_ck"]
+        figures.update(icp_up_ua=pump["icp_up"] * 1e6, icp_dn_ua=pump["icp_dn"] * 1e6,
+                       pump_mismatch_pct=200 * (pump["icp_up"] - pump["icp_dn"]) / (pump["icp_up"] + pump["icp_dn"]),
+                       vctrl_leak_na=pump["leak"] * 1e9, r_kohm=pump["r"] / 1e3, c1_pf=pump["c1"] * 1e12,
+                       tdiv_ns=tdiv * 1e9, tpump_ns=pump["tpump"] * 1e9)
+
+        # bandwidth and phase margin
+        loop = loop_at_corner(tuning, pump, cap_osc, tdiv, band, vlock)
+        figures["c2_pf"] = loop.c2 * 1e12
+        figures["bw_mhz"] = unity_gain_hz(loop) / 1e6
+        figures["pm_deg"] = phase_margin_deg(loop)
+
+        # drift from -40 C to 105 C with the band held
+        plant = plant_from(corner, tuning, pump, cap_osc, tdiv)
+        targets, ends = drift_figures(corner, tuning, plant, band, curves, pool)
+        (cold, hot) = curves
+        figures["drift_mhz"] = (hot[0] - cold[0]) / 1e6
+        voltages = [v for start, (at_cold, at_hot) in ends.values() for v in (at_cold, at_hot)]
+        figures["drift_vctrl_min_v"] = min(voltages)
+        figures["drift_vctrl_max_v"] = max(voltages)
+        for name, (start, (at_cold, at_hot)) in ends.items():
+            print(f"* {name}: target {targets[name] / 1e9:.4f} GHz on band {band}, vctrl {at_cold:.4f} V "
+                  f"locked at -40 C and {at_hot:.4f} V at 105 C (model run)")
+
+        # cold start
+        if library is None:
+            print("* lock_us not printed: the logic (rtl/ctrl_cosim.v, cooqclk/cosim.py) is not in this tree yet")
+        else:
+            offsets = detector_offsets(corner)
+            if offsets is None:
+                print("* detector offsets taken as zero: qdet is not in this tree yet")
+                offsets = (0.0, 0.0)
+            quad = (divider["trim_fit"], offsets)
+            jobs = [pool.submit(cold_start, corner, tuning, plant, quad, library, fref) for fref in COLD_TARGETS]
+            results = [job.result() for job in jobs]
+            for fref, (t_ready, end_band, v_end) in zip(COLD_TARGETS, results):
+                print(f"* cold start at {fref / 1e6:.0f} MHz: ready at {t_ready * 1e6:.3f} us, band {end_band}, "
+                      f"vctrl {v_end:.4f} V (model run)")
+            figures["lock_us"] = max(r[0] for r in results) * 1e6
+
+    figures["model_cpu_s"] = sum(corner.cpu.values())
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print("* cpu by run: " + ", ".join(f"{k} {v:.1f} s" for k, v in corner.cpu.items()))
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model"))
+    try:
+        model_figures(folder, os.environ)
+    except (BenchError, measure.MeasureError, KeyError, OSError, ValueError) as fault:
+        print(f"model bench failed: {fault}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
