@@ -51,7 +51,7 @@ class Corner:
 def corner_from(env, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = Path(env["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    osdi = Path(env.get("PDK_ROOT", os.environ["PDK_ROOT"])) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1"] + [f"osdi '{osdi / name}'" for name in KIT_OSDI]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     return Corner(env.get("SIGNOFF_CORNER", "tt"), float(env["SIGNOFF_VDD"]),
@@ -684,9 +684,21 @@ def table(xs, ys):
     return ", ".join(f"{x:.6g}, {y:.6g}" for x, y in zip(xs, ys))
 
 
+def pump_tables(plant, edge=0.05):
+    """Up and dn current against vctrl, falling to zero at the rails."""
+    inside = [(v, up, dn) for v, up, dn in zip(plant.pump_v, plant.pump_up, plant.pump_dn)
+              if edge < v < plant.vdd - edge]
+    if not inside:
+        raise BenchError("no pump current inside the rails")
+    up = [(v, i) for v, i, _ in inside] + [(plant.vdd - edge, inside[-1][1]), (plant.vdd, 0.0)]
+    dn = [(0.0, 0.0), (edge, inside[0][2])] + [(v, i) for v, _, i in inside]
+    return table(*zip(*up)), table(*zip(*dn))
+
+
 def loop_lines(plant, pump_on, fband, gain, cnt_en):
     """Oscillator, detector, pump and filter between the nodes ref and vctrl."""
     vdd = plant.vdd
+    up_table, dn_table = pump_tables(plant)
     k1, k2, k3 = plant.k
     if plant.filter is None:
         filter_lines = "xlpf vctrl 0 lpf"
@@ -722,7 +734,7 @@ b_hold 0 hold i = v(width) > 1 ? (1 - v(hold)) * 1e-2 : -v(hold) / 7.5e3
 c_hold hold 0 1p
 
 * pump, leak and filter
-b_pump 0 vctrl i = ({pump_on}) * (v(upa) * pwl(v(vctrl), {table(plant.pump_v, plant.pump_up)}) - v(dna) * pwl(v(vctrl), {table(plant.pump_v, plant.pump_dn)}))
+b_pump 0 vctrl i = ({pump_on}) * (v(upa) * pwl(v(vctrl), {up_table}) - v(dna) * pwl(v(vctrl), {dn_table}))
 i_leak 0 vctrl dc {plant.leak:.6g}
 c_extra vctrl 0 {plant.c_extra:.6g}
 {filter_lines}
@@ -891,7 +903,8 @@ def logic_library(folder):
     if len(cosim.INPUTS) != len(LOGIC_INPUTS) or len(cosim.OUTPUTS) != len(LOGIC_OUTPUTS):
         raise BenchError(f"the logic wrapper has {len(cosim.INPUTS)} inputs and {len(cosim.OUTPUTS)} "
                          f"outputs, {len(LOGIC_INPUTS)} and {len(LOGIC_OUTPUTS)} expected")
-    return Path(cosim.build_logic(folder))
+    # build_logic writes its own .spiceinit, so it gets a folder of its own
+    return Path(cosim.build_logic(Path(folder) / "logic"))
 
 
 def band_source(tuning):
@@ -970,13 +983,18 @@ def detector_offsets(corner):
     return DETECTOR_OFFSETS
 
 
-def model_figures(folder, env):
+def model_figures(folder, env, cold=False):
+    """Measure the blocks at the corner, print the model's figures and return them.
+
+    The cold start with the logic runs only when cold is set, because its deck does not
+    yet finish within the bench's CPU time.
+    """
     from concurrent.futures import ThreadPoolExecutor
 
     corner = corner_from(env, folder)
     figures = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        library = logic_library(corner.folder)
+        library = logic_library(corner.folder) if cold else None
 
         # oscillator at the corner
         tuning, rows, cap_osc = measure_bands(corner)
@@ -1024,7 +1042,8 @@ def model_figures(folder, env):
 
         # cold start
         if library is None:
-            print("* lock_us not printed: the logic (rtl/ctrl_cosim.v, cooqclk/cosim.py) is not in this tree yet")
+            print("* lock_us not printed: the cold start with the logic through d_cosim does not yet run "
+                  "within the bench's CPU time (python3 -m cooqclk.modelbench --cold runs it)")
         else:
             offsets = detector_offsets(corner)
             if offsets is None:
@@ -1048,8 +1067,8 @@ def model_figures(folder, env):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model"))
     try:
-        model_figures(folder, os.environ)
-    except (BenchError, measure.MeasureError, KeyError, OSError, ValueError) as fault:
+        model_figures(folder, os.environ, cold="--cold" in sys.argv[1:])
+    except (BenchError, measure.MeasureError, KeyError, OSError, ValueError, RuntimeError) as fault:
         print(f"model bench failed: {fault}", file=sys.stderr)
         sys.exit(1)
 

@@ -6,7 +6,7 @@
 module cooqclk_osc(vctrl, fband, gain, cnt_en, div, s0, s1, s2, s3, vdd, vss);
   inout vctrl, fband, gain, cnt_en, div, s0, s1, s2, s3, vdd, vss;
   electrical vctrl, fband, gain, cnt_en, div, s0, s1, s2, s3, vdd, vss;
-  electrical drift, lost;
+  electrical drift, lost, lag;
 
   parameter real f0 = 6.4e9;
   parameter real v0 = 0.6;
@@ -18,7 +18,7 @@ module cooqclk_osc(vctrl, fband, gain, cnt_en, div, s0, s1, s2, s3, vdd, vss);
   parameter real rout = 100;
   parameter real settle = 0.01;
 
-  real supply, dv, f, theta, psi, enabled, near, moving, rate, delayed, sharp;
+  real supply, dv, f, theta, psi, enabled, near, moving, rate, sharp;
   real count, remainder, stage, bit0, bit1, bit2, bit3, stopped;
 
   analog begin
@@ -36,11 +36,12 @@ module cooqclk_osc(vctrl, fband, gain, cnt_en, div, s0, s1, s2, s3, vdd, vss);
     theta = f0 * $abstime + V(drift, vss);
 
     // count phase of the gated ck_i, in ck_i cycles
-    // With cnt_en low the count runs on to the next whole ck_i edge and stays there,
-    // as the retimed gate lets the edge in flight through.
+    // Gated ck_i edge k passes as psi crosses k. With cnt_en low the count runs on to
+    // the middle of the next ck_i period and rests there, as the retimed gate lets the
+    // edge in flight through.
     psi = theta / 2 - V(lost, vss);
     enabled = 0.5 * (1 + tanh((V(cnt_en, vss) - supply / 2) / 0.02));
-    near = sin(`M_PI * psi) * sin(`M_PI * psi);
+    near = cos(`M_PI * psi) * cos(`M_PI * psi);
     moving = enabled + (1 - enabled) * near / (near + settle);
     rate = f / 2 * moving;
     if ($abstime > 0) begin
@@ -49,16 +50,17 @@ module cooqclk_osc(vctrl, fband, gain, cnt_en, div, s0, s1, s2, s3, vdd, vss);
     end
 
     // divide-by-32 output
-    // Running, div rises tdiv after the ck_i edge that takes the count from 0000 to
-    // 1111. Stopped, it holds the level of s3.
-    delayed = psi - rate * tdiv - 0.5 * moving;
+    // The ripple delay is a first-order lag of tdiv on the count phase. At a steady
+    // rate it is the same phase as a pure delay, and it neither runs backwards when
+    // the count starts nor skips an edge when it stops.
+    I(lag, vss) <+ 1e-9 * ddt(V(lag, vss)) - 1e-9 * (rate - V(lag, vss) / tdiv);
     sharp = 2.1972 / (`M_TWO_PI * f0 / 32 * trf);
-    I(div, vss) <+ (V(div, vss) - supply * 0.5 * (1 + tanh(sharp * sin(`M_TWO_PI * (delayed - 0.5) / 16)))) / rout;
+    I(div, vss) <+ (V(div, vss) - supply * 0.5 * (1 + tanh(sharp * sin(`M_TWO_PI * (psi - V(lag, vss) - 1) / 16)))) / rout;
 
     // stage outputs, valid while stopped
     // They count down one a gated ck_i edge. While counting they read 0000, which
     // spares the solver the 1.6 GHz edges of s0.
-    count = floor(psi + 0.5);
+    count = floor(psi);
     remainder = count - 16 * floor(count / 16);
     stage = remainder > 0.5 ? 16 - remainder : 0;
     bit0 = stage - 2 * floor(stage / 2);
