@@ -479,6 +479,8 @@ def fit_filter(freqs, admittance):
     w = 2 * np.pi * freqs
     total = np.imag(y[0]) / w[0]
     r0 = 1 / np.real(y[-1]) if np.real(y[-1]) > 0 else 1e4
+    if not total > 0:
+        raise BenchError("the filter admittance is not that of a capacitive network")
     start = np.log([r0, 0.95 * total, 0.05 * total])
     if not np.all(np.isfinite(start)):
         raise BenchError("the filter admittance is not that of a capacitive network")
@@ -869,6 +871,14 @@ v_ref ref 0 pulse(0 {corner.vdd} {ref_start - edge / 2:.9e} {edge} {edge} {perio
     return v_cold, ends
 
 
+def drift_extremes(ends):
+    """Lowest and highest locked vctrl over the drift runs, each given as (start, (cold, hot))."""
+    voltages = [v for _, pair in ends.values() for v in pair]
+    if not voltages or not all(math.isfinite(v) for v in voltages):
+        raise BenchError("the drift runs gave no locked vctrl")
+    return min(voltages), max(voltages)
+
+
 def drift_figures(corner, tuning, plant, band, curves, pool):
     """The band's lowest and highest reference targets at -40 C, each warmed to 105 C."""
     cold, hot = curves
@@ -1033,9 +1043,7 @@ def model_figures(folder, env, cold=False):
         targets, ends = drift_figures(corner, tuning, plant, band, curves, pool)
         (cold, hot) = curves
         figures["drift_mhz"] = (hot[0] - cold[0]) / 1e6
-        voltages = [v for start, (at_cold, at_hot) in ends.values() for v in (at_cold, at_hot)]
-        figures["drift_vctrl_min_v"] = min(voltages)
-        figures["drift_vctrl_max_v"] = max(voltages)
+        figures["drift_vctrl_min_v"], figures["drift_vctrl_max_v"] = drift_extremes(ends)
         for name, (start, (at_cold, at_hot)) in ends.items():
             print(f"* {name}: target {targets[name] / 1e9:.4f} GHz on band {band}, vctrl {at_cold:.4f} V "
                   f"locked at -40 C and {at_hot:.4f} V at 105 C (model run)")

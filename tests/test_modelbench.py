@@ -1,0 +1,247 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cooqclk import modelbench as mb
+from cooqclk.model import Loop, discrete_step
+
+HAVE_TOOLS = shutil.which("ngspice") is not None and shutil.which("openvaf") is not None
+
+
+# band map
+
+def ideal_bank(c0=2.0, weights=(0.02, 0.04, 0.08, 0.16, 0.32)):
+    codes = np.arange(32)
+    total = c0 + sum(((codes >> k) & 1) * w for k, w in enumerate(weights))
+    return 6.4e9 * math.sqrt(2.5) / np.sqrt(total)
+
+
+def test_band_map_rebuilds_a_binary_bank():
+    bank = ideal_bank()
+    fmap = mb.band_map([bank[code] for code in mb.CHAIN])
+    assert np.allclose(fmap, bank, rtol=1e-12)
+    assert np.all(np.diff(fmap) < 0)
+
+
+def test_band_map_refuses_a_bit_that_raises_the_frequency():
+    chain = [ideal_bank()[code] for code in mb.CHAIN]
+    chain[1], chain[2] = chain[2], chain[1]
+    with pytest.raises(mb.BenchError):
+        mb.band_map(chain)
+    with pytest.raises(mb.BenchError):
+        mb.band_map(chain[:5])
+    with pytest.raises(mb.BenchError):
+        mb.band_map([6e9, 6e9, 0.0, 5e9, 4e9, 7e9])
+
+
+# tuning
+
+def test_fit_tuning_recovers_cubic_and_exponent():
+    fmap = ideal_bank()
+    vmid = 0.6
+    k = (150e6, 20e6, -200e6)
+    p = 3.0
+
+    def f(band, v):
+        dv = v - vmid
+        return fmap[band] + (fmap[band] / fmap[mb.GAIN_BAND]) ** p * (k[0] * dv + k[1] * dv ** 2 + k[2] * dv ** 3)
+
+    # the staircase shares one lag, which the fit must ignore
+    points = [(v, f(mb.GAIN_BAND, v) - 3e6) for v in (0.3, 0.45, 0.6, 0.75, 0.9)]
+    side = {band: (f(band, vmid + 0.15) - f(band, vmid - 0.15)) / 0.3 for band in (31, 0)}
+    tuning = mb.fit_tuning(fmap, vmid, points, side)
+    assert np.allclose(tuning.k, k, rtol=1e-6)
+    assert tuning.p == pytest.approx(p, abs=1e-6)
+    assert tuning.frequency(5, 0.7) == pytest.approx(f(5, 0.7), rel=1e-12)
+    assert tuning.gain(mb.GAIN_BAND, vmid) == pytest.approx(150e6)
+
+
+def test_lock_voltage_and_search():
+    fmap = ideal_bank()
+    tuning = mb.Tuning(fmap, 0.6, (150e6, 0.0, 0.0), 0.0)
+    band = tuning.search(6.4e9)
+    assert abs(fmap[band] - 6.4e9) == np.min(np.abs(fmap - 6.4e9))
+    target = fmap[band] + 15e6
+    assert tuning.lock_voltage(band, target, (0.3, 0.9)) == pytest.approx(0.7, abs=1e-6)
+    with pytest.raises(mb.BenchError):
+        tuning.lock_voltage(band, fmap[band] + 200e6, (0.3, 0.9))
+
+
+def test_drift_extremes_both_orders():
+    ends = {"low": (0.4, (0.41, 0.62)), "high": (0.7, (0.74, 0.99))}
+    assert mb.drift_extremes(ends) == (0.41, 0.99)
+    swapped = {"high": (0.7, (0.99, 0.74)), "low": (0.4, (0.62, 0.41))}
+    assert mb.drift_extremes(swapped) == (0.41, 0.99)
+    with pytest.raises(mb.BenchError):
+        mb.drift_extremes({})
+    with pytest.raises(mb.BenchError):
+        mb.drift_extremes({"low": (0.4, (float("nan"), 0.5))})
+
+
+# filter
+
+def admittance(freqs, r, c1, c2):
+    w = 2 * np.pi * np.asarray(freqs)
+    return 1j * w * c2 + 1 / (r + 1 / (1j * w * c1))
+
+
+def test_fit_filter_known_answer():
+    freqs = np.logspace(5, 9, 41)
+    r, c1, c2 = mb.fit_filter(freqs, admittance(freqs, 11.4e3, 17.4e-12, 0.75e-12))
+    assert r == pytest.approx(11.4e3, rel=1e-6)
+    assert c1 == pytest.approx(17.4e-12, rel=1e-6)
+    assert c2 == pytest.approx(0.75e-12, rel=1e-6)
+    r, c1, c2 = mb.fit_filter(freqs, admittance(freqs, 5.7e3, 17.4e-12, 0.75e-12))
+    assert r == pytest.approx(5.7e3, rel=1e-6)
+
+
+def test_fit_filter_refuses_garbage():
+    freqs = np.logspace(5, 9, 41)
+    with pytest.raises(mb.BenchError):
+        mb.fit_filter(freqs[:2], admittance(freqs[:2], 11.4e3, 17.4e-12, 0.75e-12))
+    bad = admittance(freqs, 11.4e3, 17.4e-12, 0.75e-12)
+    bad[5] = np.nan
+    with pytest.raises(mb.BenchError):
+        mb.fit_filter(freqs, bad)
+    with pytest.raises(mb.BenchError):
+        mb.fit_filter(freqs, np.full(freqs.size, 1e-4 + 0j))
+
+
+def test_read_points():
+    log = "\n".join(f"point {s} {v} {i}" for s in ("up", "dn", "off") for v, i in ((0.3, 1e-4), (0.9, 2e-4)))
+    points = mb.read_points(log)
+    assert points["dn"] == [(0.3, 1e-4), (0.9, 2e-4)]
+    with pytest.raises(mb.BenchError):
+        mb.read_points(log.replace("point off 0.9", "pint off 0.9"))
+    with pytest.raises(mb.BenchError):
+        mb.read_points("")
+
+
+def test_pump_tables_fall_to_zero_at_the_rails():
+    plant = mb.Plant(1.2, 6.4e9, 0.6, (150e6, 0, 0), 1e-9, 0.3e-9, 0.15e-9, (0.3, 0.6, 0.9),
+                     (390e-6, 400e-6, 380e-6), (380e-6, 400e-6, 395e-6), 0.0, 0.2e-12)
+    up, dn = mb.pump_tables(plant)
+    up = [float(x) for x in up.split(",")]
+    dn = [float(x) for x in dn.split(",")]
+    assert up[-2:] == [1.2, 0.0] and up[-3] == pytest.approx(380e-6)
+    assert dn[:2] == [0.0, 0.0] and dn[3] == pytest.approx(380e-6)
+
+
+# divider delay
+
+def ripple_waves(delay_stage, delay_buffer, period=312.5e-12, cycles=40, step=1e-12):
+    """ck_i and an ideal down-counting ripple chain with a known delay a stage."""
+    t = np.arange(0, cycles * period, step)
+    ck = (np.floor(t / (period / 2)) % 2 == 0).astype(float) * 1.2
+    waves = {"v(ck_i)": ck}
+    source = t
+    for k in range(4):
+        source = source - delay_stage
+        edges = np.floor(source / period)
+        count = (-edges) % 16
+        waves[f"v(s{k})"] = ((count.astype(int) >> k) & 1) * 1.2
+    waves["v(div)"] = np.interp(t - delay_buffer, t, waves["v(s3)"], left=0)
+    tank = np.sin(2 * np.pi * 2 / period * (t + 80e-12))
+    waves["v(outp)"] = tank
+    waves["v(outn)"] = -tank
+    return t, waves
+
+
+def test_divider_delay_traces_the_chain():
+    t, waves = ripple_waves(60e-12, 90e-12)
+    delay, lag = mb.divider_delay(t, waves, 1.2, 1e-9)
+    assert delay == pytest.approx(4 * 60e-12 + 90e-12, abs=3e-12)
+    assert lag == pytest.approx(80e-12, abs=3e-12)
+
+
+def test_divider_delay_needs_a_divider_edge():
+    t, waves = ripple_waves(60e-12, 90e-12)
+    waves["v(div)"] = np.zeros_like(t)
+    with pytest.raises(mb.BenchError):
+        mb.divider_delay(t, waves, 1.2, 1e-9)
+
+
+# behavioural loop
+
+PARAMS = dict(vdd=1.2, vlock=0.6, kvco=150e6, k2=0.0, icp_up=400e-6, icp_dn=400e-6, r=11.4e3,
+              c1=17.4e-12, c2=0.92e-12, i_leak=0.0, tdiv=0.5e-9, tpump=0.3e-9)
+
+
+@pytest.mark.skipif(not HAVE_TOOLS, reason="needs ngspice and openvaf")
+def test_phase_step_follows_the_discrete_model(tmp_path):
+    errors = mb.phase_step(tmp_path / "step", PARAMS, 40, 100e-12)
+    assert errors.size == 41
+    assert errors[0] == pytest.approx(100e-12, abs=2e-12)
+    model = discrete_step(Loop(td=0.8e-9), 40, 100e-12)
+    assert np.max(np.abs(errors - model)) < 10e-12
+    late = mb.phase_step(tmp_path / "late", PARAMS, 10, -60e-12)
+    assert late[0] == pytest.approx(-60e-12, abs=2e-12)
+    assert -60e-12 < late[10] < 0
+
+
+@pytest.mark.skipif(not HAVE_TOOLS, reason="needs ngspice and openvaf")
+def test_phase_step_halves_bandwidth_with_half_pump(tmp_path):
+    half = dict(PARAMS, icp_up=200e-6, icp_dn=200e-6)
+    full = mb.phase_step(tmp_path / "full", PARAMS, 10, 100e-12)
+    slow = mb.phase_step(tmp_path / "half", half, 10, 100e-12)
+    assert full[10] < 0.6 * slow[10]
+
+
+def test_phase_step_refuses_missing_parameters(tmp_path):
+    params = dict(PARAMS)
+    del params["icp_dn"]
+    with pytest.raises(mb.BenchError):
+        mb.phase_step(tmp_path, params, 10, 100e-12)
+
+
+# oscillator count
+
+COUNT_DECK = """* fine count of the oscillator model
+vsup vdd 0 1.2
+v_band fband 0 {fband}
+v_gain gain 0 1
+v_vctrl vctrl 0 0.6
+v_en cnt_en 0 pwl(0 0 {open:.6e} 0 {rise:.6e} 1.2 {close:.6e} 1.2 {fall:.6e} 0)
+n_osc vctrl fband gain cnt_en div s0 s1 s2 s3 vdd 0 osc_model
+.model osc_model cooqclk_osc f0=6.4e9 v0=0.6 k1=150e6 tdiv=0.8e-9
+c_div div 0 10f
+.control
+pre_osdi osc.osdi
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+option method=trap reltol=1e-5
+tran 10p {stop:.6e}
+wrdata count.txt v(div) v(s0) v(s1) v(s2) v(s3)
+.endc
+.end
+"""
+
+
+def stage_word(wave, index):
+    return sum(int(wave[f"v(s{k})"][index] > 0.6) << k for k in range(4))
+
+
+@pytest.mark.skipif(not HAVE_TOOLS, reason="needs ngspice and openvaf")
+@pytest.mark.parametrize("fband", [6.4, 6.3])
+def test_fine_count_of_a_window(tmp_path, fband):
+    from cooqclk import measure
+
+    mb.compile_models(tmp_path)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    open_at, close_at, stop = 20e-9, 340e-9, 380e-9
+    deck = COUNT_DECK.format(fband=fband, open=open_at, rise=open_at + 50e-12, close=close_at,
+                             fall=close_at + 50e-12, stop=stop)
+    mb.ngspice(tmp_path, "count", deck)
+    wave = measure.read_wrdata(tmp_path / "count.txt")
+    t = wave["time"]
+    div = measure.crossings(t, wave["v(div)"], 0.6)
+    before = stage_word(wave, np.searchsorted(t, open_at - 1e-9))
+    after = stage_word(wave, -1)
+    count = 16 * np.count_nonzero(div > open_at) + before - after
+    expected = fband * 1e9 / 2 * (close_at - open_at)
+    assert abs(count - expected) <= 2
