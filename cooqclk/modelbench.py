@@ -609,7 +609,7 @@ def measure_divider(corner, band, vlock, trims):
     # the first div edge comes within 16 ck_i cycles and the ripple of the start
     dwell = [START_DWELL + 2.5e-9] + [TRIM_DWELL] * (len(states) - 1)
     if not trims:
-        dwell = [8.0e-9]
+        dwell = [11.0e-9]
     schedule = Schedule([band] * len(states), [vlock] * len(states), dwell, list(states))
     wave = run_schedule(corner, "divider", schedule, divider=True)
     t = wave["time"]
@@ -730,7 +730,8 @@ a_pump [up dn] [upa dna] level
 .model level dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20e-12 t_fall=20e-12)
 
 * wide flag: up or dn longer than 1 ns, held about a reference cycle
-b_width 0 width i = (v(upa) + v(dna) > 0.5) ? 1e-3 : -v(width) / 100
+* The pulse ramp crosses 1 V after 1 ns and settles at 2 V.
+b_width 0 width i = (v(upa) + v(dna) > 0.5) ? (2 - v(width)) / 1443 : -v(width) / 100
 c_width width 0 1p
 b_hold 0 hold i = v(width) > 1 ? (1 - v(hold)) * 1e-2 : -v(hold) / 7.5e3
 c_hold hold 0 1p
@@ -751,14 +752,14 @@ def errors_from(wave, vdd, after):
     return measure.phase_errors(ref[:-1], div), ref
 
 
-def model_control(stop, probes, step="20p", extra=""):
+def model_control(stop, probes, step="20p", extra="", reltol=1e-5):
     return f""".control
 pre_osdi osc.osdi
 pre_osdi quad.osdi
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-option method=trap reltol=1e-5
+option method=trap reltol={reltol}
 {extra}
 tran {step} {stop:.6e}
 wrdata model.txt {probes}
@@ -860,20 +861,23 @@ v_ref ref 0 pulse(0 {corner.vdd} {ref_start - edge / 2:.9e} {edge} {edge} {perio
     wave = measure.read_wrdata(folder / "model.txt")
     t = wave["time"]
     v = wave["v(vctrl)"]
-    errors, ref = errors_from(wave, corner.vdd, 0.0)
+    try:
+        errors, ref = errors_from(wave, corner.vdd, 0.0)
+    except measure.MeasureError:
+        errors, ref = np.array([1.0]), np.array([0.0, stop])
     ends = []
+    locked = []
     for t_end in (t1, stop):
         keep = (t >= t_end - 0.3e-6) & (t <= t_end)
         ends.append(float(np.mean(v[keep])))
         tail = errors[(ref[:-1] >= t_end - 0.3e-6) & (ref[:-1] <= t_end)]
-        if tail.size == 0 or np.max(np.abs(tail)) > 100e-12:
-            raise BenchError(f"{name}: the model loop is not locked at {t_end * 1e6:.1f} us")
-    return v_cold, ends
+        locked.append(bool(tail.size > 0 and np.max(np.abs(tail)) < 100e-12))
+    return v_cold, ends, locked
 
 
 def drift_extremes(ends):
-    """Lowest and highest locked vctrl over the drift runs, each given as (start, (cold, hot))."""
-    voltages = [v for _, pair in ends.values() for v in pair]
+    """Lowest and highest vctrl over the drift runs, each given as (start, (cold, hot), ...)."""
+    voltages = [v for result in ends.values() for v in result[1]]
     if not voltages or not all(math.isfinite(v) for v in voltages):
         raise BenchError("the drift runs gave no locked vctrl")
     return min(voltages), max(voltages)
@@ -896,6 +900,9 @@ def drift_figures(corner, tuning, plant, band, curves, pool):
 
 COLD_TARGETS = (195e6, 200e6, 205e6)
 COLD_STOP = 24e-6
+# The cold start reads a time to ready, not picoseconds of phase. At reltol 1e-4 it
+# gave the same ready time as at 1e-5 in two thirds of the CPU (tt, 200 MHz).
+COLD_RELTOL = 1e-4
 RESET_RELEASE = 50e-9
 LOGIC_INPUTS = (["clk", "div_d", "rst_n", "warm", "wide_d", "cmp_d"] + [f"stage{k}" for k in (3, 2, 1, 0)]
                 + ["low"] * 23)
@@ -905,14 +912,13 @@ LOGIC_OUTPUTS = (["pd", "en", "preset", "cnt_en", "ready", "cal_fail", "trim_fai
 
 
 def logic_library(folder):
-    """The logic's d_cosim library, or None while the logic is not in the tree."""
-    try:
-        from cooqclk import cosim
-    except ImportError:
-        return None
-    if len(cosim.INPUTS) != len(LOGIC_INPUTS) or len(cosim.OUTPUTS) != len(LOGIC_OUTPUTS):
-        raise BenchError(f"the logic wrapper has {len(cosim.INPUTS)} inputs and {len(cosim.OUTPUTS)} "
-                         f"outputs, {len(LOGIC_INPUTS)} and {len(LOGIC_OUTPUTS)} expected")
+    """The logic's d_cosim library, after a check of its bit order against the deck's."""
+    from cooqclk import cosim
+
+    inputs = ["clk", "div", "rst_n", "warm", "wide", "cmp", "s3", "s2", "s1", "s0"]
+    if list(cosim.INPUTS[:10]) != inputs or len(cosim.INPUTS) != len(LOGIC_INPUTS) \
+            or list(cosim.OUTPUTS) != LOGIC_OUTPUTS:
+        raise BenchError("the logic wrapper's bit order is not the one this deck wires")
     # build_logic writes its own .spiceinit, so it gets a folder of its own
     return Path(cosim.build_logic(Path(folder) / "logic"))
 
@@ -963,7 +969,7 @@ a_ctrl [{ins}] [{bridges}] ctrl_model
 a_out [{bridges}] [{' '.join(analog_outputs)}] outlevel
 .model outlevel dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20e-12 t_fall=20e-12)
 .ic v(vctrl)={corner.vmid} v(xlpf.zero)={corner.vmid}
-{model_control(COLD_STOP, 'v(ref) v(div) v(vctrl) v(ready) v(cal_fail) v(trim_fail) v(band0) v(band1) v(band2) v(band3) v(band4)', step='50p')}"""
+{model_control(COLD_STOP, 'v(ref) v(div) v(vctrl) v(ready) v(cal_fail) v(trim_fail) v(band0) v(band1) v(band2) v(band3) v(band4)', step='50p', extra=f'stop when v(ready) > {0.9 * vdd:.3f}', reltol=COLD_RELTOL)}"""
 
 
 def cold_start(corner, tuning, plant, quad, library, fref):
@@ -993,12 +999,8 @@ def detector_offsets(corner):
     return DETECTOR_OFFSETS
 
 
-def model_figures(folder, env, cold=False):
-    """Measure the blocks at the corner, print the model's figures and return them.
-
-    The cold start with the logic runs only when cold is set, because its deck does not
-    yet finish within the bench's CPU time.
-    """
+def model_figures(folder, env, cold=True):
+    """Measure the blocks at the corner, print the model's figures and return them."""
     from concurrent.futures import ThreadPoolExecutor
 
     corner = corner_from(env, folder)
@@ -1044,14 +1046,18 @@ def model_figures(folder, env, cold=False):
         (cold, hot) = curves
         figures["drift_mhz"] = (hot[0] - cold[0]) / 1e6
         figures["drift_vctrl_min_v"], figures["drift_vctrl_max_v"] = drift_extremes(ends)
-        for name, (start, (at_cold, at_hot)) in ends.items():
+        for name, (start, (at_cold, at_hot), locked) in ends.items():
+            states = ["locked" if held else "NOT locked" for held in locked]
             print(f"* {name}: target {targets[name] / 1e9:.4f} GHz on band {band}, vctrl {at_cold:.4f} V "
-                  f"locked at -40 C and {at_hot:.4f} V at 105 C (model run)")
+                  f"({states[0]}) at -40 C and {at_hot:.4f} V ({states[1]}) at 105 C (model run)")
+        low, high = corner.window
+        if figures["drift_vctrl_min_v"] < low or figures["drift_vctrl_max_v"] > high:
+            print(f"* vctrl leaves the pump's window {low:.2f} to {high:.2f} V between -40 and 105 C "
+                  "with the band held (second review, case 4)")
 
         # cold start
         if library is None:
-            print("* lock_us not printed: the cold start with the logic through d_cosim does not yet run "
-                  "within the bench's CPU time (python3 -m cooqclk.modelbench --cold runs it)")
+            print("* lock_us not printed: the cold start was not asked for")
         else:
             offsets = detector_offsets(corner)
             if offsets is None:
@@ -1075,7 +1081,7 @@ def model_figures(folder, env, cold=False):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model"))
     try:
-        model_figures(folder, os.environ, cold="--cold" in sys.argv[1:])
+        model_figures(folder, os.environ)
     except (BenchError, measure.MeasureError, KeyError, OSError, ValueError, RuntimeError) as fault:
         print(f"model bench failed: {fault}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,7 @@
 module cooqclk_osc(vctrl, fband, gain, cnt_en, div, s0, s1, s2, s3, vdd, vss);
   inout vctrl, fband, gain, cnt_en, div, s0, s1, s2, s3, vdd, vss;
   electrical vctrl, fband, gain, cnt_en, div, s0, s1, s2, s3, vdd, vss;
-  electrical drift, lost, lag;
+  electrical count, lag;
 
   parameter real f0 = 6.4e9;
   parameter real v0 = 0.6;
@@ -16,10 +16,9 @@ module cooqclk_osc(vctrl, fband, gain, cnt_en, div, s0, s1, s2, s3, vdd, vss);
   parameter real tdiv = 1e-9;
   parameter real trf = 30e-12;
   parameter real rout = 100;
-  parameter real settle = 0.01;
 
-  real supply, dv, f, theta, psi, enabled, near, moving, rate, sharp;
-  real count, remainder, stage, bit0, bit1, bit2, bit3, stopped;
+  real supply, dv, f, psi, enabled, near, moving, rate, sharp;
+  real whole, remainder, stage, bit0, bit1, bit2, bit3, stopped;
 
   analog begin
     supply = V(vdd, vss);
@@ -28,26 +27,19 @@ module cooqclk_osc(vctrl, fband, gain, cnt_en, div, s0, s1, s2, s3, vdd, vss);
     dv = V(vctrl, vss) - v0;
     f = 1e9 * V(fband, vss) + V(gain, vss) * (k1 * dv + k2 * dv * dv + k3 * dv * dv * dv);
 
-    // Both phase nodes hold only small deviations, in cycles, so that the solver's
-    // relative tolerance stays far below a cycle. Their sources are off in the
-    // operating point, which would otherwise find no solution.
-    I(drift, vss) <+ 1e-9 * ddt(V(drift, vss)) + 1e-11 * V(drift, vss);
-    I(lost, vss) <+ 1e-9 * ddt(V(lost, vss)) + 1e-11 * V(lost, vss);
-    theta = f0 * $abstime + V(drift, vss);
-
     // count phase of the gated ck_i, in ck_i cycles
-    // Gated ck_i edge k passes as psi crosses k. With cnt_en low the count runs on to
-    // the middle of the next ck_i period and rests there, as the retimed gate lets the
-    // edge in flight through.
-    psi = theta / 2 - V(lost, vss);
+    // Gated ck_i edge k passes as psi crosses k. With cnt_en low the count runs on
+    // into the middle of the next ck_i period and stops there, as the retimed gate
+    // lets the edge in flight through. Its source is off in the operating point,
+    // which would otherwise find no solution.
+    I(count, vss) <+ 1e-9 * ddt(V(count, vss)) + 1e-11 * V(count, vss);
+    psi = V(count, vss);
     enabled = 0.5 * (1 + tanh((V(cnt_en, vss) - supply / 2) / 0.02));
     near = cos(`M_PI * psi) * cos(`M_PI * psi);
-    moving = enabled + (1 - enabled) * near / (near + settle);
+    moving = enabled + (1 - enabled) * 0.5 * (1 + tanh((near - 0.15) / 0.02));
     rate = f / 2 * moving;
-    if ($abstime > 0) begin
-      I(drift, vss) <+ -1e-9 * (f - f0);
-      I(lost, vss) <+ -1e-9 * f / 2 * (1 - moving);
-    end
+    if ($abstime > 0)
+      I(count, vss) <+ -1e-9 * rate;
 
     // divide-by-32 output
     // The ripple delay is a first-order lag of tdiv on the count phase. At a steady
@@ -60,8 +52,8 @@ module cooqclk_osc(vctrl, fband, gain, cnt_en, div, s0, s1, s2, s3, vdd, vss);
     // stage outputs, valid while stopped
     // They count down one a gated ck_i edge. While counting they read 0000, which
     // spares the solver the 1.6 GHz edges of s0.
-    count = floor(psi);
-    remainder = count - 16 * floor(count / 16);
+    whole = floor(psi);
+    remainder = whole - 16 * floor(whole / 16);
     stage = remainder > 0.5 ? 16 - remainder : 0;
     bit0 = stage - 2 * floor(stage / 2);
     bit1 = floor(stage / 2) - 2 * floor(stage / 4);

@@ -72,14 +72,14 @@ def test_lock_voltage_and_search():
 
 
 def test_drift_extremes_both_orders():
-    ends = {"low": (0.4, (0.41, 0.62)), "high": (0.7, (0.74, 0.99))}
+    ends = {"low": (0.4, (0.41, 0.62), (True, True)), "high": (0.7, (0.74, 0.99), (True, False))}
     assert mb.drift_extremes(ends) == (0.41, 0.99)
-    swapped = {"high": (0.7, (0.99, 0.74)), "low": (0.4, (0.62, 0.41))}
+    swapped = {"high": (0.7, (0.99, 0.74), (True, True)), "low": (0.4, (0.62, 0.41), (True, True))}
     assert mb.drift_extremes(swapped) == (0.41, 0.99)
     with pytest.raises(mb.BenchError):
         mb.drift_extremes({})
     with pytest.raises(mb.BenchError):
-        mb.drift_extremes({"low": (0.4, (float("nan"), 0.5))})
+        mb.drift_extremes({"low": (0.4, (float("nan"), 0.5), (True, True))})
 
 
 # filter
