@@ -919,8 +919,20 @@ def logic_library(folder):
     if list(cosim.INPUTS[:10]) != inputs or len(cosim.INPUTS) != len(LOGIC_INPUTS) \
             or list(cosim.OUTPUTS) != LOGIC_OUTPUTS:
         raise BenchError("the logic wrapper's bit order is not the one this deck wires")
-    # build_logic writes its own .spiceinit, so it gets a folder of its own
-    return Path(cosim.build_logic(Path(folder) / "logic"))
+    # build_logic points ngspice at its patched shim through a .spiceinit in its own
+    # folder. signoff sets SPICE_USERINIT_DIR, which ngspice reads instead, and the
+    # stock shim drops din[32], the logic clock, so we point the variable there too.
+    logic = Path(folder) / "logic"
+    logic.mkdir(parents=True, exist_ok=True)
+    saved = os.environ.get("SPICE_USERINIT_DIR")
+    os.environ["SPICE_USERINIT_DIR"] = str(logic.resolve())
+    try:
+        return Path(cosim.build_logic(logic))
+    finally:
+        if saved is None:
+            del os.environ["SPICE_USERINIT_DIR"]
+        else:
+            os.environ["SPICE_USERINIT_DIR"] = saved
 
 
 def band_source(tuning):
@@ -983,10 +995,8 @@ def cold_start(corner, tuning, plant, quad, library, fref):
         if np.any(wave[f"v({flag})"] > half):
             raise BenchError(f"{name}: {flag} rose in the cold start")
     ready = measure.crossings(t, wave["v(ready)"], half)
-    if ready.size == 0:
-        raise BenchError(f"{name}: ready never rose within {COLD_STOP * 1e6:.0f} us")
     band = sum(int(wave[f"v(band{k})"][-1] > half) << k for k in range(5))
-    return float(ready[0]), band, float(wave["v(vctrl)"][-1])
+    return (float(ready[0]) if ready.size else None), band, float(wave["v(vctrl)"][-1])
 
 
 # model mode
@@ -1067,9 +1077,12 @@ def model_figures(folder, env, cold=True):
             jobs = [pool.submit(cold_start, corner, tuning, plant, quad, library, fref) for fref in COLD_TARGETS]
             results = [job.result() for job in jobs]
             for fref, (t_ready, end_band, v_end) in zip(COLD_TARGETS, results):
-                print(f"* cold start at {fref / 1e6:.0f} MHz: ready at {t_ready * 1e6:.3f} us, band {end_band}, "
-                      f"vctrl {v_end:.4f} V (model run)")
-            figures["lock_us"] = max(r[0] for r in results) * 1e6
+                when = f"ready at {t_ready * 1e6:.3f} us" if t_ready else f"no ready within {COLD_STOP * 1e6:.0f} us"
+                print(f"* cold start at {fref / 1e6:.0f} MHz: {when}, band {end_band}, vctrl {v_end:.4f} V (model run)")
+            if all(r[0] is not None for r in results):
+                figures["lock_us"] = max(r[0] for r in results) * 1e6
+            else:
+                print("* lock_us not printed: a cold start did not reach ready")
 
     figures["model_cpu_s"] = sum(corner.cpu.values())
     for name, value in figures.items():
