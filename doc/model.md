@@ -85,3 +85,70 @@ then lags by about the same amount, which leaves the slope alone, and only the s
 the cubic is kept.
 
 ## Results
+All figures come from `signoff sim signoff/cooqclk.toml model --corner CORNER` on the
+schematics, one run a corner (model runs on parameters measured from the schematics).
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| lock band at 200 MHz, lock voltage | 15, 0.499 V | 16, 0.511 V | 12, 0.614 V | |
+| Kvco at the lock point (MHz/V) | 146.9 | 166.0 | 145.1 | |
+| up and down current (µA) | 407.6, 406.8 | 343.6, 344.1 | 483.6, 482.8 | |
+| DC current into vctrl at lock (nA) | −1.2 | −0.5 | −1.5 | |
+| R (kΩ), C1 (pF) | 11.40, 17.41 | 12.73, 19.15 | 10.18, 15.67 | |
+| C2 in all (pF) | 1.213 | 1.302 | 1.140 | |
+| tdiv, tank to div (ns) | 0.855 | 1.372 | 0.956 | |
+| tpump, reference to pump (ns) | 0.476 | 0.654 | 0.347 | |
+| **bw_mhz** | **3.168** | **3.284** | **3.364** | 2 to 5 |
+| **pm_deg** | **56.99** | **55.65** | **55.99** | at least 55 |
+| **lock_us**, worst of 195, 200, 205 MHz | **7.132** | **7.132** | **7.132** | at most 20 |
+| drift from −40 to 105 °C at vmid (MHz) | −20.7 | −27.6 | −11.2 | |
+| drift_vctrl_min_v | 0.415 | 0.443 | 0.509 | at least 0.30 |
+| drift_vctrl_max_v | 0.999 | 1.091 (lock lost) | 0.969 | at most vdd − 0.3 V |
+| model_cpu_s | 390 | 360 | 374 | 360 target |
+
+Bandwidth, phase margin and cold start are met at every corner. The margin is thin at
+ss_hot and ff_cold, about a degree over the limit, because the loop delay (tdiv plus
+tpump, 1.3 to 2.0 ns) and the extra 0.2 to 0.4 pF on vctrl both cost margin against the
+plan's 0.8 ns and 0.92 pF. The cold starts end on the nearest band at every corner and
+reach ready at 6.6 to 7.1 µs, close to the 8.5 µs budget of the plan. The search and
+lock qualification take a fixed number of logic cycles, so the worst time, at 195 MHz,
+is the same at every corner.
+
+## Temperature drift with the band held
+
+The drift runs lock the behavioural loop at −40 °C and warm it to 105 °C over 2 µs with
+the band held. The oscillator moves between the two measured curves of the lock band,
+and the reference sits at either edge of that band's capture range: half the step to
+the neighbouring band plus one count (6.25 MHz) above or below the band at vmid. The
+band falls by 11 to 28 MHz as it warms, so vctrl rises. At the upper edge it ends above
+vdd − 0.3 V at every corner, and at ss_hot the loop runs out of tuning and loses lock
+(see `doc/failures/drift-window.md`). This is the second review's case 4, left to the
+oscillator's vvar.
+
+## Phase step
+
+`phase_step(folder, params, cycles, start_error)` runs the same oscillator, detector,
+pump and filter from a start with the given phase error and vctrl at its lock voltage,
+with a plain R and C from params, and returns the phase error at each reference edge
+(cycles + 1 values, the first being the start). The loop bench compares it with its
+transistor run for agreement_pct. With the plan's values it stays within 10 ps of the
+discrete model of `cooqclk/model.py` over 40 cycles after a 100 ps step
+(`tests/test_modelbench.py`).
+
+## Fault
+
+`tests/faults/lpf_resistor_half_length.patch` draws the filter resistor at half its
+length. The model bench measures R from the lpf cell, so the zero moves up and the phase
+margin falls below 55°, which fails the phase_margin row.
+
+## Limits of the model
+
+- The band map is exact at the six measured codes and follows the capacitance sum at
+  the others. It has not been checked against a code-by-code measurement.
+- The tank-to-ck_i delay is read as the shortest delay from a tank edge to a ck_i edge.
+  If the true delay is a tank period longer, td is 0.16 ns short, which is about 0.2° of
+  margin at 3.3 MHz.
+- The detector offsets are zero until qdet lands, so the trim search in the cold start
+  sees a perfect detector.
+- The pump current is read at DC, and the temperature of the drift runs moves only the
+  oscillator, not the filter or the pump.
