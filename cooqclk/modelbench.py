@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -911,7 +912,7 @@ LOGIC_OUTPUTS = (["pd", "en", "preset", "cnt_en", "ready", "cal_fail", "trim_fai
                  + [f"{p}{k}" for p in TRIMS for k in (5, 4, 3, 2, 1, 0)])
 
 
-def logic_library(folder):
+def logic_library(folder, cpu=None):
     """The logic's d_cosim library, after a check of its bit order against the deck's."""
     from cooqclk import cosim
 
@@ -926,9 +927,13 @@ def logic_library(folder):
     logic.mkdir(parents=True, exist_ok=True)
     saved = os.environ.get("SPICE_USERINIT_DIR")
     os.environ["SPICE_USERINIT_DIR"] = str(logic.resolve())
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         return Path(cosim.build_logic(logic))
     finally:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        if cpu is not None:
+            cpu["logic_build"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         if saved is None:
             del os.environ["SPICE_USERINIT_DIR"]
         else:
@@ -1001,14 +1006,6 @@ def cold_start(corner, tuning, plant, quad, library, fref):
 
 # model mode
 
-DETECTOR_OFFSETS = None
-
-
-def detector_offsets(corner):
-    """qdet's chop-low and chop-high offsets (deg), or None while qdet is not in the tree."""
-    return DETECTOR_OFFSETS
-
-
 def model_figures(folder, env, cold=True):
     """Measure the blocks at the corner, print the model's figures and return them."""
     from concurrent.futures import ThreadPoolExecutor
@@ -1016,7 +1013,7 @@ def model_figures(folder, env, cold=True):
     corner = corner_from(env, folder)
     figures = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        library = logic_library(corner.folder) if cold else None
+        library = logic_library(corner.folder, corner.cpu) if cold else None
 
         # oscillator at the corner
         tuning, rows, cap_osc = measure_bands(corner)
@@ -1069,11 +1066,9 @@ def model_figures(folder, env, cold=True):
         if library is None:
             print("* lock_us not printed: the cold start was not asked for")
         else:
-            offsets = detector_offsets(corner)
-            if offsets is None:
-                print("* detector offsets taken as zero: qdet is not in this tree yet")
-                offsets = (0.0, 0.0)
-            quad = (divider["trim_fit"], offsets)
+            # qdet is not in this tree yet, so the search sees a detector without offset
+            print("* detector offsets taken as zero, chop low and chop high: qdet is not in this tree yet")
+            quad = (divider["trim_fit"], (0.0, 0.0))
             jobs = [pool.submit(cold_start, corner, tuning, plant, quad, library, fref) for fref in COLD_TARGETS]
             results = [job.result() for job in jobs]
             for fref, (t_ready, end_band, v_end) in zip(COLD_TARGETS, results):
