@@ -106,6 +106,12 @@ schematics, one run a corner (model runs on parameters measured from the schemat
 | drift_vctrl_max_v | 0.999 | 1.091 (lock lost) | 0.969 | at most vdd − 0.3 V |
 | model_cpu_s | 390 | 360 | 374 | 360 target |
 
+The CPU figures of these three runs leave out the Verilator build of the logic, about
+20 s, which the bench has counted since (342 to 377 s with it at the crossings,
+`doc/corners/model.md`). The whole model mode therefore takes about 380 to 410 s a
+corner, somewhat over the 6 minutes it was sized for. The divider run with tspc_div16
+(80 to 97 s) and the band run (56 to 77 s) are the largest parts.
+
 Bandwidth, phase margin and cold start are met at every corner. The margin is thin at
 ss_hot and ff_cold, about a degree over the limit, because the loop delay (tdiv plus
 tpump, 1.3 to 2.0 ns) and the extra 0.2 to 0.4 pF on vctrl both cost margin against the
@@ -148,7 +154,8 @@ margin falls below 55°, which fails the phase_margin row.
 - The tank-to-ck_i delay is read as the shortest delay from a tank edge to a ck_i edge.
   If the true delay is a tank period longer, td is 0.16 ns short, which is about 0.2° of
   margin at 3.3 MHz.
-- The detector offsets are zero until qdet lands, so the trim search in the cold start
-  sees a perfect detector.
+- The detector offsets are taken as zero, so the trim search in the cold start sees a
+  perfect detector. qdet's chop-low and chop-high balance points are not yet measured
+  by this bench.
 - The pump current is read at DC, and the temperature of the drift runs moves only the
   oscillator, not the filter or the pump.
