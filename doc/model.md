@@ -1,0 +1,161 @@
+# Loop model
+
+The model bench (`cooqclk/modelbench.py`, bench `model`) measures at each corner the few
+block figures that the loop model needs, with short transistor runs through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. It then gives the loop bandwidth and phase
+margin from the phase-domain equations of `cooqclk/model.py`, runs the behavioural loop
+from −40 to 105 °C with the band held, and runs a cold start with the logic through
+d_cosim at 195, 200 and 205 MHz. `python3 benches/pll.py model` calls the same code
+through `model_figures`. Every figure below comes from the schematics, and those named
+"model run" from the behavioural deck built on them.
+
+## Oscillator
+
+The oscillator is `model/osc.va`, compiled by OpenVAF into the run folder. Its frequency is
+
+    f = fband + g · (k1·dv + k2·dv² + k3·dv³),   dv = vctrl − vmid
+
+where fband is the band's frequency at vmid and g = (fband / f16)^p scales the gain
+from the gain band (code 16) to the others. The count phase ψ of the gated ck_i, in
+ck_i cycles, follows
+
+    dψ/dt = f/2 · m,   m = e + (1 − e) · s(cos²(πψ))
+
+where e is cnt_en as a smooth level and s a smooth step that is 1 away from the middle
+of a ck_i period and 0 within about 0.1 cycle of it. Gated edge k passes as ψ crosses k,
+so with cnt_en low the count runs on into the middle of the next period and stays
+there, as the retimed gate lets the edge in flight through. The ripple delay of
+tspc_div16 and the tank-to-ck_i delay together are a first-order lag tdiv on ψ, which
+at a steady rate is the same phase as a pure delay and never runs backwards when the
+count starts or stops. div rises as the lagged phase crosses 1 (mod 16), that is at
+the step of the stage word from 0000 to 1111. The stage outputs give
+{s3, s2, s1, s0} = (−⌊ψ⌋) mod 16 while the divider is stopped, and read 0000 while it
+counts, which spares the solver the 1.6 GHz edges of s0. The logic reads them only when
+stopped.
+
+Only continuous-time operators are used (no cross, timer, transition, idtmod or
+absdelay).
+
+## Quadrature plant, detector, pump and filter
+
+`model/quad.va` places the rising edges of q, ib and qb after i at p0 + p1·n + p2·n²
+degrees, n being the trim code less 32, and compares the B lateness of the selected
+triple, ((B − A) − (C − B)) / 2, with the chop-low or chop-high offset. cmp is that
+decision, inverted when chop is high. The pfd is two XSPICE flip-flops with the measured
+reference-to-pump delay and reset pulse. The pump is a current against vctrl taken from
+the measured up and down currents, falling to zero at the rails, with the measured DC
+current into vctrl beside it. The filter is the lpf cell itself (rppd and cap_cmim at
+the corner), and the rest of the vctrl capacitance (pump output, varactors, wire) is a
+capacitor of the measured value.
+
+## Loop equations
+
+Bandwidth and phase margin are the unity-gain frequency and its margin of
+
+    G(s) = Icp/(2π) · Z(s) · 2π·Kvco/s / N · exp(−s·(T/2 + td))
+    Z(s) = (1 + s·R·C1) / (s·(C1 + C2)·(1 + s·R·C1·C2/(C1 + C2)))
+
+with N = 32, T = 5 ns, Icp the mean of the up and down currents, C2 the whole
+capacitance on vctrl and td = tdiv + tpump. The T/2 term is the sampling lag of a
+pump that acts once a reference cycle.
+
+## What is measured at the corner
+
+| Figure | Run | How |
+|---|---|---|
+| band map at vmid | `bands`: vco, coil, bias, qdiv with its 200 fF loads and wire loads, vctrl held through 10 Ω, one transient | codes 31, 30, 28, 24, 16 and 0, one bit cleared at a time, and the other 26 codes from the sum of the branch capacitances in 1/f² |
+| gain polynomial k1, k2, k3 | `bands` | cubic through five points of code 16 from 0.3 V to vdd − 0.3 V, reached by equal upward steps |
+| gain exponent p | `bands` | slopes over vmid ± 0.15 V on codes 31 and 0 against code 16 |
+| varactor and wire capacitance on vctrl | `bands` | charge through the holding source after the 0.15 V step onto vmid, over whole tank periods |
+| up and down currents, DC current into vctrl | `pump_dc`: bias, cp and vco at the lock band, DC | at 0.3 V, vmid ± 0.15 V, the lock voltage and vdd − 0.3 V |
+| reference-to-pump delay, reset pulse | `pump_timing`: pfd, cp, bias, wire loads, 30 ps edges | reference edge to half the up current, and the up pulse on aligned edges |
+| R, C1, C2 of lpf, pump output capacitance | `filter`: lpf alone, and cp with bias, AC at the lock voltage | R, C1 and C2 fitted to the lpf admittance from 100 kHz to 1 GHz |
+| ck_i-to-div and tank-to-ck_i delays | `divider`: as `bands` with tspc_div16 and its dummies, at the lock band and voltage | each div rising edge traced back through s3, s2, s1, s0 to its ck_i edge |
+| spacings against trim code | `divider` | codes 32, 0, 63, 16 and 48 on all three trims at once, stepped in time |
+| drift | `drift_cold`, `drift_hot`: as `bands` on the lock band at −40 and 105 °C | vmid and vmid ± 0.15 V |
+| detector offsets | none yet | taken as zero until qdet is in the tree, and printed so |
+
+The bank switches off within one or two nanoseconds but takes several to switch on,
+because the switch nodes then discharge through the rppd pulls. Stepping all 32 codes
+through one transient therefore either waits about ten nanoseconds a code or reads codes
+that are still moving, so we clear one bit at a time from code 31 and take the rest from
+the capacitance sum. The varactor gates relax with a few nanoseconds' time constant after
+a vctrl step, so the gain points are reached by equal steps in one direction. Each point
+then lags by about the same amount, which leaves the slope alone, and only the shape of
+the cubic is kept.
+
+## Results
+All figures come from `signoff sim signoff/cooqclk.toml model --corner CORNER` on the
+schematics, one run a corner (model runs on parameters measured from the schematics).
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| lock band at 200 MHz, lock voltage | 15, 0.499 V | 16, 0.511 V | 12, 0.614 V | |
+| Kvco at the lock point (MHz/V) | 146.9 | 166.0 | 145.1 | |
+| up and down current (µA) | 407.6, 406.8 | 343.6, 344.1 | 483.6, 482.8 | |
+| DC current into vctrl at lock (nA) | −1.2 | −0.5 | −1.5 | |
+| R (kΩ), C1 (pF) | 11.40, 17.41 | 12.73, 19.15 | 10.18, 15.67 | |
+| C2 in all (pF) | 1.213 | 1.302 | 1.140 | |
+| tdiv, tank to div (ns) | 0.855 | 1.372 | 0.956 | |
+| tpump, reference to pump (ns) | 0.476 | 0.654 | 0.347 | |
+| **bw_mhz** | **3.168** | **3.284** | **3.364** | 2 to 5 |
+| **pm_deg** | **56.99** | **55.65** | **55.99** | at least 55 |
+| **lock_us**, worst of 195, 200, 205 MHz | **7.132** | **7.132** | **7.132** | at most 20 |
+| drift from −40 to 105 °C at vmid (MHz) | −20.7 | −27.6 | −11.2 | |
+| drift_vctrl_min_v | 0.415 | 0.443 | 0.509 | at least 0.30 |
+| drift_vctrl_max_v | 0.999 | 1.091 (lock lost) | 0.969 | at most vdd − 0.3 V |
+| model_cpu_s | 390 | 360 | 374 | 360 target |
+
+The CPU figures of these three runs leave out the Verilator build of the logic, about
+20 s, which the bench has counted since (342 to 377 s with it at the crossings,
+`doc/corners/model.md`). The whole model mode therefore takes about 380 to 410 s a
+corner, somewhat over the 6 minutes it was sized for. The divider run with tspc_div16
+(80 to 97 s) and the band run (56 to 77 s) are the largest parts.
+
+Bandwidth, phase margin and cold start are met at every corner. The margin is thin at
+ss_hot and ff_cold, about a degree over the limit, because the loop delay (tdiv plus
+tpump, 1.3 to 2.0 ns) and the extra 0.2 to 0.4 pF on vctrl both cost margin against the
+plan's 0.8 ns and 0.92 pF. The cold starts end on the nearest band at every corner and
+reach ready at 6.6 to 7.1 µs, close to the 8.5 µs budget of the plan. The search and
+lock qualification take a fixed number of logic cycles, so the worst time, at 195 MHz,
+is the same at every corner.
+
+## Temperature drift with the band held
+
+The drift runs lock the behavioural loop at −40 °C and warm it to 105 °C over 2 µs with
+the band held. The oscillator moves between the two measured curves of the lock band,
+and the reference sits at either edge of that band's capture range: half the step to
+the neighbouring band plus one count (6.25 MHz) above or below the band at vmid. The
+band falls by 11 to 28 MHz as it warms, so vctrl rises. At the upper edge it ends above
+vdd − 0.3 V at every corner, and at ss_hot the loop runs out of tuning and loses lock
+(see `doc/failures/drift-window.md`). This is the second review's case 4, left to the
+oscillator's vvar.
+
+## Phase step
+
+`phase_step(folder, params, cycles, start_error)` runs the same oscillator, detector,
+pump and filter from a start with the given phase error and vctrl at its lock voltage,
+with a plain R and C from params, and returns the phase error at each reference edge
+(cycles + 1 values, the first being the start). The loop bench compares it with its
+transistor run for agreement_pct. With the plan's values it stays within 10 ps of the
+discrete model of `cooqclk/model.py` over 40 cycles after a 100 ps step
+(`tests/test_modelbench.py`).
+
+## Fault
+
+`tests/faults/lpf_resistor_half_length.patch` draws the filter resistor at half its
+length. The model bench measures R from the lpf cell, so the zero moves up and the phase
+margin falls below 55°, which fails the phase_margin row.
+
+## Limits of the model
+
+- The band map is exact at the six measured codes and follows the capacitance sum at
+  the others. It has not been checked against a code-by-code measurement.
+- The tank-to-ck_i delay is read as the shortest delay from a tank edge to a ck_i edge.
+  If the true delay is a tank period longer, td is 0.16 ns short, which is about 0.2° of
+  margin at 3.3 MHz.
+- The detector offsets are taken as zero, so the trim search in the cold start sees a
+  perfect detector. qdet's chop-low and chop-high balance points are not yet measured
+  by this bench.
+- The pump current is read at DC, and the temperature of the drift runs moves only the
+  oscillator, not the filter or the pump.
