@@ -1,0 +1,352 @@
+"""Quadrature divider bench: tank figures, trim curves, the logic's trim search and the trimmed run."""
+
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from cooqclk import measure, qtrim, trim  # noqa: E402
+
+PHASES = measure.PHASES
+NOMINAL = 6.4e9
+UNTRIMMED = (6.24e9, 6.56e9)
+CURVE_CODES = (0, 16, 48, 63)
+# 4 ps (39 steps a 6.4 GHz cycle) reads the same spacings and duty as 3 ps within 0.01 deg
+# and 0.01 %, at 80 % of the CPU time
+STEP = "4p"
+
+# run lengths
+TANK_STOP = 4e-9
+TANK_WINDOW = 1.5e-9
+SETTLED_STOP = 12e-9
+CODE_SETTLE = 1.0e-9
+CODE_CYCLES = 8
+
+# the phase buffers' coupling cap and feedback rppd, about 106 fF and 11.6 kOhm
+BUFFER_TAU = 1.2e-9
+
+# tank replica, from spice/coil.sp and spice/wires.sp
+COIL_L = 0.8e-9
+COIL_R = 2 * math.pi * 6.4e9 * 0.8e-9 / 10
+COIL_END_C = 30e-15
+TANK_WIRE_C = 8e-15
+COMMON_R = 1e3
+BAND = 16
+
+# The oscillator deck starts from an operating point, which needs 1 Gohm on every node
+# as in the loop bench. The driven decks start from power-up instead (uic).
+SHUNT = "option rshunt=1e9\n"
+
+KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# run folder and ngspice
+
+class Runner:
+    def __init__(self):
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "qdiv"))
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.cpu = {}
+        osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        lines = ["set num_threads=1"] + [f"osdi '{osdi / name}'" for name in KIT_OSDI]
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def includes(self):
+        files = [self.header, self.netlist] + [ROOT / "spice" / name for name in ("coil.sp", "tspc_div16.sp", "wires.sp")]
+        return "\n".join(f'.include "{name}"' for name in files)
+
+    def command(self, name, argv, cwd=None):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        done = subprocess.run(argv, cwd=cwd or self.folder, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = self.cpu.get(name, 0.0) + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        return done.returncode, log
+
+    def ngspice(self, name, deck):
+        (self.folder / f"{name}.sp").write_text(deck)
+        code, log = self.command(name, ["ngspice", "-b", f"{name}.sp"])
+        if code != 0 or any(word in log for word in ("Error", "simulation(s) aborted", "Timestep too small")):
+            tail = "\n".join(log.splitlines()[-15:])
+            raise BenchError(f"ngspice failed in {name} (exit {code}):\n{tail}")
+        return measure.read_wrdata(self.folder / f"{name}.txt")
+
+
+# deck pieces
+
+def divider(trims):
+    """The divider comes first in every deck, so that it draws the same mismatch in all of them."""
+    return (f"xqdiv vdd 0 clkp clkn vbn {trims} ck_i ck_q ck_ib ck_qb qdiv\n")
+
+
+def trim_pins():
+    return " ".join(f"{prefix}{k}" for prefix in ("trq", "trib", "trqb") for k in range(6))
+
+
+def code_sources(vdd, schedule):
+    """Trim bits from the logic through 1 kOhm, each code held from its start time.
+
+    schedule is a list of (start, (q, ib, qb)). The bits change with 50 ps edges.
+    """
+    lines = []
+    for index, prefix in enumerate(("trq", "trib", "trqb")):
+        for k in range(6):
+            levels = [((codes[index] >> k) & 1) * vdd for _, codes in schedule]
+            points = [f"0 {levels[0]}"]
+            for (start, _), before, level in zip(schedule[1:], levels, levels[1:]):
+                points.append(f"{start:.6e} {before} {start + 50e-12:.6e} {level}")
+            lines.append(f"v_{prefix}{k} src_{prefix}{k} 0 pwl({' '.join(points)})")
+            lines.append(f"r_{prefix}{k} src_{prefix}{k} {prefix}{k} 1k")
+    return "\n".join(lines)
+
+
+def neighbours():
+    """Bias cell, spine, wires and the clock loads of the feedback divider and its dummies.
+
+    ck_i carries tspc_dummy in place of tspc_div16. Its clock pin is the same sampler and gate,
+    and the ripple chain behind the gate loads nothing, but it doubles the CPU time.
+    The loads and the bias run from vdd_load, so their power stays out of the divider's figure.
+    """
+    spine = "\n".join(f"c_spine_{phase} ck_{phase} 0 200f" for phase in PHASES)
+    return f"""xbias vdd_load 0 0 icp vbp vbn vmid vvar bias
+v_icp icp_sink 0 0
+r_icp icp icp_sink 1k
+xwqdiv 0 vbn ck_i ck_q ck_ib ck_qb wires_qdiv
+{spine}
+xdummyi vdd_load 0 ck_i tspc_dummy
+xdummyq vdd_load 0 ck_q tspc_dummy
+xdummyib vdd_load 0 ck_ib tspc_dummy
+xdummyqb vdd_load 0 ck_qb tspc_dummy
+"""
+
+
+def control(stop, probes, name, extra="", uic=True):
+    start = " uic" if uic else ""
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+option method=trap
+{extra}tran {STEP} {stop:.6e} 0 {STEP}{start}
+wrdata {name}.txt {probes}
+.endc
+.end
+"""
+
+
+def tank_deck(runner):
+    vdd = runner.vdd
+    bits = "\n".join(f"v_band{k} band{k} 0 {((BAND >> k) & 1) * vdd}" for k in range(5))
+    fixed = " ".join(["0"] * 5 + ["vdd_load"])
+    return f"""* qdiv bench, the oscillator with the divider on its tank
+{runner.includes()}
+{divider(" ".join([fixed] * 3))}
+v_sup vdd 0 {vdd}
+v_load vdd_load 0 {vdd}
+v_vco vdd_vco 0 {vdd}
+{neighbours()}
+v_probep outp clkp 0
+v_proben outn clkn 0
+xvco vdd_vco 0 outp outn vctrl vvar band0 band1 band2 band3 band4 vbp vco
+xcoil outp outn coil
+xwvco 0 outp outn vctrl vvar vbp band0 band1 band2 band3 band4 wires_vco
+{bits}
+v_vctrl src_vctrl 0 {vdd / 2}
+r_vctrl src_vctrl vctrl 100
+.ic v(outp)={0.55 * vdd + 0.05:.4f} v(outn)={0.55 * vdd - 0.05:.4f}
+{control(TANK_STOP, "v(outp) v(outn) i(v_probep)", "tank", SHUNT, uic=False)}"""
+
+
+def drive_deck(runner, tank, freq, schedule, stop, name):
+    vdd = runner.vdd
+    drive = trim.tank_drive(freq, tank["amplitude"], tank["admittance"], COIL_L, COIL_R,
+                            COIL_END_C + TANK_WIRE_C, COMMON_R)
+    common = tank["common"]
+    return f"""* qdiv bench, divider on a driven tank at {freq / 1e9:.3f} GHz
+{runner.includes()}
+{divider(trim_pins())}
+v_sup vdd 0 {vdd}
+v_load vdd_load 0 {vdd}
+{neighbours()}
+{code_sources(vdd, schedule)}
+xcoil clkp clkn coil
+c_wirep clkp 0 {TANK_WIRE_C:.4e}
+c_wiren clkn 0 {TANK_WIRE_C:.4e}
+c_tankp clkp 0 {drive['capacitance']:.5e}
+c_tankn clkn 0 {drive['capacitance']:.5e}
+v_common common 0 {common:.5f}
+r_commonp clkp common {COMMON_R:g}
+r_commonn clkn common {COMMON_R:g}
+i_drivep 0 clkp sin(0 {drive['current']:.6e} {freq:.6e})
+i_driven 0 clkn sin(0 {-drive['current']:.6e} {freq:.6e})
+.ic v(clkp)={common:.5f} v(clkn)={common:.5f}
+{control(stop, "v(clkp) v(clkn) v(ck_i) v(ck_q) v(ck_ib) v(ck_qb) i(v_sup)", name)}"""
+
+
+# measurements
+
+def tank_run(runner):
+    wave = runner.ngspice("tank", tank_deck(runner))
+    return trim.tank_figures(wave["time"], wave["v(outp)"], wave["v(outn)"], wave["i(v_probep)"],
+                             NOMINAL, TANK_STOP - TANK_WINDOW, TANK_STOP)
+
+
+def phase_edges(wave, vdd):
+    return {phase: measure.crossings(wave["time"], wave[f"v(ck_{phase})"], vdd / 2) for phase in PHASES}
+
+
+def window_figures(wave, vdd, start, stop, freq, label):
+    """Spacings, duty, divide ratio and power between start and stop."""
+    t = wave["time"]
+    edges = phase_edges(wave, vdd)
+    tank = wave["v(clkp)"] - wave["v(clkn)"]
+    tank_rises = measure.crossings(t, tank, 0.0)
+    tank_rises = tank_rises[(tank_rises >= start) & (tank_rises <= stop)]
+    if tank_rises.size < 17:
+        raise measure.MeasureError(f"{label}: {tank_rises.size} tank edges in the window")
+    f_tank = (tank_rises.size - 1) / (tank_rises[-1] - tank_rises[0])
+    if abs(f_tank / freq - 1) > 1e-3:
+        raise measure.MeasureError(f"{label}: the tank runs at {f_tank / 1e9:.4f} GHz")
+    ratio = {}
+    for phase in PHASES:
+        rises = edges[phase][(edges[phase] >= start) & (edges[phase] <= stop)]
+        if rises.size < 9:
+            raise measure.MeasureError(f"{label}: {rises.size} {phase} edges in the window")
+        ratio[phase] = f_tank * (rises[-1] - rises[0]) / (rises.size - 1)
+    if any(abs(value - 2.0) > 1e-3 for value in ratio.values()):
+        raise measure.MeasureError(f"{label}: divide ratio {ratio}, not 2")
+
+    spacing = measure.spacings_deg(edges, start, stop)
+    duty = np.array([measure.duty_cycle(t, wave[f"v(ck_{phase})"], vdd / 2, start, stop) for phase in PHASES])
+    window = (t >= start) & (t <= stop)
+    power = -vdd * np.trapezoid(wave["i(v_sup)"][window], t[window]) / (t[window][-1] - t[window][0])
+    return {"start": start, "ratio": max(ratio.values(), key=lambda value: abs(value - 2.0)),
+            "spacing": spacing, "quad": float(np.max(np.abs(spacing - 90.0))),
+            "duty": duty, "power_mw": 1e3 * power}
+
+
+def settled_figures(wave, vdd, stop, freq, label):
+    t = wave["time"]
+    keep = t <= stop
+    waves = {phase: wave[f"v(ck_{phase})"][keep] for phase in PHASES}
+    start = measure.settled_start(t[keep], waves, vdd / 2, window_cycles=8, gap_s=BUFFER_TAU)
+    return window_figures(wave, vdd, start, stop, freq, label)
+
+
+def describe(label, result):
+    return (f"* {label}: from {result['start'] * 1e9:.2f} ns, ratio {result['ratio']:.5f}, "
+            f"spacings {' '.join(f'{value:.2f}' for value in result['spacing'])} deg, "
+            f"quad {result['quad']:.3f} deg, duty {' '.join(f'{value:.2f}' for value in result['duty'])} %, "
+            f"power {result['power_mw']:.2f} mW")
+
+
+def curve_run(runner, tank):
+    """Code 32 until the phases settle, then the other codes one after another in the same transient."""
+    period = 2.0 / NOMINAL
+    segment = CODE_SETTLE + (CODE_CYCLES + 1) * period
+    schedule = [(0.0, (32, 32, 32))]
+    schedule += [(SETTLED_STOP + k * segment, (code,) * 3) for k, code in enumerate(CURVE_CODES)]
+    stop = SETTLED_STOP + len(CURVE_CODES) * segment
+    wave = runner.ngspice("curves", drive_deck(runner, tank, NOMINAL, schedule, stop, "curves"))
+
+    untrimmed = settled_figures(wave, runner.vdd, SETTLED_STOP, NOMINAL, "6.40 GHz code 32")
+    edges = phase_edges(wave, runner.vdd)
+    angles = {32: trim.phase_angles(edges, untrimmed["start"], SETTLED_STOP)}
+    drift = 0.0
+    for k, code in enumerate(CURVE_CODES):
+        end = SETTLED_STOP + (k + 1) * segment
+        begin = end - CODE_CYCLES * period
+        angles[code] = trim.phase_angles(edges, begin - 1e-12, end, CODE_CYCLES - 1)
+        # the first and second halves of the window must agree
+        half = begin + 0.5 * CODE_CYCLES * period
+        first = trim.phase_angles(edges, begin - 1e-12, half + 1e-12, CODE_CYCLES // 2 - 1)
+        second = trim.phase_angles(edges, half - 1e-12, end, CODE_CYCLES // 2 - 1)
+        drift = max(drift, float(np.max(np.abs(first - second))))
+    codes = sorted(angles)
+    curves = trim.TrimCurves(codes, {phase: [angles[code][index] for code in codes]
+                                     for index, phase in enumerate(trim.TRIMMED)})
+    return untrimmed, curves, drift
+
+
+def final_run(runner, tank, freq, codes, name):
+    wave = runner.ngspice(name, drive_deck(runner, tank, freq, [(0.0, codes)], SETTLED_STOP, name))
+    return settled_figures(wave, runner.vdd, SETTLED_STOP, freq, f"{freq / 1e9:.2f} GHz codes {codes}")
+
+
+# trim search through the logic
+
+def detector_offsets():
+    """Detector offsets in degrees of B lateness with chop low and chop high."""
+    print("* detector offsets: qdet and latch_cmp are not built, so the search takes 0 and 0 deg")
+    return 0.0, 0.0
+
+
+def main():
+    runner = Runner()
+    vdd = runner.vdd
+
+    tank = tank_run(runner)
+    print(f"* tank: {tank['freq'] / 1e9:.4f} GHz on band {BAND} at vctrl {vdd / 2:.2f} V, common mode "
+          f"{tank['common']:.4f} V, {tank['amplitude']:.4f} V peak a side, divider "
+          f"{tank['admittance'].real * 1e3:.3f} mS and {tank['admittance'].imag / (2 * math.pi * tank['freq']) * 1e15:.1f} fF a side")
+    print(f"tank_cm_v = {tank['common']:.4f}")
+    print(f"tank_amplitude_v = {tank['amplitude']:.4f}")
+
+    untrimmed, curves, drift = curve_run(runner, tank)
+    results = {NOMINAL: untrimmed}
+    print(describe("6.40 GHz untrimmed", untrimmed))
+    for phase in trim.TRIMMED:
+        values = " ".join(f"{code}:{angle:.2f}" for code, angle in zip(curves.codes, curves.angles[phase]))
+        print(f"* curve {phase} (code:deg after i): {values}, {curves.step_deg(phase):.4f} deg a code")
+    print(f"curve_codes = {len(curves.codes)}")
+    print(f"curve_settle_deg = {drift:.4f}")
+
+    for freq in UNTRIMMED:
+        results[freq] = final_run(runner, tank, freq, (32, 32, 32), f"untrimmed_{freq / 1e9:.2f}")
+        print(describe(f"{freq / 1e9:.2f} GHz untrimmed", results[freq]))
+
+    offsets = detector_offsets()
+    found = qtrim.run_search(runner, curves, offsets)
+    codes = found["codes"]
+    print(f"* search: codes q {codes[0]}, ib {codes[1]}, qb {codes[2]}, done {found['done']}, fail {found['fail']}, "
+          f"{found['cycles']} logic cycles; the curves give {curves.quad_error(codes):.3f} deg there")
+    print(f"trim_done = {found['done']}")
+    print(f"trim_fail = {found['fail']}")
+
+    trimmed = final_run(runner, tank, NOMINAL, codes, "trimmed")
+    print(describe("6.40 GHz trimmed", trimmed))
+    predicted = curves.spacings(codes)
+    print(f"curve_error_deg = {float(np.max(np.abs(predicted - trimmed['spacing']))):.4f}")
+
+    duty = np.concatenate([result["duty"] for result in results.values()])
+    print(f"quad_trimmed_deg = {trimmed['quad']:.4f}")
+    print(f"quad_untrimmed_deg = {max(result['quad'] for result in results.values()):.4f}")
+    print(f"duty_min_pct = {duty.min():.3f}")
+    print(f"duty_max_pct = {duty.max():.3f}")
+    print(f"duty_error_pct = {float(np.max(np.abs(duty - 50.0))):.3f}")
+    print(f"divide_ratio = {max((result['ratio'] for result in results.values()), key=lambda value: abs(value - 2)):.5f}")
+    print(f"qdiv_power_mw = {untrimmed['power_mw']:.3f}")
+    print("* cpu: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in runner.cpu.items()))
+    print(f"qdiv_cpu_s = {sum(runner.cpu.values()):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, KeyError, OSError, ValueError) as fault:
+        print(f"qdiv bench failed: {fault}", file=sys.stderr)
+        sys.exit(1)
