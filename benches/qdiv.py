@@ -16,17 +16,17 @@ from cooqclk import measure, qtrim, trim  # noqa: E402
 PHASES = measure.PHASES
 NOMINAL = 6.4e9
 UNTRIMMED = (6.24e9, 6.56e9)
-CURVE_CODES = (0, 16, 48, 63)
+CURVE_CODES = (0, 16, 31, 48, 63)
 # 4 ps (39 steps a 6.4 GHz cycle) reads the same spacings and duty as 3 ps within 0.01 deg
 # and 0.01 %, at 80 % of the CPU time
 STEP = "4p"
 
 # run lengths
-TANK_STOP = 4e-9
-TANK_WINDOW = 1.5e-9
+TANK_STOP = 3e-9
+TANK_WINDOW = 1e-9
 SETTLED_STOP = 12e-9
-CODE_SETTLE = 1.0e-9
-CODE_CYCLES = 8
+CODE_SETTLE = 1.2e-9
+CODE_CYCLES = 6
 
 # the phase buffers' coupling cap and feedback rppd, about 106 fF and 11.6 kOhm
 BUFFER_TAU = 1.2e-9

@@ -40,7 +40,7 @@ def run_search(runner, curves, offsets):
         "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"])
     if code != 0:
         raise MeasureError("verilator failed:\n" + "\n".join(log.splitlines()[-10:]))
-    table = runner.folder / "curves.txt"
+    table = runner.folder / "trim_curves.txt"
     table.write_text(curve_table(curves, offsets))
     code, log = runner.command("qtrim_search", [str(build / "qtrim_search"), str(table), str(MAX_CYCLES)])
     if code != 0:
