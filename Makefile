@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.sp)
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists check test signoff lock long-run plots cosim-order clean
+.PHONY: all netlists check test signoff lock long-run plots cosim-order trim-search clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -46,6 +46,12 @@ plots:
 # 150 cycles all on transistors at ss_hot, for its CPU time (hours; outside CI)
 long-run: netlists
 	$(PYTHON) -m cooqclk.loopbench --long 150 ss_hot | tee build/long_ss_hot.log
+
+# the whole quadrature trim search on transistors at tt, qtrim through d_cosim,
+# against the split search of the qdiv bench (hours; outside CI)
+trim-search: netlists
+	@mkdir -p build
+	$(PYTHON) benches/trim_search.py | tee build/trim_search.log
 
 # d_cosim bit order of the logic, on a known pattern in ngspice
 cosim-order:

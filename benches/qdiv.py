@@ -43,6 +43,8 @@ BAND = 16
 # as in the loop bench. The driven decks start from power-up instead (uic).
 SHUNT = "option rshunt=1e9\n"
 
+CELLS = ("vco", "qdiv", "tspc_div2", "bias")
+
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -295,7 +297,29 @@ def detector_offsets():
     return 0.0, 0.0
 
 
-def main():
+def passive_crossing(passives):
+    """Header and cells at tt with the passives at their wcs or bcs corner, which signoff's --at cannot set."""
+    folder = ROOT / "build" / "cross" / f"qdiv_tt_{passives}"
+    folder.mkdir(parents=True, exist_ok=True)
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    libs = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", f"res_{passives}"),
+            ("cornerCAP.lib", f"cap_{passives}"), ("cornerHBT.lib", f"hbt_{passives}"), ("cornerDIO.lib", "dio_tt")]
+    header = [f"* tt, {passives} passives"] + [f".lib {models / name} {section}" for name, section in libs]
+    header += [f".include {models / 'sg13g2_bondpad.lib'}", f'.include "{cells}"',
+               ".option seed=1", ".temp 25", ".param vdd=1.2"]
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    netlists = [f'.include "{ROOT / "build" / (cell + ".sp")}"' for cell in CELLS]
+    (folder / "cells.spice").write_text("\n".join(netlists) + "\n")
+    os.environ.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+                      SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_VDD="1.2")
+
+
+def main(argv):
+    if argv[:1] == ["--passives"] and argv[1:] in (["wcs"], ["bcs"]):
+        passive_crossing(argv[1])
+    elif argv:
+        raise BenchError(f"unknown arguments {argv}; the only option is --passives wcs|bcs")
     runner = Runner()
     vdd = runner.vdd
 
@@ -346,7 +370,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, measure.MeasureError, KeyError, OSError, ValueError) as fault:
         print(f"qdiv bench failed: {fault}", file=sys.stderr)
         sys.exit(1)

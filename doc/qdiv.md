@@ -1,0 +1,84 @@
+# Quadrature divider bench
+
+The qdiv bench (`benches/qdiv.py`, bench `qdiv` in `signoff/cooqclk.toml`) measures the
+divide-by-2, its phase buffers and its trim loads at one corner and one mismatch sample.
+It gives the quadrature error before and after trim, the duty cycle of the four phases
+from 6.24 to 6.56 GHz, and the divider's power. A transistor search of the trim at
+6.4 GHz would take hours, so the bench splits it. The trim curves are measured on
+transistors, the logic's own search (`rtl/qtrim.sv`, through Verilator) runs on those
+curves, and one last transistor run checks the codes that it settles on.
+
+## How a run goes
+
+1. **Tank.** The vco with its coil, tank wires and bias cell runs for 3 ns with the
+   divider and its loads on the tank (band 16, vctrl at vdd/2). From the last
+   nanosecond we take the tank's common mode, the amplitude of its fundamental on each
+   side and the divider's input admittance at that frequency (current through a 0 V
+   probe in each clock lead).
+2. **Driven tank.** Every other deck drives the divider from a replica of that tank: the
+   coil of `spice/coil.sp` across clkp and clkn, a capacitor on each node that tunes it
+   to the wanted frequency with the divider's own capacitance included, 1 kOhm from
+   each node to the common mode, and a sine current into each node that puts the
+   measured amplitude there. The divider sees the tank's real impedance at the
+   fundamental and the tank capacitance at the harmonics, and we can set the frequency
+   exactly. At tt the replica at the oscillator's own 6.398 GHz read duty cycles within
+   0.03 % and power within 0.06 mW of a 12 ns run with the oscillator itself.
+3. **Curves.** One transient at 6.4 GHz holds code 32 for 12 ns, then steps q, ib and qb
+   together to 0, 16, 31, 48 and 63, each for 1.2 ns of settling and six output cycles
+   of measurement. Each code loads only its own phase, so one sweep gives the angle of
+   q, ib and qb after i against its own code. The code-32 part is also the untrimmed
+   run at 6.4 GHz.
+4. **Untrimmed runs** at 6.24 and 6.56 GHz (the lowest lock frequency and 205 MHz x 32).
+5. **Search.** A small C++ harness (`benches/qtrim_search.cpp`) is built with Verilator
+   into the run folder and clocks qtrim from reset and start. Each window's answer comes
+   from the curves (linear between measured codes): B's lateness is half of A->B less
+   B->C, the decision is late when that exceeds the detector offset of the present chop,
+   and cmp = late XOR chop. The answer reaches cmp two edges after its window closes,
+   and a window in which sel, chop or a code changed answers wrongly, so a logic that
+   used one would show it.
+6. **Trimmed run** at 6.4 GHz with the final codes.
+
+Every figure is read from the first window after which two 8-cycle windows, a buffer
+time constant (1.2 ns) apart, agree within 0.1 % of duty and 0.1 deg of spacing
+(`measure.settled_start`). A run fails when the phases never settle, when the tank and
+any phase do not divide by exactly 2, or when ngspice fails.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| quad_untrimmed_deg | largest deviation of the four spacings from 90 deg, code 32, worst of 6.24, 6.4 and 6.56 GHz |
+| quad_trimmed_deg | the same at 6.4 GHz with the search's codes |
+| duty_min_pct, duty_max_pct | lowest and highest duty cycle of any phase, untrimmed, over the three frequencies |
+| duty_error_pct | largest distance of any phase's duty cycle from 50 % |
+| divide_ratio | tank frequency over phase frequency, the one furthest from 2 |
+| trim_done, trim_fail | qtrim's done and fail when the search stopped |
+| curve_codes | codes measured on the curves (32 included) |
+| curve_settle_deg | largest change of an angle between the two halves of a code's window |
+| curve_error_deg | largest difference between the spacings the curves predict at the final codes and the trimmed run |
+| tank_cm_v, tank_amplitude_v | oscillator common mode and fundamental amplitude a side |
+| qdiv_power_mw | divider and buffer supply at 6.4 GHz, untrimmed, loads on their own supply |
+| qdiv_cpu_s | CPU time of every simulation and of the Verilator build |
+
+## Mismatch
+
+A command bench gets its sample from the seed in `$SIGNOFF_HEADER`, and the kit draws the
+mismatch of each device in the order the instances appear. The divider is therefore the
+first instance of every deck, so the tank run, the curves and the trimmed run all see
+the same divider. A deck with an extra vco instance after the divider gave the same
+phase waveforms within 1.5 mV, and a deck with the bias cell moved ahead of it did not
+(0.9 V apart), at seed 10003 at tt.
+
+## Loads
+
+The phases carry the 200 fF spine, the wires of `wires_qdiv` and a `tspc_dummy` each. The
+real ck_i load is tspc_div16, whose clock pin is the same sampler and clock gate as the
+dummy; the ripple chain behind the gate does not load ck_i and doubled the CPU time, so
+the bench leaves it out. The loads and the bias cell have their own supply.
+
+## Whole search on transistors
+
+`make trim-search` runs the split search at tt, then the whole search on transistors: the
+divider on the same driven tank, qdet and latch_cmp on the four phases clocked by a
+100 MHz logic clock, and qtrim through d_cosim (`benches/qtrim_cosim.v`), for 8 us. It
+prints both sets of codes and their largest difference.
