@@ -5,6 +5,7 @@ import os
 import resource
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -17,9 +18,9 @@ PHASES = measure.PHASES
 NOMINAL = 6.4e9
 UNTRIMMED = (6.24e9, 6.56e9)
 CURVE_CODES = (0, 16, 31, 48, 63)
-# 4 ps (39 steps a 6.4 GHz cycle) reads the same spacings and duty as 3 ps within 0.01 deg
-# and 0.01 %, at 80 % of the CPU time
-STEP = "4p"
+# 5 ps (31 steps a 6.4 GHz cycle) reads the same spacings and duty as 3 ps within 0.01 deg
+# and 0.01 %, at 70 % of the CPU time
+STEP = "5p"
 
 # run lengths
 TANK_STOP = 3e-9
@@ -30,6 +31,15 @@ CODE_CYCLES = 6
 
 # the phase buffers' coupling cap and feedback rppd, about 106 fF and 11.6 kOhm
 BUFFER_TAU = 1.2e-9
+
+# detector windows: one logic clock period each, read 0.55 ns after the clock falls, when
+# the window has closed on the next C edge and the comparator has not yet fired
+LOGIC_PERIOD = 10e-9
+FIRST_RISE = 2e-9
+READ_DELAY = 0.55e-9
+REPLAY_PERIODS = 8
+GAIN_SKEW = 1.0
+WINDOWS = [(1, 0), (1, 1), (2, 0), (2, 1), (3, 0), (3, 1)]
 
 # tank replica, from spice/coil.sp and spice/wires.sp
 COIL_L = 0.8e-9
@@ -42,8 +52,6 @@ BAND = 16
 # The oscillator deck starts from an operating point, which needs 1 Gohm on every node
 # as in the loop bench. The driven decks start from power-up instead (uic).
 SHUNT = "option rshunt=1e9\n"
-
-CELLS = ("vco", "qdiv", "tspc_div2", "bias")
 
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -61,6 +69,7 @@ class Runner:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.detector = "qdet" in Path(self.netlist).read_text()
         self.cpu = {}
         osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
         lines = ["set num_threads=1"] + [f"osdi '{osdi / name}'" for name in KIT_OSDI]
@@ -85,14 +94,15 @@ class Runner:
         if code != 0 or any(word in log for word in ("Error", "simulation(s) aborted", "Timestep too small")):
             tail = "\n".join(log.splitlines()[-15:])
             raise BenchError(f"ngspice failed in {name} (exit {code}):\n{tail}")
-        return measure.read_wrdata(self.folder / f"{name}.txt")
+        return measure.read_wrdata(self.folder / f"{name}.txt", merge_repeats=True)
 
 
 # deck pieces
 
 def divider(trims):
-    """The divider comes first in every deck, so that it draws the same mismatch in all of them."""
-    return (f"xqdiv vdd 0 clkp clkn vbn {trims} ck_i ck_q ck_ib ck_qb qdiv\n")
+    # The kit draws each device's mismatch from the seed in instance order, so the divider
+    # comes first in every deck to be the same sample in all of them.
+    return f"xqdiv vdd 0 clkp clkn vbn {trims} ck_i ck_q ck_ib ck_qb qdiv\n"
 
 
 def trim_pins():
@@ -116,7 +126,17 @@ def code_sources(vdd, schedule):
     return "\n".join(lines)
 
 
-def neighbours():
+def detector_load(detector):
+    """qdet and latch_cmp on the four phases with the logic clock stopped, as in the top between windows."""
+    if not detector:
+        return ""
+    return """v_idle idle 0 0
+xqdet vdd_load 0 idle ck_i ck_q ck_ib ck_qb idle idle idle detp detn qdet
+xcmp vdd_load 0 idle detp detn cmp latch_cmp
+"""
+
+
+def neighbours(detector):
     """Bias cell, spine, wires and the clock loads of the feedback divider and its dummies.
 
     ck_i carries tspc_dummy in place of tspc_div16. Its clock pin is the same sampler and gate,
@@ -133,7 +153,7 @@ xdummyi vdd_load 0 ck_i tspc_dummy
 xdummyq vdd_load 0 ck_q tspc_dummy
 xdummyib vdd_load 0 ck_ib tspc_dummy
 xdummyqb vdd_load 0 ck_qb tspc_dummy
-"""
+""" + detector_load(detector)
 
 
 def control(stop, probes, name, extra="", uic=True):
@@ -160,7 +180,7 @@ def tank_deck(runner):
 v_sup vdd 0 {vdd}
 v_load vdd_load 0 {vdd}
 v_vco vdd_vco 0 {vdd}
-{neighbours()}
+{neighbours(runner.detector)}
 v_probep outp clkp 0
 v_proben outn clkn 0
 xvco vdd_vco 0 outp outn vctrl vvar band0 band1 band2 band3 band4 vbp vco
@@ -183,7 +203,7 @@ def drive_deck(runner, tank, freq, schedule, stop, name):
 {divider(trim_pins())}
 v_sup vdd 0 {vdd}
 v_load vdd_load 0 {vdd}
-{neighbours()}
+{neighbours(runner.detector)}
 {code_sources(vdd, schedule)}
 xcoil clkp clkn coil
 c_wirep clkp 0 {TANK_WIRE_C:.4e}
@@ -281,7 +301,7 @@ def curve_run(runner, tank):
     codes = sorted(angles)
     curves = trim.TrimCurves(codes, {phase: [angles[code][index] for code in codes]
                                      for index, phase in enumerate(trim.TRIMMED)})
-    return untrimmed, curves, drift
+    return untrimmed, curves, drift, wave
 
 
 def final_run(runner, tank, freq, codes, name):
@@ -289,12 +309,117 @@ def final_run(runner, tank, freq, codes, name):
     return settled_figures(wave, runner.vdd, SETTLED_STOP, freq, f"{freq / 1e9:.2f} GHz codes {codes}")
 
 
-# trim search through the logic
+# detector offsets
 
-def detector_offsets():
-    """Detector offsets in degrees of B lateness with chop low and chop high."""
-    print("* detector offsets: qdet and latch_cmp are not built, so the search takes 0 and 0 deg")
-    return 0.0, 0.0
+def replay(wave, vdd, stop, skew):
+    """PWL copies of the four phases over the last whole i periods before stop, repeated.
+
+    q, ib and qb move later by 3, 4 and 3 times skew degrees, which makes B later by
+    exactly skew for every selection. Returns the sources and the lateness of B for
+    sel 1, 2 and 3 before the skew.
+    """
+    t = wave["time"]
+    rises = measure.crossings(t, wave["v(ck_i)"], vdd / 2)
+    rises = rises[rises <= stop]
+    if rises.size < REPLAY_PERIODS + 1:
+        raise measure.MeasureError(f"{rises.size} i edges to replay, {REPLAY_PERIODS + 1} needed")
+    t0, t1 = rises[-REPLAY_PERIODS - 1], rises[-1]
+    period = (t1 - t0) / REPLAY_PERIODS
+    spacing = measure.spacings_deg(phase_edges(wave, vdd), t0 - 1e-12, t1 + 1e-12, REPLAY_PERIODS - 1)
+    lateness = [trim.lateness_deg(spacing, sel) for sel in (1, 2, 3)]
+
+    # the copy closes on its own first value, so the repeat has no step
+    lines = []
+    keep = (t > t0) & (t < t1)
+    for phase, share in zip(PHASES, (0, 3, 4, 3)):
+        values = wave[f"v(ck_{phase})"]
+        start = float(np.interp(t0, t, values))
+        times = np.concatenate([[0.0], t[keep] - t0, [t1 - t0]])
+        levels = np.concatenate([[start], values[keep], [start]])
+        points = " ".join(f"{time:.5e} {level:.4f}" for time, level in zip(times, levels))
+        delay = share * skew / 360.0 * period
+        lines.append(f"v_{phase} src_{phase} 0 pwl({points}) r=0 td={delay:.5e}")
+        lines.append(f"r_{phase} src_{phase} ph_{phase} 10")
+    return "\n".join(lines), lateness
+
+
+def detector_deck(runner, sources, windows, name):
+    vdd = runner.vdd
+    stop = FIRST_RISE + len(windows) * LOGIC_PERIOD
+    changes = [FIRST_RISE + 7e-9 + k * LOGIC_PERIOD for k in range(len(windows) - 1)]
+
+    # sel and chop change while the capacitors are being reset
+    def select(bit):
+        levels = [bit(window) * vdd for window in windows]
+        points = [f"0 {levels[0]}"]
+        for change, before, level in zip(changes, levels, levels[1:]):
+            points.append(f"{change:.4e} {before} {change + 50e-12:.4e} {level}")
+        return f"pwl({' '.join(points)})"
+
+    return f"""* qdiv bench, detector offsets on the divider's own phases
+{runner.includes()}
+xqdet vdd_det 0 lclk ph_i ph_q ph_ib ph_qb sel0 sel1 chop outp outn qdet
+xcmp vdd_det 0 lclk outp outn cmp latch_cmp
+v_det vdd_det 0 {vdd}
+{sources}
+v_lclk lclk_src 0 pulse(0 {vdd} {FIRST_RISE - 25e-12:.4e} 50p 50p {LOGIC_PERIOD / 2 - 50e-12:.4e} {LOGIC_PERIOD:.4e})
+xlclk lclk lclk_src vdd_det 0 sg13g2_buf_4
+v_sel0 sel0_src 0 {select(lambda window: window[0] & 1)}
+v_sel1 sel1_src 0 {select(lambda window: window[0] >> 1)}
+v_chop chop_src 0 {select(lambda window: window[1])}
+r_sel0 sel0_src sel0 1k
+r_sel1 sel1_src sel1 1k
+r_chop chop_src chop 1k
+{control(stop, "v(lclk) v(outp) v(outn) v(cmp)", name, SHUNT, uic=False)}"""
+
+
+def readings(wave, vdd, windows):
+    """Integrator difference at each window's end, signed so that a late B reads positive."""
+    t = wave["time"]
+    falls = measure.crossings(t, wave["v(lclk)"], vdd / 2, rising=False)
+    falls = falls[falls > FIRST_RISE]
+    if falls.size < len(windows):
+        raise measure.MeasureError(f"{falls.size} logic clock windows, {len(windows)} expected")
+    difference = wave["v(outp)"] - wave["v(outn)"]
+    values = []
+    for (sel, chop), fall in zip(windows, falls):
+        # the integrators must hold still where we read them
+        early, late = np.interp([fall + READ_DELAY - 50e-12, fall + READ_DELAY + 50e-12], t, difference)
+        if abs(late - early) > 2e-3:
+            raise measure.MeasureError(f"sel {sel} chop {chop}: the reading moves by {abs(late - early) * 1e3:.1f} mV")
+        values.append(0.5 * (early + late) * (1 - 2 * chop))
+    return values
+
+
+def detector_offsets(runner, wave):
+    """Offsets in degrees of B lateness for each selection with chop low and chop high."""
+    if not runner.detector:
+        print("* detector offsets: qdet and latch_cmp are not built, so the search takes 0 deg for every selection and chop")
+        return ((0.0,) * 3, (0.0,) * 3)
+    vdd = runner.vdd
+    sources, lateness = replay(wave, vdd, SETTLED_STOP, 0.0)
+    base = readings(runner.ngspice("detector", detector_deck(runner, sources, WINDOWS, "detector")), vdd, WINDOWS)
+    sources, _ = replay(wave, vdd, SETTLED_STOP, GAIN_SKEW)
+    skewed = readings(runner.ngspice("detector_gain", detector_deck(runner, sources, WINDOWS[:2], "detector_gain")),
+                      vdd, WINDOWS[:2])
+
+    # gain of each chop from sel 1 with B moved by GAIN_SKEW
+    gain = [(skewed[chop] - base[chop]) / GAIN_SKEW for chop in (0, 1)]
+    if min(gain) <= 0:
+        raise measure.MeasureError(f"the detector reads a later B as earlier (gain {gain[0] * 1e3:.2f} and "
+                                   f"{gain[1] * 1e3:.2f} mV/deg)")
+    offsets = ([], [])
+    for (sel, chop), reading in zip(WINDOWS, base):
+        offsets[chop].append(lateness[sel - 1] - reading / gain[chop])
+        print(f"* detector sel {sel} chop {chop}: B {lateness[sel - 1]:+.3f} deg late, reads {reading * 1e3:+.2f} mV, "
+              f"offset {offsets[chop][-1]:+.3f} deg")
+    print(f"* detector gain {gain[0] * 1e3:.2f} mV/deg with chop low and {gain[1] * 1e3:.2f} with chop high; "
+          "the comparator's own offset is not in these offsets")
+    for name, values in (("low", offsets[0]), ("high", offsets[1])):
+        print(f"detector_offset_{name}_deg = {max(values, key=abs):.4f}")
+    residual = [0.5 * (low + high) for low, high in zip(*offsets)]
+    print(f"detector_residual_deg = {max(residual, key=abs):.4f}")
+    return tuple(tuple(values) for values in offsets)
 
 
 def passive_crossing(passives):
@@ -309,7 +434,9 @@ def passive_crossing(passives):
     header += [f".include {models / 'sg13g2_bondpad.lib'}", f'.include "{cells}"',
                ".option seed=1", ".temp 25", ".param vdd=1.2"]
     (folder / "header.spice").write_text("\n".join(header) + "\n")
-    netlists = [f'.include "{ROOT / "build" / (cell + ".sp")}"' for cell in CELLS]
+    config = tomllib.loads((ROOT / "signoff" / "cooqclk.toml").read_text())
+    bench_cells = next(bench["cell"] for bench in config["bench"] if bench["name"] == "qdiv")
+    netlists = [f'.include "{ROOT / "build" / (cell + ".sp")}"' for cell in bench_cells]
     (folder / "cells.spice").write_text("\n".join(netlists) + "\n")
     os.environ.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
                       SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_VDD="1.2")
@@ -330,7 +457,7 @@ def main(argv):
     print(f"tank_cm_v = {tank['common']:.4f}")
     print(f"tank_amplitude_v = {tank['amplitude']:.4f}")
 
-    untrimmed, curves, drift = curve_run(runner, tank)
+    untrimmed, curves, drift, wave = curve_run(runner, tank)
     results = {NOMINAL: untrimmed}
     print(describe("6.40 GHz untrimmed", untrimmed))
     for phase in trim.TRIMMED:
@@ -343,7 +470,7 @@ def main(argv):
         results[freq] = final_run(runner, tank, freq, (32, 32, 32), f"untrimmed_{freq / 1e9:.2f}")
         print(describe(f"{freq / 1e9:.2f} GHz untrimmed", results[freq]))
 
-    offsets = detector_offsets()
+    offsets = detector_offsets(runner, wave)
     found = qtrim.run_search(runner, curves, offsets)
     codes = found["codes"]
     print(f"* search: codes q {codes[0]}, ib {codes[1]}, qb {codes[2]}, done {found['done']}, fail {found['fail']}, "

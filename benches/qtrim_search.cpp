@@ -52,16 +52,20 @@ int main(int argc, char** argv) {
         return 2;
     }
 
-    // offsets, then one line a measured code
+    // detector offsets for sel 1, 2, 3 with chop low, then with chop high, then one line a code
     FILE* file = std::fopen(argv[1], "r");
     if (!file) {
         std::fprintf(stderr, "cannot open %s\n", argv[1]);
         return 2;
     }
-    double offset[2];
-    if (std::fscanf(file, "%lf %lf", &offset[0], &offset[1]) != 2) {
-        std::fprintf(stderr, "%s: no offsets on the first line\n", argv[1]);
-        return 2;
+    double offset[2][3];
+    for (int chop = 0; chop < 2; ++chop) {
+        for (int sel = 0; sel < 3; ++sel) {
+            if (std::fscanf(file, "%lf", &offset[chop][sel]) != 1) {
+                std::fprintf(stderr, "%s: six offsets needed on the first line\n", argv[1]);
+                return 2;
+            }
+        }
     }
     Curves curves;
     double code, q, ib, qb;
@@ -107,8 +111,7 @@ int main(int argc, char** argv) {
         State state{top.sel, top.chop, top.trq, top.trib, top.trqb};
         int answer = 0;
         if (state.sel != 0) {
-            double offset_now = offset[state.chop ? 1 : 0];
-            int late = lateness(curves, state) > offset_now;
+            int late = lateness(curves, state) > offset[state.chop ? 1 : 0][state.sel - 1];
             answer = late ^ state.chop;
             if (state != previous) answer ^= 1;
         }

@@ -56,8 +56,9 @@ def search_deck(runner, tank):
     drive = qdiv.drive_deck(runner, tank, qdiv.NOMINAL, [(0.0, (32, 32, 32))], STOP, "search")
     body = drive.split(".control")[0]
 
-    # the trim bits now come from the logic
-    body = "\n".join(line for line in body.split("\n") if not line.startswith(("v_tr", "r_tr")))
+    # the trim bits now come from the logic, and the detector is clocked
+    body = "\n".join(line for line in body.split("\n")
+                     if not line.startswith(("v_tr", "r_tr", "v_idle", "xqdet", "xcmp")))
     outputs = " ".join(f"{name}_d" for name in OUTPUTS)
     driven = " ".join(f"{name}_s" for name in OUTPUTS)
     pins = "\n".join(f"r_{name} {name}_s {name} 1k" for name in OUTPUTS if name not in ("done", "fail"))
@@ -115,8 +116,8 @@ def main():
 
     # the split search, as the qdiv bench makes it
     tank = qdiv.tank_run(runner)
-    _, curves, _ = qdiv.curve_run(runner, tank)
-    split = qtrim.run_search(runner, curves, (0.0, 0.0))
+    _, curves, _, wave = qdiv.curve_run(runner, tank)
+    split = qtrim.run_search(runner, curves, qdiv.detector_offsets(runner, wave))
     print(f"* split search: codes {split['codes']}, done {split['done']}, fail {split['fail']}")
 
     # the whole search on transistors

@@ -80,11 +80,12 @@ def _phase_edges(edges):
 
 # ngspice wrdata files
 
-def read_wrdata(path):
+def read_wrdata(path, merge_repeats=False):
     """Read a file from `wrdata` with wr_singlescale and wr_vecnames set.
 
     Leading lines that start with '#' are skipped. Returns a dict from each
-    column name (the first is time) to a numpy array.
+    column name (the first is time) to a numpy array. With merge_repeats, rows
+    that repeat the time before them are merged into the last of them.
     """
     path = Path(path)
     try:
@@ -120,7 +121,12 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: data row {row + 1} holds a value that is not finite")
 
     # Printed times repeat once a time step falls below the last printed digit.
-    # A long run needs `set numdgt=12` before wrdata.
+    # A long run needs `set numdgt=12` before wrdata, and ngspice's tiny steps after a
+    # breakpoint still repeat at 12 digits.
+    if merge_repeats:
+        if np.any(np.diff(table[:, 0]) < 0):
+            _increasing(table[:, 0], f"{path}: time")
+        table = table[np.append(np.diff(table[:, 0]) > 0, True)]
     _increasing(table[:, 0], f"{path}: time")
     return {name: table[:, column].copy() for column, name in enumerate(names)}
 

@@ -12,7 +12,9 @@ MAX_CYCLES = 20000
 
 
 def curve_table(curves, offsets):
-    lines = [f"{offsets[0]:.6f} {offsets[1]:.6f}"]
+    """offsets[chop][sel - 1] in degrees of B lateness, then the angles of each measured code."""
+    values = [offsets[chop][sel] for chop in (0, 1) for sel in range(3)]
+    lines = [" ".join(f"{value:.6f}" for value in values)]
     for index, code in enumerate(curves.codes):
         angles = " ".join(f"{curves.angles[phase][index]:.6f}" for phase in ("q", "ib", "qb"))
         lines.append(f"{code:g} {angles}")

@@ -140,9 +140,3 @@ def lateness_deg(spacings, sel):
     before, after = spacing[sel - 1], spacing[sel % 4]
     return 0.5 * (before - after)
 
-
-def decision(lateness, chop, offset_low, offset_high):
-    """Comparator output for a lateness; the decision flips where lateness equals the chop's offset."""
-    offset = offset_high if chop else offset_low
-    late = lateness > offset
-    return int(late) ^ int(bool(chop))

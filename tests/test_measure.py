@@ -44,6 +44,24 @@ def test_read_wrdata_rejects_bad_files(name):
         measure.read_wrdata(CASES / name)
 
 
+def test_read_wrdata_merges_repeated_times_when_asked(tmp_path):
+    rows = [(0.0, 0.0), (1e-12, 0.1), (1e-12, 0.2), (1e-12, 0.3), (2e-12, 0.4)]
+    path = tmp_path / "repeat.txt"
+    path.write_text(" time v(a)\n" + "".join(f" {t:.12e} {v:.12e}\n" for t, v in rows))
+    data = measure.read_wrdata(path, merge_repeats=True)
+    assert list(data["time"]) == [0.0, 1e-12, 2e-12]
+    assert list(data["v(a)"]) == [0.0, 0.3, 0.4]
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_read_wrdata_still_rejects_time_running_back(tmp_path):
+    path = tmp_path / "back.txt"
+    path.write_text(" time v(a)\n 0 0\n 2e-12 1\n 1e-12 2\n 3e-12 3\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, merge_repeats=True)
+
+
 @pytest.mark.parametrize("text", [
     "",
     " time v(a)\n",

@@ -144,15 +144,6 @@ def test_lateness_rejects_idle_selection():
         trim.lateness_deg([90, 90, 90, 90], 0)
 
 
-def test_decision_uses_the_offset_of_its_own_chop():
-    # late by 0.3 deg: beyond the chop-low offset, short of the chop-high one
-    assert trim.decision(0.3, 0, 0.2, 0.5) == 1
-    assert trim.decision(0.3, 1, 0.2, 0.5) == 1
-    # the same offsets the other way round
-    assert trim.decision(0.3, 0, 0.5, 0.2) == 0
-    assert trim.decision(0.3, 1, 0.5, 0.2) == 0
-
-
 # trim search harness
 
 def test_parse_harness_output():
@@ -178,12 +169,16 @@ class Runner:
 def test_search_finds_a_known_skew(tmp_path):
     # q 2 deg late and qb 1.5 deg early at code 32, so q wants 24 and qb 38
     curves = linear_curves(q_shift=2.0, qb_shift=-1.5)
-    found = qtrim.run_search(Runner(tmp_path), curves, (0.0, 0.0))
+    found = qtrim.run_search(Runner(tmp_path), curves, ((0.0,) * 3, (0.0,) * 3))
     assert found["done"] == 1 and found["fail"] == 0
     q, ib, qb = found["codes"]
     assert abs(q - 24) <= 1 and abs(ib - 32) <= 1 and abs(qb - 38) <= 1
     assert curves.quad_error(found["codes"]) < 0.5
 
     # a chop-low offset of +1 deg and chop-high of -1 deg cancel in the mean
-    found = qtrim.run_search(Runner(tmp_path), curves, (1.0, -1.0))
+    found = qtrim.run_search(Runner(tmp_path), curves, ((1.0,) * 3, (-1.0,) * 3))
     assert curves.quad_error(found["codes"]) < 0.5
+
+    # the same offset with both chops is not cancelled: every B ends about 1 deg late
+    found = qtrim.run_search(Runner(tmp_path), curves, ((1.0,) * 3, (1.0,) * 3))
+    assert curves.quad_error(found["codes"]) > 1.0
