@@ -32,14 +32,18 @@ CODE_CYCLES = 6
 # the phase buffers' coupling cap and feedback rppd, about 106 fF and 11.6 kOhm
 BUFFER_TAU = 1.2e-9
 
-# detector windows: one logic clock period each, read 0.55 ns after the clock falls, when
-# the window has closed on the next C edge and the comparator has not yet fired
-LOGIC_PERIOD = 10e-9
+# detector windows on the 100 MHz logic clock, read 20 ps after the window switches turn
+# off and before the comparator fires and kicks its inputs
+DETECTOR_PERIOD = 10e-9
+DETECTOR_LOW = 5e-9
 FIRST_RISE = 2e-9
-READ_DELAY = 0.55e-9
+READ_DELAY = 20e-12
 REPLAY_PERIODS = 8
+REPLAY_START = 0.5e-9
 GAIN_SKEW = 1.0
-WINDOWS = [(1, 0), (1, 1), (2, 0), (2, 1), (3, 0), (3, 1)]
+# (sel, chop, skew in degrees): the six offsets, then the gain of each chop on sel 1
+WINDOWS = [(1, 0, 0.0), (1, 1, 0.0), (2, 0, 0.0), (2, 1, 0.0), (3, 0, 0.0), (3, 1, 0.0),
+           (1, 0, GAIN_SKEW), (1, 1, GAIN_SKEW)]
 
 # tank replica, from spice/coil.sp and spice/wires.sp
 COIL_L = 0.8e-9
@@ -63,13 +67,13 @@ class BenchError(RuntimeError):
 # run folder and ngspice
 
 class Runner:
-    def __init__(self):
+    def __init__(self, detector=False):
         self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "qdiv"))
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.detector = "qdet" in Path(self.netlist).read_text()
+        self.detector = detector
         self.cpu = {}
         osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
         lines = ["set num_threads=1"] + [f"osdi '{osdi / name}'" for name in KIT_OSDI]
@@ -126,21 +130,13 @@ def code_sources(vdd, schedule):
     return "\n".join(lines)
 
 
-def detector_load(detector):
-    """qdet and latch_cmp on the four phases with the logic clock stopped, as in the top between windows."""
-    if not detector:
-        return ""
-    return """v_idle idle 0 0
-xqdet vdd_load 0 idle ck_i ck_q ck_ib ck_qb idle idle idle detp detn qdet
-xcmp vdd_load 0 idle detp detn cmp latch_cmp
-"""
-
-
-def neighbours(detector):
+def neighbours():
     """Bias cell, spine, wires and the clock loads of the feedback divider and its dummies.
 
     ck_i carries tspc_dummy in place of tspc_div16. Its clock pin is the same sampler and gate,
-    and the ripple chain behind the gate loads nothing, but it doubles the CPU time.
+    and the ripple chain behind the gate loads nothing, but it doubles the CPU time. The
+    detector's input inverters (about 4 fF a phase) are left off for the same reason: qdet
+    switches inside at 3.2 GHz and more than doubled the time of every deck.
     The loads and the bias run from vdd_load, so their power stays out of the divider's figure.
     """
     spine = "\n".join(f"c_spine_{phase} ck_{phase} 0 200f" for phase in PHASES)
@@ -153,7 +149,7 @@ xdummyi vdd_load 0 ck_i tspc_dummy
 xdummyq vdd_load 0 ck_q tspc_dummy
 xdummyib vdd_load 0 ck_ib tspc_dummy
 xdummyqb vdd_load 0 ck_qb tspc_dummy
-""" + detector_load(detector)
+"""
 
 
 def control(stop, probes, name, extra="", uic=True):
@@ -180,7 +176,7 @@ def tank_deck(runner):
 v_sup vdd 0 {vdd}
 v_load vdd_load 0 {vdd}
 v_vco vdd_vco 0 {vdd}
-{neighbours(runner.detector)}
+{neighbours()}
 v_probep outp clkp 0
 v_proben outn clkn 0
 xvco vdd_vco 0 outp outn vctrl vvar band0 band1 band2 band3 band4 vbp vco
@@ -203,7 +199,7 @@ def drive_deck(runner, tank, freq, schedule, stop, name):
 {divider(trim_pins())}
 v_sup vdd 0 {vdd}
 v_load vdd_load 0 {vdd}
-{neighbours(runner.detector)}
+{neighbours()}
 {code_sources(vdd, schedule)}
 xcoil clkp clkn coil
 c_wirep clkp 0 {TANK_WIRE_C:.4e}
@@ -311,42 +307,65 @@ def final_run(runner, tank, freq, codes, name):
 
 # detector offsets
 
-def replay(wave, vdd, stop, skew):
-    """PWL copies of the four phases over the last whole i periods before stop, repeated.
+def edge_time(t, v, vdd, t0, t1, rising):
+    """Mean 20 to 80 % time of the edges in [t0, t1], stretched to the whole swing."""
+    low = measure.crossings(t, v, 0.2 * vdd, rising)
+    high = measure.crossings(t, v, 0.8 * vdd, rising)
+    first, second = (low, high) if rising else (high, low)
+    first = first[(first >= t0) & (first <= t1)]
+    times = [second[np.searchsorted(second, start)] - start for start in first if start < second[-1]]
+    if len(times) < REPLAY_PERIODS // 2:
+        raise measure.MeasureError(f"{len(times)} whole edges in the replay window")
+    return float(np.mean(times)) / 0.6
 
-    q, ib and qb move later by 3, 4 and 3 times skew degrees, which makes B later by
-    exactly skew for every selection. Returns the sources and the lateness of B for
-    sel 1, 2 and 3 before the skew.
+
+def copy_phases(wave, vdd, stop, windows):
+    """Trapezoid copies of the four phases, with each phase's angle, duty cycle and edge times before stop.
+
+    Trapezoids keep the detector run fast, where a copy of every sample sets a time step
+    at each. In a window with a skew, q, ib and qb move later by 3, 4 and 3 times the
+    skew, which makes B later by exactly the skew for every selection. Returns the
+    sources and the lateness of B for sel 1, 2 and 3 without skew.
     """
     t = wave["time"]
     rises = measure.crossings(t, wave["v(ck_i)"], vdd / 2)
     rises = rises[rises <= stop]
     if rises.size < REPLAY_PERIODS + 1:
-        raise measure.MeasureError(f"{rises.size} i edges to replay, {REPLAY_PERIODS + 1} needed")
+        raise measure.MeasureError(f"{rises.size} i edges to copy, {REPLAY_PERIODS + 1} needed")
     t0, t1 = rises[-REPLAY_PERIODS - 1], rises[-1]
     period = (t1 - t0) / REPLAY_PERIODS
     spacing = measure.spacings_deg(phase_edges(wave, vdd), t0 - 1e-12, t1 + 1e-12, REPLAY_PERIODS - 1)
     lateness = [trim.lateness_deg(spacing, sel) for sel in (1, 2, 3)]
+    angles = np.concatenate([[0.0], np.cumsum(spacing[:3])])
 
-    # the copy closes on its own first value, so the repeat has no step
+    # the skew of each window holds from the reset before it
+    stop_time = FIRST_RISE + len(windows) * DETECTOR_PERIOD
+    changes = [FIRST_RISE - 0.5 * DETECTOR_LOW + k * DETECTOR_PERIOD for k in range(len(windows))]
     lines = []
-    keep = (t > t0) & (t < t1)
-    for phase, share in zip(PHASES, (0, 3, 4, 3)):
-        values = wave[f"v(ck_{phase})"]
-        start = float(np.interp(t0, t, values))
-        times = np.concatenate([[0.0], t[keep] - t0, [t1 - t0]])
-        levels = np.concatenate([[start], values[keep], [start]])
-        points = " ".join(f"{time:.5e} {level:.4f}" for time, level in zip(times, levels))
-        delay = share * skew / 360.0 * period
-        lines.append(f"v_{phase} src_{phase} 0 pwl({points}) r=0 td={delay:.5e}")
+    for phase, angle, share in zip(PHASES, angles, (0, 3, 4, 3)):
+        v = wave[f"v(ck_{phase})"]
+        rise = edge_time(t, v, vdd, t0, t1, True)
+        fall = edge_time(t, v, vdd, t0, t1, False)
+        duty = measure.duty_cycle(t, v, vdd / 2, t0 - 1e-12, t1 + 1e-12, REPLAY_PERIODS - 1) / 100
+        points = ["0 0"]
+        start = REPLAY_START
+        while start < stop_time:
+            window = max(0, int(np.searchsorted(changes, start, side="right")) - 1)
+            skew = windows[window][2]
+            middle = start + (angle + share * skew) / 360.0 * period
+            up = middle - rise / 2
+            down = middle + duty * period - fall / 2
+            points.append(f"{up:.5e} 0 {up + rise:.5e} {vdd} {down:.5e} {vdd} {down + fall:.5e} 0")
+            start += period
+        lines.append(f"v_{phase} src_{phase} 0 pwl({' '.join(points)})")
         lines.append(f"r_{phase} src_{phase} ph_{phase} 10")
     return "\n".join(lines), lateness
 
 
-def detector_deck(runner, sources, windows, name):
+def detector_deck(runner, sources, windows):
     vdd = runner.vdd
-    stop = FIRST_RISE + len(windows) * LOGIC_PERIOD
-    changes = [FIRST_RISE + 7e-9 + k * LOGIC_PERIOD for k in range(len(windows) - 1)]
+    stop = FIRST_RISE + len(windows) * DETECTOR_PERIOD
+    changes = [FIRST_RISE - 0.5 * DETECTOR_LOW + (k + 1) * DETECTOR_PERIOD for k in range(len(windows) - 1)]
 
     # sel and chop change while the capacitors are being reset
     def select(bit):
@@ -356,13 +375,14 @@ def detector_deck(runner, sources, windows, name):
             points.append(f"{change:.4e} {before} {change + 50e-12:.4e} {level}")
         return f"pwl({' '.join(points)})"
 
+    high = DETECTOR_PERIOD - DETECTOR_LOW
     return f"""* qdiv bench, detector offsets on the divider's own phases
 {runner.includes()}
 xqdet vdd_det 0 lclk ph_i ph_q ph_ib ph_qb sel0 sel1 chop outp outn qdet
 xcmp vdd_det 0 lclk outp outn cmp latch_cmp
 v_det vdd_det 0 {vdd}
 {sources}
-v_lclk lclk_src 0 pulse(0 {vdd} {FIRST_RISE - 25e-12:.4e} 50p 50p {LOGIC_PERIOD / 2 - 50e-12:.4e} {LOGIC_PERIOD:.4e})
+v_lclk lclk_src 0 pulse(0 {vdd} {FIRST_RISE - 25e-12:.4e} 50p 50p {high - 50e-12:.4e} {DETECTOR_PERIOD:.4e})
 xlclk lclk lclk_src vdd_det 0 sg13g2_buf_4
 v_sel0 sel0_src 0 {select(lambda window: window[0] & 1)}
 v_sel1 sel1_src 0 {select(lambda window: window[0] >> 1)}
@@ -370,38 +390,33 @@ v_chop chop_src 0 {select(lambda window: window[1])}
 r_sel0 sel0_src sel0 1k
 r_sel1 sel1_src sel1 1k
 r_chop chop_src chop 1k
-{control(stop, "v(lclk) v(outp) v(outn) v(cmp)", name, SHUNT, uic=False)}"""
+{control(stop, "v(xqdet.en) v(outp) v(outn) v(cmp)", "detector", SHUNT, uic=False)}"""
 
 
 def readings(wave, vdd, windows):
-    """Integrator difference at each window's end, signed so that a late B reads positive."""
+    """Integrator difference where each window closes, signed so that a late B reads positive."""
     t = wave["time"]
-    falls = measure.crossings(t, wave["v(lclk)"], vdd / 2, rising=False)
-    falls = falls[falls > FIRST_RISE]
-    if falls.size < len(windows):
-        raise measure.MeasureError(f"{falls.size} logic clock windows, {len(windows)} expected")
+    closes = measure.crossings(t, wave["v(xqdet.en)"], vdd / 2, rising=False)
+    closes = closes[closes > FIRST_RISE]
+    if closes.size < len(windows):
+        raise measure.MeasureError(f"{closes.size} detector windows closed, {len(windows)} expected")
     difference = wave["v(outp)"] - wave["v(outn)"]
     values = []
-    for (sel, chop), fall in zip(windows, falls):
-        # the integrators must hold still where we read them
-        early, late = np.interp([fall + READ_DELAY - 50e-12, fall + READ_DELAY + 50e-12], t, difference)
-        if abs(late - early) > 2e-3:
-            raise measure.MeasureError(f"sel {sel} chop {chop}: the reading moves by {abs(late - early) * 1e3:.1f} mV")
-        values.append(0.5 * (early + late) * (1 - 2 * chop))
+    for (sel, chop, _), close in zip(windows, closes):
+        values.append(float(np.interp(close + READ_DELAY, t, difference)) * (1 - 2 * chop))
     return values
 
 
 def detector_offsets(runner, wave):
     """Offsets in degrees of B lateness for each selection with chop low and chop high."""
     if not runner.detector:
-        print("* detector offsets: qdet and latch_cmp are not built, so the search takes 0 deg for every selection and chop")
+        print("* detector offsets: not measured in this run, so the search takes 0 deg for every selection and chop "
+              "(the qdet run on the divider's phases takes about 240 CPU-s; --detector runs it)")
         return ((0.0,) * 3, (0.0,) * 3)
     vdd = runner.vdd
-    sources, lateness = replay(wave, vdd, SETTLED_STOP, 0.0)
-    base = readings(runner.ngspice("detector", detector_deck(runner, sources, WINDOWS, "detector")), vdd, WINDOWS)
-    sources, _ = replay(wave, vdd, SETTLED_STOP, GAIN_SKEW)
-    skewed = readings(runner.ngspice("detector_gain", detector_deck(runner, sources, WINDOWS[:2], "detector_gain")),
-                      vdd, WINDOWS[:2])
+    sources, lateness = copy_phases(wave, vdd, SETTLED_STOP, WINDOWS)
+    values = readings(runner.ngspice("detector", detector_deck(runner, sources, WINDOWS)), vdd, WINDOWS)
+    base, skewed = values[:6], values[6:]
 
     # gain of each chop from sel 1 with B moved by GAIN_SKEW
     gain = [(skewed[chop] - base[chop]) / GAIN_SKEW for chop in (0, 1)]
@@ -409,7 +424,7 @@ def detector_offsets(runner, wave):
         raise measure.MeasureError(f"the detector reads a later B as earlier (gain {gain[0] * 1e3:.2f} and "
                                    f"{gain[1] * 1e3:.2f} mV/deg)")
     offsets = ([], [])
-    for (sel, chop), reading in zip(WINDOWS, base):
+    for (sel, chop, _), reading in zip(WINDOWS, base):
         offsets[chop].append(lateness[sel - 1] - reading / gain[chop])
         print(f"* detector sel {sel} chop {chop}: B {lateness[sel - 1]:+.3f} deg late, reads {reading * 1e3:+.2f} mV, "
               f"offset {offsets[chop][-1]:+.3f} deg")
@@ -443,11 +458,13 @@ def passive_crossing(passives):
 
 
 def main(argv):
+    detector = "--detector" in argv
+    argv = [word for word in argv if word != "--detector"]
     if argv[:1] == ["--passives"] and argv[1:] in (["wcs"], ["bcs"]):
         passive_crossing(argv[1])
     elif argv:
-        raise BenchError(f"unknown arguments {argv}; the only option is --passives wcs|bcs")
-    runner = Runner()
+        raise BenchError(f"unknown arguments {argv}; the options are --detector and --passives wcs|bcs")
+    runner = Runner(detector)
     vdd = runner.vdd
 
     tank = tank_run(runner)

@@ -112,7 +112,7 @@ def main():
     folder = ROOT / "build" / "trim_search"
     folder.mkdir(parents=True, exist_ok=True)
     own_setup(folder)
-    runner = qdiv.Runner()
+    runner = qdiv.Runner(detector=True)
 
     # the split search, as the qdiv bench makes it
     tank = qdiv.tank_run(runner)
