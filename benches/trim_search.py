@@ -85,6 +85,8 @@ a_out [{outputs}] [{driven}] logic_out
 
 .control
 option method=trap
+* only what the measures read, since every node over 8 us would not fit in memory
+save {driven} cmp
 tran {qdiv.STEP} {STOP:.6e} 0 {qdiv.STEP} uic
 meas tran done_time when v(done_s)={vdd / 2} rise=1
 {finals}

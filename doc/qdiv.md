@@ -29,14 +29,23 @@ curves, and one last transistor run checks the codes that it settles on.
    q, ib and qb after i against its own code. The code-32 part is also the untrimmed
    run at 6.4 GHz.
 4. **Untrimmed runs** at 6.24 and 6.56 GHz (the lowest lock frequency and 205 MHz x 32).
-5. **Search.** A small C++ harness (`benches/qtrim_search.cpp`) is built with Verilator
+5. **Detector offsets.** With `--detector`, qdet and latch_cmp run on copies of the
+   divider's own phases: trapezoids with each phase's angle, duty cycle and edge times
+   from the code-32 part of the curves. Six windows of the 100 MHz logic clock read
+   the integrators for sel 1, 2 and 3 with chop low and high, and two more with B made
+   1 deg later give the gain of each chop. The offset of each selection and chop is B's
+   lateness less the reading over the gain, so the two chops stay apart. The comparator's
+   own offset is not in these figures. Without `--detector` (as in CI) the search takes
+   0 deg for every offset and the run says so, because this run alone takes about
+   240 CPU-s at tt.
+6. **Search.** A small C++ harness (`benches/qtrim_search.cpp`) is built with Verilator
    into the run folder and clocks qtrim from reset and start. Each window's answer comes
    from the curves (linear between measured codes): B's lateness is half of A->B less
-   B->C, the decision is late when that exceeds the detector offset of the present chop,
-   and cmp = late XOR chop. The answer reaches cmp two edges after its window closes,
-   and a window in which sel, chop or a code changed answers wrongly, so a logic that
-   used one would show it.
-6. **Trimmed run** at 6.4 GHz with the final codes.
+   B->C, the decision is late when that exceeds the offset of the present selection and
+   chop, and cmp = late XOR chop. The answer reaches cmp two edges after its window
+   closes, and a window in which sel, chop or a code changed answers wrongly, so a logic
+   that used one would show it.
+7. **Trimmed run** at 6.4 GHz with the final codes.
 
 Every figure is read from the first window after which two 8-cycle windows, a buffer
 time constant (1.2 ns) apart, agree within 0.1 % of duty and 0.1 deg of spacing
@@ -73,8 +82,10 @@ phase waveforms within 1.5 mV, and a deck with the bias cell moved ahead of it d
 
 The phases carry the 200 fF spine, the wires of `wires_qdiv` and a `tspc_dummy` each. The
 real ck_i load is tspc_div16, whose clock pin is the same sampler and clock gate as the
-dummy; the ripple chain behind the gate does not load ck_i and doubled the CPU time, so
-the bench leaves it out. The loads and the bias cell have their own supply.
+dummy. The ripple chain behind the gate does not load ck_i and doubled the CPU time, so
+the bench leaves it out. The detector's input inverters (about 4 fF a phase, 2 % of the
+spine) are left off too, because qdet switches inside at 3.2 GHz and more than doubled
+the time of every deck. The loads and the bias cell have their own supply.
 
 ## Whole search on transistors
 
