@@ -307,18 +307,6 @@ def final_run(runner, tank, freq, codes, name):
 
 # detector offsets
 
-def edge_time(t, v, vdd, t0, t1, rising):
-    """Mean 20 to 80 % time of the edges in [t0, t1], stretched to the whole swing."""
-    low = measure.crossings(t, v, 0.2 * vdd, rising)
-    high = measure.crossings(t, v, 0.8 * vdd, rising)
-    first, second = (low, high) if rising else (high, low)
-    first = first[(first >= t0) & (first <= t1)]
-    times = [second[np.searchsorted(second, start)] - start for start in first if start < second[-1]]
-    if len(times) < REPLAY_PERIODS // 2:
-        raise measure.MeasureError(f"{len(times)} whole edges in the replay window")
-    return float(np.mean(times)) / 0.6
-
-
 def copy_phases(wave, vdd, stop, windows):
     """Trapezoid copies of the four phases, with each phase's angle, duty cycle and edge times before stop.
 
@@ -344,8 +332,8 @@ def copy_phases(wave, vdd, stop, windows):
     lines = []
     for phase, angle, share in zip(PHASES, angles, (0, 3, 4, 3)):
         v = wave[f"v(ck_{phase})"]
-        rise = edge_time(t, v, vdd, t0, t1, True)
-        fall = edge_time(t, v, vdd, t0, t1, False)
+        rise = trim.edge_time(t, v, vdd, t0, t1, True)
+        fall = trim.edge_time(t, v, vdd, t0, t1, False)
         duty = measure.duty_cycle(t, v, vdd / 2, t0 - 1e-12, t1 + 1e-12, REPLAY_PERIODS - 1) / 100
         points = ["0 0"]
         start = REPLAY_START
@@ -411,30 +399,24 @@ def detector_offsets(runner, wave):
     """Offsets in degrees of B lateness for each selection with chop low and chop high."""
     if not runner.detector:
         print("* detector offsets: not measured in this run, so the search takes 0 deg for every selection and chop "
-              "(the qdet run on the divider's phases takes about 240 CPU-s; --detector runs it)")
+              "(the qdet run on the divider's phases takes about 330 CPU-s at tt; --detector runs it)")
         return ((0.0,) * 3, (0.0,) * 3)
     vdd = runner.vdd
     sources, lateness = copy_phases(wave, vdd, SETTLED_STOP, WINDOWS)
     values = readings(runner.ngspice("detector", detector_deck(runner, sources, WINDOWS)), vdd, WINDOWS)
     base, skewed = values[:6], values[6:]
 
-    # gain of each chop from sel 1 with B moved by GAIN_SKEW
-    gain = [(skewed[chop] - base[chop]) / GAIN_SKEW for chop in (0, 1)]
-    if min(gain) <= 0:
-        raise measure.MeasureError(f"the detector reads a later B as earlier (gain {gain[0] * 1e3:.2f} and "
-                                   f"{gain[1] * 1e3:.2f} mV/deg)")
-    offsets = ([], [])
+    gain, offsets = trim.detector_offsets(lateness, base, skewed, GAIN_SKEW)
     for (sel, chop, _), reading in zip(WINDOWS, base):
-        offsets[chop].append(lateness[sel - 1] - reading / gain[chop])
         print(f"* detector sel {sel} chop {chop}: B {lateness[sel - 1]:+.3f} deg late, reads {reading * 1e3:+.2f} mV, "
-              f"offset {offsets[chop][-1]:+.3f} deg")
+              f"offset {offsets[chop][sel - 1]:+.3f} deg")
     print(f"* detector gain {gain[0] * 1e3:.2f} mV/deg with chop low and {gain[1] * 1e3:.2f} with chop high; "
           "the comparator's own offset is not in these offsets")
     for name, values in (("low", offsets[0]), ("high", offsets[1])):
         print(f"detector_offset_{name}_deg = {max(values, key=abs):.4f}")
     residual = [0.5 * (low + high) for low, high in zip(*offsets)]
     print(f"detector_residual_deg = {max(residual, key=abs):.4f}")
-    return tuple(tuple(values) for values in offsets)
+    return offsets
 
 
 def passive_crossing(passives):

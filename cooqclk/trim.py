@@ -140,3 +140,40 @@ def lateness_deg(spacings, sel):
     before, after = spacing[sel - 1], spacing[sel % 4]
     return 0.5 * (before - after)
 
+
+
+# Detector
+
+def edge_time(t, v, vdd, t0, t1, rising, min_edges=4):
+    """Mean 20 to 80 % time of the edges that start in [t0, t1], stretched to the whole swing."""
+    low = crossings(t, v, 0.2 * vdd, rising)
+    high = crossings(t, v, 0.8 * vdd, rising)
+    first, second = (low, high) if rising else (high, low)
+    first = first[(first >= t0) & (first <= t1)]
+    if second.size == 0:
+        raise MeasureError("no edge reaches the far level")
+    times = [second[np.searchsorted(second, start)] - start for start in first if start < second[-1]]
+    if len(times) < min_edges:
+        raise MeasureError(f"{len(times)} whole edges in [{t0:.4g}, {t1:.4g}] s, at least {min_edges} needed")
+    return float(np.mean(times)) / 0.6
+
+
+def detector_offsets(lateness, base, skewed, skew):
+    """Offset of each selection and chop from integrator readings, in degrees of B lateness.
+
+    lateness holds B's lateness for sel 1, 2 and 3, base the six readings in the order
+    (sel 1, chop 0), (sel 1, chop 1), (sel 2, chop 0) ..., and skewed the readings of sel 1
+    with chop 0 and 1 after B moved later by skew. Readings are signed so that a late B
+    reads positive. Returns the gains and offsets[chop][sel - 1].
+    """
+    lateness = _vector(lateness, "lateness", 3)
+    base = _vector(base, "readings", 6)
+    skewed = _vector(skewed, "skewed readings", 2)
+    if lateness.size != 3 or base.size != 6 or skewed.size != 2:
+        raise MeasureError("3 latenesses, 6 readings and 2 skewed readings needed")
+    gain = [(skewed[chop] - base[chop]) / _scalar(skew, "skew") for chop in (0, 1)]
+    if min(gain) <= 0:
+        raise MeasureError(f"the detector reads a later B as earlier (gain {gain[0]:.4g} and {gain[1]:.4g} V/deg)")
+    offsets = tuple(tuple(float(lateness[sel] - base[2 * sel + chop] / gain[chop]) for sel in range(3))
+                    for chop in (0, 1))
+    return gain, offsets

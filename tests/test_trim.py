@@ -144,6 +144,55 @@ def test_lateness_rejects_idle_selection():
         trim.lateness_deg([90, 90, 90, 90], 0)
 
 
+# detector
+
+def trapezoids(rise, fall, cycles=12, vdd=1.2):
+    points, levels = [], []
+    for k in range(cycles):
+        start = 20e-12 + k * PERIOD
+        points += [start, start + rise, start + PERIOD / 2, start + PERIOD / 2 + fall]
+        levels += [0.0, vdd, vdd, 0.0]
+    t = np.linspace(0, cycles * PERIOD, cycles * 400)
+    return t, np.interp(t, points, levels)
+
+
+def test_edge_time_tells_rise_from_fall():
+    t, v = trapezoids(rise=60e-12, fall=30e-12)
+    assert trim.edge_time(t, v, 1.2, t[0], t[-1], True) == pytest.approx(60e-12, rel=0.02)
+    assert trim.edge_time(t, v, 1.2, t[0], t[-1], False) == pytest.approx(30e-12, rel=0.02)
+    t, v = trapezoids(rise=30e-12, fall=60e-12)
+    assert trim.edge_time(t, v, 1.2, t[0], t[-1], True) == pytest.approx(30e-12, rel=0.02)
+    assert trim.edge_time(t, v, 1.2, t[0], t[-1], False) == pytest.approx(60e-12, rel=0.02)
+
+
+def test_edge_time_needs_whole_edges():
+    t, v = trapezoids(rise=60e-12, fall=30e-12, cycles=2)
+    with pytest.raises(MeasureError):
+        trim.edge_time(t, v, 1.2, t[0], t[-1], True)
+
+
+def test_detector_offsets_known_answer():
+    # gain 10 mV/deg with chop low and 5 mV/deg with chop high, B 0.5 deg late for sel 1
+    lateness = [0.5, 0.0, -0.2]
+    offsets = [[0.1, -0.3, 0.4], [0.2, 0.0, -0.5]]
+    gains = [10e-3, 5e-3]
+    base = [gains[chop] * (lateness[sel] - offsets[chop][sel]) for sel in range(3) for chop in (0, 1)]
+    skewed = [base[0] + gains[0], base[1] + gains[1]]
+    gain, found = trim.detector_offsets(lateness, base, skewed, 1.0)
+    assert gain == pytest.approx(gains)
+    assert np.array(found) == pytest.approx(np.array(offsets))
+
+
+def test_detector_offsets_backwards_gain_fails():
+    with pytest.raises(MeasureError):
+        trim.detector_offsets([0, 0, 0], [1e-3] * 6, [0.5e-3, 2e-3], 1.0)
+
+
+def test_detector_offsets_short_readings_fail():
+    with pytest.raises(MeasureError):
+        trim.detector_offsets([0, 0, 0], [1e-3] * 5, [2e-3, 2e-3], 1.0)
+
+
 # trim search harness
 
 def test_parse_harness_output():

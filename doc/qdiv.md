@@ -37,7 +37,7 @@ curves, and one last transistor run checks the codes that it settles on.
    lateness less the reading over the gain, so the two chops stay apart. The comparator's
    own offset is not in these figures. Without `--detector` (as in CI) the search takes
    0 deg for every offset and the run says so, because this run alone takes about
-   240 CPU-s at tt.
+   330 CPU-s at tt, twice the rest of the bench.
 6. **Search.** A small C++ harness (`benches/qtrim_search.cpp`) is built with Verilator
    into the run folder and clocks qtrim from reset and start. Each window's answer comes
    from the curves (linear between measured codes): B's lateness is half of A->B less
