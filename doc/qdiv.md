@@ -93,3 +93,33 @@ the time of every deck. The loads and the bias cell have their own supply.
 divider on the same driven tank, qdet and latch_cmp on the four phases clocked by a
 100 MHz logic clock, and qtrim through d_cosim (`benches/qtrim_cosim.v`), for 8 us. It
 prints both sets of codes and their largest difference.
+
+## Results
+
+Schematic netlists, `signoff sim signoff/cooqclk.toml qdiv --corner CORNER --samples 0`,
+with every detector offset at 0.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| tank common mode, amplitude a side | 0.541 V, 0.496 V | 0.531 V, 0.423 V | 0.568 V, 0.557 V |
+| tank frequency on band 16 at vdd/2 | 6.385 GHz | 6.419 GHz | 6.316 GHz |
+| quad_untrimmed_deg (6.24, 6.4, 6.56 GHz) | 0.098 | 0.103 | 0.100 |
+| final codes q, ib, qb | 32, 31, 32 | 33, 33, 33 | 32, 31, 32 |
+| quad_trimmed_deg | 0.475 | 0.172 | 0.319 |
+| duty_min_pct to duty_max_pct | 50.98 to 51.17 | 50.20 to 50.34 | 51.13 to 51.25 |
+| duty_error_pct | 1.17 | 0.34 | 1.25 |
+| trim step, code 0 to 63 against code 32 (q) | 0.239 deg, -8.1 to +7.0 deg | 0.256 deg, -9.7 to +6.5 deg | 0.166 deg, -5.5 to +4.9 deg |
+| curve_error_deg | 0.034 | 0.010 | 0.005 |
+| qdiv_power_mw | 15.23 | 11.69 | 17.84 |
+| qdiv_cpu_s | 157 | 147 | 154 |
+
+Every run divided by exactly 2 (ratio within 0.0001) and finished the search with done
+and without fail. The trim is worse than no trim at these nominal corners because the
+search stops next to the balance point and a single code across the 31 to 32 carry is
+worth up to 0.44 deg (doc/failures/qdiv-trim-carry.md). The trim range at ff_cold is
+short of the plan's +-8 deg (doc/failures/qdiv-trim-range-ff.md).
+
+With the detector offsets measured on the divider's phases (`--detector`, tt, no
+mismatch) the search ends at 38, 39 and 38 and the trimmed run reads 1.30 deg, because
+the two chops leave a residual of up to 0.56 deg (doc/failures/qdiv-detector-residual.md).
+That run took 473 CPU-s, of which 328 s were the detector.

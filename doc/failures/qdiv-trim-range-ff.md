@@ -1,6 +1,6 @@
 # qdiv: trim range at ff_cold
 
-**Seen.** At ff_cold the trim covers only -5.5 to +4.9 deg on q, ib and qb (code 0 and code 63 against code 32), 0.166 deg a code. At tt the same bank covers -8.1 to +7.0 deg at 0.24 deg a code and at ss_hot -9.8 to +6.5 deg at 0.26 deg a code. The plan budgets a range of +-8 deg for an untrimmed error of up to 6 deg at 3 sigma.
+**Seen.** At ff_cold the trim covers only -5.5 to +4.9 deg on q, ib and qb (code 0 and code 63 against code 32), 0.166 deg a code. At tt the same bank covers -8.1 to +7.0 deg at 0.24 deg a code and at ss_hot -9.7 to +6.5 deg at 0.256 deg a code. The plan budgets a range of +-8 deg for an untrimmed error of up to 6 deg at 3 sigma.
 
 **Cause.** The bank is a set of cap_cmim loads on the output of the last buffer stage, so each code adds a delay of about the added charge over the stage's current. At ff_cold the stage is strongest and the caps are at their bcs value (0.9 times typical), and the same code moves the phase by two thirds of what it does at tt.
 
