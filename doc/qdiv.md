@@ -119,6 +119,26 @@ search stops next to the balance point and a single code across the 31 to 32 car
 worth up to 0.44 deg (doc/failures/qdiv-trim-carry.md). The trim range at ff_cold is
 short of the plan's +-8 deg (doc/failures/qdiv-trim-range-ff.md).
 
+### Mismatch at tt
+
+`signoff sim signoff/cooqclk.toml qdiv --corner tt --samples 10`, detector offsets at 0.
+
+| Sample | quad_untrimmed_deg | codes q, ib, qb | quad_trimmed_deg | duty_min_pct | duty_max_pct | qdiv_cpu_s |
+|---|---|---|---|---|---|---|
+| 1 | 3.058 | 35, 37, 46 | 0.193 | 50.52 | 51.63 | 161 |
+| 2 | 5.258 | 48, 55, 32 | 0.377 | 50.76 | 51.69 | 155 |
+| 3 | 4.073 | 35, 52, 41 | 0.229 | 50.46 | 51.89 | 154 |
+| 4 | 4.654 | 50, 31, 46 | 0.299 | 50.34 | 51.57 | 175 |
+| 5 | 5.518 | 22, 44, 38 | 0.098 | 50.58 | 51.62 | 173 |
+| 6 | 3.841 | 48, 45, 41 | 0.219 | 50.97 | 51.28 | 154 |
+| 7 | 7.044 | 25, 54, 46 | 0.271 | 50.82 | 51.59 | 157 |
+| 8 | 1.298 | 32, 27, 30 | 0.331 | 50.83 | 51.62 | 152 |
+| 9 | 1.705 | 28, 23, 27 | 0.254 | 50.88 | 51.51 | 146 |
+| 10 | 3.016 | 38, 26, 32 | 0.186 | 50.70 | 51.03 | 149 |
+
+The search finished with done in every sample, and the curves predicted the trimmed
+spacings within 0.13 deg (curve_error_deg 0.025 to 0.125).
+
 With the detector offsets measured on the divider's phases (`--detector`, tt, no
 mismatch) the search ends at 38, 39 and 38 and the trimmed run reads 1.30 deg, because
 the two chops leave a residual of up to 0.56 deg (doc/failures/qdiv-detector-residual.md).
