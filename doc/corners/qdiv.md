@@ -20,5 +20,7 @@ The slow and cold crossing misses the duty cycle: 53.2 % at 6.24 GHz, 55.1 % at 
 and 57.7 % at 6.56 GHz on every phase, because the last buffer stages no longer swing
 rail to rail there (doc/failures/qdiv-duty-ss-cold.md). It also settles slowly, 7.5 ns
 after start at 6.4 GHz and 0.40 deg of drift within a code step of the curves, so the
-bench's 12 ns of code 32 give no settled window. The trim steps are 0.260 deg a code at
-tt with wcs passives, 0.219 with bcs passives and 0.200 at ff and 105 C.
+bench's 12 ns of code 32 give no settled window. The trim loses most of its range there
+as well: code 0 and code 63 move q by -3.5 and +1.3 deg against code 32 (0.076 deg a
+code), where tt gives -8.1 and +7.0 deg. The trim steps are 0.260 deg a code at tt with
+wcs passives, 0.219 with bcs passives and 0.200 at ff and 105 C.
