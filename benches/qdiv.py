@@ -310,8 +310,8 @@ def final_run(runner, tank, freq, codes, name):
 def copy_phases(wave, vdd, stop, windows):
     """Trapezoid copies of the four phases, with each phase's angle, duty cycle and edge times before stop.
 
-    Trapezoids keep the detector run fast, where a copy of every sample sets a time step
-    at each. In a window with a skew, q, ib and qb move later by 3, 4 and 3 times the
+    Trapezoids put a breakpoint only at each corner. A copy of every sample put one at
+    each sample and ran more than twice as long. In a window with a skew, q, ib and qb move later by 3, 4 and 3 times the
     skew, which makes B later by exactly the skew for every selection. Returns the
     sources and the lateness of B for sel 1, 2 and 3 without skew.
     """
