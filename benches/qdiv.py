@@ -378,13 +378,13 @@ v_chop chop_src 0 {select(lambda window: window[1])}
 r_sel0 sel0_src sel0 1k
 r_sel1 sel1_src sel1 1k
 r_chop chop_src chop 1k
-{control(stop, "v(xqdet.en) v(outp) v(outn) v(cmp)", "detector", SHUNT, uic=False)}"""
+{control(stop, "v(xqdet.n_window) v(outp) v(outn) v(cmp)", "detector", SHUNT, uic=False)}"""
 
 
 def readings(wave, vdd, windows):
     """Integrator difference where each window closes, signed so that a late B reads positive."""
     t = wave["time"]
-    closes = measure.crossings(t, wave["v(xqdet.en)"], vdd / 2, rising=False)
+    closes = measure.crossings(t, wave["v(xqdet.n_window)"], vdd / 2, rising=False)
     closes = closes[closes > FIRST_RISE]
     if closes.size < len(windows):
         raise measure.MeasureError(f"{closes.size} detector windows closed, {len(windows)} expected")
