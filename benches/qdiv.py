@@ -384,14 +384,16 @@ r_chop chop_src chop 1k
 def readings(wave, vdd, windows):
     """Integrator difference where each window closes, signed so that a late B reads positive."""
     t = wave["time"]
-    closes = measure.crossings(t, wave["v(xqdet.n_window)"], vdd / 2, rising=False)
-    closes = closes[closes > FIRST_RISE]
-    if closes.size < len(windows):
-        raise measure.MeasureError(f"{closes.size} detector windows closed, {len(windows)} expected")
+    falls = measure.crossings(t, wave["v(xqdet.n_window)"], vdd / 2, rising=False)
     difference = wave["v(outp)"] - wave["v(outn)"]
     values = []
-    for (sel, chop, _), close in zip(windows, closes):
-        values.append(float(np.interp(close + READ_DELAY, t, difference)) * (1 - 2 * chop))
+    for k, (sel, chop, _) in enumerate(windows):
+        # the window closes after the clock falls; a change of sel can glitch the node in reset
+        clock_fall = FIRST_RISE + k * DETECTOR_PERIOD + DETECTOR_PERIOD - DETECTOR_LOW
+        close = falls[(falls > clock_fall - 0.1e-9) & (falls < clock_fall + 2e-9)]
+        if close.size == 0:
+            raise measure.MeasureError(f"sel {sel} chop {chop}: the detector window never closed")
+        values.append(float(np.interp(close[0] + READ_DELAY, t, difference)) * (1 - 2 * chop))
     return values
 
 
