@@ -401,7 +401,7 @@ def detector_offsets(runner, wave):
     """Offsets in degrees of B lateness for each selection with chop low and chop high."""
     if not runner.detector:
         print("* detector offsets: not measured in this run, so the search takes 0 deg for every selection and chop "
-              "(the qdet run on the divider's phases takes about 330 CPU-s at tt; --detector runs it)")
+              "(the qdet run on the divider's phases takes about 670 CPU-s at tt; --detector runs it)")
         return ((0.0,) * 3, (0.0,) * 3)
     vdd = runner.vdd
     sources, lateness = copy_phases(wave, vdd, SETTLED_STOP, WINDOWS)

@@ -37,7 +37,7 @@ curves, and one last transistor run checks the codes that it settles on.
    lateness less the reading over the gain, so the two chops stay apart. The comparator's
    own offset is not in these figures. Without `--detector` (as in CI) the search takes
    0 deg for every offset and the run says so, because this run alone takes about
-   330 CPU-s at tt, twice the rest of the bench.
+   670 CPU-s at tt, four times the rest of the bench.
 6. **Search.** A small C++ harness (`benches/qtrim_search.cpp`) is built with Verilator
    into the run folder and clocks qtrim from reset and start. Each window's answer comes
    from the curves (linear between measured codes): B's lateness is half of A->B less
@@ -139,7 +139,14 @@ short of the plan's +-8 deg (doc/failures/qdiv-trim-range-ff.md).
 The search finished with done in every sample, and the curves predicted the trimmed
 spacings within 0.13 deg (curve_error_deg 0.025 to 0.125).
 
-With the detector offsets measured on the divider's phases (`--detector`, tt, no
-mismatch) the search ends at 38, 39 and 38 and the trimmed run reads 1.30 deg, because
-the two chops leave a residual of up to 0.56 deg (doc/failures/qdiv-detector-residual.md).
-That run took 473 CPU-s, of which 328 s were the detector.
+With the detector offsets measured on the divider's phases (`--detector`) the figures
+change, because the two chops leave a residual (doc/failures/qdiv-detector-residual.md).
+
+| Run (tt) | residual, sel 1, 2, 3 (deg) | codes q, ib, qb | trim_fail | quad_trimmed_deg | CPU |
+|---|---|---|---|---|---|
+| first detector cut, no mismatch | +0.56, +0.19, +0.36 | 38, 39, 38 | 0 | 1.300 | 473 s |
+| current detector, no mismatch | +0.04, +0.05, -0.04 | 33, 33, 33 | 0 | 0.174 | 817 s |
+| current detector, sample 1 | -2.68, -2.66, -1.82 | 46, 45, 55 | 1 | 2.806 | 817 s |
+
+Sample 1 misses the 2 deg limit once the detector's own mismatch is in the loop, while
+the CI figure for it (offsets at 0) is 0.19 deg.

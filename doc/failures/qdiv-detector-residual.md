@@ -1,17 +1,17 @@
 # qdiv: detector offsets that chopping does not cancel
 
-**Seen.** With the detector's offsets measured on the divider's own phases at tt (no mismatch), the split search ended at q 38, ib 39 and qb 38, and the trimmed run read 1.30 deg (spacings 91.30, 90.19, 89.76 and 88.74 deg). The untrimmed error at 6.4 GHz is 0.09 deg, and the same search with every offset at 0 ends at 32, 31 and 32 with 0.47 deg. The 2 deg limit holds, the 1 deg stretch does not.
+**Seen.** The split search was run with the detector offsets measured on the divider's own phases (`--detector`). With the first detector cut (merged from the qdet branch at 9ddd35d) the search at tt without mismatch ended at q 38, ib 39 and qb 38, and the trimmed run read 1.30 deg, against 0.47 deg with every offset at 0. With the current detector the same run reads 0.17 deg. In mismatch sample 1 at tt, though, the search ends at 46, 45 and 55 with trim_fail set, and the trimmed run reads 2.81 deg, beyond the 2 deg limit. The same sample with every offset at 0 reads 0.19 deg.
 
-**Cause.** The offsets of each selection have the same sign with chop low and chop high, so their mean survives the two-pass search. In degrees of B lateness:
+**Cause.** Offsets that keep their sign when chop changes survive the mean of the two searches. In degrees of B lateness:
 
-| sel | chop low | chop high | mean |
-|---|---|---|---|
-| 1 (B = q) | +0.847 | +0.276 | +0.561 |
-| 2 (B = ib) | -0.210 | +0.595 | +0.193 |
-| 3 (B = qb) | +0.629 | +0.099 | +0.364 |
+| Run | sel | chop low | chop high | mean |
+|---|---|---|---|---|
+| first cut, tt | 1, 2, 3 | +0.85, -0.21, +0.63 | +0.28, +0.60, +0.10 | +0.56, +0.19, +0.36 |
+| current, tt | 1, 2, 3 | +0.04, +0.04, -0.04 | +0.05, +0.05, -0.04 | +0.04, +0.05, -0.04 |
+| current, tt sample 1 | 1, 2, 3 | +1.93, +2.39, +2.97 | -7.29, -7.71, -6.62 | -2.68, -2.66, -1.82 |
 
-The gain was 9.8 mV/deg with chop low and 11.6 mV/deg with chop high. The plan allows a residual of 0.3 deg common to the three selections. Here it is up to 0.56 deg and differs between selections, which the trim turns into the 1.3 deg above. The comparator's own offset is not in these figures, and the bench does not show what inside qdet sets them.
+The gains were 9.8 and 11.6 mV/deg (first cut) and 25.5 and 25.4 mV/deg (current, tt), and 25.7 and 21.5 mV/deg in sample 1. In sample 1 the integrator readings before the sign for chop are -50 mV with chop low and -156 mV with chop high on sel 1, so about 53 mV of the difference changes sign with chop, and that part is a residual of about 2 deg. The plan allows 0.3 deg. The comparator's own offset is not in these figures. The bench does not show which devices of qdet set the residual.
 
-**Fix.** Not fixed here. The detector cells belong to the qdet bench. The qdiv bench measures these offsets only with `--detector`, because the detector run takes 328 CPU-s at tt, twice the rest of the bench, so CI runs the search with every offset at 0 and says so in its log.
+**Fix.** Not fixed here, since the detector cells belong to the qdet bench. Its own mismatch row on the residual should show the same. The qdiv bench measures these offsets only with `--detector`, because the detector run takes 330 CPU-s at tt with the first cut and 666 CPU-s with the current one. CI runs the search with every offset at 0 and says so in its log, so its quad_trimmed figures hold for an ideal detector only.
 
-**Run.** `python3 benches/qdiv.py --detector` with the header and cells of `signoff sim signoff/cooqclk.toml qdiv --corner tt` (build/detector_tt, schematic), 473 CPU-s in all. A trial of the detector deck alone with pulse copies of the phases gave offsets within 0.2 deg of these. A trial with the clock low for only 3 ns and a 10 ps step differed by up to 0.6 deg, so the bench keeps the logic clock's 5 ns low phase.
+**Run.** `python3 benches/qdiv.py --detector` with the header and cells of `signoff sim signoff/cooqclk.toml qdiv --corner tt` (build/detector_tt) and of its sample 1 (build/detector_tt_sample_1), schematic. The runs with the current detector first read each window at the wrong edge of the window node, which a sel change glitches during reset. The offsets, search and trimmed run above were made again from the saved waveforms of those runs after the fix.
