@@ -145,7 +145,7 @@ change, because the two chops leave a residual (doc/failures/qdiv-detector-resid
 | Run (tt) | residual, sel 1, 2, 3 (deg) | codes q, ib, qb | trim_fail | quad_trimmed_deg | CPU |
 |---|---|---|---|---|---|
 | first detector cut, no mismatch | +0.56, +0.19, +0.36 | 38, 39, 38 | 0 | 1.300 | 473 s |
-| current detector, no mismatch | +0.04, +0.05, -0.04 | 33, 33, 33 | 0 | 0.174 | 817 s |
+| current detector, no mismatch | +0.04, +0.05, -0.04 | 33, 33, 33 | 0 | 0.174 | not printed, the run stopped at the first reading |
 | current detector, sample 1 | -2.68, -2.66, -1.82 | 46, 45, 55 | 1 | 2.806 | 817 s |
 
 Sample 1 misses the 2 deg limit once the detector's own mismatch is in the loop, while
