@@ -92,7 +92,9 @@ the time of every deck. The loads and the bias cell have their own supply.
 `make trim-search` runs the split search at tt, then the whole search on transistors: the
 divider on the same driven tank, qdet and latch_cmp on the four phases clocked by a
 100 MHz logic clock, and qtrim through d_cosim (`benches/qtrim_cosim.v`), for 8 us. It
-prints both sets of codes and their largest difference.
+prints both sets of codes and their largest difference. It has not been run: the
+detector alone takes about 8 CPU-s a nanosecond with the divider's phases, so 8 us
+would take many hours. Its d_cosim library was built and its deck written once.
 
 ## Results
 
@@ -112,6 +114,9 @@ with every detector offset at 0.
 | curve_error_deg | 0.034 | 0.010 | 0.005 |
 | qdiv_power_mw | 15.23 | 11.69 | 17.84 |
 | qdiv_cpu_s | 157 | 147 | 154 |
+
+The crossings are in doc/corners/qdiv.md. At ss, -40 C and 1.14 V the duty cycle misses
+(53.2 to 57.7 %).
 
 Every run divided by exactly 2 (ratio within 0.0001) and finished the search with done
 and without fail. The trim is worse than no trim at these nominal corners because the
