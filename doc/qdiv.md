@@ -152,6 +152,9 @@ change, because the two chops leave a residual (doc/failures/qdiv-detector-resid
 | first detector cut, no mismatch | +0.56, +0.19, +0.36 | 38, 39, 38 | 0 | 1.300 | 473 s |
 | current detector, no mismatch | +0.04, +0.05, -0.04 | 33, 33, 33 | 0 | 0.174 | not printed, the run stopped at the first reading |
 | current detector, sample 1 | -2.68, -2.66, -1.82 | 46, 45, 55 | 1 | 2.806 | 817 s |
+| current detector, sample 2 | +0.34, +5.51, -5.99 | 49, 63, 5 | 1 | 8.292 | 849 s |
+| current detector, sample 3 | -3.83, -1.27, +3.31 | 0, 10, 28 | 1 | 8.848 | 874 s |
 
-Sample 1 misses the 2 deg limit once the detector's own mismatch is in the loop, while
-the CI figure for it (offsets at 0) is 0.19 deg.
+All three samples tried miss the 2 deg limit and set trim_fail once the detector's own
+mismatch is in the loop, while the CI figures for them (offsets at 0) are 0.19, 0.38
+and 0.23 deg.
