@@ -12,7 +12,7 @@
 | current, tt sample 2 | 1, 2, 3 | -0.75, +5.24, -7.50 | +1.44, +5.78, -4.49 | +0.34, +5.51, -5.99 |
 | current, tt sample 3 | 1, 2, 3 | -4.76, -3.59, +1.64 | -2.90, +1.04, +4.98 | -3.83, -1.27, +3.31 |
 
-The gains were 9.8 and 11.6 mV/deg (first cut), 25.5 and 25.4 mV/deg (current, tt) and 21.5 to 25.7 mV/deg in the samples. In sample 1 the integrator readings before the sign for chop are -50 mV with chop low and -156 mV with chop high on sel 1, so about 53 mV of the difference changes sign with chop, and that part is a residual of about 2 deg. The plan allows 0.3 deg, and the samples leave up to 6 deg, which is beyond the trim range for some codes. The comparator's own offset is not in these figures. The bench does not show which devices of qdet set the residual.
+The gains were 9.8 and 11.6 mV/deg (first cut), 25.5 and 25.4 mV/deg (current, tt) and 21.5 to 25.7 mV/deg in the samples. In sample 1 the integrator readings before the sign for chop are -50 mV with chop low and -156 mV with chop high on sel 1, so about 53 mV of the difference changes sign with chop, and that part is a residual of about 2 deg. The plan allows 0.3 deg, and the samples leave up to 6 deg, which drives codes to their limits (ib 63 in sample 2, q 0 in sample 3). The comparator's own offset is not in these figures. The bench does not show which devices of qdet set the residual.
 
 **Fix.** Not fixed here, since the detector cells belong to the qdet bench. Its own mismatch row on the residual should show the same. The qdiv bench measures these offsets only with `--detector`, because the detector run takes 330 CPU-s at tt with the first cut and 666 CPU-s with the current one. CI runs the search with every offset at 0 and says so in its log, so its quad_trimmed figures hold for an ideal detector only.
 
