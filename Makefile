@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.sp)
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists check test signoff lock long-run plots cosim-order logic logic-verilator lint-logic clean
+.PHONY: all netlists check test signoff lock long-run plots cosim-order logic logic-verilator lint-logic trim-search clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -65,6 +65,12 @@ lint-logic:
 	@mkdir -p build/yosys
 	yosys -q -l build/yosys/ctrl.log -p "read_slang $(RTL); synth -top ctrl; tee -o build/yosys/ctrl_stat.txt stat"
 	@grep -E "^ +[0-9]+ +cells" build/yosys/ctrl_stat.txt
+
+# the whole quadrature trim search on transistors at tt, qtrim through d_cosim,
+# against the split search of the qdiv bench (hours; outside CI)
+trim-search: netlists
+	@mkdir -p build
+	$(PYTHON) benches/trim_search.py | tee build/trim_search.log
 
 # d_cosim bit order of the logic, on a known pattern in ngspice
 cosim-order:
