@@ -1,358 +1,318 @@
-"""Closed-loop bench of cooqclk at one corner.
+"""Closed-loop runs of cooqclk at one corner: transistor run, settling run and the comparison."""
 
-We fit the oscillator on the transistor top (band search and lock voltage), then
-make two runs from the same start: forty reference cycles with every analog block
-as transistors, and a settling run of at least 150 cycles in which the transistor
-pfd, cp, lpf and bias drive an oscillator and divider fitted at this corner.
-"""
-
-import math
+import importlib.util
 import os
-import resource
-import subprocess
-import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from cooqclk import measure
+from cooqclk import blocks, measure
+from cooqclk.blocks import N, ROOT, T_REF, TARGET, BenchError
 
-ROOT = Path.cwd()
-N = 32
-F_REF = 200e6
-T_REF = 1.0 / F_REF
 START_ERROR = 100e-12
 QUIET_CYCLES = 4
-TRANSISTOR_CYCLES = 40
+TRANSISTOR_CYCLES = 12
+CORRECTION_CYCLE = 10
+LOCK_CYCLES = 40
+LONG_CYCLES = 150
 SETTLING_CYCLES = 160
-LOAD = "200f"
-STEP = "3p"
-# ck_i to div through tspc_div16 (hand decks at 3.2 GHz) plus about 0.15 ns of tank to ck_i
-DIVIDER_DELAY = {"tt": 1.05e-9, "ss_hot": 1.41e-9, "ff_cold": 0.82e-9}
-# estimate of the varactors' share of the capacitance on vctrl (the pump bench measures the total)
-CVCTRL = 0.1e-12
+QUIET_TOLERANCE = 2e-4
+QUIET_RUNS = 2
+T_ON = QUIET_CYCLES * T_REF
 
-# Every deck puts 1 Gohm from each node to ground (option rshunt): without it the operating
-# point of the whole top fails at ss_hot, because the divider latches and the bias have
-# more than one solution. It leaks 0.6 nA from vctrl, far below the pump's 400 uA.
-KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+TOP_PROBES = ["v(ref)", "v(div)", "v(vctrl)", "v(xtop.outp)", "v(xtop.outn)",
+              "v(ck_i)", "v(ck_q)", "v(ck_ib)", "v(ck_qb)", "i(vsup)"]
+CHAIN_PROBES = ["v(xtop.xqdiv.m)", "v(xtop.xdiv.gclk)", "v(s0)", "v(s1)", "v(s2)", "v(s3)"]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-# run folder and ngspice
-
-def run_dir():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop"))
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1"] + [f"osdi '{osdi / name}'" for name in KIT_OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    return folder
-
-
-def ngspice(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                          capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    failed = done.returncode != 0 or "Error" in log or "simulation(s) aborted" in log
-    if failed:
-        tail = "\n".join(log.splitlines()[-15:])
-        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}):\n{tail}")
-    return cpu
-
-
-def includes():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    spice = ROOT / "spice"
-    files = [header, netlist] + [spice / f for f in ("coil.sp", "tspc_div16.sp", "wires.sp", "cooqclk.sp")]
-    return "\n".join(f'.include "{f}"' for f in files)
-
-
-def control_bits(vdd, band, trims=(32, 32, 32)):
-    """Static inputs of the top from bench sources through 1 kohm."""
-    lines = []
-    bits = {f"band{k}": (band >> k) & 1 for k in range(5)}
-    for prefix, code in zip(("trq", "trib", "trqb"), trims):
-        bits.update({f"{prefix}{k}": (code >> k) & 1 for k in range(6)})
-    bits.update({"pd": 0, "preset": 0, "cnt_en": 1})
-    for name, level in bits.items():
-        lines.append(f"v_{name} src_{name} 0 {level * vdd}")
-        lines.append(f"r_{name} src_{name} {name} 1k")
-    return "\n".join(lines)
-
-
-TOP_PINS = ("ref pd en preset cnt_en band0 band1 band2 band3 band4 "
-            "trq0 trq1 trq2 trq3 trq4 trq5 trib0 trib1 trib2 trib3 trib4 trib5 "
-            "trqb0 trqb1 trqb2 trqb3 trqb4 trqb5 ck_i ck_q ck_ib ck_qb div s0 s1 s2 s3 wide vctrl")
-
-OUTPUT_LOADS = "\n".join(f"c_{p} {p} 0 {LOAD}" for p in ("ck_i", "ck_q", "ck_ib", "ck_qb"))
-
-
-def tank_kick(vdd):
-    """The tank starts from a small differential offset, or the symmetric core never leaves its balance point."""
-    return f".ic v(xtop.outp)={0.55 * vdd + 0.05:.4f} v(xtop.outn)={0.55 * vdd - 0.05:.4f}"
-
-
-# oscillator fit on the transistor top
-
-def fit_deck(vdd, band, vctrl, stop):
-    """The oscillator with its bias, coil, wire loads and divider load, vctrl from the bench."""
-    bits = "\n".join(f"v_band{k} band{k} 0 {((band >> k) & 1) * vdd}" for k in range(5))
-    trims = " ".join(["0"] * 5 + ["vdd"]) 
-    return f"""* cooqclk oscillator fit, band {band}, vctrl {vctrl:.4f}
-{includes()}
-vsup vdd 0 {vdd}
-{bits}
-v_vctrl src_vctrl 0 {vctrl}
-r_vctrl src_vctrl vctrl 100
-xbias vdd 0 0 icp vbp vbn vmid vvar bias
-v_icp icp_sink 0 0
-r_icp icp icp_sink 1k
-xvco vdd 0 outp outn vctrl vvar band0 band1 band2 band3 band4 vbp vco
-xcoil outp outn coil
-xqdiv vdd 0 outp outn vbn {trims} {trims} {trims} ck_i ck_q ck_ib ck_qb qdiv
-xwvco 0 outp outn vctrl vvar vbp band0 band1 band2 band3 band4 wires_vco
-{OUTPUT_LOADS}
-.ic v(outp)={0.55 * vdd + 0.05:.4f} v(outn)={0.55 * vdd - 0.05:.4f}
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-option method=trap
-option rshunt=1e9
-tran {STEP} {stop}
-wrdata fit.txt v(outp) v(outn)
-.endc
-.end
-"""
-
-
-def tank_frequency(folder, t_skip):
-    wave = measure.read_wrdata(folder / "fit.txt")
-    t = wave["time"]
-    diff = wave["v(outp)"] - wave["v(outn)"]
-    keep = t >= t_skip
-    return measure.frequency(t[keep], diff[keep], 0.0)
-
-
-class Fitter:
-    def __init__(self, folder, vdd):
-        self.folder = folder
-        self.vdd = vdd
-        self.cpu = 0.0
-        self.points = {}
-
-    def frequency(self, band, vctrl):
-        key = (band, round(vctrl, 4))
-        if key not in self.points:
-            self.cpu += ngspice(self.folder, "fit", fit_deck(self.vdd, band, vctrl, "6n"))
-            self.points[key] = tank_frequency(self.folder, 2.5e-9)
-        return self.points[key]
-
-    def search(self, target, vmid):
-        """Successive approximation on the band code, then the nearer neighbour."""
-        code = 0
-        for bit in reversed(range(5)):
-            trial = code | (1 << bit)
-            if self.frequency(trial, vmid) > target:
-                code = trial
-        nearest = min((c for c in (code - 1, code, code + 1) if 0 <= c < 32),
-                      key=lambda c: abs(self.frequency(c, vmid) - target))
-        return nearest
-
-
-def lock_fit(fitter, band, target, vmid):
-    volts = np.array([vmid - 0.1, vmid, vmid + 0.1])
-    freqs = np.array([fitter.frequency(band, v) for v in volts])
-    k2, k1, k0 = np.polyfit(volts - vmid, freqs, 2)
-    roots = np.roots([k2, k1, k0 - target]) if abs(k2) > 0 else np.array([-(k0 - target) / k1])
-    real = [r.real for r in roots if abs(r.imag) < 1e-9 and abs(r.real) < 0.4]
-    if not real:
-        raise BenchError(f"band {band} does not reach {target / 1e9:.4f} GHz within vmid +- 0.4 V")
-    offset = min(real, key=abs)
-    vlock = vmid + offset
-    kvco = k1 + 2 * k2 * offset
-    return vlock, kvco, k2, freqs
-
-
-# closed-loop runs
-
-def reference_source(vdd, delay):
-    edge = 30e-12
-    high = T_REF / 2 - edge
-    return (f"v_ref src_ref 0 pulse(0 {vdd} {delay:.6e} {edge} {edge} {high:.6e} {T_REF:.6e})\n"
-            f"r_ref src_ref ref 100")
-
+# decks
 
 def enable_source(vdd, t_on):
     return (f"v_en src_en 0 pwl(0 0 {t_on:.6e} 0 {t_on + 50e-12:.6e} {vdd})\n"
             f"r_en src_en en 1k")
 
 
-def transistor_deck(vdd, band, vlock, ref_delay, stop, probes):
-    t_on = QUIET_CYCLES * T_REF
+def top_deck(vdd, band, volts, ref_delay, stop, probes, data="loop.txt"):
+    """The whole top from vctrl preset with the pump off, enabled after the quiet cycles."""
+    levels = blocks.code_bits(band) | {"pd": 0, "preset": 0, "cnt_en": 1}
     return f"""* cooqclk closed loop, all transistors
-{includes()}
+{blocks.includes()}
 vsup vdd 0 {vdd}
-{control_bits(vdd, band)}
-{enable_source(vdd, t_on)}
-{reference_source(vdd, ref_delay)}
-{OUTPUT_LOADS}
-xtop vdd 0 {TOP_PINS} cooqclk
-{tank_kick(vdd)} v(vctrl)={vlock:.5f} v(xtop.xlpf.{FILTER_NODE})={vlock:.5f}
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-option method=trap
-option rshunt=1e9
-tran {STEP} {stop:.6e}
-wrdata loop.txt {probes}
-.endc
-.end
-"""
+{blocks.sources(levels, vdd)}
+{enable_source(vdd, T_ON)}
+{blocks.reference_source(vdd, ref_delay)}
+{blocks.output_loads()}
+{blocks.top_instance()}
+.ic {blocks.tank_kick(vdd)} v(vctrl)={volts:.5f} v({blocks.FILTER_NODE})={volts:.5f}
+{blocks.control(*probes, stop=stop, data=data)}"""
 
 
-def settling_deck(vdd, band_fit, vlock, ref_delay, stop, tdiv):
-    f0, kvco, k2, cvctrl = band_fit
-    t_on = QUIET_CYCLES * T_REF
+@dataclass
+class Oscillator:
+    """osc_fit's parameters at this corner."""
+    v0: float
+    kvco: float
+    k2: float
+    cvctrl: float
+    ileak: float
+    tdiv: float
+
+    def instance(self):
+        return (f"xosc vdd 0 vctrl div osc_fit f0={TARGET:.6e} v0={self.v0:.5f} kvco={self.kvco:.6e} "
+                f"k2={self.k2:.6e} cvctrl={self.cvctrl:.4e} ileak={self.ileak:.4e} tdiv={self.tdiv:.4e}")
+
+
+def settling_deck(vdd, oscillator, ref_delay, stop):
+    """Transistor pfd, cp, lpf and bias around the fitted oscillator and divider."""
+    levels = {"pd": 0, "preset": 0}
     return f"""* cooqclk settling run, transistor pump with a fitted oscillator
-{includes()}
-.include "{ROOT / 'spice' / 'osc_fit.sp'}"
+{blocks.includes(ROOT / 'spice' / 'osc_fit.sp')}
 vsup vdd 0 {vdd}
-v_pd src_pd 0 0
-r_pd src_pd pd 1k
-v_preset src_preset 0 0
-r_preset src_preset preset 1k
-{enable_source(vdd, t_on)}
-{reference_source(vdd, ref_delay)}
+{blocks.sources(levels, vdd)}
+{enable_source(vdd, T_ON)}
+{blocks.reference_source(vdd, ref_delay)}
 xbias vdd 0 pd icp vbp vbn vmid vvar bias
 xpfd vdd 0 ref div up upb dn dnb wide pfd
 xcp vdd 0 up upb dn dnb icp en preset vmid vctrl cp
 xlpf vctrl 0 lpf
-xosc vdd 0 vctrl div osc_fit f0={f0:.6e} v0={vlock:.5f} kvco={kvco:.6e} k2={k2:.6e} cvctrl={cvctrl:.4e} tdiv={tdiv:.3e}
+{oscillator.instance()}
 xwpump 0 ref up upb dn dnb wide icp vmid en preset pd wires_pump
 cvbp vbp 0 100f
 cvbn vbn 0 100f
 cvvar vvar 0 100f
-.ic v(vctrl)={vlock:.5f} v(xlpf.{FILTER_NODE})={vlock:.5f}
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-option method=trap
-option rshunt=1e9
-tran 10p {stop:.6e}
-wrdata settle.txt v(ref) v(div) v(vctrl)
-.endc
-.end
-"""
+.ic v(vctrl)={oscillator.v0:.5f} v(xlpf.zero)={oscillator.v0:.5f}
+{blocks.control("v(ref)", "v(div)", "v(vctrl)", stop=stop, step="20p", data="settle.txt")}"""
 
 
-FILTER_NODE = "zero"
+# edges and delays
 
-
-def rising(wave, name, vdd, after=0.0):
-    edges = measure.crossings(wave["time"], wave[name], vdd / 2)
+def rising(wave, name, vdd, after=0.0, level=None):
+    level = vdd / 2 if level is None else level
+    edges = measure.crossings(wave["time"], wave[name], level)
     return edges[edges > after]
 
 
-def start_delay(quiet, vdd, t_on):
+def tank_edges(wave):
+    return measure.crossings(wave["time"], wave["v(xtop.outp)"] - wave["v(xtop.outn)"], 0.0)
+
+
+def divider_delay(wave, vdd, after=T_REF):
+    """Tank to div, stage by stage: latch, phase buffer, clock gate, four TSPC stages, buffer."""
+    master = wave["v(xtop.xqdiv.m)"]
+    window = wave["time"] > after
+    stages = [tank_edges(wave),
+              rising(wave, "v(xtop.xqdiv.m)", vdd, level=float(np.mean(master[window]))),
+              rising(wave, "v(ck_i)", vdd),
+              rising(wave, "v(xtop.xdiv.gclk)", vdd)]
+    stages += [rising(wave, f"v(s{k})", vdd) for k in range(4)]
+    stages.append(rising(wave, "v(div)", vdd))
+    stages = [edges[edges > after] for edges in stages]
+    tank_to_ck_i = measure.chain_delay(stages[:3])
+    ck_i_to_div = measure.chain_delay(stages[2:])
+    return tank_to_ck_i, ck_i_to_div
+
+
+def start_delay(quiet, vdd, error=0.0):
     """Reference delay that puts the first enabled reference edge START_ERROR ahead of the divider.
 
     The quiet run has the reference source undelayed, so its first crossing gives the
-    source's own lag (half its edge and the source resistance) to take off.
+    source's own lag (half its edge and the source resistance) to take off. When the
+    preset is to be corrected by a period error, the divider edges are scaled by it.
     """
-    div_edges = rising(quiet, "v(div)", vdd)
+    div_edges = rising(quiet, "v(div)", vdd, after=0.0)
+    div_edges = div_edges[div_edges < T_ON] / (1.0 + error)
     if len(div_edges) < 2:
         raise BenchError("the divider gave fewer than two edges before the pump was enabled")
     lag = rising(quiet, "v(ref)", vdd)[0] % T_REF
     period = div_edges[-1] - div_edges[-2]
     target = div_edges[-1]
-    while target < t_on:
+    while target < T_ON:
         target += period
     return (target - START_ERROR - lag) % T_REF
 
 
+def quiet_error(quiet, vdd):
+    """Divider period over the quiet cycles after the first, against the reference's."""
+    return measure.period_error(rising(quiet, "v(div)", vdd), T_REF, t0=T_REF, t1=T_ON)
+
+
+def errors_from(wave, vdd):
+    ref = rising(wave, "v(ref)", vdd, T_ON - 0.1e-9)
+    div = rising(wave, "v(div)", vdd, T_ON - T_REF / 2)
+    return measure.phase_errors(ref, div)
+
+
 def cycle_log(folder, name, errors):
     lines = [f"{k} {e * 1e12:.3f}" for k, e in enumerate(errors)]
-    (folder / f"{name}_errors.txt").write_text("cycle error_ps\n" + "\n".join(lines) + "\n")
+    (Path(folder) / f"{name}_errors.txt").write_text("cycle error_ps\n" + "\n".join(lines) + "\n")
 
 
-def fit(folder, vdd, corner):
-    """Band from the search, then the lock voltage and gain on that band."""
-    target = N * F_REF
+def show(name, errors):
+    print(f"* {name}, phase error by cycle (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+
+
+# corner preparation
+
+@dataclass
+class Start:
+    lock: blocks.Lock
+    pump: blocks.Pump
+    r: float
+    c1: float
+    preset: float
+    delay: float
+    tank_to_ck_i: float
+    ck_i_to_div: float
+
+    @property
+    def tdiv(self):
+        return self.tank_to_ck_i + self.ck_i_to_div
+
+    def oscillator(self):
+        # the top's vctrl load less the pump side's leaves the oscillator's share
+        return Oscillator(self.preset, self.lock.kvco, self.lock.k2,
+                          self.lock.capacitance - self.pump.capacitance,
+                          self.lock.current - self.pump.current, self.tdiv)
+
+    def params(self, vdd):
+        """The model's parameters from this corner's measurements."""
+        return {"vdd": vdd, "vlock": self.preset, "kvco": self.lock.kvco, "k2": self.lock.k2,
+                "icp_up": self.pump.icp_up, "icp_dn": self.pump.icp_dn, "r": self.r, "c1": self.c1,
+                "c2": self.lock.capacitance, "i_leak": self.lock.current,
+                "tdiv": self.tdiv, "tpump": self.pump.tpump}
+
+    def correct(self, quiet, vdd, error):
+        """Move the preset by a quiet period error, and the reference with it."""
+        self.preset += error * TARGET / self.lock.kvco
+        self.delay = start_delay(quiet, vdd, error)
+
+
+def prepare(spice, folder, vdd):
+    """Band, lock voltage and loads from fits on the top, then one quiet run at the lock voltage."""
+    fit_folder = blocks.run_folder(folder / "fit")
+    fitter = blocks.Fitter(spice, fit_folder, vdd)
     vmid = vdd / 2
-    fitter = Fitter(folder, vdd)
-    band = fitter.search(target, vmid)
-    vlock, kvco, k2, curve = lock_fit(fitter, band, target, vmid)
-    print(f"* {corner}: band {band}, vlock {vlock:.4f} V, kvco {kvco / 1e6:.1f} MHz/V, "
-          f"f(vmid-0.1, vmid, vmid+0.1) = {', '.join(f'{f / 1e9:.4f}' for f in curve)} GHz")
-    print(f"fit_cpu_s = {fitter.cpu:.1f}")
-    return band, vlock, kvco, k2
+    band = fitter.search(TARGET, vmid)
+    lock = blocks.lock_fit(fitter, band, TARGET, vmid)
+    print(f"* band {band}, vlock {lock.vlock:.4f} V, kvco {lock.kvco / 1e6:.1f} MHz/V, "
+          f"k2 {lock.k2 / 1e6:.1f} MHz/V^2, {len(fitter.points) + 1} fit runs, "
+          "f(vmid-0.1, vmid, vmid+0.1) = " + ", ".join(f"{f / 1e9:.4f}" for f in lock.frequencies) + " GHz")
+    print(f"* top's vctrl load at lock, pump off: {lock.capacitance * 1e15:.1f} fF, "
+          f"{lock.current * 1e9:.1f} nA into vctrl")
+
+    pump = blocks.pump_side(spice, fit_folder, vdd, lock.vlock)
+    r, c1 = blocks.loop_filter(spice, fit_folder, lock.vlock)
+    print(f"* pump side at lock, pump off: {pump.capacitance * 1e15:.1f} fF, {pump.current * 1e9:.1f} nA "
+          f"into vctrl; up {pump.icp_up * 1e6:.1f} uA, dn {pump.icp_dn * 1e6:.1f} uA, "
+          f"ref to pump {pump.tpump * 1e12:.0f} ps; R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF")
+    print(f"fit_cpu_s = {sum(spice.cpu.values()):.1f}")
+
+    quiet_folder = blocks.run_folder(folder / "quiet")
+    probes = TOP_PROBES + CHAIN_PROBES
+    spice.run(quiet_folder, "quiet", top_deck(vdd, band, lock.vlock, 0.0, T_ON, probes, "quiet.txt"))
+    quiet = measure.read_wrdata(quiet_folder / "quiet.txt")
+    error = quiet_error(quiet, vdd)
+    tank_to_ck_i, ck_i_to_div = divider_delay(quiet, vdd)
+    print(f"* quiet run at {lock.vlock:.5f} V: divider period error {error * 100:+.4f} %")
+    print(f"* delays: tank to ck_i {tank_to_ck_i * 1e12:.1f} ps, ck_i to div {ck_i_to_div * 1e12:.1f} ps")
+    print(f"quiet_cpu_s = {spice.cpu['quiet']:.1f}")
+
+    start = Start(lock, pump, r, c1, lock.vlock, start_delay(quiet, vdd), tank_to_ck_i, ck_i_to_div)
+    if abs(error) > QUIET_TOLERANCE:
+        start.correct(quiet, vdd, error)
+    return start
 
 
-def transistor_run(folder, vdd, band, vlock, cycles):
-    """Quiet cycles to find the divider phase, then `cycles` reference cycles with the pump on."""
-    t_on = QUIET_CYCLES * T_REF
-    probes = "v(ref) v(div) v(ck_i) v(ck_q) v(ck_ib) v(ck_qb) v(vctrl) v(xtop.outp) v(xtop.outn) i(vsup)"
-    ngspice(folder, "phase", transistor_deck(vdd, band, vlock, 0.0, t_on, probes))
-    quiet = measure.read_wrdata(folder / "loop.txt")
-    delay = start_delay(quiet, vdd, t_on)
+# closed-loop runs
 
-    stop = t_on + cycles * T_REF + 0.2e-9
-    cpu = ngspice(folder, "transistor", transistor_deck(vdd, band, vlock, delay, stop, probes))
-    return measure.read_wrdata(folder / "loop.txt"), stop, cpu
+def settling_start(spice, folder, vdd, oscillator):
+    spice.run(folder, "settle_quiet", settling_deck(vdd, oscillator, 0.0, T_ON))
+    quiet = measure.read_wrdata(folder / "settle.txt")
+    print(f"* settling run's quiet error {quiet_error(quiet, vdd) * 100:+.4f} %")
+    return start_delay(quiet, vdd)
 
 
-def transistor_figures(folder, vdd, wave, stop):
-    t_on = QUIET_CYCLES * T_REF
-    ref = rising(wave, "v(ref)", vdd, t_on - 0.1e-9)
-    div = rising(wave, "v(div)", vdd, t_on - T_REF / 2)
-    errors = measure.phase_errors(ref, div)
-    cycle_log(folder, "transistor", errors)
+def transistor_figures(wave, vdd, errors):
     t = wave["time"]
-    tank = wave["v(xtop.outp)"] - wave["v(xtop.outn)"]
-    osc = measure.crossings(t, tank, 0.0)
-    edges = {p: rising(wave, f"v(ck_{p})", vdd, t_on) for p in ("i", "q", "ib", "qb")}
-    window = t >= stop - 20 * T_REF
+    edges = {p: rising(wave, f"v(ck_{p})", vdd, T_ON) for p in measure.PHASES}
+    ref = rising(wave, "v(ref)", vdd, T_ON - 0.1e-9)
+    window = t >= T_ON + T_REF
     power = -np.trapezoid(wave["i(vsup)"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd
-
-    print(f"count_errors = {measure.count_errors(div, osc, n=N, skip=3)}")
-    print(f"correction_ratio = {measure.correction_ratio(errors, after=10):.4f}")
+    print(f"count_errors = {measure.count_errors(ref, tank_edges(wave), n=N, skip=3)}")
+    print(f"correction_ratio = {measure.correction_ratio(errors, after=CORRECTION_CYCLE):.4f}")
     print(f"phase_order_errors = {measure.phase_order_errors(edges)}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print("* transistor run, phase error by cycle (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
 
 
-def settling_run(folder, vdd, vlock, kvco, k2, corner):
-    t_on = QUIET_CYCLES * T_REF
-    fitted = (N * F_REF, kvco, k2, CVCTRL)
-    ngspice(folder, "settle_phase", settling_deck(vdd, fitted, vlock, 0.0, t_on, DIVIDER_DELAY[corner]))
-    quiet = measure.read_wrdata(folder / "settle.txt")
-    delay = start_delay(quiet, vdd, t_on)
+def agreement(folder, params, errors):
+    if importlib.util.find_spec("cooqclk.modelbench") is None:
+        print("* agreement_pct not printed: cooqclk.modelbench.phase_step is not in this tree")
+        return
+    from cooqclk import modelbench
+    model = np.asarray(modelbench.phase_step(folder, params, len(errors) - 1, errors[0]), dtype=float)
+    cycle_log(folder, "model", model)
+    show("model from the same start", model)
+    print(f"agreement_pct = {measure.agreement_pct(model, errors):.2f}")
 
-    stop = t_on + SETTLING_CYCLES * T_REF + 0.2e-9
-    cpu = ngspice(folder, "settling", settling_deck(vdd, fitted, vlock, delay, stop, DIVIDER_DELAY[corner]))
-    wave = measure.read_wrdata(folder / "settle.txt")
-    ref = rising(wave, "v(ref)", vdd, t_on - 0.1e-9)
-    div = rising(wave, "v(div)", vdd, t_on - T_REF / 2)
-    errors = measure.phase_errors(ref, div)
-    cycle_log(folder, "settling", errors)
-    print(f"held_cycles = {measure.held_cycles(errors)}")
-    print(f"settling_cpu_s = {cpu:.1f}")
-    print("* settling run, phase error by cycle (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
 
+def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True):
+    """Two runs from the same start, at once: all transistors, and the settling run."""
+    folder = blocks.run_folder(folder)
+    vdd = blocks.vdd()
+    spice = blocks.Spice()
+    start = prepare(spice, folder, vdd)
+    oscillator = start.oscillator()
+    print(f"* osc_fit: cvctrl {oscillator.cvctrl * 1e15:.1f} fF, ileak {oscillator.ileak * 1e9:.1f} nA, "
+          f"tdiv {oscillator.tdiv * 1e12:.1f} ps")
+
+    transistor_folder = blocks.run_folder(folder / "transistor")
+    settling_folder = blocks.run_folder(folder / "settling")
+    stop = T_ON + cycles * T_REF + 0.2e-9
+
+    def transistor():
+        deck = top_deck(vdd, start.lock.band, start.preset, start.delay, stop, TOP_PROBES)
+        return transistor_folder, "transistor", deck
+
+    if settling:
+        delay = settling_start(spice, settling_folder, vdd, oscillator)
+        settle_stop = T_ON + SETTLING_CYCLES * T_REF + 0.2e-9
+        spice.both(transistor(), (settling_folder, "settling", settling_deck(vdd, oscillator, delay, settle_stop)))
+    else:
+        spice.run(*transistor())
+
+    # The transistor run's own quiet cycles check the corrected preset; a miss is
+    # corrected once more and the run repeated.
+    for attempt in range(QUIET_RUNS):
+        wave = measure.read_wrdata(transistor_folder / "loop.txt")
+        error = quiet_error(wave, vdd)
+        print(f"* transistor run {attempt + 1}: preset {start.preset:.5f} V, quiet error {error * 100:+.4f} %")
+        if abs(error) <= QUIET_TOLERANCE or attempt == QUIET_RUNS - 1:
+            break
+        start.correct(wave, vdd, error)
+        spice.run(*transistor())
+    print(f"quiet_error_pct = {error * 100:.4f}")
+
+    errors = errors_from(wave, vdd)
+    cycle_log(folder, "transistor", errors)
+    transistor_figures(wave, vdd, errors)
+    show("transistor run", errors)
+    print(f"transistor_cpu_s = {spice.cpu['transistor']:.1f}")
+
+    if settling:
+        settle = measure.read_wrdata(settling_folder / "settle.txt")
+        settle_errors = errors_from(settle, vdd)
+        cycle_log(folder, "settling", settle_errors)
+        print(f"held_cycles = {measure.held_cycles(settle_errors)}")
+        show("settling run", settle_errors)
+        print(f"settling_cpu_s = {spice.cpu['settle_quiet'] + spice.cpu['settling']:.1f}")
+
+    agreement(folder, start.params(vdd), errors)
+    print(f"loop_cpu_s = {sum(spice.cpu.values()):.1f}")
+    return errors
+
+
+# runs outside signoff
 
 CORNERS = {
     "tt": ("tt", "typ", 1.2, 25),
@@ -362,7 +322,7 @@ CORNERS = {
 
 
 def own_setup(corner, folder):
-    """Header and cell list for a run outside signoff (the long make target)."""
+    """Header and cell list for a make target, as signoff would give them."""
     process, passives, vdd, temp = CORNERS[corner]
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -372,42 +332,9 @@ def own_setup(corner, folder):
     header = [f"* {corner}"] + [f".lib {models / name} {section}" for name, section in libs]
     header += [f".include {models / 'sg13g2_bondpad.lib'}", f'.include "{cells}"',
                ".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text("\n".join(header) + "\n")
-    netlists = [f'.include "{ROOT / "build" / (cell + ".sp")}"' for cell in
-                ("vco", "qdiv", "tspc_div2", "pfd", "cp", "lpf", "bias")]
+    netlists = [f'.include "{ROOT / "build" / (cell + ".sp")}"' for cell in blocks.CELLS]
     (folder / "cells.spice").write_text("\n".join(netlists) + "\n")
     os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                       SIGNOFF_VDD=str(vdd), SIGNOFF_CORNER=corner)
-
-
-def main(argv):
-    if argv[:1] == ["--long"]:
-        os.environ["SIGNOFF_DIR"] = str(ROOT / "build" / f"long_{argv[2]}")
-        own_setup(argv[2], run_dir())
-    folder = run_dir()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    band, vlock, kvco, k2 = fit(folder, vdd, corner)
-
-    # the long all-transistor run that decides the settling run's form: make long-run, outside CI
-    if argv[:1] == ["--long"]:
-        cycles = int(argv[1])
-        wave, stop, cpu = transistor_run(folder, vdd, band, vlock, cycles)
-        cycle_log(folder, "long", measure.phase_errors(rising(wave, "v(ref)", vdd, QUIET_CYCLES * T_REF - 0.1e-9),
-                                                       rising(wave, "v(div)", vdd, QUIET_CYCLES * T_REF - T_REF / 2)))
-        print(f"long_run_cycles = {cycles}")
-        print(f"long_run_cpu_s = {cpu:.1f}")
-        return
-
-    wave, stop, cpu = transistor_run(folder, vdd, band, vlock, TRANSISTOR_CYCLES)
-    transistor_figures(folder, vdd, wave, stop)
-    print(f"transistor_cpu_s = {cpu:.1f}")
-    settling_run(folder, vdd, vlock, kvco, k2, corner)
-
-
-if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (BenchError, measure.MeasureError, KeyError, OSError, ValueError) as fault:
-        print(f"loop bench failed: {fault}", file=sys.stderr)
-        sys.exit(1)

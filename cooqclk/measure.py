@@ -373,6 +373,65 @@ def correction_ratio(errors, after=10, min_start=1e-12):
     return float(abs(errors[after]) / abs(errors[0]))
 
 
+
+def cycle_mean(t, v, edges, t0, t1):
+    """Mean of v over the whole periods between edges that lie in [t0, t1]."""
+    t, v = _waveform(t, v)
+    edges = _edges(edges, "edges", 2)
+    t0, t1 = _scalar(t0, "t0"), _scalar(t1, "t1")
+    inside = edges[(edges >= t0) & (edges <= t1)]
+    if inside.size < 2:
+        raise MeasureError(f"{inside.size} edges in [{t0:.4g}, {t1:.4g}] s, at least 2 needed")
+    grid = np.union1d(t[(t > inside[0]) & (t < inside[-1])], inside[[0, -1]])
+    return float(np.trapezoid(np.interp(grid, t, v), grid) / (inside[-1] - inside[0]))
+
+
+def edge_delay(cause, effect):
+    """Mean time from each effect edge back to the latest cause edge before it."""
+    cause = _edges(cause, "cause edges")
+    effect = _edges(effect, "effect edges")
+    index = np.searchsorted(cause, effect, side="left") - 1
+    keep = index >= 0
+    if not np.any(keep):
+        raise MeasureError("no effect edge follows a cause edge")
+    return float(np.mean(effect[keep] - cause[index[keep]]))
+
+
+def chain_delay(stages):
+    """Sum of the stage delays along a chain of edge lists, first cause to last effect.
+
+    Each stage must be faster than its cause's period, which is why a chain is read
+    stage by stage and not end to end.
+    """
+    if len(stages) < 2:
+        raise MeasureError("a delay chain needs at least two edge lists")
+    return sum(edge_delay(cause, effect) for cause, effect in zip(stages, stages[1:]))
+
+
+def period_error(edges, period, t0=-math.inf, t1=math.inf):
+    """Mean period of the edges in [t0, t1] over the given period, less one."""
+    edges = _edges(edges, "edges")
+    period = _scalar(period, "period")
+    inside = edges[(edges >= t0) & (edges <= t1)]
+    if inside.size < 2:
+        raise MeasureError(f"{inside.size} edges in the window, at least 2 needed")
+    return float((inside[-1] - inside[0]) / (inside.size - 1) / period - 1.0)
+
+
+def agreement_pct(model, measured, start=None):
+    """Largest difference, cycle by cycle, between two phase-error records, over the starting error.
+
+    The records are compared over the cycles both hold; the starting error is the
+    measured record's first unless given.
+    """
+    model = _vector(model, "model errors", 2)
+    measured = _vector(measured, "measured errors", 2)
+    start = measured[0] if start is None else _scalar(start, "start")
+    if abs(start) < 1e-12:
+        raise MeasureError(f"starting error {start:.3g} s is below 1 ps")
+    cycles = min(model.size, measured.size)
+    return float(100.0 * np.max(np.abs(model[:cycles] - measured[:cycles])) / abs(start))
+
 # Oscillator bands
 
 def _bands(bands):

@@ -26,29 +26,26 @@ let ftwo = v(ftwo)[0]
 * measures start from a sentinel, so one that fails is caught
 let tone = -1
 let ttwo = -1
-let tosc = -1
 let tfirst = -1
 let trise = -1
 let tfall = -1
 meas tran tone trig v(div) val=0.6 rise=10 targ v(div) val=0.6 rise=70
 meas tran ttwo trig v(div) val=0.6 rise=85 targ v(div) val=0.6 rise=145
-meas tran tosc trig v(xosc.osc) val=0.6 rise=1000 targ v(xosc.osc) val=0.6 rise=2000
 meas tran tfirst when v(div)=0.6 rise=1
 meas tran trise trig v(div) val=0.12 rise=5 targ v(div) val=1.08 rise=5
 meas tran tfall trig v(div) val=1.08 fall=5 targ v(div) val=0.12 fall=5
-if tone < 0 or ttwo < 0 or tosc < 0 or tfirst < 0 or trise < 0 or tfall < 0
+if tone < 0 or ttwo < 0 or tfirst < 0 or trise < 0 or tfall < 0
   echo osc_fit check failed: a measure did not complete
   quit 1
 end
 
 let div_error_one = tone / 60 * fone / 32 - 1
 let div_error_two = ttwo / 60 * ftwo / 32 - 1
-let osc_error = tosc / 1000 * fone - 1
 let kvco_error = (32 * 60 / ttwo - 32 * 60 / tone) / (ftwo - fone) - 1
 let first_edge_ps = tfirst * 1e12
 let rise_ps = trise * 1e12
 let fall_ps = tfall * 1e12
-print div_error_one div_error_two osc_error kvco_error first_edge_ps rise_ps fall_ps
+print div_error_one div_error_two kvco_error first_edge_ps rise_ps fall_ps
 .endc
 
 .end

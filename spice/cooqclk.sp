@@ -4,7 +4,7 @@
 .subckt cooqclk vdd vss ref pd en preset cnt_en band0 band1 band2 band3 band4
 + trq0 trq1 trq2 trq3 trq4 trq5 trib0 trib1 trib2 trib3 trib4 trib5
 + trqb0 trqb1 trqb2 trqb3 trqb4 trqb5
-+ ck_i ck_q ck_ib ck_qb div s0 s1 s2 s3 wide vctrl
++ ck_i ck_q ck_ib ck_qb div s0 s1 s2 s3 wide vctrl lclk
 
 * vctrl is brought out as an analog test pin, so a bench can hold it while fitting
 
@@ -28,9 +28,13 @@ xdummyq vdd vss ck_q tspc_dummy
 xdummyib vdd vss ck_ib tspc_dummy
 xdummyqb vdd vss ck_qb tspc_dummy
 
+* logic clock, reference divided by 2
+xlclk vdd vss ref lclk lclkb tspc_div2
+
 * wire loads
 xwvco vss outp outn vctrl vvar vbp band0 band1 band2 band3 band4 wires_vco
 xwqdiv vss vbn ck_i ck_q ck_ib ck_qb wires_qdiv
 xwdiv vss div cnt_en s0 s1 s2 s3 wires_div
 xwpump vss ref up upb dn dnb wide icp vmid en preset pd wires_pump
+xwlogic vss lclk wires_logic
 .ends

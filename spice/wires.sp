@@ -49,3 +49,8 @@ cen en vss 10f
 cpre preset vss 10f
 cpd pd vss 10f
 .ends
+
+* logic clock and detector lines to the logic
+.subckt wires_logic vss lclk
+clclk lclk vss 30f
+.ends

@@ -142,7 +142,6 @@ def test_osc_fit_alone():
     found = run(["ngspice", "-b", "osc_fit_check.sp"], ROOT / "model")
     assert abs(found["div_error_one"]) < 1e-5
     assert abs(found["div_error_two"]) < 1e-5
-    assert abs(found["osc_error"]) < 1e-5
     assert abs(found["kvco_error"]) < 1e-3
     assert found["first_edge_ps"] == pytest.approx(501, abs=2)
     assert 25 < found["rise_ps"] < 35

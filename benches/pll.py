@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""The model and loop benches of cooqclk: python3 benches/pll.py model|loop."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from cooqclk import blocks, measure  # noqa: E402
+
+FAILURES = (blocks.BenchError, measure.MeasureError, KeyError, OSError, ValueError, RuntimeError)
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", blocks.ROOT / "build" / "pll"))
+
+
+def model():
+    from cooqclk import modelbench
+    modelbench.model_figures(blocks.run_folder(folder()), blocks.corner_env())
+
+
+def loop():
+    from cooqclk import loopbench
+    loopbench.loop(folder())
+
+
+def lock():
+    """The 40-cycle typical run that the lock plot is drawn from."""
+    from cooqclk import loopbench
+    out = blocks.ROOT / "build" / "lock"
+    loopbench.own_setup("tt", out)
+    loopbench.loop(out, cycles=loopbench.LOCK_CYCLES)
+
+
+def long_run(corner="ss_hot"):
+    """150 cycles all on transistors, compared with the model cycle by cycle."""
+    from cooqclk import loopbench
+    out = blocks.ROOT / "build" / f"long_{corner}"
+    loopbench.own_setup(corner, out)
+    loopbench.loop(out, cycles=loopbench.LONG_CYCLES, settling=False)
+
+
+MODES = {"model": model, "loop": loop, "lock": lock, "long": long_run}
+
+
+def main(argv):
+    sys.stdout.reconfigure(line_buffering=True)
+    if len(argv) < 2 or argv[1] not in MODES:
+        sys.exit("usage: python3 benches/pll.py model|loop|lock|long [corner]")
+    try:
+        MODES[argv[1]](*argv[2:])
+    except ImportError as error:
+        print(f"pll {argv[1]} failed: {error}", file=sys.stderr)
+        return 1
+    except FAILURES as error:
+        print(f"pll {argv[1]} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

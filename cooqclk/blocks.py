@@ -1,0 +1,459 @@
+"""Block measurements at one corner for the loop and model benches."""
+
+import os
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from cooqclk import measure
+
+ROOT = Path.cwd()
+N = 32
+F_REF = 200e6
+T_REF = 1.0 / F_REF
+TARGET = N * F_REF
+LOAD = "200f"
+STEP = "3p"
+KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+CELLS = ("vco", "qdiv", "tspc_div2", "pfd", "cp", "lpf", "bias")
+
+# Decks set option rshunt=1e9 (1 Gohm from every node to ground): without it the
+# operating point of the whole top fails at ss_hot, because the divider latches and
+# the bias have more than one solution. It leaks 0.6 nA from vctrl.
+OPTIONS = "option method=trap\noption rshunt=1e9"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# corner and run folders
+
+def corner_env():
+    return {key: value for key, value in os.environ.items() if key.startswith("SIGNOFF_")}
+
+
+def vdd():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def run_folder(path):
+    folder = Path(path)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1"] + [f"osdi '{osdi / name}'" for name in KIT_OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def includes(*extra):
+    files = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+    files += [ROOT / "spice" / name for name in ("coil.sp", "tspc_div16.sp", "wires.sp", "cooqclk.sp")]
+    files += list(extra)
+    return "\n".join(f'.include "{name}"' for name in files)
+
+
+# ngspice runs
+
+@dataclass
+class Run:
+    name: str
+    folder: Path
+    process: subprocess.Popen
+    log: object
+
+
+@dataclass
+class Spice:
+    """ngspice runs in batch mode, each with its own CPU time."""
+    cpu: dict = field(default_factory=dict)
+
+    def start(self, folder, name, deck):
+        folder = Path(folder)
+        (folder / f"{name}.sp").write_text(deck)
+        log = open(folder / f"{name}.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        return Run(name, folder, process, log)
+
+    def finish(self, run):
+        # wait4 gives this child's own rusage, which stays right with two runs at once
+        _, status, usage = os.wait4(run.process.pid, 0)
+        run.process.returncode = os.waitstatus_to_exitcode(status)
+        run.log.close()
+        cpu = usage.ru_utime + usage.ru_stime
+        self.cpu[run.name] = self.cpu.get(run.name, 0.0) + cpu
+        text = (run.folder / f"{run.name}.log").read_text(errors="replace")
+        if run.process.returncode != 0 or "Error" in text or "simulation(s) aborted" in text:
+            tail = "\n".join(text.splitlines()[-15:])
+            raise BenchError(f"ngspice failed in {run.folder / run.name} "
+                             f"(exit {run.process.returncode}):\n{tail}")
+        return cpu
+
+    def run(self, folder, name, deck):
+        return self.finish(self.start(folder, name, deck))
+
+    def both(self, first, second):
+        """Two runs at once, each (folder, name, deck); both are waited for before a failure is raised."""
+        runs = [self.start(*first), self.start(*second)]
+        errors = []
+        for run in runs:
+            try:
+                self.finish(run)
+            except BenchError as error:
+                errors.append(str(error))
+        if errors:
+            raise BenchError("\n".join(errors))
+
+
+def control(*probes, stop, step=STEP, data="out.txt"):
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+{OPTIONS}
+save {' '.join(probes)}
+tran {step} {stop:.6e}
+wrdata {data} {' '.join(probes)}
+.endc
+.end
+"""
+
+
+def sources(levels, vdd, impedance="1k"):
+    """Static inputs from bench sources through a resistance."""
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"v_{name} src_{name} 0 {level * vdd}")
+        lines.append(f"r_{name} src_{name} {name} {impedance}")
+    return "\n".join(lines)
+
+
+def code_bits(band, trims=(32, 32, 32)):
+    bits = {f"band{k}": (band >> k) & 1 for k in range(5)}
+    for prefix, code in zip(("trq", "trib", "trqb"), trims):
+        bits.update({f"{prefix}{k}": (code >> k) & 1 for k in range(6)})
+    return bits
+
+
+def reference_source(vdd, delay, name="ref"):
+    edge = 30e-12
+    high = T_REF / 2 - edge
+    return (f"v_{name} src_{name} 0 pulse(0 {vdd} {delay:.6e} {edge} {edge} {high:.6e} {T_REF:.6e})\n"
+            f"r_{name} src_{name} {name} 100")
+
+
+def output_loads():
+    return "\n".join(f"c_{p} {p} 0 {LOAD}" for p in ("ck_i", "ck_q", "ck_ib", "ck_qb"))
+
+
+def tank_kick(vdd):
+    """The symmetric core needs a small differential offset to leave its balance point."""
+    return f"v(xtop.outp)={0.55 * vdd + 0.05:.4f} v(xtop.outn)={0.55 * vdd - 0.05:.4f}"
+
+
+# analog top
+
+TOP_PINS = ["ref", "pd", "en", "preset", "cnt_en",
+            *(f"band{k}" for k in range(5)),
+            *(f"{bus}{k}" for bus in ("trq", "trib", "trqb") for k in range(6)),
+            "ck_i", "ck_q", "ck_ib", "ck_qb", "div", "s0", "s1", "s2", "s3", "wide", "vctrl", "lclk"]
+FILTER_NODE = "xtop.xlpf.zero"
+
+
+def top_instance():
+    return "xtop vdd 0 " + " ".join(TOP_PINS) + " cooqclk"
+
+
+# oscillator fit on the top
+#
+# vctrl is held from a source through 10 ohm with the pump off and the reference
+# idle. A short fit reads the tank frequency from READ to SHORT_STOP. A load fit
+# holds until HOLD, reading the frequency and the mean current from READ, then
+# ramps up by RAMP_V and back, and the two ramps give the capacitance on vctrl.
+
+READ = 2.0e-9
+SHORT_STOP = 3.0e-9
+HOLD = 3.5e-9
+RAMP_T = 0.75e-9
+RAMP_V = 0.03
+LOAD_STOP = HOLD + 2 * RAMP_T
+
+
+def vctrl_wave(volts):
+    return (f"pwl(0 {volts:.5f} {HOLD:.4e} {volts:.5f} {HOLD + RAMP_T:.4e} {volts + RAMP_V:.5f} "
+            f"{HOLD + 2 * RAMP_T:.4e} {volts:.5f})")
+
+
+def fit_deck(vdd, band, volts, load=False):
+    levels = code_bits(band) | {"pd": 0, "preset": 0, "en": 0, "cnt_en": 1, "ref": 0}
+    wave = vctrl_wave(volts) if load else f"{volts:.5f}"
+    stop = LOAD_STOP if load else SHORT_STOP
+    return f"""* cooqclk oscillator fit on the top, band {band}, vctrl {volts:.4f}
+{includes()}
+vsup vdd 0 {vdd}
+{sources(levels, vdd)}
+v_vctrl src_vctrl 0 {wave}
+r_vctrl src_vctrl vctrl 10
+{output_loads()}
+{top_instance()}
+.ic {tank_kick(vdd)} v(vctrl)={volts:.5f} v({FILTER_NODE})={volts:.5f}
+{control("v(xtop.outp)", "v(xtop.outn)", "v(src_vctrl)", "v(vctrl)", stop=stop, data="fit.txt")}"""
+
+
+@dataclass
+class Point:
+    frequency: float
+    current: float = float("nan")
+    capacitance: float = float("nan")
+
+
+def vctrl_load(t, current, edges):
+    """Mean current drawn from vctrl in the hold, and the capacitance from the two ramps.
+
+    Each mean is over whole tank periods, so the 12.8 GHz ripple that the varactors put
+    on vctrl drops out. The lpf branch carries the same current in both ramps, and the
+    difference of their means is twice the ramp current.
+    """
+    slope = RAMP_V / RAMP_T
+    hold = measure.cycle_mean(t, current, edges, READ, HOLD)
+    up = measure.cycle_mean(t, current, edges, HOLD, HOLD + RAMP_T)
+    down = measure.cycle_mean(t, current, edges, HOLD + RAMP_T, HOLD + 2 * RAMP_T)
+    return hold, (up - down) / (2 * slope)
+
+
+def read_fit(folder, load=False, name="fit.txt"):
+    wave = measure.read_wrdata(Path(folder) / name)
+    t = wave["time"]
+    tank = wave["v(xtop.outp)"] - wave["v(xtop.outn)"]
+    edges = measure.crossings(t, tank, 0.0)
+    hold = edges[(edges >= READ) & (edges <= (HOLD if load else SHORT_STOP))]
+    if hold.size < 4:
+        raise BenchError(f"{hold.size} tank edges in the fit's read window")
+    frequency = (hold.size - 1) / (hold[-1] - hold[0])
+    if not load:
+        return Point(frequency)
+    # current from the source into vctrl, through its 10 ohm
+    delivered = (wave["v(src_vctrl)"] - wave["v(vctrl)"]) / 10.0
+    drawn, capacitance = vctrl_load(t, delivered, edges)
+    return Point(frequency, -drawn, capacitance)
+
+
+class Fitter:
+    """Fit points on the top, one transient each, kept by (band, vctrl)."""
+
+    def __init__(self, spice, folder, vdd):
+        self.spice = spice
+        self.folder = folder
+        self.vdd = vdd
+        self.points = {}
+
+    def point(self, band, volts):
+        key = (band, round(volts, 4))
+        if key not in self.points:
+            self.spice.run(self.folder, "fit", fit_deck(self.vdd, band, volts))
+            self.points[key] = read_fit(self.folder)
+        return self.points[key]
+
+    def load(self, band, volts):
+        self.spice.run(self.folder, "fit", fit_deck(self.vdd, band, volts, load=True))
+        return read_fit(self.folder, load=True)
+
+    def frequency(self, band, volts):
+        return self.point(band, volts).frequency
+
+    def search(self, target, vmid, start=16, step=35e6, tries=8):
+        """Nearest band to the target at vmid.
+
+        A higher code lowers the frequency. We jump by the band spacing seen so far
+        until two neighbouring codes bracket the target, then keep the nearer.
+        """
+        code = start
+        for _ in range(tries):
+            f = self.frequency(code, vmid)
+            seen = {c: p.frequency for (c, v), p in self.points.items() if v == round(vmid, 4)}
+            for lower in sorted(seen):
+                upper = lower + 1
+                if upper in seen and seen[lower] >= target >= seen[upper]:
+                    return min((lower, upper), key=lambda c: abs(seen[c] - target))
+            if len(seen) >= 2:
+                codes = sorted(seen)
+                spacing = -np.polyfit(codes, [seen[c] for c in codes], 1)[0]
+                if spacing > 0:
+                    step = spacing
+
+            jump = int(round((f - target) / step))
+            if jump == 0:
+                jump = 1 if f > target else -1
+            next_code = int(np.clip(code + jump, 0, 31))
+            if next_code in seen:
+                next_code = code + (1 if f > target else -1)
+            if not 0 <= next_code <= 31:
+                raise BenchError(f"band {code} gives {f / 1e9:.4f} GHz at vmid, and the bank "
+                                 f"ends before {target / 1e9:.4f} GHz")
+            code = next_code
+        raise BenchError(f"no two neighbouring bands bracket {target / 1e9:.4f} GHz after {tries} fits")
+
+
+@dataclass
+class Lock:
+    band: int
+    vlock: float
+    kvco: float
+    k2: float
+    current: float
+    capacitance: float
+    frequencies: tuple
+
+
+def lock_fit(fitter, band, target, vmid, span=0.1):
+    """Lock voltage, gain and curvature from three short fits, then a load fit at the lock voltage.
+
+    The load fit's own frequency moves the lock voltage by one more Newton step.
+    """
+    volts = np.array([vmid - span, vmid, vmid + span])
+    freqs = np.array([fitter.frequency(band, v) for v in volts])
+    k2, k1, k0 = np.polyfit(volts - vmid, freqs, 2)
+    roots = np.roots([k2, k1, k0 - target]) if abs(k2) > 0 else np.array([-(k0 - target) / k1])
+    real = [r.real for r in roots if abs(r.imag) < 1e-9 and abs(r.real) < 0.4]
+    if not real:
+        raise BenchError(f"band {band} does not reach {target / 1e9:.4f} GHz within vmid +- 0.4 V")
+    offset = min(real, key=abs)
+    kvco = k1 + 2 * k2 * offset
+    vlock = vmid + offset
+    point = fitter.load(band, vlock)
+    vlock += (target - point.frequency) / kvco
+    return Lock(band, vlock, kvco, k2, point.current, point.capacitance, tuple(freqs))
+
+
+# pump side at the lock voltage
+#
+# bias, pfd, cp, lpf and their wires, with vctrl held as in the load fit. The first
+# part repeats the load fit with the pump off and dn set, as the top's pfd is set in
+# the fit after the first divider edge, so the difference is the oscillator's share.
+# Then the pump is enabled, and dn and up each switch on from the idle state, as in
+# lock: ref resets dn, div sets dn, ref resets it, and ref sets up.
+
+PUMP_T = {"en": 7e-9, "ref": (9e-9, 14e-9, 18e-9), "div": 11e-9, "end": 21e-9}
+PULSE_READ = (0.5e-9, 1.5e-9)
+
+
+def edges_pwl(times, vdd, start=0.0, edge=30e-12):
+    """A wave that starts at `start` and toggles at each time."""
+    points = [(0.0, start)]
+    level = start
+    for time in times:
+        points += [(time, level), (time + edge, vdd - level)]
+        level = vdd - level
+    return "pwl(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in points) + ")"
+
+
+def pump_deck(vdd, volts):
+    t = PUMP_T
+    first, second, third = t["ref"]
+    ref = edges_pwl([first, first + 2e-9, second, second + 2e-9, third], vdd)
+    div = edges_pwl([0.5e-9, t["div"] - 1e-9, t["div"]], vdd)
+    en = edges_pwl([t["en"]], vdd)
+    return f"""* cooqclk pump side at vctrl {volts:.4f}
+{includes()}
+vsup vdd 0 {vdd}
+{sources({"pd": 0, "preset": 0}, vdd)}
+v_ref src_ref 0 {ref}
+r_ref src_ref ref 100
+v_div src_div 0 {div}
+r_div src_div div 100
+v_en src_en 0 {en}
+r_en src_en en 1k
+v_vctrl src_vctrl 0 {vctrl_wave(volts)}
+r_vctrl src_vctrl vctrl 10
+xbias vdd 0 pd icp vbp vbn vmid vvar bias
+xpfd vdd 0 ref div up upb dn dnb wide pfd
+xcp vdd 0 up upb dn dnb icp en preset vmid vctrl cp
+xlpf vctrl 0 lpf
+xwpump 0 ref up upb dn dnb wide icp vmid en preset pd wires_pump
+cvbp vbp 0 100f
+cvbn vbn 0 100f
+cvvar vvar 0 100f
+.ic v(vctrl)={volts:.5f} v(xlpf.zero)={volts:.5f}
+{control("v(ref)", "v(div)", "v(src_vctrl)", "v(vctrl)", stop=PUMP_T["end"], step="10p", data="pump.txt")}"""
+
+
+@dataclass
+class Pump:
+    current: float
+    capacitance: float
+    icp_up: float
+    icp_dn: float
+    tpump: float
+
+
+def read_pump(folder, vdd, name="pump.txt"):
+    wave = measure.read_wrdata(Path(folder) / name)
+    t = wave["time"]
+    into = -(wave["v(src_vctrl)"] - wave["v(vctrl)"]) / 10.0
+
+    # the load fit's windows, on a 0.1 ns grid in place of tank edges
+    grid = np.arange(0.0, LOAD_STOP + 1e-12, 0.1e-9)
+    hold, capacitance = vctrl_load(t, -into, grid)
+
+    def pulse(name, index):
+        edge = rising_after(t, wave[name], vdd, 0.0)[index]
+        return edge, measure.cycle_mean(t, into, t, edge + PULSE_READ[0], edge + PULSE_READ[1])
+
+    _, dn = pulse("v(div)", 1)
+    ref_edge, up = pulse("v(ref)", 2)
+
+    # reference edge to half the up current
+    half = measure.crossings(t, into, 0.5 * up)
+    half = half[half > ref_edge]
+    if half.size == 0:
+        raise BenchError("the up current never reached half its value after the reference edge")
+    return Pump(-hold, capacitance, up, -dn, float(half[0] - ref_edge))
+
+
+def rising_after(t, v, vdd, after):
+    edges = measure.crossings(t, v, vdd / 2)
+    return edges[edges > after]
+
+
+def pump_side(spice, folder, vdd, volts):
+    spice.run(folder, "pump", pump_deck(vdd, volts))
+    return read_pump(folder, vdd)
+
+
+# loop filter alone: a 20 mV step on vctrl, whose R C1 branch current decays
+
+FILTER_STEP = 0.02
+FILTER_T = (1e-9, 60e-9)
+
+
+def filter_deck(volts):
+    start, stop = FILTER_T
+    return f"""* cooqclk loop filter step at {volts:.4f}
+{includes()}
+v_vctrl src_vctrl 0 pwl(0 {volts:.5f} {start:.4e} {volts:.5f} {start + 30e-12:.4e} {volts + FILTER_STEP:.5f})
+r_vctrl src_vctrl vctrl 10
+xlpf vctrl 0 lpf
+.ic v(xlpf.zero)={volts:.5f}
+{control("v(src_vctrl)", "v(vctrl)", stop=stop, step="50p", data="filter.txt")}"""
+
+
+def read_filter(folder, name="filter.txt"):
+    """R from the branch current just after the step, C1 from its decay."""
+    wave = measure.read_wrdata(Path(folder) / name)
+    t = wave["time"]
+    current = (wave["v(src_vctrl)"] - wave["v(vctrl)"]) / 10.0
+    start, stop = FILTER_T
+    keep = (t > start + 2e-9) & (t < stop - 1e-9)
+    if np.any(current[keep] <= 0):
+        raise BenchError("the filter current after the step is not a decay")
+    slope, intercept = np.polyfit(t[keep] - start, np.log(current[keep]), 1)
+    r = FILTER_STEP / np.exp(intercept)
+    return float(r), float(-1.0 / (slope * r))
+
+
+def loop_filter(spice, folder, volts):
+    spice.run(folder, "filter", filter_deck(volts))
+    return read_filter(folder)

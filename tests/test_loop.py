@@ -1,0 +1,247 @@
+import math
+
+import numpy as np
+import pytest
+
+from cooqclk import blocks, loopbench, measure
+from cooqclk.measure import MeasureError
+
+VDD = 1.2
+T_REF = blocks.T_REF
+
+
+def square(edges_at, t, vdd=VDD, width=0.5e-9, edge=20e-12):
+    """Pulses of the given width rising at each time, sampled on t."""
+    v = np.zeros_like(t)
+    for rise in edges_at:
+        v += np.interp(t, [rise - edge / 2, rise + edge / 2, rise + width - edge / 2, rise + width + edge / 2],
+                       [0, vdd, vdd, 0], left=0, right=0)
+    return v
+
+
+# cycle_mean
+
+def test_cycle_mean_drops_a_whole_period_ripple():
+    t = np.linspace(0, 10e-9, 20001)
+    period = 156e-12
+    v = 2e-6 + 1e-3 * np.sin(2 * np.pi * t / period + 0.3)
+    edges = np.arange(0.1e-9, 10e-9, period)
+    assert measure.cycle_mean(t, v, edges, 1e-9, 9e-9) == pytest.approx(2e-6, abs=2e-8)
+    # a plain window mean keeps a part of the ripple
+    keep = (t >= 1e-9) & (t <= 9e-9)
+    assert abs(np.mean(v[keep]) - 2e-6) > 1e-7
+
+
+def test_cycle_mean_needs_two_edges_in_the_window():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.cycle_mean(t, np.ones_like(t), [0.2e-9, 0.8e-9], 0.3e-9, 0.7e-9)
+
+
+# edge and chain delays
+
+def test_edge_delay_takes_the_latest_cause():
+    cause = np.arange(10) * 100e-12
+    effect = cause[2:] + 30e-12
+    assert measure.edge_delay(cause, effect) == pytest.approx(30e-12)
+    # a swapped pair reads the remainder of the period, not a negative delay
+    assert measure.edge_delay(effect, cause[3:]) == pytest.approx(70e-12)
+
+
+def test_chain_delay_adds_stages_longer_than_a_period_in_sum():
+    tank = np.arange(200) * 156e-12
+    first = tank[::2] + 100e-12
+    second = first + 120e-12
+    assert measure.chain_delay([tank, first, second]) == pytest.approx(220e-12)
+    # read end to end, the same chain folds into one tank period
+    assert measure.edge_delay(tank, second) < 156e-12
+
+
+def test_chain_delay_fails_on_short_or_unmatched_input():
+    with pytest.raises(MeasureError):
+        measure.chain_delay([np.arange(3.0)])
+    with pytest.raises(MeasureError):
+        measure.edge_delay([5.0, 6.0], [1.0, 2.0])
+
+
+# period error
+
+@pytest.mark.parametrize("error", [2e-4, -7e-4])
+def test_period_error_sign(error):
+    edges = 1e-9 + np.arange(5) * T_REF * (1 + error)
+    assert measure.period_error(edges, T_REF) == pytest.approx(error, rel=1e-9)
+
+
+def test_period_error_uses_the_window_and_fails_when_empty():
+    edges = np.array([1e-9, 5e-9, 10.004e-9, 15.004e-9])
+    assert measure.period_error(edges, T_REF, t0=5e-9) == pytest.approx(0.0004, rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.period_error(edges, T_REF, t0=12e-9)
+
+
+# agreement
+
+def test_agreement_is_the_largest_difference_over_the_start():
+    measured = np.array([100e-12, 80e-12, 60e-12, 40e-12])
+    model = np.array([100e-12, 70e-12, 65e-12, 40e-12])
+    assert measure.agreement_pct(model, measured) == pytest.approx(10.0)
+    # in either order
+    assert measure.agreement_pct(measured, model) == pytest.approx(10.0)
+    assert measure.agreement_pct(model, -measured, start=100e-12) == pytest.approx(200.0)
+
+
+def test_agreement_needs_a_start_and_numbers():
+    with pytest.raises(MeasureError):
+        measure.agreement_pct([0.0, 1e-12], [0.0, 1e-12])
+    with pytest.raises(MeasureError):
+        measure.agreement_pct(["x", 1], [1e-10, 1e-10])
+
+
+# vctrl load of a fit
+
+def load_current(capacitance, leak, r_branch=None, points=40001):
+    t = np.linspace(0, blocks.LOAD_STOP, points)
+    slope = blocks.RAMP_V / blocks.RAMP_T
+    dv = np.interp(t, [0, blocks.HOLD, blocks.HOLD + blocks.RAMP_T, blocks.LOAD_STOP],
+                   [0, 0, blocks.RAMP_V, 0])
+    ramp = np.gradient(dv, t) * capacitance
+    ripple = 1e-4 * np.sin(2 * np.pi * 12.8e9 * t)
+    branch = 0 if r_branch is None else dv / r_branch
+    return t, leak + ramp + ripple + branch, slope
+
+
+def test_vctrl_load_reads_capacitance_and_leak():
+    t, current, _ = load_current(150e-15, 2e-6, r_branch=11.4e3)
+    edges = np.arange(0, blocks.LOAD_STOP, 1 / 6.4e9)
+    hold, capacitance = blocks.vctrl_load(t, current, edges)
+    assert hold == pytest.approx(2e-6, abs=2e-8)
+    assert capacitance == pytest.approx(150e-15, rel=0.02)
+
+
+def test_vctrl_load_capacitance_halves_with_the_current():
+    t, current, _ = load_current(300e-15, 0.0)
+    edges = np.arange(0, blocks.LOAD_STOP, 1 / 6.4e9)
+    full = blocks.vctrl_load(t, current, edges)[1]
+    half = blocks.vctrl_load(t, current / 2, edges)[1]
+    assert full == pytest.approx(2 * half, rel=1e-6)
+    assert full == pytest.approx(300e-15, rel=0.02)
+
+
+def test_read_fit_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        blocks.read_fit(tmp_path, load=True)
+
+
+# loop filter step
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[n] for n in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in table) + "\n")
+
+
+def test_read_filter_recovers_r_and_c1(tmp_path):
+    r, c1 = 11.4e3, 17.4e-12
+    start, stop = blocks.FILTER_T
+    t = np.linspace(0, stop, 3001)
+    current = np.where(t > start, blocks.FILTER_STEP / r * np.exp(-(t - start) / (r * c1)), 0.0)
+    write_wrdata(tmp_path / "filter.txt", {"time": t, "v(src_vctrl)": 0.6 + 10 * current,
+                                           "v(vctrl)": np.full_like(t, 0.6)})
+    got_r, got_c1 = blocks.read_filter(tmp_path)
+    assert got_r == pytest.approx(r, rel=1e-3)
+    assert got_c1 == pytest.approx(c1, rel=1e-3)
+
+
+def test_read_filter_fails_without_a_decay(tmp_path):
+    t = np.linspace(0, blocks.FILTER_T[1], 301)
+    write_wrdata(tmp_path / "filter.txt", {"time": t, "v(src_vctrl)": np.full_like(t, 0.6),
+                                           "v(vctrl)": np.full_like(t, 0.6)})
+    with pytest.raises(blocks.BenchError):
+        blocks.read_filter(tmp_path)
+
+
+def test_edges_pwl_toggles():
+    text = blocks.edges_pwl([1e-9, 2e-9], VDD)
+    values = [float(x) for x in text[4:-1].split()]
+    levels = values[1::2]
+    assert levels == [0.0, 0.0, VDD, VDD, 0.0]
+
+
+# band search
+
+class FakeFitter(blocks.Fitter):
+    def __init__(self, bank):
+        super().__init__(None, None, VDD)
+        self.bank = bank
+        self.runs = 0
+
+    def point(self, band, volts):
+        key = (band, round(volts, 4))
+        if key not in self.points:
+            self.runs += 1
+            self.points[key] = blocks.Point(self.bank(band))
+        return self.points[key]
+
+
+@pytest.mark.parametrize("target, nearest", [(6.4e9, 16), (6.37e9, 17), (6.2e9, 22), (6.85e9, 2)])
+def test_search_keeps_the_nearest_band(target, nearest):
+    bank = lambda code: 6.9e9 - 31.25e6 * code  # noqa: E731  band 16 at 6.4 GHz
+    fitter = FakeFitter(bank)
+    assert fitter.search(target, 0.6) == nearest
+    assert fitter.runs <= 5
+
+
+def test_search_fails_beyond_the_bank():
+    fitter = FakeFitter(lambda code: 6.9e9 - 31.25e6 * code)
+    with pytest.raises(blocks.BenchError):
+        fitter.search(7.2e9, 0.6)
+
+
+# start of the loop runs
+
+def quiet_wave(period, lag=40e-12, first=1.3e-9):
+    t = np.linspace(0, loopbench.T_ON, 40001)
+    div = first + period * np.arange(5)
+    ref = lag + T_REF * np.arange(5)
+    return {"time": t, "v(div)": square(div, t), "v(ref)": square(ref, t, width=2.4e-9)}
+
+
+def test_start_delay_puts_the_reference_ahead_by_the_start_error():
+    wave = quiet_wave(T_REF)
+    delay = loopbench.start_delay(wave, VDD)
+    # the first divider edge after T_ON is at 21.3 ns; ref must come 100 ps before, less its lag
+    expected = (21.3e-9 - loopbench.START_ERROR - 40e-12) % T_REF
+    assert delay == pytest.approx(expected, abs=1e-13)
+
+
+def test_start_delay_follows_a_correction():
+    slow = quiet_wave(T_REF * 1.001)
+    plain = loopbench.start_delay(slow, VDD)
+    corrected = loopbench.start_delay(slow, VDD, error=0.001)
+    # scaling the edges by 1/1.001 moves the edge after T_ON earlier by about 21 ps
+    assert plain - corrected == pytest.approx(21.3e-9 * 0.001, rel=0.05)
+
+
+def test_quiet_error_reads_a_slow_divider():
+    assert loopbench.quiet_error(quiet_wave(T_REF * 1.0005), VDD) == pytest.approx(5e-4, rel=1e-3)
+    assert loopbench.quiet_error(quiet_wave(T_REF * 0.9996), VDD) == pytest.approx(-4e-4, rel=1e-3)
+
+
+def test_quiet_error_fails_without_divider_edges():
+    wave = quiet_wave(T_REF)
+    wave["v(div)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError):
+        loopbench.quiet_error(wave, VDD)
+
+
+def test_model_params_carry_every_key():
+    lock = blocks.Lock(16, 0.61, 150e6, 1e6, 3e-7, 1.4e-12, (6.3e9, 6.4e9, 6.5e9))
+    pump = blocks.Pump(-3e-9, 1.25e-12, 410e-6, 400e-6, 0.48e-9)
+    start = loopbench.Start(lock, pump, 11.4e3, 17.4e-12, 0.612, 1e-9, 0.2e-9, 1.1e-9)
+    keys = {"vdd", "vlock", "kvco", "k2", "icp_up", "icp_dn", "r", "c1", "c2", "i_leak", "tdiv", "tpump"}
+    assert set(start.params(VDD)) == keys
+    oscillator = start.oscillator()
+    assert oscillator.cvctrl == pytest.approx(0.15e-12)
+    assert oscillator.ileak == pytest.approx(3.03e-7)
+    assert oscillator.tdiv == pytest.approx(1.3e-9)
+    assert math.isclose(start.params(VDD)["c2"], 1.4e-12)
