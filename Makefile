@@ -32,10 +32,10 @@ signoff: netlists
 
 check: netlists test signoff
 
-# typical loop and its plot
+# typical loop over 40 cycles and its plot (outside CI)
 lock: netlists
-	signoff sim signoff/cooqclk.toml loop --corner tt
-	$(PYTHON) -m cooqclk.plots lock build/signoff/cooqclk.sim.loop/spec/loop/tt doc/plots/lock.png
+	$(PYTHON) benches/pll.py lock | tee build/lock.log
+	$(PYTHON) -m cooqclk.plots lock build/lock doc/plots/lock.png
 
 # datasheet plots from the last whole signoff run
 RUNS := build/signoff/cooqclk/spec
@@ -43,9 +43,9 @@ plots:
 	$(PYTHON) -m cooqclk.plots lock $(RUNS)/loop/tt doc/plots/lock.png
 	$(PYTHON) -m cooqclk.plots tuning $(RUNS)/vco/tt/run.log $(RUNS)/vco/ss_hot/run.log $(RUNS)/vco/ff_cold/run.log doc/plots/tuning.png
 
-# 150 cycles all on transistors at ss_hot, for its CPU time (hours; outside CI)
+# 150 cycles all on transistors at ss_hot, against the model cycle by cycle (hours; outside CI)
 long-run: netlists
-	$(PYTHON) -m cooqclk.loopbench --long 150 ss_hot | tee build/long_ss_hot.log
+	$(PYTHON) benches/pll.py long ss_hot | tee build/long_ss_hot.log
 
 clean:
 	rm -rf build

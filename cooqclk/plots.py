@@ -20,8 +20,8 @@ def read_errors(path):
 
 def lock(folder, out):
     folder = Path(folder)
-    settle = measure.read_wrdata(folder / "settle.txt")
-    loop = measure.read_wrdata(folder / "loop.txt")
+    settle = measure.read_wrdata(folder / "settling" / "settle.txt")
+    loop = measure.read_wrdata(folder / "transistor" / "loop.txt")
     cycles_s, errors_s = read_errors(folder / "settling_errors.txt")
     cycles_t, errors_t = read_errors(folder / "transistor_errors.txt")
 
