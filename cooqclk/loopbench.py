@@ -2,12 +2,13 @@
 
 import importlib.util
 import os
+import resource
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from cooqclk import blocks, measure
+from cooqclk import blocks, cosim, measure
 from cooqclk.blocks import N, ROOT, T_REF, TARGET, BenchError
 
 START_ERROR = 100e-12
@@ -20,6 +21,8 @@ SETTLING_CYCLES = 160
 QUIET_TOLERANCE = 2e-4
 QUIET_RUNS = 2
 T_ON = QUIET_CYCLES * T_REF
+QUIET_RUN = 16e-9
+QUIET_READ = 3e-9
 
 TOP_PROBES = ["v(ref)", "v(div)", "v(vctrl)", "v(xtop.outp)", "v(xtop.outn)",
               "v(ck_i)", "v(ck_q)", "v(ck_ib)", "v(ck_qb)", "i(vsup)"]
@@ -33,19 +36,75 @@ def enable_source(vdd, t_on):
             f"r_en src_en en 1k")
 
 
-def top_deck(vdd, band, volts, ref_delay, stop, probes, data="loop.txt"):
-    """The whole top from vctrl preset with the pump off, enabled after the quiet cycles."""
+# The logic's outputs follow its clock by 100 ps, about a flip-flop's clock to output,
+# and reach the top through dac_bridges with 50 ps edges and 1 kohm, about a small
+# cell's drive. Its inputs are read at vdd/2 by adc_bridges with 1 ps delays. The
+# bridges' and d_cosim's 1 ns defaults would move the pump enable by a nanosecond.
+LOGIC_MODELS = """.model logic_adc adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
+.model logic_dac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+.model logic d_cosim(simulation="{library}" delay=100p)"""
+DETECTOR_PINS = ("sel0", "sel1", "chop")
+
+
+def logic_lines(vdd, band, library, release, trims=(32, 32, 32)):
+    """ctrl through d_cosim, warm high, reset released at `release`, stored codes on its pins."""
+    stored = blocks.code_bits(band, trims)
+    analog = {"clk": "lclk", "rst_n": "src_rst_n", "warm": "logic_high"}
+    if "cmp" not in blocks.TOP_PINS:
+        analog["cmp"] = "logic_low"
+    for name in cosim.INPUTS:
+        code = name.replace("_in", "")
+        if code in stored:
+            analog[name] = "logic_high" if stored[code] else "logic_low"
+    driven = [name for name in cosim.OUTPUTS if name in blocks.TOP_PINS]
+    lines = [f"v_logic_high logic_high 0 {vdd}", "v_logic_low logic_low 0 0",
+             f"v_rst_n src_rst_n 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {vdd})",
+             f"a_logic_in [{' '.join(analog.get(n, n) for n in cosim.INPUTS)}] "
+             f"[{' '.join('d_' + n for n in cosim.INPUTS)}] logic_adc",
+             f"a_logic [{' '.join('d_' + n for n in cosim.INPUTS)}] "
+             f"[{' '.join('q_' + n for n in cosim.OUTPUTS)}] logic",
+             f"a_logic_out [{' '.join('q_' + n for n in cosim.OUTPUTS)}] "
+             f"[{' '.join('o_' + n for n in cosim.OUTPUTS)}] logic_dac"]
+    lines += [f"r_logic_{n} o_{n} {n} 1k" for n in driven]
+    lines += [f"r_logic_{n} o_{n} 0 1meg" for n in cosim.OUTPUTS if n not in driven]
+    lines.append(LOGIC_MODELS.format(half=vdd / 2, vdd=vdd, library=library))
+    return "\n".join(lines)
+
+
+def static_lines(vdd, band):
     levels = blocks.code_bits(band) | {"pd": 0, "preset": 0, "cnt_en": 1}
+    levels |= {name: 0 for name in DETECTOR_PINS if name in blocks.TOP_PINS}
+    return blocks.sources(levels, vdd) + "\n" + enable_source(vdd, T_ON)
+
+
+def top_deck(vdd, band, volts, ref_delay, stop, probes, data="loop.txt", logic=None, release=None):
+    """The whole top from vctrl preset with the pump off, enabled after the quiet cycles.
+
+    Without a logic library the bench's own sources hold the codes and enable the
+    pump at T_ON; with one, the logic's warm start does.
+    """
+    inputs = static_lines(vdd, band) if logic is None else logic_lines(vdd, band, logic, release)
+    held = "" if logic is None else " " + logic_start(vdd, band)
     return f"""* cooqclk closed loop, all transistors
 {blocks.includes()}
 vsup vdd 0 {vdd}
-{blocks.sources(levels, vdd)}
-{enable_source(vdd, T_ON)}
+{inputs}
 {blocks.reference_source(vdd, ref_delay)}
 {blocks.output_loads()}
 {blocks.top_instance()}
-.ic {blocks.tank_kick(vdd)} v(vctrl)={volts:.5f} v({blocks.FILTER_NODE})={volts:.5f}
+.ic {blocks.tank_kick(vdd)} v(vctrl)={volts:.5f} v({blocks.FILTER_NODE})={volts:.5f}{held}
 {blocks.control(*probes, stop=stop, data=data)}"""
+
+
+def logic_start(vdd, band, trims=(32, 32, 32)):
+    """The stored codes on the logic-driven pins for the operating point.
+
+    d_cosim's outputs are low in the operating point and take their reset values only
+    one output delay after time zero, so without these the top would start from band 0
+    with the divider stopped, and the bank's bias would drift for tens of nanoseconds.
+    """
+    levels = blocks.code_bits(band, trims) | {"pd": 0, "preset": 0, "en": 0, "cnt_en": 1}
+    return " ".join(f"v({name})={level * vdd:.3f}" for name, level in levels.items())
 
 
 @dataclass
@@ -97,7 +156,7 @@ def tank_edges(wave):
     return measure.crossings(wave["time"], wave["v(xtop.outp)"] - wave["v(xtop.outn)"], 0.0)
 
 
-def divider_delay(wave, vdd, after=T_REF):
+def divider_delay(wave, vdd, after=QUIET_READ):
     """Tank to div, stage by stage: latch, phase buffer, clock gate, four TSPC stages, buffer."""
     master = wave["v(xtop.xqdiv.m)"]
     window = wave["time"] > after
@@ -113,33 +172,62 @@ def divider_delay(wave, vdd, after=T_REF):
     return tank_to_ck_i, ck_i_to_div
 
 
-def start_delay(quiet, vdd, error=0.0):
-    """Reference delay that puts the first enabled reference edge START_ERROR ahead of the divider.
+@dataclass
+class Schedule:
+    """Reference delay, and cycle 0 as an index of reference edges from the first."""
+    delay: float
+    first: int
+
+    @property
+    def cycle0(self):
+        return self.delay + self.first * T_REF
+
+    @property
+    def release(self):
+        return self.delay - 0.2e-9
+
+
+def schedule(quiet, vdd, first=QUIET_CYCLES, error=0.0, minimum=0.1e-9, delay=0.0):
+    """Reference delay that puts the reference edge of cycle 0 START_ERROR ahead of the divider.
 
     The quiet run has the reference source undelayed, so its first crossing gives the
-    source's own lag (half its edge and the source resistance) to take off. When the
-    preset is to be corrected by a period error, the divider edges are scaled by it.
+    source's own lag (half its edge and the source resistance) to take off. Divider
+    edges past the quiet run are extrapolated by its last period, and scaled by a
+    period error when the preset is to be corrected by it. A run whose reference was
+    delayed gives its delay.
     """
     div_edges = rising(quiet, "v(div)", vdd, after=0.0)
-    div_edges = div_edges[div_edges < T_ON] / (1.0 + error)
+    div_edges = div_edges[div_edges < min(T_ON, quiet["time"][-1])] / (1.0 + error)
     if len(div_edges) < 2:
         raise BenchError("the divider gave fewer than two edges before the pump was enabled")
-    lag = rising(quiet, "v(ref)", vdd)[0] % T_REF
+    lag = (rising(quiet, "v(ref)", vdd)[0] - delay) % T_REF
     period = div_edges[-1] - div_edges[-2]
     target = div_edges[-1]
-    while target < T_ON:
+    while target - START_ERROR - lag - first * T_REF < minimum:
         target += period
-    return (target - START_ERROR - lag) % T_REF
+    return Schedule(target - START_ERROR - lag - first * T_REF, first)
 
 
-def quiet_error(quiet, vdd):
-    """Divider period over the quiet cycles after the first, against the reference's."""
-    return measure.period_error(rising(quiet, "v(div)", vdd), T_REF, t0=T_REF, t1=T_ON)
+def logic_first_cycle(quiet, vdd):
+    """Cycle 0 under the warm start: one reference edge after the logic enables the pump.
+
+    With reset released before the first reference edge, the logic takes the stored
+    codes at the first rising lclk edge and enables the pump two lclk edges later.
+    """
+    lclk = rising(quiet, "v(lclk)", vdd, after=0.0)
+    if lclk.size == 0:
+        raise BenchError("lclk did not rise in the quiet run")
+    return int(lclk[0] // T_REF) + 5
 
 
-def errors_from(wave, vdd):
-    ref = rising(wave, "v(ref)", vdd, T_ON - 0.1e-9)
-    div = rising(wave, "v(div)", vdd, T_ON - T_REF / 2)
+def quiet_error(quiet, vdd, t1=T_ON):
+    """Divider period over the quiet cycles once the tank has started, against the reference's."""
+    return measure.period_error(rising(quiet, "v(div)", vdd), T_REF, t0=QUIET_READ, t1=t1)
+
+
+def errors_from(wave, vdd, cycle0=T_ON):
+    ref = rising(wave, "v(ref)", vdd, cycle0 - 0.1e-9)
+    div = rising(wave, "v(div)", vdd, cycle0 - T_REF / 2)
     return measure.phase_errors(ref, div)
 
 
@@ -161,7 +249,7 @@ class Start:
     r: float
     c1: float
     preset: float
-    delay: float
+    timing: Schedule
     tank_to_ck_i: float
     ck_i_to_div: float
 
@@ -182,13 +270,17 @@ class Start:
                 "c2": self.lock.capacitance, "i_leak": self.lock.current,
                 "tdiv": self.tdiv, "tpump": self.pump.tpump}
 
-    def correct(self, quiet, vdd, error):
+    def correct(self, quiet, vdd, error, delay=0.0):
         """Move the preset by a quiet period error, and the reference with it."""
         self.preset += error * TARGET / self.lock.kvco
-        self.delay = start_delay(quiet, vdd, error)
+        self.timing = schedule(quiet, vdd, self.timing.first, error, self.minimum, delay)
+
+    @property
+    def minimum(self):
+        return 0.1e-9 if self.timing.first == QUIET_CYCLES else 0.3e-9
 
 
-def prepare(spice, folder, vdd):
+def prepare(spice, folder, vdd, library=None):
     """Band, lock voltage and loads from fits on the top, then one quiet run at the lock voltage."""
     fit_folder = blocks.run_folder(folder / "fit")
     fitter = blocks.Fitter(spice, fit_folder, vdd)
@@ -209,8 +301,9 @@ def prepare(spice, folder, vdd):
     print(f"fit_cpu_s = {sum(spice.cpu.values()):.1f}")
 
     quiet_folder = blocks.run_folder(folder / "quiet")
-    probes = TOP_PROBES + CHAIN_PROBES
-    spice.run(quiet_folder, "quiet", top_deck(vdd, band, lock.vlock, 0.0, T_ON, probes, "quiet.txt"))
+    probes = TOP_PROBES + CHAIN_PROBES + ["v(lclk)"]
+    spice.run(quiet_folder, "quiet", top_deck(vdd, band, lock.vlock, 0.0, QUIET_RUN, probes, "quiet.txt",
+                                              logic=library, release=1e-12))
     quiet = measure.read_wrdata(quiet_folder / "quiet.txt")
     error = quiet_error(quiet, vdd)
     tank_to_ck_i, ck_i_to_div = divider_delay(quiet, vdd)
@@ -218,7 +311,9 @@ def prepare(spice, folder, vdd):
     print(f"* delays: tank to ck_i {tank_to_ck_i * 1e12:.1f} ps, ck_i to div {ck_i_to_div * 1e12:.1f} ps")
     print(f"quiet_cpu_s = {spice.cpu['quiet']:.1f}")
 
-    start = Start(lock, pump, r, c1, lock.vlock, start_delay(quiet, vdd), tank_to_ck_i, ck_i_to_div)
+    first = QUIET_CYCLES if library is None else logic_first_cycle(quiet, vdd)
+    start = Start(lock, pump, r, c1, lock.vlock, Schedule(0.0, first), tank_to_ck_i, ck_i_to_div)
+    start.timing = schedule(quiet, vdd, first, minimum=start.minimum)
     if abs(error) > QUIET_TOLERANCE:
         start.correct(quiet, vdd, error)
     return start
@@ -230,14 +325,14 @@ def settling_start(spice, folder, vdd, oscillator):
     spice.run(folder, "settle_quiet", settling_deck(vdd, oscillator, 0.0, T_ON))
     quiet = measure.read_wrdata(folder / "settle.txt")
     print(f"* settling run's quiet error {quiet_error(quiet, vdd) * 100:+.4f} %")
-    return start_delay(quiet, vdd)
+    return schedule(quiet, vdd).delay
 
 
-def transistor_figures(wave, vdd, errors):
+def transistor_figures(wave, vdd, errors, cycle0):
     t = wave["time"]
-    edges = {p: rising(wave, f"v(ck_{p})", vdd, T_ON) for p in measure.PHASES}
-    ref = rising(wave, "v(ref)", vdd, T_ON - 0.1e-9)
-    window = t >= T_ON + T_REF
+    edges = {p: rising(wave, f"v(ck_{p})", vdd, cycle0 - T_REF) for p in measure.PHASES}
+    ref = rising(wave, "v(ref)", vdd, cycle0 - 0.1e-9)
+    window = t >= cycle0
     power = -np.trapezoid(wave["i(vsup)"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd
     print(f"count_errors = {measure.count_errors(ref, tank_edges(wave), n=N, skip=3)}")
     print(f"correction_ratio = {measure.correction_ratio(errors, after=CORRECTION_CYCLE):.4f}")
@@ -250,28 +345,51 @@ def agreement(folder, params, errors):
         print("* agreement_pct not printed: cooqclk.modelbench.phase_step is not in this tree")
         return
     from cooqclk import modelbench
-    model = np.asarray(modelbench.phase_step(folder, params, len(errors) - 1, errors[0]), dtype=float)
+    model = modelbench.phase_step(Path(folder) / "model", params, len(errors) - 1, errors[0])
+    model = np.asarray(model, dtype=float)
     cycle_log(folder, "model", model)
     show("model from the same start", model)
     print(f"agreement_pct = {measure.agreement_pct(model, errors):.2f}")
 
 
-def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True):
+def build_logic(spice, folder):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    library = cosim.build_logic(folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.cpu["logic_build"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return library
+
+
+def check_enable(wave, vdd, timing):
+    """The logic must enable the pump in the reference cycle before cycle 0."""
+    enable = rising(wave, "v(en)", vdd, after=0.0)
+    if enable.size == 0 or not timing.cycle0 - T_REF < enable[0] < timing.cycle0:
+        when = "never" if enable.size == 0 else f"at {enable[0] * 1e9:.3f} ns"
+        raise BenchError(f"the logic enabled the pump {when}, not in the cycle before "
+                         f"{timing.cycle0 * 1e9:.3f} ns")
+    return enable[0]
+
+
+def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
     """Two runs from the same start, at once: all transistors, and the settling run."""
     folder = blocks.run_folder(folder)
     vdd = blocks.vdd()
     spice = blocks.Spice()
-    start = prepare(spice, folder, vdd)
+    library = build_logic(spice, folder / "logic") if logic else None
+    start = prepare(spice, folder, vdd, library)
     oscillator = start.oscillator()
     print(f"* osc_fit: cvctrl {oscillator.cvctrl * 1e15:.1f} fF, ileak {oscillator.ileak * 1e9:.1f} nA, "
           f"tdiv {oscillator.tdiv * 1e12:.1f} ps")
 
     transistor_folder = blocks.run_folder(folder / "transistor")
     settling_folder = blocks.run_folder(folder / "settling")
-    stop = T_ON + cycles * T_REF + 0.2e-9
+    probes = TOP_PROBES + (["v(en)"] if logic else [])
 
     def transistor():
-        deck = top_deck(vdd, start.lock.band, start.preset, start.delay, stop, TOP_PROBES)
+        timing = start.timing
+        stop = timing.cycle0 + cycles * T_REF + 0.2e-9
+        deck = top_deck(vdd, start.lock.band, start.preset, timing.delay, stop, probes,
+                        logic=library, release=timing.release)
         return transistor_folder, "transistor", deck
 
     if settling:
@@ -285,17 +403,24 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True):
     # corrected once more and the run repeated.
     for attempt in range(QUIET_RUNS):
         wave = measure.read_wrdata(transistor_folder / "loop.txt")
-        error = quiet_error(wave, vdd)
-        print(f"* transistor run {attempt + 1}: preset {start.preset:.5f} V, quiet error {error * 100:+.4f} %")
+        timing = start.timing
+        error = quiet_error(wave, vdd, t1=timing.cycle0 - T_REF)
+        print(f"* transistor run {attempt + 1}: preset {start.preset:.5f} V, reference delay "
+              f"{timing.delay * 1e9:.4f} ns, quiet error {error * 100:+.4f} %")
         if abs(error) <= QUIET_TOLERANCE or attempt == QUIET_RUNS - 1:
             break
-        start.correct(wave, vdd, error)
+        start.correct(wave, vdd, error, timing.delay)
         spice.run(*transistor())
     print(f"quiet_error_pct = {error * 100:.4f}")
+    if logic:
+        enable = check_enable(wave, vdd, timing)
+        print(f"* the logic enabled the pump at {enable * 1e9:.3f} ns, cycle 0 at {timing.cycle0 * 1e9:.3f} ns")
+    else:
+        print("* the transistor run's codes and enable come from static sources, not the logic")
 
-    errors = errors_from(wave, vdd)
+    errors = errors_from(wave, vdd, timing.cycle0)
     cycle_log(folder, "transistor", errors)
-    transistor_figures(wave, vdd, errors)
+    transistor_figures(wave, vdd, errors, timing.cycle0)
     show("transistor run", errors)
     print(f"transistor_cpu_s = {spice.cpu['transistor']:.1f}")
 

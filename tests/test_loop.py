@@ -206,20 +206,68 @@ def quiet_wave(period, lag=40e-12, first=1.3e-9):
     return {"time": t, "v(div)": square(div, t), "v(ref)": square(ref, t, width=2.4e-9)}
 
 
-def test_start_delay_puts_the_reference_ahead_by_the_start_error():
+def test_schedule_puts_the_reference_ahead_by_the_start_error():
     wave = quiet_wave(T_REF)
-    delay = loopbench.start_delay(wave, VDD)
+    timing = loopbench.schedule(wave, VDD)
     # the first divider edge after T_ON is at 21.3 ns; ref must come 100 ps before, less its lag
-    expected = (21.3e-9 - loopbench.START_ERROR - 40e-12) % T_REF
-    assert delay == pytest.approx(expected, abs=1e-13)
+    assert timing.delay == pytest.approx(21.3e-9 - loopbench.START_ERROR - 40e-12 - 20e-9, abs=1e-13)
+    assert timing.cycle0 == pytest.approx(21.3e-9 - loopbench.START_ERROR - 40e-12, abs=1e-13)
 
 
-def test_start_delay_follows_a_correction():
+def test_schedule_for_a_later_first_cycle_extrapolates_the_divider():
+    wave = quiet_wave(T_REF)
+    timing = loopbench.schedule(wave, VDD, first=6, minimum=0.3e-9)
+    assert timing.first == 6
+    assert timing.cycle0 == pytest.approx(31.3e-9 - loopbench.START_ERROR - 40e-12, abs=1e-13)
+    assert timing.release == pytest.approx(timing.delay - 0.2e-9)
+    assert timing.delay >= 0.3e-9
+
+
+def test_schedule_takes_a_delayed_reference_lag_off():
+    wave = quiet_wave(T_REF, lag=40e-12 + 1.5e-9)
+    plain = loopbench.schedule(quiet_wave(T_REF), VDD)
+    assert loopbench.schedule(wave, VDD, delay=1.5e-9).delay == pytest.approx(plain.delay, abs=1e-13)
+
+
+def test_schedule_follows_a_correction():
     slow = quiet_wave(T_REF * 1.001)
-    plain = loopbench.start_delay(slow, VDD)
-    corrected = loopbench.start_delay(slow, VDD, error=0.001)
+    plain = loopbench.schedule(slow, VDD).delay
+    corrected = loopbench.schedule(slow, VDD, error=0.001).delay
     # scaling the edges by 1/1.001 moves the edge after T_ON earlier by about 21 ps
     assert plain - corrected == pytest.approx(21.3e-9 * 0.001, rel=0.05)
+
+
+def test_logic_first_cycle_follows_lclk():
+    t = np.linspace(0, loopbench.T_ON, 20001)
+    early = {"time": t, "v(lclk)": square([0.12e-9, 10.12e-9], t, width=5e-9)}
+    late = {"time": t, "v(lclk)": square([5.12e-9, 15.12e-9], t, width=5e-9)}
+    assert loopbench.logic_first_cycle(early, VDD) == 5
+    assert loopbench.logic_first_cycle(late, VDD) == 6
+    with pytest.raises(blocks.BenchError):
+        loopbench.logic_first_cycle({"time": t, "v(lclk)": np.zeros_like(t)}, VDD)
+
+
+def test_logic_lines_keep_the_bit_order():
+    text = loopbench.logic_lines(VDD, 0b10110, "/x/ctrl_cosim.so", 1e-9, trims=(5, 48, 3))
+    inputs = next(line for line in text.splitlines() if line.startswith("a_logic_in"))
+    analog = inputs.split("[")[1].split("]")[0].split()
+    assert analog[:4] == ["lclk", "div", "src_rst_n", "logic_high"]
+    band = analog[10:15]
+    assert band == ["logic_high", "logic_low", "logic_high", "logic_high", "logic_low"]
+    trq = analog[15:21]
+    assert trq == ["logic_low"] * 3 + ["logic_high", "logic_low", "logic_high"]
+    assert "r_logic_en o_en en 1k" in text
+    assert "rise_delay=1p" in text and "t_rise=50p" in text
+
+
+def test_check_enable_rejects_a_late_pump():
+    timing = loopbench.Schedule(1e-9, 6)
+    t = np.linspace(0, 40e-9, 4001)
+    good = {"time": t, "v(en)": np.where(t > 26.2e-9, VDD, 0.0)}
+    late = {"time": t, "v(en)": np.where(t > 31.5e-9, VDD, 0.0)}
+    assert loopbench.check_enable(good, VDD, timing) == pytest.approx(26.2e-9, abs=2e-11)
+    with pytest.raises(blocks.BenchError):
+        loopbench.check_enable(late, VDD, timing)
 
 
 def test_quiet_error_reads_a_slow_divider():
@@ -237,7 +285,7 @@ def test_quiet_error_fails_without_divider_edges():
 def test_model_params_carry_every_key():
     lock = blocks.Lock(16, 0.61, 150e6, 1e6, 3e-7, 1.4e-12, (6.3e9, 6.4e9, 6.5e9))
     pump = blocks.Pump(-3e-9, 1.25e-12, 410e-6, 400e-6, 0.48e-9)
-    start = loopbench.Start(lock, pump, 11.4e3, 17.4e-12, 0.612, 1e-9, 0.2e-9, 1.1e-9)
+    start = loopbench.Start(lock, pump, 11.4e3, 17.4e-12, 0.612, loopbench.Schedule(1e-9, 4), 0.2e-9, 1.1e-9)
     keys = {"vdd", "vlock", "kvco", "k2", "icp_up", "icp_dn", "r", "c1", "c2", "i_leak", "tdiv", "tpump"}
     assert set(start.params(VDD)) == keys
     oscillator = start.oscillator()
