@@ -170,16 +170,18 @@ def top_instance():
 # oscillator fit on the top
 #
 # vctrl is held from a source through 10 ohm with the pump off and the reference
-# idle. A short fit reads the tank frequency from READ to SHORT_STOP. A load fit
-# holds until HOLD, reading the frequency and the mean current from READ, then
-# ramps up by RAMP_V and back, and the two ramps give the capacitance on vctrl.
+# idle. Every fit reads the tank frequency from READ to SHORT_STOP. A load fit
+# holds until HOLD, reading the mean current from READ, then ramps up by RAMP_V
+# and back, and the two ramps give the capacitance on vctrl. It runs on long
+# enough for one divider edge after READ, for the divider delay.
 
 READ = 2.0e-9
 SHORT_STOP = 3.0e-9
 HOLD = 3.5e-9
 RAMP_T = 0.75e-9
 RAMP_V = 0.03
-LOAD_STOP = HOLD + 2 * RAMP_T
+LOAD_STOP = 7.2e-9
+CHAIN_PROBES = ["v(xtop.xqdiv.m)", "v(ck_i)", "v(xtop.xdiv.gclk)", "v(s0)", "v(s1)", "v(s2)", "v(s3)", "v(div)"]
 
 
 def vctrl_wave(volts):
@@ -187,10 +189,11 @@ def vctrl_wave(volts):
             f"{HOLD + 2 * RAMP_T:.4e} {volts:.5f})")
 
 
-def fit_deck(vdd, band, volts, load=False):
+def fit_deck(vdd, band, volts, load=False, data="fit.txt"):
     levels = code_bits(band) | {"pd": 0, "preset": 0, "en": 0, "cnt_en": 1, "ref": 0}
     wave = vctrl_wave(volts) if load else f"{volts:.5f}"
     stop = LOAD_STOP if load else SHORT_STOP
+    probes = ["v(xtop.outp)", "v(xtop.outn)", "v(src_vctrl)", "v(vctrl)"] + (CHAIN_PROBES if load else [])
     return f"""* cooqclk oscillator fit on the top, band {band}, vctrl {volts:.4f}
 {includes()}
 vsup vdd 0 {vdd}
@@ -200,7 +203,7 @@ r_vctrl src_vctrl vctrl 10
 {output_loads()}
 {top_instance()}
 .ic {tank_kick(vdd)} v(vctrl)={volts:.5f} v({FILTER_NODE})={volts:.5f}
-{control("v(xtop.outp)", "v(xtop.outn)", "v(src_vctrl)", "v(vctrl)", stop=stop, data="fit.txt")}"""
+{control(*probes, stop=stop, data=data)}"""
 
 
 @dataclass
@@ -208,6 +211,7 @@ class Point:
     frequency: float
     current: float = float("nan")
     capacitance: float = float("nan")
+    wave: dict = None
 
 
 def vctrl_load(t, current, edges):
@@ -229,7 +233,7 @@ def read_fit(folder, load=False, name="fit.txt"):
     t = wave["time"]
     tank = wave["v(xtop.outp)"] - wave["v(xtop.outn)"]
     edges = measure.crossings(t, tank, 0.0)
-    hold = edges[(edges >= READ) & (edges <= (HOLD if load else SHORT_STOP))]
+    hold = edges[(edges >= READ) & (edges <= SHORT_STOP)]
     if hold.size < 4:
         raise BenchError(f"{hold.size} tank edges in the fit's read window")
     frequency = (hold.size - 1) / (hold[-1] - hold[0])
@@ -238,7 +242,7 @@ def read_fit(folder, load=False, name="fit.txt"):
     # current from the source into vctrl, through its 10 ohm
     delivered = (wave["v(src_vctrl)"] - wave["v(vctrl)"]) / 10.0
     drawn, capacitance = vctrl_load(t, delivered, edges)
-    return Point(frequency, -drawn, capacitance)
+    return Point(frequency, -drawn, capacitance, wave)
 
 
 class Fitter:
@@ -251,15 +255,25 @@ class Fitter:
         self.points = {}
 
     def point(self, band, volts):
-        key = (band, round(volts, 4))
-        if key not in self.points:
-            self.spice.run(self.folder, "fit", fit_deck(self.vdd, band, volts))
-            self.points[key] = read_fit(self.folder)
-        return self.points[key]
+        self.measure([(band, volts)])
+        return self.points[(band, round(volts, 4))]
 
-    def load(self, band, volts):
-        self.spice.run(self.folder, "fit", fit_deck(self.vdd, band, volts, load=True))
-        return read_fit(self.folder, load=True)
+    def measure(self, wanted):
+        """Fit points not yet known, two at a time."""
+        todo = []
+        for band, volts in wanted:
+            key = (band, round(volts, 4))
+            if key not in self.points and key not in todo:
+                todo.append(key)
+        for pair in (todo[k:k + 2] for k in range(0, len(todo), 2)):
+            runs = [(self.folder, f"fit{k}", fit_deck(self.vdd, band, volts, data=f"fit{k}.txt"))
+                    for k, (band, volts) in enumerate(pair)]
+            if len(runs) == 2:
+                self.spice.both(*runs)
+            else:
+                self.spice.run(*runs[0])
+            for k, key in enumerate(pair):
+                self.points[key] = read_fit(self.folder, name=f"fit{k}.txt")
 
     def frequency(self, band, volts):
         return self.point(band, volts).frequency
@@ -303,17 +317,15 @@ class Lock:
     vlock: float
     kvco: float
     k2: float
-    current: float
-    capacitance: float
-    frequencies: tuple
+    current: float = float("nan")
+    capacitance: float = float("nan")
+    frequencies: tuple = ()
 
 
-def lock_fit(fitter, band, target, vmid, span=0.1):
-    """Lock voltage, gain and curvature from three short fits, then a load fit at the lock voltage.
-
-    The load fit's own frequency moves the lock voltage by one more Newton step.
-    """
+def lock_curve(fitter, band, target, vmid, span=0.1):
+    """Lock voltage, gain and curvature from fits at vmid and vmid +- span."""
     volts = np.array([vmid - span, vmid, vmid + span])
+    fitter.measure([(band, v) for v in volts])
     freqs = np.array([fitter.frequency(band, v) for v in volts])
     k2, k1, k0 = np.polyfit(volts - vmid, freqs, 2)
     roots = np.roots([k2, k1, k0 - target]) if abs(k2) > 0 else np.array([-(k0 - target) / k1])
@@ -321,11 +333,13 @@ def lock_fit(fitter, band, target, vmid, span=0.1):
     if not real:
         raise BenchError(f"band {band} does not reach {target / 1e9:.4f} GHz within vmid +- 0.4 V")
     offset = min(real, key=abs)
-    kvco = k1 + 2 * k2 * offset
-    vlock = vmid + offset
-    point = fitter.load(band, vlock)
-    vlock += (target - point.frequency) / kvco
-    return Lock(band, vlock, kvco, k2, point.current, point.capacitance, tuple(freqs))
+    return Lock(band, vmid + offset, k1 + 2 * k2 * offset, k2, frequencies=tuple(freqs))
+
+
+def with_load(lock, point, target):
+    """The load fit at the lock voltage: its current and capacitance, and one more Newton step."""
+    vlock = lock.vlock + (target - point.frequency) / lock.kvco
+    return Lock(lock.band, vlock, lock.kvco, lock.k2, point.current, point.capacitance, lock.frequencies)
 
 
 # pump side at the lock voltage
@@ -418,9 +432,6 @@ def rising_after(t, v, vdd, after):
     return edges[edges > after]
 
 
-def pump_side(spice, folder, vdd, volts):
-    spice.run(folder, "pump", pump_deck(vdd, volts))
-    return read_pump(folder, vdd)
 
 
 # loop filter alone: a 20 mV step on vctrl, whose R C1 branch current decays

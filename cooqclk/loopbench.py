@@ -26,7 +26,6 @@ QUIET_READ = 3e-9
 
 TOP_PROBES = ["v(ref)", "v(div)", "v(vctrl)", "v(xtop.outp)", "v(xtop.outn)",
               "v(ck_i)", "v(ck_q)", "v(ck_ib)", "v(ck_qb)", "i(vsup)"]
-CHAIN_PROBES = ["v(xtop.xqdiv.m)", "v(xtop.xdiv.gclk)", "v(s0)", "v(s1)", "v(s2)", "v(s3)"]
 
 
 # decks
@@ -281,60 +280,67 @@ class Start:
 
 
 def prepare(spice, folder, vdd, library=None):
-    """Band, lock voltage and loads from fits on the top, then one quiet run at the lock voltage."""
+    """Band, lock voltage and loads from fits on the top, then the quiet cycles at the lock voltage.
+
+    Runs that do not wait for each other go two at a time: the fit's side points, the
+    load fit beside the pump side, and the quiet run beside the settling run's.
+    """
     fit_folder = blocks.run_folder(folder / "fit")
     fitter = blocks.Fitter(spice, fit_folder, vdd)
     vmid = vdd / 2
     band = fitter.search(TARGET, vmid)
-    lock = blocks.lock_fit(fitter, band, TARGET, vmid)
+    lock = blocks.lock_curve(fitter, band, TARGET, vmid)
+    spice.both((fit_folder, "load", blocks.fit_deck(vdd, band, lock.vlock, load=True, data="load.txt")),
+               (fit_folder, "pump", blocks.pump_deck(vdd, lock.vlock)))
+    point = blocks.read_fit(fit_folder, load=True, name="load.txt")
+    pump = blocks.read_pump(fit_folder, vdd)
+    r, c1 = blocks.loop_filter(spice, fit_folder, lock.vlock)
+    lock = blocks.with_load(lock, point, TARGET)
+    tank_to_ck_i, ck_i_to_div = divider_delay(point.wave, vdd, after=blocks.READ)
     print(f"* band {band}, vlock {lock.vlock:.4f} V, kvco {lock.kvco / 1e6:.1f} MHz/V, "
           f"k2 {lock.k2 / 1e6:.1f} MHz/V^2, {len(fitter.points) + 1} fit runs, "
           "f(vmid-0.1, vmid, vmid+0.1) = " + ", ".join(f"{f / 1e9:.4f}" for f in lock.frequencies) + " GHz")
     print(f"* top's vctrl load at lock, pump off: {lock.capacitance * 1e15:.1f} fF, "
           f"{lock.current * 1e9:.1f} nA into vctrl")
-
-    pump = blocks.pump_side(spice, fit_folder, vdd, lock.vlock)
-    r, c1 = blocks.loop_filter(spice, fit_folder, lock.vlock)
     print(f"* pump side at lock, pump off: {pump.capacitance * 1e15:.1f} fF, {pump.current * 1e9:.1f} nA "
           f"into vctrl; up {pump.icp_up * 1e6:.1f} uA, dn {pump.icp_dn * 1e6:.1f} uA, "
           f"ref to pump {pump.tpump * 1e12:.0f} ps; R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF")
+    print(f"* delays: tank to ck_i {tank_to_ck_i * 1e12:.1f} ps, ck_i to div {ck_i_to_div * 1e12:.1f} ps")
     print(f"fit_cpu_s = {sum(spice.cpu.values()):.1f}")
 
+    start = Start(lock, pump, r, c1, lock.vlock, Schedule(0.0, QUIET_CYCLES), tank_to_ck_i, ck_i_to_div)
     quiet_folder = blocks.run_folder(folder / "quiet")
-    probes = TOP_PROBES + CHAIN_PROBES + ["v(lclk)"]
-    spice.run(quiet_folder, "quiet", top_deck(vdd, band, lock.vlock, 0.0, QUIET_RUN, probes, "quiet.txt",
-                                              logic=library, release=1e-12))
+    settling_folder = blocks.run_folder(folder / "settling")
+    probes = TOP_PROBES + ["v(lclk)"]
+    spice.both((quiet_folder, "quiet", top_deck(vdd, band, lock.vlock, 0.0, QUIET_RUN, probes, "quiet.txt",
+                                                logic=library, release=1e-12)),
+               (settling_folder, "settle_quiet", settling_deck(vdd, start.oscillator(), 0.0, T_ON)))
     quiet = measure.read_wrdata(quiet_folder / "quiet.txt")
     error = quiet_error(quiet, vdd)
-    tank_to_ck_i, ck_i_to_div = divider_delay(quiet, vdd)
     print(f"* quiet run at {lock.vlock:.5f} V: divider period error {error * 100:+.4f} %")
-    print(f"* delays: tank to ck_i {tank_to_ck_i * 1e12:.1f} ps, ck_i to div {ck_i_to_div * 1e12:.1f} ps")
     print(f"quiet_cpu_s = {spice.cpu['quiet']:.1f}")
 
     first = QUIET_CYCLES if library is None else logic_first_cycle(quiet, vdd)
-    start = Start(lock, pump, r, c1, lock.vlock, Schedule(0.0, first), tank_to_ck_i, ck_i_to_div)
+    start.timing = Schedule(0.0, first)
     start.timing = schedule(quiet, vdd, first, minimum=start.minimum)
     if abs(error) > QUIET_TOLERANCE:
         start.correct(quiet, vdd, error)
-    return start
+
+    settle_quiet = measure.read_wrdata(settling_folder / "settle.txt")
+    print(f"* settling run's quiet error {quiet_error(settle_quiet, vdd) * 100:+.4f} %")
+    return start, schedule(settle_quiet, vdd).delay
 
 
 # closed-loop runs
 
-def settling_start(spice, folder, vdd, oscillator):
-    spice.run(folder, "settle_quiet", settling_deck(vdd, oscillator, 0.0, T_ON))
-    quiet = measure.read_wrdata(folder / "settle.txt")
-    print(f"* settling run's quiet error {quiet_error(quiet, vdd) * 100:+.4f} %")
-    return schedule(quiet, vdd).delay
-
-
 def transistor_figures(wave, vdd, errors, cycle0):
     t = wave["time"]
     edges = {p: rising(wave, f"v(ck_{p})", vdd, cycle0 - T_REF) for p in measure.PHASES}
-    ref = rising(wave, "v(ref)", vdd, cycle0 - 0.1e-9)
+    # oscillator periods in each divider period, as the divider counts them
+    div = rising(wave, "v(div)", vdd, cycle0 - T_REF / 2)
     window = t >= cycle0
     power = -np.trapezoid(wave["i(vsup)"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd
-    print(f"count_errors = {measure.count_errors(ref, tank_edges(wave), n=N, skip=3)}")
+    print(f"count_errors = {measure.count_errors(div, tank_edges(wave), n=N, skip=3)}")
     print(f"correction_ratio = {measure.correction_ratio(errors, after=CORRECTION_CYCLE):.4f}")
     print(f"phase_order_errors = {measure.phase_order_errors(edges)}")
     print(f"power_mw = {power * 1e3:.3f}")
@@ -353,8 +359,23 @@ def agreement(folder, params, errors):
 
 
 def build_logic(spice, folder):
+    # signoff points SPICE_USERINIT_DIR at its own start-up file, and ngspice then never
+    # reads the one that build_logic writes in its folder to put the patched shim first.
+    # Without that shim the clock bit din[32] is lost, so we point it at the folder.
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    library = cosim.build_logic(folder)
+    saved = os.environ.get("SPICE_USERINIT_DIR")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    try:
+        library = cosim.build_logic(folder)
+    finally:
+        if saved is None:
+            del os.environ["SPICE_USERINIT_DIR"]
+        else:
+            os.environ["SPICE_USERINIT_DIR"] = saved
+    if "shim/verilator_shim.cpp" not in (folder / "vlnggen.log").read_text():
+        raise BenchError(f"the logic was built without the patched shim, see {folder / 'vlnggen.log'}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.cpu["logic_build"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return library
@@ -376,7 +397,7 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
     vdd = blocks.vdd()
     spice = blocks.Spice()
     library = build_logic(spice, folder / "logic") if logic else None
-    start = prepare(spice, folder, vdd, library)
+    start, settle_delay = prepare(spice, folder, vdd, library)
     oscillator = start.oscillator()
     print(f"* osc_fit: cvctrl {oscillator.cvctrl * 1e15:.1f} fF, ileak {oscillator.ileak * 1e9:.1f} nA, "
           f"tdiv {oscillator.tdiv * 1e12:.1f} ps")
@@ -393,9 +414,9 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
         return transistor_folder, "transistor", deck
 
     if settling:
-        delay = settling_start(spice, settling_folder, vdd, oscillator)
         settle_stop = T_ON + SETTLING_CYCLES * T_REF + 0.2e-9
-        spice.both(transistor(), (settling_folder, "settling", settling_deck(vdd, oscillator, delay, settle_stop)))
+        spice.both(transistor(), (settling_folder, "settling",
+                                  settling_deck(vdd, oscillator, settle_delay, settle_stop)))
     else:
         spice.run(*transistor())
 

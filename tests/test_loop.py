@@ -293,3 +293,39 @@ def test_model_params_carry_every_key():
     assert oscillator.ileak == pytest.approx(3.03e-7)
     assert oscillator.tdiv == pytest.approx(1.3e-9)
     assert math.isclose(start.params(VDD)["c2"], 1.4e-12)
+
+
+# lock voltage
+
+class CurveFitter(FakeFitter):
+    def __init__(self, kvco, k2, f_mid):
+        super().__init__(lambda code: f_mid)
+        self.curve = lambda v: f_mid + kvco * (v - 0.6) + k2 * (v - 0.6) ** 2
+
+    def measure(self, wanted):
+        for band, volts in wanted:
+            self.points[(band, round(volts, 4))] = blocks.Point(self.curve(volts))
+
+
+@pytest.mark.parametrize("kvco, k2", [(150e6, -40e6), (120e6, 60e6)])
+def test_lock_curve_finds_the_lock_voltage(kvco, k2):
+    fitter = CurveFitter(kvco, k2, 6.39e9)
+    lock = blocks.lock_curve(fitter, 16, 6.4e9, 0.6)
+    assert fitter.curve(lock.vlock) == pytest.approx(6.4e9, abs=1e3)
+    assert lock.vlock > 0.6
+    assert lock.kvco == pytest.approx(kvco + 2 * k2 * (lock.vlock - 0.6), rel=1e-6)
+    assert lock.k2 == pytest.approx(k2, rel=1e-6)
+
+
+def test_lock_curve_fails_out_of_reach():
+    with pytest.raises(blocks.BenchError):
+        blocks.lock_curve(CurveFitter(150e6, 0.0, 6.0e9), 16, 6.4e9, 0.6)
+
+
+def test_with_load_moves_a_slow_point_up():
+    lock = blocks.Lock(16, 0.62, 150e6, 0.0)
+    slow = blocks.with_load(lock, blocks.Point(6.4e9 - 1.5e6, 4e-7, 1.4e-12), 6.4e9)
+    assert slow.vlock == pytest.approx(0.63)
+    assert (slow.current, slow.capacitance) == (4e-7, 1.4e-12)
+    fast = blocks.with_load(lock, blocks.Point(6.4e9 + 1.5e6), 6.4e9)
+    assert fast.vlock == pytest.approx(0.61)
