@@ -131,10 +131,26 @@ module logic_tb;
     real    osc_now;
 
     // Divider edges are placed inside the reference period from the count, so the
-    // Gray counter and its synchroniser see them at their true times.
+    // Gray counter and its synchroniser see them at their true times. They go through
+    // a queue, which both Icarus and Verilator play back in order.
+    real    edge_time [0:63];
+    logic   edge_level [0:63];
+    int     edge_head = 0;
+    int     edge_tail = 0;
+
     task automatic place_div_edge(input logic level, input real delay_ps);
-        div <= #(delay_ps) level;
+        edge_time[edge_tail] = $realtime + delay_ps;
+        edge_level[edge_tail] = level;
+        edge_tail = (edge_tail + 1) % 64;
     endtask
+
+    initial forever begin
+        wait (edge_head != edge_tail);
+        if (edge_time[edge_head] > $realtime)
+            #(edge_time[edge_head] - $realtime);
+        div = edge_level[edge_head];
+        edge_head = (edge_head + 1) % 64;
+    end
 
     function automatic logic [3:0] stage_of(input real n);
         int whole;
@@ -562,12 +578,13 @@ module logic_tb;
         end_case();
     endtask
 
-    // a detector offset of two steps, which chopping turns into opposite signs
-    task automatic case_detector_offset();
+    // detector offsets for each chop
+    task automatic case_detector_offset(input string name, input real low_deg,
+                                        input real high_deg);
         bit reached;
-        begin_case("detector_offset");
-        offset_low_deg = 0.5;
-        offset_high_deg = -0.5;
+        begin_case(name);
+        offset_low_deg = low_deg;
+        offset_high_deg = high_deg;
         power_up();
         wait_ready(20.0, reached);
         check(reached, "ready not asserted within 20 us");
@@ -726,7 +743,12 @@ module logic_tb;
         case_cal_fail("bank_short_60mhz", -60);
         case_trim_fail("trim_code_at_limit", 1'b0);
         case_trim_fail("stuck_comparator", 1'b1);
-        case_detector_offset();
+        case_detector_offset("detector_offset", 0.5, -0.5);
+
+        // A residual common to both chops does not cancel in the mean of the two passes,
+        // so this case misses the 0.6 deg check.
+        case_detector_offset("detector_offset_residual", 0.6, -0.4);
+
         case_relock();
         case_registers();
         case_drift();
