@@ -26,29 +26,34 @@ def loop():
     loopbench.loop(folder())
 
 
+def whole(corner="tt", cycles=None, name=None, settling=True):
+    """The loop runs on the whole top, detector included, outside signoff."""
+    from cooqclk import loopbench
+    blocks.Top.detector = True
+    out = blocks.ROOT / "build" / (name or f"whole_{corner}")
+    loopbench.own_setup(corner, out)
+    loopbench.loop(out, cycles=int(cycles or loopbench.TRANSISTOR_CYCLES), settling=settling)
+
+
 def lock():
     """The 40-cycle typical run that the lock plot is drawn from."""
     from cooqclk import loopbench
-    out = blocks.ROOT / "build" / "lock"
-    loopbench.own_setup("tt", out)
-    loopbench.loop(out, cycles=loopbench.LOCK_CYCLES)
+    whole("tt", loopbench.LOCK_CYCLES, "lock")
 
 
 def long_run(corner="ss_hot"):
     """150 cycles all on transistors, compared with the model cycle by cycle."""
     from cooqclk import loopbench
-    out = blocks.ROOT / "build" / f"long_{corner}"
-    loopbench.own_setup(corner, out)
-    loopbench.loop(out, cycles=loopbench.LONG_CYCLES, settling=False)
+    whole(corner, loopbench.LONG_CYCLES, f"long_{corner}", settling=False)
 
 
-MODES = {"model": model, "loop": loop, "lock": lock, "long": long_run}
+MODES = {"model": model, "loop": loop, "whole": whole, "lock": lock, "long": long_run}
 
 
 def main(argv):
     sys.stdout.reconfigure(line_buffering=True)
     if len(argv) < 2 or argv[1] not in MODES:
-        sys.exit("usage: python3 benches/pll.py model|loop|lock|long [corner]")
+        sys.exit("usage: python3 benches/pll.py model|loop|lock|long [corner] | whole [corner [cycles]]")
     try:
         MODES[argv[1]](*argv[2:])
     except ImportError as error:

@@ -17,7 +17,7 @@ TARGET = N * F_REF
 LOAD = "200f"
 STEP = "3p"
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-CELLS = ("vco", "qdiv", "tspc_div2", "pfd", "cp", "lpf", "bias")
+CELLS = ("vco", "qdiv", "tspc_div2", "pfd", "cp", "lpf", "bias", "qdet", "latch_cmp")
 
 # Decks set option rshunt=1e9 (1 Gohm from every node to ground): without it the
 # operating point of the whole top fails at ss_hot, because the divider latches and
@@ -72,7 +72,7 @@ class Spice:
 
     def start(self, folder, name, deck):
         folder = Path(folder)
-        (folder / f"{name}.sp").write_text(deck)
+        (folder / f"{name}.sp").write_text(inner_nodes(deck))
         log = open(folder / f"{name}.log", "w")
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT)
@@ -160,11 +160,42 @@ TOP_PINS = ["ref", "pd", "en", "preset", "cnt_en",
             *(f"band{k}" for k in range(5)),
             *(f"{bus}{k}" for bus in ("trq", "trib", "trqb") for k in range(6)),
             "ck_i", "ck_q", "ck_ib", "ck_qb", "div", "s0", "s1", "s2", "s3", "wide", "vctrl", "lclk"]
+DETECTOR_PINS = ["sel0", "sel1", "chop", "cmp"]
 FILTER_NODE = "xtop.xlpf.zero"
 
 
+class Top:
+    """The whole top with the detector, or its core with the detector's input loads.
+
+    Decks name inner nodes as xtop.NODE; the whole top has them one level down, in
+    xtop.xcore, and decks and waves are renamed on the way in and out.
+    """
+    detector = False
+
+    @classmethod
+    def inner(cls):
+        return "xtop.xcore" if cls.detector else "xtop"
+
+
+def top_pins():
+    return TOP_PINS + (DETECTOR_PINS if Top.detector else [])
+
+
 def top_instance():
-    return "xtop vdd 0 " + " ".join(TOP_PINS) + " cooqclk"
+    if Top.detector:
+        return "xtop vdd 0 " + " ".join(top_pins()) + " cooqclk"
+    # qdet's input inverters and the clock inputs of qdet and latch_cmp
+    loads = [f"c_detector_{p} {p} 0 3f" for p in ("ck_i", "ck_q", "ck_ib", "ck_qb")] + ["c_detector_lclk lclk 0 5f"]
+    return "xtop vdd 0 " + " ".join(top_pins()) + " cooqclk_core\n" + "\n".join(loads)
+
+
+def inner_nodes(deck):
+    return deck.replace("(xtop.", f"({Top.inner()}.")
+
+
+def read_top(path):
+    wave = measure.read_wrdata(path)
+    return {name.replace(f"({Top.inner()}.", "(xtop."): values for name, values in wave.items()}
 
 
 # oscillator fit on the top
@@ -191,6 +222,7 @@ def vctrl_wave(volts):
 
 def fit_deck(vdd, band, volts, load=False, data="fit.txt"):
     levels = code_bits(band) | {"pd": 0, "preset": 0, "en": 0, "cnt_en": 1, "ref": 0}
+    levels |= {name: 0 for name in ("sel0", "sel1", "chop") if name in top_pins()}
     wave = vctrl_wave(volts) if load else f"{volts:.5f}"
     stop = LOAD_STOP if load else SHORT_STOP
     probes = ["v(xtop.outp)", "v(xtop.outn)", "v(src_vctrl)", "v(vctrl)"] + (CHAIN_PROBES if load else [])
@@ -229,7 +261,7 @@ def vctrl_load(t, current, edges):
 
 
 def read_fit(folder, load=False, name="fit.txt"):
-    wave = measure.read_wrdata(Path(folder) / name)
+    wave = read_top(Path(folder) / name)
     t = wave["time"]
     tank = wave["v(xtop.outp)"] - wave["v(xtop.outn)"]
     edges = measure.crossings(t, tank, 0.0)

@@ -49,13 +49,13 @@ def logic_lines(vdd, band, library, release, trims=(32, 32, 32)):
     """ctrl through d_cosim, warm high, reset released at `release`, stored codes on its pins."""
     stored = blocks.code_bits(band, trims)
     analog = {"clk": "lclk", "rst_n": "src_rst_n", "warm": "logic_high"}
-    if "cmp" not in blocks.TOP_PINS:
+    if "cmp" not in blocks.top_pins():
         analog["cmp"] = "logic_low"
     for name in cosim.INPUTS:
         code = name.replace("_in", "")
         if code in stored:
             analog[name] = "logic_high" if stored[code] else "logic_low"
-    driven = [name for name in cosim.OUTPUTS if name in blocks.TOP_PINS]
+    driven = [name for name in cosim.OUTPUTS if name in blocks.top_pins()]
     lines = [f"v_logic_high logic_high 0 {vdd}", "v_logic_low logic_low 0 0",
              f"v_rst_n src_rst_n 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {vdd})",
              f"a_logic_in [{' '.join(analog.get(n, n) for n in cosim.INPUTS)}] "
@@ -72,7 +72,7 @@ def logic_lines(vdd, band, library, release, trims=(32, 32, 32)):
 
 def static_lines(vdd, band):
     levels = blocks.code_bits(band) | {"pd": 0, "preset": 0, "cnt_en": 1}
-    levels |= {name: 0 for name in DETECTOR_PINS if name in blocks.TOP_PINS}
+    levels |= {name: 0 for name in DETECTOR_PINS if name in blocks.top_pins()}
     return blocks.sources(levels, vdd) + "\n" + enable_source(vdd, T_ON)
 
 
@@ -315,7 +315,7 @@ def prepare(spice, folder, vdd, library=None):
     spice.both((quiet_folder, "quiet", top_deck(vdd, band, lock.vlock, 0.0, QUIET_RUN, probes, "quiet.txt",
                                                 logic=library, release=1e-12)),
                (settling_folder, "settle_quiet", settling_deck(vdd, start.oscillator(), 0.0, T_ON)))
-    quiet = measure.read_wrdata(quiet_folder / "quiet.txt")
+    quiet = blocks.read_top(quiet_folder / "quiet.txt")
     error = quiet_error(quiet, vdd)
     print(f"* quiet run at {lock.vlock:.5f} V: divider period error {error * 100:+.4f} %")
     print(f"quiet_cpu_s = {spice.cpu['quiet']:.1f}")
@@ -396,6 +396,8 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
     folder = blocks.run_folder(folder)
     vdd = blocks.vdd()
     spice = blocks.Spice()
+    print("* top: " + ("cooqclk, detector included" if blocks.Top.detector
+                       else "cooqclk_core with the detector's input loads"))
     library = build_logic(spice, folder / "logic") if logic else None
     start, settle_delay = prepare(spice, folder, vdd, library)
     oscillator = start.oscillator()
@@ -423,7 +425,7 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
     # The transistor run's own quiet cycles check the corrected preset; a miss is
     # corrected once more and the run repeated.
     for attempt in range(QUIET_RUNS):
-        wave = measure.read_wrdata(transistor_folder / "loop.txt")
+        wave = blocks.read_top(transistor_folder / "loop.txt")
         timing = start.timing
         error = quiet_error(wave, vdd, t1=timing.cycle0 - T_REF)
         print(f"* transistor run {attempt + 1}: preset {start.preset:.5f} V, reference delay "

@@ -4,11 +4,28 @@
 .subckt cooqclk vdd vss ref pd en preset cnt_en band0 band1 band2 band3 band4
 + trq0 trq1 trq2 trq3 trq4 trq5 trib0 trib1 trib2 trib3 trib4 trib5
 + trqb0 trqb1 trqb2 trqb3 trqb4 trqb5
++ ck_i ck_q ck_ib ck_qb div s0 s1 s2 s3 wide vctrl lclk sel0 sel1 chop cmp
+xcore vdd vss ref pd en preset cnt_en band0 band1 band2 band3 band4
++ trq0 trq1 trq2 trq3 trq4 trq5 trib0 trib1 trib2 trib3 trib4 trib5
++ trqb0 trqb1 trqb2 trqb3 trqb4 trqb5
++ ck_i ck_q ck_ib ck_qb div s0 s1 s2 s3 wide vctrl lclk cooqclk_core
+
+* quadrature detector and its comparator, on the logic clock
+xqdet vdd vss lclk ck_i ck_q ck_ib ck_qb sel0 sel1 chop detp detn qdet
+xcmp vdd vss lclk detp detn cmp latch_cmp
+xwdet vss sel0 sel1 chop cmp detp detn wires_detector
+.ends
+
+* Everything but the detector. The loop bench's CI runs take this alone, with the
+* detector's input loads, because the detector doubles the top's simulation time.
+.subckt cooqclk_core vdd vss ref pd en preset cnt_en band0 band1 band2 band3 band4
++ trq0 trq1 trq2 trq3 trq4 trq5 trib0 trib1 trib2 trib3 trib4 trib5
++ trqb0 trqb1 trqb2 trqb3 trqb4 trqb5
 + ck_i ck_q ck_ib ck_qb div s0 s1 s2 s3 wide vctrl lclk
 
 * vctrl is brought out as an analog test pin, so a bench can hold it while fitting
 
-* bias, detector, pump, filter
+* bias, phase detector, pump, filter
 xbias vdd vss pd icp vbp vbn vmid vvar bias
 xpfd vdd vss ref div up upb dn dnb wide pfd
 xcp vdd vss up upb dn dnb icp en preset vmid vctrl cp

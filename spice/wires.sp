@@ -50,7 +50,17 @@ cpre preset vss 10f
 cpd pd vss 10f
 .ends
 
-* logic clock and detector lines to the logic
+* logic clock to the logic and the detector
 .subckt wires_logic vss lclk
 clclk lclk vss 30f
+.ends
+
+* detector lines to the logic, and the short pair from qdet to latch_cmp
+.subckt wires_detector vss sel0 sel1 chop cmp detp detn
+csel0 sel0 vss 10f
+csel1 sel1 vss 10f
+cchop chop vss 10f
+ccmp cmp vss 10f
+cdetp detp vss 3f
+cdetn detn vss 3f
 .ends
