@@ -22,8 +22,9 @@ def model():
 
 
 def loop():
+    """The CI run: the top's core, with the codes and the pump enable from bench sources."""
     from cooqclk import loopbench
-    loopbench.loop(folder())
+    loopbench.loop(folder(), logic=False)
 
 
 def whole(corner="tt", cycles=None, name=None, settling=True):

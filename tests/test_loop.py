@@ -329,3 +329,25 @@ def test_with_load_moves_a_slow_point_up():
     assert (slow.current, slow.capacitance) == (4e-7, 1.4e-12)
     fast = blocks.with_load(lock, blocks.Point(6.4e9 + 1.5e6), 6.4e9)
     assert fast.vlock == pytest.approx(0.61)
+
+
+# whole top or core
+
+def test_whole_top_names_inner_nodes_one_level_down(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks.Top, "detector", True)
+    assert blocks.inner_nodes(".ic v(xtop.outp)=0.7\nxtop vdd 0 ref") == ".ic v(xtop.xcore.outp)=0.7\nxtop vdd 0 ref"
+    assert blocks.top_pins()[-4:] == ["sel0", "sel1", "chop", "cmp"]
+    assert blocks.top_instance().endswith(" cooqclk")
+    t = np.linspace(0, 1e-9, 5)
+    write_wrdata(tmp_path / "w.txt", {"time": t, "v(xtop.xcore.outp)": t, "v(div)": t})
+    assert set(blocks.read_top(tmp_path / "w.txt")) == {"time", "v(xtop.outp)", "v(div)"}
+
+
+def test_core_top_carries_the_detector_loads(monkeypatch):
+    monkeypatch.setattr(blocks.Top, "detector", False)
+    text = blocks.top_instance()
+    assert " cooqclk_core" in text and "sel0" not in text
+    assert text.count("c_detector_") == 5
+    assert blocks.inner_nodes("v(xtop.outp)") == "v(xtop.outp)"
+    # without the detector the logic's cmp input is held low
+    assert " logic_low " in loopbench.logic_lines(VDD, 16, "/x.so", 1e-9).split("\n")[3]
