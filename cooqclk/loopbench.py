@@ -49,6 +49,11 @@ def logic_lines(vdd, band, library, release, trims=(32, 32, 32)):
     """ctrl through d_cosim, warm high, reset released at `release`, stored codes on its pins."""
     stored = blocks.code_bits(band, trims)
     analog = {"clk": "lclk", "rst_n": "src_rst_n", "warm": "logic_high"}
+
+    # The logic reads the stage taps only while the divider is stopped for the fine
+    # count, never in a warm start. We hold them low, because their edges through
+    # adc_bridges, up to 1.6 GHz, add a quarter more time points to the run.
+    analog |= {f"s{k}": "logic_low" for k in range(4)}
     if "cmp" not in blocks.top_pins():
         analog["cmp"] = "logic_low"
     for name in cosim.INPUTS:
@@ -186,20 +191,21 @@ class Schedule:
         return self.delay - 0.2e-9
 
 
-def schedule(quiet, vdd, first=QUIET_CYCLES, error=0.0, minimum=0.1e-9, delay=0.0):
+def schedule(quiet, vdd, first=QUIET_CYCLES, error=0.0, minimum=0.1e-9, delay=0.0, lag=None):
     """Reference delay that puts the reference edge of cycle 0 START_ERROR ahead of the divider.
 
     The quiet run has the reference source undelayed, so its first crossing gives the
     source's own lag (half its edge and the source resistance) to take off. Divider
     edges past the quiet run are extrapolated by its last period, and scaled by a
     period error when the preset is to be corrected by it. A run whose reference was
-    delayed gives its delay.
+    delayed gives its delay, and one without a reference gives the lag.
     """
     div_edges = rising(quiet, "v(div)", vdd, after=0.0)
     div_edges = div_edges[div_edges < min(T_ON, quiet["time"][-1])] / (1.0 + error)
     if len(div_edges) < 2:
         raise BenchError("the divider gave fewer than two edges before the pump was enabled")
-    lag = (rising(quiet, "v(ref)", vdd)[0] - delay) % T_REF
+    if lag is None:
+        lag = (rising(quiet, "v(ref)", vdd)[0] - delay) % T_REF
     period = div_edges[-1] - div_edges[-2]
     target = div_edges[-1]
     while target - START_ERROR - lag - first * T_REF < minimum:
@@ -309,24 +315,32 @@ def prepare(spice, folder, vdd, library=None):
     print(f"fit_cpu_s = {sum(spice.cpu.values()):.1f}")
 
     start = Start(lock, pump, r, c1, lock.vlock, Schedule(0.0, QUIET_CYCLES), tank_to_ck_i, ck_i_to_div)
-    quiet_folder = blocks.run_folder(folder / "quiet")
     settling_folder = blocks.run_folder(folder / "settling")
-    probes = TOP_PROBES + ["v(lclk)"]
-    spice.both((quiet_folder, "quiet", top_deck(vdd, band, lock.vlock, 0.0, QUIET_RUN, probes, "quiet.txt",
-                                                logic=library, release=1e-12)),
-               (settling_folder, "settle_quiet", settling_deck(vdd, start.oscillator(), 0.0, T_ON)))
-    quiet = blocks.read_top(quiet_folder / "quiet.txt")
-    error = quiet_error(quiet, vdd)
-    print(f"* quiet run at {lock.vlock:.5f} V: divider period error {error * 100:+.4f} %")
-    print(f"quiet_cpu_s = {spice.cpu['quiet']:.1f}")
+    settle_run = (settling_folder, "settle_quiet", settling_deck(vdd, start.oscillator(), 0.0, T_ON))
+    if library is None:
+        # Bench sources start the top exactly as in the load fit, so its divider edges,
+        # carried on at the reference period, place the reference; the transistor run's
+        # own quiet cycles then give the quiet error.
+        spice.run(*settle_run)
+        settle_quiet = measure.read_wrdata(settling_folder / "settle.txt")
+        lag = rising(settle_quiet, "v(ref)", vdd)[0] % T_REF
+        start.timing = schedule(point.wave, vdd, QUIET_CYCLES, minimum=start.minimum, lag=lag)
+    else:
+        quiet_folder = blocks.run_folder(folder / "quiet")
+        probes = TOP_PROBES + ["v(lclk)"]
+        spice.both((quiet_folder, "quiet", top_deck(vdd, band, lock.vlock, 0.0, QUIET_RUN, probes, "quiet.txt",
+                                                    logic=library, release=1e-12)), settle_run)
+        quiet = blocks.read_top(quiet_folder / "quiet.txt")
+        error = quiet_error(quiet, vdd)
+        print(f"* quiet run at {lock.vlock:.5f} V: divider period error {error * 100:+.4f} %")
+        print(f"quiet_cpu_s = {spice.cpu['quiet']:.1f}")
+        first = logic_first_cycle(quiet, vdd)
+        start.timing = Schedule(0.0, first)
+        start.timing = schedule(quiet, vdd, first, minimum=start.minimum)
+        if abs(error) > QUIET_TOLERANCE:
+            start.correct(quiet, vdd, error)
+        settle_quiet = measure.read_wrdata(settling_folder / "settle.txt")
 
-    first = QUIET_CYCLES if library is None else logic_first_cycle(quiet, vdd)
-    start.timing = Schedule(0.0, first)
-    start.timing = schedule(quiet, vdd, first, minimum=start.minimum)
-    if abs(error) > QUIET_TOLERANCE:
-        start.correct(quiet, vdd, error)
-
-    settle_quiet = measure.read_wrdata(settling_folder / "settle.txt")
     print(f"* settling run's quiet error {quiet_error(settle_quiet, vdd) * 100:+.4f} %")
     return start, schedule(settle_quiet, vdd).delay
 
@@ -422,15 +436,17 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
     else:
         spice.run(*transistor())
 
-    # The transistor run's own quiet cycles check the corrected preset; a miss is
-    # corrected once more and the run repeated.
-    for attempt in range(QUIET_RUNS):
+    # The transistor run's own quiet cycles check the preset. Under the logic a miss
+    # is corrected once more and the run repeated; the CI run only reports it, because
+    # a second transistor run would pass the bench's time limit.
+    runs = QUIET_RUNS if logic else 1
+    for attempt in range(runs):
         wave = blocks.read_top(transistor_folder / "loop.txt")
         timing = start.timing
         error = quiet_error(wave, vdd, t1=timing.cycle0 - T_REF)
         print(f"* transistor run {attempt + 1}: preset {start.preset:.5f} V, reference delay "
               f"{timing.delay * 1e9:.4f} ns, quiet error {error * 100:+.4f} %")
-        if abs(error) <= QUIET_TOLERANCE or attempt == QUIET_RUNS - 1:
+        if abs(error) <= QUIET_TOLERANCE or attempt == runs - 1:
             break
         start.correct(wave, vdd, error, timing.delay)
         spice.run(*transistor())

@@ -229,6 +229,13 @@ def test_schedule_takes_a_delayed_reference_lag_off():
     assert loopbench.schedule(wave, VDD, delay=1.5e-9).delay == pytest.approx(plain.delay, abs=1e-13)
 
 
+def test_schedule_takes_a_given_lag_without_a_reference():
+    wave = quiet_wave(T_REF)
+    del wave["v(ref)"]
+    timing = loopbench.schedule(wave, VDD, lag=40e-12)
+    assert timing.delay == pytest.approx(loopbench.schedule(quiet_wave(T_REF), VDD).delay, abs=1e-13)
+
+
 def test_schedule_follows_a_correction():
     slow = quiet_wave(T_REF * 1.001)
     plain = loopbench.schedule(slow, VDD).delay
