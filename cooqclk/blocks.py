@@ -211,7 +211,7 @@ SHORT_STOP = 3.0e-9
 HOLD = 3.5e-9
 RAMP_T = 0.75e-9
 RAMP_V = 0.03
-LOAD_STOP = 7.2e-9
+LOAD_STOP = 9.6e-9
 CHAIN_PROBES = ["v(xtop.xqdiv.m)", "v(ck_i)", "v(xtop.xdiv.gclk)", "v(s0)", "v(s1)", "v(s2)", "v(s3)", "v(div)"]
 
 

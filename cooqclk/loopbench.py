@@ -191,22 +191,24 @@ class Schedule:
         return self.delay - 0.2e-9
 
 
-def schedule(quiet, vdd, first=QUIET_CYCLES, error=0.0, minimum=0.1e-9, delay=0.0, lag=None):
+def schedule(quiet, vdd, first=QUIET_CYCLES, error=0.0, minimum=0.1e-9, delay=0.0, lag=None, period=None):
     """Reference delay that puts the reference edge of cycle 0 START_ERROR ahead of the divider.
 
     The quiet run has the reference source undelayed, so its first crossing gives the
     source's own lag (half its edge and the source resistance) to take off. Divider
     edges past the quiet run are extrapolated by its last period, and scaled by a
     period error when the preset is to be corrected by it. A run whose reference was
-    delayed gives its delay, and one without a reference gives the lag.
+    delayed gives its delay, and one without a reference gives the lag. A short run
+    gives the period to carry its last edge on with.
     """
-    div_edges = rising(quiet, "v(div)", vdd, after=0.0)
+    div_edges = rising(quiet, "v(div)", vdd, after=QUIET_READ)
     div_edges = div_edges[div_edges < min(T_ON, quiet["time"][-1])] / (1.0 + error)
-    if len(div_edges) < 2:
-        raise BenchError("the divider gave fewer than two edges before the pump was enabled")
+    if len(div_edges) < (1 if period else 2):
+        raise BenchError(f"the divider gave {len(div_edges)} edges before the pump was enabled")
     if lag is None:
         lag = (rising(quiet, "v(ref)", vdd)[0] - delay) % T_REF
-    period = div_edges[-1] - div_edges[-2]
+    if period is None:
+        period = div_edges[-1] - div_edges[-2]
     target = div_edges[-1]
     while target - START_ERROR - lag - first * T_REF < minimum:
         target += period
@@ -324,7 +326,7 @@ def prepare(spice, folder, vdd, library=None):
         spice.run(*settle_run)
         settle_quiet = measure.read_wrdata(settling_folder / "settle.txt")
         lag = rising(settle_quiet, "v(ref)", vdd)[0] % T_REF
-        start.timing = schedule(point.wave, vdd, QUIET_CYCLES, minimum=start.minimum, lag=lag)
+        start.timing = schedule(point.wave, vdd, QUIET_CYCLES, minimum=start.minimum, lag=lag, period=T_REF)
     else:
         quiet_folder = blocks.run_folder(folder / "quiet")
         probes = TOP_PROBES + ["v(lclk)"]

@@ -236,6 +236,15 @@ def test_schedule_takes_a_given_lag_without_a_reference():
     assert timing.delay == pytest.approx(loopbench.schedule(quiet_wave(T_REF), VDD).delay, abs=1e-13)
 
 
+def test_schedule_carries_one_edge_on_at_a_given_period():
+    t = np.linspace(0, 9.6e-9, 9601)
+    wave = {"time": t, "v(div)": square([8.3e-9], t)}
+    timing = loopbench.schedule(wave, VDD, lag=40e-12, period=T_REF)
+    assert timing.cycle0 == pytest.approx(23.3e-9 - loopbench.START_ERROR - 40e-12, abs=1e-13)
+    with pytest.raises(blocks.BenchError):
+        loopbench.schedule(wave, VDD, lag=40e-12)
+
+
 def test_schedule_follows_a_correction():
     slow = quiet_wave(T_REF * 1.001)
     plain = loopbench.schedule(slow, VDD).delay
