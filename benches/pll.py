@@ -18,7 +18,7 @@ def folder():
 
 def model():
     from cooqclk import modelbench
-    modelbench.model_figures(blocks.run_folder(folder()), blocks.corner_env())
+    modelbench.model_figures(blocks.run_folder(folder()), dict(os.environ))
 
 
 def loop():

@@ -31,10 +31,6 @@ class BenchError(RuntimeError):
 
 # corner and run folders
 
-def corner_env():
-    return {key: value for key, value in os.environ.items() if key.startswith("SIGNOFF_")}
-
-
 def vdd():
     return float(os.environ["SIGNOFF_VDD"])
 

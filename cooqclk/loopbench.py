@@ -42,7 +42,6 @@ def enable_source(vdd, t_on):
 LOGIC_MODELS = """.model logic_adc adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
 .model logic_dac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .model logic d_cosim(simulation="{library}" delay=100p)"""
-DETECTOR_PINS = ("sel0", "sel1", "chop")
 
 
 def logic_lines(vdd, band, library, release, trims=(32, 32, 32)):
@@ -77,7 +76,7 @@ def logic_lines(vdd, band, library, release, trims=(32, 32, 32)):
 
 def static_lines(vdd, band):
     levels = blocks.code_bits(band) | {"pd": 0, "preset": 0, "cnt_en": 1}
-    levels |= {name: 0 for name in DETECTOR_PINS if name in blocks.top_pins()}
+    levels |= {name: 0 for name in ("sel0", "sel1", "chop") if name in blocks.top_pins()}
     return blocks.sources(levels, vdd) + "\n" + enable_source(vdd, T_ON)
 
 
@@ -105,7 +104,7 @@ def logic_start(vdd, band, trims=(32, 32, 32)):
 
     d_cosim's outputs are low in the operating point and take their reset values only
     one output delay after time zero, so without these the top would start from band 0
-    with the divider stopped, and the bank's bias would drift for tens of nanoseconds.
+    with the divider stopped.
     """
     levels = blocks.code_bits(band, trims) | {"pd": 0, "preset": 0, "en": 0, "cnt_en": 1}
     return " ".join(f"v({name})={level * vdd:.3f}" for name, level in levels.items())

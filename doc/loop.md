@@ -24,59 +24,80 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
    whole tank periods. The same waveform on the pump side alone (bias, pfd, cp, lpf
    and their wires, pump off) gives that side's share, and the difference is the
    oscillator's. The load fit's own frequency moves the lock voltage by one more
-   Newton step, and its stage edges give the divider delay, latch by latch and stage
-   by stage (tank to ck_i, then ck_i through the clock gate and the four TSPC stages to
-   div). Beside it, the pump side gives the up and down currents and the
+   Newton step, and its stage edges give the divider delay, stage by stage (tank to
+   the divider latch to ck_i, then ck_i through the clock gate and the four TSPC
+   stages to div). Beside it, the pump side gives the up and down currents and the
    reference-to-pump delay, and a step on the filter alone gives R and C1.
-4. **Quiet cycles.** The top starts with vctrl and the filter's C1 node preset, the
-   pump off, and the logic (d_cosim) in its warm start. The divider period over these
-   cycles must be within 0.02 % of the reference's; if it is not, the preset moves by
-   the error over Kvco, and the transistor run's own quiet cycles check it again.
-   quiet_error_pct is that check.
-5. **Two runs at once, from the same start.** The reference is placed so that cycle
-   0, the first reference edge after the logic enables the pump, leads the divider by
-   100 ps.
-   - The transistor run is the whole top on transistors with the logic through
-     d_cosim, 12 reference cycles from cycle 0. It gives count_errors (oscillator
-     periods in each divider period after the first three), correction_ratio (error at
-     cycle 10 over the error at cycle 0), phase_order_errors and power_mw (supply power
-     from cycle 0 on, with the 200 fF spine loads).
+4. **Start.** The top starts from the operating point with vctrl and the filter's C1
+   node preset, the pump off for four reference cycles. In the CI run the bench's
+   sources hold the codes and enable the pump at 20 ns, and the top starts exactly as
+   in the load fit, so the load fit's last divider edge, carried on at the reference
+   period, places the reference: cycle 0, the first reference edge after the enable,
+   leads the divider by 100 ps. The transistor run's own quiet cycles then give
+   quiet_error_pct, the divider period against the reference's, which must be within
+   0.02 %. Under the logic (below), a separate quiet run does this first, the preset
+   moves by the error over Kvco when it is out, and the transistor run checks again.
+5. **Two runs at once, from the same start.**
+   - The transistor run is the top on transistors for 12 reference cycles from cycle
+     0. It gives count_errors (oscillator periods in each divider period after the
+     first three), correction_ratio (error at cycle 10 over the error at cycle 0),
+     phase_order_errors and power_mw (supply power from cycle 0 on, with the 200 fF
+     spine loads).
    - The settling run is the transistor bias, pfd, cp and lpf around `spice/osc_fit.sp`,
      an oscillator and divide-by-32 that carries this corner's lock voltage, Kvco,
      curvature, the oscillator's share of the vctrl capacitance and DC current, and the
-     divider delay. It runs 160 cycles and gives held_cycles.
+     divider delay. It has no 6.4 GHz wave, so its time step is set by the pump, and it
+     runs 160 cycles at a 20 ps maximum step. It gives held_cycles.
 6. **Model.** `modelbench.phase_step` runs the model from the same start with the
    corner's figures, and agreement_pct is the largest difference from the transistor
    run, cycle by cycle, over the starting error.
 
 Every run logs its phase error cycle by cycle (`transistor_errors.txt`,
 `settling_errors.txt`, `model_errors.txt` in the run folder), and the bench prints
-fit_cpu_s (fits, pump side, filter), quiet_cpu_s, transistor_cpu_s, settling_cpu_s
-and loop_cpu_s (everything, the logic's build included).
+fit_cpu_s (fits, pump side, filter), transistor_cpu_s, settling_cpu_s (with its own
+quiet run) and loop_cpu_s (every run), and quiet_cpu_s where a quiet run is made.
 
-## Logic in the transistor run
+## The whole top and the logic
 
-The transistor run takes `rtl/ctrl.sv` through d_cosim, built by
-`cosim.build_logic` into the run folder, with warm high and reset released before the
-first reference edge. The logic takes the stored band and trim codes at the first
-rising edge of lclk and enables the pump two lclk edges later, so cycle 0 falls five
-or six reference edges after the first, depending on which edge lclk first rises on.
-Its outputs reach the top through dac_bridges (50 ps edges, 1 kohm) 100 ps after its
-clock, and its inputs are read at vdd/2 with 1 ps delays. d_cosim's outputs are low
-in the operating point, so the deck holds the stored codes on those pins there with
-`.ic`, and they dip for about 135 ps after time zero, the same in every run.
+The top (`cooqclk` in `spice/cooqclk.sp`) has the logic clock lclk (one tspc_div2 on
+ref) and qdet and latch_cmp on the four phases, with the ports lclk, sel0, sel1, chop
+and cmp. Its core, `cooqclk_core`, is everything but the detector.
 
-## Why the CI runs leave the detector out
+`python3 benches/pll.py whole CORNER` runs the bench on the whole top with the logic
+(`rtl/ctrl.sv` through d_cosim, built by `cosim.build_logic` into the run folder) in
+its warm start: warm high, reset released before the first reference edge. The logic
+takes the stored codes at the first rising edge of lclk and enables the pump two lclk
+edges later, so cycle 0 falls five or six reference edges after the first, depending
+on which edge lclk first rises on. Its outputs reach the top through dac_bridges
+(50 ps edges, 1 kohm) 100 ps after its clock, and its inputs are read at vdd/2 with
+1 ps delays. The stage taps s0 to s3 are held low at its inputs, since the logic reads
+them only for the fine count. `make lock` (40 cycles at tt) and `make long-run` (150
+cycles at ss_hot, against the model) run the same way.
 
-The top (`cooqclk`) now has the logic clock (one tspc_div2 on ref), and qdet and
-latch_cmp on the four phases. The detector has 179 devices switching at 3.2 GHz, and
-it doubles the top's cost, from about 8 to 17 CPU-seconds a simulated nanosecond (tt,
-8 ns of quiet cycles with the logic running). The 12-cycle transistor run is 85 to
-95 ns, so with the detector it alone would pass the 20 minutes that a bench may take.
-The CI runs therefore take `cooqclk_core`, the top without the detector, with the
-detector's input loads as capacitors (3 fF on each phase, 5 fF on lclk).
-`python3 benches/pll.py whole CORNER` runs the same bench on the whole top outside
-signoff, and so do `make lock` and `make long-run`.
+The CI run (`python3 benches/pll.py loop`) takes the core instead, with the detector's
+input loads as capacitors (3 fF on each phase, 5 fF on lclk), and bench sources for the
+codes and the pump enable. Both the detector and the logic cost more time than the
+bench has. These hand runs of 8 ns of quiet cycles at tt, two at a time, show it:
+
+| Top | Codes and enable | CPU | Time points |
+|---|---|---|---|
+| core | bench sources | 74 s | 2703 |
+| core | logic through d_cosim | 96 s | 3376 |
+| whole, with qdet and latch_cmp | logic through d_cosim | 136 s | 3376 |
+
+The logic's bridges, with the stage taps connected, add a quarter more time points,
+and the detector's 179 devices at 3.2 GHz add more than a third to each. On the core
+with the logic the CI run timed out at 20 minutes (build/sim/tt4); on the core with
+bench sources and a separate quiet run it took 18.7 minutes (build/sim/tt5), so the CI
+run now places the reference from the load fit instead.
+
+The logic's outputs are low in d_cosim's operating point and take their reset values
+100 ps after time zero. The deck holds the stored codes on those pins with `.ic` for
+the operating point, but they still dip for about 135 ps. With the logic the quiet
+error at tt was -0.0203 % at 0.6266 V (build/sim/tt4), and with bench sources it was
++0.0016 % at the same preset (build/sim/tt5), so the dip costs about 0.02 % of
+frequency for a while after the start. The quiet runs and the transistor runs under
+the logic share the same dip, so they still agree with each other.
 
 ## Results
 
