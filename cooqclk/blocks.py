@@ -379,7 +379,7 @@ def with_load(lock, point, target):
 # lock: ref resets dn, div sets dn, ref resets it, and ref sets up.
 
 PUMP_T = {"en": 7e-9, "ref": (9e-9, 14e-9, 18e-9), "div": 11e-9, "end": 21e-9}
-PULSE_READ = (0.5e-9, 1.5e-9)
+PULSE_READ = (0.3e-9, 1.0e-9)
 
 
 def edges_pwl(times, vdd, start=0.0, edge=30e-12):
@@ -440,19 +440,21 @@ def read_pump(folder, vdd, name="pump.txt"):
     grid = np.arange(0.0, LOAD_STOP + 1e-12, 0.1e-9)
     hold, capacitance = vctrl_load(t, -into, grid)
 
-    def pulse(name, index):
+    # Each current is read once it has turned on, past the spike of its switch's edge,
+    # and the reference-to-pump delay is the time to half the up current.
+    def pulse(name, index, sign):
         edge = rising_after(t, wave[name], vdd, 0.0)[index]
-        return edge, measure.cycle_mean(t, into, t, edge + PULSE_READ[0], edge + PULSE_READ[1])
+        settled = measure.cycle_mean(t, into, t, edge + 1.5e-9, edge + 2.5e-9)
+        half = measure.crossings(t, sign * into, 0.5 * sign * settled)
+        half = half[half > edge]
+        if half.size == 0:
+            raise BenchError(f"the pump current never reached half its value after the {name} edge")
+        start = half[0] + PULSE_READ[0]
+        return half[0] - edge, measure.cycle_mean(t, into, t, start, start + PULSE_READ[1])
 
-    _, dn = pulse("v(div)", 1)
-    ref_edge, up = pulse("v(ref)", 2)
-
-    # reference edge to half the up current
-    half = measure.crossings(t, into, 0.5 * up)
-    half = half[half > ref_edge]
-    if half.size == 0:
-        raise BenchError("the up current never reached half its value after the reference edge")
-    return Pump(-hold, capacitance, up, -dn, float(half[0] - ref_edge))
+    _, dn = pulse("v(div)", 1, -1)
+    tpump, up = pulse("v(ref)", 2, 1)
+    return Pump(-hold, capacitance, up, -dn, float(tpump))
 
 
 def rising_after(t, v, vdd, after):
