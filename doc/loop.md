@@ -101,8 +101,34 @@ the logic share the same dip, so they still agree with each other.
 
 ## Results
 
-RESULTS
+All figures come from `signoff sim signoff/cooqclk.toml loop --corner CORNER --samples 0`
+on the schematic netlists, one corner at a time, with the folders named below. The
+transistor run is the core with bench sources, the settling run the transistor pump
+with osc_fit, and the model `modelbench.phase_step`.
+
+TABLE
+
+The loop holds every row at the three corners. The transistor run starts within
+0.02 % of the reference in its quiet cycles at every corner, so the slow start that
+cost lock_correction at ff_cold before (0.837, with the old fit deck) is gone; it now
+reads 0.530 there. The settling run ends inside the held window at every corner.
+
+Each corner's loop bench takes 20 to 22 CPU-minutes and 16 to 19 minutes of wall time
+on this machine, shared with other work. That misses the target of 16 CPU-minutes and
+15 minutes a corner, although the 12-cycle transistor run (600 to 630 CPU-seconds) is
+well under the 40-cycle run's 1601. The top costs about 8 CPU-seconds a simulated
+nanosecond at its 3 ps step, so the transistor run alone, 80 to 85 ns, is 10 minutes.
+The settling run (160 cycles at a 20 ps step, 300 to 340 CPU-seconds) runs beside it
+and adds CPU but no wall time. Over 40 cycles at tt, its 20 ps step agreed within
+1.7 ps with a 10 ps step and took half the CPU (hand runs of the same deck).
 
 ## The long run at ss_hot
 
-LONG
+`make long-run` runs 150 cycles on the whole top at ss_hot, detector and logic
+included, and compares them cycle by cycle with `modelbench.phase_step` from the same
+start. It was not run for this state of the top. At about 17 CPU-seconds a simulated
+nanosecond, its 780 ns need about 3.7 hours of one core, and beside the three corner
+runs of the CI bench, which take both of the two simulations allowed at a time, it
+could not have finished in this round. The last long run, on the top before the
+detector and the logic and with osc_fit's old hand-typed divider delay, took 99
+CPU-minutes and settled at -48.5 ps; it is superseded by the fitted oscillator below.
