@@ -116,7 +116,7 @@ with osc_fit, and the model `modelbench.phase_step`.
 | fit runs | 5 | 6 | 7 |
 | vctrl load on the top, pump off | 1368.4 fF, 404.7 nA in | 1416.1 fF, 262.0 nA in | 1323.4 fF, 597.6 nA in |
 | osc_fit: cvctrl, ileak, tdiv | 117.6 fF, 407.8 nA, 1325.5 ps | 118.3 fF, 263.9 nA, 1842.2 ps | 126.8 fF, 600.8 nA, 957.5 ps |
-| pump up, dn, ref to pump | 403.8, 402.6 µA, 484 ps | 292.3, 304.4 µA, 661 ps | 472.0, 475.2 µA, 356 ps |
+| pump up, dn, ref to pump | 403.8, 402.6 µA, 484 ps | 337.1, 337.9 µA, 662 ps | 472.0, 475.2 µA, 356 ps |
 | R, C1 | 11.39 kΩ, 17.49 pF | 12.72 kΩ, 19.24 pF | 10.17 kΩ, 15.74 pF |
 | quiet_error_pct (within ±0.02) | 0.0014 | -0.0073 | 0.0161 |
 | error at cycle 0, cycle 10 (transistor run) | 102.7, 49.2 ps | 100.9, 32.6 ps | 105.0, 55.6 ps |
@@ -124,22 +124,22 @@ with osc_fit, and the model `modelbench.phase_step`.
 | count_errors, phase_order_errors (0) | 0, 0 | 0, 0 | 0, 0 |
 | power_mw (≤ 36 at tt) | 21.198 | 16.301 | 25.418 |
 | held_cycles (≥ 10), settling run | 77 | 60 | 89 |
-| model at cycle 10 | 39.6 ps | 51.7 ps | 36.3 ps |
-| agreement_pct (≤ 20) | 9.56 | 24.71 | 19.27 |
-| CPU: fit, transistor, settling | 231, 630, 308 s | 268, 608, 336 s | 304, 602, 299 s |
-| loop_cpu_s | 1168 s (19.5 min) | 1213 s (20.2 min) | 1204 s (20.1 min) |
-| wall time | 16.4 min | 17.0 min | 16.3 min |
-| run folder | build/sim/tt | build/sim/ss_hot | build/sim/ff_cold |
+| model at cycle 10 | 39.6 ps | 42.5 ps | 36.3 ps |
+| agreement_pct (≤ 20) | 9.56 | 13.72 | 19.27 |
+| CPU: fit, transistor, settling | 231, 630, 308 s | 255, 635, 336 s | 304, 602, 299 s |
+| loop_cpu_s | 1168 s (19.5 min) | 1226 s (20.4 min) | 1204 s (20.1 min) |
+| wall time | 16.4 min | 17.3 min | 16.3 min |
+| run folder | build/sim/tt | build/sim/ss_hot2 | build/sim/ff_cold |
 
 The loop holds every row at the three corners. The transistor run starts within
 0.02 % of the reference in its quiet cycles at every corner, so the slow start that
 cost lock_correction at ff_cold before (0.837, with the old fit deck) is gone; it now
 reads 0.530 there. The settling run ends inside the held window at every corner.
 
-Each corner's loop bench takes 20 to 22 CPU-minutes and 16 to 19 minutes of wall time
-on this machine, shared with other work. That misses the target of 16 CPU-minutes and
-15 minutes a corner, although the 12-cycle transistor run (600 to 630 CPU-seconds) is
-well under the 40-cycle run's 1601. The top costs about 8 CPU-seconds a simulated
+Each corner's loop bench takes 19.5 to 20.4 CPU-minutes and 16.3 to 17.3 minutes of
+wall time on this machine, shared with other work. That misses the target of 16 CPU-minutes and
+15 minutes a corner, although the 12-cycle transistor run (600 to 635 CPU-seconds) is
+well under the 40-cycle run's 1601 at tt. The top costs about 8 CPU-seconds a simulated
 nanosecond at its 3 ps step, so the transistor run alone, 80 to 85 ns, is 10 minutes.
 The settling run (160 cycles at a 20 ps step, 300 to 340 CPU-seconds) runs beside it
 and adds CPU but no wall time. Over 40 cycles at tt, its 20 ps step agreed within
