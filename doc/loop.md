@@ -1,92 +1,159 @@
 # Closed-loop bench
 
-The loop bench (`cooqclk/loopbench.py`, bench `loop` in `signoff/cooqclk.toml`) closes
-the PLL at one corner with every analog block as transistors. It runs once for each
-corner that signoff asks for and prints the lock figures.
+The loop bench closes the PLL at one corner on transistors and checks that it holds
+lock. It is one script with the model bench: `python3 benches/pll.py loop` runs the
+loop and `python3 benches/pll.py model` runs the model (`cooqclk/modelbench.py`). The
+loop's equations and measurements are in `cooqclk/loopbench.py` and `cooqclk/blocks.py`.
+Each mode measures only what its own runs use.
 
 ## How a run goes
 
-1. **Oscillator fit.** The vco with its coil, bias cell, wire loads and the qdiv as
-   its load is run with vctrl held from the bench. A 5-bit successive approximation
-   on the tank frequency at vmid picks the band nearest 6.4 GHz (the stand-in for the
-   logic's search, which is not built yet), and the nearer neighbour is kept. Three
-   points at vmid and vmid ± 0.1 V on that band give a quadratic, from which we take
-   the lock voltage, the local Kvco and the curvature.
-2. **Quiet cycles.** The whole analog top (`spice/cooqclk.sp`) starts with vctrl and
-   the filter's C1 node preset to the lock voltage and the pump disabled for four
-   reference cycles. The divider edges of this short run tell us where to put the
-   reference so that the first enabled cycle starts about 100 ps from lock.
-3. **Transistor run.** The same start with the reference delayed accordingly, then 40
-   reference cycles with the pump enabled. It gives count_errors (oscillator periods
-   in each divider period, after the first three), correction_ratio (error at cycle
-   10 over the error at cycle 0), phase_order_errors (rising edges of the four phases
-   out of order) and power_mw (supply power over the last 20 cycles, with the 200 fF
-   spine loads).
-4. **Settling run.** The transistor pfd, cp, lpf and bias drive `spice/osc_fit.sp`, an
-   oscillator and divide-by-32 fitted at this corner (lock voltage, Kvco, curvature,
-   the divider delay). It starts the same way and runs 160 cycles. held_cycles counts
-   the trailing cycles whose error lies within 5 ps of the 10-cycle mean while that
-   mean lies within 25 ps.
+Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`. Runs that do not wait for each other go two at a time.
+
+1. **Band.** Short fits on the top itself (`spice/cooqclk.sp` with tspc_div16, the
+   dummies and the wire loads), with vctrl held at vmid through 10 ohm and the pump
+   off, read the tank frequency from 2 to 3 ns. We start at band 16 and jump by the
+   band spacing seen so far until two neighbouring bands bracket 6.4 GHz, then keep
+   the nearer. This stands in for the logic's search and finds the same band.
+2. **Lock voltage.** Fits at vmid and vmid ± 0.1 V on that band give a quadratic,
+   its root at 6.4 GHz, the local Kvco and the curvature.
+3. **Loads on vctrl.** A load fit at the lock voltage holds vctrl, then ramps it by
+   30 mV and back. The mean current in the hold is the DC current into vctrl, and the
+   difference of the two ramps' currents gives the capacitance; both are means over
+   whole tank periods. The same waveform on the pump side alone (bias, pfd, cp, lpf
+   and their wires, pump off) gives that side's share, and the difference is the
+   oscillator's. The load fit's own frequency moves the lock voltage by one more
+   Newton step, and its stage edges give the divider delay, stage by stage (tank to
+   the divider latch to ck_i, then ck_i through the clock gate and the four TSPC
+   stages to div). Beside it, the pump side gives the up and down currents, read once
+   each has turned on past its switch's spike, and the reference-to-pump delay to half
+   the up current. A step on the filter alone gives R and C1.
+4. **Start.** The top starts from the operating point with vctrl and the filter's C1
+   node preset, the pump off for four reference cycles. In the CI run the bench's
+   sources hold the codes and enable the pump at 20 ns, and the top starts exactly as
+   in the load fit, so the load fit's last divider edge, carried on at the reference
+   period, places the reference: cycle 0, the first reference edge after the enable,
+   leads the divider by 100 ps. The transistor run's own quiet cycles then give
+   quiet_error_pct, the divider period against the reference's, which must be within
+   0.02 %. Under the logic (below), a separate quiet run does this first, the preset
+   moves by the error over Kvco when it is out, and the transistor run checks again.
+5. **Two runs at once, from the same start.**
+   - The transistor run is the top on transistors for 12 reference cycles from cycle
+     0. It gives count_errors (oscillator periods in each divider period after the
+     first three), correction_ratio (error at cycle 10 over the error at cycle 0),
+     phase_order_errors and power_mw (supply power from cycle 0 on, with the 200 fF
+     spine loads).
+   - The settling run is the transistor bias, pfd, cp and lpf around `spice/osc_fit.sp`,
+     an oscillator and divide-by-32 that carries this corner's lock voltage, Kvco,
+     curvature, the oscillator's share of the vctrl capacitance and DC current, and the
+     divider delay. It has no 6.4 GHz wave, so its time step is set by the pump, and it
+     runs 160 cycles at a 20 ps maximum step. It gives held_cycles.
+6. **Model.** `modelbench.phase_step` runs the model from the same start with the
+   corner's figures, and agreement_pct is the largest difference from the transistor
+   run, cycle by cycle, over the starting error.
 
 Every run logs its phase error cycle by cycle (`transistor_errors.txt`,
-`settling_errors.txt` in the run folder) and its CPU time.
+`settling_errors.txt`, `model_errors.txt` in the run folder), and the bench prints
+fit_cpu_s (fits, pump side, filter), transistor_cpu_s, settling_cpu_s (with its own
+quiet run) and loop_cpu_s (every run), and quiet_cpu_s where a quiet run is made.
 
-## Why the settling run uses a fitted oscillator
+## The whole top and the logic
 
-The 40-cycle transistor run took 1601 s of CPU at tt (loop bench through `signoff sim`,
-schematic, one ngspice thread). A 150-cycle run with every block as transistors at
-ss_hot is the make target `make long-run`, and took 5928 s of CPU (99 minutes). Both are well
-over the 30 minutes a corner that the specification allows for a single settling run,
-so the settling run keeps the pump, detector, filter and bias as transistors and fits
-the oscillator and dividers, and the 40-cycle run shows the count, the sign of the
-correction, the phase order and the power on transistors alone.
+The top (`cooqclk` in `spice/cooqclk.sp`) has the logic clock lclk (one tspc_div2 on
+ref) and qdet and latch_cmp on the four phases, with the ports lclk, sel0, sel1, chop
+and cmp. Its core, `cooqclk_core`, is everything but the detector.
 
-| Run | Corner | Cycles | CPU time | Source |
-|---|---|---|---|---|
-| transistor run | tt | 40 (+4 quiet) | 1601 s | loop bench, schematic |
-| settling run (5 ps step) | tt | 160 (+4 quiet) | 1094 s | loop bench, schematic |
-| all transistors, long | ss_hot | 150 (+4 quiet) | 5928 s | `make long-run`, schematic |
+`python3 benches/pll.py whole CORNER` runs the bench on the whole top with the logic
+(`rtl/ctrl.sv` through d_cosim, built by `cosim.build_logic` into the run folder) in
+its warm start: warm high, reset released before the first reference edge. The logic
+takes the stored codes at the first rising edge of lclk and enables the pump two lclk
+edges later, so cycle 0 falls five or six reference edges after the first, depending
+on which edge lclk first rises on. Its outputs reach the top through dac_bridges
+(50 ps edges, 1 kohm) 100 ps after its clock, and its inputs are read at vdd/2 with
+1 ps delays. The stage taps s0 to s3 are held low at its inputs, since the logic reads
+them only for the fine count. `make lock` (40 cycles at tt) and `make long-run` (150
+cycles at ss_hot, against the model) run the same way. None of these was run at any
+corner in this round, so `doc/plots/lock.png` still shows the 40-cycle run of the
+earlier top.
 
-The settling run now uses a 10 ps maximum step. At tt its phase error agreed with a
-5 ps run within 0.5 ps at every cycle and took 472 s instead of 1011 s (hand runs of
-the same deck).
+The CI run (`python3 benches/pll.py loop`) takes the core instead, with the detector's
+input loads as capacitors (3 fF on each phase, 5 fF on lclk), and bench sources for the
+codes and the pump enable. Both the detector and the logic cost more time than the
+bench has. These hand runs of 8 ns of quiet cycles at tt, two at a time, show it:
 
-## What a typical run shows
+| Top | Codes and enable | CPU | Time points |
+|---|---|---|---|
+| core | bench sources | 74 s | 2703 |
+| core | logic through d_cosim | 96 s | 3376 |
+| whole, with qdet and latch_cmp | logic through d_cosim | 136 s | 3376 |
+
+The logic's bridges, with the stage taps connected, add a quarter more time points,
+and the detector's 179 devices, switching at 3.2 GHz, add 40 % to the cost of each. On the core
+with the logic the CI run timed out at 20 minutes (build/sim/tt4); on the core with
+bench sources and a separate quiet run it took 18.7 minutes (build/sim/tt5), so the CI
+run now places the reference from the load fit instead.
+
+The logic's outputs are low in d_cosim's operating point and take their reset values
+100 ps after time zero. The deck holds the stored codes on those pins with `.ic` for
+the operating point, but they still dip for about 135 ps. With the logic the quiet
+error at tt was -0.0203 % at 0.6266 V (build/sim/tt4), and with bench sources it was
++0.0016 % at the same preset (build/sim/tt5), so the dip costs about 0.02 % of
+frequency for a while after the start. The quiet runs and the transistor runs under
+the logic share the same dip, so they still agree with each other.
+
+## Results
+
+All figures come from `signoff sim signoff/cooqclk.toml loop --corner CORNER --samples 0`
+on the schematic netlists, one corner at a time, with the folders named below. The
+transistor run is the core with bench sources, the settling run the transistor pump
+with osc_fit, and the model `modelbench.phase_step`.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, lock voltage | 16, 0.609 V | 17, 0.549 V | 13, 0.608 V |
-| Kvco at lock (fit) | 153 MHz/V | 166 MHz/V | 152 MHz/V |
-| starting error | 100.8 ps | 100.6 ps | 100.6 ps |
-| error at cycle 10 (transistors) | 63.1 ps | 42.4 ps | 84.2 ps |
-| count errors, phase order errors | 0, 0 | 0, 0 | 0, 0 |
-| power in lock | 21.1 mW | 16.3 mW | 25.3 mW |
-| held cycles (settling run) | 98 | 81 | 106 |
-| CPU: fit, transistor run, settling run | 73 s, 1816 s, 564 s | 83 s, 1608 s, 661 s | 76 s, 1862 s, 589 s |
+| band, lock voltage (fit on the top) | 16, 0.6265 V | 17, 0.5593 V | 13, 0.6461 V |
+| Kvco, curvature at lock | 145.2 MHz/V, -38.9 MHz/V² | 159.5 MHz/V, -52.4 MHz/V² | 139.0 MHz/V, -20.7 MHz/V² |
+| fit runs | 5 | 6 | 7 |
+| vctrl load on the top, pump off | 1368.4 fF, 404.7 nA in | 1416.1 fF, 262.0 nA in | 1323.4 fF, 597.6 nA in |
+| osc_fit: cvctrl, ileak, tdiv | 117.6 fF, 407.8 nA, 1325.5 ps | 118.3 fF, 263.9 nA, 1842.2 ps | 126.8 fF, 600.8 nA, 957.5 ps |
+| pump up, dn, ref to pump | 403.8, 402.6 µA, 484 ps | 337.1, 337.9 µA, 662 ps | 472.0, 475.2 µA, 356 ps |
+| R, C1 | 11.39 kΩ, 17.49 pF | 12.72 kΩ, 19.24 pF | 10.17 kΩ, 15.74 pF |
+| quiet_error_pct (within ±0.02) | 0.0014 | -0.0073 | 0.0161 |
+| error at cycle 0, cycle 10 (transistor run) | 102.7, 49.2 ps | 100.9, 32.6 ps | 105.0, 55.6 ps |
+| correction_ratio (≤ 0.8) | 0.4788 | 0.3233 | 0.5299 |
+| count_errors, phase_order_errors (0) | 0, 0 | 0, 0 | 0, 0 |
+| power_mw (≤ 36 at tt) | 21.198 | 16.301 | 25.418 |
+| held_cycles (≥ 10), settling run | 77 | 60 | 89 |
+| model at cycle 10 | 39.6 ps | 42.5 ps | 36.3 ps |
+| agreement_pct (≤ 20) | 9.56 | 13.72 | 19.27 |
+| CPU: fit, transistor, settling | 231, 630, 308 s | 255, 635, 336 s | 304, 602, 299 s |
+| loop_cpu_s | 1168 s (19.5 min) | 1226 s (20.4 min) | 1204 s (20.1 min) |
+| wall time | 16.4 min | 17.3 min | 16.3 min |
+| run folder | build/sim/tt | build/sim/ss_hot2 | build/sim/ff_cold |
 
-tt and ff_cold come from the first whole signoff run, ss_hot from `signoff sim` after
-the operating-point fix. At ff_cold the error first grows from 100.6 to 107.3 ps and
-is still 84.2 ps at cycle 10, so lock_correction reads 0.837 against its limit of 0.8
-(listed in `signoff/pending`). The quiet cycles show why: with vctrl preset to the
-fitted lock voltage the whole top runs about 0.1 % slow, so the fit deck (oscillator,
-bias and divider load only, read 2.5 to 6 ns after start) does not quite match the
-top. Reading the fit later, or correcting the preset from the quiet cycles' own
-period, is the next step.
+The loop holds every row at the three corners. The transistor run starts within
+0.02 % of the reference in its quiet cycles at every corner, so the slow start that
+cost lock_correction at ff_cold before (0.837, with the old fit deck) is gone; it now
+reads 0.530 there. The settling run ends inside the held window at every corner.
 
-The transistor run corrects more slowly than the settling run, mostly through the
-slow start described above. The cycle-by-cycle comparison of the two, and of the model,
-is the model agreement row, which comes with the model bench.
+Each corner's loop bench takes 19.5 to 20.4 CPU-minutes and 16.3 to 17.3 minutes of
+wall time on this machine, shared with other work. That misses the target of 16 CPU-minutes and
+15 minutes a corner, although the 12-cycle transistor run (600 to 635 CPU-seconds) is
+well under the 40-cycle run's 1601 at tt. The top costs about 8 CPU-seconds a simulated
+nanosecond at its 3 ps step, so the transistor run alone, 80 to 85 ns, is 10 minutes.
+The settling run (160 cycles at a 20 ps step, 300 to 340 CPU-seconds) runs beside it
+and adds CPU but no wall time. Over 40 cycles at tt, its 20 ps step agreed within
+1.7 ps with a 10 ps step and took half the CPU (hand runs of the same deck).
 
 ## The long run at ss_hot
 
-The 150-cycle all-transistor run at ss_hot (`make long-run`, schematic) corrected as
-the 40-cycle run did (0.45 of the starting error at cycle 10), but it settled at a
-static phase offset of about -48.5 ps, still moving by 0.08 ps a cycle at cycle 150.
-By the held-cycle rule (10-cycle mean within 25 ps) that run holds no cycles. The
-settling run at the same corner, which the lock_corners row reads, settles near -22 ps
-and holds 81 cycles. The difference is a DC current on vctrl that the fitted
-oscillator does not have: osc_fit loads vctrl with a capacitor only, while the real
-varactors put their source and drain junctions and the coupled tank swing on vctrl,
-and at 105 °C that leak is large enough to move the offset by about 25 ps. Until the
-fit carries the oscillator's DC vctrl current, the settling run flatters the hot
-corner. This is listed in `signoff/pending`.
+`make long-run` runs 150 cycles on the whole top at ss_hot, detector and logic
+included, and compares them cycle by cycle with `modelbench.phase_step` from the same
+start. It was not run for this state of the top. At about 17 CPU-seconds a simulated
+nanosecond, its 780 ns need about 3.7 hours of one core, and beside the three corner
+runs of the CI bench, which take both of the two simulations allowed at a time, it
+could not have finished in this round. The last long run, on the top before the
+detector and the logic, took 99 CPU-minutes and settled at -48.5 ps, while the
+settling run of that time, whose osc_fit had no DC current on vctrl, settled near
+-22 ps. osc_fit now carries the current measured on the top (264 nA at ss_hot), and
+the settling run at ss_hot ends at -23.5 ps.
