@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.sp)
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists check test signoff lock long-run plots cosim-order logic logic-verilator lint-logic trim-search clean
+.PHONY: all netlists check test signoff lock long-run plots cosim-order logic logic-verilator lint-logic trim-search qdet-bench clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -71,6 +71,12 @@ lint-logic:
 trim-search: netlists
 	@mkdir -p build
 	$(PYTHON) benches/trim_search.py | tee build/trim_search.log
+
+# detector bench at the three corners (about 24 CPU-minutes a run; outside CI)
+qdet-bench: netlists
+	for corner in tt ss_hot ff_cold; do \
+	  signoff sim benches/qdet.toml qdet --corner $$corner --samples 0 --out build/qdet/$$corner || exit 1; \
+	done
 
 # d_cosim bit order of the logic, on a known pattern in ngspice
 cosim-order:

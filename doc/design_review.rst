@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who were given only the
 requirements and the plan. The table keeps each fault they could show, what we
 changed, and the run that covers it now. A second reading of the plan against the
-specification added five cases (R1 to R5), listed after the first eight.
+specification added five cases (R1 to R5), listed after the first eight. The review
+of the first loop (L1 to L6) and of the revised plan (V1 to V5) follow in their own
+tables.
 
 .. list-table::
    :header-rows: 1
@@ -30,9 +32,10 @@ specification added five cases (R1 to R5), listed after the first eight.
      - Blocks cold start
      - Fine count: the divider is stopped through the retimed cnt_en gate and
        its stage outputs are read with the Gray counter (6.25 MHz a count).
-     - Not built yet. The cnt_en gate and stage taps are in tspc_div16 (held
-       open). The search and its logic-bench case come with the logic. Listed
-       in signoff/pending.
+     - logic bench: band_search (target 2.4 to 3 bands either side of code 16,
+       eight start phases) and the cold-start cases at 195, 200 and 205 MHz. The
+       model's cold start (lock_us) at 195, 200 and 205 MHz. The 0.25 MHz sweep
+       of the model's cold start is not built (listed).
    * - 3
      - A lock test of one count in 64 cycles accepts a railed loop 42 MHz off,
        and a dead oscillator hangs the search.
@@ -40,8 +43,9 @@ specification added five cases (R1 to R5), listed after the first eight.
      - Lock needs the wide flag low for 64 cycles and the running count
        difference within +-1; a zero count or a search ending at a bank end
        sets cal_fail.
-     - The pfd's wide flag is built. The lock detector and its cases come with
-       the logic. Listed in signoff/pending.
+     - logic bench: dead_oscillator, bank_short_20mhz, bank_short_60mhz (lock
+       never asserts, cal_fail set), relock (band override while locked); the
+       Icarus reset test with the divider clock stopped (logic_reset).
    * - 4
      - Forty cycles from vmid do not settle; preset at vmid adds up to half a
        band of frequency error.
@@ -57,29 +61,34 @@ specification added five cases (R1 to R5), listed after the first eight.
      - Costs phase margin
      - C2 is 0.92 pF in total at vctrl, the model carries the lag and the loop
        delay, Kvco and Icp*R are held to +-20 % and +-10 %.
-     - pump bench: vctrl_cap_pf and ref_to_pump_ns. model.py carries the lag
-       and delay. The model bench (bw_mhz, pm_deg) is not built yet.
+     - model bench: bw_mhz and pm_deg at every corner from the measured Kvco,
+       Icp, R, C1, total C2, loop delay and the T/2 lag; pump bench:
+       vctrl_cap_pf and ref_to_pump_ns.
    * - 6
      - One pass of q, ib, qb trims against untrimmed neighbours, and a residual
        detector offset settles the spacings at 90 +- 1.5 d.
      - Costs the stretch row
      - 6-bit trims, round-robin tracking until every code has reversed twice,
        chop of paths and capacitors, d within 0.3 deg.
-     - Not built yet (trim loop, qdet). Trim loads are in qdiv at mid code.
-       Listed in signoff/pending.
+     - logic bench: detector_offset, trim_code_limit, stuck_comparator and
+       drift_in_ready; qdiv bench: quad_trimmed_deg after the RTL's search on the
+       measured curves at every corner and over 10 samples. The model's 1000-draw
+       trim run is not built (listed).
    * - 7
      - RC averagers in the detector carry a 3.2 GHz ripple that the comparator
        samples at a fixed phase.
      - Costs margin
      - Integrate over whole logic-clock periods, compare, reset.
-     - Not built yet (qdet). Listed in signoff/pending.
+     - qdet bench: qdet_phase_sensitivity_deg (0.032 deg at tt). The bench runs
+       outside CI, and the detector does not work at ss_hot (listed).
    * - 8
      - A transistor trim search at 6.4 GHz takes hours and times out in CI.
      - Blocks the quadrature rows
      - Split the qdiv bench: short runs with codes stepped, the search on those
        curves, one last transistor run at the final codes.
-     - qdiv bench prints its CPU time. The trim curves and the last run come
-       with qdet and the logic. Listed in signoff/pending.
+     - qdiv bench: curves, the RTL's search through Verilator and the trimmed
+       run, with qdiv_cpu_s at every corner and sample. make trim-search is
+       written and not run yet (listed).
    * - R1
      - Decisions paired with chop low and high disagree anywhere within the
        detector offset, so the pair carries no information there and the trim
@@ -89,7 +98,10 @@ specification added five cases (R1 to R5), listed after the first eight.
      - Run the whole search once with chop low and once with chop high and
        keep the mean of each phase's two codes. Bench and model carry the two
        offsets apart, never their average.
-     - Not built yet (qdet, trim logic). Listed in signoff/pending.
+     - qtrim searches and tracks in a chop-low and a chop-high pass and keeps
+       each code's mean (logic bench). The qdiv bench carries the six chop
+       offsets apart with --detector, outside CI; in CI the offsets are 0
+       (listed).
    * - R2
      - Nothing shows the divider dividing at 6.24 or 6.56 GHz, so a divider
        that fails above 6.5 GHz at ss_hot passes every row and the loop sticks
@@ -97,7 +109,8 @@ specification added five cases (R1 to R5), listed after the first eight.
      - Blocks lock at 205 MHz
      - The qdiv bench runs at 6.24, 6.4 and 6.6 GHz at every corner, fails on a
        wrong divide ratio and prints the worst quadrature and duty.
-     - qdiv bench.
+     - qdiv bench at 6.24, 6.4 and 6.56 GHz at every corner and sample, with the
+       divide-ratio check; the model's cold start at 195, 200 and 205 MHz.
    * - R3
      - Duty cycle read during the first cycles of the self-biased buffers
        averages an unsettled 48 % where the settled value is 46.7 %.
@@ -112,7 +125,10 @@ specification added five cases (R1 to R5), listed after the first eight.
      - Slow trim tracking stays on in ready; vvar compensates drift; a bench
        holds the band found at one temperature extreme and checks vctrl at the
        other.
-     - Not built yet (logic, temperature-drift run). Listed in signoff/pending.
+     - qtrim's tracking in ready (logic bench drift_in_ready); vvar falls with
+       temperature (vco bench drift_mhz); the model's drift run
+       (drift_vctrl_min_v, drift_vctrl_max_v). vctrl still leaves the window
+       (listed).
    * - R5
      - A trim code stuck at 0 or 63 never reverses, so the trim either never
        reaches ready or reports ready with a large error.
@@ -120,4 +136,117 @@ specification added five cases (R1 to R5), listed after the first eight.
      - Bound the tracking rounds; a code at its limit or without two reversals
        freezes the codes and sets a trim-fail status bit. Both cases go into
        the logic bench.
-     - Not built yet (logic). Listed in signoff/pending.
+     - logic bench: trim_code_limit and stuck_comparator set trim_fail within
+       the 24-round bound.
+
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The 40-cycle all-transistor run costs 30 to 40 CPU-minutes a corner, so CI
+       would not fit 120 minutes on 2 cores.
+     - Blocks landing
+     - CI's transistor run is 12 cycles started in lock, run beside the
+       settling run in its own folder; the settling deck drops the probe wave.
+       The 40-cycle run is make lock.
+     - loop bench: fit_cpu_s, transistor_cpu_s, settling_cpu_s and loop_cpu_s
+       at every corner; the CI time in the README. The whole CI is still over
+       180 CPU-minutes (listed).
+   * - L2
+     - The fit deck is not the top, so the top runs 0.1 % slow at the fitted
+       voltage and lock_correction misses at ff_cold (0.837).
+     - Costs lock_correction
+     - The fit runs on the top's own deck and the preset is checked in the
+       quiet cycles against 0.02 %.
+     - loop bench: quiet_error_pct and correction_ratio at every corner.
+   * - L3
+     - osc_fit has no DC current on vctrl and a hand-typed divider delay and
+       capacitance.
+     - Costs model agreement
+     - The fitted oscillator takes the vctrl capacitance, DC current and the
+       ck_i-to-div delay measured at the corner in the same script.
+     - loop bench: agreement_pct at every corner. make long-run is written and
+       not run yet (listed).
+   * - L4
+     - The vco and qdiv benches use stand-ins for their neighbours.
+     - Hides corner failures
+     - The vco bench hangs qdiv with its loads on the tank and takes vbp and
+       vvar from the bias cell; the qdiv bench drives a replica of the
+       oscillator's own tank at the corner.
+     - vco and qdiv benches at every corner and at the crossings
+       (doc/corners.md).
+   * - L5
+     - The loop settles at -20 ps at tt and -48.5 ps at ss_hot.
+     - Costs lock
+     - The div edge reaches the pfd slower than the reference, and the up
+       switch delivers more charge than the down switch. The pfd now has
+       matched input buffers with a loaded reference side
+       (doc/failures/pump-static-offset.md). The vctrl leak is not the cause.
+     - pump bench: static_offset_ps, cp_mismatch_pct and vctrl_leak_ua at
+       every corner; static_offset row.
+   * - L6
+     - README figures came partly from a superseded pump.
+     - Misleads
+     - The README table comes from one whole signoff run of the committed
+       tree.
+     - README, against that run's spec/table.md.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Tracking on chop pairs never moves inside the detector offset, and
+       tracking on single decisions freezes early.
+     - Costs trim_fail or the 2 deg row
+     - Two tracking passes, chop low and chop high, each to two reversals
+       within 24 rounds, and each code's mean.
+     - logic bench: detector_offset, detector_offset_residual (a listed
+       miss), trim_code_limit, stuck_comparator; qdiv bench over 10 samples.
+   * - V2
+     - A 12-cycle run cannot start in lock with the logic live from reset.
+     - Costs lock_correction
+     - Warm start from the code_in pins, pump enabled after four quiet
+       reference cycles.
+     - logic bench warm_start and the reset test with warm high. The CI
+       transistor run uses bench sources for the codes and the enable, since
+       the logic through d_cosim took it past 20 minutes; pll.py whole runs the
+       top with the logic (listed).
+   * - V3
+     - Half a band step, one count and 20 MHz of drift need more than the
+       vctrl window reaches.
+     - Costs lock over temperature
+     - vvar falls with temperature (50 mV at tt from -40 to 105 C).
+     - vco bench: drift_mhz and drift_margin_mhz at every corner; the
+       drift_margin row is missed at every corner (listed).
+   * - V4
+     - A transient per band or trim code pays the start each time.
+     - Costs CI
+     - Band and trim codes step in time within one transient after a single
+       start.
+     - vco_cpu_s and qdiv_cpu_s. The vco bench still takes about 13
+       CPU-minutes a run (listed).
+   * - V5
+     - A 5 % pump match fills the held window.
+     - Costs lock
+     - Static offset within 20 ps from a 2 % match and under 0.4 uA of leak.
+     - pump bench: static_offset_ps, cp_mismatch_pct and vctrl_leak_ua at
+       every corner; the leak reads 0.49 uA at ff_cold (listed).

@@ -50,7 +50,7 @@ The capacitors are 198 fF of cap_cmim. With about 160 uA for 52 ps, 16 or 17 pul
 
 ## Results
 
-All figures come from the schematic netlists through `signoff sim signoff/cooqclk.toml qdet --corner CORNER --samples 0`, in the run folders build/sim/qdet_tt7 and build/sim/qdet_ff7. At ss_hot the detector does not work yet. The selector outputs no longer swing fully, the window never opens and the bench prints no figures (doc/failures/qdet-ss-hot-selectors.md). No mismatch run and no crossing has been made yet (doc/corners/qdet.md).
+All figures come from the schematic netlists through `signoff sim signoff/cooqclk.toml qdet --corner CORNER --samples 0`, in the run folders build/sim/qdet_tt7 and build/sim/qdet_ff7, made while the bench was still in that configuration. A run takes about 24 CPU-minutes, over CI's limit for one run, so the bench now runs outside CI with `make qdet-bench` (configuration benches/qdet.toml). At ss_hot the detector does not work yet. The selector outputs no longer swing fully, the window never opens and the bench prints no figures (doc/failures/qdet-ss-hot-selectors.md). No mismatch run and no crossing has been made yet (doc/corners/qdet.md).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -66,7 +66,7 @@ All figures come from the schematic netlists through `signoff sim signoff/cooqcl
 
 At tt the balance points are +0.103, -0.047 and +0.125 deg for sel 1, 2 and 3, the same with chop low and chop high to within 0.001 deg. So nearly all of the offset is common to both chops and stays in the residual. At ff_cold they are +0.066, +0.057 and +0.074 deg. The capacitor readings at ff_cold are good, but latch_cmp did not decide at all there (doc/failures/qdet-ff-cold-comparator.md), so six of the twelve decisions had the wrong sign. The decision counts above were recounted from the logged comparator outputs, because the deck of these runs compared with a `>` that ngspice read as a redirection. The committed deck uses `gt` and `lt`. The power is dominated by the selectors and buffers toggling at 3.2 GHz, about 4.4 mW against 1.7 mW budgeted for pfd, cp, bias, qdet and latch_cmp together.
 
-The project's own rows hold the residual within 0.3 deg (the quadrature budget's detector residual), no wrong decision at 0.5 deg, a reading that moves by less than 0.1 deg with the logic-clock phase, and a gain of at least 10 mV/deg, so that one trim step (0.25 deg) gives at least 2.5 mV against the comparator's 2.8 mV sigma. The residual row is repeated with three mismatch samples.
+The bench's own limits, which stand in signoff/pending until the bench fits CI, hold the residual within 0.3 deg (the quadrature budget's detector residual), no wrong decision at 0.5 deg, a reading that moves by less than 0.1 deg with the logic-clock phase, and a gain of at least 10 mV/deg, so that one trim step (0.25 deg) gives at least 2.5 mV against the comparator's 2.8 mV sigma. The residual is to be repeated with three mismatch samples.
 
 ## Bench
 

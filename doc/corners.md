@@ -1,0 +1,164 @@
+# Corners and crossings
+
+Every row that needs no layout runs at tt, ss_hot and ff_cold in CI. Before the corners count as closed, each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: ss at -40 °C and 1.14 V, ff at 105 °C and 1.14 V, and tt transistors with wcs and with bcs passives. This page keeps every figure of those runs, block by block. All figures are from the schematic netlists.
+
+`signoff sim --at` moves the supply, the temperature and deck parameters but not the kit's resistor and capacitor corners, so the two passive crossings are hand runs with the kit's corner libraries in the header. That is listed as a tool item in signoff/pending.
+
+## vco bench at the corners and crossings
+
+The vco bench (benches/vco.sp) hangs the oscillator on the coil with its real
+neighbours: qdiv at mid trim codes with a 200 fF spine on each phase and a tspc_div2 on
+every phase, the wire loads of spice/wires.sp, and vbp and vvar from the bias cell, whose
+icp feeds a copy of the pump's reference input. vctrl is driven through the filter's
+series resistor. After one start the band code is stepped in Gray order in six passes
+(vctrl at 0.3 V, vmid and vdd - 0.3 V for each half of the bank), then the bands nearest
+6.24, 6.4 and 6.56 GHz are swept up and down across vmid for the local gain. Two more
+starts, at -40 and 105 C, give the drift of the band nearest 6.4 GHz at vmid. Every figure
+below is from the schematic netlists.
+
+### Corners
+
+Runs: `signoff sim signoff/cooqclk.toml vco --corner CORNER --out build/sim/vco_CORNER`.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| f_low_ghz | at most 6.24 | 5.984 | 5.973 | 5.965 |
+| f_high_ghz | at least 6.56 | 6.921 | 7.034 | 6.771 |
+| overlap_mhz | at least 1 | 36.2 | 29.5 | 37.7 |
+| kvco_mhz_per_v at vmid | 150 +- 20 % (own check) | 135.6 | 147.2 | 136.7 |
+| kvco_min_mhz_per_v, kvco_max_mhz_per_v | printed | 109.1, 159.3 | 120.6, 166.1 | 88.1, 140.7 |
+| drift_mhz, -40 to 105 C | printed | -13.85 | -19.81 | -4.44 |
+| least reach from vmid (MHz) | printed | 24.5 | 27.4 | 22.3 |
+| widest band step at vmid (MHz) | printed | 40.3 | 47.0 | 33.9 |
+| drift_margin_mhz | at least 0 | **-15.77** | **-22.22** | **-5.33** |
+| settle_mhz | printed | 4.0 | 3.8 | 3.8 |
+| tail_vds_v | at least 0.15 (plan) | 0.199 | 0.177 | 0.209 |
+| vco_power_mw | printed | 3.27 | 2.43 | 4.28 |
+| vco_cpu_s | 180 (target) | **794** | **754** | **783** |
+
+The lock band is 16 at tt, 17 at ss_hot and 12 at ff_cold. settle_mhz is the largest
+difference between the two halves of a map step's four-period window, so the map carries
+a few MHz of settling and crossing-time error. The gain is the mean of the up and down
+sweeps, which differ by up to 30 % where a bank is still settling.
+
+### Crossings
+
+Runs: `signoff sim ... --samples 0 --out build/cross/NAME` with the settings below. The
+sign-off tool's `--at` moves only vdd, temperature and parameters, not the kit's resistor
+and capacitor corners, so the two passive crossings are hand runs of the signoff tt deck
+with `res_wcs`/`cap_wcs` or `res_bcs`/`cap_bcs` in its library lines
+(build/cross/vco_tt_wcs and vco_tt_bcs).
+
+| Crossing | f_low_ghz | f_high_ghz | overlap_mhz | kvco at vmid | drift_mhz | drift_margin_mhz | tail_vds_v | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.14 V (`--corner ss_hot --at temp=-40`) | 5.988 | 7.060 | 34.5 | 156.8 | -19.74 | **-21.44** | **0.140** | 727 |
+| ff, 105 C, 1.14 V (`--corner ff_cold --at temp=105 --at vdd=1.14`) | 6.011 | 6.835 | 35.5 | 156.5 | -18.36 | **-19.16** | 0.212 | 677 |
+| tt, passives wcs (hand run) | 5.869 | 6.870 | 31.4 | 153.6 | -15.48 | **-21.81** | 0.214 | 692 |
+| tt, passives bcs (hand run) | 6.107 | 6.977 | 41.5 | 137.2 | -11.99 | **-9.17** | 0.180 | 728 |
+
+The bank covers 6.24 to 6.56 GHz with overlap, and the gain at vmid stays within
+150 MHz/V +- 20 %, at every crossing. At ss and -40 C the tail keeps only 0.140 V, under
+the 0.15 V that the plan asks for at ss_hot. drift_margin_mhz is missed everywhere.
+
+### Bias cell outputs
+
+vvar now comes from an rsil resistor over an rhigh resistor in place of the rppd string.
+The other outputs were checked with an operating point of the bias cell alone, loaded
+with the pump's reference input and the oscillator tail, before and after the change.
+
+| Corner | icp (uA) | vbp (V) | vbn (V) | vmid (V) | vvar before (V) | vvar after (V) |
+|---|---|---|---|---|---|---|
+| tt, 25 C | 101.56 / 101.55 | 0.5599 / 0.5599 | 0.4431 / 0.4431 | 0.5973 / 0.5973 | 1.1207 | 1.1208 |
+| tt, -40 C | 102.45 / 102.44 | 0.5513 / 0.5513 | 0.4606 / 0.4606 | 0.5975 / 0.5974 | 1.1217 | 1.1407 |
+| tt, 105 C | 100.08 / 100.06 | 0.5852 / 0.5852 | 0.4209 / 0.4209 | 0.5977 / 0.5976 | 1.1199 | 1.0906 |
+| ss_hot | 85.93 / 85.91 | 0.5017 / 0.5018 | 0.4528 / 0.4528 | 0.5670 / 0.5669 | 1.0621 | 1.0413 |
+| ff_cold | 120.14 / 120.13 | 0.6355 / 0.6355 | 0.4271 / 0.4271 | 0.6287 / 0.6287 | 1.1799 | 1.1934 |
+
+icp moves by at most 0.02 %, and vbp, vbn and vmid by at most 0.11 mV.
+
+### Fault
+
+The planted bank-bit swap (tests/faults/vco_band_bits_swapped.patch) applied to a copy of
+the tree gives overlap_mhz = -192.7 at tt (limit at least 1), so osc_overlap fails as it
+should (767 CPU s; run before the gain sweeps got their end holds, which leaves the map
+and the overlap unchanged).
+
+## qdiv at the crossings
+
+The qdiv bench was run once at each crossing with `--samples 0`, schematic netlists and
+every detector offset at 0. signoff's `--at` sets temperature and supply but not the
+passive corners (`--at res=wcs` becomes `.param res=wcs`, which ngspice rejects), so the
+two passive crossings use `python3 benches/qdiv.py --passives wcs|bcs`, which writes its
+own header with the kit's res, cap and hbt corner libraries at tt.
+
+| Crossing | quad_untrimmed_deg | codes q, ib, qb | quad_trimmed_deg | duty_min_pct to duty_max_pct | duty_error_pct | qdiv_power_mw | tank cm, amplitude | Run | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.14 V, wcs passives | no figure: no settled window at 6.4 GHz within 12 ns | | | | | | 0.538 V, 0.448 V | `signoff sim signoff/cooqclk.toml qdiv --corner ss_hot --at temp=-40 --samples 0 --out build/cross/qdiv_ss_cold` | failed after the curves run |
+| the same, code 32 held for 20 ns by hand | 0.084 | 32, 32, 32 | 0.074 | 53.23 to 57.73 | 7.73 (misses 3) | 9.67 | 0.538 V, 0.448 V | build/cross/qdiv_ss_cold_long | 173 s |
+| ff, 105 C, 1.14 V, bcs passives | 0.070 | 32, 31, 32 | 0.391 | 51.35 to 51.39 | 1.39 | 14.31 | 0.514 V, 0.464 V | `signoff sim signoff/cooqclk.toml qdiv --corner ff_cold --at temp=105 --at vdd=1.14 --samples 0 --out build/cross/qdiv_ff_hot` | 149 s |
+| tt, wcs passives | 0.086 | 32, 31, 32 | 0.491 | 50.83 to 51.04 | 1.04 | 15.36 | 0.534 V, 0.476 V | `python3 benches/qdiv.py --passives wcs` (build/cross/qdiv_tt_wcs) | 151 s |
+| tt, bcs passives | 0.103 | 32, 31, 32 | 0.456 | 51.12 to 51.27 | 1.27 | 15.12 | 0.552 V, 0.515 V | `python3 benches/qdiv.py --passives bcs` (build/cross/qdiv_tt_bcs) | 150 s |
+
+Every run divided by exactly 2 and the search finished with done and without fail.
+
+The slow and cold crossing misses the duty cycle: 53.2 % at 6.24 GHz, 55.1 % at 6.4 GHz
+and 57.7 % at 6.56 GHz on every phase, because the last buffer stages no longer swing
+rail to rail there (doc/failures/qdiv-duty-ss-cold.md). It also settles slowly, 7.5 ns
+after start at 6.4 GHz and 0.40 deg of drift within a code step of the curves, so the
+bench's 12 ns of code 32 give no settled window. The trim loses most of its range there
+as well: code 0 and code 63 move q by -3.5 and +1.3 deg against code 32 (0.076 deg a
+code), where tt gives -8.1 and +7.0 deg. The trim steps are 0.260 deg a code at tt with
+wcs passives, 0.219 with bcs passives and 0.200 at ff and 105 C.
+
+## Pump bench at the crossings
+
+The pump bench (benches/pump.sp) ran once at each crossing, outside CI, on the schematics. The two passive crossings are hand runs of the bench's tt deck with the kit's corner libraries swapped, because `signoff sim --at` moves only vdd, temperature and parameters.
+
+| Crossing | Lock voltage, band | static_offset_ps (signed) | cp_mismatch_pct (signed) | vctrl_leak_ua (signed) | spur_dbc | vctrl_cap_pf | ref_to_pump_ns | Run | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 °C, 1.14 V, wcs passives | 0.622 V, band 18 | -2.9 | -0.59 | +0.45 | -55.1 | 1.44 | 0.772 | build/cross/pump_ss_cold, `signoff sim --corner ss_hot --at temp=-40` | 178 s |
+| ff, 105 °C, 1.14 V, bcs passives | 0.587 V, band 15 | -4.3 | +0.13 | +0.13 | -66.4 | 1.31 | 0.505 | build/cross/pump_ff_hot, `signoff sim --corner ff_cold --at temp=105 --at vdd=1.14` | 185 s |
+| tt, wcs passives | 0.627 V, band 13 | -5.5 | -0.15 | +0.10 | -66.7 | 1.43 | 0.570 | build/cross/tt_wcs, hand run | 231 s |
+| tt, bcs passives | 0.657 V, band 20 | -6.9 | -0.36 | +0.19 | -64.5 | 1.30 | 0.566 | build/cross/tt_bcs, hand run | 291 s |
+
+Offsets are div minus ref at the pfd pins, and a positive leak flows into vctrl.
+
+The static offset stays within 7 ps, the up/down match within 0.6 % and the spur at or below -55 dBc at every crossing. The leak reads 0.45 uA at ss and -40 °C, over the 0.4 uA target. The lock run reads it 16 to 21 ns after the tank starts, while the varactor gates are still settling, so it is larger than the settled current (0.005 uA after 60 ns in a long hand run at ss_hot). At ss and -40 °C the bench reads a Kvco of 320 MHz/V from its two tank runs on band 18, about twice the other corners. We have not checked it against the vco bench, and it only enters the spur figure.
+
+The pump current follows the bias, which scales it with the filter resistor's corner (4.00 to 4.03 times the bias current in every run). Over the vctrl window it reads 346 to 351 uA at ss and -40 °C, 417 to 430 uA at ff and 105 °C, 367 to 373 uA with wcs passives and 443 to 452 uA with bcs passives, against 401 to 409 uA at tt, 337 to 345 uA at ss_hot and 478 to 484 uA at ff_cold. Only the tt runs (typical and wcs passives) and the ff, 105 °C crossing stay within 10 % of 400 uA.
+
+## Model bench at the crossings
+
+Each crossing ran the model bench once, outside CI, on the schematics. The ss and ff
+crossings ran through `signoff sim signoff/cooqclk.toml model --corner CORNER --at ...
+--samples 0 --out build/cross/NAME`. `--at` moves only vdd, temp and parameters, not the
+kit's res and cap sections, so the two tt crossings ran `python3 -m cooqclk.modelbench`
+by hand with a header that loads mos_tt, dio_tt and res, cap and hbt at wcs or bcs
+(vdd 1.2 V, 25 °C).
+
+| Crossing | bw_mhz | pm_deg | lock_us | drift_vctrl_min_v, max_v | model_cpu_s | Run |
+|---|---|---|---|---|---|---|
+| ss, 1.14 V, −40 °C | not measured | not measured | not measured | not measured | | `--corner ss_hot --at temp=-40` |
+| ff, 1.14 V, 105 °C | 3.374 | 55.23 | 7.132 | 0.404, 1.038 | 342 | `--corner ff_cold --at temp=105 --at vdd=1.14` |
+| tt, wcs passives | 3.365 | 55.49 | 7.132 | 0.440, 1.002 | 334 | hand header, res/cap/hbt wcs |
+| tt, bcs passives | 3.151 | 55.96 | 6.954 | 0.451, 1.004 | 377 | hand header, res/cap/hbt bcs |
+
+At ss, 1.14 V and −40 °C the bench stops in its divider run: tspc_div16 on ck_i toggles
+s0 twice and s1 once and then stands still, so div never rises within 18 ns, and the
+bench has no divider delay to give the loop. The divider there is not the model's, and
+the crossing is reported to the divider's owner. Bandwidth, phase margin and cold start
+are met at the other crossings, with the margin as thin as at the corners. vctrl leaves
+the pump's window in the drift runs at every crossing that ran, as at the corners.
+
+## qdet crossings
+
+None of the four crossings has been run yet. The qdet bench takes about 20 CPU-minutes a run, and the time went to the ss_hot failure (doc/failures/qdet-ss-hot-selectors.md). The detector already fails at ss_hot, so the crossing with ss at -40 C and the one with ff at 105 C and 1.14 V are expected to show the same selector failure until that is mended.
+
+| Crossing | Command | Figures | Run | CPU |
+|---|---|---|---|---|
+| ss, -40 C, 1.14 V | `signoff sim signoff/cooqclk.toml qdet --corner ss_hot --at temp=-40 --samples 0 --out build/cross/qdet_ss_cold` | not run | | |
+| ff, 105 C, 1.14 V | `signoff sim signoff/cooqclk.toml qdet --corner ff_cold --at temp=105 --at vdd=1.14 --samples 0 --out build/cross/qdet_ff_hot` | not run | | |
+| tt, wcs passives | hand deck: the tt run.sp with `res_wcs` and `cap_wcs` | not run | | |
+| tt, bcs passives | hand deck: the tt run.sp with `res_bcs` and `cap_bcs` | not run | | |
+
+`signoff sim --at` sets vdd, temp or a deck parameter, but not the kit's res and cap corners. The two passive crossings therefore need a hand deck, made by replacing the `cornerRES.lib res_typ` and `cornerCAP.lib cap_typ` lines of the tt run.sp.
