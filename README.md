@@ -5,78 +5,130 @@ interface, on IHP SG13G2 with sg13_lv devices at 1.2 V ±5 % over −40 to 105 �
 integer-N charge-pump PLL multiplies a 195 to 205 MHz reference by 32 into a 6.4 GHz
 LC oscillator. A dynamic MCML divide-by-2 hung directly on the tank gives the four
 phases (ck_i, ck_q, ck_ib, ck_qb) at 3.2 GHz for 6.4 Gb/s lanes, and a trimmed
-quadrature loop keeps them 90° apart.
+quadrature loop keeps them 90° apart. Logic at half the reference rate starts the
+loop, picks the oscillator band, watches lock and trims the quadrature.
 
 ```
  ref ──► pfd ──up/dn──► cp ──► lpf ──vctrl──► vco ◄── coil (pi model, Q 10)
-          ▲              ▲ icp, vmid          │ band0..4, vvar
-          │            bias ─ vbn ────────────┼──► qdiv: ÷2 latches ─► 4 phase buffers ─► ck_i ck_q ck_ib ck_qb
-          │                                   │          trim loads on q, ib, qb            (200 fF spine each)
-        div ◄── tspc_div16 ◄── ck_i (cnt_en gate; dummy loads on ck_q, ck_ib, ck_qb)
+  │       ▲              ▲ icp, vmid          │ band0..4, vvar
+  │       │            bias ─ vbn ────────────┼──► qdiv: ÷2 latches ─► 4 phase buffers ─► ck_i ck_q ck_ib ck_qb
+  │       │                                   │          trim loads on q, ib, qb            (200 fF spine each)
+  │     div ◄── tspc_div16 ◄── ck_i (cnt_en gate; dummy loads on ck_q, ck_ib, ck_qb)
+  │                 └── s0..s3 ──► ctrl           qdet + latch_cmp ◄── four phases ──► cmp
+  └── tspc_div2 ──► lclk ──► ctrl (SystemVerilog): sequencer, band search, lock detect, registers, trim
 ```
 
-The leaf cells (vco, qdiv, tspc_div2, pfd, cp, lpf, bias) are xschem schematics in
-`xschem/`, netlisted into `build/` by `make`. The coil model, the feedback divider,
-the wire loads and the analog top are hand-written SPICE in `spice/`. Benches are
-ngspice decks in `benches/`, and the closed-loop bench is `cooqclk/loopbench.py`.
-The measurement code (`cooqclk/measure.py`) and the phase-domain loop model
-(`cooqclk/model.py`) are Python with pytest cases in `tests/`.
+The leaf cells (vco, qdiv, tspc_div2, pfd, cp, lpf, bias, qdet, latch_cmp) are xschem
+schematics in `xschem/`, netlisted into `build/` by `make`; qdet and latch_cmp are
+written by `xschem/detector_cells.py`. The coil model, the feedback divider, the wire
+loads and the analog top are hand-written SPICE in `spice/`. The control logic is
+SystemVerilog in `rtl/`. Benches are ngspice decks and scripts in `benches/`, with their
+measurements in `cooqclk/`: `benches/pll.py` is the model and loop bench,
+`benches/qdiv.py` the split divider and trim bench, `benches/logic.py` the logic bench.
+The model is an ngspice deck with Verilog-A parts (`model/`, compiled by OpenVAF at run
+time) and the logic through d_cosim with Verilator (`cooqclk/modelbench.py`).
 
 ## Results
 
-All figures come from ngspice on the schematics (no layout is drawn yet), through
-`signoff sim` or `signoff run` on this tree, one corner a run. Corners: tt (1.2 V,
-25 °C), ss_hot (ss, 1.14 V, 105 °C, passives wcs) and ff_cold (ff, 1.26 V, −40 °C,
-passives bcs). The loop figures come from the whole `signoff run` of the day's last
-design state, except ss_hot, which comes from `signoff sim ... loop --corner ss_hot`
-after the operating-point fix in `doc/failures/loop-operating-point.md`.
+Figures below come from `signoff sim` runs of the merged tree, one bench and one corner
+a run, on the schematics (no layout is drawn yet): the loop and model benches from
+`build/chk/`, the other benches from the runs named in their documents. The CI run of
+this tree repeats every row; its wall and CPU time are given below.
 
 | Row (limit) | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|
-| Lowest band frequency (≤ 6.24 GHz) | 5.961 | 5.915 | 5.998 | vco, schematic |
-| Highest band frequency (≥ 6.56 GHz) | 6.893 | 6.962 | 6.816 | vco, schematic |
-| Least band overlap (≥ 1 MHz) | 44.1 | 36.1 | 51.5 | vco, schematic |
-| Kvco at vmid (150 MHz/V ± 20 %) | 151.0 | 157.6 | 152.6 | vco, schematic |
-| Duty cycle, untrimmed (47 to 53 %) | 50.81 to 51.09 | 50.24 to 50.40 | 51.05 to 51.24 | qdiv at 6.24, 6.4, 6.6 GHz, schematic |
-| Duty cycle, 10 mismatch samples at tt | 49.89 to 51.84 | | | qdiv, schematic |
-| Quadrature error, untrimmed (printed) | 0.02° | 0.02° | 0.03° | qdiv, schematic |
-| Quadrature error, untrimmed, 10 samples | 1.13 to 6.03° | | | qdiv, schematic |
-| Quadrature error after trim (≤ 2°) | not built | | | needs qdet and the trim search |
-| Reference spur (≤ −40 dBc) | −57.4 | −62.2 | −59.5 | pump, schematic |
-| Reference spur, 5 samples at tt | −61.7 to −59.2 | | | pump, schematic |
-| Held cycles at the end of the settling run (≥ 10) | 98 | 81 | 106 | loop settling run, transistor pump with fitted oscillator |
-| Count errors (0) | 0 | 0 | 0 | loop transistor run |
-| Correction ratio at cycle 10 (≤ 0.8) | 0.626 | 0.421 | **0.837** | loop transistor run |
-| Phase order errors (0) | 0 | 0 | 0 | loop transistor run |
-| Power in lock, 200 fF loads (≤ 36 mW) | 21.1 | 16.3 | 25.3 | loop transistor run |
-| Bandwidth, phase margin, cold start, jitter, model agreement | not built | | | model and noise benches |
+| Lowest band frequency (≤ 6.24 GHz) | 5.984 | 5.973 | 5.965 | vco, schematic |
+| Highest band frequency (≥ 6.56 GHz) | 6.921 | 7.034 | 6.771 | vco, schematic |
+| Least band overlap (≥ 1 MHz) | 36.2 | 29.5 | 37.7 | vco, schematic |
+| Drift margin (≥ 0 MHz, own row) | **−15.8** | **−22.2** | **−5.3** | vco, schematic |
+| Quadrature error after trim (≤ 2°), detector offsets 0 | 0.475 | 0.172 | 0.319 | qdiv and qtrim, schematic and RTL |
+| The same, 10 samples at tt | 0.098 to 0.377 | | | qdiv and qtrim |
+| Quadrature error untrimmed (printed) | 0.098 | 0.103 | 0.100 | qdiv, schematic |
+| The same, 10 samples | 1.30 to 7.04 | | | qdiv, schematic |
+| Duty cycle untrimmed (47 to 53 %) | 50.98 to 51.17 | 50.20 to 50.34 | 51.13 to 51.25 | qdiv at 6.24, 6.4, 6.56 GHz |
+| The same, 10 samples | 50.34 to 51.89 | | | qdiv |
+| Reference spur (≤ −40 dBc) | −65.8 | −60.6 | −68.8 | pump, schematic |
+| The same, 5 samples | −67.9 to −64.9 | | | pump |
+| Static phase offset (≤ 20 ps, own row) | 7.5 | 4.7 | 4.3 | pump, schematic |
+| Bandwidth (2 to 5 MHz) | 3.215 | 3.296 | 3.384 | model from block runs |
+| Phase margin (≥ 55°) | 56.39 | 55.35 | 55.51 | model from block runs |
+| Cold start to ready (≤ 20 µs), worst of 195, 200, 205 MHz | 7.13 | 7.13 | 6.95 | model with the RTL |
+| Held cycles at the end of the settling run (≥ 10) | 133 | 134 | 132 | loop, transistor pump with fitted oscillator |
+| Count errors (0), phase order errors (0) | 0, 0 | 0, 0 | 0, 0 | loop, transistors |
+| Correction ratio at cycle 10 (≤ 0.8) | 0.710 | 0.638 | 0.686 | loop, transistors |
+| Power in lock, 200 fF loads (≤ 36 mW) | 21.2 | 16.3 | 25.4 | loop, transistors (core, detector loads as capacitors) |
+| Model agreement (≤ 20 %) | **39.5** | **23.7** | **41.7** | loop against the model |
+| Logic bench failures (0), cases (≥ 5), reset unknowns (0) | **1**, 22, 0 | | | logic, RTL |
+| Jitter, flow rows | not built | | | |
 
-The vco figures are from the vco bench at each corner. The spur figures and the loop
-figures at tt and ff_cold were made while the cp's switch drive was last changed, so
-some of them ran on the cp before that change (see `doc/loop.md`); the CI run repeats
-every row on the committed netlists. Rows that are not met or not built yet stand in `signoff/pending`, which CI
-prints, each with its reason and best figure.
+Bold figures miss their limit and stand in `signoff/pending` with the reason, together
+with every part not built yet. The quadrature rows are met with the detector's offsets
+taken as 0: with the offsets that the present qdet shows under mismatch, the first three
+samples miss (see `signoff/pending`).
 
-Plots: `doc/plots/lock.png` (typical lock transient and the four phases) and
-`doc/plots/tuning.png` (oscillator bands at tt).
+## Control logic
+
+`ctrl` runs on lclk, the reference divided by 2. After reset it waits for the bias,
+presets vctrl to vmid, searches the band on the fine count of the feedback divider,
+then enables the pump, qualifies lock and trims the quadrature in a chop-low and a
+chop-high pass. With warm high at reset release it takes the stored band and trims
+from its `*_in` pins and goes straight to tracking. `doc/logic.md` explains each step.
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk | in | 1 | logic clock lclk (reference / 2) |
+| rst_n | in | 1 | asynchronous reset, active low |
+| warm | in | 1 | warm start from the *_in pins, sampled at the first clock after reset |
+| div | in | 1 | divider output, clock of the Gray counter |
+| stage | in | 4 | {s3, s2, s1, s0} of tspc_div16 |
+| wide | in | 1 | pfd wide flag |
+| cmp | in | 1 | latch_cmp output |
+| band_in | in | 5 | stored band for a warm start |
+| trq_in, trib_in, trqb_in | in | 6 each | stored trims for a warm start |
+| addr, wdata, we | in | 3, 8, 1 | register address, write data and write strobe |
+| rdata | out | 8 | register read data |
+| pd, en, preset | out | 1 each | bias power-down, pump enable, vctrl tied to vmid |
+| cnt_en | out | 1 | divider count enable |
+| band | out | 5 | band code |
+| trq, trib, trqb | out | 6 each | trim codes |
+| sel, chop | out | 2, 1 | detector select and chop |
+| ready, cal_fail, trim_fail | out | 1 each | locked and settled, band search failed, trim failed |
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0 | control | read, write | 0 band override, 1 trim override, 2 restart (write only) |
+| 1 | band | read, write | 4:0 band under the band override (reset 16) |
+| 2, 3, 4 | trq, trib, trqb | read, write | 5:0 trims under the trim override (reset 32) |
+| 5 | status | read | 0 ready, 1 locked, 2 cal_fail, 3 trim_fail, 4 trim done, 7:5 state |
+| 6, 7 | count | read | the last window's fine count, bits 7:0 and 11:8 |
 
 ## Building and checking
 
 ```
-make            # netlists of every leaf cell into build/
-make check      # pytest, then signoff run on every configuration in signoff/
-make lock       # the typical closed loop, and doc/plots/lock.png
+make              # netlists of every leaf cell into build/
+make check        # pytest, then signoff run on every configuration in signoff/
+make lock         # the 40-cycle transistor loop at tt and doc/plots/lock.png (outside CI)
+make long-run     # 150 all-transistor cycles at ss_hot against the model (outside CI)
+make trim-search  # the whole quadrature trim on transistors at tt (outside CI)
+make qdet-bench   # the detector bench at the three corners (outside CI)
+make logic        # the logic bench alone; lint-logic for lint and synthesis
 ```
 
 `make check` is the project's test command, and `.ci/run` installs what it needs and
 calls it. It needs the sign-off tool `signoff` on the PATH, together with ngspice,
-xschem and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run`
-is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending` with its reason and best
-figure, and CI prints that list.
+xschem, Verilator, Icarus Verilog, OpenVAF, Yosys and the IHP SG13G2 PDK under
+`$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending` with its reason and best figure, and CI prints that list.
 
 ## Documents
 
-- `doc/design_review.rst` keeps the faults found in the plan and the run that covers each.
-- `doc/failures/` has a short note for each design failure met so far, with its cause and fix.
-- `doc/plots/lock.png` shows the typical lock transient and the four phases.
+- `doc/design_review.rst` keeps the faults found in the plan and in the reviews of the
+  first loop and the revised plan, with the run that covers each.
+- `doc/loop.md`, `doc/model.md`, `doc/qdiv.md`, `doc/qdet.md` and `doc/logic.md`
+  describe the benches, the model and the logic with their figures.
+- `doc/corners.md` keeps the runs at the crossings.
+- `doc/failures/` has a short note for each design failure met so far, with its cause
+  and fix.
+- `doc/plots/tuning.png` shows the oscillator bands at the three corners, and
+  `doc/plots/lock.png` a lock transient of the earlier top (`make lock` redraws it).
