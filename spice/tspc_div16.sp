@@ -21,14 +21,27 @@ XM10 q held vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88
 XM11 q held vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 .ends tspc_en_sampler
 
+* Clock input squarer, ahead of the enable sampler and the gate
+* ck_i is a slow, almost sinusoidal edge at ss and -40 C, and the gate cell's NAND,
+* with its one weak pull-up, then sees it as high for most of the cycle. A first
+* inverter of P/N about 2 switches near mid swing instead. Its 5 um of gate width
+* match the clock pins it replaces (sampler 2.0 um, gate cell 3.1 um).
+.subckt tspc_clock_squarer vdd vss clk ck
+XS1 ck_n clk vdd vdd sg13_lv_pmos w=3.4u l=0.13u ng=2 ad=0.578p as=0.986p pd=3.74u ps=6.98u
+XS2 ck_n clk vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+XS3 ck ck_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.408p as=0.696p pd=2.74u ps=5.18u
+XS4 ck ck_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+.ends tspc_clock_squarer
+
 .subckt tspc_div16 vdd vss clk cnt_en div s0 s1 s2 s3
 
 * retimed clock gate
 * cnt_en is asynchronous to clk. The sampler hands the gate latch a level that
 * has had most of a cycle to settle, and the latch is only open while clk is
 * low, so gclk never carries a runt.
-xsync vdd vss clk cnt_en en_sync tspc_en_sampler
-xgate gclk_0 clk en_sync vdd vss sg13g2_lgcp_1
+xsquare vdd vss clk ck tspc_clock_squarer
+xsync vdd vss ck cnt_en en_sync tspc_en_sampler
+xgate gclk_0 ck en_sync vdd vss sg13g2_lgcp_1
 
 * skewed clock buffer
 * The gate cell rises slowly into the first stage and leaves a short high
@@ -53,6 +66,7 @@ xdiv div s3 vdd vss sg13g2_buf_2
 * Same clock pin load as tspc_div16, one on each of ck_q, ck_ib and ck_qb.
 * The gate stays open, so its output switches like the real one.
 .subckt tspc_dummy vdd vss clk
-xsync vdd vss clk vdd en_sync tspc_en_sampler
-xgate gclk clk en_sync vdd vss sg13g2_lgcp_1
+xsquare vdd vss clk ck tspc_clock_squarer
+xsync vdd vss ck vdd en_sync tspc_en_sampler
+xgate gclk ck en_sync vdd vss sg13g2_lgcp_1
 .ends tspc_dummy
