@@ -23,16 +23,16 @@ XM11 q held vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28
 
 * Clock input squarer, ahead of the enable sampler and the gate
 * ck_i is a slow, almost sinusoidal edge at ss and -40 C, and the gate cell's NAND,
-* with its one weak pull-up, then sees it as high for most of the cycle. The first
-* inverter is P/N 3 so that it still switches near mid swing there. Its 5 um of gate
-* width match the clock pins it replaces (sampler 2.0 um, gate cell 3.1 um).
+* with its one weak pull-up, then sees it as high for most of the cycle. A first
+* inverter of P/N 2.1 switches nearer mid swing instead. Its 5 um of gate width
+* match the clock pins it replaces (sampler 2.0 um, gate cell 3.1 um).
 .subckt tspc_clock_squarer vdd vss clk ck
-* P/N 3, threshold near mid swing at ss -40 C, short of cutting the high phase at ss_hot
-XS1 ck_n clk vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 ad=0.612p as=1.044p pd=3.94u ps=7.38u
-XS2 ck_n clk vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* P/N 2.1, more starves the gated high phase at ss_hot
+XS1 ck_n clk vdd vdd sg13_lv_pmos w=3.4u l=0.13u ng=2 ad=0.578p as=0.986p pd=3.74u ps=6.98u
+XS2 ck_n clk vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 * small, drives only the sampler and the gate cell
-XS3 ck ck_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XS4 ck ck_n vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XS3 ck ck_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.408p as=0.696p pd=2.74u ps=5.18u
+XS4 ck ck_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 .ends tspc_clock_squarer
 
 .subckt tspc_div16 vdd vss clk cnt_en div s0 s1 s2 s3
