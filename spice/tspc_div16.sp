@@ -27,7 +27,7 @@ XM11 q held vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28
 * inverter of P/N 2.1 switches nearer mid swing instead. Its 5 um of gate width
 * match the clock pins it replaces (sampler 2.0 um, gate cell 3.1 um).
 .subckt tspc_clock_squarer vdd vss clk ck
-* P/N 2.1, more starves the gated high phase at ss_hot
+* P/N 2.1, a higher ratio cuts the gated high phase at ss_hot
 XS1 ck_n clk vdd vdd sg13_lv_pmos w=3.4u l=0.13u ng=2 ad=0.578p as=0.986p pd=3.74u ps=6.98u
 XS2 ck_n clk vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 * small, drives only the sampler and the gate cell
