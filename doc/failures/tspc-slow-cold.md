@@ -8,7 +8,7 @@
 
 We also tried higher ratios. At P/N 4 the divider counted at ss -40 °C and 3.3 GHz, but the gated high phase at ss_hot fell to 110 to 140 ps and the first stage lost two counts after a restart, which is the fault of tspc-restart-missed-edge.md again. P/N 3 kept ss_hot but miscounted at ss -40 °C and 3.3 GHz. The skewed buffer wants a long high phase at ss_hot and a long low phase at ss -40 °C, and with the present first stage no ratio gives both at 3.3 GHz.
 
-**Still open.** At ss -40 °C and 3.3 GHz the gate still passes no clock. The crossing's lock range ends at 3.28 GHz (6.56 GHz at the oscillator), and 3.12 and 3.2 GHz count correctly, so the margin is small. The ck_i-to-div delay in this testbench is 1.63 ns at ss_hot, above the 1.3 ns we aim for. Most of it is the ripple through the four stages, and the squarer adds roughly 0.1 ns (before and after not compared at ss_hot).
+**Still open.** At ss -40 °C and 3.3 GHz the gate still passes no clock. The crossing's lock range ends at 3.28 GHz (6.56 GHz at the oscillator), and 3.12 and 3.2 GHz count correctly, so the margin is small. The ck_i-to-div delay in this testbench is 1.63 ns at ss_hot, above the 1.3 ns we aim for. Most of it is the ripple through the four stages. The squarer adds 70 ps there (1.56 ns before), and its four copies raise the power of the divider and dummies from 456 to 855 µW at ss_hot.
 
 **Run.** Hand testbench from the schematics (not committed): the qdiv cell from a 50 Ω differential tank sine as in benches/qdiv.sp, tspc_div16 on ck_i with tspc_dummy on the other three phases, wires.sp loads, div into an sg13g2_dfrbp_1, kit corner libraries, 22 ns with a 2 ps step, one thread. cnt_en is high to 10 ns, low to 13 ns, high to 18 ns and low again, and the count check compares the fine count (16 × div rises + v at 12.9 ns − v at 21.9 ns) with the gclk rises in that window. Delay runs from the ck_i edge that starts a div rise, and power is the divider plus three dummies from 6 to 22 ns. CPU is ngspice's analysis time.
 
@@ -16,6 +16,7 @@ We also tried higher ratios. At P/N 4 the divider counted at ss -40 °C and 3.3 
 |---|---|---|---|---|---|---|---|---|
 | q_ss_cold0 | before | ss, 1.14 V, -40 °C | 3.2 GHz | 6, then stuck | no div | none | not separated | 110 s |
 | b_ss_cold | before | ss, 1.14 V, -40 °C | 3.3 GHz | 1 | no div | none | 106 µW | 120 s |
+| b_ss_hot | before | ss_hot | 3.3 GHz | 42 | 17 of 17 | 1.56 ns | 456 µW | 131 s |
 | a_ss_cold_low | after | ss, 1.14 V, -40 °C | 3.12 GHz | 36 | 16 of 16 | 1.69 ns | 814 µW | 126 s |
 | q2_ss_cold | after | ss, 1.14 V, -40 °C | 3.2 GHz | 34 | 16 of 16 | 1.69 ns | not separated | 165 s |
 | a_ss_cold | after | ss, 1.14 V, -40 °C | 3.3 GHz | 0 | no div | none | 591 µW | 144 s |
@@ -28,4 +29,4 @@ We also tried higher ratios. At P/N 4 the divider counted at ss -40 °C and 3.3 
 | d_ss_hot | P/N 3 | ss_hot | 3.3 GHz | 41 | 17 of 17 | 1.65 ns | 788 µW | 145 s |
 | d_ss_cold | P/N 3 | ss, 1.14 V, -40 °C | 3.3 GHz | 37 | 9 of 17 | 1.67 ns | 712 µW | 148 s |
 
-The before design was not rerun at tt, ss_hot or ff_cold in this testbench.
+The before design was not rerun at tt or ff_cold in this testbench.
