@@ -108,7 +108,7 @@ schematics, one run a corner (model runs on parameters measured from the schemat
 
 The CPU figures of these three runs leave out the Verilator build of the logic, about
 20 s, which the bench has counted since (342 to 377 s with it at the crossings,
-`doc/corners/model.md`). The whole model mode therefore takes about 380 to 410 s a
+`doc/corners.md`). The whole model mode therefore takes about 380 to 410 s a
 corner, somewhat over the 6 minutes it was sized for. The divider run with tspc_div16
 (80 to 97 s) and the band run (56 to 77 s) are the largest parts.
 

@@ -50,7 +50,7 @@ The capacitors are 198 fF of cap_cmim. With about 160 uA for 52 ps, 16 or 17 pul
 
 ## Results
 
-All figures come from the schematic netlists through `signoff sim signoff/cooqclk.toml qdet --corner CORNER --samples 0`, in the run folders build/sim/qdet_tt7 and build/sim/qdet_ff7, made while the bench was still in that configuration. A run takes about 24 CPU-minutes, over CI's limit for one run, so the bench now runs outside CI with `make qdet-bench` (configuration benches/qdet.toml). At ss_hot the detector does not work yet. The selector outputs no longer swing fully, the window never opens and the bench prints no figures (doc/failures/qdet-ss-hot-selectors.md). No mismatch run and no crossing has been made yet (doc/corners/qdet.md).
+All figures come from the schematic netlists through `signoff sim signoff/cooqclk.toml qdet --corner CORNER --samples 0`, in the run folders build/sim/qdet_tt7 and build/sim/qdet_ff7, made while the bench was still in that configuration. A run takes about 24 CPU-minutes, over CI's limit for one run, so the bench now runs outside CI with `make qdet-bench` (configuration benches/qdet.toml). At ss_hot the detector does not work yet. The selector outputs no longer swing fully, the window never opens and the bench prints no figures (doc/failures/qdet-ss-hot-selectors.md). No mismatch run and no crossing has been made yet (doc/corners.md).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|

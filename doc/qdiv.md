@@ -115,7 +115,7 @@ with every detector offset at 0.
 | qdiv_power_mw | 15.23 | 11.69 | 17.84 |
 | qdiv_cpu_s | 157 | 147 | 154 |
 
-The crossings are in doc/corners/qdiv.md. At ss, -40 C and 1.14 V the duty cycle misses
+The crossings are in doc/corners.md. At ss, -40 C and 1.14 V the duty cycle misses
 (53.2 to 57.7 %).
 
 Every run divided by exactly 2 (ratio within 0.0001) and finished the search with done

@@ -24,4 +24,4 @@ node climbs back through the 21 kOhm pull, and a strong pull-up there would load
 switched-off branch.
 
 **Run.** Hand-run transients of the bench circuit at tt before and after, and
-`signoff sim signoff/cooqclk.toml vco --corner tt` (figures in doc/corners/vco.md).
+`signoff sim signoff/cooqclk.toml vco --corner tt` (figures in doc/corners.md).

@@ -22,7 +22,7 @@ so no element there can give the 150 mV that full cancellation needs at tt.
 The drift_margin row stays unmet. Even with no drift at all, the tt bank leaves
 24.5 - 40.3/2 - 6.25 = -1.9 MHz, because the steps at the bit 2 and bit 3 boundaries
 reach 34 to 40 MHz and the lowest bands have less reach below vmid. The figures at each
-corner are in doc/corners/vco.md.
+corner are in doc/corners.md.
 
 **Run.** Hand-run drift decks with the old and the new bias cell at tt, and the vco bench
 at tt, ss_hot and ff_cold.
