@@ -180,10 +180,10 @@ def qdet():
 
     sheet.section("selection decode, static")
     sheet.cell("xsame", "xnor2_1", {"A": "sel1", "B": "sel0", "Y": "sel_same"}, "bit 1 of sel - 1")
-    sheet.cell("xa0", "xnor2_1", {"A": "sel0", "B": "chop", "Y": "bit_a0"}, "a = sel - 1 + chop, the lead of path n")
+    sheet.cell("xa0", "xnor2_1", {"A": "sel0", "B": "chop", "Y": "bit_a0"}, "a = sel - 1 + chop, the leading phase of path n")
     sheet.cell("xa1", "mux2_1", {"A0": "sel_same", "A1": "sel1", "S": "chop", "X": "bit_a1"})
     sheet.cell("xb1", "mux2_1", {"A0": "sel1", "A1": "sel_same", "S": "chop", "X": "bit_b1"},
-               "b = sel - chop, the lead of path p; bit 0 of b is bit_a0_b")
+               "b = sel - chop, the leading phase of path p; bit 0 of b is bit_a0_b")
     sheet.cell("xa0_b", "inv_1", {"A": "bit_a0", "Y": "bit_a0_b"}, "bit 0 of b")
     sheet.cell("xa1_b", "inv_1", {"A": "bit_a1", "Y": "bit_a1_b"})
     sheet.cell("xb1_b", "inv_1", {"A": "bit_b1", "Y": "bit_b1_b"})
@@ -234,7 +234,7 @@ def qdet():
                 target = last if k == stages else f"{path}{chain}_x{k}"
                 note = ""
                 if first and k == 1:
-                    note = ("lead: seven stages, high while the lead phase is high" if chain == "lead"
+                    note = ("lead: seven stages, high while the leading phase is high" if chain == "lead"
                             else "trail: six stages, low once the trailing phase rises")
                 if first and k == stages:
                     note = "drives one 3 um switch"
@@ -243,7 +243,7 @@ def qdet():
                 else:
                     sheet.inverter(f"{path}{chain}_d{k}", 0.5, 1.0, target, source, note)
                 source = target
-    sheet.text("The lead has one stage more than the trail in both paths, so a pulse lasts a quarter period less "
+    sheet.text("The leading chain has one stage more than the trailing one in both paths, so a pulse lasts a quarter period less "
                "one stage, about 50 ps, and the difference of the two trains is a larger share of their charge. "
                "The chains are as long as the path from C to the window switches, so the window edges stay "
                "between the pulses at every corner.", 0, sheet.y + 200)

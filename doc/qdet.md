@@ -24,9 +24,9 @@ With chop low, out = 1 means B is late (A to B longer than B to C). With chop hi
 
 ## How the detector works
 
-Each integrator is a stack of four NMOS devices from its capacitor to ground: a window switch, a trail switch, a lead switch and a current sink of about 160 uA. The lead switch is on while the lead phase is high and the trail switch is on until the trailing phase rises, so the stack conducts from the lead edge to the trailing edge, a quarter period. With chop low, path n takes A as lead and B as trail and discharges outn, and path p takes B and C and discharges outp. A late B lengthens the first train and shortens the second, so outp ends higher than outn.
+Each integrator is a stack of four NMOS devices from its capacitor to ground: a window switch, a trail switch, a lead switch and a current sink of about 160 uA. The leading switch is on while the leading phase is high and the trail switch is on until the trailing phase rises, so the stack conducts from the leading edge to the trailing edge, a quarter period. With chop low, path n takes A as lead and B as trail and discharges outn, and path p takes B and C and discharges outp. A late B lengthens the first train and shortens the second, so outp ends higher than outn.
 
-Each phase enters through an inverter of 1.5/3 um, the only load on the clock output (about 7 fF of gate), and a 6/12 um buffer. The buffered phases reach the switches through 4:1 selectors and chains of inverters. A selector is four tristate inverters on one node, enabled by one-hot lines. Every position is the same circuit, so the delay does not depend on which phase is selected. The lines come from static decode, each with its own buf_4 or inv_4 and 380 fF, because the selectors kick them at every edge. The lead chain has one stage more than the trail chain, so each pulse is a quarter period less one stage delay, about 52 ps at tt. A narrower pulse makes the difference of the two trains a larger share of their charge, and so raises the gain for the same swing.
+Each phase enters through an inverter of 1.5/3 um, the only load on the clock output (about 7 fF of gate), and a 6/12 um buffer. The buffered phases reach the switches through 4:1 selectors and chains of inverters. A selector is four tristate inverters on one node, enabled by one-hot lines. Every position is the same circuit, so the delay does not depend on which phase is selected. The lines come from static decode, each with its own buf_4 or inv_4 and 380 fF, because the selectors kick them at every edge. The leading chain has one stage more than the trail chain, so each pulse is a quarter period less one stage delay, about 52 ps at tt. A narrower pulse makes the difference of the two trains a larger share of their charge, and so raises the gain for the same swing.
 
 Every phase drives exactly two enabled selector inputs in every selection, one at position sel - 1 and one at sel. Three dummy selectors fill up A and the unused phase. With one input for A, two for B and C and none for the fourth phase, the Miller load of the enabled inputs made B read about 1 degree late in both chops (doc/failures/qdet-phase-loading.md).
 
