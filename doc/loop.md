@@ -145,6 +145,33 @@ The settling run (160 cycles at a 20 ps step, 300 to 340 CPU-seconds) runs besid
 and adds CPU but no wall time. Over 40 cycles at tt, its 20 ps step agreed within
 1.7 ps with a 10 ps step and took half the CPU (hand runs of the same deck).
 
+## After the bank pull-downs and the pfd buffers
+
+The figures above were made before the oscillator's bank pull-downs, the new vvar
+divider and the pfd's input buffers joined the top. The same bench on the merged top
+(`signoff sim signoff/cooqclk.toml loop --corner CORNER --samples 0 --out
+build/chk/loop_CORNER`, schematic) reads:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, lock voltage | 16, 0.6646 V | 17, 0.5650 V | 13, 0.6972 V |
+| vctrl DC current on the top, pump off | 491 nA | 276 nA | 816 nA |
+| quiet_error_pct (within ±0.02) | 0.0123 | -0.0001 | **0.0311** |
+| error at cycle 0, cycle 10 (transistor run) | 104.7, 74.3 ps | | |
+| model at cycle 10 | 37.5 ps | | |
+| correction_ratio (≤ 0.8) | 0.710 | 0.638 | 0.686 |
+| count_errors, phase_order_errors | 0, 0 | 0, 0 | 0, 0 |
+| held_cycles (≥ 10) | 133 | 134 | 132 |
+| power_mw | 21.195 | 16.315 | 25.41 |
+| agreement_pct (≤ 20) | **39.47** | **23.70** | **41.74** |
+| loop_cpu_s | 1242 | 1282 | 1331 |
+
+The transistor run now corrects more slowly than the model and the settling run, and
+model_agreement is missed at every corner (doc/failures/loop-agreement-after-merge.md).
+With the divider's clock squarer added as well, ss_hot read the same within 0.05 %
+(agreement 23.68 %, correction 0.6385, held 134; build/chk/loop_ss_hot in a tree with
+the squarer).
+
 ## The long run at ss_hot
 
 `make long-run` runs 150 cycles on the whole top at ss_hot, detector and logic
