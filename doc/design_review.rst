@@ -249,4 +249,4 @@ Review of the revised plan
      - Costs lock
      - Static offset within 20 ps from a 2 % match and under 0.4 uA of leak.
      - pump bench: static_offset_ps, cp_mismatch_pct and vctrl_leak_ua at
-       every corner; the leak reads 0.49 uA at ff_cold (listed).
+       every corner; the leak reads 0.30 to 0.69 uA at the corners (listed).

@@ -30,10 +30,9 @@ time) and the logic through d_cosim with Verilator (`cooqclk/modelbench.py`).
 
 ## Results
 
-Figures below come from `signoff sim` runs of the merged tree, one bench and one corner
-a run, on the schematics (no layout is drawn yet): the loop and model benches from
-`build/chk/`, the other benches from the runs named in their documents. The CI run of
-this tree repeats every row; its wall and CPU time are given below.
+Figures below come from the whole `signoff run signoff/cooqclk.toml` of commit
+bb07f9e, made by `.ci/run` in a fresh clone (build/signoff/cooqclk/spec), on the
+schematics (no layout is drawn yet), one corner a run.
 
 | Row (limit) | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|
@@ -41,25 +40,33 @@ this tree repeats every row; its wall and CPU time are given below.
 | Highest band frequency (≥ 6.56 GHz) | 6.921 | 7.034 | 6.771 | vco, schematic |
 | Least band overlap (≥ 1 MHz) | 36.2 | 29.5 | 37.7 | vco, schematic |
 | Drift margin (≥ 0 MHz, own row) | **−15.8** | **−22.2** | **−5.3** | vco, schematic |
-| Quadrature error after trim (≤ 2°), detector offsets 0 | 0.475 | 0.172 | 0.319 | qdiv and qtrim, schematic and RTL |
-| The same, 10 samples at tt | 0.098 to 0.377 | | | qdiv and qtrim |
-| Quadrature error untrimmed (printed) | 0.098 | 0.103 | 0.100 | qdiv, schematic |
-| The same, 10 samples | 1.30 to 7.04 | | | qdiv, schematic |
-| Duty cycle untrimmed (47 to 53 %) | 50.98 to 51.17 | 50.20 to 50.34 | 51.13 to 51.25 | qdiv at 6.24, 6.4, 6.56 GHz |
-| The same, 10 samples | 50.34 to 51.89 | | | qdiv |
-| Reference spur (≤ −40 dBc) | −65.8 | −60.6 | −68.8 | pump, schematic |
-| The same, 5 samples | −67.9 to −64.9 | | | pump |
-| Static phase offset (≤ 20 ps, own row) | 7.5 | 4.7 | 4.3 | pump, schematic |
+| Quadrature error after trim (≤ 2°), detector offsets 0 | 0.478 | 0.171 | 0.320 | qdiv and qtrim, schematic and RTL |
+| The same, 10 samples at tt | 0.095 to 0.372 | | | qdiv and qtrim |
+| Quadrature error untrimmed (printed) | 0.111 | 0.102 | 0.101 | qdiv, schematic |
+| The same, 10 samples | 1.27 to 7.04 | | | qdiv, schematic |
+| Duty cycle untrimmed (47 to 53 %) | 50.96 to 51.15 | 50.16 to 50.30 | 51.11 to 51.23 | qdiv at 6.24, 6.4, 6.56 GHz |
+| The same, 10 samples | 50.32 to 51.86 | | | qdiv |
+| Reference spur (≤ −40 dBc) | −65.5 | −60.7 | −68.5 | pump, schematic |
+| The same, 5 samples | −67.5 to −64.6 | | | pump |
+| Static phase offset (≤ 20 ps, own row) | 12.0 | 4.0 | 6.7 | pump, schematic |
 | Bandwidth (2 to 5 MHz) | 3.215 | 3.296 | 3.384 | model from block runs |
-| Phase margin (≥ 55°) | 56.39 | 55.35 | 55.51 | model from block runs |
+| Phase margin (≥ 55°) | 56.34 | 55.27 | 55.47 | model from block runs |
 | Cold start to ready (≤ 20 µs), worst of 195, 200, 205 MHz | 7.13 | 7.13 | 6.95 | model with the RTL |
 | Held cycles at the end of the settling run (≥ 10) | 133 | 134 | 132 | loop, transistor pump with fitted oscillator |
 | Count errors (0), phase order errors (0) | 0, 0 | 0, 0 | 0, 0 | loop, transistors |
-| Correction ratio at cycle 10 (≤ 0.8) | 0.710 | 0.638 | 0.686 | loop, transistors |
-| Power in lock, 200 fF loads (≤ 36 mW) | 21.2 | 16.3 | 25.4 | loop, transistors (core, detector loads as capacitors) |
-| Model agreement (≤ 20 %) | **39.5** | **23.7** | **41.7** | loop against the model |
+| Correction ratio at cycle 10 (≤ 0.8) | 0.720 | 0.639 | 0.689 | loop, transistors |
+| Power in lock, 200 fF loads (≤ 36 mW) | 21.7 | 16.7 | 25.9 | loop, transistors (core, detector loads as capacitors) |
+| Model agreement (≤ 20 %) | **40.5** | **23.7** | **41.8** | loop against the model |
 | Logic bench failures (0), cases (≥ 5), reset unknowns (0) | **1**, 22, 0 | | | logic, RTL |
 | Jitter, flow rows | not built | | | |
+
+That run ended SIGNOFF OPEN: 25 of 33 spec items passed, every failure is on the
+pending list, and the three planted faults were caught. `.ci/run` in a fresh clone
+(empty HOME, CI=true) took 57.6 minutes of wall time on 8 cores and 250.6 CPU-minutes
+(user and system time of the whole run), of which the spec check took 31.5 minutes
+and the faults 25.1. That is over CI's budget of 180 CPU-minutes (listed in
+`signoff/pending` as ci_cpu): the vco bench takes about 12 CPU-minutes a run and runs
+six times with its fault, and the loop bench about 21 a corner.
 
 Bold figures miss their limit and stand in `signoff/pending` with the reason, together
 with every part not built yet. The quadrature rows are met with the detector's offsets
