@@ -527,7 +527,7 @@ module logic_tb;
         end_case();
     endtask
 
-    // calibration that cannot succeed: cal_fail, no lock, no hang
+    // calibration that cannot succeed: cal_fail, no lock, no hang, cleared by a restart
     task automatic case_cal_fail(input string name, input int how);
         bit   reached;
         real  target;
@@ -551,6 +551,21 @@ module logic_tb;
         check(!ready, "ready asserted");
         check(cal_fail && !en && !cnt_en && dut.state == 3'(HALT),
               "not halted with the pump off and the divider stopped");
+
+        // fault removed, then a restart through the control register
+        bank_shift_hz = 0.0;
+        osc_dead = 1'b0;
+        write_register(3'd0, 8'h04);
+        released_at = $realtime;
+        repeat (2) @(posedge clk);
+        #1000;
+        check(!cal_fail && dut.state == 3'(PRESET), "cal_fail still set or not in PRESET after the restart");
+        wait_ready(20.0, reached);
+        check(reached, "ready not asserted within 20 us of the restart");
+        if (reached) begin
+            note($sformatf("cleared by the restart, ready %.2f us later", since_release_us()));
+            check_settled("after the restart:");
+        end
         end_case();
     endtask
 
@@ -590,8 +605,8 @@ module logic_tb;
         check(reached, "ready not asserted within 20 us");
         if (reached) begin
             check_settled("at ready:");
-            note($sformatf("ready after %.2f us, quadrature error %.2f deg", since_release_us(),
-                 quad_error_deg()));
+            note($sformatf("ready after %.2f us, quadrature error %.2f deg, codes %0d %0d %0d",
+                 since_release_us(), quad_error_deg(), trq, trib, trqb));
         end
         end_case();
     endtask

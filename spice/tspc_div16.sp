@@ -22,14 +22,17 @@ XM11 q held vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28
 .ends tspc_en_sampler
 
 * Clock input squarer, ahead of the enable sampler and the gate
-* ck_i is a slow, almost sinusoidal edge at ss and -40 C, and the gate cell's NAND,
-* with its one weak pull-up, then sees it as high for most of the cycle. A first
-* inverter of P/N 2.1 switches nearer mid swing instead. Its 5 um of gate width
-* match the clock pins it replaces (sampler 2.0 um, gate cell 3.1 um).
+* ck_i is a slow, almost sinusoidal wave at ss and -40 C whose middle sits well above
+* vdd/2. We couple it in through a capacitor and bias the first inverter at its own
+* switching point through a large resistor, so the squared clock stays near half duty
+* whatever the swing and the common mode of ck_i.
 .subckt tspc_clock_squarer vdd vss clk ck
-* P/N 2.1, a higher ratio cuts the gated high phase at ss_hot
-XS1 ck_n clk vdd vdd sg13_lv_pmos w=3.4u l=0.13u ng=2 ad=0.578p as=0.986p pd=3.74u ps=6.98u
-XS2 ck_n clk vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+* about 50 fF, six times the first inverter's gate
+XC clk ck_in cap_cmim w=5.8e-6 l=5.8e-6 m=1
+* about 100 kOhm of rhigh, so the bias costs little of the clock's current
+XR ck_in ck_n vss rhigh w=0.5e-6 l=34e-6 m=1 b=0
+XS1 ck_n ck_in vdd vdd sg13_lv_pmos w=3.4u l=0.13u ng=2 ad=0.578p as=0.986p pd=3.74u ps=6.98u
+XS2 ck_n ck_in vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 * small, drives only the sampler and the gate cell
 XS3 ck ck_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.408p as=0.696p pd=2.74u ps=5.18u
 XS4 ck ck_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u

@@ -1,0 +1,85 @@
+import pytest
+
+from cooqclk import divider
+from cooqclk.measure import MeasureError
+
+
+# stage word
+
+def test_stage_word_takes_s0_as_the_lowest_bit():
+    assert divider.stage_word([1.2, 0.0, 0.0, 0.0], 1.2) == 1
+    assert divider.stage_word([0.0, 0.0, 0.0, 1.2], 1.2) == 8
+    assert divider.stage_word([1.14, 0.02, 1.1, 0.0], 1.14) == 5
+
+
+def test_stage_word_refuses_a_level_between_the_rails():
+    with pytest.raises(MeasureError):
+        divider.stage_word([1.2, 0.6, 0.0, 0.0], 1.2)
+
+
+def test_stage_word_needs_four_levels():
+    with pytest.raises(MeasureError):
+        divider.stage_word([1.2, 0.0, 0.0], 1.2)
+    with pytest.raises(MeasureError):
+        divider.stage_word([1.2, 0.0, "high", 0.0], 1.2)
+
+
+# fine count
+
+def test_fine_count_without_a_div_edge():
+    assert divider.fine_count(0, 12, 5) == 7
+
+
+def test_fine_count_keeps_the_sign_of_the_stage_difference():
+    # 1 -> 0 -> 15 -> 14 is three edges, one of them the div rise
+    assert divider.fine_count(1, 1, 14) == 3
+    assert divider.fine_count(2, 3, 14) == 21
+
+
+def test_fine_count_with_the_words_swapped_differs():
+    assert divider.fine_count(1, 14, 1) == 29
+
+
+@pytest.mark.parametrize("rises, before, after", [(1, 16, 0), (1, 3, -1), (-1, 3, 2), (1.5, 3, 2),
+                                                  (1, 2.5, 0)])
+def test_fine_count_refuses_garbled_input(rises, before, after):
+    with pytest.raises(MeasureError):
+        divider.fine_count(rises, before, after)
+
+
+# edges in a window
+
+def test_edges_between_counts_the_open_start_and_closed_end():
+    assert divider.edges_between([1.0, 2.0, 3.0, 4.0], 1.0, 3.0) == 2
+
+
+def test_edges_between_refuses_an_empty_window():
+    with pytest.raises(MeasureError):
+        divider.edges_between([1.0, 2.0], 3.0, 3.0)
+
+
+# ripple delay
+
+CK = [0.0, 1.0, 2.0, 3.0]
+GCLK = [0.1, 1.1, 2.1, 3.1]
+STAGES = [[0.2, 2.2], [0.35], [0.5], [0.7]]
+
+
+def test_ripple_delay_adds_the_stage_delays():
+    assert divider.ripple_delay(CK, GCLK, STAGES, [0.8]) == pytest.approx(0.8)
+
+
+def test_ripple_delay_doubles_with_every_stage_delay_doubled():
+    stages = [[0.4, 2.4], [0.7], [1.0], [1.4]]
+    gclk = [0.2, 1.2, 2.2, 3.2]
+    assert divider.ripple_delay(CK, gclk, stages, [1.6]) == pytest.approx(1.6)
+
+
+def test_ripple_delay_fails_without_div():
+    with pytest.raises(MeasureError):
+        divider.ripple_delay(CK, GCLK, STAGES, [])
+
+
+def test_ripple_delay_needs_four_stages():
+    with pytest.raises(MeasureError):
+        divider.ripple_delay(CK, GCLK, STAGES[:3], [0.8])
