@@ -165,13 +165,18 @@ None of the four crossings has been run yet. The qdet bench takes about 20 CPU-m
 
 ## tspc_div16 at the crossings
 
-Each crossing ran the hand testbench of doc/failures/tspc-slow-cold.md once, outside CI, on the schematics with the kit's corner libraries (res and cap typical). The design is the one with the clock squarer. The tt crossings with wcs or bcs passives were not run, because tspc_div16 has no kit resistor or capacitor and its ck_i comes from a tank sine in this testbench.
+Each crossing ran the divider check bench (`python3 benches/tspc.py CROSSING GHZ --out build/tspc/v1_CROSSING_GHZ`, described in doc/failures/tspc-slow-cold.md) once, outside CI, on the schematics with the kit's corner libraries. The ss and ff crossings carry the passives of their corner (wcs with ss, bcs with ff). The design is the one with the self-biased clock squarer, which puts a cap_cmim and an rhigh into tspc_div16 and its dummies, so the tt crossings with wcs and bcs passives were run as well.
 
-| Crossing | Phase clock | Count check | ck_i to div | Power | Run | CPU |
-|---|---|---|---|---|---|---|
-| ss, 1.14 V, -40 °C | 3.12 GHz | 16 of 16 | 1.69 ns | 814 µW | a_ss_cold_low | 126 s |
-| ss, 1.14 V, -40 °C | 3.2 GHz | 16 of 16 | 1.69 ns | not separated | q2_ss_cold | 165 s |
-| ss, 1.14 V, -40 °C | 3.3 GHz | gate passes no clock | none | 591 µW | a_ss_cold | 144 s |
-| ff, 1.14 V, 105 °C | 3.3 GHz | 16 of 16 | 1.03 ns | 915 µW | a_ff_hot | 127 s |
+| Crossing | Phase clock | Count check | ck duty | ck_i to div | Power | ck_i load | Run | CPU |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.14 V, -40 °C | 3.12 GHz | 16 of 16 | 55.4 % | 1.728 ns | 838 µW | 9.47 fF | v1_ss_cold_3.12 | 103 s |
+| ss, 1.14 V, -40 °C | 3.2 GHz | 16 of 16 | 57.0 % | 1.732 ns | 847 µW | 8.85 fF | v1_ss_cold_3.2 | 129 s |
+| ss, 1.14 V, -40 °C | 3.3 GHz | 17 of 17 | not probed | 1.587 ns | 830 µW | 9.00 fF | v1_ss_cold_3.3 | 129 s |
+| ss, 1.14 V, -40 °C | 3.4 GHz | 18 of 18 | 55.4 % | 1.500 ns | 745 µW | 8.19 fF | v1_ss_cold_3.4 | 118 s |
+| ss, 1.14 V, -40 °C | 3.5 GHz | **8 of 17** | 36.8 % | 1.526 ns | 535 µW | 7.49 fF | v1_ss_cold_3.5 | 126 s |
+| ff, 1.14 V, 105 °C | 3.3 GHz | 16 of 16 | 50.7 % | 0.999 ns | 965 µW | 9.68 fF | v1_ff_hot_3.3 | 117 s |
+| ff, 1.14 V, 105 °C | 3.4 GHz | 17 of 17 | 50.7 % | 0.999 ns | 994 µW | 10.01 fF | v1_ff_hot_3.4 | 124 s |
+| tt, wcs passives | 3.4 GHz | 17 of 17 | 50.2 % | 1.142 ns | 1050 µW | 9.82 fF | v1_tt_wcs_3.4 | 152 s |
+| tt, bcs passives | 3.4 GHz | 17 of 17 | 50.7 % | 1.141 ns | 1054 µW | 9.60 fF | v1_tt_bcs_3.4 | 118 s |
 
-At ss and -40 °C the divider counts over the crossing's lock range (3.12 to 3.28 GHz), but it fails just above it at 3.3 GHz.
+The divider counts at 3.4 GHz at every crossing, and from 3.12 to 3.4 GHz at ss and -40 °C, so it covers the lock range up to 3.28 GHz with a margin. At ss and -40 °C it miscounts at 3.5 GHz, where ck_i from qdiv swings only from 0.46 to 1.01 V.

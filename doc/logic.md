@@ -194,13 +194,13 @@ within half a band step and one count of the target, every spacing within 0.6° 
 | lock_195, lock_200, lock_205 | cold start, then 5 µs in lock | ready at 6.72, 6.92, 6.75 µs, bands 20, 16, 11, 0.26° |
 | band_search | targets 3 and 2.4 bands either side of band 16, eight start phases each | 32 of 32 on a good band |
 | warm_start | stored band and trims, vctrl at the lock voltage | pump on after two quiet cycles, no search, ready at 3.90 µs |
-| dead_oscillator | no oscillation | cal_fail at 1.23 µs, halted, never ready |
-| bank_short_20mhz | band 0 at the top of vctrl 20 MHz short of the target | cal_fail at 3.03 µs on band 0 |
-| bank_short_60mhz | band 31 at the bottom of vctrl 60 MHz above the target | cal_fail at 2.67 µs on band 31 |
+| dead_oscillator | no oscillation, then the oscillator back and a restart | cal_fail at 1.23 µs, halted, never ready, cleared by the restart, ready 6.43 µs later |
+| bank_short_20mhz | band 0 at the top of vctrl 20 MHz short of the target, then the bank back and a restart | cal_fail at 3.03 µs on band 0, cleared by the restart, ready 6.43 µs later |
+| bank_short_60mhz | band 31 at the bottom of vctrl 60 MHz above the target, then the bank back and a restart | cal_fail at 2.67 µs on band 31, cleared by the restart, ready 6.43 µs later |
 | trim_code_at_limit | q error of -9.5°, beyond the trim range | trim_fail at 7.38 µs with q at 63, codes frozen, never ready |
 | stuck_comparator | cmp stuck low | trim_fail at 7.38 µs, codes frozen, never ready |
-| detector_offset | offsets of +0.5° and -0.5° (two steps) | ready at 7.88 µs, 0.14° |
-| detector_offset_residual | offsets of +0.6° and -0.4° (two steps and a common 0.1°) | **miss**: ready at 7.75 µs, 0.72° against 0.6° |
+| detector_offset | offsets of +0.5° and -0.5° (two steps) | ready at 7.88 µs, 0.14°, codes 21, 39, 17 |
+| detector_offset_residual | offsets of +0.6° and -0.4° (two steps and a common 0.1°) | **miss**: ready at 7.75 µs, 0.72° against 0.6°, codes 24, 43, 20 |
 | relock | band override three bands up while locked, then a restart | loss after 0.23 µs, no lock on the overridden band, relock 6.43 µs after the restart |
 | registers | read back in READY, trim override, release | last count 1023, status and overrides as written, trim back after release |
 | drift_in_ready | q +0.6° and qb -0.5° while ready | 0.70° right after the drift, 0.22° after two background pass pairs (584 µs), ready held |
@@ -211,18 +211,16 @@ divider clock is stopped. It counts every output bit of ctrl that is X or Z, and
 rdata at all eight addresses, once in reset and once 20 cycles after release, with
 warm low and with warm high. reset_unknown is the sum of the four counts.
 
-detector_offset_residual is a known miss and stays in the bench. The mean of the two
-tracking passes cancels only the part of the detector offset that changes sign with
-chop, and a common residual r moves the spacings by up to 3r plus the code steps (see
-`doc/failures/trim-common-residual.md`). Its failed check counts into failures, so
-logic_bench fails on this tree.
+The three cal_fail cases go on once the logic has halted. The testbench removes the fault, writes a restart to the control register, and checks that cal_fail is low and the sequencer in PRESET two cycles later, then waits for ready with the usual settled checks.
+
+detector_offset_residual is a known miss and stays in the bench. The mean of the two tracking passes cancels only the part of the detector offset that changes sign with chop, so a common residual r moves the spacings by up to 3r. The rest of the miss comes from where the tracking passes stop. Each pass ends in a dither in which all three codes step together, a direction that the detector hardly sees, and in this case both passes stop more than a code above their balance points (see `doc/failures/trim-common-residual.md`, which also records two attempts on the reversal rule and the code mean). Its failed check counts into failures, so logic_bench fails on this tree.
 
 Results of `signoff sim signoff/cooqclk.toml logic --corner tt` (RTL simulation in
 Icarus, no corner):
 
 | Tree | failures | cases | reset_unknown | logic_cpu_s |
 |---|---|---|---|---|
-| this tree | 1 (detector_offset_residual) | 22 | 0 | 27.8 |
+| this tree | 1 (detector_offset_residual) | 22 | 0 | 20.5 |
 | with `tests/faults/logic_cal_fail_reset.patch` | 2 | 22 | 8 | 28.0 |
 
 The deliberate fault leaves cal_fail out of the sequencer's asynchronous reset, a slip

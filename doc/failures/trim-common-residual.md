@@ -16,10 +16,10 @@ Neither change is kept. We also ran the Python copy on 4000 parts with mismatch 
 
 One order is worth a note for the pass limit rather than for this case. Deciding ib twice a round (q, ib, qb, ib) left 5 parts unfinished in place of 81, with 16 above 0.6°, at about 11 % more decisions.
 
-**Run.** `signoff sim signoff/cooqclk.toml logic --out build/sim/logic` (Icarus RTL simulation, behavioural quadrature plant), on this tree and on copies of it with the change of each attempt.
+**Run.** `signoff sim signoff/cooqclk.toml logic --out build/sim/logic` (Icarus RTL simulation, behavioural quadrature plant), on this tree and on copies of it with the change of each attempt. The testbench prints the codes at ready.
 
 | Attempt | Change | detector_offset_residual | detector_offset | failures | CPU |
 |---|---|---|---|---|---|
-| 1 | none | 0.72°, ready at 7.75 µs | 0.14°, 7.88 µs | 1 | 27.8 s |
-| 2 | reversal counted only on consecutive reversals | 0.72°, ready at 7.75 µs | 0.14°, 7.99 µs | 1 | 17.8 s |
-| 3 | mean of the last four values of each pass | 0.72°, ready at 7.75 µs | 0.14°, 7.88 µs | 1 | 25.5 s |
+| 1 | none | 0.72°, ready at 7.75 µs, codes 24, 43, 20 | 0.14°, 7.88 µs, codes 21, 39, 17 | 1 | 20.5 s |
+| 2 | reversal counted only on consecutive reversals | 0.72°, ready at 7.75 µs, codes 24, 43, 20 | 0.14°, 7.99 µs, codes 21, 39, 17 | 1 | 21.6 s |
+| 3 | mean of the last four values of each pass | 0.72°, ready at 7.75 µs, codes 24, 43, 20 | 0.14°, 7.88 µs, codes 21, 39, 17 | 1 | 18.6 s |
