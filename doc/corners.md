@@ -180,3 +180,5 @@ Each crossing ran the divider check bench (`python3 benches/tspc.py CROSSING GHZ
 | tt, bcs passives | 3.4 GHz | 17 of 17 | 50.7 % | 1.141 ns | 1054 µW | 9.60 fF | v1_tt_bcs_3.4 | 118 s |
 
 The divider counts at 3.4 GHz at every crossing, and from 3.12 to 3.4 GHz at ss and -40 °C, so it covers the lock range up to 3.28 GHz with a margin. At ss and -40 °C it miscounts at 3.5 GHz, where ck_i from qdiv swings only from 0.46 to 1.01 V.
+
+The model bench, which stopped in its divider run at this crossing before, now runs through (`signoff sim signoff/cooqclk.toml model --corner ss_hot --at temp=-40 --samples 0 --out build/cross/model_ss_cold`, 394 CPU-s). It reads a ck_i-to-div delay of 1.666 ns, bw_mhz 3.374, lock_us 7.91 and pm_deg 54.43, under its limit of 55°, with lock band 17 at 0.550 V and a drift run from 0.424 to 0.977 V.

@@ -221,7 +221,7 @@ Icarus, no corner):
 | Tree | failures | cases | reset_unknown | logic_cpu_s |
 |---|---|---|---|---|
 | this tree | 1 (detector_offset_residual) | 22 | 0 | 20.5 |
-| with `tests/faults/logic_cal_fail_reset.patch` | 2 | 22 | 8 | 28.0 |
+| with `tests/faults/logic_cal_fail_reset.patch` | 2 | 22 | 8 | 22.3 |
 
 The deliberate fault leaves cal_fail out of the sequencer's asynchronous reset, a slip
 that the reset test catches. cal_fail and status bit 2 are unknown in reset and after
