@@ -35,6 +35,8 @@ The before design was not rerun at tt or ff_cold in this testbench.
 
 The divider now counts at 3.4 GHz at every corner and crossing we ran, with ss -40 °C and 1.14 V the slowest. There ck is high for 55 % of the cycle at 3.4 GHz, against 59 % at 3.2 GHz before. At 3.5 GHz and ss -40 °C it miscounts (8 of 17). There ck_i itself only swings from 0.46 to 1.01 V, and ck falls to 37 % duty. Against attempt 1 at 3.3 GHz, the divider and its three dummies take 2.9 to 5.4 % more power, and the charge that the divider's clock pin draws from ck_i grows by at most 2.5 %. The ck_i-to-div delay moves by 5 to 28 ps.
 
+The benches that carry the divider or its dummies were rerun once at tt with `signoff sim ... --corner tt --samples 0`. The model bench (build/sim/model_tt, 354 CPU-s) reads tdiv_ns 0.911 against 0.905 in CI's run of attempt 1, with pm_deg 56.33, bw_mhz 3.215 and lock_us 7.13 as before. The qdiv bench (build/sim/qdiv_tt, 154 CPU-s), whose decks start without an operating point, reads quad_trimmed_deg 0.478, quad_untrimmed_deg 0.110 and duty 50.96 to 51.15 %, as before. The loop bench was not rerun.
+
 **Run of attempt 2.** `python3 benches/tspc.py CORNER GHZ --out build/tspc/v1_CORNER_GHZ` (committed) rebuilds the testbench of attempt 1 from the schematics: qdiv at trim code 32 driven from a 50 Ω sine a side with the tank's common mode and amplitude at the corner (from the qdiv bench and its crossing runs), a 200 fF spine and the wires.sp load on each phase, tspc_div16 on ck_i and tspc_dummy on the other three phases, div into an sg13g2_dfrbp_1, 22 ns with a 2 ps step, one thread. cnt_en is high to 10 ns, low to 13 ns, high to 18 ns and low again. The count check compares the fine count (16 × div rises + v at 12.9 ns − v at 21.9 ns) with the gclk rises in that window. Delay is taken stage by stage from ck_i through gclk and s0 to s3 to div, power is the divider plus the three dummies from 6 to 22 ns, and the ck_i load is the charge into the divider's clock pin per cycle over ck_i's swing, from 6 to 10 ns. The corners carry their passives (ss with wcs, ff with bcs). The attempt 1 rows (base) are the same script on a copy of the tree with the earlier spice/tspc_div16.sp. CPU is ngspice's, user and system.
 
 | Run | Design | Corner | Phase clock | Count check | ck duty | ck_i to div | Power | ck_i load | CPU |
