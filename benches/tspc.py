@@ -126,23 +126,17 @@ def figures(wave, corner, clock_hz):
         result["delay_ns"] = float("nan")
         print(f"# no delay: {error}")
 
-    keep = (t >= POWER[0]) & (t <= POWER[1])
-    current = -np.trapezoid(wave["i(v_div)"][keep], t[keep]) / (POWER[1] - POWER[0])
-    result["power_uw"] = 1e6 * vdd * current
-
-    # ck_i load: charge into the divider's clock pin while the clock runs, a cycle
-    keep = (t >= RUNNING[0]) & (t <= RUNNING[1])
-    charge = np.trapezoid(np.clip(wave["i(v_pin)"][keep], 0, None), t[keep])
-    cycles = (RUNNING[1] - RUNNING[0]) * clock_hz
-    swing = np.ptp(wave["v(ck_i)"][keep])
-    result["ck_load_ff"] = 1e15 * charge / cycles / swing
+    result["power_uw"] = 1e6 * divider.supply_power(t, wave["i(v_div)"], vdd, *POWER)
+    result["ck_load_ff"] = 1e15 * divider.pin_capacitance(t, wave["i(v_pin)"], wave["v(ck_i)"],
+                                                          *RUNNING, clock_hz)
     for node, name in (("xdiv.ck", "ck_duty_pct"), ("xdiv.gclk", "gclk_duty_pct")):
         try:
             result[name] = measure.duty_cycle(t, wave[f"v({node})"], mid, *RUNNING)
         except measure.MeasureError:
             result[name] = float("nan")
-    result["ck_i_low_v"] = float(np.min(wave["v(ck_i)"][keep]))
-    result["ck_i_high_v"] = float(np.max(wave["v(ck_i)"][keep]))
+    running = (t >= RUNNING[0]) & (t <= RUNNING[1])
+    result["ck_i_low_v"] = float(np.min(wave["v(ck_i)"][running]))
+    result["ck_i_high_v"] = float(np.max(wave["v(ck_i)"][running]))
     return result
 
 

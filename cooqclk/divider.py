@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from cooqclk.measure import MeasureError, _edges, _scalar, chain_delay
+from cooqclk.measure import MeasureError, _edges, _scalar, _waveform, chain_delay
 
 
 def stage_word(levels, vdd):
@@ -56,3 +56,40 @@ def ripple_delay(ck_rises, gclk_rises, stage_rises, div_rises):
     chain += [_edges(edges, f"s{k} rises") for k, edges in enumerate(stage_rises)]
     chain.append(_edges(div_rises, "div rises"))
     return chain_delay(chain)
+
+
+def supply_power(t, current, vdd, t0, t1):
+    """Mean power drawn from a supply over [t0, t1], from the current of its source.
+
+    ngspice gives a source's current flowing into its positive node, so a supply that
+    delivers power shows a negative current.
+    """
+    t, current = _waveform(t, current)
+    vdd = _scalar(vdd, "vdd")
+    keep = _window(t, t0, t1)
+    return -vdd * float(np.trapezoid(current[keep], t[keep])) / float(t[keep][-1] - t[keep][0])
+
+
+def pin_capacitance(t, current, voltage, t0, t1, clock_hz):
+    """Charge drawn into a clock pin a cycle over the clock's swing, over [t0, t1]."""
+    t, current = _waveform(t, current)
+    _, voltage = _waveform(t, voltage)
+    clock_hz = _scalar(clock_hz, "clock_hz")
+    if not clock_hz > 0:
+        raise MeasureError(f"clock_hz must be positive, got {clock_hz}")
+    keep = _window(t, t0, t1)
+    swing = float(np.ptp(voltage[keep]))
+    if swing <= 0:
+        raise MeasureError("the clock does not move in the window")
+    charge = float(np.trapezoid(np.clip(current[keep], 0, None), t[keep]))
+    cycles = float(t[keep][-1] - t[keep][0]) * clock_hz
+    return charge / cycles / swing
+
+
+def _window(t, t0, t1):
+    t0 = _scalar(t0, "t0")
+    t1 = _scalar(t1, "t1")
+    keep = (t >= t0) & (t <= t1)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"fewer than two samples in [{t0:.4g}, {t1:.4g}]")
+    return keep

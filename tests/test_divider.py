@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from cooqclk import divider
@@ -83,3 +84,43 @@ def test_ripple_delay_fails_without_div():
 def test_ripple_delay_needs_four_stages():
     with pytest.raises(MeasureError):
         divider.ripple_delay(CK, GCLK, STAGES[:3], [0.8])
+
+
+# supply power and clock pin load
+
+def clock_pin(capacitance, clock_hz=3.2e9, vdd=1.2, cycles=20, points=400):
+    """A sine clock on a pure capacitance, and the current it draws."""
+    t = np.linspace(0.0, cycles / clock_hz, cycles * points + 1)
+    voltage = vdd / 2 * (1 - np.cos(2 * np.pi * clock_hz * t))
+    current = capacitance * vdd / 2 * 2 * np.pi * clock_hz * np.sin(2 * np.pi * clock_hz * t)
+    return t, current, voltage
+
+
+def test_pin_capacitance_of_a_known_capacitor():
+    t, current, voltage = clock_pin(10e-15)
+    assert divider.pin_capacitance(t, current, voltage, 0.0, t[-1], 3.2e9) == pytest.approx(
+        10e-15, rel=0.01)
+
+
+def test_pin_capacitance_follows_the_clock_given():
+    t, current, voltage = clock_pin(10e-15)
+    assert divider.pin_capacitance(t, current, voltage, 0.0, t[-1], 6.4e9) == pytest.approx(
+        5e-15, rel=0.01)
+
+
+def test_pin_capacitance_refuses_a_still_clock():
+    t, current, voltage = clock_pin(10e-15)
+    with pytest.raises(MeasureError):
+        divider.pin_capacitance(t, current, 0 * voltage + 0.6, 0.0, t[-1], 3.2e9)
+
+
+def test_supply_power_takes_the_source_current_as_negative_when_delivering():
+    t = np.linspace(0.0, 10e-9, 101)
+    assert divider.supply_power(t, -1e-3 * np.ones_like(t), 1.2, 2e-9, 8e-9) == pytest.approx(1.2e-3)
+    assert divider.supply_power(t, 1e-3 * np.ones_like(t), 1.2, 2e-9, 8e-9) == pytest.approx(-1.2e-3)
+
+
+def test_supply_power_refuses_a_window_without_samples():
+    t = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        divider.supply_power(t, np.ones_like(t), 1.2, 20e-9, 30e-9)
