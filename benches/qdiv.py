@@ -103,10 +103,10 @@ class Runner:
 
 # deck pieces
 
-def divider(trims):
+def divider(trims, vbn="vbn"):
     # The kit draws each device's mismatch from the seed in instance order, so the divider
     # comes first in every deck to be the same sample in all of them.
-    return f"xqdiv vdd 0 clkp clkn vbn {trims} ck_i ck_q ck_ib ck_qb qdiv\n"
+    return f"xqdiv vdd 0 clkp clkn {vbn} {trims} ck_i ck_q ck_ib ck_qb qdiv\n"
 
 
 def trim_pins():
@@ -130,25 +130,26 @@ def code_sources(vdd, schedule):
     return "\n".join(lines)
 
 
-def neighbours():
-    """Bias cell, spine, wires and the clock loads of the feedback divider and its dummies.
+def neighbours(bias=True):
+    """Spine, wires and the clock loads of the feedback divider and its dummies, and the bias cell.
 
-    ck_i carries tspc_dummy in place of tspc_div16. Its clock pin is the same sampler and gate,
-    and the ripple chain behind the gate loads nothing, but it doubles the CPU time. The
-    detector's input inverters (about 4 fF a phase) are left off for the same reason: qdet
-    switches inside at 3.2 GHz and more than doubled the time of every deck.
-    The loads and the bias run from vdd_load, so their power stays out of the divider's figure.
+    Each phase carries the clock squarer that is the input of tspc_div16 and of tspc_dummy.
+    The sampler and clock gate behind it load the phase only through the squarer's own
+    Miller capacitance, but they set most of the CPU time of a driven deck, so they are
+    left off. The ripple chain and the detector's input inverters (about 4 fF a phase) are
+    left off for the same reason. The driven decks need no bias cell, because vbn is unused
+    inside the divider. The loads and the bias run from vdd_load, so their power stays out
+    of the divider's figure.
     """
     spine = "\n".join(f"c_spine_{phase} ck_{phase} 0 200f" for phase in PHASES)
-    return f"""xbias vdd_load 0 0 icp vbp vbn vmid vvar bias
+    squarers = "\n".join(f"xsquare{phase} vdd_load 0 ck_{phase} square_{phase} tspc_clock_squarer" for phase in PHASES)
+    cell = """xbias vdd_load 0 0 icp vbp vbn vmid vvar bias
 v_icp icp_sink 0 0
 r_icp icp icp_sink 1k
 xwqdiv 0 vbn ck_i ck_q ck_ib ck_qb wires_qdiv
-{spine}
-xdummyi vdd_load 0 ck_i tspc_dummy
-xdummyq vdd_load 0 ck_q tspc_dummy
-xdummyib vdd_load 0 ck_ib tspc_dummy
-xdummyqb vdd_load 0 ck_qb tspc_dummy
+""" if bias else "xwqdiv 0 0 ck_i ck_q ck_ib ck_qb wires_qdiv\n"
+    return f"""{cell}{spine}
+{squarers}
 """
 
 
@@ -196,10 +197,10 @@ def drive_deck(runner, tank, freq, schedule, stop, name):
     common = tank["common"]
     return f"""* qdiv bench, divider on a driven tank at {freq / 1e9:.3f} GHz
 {runner.includes()}
-{divider(trim_pins())}
+{divider(trim_pins(), vbn="0")}
 v_sup vdd 0 {vdd}
 v_load vdd_load 0 {vdd}
-{neighbours()}
+{neighbours(bias=False)}
 {code_sources(vdd, schedule)}
 xcoil clkp clkn coil
 c_wirep clkp 0 {TANK_WIRE_C:.4e}
