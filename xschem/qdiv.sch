@@ -187,12 +187,12 @@ C {lab_pin.sym} 1420 1320 2 0 {name=l128 sig_type=std_logic lab=i_y3}
 C {lab_pin.sym} 1380 1350 0 0 {name=l129 sig_type=std_logic lab=i_in3}
 C {lab_pin.sym} 1420 1380 2 0 {name=l130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 1350 2 0 {name=l131 sig_type=std_logic lab=vss}
-C {lvpmos.sym} 1800 1200 0 0 {name=Mip4 w=57.6u l=0.13u ng=26 ad=10.94p as=11.61p pd=67.48u ps=72.51u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 1800 1200 0 0 {name=Mip4 w=52.8u l=0.13u ng=24 ad=10.03p as=10.71p pd=61.92u ps=67.08u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1170 2 0 {name=l132 sig_type=std_logic lab=ck_i}
 C {lab_pin.sym} 1780 1200 0 0 {name=l133 sig_type=std_logic lab=i_y3}
 C {lab_pin.sym} 1820 1230 2 0 {name=l134 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 1200 2 0 {name=l135 sig_type=std_logic lab=vdd}
-T {drives the 200 fF spine and the trim bank in 2 um fingers. P/N 1.8 balances its edges into that load} 1860 1180 0 0 0.2 0.2 {}
+T {drives the 200 fF spine and the trim bank in fingers of about 2 um. P/N 1.65 like the stage before it, so both trip points match where the stage does not reach the rails (ss, -40 C)} 1860 1180 0 0 0.2 0.2 {}
 C {lvnmos.sym} 1800 1350 0 0 {name=Min4 w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1320 2 0 {name=l136 sig_type=std_logic lab=ck_i}
 C {lab_pin.sym} 1780 1350 0 0 {name=l137 sig_type=std_logic lab=i_y3}
@@ -292,7 +292,7 @@ C {lab_pin.sym} 4020 1320 2 0 {name=l204 sig_type=std_logic lab=q_y3}
 C {lab_pin.sym} 3980 1350 0 0 {name=l205 sig_type=std_logic lab=q_in3}
 C {lab_pin.sym} 4020 1380 2 0 {name=l206 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 1350 2 0 {name=l207 sig_type=std_logic lab=vss}
-C {lvpmos.sym} 4400 1200 0 0 {name=Mqp4 w=57.6u l=0.13u ng=26 ad=10.94p as=11.61p pd=67.48u ps=72.51u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 4400 1200 0 0 {name=Mqp4 w=52.8u l=0.13u ng=24 ad=10.03p as=10.71p pd=61.92u ps=67.08u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 1170 2 0 {name=l208 sig_type=std_logic lab=ck_q}
 C {lab_pin.sym} 4380 1200 0 0 {name=l209 sig_type=std_logic lab=q_y3}
 C {lab_pin.sym} 4420 1230 2 0 {name=l210 sig_type=std_logic lab=vdd}
@@ -395,7 +395,7 @@ C {lab_pin.sym} 1420 2320 2 0 {name=l280 sig_type=std_logic lab=ib_y3}
 C {lab_pin.sym} 1380 2350 0 0 {name=l281 sig_type=std_logic lab=ib_in3}
 C {lab_pin.sym} 1420 2380 2 0 {name=l282 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 2350 2 0 {name=l283 sig_type=std_logic lab=vss}
-C {lvpmos.sym} 1800 2200 0 0 {name=Mibp4 w=57.6u l=0.13u ng=26 ad=10.94p as=11.61p pd=67.48u ps=72.51u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 1800 2200 0 0 {name=Mibp4 w=52.8u l=0.13u ng=24 ad=10.03p as=10.71p pd=61.92u ps=67.08u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2170 2 0 {name=l284 sig_type=std_logic lab=ck_ib}
 C {lab_pin.sym} 1780 2200 0 0 {name=l285 sig_type=std_logic lab=ib_y3}
 C {lab_pin.sym} 1820 2230 2 0 {name=l286 sig_type=std_logic lab=vdd}
@@ -498,7 +498,7 @@ C {lab_pin.sym} 4020 2320 2 0 {name=l356 sig_type=std_logic lab=qb_y3}
 C {lab_pin.sym} 3980 2350 0 0 {name=l357 sig_type=std_logic lab=qb_in3}
 C {lab_pin.sym} 4020 2380 2 0 {name=l358 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 2350 2 0 {name=l359 sig_type=std_logic lab=vss}
-C {lvpmos.sym} 4400 2200 0 0 {name=Mqbp4 w=57.6u l=0.13u ng=26 ad=10.94p as=11.61p pd=67.48u ps=72.51u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 4400 2200 0 0 {name=Mqbp4 w=52.8u l=0.13u ng=24 ad=10.03p as=10.71p pd=61.92u ps=67.08u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 2170 2 0 {name=l360 sig_type=std_logic lab=ck_qb}
 C {lab_pin.sym} 4380 2200 0 0 {name=l361 sig_type=std_logic lab=qb_y3}
 C {lab_pin.sym} 4420 2230 2 0 {name=l362 sig_type=std_logic lab=vdd}
