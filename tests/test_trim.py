@@ -231,3 +231,24 @@ def test_search_finds_a_known_skew(tmp_path):
     # the same offset with both chops is not cancelled: every B ends about 1 deg late
     found = qtrim.run_search(Runner(tmp_path), curves, ((1.0,) * 3, (1.0,) * 3))
     assert curves.quad_error(found["codes"]) > 1.0
+
+
+def test_make_lists_reads_each_list():
+    text = ("VM_CLASSES_FAST += \\\n  Vqtrim \\\n  Vqtrim___024root__0 \\\n\n"
+            "VM_SUPPORT_FAST += \\\n\n"
+            "VM_GLOBAL_FAST += \\\n  verilated \\\n  verilated_threads \\\n\n")
+    lists = qtrim.make_lists(text)
+    assert lists["VM_CLASSES_FAST"] == ["Vqtrim", "Vqtrim___024root__0"]
+    assert lists["VM_GLOBAL_FAST"] == ["verilated", "verilated_threads"]
+    assert lists["VM_SUPPORT_FAST"] == []
+
+
+def test_unity_source_without_runtime_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        qtrim.unity_source(tmp_path, tmp_path, {"VM_CLASSES_FAST": ["Vqtrim"]})
+
+
+def test_unity_source_with_a_missing_file_fails(tmp_path):
+    (tmp_path / "Vqtrim.cpp").write_text("")
+    with pytest.raises(MeasureError):
+        qtrim.unity_source(tmp_path, tmp_path, {"VM_CLASSES_FAST": ["Vqtrim"], "VM_GLOBAL_FAST": ["verilated"]})
