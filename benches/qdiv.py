@@ -25,7 +25,10 @@ STEP = "5p"
 # run lengths
 TANK_STOP = 3e-9
 TANK_WINDOW = 1e-9
-SETTLED_STOP = 16e-9
+SETTLED_STOP = 12e-9
+# A run whose phases have not settled by SETTLED_STOP runs again for LONG_STOP. At ss,
+# -40 C and 1.14 V they settle only after 9 ns at 6.56 GHz.
+LONG_STOP = 16e-9
 CODE_SETTLE = 1.2e-9
 CODE_CYCLES = 6
 
@@ -273,21 +276,31 @@ def describe(label, result):
             f"power {result['power_mw']:.2f} mW")
 
 
-def curve_run(runner, tank):
+def held(label, run):
+    """run(hold) for SETTLED_STOP, and again for LONG_STOP when it finds no settled window."""
+    try:
+        return run(SETTLED_STOP)
+    except measure.MeasureError as fault:
+        print(f"* {label}: no settled window in {SETTLED_STOP * 1e9:.0f} ns ({fault}), "
+              f"so it runs again for {LONG_STOP * 1e9:.0f} ns")
+        return run(LONG_STOP)
+
+
+def curve_run(runner, tank, hold=SETTLED_STOP):
     """Code 32 until the phases settle, then the other codes one after another in the same transient."""
     period = 2.0 / NOMINAL
     segment = CODE_SETTLE + (CODE_CYCLES + 1) * period
     schedule = [(0.0, (32, 32, 32))]
-    schedule += [(SETTLED_STOP + k * segment, (code,) * 3) for k, code in enumerate(CURVE_CODES)]
-    stop = SETTLED_STOP + len(CURVE_CODES) * segment
+    schedule += [(hold + k * segment, (code,) * 3) for k, code in enumerate(CURVE_CODES)]
+    stop = hold + len(CURVE_CODES) * segment
     wave = runner.ngspice("curves", drive_deck(runner, tank, NOMINAL, schedule, stop, "curves"))
 
-    untrimmed = settled_figures(wave, runner.vdd, SETTLED_STOP, NOMINAL, "6.40 GHz code 32")
+    untrimmed = settled_figures(wave, runner.vdd, hold, NOMINAL, "6.40 GHz code 32")
     edges = phase_edges(wave, runner.vdd)
-    angles = {32: trim.phase_angles(edges, untrimmed["start"], SETTLED_STOP)}
+    angles = {32: trim.phase_angles(edges, untrimmed["start"], hold)}
     drift = 0.0
     for k, code in enumerate(CURVE_CODES):
-        end = SETTLED_STOP + (k + 1) * segment
+        end = hold + (k + 1) * segment
         begin = end - CODE_CYCLES * period
         angles[code] = trim.phase_angles(edges, begin - 1e-12, end, CODE_CYCLES - 1)
         # the first and second halves of the window must agree
@@ -301,9 +314,9 @@ def curve_run(runner, tank):
     return untrimmed, curves, drift, wave
 
 
-def final_run(runner, tank, freq, codes, name):
-    wave = runner.ngspice(name, drive_deck(runner, tank, freq, [(0.0, codes)], SETTLED_STOP, name))
-    return settled_figures(wave, runner.vdd, SETTLED_STOP, freq, f"{freq / 1e9:.2f} GHz codes {codes}")
+def final_run(runner, tank, freq, codes, name, hold=SETTLED_STOP):
+    wave = runner.ngspice(name, drive_deck(runner, tank, freq, [(0.0, codes)], hold, name))
+    return settled_figures(wave, runner.vdd, hold, freq, f"{freq / 1e9:.2f} GHz codes {codes}")
 
 
 # detector offsets
@@ -459,7 +472,7 @@ def main(argv):
     print(f"tank_cm_v = {tank['common']:.4f}")
     print(f"tank_amplitude_v = {tank['amplitude']:.4f}")
 
-    untrimmed, curves, drift, wave = curve_run(runner, tank)
+    untrimmed, curves, drift, wave = held("curves", lambda hold: curve_run(runner, tank, hold))
     results = {NOMINAL: untrimmed}
     print(describe("6.40 GHz untrimmed", untrimmed))
     for phase in trim.TRIMMED:
@@ -469,7 +482,8 @@ def main(argv):
     print(f"curve_settle_deg = {drift:.4f}")
 
     for freq in UNTRIMMED:
-        results[freq] = final_run(runner, tank, freq, (32, 32, 32), f"untrimmed_{freq / 1e9:.2f}")
+        name = f"untrimmed_{freq / 1e9:.2f}"
+        results[freq] = held(name, lambda hold: final_run(runner, tank, freq, (32, 32, 32), name, hold))
         print(describe(f"{freq / 1e9:.2f} GHz untrimmed", results[freq]))
 
     offsets = detector_offsets(runner, wave)
@@ -480,7 +494,7 @@ def main(argv):
     print(f"trim_done = {found['done']}")
     print(f"trim_fail = {found['fail']}")
 
-    trimmed = final_run(runner, tank, NOMINAL, codes, "trimmed")
+    trimmed = held("trimmed", lambda hold: final_run(runner, tank, NOMINAL, codes, "trimmed", hold))
     print(describe("6.40 GHz trimmed", trimmed))
     predicted = curves.spacings(codes)
     print(f"curve_error_deg = {float(np.max(np.abs(predicted - trimmed['spacing']))):.4f}")

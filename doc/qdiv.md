@@ -23,7 +23,7 @@ curves, and one last transistor run checks the codes that it settles on.
    fundamental and the tank capacitance at the harmonics, and we can set the frequency
    exactly. At tt the replica at the oscillator's own 6.398 GHz read duty cycles within
    0.03 % and power within 0.06 mW of a 12 ns run with the oscillator itself.
-3. **Curves.** One transient at 6.4 GHz holds code 32 for 12 ns, then steps q, ib and qb
+3. **Curves.** One transient at 6.4 GHz holds code 32 for 16 ns, then steps q, ib and qb
    together to 0, 16, 31, 48 and 63, each for 1.2 ns of settling and six output cycles
    of measurement. Each code loads only its own phase, so one sweep gives the angle of
    q, ib and qb after i against its own code. The code-32 part is also the untrimmed
@@ -39,7 +39,9 @@ curves, and one last transistor run checks the codes that it settles on.
    0 deg for every offset and the run says so, because this run alone takes about
    670 CPU-s at tt, four times the rest of the bench.
 6. **Search.** A small C++ harness (`benches/qtrim_search.cpp`) is built with Verilator
-   into the run folder and clocks qtrim from reset and start. Each window's answer comes
+   into the run folder and clocks qtrim from reset and start. Verilator writes the model,
+   and the bench compiles it with Verilator's runtime and the harness as one C++ file,
+   which takes about 6 CPU-s against 15 s through Verilator's own makefile. Each window's answer comes
    from the curves (linear between measured codes): B's lateness is half of A->B less
    B->C, the decision is late when that exceeds the offset of the present selection and
    chop, and cmp = late XOR chop. The answer reaches cmp two edges after its window
@@ -49,7 +51,9 @@ curves, and one last transistor run checks the codes that it settles on.
 
 Every figure is read from the first window after which two 8-cycle windows, a buffer
 time constant (1.2 ns) apart, agree within 0.1 % of duty and 0.1 deg of spacing
-(`measure.settled_start`). A run fails when the phases never settle, when the tank and
+(`measure.settled_start`). Each untrimmed and trimmed run lasts 16 ns, because at ss,
+-40 C and 1.14 V the phases settle only after 9.1 ns at 6.56 GHz and the two windows and
+their gap take another 6.1 ns. A run fails when the phases never settle, when the tank and
 any phase do not divide by exactly 2, or when ngspice fails.
 
 ## Figures
@@ -80,12 +84,17 @@ phase waveforms within 1.5 mV, and a deck with the bias cell moved ahead of it d
 
 ## Loads
 
-The phases carry the 200 fF spine, the wires of `wires_qdiv` and a `tspc_dummy` each. The
-real ck_i load is tspc_div16, whose clock pin is the same sampler and clock gate as the
-dummy. The ripple chain behind the gate does not load ck_i and doubled the CPU time, so
-the bench leaves it out. The detector's input inverters (about 4 fF a phase, 2 % of the
-spine) are left off too, because qdet switches inside at 3.2 GHz and more than doubled
-the time of every deck. The loads and the bias cell have their own supply.
+The phases carry the 200 fF spine, the wires of `wires_qdiv` and the clock squarer of
+tspc_div16 each (`tspc_clock_squarer`, the input of both tspc_div16 and `tspc_dummy`).
+The sampler and clock gate behind the squarer reach the phase only through the squarer's
+Miller capacitance, but they took more than half of the CPU time of every deck, so the
+bench leaves them off. Without them, a tt run of the previous cell read the duty cycles
+within 0.002 %, the untrimmed and trimmed errors within 0.002 deg and the curves within
+0.01 deg of the run with them, in 69 CPU-s against 165 s. The ripple chain behind the gate and the
+detector's input inverters (about 4 fF a phase, 2 % of the spine) are left off for the
+same reason. vbn is unused inside the divider, so the driven decks ground it and leave
+the bias cell out. The tank run keeps the bias cell, which the oscillator needs. The
+loads and the bias cell have their own supply.
 
 ## Whole search on transistors
 
