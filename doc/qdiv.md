@@ -23,7 +23,7 @@ curves, and one last transistor run checks the codes that it settles on.
    fundamental and the tank capacitance at the harmonics, and we can set the frequency
    exactly. At tt the replica at the oscillator's own 6.398 GHz read duty cycles within
    0.03 % and power within 0.06 mW of a 12 ns run with the oscillator itself.
-3. **Curves.** One transient at 6.4 GHz holds code 32 for 16 ns, then steps q, ib and qb
+3. **Curves.** One transient at 6.4 GHz holds code 32 for 12 ns, then steps q, ib and qb
    together to 0, 16, 31, 48 and 63, each for 1.2 ns of settling and six output cycles
    of measurement. Each code loads only its own phase, so one sweep gives the angle of
    q, ib and qb after i against its own code. The code-32 part is also the untrimmed
@@ -37,24 +37,26 @@ curves, and one last transistor run checks the codes that it settles on.
    lateness less the reading over the gain, so the two chops stay apart. The comparator's
    own offset is not in these figures. Without `--detector` (as in CI) the search takes
    0 deg for every offset and the run says so, because this run alone takes about
-   670 CPU-s at tt, four times the rest of the bench.
+   670 CPU-s at tt, several times the rest of the bench.
 6. **Search.** A small C++ harness (`benches/qtrim_search.cpp`) is built with Verilator
    into the run folder and clocks qtrim from reset and start. Verilator writes the model,
    and the bench compiles it with Verilator's runtime and the harness as one C++ file,
-   which takes about 6 CPU-s against 15 s through Verilator's own makefile. Each window's answer comes
-   from the curves (linear between measured codes): B's lateness is half of A->B less
-   B->C, the decision is late when that exceeds the offset of the present selection and
-   chop, and cmp = late XOR chop. The answer reaches cmp two edges after its window
+   which takes about 6 CPU-s against 15 s through Verilator's own makefile. Each
+   window's answer comes from the curves (linear between measured codes): B's lateness
+   is half of A->B less B->C, the decision is late when that exceeds the offset of the
+   present selection and chop, and cmp = late XOR chop. The answer reaches cmp two edges after its window
    closes, and a window in which sel, chop or a code changed answers wrongly, so a logic
    that used one would show it.
 7. **Trimmed run** at 6.4 GHz with the final codes.
 
 Every figure is read from the first window after which two 8-cycle windows, a buffer
 time constant (1.2 ns) apart, agree within 0.1 % of duty and 0.1 deg of spacing
-(`measure.settled_start`). Each untrimmed and trimmed run lasts 16 ns, because at ss,
--40 C and 1.14 V the phases settle only after 9.1 ns at 6.56 GHz and the two windows and
-their gap take another 6.1 ns. A run fails when the phases never settle, when the tank and
-any phase do not divide by exactly 2, or when ngspice fails.
+(`measure.settled_start`). The untrimmed and trimmed runs last 12 ns. A run that finds
+no settled window in that time is run again for 16 ns and says so in its log. Every
+corner and sample in CI settles within 5.2 ns, but at ss, -40 C and 1.14 V the phases
+settle only after 9.1 ns at 6.56 GHz, and the two windows and their gap take another
+6.1 ns. A run fails when the phases never settle, when the tank and any phase do not
+divide by exactly 2, or when ngspice fails.
 
 ## Figures
 
@@ -101,60 +103,70 @@ loads and the bias cell have their own supply.
 `make trim-search` runs the split search at tt, then the whole search on transistors: the
 divider on the same driven tank, qdet and latch_cmp on the four phases clocked by a
 100 MHz logic clock, and qtrim through d_cosim (`benches/qtrim_cosim.v`), for 8 us. It
-prints both sets of codes and their largest difference. It has not been run: the
-detector alone takes about 8 CPU-s a nanosecond with the divider's phases, so 8 us
-would take many hours. Its d_cosim library was built and its deck written once.
+prints both sets of codes and their largest difference. It has not been run whole. Its
+first 40 ns (reset, start and the first decision windows, with the present loads) took
+238 CPU-s, about 6 CPU-s a simulated nanosecond, so 8 us would take about 13 CPU-hours
+on one core (build/trim_search_short, tt).
 
 ## Results
 
-Schematic netlists, `signoff sim signoff/cooqclk.toml qdiv --corner CORNER --samples 0`,
-with every detector offset at 0.
+Schematic netlists, `signoff sim -j 1 signoff/cooqclk.toml qdiv --corner CORNER --samples 0
+--out build/sim/qdiv_CORNER`, with every detector offset at 0.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| tank common mode, amplitude a side | 0.541 V, 0.496 V | 0.531 V, 0.423 V | 0.568 V, 0.557 V |
-| tank frequency on band 16 at vdd/2 | 6.385 GHz | 6.419 GHz | 6.316 GHz |
-| quad_untrimmed_deg (6.24, 6.4, 6.56 GHz) | 0.098 | 0.103 | 0.100 |
-| final codes q, ib, qb | 32, 31, 32 | 33, 33, 33 | 32, 31, 32 |
-| quad_trimmed_deg | 0.475 | 0.172 | 0.319 |
-| duty_min_pct to duty_max_pct | 50.98 to 51.17 | 50.20 to 50.34 | 51.13 to 51.25 |
-| duty_error_pct | 1.17 | 0.34 | 1.25 |
-| trim step, code 0 to 63 against code 32 (q) | 0.239 deg, -8.1 to +7.0 deg | 0.256 deg, -9.7 to +6.5 deg | 0.166 deg, -5.5 to +4.9 deg |
-| curve_error_deg | 0.034 | 0.010 | 0.005 |
-| qdiv_power_mw | 15.23 | 11.69 | 17.84 |
-| qdiv_cpu_s | 157 | 147 | 154 |
+| tank common mode, amplitude a side | 0.544 V, 0.495 V | 0.531 V, 0.422 V | 0.567 V, 0.557 V |
+| tank frequency on band 16 at vdd/2 | 6.381 GHz | 6.418 GHz | 6.311 GHz |
+| divider input, a side | 0.117 mS, 47.6 fF | 0.134 mS, 45.0 fF | 0.128 mS, 50.8 fF |
+| quad_untrimmed_deg (6.24, 6.4, 6.56 GHz) | 0.115 | 0.133 | 0.098 |
+| final codes q, ib, qb | 32, 31, 32 | 32, 32, 32 | 32, 31, 32 |
+| quad_trimmed_deg | 0.515 | 0.111 | 0.341 |
+| duty_min_pct to duty_max_pct | 49.91 to 50.18 | 47.85 to 48.21 | 50.44 to 50.52 |
+| duty_error_pct | 0.18 | 2.15 | 0.52 |
+| trim step, code 0 and 63 against code 32 (q) | 0.260 deg, -8.7 and +7.6 deg | 0.323 deg, -11.3 and +9.0 deg | 0.176 deg, -5.8 and +5.3 deg |
+| curve_error_deg | 0.050 | 0.000 | 0.012 |
+| qdiv_power_mw | 15.07 | 11.54 | 17.63 |
+| qdiv_cpu_s | 65.4 | 59.7 | 65.4 |
 
-The crossings are in doc/corners.md. At ss, -40 C and 1.14 V the duty cycle misses
-(53.2 to 57.7 %).
+The crossings are in doc/corners.md, and every one of them meets its rows.
 
-Every run divided by exactly 2 (ratio within 0.0001) and finished the search with done
-and without fail. The trim is worse than no trim at these nominal corners because the
-search stops next to the balance point and a single code across the 31 to 32 carry is
-worth up to 0.44 deg (doc/failures/qdiv-trim-carry.md). The trim range at ff_cold is
-short of the plan's +-8 deg (doc/failures/qdiv-trim-range-ff.md).
+Every run divided by exactly 2 (ratio within 0.0001), settled within 5.2 ns and finished
+the search with done and without fail. At tt and ff_cold the trim is worse than no trim
+because the search stops next to the balance point and a single code across the 31 to
+32 carry is worth up to 0.6 deg (doc/failures/qdiv-trim-carry.md). The trim range at
+ff_cold is short of the plan's +-8 deg (doc/failures/qdiv-trim-range-ff.md).
+
+The output stage has had a P/N of 1.65 since the slow and cold crossing was mended
+(doc/failures/qdiv-duty-ss-cold.md). Against the earlier P/N of 1.8 it lowered the duty
+by about 1 % at tt and 2.3 % at ss_hot, which now has the least margin to 47 %. It left
+the tank untouched, since only the buffers changed: the tank frequency, the common mode
+and the divider's input admittance read the same in the tank runs before and after.
 
 ### Mismatch at tt
 
-`signoff sim signoff/cooqclk.toml qdiv --corner tt --samples 10`, detector offsets at 0.
+`signoff sim -j 1 signoff/cooqclk.toml qdiv --corner tt --samples 10 --out
+build/sim/qdiv_tt_samples`, detector offsets at 0.
 
 | Sample | quad_untrimmed_deg | codes q, ib, qb | quad_trimmed_deg | duty_min_pct | duty_max_pct | qdiv_cpu_s |
 |---|---|---|---|---|---|---|
-| 1 | 3.058 | 35, 37, 46 | 0.193 | 50.52 | 51.63 | 161 |
-| 2 | 5.258 | 48, 55, 32 | 0.377 | 50.76 | 51.69 | 155 |
-| 3 | 4.073 | 35, 52, 41 | 0.229 | 50.46 | 51.89 | 154 |
-| 4 | 4.654 | 50, 31, 46 | 0.299 | 50.34 | 51.57 | 175 |
-| 5 | 5.518 | 22, 44, 38 | 0.098 | 50.58 | 51.62 | 173 |
-| 6 | 3.841 | 48, 45, 41 | 0.219 | 50.97 | 51.28 | 154 |
-| 7 | 7.044 | 25, 54, 46 | 0.271 | 50.82 | 51.59 | 157 |
-| 8 | 1.298 | 32, 27, 30 | 0.331 | 50.83 | 51.62 | 152 |
-| 9 | 1.705 | 28, 23, 27 | 0.254 | 50.88 | 51.51 | 146 |
-| 10 | 3.016 | 38, 26, 32 | 0.186 | 50.70 | 51.03 | 149 |
+| 1 | 3.086 | 35, 37, 45 | 0.299 | 49.43 | 50.61 | 64.1 |
+| 2 | 5.364 | 46, 51, 31 | 0.247 | 49.70 | 50.74 | 72.2 |
+| 3 | 4.122 | 33, 48, 39 | 0.257 | 49.37 | 50.88 | 64.3 |
+| 4 | 4.705 | 48, 31, 45 | 0.193 | 49.29 | 50.59 | 62.2 |
+| 5 | 5.539 | 23, 44, 39 | 0.282 | 49.52 | 50.60 | 63.1 |
+| 6 | 3.898 | 47, 44, 40 | 0.207 | 49.90 | 50.32 | 54.3 |
+| 7 | 7.125 | 25, 53, 46 | 0.267 | 49.71 | 50.59 | 68.3 |
+| 8 | 1.240 | 32, 27, 30 | 0.311 | 49.79 | 50.65 | 55.0 |
+| 9 | 1.650 | 27, 21, 26 | 0.243 | 49.78 | 50.52 | 49.4 |
+| 10 | 3.076 | 38, 27, 32 | 0.160 | 49.64 | 50.09 | 48.1 |
 
-The search finished with done in every sample, and the curves predicted the trimmed
-spacings within 0.13 deg (curve_error_deg 0.025 to 0.125).
+The search finished with done in every sample, every sample settled within 4.2 ns, and
+the curves predicted the trimmed spacings within 0.15 deg (curve_error_deg 0.054 to
+0.143). The trim covers -8.2 to -9.0 deg and +7.3 to +8.0 deg on q over the samples.
 
 With the detector offsets measured on the divider's phases (`--detector`) the figures
 change, because the two chops leave a residual (doc/failures/qdiv-detector-residual.md).
+These runs were made with the earlier output stage (P/N 1.8) and the earlier loads.
 
 | Run (tt) | residual, sel 1, 2, 3 (deg) | codes q, ib, qb | trim_fail | quad_trimmed_deg | CPU |
 |---|---|---|---|---|---|

@@ -6,4 +6,6 @@
 
 **Fix.** Not fixed. No row is missed: the mismatch rows run at tt, where the range holds, and the untrimmed error at ff_cold without mismatch is 0.09 deg. A part at ff_cold with more than about 5 deg of untrimmed skew on one phase would end at a code limit and set trim_fail. A larger bank would widen the range at every corner and add output load and power, so it wants the drawn divider's parasitics first.
 
+With the output stage at P/N 1.65 (doc/failures/qdiv-duty-ss-cold.md) the range at ff_cold is -5.8 to +5.3 deg at 0.176 deg a code, and at tt -8.7 to +7.6 deg at 0.260 deg a code.
+
 **Run.** qdiv bench through `signoff sim signoff/cooqclk.toml qdiv --corner ff_cold` and the same at tt and ss_hot, curve lines of the run log (schematic).
