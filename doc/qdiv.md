@@ -140,7 +140,10 @@ The output stage has had a P/N of 1.65 since the slow and cold crossing was mend
 (doc/failures/qdiv-duty-ss-cold.md). Against the earlier P/N of 1.8 it lowered the duty
 by about 1 % at tt and 2.3 % at ss_hot, which now has the least margin to 47 %. It left
 the tank untouched, since only the buffers changed: the tank frequency, the common mode
-and the divider's input admittance read the same in the tank runs before and after.
+and the divider's input admittance read the same in the tank runs before and after. The
+vco bench with this cell on its tank (`signoff sim -j 1 signoff/cooqclk.toml vco --corner
+tt --samples 0 --out build/sim/vco_tt`, 741 CPU-s) read f_low_ghz 5.984, f_high_ghz 6.921,
+overlap_mhz 36.2 and drift_mhz -13.85, as doc/corners.md records for tt.
 
 ### Mismatch at tt
 
