@@ -92,9 +92,9 @@ The sampler and clock gate behind the squarer reach the phase only through the s
 Miller capacitance, but they took more than half of the CPU time of every deck, so the
 bench leaves them off. Without them, a tt run of the previous cell read the duty cycles
 within 0.002 %, the untrimmed and trimmed errors within 0.002 deg and the curves within
-0.01 deg of the run with them, in 69 CPU-s against 165 s. The ripple chain behind the gate and the
-detector's input inverters (about 4 fF a phase, 2 % of the spine) are left off for the
-same reason. vbn is unused inside the divider, so the driven decks ground it and leave
+0.01 deg of the run with them, in 69 CPU-s against 165 s. The ripple chain behind the
+gate and the detector's input inverters (about 4 fF a phase, 2 % of the spine) are left
+off for the same reason. vbn is unused inside the divider, so the driven decks ground it and leave
 the bias cell out. The tank run keeps the bias cell, which the oscillator needs. The
 loads and the bias cell have their own supply.
 
