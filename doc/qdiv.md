@@ -167,6 +167,16 @@ The search finished with done in every sample, every sample settled within 4.2 n
 the curves predicted the trimmed spacings within 0.15 deg (curve_error_deg 0.054 to
 0.143). The trim covers -8.2 to -9.0 deg and +7.3 to +8.0 deg on q over the samples.
 
+### Mismatch at ss_hot
+
+CI runs the mismatch rows at tt only. One run with 10 samples at ss_hot (`signoff sim -j 1
+signoff/cooqclk.toml qdiv --corner ss_hot --samples 10 --out build/sim/qdiv_ss_hot_samples`,
+47 to 62 CPU-s a sample) shows that the duty cycle has the least margin there. Two
+samples read below 47 % at 6.56 GHz, sample 3 at 46.73 % and sample 4 at 46.996 %, and
+the lowest duty over the ten samples spreads from 46.73 to 47.90 %. Every sample
+finished the search with done, the trimmed error read 0.12 to 0.52 deg and the trim
+covered at least -10.7 and +8.3 deg on q.
+
 With the detector offsets measured on the divider's phases (`--detector`) the figures
 change, because the two chops leave a residual (doc/failures/qdiv-detector-residual.md).
 These runs were made with the earlier output stage (P/N 1.8) and the earlier loads.
