@@ -26,6 +26,9 @@ STEP = "5p"
 TANK_STOP = 3e-9
 TANK_WINDOW = 1e-9
 SETTLED_STOP = 12e-9
+# A run whose phases have not settled by SETTLED_STOP runs again for LONG_STOP. At ss,
+# -40 C and 1.14 V they settle only after 9 ns at 6.56 GHz.
+LONG_STOP = 16e-9
 CODE_SETTLE = 1.2e-9
 CODE_CYCLES = 6
 
@@ -103,10 +106,10 @@ class Runner:
 
 # deck pieces
 
-def divider(trims):
+def divider(trims, vbn="vbn"):
     # The kit draws each device's mismatch from the seed in instance order, so the divider
     # comes first in every deck to be the same sample in all of them.
-    return f"xqdiv vdd 0 clkp clkn vbn {trims} ck_i ck_q ck_ib ck_qb qdiv\n"
+    return f"xqdiv vdd 0 clkp clkn {vbn} {trims} ck_i ck_q ck_ib ck_qb qdiv\n"
 
 
 def trim_pins():
@@ -130,25 +133,26 @@ def code_sources(vdd, schedule):
     return "\n".join(lines)
 
 
-def neighbours():
-    """Bias cell, spine, wires and the clock loads of the feedback divider and its dummies.
+def neighbours(bias=True):
+    """Spine, wires and the clock loads of the feedback divider and its dummies, and the bias cell.
 
-    ck_i carries tspc_dummy in place of tspc_div16. Its clock pin is the same sampler and gate,
-    and the ripple chain behind the gate loads nothing, but it doubles the CPU time. The
-    detector's input inverters (about 4 fF a phase) are left off for the same reason: qdet
-    switches inside at 3.2 GHz and more than doubled the time of every deck.
-    The loads and the bias run from vdd_load, so their power stays out of the divider's figure.
+    Each phase carries the clock squarer that is the input of tspc_div16 and of tspc_dummy.
+    The sampler and clock gate behind it load the phase only through the squarer's own
+    Miller capacitance, but they set most of the CPU time of a driven deck, so they are
+    left off. The ripple chain and the detector's input inverters (about 4 fF a phase) are
+    left off for the same reason. The driven decks need no bias cell, because vbn is unused
+    inside the divider. The loads and the bias run from vdd_load, so their power stays out
+    of the divider's figure.
     """
     spine = "\n".join(f"c_spine_{phase} ck_{phase} 0 200f" for phase in PHASES)
-    return f"""xbias vdd_load 0 0 icp vbp vbn vmid vvar bias
+    squarers = "\n".join(f"xsquare{phase} vdd_load 0 ck_{phase} square_{phase} tspc_clock_squarer" for phase in PHASES)
+    cell = """xbias vdd_load 0 0 icp vbp vbn vmid vvar bias
 v_icp icp_sink 0 0
 r_icp icp icp_sink 1k
 xwqdiv 0 vbn ck_i ck_q ck_ib ck_qb wires_qdiv
-{spine}
-xdummyi vdd_load 0 ck_i tspc_dummy
-xdummyq vdd_load 0 ck_q tspc_dummy
-xdummyib vdd_load 0 ck_ib tspc_dummy
-xdummyqb vdd_load 0 ck_qb tspc_dummy
+""" if bias else "xwqdiv 0 0 ck_i ck_q ck_ib ck_qb wires_qdiv\n"
+    return f"""{cell}{spine}
+{squarers}
 """
 
 
@@ -196,10 +200,10 @@ def drive_deck(runner, tank, freq, schedule, stop, name):
     common = tank["common"]
     return f"""* qdiv bench, divider on a driven tank at {freq / 1e9:.3f} GHz
 {runner.includes()}
-{divider(trim_pins())}
+{divider(trim_pins(), vbn="0")}
 v_sup vdd 0 {vdd}
 v_load vdd_load 0 {vdd}
-{neighbours()}
+{neighbours(bias=False)}
 {code_sources(vdd, schedule)}
 xcoil clkp clkn coil
 c_wirep clkp 0 {TANK_WIRE_C:.4e}
@@ -272,21 +276,31 @@ def describe(label, result):
             f"power {result['power_mw']:.2f} mW")
 
 
-def curve_run(runner, tank):
+def held(label, run):
+    """run(hold) for SETTLED_STOP, and again for LONG_STOP when it finds no settled window."""
+    try:
+        return run(SETTLED_STOP)
+    except measure.MeasureError as fault:
+        print(f"* {label}: no settled window in {SETTLED_STOP * 1e9:.0f} ns ({fault}), "
+              f"so it runs again for {LONG_STOP * 1e9:.0f} ns")
+        return run(LONG_STOP)
+
+
+def curve_run(runner, tank, hold=SETTLED_STOP):
     """Code 32 until the phases settle, then the other codes one after another in the same transient."""
     period = 2.0 / NOMINAL
     segment = CODE_SETTLE + (CODE_CYCLES + 1) * period
     schedule = [(0.0, (32, 32, 32))]
-    schedule += [(SETTLED_STOP + k * segment, (code,) * 3) for k, code in enumerate(CURVE_CODES)]
-    stop = SETTLED_STOP + len(CURVE_CODES) * segment
+    schedule += [(hold + k * segment, (code,) * 3) for k, code in enumerate(CURVE_CODES)]
+    stop = hold + len(CURVE_CODES) * segment
     wave = runner.ngspice("curves", drive_deck(runner, tank, NOMINAL, schedule, stop, "curves"))
 
-    untrimmed = settled_figures(wave, runner.vdd, SETTLED_STOP, NOMINAL, "6.40 GHz code 32")
+    untrimmed = settled_figures(wave, runner.vdd, hold, NOMINAL, "6.40 GHz code 32")
     edges = phase_edges(wave, runner.vdd)
-    angles = {32: trim.phase_angles(edges, untrimmed["start"], SETTLED_STOP)}
+    angles = {32: trim.phase_angles(edges, untrimmed["start"], hold)}
     drift = 0.0
     for k, code in enumerate(CURVE_CODES):
-        end = SETTLED_STOP + (k + 1) * segment
+        end = hold + (k + 1) * segment
         begin = end - CODE_CYCLES * period
         angles[code] = trim.phase_angles(edges, begin - 1e-12, end, CODE_CYCLES - 1)
         # the first and second halves of the window must agree
@@ -300,9 +314,9 @@ def curve_run(runner, tank):
     return untrimmed, curves, drift, wave
 
 
-def final_run(runner, tank, freq, codes, name):
-    wave = runner.ngspice(name, drive_deck(runner, tank, freq, [(0.0, codes)], SETTLED_STOP, name))
-    return settled_figures(wave, runner.vdd, SETTLED_STOP, freq, f"{freq / 1e9:.2f} GHz codes {codes}")
+def final_run(runner, tank, freq, codes, name, hold=SETTLED_STOP):
+    wave = runner.ngspice(name, drive_deck(runner, tank, freq, [(0.0, codes)], hold, name))
+    return settled_figures(wave, runner.vdd, hold, freq, f"{freq / 1e9:.2f} GHz codes {codes}")
 
 
 # detector offsets
@@ -458,7 +472,7 @@ def main(argv):
     print(f"tank_cm_v = {tank['common']:.4f}")
     print(f"tank_amplitude_v = {tank['amplitude']:.4f}")
 
-    untrimmed, curves, drift, wave = curve_run(runner, tank)
+    untrimmed, curves, drift, wave = held("curves", lambda hold: curve_run(runner, tank, hold))
     results = {NOMINAL: untrimmed}
     print(describe("6.40 GHz untrimmed", untrimmed))
     for phase in trim.TRIMMED:
@@ -468,7 +482,8 @@ def main(argv):
     print(f"curve_settle_deg = {drift:.4f}")
 
     for freq in UNTRIMMED:
-        results[freq] = final_run(runner, tank, freq, (32, 32, 32), f"untrimmed_{freq / 1e9:.2f}")
+        name = f"untrimmed_{freq / 1e9:.2f}"
+        results[freq] = held(name, lambda hold: final_run(runner, tank, freq, (32, 32, 32), name, hold))
         print(describe(f"{freq / 1e9:.2f} GHz untrimmed", results[freq]))
 
     offsets = detector_offsets(runner, wave)
@@ -479,7 +494,7 @@ def main(argv):
     print(f"trim_done = {found['done']}")
     print(f"trim_fail = {found['fail']}")
 
-    trimmed = final_run(runner, tank, NOMINAL, codes, "trimmed")
+    trimmed = held("trimmed", lambda hold: final_run(runner, tank, NOMINAL, codes, "trimmed", hold))
     print(describe("6.40 GHz trimmed", trimmed))
     predicted = curves.spacings(codes)
     print(f"curve_error_deg = {float(np.max(np.abs(predicted - trimmed['spacing']))):.4f}")
