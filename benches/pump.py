@@ -1,0 +1,539 @@
+"""Pump bench: pfd, cp, lpf and bias with the oscillator and divider on vctrl."""
+
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from cooqclk import blocks  # noqa: E402
+from cooqclk.blocks import BenchError  # noqa: E402
+
+F_REF = 200e6
+T_REF = 1.0 / F_REF
+TARGET = 32 * F_REF
+
+# pump clocks: the first edge pair clears the pfd with vctrl held, the next cycle is read
+FIRST_EDGE = 1.2e-9
+RELEASE = 1.8e-9
+READ_EDGE = FIRST_EDGE + T_REF
+DIV_LEAD = 80e-12
+# the delay cycle of the pump-only run, div 1 ns late with vctrl held again
+HOLD_AGAIN = READ_EDGE + 4.7e-9
+DELAY_EDGE = READ_EDGE + T_REF
+PUMP_STOP = DELAY_EDGE + 1.2e-9
+# charge step of the lock run for the capacitance on vctrl
+STEP_AT = READ_EDGE + 5e-9
+LOCK_STOP = STEP_AT + 2.3e-9
+
+# Every deck places its blocks in this order. The kit draws each device's mismatch
+# from the seed in instance order, so bias, cp, lpf, pfd and the div buffer are the
+# same sample in the current, pump-only and lock decks. The tank deck has only bias
+# ahead of the oscillator, so its oscillator and divider are another draw.
+ORDER = ("xbias", "xcp", "xlpf", "xpfd", "xbdiv", "xvco", "xqdiv")
+
+
+def bits(band, vdd):
+    return {f"band{k}": vdd * ((band >> k) & 1) for k in range(5)}
+
+
+def results(text, names, deck):
+    """The 'result NAME = VALUE' lines of a run log, each name exactly once."""
+    found = {}
+    for match in re.finditer(r"^result (\w+) = (\S+)\s*$", text, re.M):
+        name, value = match[1], match[2]
+        if name in found:
+            raise BenchError(f"{deck}: result {name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise BenchError(f"{deck}: result {name} is not a number: {value!r}") from None
+        if not math.isfinite(found[name]):
+            raise BenchError(f"{deck}: result {name} is {value}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{deck}: no result for {', '.join(missing)}")
+    return found
+
+
+def mismatch_pct(up, down):
+    """Up minus down over their mean, in percent."""
+    if not (up > 0 and down > 0):
+        raise BenchError(f"pump currents must both be positive, got up {up} and down {down}")
+    return 200.0 * (up - down) / (up + down)
+
+
+def static_offset(skew, charge, leak, icp, period=T_REF):
+    """div minus ref at the pfd pins where the net charge a cycle on vctrl is zero.
+
+    charge is the pump's own net charge into vctrl over one cycle at the pin skew,
+    and leak the other DC current into vctrl. A later div lengthens up, so every
+    extra second of skew adds icp seconds of charge.
+    """
+    if not icp > 0:
+        raise BenchError(f"pump current must be positive, got {icp}")
+    return skew - (charge + leak * period) / icp
+
+
+# deck pieces
+
+def header(title):
+    files = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+             ROOT / "spice" / "coil.sp", ROOT / "spice" / "wires.sp"]
+    lines = [f"cooqclk pump bench, {title}"] + [f'.include "{name}"' for name in files]
+    return "\n".join(lines)
+
+
+def control(body):
+    return f""".control
+set num_threads=1
+option method=trap
+{body.strip()}
+.endc
+.end
+"""
+
+
+def echo(*names):
+    return "\n".join(f'echo "result {name} = $&{name}"' for name in names)
+
+
+def declare(*names):
+    # Vectors made before the first analysis live in the const plot, which every later plot can read.
+    return "\n".join(f"let {name} = 0" for name in names)
+
+
+def band_sources(band, vdd):
+    return "\n".join(f"vb{k} band{k} 0 {level}" for k, level in enumerate(bits(band, vdd).values()))
+
+
+def tank_blocks(vctrl_node):
+    return f"""xvco vddo 0 outp outn {vctrl_node} vvar band0 band1 band2 band3 band4 vbp vco
+xqdiv vddo 0 outp outn vbn 0 0 0 0 0 trim 0 0 0 0 0 trim 0 0 0 0 0 trim ck_i ck_q ck_ib ck_qb qdiv
+xcoil outp outn coil
+vtrim trim 0 {{vdd}}
+cspi ck_i 0 200f
+cspq ck_q 0 200f
+cspib ck_ib 0 200f
+cspqb ck_qb 0 200f
+xwvco 0 outp outn vctrl vvar vbp band0 band1 band2 band3 band4 wires_vco
+xwqdiv 0 vbn ck_i ck_q ck_ib ck_qb wires_qdiv
+ikick outp outn pulse(0 1m 0.1n 10p 10p 100p 1)"""
+
+
+def hold(level, times):
+    """vctrl tied to vforce by 1 S while vhold is 1, from a PWL of (time, 0 or 1)."""
+    points = " ".join(f"{t:.6e} {state}" for t, state in times)
+    return f"""vforce force 0 {level:.6f}
+vhold hold 0 pwl({points})
+bhold vctrl 0 i = v(hold) * (v(vctrl) - v(force))"""
+
+
+def clocks(vdd, ref_edges, div_edges):
+    """ref through 100 Ohm and div from the tspc_div16 output driver and its wire."""
+    def pwl(edges):
+        points = ["0 0"]
+        for edge in edges:
+            points += [f"{edge:.6e} 0", f"{edge + 30e-12:.6e} {vdd}",
+                       f"{edge + T_REF / 2:.6e} {vdd}", f"{edge + T_REF / 2 + 30e-12:.6e} 0"]
+        return " ".join(points)
+    return f"""vrefs refsrc 0 pwl({pwl(ref_edges)})
+rrefs refsrc ref 100
+vdivs divsrc 0 pwl({pwl(div_edges)})
+rdivs divsrc divin 50"""
+
+
+def pump_blocks():
+    return """xbias vdd 0 pd icpbias vbp vbn vmid vvar bias
+vicp icpbias icp 0
+xcp vdd 0 up upb dn dnb icp en preset vmid vcp cp
+vpump vcp vctrl 0
+xlpf vctrl 0 lpf
+xpfd vddd 0 ref div up upb dn dnb wide pfd
+xbdiv div divin vddc 0 sg13g2_buf_2
+xwdiv 0 div 0 0 0 0 0 wires_div
+xwpump 0 ref up upb dn dnb wide icp vmid en preset pd wires_pump"""
+
+
+def supplies():
+    # cp and bias alone on vdd, so their power reads apart
+    return """vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+vddc vddc 0 {vdd}
+vddo vddo 0 {vdd}
+vpd pd 0 0
+vpre preset 0 0"""
+
+
+# Band nearest 6.4 GHz and the lock voltage. Pump and clocks are left out, vctrl is
+# held. Each run reads 10 tank periods after 1.8 ns of start-up. Band 16 at vmid and
+# 0.1 V towards the target give the gain. A band step of 35 MHz, then the step between
+# the bands run, points to at most two more bands at vmid. The varactor gates take
+# about 40 ns to settle after the tank starts and pass charge into vctrl meanwhile, so
+# the oscillator's settled current on vctrl is read in an operating point.
+def tank_deck(vdd):
+    return f"""{header("tank: band, gain and the oscillator's current on vctrl")}
+vdd vdd 0 {{vdd}}
+vddo vddo 0 {{vdd}}
+vpd pd 0 0
+{band_sources(16, vdd)}
+xbias vdd 0 pd icp vbp vbn vmid vvar bias
+vicp icp 0 {vdd / 2}
+{tank_blocks("vcovctrl")}
+vleak vctrl vcovctrl 0
+{hold(vdd / 2, [(0, 1), (1, 1)])}
+{control(f'''
+let vdd_v = {vdd}
+let vmid_v = vdd_v/2
+let target = {TARGET}
+let pumpok = 1
+let run = 0
+let band = 16
+let best = 16
+let fa = 0
+let fbest = 0
+let fnow = 0
+let kvco = 0
+let vlock = 0
+let vsecond = vmid_v
+let step = 35e6
+let tried = 16
+let vset = vmid_v
+let next = 16
+let ta = -1
+let tb = -1
+let iosc = 0
+let runs = 0
+while run < 5
+  let b = band
+  let v0 = vdd_v*(b - 2*floor(b/2))
+  let v1 = vdd_v*(floor(b/2) - 2*floor(b/4))
+  let v2 = vdd_v*(floor(b/4) - 2*floor(b/8))
+  let v3 = vdd_v*(floor(b/8) - 2*floor(b/16))
+  let v4 = vdd_v*floor(b/16)
+  alter vb0 dc=$&v0
+  alter vb1 dc=$&v1
+  alter vb2 dc=$&v2
+  alter vb3 dc=$&v3
+  alter vb4 dc=$&v4
+  alter vforce dc=$&vset
+  save v(outp) v(outn)
+  tran 3p 3.6n 0 3p
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(outp)=v(outn) rise=12
+  meas tran tb when v(outp)=v(outn) rise=22
+  if ta > 0 and tb > ta
+    let fnow = 10/(tb - ta)
+  else
+    echo "pump bench: no tank period on band $&b at $&vset V"
+    let pumpok = 0
+    break
+  end
+  if run = 0
+    let fa = fnow
+    let fbest = fnow
+    let vsecond = vmid_v + 0.1
+    if fa > target
+      let vsecond = vmid_v - 0.1
+    end
+    let vset = vsecond
+  end
+  if run = 1
+    let kvco = (fnow - fa)/(vsecond - vmid_v)
+    let vset = vmid_v
+  end
+  if run > 1
+    let step = abs(fnow - fa)/abs(band - 16)
+    if step < 5e6
+      let step = 35e6
+    end
+    if abs(fnow - target) < abs(fbest - target)
+      let best = band
+      let fbest = fnow
+    end
+  end
+  let next = best + floor((fbest - target)/step + 0.5)
+  if next < 0
+    let next = 0
+  end
+  if next > 31
+    let next = 31
+  end
+  if run > 0 and (next = best or next = tried)
+    break
+  end
+  if run > 0
+    let tried = band
+    let band = next
+  end
+  let run = run + 1
+end
+let band = best
+let runs = run + 1
+if kvco > 20e6
+  let vlock = vmid_v + (target - fbest)/kvco
+else
+  echo "pump bench: tank frequency does not rise with vctrl"
+  let pumpok = 0
+end
+
+* oscillator's DC current on vctrl at the lock voltage, tank unpowered
+let b = band
+let v0 = vdd_v*(b - 2*floor(b/2))
+let v1 = vdd_v*(floor(b/2) - 2*floor(b/4))
+let v2 = vdd_v*(floor(b/4) - 2*floor(b/8))
+let v3 = vdd_v*(floor(b/8) - 2*floor(b/16))
+let v4 = vdd_v*floor(b/16)
+alter vb0 dc=$&v0
+alter vb1 dc=$&v1
+alter vb2 dc=$&v2
+alter vb3 dc=$&v3
+alter vb4 dc=$&v4
+alter vforce dc=$&vlock
+alter vddo dc=0
+save i(vleak)
+op
+let iosc = -i(vleak)
+{echo("pumpok", "band", "runs", "kvco", "vlock", "fbest", "iosc")}
+''')}"""
+
+
+# Static currents at the lock voltage: each side alone into vctrl, then at both ends
+# of the vctrl window, and both sides off with the pump enabled.
+def current_deck(vdd, vlock):
+    level = {"up": 0, "upb": vdd, "dn": 0, "dnb": vdd}
+    drives = "\n".join(f"v{name} {name}src 0 {value}\nr{name} {name}src {name} 1k"
+                       for name, value in level.items())
+    return f"""{header("static currents")}
+{supplies()}
+xbias vdd 0 pd icpbias vbp vbn vmid vvar bias
+vicp icpbias icp 0
+xcp vdd 0 up upb dn dnb icp en preset vmid vctrl cp
+ven en 0 {{vdd}}
+{drives}
+vctrl vctrl 0 {vlock:.6f}
+{control(f'''
+let vtop = {vdd} - 0.3
+let vstep = vtop - 0.3
+{declare("ioff", "icpin", "iup", "idn", "iwinmin", "iwinmax", "imin", "imax")}
+op
+let ioff = i(vctrl)
+let icpin = i(vicp)
+alter vup dc={vdd}
+alter vupb dc=0
+op
+let iup = i(vctrl)
+dc vctrl 0.3 $&vtop $&vstep
+let iwinmin = vecmin(i(vctrl))
+let iwinmax = vecmax(i(vctrl))
+alter vup dc=0
+alter vupb dc={vdd}
+alter vdn dc={vdd}
+alter vdnb dc=0
+op
+let idn = -i(vctrl)
+dc vctrl 0.3 $&vtop $&vstep
+let imin = vecmin(-i(vctrl))
+let imax = vecmax(-i(vctrl))
+if imin < iwinmin
+  let iwinmin = imin
+end
+if imax > iwinmax
+  let iwinmax = imax
+end
+{echo("ioff", "icpin", "iup", "idn", "iwinmin", "iwinmax")}
+''')}"""
+
+
+# Pump-only run. Oscillator and divider left out, vctrl free after the first edge
+# pair. The net charge of the read cycle gives a first offset along the pump current.
+# Then vctrl is held again and div comes 1 ns late, which gives the delay from the
+# reference edge to half the up current.
+def pump_deck(vdd, vlock):
+    ref = [FIRST_EDGE, READ_EDGE, DELAY_EDGE]
+    div = [FIRST_EDGE - DIV_LEAD, READ_EDGE - DIV_LEAD, DELAY_EDGE + 1e-9]
+    half = vdd / 2
+    return f"""{header("pump-only run")}
+{supplies()}
+{pump_blocks()}
+ven en 0 {{vdd}}
+{clocks(vdd, ref, div)}
+{hold(vlock, [(0, 1), (RELEASE, 1), (RELEASE + 10e-12, 0), (HOLD_AGAIN, 0), (HOLD_AGAIN + 10e-12, 1)])}
+{control(f'''
+save v(ref) v(div) i(vpump)
+tran 20p {PUMP_STOP:.6e} 0 20p
+let tref1 = -1
+let tdiv1 = -1
+let tref2 = -1
+let tpump = -1
+meas tran tref1 when v(ref)={half} rise=2
+meas tran tdiv1 when v(div)={half} rise=2
+meas tran tref2 when v(ref)={half} rise=3
+meas tran tpump when i(vpump)=200e-6 rise=1 td={DELAY_EDGE - 0.1e-9:.6e}
+let skew1 = tdiv1 - tref1
+let w0 = tref1 - 0.5e-9
+let w1 = tref1 + 4.5e-9
+let q1m = 0
+meas tran q1m avg i(vpump) from=$&w0 to=$&w1
+let q1 = q1m*(w1 - w0)
+let delay = tpump - tref2
+{echo("tref1", "tdiv1", "skew1", "q1", "delay")}
+''')}"""
+
+
+# Lock run. Oscillator and divider on, vctrl free at the first offset after the
+# first edge pair. The read cycle gives the pump's charge, the mean vctrl and the
+# ripple, then the clocks stop and a 20 fC step reads the capacitance on vctrl.
+def lock_deck(vdd, vlock, band, lead):
+    ref = [FIRST_EDGE, READ_EDGE]
+    div = [edge - lead for edge in ref]
+    half = vdd / 2
+    return f"""{header("lock run")}
+{supplies()}
+{pump_blocks()}
+{band_sources(band, vdd)}
+{tank_blocks("vctrl")}
+ven en 0 {{vdd}}
+{clocks(vdd, ref, div)}
+{hold(vlock, [(0, 1), (RELEASE, 1), (RELEASE + 10e-12, 0)])}
+istep 0 vctrl pulse(0 200e-6 {STEP_AT:.6e} 10p 10p 90p 1)
+{control(f'''
+{declare(*LOCK_NAMES, "w0", "w1", "q2m", "o1", "o2", "m0", "m1", "m2")}
+save v(ref) v(div) v(vctrl) v(outp) v(outn) i(vpump) i(vdd)
+tran 8p {LOCK_STOP:.6e} 0 8p
+let tref2 = -1
+let tdiv2 = -1
+meas tran tref2 when v(ref)={half} rise=2
+meas tran tdiv2 when v(div)={half} rise=2
+let skew2 = tdiv2 - tref2
+let w0 = tref2 - 0.5e-9
+let w1 = tref2 + 4.5e-9
+let q2m = 0
+let vlr = 0
+let swing = 0
+let iddm = 0
+meas tran q2m avg i(vpump) from=$&w0 to=$&w1
+meas tran vlr avg v(vctrl) from=$&w0 to=$&w1
+meas tran iddm avg i(vdd) from=$&w0 to=$&w1
+let q2 = q2m*(w1 - w0)
+let tank_p = 0
+let tank_n = 0
+let tank_cm = 0
+let o1 = 0
+let o2 = 0
+meas tran tank_p pp v(outp) from=$&w0 to=$&w1
+meas tran tank_n pp v(outn) from=$&w0 to=$&w1
+meas tran tank_cm avg v(outp) from=$&w0 to=$&w1
+meas tran o1 when v(outp)=v(outn) rise=1 td=$&w0
+meas tran o2 when v(outp)=v(outn) rise=31 td=$&w0
+let tank_f = 30/(o2 - o1)
+
+let m0 = -1
+let m1 = -1
+let m2 = -1
+meas tran m0 avg v(vctrl) from={STEP_AT - 1e-9:.6e} to={STEP_AT:.6e}
+meas tran m1 avg v(vctrl) from={STEP_AT + 0.3e-9:.6e} to={STEP_AT + 1.3e-9:.6e}
+meas tran m2 avg v(vctrl) from={STEP_AT + 1.3e-9:.6e} to={STEP_AT + 2.3e-9:.6e}
+let jump = m1 - m0 - (m2 - m1)*0.75
+
+* fundamental at fref over the read cycle, drift taken out
+linearize v(vctrl)
+let tt = time
+let x = v(vctrl)
+let w = (tt ge w0) and (tt lt w1)
+let nw = mean(w)
+let mt = mean(w*tt)/nw
+let mx = mean(w*x)/nw
+let slope = (mean(w*tt*x)/nw - mt*mx)/(mean(w*tt*tt)/nw - mt*mt)
+let r = x - mx - slope*(tt - mt)
+let wr = 2*pi*{F_REF}
+let cc = 2*mean(w*r*cos(wr*tt))/nw
+let ss = 2*mean(w*r*sin(wr*tt))/nw
+let amp = sqrt(cc*cc + ss*ss)
+{echo(*LOCK_NAMES)}
+''')}"""
+
+
+LOCK_NAMES = ["tref2", "tdiv2", "skew2", "q2", "vlr", "iddm", "jump", "slope", "amp",
+              "tank_p", "tank_n", "tank_cm", "tank_f"]
+
+
+def main():
+    folder = blocks.run_folder(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "pump"))
+    vdd = blocks.vdd()
+    spice = blocks.Spice()
+
+    def run(name, deck, names):
+        spice.run(folder, name, deck)
+        return results((folder / f"{name}.log").read_text(errors="replace"), names, name)
+
+    try:
+        tank = run("tank", tank_deck(vdd), ["pumpok", "band", "runs", "kvco", "vlock", "fbest", "iosc"])
+        if tank["pumpok"] != 1:
+            raise BenchError("the tank runs found no band and gain (see tank.log)")
+        vlock, kvco, band = tank["vlock"], tank["kvco"], int(tank["band"])
+        if not 0.3 <= vlock <= vdd - 0.3:
+            raise BenchError(f"lock voltage {vlock:.4f} V outside the vctrl window")
+
+        static = run("currents", current_deck(vdd, vlock), ["ioff", "icpin", "iup", "idn", "iwinmin", "iwinmax"])
+        icp = 0.5 * (static["iup"] + static["idn"])
+        mismatch = mismatch_pct(static["iup"], static["idn"])
+        if icp < 200e-6:
+            raise BenchError(f"pump current {icp * 1e6:.1f} uA, below 200 uA")
+
+        pump = run("pump", pump_deck(vdd, vlock), ["tref1", "tdiv1", "skew1", "q1", "delay"])
+        guess = static_offset(pump["skew1"], pump["q1"], 0.0, icp)
+        lead = DIV_LEAD + pump["skew1"] - guess
+
+        lock = run("lock", lock_deck(vdd, vlock, band, lead),
+                   LOCK_NAMES)
+        if lock["tank_p"] < 0.2:
+            raise BenchError("the oscillator is not running in the lock run")
+        if not lock["jump"] > 0:
+            raise BenchError("the capacitance step did not measure")
+        if not 0 < pump["delay"] < 2e-9:
+            raise BenchError(f"the reference-to-pump delay did not measure ({pump['delay']})")
+        if not 5e9 < lock["tank_f"] < 8e9:
+            raise BenchError(f"tank frequency {lock['tank_f']:.4g} Hz in the lock run")
+
+        # The pump's own off current is already in its charge a cycle.
+        leak = tank["iosc"] + static["ioff"]
+        offset = static_offset(lock["skew2"], lock["q2"], tank["iosc"], icp)
+    except (BenchError, OSError) as error:
+        print(f"pump bench failed, no figures printed: {error}", file=sys.stderr)
+        return 1
+
+    spur = 20 * math.log10(kvco * lock["amp"] / (2 * F_REF))
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = sum(spice.cpu.values()) + own.ru_utime + own.ru_stime
+
+    print(f"pump_cpu_s = {cpu:.1f}")
+    print(f"cp_mismatch_pct = {abs(mismatch):.4f}")
+    print(f"leak_ua = {abs(leak) * 1e6:.4f}")
+    print(f"static_offset_ps = {abs(offset) * 1e12:.3f}")
+    print(f"spur_dbc = {spur:.3f}")
+    print(f"vctrl_cap_pf = {20e-15 / lock['jump'] * 1e12:.4f}")
+    print(f"ref_to_pump_ns = {pump['delay'] * 1e9:.4f}")
+    print(f"* band {band} after {tank['runs']:.0f} tank runs, lock voltage {vlock:.4f} V, "
+          f"kvco_mhz_per_v = {kvco / 1e6:.2f}, vctrl {lock['vlr']:.4f} V in the lock run")
+    print(f"* cp_bias_mw = {-lock['iddm'] * vdd * 1e3:.3f} in the lock run")
+    print(f"* cp_mismatch_signed_pct = {mismatch:.4f} (up {static['iup'] * 1e6:.2f} uA, "
+          f"down {static['idn'] * 1e6:.2f} uA at the lock voltage)")
+    print(f"* pump current over vctrl 0.3 V to vdd - 0.3 V: {static['iwinmin'] * 1e6:.2f} to "
+          f"{static['iwinmax'] * 1e6:.2f} uA, from {static['icpin'] * 1e6:.2f} uA of bias current")
+    print(f"* leak_signed_ua = {leak * 1e6:.5f} (positive flows into vctrl): oscillator "
+          f"{tank['iosc'] * 1e6:.5f}, pump off {static['ioff'] * 1e6:.5f}")
+    print(f"* tank in the lock run: {lock['tank_f'] / 1e9:.4f} GHz, common mode {lock['tank_cm']:.4f} V, "
+          f"{lock['tank_p']:.4f} and {lock['tank_n']:.4f} V peak to peak")
+    print(f"* static_offset_signed_ps = {offset * 1e12:.3f} (div minus ref at the pfd pins), first estimate "
+          f"{guess * 1e12:.3f} ps, lock run at {lock['skew2'] * 1e12:.3f} ps with {lock['q2'] * 1e15:.3f} fC a cycle")
+    print(f"* ngspice CPU s: " + ", ".join(f"{name} {value:.1f}" for name, value in spice.cpu.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
