@@ -25,9 +25,6 @@ DIV_LEAD = 80e-12
 HOLD_AGAIN = READ_EDGE + 4.7e-9
 DELAY_EDGE = READ_EDGE + T_REF
 PUMP_STOP = DELAY_EDGE + 1.2e-9
-# charge step of the lock run for the capacitance on vctrl
-STEP_AT = READ_EDGE + 5e-9
-LOCK_STOP = STEP_AT + 2.3e-9
 
 # Every deck places its blocks in this order. The kit draws each device's mismatch
 # from the seed in instance order, so bias, cp, lpf, pfd and the div buffer are the
@@ -76,6 +73,14 @@ def static_offset(skew, charge, leak, icp, period=T_REF):
     if not icp > 0:
         raise BenchError(f"pump current must be positive, got {icp}")
     return skew - (charge + leak * period) / icp
+
+
+def largest(values):
+    """The value of largest magnitude, sign kept."""
+    values = list(values)
+    if not values:
+        raise BenchError("no values to pick the largest from")
+    return max(values, key=abs)
 
 
 # deck pieces
@@ -169,7 +174,7 @@ vpre preset 0 0"""
 
 
 # Band nearest 6.4 GHz and the lock voltage. Pump and clocks are left out, vctrl is
-# held. Each run reads 10 tank periods after 1.8 ns of start-up. Band 16 at vmid and
+# held. Each run reads 6 tank periods after about 1.7 ns of start-up. Band 16 at vmid and
 # 0.1 V towards the target give the gain. A band step of 35 MHz, then the step between
 # the bands run, points to at most two more bands at vmid. The varactor gates take
 # about 40 ns to settle after the tank starts and pass charge into vctrl meanwhile, so
@@ -221,13 +226,13 @@ while run < 5
   alter vb4 dc=$&v4
   alter vforce dc=$&vset
   save v(outp) v(outn)
-  tran 3p 3.6n 0 3p
+  tran 3p 3.0n 0 3p
   let ta = -1
   let tb = -1
   meas tran ta when v(outp)=v(outn) rise=12
-  meas tran tb when v(outp)=v(outn) rise=22
+  meas tran tb when v(outp)=v(outn) rise=18
   if ta > 0 and tb > ta
-    let fnow = 10/(tb - ta)
+    let fnow = 6/(tb - ta)
   else
     echo "pump bench: no tank period on band $&b at $&vset V"
     let pumpok = 0
@@ -365,7 +370,7 @@ ven en 0 {{vdd}}
 {hold(vlock, [(0, 1), (RELEASE, 1), (RELEASE + 10e-12, 0), (HOLD_AGAIN, 0), (HOLD_AGAIN + 10e-12, 1)])}
 {control(f'''
 save v(ref) v(div) i(vpump)
-tran 20p {PUMP_STOP:.6e} 0 20p
+tran 40p {PUMP_STOP:.6e} 0 40p
 let tref1 = -1
 let tdiv1 = -1
 let tref2 = -1
@@ -386,12 +391,57 @@ let delay = tpump - tref2
 
 
 # Lock run. Oscillator and divider on, vctrl free at the first offset after the
-# first edge pair. The read cycle gives the pump's charge, the mean vctrl and the
-# ripple, then the clocks stop and a 20 fC step reads the capacitance on vctrl.
+# first edge pair. The tank runs near 32 times the reference but not locked to it, so
+# its phase at the pump's edges moves from one cycle to the next, and its ripple on
+# vctrl changes the pump's charge with that phase. Two cycles are read, and the worse
+# gives the offset. The charge is taken up to 2 ns after the reference edge, when the
+# pump has been idle for at least 0.5 ns at every corner, and the spur over the whole
+# first cycle. Both ends of the charge window sit on rising crossings of the tank,
+# because the ripple's current into the pump's output capacitance is several fC over
+# a part of a tank period.
+READS = (2, 3)
+CHARGE_SPAN = 2e-9
+LOCK_STOP = FIRST_EDGE + (READS[-1] - 1) * T_REF + CHARGE_SPAN + 0.1e-9
+
+
+LOCK_NAMES = ([f"{name}{k}" for k in READS for name in ("tref", "tdiv", "skew", "q")]
+              + ["amp", "vlr", "iddm", "tank_p", "tank_n", "tank_cm", "tank_f"])
+
+
+def cycle_charge(k, half):
+    return f"""let tref{k} = -1
+let tdiv{k} = -1
+meas tran tref{k} when v(ref)={half} rise={k}
+meas tran tdiv{k} when v(div)={half} rise={k}
+let skew{k} = tdiv{k} - tref{k}
+let w0{k} = tref{k} - 0.5e-9
+let w1{k} = tref{k} + {CHARGE_SPAN}
+meas tran c0{k} when v(outp)=v(outn) rise=1 td=$&w0{k}
+meas tran c1{k} when v(outp)=v(outn) rise=1 td=$&w1{k}
+meas tran qm avg i(vpump) from=$&c0{k} to=$&c1{k}
+let q{k} = qm*(c1{k} - c0{k})
+let w1{k} = tref{k} + 4.5e-9"""
+
+
+def cycle_ripple(k):
+    return f"""let w = (tt ge w0{k}) and (tt lt w1{k})
+let nw = mean(w)
+let mt = mean(w*tt)/nw
+let mx = mean(w*x)/nw
+let slope = (mean(w*tt*x)/nw - mt*mx)/(mean(w*tt*tt)/nw - mt*mt)
+let r = x - mx - slope*(tt - mt)
+let cc = 2*mean(w*r*cos(wr*tt))/nw
+let ss = 2*mean(w*r*sin(wr*tt))/nw
+let amp = sqrt(cc*cc + ss*ss)"""
+
+
 def lock_deck(vdd, vlock, band, lead):
-    ref = [FIRST_EDGE, READ_EDGE]
+    ref = [FIRST_EDGE + k * T_REF for k in range(READS[-1])]
     div = [edge - lead for edge in ref]
     half = vdd / 2
+    first = READS[0]
+    charges = "\n\n".join(cycle_charge(k, half) for k in READS)
+    ripple = cycle_ripple(first)
     return f"""{header("lock run")}
 {supplies()}
 {pump_blocks()}
@@ -400,66 +450,34 @@ def lock_deck(vdd, vlock, band, lead):
 ven en 0 {{vdd}}
 {clocks(vdd, ref, div)}
 {hold(vlock, [(0, 1), (RELEASE, 1), (RELEASE + 10e-12, 0)])}
-istep 0 vctrl pulse(0 200e-6 {STEP_AT:.6e} 10p 10p 90p 1)
 {control(f'''
-{declare(*LOCK_NAMES, "w0", "w1", "q2m", "o1", "o2", "m0", "m1", "m2")}
+{declare(*LOCK_NAMES, *(f"{name}{edge}{k}" for k in READS for edge in (0, 1) for name in "wc"),
+          "qm", "o1", "o2", "start", "stop")}
 save v(ref) v(div) v(vctrl) v(outp) v(outn) i(vpump) i(vdd)
 tran 8p {LOCK_STOP:.6e} 0 8p
-let tref2 = -1
-let tdiv2 = -1
-meas tran tref2 when v(ref)={half} rise=2
-meas tran tdiv2 when v(div)={half} rise=2
-let skew2 = tdiv2 - tref2
-let w0 = tref2 - 0.5e-9
-let w1 = tref2 + 4.5e-9
-let q2m = 0
-let vlr = 0
-let swing = 0
-let iddm = 0
-meas tran q2m avg i(vpump) from=$&w0 to=$&w1
-meas tran vlr avg v(vctrl) from=$&w0 to=$&w1
-meas tran iddm avg i(vdd) from=$&w0 to=$&w1
-let q2 = q2m*(w1 - w0)
-let tank_p = 0
-let tank_n = 0
-let tank_cm = 0
-let o1 = 0
-let o2 = 0
-meas tran tank_p pp v(outp) from=$&w0 to=$&w1
-meas tran tank_n pp v(outn) from=$&w0 to=$&w1
-meas tran tank_cm avg v(outp) from=$&w0 to=$&w1
-meas tran o1 when v(outp)=v(outn) rise=1 td=$&w0
-meas tran o2 when v(outp)=v(outn) rise=31 td=$&w0
+meas tran start when v(ref)={half} rise={first}
+let start = start - 0.5e-9
+let stop = start + {T_REF}
+meas tran vlr avg v(vctrl) from=$&start to=$&stop
+meas tran iddm avg i(vdd) from=$&start to=$&stop
+meas tran tank_p pp v(outp) from=$&start to=$&stop
+meas tran tank_n pp v(outn) from=$&start to=$&stop
+meas tran tank_cm avg v(outp) from=$&start to=$&stop
+meas tran o1 when v(outp)=v(outn) rise=1 td=$&start
+meas tran o2 when v(outp)=v(outn) rise=31 td=$&start
 let tank_f = 30/(o2 - o1)
 
-let m0 = -1
-let m1 = -1
-let m2 = -1
-meas tran m0 avg v(vctrl) from={STEP_AT - 1e-9:.6e} to={STEP_AT:.6e}
-meas tran m1 avg v(vctrl) from={STEP_AT + 0.3e-9:.6e} to={STEP_AT + 1.3e-9:.6e}
-meas tran m2 avg v(vctrl) from={STEP_AT + 1.3e-9:.6e} to={STEP_AT + 2.3e-9:.6e}
-let jump = m1 - m0 - (m2 - m1)*0.75
+{charges}
 
-* fundamental at fref over the read cycle, drift taken out
+* fundamental at fref over each read cycle, drift taken out
 linearize v(vctrl)
 let tt = time
 let x = v(vctrl)
-let w = (tt ge w0) and (tt lt w1)
-let nw = mean(w)
-let mt = mean(w*tt)/nw
-let mx = mean(w*x)/nw
-let slope = (mean(w*tt*x)/nw - mt*mx)/(mean(w*tt*tt)/nw - mt*mt)
-let r = x - mx - slope*(tt - mt)
 let wr = 2*pi*{F_REF}
-let cc = 2*mean(w*r*cos(wr*tt))/nw
-let ss = 2*mean(w*r*sin(wr*tt))/nw
-let amp = sqrt(cc*cc + ss*ss)
+
+{ripple}
 {echo(*LOCK_NAMES)}
 ''')}"""
-
-
-LOCK_NAMES = ["tref2", "tdiv2", "skew2", "q2", "vlr", "iddm", "jump", "slope", "amp",
-              "tank_p", "tank_n", "tank_cm", "tank_f"]
 
 
 def main():
@@ -486,28 +504,27 @@ def main():
             raise BenchError(f"pump current {icp * 1e6:.1f} uA, below 200 uA")
 
         pump = run("pump", pump_deck(vdd, vlock), ["tref1", "tdiv1", "skew1", "q1", "delay"])
-        guess = static_offset(pump["skew1"], pump["q1"], 0.0, icp)
-        lead = DIV_LEAD + pump["skew1"] - guess
+        pump_only = static_offset(pump["skew1"], pump["q1"], tank["iosc"], icp)
+        lead = DIV_LEAD + pump["skew1"] - pump_only
 
-        lock = run("lock", lock_deck(vdd, vlock, band, lead),
-                   LOCK_NAMES)
+        lock = run("lock", lock_deck(vdd, vlock, band, lead), LOCK_NAMES)
         if lock["tank_p"] < 0.2:
             raise BenchError("the oscillator is not running in the lock run")
-        if not lock["jump"] > 0:
-            raise BenchError("the capacitance step did not measure")
-        if not 0 < pump["delay"] < 2e-9:
-            raise BenchError(f"the reference-to-pump delay did not measure ({pump['delay']})")
         if not 5e9 < lock["tank_f"] < 8e9:
             raise BenchError(f"tank frequency {lock['tank_f']:.4g} Hz in the lock run")
+        if not 0 < pump["delay"] < 2e-9:
+            raise BenchError(f"the reference-to-pump delay did not measure ({pump['delay']})")
 
         # The pump's own off current is already in its charge a cycle.
         leak = tank["iosc"] + static["ioff"]
-        offset = static_offset(lock["skew2"], lock["q2"], tank["iosc"], icp)
+        offsets = [static_offset(lock[f"skew{k}"], lock[f"q{k}"], tank["iosc"], icp) for k in READS]
+        offset = largest(offsets)
+        ripple = lock["amp"]
     except (BenchError, OSError) as error:
         print(f"pump bench failed, no figures printed: {error}", file=sys.stderr)
         return 1
 
-    spur = 20 * math.log10(kvco * lock["amp"] / (2 * F_REF))
+    spur = 20 * math.log10(kvco * ripple / (2 * F_REF))
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = sum(spice.cpu.values()) + own.ru_utime + own.ru_stime
 
@@ -516,7 +533,6 @@ def main():
     print(f"leak_ua = {abs(leak) * 1e6:.4f}")
     print(f"static_offset_ps = {abs(offset) * 1e12:.3f}")
     print(f"spur_dbc = {spur:.3f}")
-    print(f"vctrl_cap_pf = {20e-15 / lock['jump'] * 1e12:.4f}")
     print(f"ref_to_pump_ns = {pump['delay'] * 1e9:.4f}")
     print(f"* band {band} after {tank['runs']:.0f} tank runs, lock voltage {vlock:.4f} V, "
           f"kvco_mhz_per_v = {kvco / 1e6:.2f}, vctrl {lock['vlr']:.4f} V in the lock run")
@@ -529,9 +545,13 @@ def main():
           f"{tank['iosc'] * 1e6:.5f}, pump off {static['ioff'] * 1e6:.5f}")
     print(f"* tank in the lock run: {lock['tank_f'] / 1e9:.4f} GHz, common mode {lock['tank_cm']:.4f} V, "
           f"{lock['tank_p']:.4f} and {lock['tank_n']:.4f} V peak to peak")
-    print(f"* static_offset_signed_ps = {offset * 1e12:.3f} (div minus ref at the pfd pins), first estimate "
-          f"{guess * 1e12:.3f} ps, lock run at {lock['skew2'] * 1e12:.3f} ps with {lock['q2'] * 1e15:.3f} fC a cycle")
-    print(f"* ngspice CPU s: " + ", ".join(f"{name} {value:.1f}" for name, value in spice.cpu.items()))
+    print(f"* static_offset_signed_ps = {offset * 1e12:.3f} (div minus ref at the pfd pins), "
+          f"{pump_only * 1e12:.3f} in the pump-only run")
+    for k, value in zip(READS, offsets):
+        print(f"* lock cycle {k}: offset {value * 1e12:.3f} ps from {lock[f'skew{k}'] * 1e12:.3f} ps and "
+              f"{lock[f'q{k}'] * 1e15:.3f} fC")
+    print(f"* vctrl ripple at fref {lock['amp'] * 1e3:.4f} mV over cycle {READS[0]}")
+    print("* ngspice CPU s: " + ", ".join(f"{name} {value:.1f}" for name, value in spice.cpu.items()))
     return 0
 
 

@@ -27,7 +27,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=l4 sig_type=std_logic lab=icp}
 C {lab_pin.sym} 20 -170 2 0 {name=l5 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 20 -200 2 0 {name=l6 sig_type=std_logic lab=vss}
 T {cascode, wide so it stays saturated down to vctrl = 0.3 V} 60 -190 0 0 0.15 0.15 {}
-C {lvnmos.sym} 0 0 0 0 {name=MN1 w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=1.36u ps=18.04u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 0 0 0 0 {name=MN1 w=32u l=1u ng=8 ad=5.44p as=6.8p pd=2.72u ps=19.4u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l7 sig_type=std_logic lab=nref}
 C {lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 30 2 0 {name=l9 sig_type=std_logic lab=vss}
@@ -39,12 +39,12 @@ C {lab_pin.sym} 230 -200 0 0 {name=l12 sig_type=std_logic lab=icp}
 C {lab_pin.sym} 270 -170 2 0 {name=l13 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 270 -200 2 0 {name=l14 sig_type=std_logic lab=vss}
 T {1:1 copy for the PMOS side} 310 -190 0 0 0.15 0.15 {}
-C {lvnmos.sym} 250 0 0 0 {name=MN3 w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=1.36u ps=18.04u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 250 0 0 0 {name=MN3 w=32u l=1u ng=8 ad=5.44p as=6.8p pd=2.72u ps=19.4u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -30 2 0 {name=l15 sig_type=std_logic lab=ncopy}
 C {lab_pin.sym} 230 0 0 0 {name=l16 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 270 30 2 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 270 0 2 0 {name=l18 sig_type=std_logic lab=vss}
-C {lvpmos.sym} 500 -600 0 0 {name=MP1 w=40u l=0.5u ng=4 ad=6.8p as=10.2p pd=1.36u ps=42.04u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 500 -600 0 0 {name=MP1 w=80u l=1u ng=8 ad=13.6p as=17p pd=2.72u ps=43.4u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -630 2 0 {name=l19 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 480 -600 0 0 {name=l20 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 520 -570 2 0 {name=l21 sig_type=std_logic lab=vdd}
@@ -60,7 +60,7 @@ C {sg13g2_pr/rppd.sym} 500 -200 0 0 {name=RP w=1e-6 l=5.15e-6 model=rppd body=vs
 C {lab_pin.sym} 500 -230 3 0 {name=l27 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 500 -170 1 0 {name=l28 sig_type=std_logic lab=pcas}
 T {same drop as RN} 560 -160 0 0 0.15 0.15 {}
-C {lvpmos.sym} 1000 -600 0 0 {name=MP5 w=160u l=0.5u ng=16 ad=27.2p as=30.6p pd=5.44u ps=46.12u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 1000 -600 0 0 {name=MP5 w=320u l=1u ng=32 ad=54.4p as=57.8p pd=10.88u ps=51.56u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -630 2 0 {name=l29 sig_type=std_logic lab=pout_s}
 C {lab_pin.sym} 980 -600 0 0 {name=l30 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1020 -570 2 0 {name=l31 sig_type=std_logic lab=vdd}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 1020 170 2 0 {name=l37 sig_type=std_logic lab=nout}
 C {lab_pin.sym} 980 200 0 0 {name=l38 sig_type=std_logic lab=icp}
 C {lab_pin.sym} 1020 230 2 0 {name=l39 sig_type=std_logic lab=nout_s}
 C {lab_pin.sym} 1020 200 2 0 {name=l40 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 1000 400 0 0 {name=MN5 w=64u l=0.5u ng=16 ad=10.88p as=12.24p pd=5.44u ps=22.12u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 1000 400 0 0 {name=MN5 w=128u l=1u ng=32 ad=21.76p as=23.12p pd=10.88u ps=27.56u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 2 0 {name=l41 sig_type=std_logic lab=nout_s}
 C {lab_pin.sym} 980 400 0 0 {name=l42 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1020 430 2 0 {name=l43 sig_type=std_logic lab=vss}
