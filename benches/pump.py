@@ -16,9 +16,13 @@ F_REF = 200e6
 T_REF = 1.0 / F_REF
 TARGET = 32 * F_REF
 
-# pump clocks: the first edge pair clears the pfd with vctrl held, the next cycle is read
-FIRST_EDGE = 1.2e-9
-RELEASE = 1.8e-9
+# Pump clocks. The operating point can leave a pfd flip-flop set, which drives one
+# side into vctrl and pulls the dummy node to a rail, and the dummy buffer then
+# needs about 5 ns to bring it back. So en stays low, with both sides parked on the
+# dummy, until the first edge pair has cleared the pfd, and vctrl is held until then.
+FIRST_EDGE = 1.0e-9
+ENABLE = 2.6e-9
+RELEASE = 2.8e-9
 READ_EDGE = FIRST_EDGE + T_REF
 DIV_LEAD = 80e-12
 # the delay cycle of the pump-only run, div 1 ns late with vctrl held again
@@ -161,6 +165,10 @@ xpfd vddd 0 ref div up upb dn dnb wide pfd
 xbdiv div divin vddc 0 sg13g2_buf_2
 xwdiv 0 div 0 0 0 0 0 wires_div
 xwpump 0 ref up upb dn dnb wide icp vmid en preset pd wires_pump"""
+
+
+def enable(vdd):
+    return f"ven en 0 pwl(0 0 {ENABLE:.6e} 0 {ENABLE + 50e-12:.6e} {vdd})"
 
 
 def supplies():
@@ -365,7 +373,7 @@ def pump_deck(vdd, vlock):
     return f"""{header("pump-only run")}
 {supplies()}
 {pump_blocks()}
-ven en 0 {{vdd}}
+{enable(vdd)}
 {clocks(vdd, ref, div)}
 {hold(vlock, [(0, 1), (RELEASE, 1), (RELEASE + 10e-12, 0), (HOLD_AGAIN, 0), (HOLD_AGAIN + 10e-12, 1)])}
 {control(f'''
@@ -401,7 +409,7 @@ let delay = tpump - tref2
 # a part of a tank period.
 READS = (2, 3)
 CHARGE_SPAN = 2e-9
-LOCK_STOP = FIRST_EDGE + (READS[-1] - 1) * T_REF + CHARGE_SPAN + 0.1e-9
+LOCK_STOP = FIRST_EDGE + (READS[-1] - 1) * T_REF + CHARGE_SPAN + 0.3e-9
 
 
 LOCK_NAMES = ([f"{name}{k}" for k in READS for name in ("tref", "tdiv", "skew", "q")]
@@ -447,14 +455,14 @@ def lock_deck(vdd, vlock, band, lead):
 {pump_blocks()}
 {band_sources(band, vdd)}
 {tank_blocks("vctrl")}
-ven en 0 {{vdd}}
+{enable(vdd)}
 {clocks(vdd, ref, div)}
 {hold(vlock, [(0, 1), (RELEASE, 1), (RELEASE + 10e-12, 0)])}
 {control(f'''
 {declare(*LOCK_NAMES, *(f"{name}{edge}{k}" for k in READS for edge in (0, 1) for name in "wc"),
           "qm", "o1", "o2", "start", "stop")}
 save v(ref) v(div) v(vctrl) v(outp) v(outn) i(vpump) i(vdd)
-tran 8p {LOCK_STOP:.6e} 0 8p
+tran 10p {LOCK_STOP:.6e} 0 10p
 meas tran start when v(ref)={half} rise={first}
 let start = start - 0.5e-9
 let stop = start + {T_REF}
