@@ -96,10 +96,13 @@ def header(title):
     return "\n".join(lines)
 
 
-def control(body):
+def control(body, shunt=False):
+    # 1 Gohm on every node lets the operating point of the decks with the pfd converge
+    # without source stepping. It is left out where a DC current on vctrl is read.
+    options = "option method=trap" + ("\noption rshunt=1e9" if shunt else "")
     return f""".control
 set num_threads=1
-option method=trap
+{options}
 {body.strip()}
 .endc
 .end
@@ -395,7 +398,7 @@ meas tran q1m avg i(vpump) from=$&w0 to=$&w1
 let q1 = q1m*(w1 - w0)
 let delay = tpump - tref2
 {echo("tref1", "tdiv1", "skew1", "q1", "delay")}
-''')}"""
+''', shunt=True)}"""
 
 
 # Lock run. Oscillator and divider on, vctrl free at the first offset after the
@@ -462,7 +465,7 @@ def lock_deck(vdd, vlock, band, lead):
 {declare(*LOCK_NAMES, *(f"{name}{edge}{k}" for k in READS for edge in (0, 1) for name in "wc"),
           "qm", "o1", "o2", "start", "stop")}
 save v(ref) v(div) v(vctrl) v(outp) v(outn) i(vpump) i(vdd)
-tran 10p {LOCK_STOP:.6e} 0 10p
+tran 8p {LOCK_STOP:.6e} 0 8p
 meas tran start when v(ref)={half} rise={first}
 let start = start - 0.5e-9
 let stop = start + {T_REF}
@@ -485,7 +488,7 @@ let wr = 2*pi*{F_REF}
 
 {ripple}
 {echo(*LOCK_NAMES)}
-''')}"""
+''', shunt=True)}"""
 
 
 def main():

@@ -1,0 +1,19 @@
+# pump: static offset of up to 29 ps over the mismatch samples
+
+**Seen.** Over CI's five pump samples at tt the static offset read 5.7 to 29.4 ps, against the plan's 20 ps, so one sample in five would miss the held rule. The up/down match of those samples read 1.38 to 2.75 %, but it came from a second pump in the deck, which is another draw than the pump that set the offset.
+
+**Cause.** Three things added up. The pump's mirrors (0.5 um long) gave an up/down sigma of 1.37 % over 12 seeds of the currents deck, which is 7 ps over the 0.5 ns reset pulse. The bench read the dummy node while it still recovered from the operating point (doc/failures/pump-dummy-start.md) and took the pump's charge over a part of a tank period (doc/failures/pump-charge-window.md). And the dummy buffer's input pairs saw the tank's ripple on vctrl and rectified it, which moved dum away from vctrl by several mV with the tank running, at about 2.5 ps a mV.
+
+**Fix.** Three attempts on the pump, each run with the bench's decks at tt.
+
+| Attempt | Change | Result | Run |
+|---|---|---|---|
+| 1 | mirror devices MN1, MN3, MN5, MP1 and MP5 at twice the length and width (L = 1 um) | up/down sigma 0.68 % over the same 12 seeds, 0.40 to 0.83 % over CI's samples; offsets 9.5, 15.3, 1.4, 22.2 and 29.2 ps with the bench's earlier start | mc (currents deck, seeds 1 to 12), build/sim/v5_samples |
+| 2 | dummy buffer at twice the tail current and width | dum within 1.3 mV of attempt 1 and the charge within 1 fC in every sample, so not kept | p1 (pump-only deck, nominal and samples 1 to 5) |
+| 3 | buffer input through 5 kOhm and 0.2 pF (RS, CS) so the pairs see vctrl without the tank's ripple | the tank's share of the offset at tt fell from +9.6 to +4.7 ps | build/sim/v6_samples (tt) and build/sim/rc_tt |
+
+Attempts 1 and 3 are kept, together with the two bench fixes. The final runs are below (schematic, bench benches/pump.py through `signoff sim`, samples at tt).
+
+FINAL_TABLE
+
+**Run.** mc: the bench's currents deck at vctrl = 0.68 V with the kit's mismatch libraries, seeds 1 to 12, by hand (build/mc). p1: the bench's pump-only deck of each sample, by hand (build/study/p1). The final runs: `signoff sim signoff/cooqclk.toml pump -j 1 --corner tt --samples 5 --out build/sim/final_tt`, and the same with `--corner ss_hot --samples 0` and `--corner ff_cold --samples 0`.
