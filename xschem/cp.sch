@@ -104,7 +104,7 @@ C {lab_pin.sym} 1480 0 0 0 {name=l58 sig_type=std_logic lab=gdnd}
 C {lab_pin.sym} 1520 30 2 0 {name=l59 sig_type=std_logic lab=nout}
 C {lab_pin.sym} 1520 0 2 0 {name=l60 sig_type=std_logic lab=vss}
 T {unity-gain buffer holding dum at vctrl; NMOS and PMOS pairs in parallel} 1710 -760 0 0 0.15 0.15 {}
-T {100 uA and L = 1 um per pair: each mV between dum and vctrl moves the static offset by about 0.5 ps} 1710 -730 0 0 0.15 0.15 {}
+T {100 uA and L = 1 um per pair: each mV between dum and vctrl moves the static offset by about 1.4 ps} 1710 -730 0 0 0.15 0.15 {}
 C {lvpmos.sym} 1750 -600 0 0 {name=MP11 w=32u l=1u ng=8 ad=5.44p as=6.8p pd=2.72u ps=11.4u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 -630 2 0 {name=l61 sig_type=std_logic lab=na}
 C {lab_pin.sym} 1730 -600 0 0 {name=l62 sig_type=std_logic lab=na}

@@ -16,15 +16,19 @@
 
 | Deck | Blocks | Figures |
 |---|---|---|
-| tank | bias, oscillator, divider | band, gain and lock voltage from tank runs of 3.0 ns (6 periods read), then the oscillator's DC current on vctrl in an operating point |
+| tank | bias, oscillator, divider | band, gain and lock voltage from tank runs of 3.0 ns at 3 ps (6 periods read), then the oscillator's DC current on vctrl in an operating point |
 | currents | bias, cp | up and down currents at the lock voltage and over the window, the off current |
-| pump | bias, cp, lpf, pfd, div buffer | pump-only offset, then the reference-to-pump delay in a third cycle with vctrl held |
-| lock | all of them | two read cycles with the tank running, the spur over the first |
+| pump | bias, cp, lpf, pfd, div buffer | pump-only offset, then the reference-to-pump delay in a third cycle with vctrl held, 40 ps steps |
+| lock | all of them | two read cycles with the tank running at 8 ps steps, the spur over the first |
 
-The same tank run on the tank deck alone took 6.5 s against 21.5 s in the whole deck (build/prof/tank.sp). The leak no longer needs a long lock run (doc/failures/pump-leak-settling.md), so the lock run reads the first two free cycles and stops 2 ns after the second reference edge. The capacitance step on vctrl and its figure vctrl_cap_pf are gone, because no row uses them.
+The same tank run on the tank deck alone took 6.5 s against 21.5 s in the whole deck (build/prof/tank.sp). The leak no longer needs a long lock run (doc/failures/pump-leak-settling.md), so the lock run reads the first two free cycles and stops 2.3 ns after the second one starts. The capacitance step on vctrl and its figure vctrl_cap_pf are gone, because no row uses them. The decks with the pfd set 1 Gohm from every node to ground (option rshunt), which let their operating point converge without source stepping and cut the pump-only deck from 14.4 to 8.3 CPU s at ff_cold with the same charge within 0.01 fC. It is left out of the decks that read a DC current on vctrl. A lock run at 10 ps steps stopped on a time step too small at ff_cold, so it stays at 8 ps.
 
-| Run (schematic, `--samples 0`) | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| pump_cpu_s | see doc/corners/pump.md | | |
+| pump_cpu_s after the fix | tt | ss_hot | ff_cold | samples 1 to 5 at tt |
+|---|---|---|---|---|
+| total | 58.8 | 44.9 | 69.1 | 45.9 to 66.9 |
+| tank deck (2, 3 and 4 tank runs) | 12.0 | 13.5 | 23.1 | |
+| lock deck | 38.0 | 23.3 | 38.3 | |
 
-**Run.** build/prof/prof.sp (the deck with the CPU time after each analysis, tt). After the fix, the runs listed in doc/corners/pump.md.
+The ngspice time of one deck moved by up to 30 % between runs while other simulations shared the machine.
+
+**Run.** build/prof/prof.sp (the deck with the CPU time after each analysis, tt). After the fix, the final runs listed in doc/failures/pump-offset-samples.md (build/sim/final_tt, final_ss_hot and final_ff_cold).

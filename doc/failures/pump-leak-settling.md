@@ -23,6 +23,6 @@ Note that the average needs whole tank periods with interpolated ends. The varac
 | leak_ua (schematic) | tt | ss_hot | ff_cold | samples 1 to 5 at tt |
 |---|---|---|---|---|
 | before, lock run 16 to 21 ns | 0.57 | 0.30 | 0.69 | up to 1.66 |
-| after, operating points | see doc/corners/pump.md | | | |
+| after, operating points | 0.0001 | 0.0009 | 0.0002 | 0.0002 at most |
 
-**Run.** leak_long: the hand deck described above (build/prof/leak_long.sp). Before: CI's pump bench on commit bb07f9e. After: the runs listed in doc/corners/pump.md.
+**Run.** leak_long: the hand deck described above (build/prof/leak_long.sp). Before: CI's pump bench on commit bb07f9e. After: the final runs listed in doc/failures/pump-offset-samples.md.

@@ -14,6 +14,17 @@
 
 Attempts 1 and 3 are kept, together with the two bench fixes. The final runs are below (schematic, bench benches/pump.py through `signoff sim`, samples at tt).
 
-FINAL_TABLE
+| Run | static_offset_ps (signed) | pump-only run (ps) | cp_mismatch_pct (signed) | leak_ua | spur_dbc | ref_to_pump_ns | lock voltage, band | pump_cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | +1.54 | -3.09 | -0.30 | 0.0001 | -60.9 | 0.574 | 0.682 V, 16 | 58.8 |
+| ss_hot | +3.17 | +6.66 | -0.26 | 0.0009 | -58.0 | 0.795 | 0.565 V, 17 | 44.9 |
+| ff_cold | -1.54 | -7.34 | +0.02 | 0.0002 | -64.2 | 0.419 | 0.692 V, 13 | 69.1 |
+| tt sample 1 | +6.14 | +1.85 | +0.83 | 0.0002 | -63.7 | 0.572 | 0.506 V, 15 | 66.9 |
+| tt sample 2 | -0.82 | -5.46 | -0.76 | 0.0001 | -60.6 | 0.583 | 0.642 V, 16 | 48.7 |
+| tt sample 3 | +4.20 | +2.84 | -0.79 | 0.0000 | -60.8 | 0.577 | 0.717 V, 16 | 53.5 |
+| tt sample 4 | +5.39 | +2.82 | -0.50 | 0.0001 | -61.9 | 0.577 | 0.579 V, 16 | 45.9 |
+| tt sample 5 | -4.62 | -6.87 | +0.40 | 0.0002 | -63.6 | 0.568 | 0.531 V, 15 | 48.2 |
+
+Offsets are div minus ref at the pfd pins, the worse of the lock run's two read cycles. The pump current over the vctrl window reads 403 to 410 uA at tt, 339 to 348 uA at ss_hot and 479 to 486 uA at ff_cold, within 1 % of the first cut's (401 to 409 uA at tt), so Icp and the loop's bandwidth are unchanged. The pump and its bias draw 1.83 mW at tt in the lock run (1.88 before). The samples' lock voltages spread from 0.51 to 0.72 V because the tank deck's oscillator is another mismatch draw than the lock run's.
 
 **Run.** mc: the bench's currents deck at vctrl = 0.68 V with the kit's mismatch libraries, seeds 1 to 12, by hand (build/mc). p1: the bench's pump-only deck of each sample, by hand (build/study/p1). The final runs: `signoff sim signoff/cooqclk.toml pump -j 1 --corner tt --samples 5 --out build/sim/final_tt`, and the same with `--corner ss_hot --samples 0` and `--corner ff_cold --samples 0`.
