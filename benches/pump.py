@@ -30,13 +30,6 @@ HOLD_AGAIN = READ_EDGE + 4.7e-9
 DELAY_EDGE = READ_EDGE + T_REF
 PUMP_STOP = DELAY_EDGE + 1.2e-9
 
-# Every deck places its blocks in this order. The kit draws each device's mismatch
-# from the seed in instance order, so bias, cp, lpf, pfd and the div buffer are the
-# same sample in the current, pump-only and lock decks. The tank deck has only bias
-# ahead of the oscillator, so its oscillator and divider are another draw.
-ORDER = ("xbias", "xcp", "xlpf", "xpfd", "xbdiv", "xvco", "xqdiv")
-
-
 def bits(band, vdd):
     return {f"band{k}": vdd * ((band >> k) & 1) for k in range(5)}
 
@@ -158,6 +151,10 @@ vdivs divsrc 0 pwl({pwl(div_edges)})
 rdivs divsrc divin 50"""
 
 
+# The kit draws each device's mismatch from the seed in instance order, so every deck
+# places bias, cp, lpf, pfd and the div buffer first and in this order, and they are
+# the same sample in the current, pump-only and lock decks. The tank deck has only
+# bias ahead of the oscillator, so its oscillator and divider are another draw.
 def pump_blocks():
     return """xbias vdd 0 pd icpbias vbp vbn vmid vvar bias
 vicp icpbias icp 0
@@ -197,6 +194,7 @@ vddo vddo 0 {{vdd}}
 vpd pd 0 0
 {band_sources(16, vdd)}
 xbias vdd 0 pd icp vbp vbn vmid vvar bias
+* icp into a source near the pump's reference input, which this deck leaves out
 vicp icp 0 {vdd / 2}
 {tank_blocks("vcovctrl")}
 vleak vctrl vcovctrl 0
@@ -531,6 +529,8 @@ def main():
         offsets = [static_offset(lock[f"skew{k}"], lock[f"q{k}"], tank["iosc"], icp) for k in READS]
         offset = largest(offsets)
         ripple = lock["amp"]
+        if not ripple > 0:
+            raise BenchError("no ripple at fref on vctrl in the lock run")
     except (BenchError, OSError) as error:
         print(f"pump bench failed, no figures printed: {error}", file=sys.stderr)
         return 1
