@@ -220,7 +220,7 @@ C {lab_pin.sym} 1770 570 2 0 {name=l144 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1730 600 0 0 {name=l145 sig_type=std_logic lab=presetb}
 C {lab_pin.sym} 1770 630 2 0 {name=l146 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1770 600 2 0 {name=l147 sig_type=std_logic lab=vdd}
-T {buffer input through 5 kOhm and 0.2 pF: the diff pairs rectified the tank's ripple on vctrl into an offset of dum, which moved the static offset by about 10 ps} 1710 -1000 0 0 0.15 0.15 {}
+T {buffer input through 5 kOhm and 0.2 pF, so the pairs follow vctrl without the tank's ripple: the tt static offset with the tank running fell from 11.4 to 1.5 ps} 1710 -1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1600 -900 0 0 {name=RS w=1e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -930 3 0 {name=l150 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1600 -870 1 0 {name=l151 sig_type=std_logic lab=vsense}

@@ -2,7 +2,7 @@
 
 **Seen.** Over CI's five pump samples at tt the static offset read 5.7 to 29.4 ps, against the plan's 20 ps, so one sample in five would miss the held rule. The up/down match of those samples read 1.38 to 2.75 %, but it came from a second pump in the deck, which is another draw than the pump that set the offset.
 
-**Cause.** Three things added up. The pump's mirrors (0.5 um long) gave an up/down sigma of 1.37 % over 12 seeds of the currents deck, which is 7 ps over the 0.5 ns reset pulse. The bench read the dummy node while it still recovered from the operating point (doc/failures/pump-dummy-start.md) and took the pump's charge over a part of a tank period (doc/failures/pump-charge-window.md). And the dummy buffer's input pairs saw the tank's ripple on vctrl and rectified it, which moved dum away from vctrl by several mV with the tank running, at about 2.5 ps a mV.
+**Cause.** Three things added up. The pump's mirrors (0.5 um long) gave an up/down sigma of 1.37 % over 12 seeds of the currents deck, which is 7 ps over the 0.5 ns reset pulse. The bench read the dummy node while it still recovered from the operating point (doc/failures/pump-dummy-start.md) and took the pump's charge over a part of a tank period (doc/failures/pump-charge-window.md). And the tank added 7 to 12 ps to the offset of the nominal run and of every sample against the pump-only run (build/sim/v6_samples). We take it to be the dummy buffer's input pairs rectifying the tank's ripple on vctrl, because dum must sit on vctrl within a mV or so (about 1.4 ps a mV, from sample 1's pump-only runs in doc/failures/pump-dummy-start.md) and filtering the pairs' input halved the tank's share.
 
 **Fix.** Three attempts on the pump, each run with the bench's decks at tt.
 
@@ -25,6 +25,6 @@ Attempts 1 and 3 are kept, together with the two bench fixes. The final runs are
 | tt sample 4 | +5.39 | +2.82 | -0.50 | 0.0001 | -61.9 | 0.577 | 0.579 V, 16 | 45.9 |
 | tt sample 5 | -4.62 | -6.87 | +0.40 | 0.0002 | -63.6 | 0.568 | 0.531 V, 15 | 48.2 |
 
-Offsets are div minus ref at the pfd pins, the worse of the lock run's two read cycles. The pump current over the vctrl window reads 403 to 410 uA at tt, 339 to 348 uA at ss_hot and 479 to 486 uA at ff_cold, within 1 % of the first cut's (401 to 409 uA at tt), so Icp and the loop's bandwidth are unchanged. The pump and its bias draw 1.83 mW at tt in the lock run (1.88 before). The samples' lock voltages spread from 0.51 to 0.72 V because the tank deck's oscillator is another mismatch draw than the lock run's.
+Offsets are div minus ref at the pfd pins, the worse of the lock run's two read cycles. The tank's share, the lock run against the pump-only run, is now -3.5 to +5.8 ps. The pump current over the vctrl window reads 403 to 410 uA at tt, 339 to 348 uA at ss_hot and 479 to 486 uA at ff_cold, within 1 % of the first cut's (401 to 409 uA at tt), so Icp and the loop's bandwidth are unchanged. The pump and its bias draw 1.83 mW at tt in the lock run (1.88 before). The samples' lock voltages spread from 0.51 to 0.72 V because the tank deck's oscillator is another mismatch draw than the lock run's.
 
 **Run.** mc: the bench's currents deck at vctrl = 0.68 V with the kit's mismatch libraries, seeds 1 to 12, by hand (build/mc). p1: the bench's pump-only deck of each sample, by hand (build/study/p1). The final runs: `signoff sim signoff/cooqclk.toml pump -j 1 --corner tt --samples 5 --out build/sim/final_tt`, and the same with `--corner ss_hot --samples 0` and `--corner ff_cold --samples 0`.
