@@ -402,8 +402,8 @@ let delay = tpump - tref2
 # Lock run. Oscillator and divider on, vctrl free at the first offset after the
 # first edge pair. The tank runs near 32 times the reference but not locked to it, so
 # its phase at the pump's edges moves from one cycle to the next, and its ripple on
-# vctrl changes the pump's charge with that phase. Two cycles are read, and the worse
-# gives the offset. The charge is taken up to 2 ns after the reference edge, when the
+# vctrl can change the pump's charge with that phase. Two cycles are read, and the
+# worse gives the offset. The charge is taken up to 2 ns after the reference edge, when the
 # pump has been idle for at least 0.5 ns at every corner, and the spur over the whole
 # first cycle. Both ends of the charge window sit on rising crossings of the tank,
 # because the ripple's current into the pump's output capacitance is several fC over
@@ -411,8 +411,6 @@ let delay = tpump - tref2
 READS = (2, 3)
 CHARGE_SPAN = 2e-9
 LOCK_STOP = FIRST_EDGE + (READS[-1] - 1) * T_REF + CHARGE_SPAN + 0.3e-9
-
-
 LOCK_NAMES = ([f"{name}{k}" for k in READS for name in ("tref", "tdiv", "skew", "q")]
               + ["amp", "vlr", "iddm", "tank_p", "tank_n", "tank_cm", "tank_f"])
 
@@ -478,7 +476,7 @@ let tank_f = 30/(o2 - o1)
 
 {charges}
 
-* fundamental at fref over each read cycle, drift taken out
+* fundamental at fref over the first read cycle, drift taken out
 linearize v(vctrl)
 let tt = time
 let x = v(vctrl)
