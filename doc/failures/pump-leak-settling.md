@@ -14,7 +14,7 @@
 | 55.1 ns | 0.0009 uA | -0.019 mV |
 | 74.8 ns | 0.0002 uA | -0.002 mV |
 
-The tank's common mode falls when it starts, which pulls the AC-coupled varactor gates about 24 mV below vvar. They recover through the gate rppd and vvar's divider and capacitor over about 40 ns, and the channel charge that follows them flows into vctrl. Between 19 and 32 ns the readings swing between -0.09 and +0.08 uA as the amplitude settles, then the current decays with the gate error and reaches 0.0002 uA, so no DC path of that size exists. An operating point with the tank unpowered reads 0.00002 uA from the oscillator at the same voltage.
+The tank's common mode falls when it starts, which pulls the AC-coupled varactor gates about 24 mV below vvar. They recover through the gate rppd and vvar's divider and capacitor over about 40 ns, and the channel charge that follows them flows into vctrl. Between 19 and 32 ns the readings swing between -0.09 and +0.08 uA as the amplitude settles, then the current decays with the gate error and reaches 0.0002 uA, so no DC path of that size exists. An operating point with the tank unpowered reads 0.00002 uA from the oscillator at the same voltage. The same run on mismatch sample 1 at tt (its oscillator draw, band 15, vctrl at its lock voltage of 0.506 V) fell from 0.27 uA at 8 ns and 0.11 uA at 16 ns to within 0.03 uA of zero after 39 ns, with the gate error going from -21 to -0.006 mV.
 
 Note that the average needs whole tank periods with interpolated ends. The varactors carry about 1 mA of tank current, so dropping the partial time steps at the two ends of a 1.6 ns window gave a steady 2.26 uA in the same run, which is wrong.
 
@@ -25,4 +25,4 @@ Note that the average needs whole tank periods with interpolated ends. The varac
 | before, lock run 16 to 21 ns | 0.57 | 0.30 | 0.69 | up to 1.66 |
 | after, operating points | 0.0001 | 0.0009 | 0.0002 | 0.0002 at most |
 
-**Run.** leak_long: the hand deck described above (build/prof/leak_long.sp). Before: CI's pump bench on commit bb07f9e. After: the final runs listed in doc/failures/pump-offset-samples.md.
+**Run.** leak_long: the hand deck described above (build/prof/leak_long.sp), and leak_s1, the same deck with sample 1's header (build/prof/leak_s1.sp, 53 CPU s). Before: CI's pump bench on commit bb07f9e. After: the final runs listed in doc/failures/pump-offset-samples.md.
