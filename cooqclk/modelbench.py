@@ -408,6 +408,7 @@ option rshunt=1e9
 
 
 def pump_timing_deck(corner, vlock):
+    # Steps of 10 ps read the delay and the reset pulse within 1 ps of 5 ps steps (tt).
     vdd = corner.vdd
     edge = 30e-12
     return f"""* cooqclk model bench, reference to pump delay and reset pulse
@@ -434,7 +435,7 @@ set wr_vecnames
 set numdgt=12
 option method=trap
 option rshunt=1e9
-tran 5p 9n
+tran 10p 7.5n
 wrdata pump.txt v(ref) v(div) v(up) v(dn) i(v_out)
 .endc
 .end
@@ -588,29 +589,38 @@ def positions(t, wave, vdd, t0, t1):
     return np.cumsum(spacing)[:3]
 
 
-TRIM_STATES = ((32, 32, 32), (0, 0, 0), (63, 63, 63), (16, 16, 16), (48, 48, 48))
+# The cold start's search reads only the sign of each decision near code 32, so the
+# model bench takes a slope from two codes. The trim draws need the whole curve.
+TRIM_SLOPE = ((32, 32, 32), (0, 0, 0))
+TRIM_CURVE = ((32, 32, 32), (0, 0, 0), (63, 63, 63), (16, 16, 16), (48, 48, 48))
 TRIM_DWELL = 3.0e-9
+# the first div edge comes within 16 ck_i cycles and the ripple of the start,
+# at 8.3 ns at ss_hot
+DIVIDER_STOP = 9.5e-9
 
 
 def fit_trims(codes, rows):
-    """Offset, slope and curvature of each phase's position against its own code (from code 32)."""
+    """Offset, slope and curvature of each phase's position against its own code (from code 32).
+
+    Two codes give a straight line, with no curvature.
+    """
     n = np.array(codes, float) - 32
-    if len(set(n)) < 3:
-        raise BenchError("trim curves need at least three codes")
+    if len(set(n)) < 2 or len(n) != len(rows):
+        raise BenchError("trim curves need at least two codes")
     rows = np.asarray(rows, float)
+    order = min(2, len(set(n)) - 1)
     fits = []
     for j in range(3):
-        c2, c1, c0 = np.polyfit(n, rows[:, j], 2)
-        fits.append((c0, c1, c2))
+        c = np.polyfit(n, rows[:, j], order)[::-1]
+        fits.append((float(c[0]), float(c[1]), float(c[2]) if order == 2 else 0.0))
     return fits
 
 
-def measure_divider(corner, band, vlock, trims):
-    states = TRIM_STATES if trims else TRIM_STATES[:1]
-    # the first div edge comes within 16 ck_i cycles and the ripple of the start
+def measure_divider(corner, band, vlock, trims=TRIM_SLOPE):
+    """Ripple and tank delays, and with trims the positions against the given trim states."""
+    states = trims or TRIM_SLOPE[:1]
     dwell = [START_DWELL + 2.5e-9] + [TRIM_DWELL] * (len(states) - 1)
-    if not trims:
-        dwell = [11.0e-9]
+    dwell[-1] = max(dwell[-1], DIVIDER_STOP - sum(dwell[:-1]))
     schedule = Schedule([band] * len(states), [vlock] * len(states), dwell, list(states))
     wave = run_schedule(corner, "divider", schedule, divider=True)
     t = wave["time"]
@@ -731,8 +741,10 @@ a_pump [up dn] [upa dna] level
 .model level dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20e-12 t_fall=20e-12)
 
 * wide flag: up or dn longer than 1 ns, held about a reference cycle
-* The pulse ramp crosses 1 V after 1 ns and settles at 2 V.
-b_width 0 width i = (v(upa) + v(dna) > 0.5) ? (2 - v(width)) / 1443 : -v(width) / 100
+* The pulse ramp crosses 1 V after 1 ns and settles at 2 V. It decays with 1 ns
+* between pulses, which leaves under 40 mV for the next pulse and spares the
+* solver the small steps of a fast decay.
+b_width 0 width i = (v(upa) + v(dna) > 0.5) ? (2 - v(width)) / 1443 : -v(width) / 1000
 c_width width 0 1p
 b_hold 0 hold i = v(width) > 1 ? (1 - v(hold)) * 1e-2 : -v(hold) / 7.5e3
 c_hold hold 0 1p
@@ -753,7 +765,7 @@ def errors_from(wave, vdd, after):
     return measure.phase_errors(ref[:-1], div), ref
 
 
-def model_control(stop, probes, step="20p", extra="", reltol=1e-5):
+def model_control(stop, probes, step="20p", extra="", reltol=1e-5, longest=None):
     return f""".control
 pre_osdi osc.osdi
 pre_osdi quad.osdi
@@ -762,7 +774,8 @@ set wr_vecnames
 set numdgt=12
 option method=trap reltol={reltol}
 {extra}
-tran {step} {stop:.6e}
+save {probes}
+tran {step} {stop:.6e}{f' 0 {longest}' if longest else ''}
 wrdata model.txt {probes}
 .endc
 .end
@@ -818,6 +831,10 @@ v_on pump_on 0 pwl(0 0 {t_on:.9e} 0 {t_on + 10e-12:.9e} 1)
 
 DRIFT_HOLD = 1.0e-6
 DRIFT_RAMP = 2.0e-6
+# At reltol 1e-3 and steps of at most 200 ps the drift run ended within 0.6 mV of
+# its vctrl at 1e-5 and 20 ps (tt, upper target) in a quarter of the CPU.
+DRIFT_RELTOL = 1e-3
+DRIFT_LONGEST = "200p"
 
 
 def plant_from(corner, tuning, pump, cap_osc, tdiv):
@@ -857,7 +874,7 @@ vsup vdd 0 {corner.vdd}
 v_ref ref 0 pulse(0 {corner.vdd} {ref_start - edge / 2:.9e} {edge} {edge} {period / 2 - edge:.9e} {period:.9e})
 {loop_lines(plant, '1', fband, gain, 'vdd')}
 .ic v(vctrl)={v_cold:.6g} v(xlpf.zero)={v_cold:.6g}
-{model_control(stop, 'v(ref) v(div) v(vctrl)')}"""
+{model_control(stop, 'v(ref) v(div) v(vctrl)', reltol=DRIFT_RELTOL, longest=DRIFT_LONGEST)}"""
     ngspice(folder, name, deck, corner.cpu)
     wave = measure.read_wrdata(folder / "model.txt")
     t = wave["time"]
@@ -901,9 +918,11 @@ def drift_figures(corner, tuning, plant, band, curves, pool):
 
 COLD_TARGETS = (195e6, 200e6, 205e6)
 COLD_STOP = 24e-6
-# The cold start reads a time to ready, not picoseconds of phase. At reltol 1e-4 it
-# gave the same ready time as at 1e-5 in two thirds of the CPU (tt, 200 MHz).
-COLD_RELTOL = 1e-4
+# The cold start reads a time to ready, not picoseconds of phase. At reltol 1e-2 and
+# steps of at most 200 ps it reached ready in the same logic cycle as at 1e-4 and
+# 50 ps, with vctrl 0.2 mV apart (tt, 200 MHz), in a quarter of the CPU.
+COLD_RELTOL = 1e-2
+COLD_LONGEST = "200p"
 RESET_RELEASE = 50e-9
 LOGIC_INPUTS = (["clk", "div_d", "rst_n", "warm", "wide_d", "cmp_d"] + [f"stage{k}" for k in (3, 2, 1, 0)]
                 + ["low"] * 23)
@@ -927,10 +946,18 @@ def logic_library(folder, cpu=None):
     logic.mkdir(parents=True, exist_ok=True)
     saved = os.environ.get("SPICE_USERINIT_DIR")
     os.environ["SPICE_USERINIT_DIR"] = str(logic.resolve())
+    # Verilator's make takes its optimisation from MAKEFLAGS. The logic's share of a
+    # cold start is small, so we build at -O0, which saves a few seconds of compile.
+    saved_flags = os.environ.get("MAKEFLAGS")
+    os.environ["MAKEFLAGS"] = " ".join(filter(None, [saved_flags, "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         return Path(cosim.build_logic(logic))
     finally:
+        if saved_flags is None:
+            del os.environ["MAKEFLAGS"]
+        else:
+            os.environ["MAKEFLAGS"] = saved_flags
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         if cpu is not None:
             cpu["logic_build"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -958,10 +985,12 @@ def cold_start_deck(corner, tuning, plant, quad, library, fref):
     (q, ib, qb), (offset_low, offset_high) = quad
     ins = " ".join("low_d" if n == "low" else (n if n in ("clk", "rst_n", "warm") or n.endswith("_d")
                                                 else f"{n}_d") for n in LOGIC_INPUTS)
+    # only the rising edge of ref is used, and a sharp fall costs the solver small steps
+    fall = 1e-9
     return f"""* cooqclk model, cold start with the logic
 {includes(corner, top=False)}
 vsup vdd 0 {vdd}
-v_ref ref 0 pulse(0 {vdd} {period / 2:.9e} {edge} {edge} {period / 2 - edge:.9e} {period:.9e})
+v_ref ref 0 pulse(0 {vdd} {period / 2:.9e} {edge} {fall:.3e} {period / 2 - fall:.9e} {period:.9e})
 v_rst rst_a 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {vdd})
 v_low low_a 0 0
 b_code code 0 v = {code}
@@ -986,11 +1015,19 @@ a_ctrl [{ins}] [{bridges}] ctrl_model
 a_out [{bridges}] [{' '.join(analog_outputs)}] outlevel
 .model outlevel dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20e-12 t_fall=20e-12)
 .ic v(vctrl)={corner.vmid} v(xlpf.zero)={corner.vmid}
-{model_control(COLD_STOP, 'v(ref) v(div) v(vctrl) v(ready) v(cal_fail) v(trim_fail) v(band0) v(band1) v(band2) v(band3) v(band4)', step='50p', extra=f'stop when v(ready) > {0.9 * vdd:.3f}', reltol=COLD_RELTOL)}"""
+{model_control(COLD_STOP, 'v(ref) v(div) v(vctrl) v(ready) v(cal_fail) v(trim_fail) v(sel0) v(sel1) v(band0) v(band1) v(band2) v(band3) v(band4)', step='50p', extra=f'stop when v(ready) > {0.9 * vdd:.3f}', reltol=COLD_RELTOL, longest=COLD_LONGEST)}"""
+
+
+@dataclass
+class ColdStart:
+    ready: float
+    band: int
+    vctrl: float
+    track: float
 
 
 def cold_start(corner, tuning, plant, quad, library, fref):
-    name = f"cold_{fref / 1e6:.0f}"
+    name = f"cold_{fref / 1e6:g}"
     folder = model_folder(corner, name)
     ngspice(folder, name, cold_start_deck(corner, tuning, plant, quad, library, fref), corner.cpu)
     wave = measure.read_wrdata(folder / "model.txt")
@@ -1001,10 +1038,70 @@ def cold_start(corner, tuning, plant, quad, library, fref):
             raise BenchError(f"{name}: {flag} rose in the cold start")
     ready = measure.crossings(t, wave["v(ready)"], half)
     band = sum(int(wave[f"v(band{k})"][-1] > half) << k for k in range(5))
-    return (float(ready[0]) if ready.size else None), band, float(wave["v(vctrl)"][-1])
+    selected = np.flatnonzero((wave["v(sel0)"] > half) | (wave["v(sel1)"] > half))
+    return ColdStart(float(ready[0]) if ready.size else None, band, float(wave["v(vctrl)"][-1]),
+                     float(t[selected[0]]) if selected.size else None)
 
 
 # model mode
+
+@dataclass
+class Blocks:
+    """What the behavioural loop takes from the block runs at one corner."""
+    corner: Corner
+    tuning: Tuning
+    cap_osc: float
+    band: int
+    vlock: float
+    pump: dict
+    divider: dict
+    tdiv: float
+    plant: Plant
+    library: Path = None
+    curves: list = None
+
+
+def measure_blocks(corner, pool, cold=True, drift=True, trims=TRIM_SLOPE):
+    """Run the block decks at the corner and print what they give."""
+    library = logic_library(corner.folder, corner.cpu) if cold else None
+
+    # oscillator at the corner
+    tuning, rows, cap_osc = measure_bands(corner)
+    target = N * F_REF
+    band = tuning.search(target)
+    vlock = tuning.lock_voltage(band, target, corner.window)
+    kvco = tuning.gain(band, vlock)
+    print(f"* {corner.name}: band map at vmid (GHz, oscillator run): "
+          + " ".join(f"{f / 1e9:.4f}" for f in tuning.fmap))
+    print(f"* gain polynomial on band {GAIN_BAND}: {tuning.k[0] / 1e6:.1f} MHz/V, "
+          f"{tuning.k[1] / 1e6:.1f} MHz/V^2, {tuning.k[2] / 1e6:.1f} MHz/V^3, scaled by f^{tuning.p:.2f}")
+    print(f"* lock at 200 MHz: band {band}, vlock {vlock:.4f} V, kvco {kvco / 1e6:.1f} MHz/V")
+
+    # pump, filter, divider and drift
+    pump_job = pool.submit(measure_pump, corner, vlock, band)
+    divider_job = pool.submit(measure_divider, corner, band, vlock, trims if cold else None)
+    pump = pump_job.result()
+    curves = measure_drift(corner, band, pool) if drift else None
+    divider = divider_job.result()
+    tdiv = divider["tdiv_ck"] + divider["tank_ck"]
+    plant = plant_from(corner, tuning, pump, cap_osc, tdiv)
+    return Blocks(corner, tuning, cap_osc, band, vlock, pump, divider, tdiv, plant, library, curves)
+
+
+def cold_starts(blocks, targets, pool):
+    """Cold starts with the logic at the given reference frequencies, each printed."""
+    # qdet is not in this tree yet, so the search sees a detector without offset
+    quad = (blocks.divider["trim_fit"], (0.0, 0.0))
+    jobs = [pool.submit(cold_start, blocks.corner, blocks.tuning, blocks.plant, quad, blocks.library, fref)
+            for fref in targets]
+    results = [job.result() for job in jobs]
+    for fref, result in zip(targets, results):
+        when = (f"ready at {result.ready * 1e6:.3f} us" if result.ready
+                else f"no ready within {COLD_STOP * 1e6:.0f} us")
+        print(f"* cold start at {fref / 1e6:g} MHz: {when}, band {result.band}, "
+              f"vctrl {result.vctrl:.4f} V (model run)")
+    return results
+
 
 def model_figures(folder, env, cold=True):
     """Measure the blocks at the corner, print the model's figures and return them."""
@@ -1013,69 +1110,45 @@ def model_figures(folder, env, cold=True):
     corner = corner_from(env, folder)
     figures = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        library = logic_library(corner.folder, corner.cpu) if cold else None
-
-        # oscillator at the corner
-        tuning, rows, cap_osc = measure_bands(corner)
-        target = N * F_REF
-        band = tuning.search(target)
-        vlock = tuning.lock_voltage(band, target, corner.window)
-        kvco = tuning.gain(band, vlock)
-        print(f"* {corner.name}: band map at vmid (GHz, oscillator run): "
-              + " ".join(f"{f / 1e9:.4f}" for f in tuning.fmap))
-        print(f"* gain polynomial on band {GAIN_BAND}: {tuning.k[0] / 1e6:.1f} MHz/V, "
-              f"{tuning.k[1] / 1e6:.1f} MHz/V^2, {tuning.k[2] / 1e6:.1f} MHz/V^3, scaled by f^{tuning.p:.2f}")
-        print(f"* lock at 200 MHz: band {band}, vlock {vlock:.4f} V, kvco {kvco / 1e6:.1f} MHz/V")
-        figures.update(lock_band=band, vlock_v=vlock, kvco_mhz_per_v=kvco / 1e6,
-                       vctrl_cap_osc_ff=cap_osc * 1e15)
-
-        # pump, filter, divider and drift
-        pump_job = pool.submit(measure_pump, corner, vlock, band)
-        divider_job = pool.submit(measure_divider, corner, band, vlock, library is not None)
-        pump = pump_job.result()
-        curves = measure_drift(corner, band, pool)
-        divider = divider_job.result()
-        tdiv = divider["tdiv_ck"] + divider["tank_ck"]
+        blocks = measure_blocks(corner, pool, cold)
+        tuning, pump, band = blocks.tuning, blocks.pump, blocks.band
+        figures.update(lock_band=band, vlock_v=blocks.vlock, kvco_mhz_per_v=tuning.gain(band, blocks.vlock) / 1e6,
+                       vctrl_cap_osc_ff=blocks.cap_osc * 1e15)
         figures.update(icp_up_ua=pump["icp_up"] * 1e6, icp_dn_ua=pump["icp_dn"] * 1e6,
                        pump_mismatch_pct=200 * (pump["icp_up"] - pump["icp_dn"]) / (pump["icp_up"] + pump["icp_dn"]),
                        vctrl_leak_na=pump["leak"] * 1e9, r_kohm=pump["r"] / 1e3, c1_pf=pump["c1"] * 1e12,
-                       tdiv_ns=tdiv * 1e9, tpump_ns=pump["tpump"] * 1e9)
+                       tdiv_ns=blocks.tdiv * 1e9, tpump_ns=pump["tpump"] * 1e9)
 
         # bandwidth and phase margin
-        loop = loop_at_corner(tuning, pump, cap_osc, tdiv, band, vlock)
+        loop = loop_at_corner(tuning, pump, blocks.cap_osc, blocks.tdiv, band, blocks.vlock)
         figures["c2_pf"] = loop.c2 * 1e12
         figures["bw_mhz"] = unity_gain_hz(loop) / 1e6
         figures["pm_deg"] = phase_margin_deg(loop)
 
         # drift from -40 C to 105 C with the band held
-        plant = plant_from(corner, tuning, pump, cap_osc, tdiv)
-        targets, ends = drift_figures(corner, tuning, plant, band, curves, pool)
-        (cold, hot) = curves
-        figures["drift_mhz"] = (hot[0] - cold[0]) / 1e6
-        figures["drift_vctrl_min_v"], figures["drift_vctrl_max_v"] = drift_extremes(ends)
+        targets, ends = drift_figures(corner, tuning, blocks.plant, band, blocks.curves, pool)
+        (cold_curve, hot_curve) = blocks.curves
+        figures["drift_mhz"] = (hot_curve[0] - cold_curve[0]) / 1e6
+        low_v, high_v = drift_extremes(ends)
+        figures["drift_vctrl_min_v"], figures["drift_vctrl_max_v"] = low_v, high_v
         for name, (start, (at_cold, at_hot), locked) in ends.items():
             states = ["locked" if held else "NOT locked" for held in locked]
             print(f"* {name}: target {targets[name] / 1e9:.4f} GHz on band {band}, vctrl {at_cold:.4f} V "
                   f"({states[0]}) at -40 C and {at_hot:.4f} V ({states[1]}) at 105 C (model run)")
         low, high = corner.window
-        if figures["drift_vctrl_min_v"] < low or figures["drift_vctrl_max_v"] > high:
-            print(f"* vctrl leaves the pump's window {low:.2f} to {high:.2f} V between -40 and 105 C "
-                  "with the band held (second review, case 4)")
+        inside = low <= low_v and high_v <= high and all(all(result[2]) for result in ends.values())
+        figures["drift_in_window"] = int(inside)
+        print(f"* drift with the band held: vctrl {low_v:.3f} to {high_v:.3f} V against the pump's window "
+              f"{low:.2f} to {high:.2f} V, " + ("inside and locked" if inside else "outside or lock lost"))
 
         # cold start
-        if library is None:
+        if blocks.library is None:
             print("* lock_us not printed: the cold start was not asked for")
         else:
-            # qdet is not in this tree yet, so the search sees a detector without offset
             print("* detector offsets taken as zero, chop low and chop high: qdet is not in this tree yet")
-            quad = (divider["trim_fit"], (0.0, 0.0))
-            jobs = [pool.submit(cold_start, corner, tuning, plant, quad, library, fref) for fref in COLD_TARGETS]
-            results = [job.result() for job in jobs]
-            for fref, (t_ready, end_band, v_end) in zip(COLD_TARGETS, results):
-                when = f"ready at {t_ready * 1e6:.3f} us" if t_ready else f"no ready within {COLD_STOP * 1e6:.0f} us"
-                print(f"* cold start at {fref / 1e6:.0f} MHz: {when}, band {end_band}, vctrl {v_end:.4f} V (model run)")
-            if all(r[0] is not None for r in results):
-                figures["lock_us"] = max(r[0] for r in results) * 1e6
+            results = cold_starts(blocks, COLD_TARGETS, pool)
+            if all(r.ready is not None for r in results):
+                figures["lock_us"] = max(r.ready for r in results) * 1e6
             else:
                 print("* lock_us not printed: a cold start did not reach ready")
 

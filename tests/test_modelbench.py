@@ -245,3 +245,20 @@ def test_fine_count_of_a_window(tmp_path, fband):
     count = 16 * np.count_nonzero(div > open_at) + before - after
     expected = fband * 1e9 / 2 * (close_at - open_at)
     assert abs(count - expected) <= 2
+
+
+# trim curves
+
+def test_fit_trims_line_from_two_codes_and_curve_from_more():
+    line = mb.fit_trims([32, 0], [[90.0, 180.0, 270.0], [82.0, 172.0, 262.0]])
+    assert line[0] == pytest.approx((90.0, 0.25, 0.0))
+    codes = [32, 0, 63, 16, 48]
+    rows = [[90 + 0.25 * (c - 32) - 0.001 * (c - 32) ** 2, 180 + 0.2 * (c - 32), 270 - 0.1 * (c - 32)]
+            for c in codes]
+    curve = mb.fit_trims(codes, rows)
+    assert curve[0] == pytest.approx((90.0, 0.25, -0.001), abs=1e-9)
+    assert curve[2] == pytest.approx((270.0, -0.1, 0.0), abs=1e-9)
+    with pytest.raises(mb.BenchError):
+        mb.fit_trims([32], [[90.0, 180.0, 270.0]])
+    with pytest.raises(mb.BenchError):
+        mb.fit_trims([32, 0], [[90.0, 180.0, 270.0]])
