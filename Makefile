@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.sp)
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists check test signoff lock long-run plots cosim-order logic logic-verilator lint-logic trim-search qdet-bench clean
+.PHONY: all netlists check test signoff lock long-run plots cosim-order logic logic-verilator lint-logic trim-search qdet-bench band-sweep trim-draws clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -71,6 +71,16 @@ lint-logic:
 trim-search: netlists
 	@mkdir -p build
 	$(PYTHON) benches/trim_search.py | tee build/trim_search.log
+
+# model cold starts from 195 to 205 MHz in 0.25 MHz steps at tt, one at a time (outside CI)
+band-sweep: netlists
+	@mkdir -p build
+	bash -o pipefail -c '$(PYTHON) -m cooqclk.modelruns band-sweep build/band_sweep | tee build/band_sweep.log'
+
+# the logic's trim on 1000 mismatch draws of the model's trim curves at tt (outside CI)
+trim-draws: netlists
+	@mkdir -p build
+	bash -o pipefail -c '$(PYTHON) -m cooqclk.modelruns trim-draws build/trim_draws | tee build/trim_draws.log'
 
 # detector bench at the three corners (about 24 CPU-minutes a run; outside CI)
 qdet-bench: netlists

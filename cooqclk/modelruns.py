@@ -15,6 +15,8 @@ from cooqclk import qtrim
 from cooqclk.measure import MeasureError
 
 LOGIC_PERIOD = 2 / mb.F_REF
+# the harness raises start in this logic cycle after reset
+SEARCH_START = 4
 SWEEP_TARGETS = tuple(195e6 + 0.25e6 * k for k in range(41))
 
 # Codes after trim of the qdiv bench's ten mismatch samples at tt, detector offsets at 0
@@ -30,7 +32,7 @@ def setup(folder, corner="tt"):
     """A run folder and the corner's header, as signoff would give them."""
     from cooqclk import loopbench
 
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     loopbench.own_setup(corner, folder)
     return mb.corner_from(dict(os.environ), folder)
 
@@ -144,28 +146,46 @@ def search(program, folder, fit, offsets, detector):
     return result
 
 
-def trim_figures(results, ready, nominal_cycles, prefix):
+def ready_time(result, ready, track):
+    """The later of the model's ready and the end of this draw's trim, which starts with tracking."""
+    return max(ready, track + (result["cycles"] - SEARCH_START) * LOGIC_PERIOD)
+
+
+def trim_figures(results, ready, track, prefix):
     """Spread of the quadrature error after trim, trim_fail and the time to ready."""
     if not results:
         raise mb.BenchError("no trim draw gave a result")
     errors = np.array([r["error"] for r in results])
-    extra = np.array([max(0, r["cycles"] - nominal_cycles) for r in results]) * LOGIC_PERIOD
+    passed = np.array([r["error"] for r in results if r["done"] and not r["fail"]])
+    times = np.array([ready_time(r, ready, track) for r in results])
     return {f"{prefix}_draws": len(results),
             f"{prefix}_error_mean_deg": float(np.mean(errors)),
             f"{prefix}_error_max_deg": float(np.max(errors)),
+            f"{prefix}_error_max_passed_deg": float(np.max(passed)) if passed.size else float("nan"),
             f"{prefix}_over_1deg_pct": 100 * float(np.mean(errors > 1)),
             f"{prefix}_over_2deg_pct": 100 * float(np.mean(errors > 2)),
             f"{prefix}_trim_fail": sum(r["fail"] for r in results),
             f"{prefix}_not_done": sum(1 - r["done"] for r in results),
-            f"{prefix}_ready_mean_us": (ready + float(np.mean(extra))) * 1e6,
-            f"{prefix}_ready_max_us": (ready + float(np.max(extra))) * 1e6}
+            f"{prefix}_ready_mean_us": float(np.mean(times)) * 1e6,
+            f"{prefix}_ready_max_us": float(np.max(times)) * 1e6}
+
+
+def write_draws(path, offsets, detectors, results):
+    lines = ["q_offset,ib_offset,qb_offset," + ",".join(f"detector_{chop}_{sel}" for chop in ("low", "high")
+                                                       for sel in (1, 2, 3))
+             + ",untrimmed_deg,trq,trib,trqb,done,fail,cycles,error_deg"]
+    for offset, detector, r in zip(offsets, detectors, results):
+        values = [*offset, *np.ravel(detector), r["untrimmed"], *r["codes"], r["done"], r["fail"],
+                  r["cycles"], r["error"]]
+        lines.append(",".join(f"{v:.4f}" if isinstance(v, float) else str(v) for v in values))
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def trim_draws(folder, draws=DRAWS):
     """The logic's trim on 1000 mismatch draws of the corner's modelled trim curves."""
     corner = setup(folder)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        blocks = mb.measure_blocks(corner, pool, cold=True, drift=False)
+        blocks = mb.measure_blocks(corner, pool, cold=True, drift=False, trims=mb.TRIM_CURVE)
         (start,) = mb.cold_starts(blocks, (mb.F_REF,), pool)
     if start.ready is None or start.track is None:
         raise mb.BenchError("the cold start at 200 MHz did not reach ready")
@@ -192,7 +212,8 @@ def trim_draws(folder, draws=DRAWS):
     figures = {}
     for prefix, detector in (("trim_ideal", np.zeros((draws, 2, 3))), ("trim_detector", detectors)):
         results = [search(program, work, fit, o, d) for o, d in zip(offsets, detector)]
-        figures.update(trim_figures(results, start.ready, nominal["cycles"], prefix))
+        figures.update(trim_figures(results, start.ready, start.track, prefix))
+        write_draws(work / f"{prefix}.csv", offsets, detector, results)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return figures

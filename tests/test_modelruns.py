@@ -91,14 +91,18 @@ def test_trim_figures():
                {"error": 2.5, "cycles": 1100, "fail": 1, "done": 1},
                {"error": 1.5, "cycles": 900, "fail": 0, "done": 1},
                {"error": 0.2, "cycles": 1000, "fail": 0, "done": 0}]
-    figures = mr.trim_figures(results, 7e-6, 1000, "trim")
+    figures = mr.trim_figures(results, 7e-6, 1e-6, "trim")
     assert figures["trim_error_mean_deg"] == pytest.approx(1.175)
     assert figures["trim_error_max_deg"] == pytest.approx(2.5)
+    assert figures["trim_error_max_passed_deg"] == pytest.approx(1.5)
     assert figures["trim_over_1deg_pct"] == pytest.approx(50)
     assert figures["trim_over_2deg_pct"] == pytest.approx(25)
     assert figures["trim_trim_fail"] == 1
     assert figures["trim_not_done"] == 1
-    # 100 logic cycles of 10 ns beyond the modelled search
-    assert figures["trim_ready_max_us"] == pytest.approx(8.0)
+    # the trim starts with tracking at 1 us and runs 1096 logic cycles of 10 ns
+    assert figures["trim_ready_max_us"] == pytest.approx(11.96)
+    assert figures["trim_ready_mean_us"] == pytest.approx((10.96 + 11.96 + 9.96 + 10.96) / 4)
+    # a short trim leaves the model's own ready time
+    assert mr.ready_time({"cycles": 104}, 7e-6, 1e-6) == pytest.approx(7e-6)
     with pytest.raises(mb.BenchError):
-        mr.trim_figures([], 7e-6, 1000, "trim")
+        mr.trim_figures([], 7e-6, 1e-6, "trim")
