@@ -162,7 +162,7 @@ def schedule_sources(schedule, vdd):
     return "\n".join(lines)
 
 
-def oscillator_deck(corner, schedule, divider=False, temp=None):
+def oscillator_deck(corner, schedule, divider=False, temp=None, step=STEP):
     """The oscillator with its bias, coil, wire loads and qdiv, vctrl held from the bench.
 
     With divider, tspc_div16 runs on ck_i and its dummies load the other phases as in the top.
@@ -200,18 +200,18 @@ set wr_vecnames
 set numdgt=12
 {option}option method=trap
 option rshunt=1e9
-tran {STEP} {schedule.stop:.6e}
+tran {step} {schedule.stop:.6e}
 wrdata osc.txt {probes}
 .endc
 .end
 """
 
 
-def run_schedule(corner, name, schedule, divider=False, temp=None):
+def run_schedule(corner, name, schedule, divider=False, temp=None, step=STEP):
     folder = corner.folder / name
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text((corner.folder / ".spiceinit").read_text())
-    ngspice(folder, name, oscillator_deck(corner, schedule, divider, temp), corner.cpu)
+    ngspice(folder, name, oscillator_deck(corner, schedule, divider, temp, step), corner.cpu)
     return measure.read_wrdata(folder / "osc.txt")
 
 
@@ -597,6 +597,9 @@ TRIM_DWELL = 3.0e-9
 # the first div edge comes within 16 ck_i cycles and the ripple of the start,
 # at 8.3 ns at ss_hot
 DIVIDER_STOP = 9.5e-9
+# The divider run reads delays and edge positions, not a frequency. At 5 ps steps
+# they came within 0.3 ps and 0.02 deg of 3 ps steps (tt) in 60 % of the CPU.
+DIVIDER_STEP = "5p"
 
 
 def fit_trims(codes, rows):
@@ -622,7 +625,7 @@ def measure_divider(corner, band, vlock, trims=TRIM_SLOPE):
     dwell = [START_DWELL + 2.5e-9] + [TRIM_DWELL] * (len(states) - 1)
     dwell[-1] = max(dwell[-1], DIVIDER_STOP - sum(dwell[:-1]))
     schedule = Schedule([band] * len(states), [vlock] * len(states), dwell, list(states))
-    wave = run_schedule(corner, "divider", schedule, divider=True)
+    wave = run_schedule(corner, "divider", schedule, divider=True, step=DIVIDER_STEP)
     t = wave["time"]
     tdiv, tank = divider_delay(t, wave, corner.vdd, 2.5e-9)
     result = {"tdiv_ck": tdiv, "tank_ck": tank}
