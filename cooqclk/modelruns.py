@@ -156,8 +156,10 @@ def trim_figures(results, ready, track, prefix):
     if not results:
         raise mb.BenchError("no trim draw gave a result")
     errors = np.array([r["error"] for r in results])
-    passed = np.array([r["error"] for r in results if r["done"] and not r["fail"]])
-    times = np.array([ready_time(r, ready, track) for r in results])
+    # ready never rises after trim_fail, so only the draws that pass have a time
+    good = [r for r in results if r["done"] and not r["fail"]]
+    passed = np.array([r["error"] for r in good])
+    times = np.array([ready_time(r, ready, track) for r in good]) if good else np.array([np.nan])
     return {f"{prefix}_draws": len(results),
             f"{prefix}_error_mean_deg": float(np.mean(errors)),
             f"{prefix}_error_max_deg": float(np.max(errors)),

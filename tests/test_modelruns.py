@@ -99,9 +99,10 @@ def test_trim_figures():
     assert figures["trim_over_2deg_pct"] == pytest.approx(25)
     assert figures["trim_trim_fail"] == 1
     assert figures["trim_not_done"] == 1
-    # the trim starts with tracking at 1 us and runs 1096 logic cycles of 10 ns
-    assert figures["trim_ready_max_us"] == pytest.approx(11.96)
-    assert figures["trim_ready_mean_us"] == pytest.approx((10.96 + 11.96 + 9.96 + 10.96) / 4)
+    # the trim starts with tracking at 1 us and runs 996 logic cycles of 10 ns, and the
+    # failed and unfinished draws never reach ready
+    assert figures["trim_ready_max_us"] == pytest.approx(10.96)
+    assert figures["trim_ready_mean_us"] == pytest.approx((10.96 + 9.96) / 2)
     # a short trim leaves the model's own ready time
     assert mr.ready_time({"cycles": 104}, 7e-6, 1e-6) == pytest.approx(7e-6)
     with pytest.raises(mb.BenchError):

@@ -85,51 +85,92 @@ then lags by about the same amount, which leaves the slope alone, and only the s
 the cubic is kept.
 
 ## Results
-All figures come from `signoff sim signoff/cooqclk.toml model --corner CORNER` on the
-schematics, one run a corner (model runs on parameters measured from the schematics).
+All figures come from `signoff sim signoff/cooqclk.toml model --corner CORNER --samples 0
+--out build/sim/model_CORNER` on the schematics, one run a corner (model runs on
+parameters measured from the schematics).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| lock band at 200 MHz, lock voltage | 15, 0.499 V | 16, 0.511 V | 12, 0.614 V | |
-| Kvco at the lock point (MHz/V) | 146.9 | 166.0 | 145.1 | |
-| up and down current (µA) | 407.6, 406.8 | 343.6, 344.1 | 483.6, 482.8 | |
-| DC current into vctrl at lock (nA) | −1.2 | −0.5 | −1.5 | |
+| lock band at 200 MHz, lock voltage | 15, 0.538 V | 16, 0.521 V | 12, 0.663 V | |
+| Kvco at the lock point (MHz/V) | 149.9 | 166.8 | 146.6 | |
+| up and down current (µA) | 407.5, 407.2 | 343.5, 344.1 | 483.3, 483.2 | |
+| DC current into vctrl at lock (nA) | −1.4 | −0.6 | −1.7 | |
 | R (kΩ), C1 (pF) | 11.40, 17.41 | 12.73, 19.15 | 10.18, 15.67 | |
-| C2 in all (pF) | 1.213 | 1.302 | 1.140 | |
-| tdiv, tank to div (ns) | 0.855 | 1.372 | 0.956 | |
-| tpump, reference to pump (ns) | 0.476 | 0.654 | 0.347 | |
-| **bw_mhz** | **3.168** | **3.284** | **3.364** | 2 to 5 |
-| **pm_deg** | **56.99** | **55.65** | **55.99** | at least 55 |
-| **lock_us**, worst of 195, 200, 205 MHz | **7.132** | **7.132** | **7.132** | at most 20 |
-| drift from −40 to 105 °C at vmid (MHz) | −20.7 | −27.6 | −11.2 | |
-| drift_vctrl_min_v | 0.415 | 0.443 | 0.509 | at least 0.30 |
-| drift_vctrl_max_v | 0.999 | 1.091 (lock lost) | 0.969 | at most vdd − 0.3 V |
-| model_cpu_s | 390 | 360 | 374 | 360 target |
+| C2 in all (pF) | 1.252 | 1.311 | 1.178 | |
+| tdiv, tank to div (ns) | 0.904 | 1.442 | 0.993 | |
+| tpump, reference to pump (ns) | 0.570 | 0.783 | 0.414 | |
+| **bw_mhz** | **3.215** | **3.296** | **3.384** | 2 to 5 |
+| **pm_deg** | **56.34** | **55.27** | **55.46** | at least 55 |
+| **lock_us**, worst of 195, 200, 205 MHz | **7.132** | **7.132** | **6.954** | at most 20 |
+| drift from −40 to 105 °C at vmid (MHz) | −13.2 | −20.6 | −3.2 | |
+| drift_vctrl_min_v | 0.416 | 0.448 | 0.515 | at least 0.30 |
+| drift_vctrl_max_v | 0.912 | 1.063 | 0.869 | at most vdd − 0.3 V |
+| drift_in_window | 0 | 0 | 1 | |
+| model_cpu_s | 167 | 200 | 201 | 200 target |
 
-The CPU figures of these three runs leave out the Verilator build of the logic, about
-20 s, which the bench has counted since (342 to 377 s with it at the crossings,
-`doc/corners.md`). The whole model mode therefore takes about 380 to 410 s a
-corner, somewhat over the 6 minutes it was sized for. The divider run with tspc_div16
-(80 to 97 s) and the band run (56 to 77 s) are the largest parts.
+The CPU figure counts every ngspice run and the Verilator build of the logic. The band
+run (50 to 69 s) and the divider run (31 to 35 s) are the largest parts, and the same
+cold start deck took 8 to 11 CPU-s in repeated runs on the shared machine, so a run can
+land a few seconds either side of the 200 s target. Before the cuts of `doc/failures/model-bench-cpu.md`
+the bench took 408 s at tt with the same bw_mhz, pm_deg (56.337°) and lock_us.
 
 Bandwidth, phase margin and cold start are met at every corner. The margin is thin at
-ss_hot and ff_cold, about a degree over the limit, because the loop delay (tdiv plus
-tpump, 1.3 to 2.0 ns) and the extra 0.2 to 0.4 pF on vctrl both cost margin against the
+ss_hot and ff_cold, under half a degree over the limit, because the loop delay (tdiv plus
+tpump, 1.4 to 2.2 ns) and the extra 0.25 to 0.4 pF on vctrl both cost margin against the
 plan's 0.8 ns and 0.92 pF. The cold starts end on the nearest band at every corner and
-reach ready at 6.6 to 7.1 µs, close to the 8.5 µs budget of the plan. The search and
-lock qualification take a fixed number of logic cycles, so the worst time, at 195 MHz,
-is the same at every corner.
+reach ready at 6.6 to 7.1 µs, close to the 8.5 µs budget of the plan.
 
 ## Temperature drift with the band held
 
 The drift runs lock the behavioural loop at −40 °C and warm it to 105 °C over 2 µs with
-the band held. The oscillator moves between the two measured curves of the lock band,
-and the reference sits at either edge of that band's capture range: half the step to
-the neighbouring band plus one count (6.25 MHz) above or below the band at vmid. The
-band falls by 11 to 28 MHz as it warms, so vctrl rises. At the upper edge it ends above
-vdd − 0.3 V at every corner, and at ss_hot the loop runs out of tuning and loses lock
-(see `doc/failures/drift-window.md`). This is the second review's case 4, left to the
-oscillator's vvar.
+the band held. The oscillator moves between the two curves of the lock band that
+`drift_cold` and `drift_hot` measure on transistors at the corner, and the pump, filter,
+divider delay and vctrl load are the corner's own. The reference sits at either edge
+of that band's capture range: half the step to the neighbouring band plus one count
+(6.25 MHz) above or below the band at vmid. The bench prints the lowest and highest
+vctrl of the two runs and drift_in_window, which is 1 only when both stay in the pump's
+window (0.3 V to vdd − 0.3 V) and locked at both temperatures.
+
+The band falls by 3 to 21 MHz as it warms, so vctrl rises. At the upper edge it ends at
+0.912 V at tt against 0.90 V and at 1.063 V at ss_hot against 0.84 V, still locked in the
+model, while ff_cold stays inside (0.515 to 0.869 V). See `doc/failures/drift-window.md`.
+This is the second review's case 4, and the cure belongs to the oscillator's bank and
+vvar.
+
+## Cold start over the reference range
+
+`make band-sweep` runs the blocks at tt and then the cold start at 195 to 205 MHz in
+0.25 MHz steps, one start after the other (41 starts, 632 CPU-s in all, 478 s of it in
+the starts). It prints the number of starts that never reach ready, the worst
+|vctrl − vmid| at ready, and the worst time to ready.
+
+| Figure (tt, model run) | Value |
+|---|---|
+| starts, failed | 41, 0 |
+| worst \|vctrl − vmid\| at ready | 0.117 V (199.75 MHz, band 15, vctrl 0.483 V) |
+| vctrl at ready over the sweep | 0.483 to 0.710 V |
+| worst time to ready | 7.132 µs (195 MHz) |
+
+Every start ends on the band nearest its target and well inside the window, which
+reaches 0.3 V from vmid. vctrl climbs by about 50 mV for each 0.25 MHz step on one band
+and falls back when the search moves to the next band, every 0.75 to 1 MHz of reference.
+
+## Trim over mismatch
+
+`make trim-draws` runs the blocks at tt with the divider's trim states at codes 32, 0,
+63, 16 and 48, fits a quadratic to each phase, and drives the logic's own trim
+(`rtl/qtrim.sv` through Verilator, `benches/qtrim_search.cpp`) on 1000 draws of those
+curves. Each draw moves the four edges by independent Gaussian delays. Their spread,
+1.94° an edge, is fitted to the codes that the qdiv bench's ten mismatch samples at tt
+settled on, and it reproduces their untrimmed errors (1.19 to 6.73° as modelled against
+1.30 to 7.04° measured). The draws are repeated with each of the six detector offsets
+drawn evenly within ±0.3°, the plan's budget. The time to ready of a draw is the later
+of the model's own ready at 200 MHz and the end of its trim, which starts with tracking
+(3.10 µs in the model's cold start).
+
+TRIM_RESULTS
+
+The untrimmed draws span 1.35 to 6.91° (5 to 95 %) with a worst of 10.48°.
 
 ## Phase step
 

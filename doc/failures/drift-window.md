@@ -11,6 +11,12 @@ measured band, gain and drift).
 vmid, while the window above vmid reaches only about 41 MHz at tt, less than half a
 band step, one count and the drift together. This is the second review's case 4.
 
-**Fix.** None in the model. The drift has to be taken up by vvar in the bias cell, which
-is the oscillator's, and the model run repeats the check at every corner
-(drift_vctrl_min_v and drift_vctrl_max_v).
+**Fix.** None in the model. The drift has to be taken up by the oscillator's bank and
+vvar, and the model run repeats the check at every corner (drift_vctrl_min_v,
+drift_vctrl_max_v and drift_in_window).
+
+**Run.** On the present oscillator the drift is smaller (−13.2 MHz at tt, −20.6 MHz at
+ss_hot, −3.2 MHz at ff_cold) and every drift run stays locked in the model, but vctrl
+still ends at 0.912 V at tt against 0.90 V and at 1.063 V at ss_hot against 0.84 V.
+ff_cold stays inside, 0.515 to 0.869 V against 0.96 V (`signoff sim
+signoff/cooqclk.toml model --corner CORNER --samples 0 --out build/sim/model_CORNER`).
