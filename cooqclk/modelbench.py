@@ -365,31 +365,34 @@ def measure_bands(corner):
 
 # pump, detector and filter
 
+PUMP_STATES = ("up", "dn", "off")
+
+
 def pump_dc_deck(corner, voltages, band):
+    """Every pump state and vctrl point as one DC sweep of an index.
+
+    Each point starts from the last one. Separate operating points each needed gmin
+    stepping at ff_cold and took twice the CPU.
+    """
     vdd = corner.vdd
     bits = "\n".join(f"v_band{k} band{k} 0 {((band >> k) & 1) * vdd}" for k in range(5))
-    lines = []
-    states = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0), "off": (0, vdd, 0, vdd)}
-    for state, (up, upb, dn, dnb) in states.items():
-        lines += [f"alter v_up dc={up}", f"alter v_upb dc={upb}", f"alter v_dn dc={dn}", f"alter v_dnb dc={dnb}"]
-        for v in voltages:
-            lines += [f"alter v_out dc={v:.5f}", "op", "let i = i(v_out)",
-                      f"echo point {state} {v:.5f} $&i"]
-    body = "\n".join(lines)
+    levels = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0), "off": (0, vdd, 0, vdd)}
+    points = [(levels[state], v) for state in PUMP_STATES for v in voltages]
+
+    def source(name, values):
+        table = ", ".join(f"{k}, {value:.6g}" for k, value in enumerate(values))
+        return f"b_{name} src_{name} 0 v = pwl(v(index), {table})"
+
+    switches = "\n".join(source(name, [level[j] for level, _ in points]) + f"\nr_{name} src_{name} {name} 1k"
+                         for j, name in enumerate(("up", "upb", "dn", "dnb")))
     return f"""* cooqclk model bench, pump currents and DC current into vctrl
 {includes(corner, top=False)}
 .include "{ROOT / 'spice' / 'coil.sp'}"
 vsup vdd 0 {vdd}
 v_pd pd 0 0
 xbias vdd 0 pd icp vbp vbn vmid vvar bias
-v_up src_up 0 0
-r_up src_up up 1k
-v_upb src_upb 0 {vdd}
-r_upb src_upb upb 1k
-v_dn src_dn 0 0
-r_dn src_dn dn 1k
-v_dnb src_dnb 0 {vdd}
-r_dnb src_dnb dnb 1k
+v_index index 0 0
+{switches}
 v_en src_en 0 {vdd}
 r_en src_en en 1k
 v_preset src_preset 0 0
@@ -398,10 +401,12 @@ xcp vdd 0 up upb dn dnb icp en preset vmid vctrl cp
 {bits}
 xvco vdd 0 outp outn vctrl vvar band0 band1 band2 band3 band4 vbp vco
 xcoil outp outn coil
-v_out vctrl 0 {corner.vmid}
+{source("set", [v for _, v in points])}
+v_out vctrl src_set 0
 .control
 option rshunt=1e9
-{body}
+dc v_index 0 {len(points) - 1} 1
+wrdata pump_dc.txt i(v_out)
 .endc
 .end
 """
@@ -499,15 +504,16 @@ def fit_filter(freqs, admittance):
     return tuple(float(x) for x in np.exp(best.x))
 
 
-def read_points(log):
-    points = {}
-    for line in log.splitlines():
-        parts = line.split()
-        if len(parts) == 4 and parts[0] == "point":
-            points.setdefault(parts[1], []).append((float(parts[2]), float(parts[3])))
-    if set(points) != {"up", "dn", "off"} or len({len(v) for v in points.values()}) != 1:
-        raise BenchError("the pump run printed an incomplete set of points")
-    return points
+def pump_points(table, voltages):
+    """Current into v_out for each pump state and vctrl point of the index sweep."""
+    table = np.atleast_2d(np.asarray(table, float))
+    count = len(PUMP_STATES) * len(voltages)
+    if table.shape != (count, 2) or not np.all(np.isfinite(table)) \
+            or not np.array_equal(np.rint(table[:, 0]), np.arange(count)):
+        raise BenchError(f"the pump run gave {table.shape[0]} points, {count} needed")
+    current = table[:, 1]
+    return {state: [(v, float(current[s * len(voltages) + k])) for k, v in enumerate(voltages)]
+            for s, state in enumerate(PUMP_STATES)}
 
 
 def measure_pump(corner, vlock, band):
@@ -516,7 +522,8 @@ def measure_pump(corner, vlock, band):
     folder = corner.folder / "pump"
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text((corner.folder / ".spiceinit").read_text())
-    points = read_points(ngspice(folder, "pump_dc", pump_dc_deck(corner, voltages, band), corner.cpu))
+    ngspice(folder, "pump_dc", pump_dc_deck(corner, voltages, band), corner.cpu)
+    points = pump_points(np.loadtxt(folder / "pump_dc.txt", ndmin=2), voltages)
     off = np.array([i for _, i in points["off"]])
     up = np.array([i for _, i in points["up"]]) - off
     dn = off - np.array([i for _, i in points["dn"]])

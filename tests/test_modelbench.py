@@ -111,14 +111,18 @@ def test_fit_filter_refuses_garbage():
         mb.fit_filter(freqs, np.full(freqs.size, 1e-4 + 0j))
 
 
-def test_read_points():
-    log = "\n".join(f"point {s} {v} {i}" for s in ("up", "dn", "off") for v, i in ((0.3, 1e-4), (0.9, 2e-4)))
-    points = mb.read_points(log)
-    assert points["dn"] == [(0.3, 1e-4), (0.9, 2e-4)]
+def test_pump_points_follow_the_index():
+    voltages = [0.3, 0.6, 0.9]
+    table = [[k, 1e-6 * (k + 1)] for k in range(9)]
+    points = mb.pump_points(table, voltages)
+    assert points["up"] == [(0.3, 1e-6), (0.6, 2e-6), (0.9, 3e-6)]
+    assert points["off"][2] == (0.9, pytest.approx(9e-6))
     with pytest.raises(mb.BenchError):
-        mb.read_points(log.replace("point off 0.9", "pint off 0.9"))
+        mb.pump_points(table[:8], voltages)
     with pytest.raises(mb.BenchError):
-        mb.read_points("")
+        mb.pump_points(table[::-1], voltages)
+    with pytest.raises(mb.BenchError):
+        mb.pump_points([[k, float("nan")] for k in range(9)], voltages)
 
 
 def test_pump_tables_fall_to_zero_at_the_rails():
