@@ -67,7 +67,7 @@ pump that acts once a reference cycle.
 | gain polynomial k1, k2, k3 | `bands` | cubic through five points of code 16 from 0.3 V to vdd − 0.3 V, reached by equal upward steps |
 | gain exponent p | `bands` | slopes over vmid ± 0.15 V on codes 31 and 0 against code 16 |
 | varactor and wire capacitance on vctrl | `bands` | charge through the holding source after the 0.15 V step onto vmid, over whole tank periods |
-| up and down currents, DC current into vctrl | `pump_dc`: bias, cp and vco at the lock band, DC | at 0.3 V, vmid ± 0.15 V, the lock voltage and vdd − 0.3 V |
+| up and down currents, DC current into vctrl | `pump_dc`: bias, cp and vco at the lock band, one DC sweep over the pump states and points | at 0.3 V, vmid ± 0.15 V, the lock voltage and vdd − 0.3 V |
 | reference-to-pump delay, reset pulse | `pump_timing`: pfd, cp, bias, wire loads, 30 ps edges | reference edge to half the up current, and the up pulse on aligned edges |
 | R, C1, C2 of lpf, pump output capacitance | `filter`: lpf alone, and cp with bias, AC at the lock voltage | R, C1 and C2 fitted to the lpf admittance from 100 kHz to 1 GHz |
 | ck_i-to-div and tank-to-ck_i delays | `divider`: as `bands` with tspc_div16 and its dummies, at the lock band and voltage | each div rising edge traced back through s3, s2, s1, s0 to its ck_i edge |
@@ -162,13 +162,31 @@ and falls back when the search moves to the next band, every 0.75 to 1 MHz of re
 (`rtl/qtrim.sv` through Verilator, `benches/qtrim_search.cpp`) on 1000 draws of those
 curves. Each draw moves the four edges by independent Gaussian delays. Their spread,
 1.94° an edge, is fitted to the codes that the qdiv bench's ten mismatch samples at tt
-settled on, and it reproduces their untrimmed errors (1.19 to 6.73° as modelled against
+settled on, and it reproduces their untrimmed errors (1.21 to 6.72° as modelled against
 1.30 to 7.04° measured). The draws are repeated with each of the six detector offsets
 drawn evenly within ±0.3°, the plan's budget. The time to ready of a draw is the later
 of the model's own ready at 200 MHz and the end of its trim, which starts with tracking
 (3.10 µs in the model's cold start).
 
-TRIM_RESULTS
+| Figure (tt, 1000 draws) | Ideal detector | Detector offsets within ±0.3° |
+|---|---|---|
+| trim_fail | 25 | 31 |
+| quadrature error after trim, mean | 0.21° | 0.33° |
+| worst of the draws without trim_fail | 0.52° | 0.86° |
+| share over 1° and over 2° | 0.7 %, 0.2 % | 0.7 %, 0.2 % |
+| worst of all draws | 3.49° | 3.49° |
+| time to ready, mean and worst, draws without trim_fail | 7.23, 9.82 µs | 7.22, 9.82 µs |
+
+Every draw over 1° is one with trim_fail. Those draws carry an offset of 6.6 to 8.6°
+on one phase, beyond the trim's reach (−8.2 to +6.9° from code 32 on the fitted curves),
+and the logic reports them as it should. With an edge spread of 1.94°, about one draw
+in 40 needs more than the trim can give, so 2.5 to 3.1 % of parts at tt would end with
+trim_fail (`doc/failures/trim-reach-mismatch.md`). The trim itself converges. No draw
+that passes is worse than 0.52° with an ideal detector, within the plan's 0.6° budget,
+and with the detector offsets the worst is 0.86°, over that budget but well inside the
+2° limit. Most draws reach ready
+at the model's own 6.95 µs, because lock qualification, not the trim, sets the time
+there, and the longest trims stretch it to 9.8 µs.
 
 The untrimmed draws span 1.35 to 6.91° (5 to 95 %) with a worst of 10.48°.
 
@@ -197,6 +215,11 @@ margin falls below 55°, which fails the phase_margin row.
   margin at 3.3 MHz.
 - The detector offsets are taken as zero, so the trim search in the cold start sees a
   perfect detector. qdet's chop-low and chop-high balance points are not yet measured
-  by this bench.
+  by this bench. The trim draws take them from an even spread of ±0.3°.
+- In CI the trim curves are straight lines through codes 32 and 0, which is all the
+  cold start's search reads. The trim draws fit a quadratic through five codes.
+- The cold start runs at reltol 1e-2 and the drift runs at 1e-3 (see
+  `doc/failures/model-bench-cpu.md`). Both read times and voltages, not picoseconds of
+  phase, and `phase_step` keeps its own tighter settings.
 - The pump current is read at DC, and the temperature of the drift runs moves only the
   oscillator, not the filter or the pump.
