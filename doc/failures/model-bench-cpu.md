@@ -21,17 +21,37 @@ drift_low and drift_high 41 s, and the three cold starts 131 s.
 reference of the cold start falls in 1 ns, and each behavioural deck saves only its
 probes. The cold start runs at reltol 1e-2 with steps of at most 200 ps, and the drift
 runs at reltol 1e-3 with 200 ps. The divider run holds codes 32 and 0 (9.5 ns, for its
-first div edge at 8.3 ns at ss_hot), and the trim draws, outside CI, take all five
-codes. The pump timing run uses 10 ps steps, and the logic is compiled at -O0. Each
-change was checked on one deck at tt against the deck before it:
+first div edge at 8.3 ns at ss_hot) at 5 ps steps, and the trim draws, outside CI, take
+all five codes. The pump currents come from one DC sweep of an index instead of 15
+operating points, each of which needed gmin stepping at ff_cold. The pump timing run
+uses 10 ps steps, and the logic is compiled at -O0. Each change was checked on one deck
+at tt against the deck before it:
 
 | Deck (tt) | Before | After |
 |---|---|---|
 | cold start at 200 MHz | ready at 6.9536 µs, vctrl 0.5377 V | ready at 6.9536 µs, vctrl 0.5379 V |
 | drift_high | vctrl 0.7375 and 0.9124 V | vctrl 0.7376 and 0.9118 V |
+| divider, 5 ps against 3 ps | tdiv 859.6 ps, tank lag 45.1 ps | tdiv 859.4 ps, tank lag 44.9 ps, positions within 0.011° |
 | pump_timing | tpump 568.9 ps, reset 453.2 ps | tpump 569.8 ps, reset 454.1 ps |
 
-**Run.** The bench then took 229 CPU-s at tt with the same bw_mhz, pm_deg (56.336°
-against 56.337°) and lock_us (7.132 µs) (`--out build/sim/model_tt3`). The transistor
-runs (bands, divider, pump and the two drift oscillators, about 155 CPU-s) are at 3 ps
-steps, which the frequency readings need, and every segment of them is read by a figure.
+We also tried 5 ps steps on the drift oscillators. They moved the band by −14 MHz
+through the trapezoidal rule's frequency error and the drift by 0.2 MHz for 10 % less
+CPU, so those runs stay at 3 ps like the band run.
+
+**Run.** `signoff sim signoff/cooqclk.toml model --corner CORNER --samples 0 --out
+build/sim/model_CORNER`, first attempt at the target:
+
+| Run | model_cpu_s | bands | divider | cold starts | pm_deg |
+|---|---|---|---|---|---|
+| tt, before | 408 | 71 | 100 | 131 | 56.337 |
+| tt, behavioural decks and two trim codes (model_tt3) | 229 | 70 | 57 | 36 | 56.336 |
+| tt, divider at 5 ps (model_tt4) | 167 | 50 | 31 | 31 | 56.336 |
+| ss_hot | 200 | 62 | 35 | 38 | 55.267 |
+| ff_cold | 201 | 69 | 32 | 34 | 55.463 |
+| ff_cold, pump sweep (model_ff_cold2) | 204 | 71 | 40 | 35 | 55.463 |
+
+lock_us, bw_mhz and the drift figures stayed the same. The target is met at tt and
+reached within a few seconds at ss_hot and ff_cold, where the machine was busy: the
+band run alone varied from 50 to 71 CPU-s between identical runs. The transistor runs
+(bands, divider and the two drift oscillators, about 120 to 140 CPU-s) are at the steps
+their frequency readings need, and every segment of them is read by a figure.
