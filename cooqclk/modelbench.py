@@ -162,10 +162,11 @@ def schedule_sources(schedule, vdd):
     return "\n".join(lines)
 
 
-def oscillator_deck(corner, schedule, divider=False, temp=None, step=STEP):
+def oscillator_deck(corner, schedule, divider=False, temp=None, step=STEP, run_on=0.0):
     """The oscillator with its bias, coil, wire loads and qdiv, vctrl held from the bench.
 
     With divider, tspc_div16 runs on ck_i and its dummies load the other phases as in the top.
+    With run_on, the run goes on past the schedule until div is high, for at most run_on.
     """
     vdd = corner.vdd
     trims = " ".join(f"{p}{k}" for p in TRIMS for k in range(6))
@@ -177,6 +178,8 @@ def oscillator_deck(corner, schedule, divider=False, temp=None, step=STEP):
                     "xdummyqb vdd 0 ck_qb tspc_dummy\nxwdiv 0 div cnt_en s0 s1 s2 s3 wires_div")
         probes = DIVIDER_PROBES
     option = f"option temp={temp}\n" if temp is not None else ""
+    if run_on:
+        option += f"stop when time > {schedule.stop:.6e} when v(div) > {0.9 * vdd:.4f}\n"
     loads = "\n".join(f"c_{p} {p} 0 {LOAD}" for p in ("ck_i", "ck_q", "ck_ib", "ck_qb"))
     return f"""* cooqclk model bench, oscillator and dividers
 {includes(corner)}
@@ -200,18 +203,18 @@ set wr_vecnames
 set numdgt=12
 {option}option method=trap
 option rshunt=1e9
-tran {step} {schedule.stop:.6e}
+tran {step} {schedule.stop + run_on:.6e}
 wrdata osc.txt {probes}
 .endc
 .end
 """
 
 
-def run_schedule(corner, name, schedule, divider=False, temp=None, step=STEP):
+def run_schedule(corner, name, schedule, divider=False, temp=None, step=STEP, run_on=0.0):
     folder = corner.folder / name
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text((corner.folder / ".spiceinit").read_text())
-    ngspice(folder, name, oscillator_deck(corner, schedule, divider, temp, step), corner.cpu)
+    ngspice(folder, name, oscillator_deck(corner, schedule, divider, temp, step, run_on), corner.cpu)
     return measure.read_wrdata(folder / "osc.txt")
 
 
@@ -601,9 +604,11 @@ def positions(t, wave, vdd, t0, t1):
 TRIM_SLOPE = ((32, 32, 32), (0, 0, 0))
 TRIM_CURVE = ((32, 32, 32), (0, 0, 0), (63, 63, 63), (16, 16, 16), (48, 48, 48))
 TRIM_DWELL = 3.0e-9
-# the first div edge comes within 16 ck_i cycles and the ripple of the start,
-# at 8.3 ns at ss_hot
+# The first div edge comes within 16 ck_i cycles and the ripple of the start, at 7.5 ns
+# at tt and 8.3 ns at ss_hot but about 11 ns at ss, -40 C and 1.14 V, where ck_i starts
+# late. The run therefore goes on after the trim states until div is high.
 DIVIDER_STOP = 9.5e-9
+DIVIDER_RUN_ON = 10e-9
 # The divider run reads delays and edge positions, not a frequency. At 5 ps steps
 # they came within 0.3 ps and 0.02 deg of 3 ps steps (tt) in 60 % of the CPU.
 DIVIDER_STEP = "5p"
@@ -632,7 +637,7 @@ def measure_divider(corner, band, vlock, trims=TRIM_SLOPE):
     dwell = [START_DWELL + 2.5e-9] + [TRIM_DWELL] * (len(states) - 1)
     dwell[-1] = max(dwell[-1], DIVIDER_STOP - sum(dwell[:-1]))
     schedule = Schedule([band] * len(states), [vlock] * len(states), dwell, list(states))
-    wave = run_schedule(corner, "divider", schedule, divider=True, step=DIVIDER_STEP)
+    wave = run_schedule(corner, "divider", schedule, divider=True, step=DIVIDER_STEP, run_on=DIVIDER_RUN_ON)
     t = wave["time"]
     tdiv, tank = divider_delay(t, wave, corner.vdd, 2.5e-9)
     result = {"tdiv_ck": tdiv, "tank_ck": tank}
