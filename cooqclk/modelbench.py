@@ -1039,6 +1039,7 @@ class ColdStart:
     band: int
     vctrl: float
     track: float
+    flags: tuple = ()
 
 
 def cold_start(corner, tuning, plant, quad, library, fref):
@@ -1048,14 +1049,13 @@ def cold_start(corner, tuning, plant, quad, library, fref):
     wave = measure.read_wrdata(folder / "model.txt")
     t = wave["time"]
     half = corner.vdd / 2
-    for flag in ("cal_fail", "trim_fail"):
-        if np.any(wave[f"v({flag})"] > half):
-            raise BenchError(f"{name}: {flag} rose in the cold start")
+    # ready never rises after either flag, so the start counts as failed
+    flags = tuple(flag for flag in ("cal_fail", "trim_fail") if np.any(wave[f"v({flag})"] > half))
     ready = measure.crossings(t, wave["v(ready)"], half)
     band = sum(int(wave[f"v(band{k})"][-1] > half) << k for k in range(5))
     selected = np.flatnonzero((wave["v(sel0)"] > half) | (wave["v(sel1)"] > half))
-    return ColdStart(float(ready[0]) if ready.size else None, band, float(wave["v(vctrl)"][-1]),
-                     float(t[selected[0]]) if selected.size else None)
+    return ColdStart(float(ready[0]) if ready.size and not flags else None, band, float(wave["v(vctrl)"][-1]),
+                     float(t[selected[0]]) if selected.size else None, flags)
 
 
 # model mode
@@ -1112,6 +1112,7 @@ def cold_starts(blocks, targets, pool):
     results = [job.result() for job in jobs]
     for fref, result in zip(targets, results):
         when = (f"ready at {result.ready * 1e6:.3f} us" if result.ready
+                else " and ".join(result.flags) + " raised" if result.flags
                 else f"no ready within {COLD_STOP * 1e6:.0f} us")
         print(f"* cold start at {fref / 1e6:g} MHz: {when}, band {result.band}, "
               f"vctrl {result.vctrl:.4f} V (model run)")
