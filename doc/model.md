@@ -70,7 +70,7 @@ pump that acts once a reference cycle.
 | up and down currents, DC current into vctrl | `pump_dc`: bias, cp and vco at the lock band, one DC sweep over the pump states and points | at 0.3 V, vmid ± 0.15 V, the lock voltage and vdd − 0.3 V |
 | reference-to-pump delay, reset pulse | `pump_timing`: pfd, cp, bias, wire loads, 30 ps edges | reference edge to half the up current, and the up pulse on aligned edges |
 | R, C1, C2 of lpf, pump output capacitance | `filter`: lpf alone, and cp with bias, AC at the lock voltage | R, C1 and C2 fitted to the lpf admittance from 100 kHz to 1 GHz |
-| ck_i-to-div and tank-to-ck_i delays | `divider`: as `bands` with tspc_div16 and its dummies, at the lock band and voltage | each div rising edge traced back through s3, s2, s1, s0 to its ck_i edge |
+| ck_i-to-div and tank-to-ck_i delays | `divider`: as `bands` with tspc_div16 and its dummies, at the lock band and voltage, 5 ps steps, run on until div is high | each div rising edge traced back through s3, s2, s1, s0 to its ck_i edge |
 | spacings against trim code | `divider` | codes 32 and 0 on all three trims at once, stepped in time, for a straight line (the trim draws take 32, 0, 63, 16 and 48 for a quadratic) |
 | drift | `drift_cold`, `drift_hot`: as `bands` on the lock band at −40 and 105 °C | vmid and vmid ± 0.15 V |
 | detector offsets | none yet | taken as zero until qdet is in the tree, and printed so |
@@ -119,6 +119,12 @@ ss_hot and ff_cold, under half a degree over the limit, because the loop delay (
 tpump, 1.4 to 2.2 ns) and the extra 0.25 to 0.4 pF on vctrl both cost margin against the
 plan's 0.8 ns and 0.92 pF. The cold starts end on the nearest band at every corner and
 reach ready at 6.6 to 7.1 µs, close to the 8.5 µs budget of the plan.
+
+At the crossing ss, −40 °C and 1.14 V the margin falls to 54.62°, and every cold start
+ends in trim_fail because the trim loads barely move the phases there
+(`doc/failures/model-ss-cold-crossing.md`). A cold start that raises cal_fail or
+trim_fail never reaches ready, so the bench prints the other figures and leaves lock_us
+out, which fails the row.
 
 ## Temperature drift with the band held
 
