@@ -106,10 +106,12 @@ parameters measured from the schematics).
 | drift_vctrl_min_v | 0.416 | 0.448 | 0.515 | at least 0.30 |
 | drift_vctrl_max_v | 0.912 | 1.063 | 0.869 | at most vdd − 0.3 V |
 | drift_in_window | 0 | 0 | 1 | |
-| model_cpu_s | 167 | 200 | 201 | 200 target |
+| model_cpu_s | 155 | 200 | 201 | 200 target |
 
-The CPU figure counts every ngspice run and the Verilator build of the logic. The band
-run (50 to 69 s) and the divider run (31 to 35 s) are the largest parts, and the same
+The CPU figure counts every ngspice run and the Verilator build of the logic. The tt
+column comes from the last run of the bench (`build/sim/model_tt5`), whose figures match
+the earlier tt run to the last digit shown. The band run (48 to 69 s) and the divider
+run (29 to 35 s) are the largest parts, and the same
 cold start deck took 8 to 11 CPU-s in repeated runs on the shared machine, so a run can
 land a few seconds either side of the 200 s target. Before the cuts of `doc/failures/model-bench-cpu.md`
 the bench took 408 s at tt with the same bw_mhz, pm_deg (56.337°) and lock_us.

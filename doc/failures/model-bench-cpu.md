@@ -49,6 +49,7 @@ build/sim/model_CORNER`, first attempt at the target:
 | ss_hot | 200 | 62 | 35 | 38 | 55.267 |
 | ff_cold | 201 | 69 | 32 | 34 | 55.463 |
 | ff_cold, pump sweep (model_ff_cold2) | 204 | 71 | 40 | 35 | 55.463 |
+| tt, divider run on until div is high (model_tt5) | 155 | 48 | 29 | 30 | 56.336 |
 
 lock_us, bw_mhz and the drift figures stayed the same. The target is met at tt and
 reached within a few seconds at ss_hot and ff_cold, where the machine was busy: the
