@@ -178,25 +178,26 @@ of the model's own ready at 200 MHz and the end of its trim, which starts with t
 
 | Figure (tt, 1000 draws) | Ideal detector | Detector offsets within ±0.3° |
 |---|---|---|
-| trim_fail | 25 | 31 |
-| quadrature error after trim, mean | 0.21° | 0.33° |
-| worst of the draws without trim_fail | 0.52° | 0.86° |
-| share over 1° and over 2° | 0.7 %, 0.2 % | 0.7 %, 0.2 % |
+| trim_fail | 23 | 28 |
+| quadrature error after trim, mean | 0.21° | 0.34° |
+| worst of the draws without trim_fail | 0.49° | 0.92° |
+| share over 1° and over 2° | 0.7 %, 0.3 % | 0.8 %, 0.3 % |
 | worst of all draws | 3.49° | 3.49° |
-| time to ready, mean and worst, draws without trim_fail | 7.23, 9.82 µs | 7.22, 9.82 µs |
+| time to ready, mean and worst, draws without trim_fail | 7.26, 9.82 µs | 7.25, 9.82 µs |
 
-Every draw over 1° is one with trim_fail. Those draws carry an offset of 6.6 to 8.6°
-on one phase, beyond the trim's reach (−8.2 to +6.9° from code 32 on the fitted curves),
-and the logic reports them as it should. With an edge spread of 1.94°, about one draw
-in 40 needs more than the trim can give, so 2.5 to 3.1 % of parts at tt would end with
-trim_fail (`doc/failures/trim-reach-mismatch.md`). The trim itself converges. No draw
-that passes is worse than 0.52° with an ideal detector, within the plan's 0.6° budget,
-and with the detector offsets the worst is 0.86°, over that budget but well inside the
+Every draw over 1° is one with trim_fail. Those draws carry an offset of 6.1 to 10.8°
+on one phase, at or beyond the trim's reach (−8.2 to +6.9° from code 32 on the fitted
+curves), and the logic reports them as it should. With an edge spread of 1.94°, about
+one draw in 40 needs more than the trim can give, so 2.3 to 2.8 % of parts at tt would
+end with trim_fail (`doc/failures/trim-reach-mismatch.md`). The trim itself converges. No draw
+that passes is worse than 0.49° with an ideal detector, within the plan's 0.6° budget,
+and with the detector offsets the worst is 0.92°, over that budget but well inside the
 2° limit. Most draws reach ready
 at the model's own 6.95 µs, because lock qualification, not the trim, sets the time
 there, and the longest trims stretch it to 9.8 µs.
 
-The untrimmed draws span 1.35 to 6.91° (5 to 95 %) with a worst of 10.48°.
+The untrimmed draws span 1.26 to 6.72° (5 to 95 %) with a worst of 10.77°. The draws use
+seed 1.
 
 ## Phase step
 
