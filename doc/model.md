@@ -111,10 +111,10 @@ parameters measured from the schematics).
 The CPU figure counts every ngspice run and the Verilator build of the logic. The tt
 column comes from the last run of the bench (`build/sim/model_tt5`), whose figures match
 the earlier tt run to the last digit shown. The band run (48 to 69 s) and the divider
-run (29 to 35 s) are the largest parts, and the same
-cold start deck took 8 to 11 CPU-s in repeated runs on the shared machine, so a run can
-land a few seconds either side of the 200 s target. Before the cuts of `doc/failures/model-bench-cpu.md`
-the bench took 408 s at tt with the same bw_mhz, pm_deg (56.337°) and lock_us.
+run (29 to 35 s) are the largest parts. One cold start deck took 8 to 11 CPU-s in
+repeated runs on the shared machine, so a run can land a few seconds either side of the
+200 s target. Before the cuts of `doc/failures/model-bench-cpu.md` the bench took 408 s
+at tt with the same bw_mhz, pm_deg (56.337°) and lock_us.
 
 Bandwidth, phase margin and cold start are met at every corner. The margin is thin at
 ss_hot and ff_cold, under half a degree over the limit, because the loop delay (tdiv plus
