@@ -166,7 +166,8 @@ def oscillator_deck(corner, schedule, divider=False, temp=None, step=STEP, run_o
     """The oscillator with its bias, coil, wire loads and qdiv, vctrl held from the bench.
 
     With divider, tspc_div16 runs on ck_i and its dummies load the other phases as in the top.
-    With run_on, the run goes on past the schedule until div is high, for at most run_on.
+    With run_on, the run goes on past the schedule until div has risen after DIV_AFTER, for
+    at most run_on.
     """
     vdd = corner.vdd
     trims = " ".join(f"{p}{k}" for p in TRIMS for k in range(6))
@@ -179,7 +180,13 @@ def oscillator_deck(corner, schedule, divider=False, temp=None, step=STEP, run_o
         probes = DIVIDER_PROBES
     option = f"option temp={temp}\n" if temp is not None else ""
     if run_on:
-        option += f"stop when time > {schedule.stop:.6e} when v(div) > {0.9 * vdd:.4f}\n"
+        dividers += f"""
+* div edge probe, armed once div is low after {DIV_AFTER * 1e9:g} ns and set once div then rises
+b_armed 0 armed i = (time > {DIV_AFTER:.4e} && v(div) < {0.1 * vdd:.4f}) ? 1e-3 * (1 - v(armed)) : 0
+c_armed armed 0 1p
+b_seen 0 seen i = (v(armed) > 0.5 && v(div) > {0.9 * vdd:.4f}) ? 1e-3 * (1 - v(seen)) : 0
+c_seen seen 0 1p"""
+        option += f"stop when time > {schedule.stop:.6e} when v(seen) > 0.5\n"
     loads = "\n".join(f"c_{p} {p} 0 {LOAD}" for p in ("ck_i", "ck_q", "ck_ib", "ck_qb"))
     return f"""* cooqclk model bench, oscillator and dividers
 {includes(corner)}
@@ -208,6 +215,10 @@ wrdata osc.txt {probes}
 .endc
 .end
 """
+
+
+# div edges before this are left out, while the tank and the counter start
+DIV_AFTER = 2.5e-9
 
 
 def run_schedule(corner, name, schedule, divider=False, temp=None, step=STEP, run_on=0.0):
@@ -606,7 +617,7 @@ TRIM_CURVE = ((32, 32, 32), (0, 0, 0), (63, 63, 63), (16, 16, 16), (48, 48, 48))
 TRIM_DWELL = 3.0e-9
 # The first div edge comes within 16 ck_i cycles and the ripple of the start, at 7.5 ns
 # at tt and 8.3 ns at ss_hot but about 11 ns at ss, -40 C and 1.14 V, where ck_i starts
-# late. The run therefore goes on after the trim states until div is high.
+# late. The run therefore goes on after the trim states until div has risen.
 DIVIDER_STOP = 9.5e-9
 DIVIDER_RUN_ON = 10e-9
 # The divider run reads delays and edge positions, not a frequency. At 5 ps steps
@@ -639,7 +650,7 @@ def measure_divider(corner, band, vlock, trims=TRIM_SLOPE):
     schedule = Schedule([band] * len(states), [vlock] * len(states), dwell, list(states))
     wave = run_schedule(corner, "divider", schedule, divider=True, step=DIVIDER_STEP, run_on=DIVIDER_RUN_ON)
     t = wave["time"]
-    tdiv, tank = divider_delay(t, wave, corner.vdd, 2.5e-9)
+    tdiv, tank = divider_delay(t, wave, corner.vdd, DIV_AFTER)
     result = {"tdiv_ck": tdiv, "tank_ck": tank}
     if trims:
         rows = [positions(t, wave, corner.vdd, t1 - 2.2e-9, t1) for _, t1 in schedule.windows()]
