@@ -85,9 +85,10 @@ then lags by about the same amount, which leaves the slope alone, and only the s
 the cubic is kept.
 
 ## Results
-All figures come from `signoff sim signoff/cooqclk.toml model --corner CORNER --samples 0
---out build/sim/model_CORNER` on the schematics, one run a corner (model runs on
-parameters measured from the schematics).
+All figures come from `signoff sim signoff/cooqclk.toml model --corner CORNER --samples 0`
+on the schematics, one run a corner of the present bench (`--out build/sim/model_tt6`,
+`model_ss_hot_final` and `model_ff_cold_final2`; model runs on parameters measured from
+the schematics).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -106,14 +107,13 @@ parameters measured from the schematics).
 | drift_vctrl_min_v | 0.416 | 0.448 | 0.515 | at least 0.30 |
 | drift_vctrl_max_v | 0.912 | 1.063 | 0.869 | at most vdd − 0.3 V |
 | drift_in_window | 0 | 0 | 1 | |
-| model_cpu_s | 155 | 200 | 201 | 200 target |
+| model_cpu_s | 162 | 194 | 178 | 200 target |
 
-The CPU figure counts every ngspice run and the Verilator build of the logic. The tt
-column comes from the last run of the bench (`build/sim/model_tt5`), whose figures match
-the earlier tt run to the last digit shown. The band run (48 to 69 s) and the divider
-run (29 to 35 s) are the largest parts. One cold start deck took 8 to 11 CPU-s in
-repeated runs on the shared machine, so a run can land a few seconds either side of the
-200 s target. Before the cuts of `doc/failures/model-bench-cpu.md` the bench took 408 s
+The CPU figure counts every ngspice run and the Verilator build of the logic. The band
+run (44 to 71 s) and the divider run (27 to 36 s) are the largest parts. One cold start
+deck took 8 to 11 CPU-s in repeated runs on the shared machine, and the same bench took
+155 to 167 s at tt and 178 to 207 s at ff_cold over the last changes, so a run can land
+some seconds either side of the 200 s target. Before the cuts of `doc/failures/model-bench-cpu.md` the bench took 408 s
 at tt with the same bw_mhz, pm_deg (56.337°) and lock_us.
 
 Bandwidth, phase margin and cold start are met at every corner. The margin is thin at

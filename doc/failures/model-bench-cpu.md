@@ -50,9 +50,13 @@ build/sim/model_CORNER`, first attempt at the target:
 | ff_cold | 201 | 69 | 32 | 34 | 55.463 |
 | ff_cold, pump sweep (model_ff_cold2) | 204 | 71 | 40 | 35 | 55.463 |
 | tt, divider run on until div is high (model_tt5) | 155 | 48 | 29 | 30 | 56.336 |
+| ss_hot, the same (model_ss_hot_final) | 194 | 61 | 35 | 38 | 55.267 |
+| ff_cold, the same (model_ff_cold_final) | 207 | 63 | 45 | 37 | 55.463 |
+| ff_cold, divider run stops once div has risen (model_ff_cold_final2) | 178 | 56 | 35 | 27 | 55.463 |
+| tt, the same (model_tt6) | 162 | 44 | 27 | 35 | 56.336 |
 
-lock_us, bw_mhz and the drift figures stayed the same. The target is met at tt and
-reached within a few seconds at ss_hot and ff_cold, where the machine was busy: the
-band run alone varied from 50 to 71 CPU-s between identical runs. The transistor runs
+lock_us, bw_mhz and the drift figures stayed the same. With the present bench the target
+is met at every corner (162, 194 and 178 s), but not with much room: the band run alone
+varied from 44 to 71 CPU-s between identical runs on the busy machine. The transistor runs
 (bands, divider and the two drift oscillators, about 120 to 140 CPU-s) are at the steps
 their frequency readings need, and every segment of them is read by a figure.
