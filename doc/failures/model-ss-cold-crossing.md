@@ -18,7 +18,7 @@ CPU-s). Before this round the bench stopped earlier there, in its divider run.
 
 The divider run itself needed a change first: ck_i starts late at this crossing, and the
 first div edge came at 10.49 ns, after the 9.5 ns of the trim states. The run now goes
-on until div is high.
+on until div has risen.
 
 **Fix.** None in the model. The trim range at ss and −40 °C is qdiv's
 (crossing_ss_cold_qdiv), and the loop delay is the divider's and the pump's.
