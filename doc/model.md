@@ -67,11 +67,11 @@ pump that acts once a reference cycle.
 | gain polynomial k1, k2, k3 | `bands` | cubic through five points of code 16 from 0.3 V to vdd − 0.3 V, reached by equal upward steps |
 | gain exponent p | `bands` | slopes over vmid ± 0.15 V on codes 31 and 0 against code 16 |
 | varactor and wire capacitance on vctrl | `bands` | charge through the holding source after the 0.15 V step onto vmid, over whole tank periods |
-| up and down currents, DC current into vctrl | `pump_dc`: bias, cp and vco at the lock band, DC | at 0.3 V, vmid ± 0.15 V, the lock voltage and vdd − 0.3 V |
+| up and down currents, DC current into vctrl | `pump_dc`: bias, cp and vco at the lock band, one DC sweep over the pump states and points | at 0.3 V, vmid ± 0.15 V, the lock voltage and vdd − 0.3 V |
 | reference-to-pump delay, reset pulse | `pump_timing`: pfd, cp, bias, wire loads, 30 ps edges | reference edge to half the up current, and the up pulse on aligned edges |
 | R, C1, C2 of lpf, pump output capacitance | `filter`: lpf alone, and cp with bias, AC at the lock voltage | R, C1 and C2 fitted to the lpf admittance from 100 kHz to 1 GHz |
-| ck_i-to-div and tank-to-ck_i delays | `divider`: as `bands` with tspc_div16 and its dummies, at the lock band and voltage | each div rising edge traced back through s3, s2, s1, s0 to its ck_i edge |
-| spacings against trim code | `divider` | codes 32, 0, 63, 16 and 48 on all three trims at once, stepped in time |
+| ck_i-to-div and tank-to-ck_i delays | `divider`: as `bands` with tspc_div16 and its dummies, at the lock band and voltage, 5 ps steps, run on until div has risen | each div rising edge traced back through s3, s2, s1, s0 to its ck_i edge |
+| spacings against trim code | `divider` | codes 32 and 0 on all three trims at once, stepped in time, for a straight line (the trim draws take 32, 0, 63, 16 and 48 for a quadratic) |
 | drift | `drift_cold`, `drift_hot`: as `bands` on the lock band at −40 and 105 °C | vmid and vmid ± 0.15 V |
 | detector offsets | none yet | taken as zero until qdet is in the tree, and printed so |
 
@@ -85,51 +85,119 @@ then lags by about the same amount, which leaves the slope alone, and only the s
 the cubic is kept.
 
 ## Results
-All figures come from `signoff sim signoff/cooqclk.toml model --corner CORNER` on the
-schematics, one run a corner (model runs on parameters measured from the schematics).
+All figures come from `signoff sim signoff/cooqclk.toml model --corner CORNER --samples 0`
+on the schematics, one run a corner of the present bench (`--out build/sim/model_tt6`,
+`model_ss_hot_final` and `model_ff_cold_final2`; model runs on parameters measured from
+the schematics).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| lock band at 200 MHz, lock voltage | 15, 0.499 V | 16, 0.511 V | 12, 0.614 V | |
-| Kvco at the lock point (MHz/V) | 146.9 | 166.0 | 145.1 | |
-| up and down current (µA) | 407.6, 406.8 | 343.6, 344.1 | 483.6, 482.8 | |
-| DC current into vctrl at lock (nA) | −1.2 | −0.5 | −1.5 | |
+| lock band at 200 MHz, lock voltage | 15, 0.538 V | 16, 0.521 V | 12, 0.663 V | |
+| Kvco at the lock point (MHz/V) | 149.9 | 166.8 | 146.6 | |
+| up and down current (µA) | 407.5, 407.2 | 343.5, 344.1 | 483.3, 483.2 | |
+| DC current into vctrl at lock (nA) | −1.4 | −0.6 | −1.7 | |
 | R (kΩ), C1 (pF) | 11.40, 17.41 | 12.73, 19.15 | 10.18, 15.67 | |
-| C2 in all (pF) | 1.213 | 1.302 | 1.140 | |
-| tdiv, tank to div (ns) | 0.855 | 1.372 | 0.956 | |
-| tpump, reference to pump (ns) | 0.476 | 0.654 | 0.347 | |
-| **bw_mhz** | **3.168** | **3.284** | **3.364** | 2 to 5 |
-| **pm_deg** | **56.99** | **55.65** | **55.99** | at least 55 |
-| **lock_us**, worst of 195, 200, 205 MHz | **7.132** | **7.132** | **7.132** | at most 20 |
-| drift from −40 to 105 °C at vmid (MHz) | −20.7 | −27.6 | −11.2 | |
-| drift_vctrl_min_v | 0.415 | 0.443 | 0.509 | at least 0.30 |
-| drift_vctrl_max_v | 0.999 | 1.091 (lock lost) | 0.969 | at most vdd − 0.3 V |
-| model_cpu_s | 390 | 360 | 374 | 360 target |
+| C2 in all (pF) | 1.252 | 1.311 | 1.178 | |
+| tdiv, tank to div (ns) | 0.904 | 1.442 | 0.993 | |
+| tpump, reference to pump (ns) | 0.570 | 0.783 | 0.414 | |
+| **bw_mhz** | **3.215** | **3.296** | **3.384** | 2 to 5 |
+| **pm_deg** | **56.34** | **55.27** | **55.46** | at least 55 |
+| **lock_us**, worst of 195, 200, 205 MHz | **7.132** | **7.132** | **6.954** | at most 20 |
+| drift from −40 to 105 °C at vmid (MHz) | −13.2 | −20.6 | −3.2 | |
+| drift_vctrl_min_v | 0.416 | 0.448 | 0.515 | at least 0.30 |
+| drift_vctrl_max_v | 0.912 | 1.063 | 0.869 | at most vdd − 0.3 V |
+| drift_in_window | 0 | 0 | 1 | |
+| model_cpu_s | 162 | 194 | 178 | 200 target |
 
-The CPU figures of these three runs leave out the Verilator build of the logic, about
-20 s, which the bench has counted since (342 to 377 s with it at the crossings,
-`doc/corners.md`). The whole model mode therefore takes about 380 to 410 s a
-corner, somewhat over the 6 minutes it was sized for. The divider run with tspc_div16
-(80 to 97 s) and the band run (56 to 77 s) are the largest parts.
+The CPU figure counts every ngspice run and the Verilator build of the logic. The band
+run (44 to 71 s) and the divider run (27 to 36 s) are the largest parts. One cold start
+deck took 8 to 11 CPU-s in repeated runs on the shared machine, and the same bench took
+155 to 167 s at tt and 178 to 207 s at ff_cold over the last changes, so a run can land
+some seconds either side of the 200 s target. Before the cuts of `doc/failures/model-bench-cpu.md` the bench took 408 s
+at tt with the same bw_mhz, pm_deg (56.337°) and lock_us.
 
 Bandwidth, phase margin and cold start are met at every corner. The margin is thin at
-ss_hot and ff_cold, about a degree over the limit, because the loop delay (tdiv plus
-tpump, 1.3 to 2.0 ns) and the extra 0.2 to 0.4 pF on vctrl both cost margin against the
+ss_hot and ff_cold, under half a degree over the limit, because the loop delay (tdiv plus
+tpump, 1.4 to 2.2 ns) and the extra 0.25 to 0.4 pF on vctrl both cost margin against the
 plan's 0.8 ns and 0.92 pF. The cold starts end on the nearest band at every corner and
-reach ready at 6.6 to 7.1 µs, close to the 8.5 µs budget of the plan. The search and
-lock qualification take a fixed number of logic cycles, so the worst time, at 195 MHz,
-is the same at every corner.
+reach ready at 6.6 to 7.1 µs, close to the 8.5 µs budget of the plan.
+
+At the crossing ss, −40 °C and 1.14 V the margin falls to 54.62°, and every cold start
+ends in trim_fail because the trim loads barely move the phases there
+(`doc/failures/model-ss-cold-crossing.md`). A cold start that raises cal_fail or
+trim_fail never reaches ready, so the bench prints the other figures and leaves lock_us
+out, which fails the row.
 
 ## Temperature drift with the band held
 
 The drift runs lock the behavioural loop at −40 °C and warm it to 105 °C over 2 µs with
-the band held. The oscillator moves between the two measured curves of the lock band,
-and the reference sits at either edge of that band's capture range: half the step to
-the neighbouring band plus one count (6.25 MHz) above or below the band at vmid. The
-band falls by 11 to 28 MHz as it warms, so vctrl rises. At the upper edge it ends above
-vdd − 0.3 V at every corner, and at ss_hot the loop runs out of tuning and loses lock
-(see `doc/failures/drift-window.md`). This is the second review's case 4, left to the
-oscillator's vvar.
+the band held. The oscillator moves between the two curves of the lock band that
+`drift_cold` and `drift_hot` measure on transistors at the corner, and the pump, filter,
+divider delay and vctrl load are the corner's own. The reference sits at either edge
+of that band's capture range: half the step to the neighbouring band plus one count
+(6.25 MHz) above or below the band at vmid. The bench prints the lowest and highest
+vctrl of the two runs and drift_in_window, which is 1 only when both stay in the pump's
+window (0.3 V to vdd − 0.3 V) and locked at both temperatures.
+
+The band falls by 3 to 21 MHz as it warms, so vctrl rises. At the upper edge it ends at
+0.912 V at tt against 0.90 V and at 1.063 V at ss_hot against 0.84 V, still locked in the
+model, while ff_cold stays inside (0.515 to 0.869 V). See `doc/failures/drift-window.md`.
+This is the second review's case 4, and the cure belongs to the oscillator's bank and
+vvar.
+
+## Cold start over the reference range
+
+`make band-sweep` runs the blocks at tt and then the cold start at 195 to 205 MHz in
+0.25 MHz steps, one start after the other (41 starts, 632 CPU-s in all, 478 s of it in
+the starts). It prints the number of starts that never reach ready, the worst
+|vctrl − vmid| at ready, and the worst time to ready.
+
+| Figure (tt, model run) | Value |
+|---|---|
+| starts, failed | 41, 0 |
+| worst \|vctrl − vmid\| at ready | 0.117 V (199.75 MHz, band 15, vctrl 0.483 V) |
+| vctrl at ready over the sweep | 0.483 to 0.710 V |
+| worst time to ready | 7.132 µs (195 MHz) |
+
+Every start ends on the band nearest its target and well inside the window, which
+reaches 0.3 V from vmid. vctrl climbs by about 50 mV for each 0.25 MHz step on one band
+and falls back when the search moves to the next band, every 0.75 to 1 MHz of reference.
+
+## Trim over mismatch
+
+`make trim-draws` runs the blocks at tt with the divider's trim states at codes 32, 0,
+63, 16 and 48, fits a quadratic to each phase, and drives the logic's own trim
+(`rtl/qtrim.sv` through Verilator, `benches/qtrim_search.cpp`) on 1000 draws of those
+curves. Each draw moves the four edges by independent Gaussian delays. Their spread,
+1.94° an edge, is fitted to the codes that the qdiv bench's ten mismatch samples at tt
+settled on, and it reproduces their untrimmed errors (1.21 to 6.72° as modelled against
+1.30 to 7.04° measured). The draws are repeated with each of the six detector offsets
+drawn evenly within ±0.3°, the plan's budget. The time to ready of a draw is the later
+of the model's own ready at 200 MHz and the end of its trim, which starts with tracking
+(3.10 µs in the model's cold start).
+
+| Figure (tt, 1000 draws) | Ideal detector | Detector offsets within ±0.3° |
+|---|---|---|
+| trim_fail | 23 | 28 |
+| quadrature error after trim, mean | 0.21° | 0.34° |
+| worst of the draws without trim_fail | 0.49° | 0.92° |
+| share over 1° and over 2° | 0.7 %, 0.3 % | 0.8 %, 0.3 % |
+| worst of all draws | 3.49° | 3.49° |
+| time to ready, mean and worst, draws without trim_fail | 7.26, 9.82 µs | 7.25, 9.82 µs |
+
+Every draw over 1° is one with trim_fail. Those draws carry an offset of 6.1 to 10.8°
+on one phase, at or beyond the trim's reach (−8.2 to +6.9° from code 32 on the fitted
+curves), and the logic reports them as it should. With an edge spread of 1.94°, about
+one draw in 40 needs more than the trim can give, so 2.3 to 2.8 % of parts at tt would
+end with trim_fail (`doc/failures/trim-reach-mismatch.md`). The trim itself converges. No draw
+that passes is worse than 0.49° with an ideal detector, within the plan's 0.6° budget,
+and with the detector offsets the worst is 0.92°, over that budget but well inside the
+2° limit. Most draws reach ready
+at the model's own 6.95 µs, because lock qualification, not the trim, sets the time
+there, and the longest trims stretch it to 9.8 µs.
+
+The untrimmed draws span 1.26 to 6.72° (5 to 95 %) with a worst of 10.77°. The draws use
+seed 1.
 
 ## Phase step
 
@@ -156,6 +224,11 @@ margin falls below 55°, which fails the phase_margin row.
   margin at 3.3 MHz.
 - The detector offsets are taken as zero, so the trim search in the cold start sees a
   perfect detector. qdet's chop-low and chop-high balance points are not yet measured
-  by this bench.
+  by this bench. The trim draws take them from an even spread of ±0.3°.
+- In CI the trim curves are straight lines through codes 32 and 0, which is all the
+  cold start's search reads. The trim draws fit a quadratic through five codes.
+- The cold start runs at reltol 1e-2 and the drift runs at 1e-3 (see
+  `doc/failures/model-bench-cpu.md`). Both read times and voltages, not picoseconds of
+  phase, and `phase_step` keeps its own tighter settings.
 - The pump current is read at DC, and the temperature of the drift runs moves only the
   oscillator, not the filter or the pump.
