@@ -44,15 +44,23 @@ xcoil outp outn coil
 xqdiv vdd_div vss outp outn vbn vss vss vss vss vss vdd_div vss vss vss vss vss vdd_div
 + vss vss vss vss vss vdd_div ck_i ck_q ck_ib ck_qb qdiv
 
-* spine loads, and the feedback divider's first stage on every phase
+* spine loads, and the clock inputs of the feedback divider's first stage on every phase
+* The four tspc_div2 clock devices stand in for the whole stage. They cost a sixth of the
+* run's time as full stages and move the tank by under 1 kHz.
+.subckt tspc_div2_clock vdd vss clk
+xm2 vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.1p pd=1.68u ps=0.4u
+xm4 vdd clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xm6 vss clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.2p as=0.34p pd=0.4u ps=2.68u
+xm8 vss clk vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.12p pd=1.88u ps=0.4u
+.ends
 cspine_i ck_i vss 200f
 cspine_q ck_q vss 200f
 cspine_ib ck_ib vss 200f
 cspine_qb ck_qb vss 200f
-xload_i vdd_load vss ck_i div_i div_ib tspc_div2
-xload_q vdd_load vss ck_q dummy_q dummy_qn tspc_div2
-xload_ib vdd_load vss ck_ib dummy_ib dummy_ibn tspc_div2
-xload_qb vdd_load vss ck_qb dummy_qb dummy_qbn tspc_div2
+xload_i vdd_load vss ck_i tspc_div2_clock
+xload_q vdd_load vss ck_q tspc_div2_clock
+xload_ib vdd_load vss ck_ib tspc_div2_clock
+xload_qb vdd_load vss ck_qb tspc_div2_clock
 
 * wire loads
 xwvco vss outp outn vctrl vvar vbp band0 band1 band2 band3 band4 wires_vco
@@ -75,29 +83,36 @@ set failures = 0
 
 * map schedule
 * Six passes of 16 codes in Gray order, so every step flips one bank bit: codes 0 to 15
-* at vlow, vmid and vhigh, then 16 to 31 at vhigh, vmid and vlow. A step waits by the bit
-* it flips. Turning a bit off takes longer, because its bank node climbs back to vdd
-* through a 21 kOhm pull, and the larger bits kick the varactor gates harder.
+* and 16 to 31 at vlow, 16 to 31 and 0 to 15 at vmid, then 0 to 15 and 16 to 31 at vhigh.
+* A step waits by the bit it flips, and its last 0.5 ns are the reading. Turning a bit off
+* takes longer, because its bank node climbs back to vdd through its pull, and the larger
+* bits kick the varactor gates harder.
+* vctrl and the varactor gates take about 6 ns to follow a level change, because the gates
+* relax through their 6 kOhm feeds, so the passes change level only twice.
 let dwellon = vector(5)
-let dwellon[0] = 1.4e-9
-let dwellon[1] = 1.6e-9
-let dwellon[2] = 2.2e-9
-let dwellon[3] = 3e-9
-let dwellon[4] = 4.5e-9
+let dwellon[0] = 0.75e-9
+let dwellon[1] = 0.75e-9
+let dwellon[2] = 1e-9
+let dwellon[3] = 1.4e-9
+let dwellon[4] = 3e-9
 let dwelloff = vector(5)
-let dwelloff[0] = 1.4e-9
-let dwelloff[1] = 1.6e-9
-let dwelloff[2] = 3e-9
-let dwelloff[3] = 6e-9
-let dwelloff[4] = 8e-9
-let start_time = 6e-9
-let level_time = 4.5e-9
+let dwelloff[0] = 0.75e-9
+let dwelloff[1] = 0.75e-9
+let dwelloff[2] = 1.2e-9
+let dwelloff[3] = 1.8e-9
+let dwelloff[4] = 3.5e-9
+let start_time = 4e-9
+let level_time = 6e-9
 let edge = 50e-12
 let passlevel = 0*vector(6)
-let passlevel[1] = 1
-let passlevel[2] = 2
-let passlevel[3] = 2
-let passlevel[4] = 1
+let passlevel[2] = 1
+let passlevel[3] = 1
+let passlevel[4] = 2
+let passlevel[5] = 2
+let passhalf = 0*vector(6)
+let passhalf[1] = 1
+let passhalf[2] = 1
+let passhalf[5] = 1
 let mapcode = vector(96)
 let maplevel = vector(96)
 let mapend = vector(96)
@@ -117,9 +132,7 @@ while n < 96
   let b2 = floor(k/4) - 2*floor(k/8)
   let b3 = floor(k/8)
   let code = abs(b0 - b1) + 2*abs(b1 - b2) + 4*abs(b2 - b3) + 8*b3
-  if pass > 2
-    let code = code + 16
-  end
+  let code = code + 16*passhalf[pass]
   let level = passlevel[pass]
   let wait = start_time
   if n > 0
@@ -225,9 +238,9 @@ alter @vband4[pwl] = bitwave4
 
 * The vmid guess only sets the middle passes. The bias cell's own vmid is read at the
 * first stop, and the gain runs after the map use it.
-let sweep = 10e-9
-let hold = 1e-9
-let bandwait = 6e-9
+let sweep = 5e-9
+let hold = 0.5e-9
+let bandwait = 2e-9
 let span = 0.26
 let total = mapstop + 3*(bandwait + 2*sweep + 2*hold)
 stop when time > $&mapstop
@@ -239,29 +252,29 @@ let varnow = v(vvar)[length(v(vvar)) - 1]
 echo "* supply $&supply V, vmid $&midpoint V, vvar $&varnow V, vctrl window $&vlow to $&vhigh V"
 
 * frequency at the end of each map step
-* Four periods from rising zero crossings of the tank. Its two halves show how far the
-* step had settled.
+* Two periods between interpolated rising zero crossings of the tank. The change from
+* the first period to the second shows how far the step had settled.
 let diff = v(outp) - v(outn)
 let mapfreq = vector(96)
 let mapvctrl = vector(96)
 let settle = 0
 let n = 0
 while n < 96
-  let window = mapend[n] - 0.85e-9
+  let window = mapend[n] - 0.5e-9
   let t1 = -1
+  let t2 = -1
   let t3 = -1
-  let t5 = -1
   meas tran t1 when diff=0 rise=1 td=$&window
+  meas tran t2 when diff=0 rise=2 td=$&window
   meas tran t3 when diff=0 rise=3 td=$&window
-  meas tran t5 when diff=0 rise=5 td=$&window
   let vc = -1
-  if t5 > t1 and t1 > 0
-    meas tran vc avg v(vctrl) from=$&t1 to=$&t5
+  if t3 > t1 and t1 > 0
+    meas tran vc avg v(vctrl) from=$&t1 to=$&t3
   end
-  if t1 > 0 and t3 > t1 and t5 > t3 and t5 < mapend[n]
-    let mapfreq[n] = 4/(t5 - t1)
+  if t1 > 0 and t2 > t1 and t3 > t2 and t3 < mapend[n]
+    let mapfreq[n] = 2/(t3 - t1)
     let mapvctrl[n] = vc
-    let drift = abs(2/(t5 - t3) - 2/(t3 - t1))
+    let drift = abs(1/(t3 - t2) - 1/(t2 - t1))
     if drift > settle
       let settle = drift
     end
@@ -309,7 +322,7 @@ while k < 32
   let k = k + 1
 end
 let settlemhz = settle/1e6
-echo "* largest change between the two halves of a map step's window: $&settlemhz MHz"
+echo "* largest change between the two periods of a map step's reading: $&settlemhz MHz"
 
 * overlap, reach of the window from vmid, widest band step
 let overlap = 1e9
@@ -360,8 +373,8 @@ end
 let lockband = gainband[1]
 
 * gain schedule
-* Each gain band is swept up and back down across vmid +- 0.26 V after its bank settles,
-* with a 1 ns hold at each end for the filter's lag.
+* Each gain band is swept up and back down across vmid +- 0.26 V in 5 ns after its bank
+* settles, with a 0.5 ns hold at each end for the filter's lag.
 * vctrl is read where it is, so the filter's lag does not matter. A bank that is still
 * settling adds its drift to the slope with opposite signs on the way up and down, and
 * the varactor gates' lag shifts the two curves by about 15 mV either way, so the gain
@@ -379,7 +392,7 @@ while i < 3
   let change = now
   let after = now + edge
   if i = 0
-    set tunepoints = ( $tunepoints "$&change" "$&vlow" "$&after" "$&begin" )
+    set tunepoints = ( $tunepoints "$&change" "$&vhigh" "$&after" "$&begin" )
   end
   let bit = 0
   while bit < 5
@@ -438,7 +451,7 @@ alter @vband4[pwl] = bitwave4
 resume
 
 * local gain at vmid and vmid +- 0.15 V
-* Four periods from where vctrl crosses 25 mV below and above each point, on the way up
+* Two periods around where vctrl crosses 25 mV below and above each point, on the way up
 * and on the way down.
 let diff = v(outp) - v(outn)
 let gains = vector(9)
@@ -470,18 +483,18 @@ while i < 3
           let limit = gstop + hold
         end
         let t1 = -1
-        let t5 = -1
+        let t3 = -1
         let vc = -1
         if cross > 0
-          let window = cross - 0.35e-9
+          let window = cross - 0.2e-9
           meas tran t1 when diff=0 rise=1 td=$&window
-          meas tran t5 when diff=0 rise=5 td=$&window
-          if t5 > t1 and t1 > 0
-            meas tran vc avg v(vctrl) from=$&t1 to=$&t5
+          meas tran t3 when diff=0 rise=3 td=$&window
+          if t3 > t1 and t1 > 0
+            meas tran vc avg v(vctrl) from=$&t1 to=$&t3
           end
         end
-        if cross > 0 and t1 > 0 and t5 > t1 and t5 < limit
-          let fpair[side] = 4/(t5 - t1)
+        if cross > 0 and t1 > 0 and t3 > t1 and t3 < limit
+          let fpair[side] = 2/(t3 - t1)
           let vpair[side] = vc
         else
           let fpair[side] = 0
@@ -522,7 +535,8 @@ let tankcm = cmmeas
 let tankswing = swingmeas
 
 * drift of the lock band at vmid from -40 to 105 C
-* One start at each temperature, on the same band and vctrl.
+* One start at each temperature, on the same band and vctrl, read over eight periods
+* from 3.6 ns. Both starts settle alike, so their difference holds to well under 1 MHz.
 let lock0 = supply*(lockband - 2*floor(lockband/2))
 let lock1 = supply*(floor(lockband/2) - 2*floor(lockband/4))
 let lock2 = supply*(floor(lockband/4) - 2*floor(lockband/8))
@@ -544,15 +558,15 @@ set lockbandtext = "$&lockband"
 set templock = ( )
 foreach temperature -40 105
   option temp=$temperature
-  tran 3p 8n 0 3p
+  tran 3p 5.3n 0 3p
   let diff = v(outp) - v(outn)
   let t1 = -1
-  let t11 = -1
-  meas tran t1 when diff=0 rise=1 td=6n
-  meas tran t11 when diff=0 rise=11 td=6n
+  let t9 = -1
+  meas tran t1 when diff=0 rise=1 td=3.6n
+  meas tran t9 when diff=0 rise=9 td=3.6n
   let fhot = -1
-  if t1 > 0 and t11 > t1
-    let fhot = 10/(t11 - t1)/1e9
+  if t1 > 0 and t9 > t1
+    let fhot = 8/(t9 - t1)/1e9
   else
     set failures = 1
     echo "* drift run at $temperature C: no oscillation measured"

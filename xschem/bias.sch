@@ -147,10 +147,21 @@ C {lab_pin.sym} 270 370 2 0 {name=l103 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 230 400 0 0 {name=l104 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 270 430 2 0 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 270 400 2 0 {name=l106 sig_type=std_logic lab=vss}
-T {vvar: rsil over rhigh, 0.93 of vdd at 25 C. rhigh falls with temperature (-2300 ppm/K) and rsil rises (+3100 ppm/K), so vvar drops about 50 mV from -40 to 105 C and the varactor curve follows its threshold and the tank drift} 2710 -560 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 2750 -400 0 0 {name=RV0 w=0.5e-6 l=273e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {vvar: a weak-inversion replica of the varactor over a 0.73 vdd tap. Its Vgs falls with temperature like the varactor threshold, so vvar drops about 90 mV from -40 to 105 C at tt and the varactor gives back most of the tank drift} 2710 -560 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2750 -400 0 0 {name=RP1 w=2e-6 l=27.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2750 -430 3 0 {name=lv0 sig_type=std_logic lab=dtop}
-C {lab_pin.sym} 2750 -370 1 0 {name=lv1 sig_type=std_logic lab=vvar}
-C {sg13g2_pr/rhigh.sym} 2850 -400 0 0 {name=RV1 w=0.5e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2850 -430 3 0 {name=lv2 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 2850 -370 1 0 {name=lv3 sig_type=std_logic lab=dbot}
+C {lab_pin.sym} 2750 -370 1 0 {name=lv1 sig_type=std_logic lab=vtap}
+C {sg13g2_pr/rppd.sym} 2750 -250 0 0 {name=RP2 w=2e-6 l=72.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2750 -280 3 0 {name=lv2 sig_type=std_logic lab=vtap}
+C {lab_pin.sym} 2750 -220 1 0 {name=lv3 sig_type=std_logic lab=dbot}
+T {13 kOhm tap, stiff against the replica's 10 uA} 2780 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2900 -400 0 0 {name=RF w=0.5e-6 l=15.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 -430 3 0 {name=lv4 sig_type=std_logic lab=dtop}
+C {lab_pin.sym} 2900 -370 1 0 {name=lv5 sig_type=std_logic lab=vvar}
+T {8 kOhm feed, 10 uA from the 80 mV left above vvar. The replica's 4 kOhm must hold vvar against the varactor gates' rectified current} 2930 -410 0 0 0.15 0.15 {}
+C {lvnmos.sym} 2880 -150 0 0 {name=MR w=320u l=0.5u ng=40 ad=54.4p as=57.12p pd=13.6u ps=30.0u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 -180 2 0 {name=lv6 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 2860 -150 0 0 {name=lv7 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 2900 -120 2 0 {name=lv8 sig_type=std_logic lab=vtap}
+C {lab_pin.sym} 2900 -150 2 0 {name=lv9 sig_type=std_logic lab=vss}
+T {replica, varactor L and body, wide for a low current density and a steep Vgs drop with temperature} 2930 -160 0 0 0.15 0.15 {}

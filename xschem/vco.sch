@@ -61,32 +61,32 @@ T {about 6 kOhm, gate settles in 3 ns, under 5 % of tank loss} 530 -310 0 0 0.15
 C {sg13g2_pr/rppd.sym} 800 -300 0 0 {name=RVN w=0.5e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -330 3 0 {name=l27 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 800 -270 1 0 {name=l28 sig_type=std_logic lab=gaten}
-C {lvnmos_rf.sym} 500 -150 0 0 {name=MVP w=12u l=0.5u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {lvnmos_rf.sym} 500 -150 0 0 {name=MVP w=13.2u l=0.5u ng=6 ad=2.508p as=3.168p pd=15.71u ps=20.77u model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 520 -180 2 0 {name=l29 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 480 -150 0 0 {name=l30 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 520 -120 2 0 {name=l31 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 520 -150 2 0 {name=l32 sig_type=std_logic lab=vss}
-C {lvnmos_rf.sym} 800 -150 0 0 {name=MVN w=12u l=0.5u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {lvnmos_rf.sym} 800 -150 0 0 {name=MVN w=13.2u l=0.5u ng=6 ad=2.508p as=3.168p pd=15.71u ps=20.77u model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 820 -180 2 0 {name=l33 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 780 -150 0 0 {name=l34 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 820 -120 2 0 {name=l35 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 820 -150 2 0 {name=l36 sig_type=std_logic lab=vss}
 T {varactor, area set for 150 MHz/V at vmid, rfmode=1} 890 -170 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=CFA model=cap_cmim w=5.9e-6 l=5.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=CFA model=cap_cmim w=7.66e-6 l=7.66e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -480 3 0 {name=l37 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1100 -420 1 0 {name=l38 sig_type=std_logic lab=outn}
 T {fixed tank C, brings the bank centre to 6.4 GHz} 1130 -460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -450 0 0 {name=CFB model=cap_cmim w=5.9e-6 l=5.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -450 0 0 {name=CFB model=cap_cmim w=7.66e-6 l=7.66e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -480 3 0 {name=l39 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1300 -420 1 0 {name=l40 sig_type=std_logic lab=outp}
-C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CB0P model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CB0P model=cap_cmim w=3.182e-6 l=3.182e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 170 3 0 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -300 230 1 0 {name=l42 sig_type=std_logic lab=bankp0}
 T {bit 0, unit 20 fF per side, 22 to 33 MHz a step at tt} -270 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -300 500 0 0 {name=CB0N model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 500 0 0 {name=CB0N model=cap_cmim w=3.182e-6 l=3.182e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 470 3 0 {name=l43 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -300 530 1 0 {name=l44 sig_type=std_logic lab=bankn0}
-C {lvnmos.sym} -260 350 0 0 {name=MS0 w=15u l=0.13u ng=4 ad=2.85p as=3.975p pd=16.52u ps=24.62u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} -260 350 0 0 {name=MS0 w=9u l=0.13u ng=4 ad=1.71p as=2.385p pd=9.912u ps=14.77u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -240 320 2 0 {name=l45 sig_type=std_logic lab=bankp0}
 C {lab_pin.sym} -280 350 0 0 {name=l46 sig_type=std_logic lab=band0}
 C {lab_pin.sym} -240 380 2 0 {name=l47 sig_type=std_logic lab=bankn0}
@@ -102,14 +102,14 @@ C {lab_pin.sym} -150 470 1 0 {name=l52 sig_type=std_logic lab=bandb0}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -220 620 0 0 {name=XI0 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -260 620 0 0 {name=l53 sig_type=std_logic lab=band0}
 C {lab_pin.sym} -180 620 2 0 {name=l54 sig_type=std_logic lab=bandb0}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CB1P model=cap_cmim w=5.091e-6 l=5.091e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CB1P model=cap_cmim w=4.237e-6 l=4.237e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 3 0 {name=l55 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 230 1 0 {name=l56 sig_type=std_logic lab=bankp1}
 T {2x unit} 30 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CB1N model=cap_cmim w=5.091e-6 l=5.091e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CB1N model=cap_cmim w=4.237e-6 l=4.237e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 3 0 {name=l57 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 0 530 1 0 {name=l58 sig_type=std_logic lab=bankn1}
-C {lvnmos.sym} 40 350 0 0 {name=MS1 w=30u l=0.13u ng=8 ad=5.7p as=6.825p pd=33.04u ps=41.14u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 40 350 0 0 {name=MS1 w=18u l=0.13u ng=8 ad=3.42p as=4.095p pd=19.82u ps=24.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 320 2 0 {name=l59 sig_type=std_logic lab=bankp1}
 C {lab_pin.sym} 20 350 0 0 {name=l60 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 60 380 2 0 {name=l61 sig_type=std_logic lab=bankn1}
@@ -123,116 +123,116 @@ C {lab_pin.sym} 150 470 1 0 {name=l66 sig_type=std_logic lab=bandb1}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 80 620 0 0 {name=XI1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 40 620 0 0 {name=l67 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 120 620 2 0 {name=l68 sig_type=std_logic lab=bandb1}
-C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=CB2P model=cap_cmim w=7.2e-6 l=7.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=CB2P model=cap_cmim w=5.72e-6 l=5.72e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 3 0 {name=l69 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 300 230 1 0 {name=l70 sig_type=std_logic lab=bankp2}
 T {4x unit} 330 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CB2N model=cap_cmim w=7.2e-6 l=7.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CB2N model=cap_cmim w=5.72e-6 l=5.72e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 470 3 0 {name=l71 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 300 530 1 0 {name=l72 sig_type=std_logic lab=bankn2}
-C {lvnmos.sym} 340 350 0 0 {name=MS2 w=60u l=0.13u ng=16 ad=11.4p as=12.53p pd=66.08u ps=74.18u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 340 350 0 0 {name=MS2 w=36u l=0.13u ng=16 ad=6.84p as=7.518p pd=39.65u ps=44.51u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 320 2 0 {name=l73 sig_type=std_logic lab=bankp2}
 C {lab_pin.sym} 320 350 0 0 {name=l74 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 360 380 2 0 {name=l75 sig_type=std_logic lab=bankn2}
 C {lab_pin.sym} 360 350 2 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 450 260 0 0 {name=RB2P w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 450 260 0 0 {name=RB2P w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 230 3 0 {name=l77 sig_type=std_logic lab=bankp2}
 C {lab_pin.sym} 450 290 1 0 {name=l78 sig_type=std_logic lab=bandb2}
-C {sg13g2_pr/rppd.sym} 450 440 0 0 {name=RB2N w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 450 440 0 0 {name=RB2N w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 410 3 0 {name=l79 sig_type=std_logic lab=bankn2}
 C {lab_pin.sym} 450 470 1 0 {name=l80 sig_type=std_logic lab=bandb2}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 380 620 0 0 {name=XI2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 340 620 0 0 {name=l81 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 420 620 2 0 {name=l82 sig_type=std_logic lab=bandb2}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CB3P model=cap_cmim w=10.18e-6 l=10.18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CB3P model=cap_cmim w=7.988e-6 l=7.988e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 170 3 0 {name=l83 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 600 230 1 0 {name=l84 sig_type=std_logic lab=bankp3}
 T {8x unit} 630 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CB3N model=cap_cmim w=10.18e-6 l=10.18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CB3N model=cap_cmim w=7.988e-6 l=7.988e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 470 3 0 {name=l85 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 600 530 1 0 {name=l86 sig_type=std_logic lab=bankn3}
-C {lvnmos.sym} 640 350 0 0 {name=MS3 w=120u l=0.13u ng=32 ad=22.8p as=23.93p pd=132.2u ps=140.3u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 640 350 0 0 {name=MS3 w=72u l=0.13u ng=32 ad=13.68p as=14.36p pd=79.32u ps=84.18u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 320 2 0 {name=l87 sig_type=std_logic lab=bankp3}
 C {lab_pin.sym} 620 350 0 0 {name=l88 sig_type=std_logic lab=band3}
 C {lab_pin.sym} 660 380 2 0 {name=l89 sig_type=std_logic lab=bankn3}
 C {lab_pin.sym} 660 350 2 0 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 750 260 0 0 {name=RB3P w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 750 260 0 0 {name=RB3P w=0.5e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 750 230 3 0 {name=l91 sig_type=std_logic lab=bankp3}
 C {lab_pin.sym} 750 290 1 0 {name=l92 sig_type=std_logic lab=bandb3}
-C {sg13g2_pr/rppd.sym} 750 440 0 0 {name=RB3N w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 750 440 0 0 {name=RB3N w=0.5e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 750 410 3 0 {name=l93 sig_type=std_logic lab=bankn3}
 C {lab_pin.sym} 750 470 1 0 {name=l94 sig_type=std_logic lab=bandb3}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 620 0 0 {name=XI3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 640 620 0 0 {name=l95 sig_type=std_logic lab=band3}
 C {lab_pin.sym} 720 620 2 0 {name=l96 sig_type=std_logic lab=bandb3}
-C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=CB4P model=cap_cmim w=14.4e-6 l=14.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=CB4P model=cap_cmim w=11.26e-6 l=11.26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 170 3 0 {name=l97 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 900 230 1 0 {name=l98 sig_type=std_logic lab=bankp4}
 T {16x unit} 930 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=CB4N model=cap_cmim w=14.4e-6 l=14.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=CB4N model=cap_cmim w=11.26e-6 l=11.26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 470 3 0 {name=l99 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 900 530 1 0 {name=l100 sig_type=std_logic lab=bankn4}
-C {lvnmos.sym} 940 350 0 0 {name=MS4 w=240u l=0.13u ng=64 ad=45.6p as=46.72p pd=264.3u ps=272.4u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 940 350 0 0 {name=MS4 w=144u l=0.13u ng=64 ad=27.36p as=28.03p pd=158.6u ps=163.4u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 320 2 0 {name=l101 sig_type=std_logic lab=bankp4}
 C {lab_pin.sym} 920 350 0 0 {name=l102 sig_type=std_logic lab=band4}
 C {lab_pin.sym} 960 380 2 0 {name=l103 sig_type=std_logic lab=bankn4}
 C {lab_pin.sym} 960 350 2 0 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1050 260 0 0 {name=RB4P w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1050 260 0 0 {name=RB4P w=0.5e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 230 3 0 {name=l105 sig_type=std_logic lab=bankp4}
 C {lab_pin.sym} 1050 290 1 0 {name=l106 sig_type=std_logic lab=bandb4}
-C {sg13g2_pr/rppd.sym} 1050 440 0 0 {name=RB4N w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1050 440 0 0 {name=RB4N w=0.5e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 410 3 0 {name=l107 sig_type=std_logic lab=bankn4}
 C {lab_pin.sym} 1050 470 1 0 {name=l108 sig_type=std_logic lab=bandb4}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 980 620 0 0 {name=XI4 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 940 620 0 0 {name=l109 sig_type=std_logic lab=band4}
 C {lab_pin.sym} 1020 620 2 0 {name=l110 sig_type=std_logic lab=bandb4}
 T {An off switch has both ends pulled to vdd through the rppd pulls, so its junctions stay reverse biased over the swing. An on switch has them at vss and a full Vgs.} -300 700 0 0 0.2 0.2 {}
-C {lvnmos.sym} -260 850 0 0 {name=MD0P w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} -260 850 0 0 {name=MD0P w=0.18u l=0.13u ng=1 ad=0.0612p as=0.0612p pd=1.04u ps=1.04u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -240 820 2 0 {name=l200 sig_type=std_logic lab=bankp0}
 C {lab_pin.sym} -280 850 0 0 {name=l201 sig_type=std_logic lab=band0}
 C {lab_pin.sym} -240 880 2 0 {name=l202 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -240 850 2 0 {name=l203 sig_type=std_logic lab=vss}
-C {lvnmos.sym} -260 1000 0 0 {name=MD0N w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} -260 1000 0 0 {name=MD0N w=0.18u l=0.13u ng=1 ad=0.0612p as=0.0612p pd=1.04u ps=1.04u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -240 970 2 0 {name=l204 sig_type=std_logic lab=bankn0}
 C {lab_pin.sym} -280 1000 0 0 {name=l205 sig_type=std_logic lab=band0}
 C {lab_pin.sym} -240 1030 2 0 {name=l206 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -240 1000 2 0 {name=l207 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 40 850 0 0 {name=MD1P w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 40 850 0 0 {name=MD1P w=0.36u l=0.13u ng=1 ad=0.1224p as=0.1224p pd=1.4u ps=1.4u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 820 2 0 {name=l208 sig_type=std_logic lab=bankp1}
 C {lab_pin.sym} 20 850 0 0 {name=l209 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 60 880 2 0 {name=l210 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 850 2 0 {name=l211 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 40 1000 0 0 {name=MD1N w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 40 1000 0 0 {name=MD1N w=0.36u l=0.13u ng=1 ad=0.1224p as=0.1224p pd=1.4u ps=1.4u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 970 2 0 {name=l212 sig_type=std_logic lab=bankn1}
 C {lab_pin.sym} 20 1000 0 0 {name=l213 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 60 1030 2 0 {name=l214 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 1000 2 0 {name=l215 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 340 850 0 0 {name=MD2P w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 340 850 0 0 {name=MD2P w=0.72u l=0.13u ng=1 ad=0.2448p as=0.2448p pd=2.12u ps=2.12u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 820 2 0 {name=l216 sig_type=std_logic lab=bankp2}
 C {lab_pin.sym} 320 850 0 0 {name=l217 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 360 880 2 0 {name=l218 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 850 2 0 {name=l219 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 340 1000 0 0 {name=MD2N w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 340 1000 0 0 {name=MD2N w=0.72u l=0.13u ng=1 ad=0.2448p as=0.2448p pd=2.12u ps=2.12u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 970 2 0 {name=l220 sig_type=std_logic lab=bankn2}
 C {lab_pin.sym} 320 1000 0 0 {name=l221 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 360 1030 2 0 {name=l222 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 1000 2 0 {name=l223 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 640 850 0 0 {name=MD3P w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 640 850 0 0 {name=MD3P w=1.44u l=0.13u ng=1 ad=0.4896p as=0.4896p pd=3.56u ps=3.56u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 820 2 0 {name=l224 sig_type=std_logic lab=bankp3}
 C {lab_pin.sym} 620 850 0 0 {name=l225 sig_type=std_logic lab=band3}
 C {lab_pin.sym} 660 880 2 0 {name=l226 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 850 2 0 {name=l227 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 640 1000 0 0 {name=MD3N w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 640 1000 0 0 {name=MD3N w=1.44u l=0.13u ng=1 ad=0.4896p as=0.4896p pd=3.56u ps=3.56u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 970 2 0 {name=l228 sig_type=std_logic lab=bankn3}
 C {lab_pin.sym} 620 1000 0 0 {name=l229 sig_type=std_logic lab=band3}
 C {lab_pin.sym} 660 1030 2 0 {name=l230 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 1000 2 0 {name=l231 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 940 850 0 0 {name=MD4P w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 940 850 0 0 {name=MD4P w=2.88u l=0.13u ng=1 ad=0.9792p as=0.9792p pd=6.44u ps=6.44u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 820 2 0 {name=l232 sig_type=std_logic lab=bankp4}
 C {lab_pin.sym} 920 850 0 0 {name=l233 sig_type=std_logic lab=band4}
 C {lab_pin.sym} 960 880 2 0 {name=l234 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 850 2 0 {name=l235 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 940 1000 0 0 {name=MD4N w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 940 1000 0 0 {name=MD4N w=2.88u l=0.13u ng=1 ad=0.9792p as=0.9792p pd=6.44u ps=6.44u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 970 2 0 {name=l236 sig_type=std_logic lab=bankn4}
 C {lab_pin.sym} 920 1000 0 0 {name=l237 sig_type=std_logic lab=band4}
 C {lab_pin.sym} 960 1030 2 0 {name=l238 sig_type=std_logic lab=vss}
