@@ -2,7 +2,7 @@ cooqclk vco bench: band map, tuning gain and drift with the divider on the tank
 
 .include spice/coil.sp
 .include spice/wires.sp
-.options method=trap noinit
+.options method=trap noinit reltol=2e-3
 
 * supplies, the oscillator core alone on vsup
 * The divider and its loads power up with the tank. Their flip-flops see a mid-rail clock
@@ -73,7 +73,7 @@ ikick outn outp pulse(0 5m 20p 10p 10p 30p 1)
 
 .control
 set num_threads=1
-save outp outn vctrl vmid vvar xvco.vtail vsup#branch
+save outp outn vtune vctrl vmid vvar xvco.vtail xvco.gatep xvco.gaten vsup#branch
 
 let supply = @vsup[dc]
 let vlow = 0.3
@@ -83,26 +83,29 @@ set failures = 0
 
 * map schedule
 * Six passes of 16 codes in Gray order, so every step flips one bank bit: codes 0 to 15
-* and 16 to 31 at vlow, 16 to 31 and 0 to 15 at vmid, then 0 to 15 and 16 to 31 at vhigh.
-* A step waits by the bit it flips, and its last 0.5 ns are the reading. Turning a bit off
-* takes longer, because its bank node climbs back to vdd through its pull, and the larger
-* bits kick the varactor gates harder.
-* vctrl and the varactor gates take about 6 ns to follow a level change, because the gates
+* and then 16 to 31, at vlow, vmid and vhigh in turn. A step waits by the bit it flips,
+* and its last 0.5 ns are the reading. Turning a bit off takes longer, because its bank
+* node climbs back to vdd through its pull, and the larger bits kick the varactor gates
+* harder.
+* A large bit leaves a tail of several MHz for some nanoseconds after it turns on. Every
+* code is reached the same way at all three levels, so the tail shifts its three readings
+* alike and the reach from vmid keeps clear of it.
+* vctrl and the varactor gates take about 5 ns to follow a level change, because the gates
 * relax through their 6 kOhm feeds, so the passes change level only twice.
 let dwellon = vector(5)
 let dwellon[0] = 0.75e-9
 let dwellon[1] = 0.75e-9
 let dwellon[2] = 1e-9
 let dwellon[3] = 1.4e-9
-let dwellon[4] = 3e-9
+let dwellon[4] = 2.5e-9
 let dwelloff = vector(5)
 let dwelloff[0] = 0.75e-9
 let dwelloff[1] = 0.75e-9
 let dwelloff[2] = 1.2e-9
 let dwelloff[3] = 1.8e-9
 let dwelloff[4] = 3.5e-9
-let start_time = 4e-9
-let level_time = 6e-9
+let start_time = 5e-9
+let level_time = 5e-9
 let edge = 50e-12
 let passlevel = 0*vector(6)
 let passlevel[2] = 1
@@ -111,7 +114,7 @@ let passlevel[4] = 2
 let passlevel[5] = 2
 let passhalf = 0*vector(6)
 let passhalf[1] = 1
-let passhalf[2] = 1
+let passhalf[3] = 1
 let passhalf[5] = 1
 let mapcode = vector(96)
 let maplevel = vector(96)
@@ -238,9 +241,9 @@ alter @vband4[pwl] = bitwave4
 
 * The vmid guess only sets the middle passes. The bias cell's own vmid is read at the
 * first stop, and the gain runs after the map use it.
-let sweep = 5e-9
+let sweep = 4e-9
 let hold = 0.5e-9
-let bandwait = 2e-9
+let bandwait = 1.5e-9
 let span = 0.26
 let total = mapstop + 3*(bandwait + 2*sweep + 2*hold)
 stop when time > $&mapstop
@@ -254,6 +257,8 @@ echo "* supply $&supply V, vmid $&midpoint V, vvar $&varnow V, vctrl window $&vl
 * frequency at the end of each map step
 * Two periods between interpolated rising zero crossings of the tank. The change from
 * the first period to the second shows how far the step had settled.
+* meas keeps seven digits of a crossing time, which is 0.1 ps late in the run and 2 MHz
+* on two periods, so the periods are taken as trig-targ spans.
 let diff = v(outp) - v(outn)
 let mapfreq = vector(96)
 let mapvctrl = vector(96)
@@ -262,19 +267,20 @@ let n = 0
 while n < 96
   let window = mapend[n] - 0.5e-9
   let t1 = -1
-  let t2 = -1
-  let t3 = -1
+  let onespan = -1
+  let twospan = -1
   meas tran t1 when diff=0 rise=1 td=$&window
-  meas tran t2 when diff=0 rise=2 td=$&window
-  meas tran t3 when diff=0 rise=3 td=$&window
+  meas tran onespan trig diff val=0 rise=1 td=$&window targ diff val=0 rise=2 td=$&window
+  meas tran twospan trig diff val=0 rise=1 td=$&window targ diff val=0 rise=3 td=$&window
+  let t3 = t1 + twospan
   let vc = -1
-  if t3 > t1 and t1 > 0
+  if twospan > 0 and t1 > 0
     meas tran vc avg v(vctrl) from=$&t1 to=$&t3
   end
-  if t1 > 0 and t2 > t1 and t3 > t2 and t3 < mapend[n]
-    let mapfreq[n] = 2/(t3 - t1)
+  if t1 > 0 and onespan > 0 and twospan > onespan and t3 < mapend[n]
+    let mapfreq[n] = 2/twospan
     let mapvctrl[n] = vc
-    let drift = abs(1/(t3 - t2) - 1/(t2 - t1))
+    let drift = abs(1/(twospan - onespan) - 1/onespan)
     if drift > settle
       let settle = drift
     end
@@ -373,11 +379,11 @@ end
 let lockband = gainband[1]
 
 * gain schedule
-* Each gain band is swept up and back down across vmid +- 0.26 V in 5 ns after its bank
+* Each gain band is swept up and back down across vmid +- 0.26 V in 4 ns after its bank
 * settles, with a 0.5 ns hold at each end for the filter's lag.
 * vctrl is read where it is, so the filter's lag does not matter. A bank that is still
 * settling adds its drift to the slope with opposite signs on the way up and down, and
-* the varactor gates' lag shifts the two curves by about 15 mV either way, so the gain
+* the varactor gates' lag shifts the two curves by tens of mV either way, so the gain
 * is the mean of the two slopes.
 let gainstart = vector(3)
 let gainturn = vector(3)
@@ -451,8 +457,13 @@ alter @vband4[pwl] = bitwave4
 resume
 
 * local gain at vmid and vmid +- 0.15 V
-* Two periods around where vctrl crosses 25 mV below and above each point, on the way up
-* and on the way down.
+* Two periods around where the drive crosses 25 mV below and above each point, on the way
+* up and on the way down. vctrl itself carries the tank's ripple and crosses a level
+* several times.
+* The varactor gates follow a sweep through their 6 kOhm feeds and lag it by tens of mV,
+* which would read the gain up to a fifth low. At rest the gates sit at their DC level,
+* so the slope against vctrl less the gates' mean is the static gain. The up and down
+* slopes are averaged for the curve's bend.
 let diff = v(outp) - v(outn)
 let gains = vector(9)
 echo "* code  vctrl (V)  Kvco (MHz/V)  f (GHz)"
@@ -476,26 +487,31 @@ while i < 3
         let level = centre + 0.05*(side - 0.5)
         let cross = -1
         if direction = 0
-          meas tran cross when v(vctrl)=$&level rise=1 td=$&gstart
+          meas tran cross when v(vtune)=$&level rise=1 td=$&gstart
           let limit = gturn + hold
         else
-          meas tran cross when v(vctrl)=$&level fall=1 td=$&gturn
+          meas tran cross when v(vtune)=$&level fall=1 td=$&gturn
           let limit = gstop + hold
         end
         let t1 = -1
-        let t3 = -1
+        let twospan = -1
         let vc = -1
+        let gateplus = -1
+        let gateminus = -1
         if cross > 0
           let window = cross - 0.2e-9
           meas tran t1 when diff=0 rise=1 td=$&window
-          meas tran t3 when diff=0 rise=3 td=$&window
-          if t3 > t1 and t1 > 0
+          meas tran twospan trig diff val=0 rise=1 td=$&window targ diff val=0 rise=3 td=$&window
+          let t3 = t1 + twospan
+          if twospan > 0 and t1 > 0
             meas tran vc avg v(vctrl) from=$&t1 to=$&t3
+            meas tran gateplus avg v(xvco.gatep) from=$&t1 to=$&t3
+            meas tran gateminus avg v(xvco.gaten) from=$&t1 to=$&t3
           end
         end
-        if cross > 0 and t1 > 0 and t3 > t1 and t3 < limit
-          let fpair[side] = 2/(t3 - t1)
-          let vpair[side] = vc
+        if cross > 0 and t1 > 0 and twospan > 0 and t1 + twospan < limit and gateplus > 0 and gateminus > 0
+          let fpair[side] = 2/twospan
+          let vpair[side] = vc - (gateplus + gateminus)/2
         else
           let fpair[side] = 0
           let vpair[side] = side
@@ -558,15 +574,13 @@ set lockbandtext = "$&lockband"
 set templock = ( )
 foreach temperature -40 105
   option temp=$temperature
-  tran 3p 5.3n 0 3p
+  tran 3p 5.1n 0 3p
   let diff = v(outp) - v(outn)
-  let t1 = -1
-  let t9 = -1
-  meas tran t1 when diff=0 rise=1 td=3.6n
-  meas tran t9 when diff=0 rise=9 td=3.6n
+  let eightspan = -1
+  meas tran eightspan trig diff val=0 rise=1 td=3.6n targ diff val=0 rise=9 td=3.6n
   let fhot = -1
-  if t1 > 0 and t9 > t1
-    let fhot = 8/(t9 - t1)/1e9
+  if eightspan > 0
+    let fhot = 8/eightspan/1e9
   else
     set failures = 1
     echo "* drift run at $temperature C: no oscillation measured"

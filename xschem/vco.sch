@@ -50,7 +50,7 @@ T {sized with the PMOS pair to start on every code at ss_hot} 240 -220 0 0 0.15 
 C {sg13g2_pr/cap_cmim.sym} 500 -450 0 0 {name=CCP model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -480 3 0 {name=l21 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 500 -420 1 0 {name=l22 sig_type=std_logic lab=gatep}
-T {coupling 400 fF, about 5x the varactor top C (82 fF)} 530 -460 0 0 0.15 0.15 {}
+T {coupling 400 fF, about 4.4x the varactor top C (90 fF)} 530 -460 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -450 0 0 {name=CCN model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -480 3 0 {name=l23 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 800 -420 1 0 {name=l24 sig_type=std_logic lab=gaten}
@@ -71,11 +71,11 @@ C {lab_pin.sym} 820 -180 2 0 {name=l33 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 780 -150 0 0 {name=l34 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 820 -120 2 0 {name=l35 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 820 -150 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {varactor, area set for 150 MHz/V at vmid, rfmode=1} 890 -170 0 0 0.15 0.15 {}
+T {varactor, rfmode=1. 13.2u gives about 160 MHz/V at vmid at tt, wider than the first 12u for more reach of the vctrl window} 890 -170 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=CFA model=cap_cmim w=7.66e-6 l=7.66e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -480 3 0 {name=l37 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1100 -420 1 0 {name=l38 sig_type=std_logic lab=outn}
-T {fixed tank C, brings the bank centre to 6.4 GHz} 1130 -460 0 0 0.15 0.15 {}
+T {fixed tank C, brings band 16 to 6.4 GHz at tt} 1130 -460 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -450 0 0 {name=CFB model=cap_cmim w=7.66e-6 l=7.66e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -480 3 0 {name=l39 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1300 -420 1 0 {name=l40 sig_type=std_logic lab=outp}
@@ -86,16 +86,16 @@ T {bit 0, unit 20 fF per side, 22 to 33 MHz a step at tt} -270 190 0 0 0.15 0.15
 C {sg13g2_pr/cap_cmim.sym} -300 500 0 0 {name=CB0N model=cap_cmim w=3.182e-6 l=3.182e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 470 3 0 {name=l43 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -300 530 1 0 {name=l44 sig_type=std_logic lab=bankn0}
-C {lvnmos.sym} -260 350 0 0 {name=MS0 w=9u l=0.13u ng=4 ad=1.71p as=2.385p pd=9.912u ps=14.77u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} -260 350 0 0 {name=MS0 w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.22u ps=19.7u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -240 320 2 0 {name=l45 sig_type=std_logic lab=bankp0}
 C {lab_pin.sym} -280 350 0 0 {name=l46 sig_type=std_logic lab=band0}
 C {lab_pin.sym} -240 380 2 0 {name=l47 sig_type=std_logic lab=bankn0}
 C {lab_pin.sym} -240 350 2 0 {name=l48 sig_type=std_logic lab=vss}
-T {switch 4 fingers of 3.75u per unit, branch Q 36 at ss_hot} -170 330 0 0 0.15 0.15 {}
+T {switch 4 fingers of 3u. Every switch is scaled with its capacitor, for a branch Q near 35 at ss_hot} -170 330 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -150 260 0 0 {name=RB0P w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -150 230 3 0 {name=l49 sig_type=std_logic lab=bankp0}
 C {lab_pin.sym} -150 290 1 0 {name=l50 sig_type=std_logic lab=bandb0}
-T {about 21 kOhm, far above the branch impedance} -120 250 0 0 0.15 0.15 {}
+T {pulls of 21 kOhm on bits 0 and 1 and 16, 8 and 4 kOhm on bits 2 to 4, so every bank node recharges in about 0.6 ns after its bit turns off. At code 0 they take about 9 % of the tank loss} -120 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -150 440 0 0 {name=RB0N w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -150 410 3 0 {name=l51 sig_type=std_logic lab=bankn0}
 C {lab_pin.sym} -150 470 1 0 {name=l52 sig_type=std_logic lab=bandb0}
@@ -109,7 +109,7 @@ T {2x unit} 30 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CB1N model=cap_cmim w=4.237e-6 l=4.237e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 3 0 {name=l57 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 0 530 1 0 {name=l58 sig_type=std_logic lab=bankn1}
-C {lvnmos.sym} 40 350 0 0 {name=MS1 w=18u l=0.13u ng=8 ad=3.42p as=4.095p pd=19.82u ps=24.68u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 40 350 0 0 {name=MS1 w=21u l=0.13u ng=8 ad=3.99p as=4.778p pd=23.13u ps=28.8u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 320 2 0 {name=l59 sig_type=std_logic lab=bankp1}
 C {lab_pin.sym} 20 350 0 0 {name=l60 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 60 380 2 0 {name=l61 sig_type=std_logic lab=bankn1}
@@ -237,4 +237,4 @@ C {lab_pin.sym} 960 970 2 0 {name=l236 sig_type=std_logic lab=bankn4}
 C {lab_pin.sym} 920 1000 0 0 {name=l237 sig_type=std_logic lab=band4}
 C {lab_pin.sym} 960 1030 2 0 {name=l238 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 1000 2 0 {name=l239 sig_type=std_logic lab=vss}
-T {pull-downs scaled with the bit, so a bank node empties in well under 1 ns when its bit turns on instead of through the 21 kOhm pull} -300 1150 0 0 0.15 0.15 {}
+T {pull-downs scaled with the bit, so a bank node empties in well under 1 ns when its bit turns on instead of through its pull} -300 1150 0 0 0.15 0.15 {}

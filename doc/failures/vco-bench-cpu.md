@@ -2,14 +2,13 @@
 
 **Seen.** The vco bench took 794 s of CPU at tt, 754 s at ss_hot and 783 s at ff_cold
 (`signoff sim signoff/cooqclk.toml vco --corner CORNER --out build/sim/vco_CORNER`,
-schematic), where the CI budget allows about 180 s. At tt the map and gain transient has
-92746 points for 276 ns, so every step sits at the 3 ps maximum, and the two drift starts
-add about 2700 points each.
+schematic), where the CI budget allows about 300 s a run. At tt the map and gain transient
+has 92746 points for 276 ns, so every step sits at the 3 ps maximum, and the two drift
+starts add about 2700 points each.
 
-**Cause.** The cost is the number of 3 ps steps times about 8 ms a step, and neither
-factor moves without moving the figures. We cut 6 ns decks from the bench's tt deck
-(band code 0, vctrl at 0.3 V, hand runs, schematic) and measured 12 periods after the
-tenth rising crossing:
+**Cause.** The cost is the number of 3 ps steps times about 8 ms a step. We cut 6 ns decks
+from the bench's tt deck (band code 0, vctrl at 0.3 V, hand runs, schematic) and measured
+12 periods after the tenth rising crossing:
 
 | Deck | f (GHz) | Points (rejected) | CPU (s) |
 |---|---|---|---|
@@ -21,18 +20,34 @@ tenth rising crossing:
 | 3 ps, bias cell replaced by sources at its operating point | 6.83187 | 2037 (6) | 16.9 |
 | 3 ps, without qdiv and its loads | 6.94463 | 2037 (12) | 6.8 |
 
-Trap lowers the tank frequency by about (2 pi f h)^2/12, which is 9 MHz at 3 ps and
-grows to 26 MHz at 5 ps, so a larger step moves every point of the map by far more than
-1 MHz. Left to the truncation error, ngspice steps at about 4 ps and rejects a third of
-its steps, so a coarse step between the measurement windows would save nothing even if
-a transient could change its maximum step, and ngspice keeps one maximum step for the
-whole run. The solver makes no difference (KLU and Sparse 1.3 within 6 % on a 4 ns deck),
-and looser tolerances save only 5 %. qdiv and its four tspc_div2 loads take about 60 %
-of the time per step and the bias cell about 5 %, and both must stay on the tank.
+Trap lowers the tank frequency by about (2 pi f h)^2/12, which is 9 MHz at 3 ps and grows
+to 26 MHz at 5 ps, so the step must stay at 3 ps. Looser tolerances save only 5 %, and
+qdiv must stay on the tank because it detunes it by about 110 MHz. The simulated time
+was the lever left.
 
-**Fix.** None yet, and the bench is unchanged. Within one transient after a single
-start, with the real divider on the tank, the run stays near 800 s at every corner.
-Reaching the budget needs a decision on the bench itself, for example fewer map passes
-or the map spread over more than one start.
+**Fix.** The bench now simulates about 150 ns in place of 292 ns, and each step is cheaper:
 
-**Run.** The three corner runs above, and the hand-run 6 ns decks at tt.
+- The four tspc_div2 stages on qdiv's outputs are replaced by their clock-input
+  transistors (M2, M4, M6 and M8 as drawn, with their other ends on the rails). In a hand
+  run of 8 ns (band 16, vctrl 0.6 V, tt) the tank read 6.387674 GHz with the full stages and
+  with the clock inputs alike (6.387678 GHz with no stage at all), and the run took 16.5 s
+  of CPU against 19.7 s.
+- A map step is read over two periods between interpolated rising crossings in its last
+  0.5 ns, where it used four periods in the last 0.85 ns. The bank nodes now recharge
+  through pulls scaled to their branch (doc/failures/vco-drift-margin.md), so a step waits
+  0.75 ns after bit 0 or 1 flips and 1 to 3.5 ns after the larger bits, where it waited
+  1.4 to 8 ns.
+- The passes run codes 0 to 15 and then 16 to 31 at each level, so vctrl changes level
+  twice instead of four times, with 6 ns for each change.
+- Each gain band settles for 2 ns and is swept across vmid +- 0.26 V in 5 ns each way with
+  0.5 ns holds (it was 6 ns, 10 ns and 1 ns).
+- Each drift start lasts 5.3 ns and reads eight periods from 3.6 ns (it was 8 ns and ten
+  periods from 6 ns). In a hand run of band 16 at vmid (tt, 8 ns), the drift read
+  -11.241 MHz over the new window and -11.247 MHz over the old one.
+
+The old and the new bench on the same design at tt:
+
+COMPARISON
+
+**Run.** The three corner runs of the old bench above, the hand-run 6 ns and 8 ns decks at
+tt, and the comparison runs named in the table.
