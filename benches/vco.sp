@@ -104,7 +104,7 @@ let dwelloff[1] = 0.75e-9
 let dwelloff[2] = 1.2e-9
 let dwelloff[3] = 1.8e-9
 let dwelloff[4] = 3.5e-9
-let start_time = 5e-9
+let start_time = 7e-9
 let level_time = 5e-9
 let edge = 50e-12
 let passlevel = 0*vector(6)

@@ -147,14 +147,14 @@ C {lab_pin.sym} 270 370 2 0 {name=l103 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 230 400 0 0 {name=l104 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 270 430 2 0 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 270 400 2 0 {name=l106 sig_type=std_logic lab=vss}
-T {vvar: a weak-inversion replica of the varactor over a 0.73 vdd tap. Its Vgs falls with temperature like the varactor threshold, so vvar drops about 90 mV from -40 to 105 C at tt and the varactor gives back most of the tank drift} 2710 -560 0 0 0.15 0.15 {}
+T {vvar: a weak-inversion replica of the varactor over a 0.73 vdd tap. Its Vgs falls with temperature like the varactor threshold, so vvar drops about 120 mV from -40 to 105 C at tt and the varactor gives back most of the tank drift} 2710 -560 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2750 -400 0 0 {name=RP1 w=2e-6 l=27.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2750 -430 3 0 {name=lv0 sig_type=std_logic lab=dtop}
 C {lab_pin.sym} 2750 -370 1 0 {name=lv1 sig_type=std_logic lab=vtap}
-C {sg13g2_pr/rppd.sym} 2750 -250 0 0 {name=RP2 w=2e-6 l=72.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2750 -250 0 0 {name=RP2 w=2e-6 l=13.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2750 -280 3 0 {name=lv2 sig_type=std_logic lab=vtap}
 C {lab_pin.sym} 2750 -220 1 0 {name=lv3 sig_type=std_logic lab=dbot}
-T {13 kOhm tap, stiff against the replica's 10 uA} 2780 -260 0 0 0.15 0.15 {}
+T {tap of rppd over rhigh, 13 kOhm, stiff against the replica's 10 uA. rhigh falls with temperature (-2300 ppm/K), so the tap drops about 50 mV from -40 to 105 C and adds to the replica's own drop} 2780 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2900 -400 0 0 {name=RF w=0.5e-6 l=15.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2900 -430 3 0 {name=lv4 sig_type=std_logic lab=dtop}
 C {lab_pin.sym} 2900 -370 1 0 {name=lv5 sig_type=std_logic lab=vvar}

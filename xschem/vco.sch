@@ -187,54 +187,54 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 980 620 0 0 {name=XI4 VDD=vdd VSS=vss prefi
 C {lab_pin.sym} 940 620 0 0 {name=l109 sig_type=std_logic lab=band4}
 C {lab_pin.sym} 1020 620 2 0 {name=l110 sig_type=std_logic lab=bandb4}
 T {An off switch has both ends pulled to vdd through the rppd pulls, so its junctions stay reverse biased over the swing. An on switch has them at vss and a full Vgs.} -300 700 0 0 0.2 0.2 {}
-C {lvnmos.sym} -260 850 0 0 {name=MD0P w=0.18u l=0.13u ng=1 ad=0.0612p as=0.0612p pd=1.04u ps=1.04u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} -260 850 0 0 {name=MD0P w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -240 820 2 0 {name=l200 sig_type=std_logic lab=bankp0}
 C {lab_pin.sym} -280 850 0 0 {name=l201 sig_type=std_logic lab=band0}
 C {lab_pin.sym} -240 880 2 0 {name=l202 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -240 850 2 0 {name=l203 sig_type=std_logic lab=vss}
-C {lvnmos.sym} -260 1000 0 0 {name=MD0N w=0.18u l=0.13u ng=1 ad=0.0612p as=0.0612p pd=1.04u ps=1.04u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} -260 1000 0 0 {name=MD0N w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -240 970 2 0 {name=l204 sig_type=std_logic lab=bankn0}
 C {lab_pin.sym} -280 1000 0 0 {name=l205 sig_type=std_logic lab=band0}
 C {lab_pin.sym} -240 1030 2 0 {name=l206 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -240 1000 2 0 {name=l207 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 40 850 0 0 {name=MD1P w=0.36u l=0.13u ng=1 ad=0.1224p as=0.1224p pd=1.4u ps=1.4u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 40 850 0 0 {name=MD1P w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 820 2 0 {name=l208 sig_type=std_logic lab=bankp1}
 C {lab_pin.sym} 20 850 0 0 {name=l209 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 60 880 2 0 {name=l210 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 850 2 0 {name=l211 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 40 1000 0 0 {name=MD1N w=0.36u l=0.13u ng=1 ad=0.1224p as=0.1224p pd=1.4u ps=1.4u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 40 1000 0 0 {name=MD1N w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 970 2 0 {name=l212 sig_type=std_logic lab=bankn1}
 C {lab_pin.sym} 20 1000 0 0 {name=l213 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 60 1030 2 0 {name=l214 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 1000 2 0 {name=l215 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 340 850 0 0 {name=MD2P w=0.72u l=0.13u ng=1 ad=0.2448p as=0.2448p pd=2.12u ps=2.12u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 340 850 0 0 {name=MD2P w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 820 2 0 {name=l216 sig_type=std_logic lab=bankp2}
 C {lab_pin.sym} 320 850 0 0 {name=l217 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 360 880 2 0 {name=l218 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 850 2 0 {name=l219 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 340 1000 0 0 {name=MD2N w=0.72u l=0.13u ng=1 ad=0.2448p as=0.2448p pd=2.12u ps=2.12u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 340 1000 0 0 {name=MD2N w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 970 2 0 {name=l220 sig_type=std_logic lab=bankn2}
 C {lab_pin.sym} 320 1000 0 0 {name=l221 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 360 1030 2 0 {name=l222 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 1000 2 0 {name=l223 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 640 850 0 0 {name=MD3P w=1.44u l=0.13u ng=1 ad=0.4896p as=0.4896p pd=3.56u ps=3.56u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 640 850 0 0 {name=MD3P w=2.8u l=0.13u ng=1 ad=0.952p as=0.952p pd=6.28u ps=6.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 820 2 0 {name=l224 sig_type=std_logic lab=bankp3}
 C {lab_pin.sym} 620 850 0 0 {name=l225 sig_type=std_logic lab=band3}
 C {lab_pin.sym} 660 880 2 0 {name=l226 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 850 2 0 {name=l227 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 640 1000 0 0 {name=MD3N w=1.44u l=0.13u ng=1 ad=0.4896p as=0.4896p pd=3.56u ps=3.56u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 640 1000 0 0 {name=MD3N w=2.8u l=0.13u ng=1 ad=0.952p as=0.952p pd=6.28u ps=6.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 970 2 0 {name=l228 sig_type=std_logic lab=bankn3}
 C {lab_pin.sym} 620 1000 0 0 {name=l229 sig_type=std_logic lab=band3}
 C {lab_pin.sym} 660 1030 2 0 {name=l230 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 1000 2 0 {name=l231 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 940 850 0 0 {name=MD4P w=2.88u l=0.13u ng=1 ad=0.9792p as=0.9792p pd=6.44u ps=6.44u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 940 850 0 0 {name=MD4P w=5.6u l=0.13u ng=1 ad=1.904p as=1.904p pd=11.88u ps=11.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 820 2 0 {name=l232 sig_type=std_logic lab=bankp4}
 C {lab_pin.sym} 920 850 0 0 {name=l233 sig_type=std_logic lab=band4}
 C {lab_pin.sym} 960 880 2 0 {name=l234 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 850 2 0 {name=l235 sig_type=std_logic lab=vss}
-C {lvnmos.sym} 940 1000 0 0 {name=MD4N w=2.88u l=0.13u ng=1 ad=0.9792p as=0.9792p pd=6.44u ps=6.44u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 940 1000 0 0 {name=MD4N w=5.6u l=0.13u ng=1 ad=1.904p as=1.904p pd=11.88u ps=11.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 970 2 0 {name=l236 sig_type=std_logic lab=bankn4}
 C {lab_pin.sym} 920 1000 0 0 {name=l237 sig_type=std_logic lab=band4}
 C {lab_pin.sym} 960 1030 2 0 {name=l238 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 1000 2 0 {name=l239 sig_type=std_logic lab=vss}
-T {pull-downs scaled with the bit, so a bank node empties in well under 1 ns when its bit turns on instead of through its pull} -300 1150 0 0 0.15 0.15 {}
+T {pull-downs scaled with the bit, so a bank node empties in well under 1 ns when its bit turns on instead of through its pull. About 29 um per pF of branch capacitor, because at half that bit 1 still settled by 20 MHz within its 0.75 ns map step at ss_hot} -300 1150 0 0 0.15 0.15 {}
