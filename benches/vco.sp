@@ -90,8 +90,9 @@ set failures = 0
 * A large bit leaves a tail of several MHz for some nanoseconds after it turns on. Every
 * code is reached the same way at all three levels, so the tail shifts its three readings
 * alike and the reach from vmid keeps clear of it.
-* vctrl and the varactor gates take about 5 ns to follow a level change, because the gates
-* relax through their 6 kOhm feeds, so the passes change level only twice.
+* vctrl and the varactor gates take about 8 ns to follow a level change to within 1 MHz,
+* because the gates relax through their 6 kOhm feeds, so the passes change level only
+* twice.
 let dwellon = vector(5)
 let dwellon[0] = 0.75e-9
 let dwellon[1] = 0.75e-9
@@ -99,13 +100,13 @@ let dwellon[2] = 1e-9
 let dwellon[3] = 1.4e-9
 let dwellon[4] = 2.5e-9
 let dwelloff = vector(5)
-let dwelloff[0] = 0.75e-9
-let dwelloff[1] = 0.75e-9
+let dwelloff[0] = 0.7e-9
+let dwelloff[1] = 0.7e-9
 let dwelloff[2] = 1.2e-9
 let dwelloff[3] = 1.8e-9
 let dwelloff[4] = 3.5e-9
-let start_time = 7e-9
-let level_time = 5e-9
+let start_time = 5e-9
+let level_time = 8e-9
 let edge = 50e-12
 let passlevel = 0*vector(6)
 let passlevel[2] = 1
@@ -242,8 +243,8 @@ alter @vband4[pwl] = bitwave4
 * The vmid guess only sets the middle passes. The bias cell's own vmid is read at the
 * first stop, and the gain runs after the map use it.
 let sweep = 4e-9
-let hold = 0.5e-9
-let bandwait = 1.5e-9
+let hold = 0.4e-9
+let bandwait = 1e-9
 let span = 0.26
 let total = mapstop + 3*(bandwait + 2*sweep + 2*hold)
 stop when time > $&mapstop
@@ -380,7 +381,7 @@ let lockband = gainband[1]
 
 * gain schedule
 * Each gain band is swept up and back down across vmid +- 0.26 V in 4 ns after its bank
-* settles, with a 0.5 ns hold at each end for the filter's lag.
+* settles, with a 0.4 ns hold at each end for the filter's lag.
 * vctrl is read where it is, so the filter's lag does not matter. A bank that is still
 * settling adds its drift to the slope with opposite signs on the way up and down, and
 * the varactor gates' lag shifts the two curves by tens of mV either way, so the gain

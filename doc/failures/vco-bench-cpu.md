@@ -32,18 +32,26 @@ was the lever left.
   run of 8 ns (band 16, vctrl 0.6 V, tt) the tank read 6.387674 GHz with the full stages and
   with the clock inputs alike (6.387678 GHz with no stage at all), and the run took 16.5 s
   of CPU against 19.7 s.
-- A map step is read over two periods between interpolated rising crossings in its last
-  0.5 ns, where it used four periods in the last 0.85 ns. The bank nodes now recharge
-  through pulls scaled to their branch (doc/failures/vco-drift-margin.md), so a step waits
-  0.75 ns after bit 0 or 1 flips and 1 to 3.5 ns after the larger bits, where it waited
-  1.4 to 8 ns.
+- A map step is read over two periods in its last 0.5 ns, where it used four periods in
+  the last 0.85 ns. The bank nodes now recharge through pulls scaled to their branch
+  (doc/failures/vco-drift-margin.md), so a step waits 0.7 to 0.75 ns after bit 0 or 1
+  flips and 1 to 3.5 ns after the larger bits, where it waited 1.4 to 8 ns.
 - The passes run codes 0 to 15 and then 16 to 31 at each level, so vctrl changes level
-  twice instead of four times, with 6 ns for each change.
-- Each gain band settles for 2 ns and is swept across vmid +- 0.26 V in 5 ns each way with
-  0.5 ns holds (it was 6 ns, 10 ns and 1 ns).
-- Each drift start lasts 5.3 ns and reads eight periods from 3.6 ns (it was 8 ns and ten
+  twice instead of four times, with 8 ns for each change. Every code is then reached the
+  same way at all three levels, and a settling tail shifts its three readings alike.
+- Each gain band settles for 1 ns and is swept across vmid +- 0.26 V in 4 ns each way with
+  0.4 ns holds (it was 6 ns, 10 ns and 1 ns). The faster sweep makes the varactor gates lag
+  by tens of mV, so each slope is taken against vctrl less the gates' mean level, which is
+  what the gain at rest is taken against.
+- Each drift start lasts 5.1 ns and reads eight periods from 3.6 ns (it was 8 ns and ten
   periods from 6 ns). In a hand run of band 16 at vmid (tt, 8 ns), the drift read
   -11.241 MHz over the new window and -11.247 MHz over the old one.
+- reltol is 2e-3, which moved the 6 ns deck above by 0.03 MHz and saves about 6 %.
+
+A map step's reading also had a hidden floor. meas keeps seven digits of a crossing time,
+which is 0.1 ps at 130 ns and worth 2 MHz on two periods (1 MHz on the old four), so the
+readings late in the run came in steps of that size. Every period is now a trig-targ span,
+whose seven digits are of the span itself.
 
 The old and the new bench on the same design at tt:
 
