@@ -244,7 +244,7 @@ alter @vband4[pwl] = bitwave4
 * first stop, and the gain runs after the map use it.
 let sweep = 4e-9
 let hold = 0.4e-9
-let bandwait = 1e-9
+let bandwait = 2.5e-9
 let span = 0.26
 let total = mapstop + 3*(bandwait + 2*sweep + 2*hold)
 stop when time > $&mapstop
@@ -381,7 +381,8 @@ let lockband = gainband[1]
 
 * gain schedule
 * Each gain band is swept up and back down across vmid +- 0.26 V in 4 ns after its bank
-* settles, with a 0.4 ns hold at each end for the filter's lag.
+* settles for 2.5 ns, with a 0.4 ns hold at each end for the filter's lag. A bit that has
+* just turned on still moves the tank by tens of MHz in its first nanosecond.
 * vctrl is read where it is, so the filter's lag does not matter. A bank that is still
 * settling adds its drift to the slope with opposite signs on the way up and down, and
 * the varactor gates' lag shifts the two curves by tens of mV either way, so the gain

@@ -72,11 +72,11 @@ C {lab_pin.sym} 780 -150 0 0 {name=l34 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 820 -120 2 0 {name=l35 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 820 -150 2 0 {name=l36 sig_type=std_logic lab=vss}
 T {varactor, rfmode=1. 13.2u gives about 160 MHz/V at vmid at tt, wider than the first 12u for more reach of the vctrl window} 890 -170 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=CFA model=cap_cmim w=7.66e-6 l=7.66e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=CFA model=cap_cmim w=7.617e-6 l=7.617e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -480 3 0 {name=l37 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1100 -420 1 0 {name=l38 sig_type=std_logic lab=outn}
 T {fixed tank C, brings band 16 to 6.4 GHz at tt} 1130 -460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -450 0 0 {name=CFB model=cap_cmim w=7.66e-6 l=7.66e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -450 0 0 {name=CFB model=cap_cmim w=7.617e-6 l=7.617e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -480 3 0 {name=l39 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1300 -420 1 0 {name=l40 sig_type=std_logic lab=outp}
 C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CB0P model=cap_cmim w=3.182e-6 l=3.182e-6 m=1 spiceprefix=X}
