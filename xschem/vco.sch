@@ -82,7 +82,7 @@ C {lab_pin.sym} 1300 -420 1 0 {name=l40 sig_type=std_logic lab=outp}
 C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CB0P model=cap_cmim w=3.182e-6 l=3.182e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 170 3 0 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -300 230 1 0 {name=l42 sig_type=std_logic lab=bankp0}
-T {bit 0, unit 20 fF per side, 22 to 33 MHz a step at tt} -270 190 0 0 0.15 0.15 {}
+T {bit 0, 15.7 fF per side, about 18 MHz a step near 6.4 GHz at tt (20 at ss_hot, 15 at ff_cold). Bits 0 and 1 are drawn 1.3x and 1.15x their binary share, because at binary size the tt map gave them 0.77 and 0.87 of it. The map now puts every bit within 3 % of its share} -270 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -300 500 0 0 {name=CB0N model=cap_cmim w=3.182e-6 l=3.182e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 470 3 0 {name=l43 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -300 530 1 0 {name=l44 sig_type=std_logic lab=bankn0}

@@ -19,8 +19,8 @@ where 6.24 to 6.56 GHz at every corner is all the loop needs.
 
 **Fix.** Attempt 2 changed the bank, the varactor and the vvar source together:
 
-- Bank capacitors at about 0.6 of their old size (12 to 192 fF per side), with bits 0 and 1
-  drawn 1.3 and 1.15 times their binary share, because at binary size the tt map gave them
+- Bank capacitors at about 0.6 of their old size (15.7, 27.6, 50, 97 and 192 fF per side),
+  with bits 0 and 1 drawn 1.3 and 1.15 times their binary share, because at binary size the tt map gave them
   0.77 and 0.87 of it. Switches scale with their capacitor, so the branch Q stays near 35 at
   ss_hot. The fixed tank capacitor grew from 5.9 um to 7.66 um square to bring band 16 back
   to 6.4 GHz at tt.
@@ -37,8 +37,11 @@ Attempt 3 made the tap's lower resistor rhigh, which falls with temperature, so 
 The first ss_hot run of attempt 3 then showed a settling error of 19.8 MHz on code 3, read
 0.75 ns after bit 1 turned on. The bank pull-downs, scaled down with the capacitors, were
 too weak there, so the pull-downs were doubled to about 29 um per pF of branch capacitor.
-The bench also starts its map after 7 ns in place of 5 ns, because the first three codes at
-vlow were still settling at ss_hot.
+The first codes of the vmid and vhigh passes were then still settling 5 ns after their
+level change at ss_hot (code 0 read 29.4 MHz below vmid, against 37 to 41 MHz
+for codes 4 to 11), so the bench now gives each level change 8 ns. Last, the fixed tank
+capacitor went from 7.66 um to 7.617 um square, because the larger pull-downs had moved
+band 15 nearer 6.4 GHz than band 16 at tt.
 
 | Attempt | Corner | Least reach (MHz) | Widest step (MHz) | drift_mhz | drift_margin_mhz | Run |
 |---|---|---|---|---|---|---|
@@ -48,10 +51,17 @@ vlow were still settling at ss_hot.
 | 2 | ff_cold | 27.74 | 18.15 | -2.87 | 9.55 | build/sim/vco_ff_cold |
 | 3, first pull-downs | tt | 31.20 | 21.93 | -4.70 | 9.29 | build/sim/vco_tt |
 | 3, first pull-downs | ss_hot | 29.34 | 31.92 | -14.86 | -7.74 | build/sim/vco_ss_hot |
-| 3, pull-downs doubled | ss_hot | 29.59 | 24.16 | -14.73 | -3.47 | build/sim/vco_ss_hot, map started after 5 ns |
-FINALROWS
+| 3, pull-downs doubled | ss_hot | 29.59 | 24.16 | -14.73 | -3.47 | build/sim/vco_ss_hot, 5 ns level changes |
+| 3, final | tt | 31.81 | 21.20 | -4.54 | 10.43 | build/sim/vco_tt |
+| 3, final | ss_hot | 33.92 | 24.82 | -14.69 | 0.56 | build/sim/vco_ss_hot |
+| 3, final | ff_cold | 28.15 | 18.53 | 6.52 | 6.12 | build/sim/vco_ff_cold |
 
-RESULT
+drift_margin is now met at every corner, with little room at ss_hot. There the drift of
+-14.7 MHz is the largest term, because at 1.14 V the replica's feed has only 23 mV left
+at -40 C, so vvar falls 80 mV where it falls 123 mV at tt. ff_cold is overcompensated
+(+6.5 MHz). The gain at vmid rose with the varactor to 158.9, 167.2 and 151.9 MHz/V at tt,
+ss_hot and ff_cold, still inside 150 MHz/V +- 20 %, and the loop's bandwidth and phase
+margin must be checked again with these figures.
 
 **Run.** `signoff sim signoff/cooqclk.toml vco --corner CORNER --samples 0 --out build/sim/vco_CORNER`
 (schematic) after each change, and operating points of the bias cell alone at -40, 25 and

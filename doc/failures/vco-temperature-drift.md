@@ -19,7 +19,9 @@ gives -13.9 MHz at tt. We tried a PMOS in triode as the top leg, which gave only
 and was dropped. The top leg of a divider this close to vdd has only 80 mV across it,
 so no element there can give the 150 mV that full cancellation needs at tt.
 
-The drift_margin row stays unmet. Even with no drift at all, the tt bank leaves
+This divider was replaced later by a replica of the varactor over a temperature-dependent
+tap (doc/failures/vco-drift-margin.md, attempts 2 and 3). With the divider, the
+drift_margin row stayed unmet. Even with no drift at all, the tt bank left
 24.5 - 40.3/2 - 6.25 = -1.9 MHz, because the steps at the bit 2 and bit 3 boundaries
 reach 34 to 40 MHz and the lowest bands have less reach below vmid. The figures at each
 corner are in doc/corners.md.
