@@ -43,7 +43,8 @@ from the first to the second period of a map step's reading, so the map carries 
 2 MHz of settling error. The gain is the mean of the up and down sweeps, each taken
 against vctrl less the varactor gates' mean level. At tt, band 16 held still at
 vmid +- 25 mV for 11 ns gave 156.4 MHz/V (hand run on the attempt 2 netlists), where
-the bench read 159.6 and the old bench 157.5 on the same netlists.
+the bench read 157.6 and the old bench 157.5 on the same netlists
+(doc/failures/vco-bench-cpu.md).
 
 The runs before this design (old bench, rsil over rhigh vvar, 32 bands of about 30 MHz):
 
@@ -89,7 +90,20 @@ vvar now comes from a weak-inversion replica of the varactor (sg13_lv_nmos 320 u
 rhigh at 0.73 of vdd. An operating point of the bias cell alone, with icp held at 0.4 V,
 gives:
 
-BIASROWS
+| Process, vdd | Temperature (C) | icp (uA) | vbp (V) | vbn (V) | vmid (V) | tap (V) | vvar (V) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V | -40 | 103.4 | 0.5514 | 0.4605 | 0.5967 | 0.9050 | 1.1681 |
+| tt, 1.2 V | 25 | 102.2 | 0.5601 | 0.4430 | 0.5964 | 0.8833 | 1.1221 |
+| tt, 1.2 V | 105 | 100.5 | 0.5854 | 0.4207 | 0.5969 | 0.8563 | 1.0448 |
+| ss, wcs, 1.14 V | -40 | 89.1 | 0.4687 | 0.4963 | 0.5660 | 0.8798 | 1.1172 |
+| ss, wcs, 1.14 V | 105 | 86.5 | 0.5020 | 0.4526 | 0.5658 | 0.8273 | 1.0373 |
+| ff, bcs, 1.26 V | -40 | 121.0 | 0.6356 | 0.4271 | 0.6284 | 0.9242 | 1.1853 |
+| ff, bcs, 1.26 V | 105 | 117.9 | 0.6696 | 0.3930 | 0.6296 | 0.8699 | 1.0363 |
+
+vvar falls 123 mV from -40 to 105 C at tt, 80 mV at ss and 149 mV at ff. At ss and -40 C
+only 23 mV is left across the feed, which is why the ss fall is the smallest. In the
+running oscillator vvar stays within about 1 mV of these operating points (1.1232 V at tt
+in the vco bench). The replica's 10 uA and the tap's 92 uA add about 0.12 mW to the bias cell.
 
 ### Fault
 

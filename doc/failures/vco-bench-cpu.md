@@ -55,7 +55,29 @@ whose seven digits are of the span itself.
 
 The old and the new bench on the same design at tt:
 
-COMPARISON
+| Figure | Old bench | New bench |
+|---|---|---|
+| f_low_ghz | 6.11434 | 6.11525 |
+| f_high_ghz | 6.74263 | 6.74190 |
+| overlap_mhz | 52.16 | 51.80 |
+| kvco_mhz_per_v (band 16 at vmid) | 157.54 | 157.62 |
+| kvco_min_mhz_per_v, kvco_max_mhz_per_v | 108.18, 157.54 | 131.17, 175.94 |
+| drift_mhz | -11.33 | -11.09 |
+| least reach from vmid, widest band step (MHz) | 31.03, 25.46 | 32.21, 23.97 |
+| drift_margin_mhz | 0.72 | 2.88 |
+| settle_mhz | 2.08 | 2.27 |
+| tail_vds_v, vco_power_mw | 0.1991, 3.259 | 0.1989, 3.266 |
+| vco_cpu_s | 718 | 267 |
+
+Both are hand runs of the signoff tt deck on the same netlists, those of the bank and
+replica bias of attempt 2 in doc/failures/vco-drift-margin.md (build/hand/oldbench_tt and
+build/hand/newbench_tt, each deck being the bench's text between the signoff header and
+its trailer). The map figures agree within 1.5 MHz. The gain at the lock point agrees with
+a static hand run (band 16 held at vmid +- 25 mV for 11 ns, 156.4 MHz/V) within 1 %. The
+two benches part on the gain points at vmid +- 0.15 V. There the old bench's 10 ns sweep
+read the varactor gates' lag as a lower slope early in each sweep, and the new bench takes
+the slope against vctrl less the gates' level, so its smallest gain is 23 MHz/V higher.
+The runs of the final design take 201 to 264 CPU s (doc/corners.md).
 
 **Run.** The three corner runs of the old bench above, the hand-run 6 ns and 8 ns decks at
 tt, and the comparison runs named in the table.
