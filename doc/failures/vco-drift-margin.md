@@ -20,9 +20,10 @@ where 6.24 to 6.56 GHz at every corner is all the loop needs.
 **Fix.** Attempt 2 changed the bank, the varactor and the vvar source together:
 
 - Bank capacitors at about 0.6 of their old size (15.7, 27.6, 50, 97 and 192 fF per side),
-  with bits 0 and 1 drawn 1.3 and 1.15 times their binary share, because at binary size the tt map gave them
-  0.77 and 0.87 of it. Switches scale with their capacitor, so the branch Q stays near 35 at
-  ss_hot. The fixed tank capacitor grew from 5.9 um to 7.66 um square to bring band 16 back
+  with bits 0 and 1 drawn 1.3 and 1.15 times their binary share, because at binary size
+  the tt map gave them 0.77 and 0.87 of it. Switches scale with their capacitor, so the
+  branch Q stays near 35 at ss_hot (scaled from the AC run of
+  doc/failures/vco-bank-switch-q.md, not rerun). The fixed tank capacitor grew from 5.9 um to 7.66 um square to bring band 16 back
   to 6.4 GHz at tt.
 - Pulls of 21, 21, 16, 8 and 4 kOhm on bits 0 to 4, so every bank node recharges in about
   0.6 ns after its bit turns off.
@@ -55,6 +56,7 @@ band 15 nearer 6.4 GHz than band 16 at tt.
 | 3, final | tt | 31.81 | 21.20 | -4.54 | 10.43 | build/sim/vco_tt |
 | 3, final | ss_hot | 33.92 | 24.82 | -14.69 | 0.56 | build/sim/vco_ss_hot |
 | 3, final | ff_cold | 28.15 | 18.53 | 6.52 | 6.12 | build/sim/vco_ff_cold |
+| 3, final | ss, -40 C, 1.14 V | 33.84 | 24.75 | -14.69 | 0.53 | build/cross/vco_ss_cold |
 
 drift_margin is now met at every corner, with little room at ss_hot. There the drift of
 -14.7 MHz is the largest term, because at 1.14 V the replica's feed has only 23 mV left
