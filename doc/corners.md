@@ -37,8 +37,8 @@ on the bank, varactor and replica vvar of doc/failures/vco-drift-margin.md (atte
 | vco_power_mw | printed | 3.29 | 2.46 | 4.29 |
 | vco_cpu_s | 300 (target) | 212 | 201 | 264 |
 
-The lock band is 16 at tt, 18 at ss_hot and 11 at ff_cold. The bank steps by 17 MHz a
-code near 6.4 GHz at tt and by up to 22 MHz at its top. settle_mhz is the largest change
+The lock band is 16 at tt, 18 at ss_hot and 11 at ff_cold. The bank steps by about 18 MHz a
+code near 6.4 GHz at tt and by up to 21 MHz at its top. settle_mhz is the largest change
 from the first to the second period of a map step's reading, so the map carries about
 2 MHz of settling error. The gain is the mean of the up and down sweeps, each taken
 against vctrl less the varactor gates' mean level. At tt, band 16 held still at
