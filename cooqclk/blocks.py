@@ -145,9 +145,23 @@ def output_loads():
     return "\n".join(f"c_{p} {p} 0 {LOAD}" for p in ("ck_i", "ck_q", "ck_ib", "ck_qb"))
 
 
-def tank_kick(vdd):
-    """The symmetric core needs a small differential offset to leave its balance point."""
-    return f"v(xtop.outp)={0.55 * vdd + 0.05:.4f} v(xtop.outn)={0.55 * vdd - 0.05:.4f}"
+# The tank's mean level while it oscillates, as a fraction of vdd, for the first fit of
+# a run (0.455 at tt); every later start takes the level its previous fit measured.
+TANK_MIDDLE = 0.455
+KICK = 0.05
+KICK_TOLERANCE = 0.005
+
+
+def tank_kick(vdd, middle=None):
+    """A small differential offset around the tank's running mean, to leave the balance point.
+
+    The kick must be centred on the mean that the oscillating tank settles to. A common
+    offset reaches the varactor gates through their coupling capacitors and pulls vvar,
+    whose divider and decoupling take about 10 ns to recover, and the tank frequency
+    drifts with it.
+    """
+    middle = TANK_MIDDLE * vdd if middle is None else middle
+    return f"v(xtop.outp)={middle + KICK:.4f} v(xtop.outn)={middle - KICK:.4f}"
 
 
 # analog top
@@ -216,7 +230,7 @@ def vctrl_wave(volts):
             f"{HOLD + 2 * RAMP_T:.4e} {volts:.5f})")
 
 
-def fit_deck(vdd, band, volts, load=False, data="fit.txt"):
+def fit_deck(vdd, band, volts, load=False, data="fit.txt", middle=None):
     levels = code_bits(band) | {"pd": 0, "preset": 0, "en": 0, "cnt_en": 1, "ref": 0}
     levels |= {name: 0 for name in ("sel0", "sel1", "chop") if name in top_pins()}
     wave = vctrl_wave(volts) if load else f"{volts:.5f}"
@@ -230,7 +244,7 @@ v_vctrl src_vctrl 0 {wave}
 r_vctrl src_vctrl vctrl 10
 {output_loads()}
 {top_instance()}
-.ic {tank_kick(vdd)} v(vctrl)={volts:.5f} v({FILTER_NODE})={volts:.5f}
+.ic {tank_kick(vdd, middle)} v(vctrl)={volts:.5f} v({FILTER_NODE})={volts:.5f}
 {control(*probes, stop=stop, data=data)}"""
 
 
@@ -240,6 +254,7 @@ class Point:
     current: float = float("nan")
     capacitance: float = float("nan")
     wave: dict = None
+    middle: float = float("nan")
 
 
 def vctrl_load(t, current, edges):
@@ -265,12 +280,13 @@ def read_fit(folder, load=False, name="fit.txt"):
     if hold.size < 4:
         raise BenchError(f"{hold.size} tank edges in the fit's read window")
     frequency = (hold.size - 1) / (hold[-1] - hold[0])
+    middle = measure.cycle_mean(t, 0.5 * (wave["v(xtop.outp)"] + wave["v(xtop.outn)"]), edges, READ, SHORT_STOP)
     if not load:
-        return Point(frequency)
+        return Point(frequency, middle=middle)
     # current from the source into vctrl, through its 10 ohm
     delivered = (wave["v(src_vctrl)"] - wave["v(vctrl)"]) / 10.0
     drawn, capacitance = vctrl_load(t, delivered, edges)
-    return Point(frequency, -drawn, capacitance, wave)
+    return Point(frequency, -drawn, capacitance, wave, middle)
 
 
 class Fitter:
@@ -281,27 +297,43 @@ class Fitter:
         self.folder = folder
         self.vdd = vdd
         self.points = {}
+        self.middle = TANK_MIDDLE * vdd
+        self.runs = 0
 
     def point(self, band, volts):
         self.measure([(band, volts)])
         return self.points[(band, round(volts, 4))]
 
     def measure(self, wanted):
-        """Fit points not yet known, two at a time."""
+        """Fit points not yet known, two at a time.
+
+        A point whose kick missed the tank's measured mean by more than KICK_TOLERANCE
+        is fitted again from that mean. Only the first fit of a run can miss it.
+        """
         todo = []
         for band, volts in wanted:
             key = (band, round(volts, 4))
             if key not in self.points and key not in todo:
                 todo.append(key)
-        for pair in (todo[k:k + 2] for k in range(0, len(todo), 2)):
-            runs = [(self.folder, f"fit{k}", fit_deck(self.vdd, band, volts, data=f"fit{k}.txt"))
+        refitted = set()
+        while todo:
+            pair, todo = todo[:2], todo[2:]
+            middle = self.middle
+            runs = [(self.folder, f"fit{k}", fit_deck(self.vdd, band, volts, data=f"fit{k}.txt", middle=middle))
                     for k, (band, volts) in enumerate(pair)]
             if len(runs) == 2:
                 self.spice.both(*runs)
             else:
                 self.spice.run(*runs[0])
+            self.runs += len(runs)
             for k, key in enumerate(pair):
-                self.points[key] = read_fit(self.folder, name=f"fit{k}.txt")
+                point = read_fit(self.folder, name=f"fit{k}.txt")
+                self.middle = point.middle
+                if abs(point.middle - middle) > KICK_TOLERANCE and key not in refitted:
+                    refitted.add(key)
+                    todo.insert(0, key)
+                else:
+                    self.points[key] = point
 
     def frequency(self, band, volts):
         return self.point(band, volts).frequency

@@ -17,7 +17,7 @@ TRANSISTOR_CYCLES = 12
 CORRECTION_CYCLE = 10
 LOCK_CYCLES = 40
 LONG_CYCLES = 150
-SETTLING_CYCLES = 160
+SETTLING_CYCLES = 150
 QUIET_TOLERANCE = 2e-4
 QUIET_RUNS = 2
 T_ON = QUIET_CYCLES * T_REF
@@ -80,7 +80,7 @@ def static_lines(vdd, band):
     return blocks.sources(levels, vdd) + "\n" + enable_source(vdd, T_ON)
 
 
-def top_deck(vdd, band, volts, ref_delay, stop, probes, data="loop.txt", logic=None, release=None):
+def top_deck(vdd, band, volts, ref_delay, stop, probes, data="loop.txt", logic=None, release=None, middle=None):
     """The whole top from vctrl preset with the pump off, enabled after the quiet cycles.
 
     Without a logic library the bench's own sources hold the codes and enable the
@@ -95,7 +95,7 @@ vsup vdd 0 {vdd}
 {blocks.reference_source(vdd, ref_delay)}
 {blocks.output_loads()}
 {blocks.top_instance()}
-.ic {blocks.tank_kick(vdd)} v(vctrl)={volts:.5f} v({blocks.FILTER_NODE})={volts:.5f}{held}
+.ic {blocks.tank_kick(vdd, middle)} v(vctrl)={volts:.5f} v({blocks.FILTER_NODE})={volts:.5f}{held}
 {blocks.control(*probes, stop=stop, data=data)}"""
 
 
@@ -258,6 +258,7 @@ class Start:
     timing: Schedule
     tank_to_ck_i: float
     ck_i_to_div: float
+    middle: float = None
 
     @property
     def tdiv(self):
@@ -297,7 +298,8 @@ def prepare(spice, folder, vdd, library=None):
     vmid = vdd / 2
     band = fitter.search(TARGET, vmid)
     lock = blocks.lock_curve(fitter, band, TARGET, vmid)
-    spice.both((fit_folder, "load", blocks.fit_deck(vdd, band, lock.vlock, load=True, data="load.txt")),
+    middle = fitter.middle
+    spice.both((fit_folder, "load", blocks.fit_deck(vdd, band, lock.vlock, load=True, data="load.txt", middle=middle)),
                (fit_folder, "pump", blocks.pump_deck(vdd, lock.vlock)))
     point = blocks.read_fit(fit_folder, load=True, name="load.txt")
     pump = blocks.read_pump(fit_folder, vdd)
@@ -305,7 +307,7 @@ def prepare(spice, folder, vdd, library=None):
     lock = blocks.with_load(lock, point, TARGET)
     tank_to_ck_i, ck_i_to_div = divider_delay(point.wave, vdd, after=blocks.READ)
     print(f"* band {band}, vlock {lock.vlock:.4f} V, kvco {lock.kvco / 1e6:.1f} MHz/V, "
-          f"k2 {lock.k2 / 1e6:.1f} MHz/V^2, {len(fitter.points) + 1} fit runs, "
+          f"k2 {lock.k2 / 1e6:.1f} MHz/V^2, {fitter.runs + 1} fit runs, "
           "f(vmid-0.1, vmid, vmid+0.1) = " + ", ".join(f"{f / 1e9:.4f}" for f in lock.frequencies) + " GHz")
     print(f"* top's vctrl load at lock, pump off: {lock.capacitance * 1e15:.1f} fF, "
           f"{lock.current * 1e9:.1f} nA into vctrl")
@@ -313,9 +315,10 @@ def prepare(spice, folder, vdd, library=None):
           f"into vctrl; up {pump.icp_up * 1e6:.1f} uA, dn {pump.icp_dn * 1e6:.1f} uA, "
           f"ref to pump {pump.tpump * 1e12:.0f} ps; R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF")
     print(f"* delays: tank to ck_i {tank_to_ck_i * 1e12:.1f} ps, ck_i to div {ck_i_to_div * 1e12:.1f} ps")
+    print(f"* tank mean level {point.middle:.4f} V, started at {middle:.4f} V")
     print(f"fit_cpu_s = {sum(spice.cpu.values()):.1f}")
 
-    start = Start(lock, pump, r, c1, lock.vlock, Schedule(0.0, QUIET_CYCLES), tank_to_ck_i, ck_i_to_div)
+    start = Start(lock, pump, r, c1, lock.vlock, Schedule(0.0, QUIET_CYCLES), tank_to_ck_i, ck_i_to_div, middle)
     settling_folder = blocks.run_folder(folder / "settling")
     settle_run = (settling_folder, "settle_quiet", settling_deck(vdd, start.oscillator(), 0.0, T_ON))
     if library is None:
@@ -330,7 +333,7 @@ def prepare(spice, folder, vdd, library=None):
         quiet_folder = blocks.run_folder(folder / "quiet")
         probes = TOP_PROBES + ["v(lclk)"]
         spice.both((quiet_folder, "quiet", top_deck(vdd, band, lock.vlock, 0.0, QUIET_RUN, probes, "quiet.txt",
-                                                    logic=library, release=1e-12)), settle_run)
+                                                    logic=library, release=1e-12, middle=middle)), settle_run)
         quiet = blocks.read_top(quiet_folder / "quiet.txt")
         error = quiet_error(quiet, vdd)
         print(f"* quiet run at {lock.vlock:.5f} V: divider period error {error * 100:+.4f} %")
@@ -427,7 +430,7 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
         timing = start.timing
         stop = timing.cycle0 + cycles * T_REF + 0.2e-9
         deck = top_deck(vdd, start.lock.band, start.preset, timing.delay, stop, probes,
-                        logic=library, release=timing.release)
+                        logic=library, release=timing.release, middle=start.middle)
         return transistor_folder, "transistor", deck
 
     if settling:
