@@ -13,6 +13,7 @@ from cooqclk.blocks import N, ROOT, T_REF, TARGET, BenchError
 
 START_ERROR = 100e-12
 QUIET_CYCLES = 4
+BENCH_QUIET_CYCLES = 2
 TRANSISTOR_CYCLES = 12
 CORRECTION_CYCLE = 10
 LOCK_CYCLES = 40
@@ -21,6 +22,7 @@ SETTLING_CYCLES = 150
 QUIET_TOLERANCE = 2e-4
 QUIET_RUNS = 2
 T_ON = QUIET_CYCLES * T_REF
+BENCH_T_ON = BENCH_QUIET_CYCLES * T_REF
 QUIET_RUN = 16e-9
 QUIET_READ = 3e-9
 
@@ -77,14 +79,14 @@ def logic_lines(vdd, band, library, release, trims=(32, 32, 32)):
 def static_lines(vdd, band):
     levels = blocks.code_bits(band) | {"pd": 0, "preset": 0, "cnt_en": 1}
     levels |= {name: 0 for name in ("sel0", "sel1", "chop") if name in blocks.top_pins()}
-    return blocks.sources(levels, vdd) + "\n" + enable_source(vdd, T_ON)
+    return blocks.sources(levels, vdd) + "\n" + enable_source(vdd, BENCH_T_ON)
 
 
 def top_deck(vdd, band, volts, ref_delay, stop, probes, data="loop.txt", logic=None, release=None, middle=None):
     """The whole top from vctrl preset with the pump off, enabled after the quiet cycles.
 
     Without a logic library the bench's own sources hold the codes and enable the
-    pump at T_ON; with one, the logic's warm start does.
+    pump at BENCH_T_ON; with one, the logic's warm start does.
     """
     inputs = static_lines(vdd, band) if logic is None else logic_lines(vdd, band, logic, release)
     held = "" if logic is None else " " + logic_start(vdd, band)
@@ -227,7 +229,14 @@ def logic_first_cycle(quiet, vdd):
 
 
 def quiet_error(quiet, vdd, t1=T_ON):
-    """Divider period over the quiet cycles once the tank has started, against the reference's."""
+    """Divider period over the quiet cycles once the tank has started, against the reference's.
+
+    On the top it is read from ck_i, whose 16 periods make one divider period, since
+    two quiet cycles hold only one or two divider periods. A deck without ck_i gives
+    it from the divider itself.
+    """
+    if "v(ck_i)" in quiet:
+        return measure.period_error(rising(quiet, "v(ck_i)", vdd), T_REF / 16, t0=QUIET_READ, t1=t1)
     return measure.period_error(rising(quiet, "v(div)", vdd), T_REF, t0=QUIET_READ, t1=t1)
 
 
@@ -284,7 +293,7 @@ class Start:
 
     @property
     def minimum(self):
-        return 0.1e-9 if self.timing.first == QUIET_CYCLES else 0.3e-9
+        return 0.1e-9 if self.timing.first <= QUIET_CYCLES else 0.3e-9
 
 
 def prepare(spice, folder, vdd, library=None):
@@ -328,7 +337,7 @@ def prepare(spice, folder, vdd, library=None):
         spice.run(*settle_run)
         settle_quiet = measure.read_wrdata(settling_folder / "settle.txt")
         lag = rising(settle_quiet, "v(ref)", vdd)[0] % T_REF
-        start.timing = schedule(point.wave, vdd, QUIET_CYCLES, minimum=start.minimum, lag=lag, period=T_REF)
+        start.timing = schedule(point.wave, vdd, BENCH_QUIET_CYCLES, minimum=start.minimum, lag=lag, period=T_REF)
     else:
         quiet_folder = blocks.run_folder(folder / "quiet")
         probes = TOP_PROBES + ["v(lclk)"]

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -367,3 +368,84 @@ def test_core_top_carries_the_detector_loads(monkeypatch):
     assert blocks.inner_nodes("v(xtop.outp)") == "v(xtop.outp)"
     # without the detector the logic's cmp input is held low
     assert " logic_low " in loopbench.logic_lines(VDD, 16, "/x.so", 1e-9).split("\n")[3]
+
+
+def clock_wave(period, stop=10e-9, first=0.31e-9):
+    t = np.linspace(0, stop, 200001)
+    edges = first + period * np.arange(int(stop / period) + 1)
+    return {"time": t, "v(ck_i)": square(edges, t, width=period / 2), "v(div)": np.zeros_like(t)}
+
+
+def test_quiet_error_reads_ck_i_on_the_top():
+    # the divider's input runs 16 times its rate, whatever div shows
+    assert loopbench.quiet_error(clock_wave(T_REF / 16 * 1.0005), VDD) == pytest.approx(5e-4, rel=2e-3)
+    assert loopbench.quiet_error(clock_wave(T_REF / 16 * 0.9996), VDD) == pytest.approx(-4e-4, rel=2e-3)
+
+
+def test_quiet_error_fails_on_a_stopped_ck_i():
+    wave = clock_wave(T_REF / 16)
+    wave["v(ck_i)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError):
+        loopbench.quiet_error(wave, VDD)
+
+
+def test_tank_kick_is_centred_on_the_given_level():
+    assert blocks.tank_kick(VDD, 0.55) == "v(xtop.outp)=0.6000 v(xtop.outn)=0.5000"
+    assert blocks.tank_kick(VDD) == blocks.tank_kick(VDD, blocks.TANK_MIDDLE * VDD)
+
+
+@pytest.mark.parametrize("middle, frequency", [(0.546, 6.4e9), (0.62, 6.3e9)])
+def test_read_fit_gives_the_tank_level(tmp_path, middle, frequency):
+    t = np.linspace(0, blocks.SHORT_STOP, 30001)
+    swing = 0.4 * np.sin(2 * np.pi * frequency * t)
+    # a second harmonic moves the peaks but not the mean
+    shape = 0.05 * np.cos(4 * np.pi * frequency * t)
+    write_wrdata(tmp_path / "fit.txt", {"time": t, "v(xtop.outp)": middle + swing + shape,
+                                        "v(xtop.outn)": middle - swing + shape,
+                                        "v(src_vctrl)": np.full_like(t, 0.6), "v(vctrl)": np.full_like(t, 0.6)})
+    point = blocks.read_fit(tmp_path)
+    assert point.middle == pytest.approx(middle, abs=1e-4)
+    assert point.frequency == pytest.approx(frequency, rel=1e-4)
+
+
+class LevelSpice:
+    """Writes fit waves whose tank level is `level(run)`, and keeps the kicks it was given."""
+
+    def __init__(self, level):
+        self.level = level
+        self.kicks = []
+
+    def run(self, folder, name, deck):
+        kick = float(deck.split("v(xtop.outp)=")[1].split()[0]) - blocks.KICK
+        self.kicks.append(kick)
+        t = np.linspace(0, blocks.SHORT_STOP, 30001)
+        swing = 0.4 * np.sin(2 * np.pi * 6.4e9 * t)
+        middle = self.level(len(self.kicks))
+        write_wrdata(Path(folder) / f"{name}.txt", {"time": t, "v(xtop.outp)": middle + swing,
+                                                    "v(xtop.outn)": middle - swing,
+                                                    "v(src_vctrl)": t * 0, "v(vctrl)": t * 0})
+
+    def both(self, first, second):
+        self.run(*first)
+        self.run(*second)
+
+
+def test_fitter_refits_a_point_kicked_off_the_tank_level(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    spice = LevelSpice(lambda run: 0.60)
+    fitter = blocks.Fitter(spice, tmp_path, VDD)
+    fitter.point(16, 0.6)
+    fitter.point(17, 0.6)
+    assert spice.kicks == pytest.approx([blocks.TANK_MIDDLE * VDD, 0.60, 0.60], abs=1e-4)
+    assert fitter.runs == 3
+
+
+def test_fitter_refits_a_point_only_once(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    spice = LevelSpice(lambda run: 0.5 + 0.02 * run)
+    fitter = blocks.Fitter(spice, tmp_path, VDD)
+    fitter.measure([(16, 0.5), (16, 0.7)])
+    assert fitter.runs == 4
+    assert set(fitter.points) == {(16, 0.5), (16, 0.7)}
