@@ -255,6 +255,7 @@ class Point:
     capacitance: float = float("nan")
     wave: dict = None
     middle: float = float("nan")
+    charge: float = float("nan")
 
 
 def vctrl_load(t, current, edges):
@@ -269,6 +270,17 @@ def vctrl_load(t, current, edges):
     up = measure.cycle_mean(t, current, edges, HOLD, HOLD + RAMP_T)
     down = measure.cycle_mean(t, current, edges, HOLD + RAMP_T, HOLD + 2 * RAMP_T)
     return hold, (up - down) / (2 * slope)
+
+
+def startup_charge(t, current, edges, hold):
+    """Charge that the top puts on vctrl while the tank starts, less the steady current's.
+
+    The varactors' mean charge changes as the swing grows, and on a free vctrl this
+    charge lifts it by charge over capacitance within the first nanosecond.
+    """
+    t, current = np.asarray(t, dtype=float), np.asarray(current, dtype=float)
+    delivered = np.concatenate([[0.0], np.cumsum(np.diff(t) * 0.5 * (current[1:] + current[:-1]))])
+    return -measure.cycle_mean(t, delivered - hold * t, edges, READ, HOLD)
 
 
 def read_fit(folder, load=False, name="fit.txt"):
@@ -286,7 +298,8 @@ def read_fit(folder, load=False, name="fit.txt"):
     # current from the source into vctrl, through its 10 ohm
     delivered = (wave["v(src_vctrl)"] - wave["v(vctrl)"]) / 10.0
     drawn, capacitance = vctrl_load(t, delivered, edges)
-    return Point(frequency, -drawn, capacitance, wave, middle)
+    charge = startup_charge(t, delivered, edges, drawn)
+    return Point(frequency, -drawn, capacitance, wave, middle, charge)
 
 
 class Fitter:

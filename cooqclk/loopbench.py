@@ -82,8 +82,12 @@ def static_lines(vdd, band):
     return blocks.sources(levels, vdd) + "\n" + enable_source(vdd, BENCH_T_ON)
 
 
-def top_deck(vdd, band, volts, ref_delay, stop, probes, data="loop.txt", logic=None, release=None, middle=None):
+def top_deck(vdd, band, volts, ref_delay, stop, probes, data="loop.txt", logic=None, release=None, middle=None,
+             jump=0.0):
     """The whole top from vctrl preset with the pump off, enabled after the quiet cycles.
+
+    vctrl starts `jump` below the preset, the step that the tank's start-up puts on it,
+    so that it sits at the preset once the tank runs and the filter has nothing to share.
 
     Without a logic library the bench's own sources hold the codes and enable the
     pump at BENCH_T_ON; with one, the logic's warm start does.
@@ -97,7 +101,7 @@ vsup vdd 0 {vdd}
 {blocks.reference_source(vdd, ref_delay)}
 {blocks.output_loads()}
 {blocks.top_instance()}
-.ic {blocks.tank_kick(vdd, middle)} v(vctrl)={volts:.5f} v({blocks.FILTER_NODE})={volts:.5f}{held}
+.ic {blocks.tank_kick(vdd, middle)} v(vctrl)={volts - jump:.5f} v({blocks.FILTER_NODE})={volts:.5f}{held}
 {blocks.control(*probes, stop=stop, data=data)}"""
 
 
@@ -268,6 +272,7 @@ class Start:
     tank_to_ck_i: float
     ck_i_to_div: float
     middle: float = None
+    jump: float = 0.0
 
     @property
     def tdiv(self):
@@ -324,10 +329,12 @@ def prepare(spice, folder, vdd, library=None):
           f"into vctrl; up {pump.icp_up * 1e6:.1f} uA, dn {pump.icp_dn * 1e6:.1f} uA, "
           f"ref to pump {pump.tpump * 1e12:.0f} ps; R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF")
     print(f"* delays: tank to ck_i {tank_to_ck_i * 1e12:.1f} ps, ck_i to div {ck_i_to_div * 1e12:.1f} ps")
-    print(f"* tank mean level {point.middle:.4f} V, started at {middle:.4f} V")
+    print(f"* tank mean level {point.middle:.4f} V, started at {middle:.4f} V; start-up charge on vctrl "
+          f"{point.charge * 1e15:.2f} fC, {point.charge / lock.capacitance * 1e3:.2f} mV")
     print(f"fit_cpu_s = {sum(spice.cpu.values()):.1f}")
 
-    start = Start(lock, pump, r, c1, lock.vlock, Schedule(0.0, QUIET_CYCLES), tank_to_ck_i, ck_i_to_div, middle)
+    start = Start(lock, pump, r, c1, lock.vlock, Schedule(0.0, QUIET_CYCLES), tank_to_ck_i, ck_i_to_div, middle,
+                  point.charge / lock.capacitance)
     settling_folder = blocks.run_folder(folder / "settling")
     settle_run = (settling_folder, "settle_quiet", settling_deck(vdd, start.oscillator(), 0.0, T_ON))
     if library is None:
@@ -342,7 +349,8 @@ def prepare(spice, folder, vdd, library=None):
         quiet_folder = blocks.run_folder(folder / "quiet")
         probes = TOP_PROBES + ["v(lclk)"]
         spice.both((quiet_folder, "quiet", top_deck(vdd, band, lock.vlock, 0.0, QUIET_RUN, probes, "quiet.txt",
-                                                    logic=library, release=1e-12, middle=middle)), settle_run)
+                                                    logic=library, release=1e-12, middle=middle,
+                                                    jump=start.jump)), settle_run)
         quiet = blocks.read_top(quiet_folder / "quiet.txt")
         error = quiet_error(quiet, vdd)
         print(f"* quiet run at {lock.vlock:.5f} V: divider period error {error * 100:+.4f} %")
@@ -439,7 +447,7 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
         timing = start.timing
         stop = timing.cycle0 + cycles * T_REF + 0.2e-9
         deck = top_deck(vdd, start.lock.band, start.preset, timing.delay, stop, probes,
-                        logic=library, release=timing.release, middle=start.middle)
+                        logic=library, release=timing.release, middle=start.middle, jump=start.jump)
         return transistor_folder, "transistor", deck
 
     if settling:

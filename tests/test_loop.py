@@ -449,3 +449,13 @@ def test_fitter_refits_a_point_only_once(tmp_path, monkeypatch):
     fitter.measure([(16, 0.5), (16, 0.7)])
     assert fitter.runs == 4
     assert set(fitter.points) == {(16, 0.5), (16, 0.7)}
+
+
+@pytest.mark.parametrize("charge", [15e-15, -8e-15])
+def test_startup_charge_leaves_the_steady_current_out(charge):
+    t = np.linspace(0, blocks.LOAD_STOP, 96001)
+    # the top pushes the charge out in the first 0.5 ns, then draws 200 nA, with varactor ripple
+    burst = np.where(t < 0.5e-9, -charge / 0.5e-9, 0.0)
+    current = burst + 2e-7 + 5e-5 * np.cos(2 * np.pi * 12.8e9 * t)
+    edges = np.arange(0, blocks.LOAD_STOP, 1 / 6.4e9)
+    assert blocks.startup_charge(t, current, edges, 2e-7) == pytest.approx(charge, abs=0.1e-15)
