@@ -235,12 +235,13 @@ def logic_first_cycle(quiet, vdd):
 def quiet_error(quiet, vdd, t1=T_ON):
     """Divider period over the quiet cycles once the tank has started, against the reference's.
 
-    On the top it is read from ck_i, whose 16 periods make one divider period, since
-    two quiet cycles hold only one or two divider periods. A deck without ck_i gives
-    it from the divider itself.
+    On the top it is read from the tank, whose 32 periods make one divider period.
+    Two quiet cycles hold only one or two divider periods, and ck_i is no help, since
+    the divider's delay from the tank is still shrinking by about 1 ps a period until
+    7 ns. A deck without the tank gives it from the divider itself.
     """
-    if "v(ck_i)" in quiet:
-        return measure.period_error(rising(quiet, "v(ck_i)", vdd), T_REF / 16, t0=QUIET_READ, t1=t1)
+    if "v(xtop.outp)" in quiet:
+        return measure.period_error(tank_edges(quiet), T_REF / N, t0=QUIET_READ, t1=t1)
     return measure.period_error(rising(quiet, "v(div)", vdd), T_REF, t0=QUIET_READ, t1=t1)
 
 

@@ -370,21 +370,21 @@ def test_core_top_carries_the_detector_loads(monkeypatch):
     assert " logic_low " in loopbench.logic_lines(VDD, 16, "/x.so", 1e-9).split("\n")[3]
 
 
-def clock_wave(period, stop=10e-9, first=0.31e-9):
-    t = np.linspace(0, stop, 200001)
-    edges = first + period * np.arange(int(stop / period) + 1)
-    return {"time": t, "v(ck_i)": square(edges, t, width=period / 2), "v(div)": np.zeros_like(t)}
+def tank_wave(period, stop=10e-9):
+    t = np.linspace(0, stop, 400001)
+    swing = 0.4 * np.sin(2 * np.pi * t / period)
+    return {"time": t, "v(xtop.outp)": 0.55 + swing, "v(xtop.outn)": 0.55 - swing, "v(div)": np.zeros_like(t)}
 
 
-def test_quiet_error_reads_ck_i_on_the_top():
-    # the divider's input runs 16 times its rate, whatever div shows
-    assert loopbench.quiet_error(clock_wave(T_REF / 16 * 1.0005), VDD) == pytest.approx(5e-4, rel=2e-3)
-    assert loopbench.quiet_error(clock_wave(T_REF / 16 * 0.9996), VDD) == pytest.approx(-4e-4, rel=2e-3)
+def test_quiet_error_reads_the_tank_on_the_top():
+    # the tank runs 32 times the divider's rate, whatever div shows
+    assert loopbench.quiet_error(tank_wave(T_REF / 32 * 1.0005), VDD) == pytest.approx(5e-4, rel=2e-3)
+    assert loopbench.quiet_error(tank_wave(T_REF / 32 * 0.9996), VDD) == pytest.approx(-4e-4, rel=2e-3)
 
 
-def test_quiet_error_fails_on_a_stopped_ck_i():
-    wave = clock_wave(T_REF / 16)
-    wave["v(ck_i)"] = np.zeros_like(wave["time"])
+def test_quiet_error_fails_on_a_stopped_tank():
+    wave = tank_wave(T_REF / 32)
+    wave["v(xtop.outp)"] = wave["v(xtop.outn)"] = np.full_like(wave["time"], 0.55)
     with pytest.raises(MeasureError):
         loopbench.quiet_error(wave, VDD)
 

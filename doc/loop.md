@@ -16,6 +16,10 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
    off, read the tank frequency from 2 to 3 ns. We start at band 16 and jump by the
    band spacing seen so far until two neighbouring bands bracket 6.4 GHz, then keep
    the nearer. This stands in for the logic's search and finds the same band.
+   Every top run starts the tank with ±50 mV on outp and outn around the tank's mean
+   level while it oscillates. Each fit measures that level, and the next run takes
+   it. The first fit starts from 0.455 vdd and is repeated if it lands more than 5 mV
+   away (see Start-up below).
 2. **Lock voltage.** Fits at vmid and vmid ± 0.1 V on that band give a quadratic,
    its root at 6.4 GHz, the local Kvco and the curvature.
 3. **Loads on vctrl.** A load fit at the lock voltage holds vctrl, then ramps it by
@@ -29,15 +33,19 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
    stages to div). Beside it, the pump side gives the up and down currents, read once
    each has turned on past its switch's spike, and the reference-to-pump delay to half
    the up current. A step on the filter alone gives R and C1.
-4. **Start.** The top starts from the operating point with vctrl and the filter's C1
-   node preset, the pump off for four reference cycles. In the CI run the bench's
-   sources hold the codes and enable the pump at 20 ns, and the top starts exactly as
-   in the load fit, so the load fit's last divider edge, carried on at the reference
-   period, places the reference: cycle 0, the first reference edge after the enable,
-   leads the divider by 100 ps. The transistor run's own quiet cycles then give
-   quiet_error_pct, the divider period against the reference's, which must be within
-   0.02 %. Under the logic (below), a separate quiet run does this first, the preset
-   moves by the error over Kvco when it is out, and the transistor run checks again.
+4. **Start.** The top starts from the operating point with the filter's C1 node at
+   the preset and vctrl below it by the start-up step (see Start-up below), the pump
+   off. In the CI run the bench's sources hold the codes and enable the pump at 10 ns,
+   after two reference cycles, and the top starts exactly as in the load fit, so the
+   load fit's last divider edge, carried on at the reference period, places the
+   reference: cycle 0, the first reference edge after the enable, leads the divider by
+   100 ps. The transistor run's own quiet cycles then give quiet_error_pct, the
+   divider period against the reference's, which must be within 0.02 %. Two quiet
+   cycles hold only one or two divider periods, so the bench reads ck_i from 3 ns to
+   one reference period before cycle 0 and counts 16 of its periods as one of the
+   divider's. Under the logic (below), the warm start keeps its four quiet cycles, a
+   separate quiet run checks the preset first, the preset moves by the error over
+   Kvco when it is out, and the transistor run checks again.
 5. **Two runs at once, from the same start.**
    - The transistor run is the top on transistors for 12 reference cycles from cycle
      0. It gives count_errors (oscillator periods in each divider period after the
@@ -47,8 +55,9 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
    - The settling run is the transistor bias, pfd, cp and lpf around `spice/osc_fit.sp`,
      an oscillator and divide-by-32 that carries this corner's lock voltage, Kvco,
      curvature, the oscillator's share of the vctrl capacitance and DC current, and the
-     divider delay. It has no 6.4 GHz wave, so its time step is set by the pump, and it
-     runs 160 cycles at a 20 ps maximum step. It gives held_cycles.
+     divider delay. It has no 6.4 GHz wave, and its 20 ps maximum step, which the
+     pfd's switching needs, sets its cost. It runs 150 cycles after four quiet ones
+     and gives held_cycles.
 6. **Model.** `modelbench.phase_step` runs the model from the same start with the
    corner's figures, and agreement_pct is the largest difference from the transistor
    run, cycle by cycle, over the starting error.
@@ -57,6 +66,26 @@ Every run logs its phase error cycle by cycle (`transistor_errors.txt`,
 `settling_errors.txt`, `model_errors.txt` in the run folder), and the bench prints
 fit_cpu_s (fits, pump side, filter), transistor_cpu_s, settling_cpu_s (with its own
 quiet run) and loop_cpu_s (every run), and quiet_cpu_s where a quiet run is made.
+
+## Start-up
+
+The top's slowest node is vvar. Its rsil and rhigh divider, its 1 pF decoupling and
+the two varactor gates it biases through their coupling capacitors settle with a time
+constant of about 10 ns. Anything that moves the gates' mean level at the start pulls
+vvar with it, and the tank's frequency then drifts for 30 ns or more, by Kvco times
+vvar's offset (the varactors see the gate-to-vctrl voltage). The kick on the tank is
+the main culprit. An offset that starts the tank 0.11 V above its running level
+(0.55 vdd against 0.455 vdd at tt) pulled vvar 31 mV down and the frequency drifted
+by about 5 MHz after the fit had read it (doc/failures/loop-agreement-after-merge.md).
+Centred on the measured level, the same start leaves a drift of about 0.6 MHz.
+
+The varactors' mean charge also changes while the swing grows. With vctrl held, as in
+the fits, the source takes this charge, but on the free vctrl of the transistor run
+it lifts vctrl by the charge over its capacitance within the first nanosecond, and
+the filter then shares it out over R times the series C, about 15 ns. The load fit
+integrates the current from its source, less the steady current, over the hold
+(15.1 fC at tt, an 11.1 mV step on 1362 fF). The transistor run starts vctrl that far
+below the preset, so vctrl sits at the preset once the tank runs.
 
 ## The whole top and the logic
 
