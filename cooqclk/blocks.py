@@ -214,14 +214,15 @@ def read_top(path):
 # idle. Every fit reads the tank frequency from READ to SHORT_STOP. A load fit
 # holds until HOLD, reading the mean current from READ, then ramps up by RAMP_V
 # and back, and the two ramps give the capacitance on vctrl. It runs on long
-# enough for one divider edge after READ, for the divider delay.
+# enough for one divider edge after READ, for the divider delay, which at ss_hot
+# comes as late as 10.5 ns.
 
 READ = 2.0e-9
 SHORT_STOP = 3.0e-9
 HOLD = 3.5e-9
 RAMP_T = 0.75e-9
 RAMP_V = 0.03
-LOAD_STOP = 9.6e-9
+LOAD_STOP = 11.6e-9
 CHAIN_PROBES = ["v(xtop.xqdiv.m)", "v(ck_i)", "v(xtop.xdiv.gclk)", "v(s0)", "v(s1)", "v(s2)", "v(s3)", "v(div)"]
 
 

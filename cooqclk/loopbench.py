@@ -1,6 +1,7 @@
 """Closed-loop runs of cooqclk at one corner: transistor run, settling run and the comparison."""
 
 import importlib.util
+import math
 import os
 import resource
 from dataclasses import dataclass
@@ -76,23 +77,35 @@ def logic_lines(vdd, band, library, release, trims=(32, 32, 32)):
     return "\n".join(lines)
 
 
-def static_lines(vdd, band):
+def static_lines(vdd, band, t_on=BENCH_T_ON):
     levels = blocks.code_bits(band) | {"pd": 0, "preset": 0, "cnt_en": 1}
     levels |= {name: 0 for name in ("sel0", "sel1", "chop") if name in blocks.top_pins()}
-    return blocks.sources(levels, vdd) + "\n" + enable_source(vdd, BENCH_T_ON)
+    return blocks.sources(levels, vdd) + "\n" + enable_source(vdd, t_on)
+
+
+def bench_quiet_cycles(wave, vdd):
+    """Quiet cycles before the bench enables the pump: at least two, and past the first divider edge.
+
+    The pfd must be idle at the enable. A reference edge with no divider edge before
+    the enable leaves up set, and the pump would then run until the divider's edge.
+    """
+    div = rising(wave, "v(div)", vdd)
+    if div.size == 0:
+        raise BenchError("the divider gave no edge in the load fit")
+    return max(BENCH_QUIET_CYCLES, math.ceil((div[0] + 1e-9) / T_REF))
 
 
 def top_deck(vdd, band, volts, ref_delay, stop, probes, data="loop.txt", logic=None, release=None, middle=None,
-             jump=0.0):
+             jump=0.0, t_on=BENCH_T_ON):
     """The whole top from vctrl preset with the pump off, enabled after the quiet cycles.
 
     vctrl starts `jump` below the preset, the step that the tank's start-up puts on it,
     so that it sits at the preset once the tank runs and the filter has nothing to share.
 
     Without a logic library the bench's own sources hold the codes and enable the
-    pump at BENCH_T_ON; with one, the logic's warm start does.
+    pump at t_on; with one, the logic's warm start does.
     """
-    inputs = static_lines(vdd, band) if logic is None else logic_lines(vdd, band, logic, release)
+    inputs = static_lines(vdd, band, t_on) if logic is None else logic_lines(vdd, band, logic, release)
     held = "" if logic is None else " " + logic_start(vdd, band)
     return f"""* cooqclk closed loop, all transistors
 {blocks.includes()}
@@ -345,7 +358,9 @@ def prepare(spice, folder, vdd, library=None):
         spice.run(*settle_run)
         settle_quiet = measure.read_wrdata(settling_folder / "settle.txt")
         lag = rising(settle_quiet, "v(ref)", vdd)[0] % T_REF
-        start.timing = schedule(point.wave, vdd, BENCH_QUIET_CYCLES, minimum=start.minimum, lag=lag, period=T_REF)
+        quiet = bench_quiet_cycles(point.wave, vdd)
+        start.timing = schedule(point.wave, vdd, quiet, minimum=start.minimum, lag=lag, period=T_REF)
+        print(f"* the bench enables the pump after {quiet} quiet cycles")
     else:
         quiet_folder = blocks.run_folder(folder / "quiet")
         probes = TOP_PROBES + ["v(lclk)"]
@@ -448,7 +463,8 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
         timing = start.timing
         stop = timing.cycle0 + cycles * T_REF + 0.2e-9
         deck = top_deck(vdd, start.lock.band, start.preset, timing.delay, stop, probes,
-                        logic=library, release=timing.release, middle=start.middle, jump=start.jump)
+                        logic=library, release=timing.release, middle=start.middle, jump=start.jump,
+                        t_on=timing.first * T_REF)
         return transistor_folder, "transistor", deck
 
     if settling:

@@ -459,3 +459,16 @@ def test_startup_charge_leaves_the_steady_current_out(charge):
     current = burst + 2e-7 + 5e-5 * np.cos(2 * np.pi * 12.8e9 * t)
     edges = np.arange(0, blocks.LOAD_STOP, 1 / 6.4e9)
     assert blocks.startup_charge(t, current, edges, 2e-7) == pytest.approx(charge, abs=0.1e-15)
+
+
+@pytest.mark.parametrize("first, cycles", [(6.4e-9, 2), (7.9e-9, 2), (9.2e-9, 3), (10.5e-9, 3), (2.0e-9, 2)])
+def test_bench_quiet_cycles_wait_for_the_first_divider_edge(first, cycles):
+    t = np.linspace(0, blocks.LOAD_STOP, 11601)
+    wave = {"time": t, "v(div)": square([first], t)}
+    assert loopbench.bench_quiet_cycles(wave, VDD) == cycles
+
+
+def test_bench_quiet_cycles_fail_without_a_divider_edge():
+    t = np.linspace(0, blocks.LOAD_STOP, 11601)
+    with pytest.raises(blocks.BenchError):
+        loopbench.bench_quiet_cycles({"time": t, "v(div)": np.zeros_like(t)}, VDD)
