@@ -212,8 +212,8 @@ def read_top(path):
 #
 # vctrl is held from a source through 10 ohm with the pump off and the reference
 # idle. Every fit reads the tank frequency from READ to SHORT_STOP. A load fit
-# holds until HOLD, reading the mean current from READ, then ramps up by RAMP_V
-# and back, and the two ramps give the capacitance on vctrl. It runs on long
+# takes the DC current into vctrl from its operating point, holds until HOLD, then
+# ramps up by RAMP_V and back, and the two ramps give the capacitance on vctrl. It runs on long
 # enough for one divider edge after READ, for the divider delay, which at ss_hot
 # comes as late as 10.5 ns.
 
@@ -245,7 +245,7 @@ v_vctrl src_vctrl 0 {wave}
 r_vctrl src_vctrl vctrl 10
 {output_loads()}
 {top_instance()}
-.ic {tank_kick(vdd, middle)} v(vctrl)={volts:.5f} v({FILTER_NODE})={volts:.5f}
+.ic {tank_kick(vdd, middle)}
 {control(*probes, stop=stop, data=data)}"""
 
 
@@ -296,11 +296,13 @@ def read_fit(folder, load=False, name="fit.txt"):
     middle = measure.cycle_mean(t, 0.5 * (wave["v(xtop.outp)"] + wave["v(xtop.outn)"]), edges, READ, SHORT_STOP)
     if not load:
         return Point(frequency, middle=middle)
-    # current from the source into vctrl, through its 10 ohm
+    # Current from the source into vctrl, through its 10 ohm. The DC current is the
+    # operating point's, since the hold still carries the varactors' start-up current
+    # (tenths of a microamp, decaying with vvar over tens of nanoseconds).
     delivered = (wave["v(src_vctrl)"] - wave["v(vctrl)"]) / 10.0
-    drawn, capacitance = vctrl_load(t, delivered, edges)
-    charge = startup_charge(t, delivered, edges, drawn)
-    return Point(frequency, -drawn, capacitance, wave, middle, charge)
+    hold, capacitance = vctrl_load(t, delivered, edges)
+    charge = startup_charge(t, delivered, edges, hold)
+    return Point(frequency, -float(delivered[0]), capacitance, wave, middle, charge)
 
 
 class Fitter:

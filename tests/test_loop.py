@@ -472,3 +472,17 @@ def test_bench_quiet_cycles_fail_without_a_divider_edge():
     t = np.linspace(0, blocks.LOAD_STOP, 11601)
     with pytest.raises(blocks.BenchError):
         loopbench.bench_quiet_cycles({"time": t, "v(div)": np.zeros_like(t)}, VDD)
+
+
+@pytest.mark.parametrize("leak", [3e-9, -40e-9])
+def test_load_fit_takes_the_dc_current_from_the_operating_point(tmp_path, leak):
+    t, current, _ = load_current(1.3e-12, 0.0, points=116001)
+    # the varactors' start-up current decays through the hold; the operating point has only the leak
+    current = current + np.where(t > 0, -2.5e-7 * np.exp(-t / 10e-9), 0.0) + leak
+    swing = 0.4 * np.sin(2 * np.pi * 6.4e9 * t)
+    vctrl = np.full_like(t, 0.69)
+    write_wrdata(tmp_path / "fit.txt", {"time": t, "v(xtop.outp)": 0.55 + swing, "v(xtop.outn)": 0.55 - swing,
+                                        "v(src_vctrl)": vctrl + 10.0 * current, "v(vctrl)": vctrl})
+    point = blocks.read_fit(tmp_path, load=True)
+    assert point.current == pytest.approx(-leak, rel=1e-6)
+    assert point.capacitance == pytest.approx(1.3e-12, rel=0.03)

@@ -33,19 +33,22 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
    stages to div). Beside it, the pump side gives the up and down currents, read once
    each has turned on past its switch's spike, and the reference-to-pump delay to half
    the up current. A step on the filter alone gives R and C1.
-4. **Start.** The top starts from the operating point with the filter's C1 node at
-   the preset and vctrl below it by the start-up step (see Start-up below), the pump
-   off. In the CI run the bench's sources hold the codes and enable the pump at 10 ns,
-   after two reference cycles, and the top starts exactly as in the load fit, so the
-   load fit's last divider edge, carried on at the reference period, places the
-   reference: cycle 0, the first reference edge after the enable, leads the divider by
-   100 ps. The transistor run's own quiet cycles then give quiet_error_pct, the
-   divider period against the reference's, which must be within 0.02 %. Two quiet
-   cycles hold only one or two divider periods, so the bench reads ck_i from 3 ns to
-   one reference period before cycle 0 and counts 16 of its periods as one of the
-   divider's. Under the logic (below), the warm start keeps its four quiet cycles, a
-   separate quiet run checks the preset first, the preset moves by the error over
-   Kvco when it is out, and the transistor run checks again.
+4. **Start.** The top starts from the operating point with the filter's C1 node at the
+   preset and vctrl below it by the start-up step (see Start-up below), the pump off.
+   In the CI run the bench's sources hold the codes and enable the pump after two
+   reference cycles, or three when the load fit's first divider edge comes later than
+   9 ns, so that the pfd is idle at the enable. The top starts exactly as in the load
+   fit, so the load fit's last divider edge, carried on at the reference period,
+   places the reference: cycle 0, the first reference edge after the enable, leads the
+   divider by 100 ps. The transistor run's own quiet cycles then give quiet_error_pct,
+   the divider period against the reference's, which must be within 0.02 %. Two quiet
+   cycles hold only one or two divider periods, so the bench reads the tank from 3 ns
+   to one reference period before cycle 0 and counts 32 of its periods as one of the
+   divider's. ck_i would not do, because the divider's delay from the tank still
+   shrinks by about 1 ps a period until 7 ns. Under the logic (below), the warm start
+   keeps its four quiet cycles, a separate quiet run checks the preset first, the
+   preset moves by the error over Kvco when it is out, and the transistor run checks
+   again.
 5. **Two runs at once, from the same start.**
    - The transistor run is the top on transistors for 12 reference cycles from cycle
      0. It gives count_errors (oscillator periods in each divider period after the
