@@ -23,9 +23,10 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
 2. **Lock voltage.** Fits at vmid and vmid ± 0.1 V on that band give a quadratic,
    its root at 6.4 GHz, the local Kvco and the curvature.
 3. **Loads on vctrl.** A load fit at the lock voltage holds vctrl, then ramps it by
-   30 mV and back. The mean current in the hold is the DC current into vctrl, and the
-   difference of the two ramps' currents gives the capacitance; both are means over
-   whole tank periods. The same waveform on the pump side alone (bias, pfd, cp, lpf
+   30 mV and back. Its operating point gives the DC current into vctrl, and the
+   difference of the two ramps' currents, as means over whole tank periods, gives the
+   capacitance. The charge its source takes while the tank starts gives the start-up
+   step (see Start-up below). The same waveform on the pump side alone (bias, pfd, cp, lpf
    and their wires, pump off) gives that side's share, and the difference is the
    oscillator's. The load fit's own frequency moves the lock voltage by one more
    Newton step, and its stage edges give the divider delay, stage by stage (tank to
@@ -214,5 +215,5 @@ runs of the CI bench, which take both of the two simulations allowed at a time, 
 could not have finished in this round. The last long run, on the top before the
 detector and the logic, took 99 CPU-minutes and settled at -48.5 ps, while the
 settling run of that time, whose osc_fit had no DC current on vctrl, settled near
--22 ps. osc_fit now carries the current measured on the top (264 nA at ss_hot), and
-the settling run at ss_hot ends at -23.5 ps.
+-22 ps. osc_fit now carries the DC current from the load fit's operating point
+(-3.5 nA at ss_hot), and the settling run at ss_hot ends at +28.2 ps.
