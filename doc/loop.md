@@ -81,7 +81,7 @@ vvar's offset (the varactors see the gate-to-vctrl voltage). The kick on the tan
 the main culprit. An offset that starts the tank 0.11 V above its running level
 (0.55 vdd against 0.455 vdd at tt) pulled vvar 31 mV down and the frequency drifted
 by about 5 MHz after the fit had read it (doc/failures/loop-agreement-after-merge.md).
-Centred on the measured level, the same start leaves a drift of about 0.6 MHz.
+Centred on the measured level, the same start drifts by about 0.6 MHz from 3 to 18 ns.
 
 The varactors' mean charge also changes while the swing grows. With vctrl held, as in
 the fits, the source takes this charge, but on the free vctrl of the transistor run
@@ -137,73 +137,76 @@ the logic share the same dip, so they still agree with each other.
 
 ## Results
 
-All figures come from `signoff sim signoff/cooqclk.toml loop --corner CORNER --samples 0`
-on the schematic netlists, one corner at a time, with the folders named below. The
-transistor run is the core with bench sources, the settling run the transistor pump
-with osc_fit, and the model `modelbench.phase_step`.
+All figures come from `signoff sim signoff/cooqclk.toml loop --corner CORNER --samples 0
+--out build/sim/NAME` on the schematic netlists, one corner at a time, with the folders
+named below. The transistor run is the core with bench sources, the settling run the
+transistor pump with osc_fit, and the model `modelbench.phase_step`.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, lock voltage (fit on the top) | 16, 0.6265 V | 17, 0.5593 V | 13, 0.6461 V |
-| Kvco, curvature at lock | 145.2 MHz/V, -38.9 MHz/V² | 159.5 MHz/V, -52.4 MHz/V² | 139.0 MHz/V, -20.7 MHz/V² |
+| band, lock voltage | 16, 0.6935 V | 17, 0.5926 V | 12, 0.5569 V |
+| Kvco, curvature at lock | 147.0 MHz/V, -6.1 MHz/V² | 158.8 MHz/V, -28.3 MHz/V² | 139.2 MHz/V, 5.8 MHz/V² |
 | fit runs | 5 | 6 | 7 |
-| vctrl load on the top, pump off | 1368.4 fF, 404.7 nA in | 1416.1 fF, 262.0 nA in | 1323.4 fF, 597.6 nA in |
-| osc_fit: cvctrl, ileak, tdiv | 117.6 fF, 407.8 nA, 1325.5 ps | 118.3 fF, 263.9 nA, 1842.2 ps | 126.8 fF, 600.8 nA, 957.5 ps |
-| pump up, dn, ref to pump | 403.8, 402.6 µA, 484 ps | 337.1, 337.9 µA, 662 ps | 472.0, 475.2 µA, 356 ps |
-| R, C1 | 11.39 kΩ, 17.49 pF | 12.72 kΩ, 19.24 pF | 10.17 kΩ, 15.74 pF |
-| quiet_error_pct (within ±0.02) | 0.0014 | -0.0073 | 0.0161 |
-| error at cycle 0, cycle 10 (transistor run) | 102.7, 49.2 ps | 100.9, 32.6 ps | 105.0, 55.6 ps |
-| correction_ratio (≤ 0.8) | 0.4788 | 0.3233 | 0.5299 |
+| tank level, start-up step on vctrl | 0.5466 V, 11.09 mV | 0.5335 V, 7.71 mV | 0.5710 V, 6.27 mV |
+| vctrl load on the top: capacitance, DC current in | 1361.8 fF, -7.6 nA | 1412.8 fF, -5.7 nA | 1335.2 fF, -5.5 nA |
+| osc_fit: cvctrl, ileak, tdiv | 113.4 fF, -4.1 nA, 1371.8 ps | 116.1 fF, -3.5 nA, 1908.7 ps | 150.6 fF, -2.8 nA, 992.2 ps |
+| pump up, dn, ref to pump | 419.6, 406.2 µA, 573 ps | 343.6, 340.1 µA, 790 ps | 462.0, 468.8 µA, 425 ps |
+| R, C1 | 11.39 kΩ, 17.50 pF | 12.72 kΩ, 19.25 pF | 10.18 kΩ, 15.73 pF |
+| quiet cycles | 2 | 3 | 2 |
+| quiet_error_pct (within ±0.02) | 0.0027 | -0.0080 | 0.0044 |
+| error at cycle 0, cycle 10 (transistor run) | 100.9, 51.3 ps | 99.1, 35.6 ps | 100.1, 41.7 ps |
+| cycle 10: settling run, model | 50.3, 36.5 ps | 56.1, 42.7 ps | 38.5, 41.4 ps |
+| correction_ratio (≤ 0.8) | 0.5080 | 0.3587 | 0.4168 |
 | count_errors, phase_order_errors (0) | 0, 0 | 0, 0 | 0, 0 |
-| power_mw (≤ 36 at tt) | 21.198 | 16.301 | 25.418 |
-| held_cycles (≥ 10), settling run | 77 | 60 | 89 |
-| model at cycle 10 | 39.6 ps | 42.5 ps | 36.3 ps |
-| agreement_pct (≤ 20) | 9.56 | 13.72 | 19.27 |
-| CPU: fit, transistor, settling | 231, 630, 308 s | 255, 635, 336 s | 304, 602, 299 s |
-| loop_cpu_s | 1168 s (19.5 min) | 1226 s (20.4 min) | 1204 s (20.1 min) |
-| wall time | 16.4 min | 17.3 min | 16.3 min |
-| run folder | build/sim/tt | build/sim/ss_hot2 | build/sim/ff_cold |
+| power_mw (≤ 36) | 21.656 | 16.720 | 25.985 |
+| held_cycles (≥ 10), settling run's last error | 123, 20.2 ps | 0, 28.2 ps | 124, 13.8 ps |
+| agreement_pct (≤ 20) | 16.80 | 7.42 | 1.00 |
+| CPU: fit, transistor, settling | 256.9, 539.9, 291.0 s | 242.4, 536.7, 293.3 s | 316.2, 552.5, 270.6 s |
+| loop_cpu_s (≤ 900) | 1087.7 | 1072.4 | 1139.3 |
+| run folder | build/sim/loop_tt3 | build/sim/loop_ss_hot2 | build/sim/loop_ff_cold |
 
-The loop holds every row at the three corners. The transistor run starts within
-0.02 % of the reference in its quiet cycles at every corner, so the slow start that
-cost lock_correction at ff_cold before (0.837, with the old fit deck) is gone; it now
-reads 0.530 there. The settling run ends inside the held window at every corner.
+agreement_pct is met at every corner, and the quiet cycles land within 0.02 % of the
+reference at every corner with no second correction round. Both came back once every
+top run starts its tank around the tank's own running level and vctrl below the preset
+by the start-up step (doc/failures/loop-agreement-after-merge.md). held_cycles misses
+at ss_hot, where the settling run ends at +28.2 ps against the held rule's 25 ps
+(doc/failures/loop-held-ss-hot.md).
 
-Each corner's loop bench takes 19.5 to 20.4 CPU-minutes and 16.3 to 17.3 minutes of
-wall time on this machine, shared with other work. That misses the target of 16 CPU-minutes and
-15 minutes a corner, although the 12-cycle transistor run (600 to 635 CPU-seconds) is
-well under the 40-cycle run's 1601 at tt. The top costs about 8 CPU-seconds a simulated
-nanosecond at its 3 ps step, so the transistor run alone, 80 to 85 ns, is 10 minutes.
-The settling run (160 cycles at a 20 ps step, 300 to 340 CPU-seconds) runs beside it
-and adds CPU but no wall time. Over 40 cycles at tt, its 20 ps step agreed within
-1.7 ps with a 10 ps step and took half the CPU (hand runs of the same deck).
+The DC current on vctrl now comes from the load fit's operating point and is a few
+nanoamps at every corner. The current in the hold, which this bench used to read, is the
+varactors' start-up current and changes sign with the kick. The pump bench's leak
+reading (pending row pump_leak) may be the same effect, read later.
 
-## After the bank pull-downs and the pfd buffers
+## CPU
 
-The figures above were made before the oscillator's bank pull-downs, the new vvar
-divider and the pfd's input buffers joined the top. The same bench on the merged top
-(`signoff sim signoff/cooqclk.toml loop --corner CORNER --samples 0 --out
-build/chk/loop_CORNER`, schematic) reads:
+The top costs about 7 CPU-seconds a simulated nanosecond at its 3 ps step, so the
+transistor run alone, 72 to 80 ns with two or three quiet cycles, takes 540 to 590
+CPU-seconds. It used to have four quiet cycles (82 ns, 630 CPU-seconds at tt). The fits
+take 240 to 320 CPU-seconds: five to seven short fits of 3 ns at about 27 seconds each,
+the load fit of 11.6 ns and the pump side. The load fit now runs 2 ns longer, for the
+divider's first edge at ss_hot. We did not fold the side fits into the load fit. A step
+on vctrl reaches the varactor gates through the varactors' own capacitance and pulls
+vvar, the same slow drift as a badly centred start (an estimate, not simulated).
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| band, lock voltage | 16, 0.6646 V | 17, 0.5650 V | 13, 0.6972 V |
-| vctrl DC current on the top, pump off | 491 nA | 276 nA | 816 nA |
-| quiet_error_pct (within ±0.02) | 0.0123 | -0.0001 | **0.0311** |
-| error at cycle 0, cycle 10 (transistor run) | 104.7, 74.3 ps | | |
-| model at cycle 10 | 37.5 ps | | |
-| correction_ratio (≤ 0.8) | 0.710 | 0.638 | 0.686 |
-| count_errors, phase_order_errors | 0, 0 | 0, 0 | 0, 0 |
-| held_cycles (≥ 10) | 133 | 134 | 132 |
-| power_mw | 21.195 | 16.315 | 25.41 |
-| agreement_pct (≤ 20) | **39.47** | **23.70** | **41.74** |
-| loop_cpu_s | 1242 | 1282 | 1331 |
+The settling run's cost is set by its 20 ps maximum step, which gives about 40 000 time
+points at 7 to 8 ms each. Hand runs of the settling deck of build/chk/loop_tt (160 cycles,
+build/diag/settle, not committed) show what the step buys:
 
-The transistor run now corrects more slowly than the model and the settling run, and
-model_agreement is missed at every corner (doc/failures/loop-agreement-after-merge.md).
-With the divider's clock squarer added as well, ss_hot read the same within 0.05 %
-(agreement 23.68 %, correction 0.6385, held 134; build/chk/loop_ss_hot in a tree with
-the squarer).
+| Maximum step | Time points | CPU | Largest difference from 20 ps | Last error, held cycles |
+|---|---|---|---|---|
+| 20 ps (the bench) | 43 487 | 367 s with its quiet run | | 13.6 ps, 133 |
+| 40 ps | 24 160 | 210 s | 10.4 ps, cycles 10 to 40 | 14.4 ps and still rising 0.3 ps a cycle, 135 |
+| 200 ps | 11 183 | 153 s | 11.2 ps | 20.6 ps, 137 |
+
+Left to its own error control the deck places the pfd's and pump's switching too
+loosely, so we kept 20 ps and cut the run from 160 cycles to 150, the least a settling
+run may have. ngspice's KLU solver was no faster than its default one (43.4 s for both on
+100 ns of the same deck).
+
+With these cuts a corner takes 1070 to 1140 CPU-seconds and 13 to 19 minutes of wall
+time on this shared machine, with its two runs side by side, against 900 CPU-seconds and 15 minutes. What is
+left would need a coarser step on the top or on the settling run, which the figures
+above do not allow.
 
 ## The long run at ss_hot
 

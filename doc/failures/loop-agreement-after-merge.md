@@ -8,7 +8,7 @@ A fit held at 0.6646 V for 40 ns (band 16, tt, scratch deck, probes on the inner
 
 The merged cells did not bring this in. The same 20 ns deck with the earlier bias and vco (scratch copies netlisted from the parent of commit 6276057) drifts by 3.1 MHz from 3 to 18 ns, against 4.2 MHz for the merged cells. With only the earlier bias it drifts by 3.5 MHz. The bank pull-downs move the frequency by about 5.5 MHz at a fixed vctrl, which raises the lock voltage, but they do not change the drift. The pfd's buffers do not reach the tank with the pump off. We did not trace why the earlier top still met 20 %.
 
-**Fix.** Attempt 1. The bench now starts every top run with the kick centred on the tank's running level. Each fit measures that level over its read window, and the next run takes it (the first fit starts from 0.455 vdd and is repeated when it misses by more than 5 mV). Centred, the same 20 ns deck drifts by 0.6 MHz from 3 to 18 ns, and vvar is 4 mV low at 3 ns.
+**Fix.** Attempt 1, which meets the row at every corner (7.4 % at ss_hot, 1.0 % at ff_cold, 16.8 % at tt). The bench now starts every top run with the kick centred on the tank's running level. Each fit measures that level over its read window, and the next run takes it (the first fit starts from 0.455 vdd and is repeated when it misses by more than 5 mV). Centred, the same 20 ns deck drifts by 0.6 MHz from 3 to 18 ns, and vvar is 4 mV low at 3 ns.
 
 The transistor run showed a second start-up effect once the drift was gone. vctrl jumped by 9.7 mV within the first nanosecond, because the varactors' mean charge changes while the swing grows, and the filter then shared the jump out over about 15 ns. The load fit now integrates the current from its vctrl source, less the steady current, and the transistor run starts vctrl below the preset by that charge over the vctrl capacitance (15.1 fC, 11.1 mV at tt). In build/sim/loop_tt2 vctrl stays within 0.6 mV of the preset through the quiet cycles.
 
@@ -25,6 +25,11 @@ Neither change touches a cell. The model and the settling run are as before, and
 | build/chk/loop_tt | before | tt | +0.0123 % | 74.3, 45.0, 37.5 ps | 39.47 | 244, 631, 367 s |
 | build/sim/loop_tt | centred kick | tt | -0.0079 % | 49.4, 52.5, 37.4 ps | 14.06 | 232, 706, 320 s |
 | build/sim/loop_tt2 | centred kick, start-up step, two quiet cycles | tt | +0.0944 % (ck_i) | 51.3, 52.5, 38.5 ps | 14.42 | 226, 562, 284 s |
+| build/sim/loop_ss_hot (first try) | as loop_tt2, quiet error from the tank | ss_hot | stopped, no divider edge in the 9.6 ns load fit | | | |
+| build/sim/loop_ss_hot (again) | load fit to 11.6 ns, three quiet cycles | ss_hot | -0.0080 % | 35.6, 58.2, 44.4 ps | 8.95 | 253, 590, 298 s |
+| build/sim/loop_ss_hot2 | DC current from the operating point | ss_hot | -0.0080 % | 35.6, 56.1, 42.7 ps | 7.42 | 242, 537, 293 s |
+| build/sim/loop_ff_cold | as loop_ss_hot2 | ff_cold | +0.0044 % | 41.7, 38.5, 41.4 ps | 1.00 | 316, 553, 271 s |
+| build/sim/loop_tt3 | as loop_ss_hot2 | tt | +0.0027 % | 51.3, 50.3, 36.5 ps | 16.80 | 257, 540, 291 s |
 
 | Scratch deck (20 or 40 ns, vctrl held at 0.6646 V) | vvar at 3 ns, 18 ns | Frequency change from 3 to 18 ns | CPU |
 |---|---|---|---|
