@@ -213,9 +213,9 @@ def read_top(path):
 # vctrl is held from a source through 10 ohm with the pump off and the reference
 # idle. Every fit reads the tank frequency from READ to SHORT_STOP. A load fit
 # takes the DC current into vctrl from its operating point, holds until HOLD, then
-# ramps up by RAMP_V and back, and the two ramps give the capacitance on vctrl. It runs on long
-# enough for one divider edge after READ, for the divider delay, which at ss_hot
-# comes as late as 10.5 ns.
+# ramps up by RAMP_V and back, and the two ramps give the capacitance on vctrl. It
+# runs on long enough for one divider edge after READ, for the divider delay, which
+# at ss_hot comes at 10 ns.
 
 READ = 2.0e-9
 SHORT_STOP = 3.0e-9

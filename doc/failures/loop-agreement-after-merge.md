@@ -12,11 +12,11 @@ The merged cells did not bring this in. The same 20 ns deck with the earlier bia
 
 The transistor run showed a second start-up effect once the drift was gone. vctrl jumped by 9.7 mV within the first nanosecond, because the varactors' mean charge changes while the swing grows, and the filter then shared the jump out over about 15 ns. The load fit now integrates the current from its vctrl source, less the steady current, and the transistor run starts vctrl below the preset by that charge over the vctrl capacitance (15.1 fC, 11.1 mV at tt). In build/sim/loop_tt2 vctrl stays within 0.6 mV of the preset through the quiet cycles.
 
-At ss_hot the centred start delays the divider's first edge to about 10.5 ns, past the load fit's 9.6 ns, and the first run stopped with no divider edge to place the reference on (build/sim/loop_ss_hot, first try). The load fit now runs to 11.6 ns. The bench also enables the pump only after that first edge (three quiet cycles at ss_hot), because a reference edge with no divider edge before the enable leaves the pfd's up set.
+At ss_hot the centred start delays the divider's first edge to 9.97 ns, past the load fit's 9.6 ns, and the first run stopped with no divider edge to place the reference on (build/sim/loop_ss_hot, first try). The load fit now runs to 11.6 ns. The bench also enables the pump only after that first edge (three quiet cycles at ss_hot), because a reference edge with no divider edge before the enable leaves the pfd's up set.
 
-The DC current into vctrl was read in the load fit's hold, from 2 to 3.5 ns, where it is mostly the varactors' start-up current (+491 nA at tt with the old kick, -204 nA with the centred one). It is now taken from the load fit's operating point, -5 to -6 nA at every corner. This moves the settling run's static error by the current over the pump current times the reference period: at ss_hot the settling run ended at +24.1 ps with the old reading (+278 nA), at +31.0 ps with the centred kick's -257 nA (build/sim/loop_ss_hot) and at +28.2 ps with the operating point's current (build/sim/loop_ss_hot2).
+The DC current into vctrl was read in the load fit's hold, from 2 to 3.5 ns, where it is mostly the varactors' start-up current (+491 nA at tt with the old kick, -204 nA with the centred one). It is now taken from the load fit's operating point, -5.5 to -7.6 nA at the three corners. This moves the settling run's static error by the current over the pump current times the reference period: at ss_hot the settling run ended at +24.1 ps with the old reading (+278 nA), at +31.0 ps with the centred kick's -257 nA (build/sim/loop_ss_hot) and at +28.2 ps with the operating point's current (build/sim/loop_ss_hot2).
 
-Neither change touches a cell. The model and the settling run are as before, and their parameters still come from the block runs at the corner.
+None of these changes touches a cell. The model and the settling run are as before, and their parameters still come from the block runs at the corner.
 
 **Run.** Loop bench, `signoff sim signoff/cooqclk.toml loop --corner CORNER --samples 0 --out build/sim/NAME`, schematic. Scratch decks in build/diag (not committed) are the load fit of build/chk/loop_tt held at a fixed vctrl, tt, 3 ps step.
 
