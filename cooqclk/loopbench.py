@@ -1,6 +1,7 @@
 """Closed-loop runs of cooqclk at one corner: transistor run, settling run and the comparison."""
 
 import importlib.util
+import math
 import os
 import resource
 from dataclasses import dataclass
@@ -13,14 +14,16 @@ from cooqclk.blocks import N, ROOT, T_REF, TARGET, BenchError
 
 START_ERROR = 100e-12
 QUIET_CYCLES = 4
+BENCH_QUIET_CYCLES = 2
 TRANSISTOR_CYCLES = 12
 CORRECTION_CYCLE = 10
 LOCK_CYCLES = 40
 LONG_CYCLES = 150
-SETTLING_CYCLES = 160
+SETTLING_CYCLES = 150
 QUIET_TOLERANCE = 2e-4
 QUIET_RUNS = 2
 T_ON = QUIET_CYCLES * T_REF
+BENCH_T_ON = BENCH_QUIET_CYCLES * T_REF
 QUIET_RUN = 16e-9
 QUIET_READ = 3e-9
 
@@ -74,19 +77,35 @@ def logic_lines(vdd, band, library, release, trims=(32, 32, 32)):
     return "\n".join(lines)
 
 
-def static_lines(vdd, band):
+def static_lines(vdd, band, t_on=BENCH_T_ON):
     levels = blocks.code_bits(band) | {"pd": 0, "preset": 0, "cnt_en": 1}
     levels |= {name: 0 for name in ("sel0", "sel1", "chop") if name in blocks.top_pins()}
-    return blocks.sources(levels, vdd) + "\n" + enable_source(vdd, T_ON)
+    return blocks.sources(levels, vdd) + "\n" + enable_source(vdd, t_on)
 
 
-def top_deck(vdd, band, volts, ref_delay, stop, probes, data="loop.txt", logic=None, release=None):
+def bench_quiet_cycles(wave, vdd):
+    """Quiet cycles before the bench enables the pump: at least two, and past the first divider edge.
+
+    The pfd must be idle at the enable. A reference edge with no divider edge before
+    the enable leaves up set, and the pump would then run until the divider's edge.
+    """
+    div = rising(wave, "v(div)", vdd)
+    if div.size == 0:
+        raise BenchError("the divider gave no edge in the load fit")
+    return max(BENCH_QUIET_CYCLES, math.ceil((div[0] + 1e-9) / T_REF))
+
+
+def top_deck(vdd, band, volts, ref_delay, stop, probes, data="loop.txt", logic=None, release=None, middle=None,
+             jump=0.0, t_on=BENCH_T_ON):
     """The whole top from vctrl preset with the pump off, enabled after the quiet cycles.
 
+    vctrl starts `jump` below the preset, the step that the tank's start-up puts on it,
+    so that it sits at the preset once the tank runs and the filter has nothing to share.
+
     Without a logic library the bench's own sources hold the codes and enable the
-    pump at T_ON; with one, the logic's warm start does.
+    pump at t_on; with one, the logic's warm start does.
     """
-    inputs = static_lines(vdd, band) if logic is None else logic_lines(vdd, band, logic, release)
+    inputs = static_lines(vdd, band, t_on) if logic is None else logic_lines(vdd, band, logic, release)
     held = "" if logic is None else " " + logic_start(vdd, band)
     return f"""* cooqclk closed loop, all transistors
 {blocks.includes()}
@@ -95,7 +114,7 @@ vsup vdd 0 {vdd}
 {blocks.reference_source(vdd, ref_delay)}
 {blocks.output_loads()}
 {blocks.top_instance()}
-.ic {blocks.tank_kick(vdd)} v(vctrl)={volts:.5f} v({blocks.FILTER_NODE})={volts:.5f}{held}
+.ic {blocks.tank_kick(vdd, middle)} v(vctrl)={volts - jump:.5f} v({blocks.FILTER_NODE})={volts:.5f}{held}
 {blocks.control(*probes, stop=stop, data=data)}"""
 
 
@@ -227,7 +246,15 @@ def logic_first_cycle(quiet, vdd):
 
 
 def quiet_error(quiet, vdd, t1=T_ON):
-    """Divider period over the quiet cycles once the tank has started, against the reference's."""
+    """Divider period over the quiet cycles once the tank has started, against the reference's.
+
+    On the top it is read from the tank, whose 32 periods make one divider period.
+    Two quiet cycles hold only one or two divider periods, and ck_i is no help, since
+    the divider's delay from the tank is still shrinking by about 1 ps a period until
+    7 ns. A deck without the tank gives it from the divider itself.
+    """
+    if "v(xtop.outp)" in quiet:
+        return measure.period_error(tank_edges(quiet), T_REF / N, t0=QUIET_READ, t1=t1)
     return measure.period_error(rising(quiet, "v(div)", vdd), T_REF, t0=QUIET_READ, t1=t1)
 
 
@@ -258,6 +285,8 @@ class Start:
     timing: Schedule
     tank_to_ck_i: float
     ck_i_to_div: float
+    middle: float = None
+    jump: float = 0.0
 
     @property
     def tdiv(self):
@@ -283,7 +312,7 @@ class Start:
 
     @property
     def minimum(self):
-        return 0.1e-9 if self.timing.first == QUIET_CYCLES else 0.3e-9
+        return 0.1e-9 if self.timing.first <= QUIET_CYCLES else 0.3e-9
 
 
 def prepare(spice, folder, vdd, library=None):
@@ -297,7 +326,8 @@ def prepare(spice, folder, vdd, library=None):
     vmid = vdd / 2
     band = fitter.search(TARGET, vmid)
     lock = blocks.lock_curve(fitter, band, TARGET, vmid)
-    spice.both((fit_folder, "load", blocks.fit_deck(vdd, band, lock.vlock, load=True, data="load.txt")),
+    middle = fitter.middle
+    spice.both((fit_folder, "load", blocks.fit_deck(vdd, band, lock.vlock, load=True, data="load.txt", middle=middle)),
                (fit_folder, "pump", blocks.pump_deck(vdd, lock.vlock)))
     point = blocks.read_fit(fit_folder, load=True, name="load.txt")
     pump = blocks.read_pump(fit_folder, vdd)
@@ -305,7 +335,7 @@ def prepare(spice, folder, vdd, library=None):
     lock = blocks.with_load(lock, point, TARGET)
     tank_to_ck_i, ck_i_to_div = divider_delay(point.wave, vdd, after=blocks.READ)
     print(f"* band {band}, vlock {lock.vlock:.4f} V, kvco {lock.kvco / 1e6:.1f} MHz/V, "
-          f"k2 {lock.k2 / 1e6:.1f} MHz/V^2, {len(fitter.points) + 1} fit runs, "
+          f"k2 {lock.k2 / 1e6:.1f} MHz/V^2, {fitter.runs + 1} fit runs, "
           "f(vmid-0.1, vmid, vmid+0.1) = " + ", ".join(f"{f / 1e9:.4f}" for f in lock.frequencies) + " GHz")
     print(f"* top's vctrl load at lock, pump off: {lock.capacitance * 1e15:.1f} fF, "
           f"{lock.current * 1e9:.1f} nA into vctrl")
@@ -313,9 +343,12 @@ def prepare(spice, folder, vdd, library=None):
           f"into vctrl; up {pump.icp_up * 1e6:.1f} uA, dn {pump.icp_dn * 1e6:.1f} uA, "
           f"ref to pump {pump.tpump * 1e12:.0f} ps; R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF")
     print(f"* delays: tank to ck_i {tank_to_ck_i * 1e12:.1f} ps, ck_i to div {ck_i_to_div * 1e12:.1f} ps")
+    print(f"* tank mean level {point.middle:.4f} V, started at {middle:.4f} V; start-up charge on vctrl "
+          f"{point.charge * 1e15:.2f} fC, {point.charge / lock.capacitance * 1e3:.2f} mV")
     print(f"fit_cpu_s = {sum(spice.cpu.values()):.1f}")
 
-    start = Start(lock, pump, r, c1, lock.vlock, Schedule(0.0, QUIET_CYCLES), tank_to_ck_i, ck_i_to_div)
+    start = Start(lock, pump, r, c1, lock.vlock, Schedule(0.0, QUIET_CYCLES), tank_to_ck_i, ck_i_to_div, middle,
+                  point.charge / lock.capacitance)
     settling_folder = blocks.run_folder(folder / "settling")
     settle_run = (settling_folder, "settle_quiet", settling_deck(vdd, start.oscillator(), 0.0, T_ON))
     if library is None:
@@ -325,12 +358,15 @@ def prepare(spice, folder, vdd, library=None):
         spice.run(*settle_run)
         settle_quiet = measure.read_wrdata(settling_folder / "settle.txt")
         lag = rising(settle_quiet, "v(ref)", vdd)[0] % T_REF
-        start.timing = schedule(point.wave, vdd, QUIET_CYCLES, minimum=start.minimum, lag=lag, period=T_REF)
+        quiet = bench_quiet_cycles(point.wave, vdd)
+        start.timing = schedule(point.wave, vdd, quiet, minimum=start.minimum, lag=lag, period=T_REF)
+        print(f"* the bench enables the pump after {quiet} quiet cycles")
     else:
         quiet_folder = blocks.run_folder(folder / "quiet")
         probes = TOP_PROBES + ["v(lclk)"]
         spice.both((quiet_folder, "quiet", top_deck(vdd, band, lock.vlock, 0.0, QUIET_RUN, probes, "quiet.txt",
-                                                    logic=library, release=1e-12)), settle_run)
+                                                    logic=library, release=1e-12, middle=middle,
+                                                    jump=start.jump)), settle_run)
         quiet = blocks.read_top(quiet_folder / "quiet.txt")
         error = quiet_error(quiet, vdd)
         print(f"* quiet run at {lock.vlock:.5f} V: divider period error {error * 100:+.4f} %")
@@ -427,7 +463,8 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
         timing = start.timing
         stop = timing.cycle0 + cycles * T_REF + 0.2e-9
         deck = top_deck(vdd, start.lock.band, start.preset, timing.delay, stop, probes,
-                        logic=library, release=timing.release)
+                        logic=library, release=timing.release, middle=start.middle, jump=start.jump,
+                        t_on=timing.first * T_REF)
         return transistor_folder, "transistor", deck
 
     if settling:
