@@ -32,18 +32,24 @@ CODE_CYCLES = 6
 # the phase buffers' coupling cap and feedback rppd, about 106 fF and 11.6 kOhm
 BUFFER_TAU = 1.2e-9
 
-# detector windows on the 100 MHz logic clock, read 20 ps after the window switches turn
-# off and before the comparator fires and kicks its inputs
+# Detector windows on the 100 MHz logic clock. The detector runs on copies of the divider's
+# phases at exact quadrature, each with its own duty cycle and rise time, and the copies stand
+# still between windows. Four windows give every quarter stack on both capacitors, and phase i
+# moves later by GAIN_SKEW halfway through each window for the gain.
+DETECTOR_WINDOWS = [(1, 0), (1, 1), (3, 0), (3, 1)]
 DETECTOR_PERIOD = 10e-9
-DETECTOR_LOW = 5e-9
-FIRST_RISE = 2e-9
-READ_DELAY = 20e-12
+DETECTOR_HIGH = 5e-9
+DETECTOR_FIRST_RISE = 2e-9
+DETECTOR_PULSES = 16
+DETECTOR_STEP = "10p"
+PHASE_START = 100e-12
+RUN_BEFORE = 1e-9
+RUN_AFTER = 1.3e-9
+RESET_CHANGE = 3e-9
+READ_DELAY = 100e-12
 REPLAY_PERIODS = 8
-REPLAY_START = 0.5e-9
-GAIN_SKEW = 1.0
-# (sel, chop, skew in degrees): the six offsets, then the gain of each chop on sel 1
-WINDOWS = [(1, 0, 0.0), (1, 1, 0.0), (2, 0, 0.0), (2, 1, 0.0), (3, 0, 0.0), (3, 1, 0.0),
-           (1, 0, GAIN_SKEW), (1, 1, GAIN_SKEW)]
+GAIN_SKEW = 3.0
+SKIP_PULSES = 2
 
 # tank replica, from spice/coil.sp and spice/wires.sp
 COIL_L = 0.8e-9
@@ -67,13 +73,12 @@ class BenchError(RuntimeError):
 # run folder and ngspice
 
 class Runner:
-    def __init__(self, detector=False):
+    def __init__(self):
         self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "qdiv"))
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.detector = detector
         self.cpu = {}
         osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
         lines = ["set num_threads=1"] + [f"osdi '{osdi / name}'" for name in KIT_OSDI]
@@ -307,70 +312,69 @@ def final_run(runner, tank, freq, codes, name):
 
 # detector offsets
 
-def copy_phases(wave, vdd, stop, windows):
-    """Trapezoid copies of the four phases, with each phase's angle, duty cycle and edge times before stop.
-
-    Trapezoids put a breakpoint only at each corner. A copy of every sample put one at
-    each sample and ran more than twice as long. In a window with a skew, q, ib and qb move later by 3, 4 and 3 times the
-    skew, which makes B later by exactly the skew for every selection. Returns the
-    sources and the lateness of B for sel 1, 2 and 3 without skew.
-    """
+def copy_shapes(wave, vdd, stop):
+    """Period, and each phase's duty cycle and 20 to 80 % rise time, over the last periods before stop."""
     t = wave["time"]
     rises = measure.crossings(t, wave["v(ck_i)"], vdd / 2)
     rises = rises[rises <= stop]
     if rises.size < REPLAY_PERIODS + 1:
         raise measure.MeasureError(f"{rises.size} i edges to copy, {REPLAY_PERIODS + 1} needed")
     t0, t1 = rises[-REPLAY_PERIODS - 1], rises[-1]
-    period = (t1 - t0) / REPLAY_PERIODS
-    spacing = measure.spacings_deg(phase_edges(wave, vdd), t0 - 1e-12, t1 + 1e-12, REPLAY_PERIODS - 1)
-    lateness = [trim.lateness_deg(spacing, sel) for sel in (1, 2, 3)]
-    angles = np.concatenate([[0.0], np.cumsum(spacing[:3])])
-
-    # the skew of each window holds from the reset before it
-    stop_time = FIRST_RISE + len(windows) * DETECTOR_PERIOD
-    changes = [FIRST_RISE - 0.5 * DETECTOR_LOW + k * DETECTOR_PERIOD for k in range(len(windows))]
-    lines = []
-    for phase, angle, share in zip(PHASES, angles, (0, 3, 4, 3)):
+    shapes = []
+    for phase in PHASES:
         v = wave[f"v(ck_{phase})"]
-        rise = trim.edge_time(t, v, vdd, t0, t1, True)
-        fall = trim.edge_time(t, v, vdd, t0, t1, False)
+        rise = 0.6 * trim.edge_time(t, v, vdd, t0, t1, True)
         duty = measure.duty_cycle(t, v, vdd / 2, t0 - 1e-12, t1 + 1e-12, REPLAY_PERIODS - 1) / 100
-        points = ["0 0"]
-        start = REPLAY_START
-        while start < stop_time:
-            window = max(0, int(np.searchsorted(changes, start, side="right")) - 1)
-            skew = windows[window][2]
-            middle = start + (angle + share * skew) / 360.0 * period
-            up = middle - rise / 2
-            down = middle + duty * period - fall / 2
-            points.append(f"{up:.5e} 0 {up + rise:.5e} {vdd} {down:.5e} {vdd} {down + fall:.5e} 0")
-            start += period
-        lines.append(f"v_{phase} src_{phase} 0 pwl({' '.join(points)})")
-        lines.append(f"r_{phase} src_{phase} ph_{phase} 10")
-    return "\n".join(lines), lateness
+        shapes.append((duty, rise))
+    return (t1 - t0) / REPLAY_PERIODS, shapes
 
 
-def detector_deck(runner, sources, windows):
+def detector_times(period):
+    rises = [DETECTOR_FIRST_RISE + k * DETECTOR_PERIOD for k in range(len(DETECTOR_WINDOWS))]
+    falls = [rise + DETECTOR_HIGH for rise in rises]
+    # phase i moves while it is static and between the pulses of the two selected stacks:
+    # at 270 deg for sel 1 and at 90 deg for sel 3, near the middle of the window
+    splits = []
+    for rise, (sel, _) in zip(rises, DETECTOR_WINDOWS):
+        angle = 270 if sel == 1 else 90
+        first = PHASE_START + angle / 360 * period
+        splits.append(first + math.ceil((rise + DETECTOR_HIGH / 2 - first) / period) * period)
+    return rises, falls, splits
+
+
+def detector_deck(runner, period, shapes):
     vdd = runner.vdd
-    stop = FIRST_RISE + len(windows) * DETECTOR_PERIOD
-    changes = [FIRST_RISE - 0.5 * DETECTOR_LOW + (k + 1) * DETECTOR_PERIOD for k in range(len(windows) - 1)]
+    rises, falls, splits = detector_times(period)
+    clock = trim.paused_time(rises, falls, period, PHASE_START, RUN_BEFORE, RUN_AFTER)
+    skew = [(0.0, 0.0)]
+    for split, fall in zip(splits, falls):
+        skew += [(split - 20e-12, 0.0), (split + 20e-12, GAIN_SKEW), (fall + RESET_CHANGE, GAIN_SKEW),
+                 (fall + RESET_CHANGE + 50e-12, 0.0)]
+    sources = []
+    for index, (phase, (duty, rise)) in enumerate(zip(PHASES, shapes)):
+        shape = trim.phase_expression(vdd, period, PHASE_START, 90 * index, duty, rise, clock,
+                                      skew if phase == "i" else None)
+        sources += [f"b_{phase} src_{phase} 0 v = {shape}", f"r_{phase} src_{phase} ph_{phase} 10"]
 
     # sel and chop change while the capacitors are being reset
     def select(bit):
-        levels = [bit(window) * vdd for window in windows]
+        levels = [bit(window) * vdd for window in DETECTOR_WINDOWS]
         points = [f"0 {levels[0]}"]
-        for change, before, level in zip(changes, levels, levels[1:]):
-            points.append(f"{change:.4e} {before} {change + 50e-12:.4e} {level}")
+        for fall, before, level in zip(falls, levels, levels[1:]):
+            points.append(f"{fall + RESET_CHANGE:.6e} {before} {fall + RESET_CHANGE + 50e-12:.6e} {level}")
         return f"pwl({' '.join(points)})"
 
-    high = DETECTOR_PERIOD - DETECTOR_LOW
-    return f"""* qdiv bench, detector offsets on the divider's own phases
+    clock_points = " ".join(f"{rise - 25e-12:.6e} 0 {rise + 25e-12:.6e} {vdd} {fall - 25e-12:.6e} {vdd} {fall + 25e-12:.6e} 0"
+                            for rise, fall in zip(rises, falls))
+    stop = falls[-1] + RUN_AFTER
+    newline = "\n"
+    return f"""* qdiv bench, detector offsets on copies of the divider's phases
 {runner.includes()}
 xqdet vdd_det 0 lclk ph_i ph_q ph_ib ph_qb sel0 sel1 chop outp outn qdet
 xcmp vdd_det 0 lclk outp outn cmp latch_cmp
 v_det vdd_det 0 {vdd}
-{sources}
-v_lclk lclk_src 0 pulse(0 {vdd} {FIRST_RISE - 25e-12:.4e} 50p 50p {high - 50e-12:.4e} {DETECTOR_PERIOD:.4e})
+{newline.join(sources)}
+v_lclk lclk_src 0 pwl(0 0 {clock_points})
 xlclk lclk lclk_src vdd_det 0 sg13g2_buf_4
 v_sel0 sel0_src 0 {select(lambda window: window[0] & 1)}
 v_sel1 sel1_src 0 {select(lambda window: window[0] >> 1)}
@@ -378,47 +382,50 @@ v_chop chop_src 0 {select(lambda window: window[1])}
 r_sel0 sel0_src sel0 1k
 r_sel1 sel1_src sel1 1k
 r_chop chop_src chop 1k
-{control(stop, "v(xqdet.n_window) v(outp) v(outn) v(cmp)", "detector", SHUNT, uic=False)}"""
-
-
-def readings(wave, vdd, windows):
-    """Integrator difference where each window closes, signed so that a late B reads positive."""
-    t = wave["time"]
-    falls = measure.crossings(t, wave["v(xqdet.n_window)"], vdd / 2, rising=False)
-    difference = wave["v(outp)"] - wave["v(outn)"]
-    values = []
-    for k, (sel, chop, _) in enumerate(windows):
-        # the window closes after the clock falls; a change of sel can glitch the node in reset
-        clock_fall = FIRST_RISE + k * DETECTOR_PERIOD + DETECTOR_PERIOD - DETECTOR_LOW
-        close = falls[(falls > clock_fall - 0.1e-9) & (falls < clock_fall + 2e-9)]
-        if close.size == 0:
-            raise measure.MeasureError(f"sel {sel} chop {chop}: the detector window never closed")
-        values.append(float(np.interp(close[0] + READ_DELAY, t, difference)) * (1 - 2 * chop))
-    return values
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+option method=trap
+tran {DETECTOR_STEP} {stop:.6e} 0 {DETECTOR_STEP}
+wrdata detector.txt v(xqdet.en_b) v(outp) v(outn)
+.endc
+.end
+"""
 
 
 def detector_offsets(runner, wave):
     """Offsets in degrees of B lateness for each selection with chop low and chop high."""
-    if not runner.detector:
-        print("* detector offsets: not measured in this run, so the search takes 0 deg for every selection and chop "
-              "(the qdet run on the divider's phases takes about 670 CPU-s at tt; --detector runs it)")
-        return ((0.0,) * 3, (0.0,) * 3)
     vdd = runner.vdd
-    sources, lateness = copy_phases(wave, vdd, SETTLED_STOP, WINDOWS)
-    values = readings(runner.ngspice("detector", detector_deck(runner, sources, WINDOWS)), vdd, WINDOWS)
-    base, skewed = values[:6], values[6:]
-
-    gain, offsets = trim.detector_offsets(lateness, base, skewed, GAIN_SKEW)
-    for (sel, chop, _), reading in zip(WINDOWS, base):
-        print(f"* detector sel {sel} chop {chop}: B {lateness[sel - 1]:+.3f} deg late, reads {reading * 1e3:+.2f} mV, "
-              f"offset {offsets[chop][sel - 1]:+.3f} deg")
-    print(f"* detector gain {gain[0] * 1e3:.2f} mV/deg with chop low and {gain[1] * 1e3:.2f} with chop high; "
-          "the comparator's own offset is not in these offsets")
-    for name, values in (("low", offsets[0]), ("high", offsets[1])):
-        print(f"detector_offset_{name}_deg = {max(values, key=abs):.4f}")
-    residual = [0.5 * (low + high) for low, high in zip(*offsets)]
+    period, shapes = copy_shapes(wave, vdd, SETTLED_STOP)
+    for phase, (duty, rise) in zip(PHASES, shapes):
+        print(f"* detector copy of {phase}: duty {duty * 100:.2f} %, rise {rise * 1e12:.1f} ps (20 to 80 %)")
+    result = runner.ngspice("detector", detector_deck(runner, period, shapes))
+    t = result["time"]
+    rises, falls, splits = detector_times(period)
+    opens = measure.crossings(t, result["v(xqdet.en_b)"], vdd / 2, rising=False)
+    closes = measure.crossings(t, result["v(xqdet.en_b)"], vdd / 2)
+    segments = []
+    for (sel, chop), rise, fall, split in zip(DETECTOR_WINDOWS, rises, falls, splits):
+        opened = opens[(opens > rise) & (opens < fall)]
+        closed = closes[(closes > fall - 0.1e-9) & (closes < fall + RUN_AFTER)]
+        if opened.size == 0 or closed.size == 0:
+            raise measure.MeasureError(f"sel {sel} chop {chop}: the detector window did not open and close")
+        # the window opens between pulses, so whole periods after it are between pulses too
+        split = opened[0] + round((split - opened[0]) / period) * period
+        segments.append([trim.window_segments(t, result[f"v({name})"], opened[0], closed[0], split, period,
+                                              SKIP_PULSES, READ_DELAY) for name in ("outn", "outp")])
+    low, high, gain = trim.superposed_offsets(segments, DETECTOR_WINDOWS, GAIN_SKEW, DETECTOR_PULSES)
+    print(f"* detector gain {gain * 1e3:.2f} mV/deg over {DETECTOR_PULSES} pulses; the comparator's own offset "
+          "is not in these offsets")
+    for sel in (1, 2, 3):
+        print(f"* detector sel {sel}: offset {low[sel - 1]:+.4f} deg with chop low, {high[sel - 1]:+.4f} with chop high")
+    print(f"detector_offset_low_deg = {max(low, key=abs):.4f}")
+    print(f"detector_offset_high_deg = {max(high, key=abs):.4f}")
+    residual = [0.5 * (a + b) for a, b in zip(low, high)]
     print(f"detector_residual_deg = {max(residual, key=abs):.4f}")
-    return offsets
+    print(f"detector_cpu_s = {runner.cpu['detector']:.1f}")
+    return low, high
 
 
 def passive_crossing(passives):
@@ -442,13 +449,11 @@ def passive_crossing(passives):
 
 
 def main(argv):
-    detector = "--detector" in argv
-    argv = [word for word in argv if word != "--detector"]
     if argv[:1] == ["--passives"] and argv[1:] in (["wcs"], ["bcs"]):
         passive_crossing(argv[1])
     elif argv:
-        raise BenchError(f"unknown arguments {argv}; the options are --detector and --passives wcs|bcs")
-    runner = Runner(detector)
+        raise BenchError(f"unknown arguments {argv}; the option is --passives wcs|bcs")
+    runner = Runner()
     vdd = runner.vdd
 
     tank = tank_run(runner)

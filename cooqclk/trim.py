@@ -158,22 +158,180 @@ def edge_time(t, v, vdd, t0, t1, rising, min_edges=4):
     return float(np.mean(times)) / 0.6
 
 
-def detector_offsets(lateness, base, skewed, skew):
-    """Offset of each selection and chop from integrator readings, in degrees of B lateness.
+def window_readings(t, outp, outn, window_end, vdd, clock_falls, delay):
+    """Capacitor voltages a short delay after each integration window closes.
 
-    lateness holds B's lateness for sel 1, 2 and 3, base the six readings in the order
-    (sel 1, chop 0), (sel 1, chop 1), (sel 2, chop 0) ..., and skewed the readings of sel 1
-    with chop 0 and 1 after B moved later by skew. Readings are signed so that a late B
-    reads positive. Returns the gains and offsets[chop][sel - 1].
+    window_end rises when a window closes (the detector's en_b). The window of each
+    clock_falls entry must close within 2 ns after that fall.
     """
-    lateness = _vector(lateness, "lateness", 3)
-    base = _vector(base, "readings", 6)
-    skewed = _vector(skewed, "skewed readings", 2)
-    if lateness.size != 3 or base.size != 6 or skewed.size != 2:
-        raise MeasureError("3 latenesses, 6 readings and 2 skewed readings needed")
-    gain = [(skewed[chop] - base[chop]) / _scalar(skew, "skew") for chop in (0, 1)]
-    if min(gain) <= 0:
-        raise MeasureError(f"the detector reads a later B as earlier (gain {gain[0]:.4g} and {gain[1]:.4g} V/deg)")
-    offsets = tuple(tuple(float(lateness[sel] - base[2 * sel + chop] / gain[chop]) for sel in range(3))
-                    for chop in (0, 1))
-    return gain, offsets
+    t, outp = _waveform(t, outp)
+    _, outn = _waveform(t, outn)
+    _, window_end = _waveform(t, window_end)
+    closes = crossings(t, window_end, 0.5 * _scalar(vdd, "vdd"))
+    found = {"close": [], "outp": [], "outn": [], "difference": []}
+    for k, fall in enumerate(_vector(clock_falls, "clock_falls")):
+        close = closes[(closes > fall - 0.1e-9) & (closes < fall + 2e-9)]
+        if close.size == 0:
+            raise MeasureError(f"window {k}: the detector window never closed")
+        read = close[0] + _scalar(delay, "delay")
+        if read > t[-1]:
+            raise MeasureError(f"window {k}: the run ends before the reading")
+        p, n = float(np.interp(read, t, outp)), float(np.interp(read, t, outn))
+        found["close"].append(float(close[0]))
+        found["outp"].append(p)
+        found["outn"].append(n)
+        found["difference"].append(p - n)
+    return {name: np.array(values) for name, values in found.items()}
+
+
+def chop_balance(early, late, skew):
+    """Gains and balance points from readings with B early and late by skew degrees.
+
+    early and late hold six readings each in the order (sel 1, chop 0), (sel 1, chop 1),
+    (sel 2, chop 0) ..., signed so that a late B reads positive. Returns the six gains
+    (V/deg) and the balance points in degrees of B lateness for chop low and chop high.
+    """
+    early = _vector(early, "early readings", 6)
+    late = _vector(late, "late readings", 6)
+    skew = _scalar(skew, "skew")
+    if early.size != 6 or late.size != 6:
+        raise MeasureError(f"{early.size} and {late.size} readings, 6 each needed")
+    if not skew > 0:
+        raise MeasureError(f"skew must be positive, got {skew}")
+    gains = (late - early) / (2 * skew)
+    if np.min(gains) <= 0:
+        raise MeasureError(f"the detector reads a later B as earlier (gains {gains * 1e3} mV/deg)")
+    balance = -0.5 * (early + late) / gains
+    return gains, tuple(float(value) for value in balance[0::2]), tuple(float(value) for value in balance[1::2])
+
+
+def paused_time(rises, falls, period, start, run_before, run_after):
+    """Corners of a clock for the phase sources that stands still between detector windows.
+
+    The phases run from about run_before ahead of each logic clock rise until run_after
+    past its fall, and hold in between at an eighth of a period, where every phase of the
+    quadrature set is far from its edges. Each pause lasts a whole number of periods,
+    so every window meets the phases at the same angle as in a run that never pauses.
+    Returns (time, phase clock) pairs for a piecewise-linear source.
+    """
+    rises = _vector(rises, "rises")
+    falls = _vector(falls, "falls", rises.size)
+    if falls.size != rises.size or np.any(falls <= rises):
+        raise MeasureError("every window needs a rise and a later fall")
+    period = _scalar(period, "period")
+    rest = _scalar(start, "start") + period / 8
+
+    def aligned_after(time):
+        return rest + math.ceil((time - rest) / period) * period
+
+    def aligned_before(time):
+        return rest + math.floor((time - rest) / period) * period
+
+    resume = aligned_before(rises[0] - run_before)
+    if resume < 0:
+        raise MeasureError("the first window starts too early to run the phases before it")
+    points = [(0.0, rest), (resume, rest)]
+    lag = resume - rest
+    for k in range(rises.size):
+        pause = aligned_after(falls[k] + run_after)
+        if k + 1 < rises.size:
+            following = aligned_before(rises[k + 1] - run_before)
+            if following <= pause:
+                raise MeasureError(f"windows {k} and {k + 1} are too close to pause the phases between them")
+            points += [(pause, pause - lag), (following, pause - lag)]
+            lag += following - pause
+        else:
+            points.append((pause, pause - lag))
+    return points
+
+
+def phase_expression(vdd, period, start, angle, duty, rise, clock, skew=None):
+    """B-source expression of one phase: a smoothed square wave on the paused phase clock.
+
+    angle is where the phase rises (deg), duty its high share, rise its 20 to 80 % time,
+    clock the (time, phase clock) corners and skew optional (time, degrees) corners that
+    move the phase later. No corner of the wave itself is a breakpoint.
+    """
+    duty = _scalar(duty, "duty")
+    rise = _scalar(rise, "rise")
+    if not 0.2 < duty < 0.8:
+        raise MeasureError(f"duty {duty} is outside 0.2 to 0.8")
+    if not 0 < rise < 0.3 * period:
+        raise MeasureError(f"rise time {rise} s does not fit a period of {period} s")
+    level = math.sin(math.pi * (0.5 - duty))
+    sharpness = 2 * math.atanh(0.6) / (2 * math.pi / period * rise * math.cos(math.asin(level)))
+    corners = ", ".join(f"{time:.6e}, {value:.6e}" for time, value in clock)
+    argument = f"{2 * math.pi / period:.9e}*(pwl(time, {corners}) - {start:.6e}) - {math.radians(angle) - math.asin(level):.9f}"
+    if skew:
+        corners = ", ".join(f"{time:.6e}, {value:.6e}" for time, value in skew)
+        argument += f" - {math.pi / 180:.9f}*pwl(time, {corners})"
+    return f"{vdd / 2:.6g}*(1 + tanh({sharpness:.6g}*(sin({argument}) - {level:.9f})))"
+
+
+def window_segments(t, v, opened, closed, split, period, skip, delay):
+    """Discharge of one integrating capacitor over a window, and its charge per pulse before and after split.
+
+    opened and closed are the window edges, split a time between pulses where the phases
+    changed. The first skip pulses are left out of the rate before split, since the window
+    opens with a charge share. Returns the whole drop, the pulse count and the drop per
+    pulse before and after split.
+    """
+    t, v = _waveform(t, v)
+    period = _scalar(period, "period")
+    opened, closed, split = (_scalar(value, name) for value, name in ((opened, "opened"), (closed, "closed"), (split, "split")))
+    pulses = round((closed - opened) / period)
+    before = round((split - opened) / period)
+    if not 0 <= skip < before < pulses:
+        raise MeasureError(f"split after {before} of {pulses} pulses, {skip} skipped: no pulse to rate on one side")
+    if closed + delay > t[-1] or opened - delay < t[0]:
+        raise MeasureError("the run does not cover the window")
+    level = lambda time: float(np.interp(time, t, v))  # noqa: E731
+    start, middle, end = level(opened + skip * period), level(opened + before * period), level(closed + delay)
+    return {"drop": level(opened - delay) - end, "pulses": pulses, "before": before,
+            "rate_before": (start - middle) / (before - skip), "rate_after": (middle - end) / (pulses - before)}
+
+
+# quarter stack (lead phase index) that each path integrates: path n takes sel - 1 + chop, path p sel - chop
+def stacks(sel, chop):
+    return (sel - 1 + chop) % 4, (sel - chop) % 4
+
+
+def superposed_offsets(segments, windows, skew, pulses):
+    """Chop-low and chop-high offsets of all three selections from four windows.
+
+    windows lists (sel, chop) of the four windows, which must between them give each path
+    every quarter stack, and segments[k] the window_segments of (outn, outp) in window k,
+    where phase i moved later by skew degrees at the split. Each capacitor's drop is taken
+    back to no skew and to the given pulse count, and the readings of every selection and chop
+    are formed from the two stacks' drops. Returns (low, high) offsets in degrees of B
+    lateness and the gain in V/deg.
+    """
+    skew = _scalar(skew, "skew")
+    if not skew > 0:
+        raise MeasureError(f"skew must be positive, got {skew}")
+    if len(segments) != len(windows):
+        raise MeasureError(f"{len(segments)} windows read, {len(windows)} run")
+    drops = [{}, {}]
+    rates = [[], []]
+    for (sel, chop), pair in zip(windows, segments):
+        for path, (stack, found) in enumerate(zip(stacks(sel, chop), pair)):
+            # phase i later shortens stack 0 (i to q) and lengthens stack 3 (qb to i)
+            sign = {0: -1, 3: 1}.get(stack, 0)
+            if sign:
+                rates[path].append(sign * (found["rate_after"] - found["rate_before"]) / skew)
+            after = found["pulses"] - found["before"]
+            share = found["drop"] - found["before"] * found["rate_before"] - after * found["rate_after"]
+            drops[path][stack] = share + pulses * found["rate_before"]
+    for path in (0, 1):
+        if sorted(drops[path]) != [0, 1, 2, 3] or not rates[path]:
+            raise MeasureError("the windows do not give each path every stack")
+    per_pulse = [float(np.mean(values)) for values in rates]
+    gain = pulses * sum(per_pulse)
+    if gain <= 0:
+        raise MeasureError(f"the detector reads a later B as earlier (gain {gain * 1e3:.3g} mV/deg)")
+    low, high = [], []
+    for sel in (1, 2, 3):
+        first, second = (sel - 1) % 4, sel % 4
+        low.append(-(drops[0][first] - drops[1][second]) / gain)
+        high.append(-(drops[1][first] - drops[0][second]) / gain)
+    return tuple(low), tuple(high), gain

@@ -171,26 +171,175 @@ def test_edge_time_needs_whole_edges():
         trim.edge_time(t, v, 1.2, t[0], t[-1], True)
 
 
-def test_detector_offsets_known_answer():
-    # gain 10 mV/deg with chop low and 5 mV/deg with chop high, B 0.5 deg late for sel 1
-    lateness = [0.5, 0.0, -0.2]
-    offsets = [[0.1, -0.3, 0.4], [0.2, 0.0, -0.5]]
-    gains = [10e-3, 5e-3]
-    base = [gains[chop] * (lateness[sel] - offsets[chop][sel]) for sel in range(3) for chop in (0, 1)]
-    skewed = [base[0] + gains[0], base[1] + gains[1]]
-    gain, found = trim.detector_offsets(lateness, base, skewed, 1.0)
-    assert gain == pytest.approx(gains)
-    assert np.array(found) == pytest.approx(np.array(offsets))
+def test_chop_balance_known_answer():
+    # sel 1 chop low has 10 mV/deg and a balance at +0.2 deg, sel 3 chop high 5 mV/deg at -0.4 deg
+    gains = np.array([10, 12, 14, 16, 18, 5]) * 1e-3
+    balance = np.array([0.2, 0.1, 0.0, -0.1, 0.3, -0.4])
+    early = gains * (-0.5 - balance)
+    late = gains * (0.5 - balance)
+    found, low, high = trim.chop_balance(early, late, 0.5)
+    assert found == pytest.approx(gains)
+    assert low == pytest.approx([0.2, 0.0, 0.3])
+    assert high == pytest.approx([0.1, -0.1, -0.4])
 
 
-def test_detector_offsets_backwards_gain_fails():
+def test_chop_balance_backwards_gain_fails():
     with pytest.raises(MeasureError):
-        trim.detector_offsets([0, 0, 0], [1e-3] * 6, [0.5e-3, 2e-3], 1.0)
+        trim.chop_balance([1e-3] * 6, [1e-3] * 5 + [-1e-3], 0.5)
 
 
-def test_detector_offsets_short_readings_fail():
+def test_chop_balance_short_readings_fail():
     with pytest.raises(MeasureError):
-        trim.detector_offsets([0, 0, 0], [1e-3] * 5, [2e-3, 2e-3], 1.0)
+        trim.chop_balance([1e-3] * 5, [2e-3] * 5, 0.5)
+
+
+def window_wave(falls, closes, ends, vdd=1.2):
+    """outp falls to each end value while the window is open; en_b rises at each close."""
+    t = np.linspace(0, falls[-1] + 3e-9, 20001)
+    outp = np.full(t.size, vdd)
+    window_end = np.full(t.size, vdd)
+    for fall, close, end in zip(falls, closes, ends):
+        opened = fall - 5e-9
+        inside = (t >= opened) & (t < close)
+        outp[inside] = vdd - (vdd - end) * (t[inside] - opened) / (close - opened)
+        outp[(t >= close) & (t < close + 2e-9)] = end
+        window_end[inside] = 0.0
+    return t, outp, window_end
+
+
+def test_window_readings_read_after_each_close():
+    falls, closes, ends = [7e-9, 17e-9], [7.6e-9, 17.5e-9], [0.7, 0.8]
+    t, outp, window_end = window_wave(falls, closes, ends)
+    found = trim.window_readings(t, outp, np.full(t.size, 0.75), window_end, 1.2, falls, 100e-12)
+    assert found["close"] == pytest.approx(closes, abs=2e-12)
+    assert found["difference"] == pytest.approx([-0.05, 0.05], abs=1e-3)
+
+
+def test_window_readings_fail_when_a_window_never_closes():
+    t, outp, window_end = window_wave([7e-9, 17e-9], [7.6e-9, 17.5e-9], [0.7, 0.8])
+    window_end[(t > 15e-9)] = 0.0
+    with pytest.raises(MeasureError):
+        trim.window_readings(t, outp, outp, window_end, 1.2, [7e-9, 17e-9], 100e-12)
+
+
+def test_paused_time_keeps_the_phase_of_every_window():
+    period = 312.5e-12
+    rises = [2e-9, 12e-9, 22e-9 + 0.25 * period]
+    falls = [rise + 5e-9 for rise in rises]
+    corners = trim.paused_time(rises, falls, period, 100e-12, 1e-9, 1.3e-9)
+    times, clock = (np.array(values) for values in zip(*corners))
+    assert np.all(np.diff(times) > 0)
+    for rise, fall in zip(rises, falls):
+        # running: the phase clock moves with time and keeps its angle modulo a period
+        for moment in (rise - 0.9e-9, rise, fall + 1.2e-9):
+            lag = moment - np.interp(moment, times, clock)
+            assert lag / period == pytest.approx(round(lag / period), abs=1e-6)
+            assert np.interp(moment + 1e-12, times, clock) - np.interp(moment, times, clock) == pytest.approx(1e-12, rel=1e-3)
+    # standing still between windows, an eighth of a period past an edge
+    held = np.interp([9.5e-9, 9.7e-9], times, clock)
+    assert held[0] == held[1]
+    assert ((held[0] - 100e-12) / period) % 1 == pytest.approx(0.125, abs=1e-6)
+
+
+def test_paused_time_rejects_windows_too_close():
+    with pytest.raises(MeasureError):
+        trim.paused_time([2e-9, 4e-9], [3.5e-9, 5.5e-9], 312.5e-12, 100e-12, 1e-9, 1.3e-9)
+
+
+def evaluate(expression, t):
+    def pwl(x, *pairs):
+        return np.interp(x, pairs[0::2], pairs[1::2])
+    return eval(expression, {"pwl": pwl, "tanh": np.tanh, "sin": np.sin, "time": t})
+
+
+def test_phase_expression_rises_at_its_angle_with_its_duty_and_edge():
+    period = 312.5e-12
+    t = np.linspace(0, 20 * period, 200001)
+    clock = [(0.0, 0.0), (1.0, 1.0)]
+    v = evaluate(trim.phase_expression(1.2, period, 0.0, 90, 0.45, 15e-12, clock), t)
+    rises = trim.crossings(t, v, 0.6)
+    assert (rises[3] % period) / period * 360 == pytest.approx(90, abs=0.05)
+    assert trim.edge_time(t, v, 1.2, 0, t[-1], True) * 0.6 == pytest.approx(15e-12, rel=0.03)
+    assert v[(t > period) & (t < 19 * period)].mean() / 1.2 == pytest.approx(0.45, abs=0.01)
+    # a skew of 2 deg moves the rise later by 2 deg
+    skewed = evaluate(trim.phase_expression(1.2, period, 0.0, 90, 0.45, 15e-12, clock, [(0.0, 2.0), (1.0, 2.0)]), t)
+    later = trim.crossings(t, skewed, 0.6)
+    assert (later[3] - rises[3]) / period * 360 == pytest.approx(2.0, abs=0.05)
+
+
+def test_phase_expression_rejects_a_bad_duty():
+    with pytest.raises(MeasureError):
+        trim.phase_expression(1.2, 312.5e-12, 0.0, 0, 0.9, 15e-12, [(0.0, 0.0), (1.0, 1.0)])
+
+
+def staircase(step, rate_before, rate_after, pulses=16, split_after=8, period=312.5e-12):
+    """Capacitor falling by a charge share at the opening, then one step a period."""
+    opened = 1e-9
+    t = np.linspace(0, opened + (pulses + 2) * period, 40001)
+    v = np.full(t.size, 1.2)
+    v[t >= opened] -= step
+    for k in range(pulses):
+        middle = opened + (k + 0.5) * period
+        v[t >= middle] -= rate_before if k < split_after else rate_after
+    return t, v, opened, opened + pulses * period, opened + split_after * period
+
+
+def test_window_segments_known_answer():
+    t, v, opened, closed, split = staircase(0.05, 0.020, 0.021)
+    found = trim.window_segments(t, v, opened, closed, split, 312.5e-12, 2, 100e-12)
+    assert found["pulses"] == 16 and found["before"] == 8
+    assert found["rate_before"] == pytest.approx(0.020, abs=1e-6)
+    assert found["rate_after"] == pytest.approx(0.021, abs=1e-6)
+    assert found["drop"] == pytest.approx(0.05 + 8 * 0.020 + 8 * 0.021, abs=1e-6)
+
+
+def test_window_segments_need_pulses_on_both_sides():
+    t, v, opened, closed, _ = staircase(0.05, 0.020, 0.021)
+    with pytest.raises(MeasureError):
+        trim.window_segments(t, v, opened, closed, opened + 312.5e-12, 312.5e-12, 2, 100e-12)
+
+
+def superposed_case(per_degree=(0.5e-3, 0.6e-3), widths=(0.0, 0.2, -0.1, 0.3), steps=(0.04, 0.05),
+                    offsets=(0.002, -0.001), skew=3.0, pulses=(16, 17, 16, 17)):
+    """Each capacitor loses a step at the opening and per_degree x (stack width in deg) + its offset a pulse."""
+    windows = [(1, 0), (1, 1), (3, 0), (3, 1)]
+    segments = []
+    for (sel, chop), count in zip(windows, pulses):
+        pair = []
+        for path, stack in enumerate(trim.stacks(sel, chop)):
+            rate = 0.02 + per_degree[path] * widths[stack] + offsets[path]
+            change = {0: -skew, 3: skew}.get(stack, 0.0) * per_degree[path]
+            pair.append({"drop": steps[path] + 8 * rate + (count - 8) * (rate + change), "pulses": count,
+                         "before": 8, "rate_before": rate, "rate_after": rate + change})
+        segments.append(pair)
+    return segments, windows
+
+
+def test_superposed_offsets_known_answer():
+    per_degree, widths, steps, offsets = (0.5e-3, 0.6e-3), (0.0, 0.2, -0.1, 0.3), (0.04, 0.05), (0.002, -0.001)
+    segments, windows = superposed_case(per_degree, widths, steps, offsets)
+    low, high, gain = trim.superposed_offsets(segments, windows, 3.0, 16)
+    assert gain == pytest.approx(16 * sum(per_degree))
+    for sel in (1, 2, 3):
+        drop = [[steps[path] + 16 * (0.02 + per_degree[path] * widths[stack] + offsets[path]) for stack in range(4)]
+                for path in (0, 1)]
+        a, b = (sel - 1) % 4, sel % 4
+        assert low[sel - 1] == pytest.approx(-(drop[0][a] - drop[1][b]) / gain)
+        assert high[sel - 1] == pytest.approx(-(drop[1][a] - drop[0][b]) / gain)
+    # a wider A to B stack reads as a later B, so the balance moves early
+    assert low[0] < 0
+
+
+def test_superposed_offsets_need_every_stack():
+    segments, windows = superposed_case()
+    with pytest.raises(MeasureError):
+        trim.superposed_offsets(segments[:3], windows[:3], 3.0, 16)
+
+
+def test_superposed_offsets_backwards_gain_fails():
+    segments, windows = superposed_case(per_degree=(-0.5e-3, -0.6e-3))
+    with pytest.raises(MeasureError):
+        trim.superposed_offsets(segments, windows, 3.0, 16)
 
 
 # trim search harness

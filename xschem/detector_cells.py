@@ -18,6 +18,7 @@ PINS = {
     "sg13g2_stdcells/sg13g2_buf_2.sym": {"A": (-40, 0), "X": (40, 0)},
     "sg13g2_stdcells/sg13g2_buf_4.sym": {"A": (-40, 0), "X": (40, 0)},
     "sg13g2_stdcells/sg13g2_nand2_1.sym": {"A": (-60, -20), "B": (-60, 20), "Y": (60, 0)},
+    "sg13g2_stdcells/sg13g2_a22oi_1.sym": {"A1": (-80, -60), "A2": (-80, -20), "B1": (-80, 20), "B2": (-80, 60), "Y": (80, 0)},
     "sg13g2_stdcells/sg13g2_nor2_1.sym": {"A": (-60, -20), "B": (-60, 20), "Y": (60, 0)},
     "sg13g2_stdcells/sg13g2_xnor2_1.sym": {"A": (-60, -20), "B": (-60, 20), "Y": (60, 0)},
     "sg13g2_stdcells/sg13g2_mux2_1.sym": {"A0": (-40, -20), "A1": (-40, 20), "S": (-40, 60), "X": (40, 0)},
@@ -145,117 +146,67 @@ LATCH_PORTS = [("vdd", "inout"), ("vss", "inout"), ("clk", "in"), ("inp", "in"),
                ("inn", "in"), ("out", "out")]
 
 
-def selector(sheet, name, rotation, lines, note):
-    """4:1 selector of tristate inverters on one node; position k passes phase k + rotation."""
-    sheet.section(f"{name} selector: {note}")
-    for k in range(4):
-        phase = PHASES[(k + rotation) % 4]
-        first = k == 0
-        sheet.mos(f"M{name}_{k}pa", "p", 4.0, 0.13, 2, f"{name}_{k}p", f"{phase}_buf", "vdd",
-                  "every position is the same circuit, so the delay does not depend on which one is selected"
-                  if first else "")
-        sheet.mos(f"M{name}_{k}pe", "p", 4.0, 0.13, 2, f"{name}_mux", f"{lines}{k}_b", f"{name}_{k}p",
-                  "enable next to the output, so a disabled phase cannot reach it" if first else "")
-        sheet.mos(f"M{name}_{k}ne", "n", 1.5, 0.13, 1, f"{name}_mux", f"{lines}{k}", f"{name}_{k}n",
-                  "4 um stacked PMOS against 1.5 um NMOS" if first else "")
-        sheet.mos(f"M{name}_{k}na", "n", 1.5, 0.13, 1, f"{name}_{k}n", f"{phase}_buf", "vss")
-
-
 def qdet():
     sheet = Sheet("Quadrature detector: integrates the pulse trains A to B and B to C over whole output periods")
     sheet.ports(QDET_PORTS)
-    sheet.text("Path n integrates A to B on outn and path p integrates B to C on outp while chop is low. "
-               "chop swaps the phases entering the two paths, so every offset behind the selectors changes sign.",
-               0, 0, 0.25)
-    sheet.text("The window opens and closes on the C edge after clk, so it always spans whole periods "
-               "and its edges fall where neither path conducts.", 0, 40, 0.25)
+    sheet.text("Four quarter stacks, one for each pair of neighbouring phases, conduct from the rise of one phase "
+               "to the rise of the next in every period. The selection only steers their currents, so every "
+               "phase drives the same gates in every selection.", 0, 0, 0.25)
+    sheet.text("chop swaps which stack reaches which sink and capacitor, so every offset of the sinks, "
+               "capacitors and comparator changes sign with chop.", 0, 40, 0.25)
 
-    sheet.section("phase inputs")
+    sheet.section("phase chains")
     for phase in PHASES:
         first = phase == "i"
-        sheet.inverter(f"{phase}_in", 1.5, 3.0, f"{phase}_bar", phase,
+        sheet.inverter(f"{phase}_d1", 1.5, 3.0, f"{phase}_x1", phase,
                        "the only load on the clock phase, about 7 fF of gate" if first else "")
-        sheet.inverter(f"{phase}_buf", 6.0, 12.0, f"{phase}_buf", f"{phase}_bar",
-                       "drives the eight selector inputs, about 60 fF" if first else "", fingers=2)
+        sheet.inverter(f"{phase}_d2", 1.0, 2.0, f"{phase}_x2", f"{phase}_x1")
+        sheet.inverter(f"{phase}_d3", 1.0, 2.0, f"{phase}_x3", f"{phase}_x2")
+        sheet.inverter(f"{phase}_trail_d", 1.0, 2.0, f"{phase}_trail", f"{phase}_x2",
+                       "own driver for the trail switch, so its Miller load never reaches the lead edge" if first else "")
+        sheet.inverter(f"{phase}_lead_d", 1.0, 2.0, f"{phase}_lead", f"{phase}_x3",
+                       "one stage more than the trail, so each pulse is a quarter period less one stage" if first else "")
+        sheet.inverter(f"{phase}_tap", 1.0, 2.0, f"{phase}_retime", f"{phase}_x1",
+                       "separate tap for the retiming clock, so the selected phase carries no extra load" if first else "")
 
     sheet.section("selection decode, static")
-    sheet.cell("xsame", "xnor2_1", {"A": "sel1", "B": "sel0", "Y": "sel_same"}, "bit 1 of sel - 1")
-    sheet.cell("xa0", "xnor2_1", {"A": "sel0", "B": "chop", "Y": "bit_a0"}, "a = sel - 1 + chop, the leading phase of path n")
-    sheet.cell("xa1", "mux2_1", {"A0": "sel_same", "A1": "sel1", "S": "chop", "X": "bit_a1"})
-    sheet.cell("xb1", "mux2_1", {"A0": "sel1", "A1": "sel_same", "S": "chop", "X": "bit_b1"},
-               "b = sel - chop, the leading phase of path p; bit 0 of b is bit_a0_b")
-    sheet.cell("xa0_b", "inv_1", {"A": "bit_a0", "Y": "bit_a0_b"}, "bit 0 of b")
-    sheet.cell("xa1_b", "inv_1", {"A": "bit_a1", "Y": "bit_a1_b"})
-    sheet.cell("xb1_b", "inv_1", {"A": "bit_b1", "Y": "bit_b1_b"})
-    sheet.cell("xsel0_b", "inv_1", {"A": "sel0", "Y": "sel0_b"})
-    sheet.cell("xsel1_b", "inv_1", {"A": "sel1", "Y": "sel1_b"})
-    sheet.cell("xsame_b", "inv_1", {"A": "sel_same", "Y": "sel_same_b"})
-    sheet.text("Every selector line has its own buf_4 and 380 fF. The selectors kick these lines at each "
-               "edge, and a line shared by several selectors must not carry that from one to another.",
-               0, sheet.y + 220)
-    bits = {"a": (("bit_a1", "bit_a1_b"), ("bit_a0", "bit_a0_b")),
-            "b": (("bit_b1", "bit_b1_b"), ("bit_a0_b", "bit_a0")),
-            "s": (("sel1", "sel1_b"), ("sel0", "sel0_b")),
-            "t": (("sel_same", "sel_same_b"), ("sel0_b", "sel0"))}
-    for group, ((high, high_b), (low, low_b)) in bits.items():
-        for k in range(4):
-            first = group == "a" and k == 0
-            inputs = {"A": high_b if k & 2 else high, "B": low_b if k & 1 else low}
-            sheet.cell(f"x{group}{k}_decode", "nor2_1", dict(inputs, Y=f"line_{group}{k}_raw"),
-                       f"line {group}{k} is high when the index is {k}" if first else "")
-            sheet.cell(f"x{group}{k}_drive", "buf_4", {"A": f"line_{group}{k}_raw", "X": f"line_{group}{k}"},
-                       "settles 380 fF in 0.5 ns" if first else "")
-            sheet.cell(f"x{group}{k}_b_drive", "inv_4", {"A": f"line_{group}{k}_raw", "Y": f"line_{group}{k}_b"})
-            sheet.capacitor(f"C{group}{k}", 16, f"line_{group}{k}", "vss", "holds the line still" if first else "")
-            sheet.capacitor(f"C{group}{k}_b", 16, f"line_{group}{k}_b", "vss")
+    sheet.text("Line u{k} is high for sel = k. Path n takes stack a = sel - 1 + chop and path p takes "
+               "stack b = sel - chop, so chop only swaps two neighbouring lines.", 0, sheet.y - 60)
+    sheet.inverter("sel0_d", 0.5, 1.0, "sel0_b", "sel0")
+    sheet.inverter("sel1_d", 0.5, 1.0, "sel1_b", "sel1")
+    sheet.inverter("chop_d", 0.5, 1.0, "chop_b", "chop")
+    for k, (high, low) in enumerate((("sel1", "sel0"), ("sel1", "sel0_b"), ("sel1_b", "sel0"), ("sel1_b", "sel0_b"))):
+        sheet.cell(f"xu{k}", "nor2_1", {"A": high, "B": low, "Y": f"u{k}"}, "one-hot sel" if k == 0 else "")
+    for k in range(4):
+        first = k == 0
+        this, following = f"u{k}", f"u{(k + 1) % 4}"
+        for line, with_chop, without_chop in ((f"line_a{k}", this, following), (f"line_b{k}", following, this)):
+            sheet.mos(f"M{line}_cn", "n", 0.5, 0.13, 1, line, "chop", with_chop,
+                      "transmission gates; the lines are static and drive only switch gates" if first and line.startswith("line_a") else "")
+            sheet.mos(f"M{line}_cp", "p", 1.0, 0.13, 1, line, "chop_b", with_chop)
+            sheet.mos(f"M{line}_on", "n", 0.5, 0.13, 1, line, "chop_b", without_chop)
+            sheet.mos(f"M{line}_op", "p", 1.0, 0.13, 1, line, "chop", without_chop)
+        sheet.cell(f"xdump{k}", "nor2_1", {"A": this, "B": following, "Y": f"dump{k}"},
+                   "stacks that no path takes run into the dump" if first else "")
 
-    selector(sheet, "nlead", 0, "line_a", "A with chop low, B with chop high")
-    selector(sheet, "ntrail", 1, "line_a", "B with chop low, C with chop high")
-    selector(sheet, "plead", 0, "line_b", "B with chop low, A with chop high")
-    selector(sheet, "ptrail", 1, "line_b", "C with chop low, B with chop high")
-    selector(sheet, "retime", 2, "line_t", "C for every chop")
-    sheet.text("Three dummy selectors take A once and the unused phase D twice, so every phase drives exactly "
-               "two enabled inputs in every selection, one at position sel - 1 and one at sel. Unequal counts "
-               "or positions change the Miller load on the phase buffers and made B read up to 1 degree late.",
-               0, sheet.y + 220)
-    selector(sheet, "dummy_a", 3, "line_s", "A, load only")
-    selector(sheet, "dummy_d1", 3, "line_t", "D, load only")
-    selector(sheet, "dummy_d2", 2, "line_s", "D, load only")
-    for name in ("dummy_a", "dummy_d1", "dummy_d2"):
-        sheet.inverter(f"{name}_load", 0.5, 1.0, f"{name}_x", f"{name}_mux",
-                       "the first stage of a switch driver" if name == "dummy_a" else "")
-
-    sheet.section("switch drivers")
-    for path in ("n", "p"):
-        first = path == "n"
-        for chain, stages, last in (("lead", 7, f"{path}lead"), ("trail", 6, f"{path}trail_b")):
-            source = f"{path}{chain}_mux"
-            for k in range(1, stages + 1):
-                target = last if k == stages else f"{path}{chain}_x{k}"
-                note = ""
-                if first and k == 1:
-                    note = ("lead: seven stages, high while the leading phase is high" if chain == "lead"
-                            else "trail: six stages, low once the trailing phase rises")
-                if first and k == stages:
-                    note = "drives one 3 um switch"
-                if k == stages:
-                    sheet.inverter(f"{path}{chain}_d{k}", 1.0, 2.0, target, source, note)
-                else:
-                    sheet.inverter(f"{path}{chain}_d{k}", 0.5, 1.0, target, source, note)
-                source = target
-    sheet.text("The leading chain has one stage more than the trailing one in both paths, so a pulse lasts a quarter period less "
-               "one stage, about 50 ps, and the difference of the two trains is a larger share of their charge. "
-               "The chains are as long as the path from C to the window switches, so the window edges stay "
-               "between the pulses at every corner.", 0, sheet.y + 200)
+    sheet.section("retiming clock, A for every chop")
+    sheet.text("Phase j is picked for sel = j + 1, which makes it A. The window edges then fall after the B to C "
+               "pulse and before the next A to B pulse.", 0, sheet.y - 60)
+    for k in range(4):
+        sheet.inverter(f"u{k}_d", 0.5, 1.0, f"u{k}_b", f"u{k}")
+    for j, phase in enumerate(PHASES):
+        line = f"u{(j + 1) % 4}"
+        first = j == 0
+        sheet.mos(f"M{phase}_pick_n", "n", 1.0, 0.13, 1, "retime_mux", line, f"{phase}_retime",
+                  "transmission gates: std-cell AOI stacks lost the pulse at ss_hot" if first else "")
+        sheet.mos(f"M{phase}_pick_p", "p", 2.0, 0.13, 1, "retime_mux", f"{line}_b", f"{phase}_retime")
+    sheet.inverter("retime_d2", 1.0, 2.0, "retime_x2", "retime_mux")
+    sheet.inverter("retime_d3", 2.0, 4.0, "retime_clock", "retime_x2", "drives the clocks of both flip-flops", fingers=2)
 
     sheet.section("window retiming, two TSPC flip-flops on the C edge")
-    sheet.inverter("retime_d1", 0.5, 1.0, "retime_x1", "retime_mux",
-                   "three stages; the window edges land after B to C has ended and before A to B starts")
-    sheet.inverter("retime_d2", 1.0, 2.0, "retime_x2", "retime_x1")
-    sheet.inverter("retime_d3", 2.0, 4.0, "retime_clock", "retime_x2", "drives the clocks of both flip-flops", fingers=2)
     sheet.text("clk has no fixed phase against C, so the first flip-flop can go metastable. "
                "The second one samples it a whole period later, and both window edges then sit at the same "
-               "delay after C.", 0, sheet.y + 230)
+               "delay after C.", 0, sheet.y - 60)
     for stage, data, output in (("first", "clk", "sync_b"), ("second", "sync_b", "window")):
         note = stage == "first"
         sheet.mos(f"M{stage}1", "p", 0.75, 0.13, 1, f"{stage}_t1", data, "vdd",
@@ -272,33 +223,54 @@ def qdet():
         sheet.mos(f"M{stage}9", "n", 1.0, 0.13, 1, f"{stage}_t3", f"{stage}_s2", "vss")
     sheet.inverter("window_d", 1.0, 0.75, "en_b", "window",
                    "skewed against the slower rising output of the flip-flop, so the window opens and closes at the same delay")
+
     sheet.inverter("n_window_d", 0.8, 2.0, "n_window", "en_b",
                    "one driver for each window switch. A shared one couples the end of one pulse into the next pulse of the other path")
     sheet.inverter("p_window_d", 0.8, 2.0, "p_window", "en_b")
 
+    sheet.section("quarter stacks")
+    sheet.text("Stack k conducts from the rise of phase k to the rise of phase k + 1. All four conduct in every "
+               "window, so the Miller load on each phase is the same whatever the selection.", 0, sheet.y - 60)
+    for k in range(4):
+        first = k == 0
+        lead, trail = PHASES[k], PHASES[(k + 1) % 4]
+        top, mid, bottom = f"s{k}_top", f"s{k}_mid", f"s{k}_bottom"
+        sheet.mos(f"M{k}_to_n", "n", 2.0, 0.13, 1, "n_top", f"line_a{k}", top,
+                  "2 um switches, about 40 mV at 100 uA" if first else "")
+        sheet.mos(f"M{k}_to_p", "n", 2.0, 0.13, 1, "p_top", f"line_b{k}", top)
+        sheet.mos(f"M{k}_to_dump", "n", 2.0, 0.13, 1, "vdd", f"dump{k}", top)
+        sheet.mos(f"M{k}_trail", "n", 2.0, 0.13, 1, top, f"{trail}_trail", mid,
+                  "on until the trailing phase rises" if first else "")
+        sheet.mos(f"M{k}_lead", "n", 2.0, 0.13, 1, mid, f"{lead}_lead", bottom,
+                  "on while the leading phase is high" if first else "")
+        sheet.mos(f"M{k}_sink_n", "n", 2.0, 0.13, 1, bottom, f"line_a{k}", "n_sink")
+        sheet.mos(f"M{k}_sink_p", "n", 2.0, 0.13, 1, bottom, f"line_b{k}", "p_sink")
+        sheet.mos(f"M{k}_sink_dump", "n", 2.0, 0.13, 1, bottom, f"dump{k}", "dump_sink")
+
     sheet.section("integrators")
-    sheet.text("Each path has its own bias. A shared one is kicked by the pulses of one path while "
-               "the other conducts, which makes B to C read longer than A to B in both chops.", 0, sheet.y - 40)
-    for path, out in (("n", "outn"), ("p", "outp")):
+    sheet.text("Each sink has its own bias. A shared one is kicked by the pulses of one path while "
+               "the other conducts, which makes B to C read longer than A to B in both chops.", 0, sheet.y - 60)
+    for path in ("n", "p", "dump"):
         first = path == "n"
         sheet.resistor(f"R{path}_bias", 40, "vdd", f"{path}_bias", "20.8 kOhm, about 30 uA into the diode" if first else "")
-        sheet.mos(f"M{path}_bias", "n", 1.5, 0.5, 1, f"{path}_bias", f"{path}_bias", "vss", "diode, 3:16 to the sink" if first else "")
-        sheet.capacitor(f"C{path}_bias", 11.5, f"{path}_bias", "vss", "200 fF holds the sink gate against the switch edges" if first else "")
-        sheet.mos(f"M{path}_window", "n", 3.0, 0.13, 2, out, f"{path}_window", f"{path}_top",
+        sheet.mos(f"M{path}_bias", "n", 1.5, 0.5, 1, f"{path}_bias", f"{path}_bias", "vss",
+                  "diode, 3:10 to the sink" if first else "")
+        sheet.capacitor(f"C{path}_bias", 11.5, f"{path}_bias", "vss",
+                        "200 fF holds the sink gate against the switch edges" if first else "")
+        sheet.mos(f"M{path}_sink", "n", 5.0, 0.5, 2, f"{path}_sink", f"{path}_bias", "vss",
+                  "about 100 uA while a stack conducts; 0.5 um for output resistance" if first else "")
+    for path, out in (("n", "outn"), ("p", "outp")):
+        first = path == "n"
+        sheet.mos(f"M{path}_window", "n", 2.0, 0.13, 1, out, f"{path}_window", f"{path}_top",
                   "window switch next to the capacitor, so no 3.2 GHz gate couples to it outside the window" if first else "")
-        sheet.mos(f"M{path}_trail", "n", 3.0, 0.13, 2, f"{path}_top", f"{path}trail_b", f"{path}_mid",
-                  "3 um, small drop at 160 uA and a fast edge" if first else "")
-        sheet.mos(f"M{path}_lead", "n", 3.0, 0.13, 2, f"{path}_mid", f"{path}lead", f"{path}_sink")
-        sheet.mos(f"M{path}_sink", "n", 8.0, 0.5, 4, f"{path}_sink", f"{path}_bias", "vss",
-                  "about 160 uA while both switches conduct; 0.5 um for output resistance" if first else "")
         sheet.capacitor(f"C{path}", 11.5, out, "vss",
-                        "198 fF; 16 pulses take it down by about 0.5 V, which leaves the comparator 0.7 V of common mode" if first else "")
+                        "198 fF; 16 pulses of about 100 uA take it down by about 0.35 V at tt" if first else "")
         sheet.mos(f"M{path}_reset", "p", 2.0, 0.13, 1, out, "reset_b", "vdd",
                   "resets to vdd, 0.2 ns with the capacitor" if first else "")
 
     sheet.section("reset, from about 2 ns after clk falls until clk rises")
     sheet.text("Two short RC stages, each settled within the low half of clk, so the delay does not "
-               "depend on how far a long one had charged.", 0, sheet.y + 220)
+               "depend on how far a long one had charged.", 0, sheet.y - 60)
     sheet.resistor("Rdelay1", 46, "clk", "clk_rc1", "24 kOhm with 50 fF, about 1 ns a stage")
     sheet.capacitor("Cdelay1", 5.8, "clk_rc1", "vss")
     sheet.cell("xdelay1", "inv_1", {"A": "clk_rc1", "Y": "clk_mid_b"})
@@ -353,8 +325,14 @@ def latch_cmp():
                "and its 50 fF of channel couples the two capacitors in the order of the pulses.", 0, sheet.y + 220)
 
     sheet.section("SR latch, holds while the StrongARM precharges")
-    sheet.cell("xset", "nand2_1", {"A": "oa", "B": "hold_b", "Y": "hold"}, "oa falls when inp > inn")
-    sheet.cell("xclear", "nand2_1", {"A": "ob", "B": "hold", "Y": "hold_b"})
+    sheet.cell("xoa_b", "inv_1", {"A": "oa", "Y": "oa_b"},
+               "each StrongARM output sees one inverter in every state. Straight into the latch, the "
+               "gate of the last decision loaded its side more and held about 10 mV of memory")
+    sheet.cell("xob_b", "inv_1", {"A": "ob", "Y": "ob_b"})
+    sheet.cell("xset_n", "inv_1", {"A": "oa_b", "Y": "set_n"})
+    sheet.cell("xclear_n", "inv_1", {"A": "ob_b", "Y": "clear_n"})
+    sheet.cell("xset", "nand2_1", {"A": "set_n", "B": "hold_b", "Y": "hold"}, "set_n falls when inp > inn")
+    sheet.cell("xclear", "nand2_1", {"A": "clear_n", "B": "hold", "Y": "hold_b"})
     sheet.cell("xout", "buf_2", {"A": "hold", "X": "out"})
     sheet.cell("xdummy", "buf_2", {"A": "hold_b", "X": "dummy"}, "same load on both latch nodes")
     sheet.write(HERE / "latch_cmp.sch")
