@@ -72,7 +72,7 @@ trim-search: netlists
 	@mkdir -p build
 	$(PYTHON) benches/trim_search.py | tee build/trim_search.log
 
-# detector bench at the three corners (about 24 CPU-minutes a run; outside CI)
+# detector bench at the three corners, as CI would run it
 qdet-bench: netlists
 	for corner in tt ss_hot ff_cold; do \
 	  signoff sim benches/qdet.toml qdet --corner $$corner --samples 0 --out build/qdet/$$corner || exit 1; \

@@ -166,8 +166,10 @@ def qdet():
                        "own driver for the trail switch, so its Miller load never reaches the lead edge" if first else "")
         sheet.inverter(f"{phase}_lead_d", 1.0, 2.0, f"{phase}_lead", f"{phase}_x3",
                        "one stage more than the trail, so each pulse is a quarter period less one stage" if first else "")
-        sheet.inverter(f"{phase}_tap", 1.0, 2.0, f"{phase}_retime", f"{phase}_x1",
-                       "separate tap for the retiming clock, so the selected phase carries no extra load" if first else "")
+        sheet.inverter(f"{phase}_tap", 0.5, 1.0, f"{phase}_tap", f"{phase}_x1",
+                       "three stages to the retiming gate, so the picked phase's input stage carries no extra load" if first else "")
+        sheet.inverter(f"{phase}_tap_b", 0.5, 1.0, f"{phase}_tap_b", f"{phase}_tap")
+        sheet.inverter(f"{phase}_tap_d", 1.0, 2.0, f"{phase}_retime", f"{phase}_tap_b")
 
     sheet.section("selection decode, static")
     sheet.text("Line u{k} is high for sel = k. Path n takes stack a = sel - 1 + chop and path p takes "

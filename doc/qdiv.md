@@ -29,15 +29,14 @@ curves, and one last transistor run checks the codes that it settles on.
    q, ib and qb after i against its own code. The code-32 part is also the untrimmed
    run at 6.4 GHz.
 4. **Untrimmed runs** at 6.24 and 6.56 GHz (the lowest lock frequency and 205 MHz x 32).
-5. **Detector offsets.** With `--detector`, qdet and latch_cmp run on copies of the
-   divider's own phases: trapezoids with each phase's angle, duty cycle and edge times
-   from the code-32 part of the curves. Six windows of the 100 MHz logic clock read
-   the integrators for sel 1, 2 and 3 with chop low and high, and two more with B made
-   1 deg later give the gain of each chop. The offset of each selection and chop is B's
-   lateness less the reading over the gain, so the two chops stay apart. The comparator's
-   own offset is not in these figures. Without `--detector` (as in CI) the search takes
-   0 deg for every offset and the run says so, because this run alone takes about
-   670 CPU-s at tt, four times the rest of the bench.
+5. **Detector offsets.** qdet and latch_cmp run on copies of the divider's phases at
+   exact quadrature, each with the duty cycle and rise time that the code-32 part of the
+   curves shows, through 10 ohm. Four windows of the 100 MHz logic clock (sel 1 and 3,
+   chop low and high) give each path every quarter stack, so the readings of sel 2 are
+   sums of theirs. Halfway through each window phase i moves 3 deg later, which gives
+   each capacitor's charge per degree. The offset of each selection and chop is minus
+   its reading over the gain, and the two chops stay apart. The comparator's own offset
+   is not in these figures. The run prints detector_cpu_s.
 6. **Search.** A small C++ harness (`benches/qtrim_search.cpp`) is built with Verilator
    into the run folder and clocks qtrim from reset and start. Each window's answer comes
    from the curves (linear between measured codes): B's lateness is half of A->B less

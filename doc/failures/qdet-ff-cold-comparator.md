@@ -7,3 +7,5 @@
 **Fix.** Not made yet. Either the sink current must follow the capacitor and the supply (a bias from an rppd in series with a cap_cmim-sized reference, or a smaller nominal swing), or the comparator needs a PMOS input pair that works down to 0.3 V.
 
 **Run.** `signoff sim signoff/cooqclk.toml qdet --corner ff_cold --samples 0 --out build/sim/qdet_ff7`.
+
+**Attempt 1.** The sinks now take about 100 uA instead of 160 uA, and latch_cmp has inverters between the StrongARM and its latch (doc/failures/latch-cmp-memory.md). The result at ff_cold is in doc/qdet.md.
