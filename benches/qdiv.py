@@ -34,9 +34,9 @@ BUFFER_TAU = 1.2e-9
 
 # Detector windows on the 100 MHz logic clock. The detector runs on copies of the divider's
 # phases at exact quadrature, each with its own duty cycle and rise time, and the copies stand
-# still between windows. Four windows give every quarter stack on both capacitors, and phase i
-# moves later by GAIN_SKEW halfway through each window for the gain.
-DETECTOR_WINDOWS = [(1, 0), (1, 1), (3, 0), (3, 1)]
+# still between windows. One window runs each selection and chop, and phase i moves later by
+# GAIN_SKEW halfway through each window for the gain.
+DETECTOR_WINDOWS = [(1, 0), (1, 1), (2, 0), (2, 1), (3, 0), (3, 1)]
 DETECTOR_PERIOD = 10e-9
 DETECTOR_HIGH = 5e-9
 DETECTOR_FIRST_RISE = 2e-9
@@ -333,7 +333,7 @@ def detector_times(period):
     rises = [DETECTOR_FIRST_RISE + k * DETECTOR_PERIOD for k in range(len(DETECTOR_WINDOWS))]
     falls = [rise + DETECTOR_HIGH for rise in rises]
     # phase i moves while it is static and between the pulses of the two selected stacks:
-    # at 270 deg for sel 1 and at 90 deg for sel 3, near the middle of the window
+    # at 270 deg for sel 1 and at 90 deg otherwise, near the middle of the window
     splits = []
     for rise, (sel, _) in zip(rises, DETECTOR_WINDOWS):
         angle = 270 if sel == 1 else 90
@@ -415,7 +415,7 @@ def detector_offsets(runner, wave):
         split = opened[0] + round((split - opened[0]) / period) * period
         segments.append([trim.window_segments(t, result[f"v({name})"], opened[0], closed[0], split, period,
                                               SKIP_PULSES, READ_DELAY) for name in ("outn", "outp")])
-    low, high, gain = trim.superposed_offsets(segments, DETECTOR_WINDOWS, GAIN_SKEW, DETECTOR_PULSES)
+    low, high, gain = trim.window_offsets(segments, DETECTOR_WINDOWS, GAIN_SKEW, DETECTOR_PULSES)
     print(f"* detector gain {gain * 1e3:.2f} mV/deg over {DETECTOR_PULSES} pulses; the comparator's own offset "
           "is not in these offsets")
     for sel in (1, 2, 3):

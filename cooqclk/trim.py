@@ -296,24 +296,24 @@ def stacks(sel, chop):
     return (sel - 1 + chop) % 4, (sel - chop) % 4
 
 
-def superposed_offsets(segments, windows, skew, pulses):
-    """Chop-low and chop-high offsets of all three selections from four windows.
+def window_offsets(segments, windows, skew, pulses):
+    """Chop-low and chop-high offsets of all three selections, one window each.
 
-    windows lists (sel, chop) of the four windows, which must between them give each path
-    every quarter stack, and segments[k] the window_segments of (outn, outp) in window k,
-    where phase i moved later by skew degrees at the split. Each capacitor's drop is taken
-    back to no skew and to the given pulse count, and the readings of every selection and chop
-    are formed from the two stacks' drops. Returns (low, high) offsets in degrees of B
-    lateness and the gain in V/deg.
+    windows lists (sel, chop) of every selection and chop once, and segments[k] the
+    window_segments of (outn, outp) in window k, where phase i moved later by skew degrees
+    at the split. Each capacitor's drop is taken back to no skew and to the given pulse
+    count. The windows whose paths hold stack 0 or 3 give each path's charge per degree.
+    Returns (low, high) offsets in degrees of B lateness and the gain in V/deg.
     """
     skew = _scalar(skew, "skew")
     if not skew > 0:
         raise MeasureError(f"skew must be positive, got {skew}")
-    if len(segments) != len(windows):
-        raise MeasureError(f"{len(segments)} windows read, {len(windows)} run")
-    drops = [{}, {}]
+    if len(segments) != len(windows) or sorted(windows) != [(sel, chop) for sel in (1, 2, 3) for chop in (0, 1)]:
+        raise MeasureError("one window of each selection and chop is needed")
+    drops = {}
     rates = [[], []]
     for (sel, chop), pair in zip(windows, segments):
+        both = []
         for path, (stack, found) in enumerate(zip(stacks(sel, chop), pair)):
             # phase i later shortens stack 0 (i to q) and lengthens stack 3 (qb to i)
             sign = {0: -1, 3: 1}.get(stack, 0)
@@ -321,17 +321,14 @@ def superposed_offsets(segments, windows, skew, pulses):
                 rates[path].append(sign * (found["rate_after"] - found["rate_before"]) / skew)
             after = found["pulses"] - found["before"]
             share = found["drop"] - found["before"] * found["rate_before"] - after * found["rate_after"]
-            drops[path][stack] = share + pulses * found["rate_before"]
-    for path in (0, 1):
-        if sorted(drops[path]) != [0, 1, 2, 3] or not rates[path]:
-            raise MeasureError("the windows do not give each path every stack")
-    per_pulse = [float(np.mean(values)) for values in rates]
-    gain = pulses * sum(per_pulse)
+            both.append(share + pulses * found["rate_before"])
+        drops[(sel, chop)] = both
+    if not rates[0] or not rates[1]:
+        raise MeasureError("no window gives the charge per degree of both paths")
+    gain = pulses * (float(np.mean(rates[0])) + float(np.mean(rates[1])))
     if gain <= 0:
         raise MeasureError(f"the detector reads a later B as earlier (gain {gain * 1e3:.3g} mV/deg)")
-    low, high = [], []
-    for sel in (1, 2, 3):
-        first, second = (sel - 1) % 4, sel % 4
-        low.append(-(drops[0][first] - drops[1][second]) / gain)
-        high.append(-(drops[1][first] - drops[0][second]) / gain)
-    return tuple(low), tuple(high), gain
+    # outp - outn is the drop of outn less the drop of outp; chop high reads the other way
+    low = tuple(-(drops[(sel, 0)][0] - drops[(sel, 0)][1]) / gain for sel in (1, 2, 3))
+    high = tuple(-(drops[(sel, 1)][1] - drops[(sel, 1)][0]) / gain for sel in (1, 2, 3))
+    return low, high, gain

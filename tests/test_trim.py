@@ -299,10 +299,10 @@ def test_window_segments_need_pulses_on_both_sides():
         trim.window_segments(t, v, opened, closed, opened + 312.5e-12, 312.5e-12, 2, 100e-12)
 
 
-def superposed_case(per_degree=(0.5e-3, 0.6e-3), widths=(0.0, 0.2, -0.1, 0.3), steps=(0.04, 0.05),
-                    offsets=(0.002, -0.001), skew=3.0, pulses=(16, 17, 16, 17)):
+def window_case(per_degree=(0.5e-3, 0.6e-3), widths=(0.0, 0.2, -0.1, 0.3), steps=(0.04, 0.05),
+                offsets=(0.002, -0.001), skew=3.0, pulses=(16, 17, 16, 17, 16, 17)):
     """Each capacitor loses a step at the opening and per_degree x (stack width in deg) + its offset a pulse."""
-    windows = [(1, 0), (1, 1), (3, 0), (3, 1)]
+    windows = [(sel, chop) for sel in (1, 2, 3) for chop in (0, 1)]
     segments = []
     for (sel, chop), count in zip(windows, pulses):
         pair = []
@@ -315,31 +315,33 @@ def superposed_case(per_degree=(0.5e-3, 0.6e-3), widths=(0.0, 0.2, -0.1, 0.3), s
     return segments, windows
 
 
-def test_superposed_offsets_known_answer():
+def test_window_offsets_known_answer():
     per_degree, widths, steps, offsets = (0.5e-3, 0.6e-3), (0.0, 0.2, -0.1, 0.3), (0.04, 0.05), (0.002, -0.001)
-    segments, windows = superposed_case(per_degree, widths, steps, offsets)
-    low, high, gain = trim.superposed_offsets(segments, windows, 3.0, 16)
+    segments, windows = window_case(per_degree, widths, steps, offsets)
+    low, high, gain = trim.window_offsets(segments, windows, 3.0, 16)
     assert gain == pytest.approx(16 * sum(per_degree))
+    drop = [[steps[path] + 16 * (0.02 + per_degree[path] * widths[stack] + offsets[path]) for stack in range(4)]
+            for path in (0, 1)]
     for sel in (1, 2, 3):
-        drop = [[steps[path] + 16 * (0.02 + per_degree[path] * widths[stack] + offsets[path]) for stack in range(4)]
-                for path in (0, 1)]
         a, b = (sel - 1) % 4, sel % 4
         assert low[sel - 1] == pytest.approx(-(drop[0][a] - drop[1][b]) / gain)
         assert high[sel - 1] == pytest.approx(-(drop[1][a] - drop[0][b]) / gain)
     # a wider A to B stack reads as a later B, so the balance moves early
-    assert low[0] < 0
+    wide, _ = window_case(widths=(1.0, 0.0, 0.0, 0.0), offsets=(0.0, 0.0), steps=(0.0, 0.0))
+    low, high, _ = trim.window_offsets(wide, windows, 3.0, 16)
+    assert low[0] < 0 and high[0] < 0
 
 
-def test_superposed_offsets_need_every_stack():
-    segments, windows = superposed_case()
+def test_window_offsets_need_every_selection_and_chop():
+    segments, windows = window_case()
     with pytest.raises(MeasureError):
-        trim.superposed_offsets(segments[:3], windows[:3], 3.0, 16)
+        trim.window_offsets(segments[:5], windows[:5], 3.0, 16)
 
 
-def test_superposed_offsets_backwards_gain_fails():
-    segments, windows = superposed_case(per_degree=(-0.5e-3, -0.6e-3))
+def test_window_offsets_backwards_gain_fails():
+    segments, windows = window_case(per_degree=(-0.5e-3, -0.6e-3))
     with pytest.raises(MeasureError):
-        trim.superposed_offsets(segments, windows, 3.0, 16)
+        trim.window_offsets(segments, windows, 3.0, 16)
 
 
 # trim search harness
