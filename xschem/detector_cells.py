@@ -168,8 +168,8 @@ def qdet():
                        "one stage more than the trail, so each pulse is a quarter period less one stage" if first else "")
         sheet.inverter(f"{phase}_tap", 0.5, 1.0, f"{phase}_tap", f"{phase}_x1",
                        "three stages to the retiming gate, so the picked phase's input stage carries no extra load" if first else "")
-        sheet.inverter(f"{phase}_tap_b", 0.5, 1.0, f"{phase}_tap_b", f"{phase}_tap")
-        sheet.inverter(f"{phase}_tap_d", 1.0, 2.0, f"{phase}_retime", f"{phase}_tap_b")
+        sheet.inverter(f"{phase}_tap_b", 1.0, 2.0, f"{phase}_tap_b", f"{phase}_tap")
+        sheet.inverter(f"{phase}_tap_d", 2.0, 4.0, f"{phase}_retime", f"{phase}_tap_b", fingers=2)
 
     sheet.section("selection decode, static")
     sheet.text("Line u{k} is high for sel = k. Path n takes stack a = sel - 1 + chop and path p takes "
