@@ -31,10 +31,10 @@ curves, and one last transistor run checks the codes that it settles on.
 4. **Untrimmed runs** at 6.24 and 6.56 GHz (the lowest lock frequency and 205 MHz x 32).
 5. **Detector offsets.** qdet and latch_cmp run on copies of the divider's phases at
    exact quadrature, each with the duty cycle and rise time that the code-32 part of the
-   curves shows, through 10 ohm. Four windows of the 100 MHz logic clock (sel 1 and 3,
-   chop low and high) give each path every quarter stack, so the readings of sel 2 are
-   sums of theirs. Halfway through each window phase i moves 3 deg later, which gives
-   each capacitor's charge per degree. The offset of each selection and chop is minus
+   curves shows, through 10 ohm. Six windows of the 100 MHz logic clock run sel 1, 2
+   and 3 with chop low and high, and the copies stand still between them. Halfway
+   through each window phase i moves 3 deg later, which gives the charge per degree of
+   each capacitor whose stack ends or starts on i. The offset of each selection and chop is minus
    its reading over the gain, and the two chops stay apart. The comparator's own offset
    is not in these figures. The run prints detector_cpu_s.
 6. **Search.** A small C++ harness (`benches/qtrim_search.cpp`) is built with Verilator

@@ -10,6 +10,8 @@
 
 **Attempt 1 (fixed stacks).** The selectors are gone. Four quarter stacks, one for each pair of neighbouring phases, now run from the phase chains directly, and the selection only steers their currents with static switches, so no gate switches a 60 fF node at 3.2 GHz. The retiming clock still needs one phase picked at 3.2 GHz. With std-cell pickers (nand2_1 into nand4_1, then a22oi_1 into nand2_1) the picked node swung only 0.31 to 1.25 V at tt and 0 to 0.88 V at ss_hot, and the window never opened at ss_hot (hand deck from the qdet bench at ss_hot, not kept). Transmission gates fed by a 1/2 um tap on the input stage open and close the window at every corner.
 
-**Attempt 2 (narrow pulses).** With the window working, ss_hot decides, but each pulse is a quarter period less one stage, which at ss_hot leaves 36 to 41 ps at the switch gates and a swing of only 0.17 V in a window. The reading then depends on the edge shapes: residual -0.94 deg, gain 6.1 mV/deg, 0.51 deg against the logic clock phase and a late decision in all six windows at -0.5 deg (`signoff sim` of the qdet bench at ss_hot, build/dbg/b_ss, 271 CPU-s). A faster lead stage, a trail chain of its own from the input stage, one dump sink for each stack and a NAND tree for the retiming clock brought ss_hot to a residual of -0.55 deg but moved tt from -0.2 to -1.18 deg (build/dbg/b_tt, 322 CPU-s), so they were taken out again.
+**Attempt 2 (narrow pulses).** With the window working, ss_hot decides, but each pulse is a quarter period less one stage, which at ss_hot leaves 36 to 41 ps at the switch gates and a swing of only 0.17 V in a window. The reading then depends on the edge shapes: with the transmission-gate retiming the residual was -0.94 deg, the gain 6.1 mV/deg and the spread against the logic clock phase 0.51 deg (qdet bench at ss_hot, 271.5 CPU-s, run folder reused since). A faster lead stage, a trail chain of its own from the input stage, one dump sink for each stack and a NAND tree for the retiming clock brought ss_hot to -0.55 deg but moved tt from -0.2 to -1.18 deg (322.4 CPU-s), so they were taken out again.
+
+**Attempt 3 (three-stage retiming tap).** The committed netlist (doc/failures/qdet-retime-tap.md) reads at ss_hot a residual of +1.13 deg, gain 5.8 mV/deg, 0.34 deg against the logic clock phase and 4 wrong decisions at +0.5 deg (`signoff sim benches/qdet.toml qdet --corner ss_hot --samples 0 --out build/qdet/ss_hot`, 245.2 CPU-s).
 
 **Fix.** Not found. The pulses must stay narrow for the gain (at least 10 mV/deg at ss_hot) without a swing that leaves the comparator below its input range at ff_cold, and at ss_hot they are then too short for the switches. The next step is a pulse whose width does not shrink with the stage delay (complementary phases from matched paths), with the sink current set against the capacitor.
