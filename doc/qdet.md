@@ -66,19 +66,19 @@ The balance points come from the capacitor voltages, so they leave out the compa
 
 ## Results
 
-All figures come from the schematic netlists through `signoff sim benches/qdet.toml qdet --corner CORNER --samples 0 --out build/qdet/CORNER` (the bench as proposed for CI). The detector decides at every corner, and tt meets every row but the one against the logic clock phase. At ss_hot each pulse is only 36 to 41 ps wide at the switch gates, the swing is about 0.17 V, and the reading depends on the edge shapes, so ss_hot misses the residual, gain, phase and decision rows (doc/failures/qdet-ss-hot-selectors.md). No mismatch run and no crossing has been made yet.
+All figures come from the schematic netlists through `signoff sim benches/qdet.toml qdet --corner CORNER --samples 0 --out build/qdet/CORNER` (the bench as proposed for CI). The detector decides at every corner. tt and ff_cold meet every row but the one against the logic clock phase, and latch_cmp now decides at ff_cold with its inputs ending at 0.51 V. At ss_hot each pulse is only 36 to 41 ps wide at the switch gates, the swing is about 0.17 V, and the reading depends on the edge shapes, so ss_hot misses the residual, gain, phase and decision rows (doc/failures/qdet-ss-hot-selectors.md). No mismatch run and no crossing has been made yet.
 
 | Figure | Row | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| qdet_gain_mv_per_deg | at least 10 | 18.1 | 5.8 | FF_GAIN |
-| qdet_offset_low_deg | | +0.264 | +0.962 | FF_LOW |
-| qdet_offset_high_deg | | +0.316 | +1.289 | FF_HIGH |
-| qdet_residual_deg | within 0.3 | +0.290 | +1.125 | FF_RES |
-| qdet_phase_sensitivity_deg | at most 0.1 | 0.143 | 0.342 | FF_PHASE |
-| qdet_decision_errors | 0 | 0 | 4 | FF_ERR |
-| outn at the end of a window (V) | | 0.76 to 0.78 | 0.96 to 0.98 | FF_END |
-| qdet_power_uw | | 1980 | 1648 | FF_POWER |
-| qdet_cpu_s | 240 in CI | 248.2 | 245.2 | FF_CPU |
+| qdet_gain_mv_per_deg | at least 10 | 18.1 | 5.8 | 10.4 |
+| qdet_offset_low_deg | | +0.264 | +0.962 | +0.179 |
+| qdet_offset_high_deg | | +0.316 | +1.289 | +0.202 |
+| qdet_residual_deg | within 0.3 | +0.290 | +1.125 | +0.190 |
+| qdet_phase_sensitivity_deg | at most 0.1 | 0.143 | 0.342 | 0.122 |
+| qdet_decision_errors | 0 | 0 | 4 | 0 |
+| outn at the end of a window (V) | | 0.76 to 0.78 | 0.96 to 0.98 | 0.51 to 0.53 |
+| qdet_power_uw | | 1980 | 1648 | 2321 |
+| qdet_cpu_s | at most 240 for CI | 248.2 | 245.2 | 349.9 |
 
 The balance points are positive, so B reads early by about 0.2 to 0.3 deg at tt in every selection and both chops, and by 0.4 to 1.3 deg at ss_hot. The power is the phase chains and switch drivers toggling at 3.2 GHz, still above the 1.7 mW budgeted for pfd, cp, bias, qdet and latch_cmp together.
 
@@ -86,4 +86,9 @@ The balance points are positive, so B reads early by about 0.2 to 0.3 deg at tt 
 
 Every qdiv run measures the detector's chop-low and chop-high offsets on copies of its own phases and runs the logic's search with them (doc/qdiv.md). The figures below come from `signoff sim signoff/cooqclk.toml qdiv --corner CORNER --samples 0 --out build/sim/qdiv_CORNER`.
 
-QDIV_TABLE
+| Run | offsets sel 1, 2, 3, chop low / high (deg) | gain (mV/deg) | codes q, ib, qb | trim_done | quad_trimmed_deg | detector_cpu_s | qdiv_cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt | +0.224 +0.231 +0.211 / +0.225 +0.238 +0.233 | 18.7 | 36, 37, 36 | 1 | 0.870 | 71.0 | 210.2 |
+| ss_hot | +1.452 +1.230 +0.509 / +1.380 +1.373 +1.389 | 5.9 | 50, 56, 48 | 1 | 3.950 | 76.0 | 212.6 |
+QDIV_FF
+The detector part takes 71 to 76 CPU-s against the 45 CPU-s it was meant to cost. The tt run shows what the search does with a residual common to both chops: it settles about 0.9 deg off, where an ideal detector gave 0.23 deg. At ss_hot the residual of 1.4 deg takes the trimmed spacing to 3.95 deg, over the 2 deg row.

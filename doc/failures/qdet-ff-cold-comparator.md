@@ -8,4 +8,4 @@
 
 **Run.** `signoff sim signoff/cooqclk.toml qdet --corner ff_cold --samples 0 --out build/sim/qdet_ff7`.
 
-**Attempt 1.** The sinks now take about 100 uA instead of 160 uA, and latch_cmp has inverters between the StrongARM and its latch (doc/failures/latch-cmp-memory.md). The result at ff_cold is in doc/qdet.md.
+**Attempt 1.** The sinks now take about 100 uA instead of 160 uA, and latch_cmp has inverters between the StrongARM and its latch (doc/failures/latch-cmp-memory.md). At ff_cold the capacitors now end a window at 0.51 to 0.53 V and every decision at -0.5 and +0.5 deg has the right sign (residual +0.19 deg, gain 10.4 mV/deg; `signoff sim benches/qdet.toml qdet --corner ff_cold --samples 0 --out build/qdet/ff_cold`, 349.9 CPU-s). This note's fault is mended.
