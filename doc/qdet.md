@@ -90,5 +90,5 @@ Every qdiv run measures the detector's chop-low and chop-high offsets on copies 
 |---|---|---|---|---|---|---|---|
 | tt | +0.224 +0.231 +0.211 / +0.225 +0.238 +0.233 | 18.7 | 36, 37, 36 | 1 | 0.870 | 71.0 | 210.2 |
 | ss_hot | +1.452 +1.230 +0.509 / +1.380 +1.373 +1.389 | 5.9 | 50, 56, 48 | 1 | 3.950 | 76.0 | 212.6 |
-QDIV_FF
-The detector part takes 71 to 76 CPU-s against the 45 CPU-s it was meant to cost. The tt run shows what the search does with a residual common to both chops: it settles about 0.9 deg off, where an ideal detector gave 0.23 deg. At ss_hot the residual of 1.4 deg takes the trimmed spacing to 3.95 deg, over the 2 deg row.
+| ff_cold | -0.191 -0.130 -0.157 / -0.187 -0.128 -0.154 | 17.8 | 31, 30, 31 | 1 | 0.399 | 82.2 | 243.6 |
+The detector part takes 71 to 82 CPU-s against the 45 CPU-s it was meant to cost. On the divider's own phases, whose edges are slower than the bench's, the sign of the tt and ff_cold offsets differs from the qdet bench, which is a further sign that the window edges sit too close to the pulses. The tt run shows what the search does with a residual common to both chops: it settles about 0.9 deg off, where an ideal detector gave 0.23 deg. At ss_hot the residual of 1.4 deg takes the trimmed spacing to 3.95 deg, over the 2 deg row.
