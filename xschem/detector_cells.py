@@ -163,7 +163,7 @@ def qdet():
         sheet.inverter(f"{phase}_d2", 1.0, 2.0, f"{phase}_x2", f"{phase}_x1")
         sheet.inverter(f"{phase}_d3", 1.0, 2.0, f"{phase}_x3", f"{phase}_x2")
         sheet.inverter(f"{phase}_trail_d", 1.0, 2.0, f"{phase}_trail", f"{phase}_x2",
-                       "own driver for the trail switch, so its Miller load never reaches the lead edge" if first else "")
+                       "own driver for the trail switch, so its Miller load does not reach the lead edge" if first else "")
         sheet.inverter(f"{phase}_lead_d", 1.0, 2.0, f"{phase}_lead", f"{phase}_x3",
                        "one stage more than the trail, so each pulse is a quarter period less one stage" if first else "")
         sheet.inverter(f"{phase}_tap", 0.5, 1.0, f"{phase}_tap", f"{phase}_x1",
@@ -205,10 +205,10 @@ def qdet():
     sheet.inverter("retime_d2", 1.0, 2.0, "retime_x2", "retime_mux")
     sheet.inverter("retime_d3", 2.0, 4.0, "retime_clock", "retime_x2", "drives the clocks of both flip-flops", fingers=2)
 
-    sheet.section("window retiming, two TSPC flip-flops on the C edge")
-    sheet.text("clk has no fixed phase against C, so the first flip-flop can go metastable. "
+    sheet.section("window retiming, two TSPC flip-flops on the A edge")
+    sheet.text("clk has no fixed phase against A, so the first flip-flop can go metastable. "
                "The second one samples it a whole period later, and both window edges then sit at the same "
-               "delay after C.", 0, sheet.y - 60)
+               "delay after A.", 0, sheet.y - 60)
     for stage, data, output in (("first", "clk", "sync_b"), ("second", "sync_b", "window")):
         note = stage == "first"
         sheet.mos(f"M{stage}1", "p", 0.75, 0.13, 1, f"{stage}_t1", data, "vdd",
