@@ -13,9 +13,9 @@ sys.path.insert(0, str(ROOT))
 from cooqclk import measure, trim  # noqa: E402
 
 PERIOD = 312.5e-12
-EDGE = 20e-12
 START = 100e-12
-# 0 to 100 % edge time of the sources, 20 ps as the qdiv phase buffer's input sees
+# 0 to 100 % edge time of the sources, as the qdiv phase buffer's input sees
+EDGE = 20e-12
 # default tolerances with a 10 ps step: looser ones lose the 0.9 ps a degree between the trains
 STEP = "10p"
 
