@@ -82,7 +82,7 @@ trim-draws: netlists
 	@mkdir -p build
 	bash -o pipefail -c '$(PYTHON) -m cooqclk.modelruns trim-draws build/trim_draws | tee build/trim_draws.log'
 
-# detector bench at the three corners (about 24 CPU-minutes a run; outside CI)
+# detector bench at the three corners, as CI would run it
 qdet-bench: netlists
 	for corner in tt ss_hot ff_cold; do \
 	  signoff sim benches/qdet.toml qdet --corner $$corner --samples 0 --out build/qdet/$$corner || exit 1; \
