@@ -24,7 +24,8 @@ written by `xschem/detector_cells.py`. The coil model, the feedback divider, the
 loads and the analog top are hand-written SPICE in `spice/`. The control logic is
 SystemVerilog in `rtl/`. Benches are ngspice decks and scripts in `benches/`, with their
 measurements in `cooqclk/`: `benches/pll.py` is the model and loop bench,
-`benches/qdiv.py` the split divider and trim bench, `benches/logic.py` the logic bench.
+`benches/qdiv.py` the split divider and trim bench, `benches/pump.py` the pump bench,
+`benches/qdet.py` the detector bench and `benches/logic.py` the logic bench.
 The model is an ngspice deck with Verilog-A parts (`model/`, compiled by OpenVAF at run
 time) and the logic through d_cosim with Verilator (`cooqclk/modelbench.py`).
 
@@ -117,7 +118,9 @@ make check        # pytest, then signoff run on every configuration in signoff/
 make lock         # the 40-cycle transistor loop at tt and doc/plots/lock.png (outside CI)
 make long-run     # 150 all-transistor cycles at ss_hot against the model (outside CI)
 make trim-search  # the whole quadrature trim on transistors at tt (outside CI)
-make qdet-bench   # the detector bench at the three corners (outside CI)
+make band-sweep   # model cold starts from 195 to 205 MHz in 0.25 MHz steps (outside CI)
+make trim-draws   # the logic's trim on 1000 mismatch draws of the model's curves (outside CI)
+make qdet-bench   # the detector bench at the three corners, as CI runs it
 make logic        # the logic bench alone; lint-logic for lint and synthesis
 ```
 
