@@ -94,4 +94,4 @@ Every qdiv run measures the detector's chop-low and chop-high offsets on copies 
 | tt sample 1 | +2.458 -3.719 -0.807 / +2.548 -3.550 -0.590 | 19.2 | 33, 14, 32 | 1 | 5.280 | 64.3 | |
 | tt sample 2 | +0.989 +0.685 -0.367 / +0.682 +0.473 -0.540 | 18.6 | 54, 59, 31 | 1 | 1.303 | 76.3 | |
 | tt sample 3 | +2.965 -4.263 +3.321 / +2.828 -4.429 +3.198 | 18.9 | 40, 40, 49 | 1 | 4.504 | 62.5 | |
-The samples come from `signoff sim signoff/cooqclk.toml qdiv --corner tt --samples 3 --out build/sim/qdiv_samples` (qdiv_cpu_s 210.6 to 229.4). The detector part takes 62 to 82 CPU-s against the 45 CPU-s it was meant to cost. On the divider's own phases, whose edges are slower than the bench's, the sign of the tt and ff_cold offsets differs from the qdet bench, which is a further sign that the window edges sit too close to the pulses. The tt run shows what the search does with a residual common to both chops: it settles about 0.9 deg off, where an ideal detector gave 0.23 deg. At ss_hot the residual of 1.4 deg takes the trimmed spacing to 3.95 deg, over the 2 deg row. Under mismatch the offsets reach 4.4 deg and hardly change with chop, because the width of each quarter stack's pulse depends on its own phase chain and switches, which chop does not swap. Every sample ends with done and no trim_fail (the old detector ended samples 1 to 3 at 2.81, 8.29 and 8.85 deg with trim_fail), but samples 1 and 3 miss the 2 deg row. This is the main weakness of the fixed stacks: the pulse widths must come from matched devices, or chop must swap the stacks' phase chains as well.
+The samples come from `signoff sim signoff/cooqclk.toml qdiv --corner tt --samples 3 --out build/sim/qdiv_samples` (qdiv_cpu_s 210.6 to 229.4). The detector part takes 62 to 82 CPU-s against the 45 CPU-s it was meant to cost. On the divider's own phases, whose edges are slower than the bench's, the sign of the tt and ff_cold offsets differs from the qdet bench, which is a further sign that the window edges sit too close to the pulses. The tt run shows what the search does with a residual common to both chops: it settles about 0.9 deg off, where an ideal detector gave 0.23 deg. At ss_hot the residual of 1.4 deg takes the trimmed spacing to 3.95 deg, over the 2 deg row. Under mismatch the offsets reach 4.4 deg and hardly change with chop, because the width of each quarter stack's pulse depends on its own phase chain and switches, which chop does not swap. Every sample ends with done and no trim_fail (the old detector ended samples 1 to 3 at 2.81, 8.29 and 8.85 deg with trim_fail), but samples 1 and 3 miss the 2 deg row. This is the main weakness of the fixed stacks: the pulse widths must come from matched devices, or chop must swap the stacks' phase chains as well. Doubling the width of the lead and trail switches, of the chain stages behind them, or of both did not bring the sample offsets down (worst 3.72 to 2.71 deg in sample 1, but 4.43 to 4.78 deg in sample 3, with less gain), so the cell was left as it is (doc/failures/qdet-mismatch-residual.md).
