@@ -2,7 +2,7 @@
 
 **Seen.** In the qdiv bench's mismatch samples the detector reads offsets of up to 4.4 deg that hardly change with chop (sample 1: +2.458, -3.719, -0.807 deg for sel 1 to 3 with chop low and +2.548, -3.550, -0.590 with chop high; sample 3: +2.965, -4.263, +3.321 and +2.828, -4.429, +3.198). Without mismatch the same deck reads +0.22 deg. The search then ends at 5.28 deg in sample 1 and 4.50 deg in sample 3, over the 2 deg row.
 
-**Cause.** A stack keeps its own phase chain and its own lead and trail switches whatever chop does, so any difference in its pulse width survives the mean of the two searches. We expected the 1/2 um chain stages (d2, d3, lead and trail drivers) and the 2 um lead and trail switches to set it through their threshold mismatch, which falls as one over the root of the area. Doubling their width did not bring the residual down as that would predict, and in sample 3 it went up. Part of the kit's mismatch does not scale with area (a length spread of 2 nm on every device, 1.5 % of 0.13 um), so a wider device of the same length matches little better. The decisive devices are not yet known.
+**Cause.** A stack keeps its own phase chain and its own lead and trail switches whatever chop does, so any difference in its pulse width survives the mean of the two searches. We expected the 1/2 um chain stages (d2, d3, lead and trail drivers) and the 2 um lead and trail switches to set it through their threshold mismatch, which falls as one over the root of the area. Doubling their width did not bring the residual down as that would predict, and in sample 3 it went up. Part of the kit's mismatch does not scale with area (a length spread of 2 nm on every device, 1.5 % of 0.13 um), which may be why a wider device of the same length matches little better, but the decisive devices are not yet known.
 
 **Fix.** None kept. Each attempt was checked on the detector deck of the qdiv bench's tt samples with the edited netlist, where the same random draws fall on the same devices because only widths change. The table gives the offsets in degrees of B lateness for sel 1, 2 and 3.
 
