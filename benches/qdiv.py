@@ -401,7 +401,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option method=trap
-tran {DETECTOR_STEP} {stop:.6e} 0 {DETECTOR_STEP}
+{SHUNT}tran {DETECTOR_STEP} {stop:.6e} 0 {DETECTOR_STEP}
 wrdata detector.txt v(xqdet.en_b) v(outp) v(outn)
 .endc
 .end
