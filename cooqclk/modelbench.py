@@ -1116,7 +1116,7 @@ def measure_blocks(corner, pool, cold=True, drift=True, trims=TRIM_SLOPE):
 
 def cold_starts(blocks, targets, pool):
     """Cold starts with the logic at the given reference frequencies, each printed."""
-    # qdet is not in this tree yet, so the search sees a detector without offset
+    # the model bench does not measure qdet, so the search sees a detector without offset
     quad = (blocks.divider["trim_fit"], (0.0, 0.0))
     jobs = [pool.submit(cold_start, blocks.corner, blocks.tuning, blocks.plant, quad, blocks.library, fref)
             for fref in targets]
@@ -1172,7 +1172,7 @@ def model_figures(folder, env, cold=True):
         if blocks.library is None:
             print("* lock_us not printed: the cold start was not asked for")
         else:
-            print("* detector offsets taken as zero, chop low and chop high: qdet is not in this tree yet")
+            print("* detector offsets taken as zero, chop low and chop high: this bench does not measure qdet (the qdiv bench does)")
             results = cold_starts(blocks, COLD_TARGETS, pool)
             if all(r.ready is not None for r in results):
                 figures["lock_us"] = max(r.ready for r in results) * 1e6
