@@ -115,6 +115,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option method=trap
+option rshunt=1e9
 tran {STEP} {stop:.6e} 0 {STEP}
 wrdata qdet.txt v(outp) v(outn) v(cmp) v(xdut.en_b) i(v_det) i(v_cmp)
 .endc

@@ -4,6 +4,40 @@ Every row that needs no layout runs at tt, ss_hot and ff_cold in CI. Before the 
 
 `signoff sim --at` moves the supply, the temperature and deck parameters but not the kit's resistor and capacitor corners, so the two passive crossings are hand runs with the kit's corner libraries in the header. That is listed as a tool item in signoff/pending.
 
+## Crossings of the merged design
+
+The block sections below keep the runs made while each block was designed. After the
+oscillator bank, the pump, the divider's output stage, the detector, tspc_div16 and the
+filter's C2 all changed, every bench that `signoff sim --at` can move was run once more at
+the two temperature and supply crossings on the merged tree (`signoff sim -j 1
+signoff/cooqclk.toml BENCH --corner ss_hot --at temp=-40` and `--corner ff_cold --at
+temp=105 --at vdd=1.14`, `--samples 0`, run folders build/cross3/BENCH_ss_cold and
+BENCH_ff_hot). The passive crossings were not rerun on the merged tree.
+
+| Bench | Figure | ss, -40 °C, 1.14 V | ff, 105 °C, 1.14 V |
+|---|---|---|---|
+| vco | f_low / f_high (GHz) | 6.139 / 6.839 | 6.142 / 6.697 |
+| vco | overlap (MHz) | 55.8 | 54.9 |
+| vco | drift_margin (MHz) | 0.50 | 12.38 |
+| vco | tail_vds (V) | **0.140** | 0.214 |
+| qdiv | quad_trimmed (deg) | **2.52** | 0.77 |
+| qdiv | duty (%) | 49.92 to 51.64 | 50.41 to 50.49 |
+| qdiv | detector residual (deg) | 0.89 | 0.23 |
+| pump | static_offset (ps) / spur (dBc) | 3.96 / -55.7 | 5.54 / -57.0 |
+| model | bw (MHz) / pm (deg) | 3.353 / **54.77** | 3.368 / 56.11 |
+| model | lock_us | **not printed** (trim_fail at 195, 200 and 205 MHz) | 6.954 |
+| model | drift vctrl (V) | 0.477 to 0.839 | 0.485 to 0.740 |
+| qdet | residual (deg) / gain (mV/deg) | **0.891** / **8.28** | **0.301** / 16.2 |
+| qdet | decisions wrong / phase sensitivity (deg) | **4** / **0.207** | 0 / 0.088 |
+
+Bold figures miss the limit of the row they would feed. The qdiv and qdet benches first
+stopped at ss, -40 °C with no operating point in their detector decks; both now put the
+1 GOhm node shunt into those decks (doc/failures/qdiv-detector-op-ss-cold.md). At ss,
+-40 °C the detector is the weak block: its pulses are narrow, so the residual reaches
+0.89 deg and the trimmed quadrature 2.52 deg. The model's cold start there ends in
+trim_fail, and its phase margin falls short by 0.2 deg because the divider's delay has
+grown to 1.73 ns. These stand in signoff/pending.
+
 ## vco bench at the corners and crossings
 
 The vco bench (benches/vco.sp) hangs the oscillator on the coil with its real
