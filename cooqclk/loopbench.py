@@ -140,12 +140,15 @@ class Oscillator:
     tdiv: float
 
     def instance(self):
-        return (f"xosc vdd 0 vctrl div osc_fit f0={TARGET:.6e} v0={self.v0:.5f} kvco={self.kvco:.6e} "
+        return (f"xosc vdd 0 vctrl s3 osc_fit f0={TARGET:.6e} v0={self.v0:.5f} kvco={self.kvco:.6e} "
                 f"k2={self.k2:.6e} cvctrl={self.cvctrl:.4e} ileak={self.ileak:.4e} tdiv={self.tdiv:.4e}")
 
 
 def settling_deck(vdd, oscillator, ref_delay, stop):
     """Transistor pfd, cp, lpf and bias around the fitted oscillator and divider."""
+    # osc_fit stops at s3 and the divider's own buf_2 and wire drive the pfd. The pfd's
+    # inputs are skewed for that slow edge, and osc_fit's 30 ps edge on div read as a
+    # static error of +20 ps at ss_hot.
     levels = {"pd": 0, "preset": 0}
     return f"""* cooqclk settling run, transistor pump with a fitted oscillator
 {blocks.includes(ROOT / 'spice' / 'osc_fit.sp')}
@@ -158,7 +161,9 @@ xpfd vdd 0 ref div up upb dn dnb wide pfd
 xcp vdd 0 up upb dn dnb icp en preset vmid vctrl cp
 xlpf vctrl 0 lpf
 {oscillator.instance()}
+xdivbuf div s3 vdd 0 sg13g2_buf_2
 xwpump 0 ref up upb dn dnb wide icp vmid en preset pd wires_pump
+xwdiv 0 div cnt_en s0 s1 s2 s3 wires_div
 cvbp vbp 0 100f
 cvbn vbn 0 100f
 cvvar vvar 0 100f
@@ -191,7 +196,8 @@ def divider_delay(wave, vdd, after=QUIET_READ):
     stages = [edges[edges > after] for edges in stages]
     tank_to_ck_i = measure.chain_delay(stages[:3])
     ck_i_to_div = measure.chain_delay(stages[2:])
-    return tank_to_ck_i, ck_i_to_div
+    s3_to_div = measure.chain_delay(stages[-2:])
+    return tank_to_ck_i, ck_i_to_div, s3_to_div
 
 
 @dataclass
@@ -285,6 +291,7 @@ class Start:
     timing: Schedule
     tank_to_ck_i: float
     ck_i_to_div: float
+    s3_to_div: float
     middle: float = None
     jump: float = 0.0
 
@@ -296,7 +303,7 @@ class Start:
         # the top's vctrl load less the pump side's leaves the oscillator's share
         return Oscillator(self.preset, self.lock.kvco, self.lock.k2,
                           self.lock.capacitance - self.pump.capacitance,
-                          self.lock.current - self.pump.current, self.tdiv)
+                          self.lock.current - self.pump.current, self.tdiv - self.s3_to_div)
 
     def params(self, vdd):
         """The model's parameters from this corner's measurements."""
@@ -333,7 +340,7 @@ def prepare(spice, folder, vdd, library=None):
     pump = blocks.read_pump(fit_folder, vdd)
     r, c1 = blocks.loop_filter(spice, fit_folder, lock.vlock)
     lock = blocks.with_load(lock, point, TARGET)
-    tank_to_ck_i, ck_i_to_div = divider_delay(point.wave, vdd, after=blocks.READ)
+    tank_to_ck_i, ck_i_to_div, s3_to_div = divider_delay(point.wave, vdd, after=blocks.READ)
     print(f"* band {band}, vlock {lock.vlock:.4f} V, kvco {lock.kvco / 1e6:.1f} MHz/V, "
           f"k2 {lock.k2 / 1e6:.1f} MHz/V^2, {fitter.runs + 1} fit runs, "
           "f(vmid-0.1, vmid, vmid+0.1) = " + ", ".join(f"{f / 1e9:.4f}" for f in lock.frequencies) + " GHz")
@@ -342,13 +349,14 @@ def prepare(spice, folder, vdd, library=None):
     print(f"* pump side at lock, pump off: {pump.capacitance * 1e15:.1f} fF, {pump.current * 1e9:.1f} nA "
           f"into vctrl; up {pump.icp_up * 1e6:.1f} uA, dn {pump.icp_dn * 1e6:.1f} uA, "
           f"ref to pump {pump.tpump * 1e12:.0f} ps; R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF")
-    print(f"* delays: tank to ck_i {tank_to_ck_i * 1e12:.1f} ps, ck_i to div {ck_i_to_div * 1e12:.1f} ps")
+    print(f"* delays: tank to ck_i {tank_to_ck_i * 1e12:.1f} ps, ck_i to div {ck_i_to_div * 1e12:.1f} ps, "
+          f"of which s3 to div {s3_to_div * 1e12:.1f} ps")
     print(f"* tank mean level {point.middle:.4f} V, started at {middle:.4f} V; start-up charge on vctrl "
           f"{point.charge * 1e15:.2f} fC, {point.charge / lock.capacitance * 1e3:.2f} mV")
     print(f"fit_cpu_s = {sum(spice.cpu.values()):.1f}")
 
-    start = Start(lock, pump, r, c1, lock.vlock, Schedule(0.0, QUIET_CYCLES), tank_to_ck_i, ck_i_to_div, middle,
-                  point.charge / lock.capacitance)
+    start = Start(lock, pump, r, c1, lock.vlock, Schedule(0.0, QUIET_CYCLES), tank_to_ck_i, ck_i_to_div, s3_to_div,
+                  middle, point.charge / lock.capacitance)
     settling_folder = blocks.run_folder(folder / "settling")
     settle_run = (settling_folder, "settle_quiet", settling_deck(vdd, start.oscillator(), 0.0, T_ON))
     if library is None:

@@ -302,13 +302,14 @@ def test_quiet_error_fails_without_divider_edges():
 def test_model_params_carry_every_key():
     lock = blocks.Lock(16, 0.61, 150e6, 1e6, 3e-7, 1.4e-12, (6.3e9, 6.4e9, 6.5e9))
     pump = blocks.Pump(-3e-9, 1.25e-12, 410e-6, 400e-6, 0.48e-9)
-    start = loopbench.Start(lock, pump, 11.4e3, 17.4e-12, 0.612, loopbench.Schedule(1e-9, 4), 0.2e-9, 1.1e-9)
+    start = loopbench.Start(lock, pump, 11.4e3, 17.4e-12, 0.612, loopbench.Schedule(1e-9, 4), 0.2e-9, 1.1e-9, 0.08e-9)
     keys = {"vdd", "vlock", "kvco", "k2", "icp_up", "icp_dn", "r", "c1", "c2", "i_leak", "tdiv", "tpump"}
     assert set(start.params(VDD)) == keys
     oscillator = start.oscillator()
     assert oscillator.cvctrl == pytest.approx(0.15e-12)
     assert oscillator.ileak == pytest.approx(3.03e-7)
-    assert oscillator.tdiv == pytest.approx(1.3e-9)
+    assert oscillator.tdiv == pytest.approx(1.22e-9)
+    assert start.params(VDD)["tdiv"] == pytest.approx(1.3e-9)
     assert math.isclose(start.params(VDD)["c2"], 1.4e-12)
 
 

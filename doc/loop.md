@@ -59,9 +59,10 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
    - The settling run is the transistor bias, pfd, cp and lpf around `spice/osc_fit.sp`,
      an oscillator and divide-by-32 that carries this corner's lock voltage, Kvco,
      curvature, the oscillator's share of the vctrl capacitance and DC current, and the
-     divider delay. It has no 6.4 GHz wave, and its 20 ps maximum step, which the
-     pfd's switching needs, sets its cost. It runs 150 cycles after four quiet ones
-     and gives held_cycles.
+     divider delay up to s3. The divider's own output buffer (sg13g2_buf_2) and its
+     wire loads then drive div, because the pfd's inputs are skewed for that edge. It
+     has no 6.4 GHz wave, and its 20 ps maximum step, which the pfd's switching needs,
+     sets its cost. It runs 150 cycles after four quiet ones and gives held_cycles.
 6. **Model.** `modelbench.phase_step` runs the model from the same start with the
    corner's figures, and agreement_pct is the largest difference from the transistor
    run, cycle by cycle, over the starting error.
