@@ -141,37 +141,42 @@ the logic share the same dip, so they still agree with each other.
 All figures come from `signoff sim signoff/cooqclk.toml loop --corner CORNER --samples 0
 --out build/sim/NAME` on the schematic netlists, one corner at a time, with the folders
 named below. The transistor run is the core with bench sources, the settling run the
-transistor pump with osc_fit, and the model `modelbench.phase_step`.
+transistor pump with osc_fit, and the model `modelbench.phase_step`. The ss_hot column
+is from this round's merged cells with div through the divider's buffer in the settling
+run. The tt and ff_cold columns are from the cells of the previous round, with osc_fit
+driving div directly.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, lock voltage | 16, 0.6935 V | 17, 0.5926 V | 12, 0.5569 V |
-| Kvco, curvature at lock | 147.0 MHz/V, -6.1 MHz/V² | 158.8 MHz/V, -28.3 MHz/V² | 139.2 MHz/V, 5.8 MHz/V² |
-| fit runs | 5 | 6 | 7 |
-| tank level, start-up step on vctrl | 0.5466 V, 11.09 mV | 0.5335 V, 7.71 mV | 0.5710 V, 6.27 mV |
-| vctrl load on the top: capacitance, DC current in | 1361.8 fF, -7.6 nA | 1412.8 fF, -5.7 nA | 1335.2 fF, -5.5 nA |
-| osc_fit: cvctrl, ileak, tdiv | 113.4 fF, -4.1 nA, 1371.8 ps | 116.1 fF, -3.5 nA, 1908.7 ps | 150.6 fF, -2.8 nA, 992.2 ps |
-| pump up, dn, ref to pump | 419.6, 406.2 µA, 573 ps | 343.6, 340.1 µA, 790 ps | 462.0, 468.8 µA, 425 ps |
-| R, C1 | 11.39 kΩ, 17.50 pF | 12.72 kΩ, 19.25 pF | 10.18 kΩ, 15.73 pF |
-| quiet cycles | 2 | 3 | 2 |
-| quiet_error_pct (within ±0.02) | 0.0027 | -0.0080 | 0.0044 |
-| error at cycle 0, cycle 10 (transistor run) | 100.9, 51.3 ps | 99.1, 35.6 ps | 100.1, 41.7 ps |
-| cycle 10: settling run, model | 50.3, 36.5 ps | 56.1, 42.7 ps | 38.5, 41.4 ps |
-| correction_ratio (≤ 0.8) | 0.5080 | 0.3587 | 0.4168 |
+| band, lock voltage | 16, 0.6935 V | 18, 0.5654 V | 12, 0.5569 V |
+| Kvco, curvature at lock | 147.0 MHz/V, -6.1 MHz/V² | 171.0 MHz/V, -36.9 MHz/V² | 139.2 MHz/V, 5.8 MHz/V² |
+| fit runs | 5 | 8 | 7 |
+| tank level, start-up step on vctrl | 0.5466 V, 11.09 mV | 0.5338 V, 15.79 mV | 0.5710 V, 6.27 mV |
+| vctrl load on the top: capacitance, DC current in | 1361.8 fF, -7.6 nA | 673.3 fF, -7.6 nA | 1335.2 fF, -5.5 nA |
+| osc_fit: cvctrl, ileak, tdiv | 113.4 fF, -4.1 nA, 1371.8 ps | 120.3 fF, -3.3 nA, 1796.5 ps | 150.6 fF, -2.8 nA, 992.2 ps |
+| pump up, dn, ref to pump | 419.6, 406.2 µA, 573 ps | 362.3, 342.9 µA, 780 ps | 462.0, 468.8 µA, 425 ps |
+| R, C1 | 11.39 kΩ, 17.50 pF | 12.72 kΩ, 19.24 pF | 10.18 kΩ, 15.73 pF |
+| quiet cycles | 2 | 2 | 2 |
+| quiet_error_pct (within ±0.02) | 0.0027 | 0.0073 | 0.0044 |
+| error at cycle 0, cycle 10 (transistor run) | 100.9, 51.3 ps | 97.4, 33.4 ps | 100.1, 41.7 ps |
+| cycle 10: settling run, model | 50.3, 36.5 ps | 36.1, 21.6 ps | 38.5, 41.4 ps |
+| correction_ratio (≤ 0.8) | 0.5080 | 0.3434 | 0.4168 |
 | count_errors, phase_order_errors (0) | 0, 0 | 0, 0 | 0, 0 |
-| power_mw (≤ 36) | 21.656 | 16.720 | 25.985 |
-| held_cycles (≥ 10), settling run's last error | 123, 20.2 ps | 0, 28.2 ps | 124, 13.8 ps |
-| agreement_pct (≤ 20) | 16.80 | 7.42 | 1.00 |
-| CPU: fit, transistor, settling | 256.9, 539.9, 291.0 s | 242.4, 536.7, 293.3 s | 316.2, 552.5, 270.6 s |
-| loop_cpu_s (≤ 900) | 1087.7 | 1072.4 | 1139.3 |
-| run folder | build/sim/loop_tt3 | build/sim/loop_ss_hot2 | build/sim/loop_ff_cold |
+| power_mw (≤ 36) | 21.656 | 16.634 | 25.985 |
+| held_cycles (≥ 10), settling run's last error | 123, 20.2 ps | 123, -0.4 ps | 124, 13.8 ps |
+| agreement_pct (≤ 20) | 16.80 | 12.25 | 1.00 |
+| CPU: fit, transistor, settling | 256.9, 539.9, 291.0 s | 227.5, 488.3, 284.5 s | 316.2, 552.5, 270.6 s |
+| loop_cpu_s (≤ 900) | 1087.7 | 1000.3 | 1139.3 |
+| run folder | build/sim/loop_tt3 | build/sim/loop_ss_hot3 | build/sim/loop_ff_cold |
 
 agreement_pct is met at every corner, and the quiet cycles land within 0.02 % of the
 reference at every corner with no second correction round. Both came back once every
 top run starts its tank around the tank's own running level and vctrl below the preset
-by the start-up step (doc/failures/loop-agreement-after-merge.md). held_cycles misses
-at ss_hot, where the settling run ends at +28.2 ps against the held rule's 25 ps
-(doc/failures/loop-held-ss-hot.md).
+by the start-up step (doc/failures/loop-agreement-after-merge.md). held_cycles is met
+at ss_hot since the settling run drives div through the divider's buf_2 and wire. With
+osc_fit's 30 ps edge directly on div, the pfd's input skew, which is there for the
+buf_2's slower edge, read as a static error of about +24 ps at ss_hot, and the run
+ended at +28.2 ps with the earlier cells (doc/failures/loop-held-ss-hot.md).
 
 The DC current on vctrl now comes from the load fit's operating point and is a few
 nanoamps at every corner. The current in the hold, which this bench used to read, is the
@@ -220,4 +225,5 @@ could not have finished in this round. The last long run, on the top before the
 detector and the logic, took 99 CPU-minutes and settled at -48.5 ps, while the
 settling run of that time, whose osc_fit had no DC current on vctrl, settled near
 -22 ps. osc_fit now carries the DC current from the load fit's operating point
-(-3.5 nA at ss_hot), and the settling run at ss_hot ends at +28.2 ps.
+(-3.3 nA at ss_hot) and the divider's output buffer, and the settling run at ss_hot
+ends at -0.4 ps.
