@@ -146,9 +146,9 @@ class Oscillator:
 
 def settling_deck(vdd, oscillator, ref_delay, stop):
     """Transistor pfd, cp, lpf and bias around the fitted oscillator and divider."""
-    # osc_fit stops at s3 and the divider's own buf_2 and wire drive the pfd. The pfd's
-    # inputs are skewed for that slow edge, and osc_fit's 30 ps edge on div read as a
-    # static error of +20 ps at ss_hot.
+    # osc_fit stops at s3, and the divider's own buf_2 and wire drive div. The pfd's
+    # inputs are skewed for that slow edge, so osc_fit's 30 ps edge on div read as
+    # about +24 ps of static error at ss_hot.
     levels = {"pd": 0, "preset": 0}
     return f"""* cooqclk settling run, transistor pump with a fitted oscillator
 {blocks.includes(ROOT / 'spice' / 'osc_fit.sp')}
