@@ -141,33 +141,33 @@ the logic share the same dip, so they still agree with each other.
 All figures come from `signoff sim signoff/cooqclk.toml loop --corner CORNER --samples 0
 --out build/sim/NAME` on the schematic netlists, one corner at a time, with the folders
 named below. The transistor run is the core with bench sources, the settling run the
-transistor pump with osc_fit, and the model `modelbench.phase_step`. The ss_hot column
-is from this round's merged cells with div through the divider's buffer in the settling
-run. The tt and ff_cold columns are from the cells of the previous round, with osc_fit
-driving div directly.
+transistor pump with osc_fit, and the model `modelbench.phase_step`. The tt and ss_hot
+columns are from this round's merged cells with div through the divider's buffer in the
+settling run. The ff_cold column is from the cells of the previous round, with osc_fit
+driving div directly, and was not run again.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, lock voltage | 16, 0.6935 V | 18, 0.5654 V | 12, 0.5569 V |
-| Kvco, curvature at lock | 147.0 MHz/V, -6.1 MHz/V² | 171.0 MHz/V, -36.9 MHz/V² | 139.2 MHz/V, 5.8 MHz/V² |
+| band, lock voltage | 16, 0.5797 V | 18, 0.5654 V | 12, 0.5569 V |
+| Kvco, curvature at lock | 159.5 MHz/V, -9.5 MHz/V² | 171.0 MHz/V, -36.9 MHz/V² | 139.2 MHz/V, 5.8 MHz/V² |
 | fit runs | 5 | 8 | 7 |
-| tank level, start-up step on vctrl | 0.5466 V, 11.09 mV | 0.5338 V, 15.79 mV | 0.5710 V, 6.27 mV |
-| vctrl load on the top: capacitance, DC current in | 1361.8 fF, -7.6 nA | 673.3 fF, -7.6 nA | 1335.2 fF, -5.5 nA |
-| osc_fit: cvctrl, ileak, tdiv | 113.4 fF, -4.1 nA, 1371.8 ps | 120.3 fF, -3.3 nA, 1796.5 ps | 150.6 fF, -2.8 nA, 992.2 ps |
-| pump up, dn, ref to pump | 419.6, 406.2 µA, 573 ps | 362.3, 342.9 µA, 780 ps | 462.0, 468.8 µA, 425 ps |
-| R, C1 | 11.39 kΩ, 17.50 pF | 12.72 kΩ, 19.24 pF | 10.18 kΩ, 15.73 pF |
+| tank level, start-up step on vctrl | 0.5464 V, 17.39 mV | 0.5338 V, 15.79 mV | 0.5710 V, 6.27 mV |
+| vctrl load on the top: capacitance, DC current in | 643.9 fF, -8.5 nA | 673.3 fF, -7.6 nA | 1335.2 fF, -5.5 nA |
+| osc_fit: cvctrl, ileak, tdiv | 134.1 fF, -3.3 nA, 1279.1 ps | 120.3 fF, -3.3 nA, 1796.5 ps | 150.6 fF, -2.8 nA, 992.2 ps |
+| pump up, dn, ref to pump | 421.3, 403.2 µA, 568 ps | 362.3, 342.9 µA, 780 ps | 462.0, 468.8 µA, 425 ps |
+| R, C1 | 11.40 kΩ, 17.49 pF | 12.72 kΩ, 19.24 pF | 10.18 kΩ, 15.73 pF |
 | quiet cycles | 2 | 2 | 2 |
-| quiet_error_pct (within ±0.02) | 0.0027 | 0.0073 | 0.0044 |
-| error at cycle 0, cycle 10 (transistor run) | 100.9, 51.3 ps | 97.4, 33.4 ps | 100.1, 41.7 ps |
-| cycle 10: settling run, model | 50.3, 36.5 ps | 36.1, 21.6 ps | 38.5, 41.4 ps |
-| correction_ratio (≤ 0.8) | 0.5080 | 0.3434 | 0.4168 |
+| quiet_error_pct (within ±0.02) | 0.0152 | 0.0073 | 0.0044 |
+| error at cycle 0, cycle 10 (transistor run) | 101.2, 41.3 ps | 97.4, 33.4 ps | 100.1, 41.7 ps |
+| cycle 10: settling run, model | 33.3, 22.1 ps | 36.1, 21.6 ps | 38.5, 41.4 ps |
+| correction_ratio (≤ 0.8) | 0.4080 | 0.3434 | 0.4168 |
 | count_errors, phase_order_errors (0) | 0, 0 | 0, 0 | 0, 0 |
-| power_mw (≤ 36) | 21.656 | 16.634 | 25.985 |
-| held_cycles (≥ 10), settling run's last error | 123, 20.2 ps | 123, -0.4 ps | 124, 13.8 ps |
-| agreement_pct (≤ 20) | 16.80 | 12.25 | 1.00 |
-| CPU: fit, transistor, settling | 256.9, 539.9, 291.0 s | 227.5, 488.3, 284.5 s | 316.2, 552.5, 270.6 s |
-| loop_cpu_s (≤ 900) | 1087.7 | 1000.3 | 1139.3 |
-| run folder | build/sim/loop_tt3 | build/sim/loop_ss_hot3 | build/sim/loop_ff_cold |
+| power_mw (≤ 36) | 21.576 | 16.634 | 25.985 |
+| held_cycles (≥ 10), settling run's last error | 123, -0.2 ps | 123, -0.4 ps | 124, 13.8 ps |
+| agreement_pct (≤ 20) | 19.29 | 12.25 | 1.00 |
+| CPU: fit, transistor, settling | 165.7, 604.9, 338.4 s | 227.5, 488.3, 284.5 s | 316.2, 552.5, 270.6 s |
+| loop_cpu_s (≤ 900) | 1108.9 | 1000.3 | 1139.3 |
+| run folder | build/sim/loop_tt4 | build/sim/loop_ss_hot3 | build/sim/loop_ff_cold |
 
 agreement_pct is met at every corner, and the quiet cycles land within 0.02 % of the
 reference at every corner with no second correction round. Both came back once every

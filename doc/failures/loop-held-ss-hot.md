@@ -31,3 +31,4 @@ We ruled the other suspects out with hand runs of the settling deck of build/chk
 | build/sim/loop_ff_cold | ff_cold | -2.8 nA (operating point), attempt 1 | +13.8 ps | 124 | 271 s |
 | build/chk2/loop_ss_hot | ss_hot | merged cells, lpf before C2 0.45 pF | +25.1 ps | 0 | 297 s |
 | build/sim/loop_ss_hot3 | ss_hot | merged cells, div through buf_2 and wires, attempt 2 | -0.4 ps | 123 | 285 s |
+| build/sim/loop_tt4 | tt | merged cells, div through buf_2 and wires, attempt 2 | -0.2 ps | 123 | 338 s |
