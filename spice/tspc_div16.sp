@@ -29,9 +29,9 @@ XM11 q held vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28
 .subckt tspc_clock_squarer vdd vss clk ck
 * about 51 fF, some six times the first inverter's gate, with its bottom plate on the
 * inverter side so that the plate's parasitic stays off ck_i
-XC clk ck_in cap_cmim w=5.8e-6 l=5.8e-6 m=1
+XC clk ck_in cap_cmim w=5.8e-6 l=5.8e-6
 * about 100 kOhm of rhigh, so the bias costs little of the clock's current
-XR ck_in ck_n vss rhigh w=0.5e-6 l=34e-6 m=1 b=0
+XR ck_in ck_n vss rhigh w=0.5e-6 l=34e-6 b=0
 * first inverter, 5 um of gate, its threshold set by the bias and not by its ratio
 XS1 ck_n ck_in vdd vdd sg13_lv_pmos w=3.4u l=0.13u ng=2 ad=0.578p as=0.986p pd=3.74u ps=6.98u
 XS2 ck_n ck_in vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u

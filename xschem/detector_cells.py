@@ -163,7 +163,7 @@ def qdet():
         sheet.inverter(f"{phase}_d2", 1.0, 2.0, f"{phase}_x2", f"{phase}_x1")
         sheet.inverter(f"{phase}_d3", 1.0, 2.0, f"{phase}_x3", f"{phase}_x2")
         sheet.inverter(f"{phase}_trail_d", 1.0, 2.0, f"{phase}_trail", f"{phase}_x2",
-                       "own driver for the trail switch, so its Miller load does not reach the lead edge" if first else "")
+                       "own driver for the trail switch, so its Miller load does not reach the leading edge" if first else "")
         sheet.inverter(f"{phase}_lead_d", 1.0, 2.0, f"{phase}_lead", f"{phase}_x3",
                        "one stage more than the trail, so each pulse is a quarter period less one stage" if first else "")
         sheet.inverter(f"{phase}_tap", 0.5, 1.0, f"{phase}_tap", f"{phase}_x1",

@@ -24,11 +24,11 @@ With chop low, out = 1 means B is late (A to B longer than B to C). With chop hi
 
 ## How the detector works
 
-Four quarter stacks do the timing. Stack k runs from the rise of phase k to the rise of phase k + 1 (stack 0 is i to q, stack 3 is qb to i). Each is a trail switch over a lead switch: the lead switch is on while phase k is high and the trail switch is on until phase k + 1 rises. All four stacks conduct in every period whatever the selection, so every phase drives the same gates in every selection.
+Four quarter stacks do the timing. Stack k runs from the rise of phase k to the rise of phase k + 1 (stack 0 is i to q, stack 3 is qb to i). Each is a trail switch over a lead switch: the leading switch is on while phase k is high and the trail switch is on until phase k + 1 rises. All four stacks conduct in every period whatever the selection, so every phase drives the same gates in every selection.
 
 The selection only steers currents. Static switches connect the top and bottom of each stack either to path n (window switch, outn and its own current sink), to path p, or to vdd and a dump sink. Path n takes stack a = sel - 1 + chop and path p takes stack b = sel - chop. With chop low, path n integrates A to B and discharges outn, and path p integrates B to C on outp. A late B lengthens the first train and shortens the second, so outp ends higher than outn. chop swaps the two stacks between the paths, so every offset of the sinks, window switches, capacitors and comparator changes sign with chop, and the mean of a search with chop low and one with chop high cancels it. What is left is the residual, the part that does not change sign.
 
-Each phase enters through a 1.5/3 um inverter, the only load on the clock output. A chain of 1/2 um stages drives the lead switch one stage later than the trail switch, so each pulse is a quarter period less one stage, about 50 ps at tt. The trail switch has its own driver, so the Miller load of a stack that a path takes reaches only edges that are loaded the same way in both trains (doc/failures/qdet-stack-loading.md). The one-hot lines come from four std-cell NOR gates on sel and transmission gates on chop.
+Each phase enters through a 1.5/3 um inverter, the only load on the clock output. A chain of 1/2 um stages drives the leading switch one stage later than the trail switch, so each pulse is a quarter period less one stage, about 50 ps at tt. The trail switch has its own driver, so the Miller load of a stack that a path takes reaches only edges that are loaded the same way in both trains (doc/failures/qdet-stack-loading.md). The one-hot lines come from four std-cell NOR gates on sel and transmission gates on chop.
 
 ## Timing
 
@@ -94,4 +94,4 @@ Every qdiv run measures the detector's chop-low and chop-high offsets on copies 
 | tt sample 1 | +2.458 -3.719 -0.807 / +2.548 -3.550 -0.590 | 19.2 | 33, 14, 32 | 1 | 5.280 | 64.3 | |
 | tt sample 2 | +0.989 +0.685 -0.367 / +0.682 +0.473 -0.540 | 18.6 | 54, 59, 31 | 1 | 1.303 | 76.3 | |
 | tt sample 3 | +2.965 -4.263 +3.321 / +2.828 -4.429 +3.198 | 18.9 | 40, 40, 49 | 1 | 4.504 | 62.5 | |
-The samples come from `signoff sim signoff/cooqclk.toml qdiv --corner tt --samples 3 --out build/sim/qdiv_samples` (qdiv_cpu_s 210.6 to 229.4). The detector part takes 62 to 82 CPU-s against the 45 CPU-s it was meant to cost. On the divider's own phases, whose edges are slower than the bench's, the sign of the tt and ff_cold offsets differs from the qdet bench, which is a further sign that the window edges sit too close to the pulses. The tt run shows what the search does with a residual common to both chops: it settles about 0.9 deg off, where an ideal detector gave 0.23 deg. At ss_hot the residual of 1.4 deg takes the trimmed spacing to 3.95 deg, over the 2 deg row. Under mismatch the offsets reach 4.4 deg and hardly change with chop, because the width of each quarter stack's pulse depends on its own phase chain and switches, which chop does not swap. Every sample ends with done and no trim_fail (the old detector ended samples 1 to 3 at 2.81, 8.29 and 8.85 deg with trim_fail), but samples 1 and 3 miss the 2 deg row. This is the main weakness of the fixed stacks: the pulse widths must come from matched devices, or chop must swap the stacks' phase chains as well. Doubling the width of the lead and trail switches, of the chain stages behind them, or of both did not bring the sample offsets down (worst 3.72 to 2.71 deg in sample 1, but 4.43 to 4.78 deg in sample 3, with less gain), so the cell was left as it is (doc/failures/qdet-mismatch-residual.md).
+The samples come from `signoff sim signoff/cooqclk.toml qdiv --corner tt --samples 3 --out build/sim/qdiv_samples` (qdiv_cpu_s 210.6 to 229.4). The detector part takes 62 to 82 CPU-s against the 45 CPU-s it was meant to cost. On the divider's own phases, whose edges are slower than the bench's, the sign of the tt and ff_cold offsets differs from the qdet bench, which is a further sign that the window edges sit too close to the pulses. The tt run shows what the search does with a residual common to both chops: it settles about 0.9 deg off, where an ideal detector gave 0.23 deg. At ss_hot the residual of 1.4 deg takes the trimmed spacing to 3.95 deg, over the 2 deg row. Under mismatch the offsets reach 4.4 deg and hardly change with chop, because the width of each quarter stack's pulse depends on its own phase chain and switches, which chop does not swap. Every sample ends with done and no trim_fail (the old detector ended samples 1 to 3 at 2.81, 8.29 and 8.85 deg with trim_fail), but samples 1 and 3 miss the 2 deg row. This is the main weakness of the fixed stacks: the pulse widths must come from matched devices, or chop must swap the stacks' phase chains as well. Doubling the width of the leading and trail switches, of the chain stages behind them, or of both did not bring the sample offsets down (worst 3.72 to 2.71 deg in sample 1, but 4.43 to 4.78 deg in sample 3, with less gain), so the cell was left as it is (doc/failures/qdet-mismatch-residual.md).
