@@ -175,8 +175,10 @@ Review of the first loop
      - Costs model agreement
      - The fitted oscillator takes the vctrl capacitance, DC current and the
        ck_i-to-div delay measured at the corner in the same script.
-     - loop bench: agreement_pct at every corner. make long-run is written and
-       not run yet (listed).
+     - loop bench: agreement_pct at every corner, met since every top run
+       starts its tank around the tank's running level
+       (doc/failures/loop-agreement-after-merge.md). make long-run is written
+       and not run yet (listed).
    * - L4
      - The vco and qdiv benches use stand-ins for their neighbours.
      - Hides corner failures
@@ -192,8 +194,11 @@ Review of the first loop
        switch delivers more charge than the down switch. The pfd now has
        matched input buffers with a loaded reference side
        (doc/failures/pump-static-offset.md). The vctrl leak is not the cause.
-     - pump bench: static_offset_ps, cp_mismatch_pct and vctrl_leak_ua at
-       every corner; static_offset row.
+     - pump bench (benches/pump.py): static_offset_ps, cp_mismatch_pct and
+       leak_ua at every corner and over five samples; static_offset and
+       static_offset_mismatch rows. The settling run drives div through the
+       divider's own buffer, so it sees the pfd's skew as the top does
+       (doc/failures/loop-held-ss-hot.md).
    * - L6
      - README figures came partly from a superseded pump.
      - Misleads
@@ -234,19 +239,25 @@ Review of the revised plan
      - Half a band step, one count and 20 MHz of drift need more than the
        vctrl window reaches.
      - Costs lock over temperature
-     - vvar falls with temperature (50 mV at tt from -40 to 105 C).
+     - A smaller bank with even steps (about 18 MHz near 6.4 GHz at tt), a
+       wider varactor, and vvar from a replica over an rhigh tap that falls 80
+       to 149 mV from -40 to 105 C (doc/failures/vco-drift-margin.md).
      - vco bench: drift_mhz and drift_margin_mhz at every corner; the
-       drift_margin row is missed at every corner (listed).
+       drift_margin row is met, with the least room at ss_hot. The model's
+       drift run prints whether vctrl stays in the window.
    * - V4
      - A transient per band or trim code pays the start each time.
      - Costs CI
      - Band and trim codes step in time within one transient after a single
        start.
-     - vco_cpu_s and qdiv_cpu_s. The vco bench still takes about 13
-       CPU-minutes a run (listed).
+     - vco_cpu_s and qdiv_cpu_s. The vco bench reads each code over two
+       periods after its settling and takes about 200 to 260 CPU-s a run
+       (doc/failures/vco-bench-cpu.md).
    * - V5
      - A 5 % pump match fills the held window.
      - Costs lock
      - Static offset within 20 ps from a 2 % match and under 0.4 uA of leak.
-     - pump bench: static_offset_ps, cp_mismatch_pct and vctrl_leak_ua at
-       every corner; the leak reads 0.30 to 0.69 uA at the corners (listed).
+     - pump bench: static_offset_ps, cp_mismatch_pct and leak_ua at every
+       corner and sample. The leak once read was the varactors' start-up
+       current; settled it is under 0.002 uA (doc/failures/pump-leak-settling.md).
+       Mirrors at twice the area give the match.
