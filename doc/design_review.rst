@@ -160,8 +160,8 @@ Review of the first loop
        settling run in its own folder; the settling deck drops the probe wave.
        The 40-cycle run is make lock.
      - loop bench: fit_cpu_s, transistor_cpu_s, settling_cpu_s and loop_cpu_s
-       at every corner; the CI time in the README. The whole CI is still over
-       180 CPU-minutes (listed).
+       at every corner; the CI time in the README. The whole CI of 3c94849
+       took 159.1 CPU-minutes and 31.8 minutes on 8 cores.
    * - L2
      - The fit deck is not the top, so the top runs 0.1 % slow at the fitted
        voltage and lock_correction misses at ff_cold (0.837).

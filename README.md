@@ -32,47 +32,51 @@ time) and the logic through d_cosim with Verilator (`cooqclk/modelbench.py`).
 ## Results
 
 Figures below come from the whole `signoff run signoff/cooqclk.toml` of commit
-bb07f9e, made by `.ci/run` in a fresh clone (build/signoff/cooqclk/spec), on the
+3c94849, made by `.ci/run` in a fresh clone (build/signoff/cooqclk/spec), on the
 schematics (no layout is drawn yet), one corner a run.
 
 | Row (limit) | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|
-| Lowest band frequency (≤ 6.24 GHz) | 5.984 | 5.973 | 5.965 | vco, schematic |
-| Highest band frequency (≥ 6.56 GHz) | 6.921 | 7.034 | 6.771 | vco, schematic |
-| Least band overlap (≥ 1 MHz) | 36.2 | 29.5 | 37.7 | vco, schematic |
-| Drift margin (≥ 0 MHz, own row) | **−15.8** | **−22.2** | **−5.3** | vco, schematic |
-| Quadrature error after trim (≤ 2°), detector offsets 0 | 0.478 | 0.171 | 0.320 | qdiv and qtrim, schematic and RTL |
-| The same, 10 samples at tt | 0.095 to 0.372 | | | qdiv and qtrim |
-| Quadrature error untrimmed (printed) | 0.111 | 0.102 | 0.101 | qdiv, schematic |
-| The same, 10 samples | 1.27 to 7.04 | | | qdiv, schematic |
-| Duty cycle untrimmed (47 to 53 %) | 50.96 to 51.15 | 50.16 to 50.30 | 51.11 to 51.23 | qdiv at 6.24, 6.4, 6.56 GHz |
-| The same, 10 samples | 50.32 to 51.86 | | | qdiv |
-| Reference spur (≤ −40 dBc) | −65.5 | −60.7 | −68.5 | pump, schematic |
-| The same, 5 samples | −67.5 to −64.6 | | | pump |
-| Static phase offset (≤ 20 ps, own row) | 12.0 | 4.0 | 6.7 | pump, schematic |
-| Bandwidth (2 to 5 MHz) | 3.215 | 3.296 | 3.384 | model from block runs |
-| Phase margin (≥ 55°) | 56.34 | 55.27 | 55.47 | model from block runs |
-| Cold start to ready (≤ 20 µs), worst of 195, 200, 205 MHz | 7.13 | 7.13 | 6.95 | model with the RTL |
-| Held cycles at the end of the settling run (≥ 10) | 133 | 134 | 132 | loop, transistor pump with fitted oscillator |
-| Count errors (0), phase order errors (0) | 0, 0 | 0, 0 | 0, 0 | loop, transistors |
-| Correction ratio at cycle 10 (≤ 0.8) | 0.720 | 0.639 | 0.689 | loop, transistors |
-| Power in lock, 200 fF loads (≤ 36 mW) | 21.7 | 16.7 | 25.9 | loop, transistors (core, detector loads as capacitors) |
-| Model agreement (≤ 20 %) | **40.5** | **23.7** | **41.8** | loop against the model |
+| Lowest band frequency (≤ 6.24 GHz) | 6.120 | 6.125 | 6.087 | vco, schematic |
+| Highest band frequency (≥ 6.56 GHz) | 6.742 | 6.819 | 6.627 | vco, schematic |
+| Least band overlap (≥ 1 MHz) | 54.0 | 51.4 | 53.0 | vco, schematic |
+| Drift margin (≥ 0 MHz, own row) | 10.4 | 0.57 | 6.1 | vco, schematic |
+| Quadrature error after trim (≤ 2°) | 0.944 | **2.970** | 0.421 | qdiv with measured detector offsets, qtrim RTL |
+| The same, 10 samples at tt | **1.50 to 7.38** | | | qdiv, qdet and qtrim |
+| Trim finishes (own row), 10 samples | **8 of 10** | | | qdiv and qtrim |
+| Quadrature error untrimmed (printed) | 0.103 | 0.114 | 0.102 | qdiv, schematic |
+| The same, 10 samples | 1.24 to 7.15 | | | qdiv, schematic |
+| Duty cycle untrimmed (47 to 53 %) | 49.91 to 50.17 | 47.86 to 48.21 | 50.44 to 50.53 | qdiv at 6.24, 6.4, 6.56 GHz |
+| The same, 10 samples | 49.29 to 50.88 | | | qdiv |
+| Reference spur (≤ −40 dBc) | −58.3 | −55.1 | −61.2 | pump, schematic |
+| The same, 5 samples | −61.3 to −55.7 | | | pump |
+| Static phase offset (≤ 20 ps, own row) | 4.0 | 3.2 | 3.0 | pump, schematic |
+| The same, 5 samples | **0.7 to 20.4** | | | pump |
+| Detector residual (within ±0.3°, own row) | 0.286 | **1.131** | 0.217 | qdet, schematic |
+| Detector gain (≥ 10 mV/°, own row) | 18.1 | **5.5** | **9.0** | qdet, schematic |
+| Bandwidth (2 to 5 MHz) | 3.307 | 3.324 | 3.250 | model from block runs |
+| Phase margin (≥ 55°) | 57.19 | 56.18 | 56.77 | model from block runs |
+| Cold start to ready (≤ 20 µs), worst of 195, 200, 205 MHz | 7.13 | 6.95 | 7.13 | model with the RTL |
+| Held cycles at the end of the settling run (≥ 10) | 123 | 123 | 123 | loop, transistor pump with fitted oscillator |
+| Correction ratio at cycle 10 (≤ 0.8) | 0.408 | 0.343 | 0.438 | loop, transistors |
+| Power in lock, 200 fF loads (≤ 36 mW) | 21.6 | | | loop, transistors (core, detector loads as capacitors) |
+| Model agreement (≤ 20 %) | 19.29 | 12.25 | **22.22** | loop against the model |
 | Logic bench failures (0), cases (≥ 5), reset unknowns (0) | **1**, 22, 0 | | | logic, RTL |
 | Jitter, flow rows | not built | | | |
 
-That run ended SIGNOFF OPEN: 25 of 33 spec items passed, every failure is on the
-pending list, and the three planted faults were caught. `.ci/run` in a fresh clone
-(empty HOME, CI=true) took 57.6 minutes of wall time on 8 cores and 250.6 CPU-minutes
-(user and system time of the whole run), of which the spec check took 31.5 minutes
-and the faults 25.1. That is over CI's budget of 180 CPU-minutes (listed in
-`signoff/pending` as ci_cpu): the vco bench takes about 12 CPU-minutes a run and runs
-six times with its fault, and the loop bench about 21 a corner.
+That run ended SIGNOFF OPEN, every failure is on the pending list, and the three
+planted faults were caught. `.ci/run` in a fresh clone (empty HOME, CI=true) took
+31.8 minutes of wall time on 8 cores and 159.1 CPU-minutes (user and system time of the
+whole run), within CI's budget of 180. The spec check took 21.4 minutes and the faults
+9.4. Per run the loop bench took 1110 to 1220 CPU-seconds, the qdet bench 250 to 350,
+the vco bench about 280, the model bench about 175, the qdiv bench 125 to 160 and the
+pump bench 50 to 65.
 
 Bold figures miss their limit and stand in `signoff/pending` with the reason, together
-with every part not built yet. The quadrature rows are met with the detector's offsets
-taken as 0: with the offsets that the present qdet shows under mismatch, the first three
-samples miss (see `signoff/pending`).
+with every part not built yet. The quadrature rows are searched on the detector's own
+offsets, measured on the divider's phases in every qdiv run. The detector is the weak
+block: at ss_hot its pulses are narrow, and under mismatch each of its quarter stacks
+sets its own pulse width, which chop does not cancel.
 
 ## Control logic
 
