@@ -28,3 +28,8 @@ Attempts 1 and 3 are kept, together with the two bench fixes. The final runs are
 Offsets are div minus ref at the pfd pins, the worse of the lock run's two read cycles. The tank's share, the lock run against the pump-only run, is now -3.5 to +5.8 ps. The pump current over the vctrl window reads 403 to 410 uA at tt, 339 to 348 uA at ss_hot and 479 to 486 uA at ff_cold, within 1 % of the first cut's (401 to 409 uA at tt), so Icp and the loop's bandwidth are unchanged. The pump and its bias draw 1.83 mW at tt in the lock run (1.88 before). The samples' lock voltages spread from 0.51 to 0.72 V because the tank deck's oscillator is another mismatch draw than the lock run's.
 
 **Run.** mc: the bench's currents deck at vctrl = 0.68 V with the kit's mismatch libraries, seeds 1 to 12, by hand (build/mc). p1: the bench's pump-only deck of each sample, by hand (build/study/p1). The final runs: `signoff sim signoff/cooqclk.toml pump -j 1 --corner tt --samples 5 --out build/sim/final_tt`, and the same with `--corner ss_hot --samples 0` and `--corner ff_cold --samples 0`.
+
+**Later.** In the clean-clone CI run of 3c94849, with the new oscillator bank and the
+lpf's 0.45 pF C2 in the deck, the five samples read 9.59, 20.38, 0.74, 2.48 and
+8.46 ps, so sample 2 misses the 20 ps row by 0.38 ps. The mismatch draws fall on other
+devices once the netlist changes, and the match left little room. Not mended.

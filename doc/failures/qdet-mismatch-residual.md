@@ -17,3 +17,7 @@
 Attempt 3 lowers the worst offset of sample 1 from 3.72 to 2.71 deg but raises that of sample 3 from 4.43 to 4.78 deg, and it costs gain (14.3 mV/deg in sample 3, where ff_cold has only 10.4 against the 10 mV/deg row). The netlist was therefore left as it is. A probe with 0.26 um length on the chains and switches (same widths) lost the pulses altogether (gain 5.0 mV/deg, offsets of -60 deg), so longer devices need a chain re-tapered for the same stage delay. The next step is a topology in which chop also exchanges the stacks and chains that measure A to B and B to C, so that their width difference changes sign with chop like the offsets behind the stacks.
 
 **Run.** The detector deck (detector.sp) that `signoff sim signoff/cooqclk.toml qdiv --corner tt --samples 3 --out build/sim/qdiv_samples` saved for samples 1 and 3, rerun by hand in ngspice with the qdet netlist edited as in the table and read with the qdiv bench's own window functions (schematic, tt, CPU as in the table). Runs that switched mismatch off for groups of devices (mm_ok=0) were also made, but the offsets of the groups did not add up to those of the whole sample, and switching it off on the first device of the netlist alone (the 3 um PMOS of i's input stage, which sets no measured edge) moved sel 2 and sel 3 by 1.5 and 1.8 deg. The kit's random draws then most likely move to other devices, so those runs are left out.
+
+**In CI.** The clean-clone CI run of 3c94849 ran all 10 qdiv samples with the measured
+offsets: the trimmed error reads 1.50 to 7.38 deg (9 of 10 over 2 deg), and samples 4 and
+7 end with trim_fail, so qdiv_trim_done_mismatch misses as well.
