@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.sp)
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists check test signoff lock long-run plots cosim-order logic logic-verilator lint-logic trim-search qdet-bench band-sweep trim-draws clean
+.PHONY: all netlists check test signoff lock long-run plots cosim-order logic logic-verilator lint-logic trim-search qdet-bench band-sweep trim-draws passives clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -81,6 +81,15 @@ band-sweep: netlists
 trim-draws: netlists
 	@mkdir -p build
 	bash -o pipefail -c '$(PYTHON) -m cooqclk.modelruns trim-draws build/trim_draws | tee build/trim_draws.log'
+
+# block benches at tt with wcs and bcs passives, which signoff sim --at cannot set (make -j passives)
+PASSIVE_RUNS := $(foreach bench,vco qdiv pump model qdet,$(bench)_wcs $(bench)_bcs)
+
+passives: $(PASSIVE_RUNS:%=build/cross/%.log)
+
+build/cross/%.log: netlists
+	@mkdir -p build/cross
+	bash -o pipefail -c '$(PYTHON) benches/passives.py $(subst _, ,$*) > $@.part' && mv $@.part $@
 
 # detector bench at the three corners, as CI would run it
 qdet-bench: netlists
