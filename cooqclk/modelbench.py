@@ -863,6 +863,19 @@ DRIFT_RELTOL = 1e-3
 DRIFT_LONGEST = "200p"
 
 
+def held_ramp(t1, t2, stop, before, after):
+    """A B-source pwl of time from before to after between t1 and t2, held until past stop.
+
+    ngspice's pwl function carries on along its last segment beyond its last point, so
+    the run would warm the oscillator past 105 C. The level is therefore repeated at
+    twice the stop time.
+    """
+    if not 0 <= t1 < t2 < stop:
+        raise BenchError(f"the ramp from {t1:.3e} to {t2:.3e} s must end before the stop at {stop:.3e} s")
+    points = [(0.0, before), (t1, before), (t2, after), (2 * stop, after)]
+    return "pwl(time, " + ", ".join(f"{t:.4e}, {v:.9g}" for t, v in points) + ")"
+
+
 def plant_from(corner, tuning, pump, cap_osc, tdiv):
     return Plant(corner.vdd, N * F_REF, corner.vmid, tuning.k, tdiv, pump["tpump"], pump["treset"],
                  tuple(pump["voltages"]), tuple(pump["up"]), tuple(pump["dn"]),
@@ -889,8 +902,8 @@ def drift_run(corner, plant, target, cold, hot, name):
     t1 = DRIFT_HOLD
     t2 = t1 + DRIFT_RAMP
     stop = t2 + DRIFT_HOLD
-    fband = f"pwl(time, 0, {f_cold / 1e9:.9g}, {t1:.4e}, {f_cold / 1e9:.9g}, {t2:.4e}, {f_hot / 1e9:.9g})"
-    gain = f"pwl(time, 0, 1, {t1:.4e}, 1, {t2:.4e}, {k1_hot / k1_cold:.6g})"
+    fband = held_ramp(t1, t2, stop, f_cold / 1e9, f_hot / 1e9)
+    gain = held_ramp(t1, t2, stop, 1.0, k1_hot / k1_cold)
     first_div = 2 / target + plant.tdiv
     ref_start = first_div - period * math.floor(first_div / period)
     edge = 30e-12

@@ -202,6 +202,40 @@ def test_phase_step_refuses_missing_parameters(tmp_path):
         mb.phase_step(tmp_path, params, 10, 100e-12)
 
 
+# temperature ramp
+
+RAMP_DECK = """* held ramp
+b_level level 0 v = {ramp}
+r_level level 0 1k
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 4u
+wrdata ramp.txt v(level)
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(not HAVE_TOOLS, reason="needs ngspice and openvaf")
+@pytest.mark.parametrize("before, after", [(6.42, 6.40), (0.95, 1.0)])
+def test_held_ramp_stops_at_its_last_level(tmp_path, before, after):
+    from cooqclk import measure
+
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    mb.ngspice(tmp_path, "ramp", RAMP_DECK.format(ramp=mb.held_ramp(1e-6, 3e-6, 4e-6, before, after)))
+    wave = measure.read_wrdata(tmp_path / "ramp.txt")
+    level = np.interp([0.5e-6, 2e-6, 3.5e-6, 4e-6], wave["time"], wave["v(level)"])
+    assert level == pytest.approx([before, (before + after) / 2, after, after], abs=1e-6)
+
+
+def test_held_ramp_refuses_a_ramp_past_the_stop():
+    with pytest.raises(mb.BenchError):
+        mb.held_ramp(1e-6, 3e-6, 2e-6, 1.0, 0.9)
+    with pytest.raises(mb.BenchError):
+        mb.held_ramp(3e-6, 1e-6, 4e-6, 1.0, 0.9)
+
+
 # oscillator count
 
 COUNT_DECK = """* fine count of the oscillator model
