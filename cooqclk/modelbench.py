@@ -1,5 +1,6 @@
 """Model bench of cooqclk."""
 
+import importlib.util
 import math
 import os
 import resource
@@ -603,18 +604,32 @@ def divider_delay(t, wave, vdd, after):
     return float(np.mean(delays)), float(np.mean(lags))
 
 
-def positions(t, wave, vdd, t0, t1):
+def positions(t, wave, vdd, t0, t1, min_cycles=6):
     """Rising-edge positions of q, ib and qb after i (deg), over whole i periods in the window."""
     edges = {p: measure.crossings(t, wave[f"v(ck_{p})"], vdd / 2) for p in measure.PHASES}
-    spacing = measure.spacings_deg(edges, t0, t1, min_cycles=6)
+    spacing = measure.spacings_deg(edges, t0, t1, min_cycles=min_cycles)
     return np.cumsum(spacing)[:3]
+
+
+def settling(t, wave, vdd, t0, t1):
+    """Largest change of the positions from the first half of the window to the second (deg)."""
+    middle = (t0 + t1) / 2
+    early = positions(t, wave, vdd, t0, middle, min_cycles=2)
+    late = positions(t, wave, vdd, middle, t1, min_cycles=2)
+    return float(np.max(np.abs(late - early)))
 
 
 # The cold start's search reads only the sign of each decision near code 32, so the
 # model bench takes a slope from two codes. The trim draws need the whole curve.
 TRIM_SLOPE = ((32, 32, 32), (0, 0, 0))
 TRIM_CURVE = ((32, 32, 32), (0, 0, 0), (63, 63, 63), (16, 16, 16), (48, 48, 48))
-TRIM_DWELL = 3.0e-9
+# The phase buffers settle within a few nanoseconds of the tank's start, and last at ss,
+# -40 C and 1.14 V. Read over 3.8 to 6 ns there, code 32 lay 2.5 to 5 deg short of its
+# settled positions and the search ended in trim_fail, so code 32 now runs 7.5 ns and
+# every code is read over the last 2.2 ns of its state, from 1.3 ns after a change.
+TRIM_START = 7.5e-9
+TRIM_DWELL = 3.5e-9
+TRIM_READ = 2.2e-9
 # The first div edge comes within 16 ck_i cycles and the ripple of the start, at 7.5 ns
 # at tt and 8.3 ns at ss_hot but about 11 ns at ss, -40 C and 1.14 V, where ck_i starts
 # late. The run therefore goes on after the trim states until div has risen.
@@ -645,18 +660,75 @@ def fit_trims(codes, rows):
 def measure_divider(corner, band, vlock, trims=TRIM_SLOPE):
     """Ripple and tank delays, and with trims the positions against the given trim states."""
     states = trims or TRIM_SLOPE[:1]
-    dwell = [START_DWELL + 2.5e-9] + [TRIM_DWELL] * (len(states) - 1)
+    dwell = [TRIM_START] + [TRIM_DWELL] * (len(states) - 1)
     dwell[-1] = max(dwell[-1], DIVIDER_STOP - sum(dwell[:-1]))
     schedule = Schedule([band] * len(states), [vlock] * len(states), dwell, list(states))
     wave = run_schedule(corner, "divider", schedule, divider=True, step=DIVIDER_STEP, run_on=DIVIDER_RUN_ON)
     t = wave["time"]
     tdiv, tank = divider_delay(t, wave, corner.vdd, DIV_AFTER)
-    result = {"tdiv_ck": tdiv, "tank_ck": tank}
+    result = {"tdiv_ck": tdiv, "tank_ck": tank, "untrimmed": until(wave, schedule.windows()[0][1])}
     if trims:
-        rows = [positions(t, wave, corner.vdd, t1 - 2.2e-9, t1) for _, t1 in schedule.windows()]
+        rows = [positions(t, wave, corner.vdd, t1 - TRIM_READ, t1) for _, t1 in schedule.windows()]
         result["trim_rows"] = rows
-        result["trim_fit"] = fit_trims([s[0] for s in states], rows)
+        result["trim_codes"] = [state[0] for state in states]
+        result["trim_settle"] = max(settling(t, wave, corner.vdd, t1 - TRIM_READ, t1) for _, t1 in schedule.windows())
+        result["trim_fit"] = fit_trims(result["trim_codes"], rows)
     return result
+
+
+def until(wave, stop):
+    """The columns of a run up to stop."""
+    keep = wave["time"] <= stop
+    if np.count_nonzero(keep) < 2:
+        raise BenchError(f"the run holds no points before {stop * 1e9:.2f} ns")
+    return {name: values[keep] for name, values in wave.items()}
+
+
+# detector offsets
+
+def qdiv_bench():
+    """The qdiv bench's module, loaded apart from the one signoff runs."""
+    spec = importlib.util.spec_from_file_location("qdiv_bench", ROOT / "benches" / "qdiv.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class DetectorRunner:
+    """What the qdiv bench's detector measurement asks of its runner, in the model's run folder."""
+
+    def __init__(self, corner):
+        self.folder = corner.folder / "detector"
+        self.folder.mkdir(exist_ok=True)
+        (self.folder / ".spiceinit").write_text((corner.folder / ".spiceinit").read_text())
+        self.vdd = corner.vdd
+        self.corner = corner
+        self.cpu = {}
+
+    def includes(self):
+        files = [self.corner.header, self.corner.netlist]
+        files += [ROOT / "spice" / name for name in ("coil.sp", "tspc_div16.sp", "wires.sp")]
+        return "\n".join(f'.include "{name}"' for name in files)
+
+    def ngspice(self, name, deck):
+        log = ngspice(self.folder, name, deck, self.cpu)
+        if "Timestep too small" in log:
+            raise BenchError(f"ngspice stopped on a small time step in {name}")
+        return measure.read_wrdata(self.folder / f"{name}.txt", merge_repeats=True)
+
+
+def measure_detector(corner, divider):
+    """qdet's chop-low and chop-high offsets (deg) of each selection, on copies of the divider's phases at code 32."""
+    runner = DetectorRunner(corner)
+    try:
+        low, high = qdiv_bench().detector_offsets(runner, divider["untrimmed"])
+    finally:
+        for name, seconds in runner.cpu.items():
+            corner.cpu[name] = corner.cpu.get(name, 0.0) + seconds
+    offsets = (tuple(float(x) for x in low), tuple(float(x) for x in high))
+    if any(len(chop) != 3 or not all(math.isfinite(x) for x in chop) for chop in offsets):
+        raise BenchError(f"the detector run gave offsets {offsets}, three finite ones a chop needed")
+    return offsets
 
 
 # drift between the temperature extremes
@@ -1022,6 +1094,8 @@ def cold_start_deck(corner, tuning, plant, quad, library, fref):
     bridges = " ".join(f"{n}_d" for n in analog_outputs)
     trims = " ".join(f"{p}{k}" for p in TRIMS for k in range(6))
     (q, ib, qb), (offset_low, offset_high) = quad
+    offsets = " ".join(f"offset_{chop}{sel + 1}={values[sel]:.6g}"
+                       for chop, values in (("low", offset_low), ("high", offset_high)) for sel in range(3))
     ins = " ".join("low_d" if n == "low" else (n if n in ("clk", "rst_n", "warm") or n.endswith("_d")
                                                 else f"{n}_d") for n in LOGIC_INPUTS)
     # only the rising edge of ref is used, and a sharp fall costs the solver small steps
@@ -1039,7 +1113,8 @@ b_preset 0 vctrl i = v(preset) / {vdd} * ({corner.vmid} - v(vctrl)) / 500
 * quadrature plant
 n_quad {trims} sel0 sel1 chop cmp vdd 0 quad_model
 .model quad_model cooqclk_quad q0={q[0]:.6g} q1={q[1]:.6g} q2={q[2]:.6g} ib0={ib[0]:.6g} ib1={ib[1]:.6g}
-+ ib2={ib[2]:.6g} qb0={qb[0]:.6g} qb1={qb[1]:.6g} qb2={qb[2]:.6g} offset_low={offset_low:.6g} offset_high={offset_high:.6g}
++ ib2={ib[2]:.6g} qb0={qb[0]:.6g} qb1={qb[1]:.6g} qb2={qb[2]:.6g}
++ {offsets}
 c_cmp cmp 0 10f
 
 * logic clock, the reference divided by 2
@@ -1098,6 +1173,7 @@ class Blocks:
     plant: Plant
     library: Path = None
     curves: list = None
+    detector: object = None
 
 
 def measure_blocks(corner, pool, cold=True, drift=True, trims=TRIM_SLOPE):
@@ -1124,13 +1200,24 @@ def measure_blocks(corner, pool, cold=True, drift=True, trims=TRIM_SLOPE):
     divider = divider_job.result()
     tdiv = divider["tdiv_ck"] + divider["tank_ck"]
     plant = plant_from(corner, tuning, pump, cap_osc, tdiv)
-    return Blocks(corner, tuning, cap_osc, band, vlock, pump, divider, tdiv, plant, library, curves)
+
+    # the detector runs beside the drift runs, and only the cold start waits for it
+    detector = pool.submit(measure_detector, corner, divider) if cold else None
+    return Blocks(corner, tuning, cap_osc, band, vlock, pump, divider, tdiv, plant, library, curves, detector)
+
+
+def detector_offsets(blocks):
+    """The measured offsets, printed once for each selection."""
+    low, high = blocks.detector.result()
+    for sel in (1, 2, 3):
+        print(f"* detector sel {sel}: offset {low[sel - 1]:+.3f} deg with chop low, {high[sel - 1]:+.3f} with chop high "
+              "(qdet and latch_cmp on copies of the divider's phases, the qdiv bench's deck)")
+    return low, high
 
 
 def cold_starts(blocks, targets, pool):
     """Cold starts with the logic at the given reference frequencies, each printed."""
-    # the model bench does not measure qdet, so the search sees a detector without offset
-    quad = (blocks.divider["trim_fit"], (0.0, 0.0))
+    quad = (blocks.divider["trim_fit"], detector_offsets(blocks))
     jobs = [pool.submit(cold_start, blocks.corner, blocks.tuning, blocks.plant, quad, blocks.library, fref)
             for fref in targets]
     results = [job.result() for job in jobs]
@@ -1158,6 +1245,11 @@ def model_figures(folder, env, cold=True):
                        pump_mismatch_pct=200 * (pump["icp_up"] - pump["icp_dn"]) / (pump["icp_up"] + pump["icp_dn"]),
                        vctrl_leak_na=pump["leak"] * 1e9, r_kohm=pump["r"] / 1e3, c1_pf=pump["c1"] * 1e12,
                        tdiv_ns=blocks.tdiv * 1e9, tpump_ns=pump["tpump"] * 1e9)
+        if "trim_rows" in blocks.divider:
+            for code, row in zip(blocks.divider["trim_codes"], blocks.divider["trim_rows"]):
+                print(f"* divider at trim code {code}: q {row[0]:.2f}, ib {row[1]:.2f}, qb {row[2]:.2f} deg after i "
+                      "(divider run)")
+            figures["trim_settle_deg"] = blocks.divider["trim_settle"]
 
         # bandwidth and phase margin
         loop = loop_at_corner(tuning, pump, blocks.cap_osc, blocks.tdiv, band, blocks.vlock)
@@ -1185,7 +1277,6 @@ def model_figures(folder, env, cold=True):
         if blocks.library is None:
             print("* lock_us not printed: the cold start was not asked for")
         else:
-            print("* detector offsets taken as zero, chop low and chop high: this bench does not measure qdet (the qdiv bench does)")
             results = cold_starts(blocks, COLD_TARGETS, pool)
             if all(r.ready is not None for r in results):
                 figures["lock_us"] = max(r.ready for r in results) * 1e6

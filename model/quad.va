@@ -19,13 +19,17 @@ module cooqclk_quad(trq0, trq1, trq2, trq3, trq4, trq5, trib0, trib1, trib2, tri
   parameter real q2 = 0;
   parameter real ib2 = 0;
   parameter real qb2 = 0;
-  // B lateness at which the decision flips, with chop low and with chop high (deg)
-  parameter real offset_low = 0;
-  parameter real offset_high = 0;
+  // B lateness at which the decision flips for selections 1 to 3, with chop low and high (deg)
+  parameter real offset_low1 = 0;
+  parameter real offset_low2 = 0;
+  parameter real offset_low3 = 0;
+  parameter real offset_high1 = 0;
+  parameter real offset_high2 = 0;
+  parameter real offset_high3 = 0;
   parameter real width = 0.005;
   parameter real rout = 100;
 
-  real half, nq, nib, nqb, pq, pib, pqb, a, b, c, lateness, offset, late, chopped, high;
+  real half, nq, nib, nqb, pq, pib, pqb, a, b, c, lateness, offset_low, offset_high, offset, late, chopped, high;
 
   analog begin
     half = V(vdd, vss) / 2;
@@ -46,10 +50,13 @@ module cooqclk_quad(trq0, trq1, trq2, trq3, trq4, trq5, trib0, trib1, trib2, tri
     // selected A, B, C (idle reads as select 1)
     if (V(sel1, vss) > half && V(sel0, vss) > half) begin
       a = pib; b = pqb; c = 360;
+      offset_low = offset_low3; offset_high = offset_high3;
     end else if (V(sel1, vss) > half) begin
       a = pq; b = pib; c = pqb;
+      offset_low = offset_low2; offset_high = offset_high2;
     end else begin
       a = 0; b = pq; c = pib;
+      offset_low = offset_low1; offset_high = offset_high1;
     end
     lateness = ((b - a) - (c - b)) / 2;
 

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -6,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cooqclk import measure
 from cooqclk import modelbench as mb
 from cooqclk.model import Loop, discrete_step
 
@@ -285,7 +287,118 @@ def test_fine_count_of_a_window(tmp_path, fband):
     assert abs(count - expected) <= 2
 
 
+# detector offsets
+
+def test_until_keeps_the_run_before_its_stop():
+    wave = {"time": np.linspace(0, 10e-9, 11), "v(ck_i)": np.arange(11.0)}
+    early = mb.until(wave, 4e-9)
+    assert list(early["v(ck_i)"]) == [0, 1, 2, 3, 4]
+    assert early["time"][-1] == pytest.approx(4e-9)
+    with pytest.raises(mb.BenchError):
+        mb.until(wave, -1e-9)
+
+
+def test_qdiv_bench_gives_its_detector_measurement():
+    assert callable(mb.qdiv_bench().detector_offsets)
+
+
+class FakeQdiv:
+    def __init__(self, offsets):
+        self.offsets = offsets
+
+    def detector_offsets(self, runner, wave):
+        runner.cpu["detector"] = 12.5
+        return self.offsets
+
+
+def test_measure_detector_returns_both_chops_and_charges_its_cpu(tmp_path, monkeypatch):
+    (tmp_path / ".spiceinit").write_text("")
+    corner = mb.Corner("tt", 1.2, 25, "header", "netlist", tmp_path, {"bands": 40.0})
+    monkeypatch.setattr(mb, "qdiv_bench", lambda: FakeQdiv(([0.2, -0.1, 0.3], [0.4, 0.0, -0.2])))
+    assert mb.measure_detector(corner, {"untrimmed": {}}) == ((0.2, -0.1, 0.3), (0.4, 0.0, -0.2))
+    assert corner.cpu == {"bands": 40.0, "detector": 12.5}
+
+
+@pytest.mark.parametrize("offsets", [([0.2, float("nan"), 0.3], [0.4, 0.0, -0.2]), ([0.2, 0.3], [0.4, 0.0, -0.2])])
+def test_measure_detector_refuses_a_garbled_reading(tmp_path, monkeypatch, offsets):
+    (tmp_path / ".spiceinit").write_text("")
+    corner = mb.Corner("tt", 1.2, 25, "header", "netlist", tmp_path)
+    monkeypatch.setattr(mb, "qdiv_bench", lambda: FakeQdiv(offsets))
+    with pytest.raises(mb.BenchError):
+        mb.measure_detector(corner, {"untrimmed": {}})
+
+
+# quadrature plant
+
+QUAD_DECK = """* detector decisions of the quadrature plant
+vsup vdd 0 1.2
+vlow low 0 0
+{instances}
+.model quad_model cooqclk_quad q0=91 ib0=180 qb0=270 {offsets}
+.control
+pre_osdi quad.osdi
+op
+print {probes}
+.endc
+.end
+"""
+
+
+def quad_decisions(folder, low, high):
+    """cmp of each selection with chop low, then with chop high, at code 32 on every trim."""
+    trims = " ".join(["low"] * 5 + ["vdd"])
+    levels = {0: "low", 1: "vdd"}
+    cases = [(sel, chop) for chop in (0, 1) for sel in (1, 2, 3)]
+    instances = "\n".join(f"n_{k} {trims} {trims} {trims} {levels[sel & 1]} {levels[sel >> 1]} {levels[chop]} cmp{k} vdd 0 quad_model"
+                          for k, (sel, chop) in enumerate(cases))
+    offsets = " ".join(f"offset_{name}{sel}={value}" for name, values in (("low", low), ("high", high))
+                       for sel, value in zip((1, 2, 3), values))
+    folder.mkdir()
+    mb.compile_models(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    log = mb.ngspice(folder, "quad", QUAD_DECK.format(instances=instances, offsets=offsets,
+                                                      probes=" ".join(f"v(cmp{k})" for k in range(6))))
+    found = dict(re.findall(r"v\(cmp(\d)\) = ([-+.\deE]+)", log))
+    if len(found) != 6:
+        raise AssertionError(f"the deck printed {len(found)} decisions:\n{log[-800:]}")
+    return [int(float(found[str(k)]) > 0.6) for k in range(6)]
+
+
+@pytest.mark.skipif(not HAVE_TOOLS, reason="needs ngspice and openvaf")
+def test_quad_plant_takes_each_selection_and_chop_its_own_offset(tmp_path):
+    # B lateness of selections 1 to 3 is +1, -0.5 and 0 deg with q at 91 deg
+    low, high = (-1.5, -0.25, 0.25), (-0.25, -1.5, 0.25)
+    assert quad_decisions(tmp_path / "given", low, high) == [1, 0, 0, 0, 0, 1]
+    assert quad_decisions(tmp_path / "swapped", high, low) == [1, 1, 0, 0, 1, 1]
+
+
 # trim curves
+
+def drifting_phases(drift_deg_per_ns, period=312.5e-12, stop=4e-9):
+    """Four square phases at quadrature with q moving later at the given rate."""
+    t = np.arange(0, stop, 1e-12)
+    wave = {"time": t}
+    for k, phase in enumerate(("i", "q", "ib", "qb")):
+        angle = 90 * k + (drift_deg_per_ns * t * 1e9 if phase == "q" else 0)
+        wave[f"v(ck_{phase})"] = 0.6 + 0.6 * np.sin(2 * np.pi * t / period - np.radians(angle))
+    return t, wave
+
+
+def test_settling_reads_a_moving_phase():
+    t, still = drifting_phases(0.0)
+    assert mb.settling(t, still, 1.2, 1.5e-9, 3.7e-9) < 0.02
+    assert mb.positions(t, still, 1.2, 1.5e-9, 3.7e-9) == pytest.approx([90, 180, 270], abs=0.02)
+    t, moving = drifting_phases(1.0)
+    assert mb.settling(t, moving, 1.2, 1.5e-9, 3.7e-9) == pytest.approx(1.1, abs=0.15)
+    t, backwards = drifting_phases(-2.0)
+    assert mb.settling(t, backwards, 1.2, 1.5e-9, 3.7e-9) == pytest.approx(2.2, abs=0.3)
+
+
+def test_settling_needs_whole_periods():
+    t, still = drifting_phases(0.0)
+    with pytest.raises(measure.MeasureError):
+        mb.settling(t, still, 1.2, 1.5e-9, 1.9e-9)
+
 
 def test_fit_trims_line_from_two_codes_and_curve_from_more():
     line = mb.fit_trims([32, 0], [[90.0, 180.0, 270.0], [82.0, 172.0, 262.0]])
