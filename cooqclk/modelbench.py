@@ -1207,12 +1207,11 @@ def measure_blocks(corner, pool, cold=True, drift=True, trims=TRIM_SLOPE):
 
 
 def detector_offsets(blocks):
-    """The measured offsets, printed once for each selection."""
-    low, high = blocks.detector.result()
-    for sel in (1, 2, 3):
-        print(f"* detector sel {sel}: offset {low[sel - 1]:+.3f} deg with chop low, {high[sel - 1]:+.3f} with chop high "
-              "(qdet and latch_cmp on copies of the divider's phases, the qdiv bench's deck)")
-    return low, high
+    """The measured offsets, which the cold start's trim search sees."""
+    offsets = blocks.detector.result()
+    print("* the cold starts run their trim on the detector offsets above (qdet and latch_cmp on copies "
+          "of the divider's phases at code 32)")
+    return offsets
 
 
 def cold_starts(blocks, targets, pool):

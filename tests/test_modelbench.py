@@ -302,6 +302,29 @@ def test_qdiv_bench_gives_its_detector_measurement():
     assert callable(mb.qdiv_bench().detector_offsets)
 
 
+@pytest.mark.skipif(not HAVE_TOOLS, reason="needs ngspice and openvaf")
+def test_detector_runner_runs_a_deck_and_reads_it_back(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    corner = mb.Corner("tt", 1.2, 25, "header", "netlist", tmp_path)
+    runner = mb.DetectorRunner(corner)
+    deck = """* divider copy
+v_a a 0 pwl(0 0 1n 1.2)
+r_a a 0 1k
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 1n
+wrdata probe.txt v(a)
+.endc
+.end
+"""
+    wave = runner.ngspice("probe", deck)
+    assert np.interp(0.5e-9, wave["time"], wave["v(a)"]) == pytest.approx(0.6, abs=1e-3)
+    with pytest.raises(mb.BenchError):
+        runner.ngspice("broken", deck.replace("r_a a 0 1k", "r_a a 0 nothing"))
+    assert runner.cpu["probe"] > 0
+
+
 class FakeQdiv:
     def __init__(self, offsets):
         self.offsets = offsets
