@@ -5,7 +5,8 @@ block figures that the loop model needs, with short transistor runs through
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. It then gives the loop bandwidth and phase
 margin from the phase-domain equations of `cooqclk/model.py`, runs the behavioural loop
 from −40 to 105 °C with the band held, and runs a cold start with the logic through
-d_cosim at 195, 200 and 205 MHz. `python3 benches/pll.py model` calls the same code
+d_cosim at 195, 200 and 205 MHz, whose trim search sees the detector offsets measured at
+the corner. `python3 benches/pll.py model` calls the same code
 through `model_figures`. Every figure below comes from the schematics, and those named
 "model run" from the behavioural deck built on them.
 
@@ -40,8 +41,8 @@ absdelay).
 
 `model/quad.va` places the rising edges of q, ib and qb after i at p0 + p1·n + p2·n²
 degrees, n being the trim code less 32, and compares the B lateness of the selected
-triple, ((B − A) − (C − B)) / 2, with the chop-low or chop-high offset. cmp is that
-decision, inverted when chop is high. The pfd is two XSPICE flip-flops with the measured
+triple, ((B − A) − (C − B)) / 2, with that selection's chop-low or chop-high offset. cmp
+is that decision, inverted when chop is high. The pfd is two XSPICE flip-flops with the measured
 reference-to-pump delay and reset pulse. The pump is a current against vctrl taken from
 the measured up and down currents, falling to zero at the rails, with the measured DC
 current into vctrl beside it. The filter is the lpf cell itself (rppd and cap_cmim at
@@ -71,9 +72,9 @@ pump that acts once a reference cycle.
 | reference-to-pump delay, reset pulse | `pump_timing`: pfd, cp, bias, wire loads, 30 ps edges | reference edge to half the up current, and the up pulse on aligned edges |
 | R, C1, C2 of lpf, pump output capacitance | `filter`: lpf alone, and cp with bias, AC at the lock voltage | R, C1 and C2 fitted to the lpf admittance from 100 kHz to 1 GHz |
 | ck_i-to-div and tank-to-ck_i delays | `divider`: as `bands` with tspc_div16 and its dummies, at the lock band and voltage, 5 ps steps, run on until div has risen | each div rising edge traced back through s3, s2, s1, s0 to its ck_i edge |
-| spacings against trim code | `divider` | codes 32 and 0 on all three trims at once, stepped in time, for a straight line (the trim draws take 32, 0, 63, 16 and 48 for a quadratic) |
+| spacings against trim code | `divider` | codes 32 and 0 on all three trims at once, stepped in time, for a straight line (the trim draws take 32, 0, 63, 16 and 48 for a quadratic). Code 32 holds for 7.5 ns from the start and each other code for 3.5 ns, and each is read over the last 2.2 ns of its state |
 | drift | `drift_cold`, `drift_hot`: as `bands` on the lock band at −40 and 105 °C | vmid and vmid ± 0.15 V |
-| detector offsets | none yet | taken as zero until qdet is in the tree, and printed so |
+| detector offsets, chop low and chop high, each selection | `detector`: qdet and latch_cmp on copies of the divider's four phases at code 32, through the qdiv bench's own `detector_offsets` and its deck | one logic-clock window for each selection and chop, with i moved 3° later halfway through for the gain |
 
 The bank switches off within one or two nanoseconds but takes several to switch on,
 because the switch nodes then discharge through the rppd pulls. Stepping all 32 codes
@@ -218,13 +219,16 @@ margin falls below 55°, which fails the phase_margin row.
 ## Limits of the model
 
 - The band map is exact at the six measured codes and follows the capacitance sum at
-  the others. It has not been checked against a code-by-code measurement.
+  the others. It has not been checked against a code-by-code measurement, but the one
+  direct reading we have disagrees by half a band step: at ss_hot the drift_hot run
+  reads band 18 at 6.4067 GHz at vmid, where the map gives 6.4183 GHz at the same
+  temperature (build/sim/model_ss_hot_base).
 - The tank-to-ck_i delay is read as the shortest delay from a tank edge to a ck_i edge.
   If the true delay is a tank period longer, td is 0.16 ns short, which is about 0.2° of
   margin at 3.3 MHz.
-- The detector offsets are taken as zero, so the trim search in the cold start sees a
-  perfect detector. qdet's chop-low and chop-high balance points are not yet measured
-  by this bench. The trim draws take them from an even spread of ±0.3°.
+- The detector offsets come from ideal copies of the divider's phases with their duty
+  cycle and rise time, not from the phases themselves, and they leave out the
+  comparator's own offset. The trim draws take them from an even spread of ±0.3°.
 - In CI the trim curves are straight lines through codes 32 and 0, which is all the
   cold start's search reads. The trim draws fit a quadratic through five codes.
 - The cold start runs at reltol 1e-2 and the drift runs at 1e-3 (see

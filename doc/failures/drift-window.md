@@ -20,3 +20,7 @@ ss_hot, −3.2 MHz at ff_cold) and every drift run stays locked in the model, bu
 still ends at 0.912 V at tt against 0.90 V and at 1.063 V at ss_hot against 0.84 V.
 ff_cold stays inside, 0.515 to 0.869 V against 0.96 V (`signoff sim
 signoff/cooqclk.toml model --corner CORNER --samples 0 --out build/sim/model_CORNER`).
+
+After the bank and vvar change the model still read 0.846 V at ss_hot against 0.84 V,
+while drift_margin was met there. That last overshoot was the model's own: its warming
+ramp ran on past 105 °C during the hold (doc/failures/model-drift-ramp.md).
