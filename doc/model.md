@@ -86,48 +86,50 @@ then lags by about the same amount, which leaves the slope alone, and only the s
 the cubic is kept.
 
 ## Results
-All figures come from `signoff sim signoff/cooqclk.toml model --corner CORNER --samples 0`
-on the schematics, one run a corner of the present bench (`--out build/sim/model_tt6`,
-`model_ss_hot_final` and `model_ff_cold_final2`; model runs on parameters measured from
-the schematics).
+All figures come from `signoff sim -j 1 signoff/cooqclk.toml model --corner CORNER
+--samples 0` on the schematics, one run a corner of the present bench (`--out
+build/sim/model_tt`, `model_ss_hot` and `model_ff_cold`; model runs on parameters
+measured from the schematics).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| lock band at 200 MHz, lock voltage | 15, 0.538 V | 16, 0.521 V | 12, 0.663 V | |
-| Kvco at the lock point (MHz/V) | 149.9 | 166.8 | 146.6 | |
-| up and down current (µA) | 407.5, 407.2 | 343.5, 344.1 | 483.3, 483.2 | |
-| DC current into vctrl at lock (nA) | −1.4 | −0.6 | −1.7 | |
+| lock band at 200 MHz, lock voltage | 16, 0.608 V | 18, 0.587 V | 11, 0.605 V | |
+| Kvco at the lock point (MHz/V) | 152.7 | 165.9 | 138.0 | |
+| up and down current (µA) | 408.8, 409.1 | 345.1, 346.3 | 485.3, 483.9 | |
+| DC current into vctrl at lock (nA) | −4.1 | −3.2 | −3.8 | |
 | R (kΩ), C1 (pF) | 11.40, 17.41 | 12.73, 19.15 | 10.18, 15.67 | |
-| C2 in all (pF) | 1.252 | 1.311 | 1.178 | |
-| tdiv, tank to div (ns) | 0.904 | 1.442 | 0.993 | |
-| tpump, reference to pump (ns) | 0.570 | 0.783 | 0.414 | |
-| **bw_mhz** | **3.215** | **3.296** | **3.384** | 2 to 5 |
-| **pm_deg** | **56.34** | **55.27** | **55.46** | at least 55 |
-| **lock_us**, worst of 195, 200, 205 MHz | **7.132** | **7.132** | **6.954** | at most 20 |
-| drift from −40 to 105 °C at vmid (MHz) | −13.2 | −20.6 | −3.2 | |
-| drift_vctrl_min_v | 0.416 | 0.448 | 0.515 | at least 0.30 |
-| drift_vctrl_max_v | 0.912 | 1.063 | 0.869 | at most vdd − 0.3 V |
-| drift_in_window | 0 | 0 | 1 | |
-| model_cpu_s | 162 | 194 | 178 | 200 target |
+| C2 in all (pF) | 1.160 | 1.228 | 1.052 | |
+| tdiv, tank to div (ns) | 0.910 | 1.449 | 0.998 | |
+| tpump, reference to pump (ns) | 0.567 | 0.780 | 0.413 | |
+| q, ib, qb after i at trim code 32 (deg) | 89.99, 179.95, 269.94 | 89.99, 179.97, 269.94 | 89.93, 179.92, 269.91 | |
+| the same at trim code 0 (deg) | 81.26, 171.23, 261.25 | 78.57, 168.55, 258.56 | 84.11, 174.09, 264.07 | |
+| detector offsets, chop low (deg) | +0.207 to +0.243 | +0.505 to +0.901 | −0.250 to −0.167 | |
+| detector offsets, chop high (deg) | +0.222 to +0.249 | +1.114 to +1.430 | −0.226 to −0.164 | |
+| **bw_mhz** | **3.307** | **3.324** | **3.250** | 2 to 5 |
+| **pm_deg** | **57.19** | **56.18** | **56.77** | at least 55 |
+| **lock_us**, worst of 195, 200, 205 MHz | **7.132** | **6.954** | **7.132** | at most 20 |
+| drift from −40 to 105 °C at vmid (MHz) | −3.5 | −15.0 | +8.2 | |
+| drift_vctrl_min_v | 0.501 | 0.473 | 0.468 | at least 0.30 |
+| drift_vctrl_max_v | 0.735 | 0.793 | 0.736 | at most vdd − 0.3 V |
+| drift_in_window | 1 | 1 | 1 | |
+| detector run (CPU-s) | 95.1 | 84.9 | 89.3 | |
+| model_cpu_s | 320.8 | 317.8 | 318.0 | |
 
-The CPU figure counts every ngspice run and the Verilator build of the logic. The band
-run (44 to 71 s) and the divider run (27 to 36 s) are the largest parts. One cold start
-deck took 8 to 11 CPU-s in repeated runs on the shared machine, and the same bench took
-155 to 167 s at tt and 178 to 207 s at ff_cold over the last changes, so a run can land
-some seconds either side of the 200 s target. Before the cuts of `doc/failures/model-bench-cpu.md` the bench took 408 s
-at tt with the same bw_mhz, pm_deg (56.337°) and lock_us.
+The CPU figure counts every ngspice run and the Verilator build of the logic. These
+runs were made while the machine was shared by many simulations, and the band run,
+which did not change, took 77 to 81 CPU-s in them against 44 to 71 CPU-s before. The
+same bench without the detector run took 148 CPU-s at ss_hot on a quieter machine
+(build/sim/model_ss_hot_base). The detector run alone takes 85 to 95 CPU-s, more than
+the bench may grow by, and no cheaper form of it read the same offsets
+(`doc/failures/model-detector-cpu.md`). The divider run grew by 1.5 ns so that the
+phases settle before they are read. Before the cuts of `doc/failures/model-bench-cpu.md`
+the bench took 408 s at tt.
 
-Bandwidth, phase margin and cold start are met at every corner. The margin is thin at
-ss_hot and ff_cold, under half a degree over the limit, because the loop delay (tdiv plus
-tpump, 1.4 to 2.2 ns) and the extra 0.25 to 0.4 pF on vctrl both cost margin against the
-plan's 0.8 ns and 0.92 pF. The cold starts end on the nearest band at every corner and
-reach ready at 6.6 to 7.1 µs, close to the 8.5 µs budget of the plan.
-
-At the crossing ss, −40 °C and 1.14 V the margin falls to 54.62°, and every cold start
-ends in trim_fail because the trim loads barely move the phases there
-(`doc/failures/model-ss-cold-crossing.md`). A cold start that raises cal_fail or
-trim_fail never reaches ready, so the bench prints the other figures and leaves lock_us
-out, which fails the row.
+Bandwidth, phase margin and cold start are met at every corner, and every drift run
+stays in the pump's window. The cold starts end on the nearest band and reach ready at
+6.4 to 7.1 µs, close to the 8.5 µs budget of the plan. At ss_hot the trim settles
+near the mean of the chop-low and chop-high offsets, about 1° of B lateness, as the
+qdiv bench finds there, and the search still ends with done.
 
 ## Temperature drift with the band held
 
@@ -140,11 +142,18 @@ of that band's capture range: half the step to the neighbouring band plus one co
 vctrl of the two runs and drift_in_window, which is 1 only when both stay in the pump's
 window (0.3 V to vdd − 0.3 V) and locked at both temperatures.
 
-The band falls by 3 to 21 MHz as it warms, so vctrl rises. At the upper edge it ends at
-0.912 V at tt against 0.90 V and at 1.063 V at ss_hot against 0.84 V, still locked in the
-model, while ff_cold stays inside (0.515 to 0.869 V). See `doc/failures/drift-window.md`.
-This is the second review's case 4, and the cure belongs to the oscillator's bank and
-vvar.
+The band falls by 3.5 MHz at tt and 15.0 MHz at ss_hot as it warms, so vctrl rises, and
+at ff_cold it rises by 8.2 MHz, so vctrl falls. The highest vctrl is 0.793 V at ss_hot
+against 0.84 V, and every run stays locked and inside the window (second review, case
+4). The reach left at the upper edge, about 6 MHz at ss_hot, is wider than the vco
+bench's drift_margin there (0.56 MHz), because the model takes the step and reach of
+the lock band itself, while drift_margin takes the widest step and the least reach over
+all bands.
+
+The oscillator's band and gain follow `pwl(time, ...)` sources from the −40 °C curve to
+the 105 °C curve. Both repeat their last value well past the stop, because ngspice's
+pwl function otherwise carries on along its last segment, and the hold after the ramp
+then warmed the part by another 72 °C (`doc/failures/model-drift-ramp.md`).
 
 ## Cold start over the reference range
 
