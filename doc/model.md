@@ -131,6 +131,12 @@ stays in the pump's window. The cold starts end on the nearest band and reach re
 near the mean of the chop-low and chop-high offsets, about 1° of B lateness, as the
 qdiv bench finds there, and the search still ends with done.
 
+At the crossing ss, −40 °C and 1.14 V the cold starts reach ready by 7.87 µs, but the
+phase margin reads 54.77°, because tdiv has grown to 1.73 ns there
+(`doc/corners/model.md`, `doc/failures/model-ss-cold-crossing.md`). Before the divider
+run waited for its phases to settle, that crossing read the trim range wrongly and every
+cold start ended in trim_fail.
+
 ## Temperature drift with the band held
 
 The drift runs lock the behavioural loop at −40 °C and warm it to 105 °C over 2 µs with
