@@ -246,6 +246,9 @@ margin falls below 55°, which fails the phase_margin row.
   comparator's own offset. The trim draws take them from an even spread of ±0.3°.
 - In CI the trim curves are straight lines through codes 32 and 0, which is all the
   cold start's search reads. The trim draws fit a quadratic through five codes.
+- The phases are read after 7.5 ns from the tank's start. They have settled to within
+  0.04 to 0.10° between the two halves of the reading window at the corners
+  (trim_settle_deg), and to within 0.28° at ss, −40 °C and 1.14 V.
 - The cold start runs at reltol 1e-2 and the drift runs at 1e-3 (see
   `doc/failures/model-bench-cpu.md`). Both read times and voltages, not picoseconds of
   phase, and `phase_step` keeps its own tighter settings.
