@@ -29,8 +29,8 @@ offsets by up to 0.15° and the 15 ps step by up to 0.27°, which is as large as
 budget of ±0.3° that they are meant to check, so neither reads the same figure. KLU gave
 the same offsets, and its two runs took 66.5 and 94.7 CPU-s as the machine's load
 changed, so no saving could be shown. The bench therefore runs the deck at 10 ps and
-stays over its room by about 45 CPU-s a corner. The lever left is a detector that is
-cheaper to simulate.
+stays over its room by 45 to 55 CPU-s a corner on the shared machine. The lever left is
+a detector that is cheaper to simulate.
 
 **Run.** The hand runs above (build/hand/det_tt_*), each of which called
 `detector_offsets` from `benches/qdiv.py` with the model bench's runner.
