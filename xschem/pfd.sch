@@ -4,18 +4,21 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 0 0 0 {name=xup VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -90 -20 0 0 {name=l1 sig_type=std_logic lab=refd}
-C {lab_pin.sym} -90 0 0 0 {name=l2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -90 20 0 0 {name=l3 sig_type=std_logic lab=rst_n}
-C {lab_pin.sym} 90 -20 2 0 {name=l4 sig_type=std_logic lab=qu}
-C {lab_pin.sym} 90 0 2 0 {name=l5 sig_type=std_logic lab=qub}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 300 0 0 {name=xdn VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -90 280 0 0 {name=l6 sig_type=std_logic lab=divd}
-C {lab_pin.sym} -90 300 0 0 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -90 320 0 0 {name=l8 sig_type=std_logic lab=rst_n}
-C {lab_pin.sym} 90 280 2 0 {name=l9 sig_type=std_logic lab=qd}
-C {lab_pin.sym} 90 300 2 0 {name=l10 sig_type=std_logic lab=qdb}
+C {pfd_ff.sym} 0 0 0 0 {name=xup}
+C {lab_pin.sym} -100 0 0 0 {name=l1 sig_type=std_logic lab=refd}
+C {lab_pin.sym} -100 20 0 0 {name=l3 sig_type=std_logic lab=rst_n}
+C {lab_pin.sym} -100 40 0 0 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -100 60 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 0 2 0 {name=l4 sig_type=std_logic lab=qu}
+C {lab_pin.sym} 100 20 2 0 {name=l5 sig_type=std_logic lab=qub}
+C {pfd_ff.sym} 0 300 0 0 {name=xdn}
+C {lab_pin.sym} -100 300 0 0 {name=l6 sig_type=std_logic lab=divd}
+C {lab_pin.sym} -100 320 0 0 {name=l8 sig_type=std_logic lab=rst_n}
+C {lab_pin.sym} -100 340 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -100 360 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 300 2 0 {name=l9 sig_type=std_logic lab=qd}
+C {lab_pin.sym} 100 320 2 0 {name=l10 sig_type=std_logic lab=qdb}
+T {own flip-flops at four times the kit width for matching (pfd_ff)} -100 -60 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 300 150 0 0 {name=xboth VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 240 130 0 0 {name=l11 sig_type=std_logic lab=qu}
 C {lab_pin.sym} 240 170 0 0 {name=l12 sig_type=std_logic lab=qd}
@@ -103,8 +106,11 @@ C {lab_pin.sym} 40 -300 2 0 {name=l59 sig_type=std_logic lab=refd}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 200 -300 0 0 {name=xrld VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 160 -300 0 0 {name=l60 sig_type=std_logic lab=refd}
 C {lab_pin.sym} 240 -300 2 0 {name=l61 sig_type=std_logic lab=refload}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 -300 0 0 {name=xrld2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 360 -300 0 0 {name=l66 sig_type=std_logic lab=refd}
+C {lab_pin.sym} 440 -300 2 0 {name=l67 sig_type=std_logic lab=refload2}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 0 -200 0 0 {name=xdin VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -40 -200 0 0 {name=l62 sig_type=std_logic lab=div}
 C {lab_pin.sym} 40 -200 2 0 {name=l63 sig_type=std_logic lab=divd}
-T {matched input buffers; the dummy inv_2 on refd holds the up flop back by about 35 ps at tt, which cancels the slow div edge from tspc_div16 and the pump's own lead of up over down} -40 -360 0 0 0.2 0.2 {}
+T {matched input buffers; the dummy inv_2 and inv_1 on refd hold the up flop back, which cancels the slow div edge from tspc_div16 and the pump's own lead of up over down} -40 -360 0 0 0.2 0.2 {}
 T {Tristate PFD with a wide-pulse flag} -400 -160 0 0 0.3 0.3 {}
