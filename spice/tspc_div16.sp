@@ -62,12 +62,22 @@ XB4 gclk gclk_n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=
 
 * ripple chain
 x0 vdd vss gclk s0 s0b tspc_div2
-x1 vdd vss s0 s1 s1b tspc_div2
-x2 vdd vss s1 s2 s2b tspc_div2
-x3 vdd vss s2 s3 s3b tspc_div2
+x1 vdd vss s0 q1 q1b tspc_div2
+x2 vdd vss q1 q2 q2b tspc_div2
+x3 vdd vss q2 q3 q3b tspc_div2
+
+* stage outputs to the logic
+* Stages 1 to 3 drive their wire to the logic through an inverter on qb, which keeps
+* that load off the q that clocks the next stage. The word is only read while the chain
+* is stopped. s0 stays on q: its clock runs at the full 3.4 GHz, and the inverter's lag
+* would put s0 more than one gclk period behind its edge at ss_hot, where the benches
+* that take the divider delay stage by stage would pair it with the wrong gclk edge.
+xs1 s1 q1b vdd vss sg13g2_inv_1
+xs2 s2 q2b vdd vss sg13g2_inv_1
+xs3 s3 q3b vdd vss sg13g2_inv_1
 
 * feedback clock to the pfd
-xdiv div s3 vdd vss sg13g2_buf_2
+xdiv div q3 vdd vss sg13g2_buf_2
 .ends tspc_div16
 
 * Same clock pin load as tspc_div16, one on each of ck_q, ck_ib and ck_qb.
