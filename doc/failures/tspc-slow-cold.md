@@ -65,3 +65,36 @@ The benches that carry the divider or its dummies were rerun once at tt with `si
 | v1_ff_hot_3.4 | attempt 2 | ff, 1.14 V, 105 °C | 3.4 GHz | 17 of 17 | 50.7 % | 0.999 ns | 994 µW | 10.01 fF | 124 s |
 
 The ck_i-to-div delay at ss_hot is still 1.58 ns, above the 1.3 ns we aim for, and most of it is the ripple through the four stages, which this attempt leaves as it was.
+
+## The ck_i-to-div delay
+
+**Seen.** The ck_i-to-div delay of tspc_div16 and its output buffer reads 1.58 ns at ss_hot against the plan's 0.8 ns of loop delay, and the model bench at ss, -40 °C and 1.14 V reads pm 54.77 degrees with 1.73 ns there. On the present tree the divider also stops counting correctly at 3.4 GHz at ss, -40 °C and 1.14 V (16 of 18, ck duty 45.7 %, ck_i from 0.28 to 0.96 V), before any change of this section. Attempt 2 read 18 of 18 there with an earlier qdiv. 3.3 GHz still counts.
+
+**Cause.** We followed each div rise back edge by edge to the ck_i edge that started it (ck_i, the squared ck, gclk, s0 to s3, div). At ss_hot and 3.3 GHz the 1.65 ns go as follows.
+
+| Step | Delay |
+|---|---|
+| squarer, ck_i to ck | 83 ps |
+| clock gate and skewed buffer, ck to gclk | 185 ps |
+| stage 0, gclk to s0 | 275 ps |
+| stages 1, 2 and 3 | 317, 322 and 322 ps |
+| buf_2 into the pfd pin and its wire, s3 to div | 143 ps |
+
+The ripple through the four stages is three quarters of the delay. Stages 1 to 3 are about 45 ps slower than stage 0, although they run at half the rate or less, because each q drives the 10 fF wire to the logic beside the next stage's clock. The same wire on s3 slows buf_2's input. The stages themselves are small (0.25 um pull-down ahead of a 1.2 um output), and stage 0 already takes 275 ps of a 303 ps gclk period at ss_hot, so it leaves no room to load.
+
+Note that the benches read this delay stage by stage (divider.ripple_delay and the model's CHAIN_PROBES), pairing each edge with the latest edge of its cause. A step longer than its cause's period is paired with the wrong edge and the sum comes out one period short. At ss, -40 °C and 3.4 GHz, ck_i to gclk takes 308 ps against a 294 ps period, and the tspc bench reads 1.455 ns where the edge-by-edge walk gives 1.73 ns. Attempt 2's 1.500 ns at that crossing is the same misreading. A first try that also moved s0 behind an inverter read 1.169 ns at ss_hot for the same reason (1.57 ns walked), so s0 stays on q.
+
+**Fix.** Stages 1 to 3 now drive their wire to the logic through an sg13g2_inv_1 on qb, and q only clocks the next stage (or buf_2). The word on s1 to s3 is unchanged, because the logic only reads it while the chain is stopped. s0 keeps its wire on q. The four dummies, the gate and the squarer are unchanged.
+
+| Corner | Phase clock | Count check | Delay walked, before and after | Delay as the bench reads it, before and after | Power after | CPU after |
+|---|---|---|---|---|---|---|
+| tt | 3.3 GHz | 16 of 16 | 1.180, 1.137 ns | 1.141, 1.089 ns | 1027 µW | 90 s |
+| ss_hot | 3.3 GHz | 17 of 17 | 1.647, 1.587 ns | 1.583, 1.503 ns | 892 µW | 81 s |
+| ff_cold | 3.3 GHz | 17 of 17 | 0.856, 0.832 ns | 0.827, 0.797 ns | 1180 µW | 90 s |
+| ss, -40 °C, 1.14 V | 3.2 GHz | 16 of 16 | 1.709, 1.635 ns | 1.730, 1.539 ns | 858 µW | 88 s |
+| ss, -40 °C, 1.14 V | 3.3 GHz | 17 of 17 | 1.644 ns after | 1.540 ns after | 859 µW | 96 s |
+| ss, -40 °C, 1.14 V | 3.4 GHz | 16 of 18, as before | | | 774 µW | 91 s |
+
+The cut is 24 to 74 ps, about 4 %, for 7 to 9 µW more. At 3.3 MHz that gives back about 0.1 degree of phase margin at ss, -40 °C, which is not enough for the 55 degree row there (about 0.23 degree short). The bench's own reading at ss, -40 °C and 3.2 GHz falls by more than the walk because its mean over every edge pairs a few edges differently. The rest of the delay is in the stages themselves. Faster stages 1 to 3 (wider output inverters, as a second cell, since they run at 1.7 GHz or less) or a gate and buffer with a shorter path are the next levers. The loop and model benches were not rerun.
+
+**Run.** `python3 benches/tspc.py CORNER GHZ --out build/tspc/v3_CORNER_GHZ` after the change and the same script on a copy of the tree with the earlier spice/tspc_div16.sp for the before figures (build/tspc/base_CORNER_GHZ and build/tspc/ss_hot_3.3). The walked delays come from the waveforms those runs write (tspc.txt), taking the last div rise of each run.
