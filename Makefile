@@ -20,6 +20,9 @@ build/%.sp: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	@test -s build/xschem/$*.spice
 	cp build/xschem/$*.spice $@
 
+# the pfd netlist carries its own flip-flop cell
+build/pfd.sp: xschem/pfd_ff.sch
+
 test:
 	$(PYTHON) -m pytest -q tests
 
