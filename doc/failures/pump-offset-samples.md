@@ -51,7 +51,7 @@ Offsets are div minus ref at the pfd pins, the worse of the lock run's two read 
 
 The offset is the pfd's, not the pump's. A static phase offset follows any difference between the two flip-flops' clock-to-q delay less their reset-to-q delay, and the kit cell is built of 0.42 um by 0.13 um devices, whose threshold sigma is about 17 mV for the NMOS. The kit also draws a length error of 2 nm sigma for every device whatever its width, which is 1.5 % at 0.13 um and gave about a quarter of the flip-flops' share here.
 
-Nothing in the pump changed with the bank and C2. The bias cell gained the vvar replica (MR and three resistors), and because bias comes first in instance order, every later device now draws other numbers, so the five samples are five new draws. With C2 put back at 0.75 pF and the same draws, the lock run reads -17.57 ps on sample 2 and +12.83 ps on sample 1 (against -20.38 and +9.59 ps), so the smaller C2 moves both by about -3 ps. That helps sample 1 as much as it hurts sample 2, and C2 is not what makes sample 2 miss. The lock run adds a share of its own to the pump-only offset, 4.5 ps rms over the five samples about the nominal's, which we have not traced. The dummy buffer's 9.2 mV at ss_hot was not looked at, because the dummy buffer moves sample 2 by only 0.3 ps.
+Nothing in the pump changed with the bank and C2. The bias cell's vvar divider changed (two resistors became three, and the replica MR joined), and because bias comes first in instance order, every later device now draws other numbers, so the five samples are five new draws. With C2 put back at 0.75 pF and the same draws, the lock run reads -17.57 ps on sample 2 and +12.83 ps on sample 1 (against -20.38 and +9.59 ps), so the smaller C2 moves both by about -3 ps. That helps sample 1 as much as it hurts sample 2, and C2 is not what makes sample 2 miss. The lock run adds a share of its own to the pump-only offset, 4.5 ps rms over the five samples about the nominal's, which we have not traced. The dummy buffer's 9.2 mV at ss_hot was not looked at, because the dummy buffer moves sample 2 by only 0.3 ps.
 
 The bench itself carries some numerical error. Its pump-only run, which only places div for the lock run, reads -5.2 ps at tt and -5.1 ps at ff_cold with its 40 ps step, and -3.0 and -13.3 ps at 5 ps. The lock run's 8 ps step against 4 ps moves the offset by about 2 ps (ff_cold -1.83 and -2.99 ps against -0.24 and +0.18 ps, sample 2 -20.38 and -19.59 ps against -18.21 and -19.17 ps). The bench was left as it is, because a finer step would add CPU to every run.
 
