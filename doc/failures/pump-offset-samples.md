@@ -85,6 +85,6 @@ The bench on the committed schematic is below (schematic, benches/pump.py throug
 
 Before the change the corners read -4.01, -3.22 and -2.99 ps, the spur -58.3, -55.1 and -61.2 dBc and the reference-to-pump delay 0.576, 0.795 and 0.421 ns. The extra 20 to 32 ps of pfd delay costs about 0.04 degrees of phase margin at 3.3 MHz. The six extra seeds on the committed schematic (tt lock run at the nominal lock voltage and div placement) read -14.4, +10.1, -8.0, -1.1, -13.0 and +3.3 ps against a nominal of -1.3 ps there.
 
-The row is met on CI's five samples, but the spread is far from gone. About the nominal, the same-draw comparison leaves 5.9 ps rms and the committed schematic's eleven draws (the five samples and the six seeds) 8.0 ps rms. With a nominal of +4 ps and the limit at 20 ps, a run of five fresh draws would still miss the row 2 to 12 % of the time by a normal estimate, and any change that adds devices ahead of the pfd in instance order gives CI other draws. The next levers are the length error of the flip-flops (longer devices with stronger input buffers, at some pfd delay), the pump mirrors (1 ps in sample 2) and the lock run's own share.
+The row is met on CI's five samples, but the spread is far from gone. About the nominal, the same-draw comparison leaves 5.9 ps rms and the committed schematic's eleven draws (the five samples and the six seeds) 8.0 ps rms. With a nominal of +4 ps and the limit at 20 ps, a run of five fresh draws would still miss the row 2 to 12 % of the time by a normal estimate, and any change that adds devices ahead of the pfd in instance order gives CI other draws. In the new sample 2 the lock run reads +16.31 ps with every device drawn, +13.90 ps with only the flip-flops' and the oscillator's deviations, and +6.94 ps with only the oscillator's (nominal +3.97 ps), so the flip-flops still give about 7 ps of it. The next levers are the length error of the flip-flops (longer devices with stronger input buffers, at some pfd delay), the pump mirrors (1 ps in sample 2) and the lock run's own share.
 
 **Run.** Group split: build/study/prep.py, run.py and attrib.py (not committed), the bench's pump-only deck of sample 2 with the scaled libraries, about 20 CPU s each. Sizes: the bench's pump-only and lock decks of samples 1 to 5 and of seeds 6 to 11 (sample 1's header with the seed changed, nominal tt lock deck), with the pfd netlist edited, about 20 and 40 CPU s each. C2: the lock decks of samples 1 and 2 with C2 at 22.31 um square. Bench: `signoff sim -j 1 signoff/cooqclk.toml pump --corner tt --samples 5 --out build/sim/ff4_samples`, and `--corner ss_hot` and `--corner ff_cold` with `--samples 0` (build/sim/ff4_ss_hot, ff4_ff_cold). Before: the same commands on 39e61a1 (build/sim/base_samples, base_ss_hot, base_ff_cold).
