@@ -1,0 +1,19 @@
+# qdet: window edges inside the A to B pulse at ss_hot
+
+**Seen.** At ss_hot the committed detector misses the residual (+1.13 deg) and the phase rows, and its reading moves with the phase of the logic clock at every corner. In a hand deck of sel 1 the window switch of path n opens and closes 62 to 69 ps after the rise of A at tt and 183 to 190 ps after it at ss_hot (times at the detector's clock inputs). The A to B pulse runs from 118 to 167 ps at tt and from 164 to 199 ps at ss_hot (half-supply crossings of the leading and trailing gates). At ss_hot both window edges therefore fall 20 to 26 ps inside an A to B pulse.
+
+**Cause.** The retiming path from A (three tap stages, the picker, two stages, two flip-flops and the window drivers) takes about 375 ps at tt and 496 ps at ss_hot. It moves by about 120 ps between the two corners, while the gap between the end of the B to C pulse and the start of the next A to B pulse moves by about 40 ps.
+
+**Fix.** Four placements were tried on the committed cell, each in a five-window hand deck at tt and ss_hot.
+
+| Attempt | Change | Window edges after A, tt / ss_hot (ps) | Residual tt (deg) | Residual ss_hot (deg) | Gain ss_hot (mV/deg) |
+|---|---|---|---|---|---|
+| none | committed cell | 62 to 69 / 183 to 190 | +0.291 | | |
+| 4a | one 1/2 um tap stage instead of three | 10 to 16 / 106 to 113 | -0.853 | -0.711 | 8.4 and 9.3 |
+| 4b | two tap stages (0.5/1 and 2/4 um), one stage less behind the picker | 3 to 10 / none | -0.373 | window never closed | |
+| 4c | three tap stages, picker takes D | -16 to -9 / 106 to 113 | -0.523 | -0.252 | 9.0 and 9.7 |
+| 4d | as 4c, with the leading switch above the trailing one | | -0.434 | -0.239 | 10.6 and 10.5 |
+
+Retiming from D (4c) puts the window between the pulses at both corners and takes the residual at ss_hot from +1.13 to -0.25 deg. At tt, though, the residual moves to -0.52 deg, over the 0.3 deg row, although every placement keeps the edges 60 to 100 ps away from the pulses. A shorter tap (4a, 4b) also moves it, through the load that the picked tap puts on its phase's input stage (doc/failures/qdet-retime-tap.md). Something besides the pulses is counted unequally between the two paths. One candidate is the recharge of each stack's middle node from the capacitor when its trailing switch turns on again (18 and 96 ps after A at tt for the A to B and B to C stacks). Moving the leading switch above the trailing one (4d) places every such charge inside its own pulse. That took tt only to -0.43 deg and lowered outn at the end of a window to 0.44 V at tt, where the fixed design ends at 0.77 V, so ff_cold would leave the comparator's input range. None of the four was kept, and the cell is unchanged.
+
+**Run.** The qdet bench's deck at tt and ss_hot cut to five windows (sel 1 at 0 deg and +1 deg, chop low and high, after the settling window), with the netlist edited as in the table and the window switch gate probed. Schematic, 83 to 112 CPU-s a run on a shared machine. The committed cell's bench figures are those of the CI run of 3c94849.
