@@ -32,7 +32,7 @@ Each phase enters through a 1.5/3 um inverter, the only load on the clock output
 
 ## Timing
 
-The capacitors integrate while the window is open. clk is sampled twice by TSPC flip-flops clocked by A, so the window opens and closes a fixed delay after an A edge and always spans whole output periods (16 or 17). Integrating a periodic current over whole periods gives the same charge wherever the window starts, so no 3.2 GHz ripple reaches the reading. Transmission gates pick A from a tap of three stages on each input stage. Std-cell pickers lost the pulse at ss_hot, and a shorter tap loaded the picked phase enough to move the balance point by 0.5 to 2 deg (doc/failures/qdet-retime-tap.md). The window edges fall between the end of the B to C pulse and the start of the next A to B pulse, but not yet in the middle at every corner.
+The capacitors integrate while the window is open. clk is sampled twice by TSPC flip-flops clocked by A, so the window opens and closes a fixed delay after an A edge and always spans whole output periods (16 or 17). Integrating a periodic current over whole periods gives the same charge wherever the window starts, so no 3.2 GHz ripple reaches the reading. Transmission gates pick A from a tap of three stages on each input stage. Std-cell pickers lost the pulse at ss_hot, and a shorter tap loaded the picked phase enough to move the balance point by 0.5 to 2 deg (doc/failures/qdet-retime-tap.md). At tt the window edges fall 62 to 69 ps after A rises, between the end of the B to C pulse and the start of the next A to B pulse at 118 ps. The retiming path is about 375 ps long at tt and 496 ps at ss_hot, so it moves much more over corners than the gap between the pulses does. At ss_hot the edges come 183 to 190 ps after A and fall 20 to 26 ps inside the A to B pulse, which starts at 164 ps (doc/failures/qdet-window-placement.md).
 
 After clk falls, latch_cmp evaluates in a pulse from about 1.2 to 1.6 ns and its latch holds out until the next decision. Inverters sit between the StrongARM and the latch, so neither output is loaded by the state of the last decision (doc/failures/latch-cmp-memory.md). From about 2.4 ns after clk falls until clk rises, two PMOS switches reset both capacitors to vdd.
 
@@ -66,7 +66,7 @@ The balance points come from the capacitor voltages, so they leave out the compa
 
 ## Results
 
-All figures come from the schematic netlists through `signoff sim benches/qdet.toml qdet --corner CORNER --samples 0 --out build/qdet/CORNER` (the bench as proposed for CI). The detector decides at every corner. tt and ff_cold meet every row but the one against the logic clock phase, and latch_cmp now decides at ff_cold with its inputs ending at 0.51 V. At ss_hot each pulse is only 36 to 41 ps wide at the switch gates, the swing is about 0.17 V, and the reading depends on the edge shapes, so ss_hot misses the residual, gain, phase and decision rows (doc/failures/qdet-ss-hot-selectors.md). No mismatch run and no crossing has been made yet.
+All figures come from the schematic netlists through `signoff sim benches/qdet.toml qdet --corner CORNER --samples 0 --out build/qdet/CORNER` (the bench as proposed for CI). The detector decides at every corner. tt and ff_cold meet every row but the one against the logic clock phase, and latch_cmp now decides at ff_cold with its inputs ending at 0.51 V. At ss_hot each pulse is only 36 to 41 ps wide at the switch gates, the swing is about 0.17 V, and the reading depends on the edge shapes, so ss_hot misses the residual, gain, phase and decision rows (doc/failures/qdet-ss-hot-selectors.md). The window edges also cut into the A to B pulse there. Taking the retiming clock from D, whose edges set no measured pulse, moves them between the pulses and takes the ss_hot residual to -0.25 deg in a hand deck, but it moves the tt residual to -0.52 deg, so it was not kept (doc/failures/qdet-window-placement.md). No mismatch run and no crossing has been made yet.
 
 | Figure | Row | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -94,4 +94,4 @@ Every qdiv run measures the detector's chop-low and chop-high offsets on copies 
 | tt sample 1 | +2.458 -3.719 -0.807 / +2.548 -3.550 -0.590 | 19.2 | 33, 14, 32 | 1 | 5.280 | 64.3 | |
 | tt sample 2 | +0.989 +0.685 -0.367 / +0.682 +0.473 -0.540 | 18.6 | 54, 59, 31 | 1 | 1.303 | 76.3 | |
 | tt sample 3 | +2.965 -4.263 +3.321 / +2.828 -4.429 +3.198 | 18.9 | 40, 40, 49 | 1 | 4.504 | 62.5 | |
-The samples come from `signoff sim signoff/cooqclk.toml qdiv --corner tt --samples 3 --out build/sim/qdiv_samples` (qdiv_cpu_s 210.6 to 229.4). The detector part takes 62 to 82 CPU-s against the 45 CPU-s it was meant to cost. On the divider's own phases, whose edges are slower than the bench's, the sign of the tt and ff_cold offsets differs from the qdet bench, which is a further sign that the window edges sit too close to the pulses. The tt run shows what the search does with a residual common to both chops: it settles about 0.9 deg off, where an ideal detector gave 0.23 deg. At ss_hot the residual of 1.4 deg takes the trimmed spacing to 3.95 deg, over the 2 deg row. Under mismatch the offsets reach 4.4 deg and hardly change with chop, because the width of each quarter stack's pulse depends on its own phase chain and switches, which chop does not swap. Every sample ends with done and no trim_fail (the old detector ended samples 1 to 3 at 2.81, 8.29 and 8.85 deg with trim_fail), but samples 1 and 3 miss the 2 deg row. This is the main weakness of the fixed stacks: the pulse widths must come from matched devices, or chop must swap the stacks' phase chains as well. Doubling the width of the leading and trail switches, of the chain stages behind them, or of both did not bring the sample offsets down (worst 3.72 to 2.71 deg in sample 1, but 4.43 to 4.78 deg in sample 3, with less gain), so the cell was left as it is (doc/failures/qdet-mismatch-residual.md).
+The samples come from `signoff sim signoff/cooqclk.toml qdiv --corner tt --samples 3 --out build/sim/qdiv_samples` (qdiv_cpu_s 210.6 to 229.4). The detector part takes 62 to 82 CPU-s against the 45 CPU-s it was meant to cost. On the divider's own phases, whose edges are slower than the bench's, the sign of the tt and ff_cold offsets differs from the qdet bench, which is a further sign that the window edges sit too close to the pulses. The tt run shows what the search does with a residual common to both chops: it settles about 0.9 deg off, where an ideal detector gave 0.23 deg. At ss_hot the residual of 1.4 deg takes the trimmed spacing to 3.95 deg, over the 2 deg row. Under mismatch the offsets reach 4.4 deg and hardly change with chop, because the width of each quarter stack's pulse depends on its own phase chain and switches, which chop does not swap. Every sample ends with done and no trim_fail (the old detector ended samples 1 to 3 at 2.81, 8.29 and 8.85 deg with trim_fail), but samples 1 and 3 miss the 2 deg row. This is the main weakness of the fixed stacks: the pulse widths must come from matched devices, or chop must swap the stacks' phase chains as well. Doubling the width of the leading and trail switches, of the chain stages behind them, or of both did not bring the sample offsets down (worst 3.72 to 2.71 deg in sample 1, but 4.43 to 4.78 deg in sample 3, with less gain), so the cell was left as it is (doc/failures/qdet-mismatch-residual.md). A fourth attempt swapped the measuring stacks with chop, as proposed there. Two stacks, each fixed to its own path, took their phases through transmission-gate pickers, so every stack, chain and path error changed sign with chop. The delay that chop cannot cancel, from each phase input through its picker, then grew to 70 to 110 ps at tt. In the same three samples the chop means reached -6.25 deg and every search ended in trim_fail (quad_trimmed_deg 5.53 to 11.01), so that cell was not kept either (doc/failures/qdet-chopped-stacks.md).

@@ -24,8 +24,8 @@ Offsets of cut 4c in the qdiv bench, in degrees of B lateness for sel 1, 2 and 3
 
 The chop-low and chop-high offsets now differ by up to 4.6 deg, which is the stack and path part that the mean cancels. What is left is larger than the whole offset of the fixed stacks.
 
-**Cause.** Chop cannot cancel any delay between a phase input and a picker output. The input stages act as real phase errors, and eight picker branches enter the mean of the two searches. In these cuts that path took 70 to 110 ps at tt (38 ps input stage, 39 ps second stage, 30 to 33 ps picker), because every phase drives eight picker branches and every picker node carries four branches and a stage. The kit's mismatch moves the length of every device by 2 nm sigma whatever its area, which alone is 2 to 3 % of a stage delay. With 70 to 110 ps of unshared path that gives 1 to 2 ps of sigma, and the picker gates run at a low overdrive, so they are worse than an inverter. The offsets also depend on the shape of the phases: with nominal devices, cut 4d reads -1.52, +0.22 and -0.48 deg on the copies of sample 1, whose duty cycles differ by 0.9 %. We think the slow picker nodes carry part of each falling edge into the following rising edge. For a chop mean within 0.5 deg the unshared path would have to stay near 20 ps, and eight branches on each phase do not allow that within the load limit on the clock phases.
+**Cause.** Chop cannot cancel any delay between a phase input and a picker output. The input stages act as real phase errors, and eight picker branches enter the mean of the two searches. In these cuts that path took 70 to 110 ps at tt (38 ps input stage, 39 ps second stage, 30 to 33 ps picker), because every phase drives eight picker branches and every picker node carries four branches and a stage. The kit's mismatch moves the length of every device by 2 nm sigma whatever its area, which alone is 2 to 3 % of a stage delay. With 70 to 110 ps of unshared path that gives 1 to 2 ps of sigma, and the picker gates run at a low overdrive, so they are worse than an inverter. The offsets also depend on the shape of the phases. With nominal devices, cut 4d reads -1.52, +0.22 and -0.48 deg on the copies of sample 1, whose duty cycles differ by 0.9 %, where the committed cell reads -0.34, +0.47 and +0.28 deg. We think the slow picker nodes carry part of each falling edge into the following rising edge. For a chop mean within 0.5 deg the unshared path would have to stay near 20 ps, and eight branches on each phase do not allow that within the load limit on the clock phases.
 
 **Fix.** None kept. The committed fixed stacks stay, and the cut that swapped the stacks is not in the tree. The dump stacks of cut 4c did not change the tt residual (-0.17 deg with dummy gates in cut 4a's hand deck, -0.24 deg with the stacks), so the spare loads are not what sets the systematic part either. The topology only pays once the pickers sit on the phases with a delay of a few ps, which needs a much stronger input stage than the phase load allows.
 
-**Run.** `signoff sim benches/qdet.toml qdet --corner tt --samples 0 --out build/qdet/tt` and the same for ff_cold and ss_hot (cut 4a, schematic). `signoff sim -j 1 signoff/cooqclk.toml qdiv --corner tt --samples 3 --out build/sim/qdiv_samples` (cut 4b for tt and cut 4c for the samples, schematic and RTL, qdiv_cpu_s 139.3 to 181.7, detector_cpu_s 79.7 to 112.5). The hand decks are the qdet bench's deck cut to five windows (sel 1 at 0 deg with chop low and high, and at +1 deg with chop low and high, after the settling window), and the qdiv detector deck of sample 1 rerun with cut 4d. CPU times were taken while the machine was shared. The committed cell took 119.8 CPU-s for the same five windows against 125.3 CPU-s for cut 4a.
+**Run.** `signoff sim benches/qdet.toml qdet --corner tt --samples 0 --out build/qdet/tt` and the same for ff_cold and ss_hot (cut 4a, schematic). `signoff sim -j 1 signoff/cooqclk.toml qdiv --corner tt --samples 3 --out build/sim/qdiv_samples` (cut 4b for tt and cut 4c for the samples, schematic and RTL, qdiv_cpu_s 139.3 to 181.7, detector_cpu_s 79.7 to 112.5). The hand decks are the qdet bench's deck cut to five windows (sel 1 at 0 deg with chop low and high, and at +1 deg with chop low and high, after the settling window), and the qdiv detector deck of sample 1 rerun with cut 4d, and with the committed cell and nominal devices. CPU times were taken while the machine was shared. The committed cell took 119.8 CPU-s for the same five windows against 125.3 CPU-s for cut 4a.
