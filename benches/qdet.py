@@ -16,8 +16,9 @@ PERIOD = 312.5e-12
 START = 100e-12
 # 0 to 100 % edge time of the sources, as the qdiv phase buffer's input sees
 EDGE = 20e-12
-# default tolerances with a 10 ps step: looser ones lose the 0.9 ps a degree between the trains
-STEP = "10p"
+# Default tolerances with a 7 ps step. With 10 ps the reading moved by 0.13 deg with the logic
+# clock phase at tt, where 3 to 7 ps agree within 0.03 deg; looser tolerances lose the 0.9 ps a degree.
+STEP = "7p"
 
 CLOCK_PERIOD = 10e-9
 CLOCK_HIGH = 5e-9
@@ -26,8 +27,8 @@ FIRST_RISE = 2e-9
 CHANGE_AFTER_FALL = 3e-9
 READ_DELAY = 100e-12
 SKEW = 0.5
-# the phases pause from 1.3 ns after clk falls, once the window has closed, until 1 ns before it rises
-RUN_BEFORE = 1e-9
+# the phases pause from 1.3 ns after clk falls, once the window has closed, until 0.7 ns before it rises
+RUN_BEFORE = 0.7e-9
 RUN_AFTER = 1.3e-9
 
 # (sel, chop, skew in degrees, logic clock shift in output periods); the first window only
