@@ -50,7 +50,7 @@ The capacitors are 198 fF of cap_cmim. Each path's sink takes about 100 uA from 
 
 benches/qdet.py is a command bench. It drives the detector from four smooth square waves at 3.2 GHz with 12 ps 20 to 80 % edges, each through 50 ohm and the last two inverters of a qdiv phase buffer into 200 fF of spine. A skew moves q, ib and qb by 3, 4 and 3 times its value, which makes B late by exactly the skew for all three selections at once. One transient runs 16 windows of a 100 MHz logic clock. The first only brings the detector to the state the others start from. Then sel 1 to 3 run with chop low and high at -0.5 deg, the same at +0.5 deg, and three windows of sel 1 with chop low at +0.5 deg with the logic clock moved by a quarter, a half and three quarters of an output period. sel and chop come through 1 kohm, and a kit inverter stands in for the logic input on out.
 
-Between windows the phases stand still, from 1.3 ns after clk falls (the window has closed) until 1 ns before it rises. Each pause lasts whole periods, so every window meets the phases at the same angle as a run that never pauses. This cuts the CPU time of a run by about a quarter, and the sources have no corners, so the time step follows the circuit and not the sources.
+Between windows the phases stand still, from 1.3 ns after clk falls (the window has closed) until 0.7 ns before it rises. Each pause lasts whole periods, so every window meets the phases at the same angle as a run that never pauses. This cuts the CPU time of a run by about a quarter, and the sources have no corners, so the time step follows the circuit and not the sources. The largest step is 7 ps. With 10 ps the reading moved by 0.13 deg with the logic clock phase at tt, and the row against the phase read that as a property of the detector (doc/failures/qdet-bench-step.md).
 
 | Figure | Meaning |
 |---|---|
@@ -66,21 +66,23 @@ The balance points come from the capacitor voltages, so they leave out the compa
 
 ## Results
 
-All figures come from the schematic netlists through `signoff sim benches/qdet.toml qdet --corner CORNER --samples 0 --out build/qdet/CORNER` (the bench as proposed for CI). The detector decides at every corner. tt and ff_cold meet every row but the one against the logic clock phase, and latch_cmp now decides at ff_cold with its inputs ending at 0.51 V. At ss_hot each pulse is only 36 to 41 ps wide at the switch gates, the swing is about 0.17 V, and the reading depends on the edge shapes, so ss_hot misses the residual, gain, phase and decision rows (doc/failures/qdet-ss-hot-selectors.md). The window edges also cut into the A to B pulse there. Taking the retiming clock from D, whose edges set no measured pulse, moves them between the pulses and takes the ss_hot residual to -0.25 deg in a hand deck, but it moves the tt residual to -0.52 deg, so it was not kept (doc/failures/qdet-window-placement.md). The detector under mismatch is measured in the qdiv bench (below), and the crossings are in doc/corners/qdet.md.
+All figures come from the schematic netlists through `signoff sim benches/qdet.toml qdet --corner CORNER --samples 0 --out build/qdet/CORNER` (the bench as proposed for CI). The detector decides at every corner. tt and ff_cold meet every row, and latch_cmp decides at ff_cold with its inputs ending at 0.50 to 0.52 V. At ss_hot each pulse is only 36 to 41 ps wide at the switch gates, the swing is about 0.17 V, and the reading depends on the edge shapes, so ss_hot misses the residual, gain, phase and decision rows (doc/failures/qdet-ss-hot-selectors.md). The window edges also cut into the A to B pulse there. Taking the retiming clock from D, whose edges set no measured pulse, moves them between the pulses and takes the ss_hot residual to -0.25 deg in a hand deck, but it moves the tt residual to -0.52 deg, so it was not kept (doc/failures/qdet-window-placement.md). The detector under mismatch is measured in the qdiv bench (below), and the crossings are in doc/corners/qdet.md.
 
 | Figure | Row | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| qdet_gain_mv_per_deg | at least 10 | 18.1 | 5.8 | 10.4 |
-| qdet_offset_low_deg | | +0.264 | +0.962 | +0.179 |
-| qdet_offset_high_deg | | +0.316 | +1.289 | +0.202 |
-| qdet_residual_deg | within 0.3 | +0.290 | +1.125 | +0.190 |
-| qdet_phase_sensitivity_deg | at most 0.1 | 0.143 | 0.342 | 0.122 |
+| qdet_gain_mv_per_deg | at least 10 | 18.3 | 6.8 | 13.0 |
+| qdet_offset_low_deg | | +0.270 | +0.665 | +0.189 |
+| qdet_offset_high_deg | | +0.288 | +1.097 | +0.195 |
+| qdet_residual_deg | within 0.3 | +0.279 | +0.825 | +0.192 |
+| qdet_phase_sensitivity_deg | at most 0.1 | 0.042 | 0.260 | 0.033 |
 | qdet_decision_errors | 0 | 0 | 4 | 0 |
-| outn at the end of a window (V) | | 0.76 to 0.78 | 0.96 to 0.98 | 0.51 to 0.53 |
-| qdet_power_uw | | 1980 | 1648 | 2321 |
-| qdet_cpu_s | at most 240 for CI | 248.2 | 245.2 | 349.9 |
+| outn at the end of a window (V) | | 0.76 to 0.78 | 0.96 to 0.98 | 0.50 to 0.52 |
+| qdet_power_uw | | 1979 | 1648 | 2322 |
+| qdet_cpu_s | at most 240 for CI | 230.6 | 236.7 | 245.4 |
 
-The balance points are positive, so B reads early by about 0.2 to 0.3 deg at tt in every selection and both chops, and by 0.4 to 1.3 deg at ss_hot. The power is the phase chains and switch drivers toggling at 3.2 GHz, still above the 1.7 mW budgeted for pfd, cp, bias, qdet and latch_cmp together.
+The runs are build/qdet/tt7b, ss_hot7b and ff_cold7b, made while the machine was shared with other simulations. A run with the old 10 ps step took 202.2 CPU-s at tt at the same time, so the smaller step costs about a quarter more, of which resuming the phases 0.3 ns later wins back about a tenth.
+
+The balance points are positive, so B reads early by about 0.2 to 0.3 deg at tt in every selection and both chops, and by 0.1 to 1.1 deg at ss_hot. The power is the phase chains and switch drivers toggling at 3.2 GHz, still above the 1.7 mW budgeted for pfd, cp, bias, qdet and latch_cmp together.
 
 ## Offsets in the qdiv bench
 
