@@ -1,12 +1,14 @@
 # qdet crossings
 
-The passive crossings were run with the committed detector through the qdet bench script, with the tt header's resistor and capacitor libraries swapped for the kit's wcs or bcs ones, because `signoff sim --at` cannot move them. The two supply and temperature crossings are from the earlier runs named in signoff/pending (crossing_qdet). All figures come from the schematic netlists.
+All four crossings were run with the committed detector and the qdet bench with its 7 ps step, from the schematic netlists. `signoff sim --at` cannot move the kit's resistor and capacitor corners, so the passive crossings ran the bench script directly with the tt header's libraries swapped for res_wcs and cap_wcs, or res_bcs and cap_bcs.
 
 | Crossing | Gain (mV/deg) | Residual (deg) | Phase sensitivity (deg) | Wrong decisions | Power (uW) | Run | CPU-s |
 |---|---|---|---|---|---|---|---|
-| tt, wcs passives | 16.33 | +0.299 | 0.110 | 0 | 1973 | build/cross/qdet_tt_wcs | 197.5 |
-| tt, bcs passives | 20.01 | +0.271 | 0.156 | 0 | 1989 | build/cross/qdet_tt_bcs | 194.1 |
-| ss, -40 C, 1.14 V | 8.28 | +0.891 | 0.207 | 4 | | build/cross3/qdet_ss_cold2 | |
-| ff, 105 C, 1.14 V | 16.2 | +0.301 | 0.088 | 0 | | build/cross3/qdet_ff_hot | |
+| ss, -40 C, 1.14 V | **8.78** | **+0.681** | **0.172** | **3** | 1670 | build/cross/qdet_ss_cold | 210.2 |
+| ff, 105 C, 1.14 V | 16.42 | +0.261 | 0.056 | 0 | 1878 | build/cross/qdet_ff_hot | 225.2 |
+| tt, wcs passives | 16.47 | +0.294 | 0.043 | 0 | 1972 | build/cross/qdet_tt_wcs7 | 227.7 |
+| tt, bcs passives | 20.44 | +0.266 | 0.038 | 0 | 1988 | build/cross/qdet_tt_bcs7 | 215.8 |
 
-Both passive crossings decide correctly and keep the residual within 0.3 deg, by 0.001 deg with wcs passives. Like the tt corner they miss the 0.1 deg row against the logic clock's phase. The passive runs were made by `SIGNOFF_HEADER=build/cross/qdet_tt_wcs/header.spice SIGNOFF_NETLIST=build/cross/qdet_tt_wcs/cells.spice SIGNOFF_VDD=1.2 SIGNOFF_DIR=build/cross/qdet_tt_wcs python3 benches/qdet.py`, and the same with bcs.
+Bold figures miss their row. The crossing with ss at -40 C fails like ss_hot, with narrow pulses and window edges close to the A to B pulse. The other three meet every row, the wcs passives by 0.006 deg on the residual.
+
+The commands were `signoff sim signoff/cooqclk.toml qdet --corner ss_hot --at temp=-40 --samples 0 --out build/cross/qdet_ss_cold`, `signoff sim signoff/cooqclk.toml qdet --corner ff_cold --at temp=105 --at vdd=1.14 --samples 0 --out build/cross/qdet_ff_hot`, and `SIGNOFF_HEADER=build/cross/qdet_tt_wcs7/header.spice SIGNOFF_NETLIST=build/cross/qdet_tt_wcs7/cells.spice SIGNOFF_VDD=1.2 SIGNOFF_DIR=build/cross/qdet_tt_wcs7 python3 benches/qdet.py` with the same for bcs. With the old 10 ps step the passive crossings read 0.110 and 0.156 deg against the logic clock phase (build/cross/qdet_tt_wcs, qdet_tt_bcs), which came from the step (doc/failures/qdet-bench-step.md).
