@@ -9,6 +9,6 @@ All four crossings were run with the committed detector and the qdet bench with 
 | tt, wcs passives | 16.47 | +0.294 | 0.043 | 0 | 1972 | build/cross/qdet_tt_wcs7 | 227.7 |
 | tt, bcs passives | 20.44 | +0.266 | 0.038 | 0 | 1988 | build/cross/qdet_tt_bcs7 | 215.8 |
 
-Bold figures miss their row. The crossing with ss at -40 C fails like ss_hot, with narrow pulses and window edges close to the A to B pulse. The other three meet every row, the wcs passives by 0.006 deg on the residual.
+Bold figures miss their row. The crossing with ss at -40 C fails on the same rows as ss_hot. The other three meet every row, the wcs passives by 0.006 deg on the residual.
 
 The commands were `signoff sim signoff/cooqclk.toml qdet --corner ss_hot --at temp=-40 --samples 0 --out build/cross/qdet_ss_cold`, `signoff sim signoff/cooqclk.toml qdet --corner ff_cold --at temp=105 --at vdd=1.14 --samples 0 --out build/cross/qdet_ff_hot`, and `SIGNOFF_HEADER=build/cross/qdet_tt_wcs7/header.spice SIGNOFF_NETLIST=build/cross/qdet_tt_wcs7/cells.spice SIGNOFF_VDD=1.2 SIGNOFF_DIR=build/cross/qdet_tt_wcs7 python3 benches/qdet.py` with the same for bcs. With the old 10 ps step the passive crossings read 0.110 and 0.156 deg against the logic clock phase (build/cross/qdet_tt_wcs, qdet_tt_bcs), which came from the step (doc/failures/qdet-bench-step.md).
