@@ -28,4 +28,4 @@ The chop-low and chop-high offsets now differ by up to 4.6 deg, which is the sta
 
 **Fix.** None kept. The committed fixed stacks stay, and the cut that swapped the stacks is not in the tree. The dump stacks of cut 4c did not change the tt residual (-0.17 deg with dummy gates in cut 4a's hand deck, -0.24 deg with the stacks), so the spare loads are not what sets the systematic part either. The topology only pays once the pickers sit on the phases with a delay of a few ps, which needs a much stronger input stage than the phase load allows.
 
-**Run.** `signoff sim benches/qdet.toml qdet --corner tt --samples 0 --out build/qdet/tt` and the same for ff_cold and ss_hot (cut 4a, schematic). `signoff sim -j 1 signoff/cooqclk.toml qdiv --corner tt --samples 3 --out build/sim/qdiv_samples` (cut 4b for tt and cut 4c for the samples, schematic and RTL, qdiv_cpu_s 139.3 to 181.7, detector_cpu_s 79.7 to 112.5). The hand decks are the qdet bench's deck cut to five windows (sel 1 at 0 deg with chop low and high, and at +1 deg with chop low and high, after the settling window), and the qdiv detector deck of sample 1 rerun with cut 4d, and with the committed cell and nominal devices. CPU times were taken while the machine was shared. The committed cell took 119.8 CPU-s for the same five windows against 125.3 CPU-s for cut 4a.
+**Run.** `signoff sim benches/qdet.toml qdet --corner tt --samples 0 --out build/qdet/tt` and the same for ff_cold and ss_hot (cut 4a, schematic). `signoff sim -j 1 signoff/cooqclk.toml qdiv --corner tt --samples 3 --out build/sim/qdiv_samples` (cut 4b for tt and cut 4c for the samples, schematic and RTL, qdiv_cpu_s 139.3 to 181.7, detector_cpu_s 79.7 to 112.5). The hand decks are the qdet bench's deck cut to five windows (sel 1 at 0 deg with chop low and high, and at +1 deg with chop low and high, after the settling window), and the qdiv detector deck of sample 1 rerun with cut 4d, and with the committed cell and nominal devices. These runs used the qdet bench's former 10 ps step, which moves a reading by up to about 0.2 deg (doc/failures/qdet-bench-step.md), small against the sample offsets. CPU times were taken while the machine was shared. The committed cell took 119.8 CPU-s for the same five windows against 125.3 CPU-s for cut 4a.
