@@ -2,7 +2,7 @@
 
 **Seen.** The committed detector missed the row against the logic clock phase at every corner (0.143 deg at tt, limit 0.1). In a hand deck of sel 1 at +0.5 deg, its reading was +5.23, +7.65, +6.62 and +7.48 mV with the logic clock moved by 0, a quarter, a half and three quarters of an output period. The window edges stayed within 1 ps of 62 and 68 ps after A in all four windows, so the window timing did not move.
 
-**Cause.** The time step. The same deck with a smaller largest step, or with a tighter reltol, gave a spread of a tenth or less:
+**Cause.** The time step. The same deck with a smaller largest step, or with a tighter reltol, gave a spread of 0.03 deg or less:
 
 | Step | Readings at the four phases (mV) | Spread (deg) | CPU-s |
 |---|---|---|---|
