@@ -172,6 +172,7 @@ TOP_PINS = ["ref", "pd", "en", "preset", "cnt_en",
             "ck_i", "ck_q", "ck_ib", "ck_qb", "div", "s0", "s1", "s2", "s3", "wide", "vctrl", "lclk"]
 DETECTOR_PINS = ["sel0", "sel1", "chop", "cmp"]
 FILTER_NODE = "xtop.xlpf.zero"
+SENSE_NODE = "xtop.xcp.vsense"
 
 
 class Top:
@@ -477,6 +478,7 @@ class Pump:
     icp_up: float
     icp_dn: float
     tpump: float
+    hidden: float = 0.0
 
 
 def read_pump(folder, vdd, name="pump.txt"):
@@ -512,6 +514,59 @@ def rising_after(t, v, vdd, after):
 
 
 
+# pump's vctrl load behind its sense filter
+#
+# The dummy buffer reads vctrl through about 5 kohm and 0.2 pF, and its input pair sits
+# behind the same resistor. That part of the load settles in about 2 ns, so the 0.75 ns
+# ramps of the load fit see only a little of it. The cp alone gets the same ramps, then
+# a step once the ramps have settled, held for 25 ns. The step's charge over its
+# height, less what the ramps read, is the part the ramps miss.
+
+SENSE_STEP = 0.02
+SENSE_T = (15e-9, 40e-9)
+
+
+def sense_deck(vdd, volts):
+    start, stop = SENSE_T
+    wave = vctrl_wave(volts)[:-1] + f" {start:.4e} {volts:.5f} {start + 30e-12:.4e} {volts + SENSE_STEP:.5f})"
+    levels = {"pd": 0, "preset": 0, "en": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    return f"""* cooqclk pump's vctrl load at {volts:.4f}
+{includes()}
+vsup vdd 0 {vdd}
+{sources(levels, vdd)}
+v_vctrl src_vctrl 0 {wave}
+r_vctrl src_vctrl vctrl 10
+xbias vdd 0 pd icp vbp vbn vmid vvar bias
+xcp vdd 0 up upb dn dnb icp en preset vmid vctrl cp
+xwpump 0 ref up upb dn dnb wide icp vmid en preset pd wires_pump
+cvbp vbp 0 100f
+cvbn vbn 0 100f
+cvvar vvar 0 100f
+{control("v(src_vctrl)", "v(vctrl)", stop=stop, step="10p", data="sense.txt")}"""
+
+
+def read_sense(folder, name="sense.txt"):
+    """Capacitance on vctrl that the load fit's ramps do not see."""
+    wave = measure.read_wrdata(Path(folder) / name)
+    t = wave["time"]
+    delivered = (wave["v(src_vctrl)"] - wave["v(vctrl)"]) / 10.0
+    grid = np.arange(0.0, SENSE_T[0], 0.1e-9)
+    hold, ramp = vctrl_load(t, delivered, grid)
+
+    start, stop = SENSE_T
+    step = (t >= start - 0.1e-9) & (t <= stop)
+    charge = np.trapezoid(delivered[step] - hold, t[step])
+    if not charge > 0:
+        raise BenchError("the step on the pump's vctrl gave no charge")
+
+    # Before the step and at its end the current must be back at the hold's.
+    for t0, t1 in ((start - 2e-9, start - 0.1e-9), (stop - 2e-9, stop)):
+        rest = measure.cycle_mean(t, delivered, t, t0, t1) - hold
+        if abs(rest) * (stop - start) > 0.05 * charge:
+            raise BenchError(f"the pump's vctrl load has not settled from {t0 * 1e9:.1f} to {t1 * 1e9:.1f} ns")
+    return float(charge / SENSE_STEP - ramp)
+
+
 # loop filter alone: a 20 mV step on vctrl, whose R C1 branch current decays
 
 FILTER_STEP = 0.02
@@ -543,6 +598,7 @@ def read_filter(folder, name="filter.txt"):
     return float(r), float(-1.0 / (slope * r))
 
 
-def loop_filter(spice, folder, volts):
-    spice.run(folder, "filter", filter_deck(volts))
-    return read_filter(folder)
+def loop_filter(spice, folder, volts, vdd):
+    """R and C1 of the filter, beside the capacitance that the ramps miss on the pump."""
+    spice.both((folder, "filter", filter_deck(volts)), (folder, "sense", sense_deck(vdd, volts)))
+    return read_filter(folder) + (read_sense(folder),)

@@ -101,6 +101,8 @@ def top_deck(vdd, band, volts, ref_delay, stop, probes, data="loop.txt", logic=N
 
     vctrl starts `jump` below the preset, the step that the tank's start-up puts on it,
     so that it sits at the preset once the tank runs and the filter has nothing to share.
+    The pump's sense node starts at the preset too, or it would take part of that step
+    back over the first few nanoseconds.
 
     Without a logic library the bench's own sources hold the codes and enable the
     pump at t_on; with one, the logic's warm start does.
@@ -114,7 +116,7 @@ vsup vdd 0 {vdd}
 {blocks.reference_source(vdd, ref_delay)}
 {blocks.output_loads()}
 {blocks.top_instance()}
-.ic {blocks.tank_kick(vdd, middle)} v(vctrl)={volts - jump:.5f} v({blocks.FILTER_NODE})={volts:.5f}{held}
+.ic {blocks.tank_kick(vdd, middle)} v(vctrl)={volts - jump:.5f} v({blocks.FILTER_NODE})={volts:.5f} v({blocks.SENSE_NODE})={volts:.5f}{held}
 {blocks.control(*probes, stop=stop, data=data)}"""
 
 
@@ -294,6 +296,7 @@ class Start:
     s3_to_div: float
     middle: float = None
     jump: float = 0.0
+    quiet: float = 0.0
 
     @property
     def tdiv(self):
@@ -306,10 +309,16 @@ class Start:
                           self.lock.current - self.pump.current, self.tdiv - self.s3_to_div)
 
     def params(self, vdd):
-        """The model's parameters from this corner's measurements."""
-        return {"vdd": vdd, "vlock": self.preset, "kvco": self.lock.kvco, "k2": self.lock.k2,
+        """The model's parameters from this corner's measurements.
+
+        The model starts at the preset, as the transistor run does. Its oscillator
+        reaches the target where the transistor run's quiet cycles put it, which is off
+        the preset by the quiet error, because the tank drifts after the fits read it.
+        """
+        return {"vdd": vdd, "vlock": self.preset + self.quiet * TARGET / self.lock.kvco, "vstart": self.preset,
+                "kvco": self.lock.kvco, "k2": self.lock.k2,
                 "icp_up": self.pump.icp_up, "icp_dn": self.pump.icp_dn, "r": self.r, "c1": self.c1,
-                "c2": self.lock.capacitance, "i_leak": self.lock.current,
+                "c2": self.lock.capacitance + self.pump.hidden, "i_leak": self.lock.current,
                 "tdiv": self.tdiv, "tpump": self.pump.tpump}
 
     def correct(self, quiet, vdd, error, delay=0.0):
@@ -338,7 +347,7 @@ def prepare(spice, folder, vdd, library=None):
                (fit_folder, "pump", blocks.pump_deck(vdd, lock.vlock)))
     point = blocks.read_fit(fit_folder, load=True, name="load.txt")
     pump = blocks.read_pump(fit_folder, vdd)
-    r, c1 = blocks.loop_filter(spice, fit_folder, lock.vlock)
+    r, c1, pump.hidden = blocks.loop_filter(spice, fit_folder, lock.vlock, vdd)
     lock = blocks.with_load(lock, point, TARGET)
     tank_to_ck_i, ck_i_to_div, s3_to_div = divider_delay(point.wave, vdd, after=blocks.READ)
     print(f"* band {band}, vlock {lock.vlock:.4f} V, kvco {lock.kvco / 1e6:.1f} MHz/V, "
@@ -348,7 +357,8 @@ def prepare(spice, folder, vdd, library=None):
           f"{lock.current * 1e9:.1f} nA into vctrl")
     print(f"* pump side at lock, pump off: {pump.capacitance * 1e15:.1f} fF, {pump.current * 1e9:.1f} nA "
           f"into vctrl; up {pump.icp_up * 1e6:.1f} uA, dn {pump.icp_dn * 1e6:.1f} uA, "
-          f"ref to pump {pump.tpump * 1e12:.0f} ps; R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF")
+          f"ref to pump {pump.tpump * 1e12:.0f} ps; R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF; "
+          f"behind the pump's sense filter {pump.hidden * 1e15:.1f} fF")
     print(f"* delays: tank to ck_i {tank_to_ck_i * 1e12:.1f} ps, ck_i to div {ck_i_to_div * 1e12:.1f} ps, "
           f"of which s3 to div {s3_to_div * 1e12:.1f} ps")
     print(f"* tank mean level {point.middle:.4f} V, started at {middle:.4f} V; start-up charge on vctrl "
@@ -497,6 +507,7 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
         start.correct(wave, vdd, error, timing.delay)
         spice.run(*transistor())
     print(f"quiet_error_pct = {error * 100:.4f}")
+    start.quiet = error
     if logic:
         enable = check_enable(wave, vdd, timing)
         print(f"* the logic enabled the pump at {enable * 1e9:.3f} ns, cycle 0 at {timing.cycle0 * 1e9:.3f} ns")

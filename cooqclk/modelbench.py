@@ -812,6 +812,7 @@ def phase_step(folder, params, cycles, start_error):
     """Phase error (s) at each reference edge of the behavioural loop after a phase step.
 
     The first entry is the starting error, so the array holds cycles + 1 values.
+    params may also give vstart, the vctrl the loop starts from (vlock when absent).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -829,10 +830,16 @@ def phase_step(folder, params, cycles, start_error):
                   float(params.get("treset", 150e-12)), window, (p["icp_up"],) * 2, (p["icp_dn"],) * 2,
                   p["i_leak"], p["c2"], (p["r"], p["c1"]))
 
+    # The loop may start at vstart, off the oscillator's target voltage, and the
+    # reference is then placed from the oscillator's own frequency there.
+    vstart = float(params.get("vstart", p["vlock"]))
+    offset = vstart - p["vlock"]
+    f_start = f0 + p["kvco"] * offset + p["k2"] * offset ** 2
+
     # first divider edge of the model: ck_i edge 1 plus tdiv
-    first_div = 2 / f0 + p["tdiv"]
+    first_div = 2 / f_start + p["tdiv"]
     quiet = 2
-    first_ref = first_div + quiet * period - start_error
+    first_ref = first_div + quiet * N / f_start - start_error
     t_on = first_ref - period / 2
     ref_start = first_ref - period * math.floor(first_ref / period)
     edge = 30e-12
@@ -842,7 +849,7 @@ vsup vdd 0 {p['vdd']}
 v_ref ref 0 pulse(0 {p['vdd']} {ref_start - edge / 2:.9e} {edge} {edge} {period / 2 - edge:.9e} {period:.9e})
 v_on pump_on 0 pwl(0 0 {t_on:.9e} 0 {t_on + 10e-12:.9e} 1)
 {loop_lines(plant, 'v(pump_on)', f'{f0 / 1e9:.12g}', '1', 'vdd')}
-.ic v(vctrl)={p['vlock']:.6g} v(zero)={p['vlock']:.6g}
+.ic v(vctrl)={vstart:.6g} v(zero)={vstart:.6g}
 {model_control(stop, 'v(ref) v(div) v(vctrl)', step='10p')}"""
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     ngspice(folder, "phase_step", deck)

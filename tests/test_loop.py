@@ -153,6 +153,48 @@ def test_read_filter_recovers_r_and_c1(tmp_path):
     assert got_c1 == pytest.approx(c1, rel=1e-3)
 
 
+# pump's load behind its sense filter
+
+def sense_wave(path, c_fast, r_branch=None, c_branch=0.0, leak=1e-9, volts=0.6, dt=2e-12):
+    """The sense run's source and vctrl for a capacitor, a leak and an R-C branch."""
+    start, stop = blocks.SENSE_T
+    t = np.arange(0.0, stop + dt / 2, dt)
+    v = volts + np.interp(t, [0, blocks.HOLD, blocks.HOLD + blocks.RAMP_T, blocks.HOLD + 2 * blocks.RAMP_T,
+                              start, start + 30e-12, stop],
+                          [0, 0, blocks.RAMP_V, 0, 0, blocks.SENSE_STEP, blocks.SENSE_STEP])
+    current = c_fast * np.gradient(v, t) + leak
+    if r_branch is not None:
+        inner = np.empty_like(t)
+        inner[0] = v[0]
+        for k in range(1, t.size):
+            inner[k] = inner[k - 1] + (v[k - 1] - inner[k - 1]) * dt / (r_branch * c_branch)
+        current += (v - inner) / r_branch
+    write_wrdata(path, {"time": t, "v(src_vctrl)": v + 10 * current, "v(vctrl)": v})
+
+
+def test_read_sense_finds_nothing_behind_a_plain_capacitor(tmp_path):
+    sense_wave(tmp_path / "sense.txt", 100e-15)
+    assert blocks.read_sense(tmp_path) == pytest.approx(0.0, abs=2e-15)
+
+
+@pytest.mark.parametrize("c_branch", [200e-15, 400e-15])
+def test_read_sense_reads_a_slow_branch_less_the_ramps_share(tmp_path, c_branch):
+    # 1.5 ns against the 0.75 ns ramps: they read 0.058 of the branch
+    sense_wave(tmp_path / "sense.txt", 100e-15, r_branch=1.5e-9 / c_branch, c_branch=c_branch)
+    assert blocks.read_sense(tmp_path) == pytest.approx(0.942 * c_branch, rel=0.02)
+
+
+def test_read_sense_fails_on_a_branch_still_charging(tmp_path):
+    sense_wave(tmp_path / "sense.txt", 100e-15, r_branch=5e3, c_branch=10e-12)
+    with pytest.raises(blocks.BenchError):
+        blocks.read_sense(tmp_path)
+
+
+def test_read_sense_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        blocks.read_sense(tmp_path)
+
+
 def test_read_filter_fails_without_a_decay(tmp_path):
     t = np.linspace(0, blocks.FILTER_T[1], 301)
     write_wrdata(tmp_path / "filter.txt", {"time": t, "v(src_vctrl)": np.full_like(t, 0.6),
@@ -303,7 +345,7 @@ def test_model_params_carry_every_key():
     lock = blocks.Lock(16, 0.61, 150e6, 1e6, 3e-7, 1.4e-12, (6.3e9, 6.4e9, 6.5e9))
     pump = blocks.Pump(-3e-9, 1.25e-12, 410e-6, 400e-6, 0.48e-9)
     start = loopbench.Start(lock, pump, 11.4e3, 17.4e-12, 0.612, loopbench.Schedule(1e-9, 4), 0.2e-9, 1.1e-9, 0.08e-9)
-    keys = {"vdd", "vlock", "kvco", "k2", "icp_up", "icp_dn", "r", "c1", "c2", "i_leak", "tdiv", "tpump"}
+    keys = {"vdd", "vlock", "vstart", "kvco", "k2", "icp_up", "icp_dn", "r", "c1", "c2", "i_leak", "tdiv", "tpump"}
     assert set(start.params(VDD)) == keys
     oscillator = start.oscillator()
     assert oscillator.cvctrl == pytest.approx(0.15e-12)
@@ -311,6 +353,20 @@ def test_model_params_carry_every_key():
     assert oscillator.tdiv == pytest.approx(1.22e-9)
     assert start.params(VDD)["tdiv"] == pytest.approx(1.3e-9)
     assert math.isclose(start.params(VDD)["c2"], 1.4e-12)
+
+
+@pytest.mark.parametrize("quiet", [1e-4, -1e-4])
+def test_model_locks_where_the_quiet_cycles_put_the_tank(quiet):
+    lock = blocks.Lock(16, 0.61, 150e6, 1e6, 3e-7, 1.4e-12, (6.3e9, 6.4e9, 6.5e9))
+    pump = blocks.Pump(-3e-9, 1.25e-12, 410e-6, 400e-6, 0.48e-9, hidden=0.3e-12)
+    start = loopbench.Start(lock, pump, 11.4e3, 17.4e-12, 0.612, loopbench.Schedule(1e-9, 4), 0.2e-9, 1.1e-9, 0.08e-9)
+    start.quiet = quiet
+    params = start.params(VDD)
+
+    # a slow tank at the preset locks above it
+    assert params["vstart"] == 0.612
+    assert params["vlock"] - 0.612 == pytest.approx(quiet * 6.4e9 / 150e6)
+    assert params["c2"] == pytest.approx(1.7e-12)
 
 
 # lock voltage

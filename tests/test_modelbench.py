@@ -195,6 +195,17 @@ def test_phase_step_halves_bandwidth_with_half_pump(tmp_path):
     assert full[10] < 0.6 * slow[10]
 
 
+@pytest.mark.skipif(not HAVE_TOOLS, reason="needs ngspice and openvaf")
+def test_phase_step_starts_a_slow_oscillator_at_the_start_error(tmp_path):
+    nominal = mb.phase_step(tmp_path / "nominal", PARAMS, 10, 100e-12)
+    slow = mb.phase_step(tmp_path / "slow", dict(PARAMS, vstart=0.594), 10, 100e-12)
+    fast = mb.phase_step(tmp_path / "fast", dict(PARAMS, vstart=0.606), 10, 100e-12)
+    assert slow[0] == pytest.approx(100e-12, abs=2e-12)
+    assert fast[0] == pytest.approx(100e-12, abs=2e-12)
+    assert fast[10] < nominal[10] - 5e-12
+    assert slow[10] > nominal[10] + 5e-12
+
+
 def test_phase_step_refuses_missing_parameters(tmp_path):
     params = dict(PARAMS)
     del params["icp_dn"]
