@@ -33,9 +33,15 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
    the divider latch to ck_i, then ck_i through the clock gate and the four TSPC
    stages to div). Beside it, the pump side gives the up and down currents, read once
    each has turned on past its switch's spike, and the reference-to-pump delay to half
-   the up current. A step on the filter alone gives R and C1.
-4. **Start.** The top starts from the operating point with the filter's C1 node at the
-   preset and vctrl below it by the start-up step (see Start-up below), the pump off.
+   the up current. A step on the filter alone gives R and C1. Beside that step, the cp
+   alone takes the load fit's ramps and then a 20 mV step held for 25 ns. Its dummy
+   buffer reads vctrl through a 5 kohm and 0.2 pF sense filter, with the buffer's
+   input pair behind the same resistor, and that load settles in about 2 ns, so the
+   ramps see little of it. The step's charge over its height, less what the ramps
+   read, is the part they miss (415 fF at ff_cold), and the model's C2 gets it.
+4. **Start.** The top starts from the operating point with the filter's C1 node and the
+   pump's sense node at the preset and vctrl below it by the start-up step (see
+   Start-up below), the pump off.
    In the CI run the bench's sources hold the codes and enable the pump after two
    reference cycles, or three when the load fit's first divider edge comes later than
    9 ns, so that the pfd is idle at the enable. The top starts exactly as in the load
@@ -65,7 +71,11 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
      sets its cost. It runs 150 cycles after four quiet ones and gives held_cycles.
 6. **Model.** `modelbench.phase_step` runs the model from the same start with the
    corner's figures, and agreement_pct is the largest difference from the transistor
-   run, cycle by cycle, over the starting error.
+   run, cycle by cycle, over the starting error. The same start includes the tank's
+   frequency. The model starts at the preset, but its oscillator reaches 6.4 GHz where
+   the transistor run's quiet cycles put the tank, the preset plus the quiet error
+   times 6.4 GHz over Kvco. The fits read the tank from 2 to 3 ns with vctrl held, and
+   in the transistor run it runs 0.01 to 0.015 % slower than that at the preset.
 
 Every run logs its phase error cycle by cycle (`transistor_errors.txt`,
 `settling_errors.txt`, `model_errors.txt` in the run folder), and the bench prints
@@ -89,8 +99,16 @@ the fits, the source takes this charge, but on the free vctrl of the transistor 
 it lifts vctrl by the charge over its capacitance within the first nanosecond, and
 the filter then shares it out over R times the series C, about 15 ns. The load fit
 integrates the current from its source, less the steady current, over the hold
-(15.1 fC at tt, an 11.1 mV step on 1362 fF). The transistor run starts vctrl that far
-below the preset, so vctrl sits at the preset once the tank runs.
+(11.2 fC at tt, a 17.4 mV step on 643.9 fF). The transistor run starts vctrl that far
+below the preset, so vctrl sits at the preset once the tank runs. The pump's sense node
+must start at the preset as well. Left to the operating point, it sat at vctrl's start
+and took part of the step back over the next few nanoseconds, and vctrl stayed 3 to
+7 mV low through the quiet cycles at ff_cold.
+
+Even centred, the tank of the transistor run is not quite the fits' tank. At ff_cold it
+runs 0.65 MHz below the fitted curve from 2 ns on, with vctrl free, and drifts a further
+0.4 MHz by 10 ns. The model therefore takes the tank's frequency from the quiet cycles
+(step 6).
 
 ## The whole top and the logic
 

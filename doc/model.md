@@ -202,8 +202,9 @@ seed 1.
 ## Phase step
 
 `phase_step(folder, params, cycles, start_error)` runs the same oscillator, detector,
-pump and filter from a start with the given phase error and vctrl at its lock voltage,
-with a plain R and C from params, and returns the phase error at each reference edge
+pump and filter from a start with the given phase error and vctrl at its lock voltage
+(or at `vstart` when params give it, with the reference placed from the oscillator's
+frequency there), with a plain R and C from params, and returns the phase error at each reference edge
 (cycles + 1 values, the first being the start). The loop bench compares it with its
 transistor run for agreement_pct. With the plan's values it stays within 10 ps of the
 discrete model of `cooqclk/model.py` over 40 cycles after a 100 ps step
