@@ -517,13 +517,13 @@ def rising_after(t, v, vdd, after):
 # pump's vctrl load behind its sense filter
 #
 # The dummy buffer reads vctrl through about 5 kohm and 0.2 pF, and its input pair sits
-# behind the same resistor. That part of the load settles in about 2 ns, so the 0.75 ns
+# behind the same resistor. That part of the load settles in 2 to 3 ns, so the 0.75 ns
 # ramps of the load fit see only a little of it. The cp alone gets the same ramps, then
-# a step once the ramps have settled, held for 25 ns. The step's charge over its
+# a step once the ramps have settled, held for 30 ns. The step's charge over its
 # height, less what the ramps read, is the part the ramps miss.
 
 SENSE_STEP = 0.02
-SENSE_T = (15e-9, 40e-9)
+SENSE_T = (25e-9, 55e-9)
 
 
 def sense_deck(vdd, volts):
