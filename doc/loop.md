@@ -34,11 +34,11 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
    stages to div). Beside it, the pump side gives the up and down currents, read once
    each has turned on past its switch's spike, and the reference-to-pump delay to half
    the up current. A step on the filter alone gives R and C1. Beside that step, the cp
-   alone takes the load fit's ramps and then a 20 mV step held for 25 ns. Its dummy
+   alone takes the load fit's ramps and then a 20 mV step held for 30 ns. Its dummy
    buffer reads vctrl through a 5 kohm and 0.2 pF sense filter, with the buffer's
-   input pair behind the same resistor, and that load settles in about 2 ns, so the
+   input pair behind the same resistor, and that load settles in 2 to 3 ns, so the
    ramps see little of it. The step's charge over its height, less what the ramps
-   read, is the part they miss (415 fF at ff_cold), and the model's C2 gets it.
+   read, is the part they miss (412 fF at ff_cold), and the model's C2 gets it.
 4. **Start.** The top starts from the operating point with the filter's C1 node and the
    pump's sense node at the preset and vctrl below it by the start-up step (see
    Start-up below), the pump off.
@@ -156,45 +156,58 @@ the logic share the same dip, so they still agree with each other.
 
 ## Results
 
-All figures come from `signoff sim signoff/cooqclk.toml loop --corner CORNER --samples 0
---out build/sim/NAME` on the schematic netlists, one corner at a time, with the folders
-named below. The transistor run is the core with bench sources, the settling run the
-transistor pump with osc_fit, and the model `modelbench.phase_step`. The tt and ss_hot
-columns are from this round's merged cells with div through the divider's buffer in the
-settling run. The ff_cold column is from the cells of the previous round, with osc_fit
-driving div directly, and was not run again.
+All figures come from the bench's own command, `python3 benches/pll.py loop`, with the
+header that `signoff sim signoff/cooqclk.toml loop --corner CORNER` writes for the
+corner, on the schematic netlists, one corner at a time, in build/run/loop_CORNER. The
+transistor run is the core with bench sources, the settling run the transistor pump with
+osc_fit, and the model `modelbench.phase_step`. signoff sim itself stopped at its
+20-minute limit at ff_cold on the loaded machine (build/sim/loop_ff_cold), which is why
+the command was run by hand. The tt and ff_cold runs took the pump's sense step at 15 ns.
+The step now comes at 25 ns, because the sense branch settles more slowly at ss_hot. Its
+figures at tt and ff_cold (461.0 and 412.1 fF) were taken again on their own, and the
+models rerun on the same transistor runs give the agreement in brackets.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, lock voltage | 16, 0.5797 V | 18, 0.5654 V | 12, 0.5569 V |
-| Kvco, curvature at lock | 159.5 MHz/V, -9.5 MHz/V² | 171.0 MHz/V, -36.9 MHz/V² | 139.2 MHz/V, 5.8 MHz/V² |
+| band, lock voltage | 16, 0.5797 V | 18, 0.5654 V | 11, 0.6214 V |
+| Kvco, curvature at lock | 159.5 MHz/V, -9.5 MHz/V² | 171.0 MHz/V, -36.9 MHz/V² | 149.9 MHz/V, 7.4 MHz/V² |
 | fit runs | 5 | 8 | 7 |
-| tank level, start-up step on vctrl | 0.5464 V, 17.39 mV | 0.5338 V, 15.79 mV | 0.5710 V, 6.27 mV |
-| vctrl load on the top: capacitance, DC current in | 643.9 fF, -8.5 nA | 673.3 fF, -7.6 nA | 1335.2 fF, -5.5 nA |
-| osc_fit: cvctrl, ileak, tdiv | 134.1 fF, -3.3 nA, 1279.1 ps | 120.3 fF, -3.3 nA, 1796.5 ps | 150.6 fF, -2.8 nA, 992.2 ps |
-| pump up, dn, ref to pump | 421.3, 403.2 µA, 568 ps | 362.3, 342.9 µA, 780 ps | 462.0, 468.8 µA, 425 ps |
-| R, C1 | 11.40 kΩ, 17.49 pF | 12.72 kΩ, 19.24 pF | 10.18 kΩ, 15.73 pF |
+| tank level, start-up step on vctrl | 0.5464 V, 17.39 mV | 0.5338 V, 15.79 mV | 0.5708 V, 20.30 mV |
+| vctrl load on the top: capacitance, DC current in | 643.9 fF, -8.5 nA | 673.3 fF, -7.6 nA | 608.7 fF, -8.9 nA |
+| pump load behind the sense filter | 463.8 fF | 518.8 fF | 414.9 fF |
+| osc_fit: cvctrl, ileak, tdiv | 134.1 fF, -3.3 nA, 1279.1 ps | 120.3 fF, -3.3 nA, 1796.5 ps | 141.1 fF, -3.4 nA, 925.0 ps |
+| pump up, dn, ref to pump | 421.3, 403.2 µA, 568 ps | 362.3, 342.9 µA, 780 ps | 493.0, 476.0 µA, 415 ps |
+| R, C1 | 11.40 kΩ, 17.49 pF | 12.72 kΩ, 19.24 pF | 10.17 kΩ, 15.74 pF |
 | quiet cycles | 2 | 2 | 2 |
-| quiet_error_pct (within ±0.02) | 0.0152 | 0.0073 | 0.0044 |
-| error at cycle 0, cycle 10 (transistor run) | 101.2, 41.3 ps | 97.4, 33.4 ps | 100.1, 41.7 ps |
-| cycle 10: settling run, model | 33.3, 22.1 ps | 36.1, 21.6 ps | 38.5, 41.4 ps |
-| correction_ratio (≤ 0.8) | 0.4080 | 0.3434 | 0.4168 |
+| quiet_error_pct (within ±0.02) | 0.0031 | -0.0050 | 0.0128 |
+| model: C2, lock voltage | 1107.7 fF, 0.5810 V | 1192.1 fF, 0.5636 V | 1023.6 fF, 0.6269 V |
+| error at cycle 0, cycle 10 (transistor run) | 100.0, 39.7 ps | 96.0, 31.7 ps | 101.2, 43.3 ps |
+| cycle 10: settling run, model | 33.3, 28.5 ps | 36.1, 25.1 ps | 30.6, 29.4 ps |
+| correction_ratio (≤ 0.8) | 0.3970 | 0.3299 | 0.4281 |
 | count_errors, phase_order_errors (0) | 0, 0 | 0, 0 | 0, 0 |
-| power_mw (≤ 36) | 21.576 | 16.634 | 25.985 |
-| held_cycles (≥ 10), settling run's last error | 123, -0.2 ps | 123, -0.4 ps | 124, 13.8 ps |
-| agreement_pct (≤ 20) | 19.29 | 12.25 | 1.00 |
-| CPU: fit, transistor, settling | 165.7, 604.9, 338.4 s | 227.5, 488.3, 284.5 s | 316.2, 552.5, 270.6 s |
-| loop_cpu_s | 1108.9 | 1000.3 | 1139.3 |
-| run folder | build/sim/loop_tt4 | build/sim/loop_ss_hot3 | build/sim/loop_ff_cold |
+| power_mw (≤ 36) | 21.576 | 16.634 | 25.838 |
+| held_cycles (≥ 10), settling run's last error | 123, -0.2 ps | 123, -0.4 ps | 123, 2.9 ps |
+| agreement_pct (≤ 20) | 11.83 (11.83) | 8.62 | 13.94 (13.74) |
+| CPU: fit, transistor, settling | 223.0, 601.0, 317.1 s | 267.7, 521.2, 286.5 s | 367.1, 590.9, 344.5 s |
+| loop_cpu_s | 1141.1 | 1075.4 | 1302.5 |
 
-agreement_pct is met at every corner, and the quiet cycles land within 0.02 % of the
-reference at every corner with no second correction round. Both came back once every
-top run starts its tank around the tank's own running level and vctrl below the preset
-by the start-up step (doc/failures/loop-agreement-after-merge.md). held_cycles is met
-at ss_hot since the settling run drives div through the divider's buf_2 and wire. With
-osc_fit's 30 ps edge directly on div, the pfd's input skew, which is there for the
-buf_2's slower edge, read as a static error of about +24 ps at ss_hot, and the run
-ended at +28.2 ps with the earlier cells (doc/failures/loop-held-ss-hot.md).
+agreement_pct is met at every corner. In the clean-clone CI run of 39e61a1 it read
+19.29, 12.25 and 22.22 %, because the model lacked the pump's load behind its sense
+filter, the transistor run's vctrl sagged below the preset while the sense node charged,
+and the model started at the fits' frequency, not the tank's
+(doc/failures/loop-agreement-ff-cold.md). The transistor run still corrects more slowly
+than the model. Its tank falls a further 0.6 to 0.9 MHz below the fitted curve while
+vctrl rises in the first cycles, and the pump moves less charge while its dummy node
+lags vctrl. The model has neither.
+
+The runs have the same time points as the CI runs (24 402, 25 102 and 24 072 in the
+transistor runs, against 24 402, 25 102 and 24 070), and the sense step adds about
+8 CPU-seconds beside the filter step. The higher CPU figures at ff_cold come from the
+machine's load, which also stretched the wall time past signoff's limit. held_cycles is
+met at ss_hot since the settling run drives div through the divider's buf_2 and wire.
+With osc_fit's 30 ps edge directly on div, the pfd's input skew, which is there for the
+buf_2's slower edge, read as a static error of about +24 ps at ss_hot
+(doc/failures/loop-held-ss-hot.md).
 
 The DC current on vctrl now comes from the load fit's operating point and is a few
 nanoamps at every corner. The current in the hold, which this bench used to read, is the
