@@ -312,8 +312,9 @@ class Start:
         """The model's parameters from this corner's measurements.
 
         The model starts at the preset, as the transistor run does. Its oscillator
-        reaches the target where the transistor run's quiet cycles put it, which is off
-        the preset by the quiet error, because the tank drifts after the fits read it.
+        reaches the target where the transistor run's quiet cycles put it, off the
+        preset by the quiet error, because the free-running tank of that run is not
+        quite the tank that the fits read from 2 to 3 ns with vctrl held.
         """
         return {"vdd": vdd, "vlock": self.preset + self.quiet * TARGET / self.lock.kvco, "vstart": self.preset,
                 "kvco": self.lock.kvco, "k2": self.lock.k2,
