@@ -59,28 +59,31 @@ curve. The pump also delivers less charge while its dummy node lags vctrl throug
 sense filter. The settling run's pump moved 35.7 fC in the first cycle at 101 ps, where
 the model moves 49 fC.
 
-**Run.** The bench is `python3 benches/pll.py loop` with signoff's header for the
-corner (schematic, transistor top with bench sources, transistor pump with osc_fit, the
-model from `modelbench.phase_step`). `signoff sim ... loop --corner ff_cold` stopped at
-its 20-minute limit in build/sim/loop_ff_cold with the transistor run at 65 of 72 ns,
-because the shared machine gave each run about 60 % of a core. The bench was then run
-by its own command with the same header in build/run/loop_CORNER. Its time points are
-those of the CI run (24 072 against 24 070 in the transistor run, 41 204 in both
-settling runs), so the higher CPU figures come from the machine's load.
+**Run.** The loop bench, schematic, with the transistor top on bench sources, the
+transistor pump with osc_fit, and the model from `modelbench.phase_step`. The first
+`signoff sim ... loop --corner ff_cold` stopped at its 20-minute limit in
+build/sim/loop_ff_cold with the transistor run at 65 of 72 ns, because the shared
+machine gave each run about 60 % of a core. The bench was then run by its own command,
+`python3 benches/pll.py loop`, with signoff's header for the corner in
+build/run/loop_CORNER, and at ff_cold once more through signoff sim with the final code
+(build/sim/loop_ff_cold2, 16.5 minutes). The time points are those of the CI run
+(24 072 against 24 070 in the transistor run, 41 204 in both settling runs), so the
+spread of the CPU figures comes from the machine's load.
 
 | Run | Corner | Quiet error | Cycle 10: transistor, settling, model | agreement_pct | correction_ratio | held_cycles | CPU (fit, transistor, settling, loop) |
 |---|---|---|---|---|---|---|---|
 | CI run of 39e61a1 | ff_cold | +0.0255 % | 44.8, 30.6, 22.3 ps | 22.22 | 0.4377 | 123 | 329.9, 518.3, 286.6, 1134.7 s |
 | build/run/loop_ff_cold | ff_cold | +0.0128 % | 43.3, 30.6, 29.4 ps | 13.94 | 0.4281 | 123 | 367.1, 590.9, 344.5, 1302.5 s |
+| build/sim/loop_ff_cold2, final | ff_cold | +0.0128 % | 43.3, 30.6, 29.6 ps | 13.74 | 0.4281 | 123 | 239.7, 488.8, 236.4, 964.9 s |
 | CI run of 39e61a1 | tt | +0.0152 % | 41.3, 33.3, 22.1 ps | 19.29 | 0.4080 | 123 | 234.4, 512.6, 307.2, 1054.2 s |
 | build/run/loop_tt | tt | +0.0031 % | 39.7, 33.3, 28.5 ps | 11.83 | 0.3970 | 123 | 223.0, 601.0, 317.1, 1141.1 s |
 | CI run of 39e61a1 | ss_hot | +0.0073 % | 33.4, 36.1, 21.6 ps | 12.25 | 0.3434 | 123 | 327.5, 488.2, 296.5, 1112.2 s |
 | build/run/loop_ss_hot | ss_hot | -0.0050 % | 31.7, 36.1, 25.1 ps | 8.62 | 0.3299 | 123 | 267.7, 521.2, 286.5, 1075.4 s |
 
-The tt and ff_cold runs took the sense step at 15 ns. Taken again with the step at 25 ns
-(build/run/loop_CORNER/sense2, 13 CPU-s for both), the load behind the sense filter reads
-461.0 and 412.1 fF, and the model rerun on the same transistor runs gives 11.83 and
-13.74 %.
+The runs in build/run/loop_tt and loop_ff_cold took the sense step at 15 ns. Taken again
+with the step at 25 ns (build/run/loop_CORNER/sense2, 13 CPU-s for both), the load
+behind the sense filter reads 461.0 and 412.1 fF, and the model rerun on the same
+transistor runs gives 11.83 and 13.74 %, as signoff sim then gave at ff_cold.
 
 Hand runs at ff_cold, not committed, one thread each:
 
