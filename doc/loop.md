@@ -41,11 +41,11 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
    read, is the part they miss (412 fF at ff_cold), and the model's C2 gets it.
 4. **Start.** The top starts from the operating point with the filter's C1 node and the
    pump's sense node at the preset and vctrl below it by the start-up step (see
-   Start-up below), the pump off.
-   In the CI run the bench's sources hold the codes and enable the pump after two
-   reference cycles, or three when the load fit's first divider edge comes later than
-   9 ns, so that the pfd is idle at the enable. The top starts exactly as in the load
-   fit, so the load fit's last divider edge, carried on at the reference period,
+   Start-up below), the pump off. In the CI run the bench's sources hold the codes and
+   enable the pump after two reference cycles, or three when the load fit's first
+   divider edge comes later than 9 ns, so that the pfd is idle at the enable. The top
+   starts exactly as in the load fit, so the load fit's last divider edge, carried on
+   at the reference period,
    places the reference: cycle 0, the first reference edge after the enable, leads the
    divider by 100 ps. The transistor run's own quiet cycles then give quiet_error_pct,
    the divider period against the reference's, which must be within 0.02 %. Two quiet
@@ -75,7 +75,7 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
    frequency. The model starts at the preset, but its oscillator reaches 6.4 GHz where
    the transistor run's quiet cycles put the tank, the preset plus the quiet error
    times 6.4 GHz over Kvco. The fits read the tank from 2 to 3 ns with vctrl held, and
-   in the transistor run it runs 0.01 to 0.015 % slower than that at the preset.
+   in the transistor run it is off that by -0.005 to +0.013 % at the preset.
 
 Every run logs its phase error cycle by cycle (`transistor_errors.txt`,
 `settling_errors.txt`, `model_errors.txt` in the run folder), and the bench prints
