@@ -45,9 +45,8 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
    enable the pump after two reference cycles, or three when the load fit's first
    divider edge comes later than 9 ns, so that the pfd is idle at the enable. The top
    starts exactly as in the load fit, so the load fit's last divider edge, carried on
-   at the reference period,
-   places the reference: cycle 0, the first reference edge after the enable, leads the
-   divider by 100 ps. The transistor run's own quiet cycles then give quiet_error_pct,
+   at the reference period, places the reference: cycle 0, the first reference edge
+   after the enable, leads the divider by 100 ps. The transistor run's own quiet cycles then give quiet_error_pct,
    the divider period against the reference's, which must be within 0.02 %. Two quiet
    cycles hold only one or two divider periods, so the bench reads the tank from 3 ns
    to one reference period before cycle 0 and counts 32 of its periods as one of the
