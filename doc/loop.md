@@ -155,17 +155,14 @@ the logic share the same dip, so they still agree with each other.
 
 ## Results
 
-The ff_cold column comes from `signoff sim signoff/cooqclk.toml loop --corner ff_cold
---samples 0 --out build/sim/loop_ff_cold2`. The tt and ss_hot columns come from the
-bench's own command, `python3 benches/pll.py loop`, with the header that signoff writes
-for the corner, in build/run/loop_CORNER, because signoff sim had stopped at its
-20-minute limit on the loaded machine once before (build/sim/loop_ff_cold). All runs
-are on the schematic netlists, one corner at a time. The transistor run is the core
-with bench sources, the settling run the transistor pump with osc_fit, and the model
-`modelbench.phase_step`. The tt run took the pump's sense step at 15 ns, before it moved
-to 25 ns for the slower branch at ss_hot. Taken again at 25 ns, its load behind the
-sense filter reads 461.0 fF, and the model rerun on the same transistor run gives the
-agreement in brackets.
+The tt and ff_cold columns come from `signoff sim signoff/cooqclk.toml loop --corner
+CORNER --samples 0 --out build/sim/NAME` with the folders named below. The ss_hot column
+comes from the bench's own command, `python3 benches/pll.py loop`, with the header that
+signoff writes for the corner, because signoff sim had stopped at its 20-minute limit
+on the loaded machine once before (build/sim/loop_ff_cold). All runs are on the
+schematic netlists, one corner at a time. The transistor run is the core with bench
+sources, the settling run the transistor pump with osc_fit, and the model
+`modelbench.phase_step`.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -174,22 +171,23 @@ agreement in brackets.
 | fit runs | 5 | 8 | 7 |
 | tank level, start-up step on vctrl | 0.5464 V, 17.39 mV | 0.5338 V, 15.79 mV | 0.5708 V, 20.30 mV |
 | vctrl load on the top: capacitance, DC current in | 643.9 fF, -8.5 nA | 673.3 fF, -7.6 nA | 608.7 fF, -8.9 nA |
-| pump load behind the sense filter | 463.8 fF | 518.8 fF | 412.1 fF |
+| pump load behind the sense filter | 461.0 fF | 518.8 fF | 412.1 fF |
 | osc_fit: cvctrl, ileak, tdiv | 134.1 fF, -3.3 nA, 1279.1 ps | 120.3 fF, -3.3 nA, 1796.5 ps | 141.1 fF, -3.4 nA, 925.0 ps |
 | pump up, dn, ref to pump | 421.3, 403.2 µA, 568 ps | 362.3, 342.9 µA, 780 ps | 493.0, 476.0 µA, 415 ps |
 | R, C1 | 11.40 kΩ, 17.49 pF | 12.72 kΩ, 19.24 pF | 10.17 kΩ, 15.74 pF |
 | quiet cycles | 2 | 2 | 2 |
 | quiet_error_pct (within ±0.02) | 0.0031 | -0.0050 | 0.0128 |
-| model: C2, lock voltage | 1107.7 fF, 0.5810 V | 1192.1 fF, 0.5636 V | 1020.8 fF, 0.6269 V |
+| model: C2, lock voltage | 1104.9 fF, 0.5810 V | 1192.1 fF, 0.5636 V | 1020.8 fF, 0.6269 V |
 | error at cycle 0, cycle 10 (transistor run) | 100.0, 39.7 ps | 96.0, 31.7 ps | 101.2, 43.3 ps |
 | cycle 10: settling run, model | 33.3, 28.5 ps | 36.1, 25.1 ps | 30.6, 29.6 ps |
 | correction_ratio (≤ 0.8) | 0.3970 | 0.3299 | 0.4281 |
 | count_errors, phase_order_errors (0) | 0, 0 | 0, 0 | 0, 0 |
 | power_mw (≤ 36) | 21.576 | 16.634 | 25.838 |
 | held_cycles (≥ 10), settling run's last error | 123, -0.2 ps | 123, -0.4 ps | 123, 2.9 ps |
-| agreement_pct (≤ 20) | 11.83 (11.83) | 8.62 | 13.74 |
-| CPU: fit, transistor, settling | 223.0, 601.0, 317.1 s | 267.7, 521.2, 286.5 s | 239.7, 488.8, 236.4 s |
-| loop_cpu_s | 1141.1 | 1075.4 | 964.9 |
+| agreement_pct (≤ 20) | 11.83 | 8.62 | 13.74 |
+| CPU: fit, transistor, settling | 198.8, 483.4, 256.5 s | 267.7, 521.2, 286.5 s | 239.7, 488.8, 236.4 s |
+| loop_cpu_s | 938.8 | 1075.4 | 964.9 |
+| run folder | build/sim/loop_tt | build/run/loop_ss_hot | build/sim/loop_ff_cold2 |
 
 agreement_pct is met at every corner. In the clean-clone CI run of 39e61a1 it read
 19.29, 12.25 and 22.22 %, because the model lacked the pump's load behind its sense
@@ -203,9 +201,9 @@ lags vctrl. The model has neither.
 The runs have the same time points as the CI runs (24 402, 25 102 and 24 072 in the
 transistor runs, against 24 402, 25 102 and 24 070), and the sense step adds about
 8 CPU-seconds beside the filter step. The CPU figures move by up to a third with the
-machine's load. At ff_cold the same time points took 1302.5 CPU-seconds in the hand
-run (build/run/loop_ff_cold) and 964.9 in build/sim/loop_ff_cold2, which took
-16.5 minutes of wall time.
+machine's load. At ff_cold the same time points took 1302.5 CPU-seconds in a hand run
+(build/run/loop_ff_cold) and 964.9 in build/sim/loop_ff_cold2, and the signoff runs at
+tt and ff_cold took 17.4 and 16.5 minutes of wall time.
 
 held_cycles is met at ss_hot since the settling run drives div through the divider's
 buf_2 and wire. With osc_fit's 30 ps edge directly on div, the pfd's input skew, which
