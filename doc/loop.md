@@ -155,14 +155,10 @@ the logic share the same dip, so they still agree with each other.
 
 ## Results
 
-The tt and ff_cold columns come from `signoff sim signoff/cooqclk.toml loop --corner
-CORNER --samples 0 --out build/sim/NAME` with the folders named below. The ss_hot column
-comes from the bench's own command, `python3 benches/pll.py loop`, with the header that
-signoff writes for the corner, because signoff sim had stopped at its 20-minute limit
-on the loaded machine once before (build/sim/loop_ff_cold). All runs are on the
-schematic netlists, one corner at a time. The transistor run is the core with bench
-sources, the settling run the transistor pump with osc_fit, and the model
-`modelbench.phase_step`.
+Every column comes from `signoff sim signoff/cooqclk.toml loop --corner CORNER
+--samples 0 --out build/sim/NAME` on the schematic netlists, one corner at a time, with
+the folders named below. The transistor run is the core with bench sources, the
+settling run the transistor pump with osc_fit, and the model `modelbench.phase_step`.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -185,9 +181,9 @@ sources, the settling run the transistor pump with osc_fit, and the model
 | power_mw (≤ 36) | 21.576 | 16.634 | 25.838 |
 | held_cycles (≥ 10), settling run's last error | 123, -0.2 ps | 123, -0.4 ps | 123, 2.9 ps |
 | agreement_pct (≤ 20) | 11.83 | 8.62 | 13.74 |
-| CPU: fit, transistor, settling | 198.8, 483.4, 256.5 s | 267.7, 521.2, 286.5 s | 239.7, 488.8, 236.4 s |
-| loop_cpu_s | 938.8 | 1075.4 | 964.9 |
-| run folder | build/sim/loop_tt | build/run/loop_ss_hot | build/sim/loop_ff_cold2 |
+| CPU: fit, transistor, settling | 198.8, 483.4, 256.5 s | 229.3, 444.7, 253.8 s | 239.7, 488.8, 236.4 s |
+| loop_cpu_s | 938.8 | 927.9 | 964.9 |
+| run folder | build/sim/loop_tt | build/sim/loop_ss_hot | build/sim/loop_ff_cold2 |
 
 agreement_pct is met at every corner. In the clean-clone CI run of 39e61a1 it read
 19.29, 12.25 and 22.22 %, because the model lacked the pump's load behind its sense
@@ -202,8 +198,9 @@ The runs have the same time points as the CI runs (24 402, 25 102 and 24 072 in 
 transistor runs, against 24 402, 25 102 and 24 070), and the sense step adds about
 8 CPU-seconds beside the filter step. The CPU figures move by up to a third with the
 machine's load. At ff_cold the same time points took 1302.5 CPU-seconds in a hand run
-(build/run/loop_ff_cold) and 964.9 in build/sim/loop_ff_cold2, and the signoff runs at
-tt and ff_cold took 17.4 and 16.5 minutes of wall time.
+(build/run/loop_ff_cold) and 964.9 in build/sim/loop_ff_cold2. A first signoff run at
+ff_cold stopped at the 20-minute limit on the loaded machine (build/sim/loop_ff_cold),
+and the three runs above took 17.4, 17.3 and 16.5 minutes of wall time.
 
 held_cycles is met at ss_hot since the settling run drives div through the divider's
 buf_2 and wire. With osc_fit's 30 ps edge directly on div, the pfd's input skew, which

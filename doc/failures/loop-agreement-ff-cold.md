@@ -65,8 +65,8 @@ transistor pump with osc_fit, and the model from `modelbench.phase_step`. The fi
 build/sim/loop_ff_cold with the transistor run at 65 of 72 ns, because the shared
 machine gave each run about 60 % of a core. The bench was then run by its own command,
 `python3 benches/pll.py loop`, with signoff's header for the corner in
-build/run/loop_CORNER, and at ff_cold and tt once more through signoff sim with the
-final code (build/sim/loop_ff_cold2 and loop_tt, 16.5 and 17.4 minutes). The time points are those of the CI run
+build/run/loop_CORNER, and at every corner once more through signoff sim with the
+final code (build/sim/loop_ff_cold2, loop_tt and loop_ss_hot, 16.5 to 17.4 minutes). The time points are those of the CI run
 (24 072 against 24 070 in the transistor run, 41 204 in both settling runs), so the
 spread of the CPU figures comes from the machine's load.
 
@@ -80,6 +80,7 @@ spread of the CPU figures comes from the machine's load.
 | build/sim/loop_tt, final | tt | +0.0031 % | 39.7, 33.3, 28.5 ps | 11.83 | 0.3970 | 123 | 198.8, 483.4, 256.5, 938.8 s |
 | CI run of 39e61a1 | ss_hot | +0.0073 % | 33.4, 36.1, 21.6 ps | 12.25 | 0.3434 | 123 | 327.5, 488.2, 296.5, 1112.2 s |
 | build/run/loop_ss_hot | ss_hot | -0.0050 % | 31.7, 36.1, 25.1 ps | 8.62 | 0.3299 | 123 | 267.7, 521.2, 286.5, 1075.4 s |
+| build/sim/loop_ss_hot, final | ss_hot | -0.0050 % | 31.7, 36.1, 25.1 ps | 8.62 | 0.3299 | 123 | 229.3, 444.7, 253.8, 927.9 s |
 
 The runs in build/run/loop_tt and loop_ff_cold took the sense step at 15 ns. Taken again
 with the step at 25 ns (build/run/loop_CORNER/sense2, 13 CPU-s for both), the load
