@@ -200,7 +200,7 @@ transistor runs, against 24 402, 25 102 and 24 070), and the sense step adds abo
 machine's load. At ff_cold the same time points took 1302.5 CPU-seconds in a hand run
 (build/run/loop_ff_cold) and 964.9 in build/sim/loop_ff_cold2. A first signoff run at
 ff_cold stopped at the 20-minute limit on the loaded machine (build/sim/loop_ff_cold),
-and the three runs above took 17.4, 17.3 and 16.5 minutes of wall time.
+and the three runs above took 10.9, 10.9 and 11.7 minutes of wall time.
 
 held_cycles is met at ss_hot since the settling run drives div through the divider's
 buf_2 and wire. With osc_fit's 30 ps edge directly on div, the pfd's input skew, which
