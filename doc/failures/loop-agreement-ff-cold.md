@@ -65,10 +65,10 @@ transistor pump with osc_fit, and the model from `modelbench.phase_step`. The fi
 build/sim/loop_ff_cold with the transistor run at 65 of 72 ns, because the shared
 machine gave each run about 60 % of a core. The bench was then run by its own command,
 `python3 benches/pll.py loop`, with signoff's header for the corner in
-build/run/loop_CORNER, and at every corner once more through signoff sim with the
-final code (build/sim/loop_ff_cold2, loop_tt and loop_ss_hot, 11 to 12 minutes each). The time points are those of the CI run
-(24 072 against 24 070 in the transistor run, 41 204 in both settling runs), so the
-spread of the CPU figures comes from the machine's load.
+build/run/loop_CORNER, and at every corner once more through signoff sim with the final
+code (build/sim/loop_ff_cold2, loop_tt and loop_ss_hot, 11 to 12 minutes each). The time
+points are those of the CI run (24 072 against 24 070 in the transistor run, 41 204 in
+both settling runs), so the spread of the CPU figures comes from the machine's load.
 
 | Run | Corner | Quiet error | Cycle 10: transistor, settling, model | agreement_pct | correction_ratio | held_cycles | CPU (fit, transistor, settling, loop) |
 |---|---|---|---|---|---|---|---|
