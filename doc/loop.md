@@ -33,15 +33,20 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
    the divider latch to ck_i, then ck_i through the clock gate and the four TSPC
    stages to div). Beside it, the pump side gives the up and down currents, read once
    each has turned on past its switch's spike, and the reference-to-pump delay to half
-   the up current. A step on the filter alone gives R and C1.
-4. **Start.** The top starts from the operating point with the filter's C1 node at the
-   preset and vctrl below it by the start-up step (see Start-up below), the pump off.
-   In the CI run the bench's sources hold the codes and enable the pump after two
-   reference cycles, or three when the load fit's first divider edge comes later than
-   9 ns, so that the pfd is idle at the enable. The top starts exactly as in the load
-   fit, so the load fit's last divider edge, carried on at the reference period,
-   places the reference: cycle 0, the first reference edge after the enable, leads the
-   divider by 100 ps. The transistor run's own quiet cycles then give quiet_error_pct,
+   the up current. A step on the filter alone gives R and C1. Beside that step, the cp
+   alone takes the load fit's ramps and then a 20 mV step held for 30 ns. Its dummy
+   buffer reads vctrl through a 5 kohm and 0.2 pF sense filter, with the buffer's
+   input pair behind the same resistor, and that load settles in 2 to 3 ns, so the
+   ramps see little of it. The step's charge over its height, less what the ramps
+   read, is the part they miss (412 fF at ff_cold), and the model's C2 gets it.
+4. **Start.** The top starts from the operating point with the filter's C1 node and the
+   pump's sense node at the preset and vctrl below it by the start-up step (see
+   Start-up below), the pump off. In the CI run the bench's sources hold the codes and
+   enable the pump after two reference cycles, or three when the load fit's first
+   divider edge comes later than 9 ns, so that the pfd is idle at the enable. The top
+   starts exactly as in the load fit, so the load fit's last divider edge, carried on
+   at the reference period, places the reference: cycle 0, the first reference edge
+   after the enable, leads the divider by 100 ps. The transistor run's own quiet cycles then give quiet_error_pct,
    the divider period against the reference's, which must be within 0.02 %. Two quiet
    cycles hold only one or two divider periods, so the bench reads the tank from 3 ns
    to one reference period before cycle 0 and counts 32 of its periods as one of the
@@ -65,7 +70,11 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
      sets its cost. It runs 150 cycles after four quiet ones and gives held_cycles.
 6. **Model.** `modelbench.phase_step` runs the model from the same start with the
    corner's figures, and agreement_pct is the largest difference from the transistor
-   run, cycle by cycle, over the starting error.
+   run, cycle by cycle, over the starting error. The same start includes the tank's
+   frequency. The model starts at the preset, but its oscillator reaches 6.4 GHz where
+   the transistor run's quiet cycles put the tank, the preset plus the quiet error
+   times 6.4 GHz over Kvco. The fits read the tank from 2 to 3 ns with vctrl held, and
+   in the transistor run it is off that by -0.005 to +0.013 % at the preset.
 
 Every run logs its phase error cycle by cycle (`transistor_errors.txt`,
 `settling_errors.txt`, `model_errors.txt` in the run folder), and the bench prints
@@ -89,8 +98,16 @@ the fits, the source takes this charge, but on the free vctrl of the transistor 
 it lifts vctrl by the charge over its capacitance within the first nanosecond, and
 the filter then shares it out over R times the series C, about 15 ns. The load fit
 integrates the current from its source, less the steady current, over the hold
-(15.1 fC at tt, an 11.1 mV step on 1362 fF). The transistor run starts vctrl that far
-below the preset, so vctrl sits at the preset once the tank runs.
+(11.2 fC at tt, a 17.4 mV step on 643.9 fF). The transistor run starts vctrl that far
+below the preset, so vctrl sits at the preset once the tank runs. The pump's sense node
+must start at the preset as well. Left to the operating point, it sat at vctrl's start
+and took part of the step back over the next few nanoseconds, and vctrl stayed 3 to
+7 mV low through the quiet cycles at ff_cold.
+
+Even centred, the tank of the transistor run is not quite the fits' tank. At ff_cold it
+runs 0.65 MHz below the fitted curve from 2 ns on, with vctrl free, and drifts a further
+0.4 MHz by 10 ns. The model therefore takes the tank's frequency from the quiet cycles
+(step 6).
 
 ## The whole top and the logic
 
@@ -138,45 +155,57 @@ the logic share the same dip, so they still agree with each other.
 
 ## Results
 
-All figures come from `signoff sim signoff/cooqclk.toml loop --corner CORNER --samples 0
---out build/sim/NAME` on the schematic netlists, one corner at a time, with the folders
-named below. The transistor run is the core with bench sources, the settling run the
-transistor pump with osc_fit, and the model `modelbench.phase_step`. The tt and ss_hot
-columns are from this round's merged cells with div through the divider's buffer in the
-settling run. The ff_cold column is from the cells of the previous round, with osc_fit
-driving div directly, and was not run again.
+Every column comes from `signoff sim signoff/cooqclk.toml loop --corner CORNER
+--samples 0 --out build/sim/NAME` on the schematic netlists, one corner at a time, with
+the folders named below. The transistor run is the core with bench sources, the
+settling run the transistor pump with osc_fit, and the model `modelbench.phase_step`.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, lock voltage | 16, 0.5797 V | 18, 0.5654 V | 12, 0.5569 V |
-| Kvco, curvature at lock | 159.5 MHz/V, -9.5 MHz/V² | 171.0 MHz/V, -36.9 MHz/V² | 139.2 MHz/V, 5.8 MHz/V² |
+| band, lock voltage | 16, 0.5797 V | 18, 0.5654 V | 11, 0.6214 V |
+| Kvco, curvature at lock | 159.5 MHz/V, -9.5 MHz/V² | 171.0 MHz/V, -36.9 MHz/V² | 149.9 MHz/V, 7.4 MHz/V² |
 | fit runs | 5 | 8 | 7 |
-| tank level, start-up step on vctrl | 0.5464 V, 17.39 mV | 0.5338 V, 15.79 mV | 0.5710 V, 6.27 mV |
-| vctrl load on the top: capacitance, DC current in | 643.9 fF, -8.5 nA | 673.3 fF, -7.6 nA | 1335.2 fF, -5.5 nA |
-| osc_fit: cvctrl, ileak, tdiv | 134.1 fF, -3.3 nA, 1279.1 ps | 120.3 fF, -3.3 nA, 1796.5 ps | 150.6 fF, -2.8 nA, 992.2 ps |
-| pump up, dn, ref to pump | 421.3, 403.2 µA, 568 ps | 362.3, 342.9 µA, 780 ps | 462.0, 468.8 µA, 425 ps |
-| R, C1 | 11.40 kΩ, 17.49 pF | 12.72 kΩ, 19.24 pF | 10.18 kΩ, 15.73 pF |
+| tank level, start-up step on vctrl | 0.5464 V, 17.39 mV | 0.5338 V, 15.79 mV | 0.5708 V, 20.30 mV |
+| vctrl load on the top: capacitance, DC current in | 643.9 fF, -8.5 nA | 673.3 fF, -7.6 nA | 608.7 fF, -8.9 nA |
+| pump load behind the sense filter | 461.0 fF | 518.8 fF | 412.1 fF |
+| osc_fit: cvctrl, ileak, tdiv | 134.1 fF, -3.3 nA, 1279.1 ps | 120.3 fF, -3.3 nA, 1796.5 ps | 141.1 fF, -3.4 nA, 925.0 ps |
+| pump up, dn, ref to pump | 421.3, 403.2 µA, 568 ps | 362.3, 342.9 µA, 780 ps | 493.0, 476.0 µA, 415 ps |
+| R, C1 | 11.40 kΩ, 17.49 pF | 12.72 kΩ, 19.24 pF | 10.17 kΩ, 15.74 pF |
 | quiet cycles | 2 | 2 | 2 |
-| quiet_error_pct (within ±0.02) | 0.0152 | 0.0073 | 0.0044 |
-| error at cycle 0, cycle 10 (transistor run) | 101.2, 41.3 ps | 97.4, 33.4 ps | 100.1, 41.7 ps |
-| cycle 10: settling run, model | 33.3, 22.1 ps | 36.1, 21.6 ps | 38.5, 41.4 ps |
-| correction_ratio (≤ 0.8) | 0.4080 | 0.3434 | 0.4168 |
+| quiet_error_pct (within ±0.02) | 0.0031 | -0.0050 | 0.0128 |
+| model: C2, lock voltage | 1104.9 fF, 0.5810 V | 1192.1 fF, 0.5636 V | 1020.8 fF, 0.6269 V |
+| error at cycle 0, cycle 10 (transistor run) | 100.0, 39.7 ps | 96.0, 31.7 ps | 101.2, 43.3 ps |
+| cycle 10: settling run, model | 33.3, 28.5 ps | 36.1, 25.1 ps | 30.6, 29.6 ps |
+| correction_ratio (≤ 0.8) | 0.3970 | 0.3299 | 0.4281 |
 | count_errors, phase_order_errors (0) | 0, 0 | 0, 0 | 0, 0 |
-| power_mw (≤ 36) | 21.576 | 16.634 | 25.985 |
-| held_cycles (≥ 10), settling run's last error | 123, -0.2 ps | 123, -0.4 ps | 124, 13.8 ps |
-| agreement_pct (≤ 20) | 19.29 | 12.25 | 1.00 |
-| CPU: fit, transistor, settling | 165.7, 604.9, 338.4 s | 227.5, 488.3, 284.5 s | 316.2, 552.5, 270.6 s |
-| loop_cpu_s | 1108.9 | 1000.3 | 1139.3 |
-| run folder | build/sim/loop_tt4 | build/sim/loop_ss_hot3 | build/sim/loop_ff_cold |
+| power_mw (≤ 36) | 21.576 | 16.634 | 25.838 |
+| held_cycles (≥ 10), settling run's last error | 123, -0.2 ps | 123, -0.4 ps | 123, 2.9 ps |
+| agreement_pct (≤ 20) | 11.83 | 8.62 | 13.74 |
+| CPU: fit, transistor, settling | 198.8, 483.4, 256.5 s | 229.3, 444.7, 253.8 s | 239.7, 488.8, 236.4 s |
+| loop_cpu_s | 938.8 | 927.9 | 964.9 |
+| run folder | build/sim/loop_tt | build/sim/loop_ss_hot | build/sim/loop_ff_cold2 |
 
-agreement_pct is met at every corner, and the quiet cycles land within 0.02 % of the
-reference at every corner with no second correction round. Both came back once every
-top run starts its tank around the tank's own running level and vctrl below the preset
-by the start-up step (doc/failures/loop-agreement-after-merge.md). held_cycles is met
-at ss_hot since the settling run drives div through the divider's buf_2 and wire. With
-osc_fit's 30 ps edge directly on div, the pfd's input skew, which is there for the
-buf_2's slower edge, read as a static error of about +24 ps at ss_hot, and the run
-ended at +28.2 ps with the earlier cells (doc/failures/loop-held-ss-hot.md).
+agreement_pct is met at every corner. In the clean-clone CI run of 39e61a1 it read
+19.29, 12.25 and 22.22 %, because the model lacked the pump's load behind its sense
+filter, the transistor run's vctrl sagged below the preset while the sense node charged,
+and the model started at the fits' frequency, not the tank's
+(doc/failures/loop-agreement-ff-cold.md). The transistor run still corrects more slowly
+than the model. Its tank falls a further 0.6 to 0.9 MHz below the fitted curve while
+vctrl rises in the first cycles, and the pump moves less charge while its dummy node
+lags vctrl. The model has neither.
+
+The runs have the same time points as the CI runs (24 402, 25 102 and 24 072 in the
+transistor runs, against 24 402, 25 102 and 24 070), and the sense step adds about
+8 CPU-seconds beside the filter step. The CPU figures move by up to a third with the
+machine's load. At ff_cold the same time points took 1302.5 CPU-seconds in a hand run
+(build/run/loop_ff_cold) and 964.9 in build/sim/loop_ff_cold2. A first signoff run at
+ff_cold stopped at the 20-minute limit on the loaded machine (build/sim/loop_ff_cold),
+and the three runs above took 10.9, 10.9 and 11.7 minutes of wall time.
+
+held_cycles is met at ss_hot since the settling run drives div through the divider's
+buf_2 and wire. With osc_fit's 30 ps edge directly on div, the pfd's input skew, which
+is there for the buf_2's slower edge, read as a static error of about +24 ps at ss_hot
+(doc/failures/loop-held-ss-hot.md).
 
 The DC current on vctrl now comes from the load fit's operating point and is a few
 nanoamps at every corner. The current in the hold, which this bench used to read, is the
