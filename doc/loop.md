@@ -124,9 +124,18 @@ on which edge lclk first rises on. Its outputs reach the top through dac_bridges
 (50 ps edges, 1 kohm) 100 ps after its clock, and its inputs are read at vdd/2 with
 1 ps delays. The stage taps s0 to s3 are held low at its inputs, since the logic reads
 them only for the fine count. `make lock` (40 cycles at tt) and `make long-run` (150
-cycles at ss_hot, against the model) run the same way. None of these was run at any
-corner in this round, so `doc/plots/lock.png` still shows the 40-cycle run of the
-earlier top.
+cycles at ss_hot, against the model) run the same way.
+
+`make lock` ran once on commit 39e61a1 (build/lock, schematic, whole top with qdet,
+latch_cmp and the logic through d_cosim), before the pfd's own flip-flops, the divider's
+new output stage and the loop bench's sense run. The logic enabled the pump at 22.6 ns
+and cycle 0 fell at 27.1 ns. From the 100 ps start the error crosses zero near cycle 16,
+undershoots to -22.4 ps at cycle 28 and is back at -17.3 ps by cycle 40, while the model
+from the same start reaches -22.8 ps at cycle 33 (agreement_pct 10.28, correction_ratio
+0.310, quiet error -0.0039 %, no count or phase order error, 23.7 mW with the detector
+and comparator). The transistor run took 3754 CPU-s for its 227 ns, about 16.5 CPU-s a
+simulated nanosecond, and the whole target 4810 CPU-s. `doc/plots/lock.png` is drawn from
+this run.
 
 The CI run (`python3 benches/pll.py loop`) takes the core instead, with the detector's
 input loads as capacitors (3 fF on each phase, 5 fF on lclk), and bench sources for the
