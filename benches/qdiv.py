@@ -32,7 +32,8 @@ LONG_STOP = 16e-9
 CODE_SETTLE = 1.2e-9
 CODE_CYCLES = 6
 
-# the phase buffers' coupling cap and feedback rppd, about 106 fF and 11.6 kOhm
+# both coupling time constants of the phase buffers (106 fF with 11.6 kOhm into the first
+# stage, 0.62 pF with about 2 kOhm into the output stage)
 BUFFER_TAU = 1.2e-9
 
 # Detector windows on the 100 MHz logic clock. The detector runs on copies of the divider's
