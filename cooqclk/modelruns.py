@@ -19,10 +19,14 @@ LOGIC_PERIOD = 2 / mb.F_REF
 SEARCH_START = 4
 SWEEP_TARGETS = tuple(195e6 + 0.25e6 * k for k in range(41))
 
-# Codes after trim of the qdiv bench's ten mismatch samples at tt, detector offsets at 0
-# (signoff sim signoff/cooqclk.toml qdiv --corner tt --samples 10).
-QDIV_SAMPLE_CODES = ((35, 37, 46), (48, 55, 32), (35, 52, 41), (50, 31, 46), (22, 44, 38),
-                     (48, 45, 41), (25, 54, 46), (32, 27, 30), (28, 23, 27), (38, 26, 32))
+# Offsets (deg) of q, ib and qb against i at code 32 in the qdiv bench's ten mismatch
+# samples at tt, less those of the run without mismatch (signoff sim signoff/cooqclk.toml
+# qdiv --corner tt --samples 10, curves at 6.4 GHz). The codes the samples settle on
+# carry the detector's own mismatch as well, so the spread is read before the trim.
+QDIV_SAMPLE_OFFSETS = ((-1.13, -1.17, -3.51), (-2.55, -4.87, 1.02), (0.05, -3.53, -0.88),
+                       (-3.92, 0.49, -3.08), (3.25, -1.90, -1.62), (-4.21, -3.87, -1.96),
+                       (2.33, -4.71, -3.85), (0.39, 1.66, 1.44), (1.32, 2.69, 0.99),
+                       (-1.38, 1.48, 0.66))
 DRAWS = 1000
 DETECTOR_LIMIT = 0.3
 SEED = 1
@@ -85,15 +89,6 @@ def quadrature_error(q, ib, qb):
     """Largest deviation of the four spacings from 90 deg."""
     spacings = np.array([q, ib - q, qb - ib, 360 - qb])
     return float(np.max(np.abs(spacings - 90)))
-
-
-def sample_offsets(fit, codes):
-    """Mismatch offsets of q, ib and qb that the trim cancelled in each sample (deg)."""
-    offsets = []
-    for code in codes:
-        moved = [c1 * (k - 32) + c2 * (k - 32) ** 2 for (c0, c1, c2), k in zip(fit, code)]
-        offsets.append([-m for m in moved])
-    return np.array(offsets)
 
 
 def edge_sigma(offsets):
@@ -195,7 +190,7 @@ def trim_draws(folder, draws=DRAWS):
     program = build_search(corner.folder)
 
     # edge spread from the qdiv samples
-    sigma = edge_sigma(sample_offsets(fit, QDIV_SAMPLE_CODES))
+    sigma = edge_sigma(QDIV_SAMPLE_OFFSETS)
     offsets, detectors = draw_parts(sigma, draws, DETECTOR_LIMIT)
     work = corner.folder / "draws"
     work.mkdir(exist_ok=True)
@@ -205,7 +200,7 @@ def trim_draws(folder, draws=DRAWS):
     print(f"* cold start at 200 MHz (model run): tracking from {start.track * 1e6:.3f} us, ready at "
           f"{start.ready * 1e6:.3f} us; the search on the same curves takes {nominal['cycles']} logic cycles")
     samples = [quadrature_error(*p) for p in (positions(fit, o, [32])[:, 0]
-                                              for o in sample_offsets(fit, QDIV_SAMPLE_CODES))]
+                                              for o in QDIV_SAMPLE_OFFSETS)]
     untrimmed = [quadrature_error(*positions(fit, o, [32])[:, 0]) for o in offsets]
     print(f"* untrimmed error: qdiv samples as modelled {min(samples):.2f} to {max(samples):.2f} deg, "
           f"draws {np.percentile(untrimmed, 5):.2f} to {np.percentile(untrimmed, 95):.2f} deg "

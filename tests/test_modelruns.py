@@ -28,11 +28,6 @@ def test_positions_move_with_code_and_offset():
 
 # edge spread from the qdiv samples
 
-def test_sample_offsets_undo_the_trim():
-    offsets = mr.sample_offsets(LINEAR, [(36, 28, 32)])
-    assert offsets[0].tolist() == pytest.approx([-1.0, 1.0, 0.0])
-
-
 def test_edge_sigma_recovers_a_known_spread():
     rng = np.random.default_rng(5)
     edges = rng.normal(0, 1.5, size=(20000, 4))

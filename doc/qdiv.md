@@ -8,6 +8,29 @@ from 6.24 to 6.56 GHz, and the divider's power. A transistor search of the trim 
 transistors, the logic's own search (`rtl/qtrim.sv`, through Verilator) runs on those
 curves, and one last transistor run checks the codes that it settles on.
 
+## Phase buffers and trim
+
+Each phase buffer is a chain of four inverters. The first takes its latch output through
+a 106 fF coupling cap and is self-biased through 11.6 kOhm, the second and third follow
+it directly, and the third drives the output stage through a second coupling cap of
+about 0.62 pF (cap_cmim, 20 x 20 um). The output stage is self-biased from its own
+output through about 2 kOhm, so the mean of each phase sits at that stage's trip point.
+A waveform with straight edges has a mean of vdd times its duty cycle at vdd/2, so the
+duty cycle stays near 50 % both where the stage switches rail to rail into its slow
+rising edge (ss_hot) and where it only swings around its trip point (ss, -40 C, 1.14 V).
+A P/N of 1.9 (85.2 um PMOS, 44.8 um NMOS) puts that trip point close to vdd/2 at every
+corner. The earlier buffer, with the second coupling in front of the third stage and
+the output stage DC-coupled to it, is described in doc/failures/qdiv-duty-ss-hot-mismatch.md.
+
+The trim bank on q, ib and qb is six binary-weighted cap_cmim loads (2.74 x 2.5 um
+unit, about 10 fF) switched to ground by NMOS on the output node, and phase i carries
+the code-32 load for good. Because the output stage holds its duty cycle, an added load
+delays both edges of a phase about equally, and a code moves the rising edge only about
+half as far as it did behind a DC-coupled output stage. The bank is therefore 2.4 times
+its former unit and the output stage 1.4 times wider to drive it. The reach is set
+against the mismatch spread of the phases, which is about the same in degrees at every
+corner (doc/failures/trim-reach-mismatch.md).
+
 ## How a run goes
 
 1. **Tank.** The vco with its coil, tank wires and bias cell runs for 3 ns with the
@@ -110,39 +133,41 @@ on one core (build/trim_search_short, tt).
 ## Results
 
 Schematic netlists, `signoff sim -j 1 signoff/cooqclk.toml qdiv --corner CORNER --samples 0
---out build/sim/qdiv_CORNER`, with every detector offset at 0.
+--out build/sim/qdiv_CORNER`, with the detector offsets measured in the same run. Every
+run divided by exactly 2 (ratio within 0.0001) and settled within 5.2 ns.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| tank common mode, amplitude a side | 0.544 V, 0.495 V | 0.531 V, 0.422 V | 0.567 V, 0.557 V |
-| tank frequency on band 16 at vdd/2 | 6.381 GHz | 6.418 GHz | 6.311 GHz |
-| divider input, a side | 0.117 mS, 47.6 fF | 0.134 mS, 45.0 fF | 0.128 mS, 50.8 fF |
-| quad_untrimmed_deg (6.24, 6.4, 6.56 GHz) | 0.115 | 0.133 | 0.098 |
-| final codes q, ib, qb | 32, 31, 32 | 32, 32, 32 | 32, 31, 32 |
-| quad_trimmed_deg | 0.515 | 0.111 | 0.341 |
-| duty_min_pct to duty_max_pct | 49.91 to 50.18 | 47.85 to 48.21 | 50.44 to 50.52 |
-| duty_error_pct | 0.18 | 2.15 | 0.52 |
-| trim step, code 0 and 63 against code 32 (q) | 0.260 deg, -8.7 and +7.6 deg | 0.323 deg, -11.3 and +9.0 deg | 0.176 deg, -5.8 and +5.3 deg |
-| curve_error_deg | 0.050 | 0.000 | 0.012 |
-| qdiv_power_mw | 15.07 | 11.54 | 17.63 |
-| qdiv_cpu_s | 65.4 | 59.7 | 65.4 |
+| tank common mode, amplitude a side | 0.543 V, 0.495 V | 0.529 V, 0.425 V | 0.567 V, 0.556 V |
+| tank frequency on band 16 at vdd/2 | 6.399 GHz | 6.436 GHz | 6.330 GHz |
+| divider input, a side | 0.118 mS, 47.5 fF | 0.130 mS, 44.9 fF | 0.129 mS, 50.7 fF |
+| quad_untrimmed_deg (6.24, 6.4, 6.56 GHz) | 0.335 | 0.327 | 0.269 |
+| detector_residual_deg | 0.252 | 1.176 | -0.174 |
+| final codes q, ib, qb | 35, 36, 35 | 44, 49, 44 | 32, 32, 32 |
+| quad_trimmed_deg | 0.897 | **3.260** | 0.269 |
+| duty_min_pct to duty_max_pct | 50.52 to 50.66 | 49.59 to 49.69 | 50.72 to 50.86 |
+| duty_error_pct | 0.66 | 0.41 | 0.86 |
+| trim step, code 0 and 63 against code 32 (q) | 0.424 deg, -14.9 and +11.8 deg | 0.382 deg, -16.5 and +7.6 deg | 0.294 deg, -9.7 and +8.8 deg |
+| curve_error_deg | 0.067 | 0.122 | 0.000 |
+| qdiv_power_mw | 20.50 | 15.11 | 23.98 |
+| qdiv_cpu_s | 147.0 | 134.1 | 132.1 |
 
-The crossings are in doc/corners.md, and every one of them meets its rows.
+The same runs of the previous cell (DC-coupled output stage at P/N 1.65, 4 fF trim unit)
+read quad_trimmed_deg 0.944, 2.970 and 0.421, duty 49.91 to 50.17, 47.86 to 48.21 and
+50.44 to 50.53 %, trim reach -8.7 and +7.6, -11.3 and +9.0, -5.8 and +5.3 deg, and
+15.06, 11.54 and 17.63 mW (build/sim/base_CORNER). The duty cycle at ss_hot moved from
+2.1 % to 0.4 % off 50 %. The trimmed error at ss_hot is set by the detector's residual
+there (see qdet_corners in signoff/pending), and with the coarser step the search lands
+0.29 deg further off. The tank, the common mode and the divider's input admittance read
+as before, since the latches and their loads did not change, so the vco bench was not
+run again. The untrimmed error grew from about 0.1 to 0.33 deg because phase i's code-32
+switch has its gate on vdd inside the cell, while the bench drives the trim bits of q,
+ib and qb through 1 kOhm, and the wider switches now couple more of each phase onto their
+gates. The trim takes it out.
 
-Every run divided by exactly 2 (ratio within 0.0001), settled within 5.2 ns and finished
-the search with done and without fail. At tt and ff_cold the trim is worse than no trim
-because the search stops next to the balance point and a single code across the 31 to
-32 carry is worth up to 0.6 deg (doc/failures/qdiv-trim-carry.md). The trim range at
-ff_cold is short of the plan's +-8 deg (doc/failures/qdiv-trim-range-ff.md).
-
-The output stage has had a P/N of 1.65 since the slow and cold crossing was mended
-(doc/failures/qdiv-duty-ss-cold.md). Against the earlier P/N of 1.8 it lowered the duty
-by about 1 % at tt and 2.3 % at ss_hot, which now has the least margin to 47 %. It left
-the tank untouched, since only the buffers changed: the tank frequency, the common mode
-and the divider's input admittance read the same in the tank runs before and after. The
-vco bench with this cell on its tank (`signoff sim -j 1 signoff/cooqclk.toml vco --corner
-tt --samples 0 --out build/sim/vco_tt`, 741 CPU-s) read f_low_ghz 5.984, f_high_ghz 6.921,
-overlap_mhz 36.2 and drift_mhz -13.85, as doc/corners.md records for tt.
+The runs of the previous cell took 110.7, 144.4 and 163.9 CPU-s. Both sets ran on a
+shared and loaded machine (the Verilator build alone took 6.7 to 9.9 s), so the totals
+show no change in cost beyond that spread.
 
 ### Mismatch at tt
 
