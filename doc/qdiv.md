@@ -163,7 +163,8 @@ as before, since the latches and their loads did not change, so the vco bench wa
 run again. The untrimmed error grew from about 0.1 to 0.33 deg because phase i's code-32
 switch has its gate on vdd inside the cell, while the bench drives the trim bits of q,
 ib and qb through 1 kOhm, and the wider switches now couple more of each phase onto their
-gates. The trim takes it out.
+gates. The same 6.56 GHz deck at tt with the bits driven through 1 mOhm read 0.024 deg
+(build/probe/gates). The trim takes it out.
 
 The runs of the previous cell took 110.7, 144.4 and 163.9 CPU-s. Both sets ran on a
 shared and loaded machine (the Verilator build alone took 6.7 to 9.9 s), so the totals
@@ -171,35 +172,59 @@ show no change in cost beyond that spread.
 
 ### Mismatch at tt
 
-`signoff sim -j 1 signoff/cooqclk.toml qdiv --corner tt --samples 10 --out
-build/sim/qdiv_tt_samples`, detector offsets at 0.
+`signoff sim -j 2 signoff/cooqclk.toml qdiv --corner tt --samples 10 --out
+build/sim/qdiv_tt_samples`, with the detector offsets measured on each sample.
 
-| Sample | quad_untrimmed_deg | codes q, ib, qb | quad_trimmed_deg | duty_min_pct | duty_max_pct | qdiv_cpu_s |
-|---|---|---|---|---|---|---|
-| 1 | 3.086 | 35, 37, 45 | 0.299 | 49.43 | 50.61 | 64.1 |
-| 2 | 5.364 | 46, 51, 31 | 0.247 | 49.70 | 50.74 | 72.2 |
-| 3 | 4.122 | 33, 48, 39 | 0.257 | 49.37 | 50.88 | 64.3 |
-| 4 | 4.705 | 48, 31, 45 | 0.193 | 49.29 | 50.59 | 62.2 |
-| 5 | 5.539 | 23, 44, 39 | 0.282 | 49.52 | 50.60 | 63.1 |
-| 6 | 3.898 | 47, 44, 40 | 0.207 | 49.90 | 50.32 | 54.3 |
-| 7 | 7.125 | 25, 53, 46 | 0.267 | 49.71 | 50.59 | 68.3 |
-| 8 | 1.240 | 32, 27, 30 | 0.311 | 49.79 | 50.65 | 55.0 |
-| 9 | 1.650 | 27, 21, 26 | 0.243 | 49.78 | 50.52 | 49.4 |
-| 10 | 3.076 | 38, 27, 32 | 0.160 | 49.64 | 50.09 | 48.1 |
+| Sample | quad_untrimmed_deg | detector_residual_deg | codes q, ib, qb | quad_trimmed_deg | duty_min_pct | duty_max_pct | qdiv_cpu_s |
+|---|---|---|---|---|---|---|---|
+| 1 | 3.860 | -3.760 | 36, 24, 33 | 5.367 | 50.26 | 50.68 | 122.9 |
+| 2 | 6.046 | 1.511 | 46, 51, 33 | 2.479 | 50.30 | 51.12 | 108.4 |
+| 3 | 3.709 | -4.844 | 37, 36, 42 | 5.054 | 50.30 | 50.92 | 123.7 |
+| 4 | 4.554 | 4.523 | 59, 39, 42 | 5.936 | 50.11 | 50.98 | 124.6 |
+| 5 | 5.313 | -1.929 | 24, 32, 30 | 3.042 | 50.41 | 50.74 | 119.6 |
+| 6 | 4.651 | 2.368 | 46, 47, 46 | 3.328 | 50.39 | 50.83 | 129.1 |
+| 7 | 7.095 | 2.132 | 36, 56, 43 | 3.898 | 50.21 | 50.76 | 123.1 |
+| 8 | 1.355 | 5.026 | 29, 45, 50 | 8.191 | 50.42 | 50.82 | 136.2 |
+| 9 | 1.690 | 3.197 | 31, 36, 43 | 5.151 | 50.40 | 50.79 | 134.4 |
+| 10 | 2.940 | 3.643 | 46, 31, 28 | 3.860 | 50.27 | 50.76 | 148.0 |
 
-The search finished with done in every sample, every sample settled within 4.2 ns, and
-the curves predicted the trimmed spacings within 0.15 deg (curve_error_deg 0.054 to
-0.143). The trim covers -8.2 to -9.0 deg and +7.3 to +8.0 deg on q over the samples.
+Every sample finished the search with done and without trim_fail, where the previous
+cell ended samples 4 and 7 in trim_fail. The trim now covers -13.9 to -15.4 deg and
++11.2 to +12.0 deg on every phase over the samples. The trimmed error follows the
+detector's own mismatch (residuals of -4.8 to +5.0 deg), so every sample misses 2 deg
+(the previous cell read 1.50 to 7.38 deg in the CI run of 3c94849). The offsets of q, ib
+and qb at code 32 against the run without mismatch give an edge spread of 2.01 deg, which
+`make trim-draws` takes from `cooqclk/modelruns.py`.
 
 ### Mismatch at ss_hot
 
-CI runs the mismatch rows at tt only. One run with 10 samples at ss_hot (`signoff sim -j 1
-signoff/cooqclk.toml qdiv --corner ss_hot --samples 10 --out build/sim/qdiv_ss_hot_samples`,
-47 to 62 CPU-s a sample) shows that the duty cycle has the least margin there. Two
-samples read below 47 % at 6.56 GHz, sample 3 at 46.73 % and sample 4 at 46.996 %, and
-the lowest duty over the ten samples spreads from 46.73 to 47.90 %. Every sample
-finished the search with done, the trimmed error read 0.12 to 0.52 deg and the trim
-covered at least -10.7 and +8.3 deg on q.
+CI runs the mismatch rows at tt only. One run with 10 samples at ss_hot checks the duty
+cycle, which had the least margin there (`signoff sim -j 2 signoff/cooqclk.toml qdiv
+--corner ss_hot --samples 10 --out build/sim/qdiv_ss_hot_samples`).
+
+| Sample | quad_untrimmed_deg | detector_residual_deg | codes q, ib, qb | trim_fail | quad_trimmed_deg | duty_min_pct | duty_max_pct | qdiv_cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 2.923 | 9.177 | 52, 15, 26 | 0 | 13.588 | 49.39 | 49.80 | 143.1 |
+| 2 | 5.580 | 4.660 | 63, 63, 37 | 1 | 5.146 | 49.55 | 50.11 | 132.3 |
+| 3 | 3.104 | 8.070 | 63, 41, 62 | 1 | 8.167 | 49.31 | 49.95 | 133.4 |
+| 4 | 4.022 | 13.848 | 63, 38, 44 | 1 | 3.673 | 49.33 | 49.92 | 127.6 |
+| 5 | 4.704 | -3.346 | 28, 44, 32 | 0 | 3.531 | 49.57 | 49.77 | 121.7 |
+| 6 | 3.556 | 5.196 | 54, 62, 63 | 1 | 5.934 | 49.50 | 49.89 | 113.2 |
+| 7 | 6.389 | 7.392 | 40, 63, 41 | 1 | 4.384 | 49.26 | 49.86 | 112.7 |
+| 8 | 2.021 | 7.815 | 32, 62, 63 | 1 | 9.198 | 49.39 | 49.90 | 106.3 |
+| 9 | 1.968 | 7.337 | 37, 47, 63 | 1 | 8.722 | 49.48 | 49.81 | 109.2 |
+| 10 | 2.765 | 13.806 | 63, 19, 12 | 1 | 10.514 | 49.40 | 49.79 | 103.4 |
+
+The duty cycle of every phase stays within 49.26 to 50.11 % over the samples, against
+46.73 to 47.90 % for the lowest phase with the previous cell. The divider's own spread
+is the same as at tt (an edge spread of 1.91 deg from the offsets at code 32), and the
+trim covers -15.7 to -17.1 deg and +7.2 to +8.1 deg. The detector, however, reads up to
+13.8 deg of residual at ss_hot under mismatch, and in eight samples it drives a code to
+63, so the search ends in trim_fail. These are the detector's errors, not the divider's
+(see qdet_corners in signoff/pending), although the short late side of the trim at
+ss_hot lets them reach the limit sooner.
+
+### Earlier runs with the detector
 
 With the detector offsets measured on the divider's phases (`--detector`) the figures
 change, because the two chops leave a residual (doc/failures/qdiv-detector-residual.md).

@@ -15,6 +15,6 @@
 
 Attempt 1 loaded the second stage, so the swing into the third stage fell. Attempt 3 loaded the self-biased inputs, so the swing fell and the duty settled more slowly. Attempt 2 was kept. A P/N of 1.72 on the output stage, between the old and the new one, read 49.1 % at ss_hot but 54.7 % at the crossing (both at 6.56 GHz), so 1.65 stays. The crossing also settles late (7.5 ns at 6.4 GHz and 9.1 ns at 6.56 GHz), mostly through the coupling time constant, which rises with the wcs rppd of the ss_hot corner. The bench now holds each frequency for 16 ns, which leaves room for the rule's two windows after 9.1 ns.
 
-With the fix the crossing reads 49.90 to 51.57 % with a trim range of -7.98 and +5.24 deg on q. At tt the duty moved from 50.95 to 51.15 % to 49.91 to 50.17 %, and at ss_hot from 50.20 to 50.34 % to 47.85 to 48.20 %, which is the corner with the least margin now. At ss_hot with mismatch the lowest duty reads 46.73 % (sample 3 of 10), so the two corners pull the output stage in opposite directions. There it switches rail to rail and wants a stronger PMOS for its load, while at the crossing it works as a small-signal stage and wants its trip point matched to the stage before it. Probes at 6.56 GHz with the third and output stages both at P/N 1.72 read 48.37 % at ss_hot and 52.59 % at the crossing, and both at 1.8 read 48.70 % and 53.31 %, against 47.84 % and 51.53 % with 1.65. A matched P/N near 1.68 would share the margin about equally (about 1 % on each side), which is not enough for the mismatch at ss_hot either. The figures of every run are in doc/qdiv.md and doc/corners.md.
+With the fix the crossing reads 49.90 to 51.57 % with a trim range of -7.98 and +5.24 deg on q. At tt the duty moved from 50.95 to 51.15 % to 49.91 to 50.17 %, and at ss_hot from 50.20 to 50.34 % to 47.85 to 48.20 %, which is the corner with the least margin now. At ss_hot with mismatch the lowest duty reads 46.73 % (sample 3 of 10), so the two corners pull the output stage in opposite directions. There it switches rail to rail and wants a stronger PMOS for its load, while at the crossing it works as a small-signal stage and wants its trip point matched to the stage before it. Probes at 6.56 GHz with the third and output stages both at P/N 1.72 read 48.37 % at ss_hot and 52.59 % at the crossing, and both at 1.8 read 48.70 % and 53.31 %, against 47.84 % and 51.53 % with 1.65. A matched P/N near 1.68 would share the margin about equally (about 1 % on each side), which is not enough for the mismatch at ss_hot either. The figures of every run are in doc/qdiv.md and doc/corners.md. The second attempt, which gives the output stage its own coupling and self-bias, is in doc/failures/qdiv-duty-ss-hot-mismatch.md.
 
 **Run.** `signoff sim signoff/cooqclk.toml qdiv --corner ss_hot --at temp=-40 --samples 0 --out build/cross/qdiv_ss_cold` before the fix (no settled window at 6.4 GHz) and after it, the same bench by hand with code 32 held for 20 ns before the fix (build/cross/qdiv_ss_cold_long), probe runs of the driven deck at 6.4 and 6.56 GHz for each attempt and for the P/N of 1.72 at both corners (build/probe), all schematic.

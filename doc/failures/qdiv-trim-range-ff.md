@@ -8,4 +8,6 @@
 
 With the output stage at P/N 1.65 (doc/failures/qdiv-duty-ss-cold.md) the range at ff_cold is -5.8 to +5.3 deg at 0.176 deg a code, and at tt -8.7 to +7.6 deg at 0.260 deg a code.
 
+With the bank unit at 2.74 x 2.5 um and the self-biased output stage (doc/failures/trim-reach-mismatch.md, second attempt), ff_cold reads -9.7 to +8.8 deg at 0.294 deg a code, which is past the plan's +-8 deg.
+
 **Run.** qdiv bench through `signoff sim signoff/cooqclk.toml qdiv --corner ff_cold` and the same at tt and ss_hot, curve lines of the run log (schematic).

@@ -15,3 +15,40 @@ trim loads of qdiv need more range on the late side (or less mismatch in the div
 for the failures to become rare. The draws that pass all end within 0.92°.
 
 **Run.** `make trim-draws` (build/trim_draws.log), 1000 draws with seed 1.
+
+## Second attempt: a wider trim bank
+
+**Spread at each corner.** The same six mismatch draws (seeds 11 to 16, driven deck at
+6.4 GHz, code 32, previous cell) give an edge spread of 1.55° at tt, 1.68° at ss_hot and
+1.14° at ff_cold, so the spread in degrees falls with the trim step at ff_cold but
+stays about the same at ss_hot. With the tt spread of 2.01° from the qdiv samples, the
+offset of one phase against i has a spread of 2.84° at tt, 3.08° at ss_hot and 2.09° at
+ff_cold, and ±4.5 of those are ±12.8°, ±13.9° and ±9.4°. Switching the mismatch off by
+parts (mm_ok = 0) showed that most of the spread comes from the phase buffers, and more
+from the first two stages than from the last two. In three draws, doubling the width of
+those two stages narrowed it by about a tenth, and doubling their length as well widened
+it, so we left them as they are.
+
+**Fix.** The bank unit grew from 1.14 x 2.5 um to 2.74 x 2.5 um (2.4 times), and the
+output stage is 1.4 times wider to drive it. The output stage became self-biased in the
+same change (doc/failures/qdiv-duty-ss-hot-mismatch.md), which halves the trim a code
+buys, so most of the growth pays for that. The reach against code 32 (q, qdiv bench,
+schematic) in units of one phase's spread:
+
+| Corner | Step | Code 0, code 63 | In spreads | Previous cell | In spreads |
+|---|---|---|---|---|---|
+| tt | 0.424° | -14.9°, +11.8° | -5.2, +4.2 | -8.7°, +7.6° | -3.1, +2.7 |
+| ss_hot | 0.382° | -16.5°, +7.6° | -5.4, +2.5 | -11.3°, +9.0° | -3.7, +2.9 |
+| ff_cold | 0.294° | -9.7°, +8.8° | -4.6, +4.2 | -5.8°, +5.3° | -2.8, +2.5 |
+
+The early side reaches 4.5 spreads at every corner and the late side does so nowhere.
+At ss_hot the late side is shorter than before, because a heavily loaded output stage
+stops reaching the rails there and every further code adds less delay (4.7° from code 32
+to 48 and 2.9° from 48 to 63). The step stays below 0.43° a code, with up to 0.8° across
+the code 31 to 32 carry, which keeps the trimmed error well inside 2° when the detector
+is exact. This attempt leaves the row unmet at ss_hot.
+
+**Run.** Probe runs of the driven deck (build/probe), the qdiv bench at tt, ss_hot and
+ff_cold (`signoff sim -j 1 signoff/cooqclk.toml qdiv --corner CORNER --samples 0 --out
+build/sim/qdiv_CORNER`) and at tt with 10 samples (build/sim/qdiv_tt_samples), then
+`make trim-draws` (build/trim_draws.log).
