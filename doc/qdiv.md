@@ -75,8 +75,8 @@ Every figure is read from the first window after which two 8-cycle windows, a bu
 time constant (1.2 ns) apart, agree within 0.1 % of duty and 0.1 deg of spacing
 (`measure.settled_start`). The untrimmed and trimmed runs last 12 ns. A run that finds
 no settled window in that time is run again for 16 ns and says so in its log. Every
-corner and sample in CI settles within 5.2 ns, but at ss, -40 C and 1.14 V the phases
-settle only after 9.1 ns at 6.56 GHz, and the two windows and their gap take another
+corner and sample in CI settles within 5.5 ns, but at ss, -40 C and 1.14 V the phases
+settle only after about 9 ns at 6.56 GHz, and the two windows and their gap take another
 6.1 ns. A run fails when the phases never settle, when the tank and any phase do not
 divide by exactly 2, or when ngspice fails.
 
@@ -134,7 +134,7 @@ on one core (build/trim_search_short, tt).
 
 Schematic netlists, `signoff sim -j 1 signoff/cooqclk.toml qdiv --corner CORNER --samples 0
 --out build/sim/qdiv_CORNER`, with the detector offsets measured in the same run. Every
-run divided by exactly 2 (ratio within 0.0001) and settled within 5.2 ns.
+run divided by exactly 2 (ratio within 0.00012) and settled within 5.2 ns (5.5 ns over the samples).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -165,6 +165,9 @@ switch has its gate on vdd inside the cell, while the bench drives the trim bits
 ib and qb through 1 kOhm, and the wider switches now couple more of each phase onto their
 gates. The same 6.56 GHz deck at tt with the bits driven through 1 mOhm read 0.024 deg
 (build/probe/gates). The trim takes it out.
+
+The crossings are in doc/corners/qdiv.md. At ss, -40 C and 1.14 V the phases swing
+only from 0.27 to 0.89 V, and the bench stops before the detector there.
 
 The runs of the previous cell took 110.7, 144.4 and 163.9 CPU-s. Both sets ran on a
 shared and loaded machine (the Verilator build alone took 6.7 to 9.9 s), so the totals

@@ -46,7 +46,25 @@ At ss_hot the late side is shorter than before, because a heavily loaded output 
 stops reaching the rails there and every further code adds less delay (4.7° from code 32
 to 48 and 2.9° from 48 to 63). The step stays below 0.43° a code, with up to 0.8° across
 the code 31 to 32 carry, which keeps the trimmed error well inside 2° when the detector
-is exact. This attempt leaves the row unmet at ss_hot.
+is exact.
+
+`make trim-draws` now takes the spread from the offsets of the qdiv samples at code 32
+(edge spread 2.01°), since the codes those samples settle on carry the detector's
+mismatch too. On the new curves at tt (0.427° a code) no draw ends in trim_fail, with an
+ideal detector or with detector offsets within ±0.3°:
+
+| Figure (tt, 1000 draws, seed 1) | Ideal detector | Detector offsets within ±0.3° | Previous cell, ideal and ±0.3° |
+|---|---|---|---|
+| trim_fail | 0 | 0 | 23, 28 |
+| quadrature error after trim, mean | 0.35° | 0.41° | 0.21°, 0.34° |
+| worst of all draws | 0.93° | 1.24° | 3.49°, 3.49° |
+| share over 1° | 0 % | 0.1 % | 0.7 %, 0.8 % |
+| time to ready, mean and worst | 7.00, 9.10 µs | 7.01, 9.46 µs | 7.26, 9.82 µs |
+
+The coarser step shows in the mean and in the worst draw, which is now above the plan's
+0.6° budget for the trimmed error with an ideal detector, but inside the 1° stretch. The
+trim converges on every draw at tt. The row stays unmet because the late side reaches
+only 2.5 spreads at ss_hot and 4.2 at tt and ff_cold.
 
 **Run.** Probe runs of the driven deck (build/probe), the qdiv bench at tt, ss_hot and
 ff_cold (`signoff sim -j 1 signoff/cooqclk.toml qdiv --corner CORNER --samples 0 --out
