@@ -172,7 +172,7 @@ C {lab_pin.sym} 1020 1350 2 0 {name=l119 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 1050 0 0 {name=Cic4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1020 2 0 {name=l120 sig_type=std_logic lab=i_y3}
 C {lab_pin.sym} 1300 1080 2 0 {name=l121 sig_type=std_logic lab=i_in4}
-T {second AC coupling, into the output stage. 20 x 20 um (about 0.62 pF) against the stage's 0.3 pF of gate keeps most of the swing} 1330 1030 0 0 0.2 0.2 {}
+T {second AC coupling, into the output stage. 20 x 20 um (about 0.62 pF), several times the stage's gate load, so most of the swing reaches it} 1330 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 1050 0 0 {name=Rif4 w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 1020 2 0 {name=l122 sig_type=std_logic lab=i_in4}
 C {lab_pin.sym} 1500 1080 2 0 {name=l123 sig_type=std_logic lab=ck_i}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 1820 1350 2 0 {name=l139 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=Cit0 model=cap_cmim w=2.74e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 2 0 {name=l140 sig_type=std_logic lab=ck_i}
 C {lab_pin.sym} 0 1630 2 0 {name=l141 sig_type=std_logic lab=i_t0}
-T {trim bit on the output, cap_cmim switched to ground, 2.74 x 2.5 um unit (about 10 fF). The self-biased output stage moves both edges of a loaded phase, so the bank is 2.4 times the unit it needed with a DC-coupled stage} 30 1580 0 0 0.2 0.2 {}
+T {trim bit on the output, cap_cmim switched to ground, 2.74 x 2.5 um unit (about 10 fF), so the trim reaches past four spreads of the phases' mismatch at tt and ff_cold} 30 1580 0 0 0.2 0.2 {}
 C {lvnmos.sym} 0 1750 0 0 {name=Mis0 w=2.64u l=0.13u ng=1 ad=0.8976p as=0.8976p pd=5.96u ps=5.96u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1720 2 0 {name=l142 sig_type=std_logic lab=i_t0}
 C {lab_pin.sym} -20 1750 0 0 {name=l143 sig_type=std_logic lab=vss}

@@ -24,12 +24,14 @@ the output stage DC-coupled to it, is described in doc/failures/qdiv-duty-ss-hot
 
 The trim bank on q, ib and qb is six binary-weighted cap_cmim loads (2.74 x 2.5 um
 unit, about 10 fF) switched to ground by NMOS on the output node, and phase i carries
-the code-32 load for good. Because the output stage holds its duty cycle, an added load
-delays both edges of a phase about equally, and a code moves the rising edge only about
-half as far as it did behind a DC-coupled output stage. The bank is therefore 2.4 times
-its former unit and the output stage 1.4 times wider to drive it. The reach is set
-against the mismatch spread of the phases, which is about the same in degrees at every
-corner (doc/failures/trim-reach-mismatch.md).
+the code-32 load for good. The bank is 2.4 times its former unit and the output stage
+1.4 times wider to drive it, so that the trim reaches past four spreads of the phases'
+mismatch on both sides at tt and ff_cold (doc/failures/trim-reach-mismatch.md). At
+ss_hot the late side falls short. The loaded output stage no longer reaches the rails
+there, and since it holds its duty cycle, an added load delays both edges about equally
+instead of mostly the slow rising edge. The late codes then move the rising edge only
+about 60 % as far as the same bank does behind a DC-coupled output stage (+7.9 against
++13.5 deg at code 63 in the probes).
 
 ## How a run goes
 
@@ -158,9 +160,9 @@ read quad_trimmed_deg 0.944, 2.970 and 0.421, duty 49.91 to 50.17, 47.86 to 48.2
 15.06, 11.54 and 17.63 mW (build/sim/base_CORNER). The duty cycle at ss_hot moved from
 2.1 % to 0.4 % off 50 %. The trimmed error at ss_hot is set by the detector's residual
 there (see qdet_corners in signoff/pending), and with the coarser step the search lands
-0.29 deg further off. The tank, the common mode and the divider's input admittance read
-as before, since the latches and their loads did not change, so the vco bench was not
-run again. The untrimmed error grew from about 0.1 to 0.33 deg because phase i's code-32
+0.29 deg further off. The tank's frequency and common mode and the divider's input
+capacitance read as before, and its input conductance within 0.015 mS (ss_hot), since
+the latches and their loads did not change, so the vco bench was not run again. The untrimmed error grew from about 0.1 to 0.33 deg because phase i's code-32
 switch has its gate on vdd inside the cell, while the bench drives the trim bits of q,
 ib and qb through 1 kOhm, and the wider switches now couple more of each phase onto their
 gates. The same 6.56 GHz deck at tt with the bits driven through 1 mOhm read 0.024 deg

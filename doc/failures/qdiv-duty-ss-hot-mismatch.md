@@ -18,6 +18,6 @@ We probed the levers in the driven deck at 6.56 GHz, code 32, without mismatch:
 | third stage self-biased from a small inverter on ck_i, stage 4 1.4 times, bank 2.4 times | 50.98 % | no settled window at 6.4 GHz in 16 ns | -15.0, +5.8 deg |
 | kept: self-biased output stage, P/N 1.9, 1.4 times wider, bank 2.4 times | 49.25 % | 49.97 % | -16.8, +7.9 deg |
 
-Every lever that holds the duty cycle also shortens the late side of the trim. A loaded phase used to gain most of its delay on the slow rising edge, and with the duty cycle held the extra load delays both edges about equally. That is why the bank is now 2.4 times its former unit.
+At ss_hot every lever that holds the duty cycle also shortens the late side of the trim. A loaded phase used to gain most of its delay on the slow rising edge, and with the duty cycle held the extra load delays both edges about equally. At tt the self-biased stage with the old bank reached -10.1 and +8.8 deg against -8.7 and +7.6 deg before, so there it costs no reach.
 
 **Run.** Probe runs of the driven deck with the bench's own tank figures at ss_hot and at ss_hot with temp = -40 C and vdd = 1.14 V (build/probe, schematic), then `signoff sim -j 2 signoff/cooqclk.toml qdiv --corner ss_hot --samples 10 --out build/sim/qdiv_ss_hot_samples` and the crossing `--corner ss_hot --at temp=-40 --samples 0 --out build/cross/qdiv_ss_cold`. The figures of the final cell are in doc/qdiv.md.

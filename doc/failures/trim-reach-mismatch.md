@@ -31,8 +31,8 @@ it, so we left them as they are.
 
 **Fix.** The bank unit grew from 1.14 x 2.5 um to 2.74 x 2.5 um (2.4 times), and the
 output stage is 1.4 times wider to drive it. The output stage became self-biased in the
-same change (doc/failures/qdiv-duty-ss-hot-mismatch.md), which halves the trim a code
-buys, so most of the growth pays for that. The reach against code 32 (q, qdiv bench,
+same change (doc/failures/qdiv-duty-ss-hot-mismatch.md), which shortens the late side at
+ss_hot. The reach against code 32 (q, qdiv bench,
 schematic) in units of one phase's spread:
 
 | Corner | Step | Code 0, code 63 | In spreads | Previous cell | In spreads |
