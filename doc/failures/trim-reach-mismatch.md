@@ -23,7 +23,9 @@ for the failures to become rare. The draws that pass all end within 0.92°.
 1.14° at ff_cold, so the spread in degrees falls with the trim step at ff_cold but
 stays about the same at ss_hot. With the tt spread of 2.01° from the qdiv samples, the
 offset of one phase against i has a spread of 2.84° at tt, 3.08° at ss_hot and 2.09° at
-ff_cold, and ±4.5 of those are ±12.8°, ±13.9° and ±9.4°. Switching the mismatch off by
+ff_cold, and ±4.5 of those are ±12.8°, ±13.9° and ±9.4°. The ten samples of the new
+cell read 2.01° at tt and 1.91° at ss_hot, so the ss_hot figure is on the safe side.
+Switching the mismatch off by
 parts (mm_ok = 0) showed that most of the spread comes from the phase buffers, and more
 from the first two stages than from the last two. In three draws, doubling the width of
 those two stages narrowed it by about a tenth, and doubling their length as well widened
@@ -32,8 +34,8 @@ it, so we left them as they are.
 **Fix.** The bank unit grew from 1.14 x 2.5 um to 2.74 x 2.5 um (2.4 times), and the
 output stage is 1.4 times wider to drive it. The output stage became self-biased in the
 same change (doc/failures/qdiv-duty-ss-hot-mismatch.md), which shortens the late side at
-ss_hot. The reach against code 32 (q, qdiv bench,
-schematic) in units of one phase's spread:
+ss_hot. The reach against code 32 (q, qdiv bench, schematic) in units of one phase's
+spread:
 
 | Corner | Step | Code 0, code 63 | In spreads | Previous cell | In spreads |
 |---|---|---|---|---|---|
