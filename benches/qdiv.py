@@ -33,7 +33,7 @@ CODE_SETTLE = 1.2e-9
 CODE_CYCLES = 6
 
 # both coupling time constants of the phase buffers (106 fF with 11.6 kOhm into the first
-# stage, 0.62 pF with about 2 kOhm into the output stage)
+# stage, 0.42 pF with about 3 kOhm into the output stage)
 BUFFER_TAU = 1.2e-9
 
 # Detector windows on the 100 MHz logic clock. The detector runs on copies of the divider's

@@ -169,11 +169,11 @@ C {lab_pin.sym} 1020 1320 2 0 {name=l116 sig_type=std_logic lab=i_y2}
 C {lab_pin.sym} 980 1350 0 0 {name=l117 sig_type=std_logic lab=i_y1}
 C {lab_pin.sym} 1020 1380 2 0 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1350 2 0 {name=l119 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 1050 0 0 {name=Cic4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 1050 0 0 {name=Cic4 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1020 2 0 {name=l120 sig_type=std_logic lab=i_y3}
 C {lab_pin.sym} 1300 1080 2 0 {name=l121 sig_type=std_logic lab=i_in4}
-T {second AC coupling, into the output stage. 20 x 20 um (about 0.62 pF), several times the stage's gate load, so most of the swing reaches it} 1330 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 1050 0 0 {name=Rif4 w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {second AC coupling, into the output stage. 16 x 16 um (about 0.42 pF), several times the stage's gate load, so most of the swing reaches it} 1330 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 1050 0 0 {name=Rif4 w=0.5e-6 l=5.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 1020 2 0 {name=l122 sig_type=std_logic lab=i_in4}
 C {lab_pin.sym} 1500 1080 2 0 {name=l123 sig_type=std_logic lab=ck_i}
 C {lvpmos.sym} 1400 1200 0 0 {name=Mip3 w=19.8u l=0.13u ng=9 ad=4.092p as=4.092p pd=25.72u ps=25.72u model=sg13_lv_pmos spiceprefix=X}
@@ -187,62 +187,62 @@ C {lab_pin.sym} 1420 1320 2 0 {name=l128 sig_type=std_logic lab=i_y3}
 C {lab_pin.sym} 1380 1350 0 0 {name=l129 sig_type=std_logic lab=i_y2}
 C {lab_pin.sym} 1420 1380 2 0 {name=l130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 1350 2 0 {name=l131 sig_type=std_logic lab=vss}
-C {lvpmos.sym} 1800 1200 0 0 {name=Mip4 w=85.2u l=0.13u ng=40 ad=16.19p as=16.83p pd=100.4u ps=105.3u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 1800 1200 0 0 {name=Mip4 w=60.8u l=0.13u ng=24 ad=11.55p as=12.31p pd=69.92u ps=75.59u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1170 2 0 {name=l132 sig_type=std_logic lab=ck_i}
 C {lab_pin.sym} 1780 1200 0 0 {name=l133 sig_type=std_logic lab=i_in4}
 C {lab_pin.sym} 1820 1230 2 0 {name=l134 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 1200 2 0 {name=l135 sig_type=std_logic lab=vdd}
-T {drives the 200 fF spine and the trim bank in fingers of about 2.2 um. It is self-biased from ck_i through about 2 kOhm (1.2 ns with the coupling cap), so the mean of ck_i sits at its trip point however slow either edge is. P/N 1.9 puts that trip point close to vdd/2 at ss_hot and at ss, -40 C} 1860 1180 0 0 0.2 0.2 {}
-C {lvnmos.sym} 1800 1350 0 0 {name=Min4 w=44.8u l=0.13u ng=20 ad=8.512p as=9.184p pd=52.4u ps=57.48u model=sg13_lv_nmos spiceprefix=X}
+T {drives the 200 fF spine and the trim bank in fingers of about 2.5 um. It is self-biased from ck_i through about 3 kOhm (1.2 ns with the coupling cap), so the mean of ck_i sits at its trip point however slow either edge is. P/N 1.9 puts that trip point close to vdd/2 at ss_hot and at ss, -40 C} 1860 1180 0 0 0.2 0.2 {}
+C {lvnmos.sym} 1800 1350 0 0 {name=Min4 w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1320 2 0 {name=l136 sig_type=std_logic lab=ck_i}
 C {lab_pin.sym} 1780 1350 0 0 {name=l137 sig_type=std_logic lab=i_in4}
 C {lab_pin.sym} 1820 1380 2 0 {name=l138 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 1350 2 0 {name=l139 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=Cit0 model=cap_cmim w=2.74e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=Cit0 model=cap_cmim w=1.14e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 2 0 {name=l140 sig_type=std_logic lab=ck_i}
 C {lab_pin.sym} 0 1630 2 0 {name=l141 sig_type=std_logic lab=i_t0}
-T {trim bit on the output, cap_cmim switched to ground, 2.74 x 2.5 um unit (about 10 fF), so the trim reaches past four spreads of the phases' mismatch at tt and ff_cold} 30 1580 0 0 0.2 0.2 {}
-C {lvnmos.sym} 0 1750 0 0 {name=Mis0 w=2.64u l=0.13u ng=1 ad=0.8976p as=0.8976p pd=5.96u ps=5.96u model=sg13_lv_nmos spiceprefix=X}
+T {trim bit on the output, cap_cmim switched to ground, 1.14 x 2.5 um unit (about 4 fF)} 30 1580 0 0 0.2 0.2 {}
+C {lvnmos.sym} 0 1750 0 0 {name=Mis0 w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1720 2 0 {name=l142 sig_type=std_logic lab=i_t0}
 C {lab_pin.sym} -20 1750 0 0 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1780 2 0 {name=l144 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1750 2 0 {name=l145 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 1600 0 0 {name=Cit1 model=cap_cmim w=2.74e-6 l=5.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1600 0 0 {name=Cit1 model=cap_cmim w=1.14e-6 l=5.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1570 2 0 {name=l146 sig_type=std_logic lab=ck_i}
 C {lab_pin.sym} 300 1630 2 0 {name=l147 sig_type=std_logic lab=i_t1}
-C {lvnmos.sym} 300 1750 0 0 {name=Mis1 w=5.28u l=0.13u ng=2 ad=1.003p as=1.795p pd=6.04u ps=11.92u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 300 1750 0 0 {name=Mis1 w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1720 2 0 {name=l148 sig_type=std_logic lab=i_t1}
 C {lab_pin.sym} 280 1750 0 0 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1780 2 0 {name=l150 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1750 2 0 {name=l151 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=Cit2 model=cap_cmim w=2.74e-6 l=10.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=Cit2 model=cap_cmim w=1.14e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1570 2 0 {name=l152 sig_type=std_logic lab=ck_i}
 C {lab_pin.sym} 600 1630 2 0 {name=l153 sig_type=std_logic lab=i_t2}
-C {lvnmos.sym} 600 1750 0 0 {name=Mis2 w=10.56u l=0.13u ng=4 ad=2.006p as=2.798p pd=12.08u ps=17.96u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 600 1750 0 0 {name=Mis2 w=4.4u l=0.13u ng=2 ad=0.836p as=1.496p pd=5.16u ps=10.16u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1720 2 0 {name=l154 sig_type=std_logic lab=i_t2}
 C {lab_pin.sym} 580 1750 0 0 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1780 2 0 {name=l156 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1750 2 0 {name=l157 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 1600 0 0 {name=Cit3 model=cap_cmim w=2.74e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 1600 0 0 {name=Cit3 model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 1570 2 0 {name=l158 sig_type=std_logic lab=ck_i}
 C {lab_pin.sym} 900 1630 2 0 {name=l159 sig_type=std_logic lab=i_t3}
-C {lvnmos.sym} 900 1750 0 0 {name=Mis3 w=21.12u l=0.13u ng=8 ad=4.013p as=4.805p pd=24.16u ps=30.04u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 900 1750 0 0 {name=Mis3 w=8.8u l=0.13u ng=4 ad=1.672p as=2.332p pd=10.32u ps=15.32u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1720 2 0 {name=l160 sig_type=std_logic lab=i_t3}
 C {lab_pin.sym} 880 1750 0 0 {name=l161 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1780 2 0 {name=l162 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1750 2 0 {name=l163 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=Cit4 model=cap_cmim w=2.74e-6 l=40.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=Cit4 model=cap_cmim w=1.14e-6 l=40.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1570 2 0 {name=l164 sig_type=std_logic lab=ck_i}
 C {lab_pin.sym} 1200 1630 2 0 {name=l165 sig_type=std_logic lab=i_t4}
-C {lvnmos.sym} 1200 1750 0 0 {name=Mis4 w=42.24u l=0.13u ng=16 ad=8.026p as=8.818p pd=48.32u ps=54.2u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 1200 1750 0 0 {name=Mis4 w=17.6u l=0.13u ng=8 ad=3.344p as=4.004p pd=20.64u ps=25.64u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1720 2 0 {name=l166 sig_type=std_logic lab=i_t4}
 C {lab_pin.sym} 1180 1750 0 0 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1780 2 0 {name=l168 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1750 2 0 {name=l169 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=Cit5 model=cap_cmim w=2.74e-6 l=80.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=Cit5 model=cap_cmim w=1.14e-6 l=80.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1570 2 0 {name=l170 sig_type=std_logic lab=ck_i}
 C {lab_pin.sym} 1500 1630 2 0 {name=l171 sig_type=std_logic lab=i_t5}
-C {lvnmos.sym} 1500 1750 0 0 {name=Mis5 w=84.48u l=0.13u ng=32 ad=16.05p as=16.84p pd=96.64u ps=102.5u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 1500 1750 0 0 {name=Mis5 w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1720 2 0 {name=l172 sig_type=std_logic lab=i_t5}
 C {lab_pin.sym} 1480 1750 0 0 {name=l173 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 1780 2 0 {name=l174 sig_type=std_logic lab=vss}
@@ -276,10 +276,10 @@ C {lab_pin.sym} 3620 1320 2 0 {name=l192 sig_type=std_logic lab=q_y2}
 C {lab_pin.sym} 3580 1350 0 0 {name=l193 sig_type=std_logic lab=q_y1}
 C {lab_pin.sym} 3620 1380 2 0 {name=l194 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 1350 2 0 {name=l195 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3900 1050 0 0 {name=Cqc4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3900 1050 0 0 {name=Cqc4 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 1020 2 0 {name=l196 sig_type=std_logic lab=q_y3}
 C {lab_pin.sym} 3900 1080 2 0 {name=l197 sig_type=std_logic lab=q_in4}
-C {sg13g2_pr/rppd.sym} 4100 1050 0 0 {name=Rqf4 w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4100 1050 0 0 {name=Rqf4 w=0.5e-6 l=5.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4100 1020 2 0 {name=l198 sig_type=std_logic lab=q_in4}
 C {lab_pin.sym} 4100 1080 2 0 {name=l199 sig_type=std_logic lab=ck_q}
 C {lvpmos.sym} 4000 1200 0 0 {name=Mqp3 w=19.8u l=0.13u ng=9 ad=4.092p as=4.092p pd=25.72u ps=25.72u model=sg13_lv_pmos spiceprefix=X}
@@ -292,60 +292,60 @@ C {lab_pin.sym} 4020 1320 2 0 {name=l204 sig_type=std_logic lab=q_y3}
 C {lab_pin.sym} 3980 1350 0 0 {name=l205 sig_type=std_logic lab=q_y2}
 C {lab_pin.sym} 4020 1380 2 0 {name=l206 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 1350 2 0 {name=l207 sig_type=std_logic lab=vss}
-C {lvpmos.sym} 4400 1200 0 0 {name=Mqp4 w=85.2u l=0.13u ng=40 ad=16.19p as=16.83p pd=100.4u ps=105.3u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 4400 1200 0 0 {name=Mqp4 w=60.8u l=0.13u ng=24 ad=11.55p as=12.31p pd=69.92u ps=75.59u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 1170 2 0 {name=l208 sig_type=std_logic lab=ck_q}
 C {lab_pin.sym} 4380 1200 0 0 {name=l209 sig_type=std_logic lab=q_in4}
 C {lab_pin.sym} 4420 1230 2 0 {name=l210 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4420 1200 2 0 {name=l211 sig_type=std_logic lab=vdd}
-C {lvnmos.sym} 4400 1350 0 0 {name=Mqn4 w=44.8u l=0.13u ng=20 ad=8.512p as=9.184p pd=52.4u ps=57.48u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 4400 1350 0 0 {name=Mqn4 w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 1320 2 0 {name=l212 sig_type=std_logic lab=ck_q}
 C {lab_pin.sym} 4380 1350 0 0 {name=l213 sig_type=std_logic lab=q_in4}
 C {lab_pin.sym} 4420 1380 2 0 {name=l214 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4420 1350 2 0 {name=l215 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2600 1600 0 0 {name=Cqt0 model=cap_cmim w=2.74e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 1600 0 0 {name=Cqt0 model=cap_cmim w=1.14e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 1570 2 0 {name=l216 sig_type=std_logic lab=ck_q}
 C {lab_pin.sym} 2600 1630 2 0 {name=l217 sig_type=std_logic lab=q_t0}
-C {lvnmos.sym} 2600 1750 0 0 {name=Mqs0 w=2.64u l=0.13u ng=1 ad=0.8976p as=0.8976p pd=5.96u ps=5.96u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 2600 1750 0 0 {name=Mqs0 w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 1720 2 0 {name=l218 sig_type=std_logic lab=q_t0}
 C {lab_pin.sym} 2580 1750 0 0 {name=l219 sig_type=std_logic lab=trq0}
 C {lab_pin.sym} 2620 1780 2 0 {name=l220 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 1750 2 0 {name=l221 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2900 1600 0 0 {name=Cqt1 model=cap_cmim w=2.74e-6 l=5.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2900 1600 0 0 {name=Cqt1 model=cap_cmim w=1.14e-6 l=5.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 1570 2 0 {name=l222 sig_type=std_logic lab=ck_q}
 C {lab_pin.sym} 2900 1630 2 0 {name=l223 sig_type=std_logic lab=q_t1}
-C {lvnmos.sym} 2900 1750 0 0 {name=Mqs1 w=5.28u l=0.13u ng=2 ad=1.003p as=1.795p pd=6.04u ps=11.92u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 2900 1750 0 0 {name=Mqs1 w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 1720 2 0 {name=l224 sig_type=std_logic lab=q_t1}
 C {lab_pin.sym} 2880 1750 0 0 {name=l225 sig_type=std_logic lab=trq1}
 C {lab_pin.sym} 2920 1780 2 0 {name=l226 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2920 1750 2 0 {name=l227 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3200 1600 0 0 {name=Cqt2 model=cap_cmim w=2.74e-6 l=10.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3200 1600 0 0 {name=Cqt2 model=cap_cmim w=1.14e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3200 1570 2 0 {name=l228 sig_type=std_logic lab=ck_q}
 C {lab_pin.sym} 3200 1630 2 0 {name=l229 sig_type=std_logic lab=q_t2}
-C {lvnmos.sym} 3200 1750 0 0 {name=Mqs2 w=10.56u l=0.13u ng=4 ad=2.006p as=2.798p pd=12.08u ps=17.96u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 3200 1750 0 0 {name=Mqs2 w=4.4u l=0.13u ng=2 ad=0.836p as=1.496p pd=5.16u ps=10.16u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 1720 2 0 {name=l230 sig_type=std_logic lab=q_t2}
 C {lab_pin.sym} 3180 1750 0 0 {name=l231 sig_type=std_logic lab=trq2}
 C {lab_pin.sym} 3220 1780 2 0 {name=l232 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 1750 2 0 {name=l233 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3500 1600 0 0 {name=Cqt3 model=cap_cmim w=2.74e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3500 1600 0 0 {name=Cqt3 model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3500 1570 2 0 {name=l234 sig_type=std_logic lab=ck_q}
 C {lab_pin.sym} 3500 1630 2 0 {name=l235 sig_type=std_logic lab=q_t3}
-C {lvnmos.sym} 3500 1750 0 0 {name=Mqs3 w=21.12u l=0.13u ng=8 ad=4.013p as=4.805p pd=24.16u ps=30.04u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 3500 1750 0 0 {name=Mqs3 w=8.8u l=0.13u ng=4 ad=1.672p as=2.332p pd=10.32u ps=15.32u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 1720 2 0 {name=l236 sig_type=std_logic lab=q_t3}
 C {lab_pin.sym} 3480 1750 0 0 {name=l237 sig_type=std_logic lab=trq3}
 C {lab_pin.sym} 3520 1780 2 0 {name=l238 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3520 1750 2 0 {name=l239 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3800 1600 0 0 {name=Cqt4 model=cap_cmim w=2.74e-6 l=40.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3800 1600 0 0 {name=Cqt4 model=cap_cmim w=1.14e-6 l=40.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3800 1570 2 0 {name=l240 sig_type=std_logic lab=ck_q}
 C {lab_pin.sym} 3800 1630 2 0 {name=l241 sig_type=std_logic lab=q_t4}
-C {lvnmos.sym} 3800 1750 0 0 {name=Mqs4 w=42.24u l=0.13u ng=16 ad=8.026p as=8.818p pd=48.32u ps=54.2u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 3800 1750 0 0 {name=Mqs4 w=17.6u l=0.13u ng=8 ad=3.344p as=4.004p pd=20.64u ps=25.64u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 1720 2 0 {name=l242 sig_type=std_logic lab=q_t4}
 C {lab_pin.sym} 3780 1750 0 0 {name=l243 sig_type=std_logic lab=trq4}
 C {lab_pin.sym} 3820 1780 2 0 {name=l244 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 1750 2 0 {name=l245 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4100 1600 0 0 {name=Cqt5 model=cap_cmim w=2.74e-6 l=80.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4100 1600 0 0 {name=Cqt5 model=cap_cmim w=1.14e-6 l=80.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4100 1570 2 0 {name=l246 sig_type=std_logic lab=ck_q}
 C {lab_pin.sym} 4100 1630 2 0 {name=l247 sig_type=std_logic lab=q_t5}
-C {lvnmos.sym} 4100 1750 0 0 {name=Mqs5 w=84.48u l=0.13u ng=32 ad=16.05p as=16.84p pd=96.64u ps=102.5u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 4100 1750 0 0 {name=Mqs5 w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4120 1720 2 0 {name=l248 sig_type=std_logic lab=q_t5}
 C {lab_pin.sym} 4080 1750 0 0 {name=l249 sig_type=std_logic lab=trq5}
 C {lab_pin.sym} 4120 1780 2 0 {name=l250 sig_type=std_logic lab=vss}
@@ -379,10 +379,10 @@ C {lab_pin.sym} 1020 2320 2 0 {name=l268 sig_type=std_logic lab=ib_y2}
 C {lab_pin.sym} 980 2350 0 0 {name=l269 sig_type=std_logic lab=ib_y1}
 C {lab_pin.sym} 1020 2380 2 0 {name=l270 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 2350 2 0 {name=l271 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 2050 0 0 {name=Cibc4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 2050 0 0 {name=Cibc4 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 2020 2 0 {name=l272 sig_type=std_logic lab=ib_y3}
 C {lab_pin.sym} 1300 2080 2 0 {name=l273 sig_type=std_logic lab=ib_in4}
-C {sg13g2_pr/rppd.sym} 1500 2050 0 0 {name=Ribf4 w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 2050 0 0 {name=Ribf4 w=0.5e-6 l=5.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 2020 2 0 {name=l274 sig_type=std_logic lab=ib_in4}
 C {lab_pin.sym} 1500 2080 2 0 {name=l275 sig_type=std_logic lab=ck_ib}
 C {lvpmos.sym} 1400 2200 0 0 {name=Mibp3 w=19.8u l=0.13u ng=9 ad=4.092p as=4.092p pd=25.72u ps=25.72u model=sg13_lv_pmos spiceprefix=X}
@@ -395,60 +395,60 @@ C {lab_pin.sym} 1420 2320 2 0 {name=l280 sig_type=std_logic lab=ib_y3}
 C {lab_pin.sym} 1380 2350 0 0 {name=l281 sig_type=std_logic lab=ib_y2}
 C {lab_pin.sym} 1420 2380 2 0 {name=l282 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 2350 2 0 {name=l283 sig_type=std_logic lab=vss}
-C {lvpmos.sym} 1800 2200 0 0 {name=Mibp4 w=85.2u l=0.13u ng=40 ad=16.19p as=16.83p pd=100.4u ps=105.3u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 1800 2200 0 0 {name=Mibp4 w=60.8u l=0.13u ng=24 ad=11.55p as=12.31p pd=69.92u ps=75.59u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2170 2 0 {name=l284 sig_type=std_logic lab=ck_ib}
 C {lab_pin.sym} 1780 2200 0 0 {name=l285 sig_type=std_logic lab=ib_in4}
 C {lab_pin.sym} 1820 2230 2 0 {name=l286 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 2200 2 0 {name=l287 sig_type=std_logic lab=vdd}
-C {lvnmos.sym} 1800 2350 0 0 {name=Mibn4 w=44.8u l=0.13u ng=20 ad=8.512p as=9.184p pd=52.4u ps=57.48u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 1800 2350 0 0 {name=Mibn4 w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2320 2 0 {name=l288 sig_type=std_logic lab=ck_ib}
 C {lab_pin.sym} 1780 2350 0 0 {name=l289 sig_type=std_logic lab=ib_in4}
 C {lab_pin.sym} 1820 2380 2 0 {name=l290 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 2350 2 0 {name=l291 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=Cibt0 model=cap_cmim w=2.74e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=Cibt0 model=cap_cmim w=1.14e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2570 2 0 {name=l292 sig_type=std_logic lab=ck_ib}
 C {lab_pin.sym} 0 2630 2 0 {name=l293 sig_type=std_logic lab=ib_t0}
-C {lvnmos.sym} 0 2750 0 0 {name=Mibs0 w=2.64u l=0.13u ng=1 ad=0.8976p as=0.8976p pd=5.96u ps=5.96u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 0 2750 0 0 {name=Mibs0 w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2720 2 0 {name=l294 sig_type=std_logic lab=ib_t0}
 C {lab_pin.sym} -20 2750 0 0 {name=l295 sig_type=std_logic lab=trib0}
 C {lab_pin.sym} 20 2780 2 0 {name=l296 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2750 2 0 {name=l297 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 2600 0 0 {name=Cibt1 model=cap_cmim w=2.74e-6 l=5.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 2600 0 0 {name=Cibt1 model=cap_cmim w=1.14e-6 l=5.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 2570 2 0 {name=l298 sig_type=std_logic lab=ck_ib}
 C {lab_pin.sym} 300 2630 2 0 {name=l299 sig_type=std_logic lab=ib_t1}
-C {lvnmos.sym} 300 2750 0 0 {name=Mibs1 w=5.28u l=0.13u ng=2 ad=1.003p as=1.795p pd=6.04u ps=11.92u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 300 2750 0 0 {name=Mibs1 w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2720 2 0 {name=l300 sig_type=std_logic lab=ib_t1}
 C {lab_pin.sym} 280 2750 0 0 {name=l301 sig_type=std_logic lab=trib1}
 C {lab_pin.sym} 320 2780 2 0 {name=l302 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 2750 2 0 {name=l303 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 2600 0 0 {name=Cibt2 model=cap_cmim w=2.74e-6 l=10.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 2600 0 0 {name=Cibt2 model=cap_cmim w=1.14e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 2570 2 0 {name=l304 sig_type=std_logic lab=ck_ib}
 C {lab_pin.sym} 600 2630 2 0 {name=l305 sig_type=std_logic lab=ib_t2}
-C {lvnmos.sym} 600 2750 0 0 {name=Mibs2 w=10.56u l=0.13u ng=4 ad=2.006p as=2.798p pd=12.08u ps=17.96u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 600 2750 0 0 {name=Mibs2 w=4.4u l=0.13u ng=2 ad=0.836p as=1.496p pd=5.16u ps=10.16u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2720 2 0 {name=l306 sig_type=std_logic lab=ib_t2}
 C {lab_pin.sym} 580 2750 0 0 {name=l307 sig_type=std_logic lab=trib2}
 C {lab_pin.sym} 620 2780 2 0 {name=l308 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 2750 2 0 {name=l309 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 2600 0 0 {name=Cibt3 model=cap_cmim w=2.74e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 2600 0 0 {name=Cibt3 model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 2570 2 0 {name=l310 sig_type=std_logic lab=ck_ib}
 C {lab_pin.sym} 900 2630 2 0 {name=l311 sig_type=std_logic lab=ib_t3}
-C {lvnmos.sym} 900 2750 0 0 {name=Mibs3 w=21.12u l=0.13u ng=8 ad=4.013p as=4.805p pd=24.16u ps=30.04u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 900 2750 0 0 {name=Mibs3 w=8.8u l=0.13u ng=4 ad=1.672p as=2.332p pd=10.32u ps=15.32u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2720 2 0 {name=l312 sig_type=std_logic lab=ib_t3}
 C {lab_pin.sym} 880 2750 0 0 {name=l313 sig_type=std_logic lab=trib3}
 C {lab_pin.sym} 920 2780 2 0 {name=l314 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 2750 2 0 {name=l315 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 2600 0 0 {name=Cibt4 model=cap_cmim w=2.74e-6 l=40.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 2600 0 0 {name=Cibt4 model=cap_cmim w=1.14e-6 l=40.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 2570 2 0 {name=l316 sig_type=std_logic lab=ck_ib}
 C {lab_pin.sym} 1200 2630 2 0 {name=l317 sig_type=std_logic lab=ib_t4}
-C {lvnmos.sym} 1200 2750 0 0 {name=Mibs4 w=42.24u l=0.13u ng=16 ad=8.026p as=8.818p pd=48.32u ps=54.2u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 1200 2750 0 0 {name=Mibs4 w=17.6u l=0.13u ng=8 ad=3.344p as=4.004p pd=20.64u ps=25.64u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2720 2 0 {name=l318 sig_type=std_logic lab=ib_t4}
 C {lab_pin.sym} 1180 2750 0 0 {name=l319 sig_type=std_logic lab=trib4}
 C {lab_pin.sym} 1220 2780 2 0 {name=l320 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 2750 2 0 {name=l321 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 2600 0 0 {name=Cibt5 model=cap_cmim w=2.74e-6 l=80.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 2600 0 0 {name=Cibt5 model=cap_cmim w=1.14e-6 l=80.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 2570 2 0 {name=l322 sig_type=std_logic lab=ck_ib}
 C {lab_pin.sym} 1500 2630 2 0 {name=l323 sig_type=std_logic lab=ib_t5}
-C {lvnmos.sym} 1500 2750 0 0 {name=Mibs5 w=84.48u l=0.13u ng=32 ad=16.05p as=16.84p pd=96.64u ps=102.5u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 1500 2750 0 0 {name=Mibs5 w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2720 2 0 {name=l324 sig_type=std_logic lab=ib_t5}
 C {lab_pin.sym} 1480 2750 0 0 {name=l325 sig_type=std_logic lab=trib5}
 C {lab_pin.sym} 1520 2780 2 0 {name=l326 sig_type=std_logic lab=vss}
@@ -482,10 +482,10 @@ C {lab_pin.sym} 3620 2320 2 0 {name=l344 sig_type=std_logic lab=qb_y2}
 C {lab_pin.sym} 3580 2350 0 0 {name=l345 sig_type=std_logic lab=qb_y1}
 C {lab_pin.sym} 3620 2380 2 0 {name=l346 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 2350 2 0 {name=l347 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3900 2050 0 0 {name=Cqbc4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3900 2050 0 0 {name=Cqbc4 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 2020 2 0 {name=l348 sig_type=std_logic lab=qb_y3}
 C {lab_pin.sym} 3900 2080 2 0 {name=l349 sig_type=std_logic lab=qb_in4}
-C {sg13g2_pr/rppd.sym} 4100 2050 0 0 {name=Rqbf4 w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4100 2050 0 0 {name=Rqbf4 w=0.5e-6 l=5.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4100 2020 2 0 {name=l350 sig_type=std_logic lab=qb_in4}
 C {lab_pin.sym} 4100 2080 2 0 {name=l351 sig_type=std_logic lab=ck_qb}
 C {lvpmos.sym} 4000 2200 0 0 {name=Mqbp3 w=19.8u l=0.13u ng=9 ad=4.092p as=4.092p pd=25.72u ps=25.72u model=sg13_lv_pmos spiceprefix=X}
@@ -498,60 +498,60 @@ C {lab_pin.sym} 4020 2320 2 0 {name=l356 sig_type=std_logic lab=qb_y3}
 C {lab_pin.sym} 3980 2350 0 0 {name=l357 sig_type=std_logic lab=qb_y2}
 C {lab_pin.sym} 4020 2380 2 0 {name=l358 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 2350 2 0 {name=l359 sig_type=std_logic lab=vss}
-C {lvpmos.sym} 4400 2200 0 0 {name=Mqbp4 w=85.2u l=0.13u ng=40 ad=16.19p as=16.83p pd=100.4u ps=105.3u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 4400 2200 0 0 {name=Mqbp4 w=60.8u l=0.13u ng=24 ad=11.55p as=12.31p pd=69.92u ps=75.59u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 2170 2 0 {name=l360 sig_type=std_logic lab=ck_qb}
 C {lab_pin.sym} 4380 2200 0 0 {name=l361 sig_type=std_logic lab=qb_in4}
 C {lab_pin.sym} 4420 2230 2 0 {name=l362 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4420 2200 2 0 {name=l363 sig_type=std_logic lab=vdd}
-C {lvnmos.sym} 4400 2350 0 0 {name=Mqbn4 w=44.8u l=0.13u ng=20 ad=8.512p as=9.184p pd=52.4u ps=57.48u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 4400 2350 0 0 {name=Mqbn4 w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 2320 2 0 {name=l364 sig_type=std_logic lab=ck_qb}
 C {lab_pin.sym} 4380 2350 0 0 {name=l365 sig_type=std_logic lab=qb_in4}
 C {lab_pin.sym} 4420 2380 2 0 {name=l366 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4420 2350 2 0 {name=l367 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2600 2600 0 0 {name=Cqbt0 model=cap_cmim w=2.74e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 2600 0 0 {name=Cqbt0 model=cap_cmim w=1.14e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 2570 2 0 {name=l368 sig_type=std_logic lab=ck_qb}
 C {lab_pin.sym} 2600 2630 2 0 {name=l369 sig_type=std_logic lab=qb_t0}
-C {lvnmos.sym} 2600 2750 0 0 {name=Mqbs0 w=2.64u l=0.13u ng=1 ad=0.8976p as=0.8976p pd=5.96u ps=5.96u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 2600 2750 0 0 {name=Mqbs0 w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 2720 2 0 {name=l370 sig_type=std_logic lab=qb_t0}
 C {lab_pin.sym} 2580 2750 0 0 {name=l371 sig_type=std_logic lab=trqb0}
 C {lab_pin.sym} 2620 2780 2 0 {name=l372 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 2750 2 0 {name=l373 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2900 2600 0 0 {name=Cqbt1 model=cap_cmim w=2.74e-6 l=5.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2900 2600 0 0 {name=Cqbt1 model=cap_cmim w=1.14e-6 l=5.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 2570 2 0 {name=l374 sig_type=std_logic lab=ck_qb}
 C {lab_pin.sym} 2900 2630 2 0 {name=l375 sig_type=std_logic lab=qb_t1}
-C {lvnmos.sym} 2900 2750 0 0 {name=Mqbs1 w=5.28u l=0.13u ng=2 ad=1.003p as=1.795p pd=6.04u ps=11.92u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 2900 2750 0 0 {name=Mqbs1 w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 2720 2 0 {name=l376 sig_type=std_logic lab=qb_t1}
 C {lab_pin.sym} 2880 2750 0 0 {name=l377 sig_type=std_logic lab=trqb1}
 C {lab_pin.sym} 2920 2780 2 0 {name=l378 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2920 2750 2 0 {name=l379 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3200 2600 0 0 {name=Cqbt2 model=cap_cmim w=2.74e-6 l=10.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3200 2600 0 0 {name=Cqbt2 model=cap_cmim w=1.14e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3200 2570 2 0 {name=l380 sig_type=std_logic lab=ck_qb}
 C {lab_pin.sym} 3200 2630 2 0 {name=l381 sig_type=std_logic lab=qb_t2}
-C {lvnmos.sym} 3200 2750 0 0 {name=Mqbs2 w=10.56u l=0.13u ng=4 ad=2.006p as=2.798p pd=12.08u ps=17.96u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 3200 2750 0 0 {name=Mqbs2 w=4.4u l=0.13u ng=2 ad=0.836p as=1.496p pd=5.16u ps=10.16u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 2720 2 0 {name=l382 sig_type=std_logic lab=qb_t2}
 C {lab_pin.sym} 3180 2750 0 0 {name=l383 sig_type=std_logic lab=trqb2}
 C {lab_pin.sym} 3220 2780 2 0 {name=l384 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 2750 2 0 {name=l385 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3500 2600 0 0 {name=Cqbt3 model=cap_cmim w=2.74e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3500 2600 0 0 {name=Cqbt3 model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3500 2570 2 0 {name=l386 sig_type=std_logic lab=ck_qb}
 C {lab_pin.sym} 3500 2630 2 0 {name=l387 sig_type=std_logic lab=qb_t3}
-C {lvnmos.sym} 3500 2750 0 0 {name=Mqbs3 w=21.12u l=0.13u ng=8 ad=4.013p as=4.805p pd=24.16u ps=30.04u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 3500 2750 0 0 {name=Mqbs3 w=8.8u l=0.13u ng=4 ad=1.672p as=2.332p pd=10.32u ps=15.32u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 2720 2 0 {name=l388 sig_type=std_logic lab=qb_t3}
 C {lab_pin.sym} 3480 2750 0 0 {name=l389 sig_type=std_logic lab=trqb3}
 C {lab_pin.sym} 3520 2780 2 0 {name=l390 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3520 2750 2 0 {name=l391 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3800 2600 0 0 {name=Cqbt4 model=cap_cmim w=2.74e-6 l=40.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3800 2600 0 0 {name=Cqbt4 model=cap_cmim w=1.14e-6 l=40.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3800 2570 2 0 {name=l392 sig_type=std_logic lab=ck_qb}
 C {lab_pin.sym} 3800 2630 2 0 {name=l393 sig_type=std_logic lab=qb_t4}
-C {lvnmos.sym} 3800 2750 0 0 {name=Mqbs4 w=42.24u l=0.13u ng=16 ad=8.026p as=8.818p pd=48.32u ps=54.2u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 3800 2750 0 0 {name=Mqbs4 w=17.6u l=0.13u ng=8 ad=3.344p as=4.004p pd=20.64u ps=25.64u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 2720 2 0 {name=l394 sig_type=std_logic lab=qb_t4}
 C {lab_pin.sym} 3780 2750 0 0 {name=l395 sig_type=std_logic lab=trqb4}
 C {lab_pin.sym} 3820 2780 2 0 {name=l396 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 2750 2 0 {name=l397 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4100 2600 0 0 {name=Cqbt5 model=cap_cmim w=2.74e-6 l=80.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4100 2600 0 0 {name=Cqbt5 model=cap_cmim w=1.14e-6 l=80.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4100 2570 2 0 {name=l398 sig_type=std_logic lab=ck_qb}
 C {lab_pin.sym} 4100 2630 2 0 {name=l399 sig_type=std_logic lab=qb_t5}
-C {lvnmos.sym} 4100 2750 0 0 {name=Mqbs5 w=84.48u l=0.13u ng=32 ad=16.05p as=16.84p pd=96.64u ps=102.5u model=sg13_lv_nmos spiceprefix=X}
+C {lvnmos.sym} 4100 2750 0 0 {name=Mqbs5 w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4120 2720 2 0 {name=l400 sig_type=std_logic lab=qb_t5}
 C {lab_pin.sym} 4080 2750 0 0 {name=l401 sig_type=std_logic lab=trqb5}
 C {lab_pin.sym} 4120 2780 2 0 {name=l402 sig_type=std_logic lab=vss}

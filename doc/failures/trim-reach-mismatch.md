@@ -16,7 +16,7 @@ for the failures to become rare. The draws that pass all end within 0.92°.
 
 **Run.** `make trim-draws` (build/trim_draws.log), 1000 draws with seed 1.
 
-## Second attempt: a wider trim bank
+## Second attempt: a 2.4 times wider trim bank
 
 **Spread at each corner.** The same six mismatch draws (seeds 11 to 16, driven deck at
 6.4 GHz, code 32, previous cell) give an edge spread of 1.55° at tt, 1.68° at ss_hot and
@@ -64,11 +64,16 @@ ideal detector or with detector offsets within ±0.3°:
 | time to ready, mean and worst | 7.00, 9.10 µs | 7.01, 9.46 µs | 7.26, 9.82 µs |
 
 The coarser step shows in the mean and in the worst draw, which is now above the plan's
-0.6° budget for the trimmed error with an ideal detector, but inside the 1° stretch. The
-trim converges on every draw at tt. The row stays unmet because the late side reaches
-only 2.5 spreads at ss_hot and 4.2 at tt and ff_cold.
+0.6° budget for the trimmed error with an ideal detector, but inside the 1° stretch.
+
+This version was not kept. At ss, -40 C and 1.14 V the heavier load leaves the phases
+swinging only 0.33 to 0.83 V at 6.56 GHz (0.16 to 0.99 V before), and tspc_div16
+counts 11 of 16 clocks on them at 3.28 GHz (`python3 benches/tspc.py ss_cold 3.28`).
+A 1.5 times wider output stage, with or without a wider third stage, did not raise the
+swing, and a DC-coupled output stage with the same bank swung 0.32 to 0.82 V, so the
+bank itself is what the cold corner cannot drive.
 
 **Run.** Probe runs of the driven deck (build/probe), the qdiv bench at tt, ss_hot and
-ff_cold (`signoff sim -j 1 signoff/cooqclk.toml qdiv --corner CORNER --samples 0 --out
-build/sim/qdiv_CORNER`) and at tt with 10 samples (build/sim/qdiv_tt_samples), then
-`make trim-draws` (build/trim_draws.log).
+ff_cold (`signoff sim -j 1 signoff/cooqclk.toml qdiv --corner CORNER --samples 0`) and
+at tt with 10 samples (build/sim/qdiv_tt_samples_bank24), then `make trim-draws`
+(build/trim_draws_bank24.log), all on the schematic of this version.
