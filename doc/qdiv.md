@@ -13,25 +13,21 @@ curves, and one last transistor run checks the codes that it settles on.
 Each phase buffer is a chain of four inverters. The first takes its latch output through
 a 106 fF coupling cap and is self-biased through 11.6 kOhm, the second and third follow
 it directly, and the third drives the output stage through a second coupling cap of
-about 0.62 pF (cap_cmim, 20 x 20 um). The output stage is self-biased from its own
-output through about 2 kOhm, so the mean of each phase sits at that stage's trip point.
+about 0.42 pF (cap_cmim, 16 x 16 um). The output stage is self-biased from its own
+output through about 3 kOhm, so the mean of each phase sits at that stage's trip point.
 A waveform with straight edges has a mean of vdd times its duty cycle at vdd/2, so the
 duty cycle stays near 50 % both where the stage switches rail to rail into its slow
 rising edge (ss_hot) and where it only swings around its trip point (ss, -40 C, 1.14 V).
-A P/N of 1.9 (85.2 um PMOS, 44.8 um NMOS) puts that trip point close to vdd/2 at every
+A P/N of 1.9 (60.8 um PMOS, 32 um NMOS) puts that trip point close to vdd/2 at every
 corner. The earlier buffer, with the second coupling in front of the third stage and
 the output stage DC-coupled to it, is described in doc/failures/qdiv-duty-ss-hot-mismatch.md.
 
-The trim bank on q, ib and qb is six binary-weighted cap_cmim loads (2.74 x 2.5 um
-unit, about 10 fF) switched to ground by NMOS on the output node, and phase i carries
-the code-32 load for good. The bank is 2.4 times its former unit and the output stage
-1.4 times wider to drive it, so that the trim reaches past four spreads of the phases'
-mismatch on both sides at tt and ff_cold (doc/failures/trim-reach-mismatch.md). At
-ss_hot the late side falls short. The loaded output stage no longer reaches the rails
-there, and since it holds its duty cycle, an added load delays both edges about equally
-instead of mostly the slow rising edge. The late codes then move the rising edge only
-about 60 % as far as the same bank does behind a DC-coupled output stage (+7.9 against
-+13.5 deg at code 63 in the probes).
+The trim bank on q, ib and qb is six binary-weighted cap_cmim loads (1.14 x 2.5 um
+unit, about 4 fF) switched to ground by NMOS on the output node, and phase i carries
+the code-32 load for good. Its reach is short of the phases' mismatch spread
+(doc/failures/trim-reach-mismatch.md). A bank 2.4 times as large reached far enough at
+tt and ff_cold, but at ss, -40 C and 1.14 V it left the phases too small a swing for
+tspc_div16 to count on, so the bank kept its former size.
 
 ## How a run goes
 
@@ -136,44 +132,38 @@ on one core (build/trim_search_short, tt).
 
 Schematic netlists, `signoff sim -j 1 signoff/cooqclk.toml qdiv --corner CORNER --samples 0
 --out build/sim/qdiv_CORNER`, with the detector offsets measured in the same run. Every
-run divided by exactly 2 (ratio within 0.00012) and settled within 5.2 ns (5.5 ns over the samples).
+run divided by exactly 2 (ratio within 0.00012) and settled within 5.3 ns.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| tank common mode, amplitude a side | 0.543 V, 0.495 V | 0.529 V, 0.425 V | 0.567 V, 0.556 V |
-| tank frequency on band 16 at vdd/2 | 6.399 GHz | 6.436 GHz | 6.330 GHz |
-| divider input, a side | 0.118 mS, 47.5 fF | 0.130 mS, 44.9 fF | 0.129 mS, 50.7 fF |
-| quad_untrimmed_deg (6.24, 6.4, 6.56 GHz) | 0.335 | 0.327 | 0.269 |
-| detector_residual_deg | 0.252 | 1.176 | -0.174 |
-| final codes q, ib, qb | 35, 36, 35 | 44, 49, 44 | 32, 32, 32 |
-| quad_trimmed_deg | 0.897 | **3.260** | 0.269 |
-| duty_min_pct to duty_max_pct | 50.52 to 50.66 | 49.59 to 49.69 | 50.72 to 50.86 |
-| duty_error_pct | 0.66 | 0.41 | 0.86 |
-| trim step, code 0 and 63 against code 32 (q) | 0.424 deg, -14.9 and +11.8 deg | 0.382 deg, -16.5 and +7.6 deg | 0.294 deg, -9.7 and +8.8 deg |
-| curve_error_deg | 0.067 | 0.122 | 0.000 |
-| qdiv_power_mw | 20.50 | 15.11 | 23.98 |
-| qdiv_cpu_s | 147.0 | 134.1 | 132.1 |
+| tank common mode, amplitude a side | 0.543 V, 0.495 V | 0.529 V, 0.424 V | 0.567 V, 0.556 V |
+| tank frequency on band 16 at vdd/2 | 6.399 GHz | 6.437 GHz | 6.330 GHz |
+| divider input, a side | 0.117 mS, 47.5 fF | 0.136 mS, 44.9 fF | 0.129 mS, 50.7 fF |
+| quad_untrimmed_deg (6.24, 6.4, 6.56 GHz) | 0.102 | 0.109 | 0.116 |
+| detector_residual_deg | 0.237 | 0.958 | -0.210 |
+| final codes q, ib, qb | 36, 37, 36 | 43, 46, 43 | 31, 30, 31 |
+| quad_trimmed_deg | 0.959 | **2.496** | 0.428 |
+| duty_min_pct to duty_max_pct | 50.50 to 50.63 | 49.63 to 49.75 | 50.61 to 50.76 |
+| duty_error_pct | 0.64 | 0.37 | 0.76 |
+| trim step, code 0 and 63 against code 32 (q) | 0.261 deg, -8.7 and +7.8 deg | 0.260 deg, -10.0 and +6.3 deg | 0.169 deg, -5.4 and +5.2 deg |
+| curve_error_deg | 0.037 | 0.034 | 0.071 |
+| qdiv_power_mw | 15.36 | 11.88 | 18.12 |
+| qdiv_cpu_s | 109.6 | 105.9 | 98.3 |
 
-The same runs of the previous cell (DC-coupled output stage at P/N 1.65, 4 fF trim unit)
-read quad_trimmed_deg 0.944, 2.970 and 0.421, duty 49.91 to 50.17, 47.86 to 48.21 and
-50.44 to 50.53 %, trim reach -8.7 and +7.6, -11.3 and +9.0, -5.8 and +5.3 deg, and
-15.06, 11.54 and 17.63 mW (build/sim/base_CORNER). The duty cycle at ss_hot moved from
-2.1 % to 0.4 % off 50 %. The trimmed error at ss_hot is set by the detector's residual
-there (see qdet_corners in signoff/pending), and with the coarser step the search lands
-0.29 deg further off. The tank's frequency and common mode and the divider's input
-capacitance read as before, and its input conductance within 0.015 mS (ss_hot), since
-the latches and their loads did not change, so the vco bench was not run again. The untrimmed error grew from about 0.1 to 0.33 deg because phase i's code-32
-switch has its gate on vdd inside the cell, while the bench drives the trim bits of q,
-ib and qb through 1 kOhm, and the wider switches now couple more of each phase onto their
-gates. The same 6.56 GHz deck at tt with the bits driven through 1 mOhm read 0.024 deg
-(build/probe/gates). The trim takes it out.
+The same runs of the previous cell (DC-coupled output stage at P/N 1.65) read
+quad_trimmed_deg 0.944, 2.970 and 0.421, duty 49.91 to 50.17, 47.86 to 48.21 and 50.44
+to 50.53 %, trim reach -8.7 and +7.6, -11.3 and +9.0, -5.8 and +5.3 deg, 15.06, 11.54
+and 17.63 mW, and 110.7, 144.4 and 163.9 CPU-s (build/sim/base_CORNER). The duty cycle at
+ss_hot moved from 2.1 % to 0.4 % off 50 %, and at tt from 0.2 % to 0.6 %. The trimmed
+error is set by the detector's residual. It fell by 0.47 deg at ss_hot and rose by
+0.015 deg at tt and 0.007 deg at ff_cold, where the searches end on neighbouring codes.
+The late side of the trim at ss_hot is 2.7 deg shorter than before, because with the
+duty cycle held an added load delays both edges about equally instead of mostly the slow
+rising edge. The tank's frequency and common mode and the divider's input capacitance
+read as before, and its input conductance within 0.01 mS, since the latches and their
+loads did not change, so the vco bench was not run again.
 
-The crossings are in doc/corners/qdiv.md. At ss, -40 C and 1.14 V the phases swing
-only from 0.27 to 0.89 V, and the bench stops before the detector there.
-
-The runs of the previous cell took 110.7, 144.4 and 163.9 CPU-s. Both sets ran on a
-shared and loaded machine (the Verilator build alone took 6.7 to 9.9 s), so the totals
-show no change in cost beyond that spread.
+The crossings are in doc/corners/qdiv.md.
 
 ### Mismatch at tt
 

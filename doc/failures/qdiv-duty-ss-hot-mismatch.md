@@ -17,7 +17,8 @@ We probed the levers in the driven deck at 6.56 GHz, code 32, without mismatch:
 | DC-coupled, stage 4 1.4 times, bank 2.4 times, cross-coupled inverter pairs (8 and 5 um) between ck_i and ck_ib and between ck_q and ck_qb | 46.16 % | not run | -20.1, +12.1 deg (q) |
 | third stage self-biased from a small inverter on ck_i, stage 4 1.4 times, bank 2.4 times | 50.98 % | no settled window at 6.4 GHz in 16 ns | -15.0, +5.8 deg |
 | self-biased output stage, P/N 1.9, 1.4 times wider, bank 2.4 times | 49.25 % | 49.97 % | -16.8, +7.9 deg |
-| kept: self-biased output stage, P/N 1.9, former size and bank | KEPT_SS_HOT | KEPT_SS_COLD | KEPT_RANGE |
+| self-biased output stage, P/N 1.9, 1.2 times wider, bank 1.4 times | 49.50 % | 49.90 % | -12.3, +7.0 deg |
+| kept: self-biased output stage, P/N 1.9, former size and bank | 49.64 % | 49.96 % | -10.0, +6.3 deg |
 
 At ss_hot every lever that holds the duty cycle also shortens the late side of the trim. A loaded phase used to gain most of its delay on the slow rising edge, and with the duty cycle held the extra load delays both edges about equally. At tt the self-biased stage with the former bank reached -10.1 and +8.8 deg against -8.7 and +7.6 deg before, so there it costs no reach. The version with the 2.4 times bank ran through the bench at every corner, but at ss, -40 C and 1.14 V its phases swing only 0.33 to 0.83 V at 6.56 GHz, and tspc_div16 miscounts on them (11 of 16 at 3.28 GHz, benches/tspc.py). With the former bank and output stage size the swing there is 0.26 to 0.92 V and the divider counts 17 of 17, so that version was kept (doc/failures/trim-reach-mismatch.md).
 

@@ -77,3 +77,24 @@ bank itself is what the cold corner cannot drive.
 ff_cold (`signoff sim -j 1 signoff/cooqclk.toml qdiv --corner CORNER --samples 0`) and
 at tt with 10 samples (build/sim/qdiv_tt_samples_bank24), then `make trim-draws`
 (build/trim_draws_bank24.log), all on the schematic of this version.
+
+## Third attempt: the former bank behind the self-biased output stage
+
+**Fix.** The kept cell has the self-biased output stage of the duty fix at its former
+size (P/N 1.9) and the former bank, which the cold crossing can drive (0.26 to 0.92 V at
+6.56 GHz, tspc_div16 counting 17 of 17 at 3.28 GHz). The reach against code 32 is -8.7
+and +7.8° at tt (-3.1 and +2.7 spreads), -10.0 and +6.3° at ss_hot (-3.3 and +2.1) and
+-5.4 and +5.2° at ff_cold (-2.6 and +2.5), which is where the previous cell stood at tt
+and ff_cold and 2.7° shorter on the late side at ss_hot.
+
+DRAWS_RESULT
+
+A middle bank, 1.4 times the unit with a 1.2 times wider output stage, was probed in the
+driven deck only. It reached -10.6 and +9.2° at tt, -12.3 and +7.0° at ss_hot and -6.8
+and +6.4° at ff_cold, and tspc_div16 still counted 17 of 17 at 3.28 GHz at the cold
+crossing on its 0.29 to 0.87 V swing. Its margin there is unknown, since 0.33 to 0.83 V
+already failed.
+
+**Run.** The qdiv bench at tt, ss_hot and ff_cold (build/sim/qdiv_CORNER) and at tt with
+10 samples (build/sim/qdiv_tt_samples), `make trim-draws` (build/trim_draws.log),
+`python3 benches/tspc.py ss_cold 3.28`, and probe runs (build/probe), all schematic.
