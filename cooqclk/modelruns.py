@@ -23,10 +23,10 @@ SWEEP_TARGETS = tuple(195e6 + 0.25e6 * k for k in range(41))
 # samples at tt, less those of the run without mismatch (signoff sim signoff/cooqclk.toml
 # qdiv --corner tt --samples 10, curves at 6.4 GHz). The codes the samples settle on
 # carry the detector's own mismatch as well, so the spread is read before the trim.
-QDIV_SAMPLE_OFFSETS = ((-1.13, -1.17, -3.51), (-2.55, -4.87, 1.02), (0.05, -3.53, -0.88),
-                       (-3.92, 0.49, -3.08), (3.25, -1.90, -1.62), (-4.21, -3.87, -1.96),
-                       (2.33, -4.71, -3.85), (0.39, 1.66, 1.44), (1.32, 2.69, 0.99),
-                       (-1.38, 1.48, 0.66))
+QDIV_SAMPLE_OFFSETS = ((-1.13, -1.22, -3.44), (-2.41, -4.64, 1.14), (-0.15, -3.59, -0.82),
+                       (-3.76, 0.53, -2.99), (3.18, -1.91, -1.68), (-4.19, -3.99, -1.90),
+                       (2.17, -4.55, -3.82), (0.37, 1.75, 1.67), (1.19, 2.53, 1.06),
+                       (-1.36, 1.49, 0.69))
 DRAWS = 1000
 DETECTOR_LIMIT = 0.3
 SEED = 1

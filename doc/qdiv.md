@@ -73,7 +73,7 @@ Every figure is read from the first window after which two 8-cycle windows, a bu
 time constant (1.2 ns) apart, agree within 0.1 % of duty and 0.1 deg of spacing
 (`measure.settled_start`). The untrimmed and trimmed runs last 12 ns. A run that finds
 no settled window in that time is run again for 16 ns and says so in its log. Every
-corner and sample in CI settles within 5.5 ns, but at ss, -40 C and 1.14 V the phases
+corner and sample in CI settles within 5.3 ns, but at ss, -40 C and 1.14 V the phases
 settle only after about 9 ns at 6.56 GHz, and the two windows and their gap take another
 6.1 ns. A run fails when the phases never settle, when the tank and any phase do not
 divide by exactly 2, or when ngspice fails.
@@ -170,26 +170,25 @@ The crossings are in doc/corners/qdiv.md.
 `signoff sim -j 2 signoff/cooqclk.toml qdiv --corner tt --samples 10 --out
 build/sim/qdiv_tt_samples`, with the detector offsets measured on each sample.
 
-| Sample | quad_untrimmed_deg | detector_residual_deg | codes q, ib, qb | quad_trimmed_deg | duty_min_pct | duty_max_pct | qdiv_cpu_s |
-|---|---|---|---|---|---|---|---|
-| 1 | 3.860 | -3.760 | 36, 24, 33 | 5.367 | 50.26 | 50.68 | 122.9 |
-| 2 | 6.046 | 1.511 | 46, 51, 33 | 2.479 | 50.30 | 51.12 | 108.4 |
-| 3 | 3.709 | -4.844 | 37, 36, 42 | 5.054 | 50.30 | 50.92 | 123.7 |
-| 4 | 4.554 | 4.523 | 59, 39, 42 | 5.936 | 50.11 | 50.98 | 124.6 |
-| 5 | 5.313 | -1.929 | 24, 32, 30 | 3.042 | 50.41 | 50.74 | 119.6 |
-| 6 | 4.651 | 2.368 | 46, 47, 46 | 3.328 | 50.39 | 50.83 | 129.1 |
-| 7 | 7.095 | 2.132 | 36, 56, 43 | 3.898 | 50.21 | 50.76 | 123.1 |
-| 8 | 1.355 | 5.026 | 29, 45, 50 | 8.191 | 50.42 | 50.82 | 136.2 |
-| 9 | 1.690 | 3.197 | 31, 36, 43 | 5.151 | 50.40 | 50.79 | 134.4 |
-| 10 | 2.940 | 3.643 | 46, 31, 28 | 3.860 | 50.27 | 50.76 | 148.0 |
+| Sample | quad_untrimmed_deg | detector_residual_deg | codes q, ib, qb | trim_fail | quad_trimmed_deg | duty_min_pct | duty_max_pct | qdiv_cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 3.618 | -3.767 | 37, 16, 32 | 0 | 5.711 | 50.24 | 50.62 | 96.5 |
+| 2 | 5.911 | 1.329 | 51, 58, 31 | 0 | 2.090 | 50.25 | 51.10 | 95.0 |
+| 3 | 3.570 | -4.601 | 40, 37, 46 | 0 | 4.981 | 50.32 | 50.91 | 94.7 |
+| 4 | 4.424 | 4.362 | 63, 37, 44 | 1 | 3.782 | 50.06 | 50.97 | 95.3 |
+| 5 | 5.276 | -1.932 | 14, 27, 26 | 0 | 3.544 | 50.38 | 50.75 | 94.1 |
+| 6 | 4.360 | 2.209 | 52, 54, 52 | 0 | 3.103 | 50.34 | 50.82 | 110.4 |
+| 7 | 6.839 | 2.040 | 35, 63, 47 | 1 | 3.070 | 50.16 | 50.71 | 112.8 |
+| 8 | 1.689 | 4.976 | 25, 48, 58 | 0 | 7.966 | 50.44 | 50.75 | 104.2 |
+| 9 | 1.543 | 3.034 | 27, 34, 46 | 0 | 4.497 | 50.39 | 50.77 | 104.3 |
+| 10 | 2.941 | 3.504 | 54, 31, 25 | 0 | 4.131 | 50.22 | 50.75 | 107.2 |
 
-Every sample finished the search with done and without trim_fail, where the previous
-cell ended samples 4 and 7 in trim_fail. The trim now covers -13.9 to -15.4 deg and
-+11.2 to +12.0 deg on every phase over the samples. The trimmed error follows the
-detector's own mismatch (residuals of -4.8 to +5.0 deg), so every sample misses 2 deg
-(the previous cell read 1.50 to 7.38 deg in the CI run of 3c94849). The offsets of q, ib
-and qb at code 32 against the run without mismatch give an edge spread of 2.01 deg, which
-`make trim-draws` takes from `cooqclk/modelruns.py`.
+The trimmed error follows the detector's own mismatch (residuals of -4.6 to +5.0 deg),
+so every sample misses 2 deg, and samples 4 and 7 end with a code at 63 and trim_fail,
+as they did with the previous cell (1.50 to 7.38 deg in the CI run of 3c94849). The
+trim covers -8.1 to -9.0 deg and +7.4 to +8.1 deg on every phase over the samples. The
+offsets of q, ib and qb at code 32 against the run without mismatch give an edge spread
+of 1.97 deg, which `make trim-draws` takes from `cooqclk/modelruns.py`.
 
 ### Mismatch at ss_hot
 
@@ -199,25 +198,26 @@ cycle, which had the least margin there (`signoff sim -j 2 signoff/cooqclk.toml 
 
 | Sample | quad_untrimmed_deg | detector_residual_deg | codes q, ib, qb | trim_fail | quad_trimmed_deg | duty_min_pct | duty_max_pct | qdiv_cpu_s |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 2.923 | 9.177 | 52, 15, 26 | 0 | 13.588 | 49.39 | 49.80 | 143.1 |
-| 2 | 5.580 | 4.660 | 63, 63, 37 | 1 | 5.146 | 49.55 | 50.11 | 132.3 |
-| 3 | 3.104 | 8.070 | 63, 41, 62 | 1 | 8.167 | 49.31 | 49.95 | 133.4 |
-| 4 | 4.022 | 13.848 | 63, 38, 44 | 1 | 3.673 | 49.33 | 49.92 | 127.6 |
-| 5 | 4.704 | -3.346 | 28, 44, 32 | 0 | 3.531 | 49.57 | 49.77 | 121.7 |
-| 6 | 3.556 | 5.196 | 54, 62, 63 | 1 | 5.934 | 49.50 | 49.89 | 113.2 |
-| 7 | 6.389 | 7.392 | 40, 63, 41 | 1 | 4.384 | 49.26 | 49.86 | 112.7 |
-| 8 | 2.021 | 7.815 | 32, 62, 63 | 1 | 9.198 | 49.39 | 49.90 | 106.3 |
-| 9 | 1.968 | 7.337 | 37, 47, 63 | 1 | 8.722 | 49.48 | 49.81 | 109.2 |
-| 10 | 2.765 | 13.806 | 63, 19, 12 | 1 | 10.514 | 49.40 | 49.79 | 103.4 |
+| 1 | 3.071 | 8.060 | 52, 9, 27 | 0 | 12.060 | 49.44 | 49.81 | 104.1 |
+| 2 | 5.841 | 3.753 | 63, 63, 34 | 1 | 4.372 | 49.52 | 50.19 | 95.0 |
+| 3 | 3.122 | 7.066 | 63, 42, 62 | 1 | 6.982 | 49.41 | 49.97 | 97.6 |
+| 4 | 4.075 | 11.808 | 63, 36, 40 | 1 | 2.964 | 49.31 | 50.03 | 107.8 |
+| 5 | 4.778 | -3.085 | 22, 38, 29 | 0 | 3.359 | 49.60 | 49.92 | 109.5 |
+| 6 | 3.528 | 4.657 | 53, 63, 63 | 1 | 4.821 | 49.52 | 49.96 | 103.0 |
+| 7 | 6.303 | 6.106 | 42, 63, 42 | 1 | 4.303 | 49.26 | 49.87 | 101.1 |
+| 8 | 2.753 | 7.382 | 28, 59, 63 | 1 | 8.680 | 49.50 | 49.87 | 92.2 |
+| 9 | 2.037 | 6.269 | 34, 46, 63 | 1 | 7.748 | 49.55 | 49.89 | 90.1 |
+| 10 | 3.085 | 11.491 | 63, 19, 2 | 1 | 8.693 | 49.37 | 49.86 | 93.7 |
 
-The duty cycle of every phase stays within 49.26 to 50.11 % over the samples, against
+The duty cycle of every phase stays within 49.26 to 50.19 % over the samples, against
 46.73 to 47.90 % for the lowest phase with the previous cell. The divider's own spread
-is the same as at tt (an edge spread of 1.91 deg from the offsets at code 32), and the
-trim covers -15.7 to -17.1 deg and +7.2 to +8.1 deg. The detector, however, reads up to
-13.8 deg of residual at ss_hot under mismatch, and in eight samples it drives a code to
+is the same as at tt (an edge spread of 1.92 deg from the offsets at code 32), and the
+trim covers -9.6 to -10.5 deg and +5.9 to +6.8 deg. The detector, however, reads up to
+11.8 deg of residual at ss_hot under mismatch, and in eight samples it drives a code to
 63, so the search ends in trim_fail. These are the detector's errors, not the divider's
 (see qdet_corners in signoff/pending), although the short late side of the trim at
-ss_hot lets them reach the limit sooner.
+ss_hot lets them reach the limit sooner. The previous cell was not run with the
+detector at ss_hot under mismatch.
 
 ### Earlier runs with the detector
 
