@@ -87,7 +87,11 @@ and +7.8° at tt (-3.1 and +2.7 spreads), -10.0 and +6.3° at ss_hot (-3.3 and +
 -5.4 and +5.2° at ff_cold (-2.6 and +2.5), which is where the previous cell stood at tt
 and ff_cold and 2.7° shorter on the late side at ss_hot.
 
-DRAWS_RESULT
+`make trim-draws` on the kept cell's curves at tt (0.262° a code, edge spread 1.97° from
+the offsets of its ten qdiv samples) ends 13 draws with an ideal detector and 20 with
+detector offsets within ±0.3° in trim_fail, against 23 and 28 before. The draws that
+pass end within 0.55° and 0.91°, with means of 0.23° and 0.34°, and reach ready within
+9.82 and 9.34 µs. The row stays unmet after three attempts.
 
 A middle bank, 1.4 times the unit with a 1.2 times wider output stage, was probed in the
 driven deck only. It reached -10.6 and +9.2° at tt, -12.3 and +7.0° at ss_hot and -6.8
