@@ -91,7 +91,11 @@ and ff_cold and 2.7° shorter on the late side at ss_hot.
 the offsets of its ten qdiv samples) ends 13 draws with an ideal detector and 20 with
 detector offsets within ±0.3° in trim_fail, against 23 and 28 before. The draws that
 pass end within 0.55° and 0.91°, with means of 0.23° and 0.34°, and reach ready within
-9.82 and 9.34 µs. The row stays unmet after three attempts.
+9.82 and 9.34 µs. At ss, -40 C and 1.14 V the late side reaches only +3.6° (0.163° a
+code, +5.2° before), and the detector's offsets there (+0.38 to +1.04°), which add up
+along the chain of phases, drive ib to code 63 and end the search in trim_fail
+(build/cross/qdiv_ss_cold). The row stays unmet
+after three attempts.
 
 A middle bank, 1.4 times the unit with a 1.2 times wider output stage, was probed in the
 driven deck only. It reached -10.6 and +9.2° at tt, -12.3 and +7.0° at ss_hot and -6.8
