@@ -169,33 +169,33 @@ C {lab_pin.sym} 1020 1320 2 0 {name=l116 sig_type=std_logic lab=i_y2}
 C {lab_pin.sym} 980 1350 0 0 {name=l117 sig_type=std_logic lab=i_y1}
 C {lab_pin.sym} 1020 1380 2 0 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1350 2 0 {name=l119 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 1050 0 0 {name=Cic3 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1020 2 0 {name=l120 sig_type=std_logic lab=i_y2}
-C {lab_pin.sym} 1300 1080 2 0 {name=l121 sig_type=std_logic lab=i_in3}
-T {second AC coupling, so the third stage removes most of the offset of the first two} 1330 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 1050 0 0 {name=Rif3 w=0.5e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 1020 2 0 {name=l122 sig_type=std_logic lab=i_in3}
-C {lab_pin.sym} 1500 1080 2 0 {name=l123 sig_type=std_logic lab=i_y3}
+C {sg13g2_pr/cap_cmim.sym} 1300 1050 0 0 {name=Cic4 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1020 2 0 {name=l120 sig_type=std_logic lab=i_y3}
+C {lab_pin.sym} 1300 1080 2 0 {name=l121 sig_type=std_logic lab=i_in4}
+T {second AC coupling, into the output stage. 16 x 16 um (about 0.42 pF), several times the stage's gate load, so most of the swing reaches it} 1330 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 1050 0 0 {name=Rif4 w=0.5e-6 l=5.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 1020 2 0 {name=l122 sig_type=std_logic lab=i_in4}
+C {lab_pin.sym} 1500 1080 2 0 {name=l123 sig_type=std_logic lab=ck_i}
 C {lvpmos.sym} 1400 1200 0 0 {name=Mip3 w=19.8u l=0.13u ng=9 ad=4.092p as=4.092p pd=25.72u ps=25.72u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1170 2 0 {name=l124 sig_type=std_logic lab=i_y3}
-C {lab_pin.sym} 1380 1200 0 0 {name=l125 sig_type=std_logic lab=i_in3}
+C {lab_pin.sym} 1380 1200 0 0 {name=l125 sig_type=std_logic lab=i_y2}
 C {lab_pin.sym} 1420 1230 2 0 {name=l126 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 1200 2 0 {name=l127 sig_type=std_logic lab=vdd}
-T {self-biased like the first stage} 1460 1180 0 0 0.2 0.2 {}
+T {DC-coupled from the second stage} 1460 1180 0 0 0.2 0.2 {}
 C {lvnmos.sym} 1400 1350 0 0 {name=Min3 w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1320 2 0 {name=l128 sig_type=std_logic lab=i_y3}
-C {lab_pin.sym} 1380 1350 0 0 {name=l129 sig_type=std_logic lab=i_in3}
+C {lab_pin.sym} 1380 1350 0 0 {name=l129 sig_type=std_logic lab=i_y2}
 C {lab_pin.sym} 1420 1380 2 0 {name=l130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 1350 2 0 {name=l131 sig_type=std_logic lab=vss}
-C {lvpmos.sym} 1800 1200 0 0 {name=Mip4 w=52.8u l=0.13u ng=24 ad=10.03p as=10.71p pd=61.92u ps=67.08u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 1800 1200 0 0 {name=Mip4 w=60.8u l=0.13u ng=24 ad=11.55p as=12.31p pd=69.92u ps=75.59u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1170 2 0 {name=l132 sig_type=std_logic lab=ck_i}
-C {lab_pin.sym} 1780 1200 0 0 {name=l133 sig_type=std_logic lab=i_y3}
+C {lab_pin.sym} 1780 1200 0 0 {name=l133 sig_type=std_logic lab=i_in4}
 C {lab_pin.sym} 1820 1230 2 0 {name=l134 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 1200 2 0 {name=l135 sig_type=std_logic lab=vdd}
-T {drives the 200 fF spine and the trim bank in fingers of about 2 um. P/N 1.65 like the stage before it, so both trip points match where the stage does not reach the rails (ss, -40 C)} 1860 1180 0 0 0.2 0.2 {}
+T {drives the 200 fF spine and the trim bank in fingers of about 2.5 um. It is self-biased from ck_i through about 3 kOhm (1.2 ns with the coupling cap), so the mean of ck_i sits at its trip point however slow either edge is. P/N 1.9 puts that trip point close to vdd/2 at ss_hot and at ss, -40 C} 1860 1180 0 0 0.2 0.2 {}
 C {lvnmos.sym} 1800 1350 0 0 {name=Min4 w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1320 2 0 {name=l136 sig_type=std_logic lab=ck_i}
-C {lab_pin.sym} 1780 1350 0 0 {name=l137 sig_type=std_logic lab=i_y3}
+C {lab_pin.sym} 1780 1350 0 0 {name=l137 sig_type=std_logic lab=i_in4}
 C {lab_pin.sym} 1820 1380 2 0 {name=l138 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 1350 2 0 {name=l139 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=Cit0 model=cap_cmim w=1.14e-6 l=2.5e-6 m=1 spiceprefix=X}
@@ -276,30 +276,30 @@ C {lab_pin.sym} 3620 1320 2 0 {name=l192 sig_type=std_logic lab=q_y2}
 C {lab_pin.sym} 3580 1350 0 0 {name=l193 sig_type=std_logic lab=q_y1}
 C {lab_pin.sym} 3620 1380 2 0 {name=l194 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 1350 2 0 {name=l195 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3900 1050 0 0 {name=Cqc3 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3900 1020 2 0 {name=l196 sig_type=std_logic lab=q_y2}
-C {lab_pin.sym} 3900 1080 2 0 {name=l197 sig_type=std_logic lab=q_in3}
-C {sg13g2_pr/rppd.sym} 4100 1050 0 0 {name=Rqf3 w=0.5e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4100 1020 2 0 {name=l198 sig_type=std_logic lab=q_in3}
-C {lab_pin.sym} 4100 1080 2 0 {name=l199 sig_type=std_logic lab=q_y3}
+C {sg13g2_pr/cap_cmim.sym} 3900 1050 0 0 {name=Cqc4 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3900 1020 2 0 {name=l196 sig_type=std_logic lab=q_y3}
+C {lab_pin.sym} 3900 1080 2 0 {name=l197 sig_type=std_logic lab=q_in4}
+C {sg13g2_pr/rppd.sym} 4100 1050 0 0 {name=Rqf4 w=0.5e-6 l=5.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4100 1020 2 0 {name=l198 sig_type=std_logic lab=q_in4}
+C {lab_pin.sym} 4100 1080 2 0 {name=l199 sig_type=std_logic lab=ck_q}
 C {lvpmos.sym} 4000 1200 0 0 {name=Mqp3 w=19.8u l=0.13u ng=9 ad=4.092p as=4.092p pd=25.72u ps=25.72u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 1170 2 0 {name=l200 sig_type=std_logic lab=q_y3}
-C {lab_pin.sym} 3980 1200 0 0 {name=l201 sig_type=std_logic lab=q_in3}
+C {lab_pin.sym} 3980 1200 0 0 {name=l201 sig_type=std_logic lab=q_y2}
 C {lab_pin.sym} 4020 1230 2 0 {name=l202 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4020 1200 2 0 {name=l203 sig_type=std_logic lab=vdd}
 C {lvnmos.sym} 4000 1350 0 0 {name=Mqn3 w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 1320 2 0 {name=l204 sig_type=std_logic lab=q_y3}
-C {lab_pin.sym} 3980 1350 0 0 {name=l205 sig_type=std_logic lab=q_in3}
+C {lab_pin.sym} 3980 1350 0 0 {name=l205 sig_type=std_logic lab=q_y2}
 C {lab_pin.sym} 4020 1380 2 0 {name=l206 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 1350 2 0 {name=l207 sig_type=std_logic lab=vss}
-C {lvpmos.sym} 4400 1200 0 0 {name=Mqp4 w=52.8u l=0.13u ng=24 ad=10.03p as=10.71p pd=61.92u ps=67.08u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 4400 1200 0 0 {name=Mqp4 w=60.8u l=0.13u ng=24 ad=11.55p as=12.31p pd=69.92u ps=75.59u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 1170 2 0 {name=l208 sig_type=std_logic lab=ck_q}
-C {lab_pin.sym} 4380 1200 0 0 {name=l209 sig_type=std_logic lab=q_y3}
+C {lab_pin.sym} 4380 1200 0 0 {name=l209 sig_type=std_logic lab=q_in4}
 C {lab_pin.sym} 4420 1230 2 0 {name=l210 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4420 1200 2 0 {name=l211 sig_type=std_logic lab=vdd}
 C {lvnmos.sym} 4400 1350 0 0 {name=Mqn4 w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 1320 2 0 {name=l212 sig_type=std_logic lab=ck_q}
-C {lab_pin.sym} 4380 1350 0 0 {name=l213 sig_type=std_logic lab=q_y3}
+C {lab_pin.sym} 4380 1350 0 0 {name=l213 sig_type=std_logic lab=q_in4}
 C {lab_pin.sym} 4420 1380 2 0 {name=l214 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4420 1350 2 0 {name=l215 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2600 1600 0 0 {name=Cqt0 model=cap_cmim w=1.14e-6 l=2.5e-6 m=1 spiceprefix=X}
@@ -379,30 +379,30 @@ C {lab_pin.sym} 1020 2320 2 0 {name=l268 sig_type=std_logic lab=ib_y2}
 C {lab_pin.sym} 980 2350 0 0 {name=l269 sig_type=std_logic lab=ib_y1}
 C {lab_pin.sym} 1020 2380 2 0 {name=l270 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 2350 2 0 {name=l271 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 2050 0 0 {name=Cibc3 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 2020 2 0 {name=l272 sig_type=std_logic lab=ib_y2}
-C {lab_pin.sym} 1300 2080 2 0 {name=l273 sig_type=std_logic lab=ib_in3}
-C {sg13g2_pr/rppd.sym} 1500 2050 0 0 {name=Ribf3 w=0.5e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 2020 2 0 {name=l274 sig_type=std_logic lab=ib_in3}
-C {lab_pin.sym} 1500 2080 2 0 {name=l275 sig_type=std_logic lab=ib_y3}
+C {sg13g2_pr/cap_cmim.sym} 1300 2050 0 0 {name=Cibc4 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 2020 2 0 {name=l272 sig_type=std_logic lab=ib_y3}
+C {lab_pin.sym} 1300 2080 2 0 {name=l273 sig_type=std_logic lab=ib_in4}
+C {sg13g2_pr/rppd.sym} 1500 2050 0 0 {name=Ribf4 w=0.5e-6 l=5.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 2020 2 0 {name=l274 sig_type=std_logic lab=ib_in4}
+C {lab_pin.sym} 1500 2080 2 0 {name=l275 sig_type=std_logic lab=ck_ib}
 C {lvpmos.sym} 1400 2200 0 0 {name=Mibp3 w=19.8u l=0.13u ng=9 ad=4.092p as=4.092p pd=25.72u ps=25.72u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2170 2 0 {name=l276 sig_type=std_logic lab=ib_y3}
-C {lab_pin.sym} 1380 2200 0 0 {name=l277 sig_type=std_logic lab=ib_in3}
+C {lab_pin.sym} 1380 2200 0 0 {name=l277 sig_type=std_logic lab=ib_y2}
 C {lab_pin.sym} 1420 2230 2 0 {name=l278 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 2200 2 0 {name=l279 sig_type=std_logic lab=vdd}
 C {lvnmos.sym} 1400 2350 0 0 {name=Mibn3 w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2320 2 0 {name=l280 sig_type=std_logic lab=ib_y3}
-C {lab_pin.sym} 1380 2350 0 0 {name=l281 sig_type=std_logic lab=ib_in3}
+C {lab_pin.sym} 1380 2350 0 0 {name=l281 sig_type=std_logic lab=ib_y2}
 C {lab_pin.sym} 1420 2380 2 0 {name=l282 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 2350 2 0 {name=l283 sig_type=std_logic lab=vss}
-C {lvpmos.sym} 1800 2200 0 0 {name=Mibp4 w=52.8u l=0.13u ng=24 ad=10.03p as=10.71p pd=61.92u ps=67.08u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 1800 2200 0 0 {name=Mibp4 w=60.8u l=0.13u ng=24 ad=11.55p as=12.31p pd=69.92u ps=75.59u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2170 2 0 {name=l284 sig_type=std_logic lab=ck_ib}
-C {lab_pin.sym} 1780 2200 0 0 {name=l285 sig_type=std_logic lab=ib_y3}
+C {lab_pin.sym} 1780 2200 0 0 {name=l285 sig_type=std_logic lab=ib_in4}
 C {lab_pin.sym} 1820 2230 2 0 {name=l286 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 2200 2 0 {name=l287 sig_type=std_logic lab=vdd}
 C {lvnmos.sym} 1800 2350 0 0 {name=Mibn4 w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2320 2 0 {name=l288 sig_type=std_logic lab=ck_ib}
-C {lab_pin.sym} 1780 2350 0 0 {name=l289 sig_type=std_logic lab=ib_y3}
+C {lab_pin.sym} 1780 2350 0 0 {name=l289 sig_type=std_logic lab=ib_in4}
 C {lab_pin.sym} 1820 2380 2 0 {name=l290 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 2350 2 0 {name=l291 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=Cibt0 model=cap_cmim w=1.14e-6 l=2.5e-6 m=1 spiceprefix=X}
@@ -482,30 +482,30 @@ C {lab_pin.sym} 3620 2320 2 0 {name=l344 sig_type=std_logic lab=qb_y2}
 C {lab_pin.sym} 3580 2350 0 0 {name=l345 sig_type=std_logic lab=qb_y1}
 C {lab_pin.sym} 3620 2380 2 0 {name=l346 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 2350 2 0 {name=l347 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3900 2050 0 0 {name=Cqbc3 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3900 2020 2 0 {name=l348 sig_type=std_logic lab=qb_y2}
-C {lab_pin.sym} 3900 2080 2 0 {name=l349 sig_type=std_logic lab=qb_in3}
-C {sg13g2_pr/rppd.sym} 4100 2050 0 0 {name=Rqbf3 w=0.5e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4100 2020 2 0 {name=l350 sig_type=std_logic lab=qb_in3}
-C {lab_pin.sym} 4100 2080 2 0 {name=l351 sig_type=std_logic lab=qb_y3}
+C {sg13g2_pr/cap_cmim.sym} 3900 2050 0 0 {name=Cqbc4 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3900 2020 2 0 {name=l348 sig_type=std_logic lab=qb_y3}
+C {lab_pin.sym} 3900 2080 2 0 {name=l349 sig_type=std_logic lab=qb_in4}
+C {sg13g2_pr/rppd.sym} 4100 2050 0 0 {name=Rqbf4 w=0.5e-6 l=5.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4100 2020 2 0 {name=l350 sig_type=std_logic lab=qb_in4}
+C {lab_pin.sym} 4100 2080 2 0 {name=l351 sig_type=std_logic lab=ck_qb}
 C {lvpmos.sym} 4000 2200 0 0 {name=Mqbp3 w=19.8u l=0.13u ng=9 ad=4.092p as=4.092p pd=25.72u ps=25.72u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 2170 2 0 {name=l352 sig_type=std_logic lab=qb_y3}
-C {lab_pin.sym} 3980 2200 0 0 {name=l353 sig_type=std_logic lab=qb_in3}
+C {lab_pin.sym} 3980 2200 0 0 {name=l353 sig_type=std_logic lab=qb_y2}
 C {lab_pin.sym} 4020 2230 2 0 {name=l354 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4020 2200 2 0 {name=l355 sig_type=std_logic lab=vdd}
 C {lvnmos.sym} 4000 2350 0 0 {name=Mqbn3 w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 2320 2 0 {name=l356 sig_type=std_logic lab=qb_y3}
-C {lab_pin.sym} 3980 2350 0 0 {name=l357 sig_type=std_logic lab=qb_in3}
+C {lab_pin.sym} 3980 2350 0 0 {name=l357 sig_type=std_logic lab=qb_y2}
 C {lab_pin.sym} 4020 2380 2 0 {name=l358 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 2350 2 0 {name=l359 sig_type=std_logic lab=vss}
-C {lvpmos.sym} 4400 2200 0 0 {name=Mqbp4 w=52.8u l=0.13u ng=24 ad=10.03p as=10.71p pd=61.92u ps=67.08u model=sg13_lv_pmos spiceprefix=X}
+C {lvpmos.sym} 4400 2200 0 0 {name=Mqbp4 w=60.8u l=0.13u ng=24 ad=11.55p as=12.31p pd=69.92u ps=75.59u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 2170 2 0 {name=l360 sig_type=std_logic lab=ck_qb}
-C {lab_pin.sym} 4380 2200 0 0 {name=l361 sig_type=std_logic lab=qb_y3}
+C {lab_pin.sym} 4380 2200 0 0 {name=l361 sig_type=std_logic lab=qb_in4}
 C {lab_pin.sym} 4420 2230 2 0 {name=l362 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4420 2200 2 0 {name=l363 sig_type=std_logic lab=vdd}
 C {lvnmos.sym} 4400 2350 0 0 {name=Mqbn4 w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 2320 2 0 {name=l364 sig_type=std_logic lab=ck_qb}
-C {lab_pin.sym} 4380 2350 0 0 {name=l365 sig_type=std_logic lab=qb_y3}
+C {lab_pin.sym} 4380 2350 0 0 {name=l365 sig_type=std_logic lab=qb_in4}
 C {lab_pin.sym} 4420 2380 2 0 {name=l366 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4420 2350 2 0 {name=l367 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2600 2600 0 0 {name=Cqbt0 model=cap_cmim w=1.14e-6 l=2.5e-6 m=1 spiceprefix=X}

@@ -8,6 +8,27 @@ from 6.24 to 6.56 GHz, and the divider's power. A transistor search of the trim 
 transistors, the logic's own search (`rtl/qtrim.sv`, through Verilator) runs on those
 curves, and one last transistor run checks the codes that it settles on.
 
+## Phase buffers and trim
+
+Each phase buffer is a chain of four inverters. The first takes its latch output through
+a 106 fF coupling cap and is self-biased through 11.6 kOhm, the second and third follow
+it directly, and the third drives the output stage through a second coupling cap of
+about 0.42 pF (cap_cmim, 16 x 16 um). The output stage is self-biased from its own
+output through about 3 kOhm, so the mean of each phase sits at that stage's trip point.
+A waveform with straight edges has a mean of vdd times its duty cycle at vdd/2, so the
+duty cycle stays near 50 % both where the stage switches rail to rail into its slow
+rising edge (ss_hot) and where it only swings around its trip point (ss, -40 C, 1.14 V).
+A P/N of 1.9 (60.8 um PMOS, 32 um NMOS) puts that trip point close to vdd/2 at every
+corner. The earlier buffer, with the second coupling in front of the third stage and
+the output stage DC-coupled to it, is described in doc/failures/qdiv-duty-ss-hot-mismatch.md.
+
+The trim bank on q, ib and qb is six binary-weighted cap_cmim loads (1.14 x 2.5 um
+unit, about 4 fF) switched to ground by NMOS on the output node, and phase i carries
+the code-32 load for good. Its reach is short of the phases' mismatch spread
+(doc/failures/trim-reach-mismatch.md). A bank 2.4 times as large reached far enough at
+tt and ff_cold, but at ss, -40 C and 1.14 V it left the phases too small a swing for
+tspc_div16 to count on, so the bank kept its former size.
+
 ## How a run goes
 
 1. **Tank.** The vco with its coil, tank wires and bias cell runs for 3 ns with the
@@ -52,8 +73,8 @@ Every figure is read from the first window after which two 8-cycle windows, a bu
 time constant (1.2 ns) apart, agree within 0.1 % of duty and 0.1 deg of spacing
 (`measure.settled_start`). The untrimmed and trimmed runs last 12 ns. A run that finds
 no settled window in that time is run again for 16 ns and says so in its log. Every
-corner and sample in CI settles within 5.2 ns, but at ss, -40 C and 1.14 V the phases
-settle only after 9.1 ns at 6.56 GHz, and the two windows and their gap take another
+corner and sample in CI settles within 5.3 ns, but at ss, -40 C and 1.14 V the phases
+settle only after about 9 ns at 6.56 GHz, and the two windows and their gap take another
 6.1 ns. A run fails when the phases never settle, when the tank and any phase do not
 divide by exactly 2, or when ngspice fails.
 
@@ -110,71 +131,97 @@ on one core (build/trim_search_short, tt).
 ## Results
 
 Schematic netlists, `signoff sim -j 1 signoff/cooqclk.toml qdiv --corner CORNER --samples 0
---out build/sim/qdiv_CORNER`, with every detector offset at 0.
+--out build/sim/qdiv_CORNER`, with the detector offsets measured in the same run. Every
+run divided by exactly 2 (ratio within 0.00012) and settled within 5.3 ns.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| tank common mode, amplitude a side | 0.544 V, 0.495 V | 0.531 V, 0.422 V | 0.567 V, 0.557 V |
-| tank frequency on band 16 at vdd/2 | 6.381 GHz | 6.418 GHz | 6.311 GHz |
-| divider input, a side | 0.117 mS, 47.6 fF | 0.134 mS, 45.0 fF | 0.128 mS, 50.8 fF |
-| quad_untrimmed_deg (6.24, 6.4, 6.56 GHz) | 0.115 | 0.133 | 0.098 |
-| final codes q, ib, qb | 32, 31, 32 | 32, 32, 32 | 32, 31, 32 |
-| quad_trimmed_deg | 0.515 | 0.111 | 0.341 |
-| duty_min_pct to duty_max_pct | 49.91 to 50.18 | 47.85 to 48.21 | 50.44 to 50.52 |
-| duty_error_pct | 0.18 | 2.15 | 0.52 |
-| trim step, code 0 and 63 against code 32 (q) | 0.260 deg, -8.7 and +7.6 deg | 0.323 deg, -11.3 and +9.0 deg | 0.176 deg, -5.8 and +5.3 deg |
-| curve_error_deg | 0.050 | 0.000 | 0.012 |
-| qdiv_power_mw | 15.07 | 11.54 | 17.63 |
-| qdiv_cpu_s | 65.4 | 59.7 | 65.4 |
+| tank common mode, amplitude a side | 0.543 V, 0.495 V | 0.529 V, 0.424 V | 0.567 V, 0.556 V |
+| tank frequency on band 16 at vdd/2 | 6.399 GHz | 6.437 GHz | 6.330 GHz |
+| divider input, a side | 0.117 mS, 47.5 fF | 0.136 mS, 44.9 fF | 0.129 mS, 50.7 fF |
+| quad_untrimmed_deg (6.24, 6.4, 6.56 GHz) | 0.102 | 0.109 | 0.116 |
+| detector_residual_deg | 0.237 | 0.958 | -0.210 |
+| final codes q, ib, qb | 36, 37, 36 | 43, 46, 43 | 31, 30, 31 |
+| quad_trimmed_deg | 0.959 | **2.496** | 0.428 |
+| duty_min_pct to duty_max_pct | 50.50 to 50.63 | 49.63 to 49.75 | 50.61 to 50.76 |
+| duty_error_pct | 0.64 | 0.37 | 0.76 |
+| trim step, code 0 and 63 against code 32 (q) | 0.261 deg, -8.7 and +7.8 deg | 0.260 deg, -10.0 and +6.3 deg | 0.169 deg, -5.4 and +5.2 deg |
+| curve_error_deg | 0.037 | 0.034 | 0.071 |
+| qdiv_power_mw | 15.36 | 11.88 | 18.12 |
+| qdiv_cpu_s | 109.6 | 105.9 | 98.3 |
 
-The crossings are in doc/corners.md, and every one of them meets its rows.
+The same runs of the previous cell (DC-coupled output stage at P/N 1.65) read
+quad_trimmed_deg 0.944, 2.970 and 0.421, duty 49.91 to 50.17, 47.86 to 48.21 and 50.44
+to 50.53 %, trim reach -8.7 and +7.6, -11.3 and +9.0, -5.8 and +5.3 deg, 15.06, 11.54
+and 17.63 mW, and 110.7, 144.4 and 163.9 CPU-s (build/sim/base_CORNER). The duty cycle at
+ss_hot moved from 2.1 % to 0.4 % off 50 %, and at tt from 0.2 % to 0.6 %. The trimmed
+error is set by the detector's residual. It fell by 0.47 deg at ss_hot and rose by
+0.015 deg at tt and 0.007 deg at ff_cold, where the searches end on neighbouring codes.
+The late side of the trim at ss_hot is 2.7 deg shorter than before, because with the
+duty cycle held an added load delays both edges about equally instead of mostly the slow
+rising edge. The tank's frequency and common mode and the divider's input capacitance
+read as before, and its input conductance within 0.01 mS, since the latches and their
+loads did not change, so the vco bench was not run again.
 
-Every run divided by exactly 2 (ratio within 0.0001), settled within 5.2 ns and finished
-the search with done and without fail. At tt and ff_cold the trim is worse than no trim
-because the search stops next to the balance point and a single code across the 31 to
-32 carry is worth up to 0.6 deg (doc/failures/qdiv-trim-carry.md). The trim range at
-ff_cold is short of the plan's +-8 deg (doc/failures/qdiv-trim-range-ff.md).
-
-The output stage has had a P/N of 1.65 since the slow and cold crossing was mended
-(doc/failures/qdiv-duty-ss-cold.md). Against the earlier P/N of 1.8 it lowered the duty
-by about 1 % at tt and 2.3 % at ss_hot, which now has the least margin to 47 %. It left
-the tank untouched, since only the buffers changed: the tank frequency, the common mode
-and the divider's input admittance read the same in the tank runs before and after. The
-vco bench with this cell on its tank (`signoff sim -j 1 signoff/cooqclk.toml vco --corner
-tt --samples 0 --out build/sim/vco_tt`, 741 CPU-s) read f_low_ghz 5.984, f_high_ghz 6.921,
-overlap_mhz 36.2 and drift_mhz -13.85, as doc/corners.md records for tt.
+The crossings are in doc/corners/qdiv.md. The duty cycle holds at all of them, but at ss,
+-40 C and 1.14 V the late side of the trim reaches only +3.6 deg and the search ends in
+trim_fail there.
 
 ### Mismatch at tt
 
-`signoff sim -j 1 signoff/cooqclk.toml qdiv --corner tt --samples 10 --out
-build/sim/qdiv_tt_samples`, detector offsets at 0.
+`signoff sim -j 2 signoff/cooqclk.toml qdiv --corner tt --samples 10 --out
+build/sim/qdiv_tt_samples`, with the detector offsets measured on each sample.
 
-| Sample | quad_untrimmed_deg | codes q, ib, qb | quad_trimmed_deg | duty_min_pct | duty_max_pct | qdiv_cpu_s |
-|---|---|---|---|---|---|---|
-| 1 | 3.086 | 35, 37, 45 | 0.299 | 49.43 | 50.61 | 64.1 |
-| 2 | 5.364 | 46, 51, 31 | 0.247 | 49.70 | 50.74 | 72.2 |
-| 3 | 4.122 | 33, 48, 39 | 0.257 | 49.37 | 50.88 | 64.3 |
-| 4 | 4.705 | 48, 31, 45 | 0.193 | 49.29 | 50.59 | 62.2 |
-| 5 | 5.539 | 23, 44, 39 | 0.282 | 49.52 | 50.60 | 63.1 |
-| 6 | 3.898 | 47, 44, 40 | 0.207 | 49.90 | 50.32 | 54.3 |
-| 7 | 7.125 | 25, 53, 46 | 0.267 | 49.71 | 50.59 | 68.3 |
-| 8 | 1.240 | 32, 27, 30 | 0.311 | 49.79 | 50.65 | 55.0 |
-| 9 | 1.650 | 27, 21, 26 | 0.243 | 49.78 | 50.52 | 49.4 |
-| 10 | 3.076 | 38, 27, 32 | 0.160 | 49.64 | 50.09 | 48.1 |
+| Sample | quad_untrimmed_deg | detector_residual_deg | codes q, ib, qb | trim_fail | quad_trimmed_deg | duty_min_pct | duty_max_pct | qdiv_cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 3.618 | -3.767 | 37, 16, 32 | 0 | 5.711 | 50.24 | 50.62 | 96.5 |
+| 2 | 5.911 | 1.329 | 51, 58, 31 | 0 | 2.090 | 50.25 | 51.10 | 95.0 |
+| 3 | 3.570 | -4.601 | 40, 37, 46 | 0 | 4.981 | 50.32 | 50.91 | 94.7 |
+| 4 | 4.424 | 4.362 | 63, 37, 44 | 1 | 3.782 | 50.06 | 50.97 | 95.3 |
+| 5 | 5.276 | -1.932 | 14, 27, 26 | 0 | 3.544 | 50.38 | 50.75 | 94.1 |
+| 6 | 4.360 | 2.209 | 52, 54, 52 | 0 | 3.103 | 50.34 | 50.82 | 110.4 |
+| 7 | 6.839 | 2.040 | 35, 63, 47 | 1 | 3.070 | 50.16 | 50.71 | 112.8 |
+| 8 | 1.689 | 4.976 | 25, 48, 58 | 0 | 7.966 | 50.44 | 50.75 | 104.2 |
+| 9 | 1.543 | 3.034 | 27, 34, 46 | 0 | 4.497 | 50.39 | 50.77 | 104.3 |
+| 10 | 2.941 | 3.504 | 54, 31, 25 | 0 | 4.131 | 50.22 | 50.75 | 107.2 |
 
-The search finished with done in every sample, every sample settled within 4.2 ns, and
-the curves predicted the trimmed spacings within 0.15 deg (curve_error_deg 0.054 to
-0.143). The trim covers -8.2 to -9.0 deg and +7.3 to +8.0 deg on q over the samples.
+The trimmed error follows the detector's own mismatch (residuals of -4.6 to +5.0 deg),
+so every sample misses 2 deg, and samples 4 and 7 end with a code at 63 and trim_fail,
+as they did with the previous cell (1.50 to 7.38 deg in the CI run of 3c94849). The
+trim covers -8.1 to -9.0 deg and +7.4 to +8.1 deg on every phase over the samples. The
+offsets of q, ib and qb at code 32 against the run without mismatch give an edge spread
+of 1.97 deg, which `make trim-draws` takes from `cooqclk/modelruns.py`.
 
 ### Mismatch at ss_hot
 
-CI runs the mismatch rows at tt only. One run with 10 samples at ss_hot (`signoff sim -j 1
-signoff/cooqclk.toml qdiv --corner ss_hot --samples 10 --out build/sim/qdiv_ss_hot_samples`,
-47 to 62 CPU-s a sample) shows that the duty cycle has the least margin there. Two
-samples read below 47 % at 6.56 GHz, sample 3 at 46.73 % and sample 4 at 46.996 %, and
-the lowest duty over the ten samples spreads from 46.73 to 47.90 %. Every sample
-finished the search with done, the trimmed error read 0.12 to 0.52 deg and the trim
-covered at least -10.7 and +8.3 deg on q.
+CI runs the mismatch rows at tt only. One run with 10 samples at ss_hot checks the duty
+cycle, which had the least margin there (`signoff sim -j 2 signoff/cooqclk.toml qdiv
+--corner ss_hot --samples 10 --out build/sim/qdiv_ss_hot_samples`).
+
+| Sample | quad_untrimmed_deg | detector_residual_deg | codes q, ib, qb | trim_fail | quad_trimmed_deg | duty_min_pct | duty_max_pct | qdiv_cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 3.071 | 8.060 | 52, 9, 27 | 0 | 12.060 | 49.44 | 49.81 | 104.1 |
+| 2 | 5.841 | 3.753 | 63, 63, 34 | 1 | 4.372 | 49.52 | 50.19 | 95.0 |
+| 3 | 3.122 | 7.066 | 63, 42, 62 | 1 | 6.982 | 49.41 | 49.97 | 97.6 |
+| 4 | 4.075 | 11.808 | 63, 36, 40 | 1 | 2.964 | 49.31 | 50.03 | 107.8 |
+| 5 | 4.778 | -3.085 | 22, 38, 29 | 0 | 3.359 | 49.60 | 49.92 | 109.5 |
+| 6 | 3.528 | 4.657 | 53, 63, 63 | 1 | 4.821 | 49.52 | 49.96 | 103.0 |
+| 7 | 6.303 | 6.106 | 42, 63, 42 | 1 | 4.303 | 49.26 | 49.87 | 101.1 |
+| 8 | 2.753 | 7.382 | 28, 59, 63 | 1 | 8.680 | 49.50 | 49.87 | 92.2 |
+| 9 | 2.037 | 6.269 | 34, 46, 63 | 1 | 7.748 | 49.55 | 49.89 | 90.1 |
+| 10 | 3.085 | 11.491 | 63, 19, 2 | 1 | 8.693 | 49.37 | 49.86 | 93.7 |
+
+The duty cycle of every phase stays within 49.26 to 50.19 % over the samples, against
+46.73 to 47.90 % for the lowest phase with the previous cell. The divider's own spread
+is the same as at tt (an edge spread of 1.92 deg from the offsets at code 32), and the
+trim covers -9.6 to -10.5 deg and +5.9 to +6.8 deg. The detector, however, reads up to
+11.8 deg of residual at ss_hot under mismatch, and in eight samples it drives a code to
+63, so the search ends in trim_fail. These are the detector's errors, not the divider's
+(see qdet_corners in signoff/pending), although the short late side of the trim at
+ss_hot lets them reach the limit sooner. The previous cell was not run with the
+detector at ss_hot under mismatch.
+
+### Earlier runs with the detector
 
 With the detector offsets measured on the divider's phases (`--detector`) the figures
 change, because the two chops leave a residual (doc/failures/qdiv-detector-residual.md).
