@@ -5,7 +5,6 @@ import os
 import resource
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -443,31 +442,9 @@ def detector_offsets(runner, wave):
     return low, high
 
 
-def passive_crossing(passives):
-    """Header and cells at tt with the passives at their wcs or bcs corner, which signoff's --at cannot set."""
-    folder = ROOT / "build" / "cross" / f"qdiv_tt_{passives}"
-    folder.mkdir(parents=True, exist_ok=True)
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
-    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    libs = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", f"res_{passives}"),
-            ("cornerCAP.lib", f"cap_{passives}"), ("cornerHBT.lib", f"hbt_{passives}"), ("cornerDIO.lib", "dio_tt")]
-    header = [f"* tt, {passives} passives"] + [f".lib {models / name} {section}" for name, section in libs]
-    header += [f".include {models / 'sg13g2_bondpad.lib'}", f'.include "{cells}"',
-               ".option seed=1", ".temp 25", ".param vdd=1.2"]
-    (folder / "header.spice").write_text("\n".join(header) + "\n")
-    config = tomllib.loads((ROOT / "signoff" / "cooqclk.toml").read_text())
-    bench_cells = next(bench["cell"] for bench in config["bench"] if bench["name"] == "qdiv")
-    netlists = [f'.include "{ROOT / "build" / (cell + ".sp")}"' for cell in bench_cells]
-    (folder / "cells.spice").write_text("\n".join(netlists) + "\n")
-    os.environ.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
-                      SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_VDD="1.2")
-
-
 def main(argv):
-    if argv[:1] == ["--passives"] and argv[1:] in (["wcs"], ["bcs"]):
-        passive_crossing(argv[1])
-    elif argv:
-        raise BenchError(f"unknown arguments {argv}; the option is --passives wcs|bcs")
+    if argv:
+        raise BenchError(f"unknown arguments {argv}; the passive crossings run through benches/passives.py")
     runner = Runner()
     vdd = runner.vdd
 
