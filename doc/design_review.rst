@@ -177,8 +177,10 @@ Review of the first loop
        ck_i-to-div delay measured at the corner in the same script.
      - loop bench: agreement_pct at every corner, met since every top run
        starts its tank around the tank's running level
-       (doc/failures/loop-agreement-after-merge.md). make long-run is written
-       and not run yet (listed).
+       (doc/failures/loop-agreement-after-merge.md), and since the sense run
+       adds the pump's slow load to the model (loop-agreement-ff-cold.md).
+       make long-run on 39e61a1: 150 whole-top cycles at ss_hot against the
+       model, agreement 9.58 %, settled at +0.6 ps (doc/loop.md).
    * - L4
      - The vco and qdiv benches use stand-ins for their neighbours.
      - Hides corner failures

@@ -4,39 +4,62 @@ Every row that needs no layout runs at tt, ss_hot and ff_cold in CI. Before the 
 
 `signoff sim --at` moves the supply, the temperature and deck parameters but not the kit's resistor and capacitor corners, so the two passive crossings are hand runs with the kit's corner libraries in the header. That is listed as a tool item in signoff/pending.
 
-## Crossings of the merged design
+## Crossings of this tree
 
-The block sections below keep the runs made while each block was designed. After the
-oscillator bank, the pump, the divider's output stage, the detector, tspc_div16 and the
-filter's C2 all changed, every bench that `signoff sim --at` can move was run once more at
-the two temperature and supply crossings on the merged tree (`signoff sim -j 1
-signoff/cooqclk.toml BENCH --corner ss_hot --at temp=-40` and `--corner ff_cold --at
-temp=105 --at vdd=1.14`, `--samples 0`, run folders build/cross3/BENCH_ss_cold and
-BENCH_ff_hot). The passive crossings were not rerun on the merged tree.
+The block sections below keep the runs made while each block was designed. The table
+here is the latest: every block bench ran once more on the tree with the pfd's own
+flip-flops, the divider's self-biased output stage, the loop bench's sense run and the
+model's detector offsets. The temperature and supply crossings ran through `signoff sim
+-j 1 signoff/cooqclk.toml BENCH --corner ss_hot --at temp=-40 --at vdd=1.14` and
+`--corner ff_cold --at temp=105 --at vdd=1.14` with `--samples 0` (build/cross4/BENCH_ss_cold
+and BENCH_ff_hot). `--at` cannot move the kit's resistor and capacitor corners, so the
+two passive crossings ran through `make -j passives`, which is `python3 benches/passives.py
+BENCH wcs|bcs`: the bench at tt with the res, cap and hbt libraries at wcs or bcs
+(build/cross/BENCH_tt_wcs and BENCH_tt_bcs). The ss crossing carries wcs passives and the
+ff crossing bcs, as their corners do.
 
-| Bench | Figure | ss, -40 °C, 1.14 V | ff, 105 °C, 1.14 V |
-|---|---|---|---|
-| vco | f_low / f_high (GHz) | 6.139 / 6.839 | 6.142 / 6.697 |
-| vco | overlap (MHz) | 55.8 | 54.9 |
-| vco | drift_margin (MHz) | 0.50 | 12.38 |
-| vco | tail_vds (V) | **0.140** | 0.214 |
-| qdiv | quad_trimmed (deg) | **2.52** | 0.77 |
-| qdiv | duty (%) | 49.92 to 51.64 | 50.41 to 50.49 |
-| qdiv | detector residual (deg) | 0.89 | 0.23 |
-| pump | static_offset (ps) / spur (dBc) | 3.96 / -55.7 | 5.54 / -57.0 |
-| model | bw (MHz) / pm (deg) | 3.353 / **54.77** | 3.368 / 56.11 |
-| model | lock_us | **not printed** (trim_fail at 195, 200 and 205 MHz) | 6.954 |
-| model | drift vctrl (V) | 0.477 to 0.839 | 0.485 to 0.740 |
-| qdet | residual (deg) / gain (mV/deg) | **0.891** / **8.28** | **0.301** / 16.2 |
-| qdet | decisions wrong / phase sensitivity (deg) | **4** / **0.207** | 0 / 0.088 |
+| Bench | Figure | ss, -40 °C, 1.14 V | ff, 105 °C, 1.14 V | tt, wcs passives | tt, bcs passives |
+|---|---|---|---|---|---|
+| vco | f_low / f_high (GHz) | 6.139 / 6.839 | 6.142 / 6.697 | 6.011 / 6.668 | 6.239 / 6.823 |
+| vco | overlap (MHz) | 55.8 | 54.8 | 49.2 | 58.7 |
+| vco | drift (MHz) / drift_margin (MHz) | -14.68 / 0.58 | -6.94 / 12.22 | -7.7 / 2.80 | -1.5 / 18.04 |
+| vco | tail_vds (V) | **0.140** | 0.214 | 0.214 | 0.180 |
+| qdiv | quad_trimmed (deg) | **2.96** (trim_fail) | 0.76 | 0.75 | 0.87 |
+| qdiv | duty (%) | 49.33 to 49.97 | 51.00 to 51.02 | 50.42 to 50.59 | 50.55 to 50.65 |
+| qdiv | detector residual (deg) | 0.87 | 0.22 | 0.26 | 0.23 |
+| pump | static_offset (ps) / spur (dBc) | 12.45 / -52.0 | 4.10 / -55.2 | 3.39 / -57.1 | 4.38 / -54.9 |
+| model | bw (MHz) / pm (deg) | 3.353 / **54.84** | 3.364 / 56.13 | 3.415 / 56.62 | 3.210 / 56.03 |
+| model | tdiv (ns) | 1.645 | 0.709 | 0.869 | 0.854 |
+| model | lock_us | 7.99 | 6.95 | 7.13 | **not printed** (cal_fail at 195 MHz) |
+| model | drift vctrl (V) | 0.478 to 0.787 | 0.485 to 0.719 | up to 0.757 | 0.500 to 0.708 |
+| qdet | residual (deg) / gain (mV/deg) | **0.681** / **8.78** | 0.261 / 16.42 | 0.294 / 16.47 | 0.266 / 20.44 |
+| qdet | decisions wrong / phase sensitivity (deg) | **3** / **0.172** | 0 / 0.056 | 0 / 0.043 | 0 / 0.038 |
+| | CPU a run (s) | 48 to 275 | 40 to 261 | 55 to 285 | 55 to 271 |
 
-Bold figures miss the limit of the row they would feed. The qdiv and qdet benches first
-stopped at ss, -40 °C with no operating point in their detector decks; both now put the
-1 GOhm node shunt into those decks (doc/failures/qdiv-detector-op-ss-cold.md). At ss,
--40 °C the detector is the weak block: its pulses are narrow, so the residual reaches
-0.89 deg and the trimmed quadrature 2.52 deg. The model's cold start there ends in
-trim_fail, and its phase margin falls short by 0.2 deg because the divider's delay has
-grown to 1.73 ns. These stand in signoff/pending.
+Bold figures miss the limit of the row they would feed. Three things stand out.
+
+At ss, -40 °C the detector is still the weak block. Its residual of 0.87 deg on the
+divider's phases drives ib to code 63, the divider's late trim reaches only +3.6 deg
+there, and the search ends in trim_fail. The model's cold start now reaches ready, since
+it reads code 32 after the phases have settled (doc/failures/model-ss-cold-crossing.md),
+but its phase margin is 0.16 deg short with 1.645 ns of divider delay.
+
+With bcs passives at tt the bank's lowest frequency rises to 6.239 GHz, 1 MHz under the
+6.24 GHz that a 195 MHz reference needs. The row is met, but the band search finds no
+band whose fine count reaches 195 MHz with vctrl at vmid, so the cold start at 195 MHz
+ends in cal_fail at band 31 (200 and 205 MHz reach ready at 6.59 and 6.43 us). The
+smaller, evenly stepped bank gave up this margin; the bank wants one more unit at its
+low end.
+
+The pump's static offset moves from +4 to +12.5 ps at ss, -40 °C with the pfd's own
+flip-flops, since the load on refd that centres tt slows the up path most where the gates
+are slowest. It is still within 20 ps.
+
+Runs of the pump bench with the kit's flip-flops in the pfd read +3.96 ps at ss, -40 °C
+and -5.54 ps at ff, 105 °C (build/cross/kit_ss_cold, kit_ff_hot). On the divider's phases
+at ss, -40 °C, tspc_div16 counts 17 of 17 clocks at 3.28 GHz on a swing of 0.27 to 0.91 V
+and none at 3.4 GHz (`python3 benches/tspc.py ss_cold GHZ`), where the earlier output
+stage still counted (see crossing_ss_cold_tspc in signoff/pending).
 
 ## vco bench at the corners and crossings
 

@@ -257,12 +257,27 @@ above do not allow.
 
 `make long-run` runs 150 cycles on the whole top at ss_hot, detector and logic
 included, and compares them cycle by cycle with `modelbench.phase_step` from the same
-start. It was not run for this state of the top. At about 17 CPU-seconds a simulated
-nanosecond, its 780 ns need about 3.7 hours of one core, and beside the three corner
-runs of the CI bench, which take both of the two simulations allowed at a time, it
-could not have finished in this round. The last long run, on the top before the
-detector and the logic, took 99 CPU-minutes and settled at -48.5 ps, while the
-settling run of that time, whose osc_fit had no DC current on vctrl, settled near
--22 ps. osc_fit now carries the DC current from the load fit's operating point
-(-3.3 nA at ss_hot) and the divider's output buffer, and the settling run at ss_hot
-ends at -0.4 ps.
+start. It ran once on commit 39e61a1 (build/long_ss_hot, schematic), before the pfd's
+own flip-flops, the divider's new output stage and the loop bench's sense run. The fits
+put the lock at 0.5654 V on band 18. The logic enabled the pump at 24.8 ns, and cycle 0
+fell at 29.2 ns with 109.6 ps of error.
+
+| Cycle | 0 | 10 | 20 | 28 | 40 | 60 | 100 | 150 |
+|---|---|---|---|---|---|---|---|---|
+| Transistor run (ps) | 109.6 | 33.3 | -16.9 | -22.7 | -15.8 | -7.3 | -1.6 | +0.7 |
+| Model from the same start (ps) | 110.7 | 24.9 | -15.9 | -23.1 | -22.7 | -17.2 | -12.1 | -9.3 |
+
+Both undershoot to about -23 ps near cycle 28, as the 57 deg of phase margin predicts.
+The transistors then return faster than the model and end at +0.6 ps over the last ten
+cycles, against -9.5 ps for the model. The largest difference is 10.5 ps at cycle 97,
+so agreement_pct reads 9.58 over the whole 150 cycles, within the 20 % of the CI rows.
+The model's slower tail means its filter zero or its pump current near lock is a little
+off, but we have not traced which. The static error of the transistors, +0.6 ps, agrees
+with the pump bench's static offset at ss_hot (3.2 ps on the same commit) and with the settling
+run's -0.4 ps. No count or phase order error occurred, the correction ratio was 0.304
+and the top took 18.4 mW with the detector and comparator running.
+
+The transistor run took 9606 CPU-s, about 12.3 CPU-s a simulated nanosecond, and the
+whole target 10294 CPU-s, one core for 2 h 52 min. The last long run before this, on
+the top before the detector and the logic, settled at -48.5 ps, which the pfd's
+matched input buffers and the pump's mirrors have since mended.

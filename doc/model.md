@@ -133,7 +133,7 @@ qdiv bench finds there, and the search still ends with done.
 
 At the crossing ss, −40 °C and 1.14 V the cold starts reach ready by 7.87 µs, but the
 phase margin reads 54.77°, because tdiv has grown to 1.73 ns there
-(`doc/corners/model.md`, `doc/failures/model-ss-cold-crossing.md`). Before the divider
+(`doc/corners.md`, `doc/failures/model-ss-cold-crossing.md`). Before the divider
 run waited for its phases to settle, that crossing read the trim range wrongly and every
 cold start ended in trim_fail.
 

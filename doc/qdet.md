@@ -66,7 +66,7 @@ The balance points come from the capacitor voltages, so they leave out the compa
 
 ## Results
 
-All figures come from the schematic netlists through `signoff sim benches/qdet.toml qdet --corner CORNER --samples 0 --out build/qdet/CORNER` (the bench as proposed for CI). The detector decides at every corner. tt and ff_cold meet every row, and latch_cmp decides at ff_cold with its inputs ending at 0.50 to 0.52 V. At ss_hot each pulse is only 36 to 41 ps wide at the switch gates, the swing is about 0.17 V, and the reading depends on the edge shapes, so ss_hot misses the residual, gain, phase and decision rows (doc/failures/qdet-ss-hot-selectors.md). The window edges also cut into the A to B pulse there. Taking the retiming clock from D, whose edges set no measured pulse, moves them between the pulses and takes the ss_hot residual to -0.25 deg in a hand deck, but it moves the tt residual to -0.52 deg (-0.54 deg in the whole bench), so it was not kept (doc/failures/qdet-window-placement.md). The detector under mismatch is measured in the qdiv bench (below), and the crossings are in doc/corners/qdet.md.
+All figures come from the schematic netlists through `signoff sim benches/qdet.toml qdet --corner CORNER --samples 0 --out build/qdet/CORNER` (the bench as proposed for CI). The detector decides at every corner. tt and ff_cold meet every row, and latch_cmp decides at ff_cold with its inputs ending at 0.50 to 0.52 V. At ss_hot each pulse is only 36 to 41 ps wide at the switch gates, the swing is about 0.17 V, and the reading depends on the edge shapes, so ss_hot misses the residual, gain, phase and decision rows (doc/failures/qdet-ss-hot-selectors.md). The window edges also cut into the A to B pulse there. Taking the retiming clock from D, whose edges set no measured pulse, moves them between the pulses and takes the ss_hot residual to -0.25 deg in a hand deck, but it moves the tt residual to -0.52 deg (-0.54 deg in the whole bench), so it was not kept (doc/failures/qdet-window-placement.md). The detector under mismatch is measured in the qdiv bench (below), and the crossings are in doc/corners.md.
 
 | Figure | Row | tt | ss_hot | ff_cold |
 |---|---|---|---|---|

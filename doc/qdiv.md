@@ -163,7 +163,7 @@ rising edge. The tank's frequency and common mode and the divider's input capaci
 read as before, and its input conductance within 0.01 mS, since the latches and their
 loads did not change, so the vco bench was not run again.
 
-The crossings are in doc/corners/qdiv.md. The duty cycle holds at all of them, but at ss,
+The crossings are in doc/corners.md. The duty cycle holds at all of them, but at ss,
 -40 C and 1.14 V the late side of the trim reaches only +3.6 deg and the search ends in
 trim_fail there.
 
