@@ -185,35 +185,27 @@ and falls back when the search moves to the next band, every 0.75 to 1 MHz of re
 63, 16 and 48, fits a quadratic to each phase, and drives the logic's own trim
 (`rtl/qtrim.sv` through Verilator, `benches/qtrim_search.cpp`) on 1000 draws of those
 curves. Each draw moves the four edges by independent Gaussian delays. Their spread,
-1.94° an edge, is fitted to the codes that the qdiv bench's ten mismatch samples at tt
-settled on, and it reproduces their untrimmed errors (1.21 to 6.72° as modelled against
-1.30 to 7.04° measured). The draws are repeated with each of the six detector offsets
-drawn evenly within ±0.3°, the plan's budget. The time to ready of a draw is the later
-of the model's own ready at 200 MHz and the end of its trim, which starts with tracking
-(3.10 µs in the model's cold start).
+1.97° an edge, is fitted to the offsets at code 32 of the qdiv bench's ten mismatch
+samples at tt. The draws are repeated with each of the six detector offsets drawn
+evenly within ±0.3°, the plan's budget. The time to ready of a draw is the later of the
+model's own ready at 200 MHz and the end of its trim, which starts with tracking.
 
-| Figure (tt, 1000 draws) | Ideal detector | Detector offsets within ±0.3° |
+| Figure (tt, 1000 draws, divider with the self-biased output stage) | Ideal detector | Detector offsets within ±0.3° |
 |---|---|---|
-| trim_fail | 23 | 28 |
-| quadrature error after trim, mean | 0.21° | 0.34° |
-| worst of the draws without trim_fail | 0.49° | 0.92° |
-| share over 1° and over 2° | 0.7 %, 0.3 % | 0.8 %, 0.3 % |
-| worst of all draws | 3.49° | 3.49° |
-| time to ready, mean and worst, draws without trim_fail | 7.26, 9.82 µs | 7.25, 9.82 µs |
+| trim_fail | 13 | 20 |
+| quadrature error after trim, mean | 0.23° | 0.34° |
+| worst of the draws without trim_fail | 0.55° | 0.91° |
+| time to ready, worst, draws without trim_fail | 9.82 µs | 9.34 µs |
 
-Every draw over 1° is one with trim_fail. Those draws carry an offset of 6.1 to 10.8°
-on one phase, at or beyond the trim's reach (−8.2 to +6.9° from code 32 on the fitted
-curves), and the logic reports them as it should. With an edge spread of 1.94°, about
-one draw in 40 needs more than the trim can give, so 2.3 to 2.8 % of parts at tt would
-end with trim_fail (`doc/failures/trim-reach-mismatch.md`). The trim itself converges. No draw
-that passes is worse than 0.49° with an ideal detector, within the plan's 0.6° budget,
-and with the detector offsets the worst is 0.92°, over that budget but well inside the
-2° limit. Most draws reach ready
-at the model's own 6.95 µs, because lock qualification, not the trim, sets the time
-there, and the longest trims stretch it to 9.8 µs.
+The draws with trim_fail carry an offset on one phase beyond the trim's reach (−8.7 to
++7.8° from code 32 at tt, 0.262° a code), and the logic reports them as it should. With
+the earlier output stage the same run gave 23 and 28 (reach −8.2 to +6.9°). A bank 2.4
+times larger gave none, but the divider's phases then no longer drive tspc_div16 at ss,
+−40 °C and 1.14 V (`doc/failures/trim-reach-mismatch.md`). The trim itself converges: no
+draw that passes is worse than 0.55° with an ideal detector, within the plan's 0.6°
+budget, and with the detector offsets the worst is 0.91°, inside the 2° limit.
 
-The untrimmed draws span 1.26 to 6.72° (5 to 95 %) with a worst of 10.77°. The draws use
-seed 1.
+The draws use seed 1.
 
 ## Phase step
 
