@@ -161,7 +161,8 @@ Review of the first loop
        The 40-cycle run is make lock.
      - loop bench: fit_cpu_s, transistor_cpu_s, settling_cpu_s and loop_cpu_s
        at every corner; the CI time in the README. The whole CI of 3c94849
-       took 159.1 CPU-minutes and 31.8 minutes on 8 cores.
+       took 159.1 CPU-minutes and 31.8 minutes on 8 cores; that of 25b8d7e
+       took 201.0 CPU-minutes and 39.4 minutes, over the 180 (listed).
    * - L2
      - The fit deck is not the top, so the top runs 0.1 % slow at the fitted
        voltage and lock_correction misses at ff_cold (0.837).
@@ -262,4 +263,7 @@ Review of the revised plan
      - pump bench: static_offset_ps, cp_mismatch_pct and leak_ua at every
        corner and sample. The leak once read was the varactors' start-up
        current; settled it is under 0.002 uA (doc/failures/pump-leak-settling.md).
-       Mirrors at twice the area give the match.
+       Mirrors at twice the area give the match. The pfd's flip-flops set
+       most of the spread over samples; its own flip-flops at four times the
+       kit width hold the five samples within 20 ps
+       (doc/failures/pump-offset-samples.md).

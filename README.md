@@ -32,51 +32,54 @@ time) and the logic through d_cosim with Verilator (`cooqclk/modelbench.py`).
 ## Results
 
 Figures below come from the whole `signoff run signoff/cooqclk.toml` of commit
-3c94849, made by `.ci/run` in a fresh clone (build/signoff/cooqclk/spec), on the
+25b8d7e, made by `.ci/run` in a fresh clone (build/signoff/cooqclk/spec), on the
 schematics (no layout is drawn yet), one corner a run.
 
 | Row (limit) | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|
 | Lowest band frequency (≤ 6.24 GHz) | 6.120 | 6.125 | 6.087 | vco, schematic |
 | Highest band frequency (≥ 6.56 GHz) | 6.742 | 6.819 | 6.627 | vco, schematic |
-| Least band overlap (≥ 1 MHz) | 54.0 | 51.4 | 53.0 | vco, schematic |
-| Drift margin (≥ 0 MHz, own row) | 10.4 | 0.57 | 6.1 | vco, schematic |
-| Quadrature error after trim (≤ 2°) | 0.944 | **2.970** | 0.421 | qdiv with measured detector offsets, qtrim RTL |
-| The same, 10 samples at tt | **1.50 to 7.38** | | | qdiv, qdet and qtrim |
+| Least band overlap (≥ 1 MHz) | 53.9 | 51.3 | 53.0 | vco, schematic |
+| Drift margin (≥ 0 MHz, own row) | 10.5 | 0.53 | 6.1 | vco, schematic |
+| Quadrature error after trim (≤ 2°) | 0.959 | **2.496** | 0.428 | qdiv with measured detector offsets, qtrim RTL |
+| The same, 10 samples at tt | **2.09 to 7.97** | | | qdiv, qdet and qtrim |
 | Trim finishes (own row), 10 samples | **8 of 10** | | | qdiv and qtrim |
-| Quadrature error untrimmed (printed) | 0.103 | 0.114 | 0.102 | qdiv, schematic |
-| The same, 10 samples | 1.24 to 7.15 | | | qdiv, schematic |
-| Duty cycle untrimmed (47 to 53 %) | 49.91 to 50.17 | 47.86 to 48.21 | 50.44 to 50.53 | qdiv at 6.24, 6.4, 6.56 GHz |
-| The same, 10 samples | 49.29 to 50.88 | | | qdiv |
-| Reference spur (≤ −40 dBc) | −58.3 | −55.1 | −61.2 | pump, schematic |
-| The same, 5 samples | −61.3 to −55.7 | | | pump |
-| Static phase offset (≤ 20 ps, own row) | 4.0 | 3.2 | 3.0 | pump, schematic |
-| The same, 5 samples | **0.7 to 20.4** | | | pump |
-| Detector residual (within ±0.3°, own row) | 0.286 | **1.131** | 0.217 | qdet, schematic |
-| Detector gain (≥ 10 mV/°, own row) | 18.1 | **5.5** | **9.0** | qdet, schematic |
-| Bandwidth (2 to 5 MHz) | 3.307 | 3.324 | 3.250 | model from block runs |
-| Phase margin (≥ 55°) | 57.19 | 56.18 | 56.77 | model from block runs |
-| Cold start to ready (≤ 20 µs), worst of 195, 200, 205 MHz | 7.13 | 6.95 | 7.13 | model with the RTL |
-| Held cycles at the end of the settling run (≥ 10) | 123 | 123 | 123 | loop, transistor pump with fitted oscillator |
-| Correction ratio at cycle 10 (≤ 0.8) | 0.408 | 0.343 | 0.438 | loop, transistors |
-| Power in lock, 200 fF loads (≤ 36 mW) | 21.6 | | | loop, transistors (core, detector loads as capacitors) |
-| Model agreement (≤ 20 %) | 19.29 | 12.25 | **22.22** | loop against the model |
+| Quadrature error untrimmed (printed) | 0.102 | 0.109 | 0.116 | qdiv, schematic |
+| The same, 10 samples | 1.54 to 6.84 | | | qdiv, schematic |
+| Duty cycle untrimmed (47 to 53 %) | 50.50 to 50.64 | 49.63 to 49.75 | 50.61 to 50.76 | qdiv at 6.24, 6.4, 6.56 GHz |
+| The same, 10 samples | 50.06 to 51.10 | | | qdiv |
+| Reference spur (≤ −40 dBc) | −56.3 | −55.5 | −59.4 | pump, schematic |
+| The same, 5 samples | −58.2 to −57.5 | | | pump |
+| Static phase offset (≤ 20 ps, own row) | 4.1 | 6.4 | 1.6 | pump, schematic |
+| The same, 5 samples | 5.0 to 16.3 | | | pump |
+| Detector residual (within ±0.3°, own row) | 0.279 | **0.825** | 0.192 | qdet, schematic |
+| Detector gain (≥ 10 mV/°, own row) | 18.3 | **6.8** | 13.0 | qdet, schematic |
+| Detector wrong decisions (0) / phase sensitivity (≤ 0.1°), own rows | 0 / 0.042 | **4 / 0.260** | 0 / 0.033 | qdet, schematic |
+| Bandwidth (2 to 5 MHz) | 3.306 | 3.324 | 3.249 | model from block runs |
+| Phase margin (≥ 55°) | 57.23 | 56.23 | 56.79 | model from block runs |
+| Cold start to ready (≤ 20 µs), worst of 195, 200, 205 MHz | 7.13 | 7.07 | 7.13 | model with the RTL and measured detector offsets |
+| Held cycles at the end of the settling run (≥ 10) | 123 | 121 | 121 | loop, transistor pump with fitted oscillator |
+| Correction ratio at cycle 10 (≤ 0.8) | 0.455 | 0.430 | 0.455 | loop, transistors |
+| Power in lock, 200 fF loads (≤ 36 mW) | 22.0 | | | loop, transistors (core, detector loads as capacitors) |
+| Model agreement (≤ 20 %) | 18.62 | 19.46 | 16.71 | loop against the model |
 | Logic bench failures (0), cases (≥ 5), reset unknowns (0) | **1**, 22, 0 | | | logic, RTL |
 | Jitter, flow rows | not built | | | |
 
 That run ended SIGNOFF OPEN, every failure is on the pending list, and the three
 planted faults were caught. `.ci/run` in a fresh clone (empty HOME, CI=true) took
-31.8 minutes of wall time on 8 cores and 159.1 CPU-minutes (user and system time of the
-whole run), within CI's budget of 180. The spec check took 21.4 minutes and the faults
-9.4. Per run the loop bench took 1110 to 1220 CPU-seconds, the qdet bench 250 to 350,
-the vco bench about 280, the model bench about 175, the qdiv bench 125 to 160 and the
-pump bench 50 to 65.
+39.4 minutes of wall time on 8 cores and **201.0 CPU-minutes** (user and system time of
+the whole run), over CI's budget of 180 (ci_cpu in signoff/pending). The spec check took
+26.3 minutes and the faults 11.6. Per run the loop bench took 1315 to 1422 CPU-seconds,
+the qdet bench 337 to 387, the vco bench 301 to 382, the model bench 300 to 329, the qdiv
+bench 161 to 172 and the pump bench 66 to 85. The same benches took 25 to 45 % less on a
+lighter-loaded machine.
 
 Bold figures miss their limit and stand in `signoff/pending` with the reason, together
 with every part not built yet. The quadrature rows are searched on the detector's own
 offsets, measured on the divider's phases in every qdiv run. The detector is the weak
 block: at ss_hot its pulses are narrow, and under mismatch each of its quarter stacks
-sets its own pulse width, which chop does not cancel.
+sets its own pulse width, which chop does not cancel. A detector whose chop also swaps
+the stacks was tried and read worse under mismatch (doc/failures/qdet-chopped-stacks.md).
 
 ## Control logic
 
