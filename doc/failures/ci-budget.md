@@ -1,0 +1,20 @@
+# CI over its CPU budget, and the loop bench past 20 minutes at ff_cold
+
+**Seen.** The clean-clone `.ci/run` of 25b8d7e ended SIGNOFF OPEN with exit 0. It spent 201.0 CPU-minutes against 180, in 39.4 minutes of wall time on 8 cores. The run of 39e61a1 had spent 158.6.
+
+The same tree was run again on a fresh clone of 17a8606, which changes only documents. There the loop bench at ff_cold had not finished after signoff's 20 minutes, so the lock and agreement rows gave no value at ff_cold and the spec check ended in ERROR. Its fits alone took 380 CPU-s against 232 CPU-s in build/pre/loop_ff_cold. The tt and ss_hot loop runs took 1414 and 1506 CPU-s.
+
+The pump bench run alone on a quiet machine in the same hour took 72 to 79 CPU-s. Earlier in the day it took 45.5 CPU-s on the same circuit, so the host's speed moved by about 40 % between runs.
+
+**Cause.** This round added three costs:
+- the model bench's detector-offset run, 60 to 95 CPU-s a run, six runs with its fault;
+- the qdet bench's 7 ps step, about 14 % more;
+- the loop bench's sense run, 8 CPU-s a corner.
+
+The loop bench was already within a few minutes of its 20-minute wall limit (loop_cpu in signoff/pending). When the host runs slow, the fits, the transistor run and the settling run of one corner no longer fit in 20 minutes.
+
+**Fix.** None yet. The loop bench needs a cheaper start, because it has the least room. The levers are fewer fit runs (each fit is 3 ns at a 3 ps step) and a settling run that stops once held_cycles is decided. The model's detector offsets could come at a coarser step (20 ps gave 46.6 CPU-s, offsets within 0.15 deg; doc/failures/model-detector-cpu.md). Attempt 1 of the budget is the present state.
+
+**Run.** Two clean-clone runs of `.ci/run` with an empty HOME:
+- 25b8d7e, /usr/bin/time: 11923 s user and 139 s system, 39:21 wall;
+- 17a8606, build/signoff/cooqclk/spec/loop/ff_cold/command.log, with signoff's time-out message in the CI log.
