@@ -17,4 +17,4 @@ The loop bench was already within a few minutes of its 20-minute wall limit (loo
 
 **Run.** Two clean-clone runs of `.ci/run` with an empty HOME:
 - 25b8d7e, /usr/bin/time: 11923 s user and 139 s system, 39:21 wall;
-- 17a8606, build/signoff/cooqclk/spec/loop/ff_cold/command.log, with signoff's time-out message in the CI log.
+- 17a8606: 10978 s user and 135 s system (185.2 CPU-minutes), 41:35 wall, SIGNOFF FAIL with exit 2, because the loop bench at ff_cold timed out (build/signoff/cooqclk/spec/loop/ff_cold/command.log); the faults were caught, 3 of 3.
