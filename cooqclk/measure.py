@@ -160,6 +160,30 @@ def frequency(t, v, level, skip=0, cycles=None):
     return cycles / (rises[cycles] - rises[0])
 
 
+def trap_warp(t, f, t0=None, t1=None):
+    """Fraction by which the trapezoidal rule slows an oscillation of f over [t0, t1].
+
+    Each step h of the run shifts a tank by (2 pi f h)^2 / 12, so the window's share is
+    (2 pi f)^2 sum(h^3) / (12 sum(h)) over its own time points, step cuts included.
+    """
+    t = _increasing(_vector(t, "time", 2), "time")
+    f = _scalar(f, "frequency")
+    if f <= 0:
+        raise MeasureError(f"frequency {f!r} is not positive")
+    t0 = t[0] if t0 is None else _scalar(t0, "t0")
+    t1 = t[-1] if t1 is None else _scalar(t1, "t1")
+    inside = t[(t >= t0) & (t <= t1)]
+    if inside.size < 2:
+        raise MeasureError(f"fewer than two time points in [{t0:.4g}, {t1:.4g}] s")
+    steps = np.diff(inside)
+    return float((2 * math.pi * f) ** 2 * np.sum(steps ** 3) / (12 * np.sum(steps)))
+
+
+def true_frequency(t, f, t0=None, t1=None):
+    """A frequency read from a trapezoidal run, with the run's own warping taken out."""
+    return float(f) / (1.0 - trap_warp(t, f, t0, t1))
+
+
 def _high_fraction(rises, falls, t0, t1, min_cycles, name):
     first = np.searchsorted(rises, t0, side="left")
     last = np.searchsorted(rises, t1, side="right")
