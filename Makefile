@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.sp)
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists check test signoff lock long-run plots cosim-order logic logic-verilator lint-logic trim-search qdet-bench band-sweep trim-draws passives clean
+.PHONY: all netlists check test signoff lock long-run plots cosim-order logic logic-verilator lint-logic trim-search qdet-bench band-sweep trim-draws crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -85,14 +85,16 @@ trim-draws: netlists
 	@mkdir -p build
 	bash -o pipefail -c '$(PYTHON) -m cooqclk.modelruns trim-draws build/trim_draws | tee build/trim_draws.log'
 
-# block benches at tt with wcs and bcs passives, which signoff sim --at cannot set (make -j passives)
-PASSIVE_RUNS := $(foreach bench,vco qdiv pump model qdet,$(bench)_wcs $(bench)_bcs)
+# each block bench once at the four crossings of benches/crossings.toml (outside CI)
+CROSSINGS := ss_cold ff_hot tt_wcs tt_bcs
+CROSSING_BENCHES := vco qdiv pump model qdet
 
-passives: $(PASSIVE_RUNS:%=build/cross/%.log)
+crossings: $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)_$(corner)/done))
 
-build/cross/%.log: netlists
-	@mkdir -p build/cross
-	bash -o pipefail -c '$(PYTHON) benches/passives.py $(subst _, ,$*) > $@.part' && mv $@.part $@
+build/crossings/%/done: netlists
+	@mkdir -p $(@D)
+	signoff sim benches/crossings.toml $(firstword $(subst _, ,$*)) --corner $(subst $(firstword $(subst _, ,$*))_,,$*) \
+	  --samples 0 --out $(@D) > $(@D).log 2>&1 && touch $@
 
 # detector bench at the three corners, as CI would run it
 qdet-bench: netlists

@@ -444,7 +444,7 @@ def detector_offsets(runner, wave):
 
 def main(argv):
     if argv:
-        raise BenchError(f"unknown arguments {argv}; the passive crossings run through benches/passives.py")
+        raise BenchError(f"unknown arguments {argv}; the crossings run through benches/crossings.toml")
     runner = Runner()
     vdd = runner.vdd
 

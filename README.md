@@ -127,7 +127,7 @@ make long-run     # 150 all-transistor cycles at ss_hot against the model (outsi
 make trim-search  # the whole quadrature trim on transistors at tt (outside CI)
 make band-sweep   # model cold starts from 195 to 205 MHz in 0.25 MHz steps (outside CI)
 make trim-draws   # the logic's trim on 1000 mismatch draws of the model's curves (outside CI)
-make -j passives  # vco, qdiv, pump, model and qdet benches at tt with wcs and bcs passives (outside CI)
+make -j4 crossings # every block bench at the four crossings of benches/crossings.toml (outside CI)
 make qdet-bench   # the detector bench at the three corners, as CI runs it
 make logic        # the logic bench alone; lint-logic for lint and synthesis
 ```
