@@ -75,8 +75,12 @@ bench 161 to 172 and the pump bench 66 to 85. The same benches took 25 to 45 % l
 lighter-loaded machine.
 
 Bold figures miss their limit and stand in `signoff/pending` with the reason, together
-with every part not built yet. The quadrature rows are searched on the detector's own
-offsets, measured on the divider's phases in every qdiv run. The detector is the weak
+with every part not built yet. The quadrature rows are searched on detector offsets
+that every qdiv run reads from qdet's integrating capacitors, with qdet fed by copies of
+the divider's phases (B sources through 10 ohm, each with its phase's measured duty cycle
+and rise time, at exact quadrature). latch_cmp hangs on the capacitors as a load, and its
+own offset is in no figure. No run yet measures the detector through the comparator's
+decisions on the divider's own phases. The detector is the weak
 block: at ss_hot its pulses are narrow, and under mismatch each of its quarter stacks
 sets its own pulse width, which chop does not cancel. A detector whose chop also swaps
 the stacks was tried and read worse under mismatch (doc/failures/qdet-chopped-stacks.md).

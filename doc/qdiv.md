@@ -170,7 +170,8 @@ trim_fail there.
 ### Mismatch at tt
 
 `signoff sim -j 2 signoff/cooqclk.toml qdiv --corner tt --samples 10 --out
-build/sim/qdiv_tt_samples`, with the detector offsets measured on each sample.
+build/sim/qdiv_tt_samples`, with the detector offsets read on each sample from qdet's
+capacitors on B-source copies of that sample's phases (step 5 above).
 
 | Sample | quad_untrimmed_deg | detector_residual_deg | codes q, ib, qb | trim_fail | quad_trimmed_deg | duty_min_pct | duty_max_pct | qdiv_cpu_s |
 |---|---|---|---|---|---|---|---|---|
@@ -223,7 +224,7 @@ detector at ss_hot under mismatch.
 
 ### Earlier runs with the detector
 
-With the detector offsets measured on the divider's phases (`--detector`) the figures
+With the detector offsets read on copies of the divider's phases (`--detector`) the figures
 change, because the two chops leave a residual (doc/failures/qdiv-detector-residual.md).
 These runs were made with the earlier output stage (P/N 1.8) and the earlier loads.
 
