@@ -18,12 +18,12 @@ loop, picks the oscillator band, watches lock and trims the quadrature.
   └── tspc_div2 ──► lclk ──► ctrl (SystemVerilog): sequencer, band search, lock detect, registers, trim
 ```
 
-The leaf cells (vco, qdiv, tspc_div2, pfd, cp, lpf, bias, qdet, latch_cmp) are xschem
-schematics in `xschem/`, netlisted into `build/` by `make`; qdet and latch_cmp are
-written by `xschem/detector_cells.py`. The coil model, the feedback divider, the wire
-loads and the analog top are hand-written SPICE in `spice/`. The control logic is
-SystemVerilog in `rtl/`. Benches are ngspice decks and scripts in `benches/`, with their
-measurements in `cooqclk/`: `benches/pll.py` is the model and loop bench,
+The leaf cells (vco, qdiv, tspc_div2, pfd with its flip-flop pfd_ff, cp, lpf, bias, qdet,
+latch_cmp) are xschem schematics in `xschem/`, edited by hand with the reasons for the
+sizes beside the devices, and netlisted into `build/` by `make`. The coil model, the
+feedback divider, the wire loads and the analog top are hand-written SPICE in `spice/`.
+The control logic is SystemVerilog in `rtl/`. Benches are ngspice decks and scripts in
+`benches/`, with their measurements in `cooqclk/`: `benches/pll.py` is the model and loop bench,
 `benches/qdiv.py` the split divider and trim bench, `benches/pump.py` the pump bench,
 `benches/qdet.py` the detector bench and `benches/logic.py` the logic bench.
 The model is an ngspice deck with Verilog-A parts (`model/`, compiled by OpenVAF at run

@@ -1,6 +1,6 @@
 # Quadrature detector and comparator
 
-The trim loop needs one bit per logic-clock cycle that says whether a phase B sits late or early between its neighbours A and C. qdet turns the two quarter periods A to B and B to C into charge on two capacitors, and latch_cmp compares the two voltages once per logic-clock cycle. Both are xschem schematics written by `xschem/detector_cells.py`, on sg13_lv devices, cap_cmim and rppd.
+The trim loop needs one bit per logic-clock cycle that says whether a phase B sits late or early between its neighbours A and C. qdet turns the two quarter periods A to B and B to C into charge on two capacitors, and latch_cmp compares the two voltages once per logic-clock cycle. Both are xschem schematics on sg13_lv devices, cap_cmim and rppd, with the reason for each size written beside the device.
 
 ## Ports
 
