@@ -73,6 +73,15 @@ module logic_tb;
     real    v_high = 0.9;
     real    deg_per_code = 0.24;
 
+    // Background tracking holds each lateness between the two chop offsets, here +d and
+    // -d. The drift of the tracking case (lateness rates 2, -2 and 1 on q, ib and qb) ends
+    // with q and qb held at +d and ib at -d, every spacing d off 90 deg, and on the way
+    // s1 reaches 1.25d. Each code can sit one step and its lag (0.06 deg of drift over the
+    // two rounds a step takes) past that, and a spacing spans two codes. A pass on one
+    // chop balances all three at +d or -d, which puts the outer spacings 3d off.
+    real    tracking_offset_deg = 0.4;
+    real    tracking_bound_deg = 1.25 * 0.4 + 2.0 * (0.24 + 0.06);
+
     // reference and logic clock
     logic   ref_clk = 1'b0;
     int     half_ps = 2500;
@@ -108,10 +117,17 @@ module logic_tb;
         return v;
     endfunction
 
+    // bank frequencies as a table, since the plant reads one on every reference edge
+    real    bank_hz [0:31];
+
+    initial
+        for (int code = 0; code < 32; code++)
+            bank_hz[code] = band_hz(code);
+
     function automatic real osc_hz(input int code, input real v);
         if (osc_dead)
             return 0.0;
-        return band_hz(code) + bank_shift_hz + kvco_hz * (v - vmid);
+        return bank_hz[code] + bank_shift_hz + kvco_hz * (v - vmid);
     endfunction
 
     function automatic int nearest_band(input real target);
@@ -220,16 +236,20 @@ module logic_tb;
 
     function automatic real quad_error_deg();
         real worst;
-        real spacing [0:3];
-        spacing[0] = 90.0 + error_q;
-        spacing[1] = 90.0 + error_ib - error_q;
-        spacing[2] = 90.0 + error_qb - error_ib;
-        spacing[3] = 90.0 - error_qb;
-        worst = 0.0;
-        for (int i = 0; i < 4; i++)
-            if ((spacing[i] - 90.0) ** 2 > worst ** 2)
-                worst = spacing[i] - 90.0;
-        return worst < 0.0 ? -worst : worst;
+        worst = error_q < 0.0 ? -error_q : error_q;
+        if (error_ib - error_q > worst)
+            worst = error_ib - error_q;
+        if (error_q - error_ib > worst)
+            worst = error_q - error_ib;
+        if (error_qb - error_ib > worst)
+            worst = error_qb - error_ib;
+        if (error_ib - error_qb > worst)
+            worst = error_ib - error_qb;
+        if (error_qb > worst)
+            worst = error_qb;
+        if (-error_qb > worst)
+            worst = -error_qb;
+        return worst;
     endfunction
 
     // B lateness in degrees: half of (A->B minus B->C)
@@ -683,12 +703,97 @@ module logic_tb;
         end_case();
     endtask
 
+    // Background tracking is watched on every logic cycle of ready. A decision shows as
+    // a change of {sel, chop}, and a code that moves before its phase's fourth decision
+    // of the ready period has been moved by votes from before it.
+    real  watch_worst_deg;
+    real  watch_worst_at_us;
+    real  watch_last_move_us;
+    int   watch_over;
+    int   watch_jump;
+    int   watch_moves;
+    int   watch_early;
+    int   watch_decisions [0:2];
+
+    task automatic watch_ready(input real span_us, input real drift_q, input real drift_ib,
+                               input real drift_qb);
+        real        begun;
+        real        share;
+        real        error;
+        real        start_q;
+        real        start_ib;
+        real        start_qb;
+        int         step;
+        int         phase;
+        logic [5:0] last [0:2];
+        logic [5:0] now [0:2];
+        logic [2:0] last_detector;
+
+        watch_worst_deg = 0.0;
+        watch_worst_at_us = 0.0;
+        watch_last_move_us = 0.0;
+        watch_over = 0;
+        watch_jump = 0;
+        watch_moves = 0;
+        watch_early = 0;
+        for (int i = 0; i < 3; i++)
+            watch_decisions[i] = 0;
+        start_q = mismatch_q;
+        start_ib = mismatch_ib;
+        start_qb = mismatch_qb;
+        begun = $realtime;
+
+        @(negedge clk);
+        last[0] = trq;
+        last[1] = trib;
+        last[2] = trqb;
+        last_detector = {sel, chop};
+        while (ready && ($realtime - begun) < span_us * 1e6) begin
+            @(negedge clk);
+            share = ($realtime - begun) / (span_us * 1e6);
+            mismatch_q = start_q + drift_q * share;
+            mismatch_ib = start_ib + drift_ib * share;
+            mismatch_qb = start_qb + drift_qb * share;
+
+            if ({sel, chop} != last_detector && last_detector[2:1] != 2'd0) begin
+                phase = int'(last_detector[2:1]) - 1;
+                watch_decisions[phase] = watch_decisions[phase] + 1;
+            end
+            last_detector = {sel, chop};
+
+            now[0] = trq;
+            now[1] = trib;
+            now[2] = trqb;
+            for (int i = 0; i < 3; i++) begin
+                step = int'(now[i]) - int'(last[i]);
+                if (step < 0)
+                    step = -step;
+                if (step > watch_jump)
+                    watch_jump = step;
+                if (step != 0) begin
+                    watch_moves = watch_moves + 1;
+                    watch_last_move_us = ($realtime - begun) * 1e-6;
+                    if (watch_decisions[i] < 4)
+                        watch_early = watch_early + 1;
+                end
+                last[i] = now[i];
+            end
+
+            phase_errors();
+            error = quad_error_deg();
+            if (error > watch_worst_deg) begin
+                watch_worst_deg = error;
+                watch_worst_at_us = ($realtime - begun) * 1e-6;
+            end
+            if (error > tracking_bound_deg)
+                watch_over = watch_over + 1;
+        end
+    endtask
+
     // drift in ready, followed by the background trim at one decision every 1024 cycles
     task automatic case_drift();
         bit   reached;
         int   rises;
-        int   pairs;
-        logic was_settled;
         real  drifted;
         begin_case("drift_in_ready");
         power_up();
@@ -700,20 +805,143 @@ module logic_tb;
             phase_errors();
             drifted = quad_error_deg();
             rises = ready_rises;
-            released_at = $realtime;
-            pairs = 0;
-            was_settled = 1'b1;
-            while (pairs < 2 && since_release_us() < 1500.0) begin
-                @(posedge clk);
-                if (dut.trim.state == 3'd3 && !was_settled)
-                    pairs = pairs + 1;
-                was_settled = dut.trim.state == 3'd3;
-            end
-            check(pairs == 2, "two background passes not finished within 1500 us");
+            watch_ready(700.0, 0.0, 0.0, 0.0);
             check(ready && ready_rises == rises, "ready dropped while the trim followed the drift");
             check_settled("after the drift:");
-            note($sformatf("quadrature error %.2f deg after the drift, %.2f deg %.0f us later",
-                 drifted, quad_error_deg(), since_release_us()));
+            note($sformatf("quadrature error %.2f deg after the drift, %.2f deg 700 us later",
+                 drifted, quad_error_deg()));
+            note($sformatf("last code step after %.0f us", watch_last_move_us));
+        end
+        end_case();
+    endtask
+
+    // C1: offsets that flip with chop and phases drifting through 3 ms of ready
+    task automatic case_background_tracking();
+        bit  reached;
+        int  rises;
+        int  codes_at_ready [0:2];
+        begin_case("background_tracking");
+        offset_low_deg = tracking_offset_deg;
+        offset_high_deg = -tracking_offset_deg;
+        power_up();
+        wait_ready(20.0, reached);
+        check(reached, "ready not asserted within 20 us");
+        if (reached) begin
+            codes_at_ready[0] = trq;
+            codes_at_ready[1] = trib;
+            codes_at_ready[2] = trqb;
+            rises = ready_rises;
+            watch_ready(3000.0, 1.5, -1.0, 0.5);
+            check(ready && ready_rises == rises && !trim_fail, $sformatf(
+                  "ready held for %.0f us of 3000, trim_fail %0b", watch_worst_at_us, trim_fail));
+            check(watch_over == 0, $sformatf("%0d cycles over %.2f deg, worst %.2f deg at %.0f us",
+                  watch_over, tracking_bound_deg, watch_worst_deg, watch_worst_at_us));
+            check(watch_jump <= 1, $sformatf("a code jumped by %0d", watch_jump));
+            note($sformatf("worst %.2f deg at %.0f us against %.2f, %0d code steps",
+                 watch_worst_deg, watch_worst_at_us, tracking_bound_deg, watch_moves));
+            note($sformatf("codes %0d %0d %0d to %0d %0d %0d", codes_at_ready[0],
+                 codes_at_ready[1], codes_at_ready[2], trq, trib, trqb));
+        end
+        end_case();
+    endtask
+
+    // The q phase is stepped 1 deg early right after one of its pairs, so its next pair
+    // votes early twice and the following chop-low decision leaves it one vote short of
+    // a step. We return when that decision is taken.
+    task automatic split_pair(output bit reached);
+        logic [2:0] last_detector;
+        int         q_decisions;
+        real        begun;
+        reached = 1'b0;
+        begun = $realtime;
+        while (ready && !(sel == 2'd2 && !chop) && ($realtime - begun) < 200.0e6)
+            @(negedge clk);
+        if (!ready || !(sel == 2'd2 && !chop))
+            return;
+        mismatch_q = mismatch_q - 1.0;
+        q_decisions = 0;
+        last_detector = {sel, chop};
+        while (ready && q_decisions < 3 && ($realtime - begun) < 400.0e6) begin
+            @(negedge clk);
+            if ({sel, chop} != last_detector && last_detector[2:1] == 2'd1)
+                q_decisions = q_decisions + 1;
+            last_detector = {sel, chop};
+        end
+        reached = ready && q_decisions == 3 && sel == 2'd1 && chop;
+    endtask
+
+    // after a relock or a restart, no code may move on votes from before it
+    task automatic check_fresh_votes(input string where);
+        watch_ready(260.0, 0.0, 0.0, 0.0);
+        check(watch_early == 0, $sformatf("%s %0d code steps before their phase's fourth decision",
+              where, watch_early));
+        check(watch_jump <= 1, $sformatf("%s a code jumped by %0d", where, watch_jump));
+        check(ready, $sformatf("%s ready dropped", where));
+        note($sformatf("%0d %0d %0d decisions and %0d code steps in the next 260 us",
+             watch_decisions[0], watch_decisions[1], watch_decisions[2], watch_moves));
+    endtask
+
+    // loss of lock between the chop-low and chop-high decisions of a pair
+    task automatic case_background_lock_loss();
+        bit  reached;
+        real lost_at;
+        begin_case("background_lock_loss");
+        offset_low_deg = tracking_offset_deg;
+        offset_high_deg = -tracking_offset_deg;
+        power_up();
+        wait_ready(20.0, reached);
+        check(reached, "ready not asserted within 20 us");
+        if (reached) begin
+            split_pair(reached);
+            check(reached, "q not between the decisions of a pair");
+        end
+        if (reached) begin
+            // the oscillator drops 100 MHz, past what vctrl can pull back
+            bank_shift_hz = -100.0e6;
+            lost_at = $realtime;
+            while (ready && sel == 2'd1 && chop && ($realtime - lost_at) < 10.0e6)
+                @(negedge clk);
+            check(!ready && sel == 2'd1 && chop, "lock not lost before the chop-high decision");
+            note($sformatf("lock lost %.2f us into the pair", ($realtime - lost_at) * 1e-6));
+            released_at = lost_at;
+            wait_ready(30.0, reached);
+            check(reached, "no relock within 30 us of the loss");
+        end
+        if (reached) begin
+            note($sformatf("relocked on band %0d %.2f us after the loss", band, since_release_us()));
+            check_settled("after relock:");
+            check_fresh_votes("after relock:");
+        end
+        end_case();
+    endtask
+
+    // reset between the chop-low and chop-high decisions of a pair
+    task automatic case_background_reset();
+        bit reached;
+        begin_case("background_reset");
+        offset_low_deg = tracking_offset_deg;
+        offset_high_deg = -tracking_offset_deg;
+        power_up();
+        wait_ready(20.0, reached);
+        check(reached, "ready not asserted within 20 us");
+        if (reached) begin
+            split_pair(reached);
+            check(reached, "q not between the decisions of a pair");
+        end
+        if (reached) begin
+            #3300;
+            rst_n = 1'b0;
+            #1000;
+            check(pd && !en && preset && !ready && !trim_fail && trq == 6'd32 && trib == 6'd32 &&
+                  trqb == 6'd32 && sel == 2'd0 && !chop, "outputs not at their reset values");
+            power_up();
+            wait_ready(20.0, reached);
+            check(reached, "ready not asserted within 20 us of the release");
+        end
+        if (reached) begin
+            note($sformatf("ready %.2f us after release", since_release_us()));
+            check_settled("after the reset:");
+            check_fresh_votes("after the reset:");
         end
         end_case();
     endtask
@@ -767,6 +995,9 @@ module logic_tb;
         case_relock();
         case_registers();
         case_drift();
+        case_background_tracking();
+        case_background_lock_loss();
+        case_background_reset();
         case_reset_in_state(BIAS, "bias");
         case_reset_in_state(PRESET, "preset");
         case_reset_in_state(SEARCH, "search");

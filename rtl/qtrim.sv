@@ -1,9 +1,9 @@
 // Quadrature trim engine for the q, ib and qb trim loads.
-// Each code is found by a 6-bit successive approximation, once with chop low and
-// once with chop high, and the two results are averaged. Two tracking passes follow,
-// again one per chop, stepping every code by single decisions until each has
-// reversed twice, and the codes become the mean of the two passes. In background
-// the tracking pair repeats at one decision every 1024 cycles.
+// Each code is found by a 6-bit successive approximation and two tracking passes, each
+// run once with chop low and once with chop high, and the codes settle at the mean.
+// In background we keep the live codes and take one decision every 1024 cycles, a
+// chop-low and a chop-high decision for each phase in turn, and a code moves by one
+// only when its phase's votes add up to four, so a split pair never moves it.
 module qtrim (
     input  logic       clk,
     input  logic       rst_n,
@@ -36,10 +36,10 @@ module qtrim (
     localparam logic [2:0] TRACK = 3'd2;
     localparam logic [2:0] SETTLED = 3'd3;
     localparam logic [2:0] FROZEN = 3'd4;
+    localparam logic [2:0] BACKGROUND = 3'd5;
 
     logic [2:0] state;
     logic       loaded;
-    logic       slow;
     logic [1:0] index;
     logic [2:0] bit_index;
     logic [4:0] round;
@@ -52,6 +52,7 @@ module qtrim (
     logic [1:0] reversals [0:2];
     logic       last_down [0:2];
     logic       stepped [0:2];
+    logic [2:0] votes [0:2];
 
     assign trq = code[0];
     assign trib = code[1];
@@ -82,6 +83,16 @@ module qtrim (
         if (reverses && reversals[index] != 2'd3)
             reversals_next = reversals[index] + 2'd1;
     end
+
+    // background vote, two's complement from -3 to +3
+    logic [2:0] votes_next;
+    logic       vote_up;
+    logic       vote_down;
+    logic [5:0] voted_code;
+    assign votes_next = late ? votes[index] - 3'd1 : votes[index] + 3'd1;
+    assign vote_up = !late && votes[index] == 3'd3;
+    assign vote_down = late && votes[index] == 3'b101;
+    assign voted_code = vote_up ? code[index] + 6'd1 : vote_down ? code[index] - 6'd1 : code[index];
 
     // end of a tracking pass, seen at the qb decision
     logic [5:0] final_code [0:2];
@@ -120,7 +131,6 @@ module qtrim (
         if (!rst_n) begin
             state <= IDLE;
             loaded <= 1'b0;
-            slow <= 1'b0;
             index <= 2'd0;
             bit_index <= 3'd5;
             round <= 5'd0;
@@ -137,12 +147,15 @@ module qtrim (
                 reversals[i] <= 2'd0;
                 last_down[i] <= 1'b0;
                 stepped[i] <= 1'b0;
+                votes[i] <= 3'd0;
             end
         end else if (!start && state != IDLE) begin
             state <= IDLE;
             sel <= 2'd0;
             chop <= 1'b0;
             done <= 1'b0;
+            for (int i = 0; i < 3; i++)
+                votes[i] <= 3'd0;
         end else begin
             case (state)
                 IDLE: begin
@@ -154,7 +167,6 @@ module qtrim (
                     end else if (start) begin
                         fail <= 1'b0;
                         done <= 1'b0;
-                        slow <= 1'b0;
                         index <= 2'd0;
                         sel <= 2'd1;
                         chop <= 1'b0;
@@ -223,7 +235,7 @@ module qtrim (
                     if (wait_count != 10'd0) begin
                         wait_count <= wait_count - 10'd1;
                     end else begin
-                        wait_count <= slow ? BACKGROUND_WAIT : SETTLE_WAIT;
+                        wait_count <= SETTLE_WAIT;
                         code[index] <= stepped_code;
                         previous[index] <= code[index];
                         reversals[index] <= reversals_next;
@@ -268,17 +280,44 @@ module qtrim (
 
                 SETTLED: begin
                     if (background) begin
-                        state <= TRACK;
-                        slow <= 1'b1;
+                        state <= BACKGROUND;
                         wait_count <= BACKGROUND_WAIT;
                         index <= 2'd0;
                         sel <= 2'd1;
                         chop <= 1'b0;
-                        round <= 5'd0;
-                        for (int i = 0; i < 3; i++) begin
-                            pass_start[i] <= code[i];
-                            reversals[i] <= 2'd0;
-                            stepped[i] <= 1'b0;
+                        for (int i = 0; i < 3; i++)
+                            votes[i] <= 3'd0;
+                    end
+                end
+
+                BACKGROUND: begin
+                    if (!background) begin
+                        state <= SETTLED;
+                        sel <= 2'd0;
+                        chop <= 1'b0;
+                    end else if (wait_count != 10'd0) begin
+                        wait_count <= wait_count - 10'd1;
+                    end else begin
+                        wait_count <= BACKGROUND_WAIT;
+                        code[index] <= voted_code;
+                        votes[index] <= vote_up || vote_down ? 3'd0 : votes_next;
+
+                        if (!chop) begin
+                            chop <= 1'b1;
+                        end else begin
+                            chop <= 1'b0;
+                            index <= index == 2'd2 ? 2'd0 : index + 2'd1;
+                            sel <= index == 2'd2 ? 2'd1 : index + 2'd2;
+                        end
+
+                        // In ready the limits are the only failure, since a code
+                        // that holds still in its dead band is a good result.
+                        if (voted_code == 6'd0 || voted_code == 6'd63) begin
+                            state <= FROZEN;
+                            fail <= 1'b1;
+                            done <= 1'b0;
+                            sel <= 2'd0;
+                            chop <= 1'b0;
                         end
                     end
                 end
