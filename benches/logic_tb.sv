@@ -74,11 +74,11 @@ module logic_tb;
     real    deg_per_code = 0.24;
 
     // Background tracking holds each lateness between the two chop offsets, here +d and
-    // -d. The drift of the tracking case (lateness rates 2, -2 and 1 on q, ib and qb) ends
-    // with q and qb held at +d and ib at -d, every spacing d off 90 deg, and on the way
-    // s1 reaches 1.25d. Each code can sit one step and its lag (0.06 deg of drift over the
-    // two rounds a step takes) past that, and a spacing spans two codes. A pass on one
-    // chop balances all three at +d or -d, which puts the outer spacings 3d off.
+    // -d. The tracking case drifts the latenesses of q, ib and qb at rates 2, -2 and 1,
+    // which ends with q and qb held at +d and ib at -d (every spacing d off 90 deg) and on
+    // the way puts the q to ib spacing 1.25d off. Each code can sit one step and its lag
+    // (0.06 deg of drift over the two rounds a step takes) past that, and a spacing spans
+    // two codes. A pass on one chop balances all three at +d or -d, 3d off at the ends.
     real    tracking_offset_deg = 0.4;
     real    tracking_bound_deg = 1.25 * 0.4 + 2.0 * (0.24 + 0.06);
 

@@ -1,9 +1,9 @@
 // Quadrature trim engine for the q, ib and qb trim loads.
-// Each code is found by a 6-bit successive approximation and two tracking passes, each
-// run once with chop low and once with chop high, and the codes settle at the mean.
-// In background we keep the live codes and take one decision every 1024 cycles, a
-// chop-low and a chop-high decision for each phase in turn, and a code moves by one
-// only when its phase's votes add up to four, so a split pair never moves it.
+// Each code is found by a 6-bit successive approximation and then tracked by single
+// steps, both once with chop low and once with chop high, and the codes settle at the
+// mean of the two. In background we stay at the live codes and take one decision every
+// 1024 cycles, chop low then chop high for each phase in turn, and a code moves by one
+// only when its phase's votes reach +4 or -4, so a split pair never moves it.
 module qtrim (
     input  logic       clk,
     input  logic       rst_n,

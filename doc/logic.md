@@ -101,8 +101,8 @@ change.
    code step each, until every code has reversed twice. The pass keeps the sum of each
    code's last two values. A chop-high pass repeats this from the same start, and the
    codes become the mean of the two passes.
-3. Background. In READY the two tracking passes repeat at one decision every 1024
-   logic cycles, so the codes follow temperature drift.
+3. Background. In READY the engine keeps following temperature drift at the live
+   codes, as described below.
 
 A pass that runs 24 rounds without every code reversing twice, or ends with a code at
 0 or 63, freezes the codes and sets trim_fail. The sequencer then stays in TRACK with
@@ -116,6 +116,33 @@ the ib phase of a pass up to 4d, and the q and qb phases up to 3d, from where th
 will end. With d = 0.5° the ib code of one pass sits up to 2° (8 codes) from its mean, and
 a part whose mismatch already uses most of the ±7.7° range can reach code 0 or 63 in
 one pass and report trim_fail.
+
+### Background tracking
+
+Once the sequencer is in READY, the codes on the trim pins are never moved to a
+single chop's balance point. The engine takes one decision every 1024 logic cycles
+(10.24 µs with a 200 MHz reference) at the live codes, in the order q with chop low,
+q with chop high, ib low, ib high, qb low, qb high, so the two decisions of a pair
+are taken back to back. Each decision adds a vote to its phase, +1 for early and -1
+for late. When the votes of a phase reach +4 or -4 its code moves up or down by one
+and the votes restart from zero. A pair that splits (early with one chop, late with
+the other) adds nothing. A move can only come at the end of a pair and needs at least
+two agreeing pairs, that is two rounds or 123 µs.
+
+With detector offsets of +d and -d for the two chops, a phase is held still while its
+lateness lies between -d and +d, and drift pushes it to the edge of that band before a
+code moves. For example, with d = 0.4° and drift that makes q and qb late and ib
+early, tracking holds the three latenesses at +0.4°, -0.4° and +0.4°, which puts every
+spacing 0.4° off 90°. Earlier versions repeated both tracking passes in the
+background instead. Each pass balanced all three phases at +d or at -d, which puts the
+outer spacings 3d off, and the codes jumped by several steps at every pass change (see
+the failure note on the background passes and single-chop balance points).
+
+In READY the only failure is a code reaching 0 or 63, which freezes the codes and sets
+trim_fail. A phase whose pairs keep splitting is a good result, so there is no round
+bound. The votes are cleared whenever the engine leaves the background (loss of lock,
+restart, trim override) and when it enters it, so votes from before a relock never
+move a code.
 
 ## Ports
 
@@ -203,7 +230,10 @@ within half a band step and one count of the target, every spacing within 0.6° 
 | detector_offset_residual | offsets of +0.6° and -0.4° (two steps and a common 0.1°) | **miss**: ready at 7.75 µs, 0.72° against 0.6°, codes 24, 43, 20 |
 | relock | band override three bands up while locked, then a restart | loss after 0.23 µs, no lock on the overridden band, relock 6.43 µs after the restart |
 | registers | read back in READY, trim override, release | last count 1023, status and overrides as written, trim back after release |
-| drift_in_ready | q +0.6° and qb -0.5° while ready | 0.70° right after the drift, 0.22° after two background pass pairs (584 µs), ready held |
+| drift_in_ready | q +0.6° and qb -0.5° while ready | 0.70° right after the drift, 0.22° 700 µs later (last code step after 532 µs), ready held |
+| background_tracking | offsets of +0.4° and -0.4°, then 3 ms of ready with q, ib and qb drifting by +1.5°, -1.0° and +0.5°, spacings checked on every logic cycle | worst 0.54° at 963 µs against 1.10°, 10 code steps of one code, codes 22, 40, 17 to 17, 44, 16, ready held |
+| background_lock_loss | q stepped 1° early so that its votes reach +3, then the oscillator 100 MHz low between q's chop-low and chop-high decisions | loss 0.25 µs into the pair, relock on band 13 6.92 µs later, no code step in the next 260 µs (9, 8, 8 decisions) |
+| background_reset | the same pair, then a reset between its two decisions | reset values at once, ready 7.51 µs after release, no code step in the next 260 µs (9, 8, 8 decisions) |
 | reset_in_STATE | a reset in the middle of BIAS, PRESET, SEARCH, QUIET, TRACK, READY and HALT | reset values at once, ready 6.92 µs after the next release, in all seven |
 
 The reset test (`benches/reset_tb.sv`) holds div and the stage outputs low, so the
@@ -211,29 +241,46 @@ divider clock is stopped. It counts every output bit of ctrl that is X or Z, and
 rdata at all eight addresses, once in reset and once 20 cycles after release, with
 warm low and with warm high. reset_unknown is the sum of the four counts.
 
+The three background cases watch every logic cycle of READY. A decision shows on
+the pins as a change of sel or chop, and the testbench counts them for each phase.
+background_tracking checks that every spacing stays within 1.10° of 90° and that no
+code moves by more than one at a time. The bound is 1.25d for the path of this drift
+(q and ib reach their edges first, with qb's lateness at d/2, which puts the q to ib
+spacing 1.25d off) plus, for each of the two codes a spacing spans, one trim step
+(0.24°) and the 0.06° the phases drift during the two rounds a step takes. The two
+other cases step q 1° early right after one of its pairs, so that the next pair votes
+early twice and the following chop-low decision leaves q at +3. They check that no
+code moves before its phase's fourth decision after the relock or the release, which
+a vote kept from before would do at the first chop-low decision. A copy of qtrim that
+keeps its votes over a loss of lock fails background_lock_loss in this way, with one
+early code step (Icarus run in `build/logic_mutant` on a copy of qtrim without the two
+clears, not kept in the tree).
+
 The three cal_fail cases go on once the logic has halted. The testbench removes the fault, writes a restart to the control register, and checks that cal_fail is low and the sequencer in PRESET two cycles later, then waits for ready with the usual settled checks.
 
 detector_offset_residual is a known miss and stays in the bench. The mean of the two tracking passes cancels only the part of the detector offset that changes sign with chop, so a common residual r moves the spacings by up to 3r. The rest of the miss comes from where the tracking passes stop. Each pass ends in a dither in which all three codes step together, a direction that the detector hardly sees, and in this case both passes stop more than a code above their balance points (see `doc/failures/trim-common-residual.md`, which also records two attempts on the reversal rule and the code mean). Its failed check counts into failures, so logic_bench fails on this tree.
 
-Results of `signoff sim signoff/cooqclk.toml logic --corner tt` (RTL simulation in
-Icarus, no corner):
+Results of `signoff sim signoff/cooqclk.toml logic --corner tt --samples 0 --out
+build/sim/logic_tt` (RTL simulation in Icarus, no corner). The fault row is
+`python3 benches/logic.py` on a copy of `rtl/` and `benches/` with the patch applied
+(`build/fault_copy`).
 
 | Tree | failures | cases | reset_unknown | logic_cpu_s |
 |---|---|---|---|---|
-| this tree | 1 (detector_offset_residual) | 22 | 0 | 20.5 |
-| with `tests/faults/logic_cal_fail_reset.patch` | 2 | 22 | 8 | 22.3 |
+| this tree | 1 (detector_offset_residual) | 25 | 0 | 51.2 |
+| with `tests/faults/logic_cal_fail_reset.patch` | 2 | 25 | 8 | 53.6 |
 
 The deliberate fault leaves cal_fail out of the sequencer's asynchronous reset, a slip
 that the reset test catches. cal_fail and status bit 2 are unknown in reset and after
 release, two bits in each of the four counts. In the testbench the same fault adds a
 miss in reset_in_halt, where cal_fail stays high through the reset. `make logic-verilator` runs the same testbench in
-Verilator, the simulator behind d_cosim, and prints the same 22 case lines.
+Verilator, the simulator behind d_cosim, and prints the same 25 case lines.
 
 ## Lint, synthesis and d_cosim
 
 `make lint-logic` runs `verilator --lint-only -Wall` on ctrl and on ctrl_cosim, both
 clean, and a generic Yosys synthesis (`read_slang`, `synth -top ctrl`), which gives
-2276 cells, 290 of them flip-flops.
+2440 cells, 298 of them flip-flops.
 
 `cooqclk.cosim.build_logic(folder)` builds ctrl_cosim.so with ngspice's vlnggen in the
 given folder. The shim that vlnggen compiles masks bits with a plain int (`1 << bit`),
