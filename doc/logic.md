@@ -267,8 +267,11 @@ build/sim/logic_tt` (RTL simulation in Icarus, no corner). The fault row is
 
 | Tree | failures | cases | reset_unknown | logic_cpu_s |
 |---|---|---|---|---|
-| this tree | 1 (detector_offset_residual) | 25 | 0 | 51.2 |
-| with `tests/faults/logic_cal_fail_reset.patch` | 2 | 25 | 8 | 53.6 |
+| this tree | 1 (detector_offset_residual) | 25 | 0 | 53.3 |
+| with `tests/faults/logic_cal_fail_reset.patch` | 2 | 25 | 8 | 47.7 |
+
+The 3 ms of background_tracking take about 30 of these CPU-seconds (34 CPU-s for the case
+alone in Icarus, `build/logic_mutant/c1.vvp`), and CI pays them twice, once more for the planted fault.
 
 The deliberate fault leaves cal_fail out of the sequencer's asynchronous reset, a slip
 that the reset test catches. cal_fail and status bit 2 are unknown in reset and after
