@@ -138,6 +138,15 @@ background instead. Each pass balanced all three phases at +d or at -d, which pu
 outer spacings 3d off, and the codes jumped by several steps at every pass change (see
 the failure note on the background passes and single-chop balance points).
 
+The dead band costs most when i drifts against the other three phases. The three
+latenesses then all rest at the same edge, +d or -d, and since each lateness is the
+difference of two neighbouring spacings, the spacings i→q and qb→i end 1.5d off 90°
+(before a code step and the tracking lag). With the ss_hot chop offsets of about
+±0.44° that is 0.66°, and a trim step and lag take it near 1°. This is above the 0.6°
+that the plan budgets for the trimmed error but inside the 2° limit. The
+background_tracking case drifts q and qb against ib, where the band costs about d, so
+it does not show this direction.
+
 In READY the only failure is a code reaching 0 or 63, which freezes the codes and sets
 trim_fail. A phase whose pairs keep splitting is a good result, so there is no round
 bound. The votes are cleared whenever the engine leaves the background (loss of lock,
