@@ -4,6 +4,10 @@ cooqclk vco bench: band map, tuning gain and drift with the divider on the tank
 .include spice/wires.sp
 .options method=trap noinit reltol=2e-3
 
+* time step, read back through vstep (--at tstep=0.75p for the warping check)
+.param tstep=3p
+vstep step 0 {tstep}
+
 * supplies, the oscillator core alone on vsup
 * The divider and its loads power up with the tank. Their flip-flops see a mid-rail clock
 * at DC and leave the operating point with no clear solution if they start powered.
@@ -76,6 +80,7 @@ set num_threads=1
 save outp outn vtune vctrl vmid vvar xvco.vtail xvco.gatep xvco.gaten vsup#branch
 
 let supply = @vsup[dc]
+let timestep = @vstep[dc]
 let vlow = 0.3
 let vhigh = supply - 0.3
 let vmid_guess = supply/2
@@ -87,24 +92,27 @@ set failures = 0
 * and its last 0.5 ns are the reading. Turning a bit off takes longer, because its bank
 * node climbs back to vdd through its pull, and the larger bits kick the varactor gates
 * harder.
-* A large bit leaves a tail of several MHz for some nanoseconds after it turns on. Every
-* code is reached the same way at all three levels, so the tail shifts its three readings
-* alike and the reach from vmid keeps clear of it.
+* A large bit leaves a tail of several MHz for some nanoseconds after it flips, while the
+* varactor gates relax. Every code is reached the same way at all three levels, so the
+* tail shifts its three readings alike and the reach from vmid keeps clear of it. The
+* steps between neighbouring codes do carry it, so bits 2 to 4 wait 3.5 to 6 ns and bits 0
+* and 1 wait 1.2 ns when they turn off. With the earlier waits of 0.7 to 3.5 ns, single codes
+* read up to 5 MHz off a fit of the bank at ss_hot, and the widest step 3 MHz wide.
 * vctrl and the varactor gates take about 8 ns to follow a level change to within 1 MHz,
 * because the gates relax through their 6 kOhm feeds, so the passes change level only
 * twice.
 let dwellon = vector(5)
 let dwellon[0] = 0.75e-9
 let dwellon[1] = 0.75e-9
-let dwellon[2] = 1e-9
-let dwellon[3] = 1.4e-9
-let dwellon[4] = 2.5e-9
+let dwellon[2] = 3.5e-9
+let dwellon[3] = 4e-9
+let dwellon[4] = 5e-9
 let dwelloff = vector(5)
-let dwelloff[0] = 0.7e-9
-let dwelloff[1] = 0.7e-9
-let dwelloff[2] = 1.2e-9
-let dwelloff[3] = 1.8e-9
-let dwelloff[4] = 3.5e-9
+let dwelloff[0] = 1.2e-9
+let dwelloff[1] = 1.2e-9
+let dwelloff[2] = 3.5e-9
+let dwelloff[3] = 4.5e-9
+let dwelloff[4] = 6e-9
 let start_time = 5e-9
 let level_time = 8e-9
 let edge = 50e-12
@@ -248,9 +256,20 @@ let bandwait = 2.5e-9
 let span = 0.26
 let total = mapstop + 3*(bandwait + 2*sweep + 2*hold)
 stop when time > $&mapstop
-tran 3p $&total 0 3p
+tran $&timestep $&total 0 $&timestep
 delete all
 set mainplot = $curplot
+
+* trapezoidal warping
+* Trap reads a tank slow by w^2 sum(h^3)/(12 sum(h)) over the steps of the reading's
+* window. The sums run over the run's own steps, because ngspice cuts them at every edge.
+let last = length(time) - 1
+let stepstart = time[0, last - 1]
+let stepend = time[1, last]
+let stepsize = stepend - stepstart
+let stepcube = stepsize*stepsize*stepsize
+let warpmost = 0
+
 let midpoint = v(vmid)[length(v(vmid)) - 1]
 let varnow = v(vvar)[length(v(vvar)) - 1]
 echo "* supply $&supply V, vmid $&midpoint V, vvar $&varnow V, vctrl window $&vlow to $&vhigh V"
@@ -279,7 +298,13 @@ while n < 96
     meas tran vc avg v(vctrl) from=$&t1 to=$&t3
   end
   if t1 > 0 and onespan > 0 and twospan > onespan and t3 < mapend[n]
-    let mapfreq[n] = 2/twospan
+    let inside = (stepstart ge t1)*(stepend le t3)
+    let fread = 2/twospan
+    let warp = (2*pi*fread)^2*mean(inside*stepcube)/(12*mean(inside*stepsize))
+    let mapfreq[n] = fread/(1 - warp)
+    if mapfreq[n] - fread > warpmost
+      let warpmost = mapfreq[n] - fread
+    end
     let mapvctrl[n] = vc
     let drift = abs(1/(twospan - onespan) - 1/onespan)
     if drift > settle
@@ -457,6 +482,11 @@ alter @vband2[pwl] = bitwave2
 alter @vband3[pwl] = bitwave3
 alter @vband4[pwl] = bitwave4
 resume
+let last = length(time) - 1
+let stepstart = time[0, last - 1]
+let stepend = time[1, last]
+let stepsize = stepend - stepstart
+let stepcube = stepsize*stepsize*stepsize
 
 * local gain at vmid and vmid +- 0.15 V
 * Two periods around where the drive crosses 25 mV below and above each point, on the way
@@ -512,7 +542,13 @@ while i < 3
           end
         end
         if cross > 0 and t1 > 0 and twospan > 0 and t1 + twospan < limit and gateplus > 0 and gateminus > 0
-          let fpair[side] = 2/twospan
+          let inside = (stepstart ge t1)*(stepend le t3)
+          let fread = 2/twospan
+          let warp = (2*pi*fread)^2*mean(inside*stepcube)/(12*mean(inside*stepsize))
+          let fpair[side] = fread/(1 - warp)
+          if fpair[side] - fread > warpmost
+            let warpmost = fpair[side] - fread
+          end
           let vpair[side] = vc - (gateplus + gateminus)/2
         else
           let fpair[side] = 0
@@ -574,34 +610,58 @@ alter @vband3[pwl] = bitwave3
 alter @vband4[pwl] = bitwave4
 set lockbandtext = "$&lockband"
 set templock = ( )
+set tempwarp = ( )
 foreach temperature -40 105
   option temp=$temperature
-  tran 3p 5.1n 0 3p
+  tran $&timestep 5.1n 0 $&timestep
   let diff = v(outp) - v(outn)
+  let t1 = -1
   let eightspan = -1
+  meas tran t1 when diff=0 rise=1 td=3.6n
   meas tran eightspan trig diff val=0 rise=1 td=3.6n targ diff val=0 rise=9 td=3.6n
   let fhot = -1
-  if eightspan > 0
-    let fhot = 8/eightspan/1e9
+  let correction = 0
+  if t1 > 0 and eightspan > 0
+    let last = length(time) - 1
+    let stepstart = time[0, last - 1]
+    let stepend = time[1, last]
+    let stepsize = stepend - stepstart
+    let t9 = t1 + eightspan
+    let inside = (stepstart ge t1)*(stepend le t9)
+    let fread = 8/eightspan
+    let warp = (2*pi*fread)^2*mean(inside*stepsize*stepsize*stepsize)/(12*mean(inside*stepsize))
+    let fhot = fread/(1 - warp)/1e9
+    let correction = fhot*1e9 - fread
   else
     set failures = 1
     echo "* drift run at $temperature C: no oscillation measured"
   end
   echo "* band $lockbandtext at vmid, $temperature C: $&fhot GHz"
   set templock = ( $templock "$&fhot" )
+  set tempwarp = ( $tempwarp "$&correction" )
   destroy $curplot
 end
 setplot $mainplot
 compose lockfreq values $templock
+compose lockwarp values $tempwarp
+if vecmax(lockwarp) > warpmost
+  let warpmost = vecmax(lockwarp)
+end
 let drift = (lockfreq[1] - lockfreq[0])*1e3
 let margin = reach - widest/2 - 6.25 - abs(drift)
 echo "* least reach from vmid $&reach MHz, widest band step $&widest MHz"
+let warpmhz = warpmost/1e6
+echo "* largest trapezoidal correction at a $&timestep s step: $&warpmhz MHz"
 
 if $failures eq 0
   let flowest = vecmin(bandlow)
   let fhighest = vecmax(bandhigh)
   echo "f_low_ghz = $&flowest"
   echo "f_high_ghz = $&fhighest"
+  let fbottom = vecmin(bandmid)
+  let ftop = vecmax(bandmid)
+  echo "f_bottom_ghz = $&fbottom"
+  echo "f_top_ghz = $&ftop"
   echo "overlap_mhz = $&overlap"
   let gainlock = gains[4]
   echo "kvco_mhz_per_v = $&gainlock"
@@ -617,6 +677,7 @@ if $failures eq 0
   echo "vco_power_mw = $&corepower"
   echo "tank_cm_v = $&tankcm"
   echo "tank_swing_vpp = $&tankswing"
+  echo "warp_max_mhz = $&warpmhz"
 end
 shell exec python3 -c "import os; t = open('/proc/%d/stat' % os.getppid()).read().rsplit(')', 1)[1].split(); print(); print('vco_cpu_s', '=', (int(t[11]) + int(t[12])) / os.sysconf('SC_CLK_TCK'))"
 .endc

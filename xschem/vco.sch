@@ -61,29 +61,29 @@ T {about 6 kOhm, gate settles in 3 ns, under 5 % of tank loss} 530 -310 0 0 0.15
 C {sg13g2_pr/rppd.sym} 800 -300 0 0 {name=RVN w=0.5e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -330 3 0 {name=l27 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 800 -270 1 0 {name=l28 sig_type=std_logic lab=gaten}
-C {lvnmos_rf.sym} 500 -150 0 0 {name=MVP w=13.2u l=0.5u ng=6 ad=2.508p as=3.168p pd=15.71u ps=20.77u model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {lvnmos_rf.sym} 500 -150 0 0 {name=MVP w=13.5u l=0.5u ng=6 ad=2.565p as=3.24p pd=16.01u ps=21.17u model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 520 -180 2 0 {name=l29 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 480 -150 0 0 {name=l30 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 520 -120 2 0 {name=l31 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 520 -150 2 0 {name=l32 sig_type=std_logic lab=vss}
-C {lvnmos_rf.sym} 800 -150 0 0 {name=MVN w=13.2u l=0.5u ng=6 ad=2.508p as=3.168p pd=15.71u ps=20.77u model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {lvnmos_rf.sym} 800 -150 0 0 {name=MVN w=13.5u l=0.5u ng=6 ad=2.565p as=3.24p pd=16.01u ps=21.17u model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 820 -180 2 0 {name=l33 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 780 -150 0 0 {name=l34 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 820 -120 2 0 {name=l35 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 820 -150 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {varactor, rfmode=1. 13.2u gives about 160 MHz/V at vmid at tt, wider than the first 12u for more reach of the vctrl window} 890 -170 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=CFA model=cap_cmim w=7.617e-6 l=7.617e-6 m=1 spiceprefix=X}
+T {varactor, rfmode=1. 13.5u gives about 160 MHz/V at vmid at tt. Widened from 12u and then 13.2u for reach of the vctrl window, the last time to pay for the wider bank steps} 890 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=CFA model=cap_cmim w=7.709e-6 l=7.709e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -480 3 0 {name=l37 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1100 -420 1 0 {name=l38 sig_type=std_logic lab=outn}
-T {fixed tank C, brings band 16 to 6.4 GHz at tt} 1130 -460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -450 0 0 {name=CFB model=cap_cmim w=7.617e-6 l=7.617e-6 m=1 spiceprefix=X}
+T {fixed tank C. Sized so band 0 at vmid at ff_cold stays just above 6.56 GHz, which leaves the wider bank all its reach at the bottom} 1130 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -450 0 0 {name=CFB model=cap_cmim w=7.709e-6 l=7.709e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -480 3 0 {name=l39 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1300 -420 1 0 {name=l40 sig_type=std_logic lab=outp}
-C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CB0P model=cap_cmim w=3.182e-6 l=3.182e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CB0P model=cap_cmim w=3.29e-6 l=3.29e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 170 3 0 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -300 230 1 0 {name=l42 sig_type=std_logic lab=bankp0}
-T {bit 0, 15.7 fF per side, about 18 MHz a step near 6.4 GHz at tt (20 at ss_hot, 15 at ff_cold). Bits 0 and 1 are drawn 1.3x and 1.15x their binary share, because at binary size the tt map gave them 0.77 and 0.87 of it. The map now puts every bit within 3 % of its share} -270 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -300 500 0 0 {name=CB0N model=cap_cmim w=3.182e-6 l=3.182e-6 m=1 spiceprefix=X}
+T {bit 0, 16.8 fF per side, about 19 MHz a step near 6.4 GHz at tt. Bits 0 and 1 are drawn 1.3x and 1.15x their binary share, because at binary size the tt map gave them 0.77 and 0.87 of it. Every bank capacitor has 6.9 % more area than the earlier 18 MHz bank, so band 31 at vmid sits more than two counts under 6.24 GHz with bcs passives. The switches kept their size, which costs the branch Q about 7 %} -270 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} -300 500 0 0 {name=CB0N model=cap_cmim w=3.29e-6 l=3.29e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 470 3 0 {name=l43 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -300 530 1 0 {name=l44 sig_type=std_logic lab=bankn0}
 C {lvnmos.sym} -260 350 0 0 {name=MS0 w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.22u ps=19.7u model=sg13_lv_nmos spiceprefix=X}
@@ -102,11 +102,11 @@ C {lab_pin.sym} -150 470 1 0 {name=l52 sig_type=std_logic lab=bandb0}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -220 620 0 0 {name=XI0 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -260 620 0 0 {name=l53 sig_type=std_logic lab=band0}
 C {lab_pin.sym} -180 620 2 0 {name=l54 sig_type=std_logic lab=bandb0}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CB1P model=cap_cmim w=4.237e-6 l=4.237e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CB1P model=cap_cmim w=4.381e-6 l=4.381e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 3 0 {name=l55 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 230 1 0 {name=l56 sig_type=std_logic lab=bankp1}
 T {2x unit} 30 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CB1N model=cap_cmim w=4.237e-6 l=4.237e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CB1N model=cap_cmim w=4.381e-6 l=4.381e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 3 0 {name=l57 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 0 530 1 0 {name=l58 sig_type=std_logic lab=bankn1}
 C {lvnmos.sym} 40 350 0 0 {name=MS1 w=21u l=0.13u ng=8 ad=3.99p as=4.778p pd=23.13u ps=28.8u model=sg13_lv_nmos spiceprefix=X}
@@ -123,11 +123,11 @@ C {lab_pin.sym} 150 470 1 0 {name=l66 sig_type=std_logic lab=bandb1}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 80 620 0 0 {name=XI1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 40 620 0 0 {name=l67 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 120 620 2 0 {name=l68 sig_type=std_logic lab=bandb1}
-C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=CB2P model=cap_cmim w=5.72e-6 l=5.72e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=CB2P model=cap_cmim w=5.914e-6 l=5.914e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 3 0 {name=l69 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 300 230 1 0 {name=l70 sig_type=std_logic lab=bankp2}
 T {4x unit} 330 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CB2N model=cap_cmim w=5.72e-6 l=5.72e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CB2N model=cap_cmim w=5.914e-6 l=5.914e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 470 3 0 {name=l71 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 300 530 1 0 {name=l72 sig_type=std_logic lab=bankn2}
 C {lvnmos.sym} 340 350 0 0 {name=MS2 w=36u l=0.13u ng=16 ad=6.84p as=7.518p pd=39.65u ps=44.51u model=sg13_lv_nmos spiceprefix=X}
@@ -144,11 +144,11 @@ C {lab_pin.sym} 450 470 1 0 {name=l80 sig_type=std_logic lab=bandb2}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 380 620 0 0 {name=XI2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 340 620 0 0 {name=l81 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 420 620 2 0 {name=l82 sig_type=std_logic lab=bandb2}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CB3P model=cap_cmim w=7.988e-6 l=7.988e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CB3P model=cap_cmim w=8.259e-6 l=8.259e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 170 3 0 {name=l83 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 600 230 1 0 {name=l84 sig_type=std_logic lab=bankp3}
 T {8x unit} 630 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CB3N model=cap_cmim w=7.988e-6 l=7.988e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CB3N model=cap_cmim w=8.259e-6 l=8.259e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 470 3 0 {name=l85 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 600 530 1 0 {name=l86 sig_type=std_logic lab=bankn3}
 C {lvnmos.sym} 640 350 0 0 {name=MS3 w=72u l=0.13u ng=32 ad=13.68p as=14.36p pd=79.32u ps=84.18u model=sg13_lv_nmos spiceprefix=X}
@@ -165,11 +165,11 @@ C {lab_pin.sym} 750 470 1 0 {name=l94 sig_type=std_logic lab=bandb3}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 620 0 0 {name=XI3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 640 620 0 0 {name=l95 sig_type=std_logic lab=band3}
 C {lab_pin.sym} 720 620 2 0 {name=l96 sig_type=std_logic lab=bandb3}
-C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=CB4P model=cap_cmim w=11.26e-6 l=11.26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=CB4P model=cap_cmim w=11.642e-6 l=11.642e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 170 3 0 {name=l97 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 900 230 1 0 {name=l98 sig_type=std_logic lab=bankp4}
 T {16x unit} 930 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=CB4N model=cap_cmim w=11.26e-6 l=11.26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=CB4N model=cap_cmim w=11.642e-6 l=11.642e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 470 3 0 {name=l99 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 900 530 1 0 {name=l100 sig_type=std_logic lab=bankn4}
 C {lvnmos.sym} 940 350 0 0 {name=MS4 w=144u l=0.13u ng=64 ad=27.36p as=28.03p pd=158.6u ps=163.4u model=sg13_lv_nmos spiceprefix=X}
