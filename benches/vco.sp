@@ -95,9 +95,10 @@ set failures = 0
 * A large bit leaves a tail of several MHz for some nanoseconds after it flips, while the
 * varactor gates relax. Every code is reached the same way at all three levels, so the
 * tail shifts its three readings alike and the reach from vmid keeps clear of it. The
-* steps between neighbouring codes do carry it, so bits 2 to 4 wait 3.5 to 6 ns and bits 0
-* and 1 wait 1.2 ns when they turn off. With the earlier waits of 0.7 to 3.5 ns, single codes
-* read up to 5 MHz off a fit of the bank at ss_hot, and the widest step 3 MHz wide.
+* steps between neighbouring codes do carry it, so bits 2 to 4 wait 3.5 to 6 ns. With
+* waits of 1 to 3.5 ns, the codes just after them read up to 5 MHz off a fit of the bank
+* at ss_hot. Codes reached by turning bit 1 off still read 2 to 3 MHz low, and 1.2 ns in
+* place of 0.7 ns does not change that.
 * vctrl and the varactor gates take about 8 ns to follow a level change to within 1 MHz,
 * because the gates relax through their 6 kOhm feeds, so the passes change level only
 * twice.
@@ -108,8 +109,8 @@ let dwellon[2] = 3.5e-9
 let dwellon[3] = 4e-9
 let dwellon[4] = 5e-9
 let dwelloff = vector(5)
-let dwelloff[0] = 1.2e-9
-let dwelloff[1] = 1.2e-9
+let dwelloff[0] = 0.7e-9
+let dwelloff[1] = 0.7e-9
 let dwelloff[2] = 3.5e-9
 let dwelloff[3] = 4.5e-9
 let dwelloff[4] = 6e-9
