@@ -82,7 +82,7 @@ def tuning(logs, out):
         axis.vlines(codes, bands[:, 1], bands[:, 2], lw=2.5, color=f"C{offset}", label=corner)
     axis.axhspan(6.24, 6.56, color="0.9", zorder=0)
     axis.set_xlabel("band code")
-    axis.set_ylabel("frequency over vctrl 0.3 V to vdd - 0.3 V (GHz)")
+    axis.set_ylabel("true frequency over vctrl 0.3 V to vdd - 0.3 V (GHz)")
     axis.legend(fontsize=8)
     figure.suptitle("cooqclk oscillator bands (schematic, vco bench)")
     figure.tight_layout()

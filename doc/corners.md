@@ -48,8 +48,10 @@ With bcs passives at tt the bank's lowest frequency rises to 6.239 GHz, 1 MHz un
 6.24 GHz that a 195 MHz reference needs. The row is met, but the band search finds no
 band whose fine count reaches 195 MHz with vctrl at vmid, so the cold start at 195 MHz
 ends in cal_fail at band 31 (200 and 205 MHz reach ready at 6.59 and 6.43 us). The
-smaller, evenly stepped bank gave up this margin; the bank wants one more unit at its
-low end.
+smaller, evenly stepped bank gave up this margin. The vco rows of the table above are
+from that bank and from raw 3 ps readings. The present bank, which is 8 % wider, and
+the bench on true frequencies are in the vco section below, where band 31 at vmid reads
+6.2225 GHz with bcs passives. The model's cold start has not been rerun on it.
 
 The pump's static offset moves from +4 to +12.5 ps at ss, -40 °C with the pfd's own
 flip-flops, since the load on refd that centres tt slows the up path most where the gates
@@ -72,6 +74,42 @@ Gray order in six passes (codes 0 to 15 and 16 to 31 at vctrl 0.3 V, vmid and vd
 in turn), then the bands nearest 6.24, 6.4 and 6.56 GHz are swept up and down across vmid
 for the local gain. Two more starts, at -40 and 105 C, give the drift of the band nearest
 6.4 GHz at vmid. Every figure below is from the schematic netlists.
+
+### True frequencies and the wider bank
+
+Every frequency the bench turns into a figure is now true: each reading is corrected by
+1/(1 - w^2 sum(h^3)/(12 sum(h))) over the run's own steps inside its window
+(doc/failures/vco-trap-warping.md, where a run at 0.75 ps agrees within 0.018 %), and
+warp_max_mhz prints the largest correction of the run. f_bottom_ghz and f_top_ghz are the
+lowest and highest bands at vmid. The bank capacitors have 6.9 % more area, the fixed
+capacitor is 7.709 um square and the varactor 13.5 um wide, so the lowest band at vmid
+sits two counts under 6.24 GHz with bcs passives (doc/failures/vco-bank-bottom.md). The
+map also waits 3.5 to 6 ns after bits 2 to 4 flip.
+
+Runs: `signoff sim signoff/cooqclk.toml vco --corner CORNER --samples 0 --out
+build/sim/vco_CORNER` and `signoff sim benches/crossings.toml vco --corner CROSSING
+--samples 0 --out build/crossings/vco_CROSSING`.
+
+| Corner | f_low_ghz | f_high_ghz | f_bottom_ghz | f_top_ghz | overlap_mhz | kvco at vmid | drift_mhz | least reach, widest step (MHz) | drift_margin_mhz | tail_vds_v | warp_max_mhz | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.0666 | 6.7252 | 6.0978 | 6.6768 | 52.96 | 164.5 | -4.73 | 31.21, 22.72 | 8.87 | 0.197 | 8.98 | 226 |
+| ss_hot | 6.0647 | 6.7993 | 6.0991 | 6.7540 | 52.02 | 171.2 | -14.90 | 34.39, 26.27 | 0.11 | 0.176 | 9.28 | 209 |
+| ff_cold | 6.0396 | 6.6130 | 6.0677 | 6.5637 | 53.30 | 157.4 | 6.44 | 27.77, 20.33 | 4.92 | 0.211 | 8.54 | 183 |
+| ss, -40 C, 1.14 V (ss_cold) | 6.0782 | 6.8202 | 6.1123 | 6.7710 | 55.18 | 178.3 | -14.87 | 34.03, 26.82 | **-0.50** | **0.140** | 9.37 | 208 |
+| ff, 105 C, 1.14 V (ff_hot) | 6.0919 | 6.6822 | 6.1274 | 6.6399 | 54.56 | 171.5 | -6.87 | 35.17, 20.10 | 12.00 | 0.212 | 8.81 | 196 |
+| tt, wcs passives (tt_wcs) | 5.9550 | 6.6501 | 5.9831 | 6.6016 | 48.13 | 169.4 | -7.87 | 28.10, 25.71 | 1.12 | 0.214 | 8.69 | 194 |
+| tt, bcs passives (tt_bcs) | 6.1872 | 6.8076 | 6.2225 | 6.7595 | 58.31 | 157.4 | -1.43 | 35.32, 21.84 | 16.71 | 0.181 | 9.32 | 188 |
+
+Both ends of the bank are now used up: band 31 at vmid is 5 MHz under the 6.2275 GHz of
+band_bottom at tt with bcs passives, and band 0 at vmid is 3.7 MHz over 6.56 GHz at
+ff_cold. The wider steps cost drift_margin about a megahertz at ss, so it misses by
+0.50 MHz at ss, -40 C, 1.14 V. The map reads single codes to within about 3 MHz of a fit
+of the bank, so that margin is zero to within the bench's own error. The lock band is
+14 at tt and 16 at ss, -40 C. At that crossing the down sweep of band 16 at vmid + 0.15 V
+read 31 MHz/V, which sets kvco_min_mhz_per_v to 108.3 there; the gain at vmid is not
+affected.
+
+The tables below are from the earlier bank and raw 3 ps readings.
 
 ### Corners
 
