@@ -49,9 +49,10 @@ With bcs passives at tt the bank's lowest frequency rises to 6.239 GHz, 1 MHz un
 band whose fine count reaches 195 MHz with vctrl at vmid, so the cold start at 195 MHz
 ends in cal_fail at band 31 (200 and 205 MHz reach ready at 6.59 and 6.43 us). The
 smaller, evenly stepped bank gave up this margin. The vco rows of the table above are
-from that bank and from raw 3 ps readings. The present bank, which is 8 % wider, and
+from that bank and from raw 3 ps readings. The present bank, which spans about 7 % more, and
 the bench on true frequencies are in the vco section below, where band 31 at vmid reads
-6.2225 GHz with bcs passives. The model's cold start has not been rerun on it.
+6.2225 GHz with bcs passives. On it the model's cold start at 195 MHz with bcs passives
+reaches ready at 7.13 us on band 30 (build/crossings/model_tt_bcs, pm_deg 55.97).
 
 The pump's static offset moves from +4 to +12.5 ps at ss, -40 °C with the pfd's own
 flip-flops, since the load on refd that centres tt slows the up path most where the gates
@@ -208,6 +209,11 @@ pull-downs) applied to a copy of the tree gives overlap_mhz = -79.44 at tt (limi
 1), so osc_overlap fails as it should. drift_margin_mhz reads -107.2 there, with a widest
 step of 256 MHz (`signoff sim signoff/cooqclk.toml vco --corner tt --samples 0` in the
 copy, 242 CPU s).
+
+On the wider bank and the bench on true frequencies, the patch was regenerated once more
+with the same swap. In a copy of the tree it gives overlap_mhz = -88.64 at tt and
+drift_margin_mhz = -117.97, because band 16 at vmid now sits 276 MHz above band 15, the
+only place where the band code runs the wrong way (build/sim/fault_vco_tt, 258 CPU s).
 
 ## qdiv at the crossings
 

@@ -3,21 +3,22 @@
 **Seen.** At tt with bcs passives the vco bench read f_low_ghz = 6.239 (band 31 at
 vctrl = 0.3 V) and band 31 at vmid 6.2749 GHz, both at 3 ps before any correction
 (`signoff sim benches/crossings.toml vco --corner tt_bcs --samples 0`, unchanged bench
-and schematic, build/crossings/before_vco_tt_bcs). Taken out of the trapezoidal
-warping, band 31 at vmid is about 6.282 GHz. A 195 MHz reference asks for 6.24 GHz, so
-the band search finds no band below it and ends in cal_fail at band 31.
+and schematic, build/crossings/before_vco_tt_bcs). The fixed-step warping formula puts
+band 31 at vmid at about 6.282 GHz. A 195 MHz reference asks for 6.24 GHz, and the
+earlier crossing run of the model bench ended its 195 MHz cold start in cal_fail at
+band 31 (Corners and crossings, Crossings of this tree).
 
 **Cause.** The cap_cmim bank and the fixed capacitor both shrink by 10 % with bcs
 passives, which lifts the whole map by about 120 MHz against tt. The bank covered
 6.15 to 6.69 GHz at vmid at tt, and nothing was left at the bottom for that shift. The
-top has little room either: band 0 at vmid at ff_cold is only 6.586 GHz true, so the map
-cannot simply be moved down.
+top has little room either: band 0 at vmid at ff_cold is only about 6.586 GHz true, so
+the map cannot simply be moved down.
 
 **Fix.** The bank has to span more, and the fixed capacitor takes what the top can give:
 
 - Every bank capacitor has 6.9 % more area (bit 0 from 3.182 um to 3.29 um square, bit 4
-  from 11.26 um to 11.642 um), about 8 % more span. The switches and pull-downs keep
-  their size, which lowers the branch Q by about 7 %.
+  from 11.26 um to 11.642 um), about 7 % more span at vmid. The switches and pull-downs
+  keep their size, which should lower the branch Q by about 7 % (scaled, no AC run).
 - The fixed capacitor goes from 7.617 um to 7.709 um square, which brings band 0 at vmid
   at ff_cold to 6.564 GHz.
 - The varactor goes from 13.2 um to 13.5 um. Wider steps eat into drift_margin through
