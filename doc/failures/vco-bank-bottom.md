@@ -64,5 +64,17 @@ passives, and band 0 at vmid 3.7 MHz over 6.56 GHz at ff_cold, so both ends are 
 up. The widest band step grew from 21.1 to 22.7 MHz at tt and from 24.8 to 26.3 MHz at
 ss_hot, against a mean step of 18.7 and 21.1 MHz. Kvco at vmid went up by 2 to 5 %
 (164.5 MHz/V at tt, 178.3 at ss, -40 C, 1.14 V), partly from the varactor and partly
-because the lock band changed. The loop's bandwidth and phase margin were not rerun on
-this oscillator in this change.
+because the lock band changed. The model bench, which measures the oscillator on its
+own, was run on the new schematic at four corners (`signoff sim ... model --samples 0`,
+schematic and model run):
+
+| Corner | kvco_mhz_per_v at lock | bw_mhz | pm_deg | Cold starts at 195, 200, 205 MHz | Run |
+|---|---|---|---|---|---|
+| tt | 150.7 | 3.266 | 57.27 | ready on bands 22, 13, 5 | build/sim/model_tt |
+| ss_hot | 170.6 | 3.404 | 55.87 | ready on bands 23, 15, 8 | build/sim/model_ss_hot |
+| ss, -40 C, 1.14 V | 174.9 | 3.465 | 55.46 | ready on bands 24, 16, 8 | build/crossings/model_ss_cold |
+| tt, bcs passives | 148.8 | 3.269 | 55.97 | ready on bands 30, 20, 10 | build/crossings/model_tt_bcs |
+
+The phase margin at ss_hot is 0.36 deg under the 56.23 deg of the last CI run on the
+earlier oscillator. The model bench reads its own band map raw at 3 ps, so its band
+decisions are not on true frequencies yet.
