@@ -71,7 +71,7 @@ C {lab_pin.sym} 820 -180 2 0 {name=l33 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 780 -150 0 0 {name=l34 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 820 -120 2 0 {name=l35 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 820 -150 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {varactor, rfmode=1. 13.5u gives about 160 MHz/V at vmid at tt. Widened from 12u and then 13.2u for reach of the vctrl window, the last time to pay for the wider bank steps} 890 -170 0 0 0.15 0.15 {}
+T {varactor, rfmode=1. 13.5u gives about 165 MHz/V at vmid at tt. Widened from 12u and then 13.2u for reach of the vctrl window, the last time to pay for the wider bank steps} 890 -170 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=CFA model=cap_cmim w=7.709e-6 l=7.709e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -480 3 0 {name=l37 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1100 -420 1 0 {name=l38 sig_type=std_logic lab=outn}
@@ -91,7 +91,7 @@ C {lab_pin.sym} -240 320 2 0 {name=l45 sig_type=std_logic lab=bankp0}
 C {lab_pin.sym} -280 350 0 0 {name=l46 sig_type=std_logic lab=band0}
 C {lab_pin.sym} -240 380 2 0 {name=l47 sig_type=std_logic lab=bankn0}
 C {lab_pin.sym} -240 350 2 0 {name=l48 sig_type=std_logic lab=vss}
-T {switch 4 fingers of 3u. Every switch is scaled with its capacitor, for a branch Q near 35 at ss_hot} -170 330 0 0 0.15 0.15 {}
+T {switch 4 fingers of 3u. Every switch was scaled with its capacitor of the 18 MHz bank, for a branch Q near 35 at ss_hot, and about 33 with the present capacitors (scaled, not run)} -170 330 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -150 260 0 0 {name=RB0P w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -150 230 3 0 {name=l49 sig_type=std_logic lab=bankp0}
 C {lab_pin.sym} -150 290 1 0 {name=l50 sig_type=std_logic lab=bandb0}
