@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from cooqclk import blocks  # noqa: E402
+from cooqclk import blocks, measure  # noqa: E402
 from cooqclk.blocks import BenchError  # noqa: E402
 
 F_REF = 200e6
@@ -29,6 +29,12 @@ DIV_LEAD = 80e-12
 HOLD_AGAIN = READ_EDGE + 4.7e-9
 DELAY_EDGE = READ_EDGE + T_REF
 PUMP_STOP = DELAY_EDGE + 1.2e-9
+
+# The tank runs and the lock run share one step. The trapezoidal rule slows the tank
+# by 0.12 % at 3 ps, so the lock voltage from the tank runs puts the lock run's tank
+# at the frequency they read. The spur takes the true gain, and the DC currents are
+# read at the true lock voltage.
+STEP = "3p"
 
 def bits(band, vdd):
     return {f"band{k}": vdd * ((band >> k) & 1) for k in range(5)}
@@ -70,6 +76,26 @@ def static_offset(skew, charge, leak, icp, period=T_REF):
     if not icp > 0:
         raise BenchError(f"pump current must be positive, got {icp}")
     return skew - (charge + leak * period) / icp
+
+
+def tank_frequency(path, read):
+    """ngspice's reading of a tank run, and the true frequency from the run's own time points.
+
+    ngspice counts the tank's rises from the start-up differently from us, at times one
+    more, so the file's reading only has to come within 0.02 % of the log's, which
+    tells the run apart from the other bands and voltages.
+    """
+    wave = measure.read_wrdata(path, merge_repeats=True)
+    t = wave["time"]
+    rises = measure.crossings(t, wave["v(outp)"] - wave["v(outn)"], 0.0)
+    first, last = TANK_RISES
+    if rises.size < last:
+        raise BenchError(f"{path.name}: {rises.size} tank periods, {last} needed")
+    t0, t1 = rises[first - 1], rises[last - 1]
+    frequency = (last - first) / (t1 - t0)
+    if abs(frequency / read - 1) > 2e-4:
+        raise BenchError(f"{path.name}: {frequency / 1e9:.6f} GHz from the file, {read / 1e9:.6f} GHz in the log")
+    return read, measure.true_frequency(t, read, t0, t1)
 
 
 def largest(values):
@@ -187,7 +213,13 @@ vpre preset 0 0"""
 # the bands run, points to at most two more bands at vmid. The varactor gates take
 # about 40 ns to settle after the tank starts and pass charge into vctrl meanwhile, so
 # the oscillator's settled current on vctrl is read in an operating point.
+TANK_NAMES = ["pumpok", "band", "runs", "kvco", "vlock", "fa", "fbest", "iosc", "bestrun", "vsecond"]
+TANK_RISES = (12, 18)
+TANK_RUNS = 5
+
+
 def tank_deck(vdd):
+    tank_files = "\n".join(f"  if run = {k}\n    wrdata tank{k}.txt v(outp) v(outn)\n  end" for k in range(TANK_RUNS))
     return f"""{header("tank: band, gain and the oscillator's current on vctrl")}
 vdd vdd 0 {{vdd}}
 vddo vddo 0 {{vdd}}
@@ -200,6 +232,9 @@ vicp icp 0 {vdd / 2}
 vleak vctrl vcovctrl 0
 {hold(vdd / 2, [(0, 1), (1, 1)])}
 {control(f'''
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
 let vdd_v = {vdd}
 let vmid_v = vdd_v/2
 let target = {TARGET}
@@ -221,7 +256,8 @@ let ta = -1
 let tb = -1
 let iosc = 0
 let runs = 0
-while run < 5
+let bestrun = 0
+while run < {TANK_RUNS}
   let b = band
   let v0 = vdd_v*(b - 2*floor(b/2))
   let v1 = vdd_v*(floor(b/2) - 2*floor(b/4))
@@ -235,13 +271,14 @@ while run < 5
   alter vb4 dc=$&v4
   alter vforce dc=$&vset
   save v(outp) v(outn)
-  tran 3p 3.0n 0 3p
+  tran {STEP} 3.0n 0 {STEP}
+{tank_files}
   let ta = -1
   let tb = -1
-  meas tran ta when v(outp)=v(outn) rise=12
-  meas tran tb when v(outp)=v(outn) rise=18
+  meas tran ta when v(outp)=v(outn) rise={TANK_RISES[0]}
+  meas tran tb when v(outp)=v(outn) rise={TANK_RISES[1]}
   if ta > 0 and tb > ta
-    let fnow = 6/(tb - ta)
+    let fnow = {TANK_RISES[1] - TANK_RISES[0]}/(tb - ta)
   else
     echo "pump bench: no tank period on band $&b at $&vset V"
     let pumpok = 0
@@ -268,6 +305,7 @@ while run < 5
     if abs(fnow - target) < abs(fbest - target)
       let best = band
       let fbest = fnow
+      let bestrun = run
     end
   end
   let next = best + floor((fbest - target)/step + 0.5)
@@ -312,7 +350,7 @@ alter vddo dc=0
 save i(vleak)
 op
 let iosc = -i(vleak)
-{echo("pumpok", "band", "runs", "kvco", "vlock", "fbest", "iosc")}
+{echo(*TANK_NAMES)}
 ''')}"""
 
 
@@ -461,7 +499,7 @@ def lock_deck(vdd, vlock, band, lead):
 {declare(*LOCK_NAMES, *(f"{name}{edge}{k}" for k in READS for edge in (0, 1) for name in "wc"),
           "qm", "o1", "o2", "start", "stop")}
 save v(ref) v(div) v(vctrl) v(outp) v(outn) i(vpump) i(vdd)
-tran 8p {LOCK_STOP:.6e} 0 8p
+tran {STEP} {LOCK_STOP:.6e} 0 {STEP}
 meas tran start when v(ref)={half} rise={first}
 let start = start - 0.5e-9
 let stop = start + {T_REF}
@@ -497,14 +535,23 @@ def main():
         return results((folder / f"{name}.log").read_text(errors="replace"), names, name)
 
     try:
-        tank = run("tank", tank_deck(vdd), ["pumpok", "band", "runs", "kvco", "vlock", "fbest", "iosc"])
+        tank = run("tank", tank_deck(vdd), TANK_NAMES)
         if tank["pumpok"] != 1:
             raise BenchError("the tank runs found no band and gain (see tank.log)")
         vlock, kvco, band = tank["vlock"], tank["kvco"], int(tank["band"])
         if not 0.3 <= vlock <= vdd - 0.3:
             raise BenchError(f"lock voltage {vlock:.4f} V outside the vctrl window")
 
-        static = run("currents", current_deck(vdd, vlock), ["ioff", "icpin", "iup", "idn", "iwinmin", "iwinmax"])
+        # true gain and lock voltage from the band 16 runs and the best one
+        middle = tank_frequency(folder / "tank0.txt", tank["fa"])
+        second = tank_frequency(folder / "tank1.txt", tank["fa"] + kvco * (tank["vsecond"] - vdd / 2))
+        best = tank_frequency(folder / f"tank{int(tank['bestrun'])}.txt", tank["fbest"])
+        kvco_true = (second[1] - middle[1]) / (tank["vsecond"] - vdd / 2)
+        vlock_true = vdd / 2 + (TARGET - best[1]) / kvco_true
+        if not 0.3 <= vlock_true <= vdd - 0.3:
+            raise BenchError(f"true lock voltage {vlock_true:.4f} V outside the vctrl window")
+
+        static = run("currents", current_deck(vdd, vlock_true), ["ioff", "icpin", "iup", "idn", "iwinmin", "iwinmax"])
         icp = 0.5 * (static["iup"] + static["idn"])
         mismatch = mismatch_pct(static["iup"], static["idn"])
         if icp < 200e-6:
@@ -529,11 +576,11 @@ def main():
         ripple = lock["amp"]
         if not ripple > 0:
             raise BenchError("no ripple at fref on vctrl in the lock run")
-    except (BenchError, OSError) as error:
+    except (BenchError, measure.MeasureError, OSError) as error:
         print(f"pump bench failed, no figures printed: {error}", file=sys.stderr)
         return 1
 
-    spur = 20 * math.log10(kvco * ripple / (2 * F_REF))
+    spur = 20 * math.log10(kvco_true * ripple / (2 * F_REF))
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = sum(spice.cpu.values()) + own.ru_utime + own.ru_stime
 
@@ -544,10 +591,12 @@ def main():
     print(f"spur_dbc = {spur:.3f}")
     print(f"ref_to_pump_ns = {pump['delay'] * 1e9:.4f}")
     print(f"* band {band} after {tank['runs']:.0f} tank runs, lock voltage {vlock:.4f} V, "
-          f"kvco_mhz_per_v = {kvco / 1e6:.2f}, vctrl {lock['vlr']:.4f} V in the lock run")
+          f"kvco_mhz_per_v = {kvco / 1e6:.2f}, vctrl {lock['vlr']:.4f} V in the lock run (all at {STEP}s steps)")
+    print(f"* true: band {band} at {best[1] / 1e9:.5f} GHz against {best[0] / 1e9:.5f} GHz read, "
+          f"kvco {kvco_true / 1e6:.2f} MHz/V (the spur's), lock voltage {vlock_true:.4f} V")
     print(f"* cp_bias_mw = {-lock['iddm'] * vdd * 1e3:.3f} in the lock run")
     print(f"* cp_mismatch_signed_pct = {mismatch:.4f} (up {static['iup'] * 1e6:.2f} uA, "
-          f"down {static['idn'] * 1e6:.2f} uA at the lock voltage)")
+          f"down {static['idn'] * 1e6:.2f} uA at the true lock voltage)")
     print(f"* pump current over vctrl 0.3 V to vdd - 0.3 V: {static['iwinmin'] * 1e6:.2f} to "
           f"{static['iwinmax'] * 1e6:.2f} uA, from {static['icpin'] * 1e6:.2f} uA of bias current")
     print(f"* leak_signed_ua = {leak * 1e6:.5f} (positive flows into vctrl): oscillator "

@@ -53,6 +53,15 @@ def phase_margin_deg(loop, lag=True):
     return 180 + math.degrees(np.angle(open_loop(loop, 1j * w, lag)))
 
 
+def worst_loop(points, window):
+    """The bandwidth nearest to leaving the window and the least phase margin over (bw, pm) pairs."""
+    if not points:
+        raise ValueError("no lock points")
+    low, high = window
+    bw = min((p[0] for p in points), key=lambda value: min(value - low, high - value))
+    return bw, min(p[1] for p in points)
+
+
 # discrete charge-pump loop
 #
 # State x = [v1, v2, theta]: the voltage on C1, vctrl and the oscillator's excess

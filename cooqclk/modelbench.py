@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from cooqclk import measure
-from cooqclk.model import Loop, phase_margin_deg, unity_gain_hz
+from cooqclk.model import Loop, phase_margin_deg, unity_gain_hz, worst_loop
 
 ROOT = Path(__file__).resolve().parents[1]
 N = 32
@@ -112,12 +112,20 @@ def segment_times(segments, start=0.0):
     return times, t
 
 
-def mean_frequency(t, diff, t0, t1):
+def mean_frequency(t, diff, t0, t1, true=False):
+    """Tank frequency over whole periods in [t0, t1], and its edges.
+
+    With true, the trapezoidal rule's slowing over the window's own time points is
+    taken out.
+    """
     edges = measure.crossings(t, diff, 0.0)
     edges = edges[(edges >= t0) & (edges <= t1)]
     if edges.size < 4:
         raise BenchError(f"{edges.size} tank edges in [{t0 * 1e9:.2f}, {t1 * 1e9:.2f}] ns, the tank is not running")
-    return (edges.size - 1) / (edges[-1] - edges[0]), edges
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    if true:
+        frequency = measure.true_frequency(t, frequency, edges[0], edges[-1])
+    return frequency, edges
 
 
 # oscillator runs
@@ -231,9 +239,10 @@ def run_schedule(corner, name, schedule, divider=False, temp=None, step=STEP, ru
 
 
 def segment_frequencies(wave, schedule):
+    """True tank frequency at the end of each segment."""
     t = wave["time"]
     diff = wave["v(outp)"] - wave["v(outn)"]
-    return [mean_frequency(t, diff, t0, t1)[0] for t0, t1 in schedule.windows()]
+    return [mean_frequency(t, diff, t0, t1, true=True)[0] for t0, t1 in schedule.windows()]
 
 
 # band map and gain
@@ -353,6 +362,11 @@ def measure_bands(corner):
     for k, (band, v, f) in enumerate(rows):
         first.setdefault(band, k)
     fmap = band_map([rows[first[code]][2] for code in CHAIN])
+    t = wave["time"]
+    diff = wave["v(outp)"] - wave["v(outn)"]
+    read, _ = mean_frequency(t, diff, *schedule.windows()[first[GAIN_BAND]])
+    print(f"* band {GAIN_BAND} at vmid: {read / 1e9:.5f} GHz read at {STEP}s steps, {fmap[GAIN_BAND] / 1e9:.5f} GHz "
+          "true, and every frequency of the band map and gain fit is true (oscillator run)")
     side = {}
     for band in (31, 0):
         points = rows[first[band] + 2:first[band] + 5]
@@ -363,9 +377,7 @@ def measure_bands(corner):
     # vctrl load of the oscillator
     # The charge into vctrl after the staircase step onto vmid, over whole tank
     # periods so that the varactors' ripple current cancels.
-    t = wave["time"]
     current = wave["i(v_force)"]
-    diff = wave["v(outp)"] - wave["v(outn)"]
     step = first[GAIN_BAND] + 4
     delta = rows[step][1] - rows[step - 1][1]
     _, before = mean_frequency(t, diff, *schedule.windows()[step - 1])
@@ -667,6 +679,12 @@ def measure_divider(corner, band, vlock, trims=TRIM_SLOPE):
     t = wave["time"]
     tdiv, tank = divider_delay(t, wave, corner.vdd, DIV_AFTER)
     result = {"tdiv_ck": tdiv, "tank_ck": tank, "untrimmed": until(wave, schedule.windows()[0][1])}
+
+    # the tank at the lock point, as a check of the band map's lock voltage
+    diff = wave["v(outp)"] - wave["v(outn)"]
+    window = (TRIM_START - TRIM_READ, TRIM_START)
+    result["tank_read"] = mean_frequency(t, diff, *window)[0]
+    result["tank_true"] = mean_frequency(t, diff, *window, true=True)[0]
     if trims:
         rows = [positions(t, wave, corner.vdd, t1 - TRIM_READ, t1) for _, t1 in schedule.windows()]
         result["trim_rows"] = rows
@@ -752,11 +770,56 @@ def measure_drift(corner, band, pool):
 
 # loop figures
 
-def loop_at_corner(tuning, pump, cap_osc, tdiv, band, vlock):
+# bw_mhz is kept to this window
+BW_WINDOW = (2e6, 5e6)
+
+
+def loop_at(tuning, pump, cap_osc, tdiv, band, vlock, fref=F_REF):
+    """The loop at one lock point, with the pump's currents read at its lock voltage."""
     c2 = pump["c2_lpf"] + pump["cp_cap"] + cap_osc
-    icp = (pump["icp_up"] + pump["icp_dn"]) / 2
-    return Loop(icp=icp, r=pump["r"], c1=pump["c1"], c2=c2, kvco=tuning.gain(band, vlock),
-                n=N, fref=F_REF, td=tdiv + pump["tpump"])
+    up = np.interp(vlock, pump["voltages"], pump["up"])
+    dn = np.interp(vlock, pump["voltages"], pump["dn"])
+    return Loop(icp=float(up + dn) / 2, r=pump["r"], c1=pump["c1"], c2=c2, kvco=tuning.gain(band, vlock),
+                n=N, fref=fref, td=tdiv + pump["tpump"])
+
+
+@dataclass
+class LockPoint:
+    fref: float
+    band: int
+    vlock: float
+    loop: Loop
+    searched: bool
+
+    @property
+    def bw(self):
+        return unity_gain_hz(self.loop)
+
+    @property
+    def pm(self):
+        return phase_margin_deg(self.loop)
+
+
+def lock_points(blocks, targets, searched=None):
+    """The loop at each reference, on the band its cold start ended on.
+
+    searched holds each cold start's band, or None where it did not reach ready. Those
+    without one take the band nearest the target at vmid. A point whose band does not
+    reach its target is None.
+    """
+    searched = searched or [None] * len(targets)
+    points = []
+    for fref, band in zip(targets, searched):
+        chosen = blocks.tuning.search(N * fref) if band is None else band
+        try:
+            vlock = blocks.tuning.lock_voltage(chosen, N * fref, blocks.corner.window)
+        except BenchError as fault:
+            print(f"* lock point {fref / 1e6:g} MHz: {fault}")
+            points.append(None)
+            continue
+        loop = loop_at(blocks.tuning, blocks.pump, blocks.cap_osc, blocks.tdiv, chosen, vlock, fref)
+        points.append(LockPoint(fref, chosen, vlock, loop, band is not None))
+    return points
 
 
 # behavioural loop
@@ -1206,6 +1269,8 @@ def measure_blocks(corner, pool, cold=True, drift=True, trims=TRIM_SLOPE):
     curves = measure_drift(corner, band, pool) if drift else None
     divider = divider_job.result()
     tdiv = divider["tdiv_ck"] + divider["tank_ck"]
+    print(f"* tank at band {band}, {vlock:.4f} V in the divider run: {divider['tank_read'] / 1e9:.5f} GHz read at "
+          f"{DIVIDER_STEP}s steps, {divider['tank_true'] / 1e9:.5f} GHz true, against {target / 1e9:.4f} GHz")
     plant = plant_from(corner, tuning, pump, cap_osc, tdiv)
 
     # the detector runs beside the drift runs, and only the cold start waits for it
@@ -1257,12 +1322,6 @@ def model_figures(folder, env, cold=True):
                       "(divider run)")
             figures["trim_settle_deg"] = blocks.divider["trim_settle"]
 
-        # bandwidth and phase margin
-        loop = loop_at_corner(tuning, pump, blocks.cap_osc, blocks.tdiv, band, blocks.vlock)
-        figures["c2_pf"] = loop.c2 * 1e12
-        figures["bw_mhz"] = unity_gain_hz(loop) / 1e6
-        figures["pm_deg"] = phase_margin_deg(loop)
-
         # drift from -40 C to 105 C with the band held
         targets, ends = drift_figures(corner, tuning, blocks.plant, band, blocks.curves, pool)
         (cold_curve, hot_curve) = blocks.curves
@@ -1280,14 +1339,31 @@ def model_figures(folder, env, cold=True):
               f"{low:.2f} to {high:.2f} V, " + ("inside and locked" if inside else "outside or lock lost"))
 
         # cold start
+        searched = None
         if blocks.library is None:
             print("* lock_us not printed: the cold start was not asked for")
         else:
             results = cold_starts(blocks, COLD_TARGETS, pool)
+            searched = [r.band if r.ready is not None else None for r in results]
             if all(r.ready is not None for r in results):
                 figures["lock_us"] = max(r.ready for r in results) * 1e6
             else:
                 print("* lock_us not printed: a cold start did not reach ready")
+
+        # bandwidth and phase margin at each lock point
+        points = lock_points(blocks, COLD_TARGETS, searched)
+        figures["c2_pf"] = loop_at(tuning, pump, blocks.cap_osc, blocks.tdiv, band, blocks.vlock).c2 * 1e12
+        for point in filter(None, points):
+            how = "its cold start's band" if point.searched else "nearest band at vmid"
+            print(f"* lock point {point.fref / 1e6:g} MHz: band {point.band} ({how}), vlock {point.vlock:.4f} V, "
+                  f"kvco {point.loop.kvco / 1e6:.1f} MHz/V, icp {point.loop.icp * 1e6:.1f} uA, "
+                  f"bw {point.bw / 1e6:.3f} MHz, pm {point.pm:.2f} deg (model)")
+        if None in points:
+            print("* bw_mhz and pm_deg not printed: a lock point has no lock voltage")
+        else:
+            bw, pm = worst_loop([(p.bw, p.pm) for p in points], BW_WINDOW)
+            figures["bw_mhz"] = bw / 1e6
+            figures["pm_deg"] = pm
 
     figures["model_cpu_s"] = sum(corner.cpu.values())
     for name, value in figures.items():

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from cooqclk.model import (Loop, continuous_step, discrete_step, fit_gain, open_loop,
-                           phase_margin_deg, settled_cycle, sweep, unity_gain_hz)
+                           phase_margin_deg, settled_cycle, sweep, unity_gain_hz, worst_loop)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -52,6 +52,22 @@ def test_double_pump_current_nearly_doubles_bandwidth():
 
 
 # step responses
+
+def test_worst_loop_in_both_orders():
+    window = (2e6, 5e6)
+    # 4.9 MHz is 0.1 MHz from the top, 2.2 MHz 0.2 MHz from the bottom
+    points = [(3.3e6, 57.2), (4.9e6, 55.6), (2.2e6, 56.1)]
+    assert worst_loop(points, window) == (4.9e6, 55.6)
+    assert worst_loop(points[::-1], window) == (4.9e6, 55.6)
+    points = [(2.05e6, 58.0), (4.8e6, 54.9)]
+    assert worst_loop(points, window) == (2.05e6, 54.9)
+    assert worst_loop(points[::-1], window) == (2.05e6, 54.9)
+    # a bandwidth outside the window is the furthest gone
+    assert worst_loop([(5.3e6, 60.0), (2.0e6, 61.0)], window) == (5.3e6, 60.0)
+    assert worst_loop([(2.0e6, 61.0), (5.3e6, 60.0)], window) == (5.3e6, 60.0)
+    with pytest.raises(ValueError):
+        worst_loop([], window)
+
 
 def test_discrete_step_decays():
     errors = discrete_step(Loop(), 400, 100e-12)

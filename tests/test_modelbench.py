@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -71,6 +72,38 @@ def test_lock_voltage_and_search():
     assert tuning.lock_voltage(band, target, (0.3, 0.9)) == pytest.approx(0.7, abs=1e-6)
     with pytest.raises(mb.BenchError):
         tuning.lock_voltage(band, fmap[band] + 200e6, (0.3, 0.9))
+
+
+def test_segment_frequencies_take_out_the_warping():
+    step = 3e-12
+    read = 6.4e9
+    t = np.arange(0, 4e-9, step)
+    swing = 0.4 * np.sin(2 * math.pi * read * t + 0.3)
+    wave = {"time": t, "v(outp)": 0.6 + swing, "v(outn)": 0.6 - swing}
+    schedule = mb.Schedule([16, 16], [0.6, 0.6], [2e-9, 2e-9])
+    warp = (2 * math.pi * read * step) ** 2 / 12
+    for f in mb.segment_frequencies(wave, schedule):
+        assert f == pytest.approx(read / (1 - warp), rel=1e-5)
+    assert mb.mean_frequency(t, 2 * swing, 2e-9, 3e-9)[0] == pytest.approx(read, rel=1e-5)
+
+
+def test_lock_points_take_the_searched_band_or_the_nearest():
+    fmap = ideal_bank()
+    tuning = mb.Tuning(fmap, 0.6, (150e6, 0.0, 0.0), 0.0)
+    pump = {"voltages": [0.3, 0.6, 0.9], "up": [300e-6, 400e-6, 500e-6], "dn": [300e-6, 400e-6, 500e-6],
+            "c2_lpf": 0.75e-12, "cp_cap": 0.2e-12, "r": 11.4e3, "c1": 17.4e-12, "tpump": 0.5e-9}
+    blocks = SimpleNamespace(tuning=tuning, pump=pump, cap_osc=0.2e-12, tdiv=0.9e-9,
+                             corner=SimpleNamespace(window=(0.3, 0.9)))
+    nearest = tuning.search(32 * 200e6)
+    low, middle, far = mb.lock_points(blocks, (195e6, 200e6, 400e6), [None, nearest + 1, None])
+    assert low.band == tuning.search(32 * 195e6) and not low.searched
+    assert middle.band == nearest + 1 and middle.searched
+    assert far is None
+    assert tuning.frequency(middle.band, middle.vlock) == pytest.approx(6.4e9, rel=1e-9)
+    assert middle.loop.icp == pytest.approx(300e-6 + (middle.vlock - 0.3) / 0.3 * 100e-6, rel=1e-9)
+    assert middle.loop.fref == 200e6 and low.loop.fref == 195e6
+    assert middle.loop.c2 == pytest.approx(1.15e-12)
+    assert middle.loop.td == pytest.approx(1.4e-9)
 
 
 def test_drift_extremes_both_orders():

@@ -1,8 +1,10 @@
 """Figures of the pump bench from its ngspice results."""
 
 import importlib.util
+import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 SPEC = importlib.util.spec_from_file_location(
@@ -96,3 +98,33 @@ def test_largest_keeps_the_sign_in_both_orders():
 def test_largest_of_nothing_fails():
     with pytest.raises(pump.BenchError):
         pump.largest([])
+
+
+# tank frequency
+
+def tank_file(path, frequency, step=3e-12):
+    t = np.arange(0, 3e-9, step)
+    swing = 0.3 * np.sin(2 * math.pi * frequency * t - 0.2)
+    rows = "\n".join(f"{a:.12e} {0.6 + b:.12e} {0.6 - b:.12e}" for a, b in zip(t, swing))
+    path.write_text("time v(outp) v(outn)\n" + rows + "\n")
+    return path
+
+
+def test_tank_frequency_is_read_and_true(tmp_path):
+    path = tank_file(tmp_path / "tank0.txt", 6.4e9)
+    read, true = pump.tank_frequency(path, 6.4e9)
+    assert read == 6.4e9
+    warp = (2 * math.pi * 6.4e9 * 3e-12) ** 2 / 12
+    assert true == pytest.approx(6.4e9 / (1 - warp), rel=1e-6)
+    # the log's own reading is kept
+    read, true = pump.tank_frequency(path, 6.4005e9)
+    assert read == 6.4005e9
+    assert true == pytest.approx(6.4005e9 / (1 - warp), rel=1e-6)
+
+
+def test_tank_frequency_must_match_the_log(tmp_path):
+    path = tank_file(tmp_path / "tank0.txt", 6.4e9)
+    with pytest.raises(pump.BenchError):
+        pump.tank_frequency(path, 6.41e9)
+    with pytest.raises(pump.BenchError):
+        pump.tank_frequency(tank_file(tmp_path / "tank1.txt", 2e9), 2e9)
