@@ -81,20 +81,22 @@ def static_offset(skew, charge, leak, icp, period=T_REF):
 def tank_frequency(path, read):
     """ngspice's reading of a tank run, and the true frequency from the run's own time points.
 
-    ngspice counts the tank's rises from the start-up differently from us, at times one
-    more, so the file's reading only has to come within 0.02 % of the log's, which
-    tells the run apart from the other bands and voltages.
+    ngspice at times counts one rise more than we do from the tank's start (a
+    difference that starts at exactly zero), so we take the span of the same number of
+    periods, starting within two rises of ours, that gives its reading again.
     """
     wave = measure.read_wrdata(path, merge_repeats=True)
     t = wave["time"]
     rises = measure.crossings(t, wave["v(outp)"] - wave["v(outn)"], 0.0)
     first, last = TANK_RISES
-    if rises.size < last:
+    periods = last - first
+    starts = [k for k in range(first - 3, first + 2) if 0 <= k and k + periods < rises.size]
+    if not starts:
         raise BenchError(f"{path.name}: {rises.size} tank periods, {last} needed")
-    t0, t1 = rises[first - 1], rises[last - 1]
-    frequency = (last - first) / (t1 - t0)
-    if abs(frequency / read - 1) > 2e-4:
-        raise BenchError(f"{path.name}: {frequency / 1e9:.6f} GHz from the file, {read / 1e9:.6f} GHz in the log")
+    k = min(starts, key=lambda k: abs(periods / (rises[k + periods] - rises[k]) / read - 1))
+    t0, t1 = rises[k], rises[k + periods]
+    if abs(periods / (t1 - t0) / read - 1) > 2e-5:
+        raise BenchError(f"{path.name}: no span of {periods} periods gives the log's {read / 1e9:.6f} GHz")
     return read, measure.true_frequency(t, read, t0, t1)
 
 
@@ -354,9 +356,13 @@ let iosc = -i(vleak)
 ''')}"""
 
 
-# Static currents at the lock voltage: each side alone into vctrl, then at both ends
-# of the vctrl window, and both sides off with the pump enabled.
-def current_deck(vdd, vlock):
+# Static currents at the true lock voltage: each side alone into vctrl, then at both
+# ends of the vctrl window, and both sides off with the pump enabled. Each side again
+# at the lock run's voltage, for its offset.
+CURRENT_NAMES = ["ioff", "icpin", "iup", "idn", "iwinmin", "iwinmax", "iuprun", "idnrun"]
+
+
+def current_deck(vdd, vlock, vrun):
     level = {"up": 0, "upb": vdd, "dn": 0, "dnb": vdd}
     drives = "\n".join(f"v{name} {name}src 0 {value}\nr{name} {name}src {name} 1k"
                        for name, value in level.items())
@@ -371,7 +377,7 @@ vctrl vctrl 0 {vlock:.6f}
 {control(f'''
 let vtop = {vdd} - 0.3
 let vstep = vtop - 0.3
-{declare("ioff", "icpin", "iup", "idn", "iwinmin", "iwinmax", "imin", "imax")}
+{declare(*CURRENT_NAMES, "imin", "imax")}
 op
 let ioff = i(vctrl)
 let icpin = i(vicp)
@@ -397,7 +403,16 @@ end
 if imax > iwinmax
   let iwinmax = imax
 end
-{echo("ioff", "icpin", "iup", "idn", "iwinmin", "iwinmax")}
+alter vctrl dc={vrun:.6f}
+op
+let idnrun = -i(vctrl)
+alter vdn dc=0
+alter vdnb dc={vdd}
+alter vup dc={vdd}
+alter vupb dc=0
+op
+let iuprun = i(vctrl)
+{echo(*CURRENT_NAMES)}
 ''')}"""
 
 
@@ -551,10 +566,10 @@ def main():
         if not 0.3 <= vlock_true <= vdd - 0.3:
             raise BenchError(f"true lock voltage {vlock_true:.4f} V outside the vctrl window")
 
-        static = run("currents", current_deck(vdd, vlock_true), ["ioff", "icpin", "iup", "idn", "iwinmin", "iwinmax"])
-        icp = 0.5 * (static["iup"] + static["idn"])
+        static = run("currents", current_deck(vdd, vlock_true, vlock), CURRENT_NAMES)
         mismatch = mismatch_pct(static["iup"], static["idn"])
-        if icp < 200e-6:
+        icp = 0.5 * (static["iuprun"] + static["idnrun"])
+        if min(static["iup"], static["idn"], icp) < 200e-6:
             raise BenchError(f"pump current {icp * 1e6:.1f} uA, below 200 uA")
 
         pump = run("pump", pump_deck(vdd, vlock), ["tref1", "tdiv1", "skew1", "q1", "delay"])
@@ -596,7 +611,9 @@ def main():
           f"kvco {kvco_true / 1e6:.2f} MHz/V (the spur's), lock voltage {vlock_true:.4f} V")
     print(f"* cp_bias_mw = {-lock['iddm'] * vdd * 1e3:.3f} in the lock run")
     print(f"* cp_mismatch_signed_pct = {mismatch:.4f} (up {static['iup'] * 1e6:.2f} uA, "
-          f"down {static['idn'] * 1e6:.2f} uA at the true lock voltage)")
+          f"down {static['idn'] * 1e6:.2f} uA at the true lock voltage; {static['iuprun'] * 1e6:.2f} and "
+          f"{static['idnrun'] * 1e6:.2f} uA, {mismatch_pct(static['iuprun'], static['idnrun']):.4f} %, at the "
+          "lock run's)")
     print(f"* pump current over vctrl 0.3 V to vdd - 0.3 V: {static['iwinmin'] * 1e6:.2f} to "
           f"{static['iwinmax'] * 1e6:.2f} uA, from {static['icpin'] * 1e6:.2f} uA of bias current")
     print(f"* leak_signed_ua = {leak * 1e6:.5f} (positive flows into vctrl): oscillator "

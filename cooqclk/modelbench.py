@@ -439,19 +439,34 @@ wrdata pump_dc.txt i(v_out)
 """
 
 
+# The operating point can leave a pfd flip-flop set, and at tt with bcs passives it
+# did so at one lock voltage, so up never rose on the aligned edges. A first aligned
+# pair clears the pfd, the second gives the reset pulse, and a late div the delay.
+ALIGNED_EDGES = (1e-9, 3e-9)
+LATE_REF = 6e-9
+
+
 def pump_timing_deck(corner, vlock):
     # Steps of 10 ps read the delay and the reset pulse within 1 ps of 5 ps steps (tt).
     vdd = corner.vdd
     edge = 30e-12
+    first, second = ALIGNED_EDGES
+
+    def clock(late):
+        points = [(0, 0)]
+        for rise, fall in ((first, first + 1e-9), (second, second + 1.5e-9)):
+            points += [(rise, 0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0)]
+        points += [(late, 0), (late + edge, vdd)]
+        return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
     return f"""* cooqclk model bench, reference to pump delay and reset pulse
 {includes(corner, top=False)}
 .include "{ROOT / 'spice' / 'wires.sp'}"
 vsup vdd 0 {vdd}
 v_pd pd 0 0
 xbias vdd 0 pd icp vbp vbn vmid vvar bias
-v_ref src_ref 0 pwl(0 0 1n 0 {1e-9 + edge:.4e} {vdd} 3.5n {vdd} {3.5e-9 + edge:.4e} 0 6n 0 {6e-9 + edge:.4e} {vdd})
+v_ref src_ref 0 pwl({clock(LATE_REF)})
 r_ref src_ref ref 100
-v_div src_div 0 pwl(0 0 1n 0 {1e-9 + edge:.4e} {vdd} 3.5n {vdd} {3.5e-9 + edge:.4e} 0 7n 0 {7e-9 + edge:.4e} {vdd})
+v_div src_div 0 pwl({clock(LATE_REF + 1e-9)})
 r_div src_div div 100
 v_en src_en 0 {vdd}
 r_en src_en en 1k
@@ -566,9 +581,9 @@ def measure_pump(corner, vlock, band):
     up_rise = measure.crossings(t, wave["v(up)"], half)
     up_fall = measure.crossings(t, wave["v(up)"], half, rising=False)
     current = measure.crossings(t, wave["i(v_out)"], up[at] / 2)
-    late = ref[ref > 5.5e-9]
-    aligned = up_rise[(up_rise > 0.9e-9) & (up_rise < 3e-9)]
-    if late.size == 0 or aligned.size == 0 or current[current > 5.5e-9].size == 0:
+    late = ref[ref > LATE_REF - 0.5e-9]
+    aligned = up_rise[(up_rise > ALIGNED_EDGES[1] - 0.1e-9) & (up_rise < LATE_REF - 0.5e-9)]
+    if late.size == 0 or aligned.size == 0 or current[current > LATE_REF - 0.5e-9].size == 0:
         raise BenchError("the pump timing run shows no up pulse")
     tpump = current[current > late[0]][0] - late[0]
     reset = up_fall[up_fall > aligned[0]][0] - aligned[0]

@@ -116,10 +116,23 @@ def test_tank_frequency_is_read_and_true(tmp_path):
     assert read == 6.4e9
     warp = (2 * math.pi * 6.4e9 * 3e-12) ** 2 / 12
     assert true == pytest.approx(6.4e9 / (1 - warp), rel=1e-6)
-    # the log's own reading is kept
-    read, true = pump.tank_frequency(path, 6.4005e9)
-    assert read == 6.4005e9
-    assert true == pytest.approx(6.4005e9 / (1 - warp), rel=1e-6)
+
+
+
+def test_tank_frequency_finds_a_span_counted_one_rise_later(tmp_path):
+    # a tank that slows as it starts reads another frequency over each span of six periods
+    t = np.arange(0, 3.2e-9, 3e-12)
+    phase = 2 * math.pi * 6.4e9 * (t - 0.02 * 0.5e-9 * np.exp(-t / 0.5e-9))
+    swing = 0.3 * np.sin(phase)
+    path = tmp_path / "tank1.txt"
+    path.write_text("time v(outp) v(outn)\n" + "\n".join(f"{a:.12e} {0.6 + b:.12e} {0.6 - b:.12e}"
+                                                        for a, b in zip(t, swing)) + "\n")
+    rises = pump.measure.crossings(t, 2 * swing, 0.0)
+    later = 6 / (rises[17] - rises[11])
+    earlier = 6 / (rises[16] - rises[10])
+    assert abs(later / earlier - 1) > 1e-4
+    for read in (later, earlier):
+        assert pump.tank_frequency(path, read)[0] == read
 
 
 def test_tank_frequency_must_match_the_log(tmp_path):
