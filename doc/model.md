@@ -3,7 +3,8 @@
 The model bench (`cooqclk/modelbench.py`, bench `model`) measures at each corner the few
 block figures that the loop model needs, with short transistor runs through
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. It then gives the loop bandwidth and phase
-margin from the phase-domain equations of `cooqclk/model.py`, runs the behavioural loop
+margin at the 195, 200 and 205 MHz lock points from the phase-domain equations of
+`cooqclk/model.py`, runs the behavioural loop
 from −40 to 105 °C with the band held, and runs a cold start with the logic through
 d_cosim at 195, 200 and 205 MHz, whose trim search sees the detector offsets measured at
 the corner. `python3 benches/pll.py model` calls the same code
@@ -56,9 +57,49 @@ Bandwidth and phase margin are the unity-gain frequency and its margin of
     G(s) = Icp/(2π) · Z(s) · 2π·Kvco/s / N · exp(−s·(T/2 + td))
     Z(s) = (1 + s·R·C1) / (s·(C1 + C2)·(1 + s·R·C1·C2/(C1 + C2)))
 
-with N = 32, T = 5 ns, Icp the mean of the up and down currents, C2 the whole
+with N = 32, T = 1/fref, Icp the mean of the up and down currents, C2 the whole
 capacitance on vctrl and td = tdiv + tpump. The T/2 term is the sampling lag of a
 pump that acts once a reference cycle.
+
+The equations are solved at three lock points, one for each reference of 195, 200 and
+205 MHz. A point sits on the band its cold start ended on, or on the band nearest
+32·fref at vmid where the cold start did not reach ready or was not run. Its lock
+voltage and local Kvco come from that band's curve, and Icp from the up and down
+currents of the `pump_dc` sweep read at that voltage. The filter, the rest of the vctrl
+load, tdiv and tpump are the corner's. pm_deg is the least margin of the three, and
+bw_mhz is the bandwidth nearest to either edge of the 2 to 5 MHz window. For example,
+bandwidths of 2.4, 3.2 and 4.7 MHz give bw_mhz = 4.7, which is 0.3 MHz from the top,
+against 0.4 MHz from the bottom. The bench prints each point as a comment line with
+its band and lock voltage. A point whose band does not reach its target within
+0.1 V of the window leaves both figures unprinted.
+
+## True frequencies
+
+The trapezoidal rule slows a tank by (ωh)²/12 at a fixed step h, which is 0.12 %
+(7.8 MHz) at 3 ps and 6.4 GHz and 0.34 % at 5 ps. Every tank frequency that the model
+takes from a transient is therefore corrected to a true one: the frequency of each
+reading window is divided by 1 − ω²Σh³/(12Σh) over that window's own time points, so
+that the steps ngspice cuts at the bank and vctrl changes count as they were run
+(`measure.true_frequency`). At tt the band run reads band 16 at vmid at 6.39868 GHz
+and takes 6.40644 GHz.
+
+| Run | Step | Frequency it gives | Used as |
+|---|---|---|---|
+| `bands` | 3 ps | band map, gain polynomial and exponent | true, for the lock band and voltage, Kvco, the cold start's band search and the three lock points |
+| `drift_cold`, `drift_hot` | 3 ps | the lock band's curve at −40 and 105 °C | true, for drift_mhz and the drift targets |
+| `divider` | 5 ps | none that the model uses | the tank at the lock point is printed, read and true, as a check of the lock voltage |
+| `detector` | | copies built at the divider run's ck_i period | that period is 0.34 % long, which moves offsets of 1° or less by under 0.01° |
+| `pump_dc`, `pump_timing`, `filter` | | none | |
+
+The behavioural runs (drift, cold start, phase step) need no correction. The model's
+oscillator integrates a frequency, not a tank, and the trapezoidal rule integrates a
+constant rate exactly.
+
+A transistor run that is compared with the model, or preset from it, needs the curve
+warped at its own step instead. The loop bench does this itself: `phase_step` takes
+vlock, Kvco, k2, the pump, the filter and the delays from its caller, and the loop bench
+gives it its own fits at 3 ps. Nothing in `phase_step` reads the model bench's band map
+or gain fit, so the true curves above never reach that comparison.
 
 ## What is measured at the corner
 
@@ -69,7 +110,7 @@ pump that acts once a reference cycle.
 | gain exponent p | `bands` | slopes over vmid ± 0.15 V on codes 31 and 0 against code 16 |
 | varactor and wire capacitance on vctrl | `bands` | charge through the holding source after the 0.15 V step onto vmid, over whole tank periods |
 | up and down currents, DC current into vctrl | `pump_dc`: bias, cp and vco at the lock band, one DC sweep over the pump states and points | at 0.3 V, vmid ± 0.15 V, the lock voltage and vdd − 0.3 V |
-| reference-to-pump delay, reset pulse | `pump_timing`: pfd, cp, bias, wire loads, 30 ps edges | reference edge to half the up current, and the up pulse on aligned edges |
+| reference-to-pump delay, reset pulse | `pump_timing`: pfd, cp, bias, wire loads, 30 ps edges | reference edge to half the up current, and the up pulse on the second of two aligned edge pairs (the first clears what the operating point left in the pfd) |
 | R, C1, C2 of lpf, pump output capacitance | `filter`: lpf alone, and cp with bias, AC at the lock voltage | R, C1 and C2 fitted to the lpf admittance from 100 kHz to 1 GHz |
 | ck_i-to-div and tank-to-ck_i delays | `divider`: as `bands` with tspc_div16 and its dummies, at the lock band and voltage, 5 ps steps, run on until div has risen | each div rising edge traced back through s3, s2, s1, s0 to its ck_i edge |
 | spacings against trim code | `divider` | codes 32 and 0 on all three trims at once, stepped in time, for a straight line (the trim draws take 32, 0, 63, 16 and 48 for a quadratic). Code 32 holds for 7.5 ns from the start and each other code for 3.5 ns, and each is read over the last 2.2 ns of its state |
@@ -86,56 +127,75 @@ then lags by about the same amount, which leaves the slope alone, and only the s
 the cubic is kept.
 
 ## Results
+
 All figures come from `signoff sim -j 1 signoff/cooqclk.toml model --corner CORNER
 --samples 0` on the schematics, one run a corner of the present bench (`--out
 build/sim/model_tt`, `model_ss_hot` and `model_ff_cold`; model runs on parameters
-measured from the schematics).
+measured from the schematics). Every frequency behind them is true.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| lock band at 200 MHz, lock voltage | 16, 0.608 V | 18, 0.587 V | 11, 0.605 V | |
-| Kvco at the lock point (MHz/V) | 152.7 | 165.9 | 138.0 | |
-| up and down current (µA) | 408.8, 409.1 | 345.1, 346.3 | 485.3, 483.9 | |
-| DC current into vctrl at lock (nA) | −4.1 | −3.2 | −3.8 | |
-| R (kΩ), C1 (pF) | 11.40, 17.41 | 12.73, 19.15 | 10.18, 15.67 | |
-| C2 in all (pF) | 1.160 | 1.228 | 1.052 | |
-| tdiv, tank to div (ns) | 0.910 | 1.449 | 0.998 | |
-| tpump, reference to pump (ns) | 0.567 | 0.780 | 0.413 | |
-| q, ib, qb after i at trim code 32 (deg) | 89.99, 179.95, 269.94 | 89.99, 179.97, 269.94 | 89.93, 179.92, 269.91 | |
-| the same at trim code 0 (deg) | 81.26, 171.23, 261.25 | 78.57, 168.55, 258.56 | 84.11, 174.09, 264.07 | |
-| detector offsets, chop low (deg) | +0.207 to +0.243 | +0.505 to +0.901 | −0.250 to −0.167 | |
-| detector offsets, chop high (deg) | +0.222 to +0.249 | +1.114 to +1.430 | −0.226 to −0.164 | |
-| **bw_mhz** | **3.307** | **3.324** | **3.250** | 2 to 5 |
-| **pm_deg** | **57.19** | **56.18** | **56.77** | at least 55 |
-| **lock_us**, worst of 195, 200, 205 MHz | **7.132** | **6.954** | **7.132** | at most 20 |
-| drift from −40 to 105 °C at vmid (MHz) | −3.5 | −15.0 | +8.2 | |
-| drift_vctrl_min_v | 0.501 | 0.473 | 0.468 | at least 0.30 |
-| drift_vctrl_max_v | 0.735 | 0.793 | 0.736 | at most vdd − 0.3 V |
+| lock band at 200 MHz, lock voltage | 16, 0.557 V | 18, 0.540 V | 12, 0.668 V | |
+| Kvco at the lock point (MHz/V) | 148.1 | 165.6 | 145.1 | |
+| up and down current (µA) | 409.0, 408.6 | 345.3, 345.8 | 484.9, 484.4 | |
+| DC current into vctrl at lock (nA) | −3.7 | −2.8 | −4.4 | |
+| R (kΩ), C1 (pF) | 11.40, 17.41 | 12.73, 19.15 | 10.18, 15.66 | |
+| C2 in all (pF) | 1.130 | 1.203 | 1.077 | |
+| tdiv, tank to div (ns) | 0.861 | 1.383 | 0.969 | |
+| tpump, reference to pump (ns) | 0.586 | 0.804 | 0.426 | |
+| q, ib, qb after i at trim code 32 (deg) | 89.98, 179.94, 269.95 | 89.99, 179.96, 269.96 | 89.93, 179.91, 269.91 | |
+| the same at trim code 0 (deg) | 81.30, 171.26, 261.29 | 79.81, 169.78, 259.81 | 84.45, 174.44, 264.43 | |
+| detector offsets, chop low (deg) | +0.187 to +0.257 | +0.561 to +0.949 | −0.216 to −0.104 | |
+| detector offsets, chop high (deg) | +0.191 to +0.250 | +1.002 to +1.495 | −0.218 to −0.106 | |
+| lock point 195 MHz: band, vlock, Kvco | 26, 0.594 V, 140.0 MHz/V | 27, 0.564 V, 154.8 MHz/V | 23, 0.660 V, 133.1 MHz/V | |
+| lock point 200 MHz: band, vlock, Kvco | 16, 0.557 V, 148.1 MHz/V | 18, 0.540 V, 165.6 MHz/V | 12, 0.668 V, 145.1 MHz/V | |
+| lock point 205 MHz: band, vlock, Kvco | 7, 0.567 V, 161.5 MHz/V | 10, 0.568 V, 178.3 MHz/V | 2, 0.688 V, 158.3 MHz/V | |
+| bandwidth at 195, 200, 205 MHz (MHz) | 3.066, 3.226, 3.486 | 3.130, 3.325, 3.551 | 3.142, 3.391, 3.664 | |
+| phase margin at 195, 200, 205 MHz (deg) | 57.80, 57.68, 57.33 | 57.04, 56.53, 55.84 | 56.45, 56.51, 56.42 | |
+| **bw_mhz** | **3.066** | **3.130** | **3.142** | 2 to 5 |
+| **pm_deg** | **57.33** | **55.84** | **56.42** | at least 55 |
+| **lock_us**, worst of 195, 200, 205 MHz | **6.784** | **6.901** | **6.954** | at most 20 |
+| tank at the lock point in the divider run, true (GHz) | 6.4088 | 6.4086 | 6.4063 | |
+| drift from −40 to 105 °C at vmid (MHz) | −3.5 | −15.1 | +8.1 | |
+| drift_vctrl_min_v | 0.501 | 0.473 | 0.481 | at least 0.30 |
+| drift_vctrl_max_v | 0.735 | 0.793 | 0.751 | at most vdd − 0.3 V |
 | drift_in_window | 1 | 1 | 1 | |
-| detector run (CPU-s) | 95.1 | 84.9 | 89.3 | |
-| model_cpu_s | 320.8 | 317.8 | 318.0 | |
+| detector run (CPU-s) | 47.8 | 42.8 | 59.9 | |
+| model_cpu_s | 180.6 | 158.5 | 177.3 | |
 
-The CPU figure counts every ngspice run and the Verilator build of the logic. These
-runs were made while the machine was shared by many simulations, and the band run,
-which did not change, took 77 to 81 CPU-s in them against 44 to 71 CPU-s before. The
-same bench without the detector run took 148 CPU-s at ss_hot on a quieter machine
-(build/sim/model_ss_hot_base). The detector run alone takes 85 to 95 CPU-s, more than
-the bench may grow by, and no cheaper form of it read the same offsets
-(`doc/failures/model-detector-cpu.md`). The divider run grew by 1.5 ns so that the
-phases settle before they are read. Before the cuts of `doc/failures/model-bench-cpu.md`
-the bench took 408 s at tt.
+The CPU figure counts every ngspice run and the Verilator build of the logic. The same
+bench before the frequencies were made true took 203.8, 213.8 and 209.4 CPU-s
+(build/sim/model_CORNER_before). The change adds no run, so the difference is the load
+of the shared machine. Before the cuts described in "model: the bench spent twice its
+CPU target" the bench took 408 s at tt.
 
 Bandwidth, phase margin and cold start are met at every corner, and every drift run
-stays in the pump's window. The cold starts end on the nearest band and reach ready at
-6.4 to 7.1 µs, close to the 8.5 µs budget of the plan. At ss_hot the trim settles
-near the mean of the chop-low and chop-high offsets, about 1° of B lateness, as the
-qdiv bench finds there, and the search still ends with done.
+stays in the pump's window. The least margin is at 205 MHz at ss_hot, 55.84°, where
+band 10 has the highest Kvco of any lock point. The cold starts end on the nearest band
+and reach ready at 6.6 to 7.0 µs. At ss_hot the trim settles near the mean of the
+chop-low and chop-high offsets, about 1° of B lateness, as the qdiv bench finds there,
+and the search still ends with done.
 
-At the crossing ss, −40 °C and 1.14 V the cold starts reach ready by 7.87 µs, but the
-phase margin reads 54.77°, because tdiv has grown to 1.73 ns there
-(`doc/corners.md`, `doc/failures/model-ss-cold-crossing.md`). Before the divider
-run waited for its phases to settle, that crossing read the trim range wrongly and every
-cold start ended in trim_fail.
+The divider run holds the lock band at the lock voltage and reads the tank there,
+6.3 to 8.8 MHz above 6.4 GHz once its 5 ps warping is taken out. That is 0.10 to
+0.14 %, or 40 to 60 mV of vctrl, which the band map does not explain. We have not
+traced it (see the limits below).
+
+At the crossing tt with bcs passives (`signoff sim benches/crossings.toml model
+--corner tt_bcs --samples 0 --out build/crossings/model_tt_bcs`) the band map puts
+band 31 at 6.2863 GHz at vmid, and its curve flattens before it reaches 6.24 GHz within
+0.1 V of the window. The cold start at 195 MHz ends in cal_fail on band 31, so lock_us
+is not printed, and the 195 MHz lock point has no lock voltage, so bw_mhz and pm_deg
+are not printed either. The 200 and 205 MHz points give 3.184 and 3.443 MHz and 56.38°
+each, on bands 23 and 13. The bench before the correction
+(build/crossings/model_tt_bcs_before) read band 31 at 6.2789 GHz, also ended in
+cal_fail at 195 MHz, and printed bw_mhz 3.211 and pm_deg 56.03 for 200 MHz alone. This
+crossing needs a lower bottom band in the bank.
+
+At the crossing ss, −40 °C and 1.14 V the cold starts reached ready by 7.87 µs, but the
+phase margin read 54.77°, because tdiv had grown to 1.73 ns there ("model: ss, −40 °C,
+1.14 V misses phase margin and the trim"). That run predates the true frequencies and
+the three lock points and has not been repeated.
 
 ## Temperature drift with the band held
 
@@ -159,7 +219,7 @@ all bands.
 The oscillator's band and gain follow `pwl(time, ...)` sources from the −40 °C curve to
 the 105 °C curve. Both repeat their last value well past the stop, because ngspice's
 pwl function otherwise carries on along its last segment, and the hold after the ramp
-then warmed the part by another 72 °C (`doc/failures/model-drift-ramp.md`).
+then warmed the part by another 72 °C ("model: the drift run kept warming after its ramp").
 
 ## Cold start over the reference range
 
@@ -201,7 +261,7 @@ The draws with trim_fail carry an offset on one phase beyond the trim's reach (�
 +7.8° from code 32 at tt, 0.262° a code), and the logic reports them as it should. With
 the earlier output stage the same run gave 23 and 28 (reach −8.2 to +6.9°). A bank 2.4
 times larger gave none, but the divider's phases then no longer drive tspc_div16 at ss,
-−40 °C and 1.14 V (`doc/failures/trim-reach-mismatch.md`). The trim itself converges: no
+−40 °C and 1.14 V ("Trim cannot reach the worst mismatch draws"). The trim itself converges: no
 draw that passes is worse than 0.55° with an ideal detector, within the plan's 0.6°
 budget, and with the detector offsets the worst is 0.91°, inside the 2° limit.
 
@@ -230,7 +290,13 @@ margin falls below 55°, which fails the phase_margin row.
   the others. It has not been checked against a code-by-code measurement, but the one
   direct reading we have disagrees by half a band step: at ss_hot the drift_hot run
   reads band 18 at 6.4067 GHz at vmid, where the map gives 6.4183 GHz at the same
-  temperature (build/sim/model_ss_hot_base).
+  temperature (build/sim/model_ss_hot_base, both read at 3 ps before the correction).
+- The divider run reads the lock band 6.3 to 8.8 MHz above the band map's value at the
+  lock voltage, both true. The divider run adds tspc_div16 and its dummies and reads
+  from 5.3 to 7.5 ns after the tank's start, while the band run reads band 16 about
+  20 ns in. Which of these moves the tank has not been checked.
+- The correction of the warping was checked on an ideal tank at 3 and 1.5 ps, not on
+  the oscillator at a quarter of the step.
 - The tank-to-ck_i delay is read as the shortest delay from a tank edge to a ck_i edge.
   If the true delay is a tank period longer, td is 0.16 ns short, which is about 0.2° of
   margin at 3.3 MHz.
@@ -243,7 +309,7 @@ margin falls below 55°, which fails the phase_margin row.
   0.04 to 0.10° between the two halves of the reading window at the corners
   (trim_settle_deg), and to within 0.28° at ss, −40 °C and 1.14 V.
 - The cold start runs at reltol 1e-2 and the drift runs at 1e-3 (see
-  `doc/failures/model-bench-cpu.md`). Both read times and voltages, not picoseconds of
+  "model: the bench spent twice its CPU target"). Both read times and voltages, not picoseconds of
   phase, and `phase_step` keeps its own tighter settings.
 - The pump current is read at DC, and the temperature of the drift runs moves only the
   oscillator, not the filter or the pump.
