@@ -178,8 +178,8 @@ and the search still ends with done.
 
 The divider run holds the lock band at the lock voltage and reads the tank there,
 6.3 to 8.8 MHz above 6.4 GHz once its 5 ps warping is taken out. That is 0.10 to
-0.14 %, or 40 to 60 mV of vctrl, which the band map does not explain. We have not
-traced it (see the limits below).
+0.14 %, or 40 to 60 mV of vctrl, and comes from the band map and the divider run's
+young tank (see the limits below).
 
 At the crossing tt with bcs passives (`signoff sim benches/crossings.toml model
 --corner tt_bcs --samples 0 --out build/crossings/model_tt_bcs`) the band map puts
@@ -292,9 +292,15 @@ margin falls below 55°, which fails the phase_margin row.
   reads band 18 at 6.4067 GHz at vmid, where the map gives 6.4183 GHz at the same
   temperature (build/sim/model_ss_hot_base, both read at 3 ps before the correction).
 - The divider run reads the lock band 6.3 to 8.8 MHz above the band map's value at the
-  lock voltage, both true. The divider run adds tspc_div16 and its dummies and reads
-  from 5.3 to 7.5 ns after the tank's start, while the band run reads band 16 about
-  20 ns in. Which of these moves the tank has not been checked.
+  lock voltage, both true. A hand run at tt held band 16 from the start, as the divider
+  run does but without the divider (build/scratch/band16, the bench's oscillator deck,
+  schematics). It read 6.40877 GHz at 0.5572 V over 5.3 to 7.5 ns, as the divider run
+  does, so the divider's loads play no part. Over 20 to 24 ns it read 6.40496 GHz there
+  and 6.41182 GHz at vmid, as the varactor gates settle. The band map gives 6.40644 GHz
+  at vmid, 5.4 MHz below that settled reading, from a band 16 reached by clearing bit 3
+  3 ns earlier. So the map reads band 16 low by about 5 MHz, which puts the lock
+  voltage about 35 mV high, and the divider run reads its tank about 4 MHz high
+  because it is young. Neither has been repaired.
 - The correction of the warping was checked on an ideal tank at 3 and 1.5 ps, not on
   the oscillator at a quarter of the step.
 - The tank-to-ck_i delay is read as the shortest delay from a tank edge to a ck_i edge.
