@@ -36,6 +36,7 @@ PUMP_STOP = DELAY_EDGE + 1.2e-9
 # read at the true lock voltage.
 STEP = "3p"
 
+
 def bits(band, vdd):
     return {f"band{k}": vdd * ((band >> k) & 1) for k in range(5)}
 

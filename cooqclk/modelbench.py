@@ -458,6 +458,7 @@ def pump_timing_deck(corner, vlock):
             points += [(rise, 0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0)]
         points += [(late, 0), (late + edge, vdd)]
         return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+
     return f"""* cooqclk model bench, reference to pump delay and reset pulse
 {includes(corner, top=False)}
 .include "{ROOT / 'spice' / 'wires.sp'}"
@@ -662,8 +663,9 @@ TRIM_READ = 2.2e-9
 # late. The run therefore goes on after the trim states until div has risen.
 DIVIDER_STOP = 9.5e-9
 DIVIDER_RUN_ON = 10e-9
-# The divider run reads delays and edge positions, not a frequency. At 5 ps steps
-# they came within 0.3 ps and 0.02 deg of 3 ps steps (tt) in 60 % of the CPU.
+# The divider run reads delays and edge positions, and its tank frequency only as a
+# check. At 5 ps steps they came within 0.3 ps and 0.02 deg of 3 ps steps (tt) in 60 %
+# of the CPU.
 DIVIDER_STEP = "5p"
 
 
