@@ -160,6 +160,20 @@ def test_pump_points_follow_the_index():
         mb.pump_points([[k, float("nan")] for k in range(9)], voltages)
 
 
+def test_pump_timing_clears_the_pfd_before_its_aligned_pair(tmp_path):
+    corner = mb.Corner("tt", 1.2, 25, "header.spice", "cells.spice", tmp_path)
+    deck = mb.pump_timing_deck(corner, 0.6)
+
+    def rises(name):
+        line = next(line for line in deck.splitlines() if line.startswith(f"v_{name} "))
+        values = [float(x) for x in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+        points = list(zip(values[::2], values[1::2]))
+        return [t for (t, v), (_, after) in zip(points, points[1:]) if v == 0 and after == 1.2]
+
+    assert rises("ref") == pytest.approx([1e-9, 3e-9, 6e-9])
+    assert rises("div") == pytest.approx([1e-9, 3e-9, 7e-9])
+
+
 def test_pump_tables_fall_to_zero_at_the_rails():
     plant = mb.Plant(1.2, 6.4e9, 0.6, (150e6, 0, 0), 1e-9, 0.3e-9, 0.15e-9, (0.3, 0.6, 0.9),
                      (390e-6, 400e-6, 380e-6), (380e-6, 400e-6, 395e-6), 0.0, 0.2e-12)
