@@ -88,7 +88,7 @@ and takes 6.40644 GHz.
 | `bands` | 3 ps | band map, gain polynomial and exponent | true, for the lock band and voltage, Kvco, the cold start's band search and the three lock points |
 | `drift_cold`, `drift_hot` | 3 ps | the lock band's curve at −40 and 105 °C | true, for drift_mhz and the drift targets |
 | `divider` | 5 ps | none that the model uses | the tank at the lock point is printed, read and true, as a check of the lock voltage |
-| `detector` | | copies built at the divider run's ck_i period | that period is 0.34 % long, which moves offsets of 1° or less by under 0.01° |
+| `detector` | | copies built at the divider run's ck_i period | as read, 0.34 % long. Offsets that scale with frequency would move by under 0.01° at 1.5° or less, which was not checked by a run |
 | `pump_dc`, `pump_timing`, `filter` | | none | |
 
 The behavioural runs (drift, cold start, phase step) need no correction. The model's
