@@ -254,8 +254,10 @@ def segment_frequencies(wave, schedule):
 CHAIN = (31, 30, 28, 24, 16, 0)
 START_DWELL = 3.5e-9
 GAIN_DWELL = 1.5e-9
-# switch-off time grows with the branch: bits 0 to 4 cleared on the way down the chain
-BAND_DWELL = (1.6e-9, 1.8e-9, 2.2e-9, 3.0e-9, 4.5e-9)
+# Switch-off time grows with the branch: bits 0 to 4 cleared on the way down the chain.
+# The tail of a switch-off is slow too. With half these dwells band 16 read 4 MHz low
+# at tt, and with one and a half times them only 0.4 MHz higher than now.
+BAND_DWELL = (3.2e-9, 3.6e-9, 4.4e-9, 6.0e-9, 9.0e-9)
 GAIN_BAND = 16
 
 
