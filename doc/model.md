@@ -80,8 +80,8 @@ The trapezoidal rule slows a tank by (ωh)²/12 at a fixed step h, which is 0.12
 takes from a transient is therefore corrected to a true one: the frequency of each
 reading window is divided by 1 − ω²Σh³/(12Σh) over that window's own time points, so
 that the steps ngspice cuts at the bank and vctrl changes count as they were run
-(`measure.true_frequency`). At tt the band run reads band 16 at vmid at 6.39868 GHz
-and takes 6.40644 GHz.
+(`measure.true_frequency`). At tt the band run reads band 16 at vmid at 6.40273 GHz
+and takes 6.41051 GHz.
 
 | Run | Step | Frequency it gives | Used as |
 |---|---|---|---|
@@ -117,8 +117,10 @@ or gain fit, so the true curves above never reach that comparison.
 | drift | `drift_cold`, `drift_hot`: as `bands` on the lock band at −40 and 105 °C | vmid and vmid ± 0.15 V |
 | detector offsets, chop low and chop high, each selection | `detector`: qdet and latch_cmp on copies of the divider's four phases at code 32, through the qdiv bench's own `detector_offsets` and its deck | one logic-clock window for each selection and chop, with i moved 3° later halfway through for the gain |
 
-The bank switches off within one or two nanoseconds but takes several to switch on,
-because the switch nodes then discharge through the rppd pulls. Stepping all 32 codes
+The bank switches off within one or two nanoseconds, apart from a tail of a few MHz
+that lasts a few more, but takes several to switch on, because the switch nodes then
+discharge through the rppd pulls. Each code of the chain is therefore read after 3.2
+to 9.0 ns. Stepping all 32 codes
 through one transient therefore either waits about ten nanoseconds a code or reads codes
 that are still moving, so we clear one bit at a time from code 31 and take the rest from
 the capacitance sum. The varactor gates relax with a few nanoseconds' time constant after
@@ -135,59 +137,70 @@ measured from the schematics). Every frequency behind them is true.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| lock band at 200 MHz, lock voltage | 16, 0.557 V | 18, 0.540 V | 12, 0.668 V | |
-| Kvco at the lock point (MHz/V) | 148.1 | 165.6 | 145.1 | |
-| up and down current (µA) | 409.0, 408.6 | 345.3, 345.8 | 484.9, 484.4 | |
-| DC current into vctrl at lock (nA) | −3.7 | −2.8 | −4.4 | |
+| lock band nearest 6.4 GHz at vmid, lock voltage | 17, 0.638 V | 18, 0.514 V | 12, 0.650 V | |
+| Kvco there (MHz/V) | 153.6 | 161.6 | 143.3 | |
+| up and down current there (µA) | 408.6, 409.3 | 345.4, 345.4 | 485.0, 484.3 | |
+| DC current into vctrl there (nA) | −4.4 | −2.6 | −4.2 | |
 | R (kΩ), C1 (pF) | 11.40, 17.41 | 12.73, 19.15 | 10.18, 15.66 | |
-| C2 in all (pF) | 1.130 | 1.203 | 1.077 | |
-| tdiv, tank to div (ns) | 0.861 | 1.383 | 0.969 | |
-| tpump, reference to pump (ns) | 0.586 | 0.804 | 0.426 | |
-| q, ib, qb after i at trim code 32 (deg) | 89.98, 179.94, 269.95 | 89.99, 179.96, 269.96 | 89.93, 179.91, 269.91 | |
-| the same at trim code 0 (deg) | 81.30, 171.26, 261.29 | 79.81, 169.78, 259.81 | 84.45, 174.44, 264.43 | |
-| detector offsets, chop low (deg) | +0.187 to +0.257 | +0.561 to +0.949 | −0.216 to −0.104 | |
-| detector offsets, chop high (deg) | +0.191 to +0.250 | +1.002 to +1.495 | −0.218 to −0.106 | |
-| lock point 195 MHz: band, vlock, Kvco | 26, 0.594 V, 140.0 MHz/V | 27, 0.564 V, 154.8 MHz/V | 23, 0.660 V, 133.1 MHz/V | |
-| lock point 200 MHz: band, vlock, Kvco | 16, 0.557 V, 148.1 MHz/V | 18, 0.540 V, 165.6 MHz/V | 12, 0.668 V, 145.1 MHz/V | |
-| lock point 205 MHz: band, vlock, Kvco | 7, 0.567 V, 161.5 MHz/V | 10, 0.568 V, 178.3 MHz/V | 2, 0.688 V, 158.3 MHz/V | |
-| bandwidth at 195, 200, 205 MHz (MHz) | 3.066, 3.226, 3.486 | 3.130, 3.325, 3.551 | 3.142, 3.391, 3.664 | |
-| phase margin at 195, 200, 205 MHz (deg) | 57.80, 57.68, 57.33 | 57.04, 56.53, 55.84 | 56.45, 56.51, 56.42 | |
-| **bw_mhz** | **3.066** | **3.130** | **3.142** | 2 to 5 |
-| **pm_deg** | **57.33** | **55.84** | **56.42** | at least 55 |
-| **lock_us**, worst of 195, 200, 205 MHz | **6.784** | **6.901** | **6.954** | at most 20 |
-| tank at the lock point in the divider run, true (GHz) | 6.4088 | 6.4086 | 6.4063 | |
+| varactor and wire capacitance on vctrl (fF) | 178.4 | 202.4 | 180.8 | |
+| C2 in all (pF) | 1.184 | 1.242 | 1.072 | |
+| tdiv, tank to div (ns) | 0.861 | 1.382 | 0.969 | |
+| tpump, reference to pump (ns) | 0.585 | 0.804 | 0.426 | |
+| q, ib, qb after i at trim code 32 (deg) | 89.97, 179.93, 269.95 | 89.99, 179.96, 269.95 | 89.92, 179.91, 269.92 | |
+| the same at trim code 0 (deg) | 81.30, 171.27, 261.30 | 79.81, 169.78, 259.81 | 84.46, 174.46, 264.43 | |
+| detector offsets, chop low (deg) | +0.186 to +0.229 | +0.570 to +0.964 | −0.201 to −0.101 | |
+| detector offsets, chop high (deg) | +0.197 to +0.244 | +1.006 to +1.496 | −0.248 to −0.162 | |
+| lock point 195 MHz: band, vlock, Kvco | 26, 0.584 V, 140.1 MHz/V | 27, 0.557 V, 156.1 MHz/V | 23, 0.653 V, 132.9 MHz/V | |
+| lock point 200 MHz: band, vlock, Kvco | 17, 0.638 V, 153.6 MHz/V | 19, 0.631 V, 163.1 MHz/V | 12, 0.650 V, 143.3 MHz/V | |
+| lock point 205 MHz: band, vlock, Kvco | 8, 0.643 V, 164.5 MHz/V | 10, 0.531 V, 172.9 MHz/V | 2, 0.661 V, 155.6 MHz/V | |
+| bandwidth at 195, 200, 205 MHz (MHz) | 3.055, 3.317, 3.527 | 3.141, 3.267, 3.440 | 3.140, 3.355, 3.610 | |
+| phase margin at 195, 200, 205 MHz (deg) | 57.25, 56.94, 56.61 | 56.56, 56.24, 55.74 | 56.50, 56.58, 56.52 | |
+| **bw_mhz** | **3.055** | **3.141** | **3.140** | 2 to 5 |
+| **pm_deg** | **56.61** | **55.74** | **56.50** | at least 55 |
+| **lock_us**, worst of 195, 200, 205 MHz | **6.784** | **7.255** | **6.784** | at most 20 |
+| tank at the lock point in the divider run, true (GHz) | 6.4015 | 6.4039 | 6.4035 | |
 | drift from −40 to 105 °C at vmid (MHz) | −3.5 | −15.1 | +8.1 | |
-| drift_vctrl_min_v | 0.501 | 0.473 | 0.481 | at least 0.30 |
-| drift_vctrl_max_v | 0.735 | 0.793 | 0.751 | at most vdd − 0.3 V |
+| drift_vctrl_min_v | 0.488 | 0.472 | 0.480 | at least 0.30 |
+| drift_vctrl_max_v | 0.736 | 0.793 | 0.751 | at most vdd − 0.3 V |
 | drift_in_window | 1 | 1 | 1 | |
-| detector run (CPU-s) | 47.8 | 42.8 | 59.9 | |
-| model_cpu_s | 180.6 | 158.5 | 177.3 | |
+| band run (CPU-s) | 50.2 | 44.0 | 58.7 | |
+| detector run (CPU-s) | 39.2 | 42.2 | 59.9 | |
+| model_cpu_s | 165.3 | 155.1 | 213.0 | |
 
 The CPU figure counts every ngspice run and the Verilator build of the logic. The same
 bench before the frequencies were made true took 203.8, 213.8 and 209.4 CPU-s
-(build/sim/model_CORNER_before). The change adds no run, so the difference is the load
-of the shared machine. Before the cuts described in "model: the bench spent twice its
-CPU target" the bench took 408 s at tt.
+(build/sim/model_CORNER_before). The band run is now 13 ns longer, because every dwell
+after a bank bit is cleared was doubled ("model: band map read before the bank had
+switched off"), and the rest of the difference is the load of the shared machine.
+Before the cuts described in "model: the bench spent twice its CPU target" the bench
+took 408 s at tt.
 
 Bandwidth, phase margin and cold start are met at every corner, and every drift run
-stays in the pump's window. The least margin is at 205 MHz at ss_hot, 55.84°, where
-band 10 has the highest Kvco of any lock point. The cold starts end on the nearest band
-and reach ready at 6.6 to 7.0 µs. At ss_hot the trim settles near the mean of the
-chop-low and chop-high offsets, about 1° of B lateness, as the qdiv bench finds there,
-and the search still ends with done.
+stays in the pump's window. The least margin is at 205 MHz at ss_hot, 55.74°, where
+band 10 has the highest Kvco of any lock point. The cold starts reach ready at 6.6 to
+7.3 µs. The search may end on the other of two bands that lie almost equally far from
+the target: at ss_hot it ends on band 19 at 200 MHz, where band 18 is nearest at vmid,
+so the 200 MHz lock point sits on band 19 while the pump and divider runs use band 18.
+At ss_hot the trim settles near the mean of the chop-low and chop-high offsets, about
+1° of B lateness, as the qdiv bench finds there, and the search still ends with done.
 
-The divider run holds the lock band at the lock voltage and reads the tank there,
-6.3 to 8.8 MHz above 6.4 GHz once its 5 ps warping is taken out. That is 0.10 to
-0.14 %, or 40 to 60 mV of vctrl, and comes from the band map and the divider run's
-young tank (see the limits below).
+The divider run holds the lock band at the lock voltage and reads the tank there 1.5
+to 3.9 MHz above 6.4 GHz once its 5 ps warping is taken out. About 4 MHz of that is
+expected, because that run reads a young tank whose varactor gates are still settling
+(see the limits below).
+
+The charge into vctrl after the step onto vmid, which gives the varactor and wire
+capacitance, moved from 150.9 to 202.4 fF at ss_hot and by under 5 fF at the other
+corners when the band run grew longer. It depends on how far the varactor gates have
+settled, which this run does not control.
 
 At the crossing tt with bcs passives (`signoff sim benches/crossings.toml model
 --corner tt_bcs --samples 0 --out build/crossings/model_tt_bcs`) the band map puts
 band 31 at 6.2863 GHz at vmid, and its curve flattens before it reaches 6.24 GHz within
 0.1 V of the window. The cold start at 195 MHz ends in cal_fail on band 31, so lock_us
 is not printed, and the 195 MHz lock point has no lock voltage, so bw_mhz and pm_deg
-are not printed either. The 200 and 205 MHz points give 3.184 and 3.443 MHz and 56.38°
-each, on bands 23 and 13. The bench before the correction
+are not printed either. The 200 and 205 MHz points give 3.177 and 3.405 MHz and 56.34
+and 56.36°, on bands 23 and 13. The bench before the correction
 (build/crossings/model_tt_bcs_before) read band 31 at 6.2789 GHz, also ended in
 cal_fail at 195 MHz, and printed bw_mhz 3.211 and pm_deg 56.03 for 200 MHz alone. This
 crossing needs a lower bottom band in the bank.
@@ -291,16 +304,14 @@ margin falls below 55°, which fails the phase_margin row.
   direct reading we have disagrees by half a band step: at ss_hot the drift_hot run
   reads band 18 at 6.4067 GHz at vmid, where the map gives 6.4183 GHz at the same
   temperature (build/sim/model_ss_hot_base, both read at 3 ps before the correction).
-- The divider run reads the lock band 6.3 to 8.8 MHz above the band map's value at the
-  lock voltage, both true. A hand run at tt held band 16 from the start, as the divider
-  run does but without the divider (build/scratch/band16, the bench's oscillator deck,
-  schematics). It read 6.40877 GHz at 0.5572 V over 5.3 to 7.5 ns, as the divider run
-  does, so the divider's loads play no part. Over 20 to 24 ns it read 6.40496 GHz there
-  and 6.41182 GHz at vmid, as the varactor gates settle. The band map gives 6.40644 GHz
-  at vmid, 5.4 MHz below that settled reading, from a band 16 reached by clearing bit 3
-  3 ns earlier. So the map reads band 16 low by about 5 MHz, which puts the lock
-  voltage about 35 mV high, and the divider run reads its tank about 4 MHz high
-  because it is young. Neither has been repaired.
+- The divider run reads its tank from 5.3 to 7.5 ns after the start. A hand run at tt
+  held band 16 from the start without the divider (build/scratch/band16, the bench's
+  oscillator deck, schematics) and read 6.40877 GHz at 0.5572 V there, as the divider
+  run did, but 6.40496 GHz over 20 to 24 ns, once the varactor gates had settled. The
+  divider's loads play no part, and its tank reads about 4 MHz high for its age.
+- With the doubled dwells the band map reads band 16 at 6.41051 GHz true at tt, against
+  6.41182 GHz for band 16 held from the start and read at a similar age. Tripled dwells
+  gave 6.41087 GHz.
 - The correction of the warping was checked on an ideal tank at 3 and 1.5 ps, not on
   the oscillator at a quarter of the step.
 - The tank-to-ck_i delay is read as the shortest delay from a tank edge to a ck_i edge.

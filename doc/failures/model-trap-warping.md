@@ -2,13 +2,12 @@
 
 **Seen.** Every band map, gain fit and lock voltage of the model bench came from
 transients at 3 ps, and the trapezoidal rule slows a tank by (ωh)²/12 there, 0.12 % or
-7.8 MHz at 6.4 GHz. At tt the band run read band 16 at vmid at 6.39868 GHz, which is
-6.40644 GHz with the run's own warping taken out (build/sim/model_tt). The lock voltage
+7.8 MHz at 6.4 GHz. At tt the first band run with the correction read band 16 at vmid
+at 6.39868 GHz, which is 6.40644 GHz with the run's own warping taken out. The lock voltage
 that the model took for 200 MHz was therefore about 50 mV high, and its Kvco was read
 on the wrong part of the cubic. The pump bench's lock run used 8 ps steps, where its
 tank ran at 6.350 to 6.359 GHz, where its 3 ps band search had read 6.400 GHz at the
-same lock voltage. bw_mhz and pm_deg were printed for the 200 MHz lock
-point only.
+same lock voltage. bw_mhz and pm_deg were printed for the 200 MHz lock point only.
 
 **Cause.** The step of each transient, not the circuit. The warping grows with the
 square of the step, so the pump's 8 ps lock run lost 0.85 %, and the divider run at
@@ -38,21 +37,28 @@ printed 200 MHz figures again to the last digit.
 
 | Model bench | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|---|---|
-| lock band at 200 MHz | 16 | 16 | 18 | 18 | 11 | 12 |
-| vlock (V) | 0.6087 | 0.5572 | 0.5868 | 0.5401 | 0.6052 | 0.6678 |
-| Kvco at vlock (MHz/V) | 152.7 | 148.1 | 165.9 | 165.6 | 137.9 | 145.1 |
-| bw at 195, 200, 205 MHz (MHz) | 3.091, 3.306, 3.555 | 3.066, 3.226, 3.486 | 3.095, 3.324, 3.504 | 3.130, 3.325, 3.551 | 2.375, 3.249, 3.526 | 3.142, 3.391, 3.664 |
-| pm at 195, 200, 205 MHz (deg) | 57.45, 57.23, 56.84 | 57.80, 57.68, 57.33 | 56.86, 56.23, 55.70 | 57.04, 56.53, 55.84 | 55.30, 56.79, 56.80 | 56.45, 56.51, 56.42 |
-| bw_mhz as printed | 3.306 | 3.066 | 3.324 | 3.130 | 3.249 | 3.142 |
-| pm_deg as printed | 57.23 | 57.33 | 56.23 | 55.84 | 56.79 | 56.42 |
-| lock_us | 7.132 | 6.784 | 7.074 | 6.901 | 7.132 | 6.954 |
-| tank at the lock point in the divider run, true (GHz) | 6.4171 | 6.4088 | 6.4167 | 6.4086 | 6.4087 | 6.4063 |
+| band nearest 6.4 GHz at vmid | 16 | 17 | 18 | 18 | 11 | 12 |
+| vlock (V) | 0.6087 | 0.6378 | 0.5868 | 0.5136 | 0.6052 | 0.6496 |
+| Kvco at vlock (MHz/V) | 152.7 | 153.6 | 165.9 | 161.6 | 137.9 | 143.3 |
+| bw at 195, 200, 205 MHz (MHz) | 3.091, 3.306, 3.555 | 3.055, 3.317, 3.527 | 3.095, 3.324, 3.504 | 3.141, 3.267, 3.440 | 2.375, 3.249, 3.526 | 3.140, 3.355, 3.610 |
+| pm at 195, 200, 205 MHz (deg) | 57.45, 57.23, 56.84 | 57.25, 56.94, 56.61 | 56.86, 56.23, 55.70 | 56.56, 56.24, 55.74 | 55.30, 56.79, 56.80 | 56.50, 56.58, 56.52 |
+| bw_mhz as printed | 3.306 | 3.055 | 3.324 | 3.141 | 3.249 | 3.140 |
+| pm_deg as printed | 57.23 | 56.61 | 56.23 | 55.74 | 56.79 | 56.50 |
+| lock_us | 7.132 | 6.784 | 7.074 | 7.255 | 7.132 | 6.784 |
+| tank at the lock point in the divider run, true (GHz) | 6.4171 | 6.4015 | 6.4167 | 6.4039 | 6.4087 | 6.4035 |
 
-The bands of the three lock points are those of the cold starts, before and after:
-26, 16 and 7 at tt, 27, 18 and 10 at ss_hot, and 21, 11 and 1 before against 23, 12 and
-2 after at ff_cold. At ff_cold the 195 MHz point before the change sat on band 21 at
-0.478 V, low on the cubic, where Kvco was 96 MHz/V and the margin 55.30°. With true
-frequencies the cold start picks band 23 there and the point moves to 0.660 V.
+The after runs also carry the longer band dwells of "model: band map read before the
+bank had switched off". The first runs with the correction alone (summaries in
+build/model_CORNER_run1.out, their folders reused) gave vlock 0.5572, 0.5401 and
+0.6678 V, bw_mhz 3.066, 3.130 and 3.142 and pm_deg 57.33, 55.84 and 56.42 at tt,
+ss_hot and ff_cold, with the lock on bands 16, 18 and 12.
+
+The bands of the three lock points are those of the cold starts: 26, 16 and 7 at tt
+before against 26, 17 and 8 after, 27, 18 and 10 at ss_hot before against 27, 19 and
+10 after, and 21, 11 and 1 at ff_cold before against 23, 12 and 2 after. At ff_cold the
+195 MHz point before the change sat on band 21 at 0.478 V, low on the cubic, where
+Kvco was 96 MHz/V and the margin 55.30°. With true frequencies the cold start picks
+band 23 there and the point moves to 0.653 V.
 
 | Pump bench | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|---|---|
@@ -77,5 +83,5 @@ tt_bcs --samples 0`, build/crossings/model_tt_bcs_before and model_tt_bcs) band 
 moves from 6.2789 to 6.2863 GHz at vmid. The cold start at 195 MHz ends in cal_fail on
 band 31 before and after, and after the change the 195 MHz lock point has no lock
 voltage, so bw_mhz and pm_deg are no longer printed there. The 200 MHz point gives
-3.184 MHz and 56.38° (3.211 MHz and 56.03° before). The bank's bottom band is not the
+3.177 MHz and 56.34° (3.211 MHz and 56.03° before). The bank's bottom band is not the
 model's to fix.
