@@ -27,7 +27,7 @@ moved band 16 by only 0.36 MHz more and cost 68.6 CPU-s for the band run against
 41.3 CPU-s doubled. The divider run is left as it is, because it reads delays and
 positions, and its tank reading is only a check.
 
-**Run.** The final model runs listed in the model document (build/sim/model_tt,
+**Run.** The final model runs listed in the loop model document (build/sim/model_tt,
 model_ss_hot and model_ff_cold). At tt band 16 reads 6.41051 GHz true at vmid, the lock
 point moves to band 17 at 0.6378 V, and the divider run reads the tank 1.5 MHz above
 6.4 GHz there. The band run took 50.2 CPU-s at tt against 36.0 to 45.5 CPU-s before.
