@@ -237,20 +237,24 @@ then warmed the part by another 72 °C ("model: the drift run kept warming after
 ## Cold start over the reference range
 
 `make band-sweep` runs the blocks at tt and then the cold start at 195 to 205 MHz in
-0.25 MHz steps, one start after the other (41 starts, 632 CPU-s in all, 478 s of it in
-the starts). It prints the number of starts that never reach ready, the worst
-|vctrl − vmid| at ready, and the worst time to ready.
+0.25 MHz steps, one start after the other. It prints the number of starts that never
+reach ready, the worst |vctrl − vmid| at ready, and the worst time to ready. The figures
+below come from `python3 -m cooqclk.modelruns band-sweep build/band_sweep`, which is the
+same target without its netlist step (log in build/band_sweep.log, 41 starts, 412 CPU-s
+in all, 262 s of it in the starts), with true frequencies and the doubled band dwells.
 
 | Figure (tt, model run) | Value |
 |---|---|
 | starts, failed | 41, 0 |
-| worst \|vctrl − vmid\| at ready | 0.117 V (199.75 MHz, band 15, vctrl 0.483 V) |
-| vctrl at ready over the sweep | 0.483 to 0.710 V |
-| worst time to ready | 7.132 µs (195 MHz) |
+| worst \|vctrl − vmid\| at ready | 0.060 V (199.5 MHz, band 18, vctrl 0.660 V) |
+| vctrl at ready over the sweep | 0.553 to 0.660 V |
+| worst time to ready | 7.123 µs (195.25 MHz) |
 
-Every start ends on the band nearest its target and well inside the window, which
-reaches 0.3 V from vmid. vctrl climbs by about 50 mV for each 0.25 MHz step on one band
-and falls back when the search moves to the next band, every 0.75 to 1 MHz of reference.
+Every start but one ends on the band nearest its target at vmid. At 202.25 MHz the
+search ends on band 13, 9.3 MHz from the target, where band 12 is 7.5 MHz from it, and
+vctrl sits at 0.659 V. vctrl climbs by about 50 mV for each 0.25 MHz step on one band
+and falls back when the search moves to the next band. Before the correction the same
+sweep spread vctrl over 0.483 to 0.710 V, because more starts ended one band off.
 
 ## Trim over mismatch
 
