@@ -253,8 +253,7 @@ in all, 262 s of it in the starts), with true frequencies and the doubled band d
 Every start but one ends on the band nearest its target at vmid. At 202.25 MHz the
 search ends on band 13, 9.3 MHz from the target, where band 12 is 7.5 MHz from it, and
 vctrl sits at 0.659 V. vctrl climbs by about 50 mV for each 0.25 MHz step on one band
-and falls back when the search moves to the next band. Before the correction the same
-sweep spread vctrl over 0.483 to 0.710 V, because more starts ended one band off.
+and falls back when the search moves to the next band.
 
 ## Trim over mismatch
 
@@ -282,7 +281,9 @@ times larger gave none, but the divider's phases then no longer drive tspc_div16
 draw that passes is worse than 0.55° with an ideal detector, within the plan's 0.6°
 budget, and with the detector offsets the worst is 0.91°, inside the 2° limit.
 
-The draws use seed 1.
+The draws use seed 1. They were run before the frequencies were made true and have
+not been repeated. Their curves come from the divider run, which reads no frequency
+for the model, but the lock voltage it is held at has moved since.
 
 ## Phase step
 
