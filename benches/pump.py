@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from cooqclk import blocks  # noqa: E402
+from cooqclk import blocks, measure  # noqa: E402
 from cooqclk.blocks import BenchError  # noqa: E402
 
 F_REF = 200e6
@@ -29,6 +29,13 @@ DIV_LEAD = 80e-12
 HOLD_AGAIN = READ_EDGE + 4.7e-9
 DELAY_EDGE = READ_EDGE + T_REF
 PUMP_STOP = DELAY_EDGE + 1.2e-9
+
+# The tank runs and the lock run share one step. The trapezoidal rule slows the tank
+# by 0.12 % at 3 ps, so the lock voltage from the tank runs puts the lock run's tank
+# at the frequency they read. The spur takes the true gain, and the DC currents are
+# read at the true lock voltage.
+STEP = "3p"
+
 
 def bits(band, vdd):
     return {f"band{k}": vdd * ((band >> k) & 1) for k in range(5)}
@@ -70,6 +77,28 @@ def static_offset(skew, charge, leak, icp, period=T_REF):
     if not icp > 0:
         raise BenchError(f"pump current must be positive, got {icp}")
     return skew - (charge + leak * period) / icp
+
+
+def tank_frequency(path, read):
+    """ngspice's reading of a tank run, and the true frequency from the run's own time points.
+
+    ngspice at times counts one rise more than we do from the tank's start (a
+    difference that starts at exactly zero), so we take the span of the same number of
+    periods, starting within two rises of ours, that gives its reading again.
+    """
+    wave = measure.read_wrdata(path, merge_repeats=True)
+    t = wave["time"]
+    rises = measure.crossings(t, wave["v(outp)"] - wave["v(outn)"], 0.0)
+    first, last = TANK_RISES
+    periods = last - first
+    starts = [k for k in range(first - 3, first + 2) if 0 <= k and k + periods < rises.size]
+    if not starts:
+        raise BenchError(f"{path.name}: {rises.size} tank periods, {last} needed")
+    k = min(starts, key=lambda k: abs(periods / (rises[k + periods] - rises[k]) / read - 1))
+    t0, t1 = rises[k], rises[k + periods]
+    if abs(periods / (t1 - t0) / read - 1) > 2e-5:
+        raise BenchError(f"{path.name}: no span of {periods} periods gives the log's {read / 1e9:.6f} GHz")
+    return read, measure.true_frequency(t, read, t0, t1)
 
 
 def largest(values):
@@ -187,7 +216,13 @@ vpre preset 0 0"""
 # the bands run, points to at most two more bands at vmid. The varactor gates take
 # about 40 ns to settle after the tank starts and pass charge into vctrl meanwhile, so
 # the oscillator's settled current on vctrl is read in an operating point.
+TANK_NAMES = ["pumpok", "band", "runs", "kvco", "vlock", "fa", "fbest", "iosc", "bestrun", "vsecond"]
+TANK_RISES = (12, 18)
+TANK_RUNS = 5
+
+
 def tank_deck(vdd):
+    tank_files = "\n".join(f"  if run = {k}\n    wrdata tank{k}.txt v(outp) v(outn)\n  end" for k in range(TANK_RUNS))
     return f"""{header("tank: band, gain and the oscillator's current on vctrl")}
 vdd vdd 0 {{vdd}}
 vddo vddo 0 {{vdd}}
@@ -200,6 +235,9 @@ vicp icp 0 {vdd / 2}
 vleak vctrl vcovctrl 0
 {hold(vdd / 2, [(0, 1), (1, 1)])}
 {control(f'''
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
 let vdd_v = {vdd}
 let vmid_v = vdd_v/2
 let target = {TARGET}
@@ -221,7 +259,8 @@ let ta = -1
 let tb = -1
 let iosc = 0
 let runs = 0
-while run < 5
+let bestrun = 0
+while run < {TANK_RUNS}
   let b = band
   let v0 = vdd_v*(b - 2*floor(b/2))
   let v1 = vdd_v*(floor(b/2) - 2*floor(b/4))
@@ -235,13 +274,14 @@ while run < 5
   alter vb4 dc=$&v4
   alter vforce dc=$&vset
   save v(outp) v(outn)
-  tran 3p 3.0n 0 3p
+  tran {STEP} 3.0n 0 {STEP}
+{tank_files}
   let ta = -1
   let tb = -1
-  meas tran ta when v(outp)=v(outn) rise=12
-  meas tran tb when v(outp)=v(outn) rise=18
+  meas tran ta when v(outp)=v(outn) rise={TANK_RISES[0]}
+  meas tran tb when v(outp)=v(outn) rise={TANK_RISES[1]}
   if ta > 0 and tb > ta
-    let fnow = 6/(tb - ta)
+    let fnow = {TANK_RISES[1] - TANK_RISES[0]}/(tb - ta)
   else
     echo "pump bench: no tank period on band $&b at $&vset V"
     let pumpok = 0
@@ -268,6 +308,7 @@ while run < 5
     if abs(fnow - target) < abs(fbest - target)
       let best = band
       let fbest = fnow
+      let bestrun = run
     end
   end
   let next = best + floor((fbest - target)/step + 0.5)
@@ -312,13 +353,17 @@ alter vddo dc=0
 save i(vleak)
 op
 let iosc = -i(vleak)
-{echo("pumpok", "band", "runs", "kvco", "vlock", "fbest", "iosc")}
+{echo(*TANK_NAMES)}
 ''')}"""
 
 
-# Static currents at the lock voltage: each side alone into vctrl, then at both ends
-# of the vctrl window, and both sides off with the pump enabled.
-def current_deck(vdd, vlock):
+# Static currents at the true lock voltage: each side alone into vctrl, then at both
+# ends of the vctrl window, and both sides off with the pump enabled. Each side again
+# at the lock run's voltage, for its offset.
+CURRENT_NAMES = ["ioff", "icpin", "iup", "idn", "iwinmin", "iwinmax", "iuprun", "idnrun"]
+
+
+def current_deck(vdd, vlock, vrun):
     level = {"up": 0, "upb": vdd, "dn": 0, "dnb": vdd}
     drives = "\n".join(f"v{name} {name}src 0 {value}\nr{name} {name}src {name} 1k"
                        for name, value in level.items())
@@ -333,7 +378,7 @@ vctrl vctrl 0 {vlock:.6f}
 {control(f'''
 let vtop = {vdd} - 0.3
 let vstep = vtop - 0.3
-{declare("ioff", "icpin", "iup", "idn", "iwinmin", "iwinmax", "imin", "imax")}
+{declare(*CURRENT_NAMES, "imin", "imax")}
 op
 let ioff = i(vctrl)
 let icpin = i(vicp)
@@ -359,7 +404,16 @@ end
 if imax > iwinmax
   let iwinmax = imax
 end
-{echo("ioff", "icpin", "iup", "idn", "iwinmin", "iwinmax")}
+alter vctrl dc={vrun:.6f}
+op
+let idnrun = -i(vctrl)
+alter vdn dc=0
+alter vdnb dc={vdd}
+alter vup dc={vdd}
+alter vupb dc=0
+op
+let iuprun = i(vctrl)
+{echo(*CURRENT_NAMES)}
 ''')}"""
 
 
@@ -461,7 +515,7 @@ def lock_deck(vdd, vlock, band, lead):
 {declare(*LOCK_NAMES, *(f"{name}{edge}{k}" for k in READS for edge in (0, 1) for name in "wc"),
           "qm", "o1", "o2", "start", "stop")}
 save v(ref) v(div) v(vctrl) v(outp) v(outn) i(vpump) i(vdd)
-tran 8p {LOCK_STOP:.6e} 0 8p
+tran {STEP} {LOCK_STOP:.6e} 0 {STEP}
 meas tran start when v(ref)={half} rise={first}
 let start = start - 0.5e-9
 let stop = start + {T_REF}
@@ -497,17 +551,26 @@ def main():
         return results((folder / f"{name}.log").read_text(errors="replace"), names, name)
 
     try:
-        tank = run("tank", tank_deck(vdd), ["pumpok", "band", "runs", "kvco", "vlock", "fbest", "iosc"])
+        tank = run("tank", tank_deck(vdd), TANK_NAMES)
         if tank["pumpok"] != 1:
             raise BenchError("the tank runs found no band and gain (see tank.log)")
         vlock, kvco, band = tank["vlock"], tank["kvco"], int(tank["band"])
         if not 0.3 <= vlock <= vdd - 0.3:
             raise BenchError(f"lock voltage {vlock:.4f} V outside the vctrl window")
 
-        static = run("currents", current_deck(vdd, vlock), ["ioff", "icpin", "iup", "idn", "iwinmin", "iwinmax"])
-        icp = 0.5 * (static["iup"] + static["idn"])
+        # true gain and lock voltage from the band 16 runs and the best one
+        middle = tank_frequency(folder / "tank0.txt", tank["fa"])
+        second = tank_frequency(folder / "tank1.txt", tank["fa"] + kvco * (tank["vsecond"] - vdd / 2))
+        best = tank_frequency(folder / f"tank{int(tank['bestrun'])}.txt", tank["fbest"])
+        kvco_true = (second[1] - middle[1]) / (tank["vsecond"] - vdd / 2)
+        vlock_true = vdd / 2 + (TARGET - best[1]) / kvco_true
+        if not 0.3 <= vlock_true <= vdd - 0.3:
+            raise BenchError(f"true lock voltage {vlock_true:.4f} V outside the vctrl window")
+
+        static = run("currents", current_deck(vdd, vlock_true, vlock), CURRENT_NAMES)
         mismatch = mismatch_pct(static["iup"], static["idn"])
-        if icp < 200e-6:
+        icp = 0.5 * (static["iuprun"] + static["idnrun"])
+        if min(static["iup"], static["idn"], icp) < 200e-6:
             raise BenchError(f"pump current {icp * 1e6:.1f} uA, below 200 uA")
 
         pump = run("pump", pump_deck(vdd, vlock), ["tref1", "tdiv1", "skew1", "q1", "delay"])
@@ -529,11 +592,11 @@ def main():
         ripple = lock["amp"]
         if not ripple > 0:
             raise BenchError("no ripple at fref on vctrl in the lock run")
-    except (BenchError, OSError) as error:
+    except (BenchError, measure.MeasureError, OSError) as error:
         print(f"pump bench failed, no figures printed: {error}", file=sys.stderr)
         return 1
 
-    spur = 20 * math.log10(kvco * ripple / (2 * F_REF))
+    spur = 20 * math.log10(kvco_true * ripple / (2 * F_REF))
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = sum(spice.cpu.values()) + own.ru_utime + own.ru_stime
 
@@ -544,10 +607,14 @@ def main():
     print(f"spur_dbc = {spur:.3f}")
     print(f"ref_to_pump_ns = {pump['delay'] * 1e9:.4f}")
     print(f"* band {band} after {tank['runs']:.0f} tank runs, lock voltage {vlock:.4f} V, "
-          f"kvco_mhz_per_v = {kvco / 1e6:.2f}, vctrl {lock['vlr']:.4f} V in the lock run")
+          f"kvco_mhz_per_v = {kvco / 1e6:.2f}, vctrl {lock['vlr']:.4f} V in the lock run (all at {STEP}s steps)")
+    print(f"* true: band {band} at {best[1] / 1e9:.5f} GHz against {best[0] / 1e9:.5f} GHz read, "
+          f"kvco {kvco_true / 1e6:.2f} MHz/V (the spur's), lock voltage {vlock_true:.4f} V")
     print(f"* cp_bias_mw = {-lock['iddm'] * vdd * 1e3:.3f} in the lock run")
     print(f"* cp_mismatch_signed_pct = {mismatch:.4f} (up {static['iup'] * 1e6:.2f} uA, "
-          f"down {static['idn'] * 1e6:.2f} uA at the lock voltage)")
+          f"down {static['idn'] * 1e6:.2f} uA at the true lock voltage; {static['iuprun'] * 1e6:.2f} and "
+          f"{static['idnrun'] * 1e6:.2f} uA, {mismatch_pct(static['iuprun'], static['idnrun']):.4f} %, at the "
+          "lock run's)")
     print(f"* pump current over vctrl 0.3 V to vdd - 0.3 V: {static['iwinmin'] * 1e6:.2f} to "
           f"{static['iwinmax'] * 1e6:.2f} uA, from {static['icpin'] * 1e6:.2f} uA of bias current")
     print(f"* leak_signed_ua = {leak * 1e6:.5f} (positive flows into vctrl): oscillator "
