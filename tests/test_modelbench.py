@@ -12,7 +12,13 @@ from cooqclk import measure
 from cooqclk import modelbench as mb
 from cooqclk.model import Loop, discrete_step
 
-HAVE_TOOLS = shutil.which("ngspice") is not None and shutil.which("openvaf") is not None
+
+@pytest.fixture
+def simulators():
+    # a missing simulator is a failure, never a skip
+    missing = [tool for tool in ("ngspice", "openvaf") if shutil.which(tool) is None]
+    if missing:
+        pytest.fail("not installed: " + ", ".join(missing))
 
 
 # band map
@@ -224,7 +230,7 @@ PARAMS = dict(vdd=1.2, vlock=0.6, kvco=150e6, k2=0.0, icp_up=400e-6, icp_dn=400e
               c1=17.4e-12, c2=0.92e-12, i_leak=0.0, tdiv=0.5e-9, tpump=0.3e-9)
 
 
-@pytest.mark.skipif(not HAVE_TOOLS, reason="needs ngspice and openvaf")
+@pytest.mark.usefixtures("simulators")
 def test_phase_step_follows_the_discrete_model(tmp_path):
     errors = mb.phase_step(tmp_path / "step", PARAMS, 40, 100e-12)
     assert errors.size == 41
@@ -236,7 +242,7 @@ def test_phase_step_follows_the_discrete_model(tmp_path):
     assert -60e-12 < late[10] < 0
 
 
-@pytest.mark.skipif(not HAVE_TOOLS, reason="needs ngspice and openvaf")
+@pytest.mark.usefixtures("simulators")
 def test_phase_step_halves_bandwidth_with_half_pump(tmp_path):
     half = dict(PARAMS, icp_up=200e-6, icp_dn=200e-6)
     full = mb.phase_step(tmp_path / "full", PARAMS, 10, 100e-12)
@@ -244,7 +250,7 @@ def test_phase_step_halves_bandwidth_with_half_pump(tmp_path):
     assert full[10] < 0.6 * slow[10]
 
 
-@pytest.mark.skipif(not HAVE_TOOLS, reason="needs ngspice and openvaf")
+@pytest.mark.usefixtures("simulators")
 def test_phase_step_starts_a_slow_oscillator_at_the_start_error(tmp_path):
     nominal = mb.phase_step(tmp_path / "nominal", PARAMS, 10, 100e-12)
     slow = mb.phase_step(tmp_path / "slow", dict(PARAMS, vstart=0.594), 10, 100e-12)
@@ -277,7 +283,7 @@ wrdata ramp.txt v(level)
 """
 
 
-@pytest.mark.skipif(not HAVE_TOOLS, reason="needs ngspice and openvaf")
+@pytest.mark.usefixtures("simulators")
 @pytest.mark.parametrize("before, after", [(6.42, 6.40), (0.95, 1.0)])
 def test_held_ramp_stops_at_its_last_level(tmp_path, before, after):
     from cooqclk import measure
@@ -324,7 +330,7 @@ def stage_word(wave, index):
     return sum(int(wave[f"v(s{k})"][index] > 0.6) << k for k in range(4))
 
 
-@pytest.mark.skipif(not HAVE_TOOLS, reason="needs ngspice and openvaf")
+@pytest.mark.usefixtures("simulators")
 @pytest.mark.parametrize("fband", [6.4, 6.3])
 def test_fine_count_of_a_window(tmp_path, fband):
     from cooqclk import measure
@@ -360,7 +366,7 @@ def test_qdiv_bench_gives_its_detector_measurement():
     assert callable(mb.qdiv_bench().detector_offsets)
 
 
-@pytest.mark.skipif(not HAVE_TOOLS, reason="needs ngspice and openvaf")
+@pytest.mark.usefixtures("simulators")
 def test_detector_runner_runs_a_deck_and_reads_it_back(tmp_path):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     corner = mb.Corner("tt", 1.2, 25, "header", "netlist", tmp_path)
@@ -445,7 +451,7 @@ def quad_decisions(folder, low, high):
     return [int(float(found[str(k)]) > 0.6) for k in range(6)]
 
 
-@pytest.mark.skipif(not HAVE_TOOLS, reason="needs ngspice and openvaf")
+@pytest.mark.usefixtures("simulators")
 def test_quad_plant_takes_each_selection_and_chop_its_own_offset(tmp_path):
     # B lateness of selections 1 to 3 is +1, -0.5 and 0 deg with q at 91 deg
     low, high = (-1.5, -0.25, 0.25), (-0.25, -1.5, 0.25)

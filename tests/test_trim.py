@@ -365,8 +365,9 @@ class Runner:
         return done.returncode, done.stdout + done.stderr
 
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
 def test_search_finds_a_known_skew(tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed")
     # q 2 deg late and qb 1.5 deg early at code 32, so q wants 24 and qb 38
     curves = linear_curves(q_shift=2.0, qb_shift=-1.5)
     found = qtrim.run_search(Runner(tmp_path), curves, ((0.0,) * 3, (0.0,) * 3))
