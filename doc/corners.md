@@ -1,68 +1,71 @@
 # Corners and crossings
 
-Every row that needs no layout runs at tt, ss_hot and ff_cold in CI. Before the corners count as closed, each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: ss at -40 °C and 1.14 V, ff at 105 °C and 1.14 V, and tt transistors with wcs and with bcs passives. This page keeps every figure of those runs, block by block. All figures are from the schematic netlists.
-
-`signoff sim --at` moves the supply, the temperature and deck parameters but not the kit's resistor and capacitor corners, so the two passive crossings are hand runs with the kit's corner libraries in the header. That is listed as a tool item in signoff/pending.
+Every row that needs no layout runs at tt, ss_hot and ff_cold in CI. Before the corners
+count as closed, each block's shortest bench also runs once, outside CI, at the crossings
+that the specification's ranges allow: ss at -40 °C and 1.14 V, ff at 105 °C and 1.14 V,
+and tt transistors with wcs and with bcs passives. benches/crossings.toml defines these
+four as corners of its own (ss_cold with wcs passives, ff_hot with bcs passives, tt_wcs
+and tt_bcs), and `make -j4 crossings` runs the vco, qdiv, pump, model and qdet benches at
+each of them through `signoff sim benches/crossings.toml BENCH --corner CROSSING
+--samples 0 --out build/crossings/BENCH_CROSSING`. That file is kept outside signoff/, so
+CI does not run it. Every figure on this page is from the schematic netlists, and the
+model figures come from the model bench's own block runs at the crossing.
 
 ## Crossings of this tree
 
-The block sections below keep the runs made while each block was designed. The table
-here is the latest: every block bench ran once more on the tree with the pfd's own
-flip-flops, the divider's self-biased output stage, the loop bench's sense run and the
-model's detector offsets. The temperature and supply crossings ran through `signoff sim
--j 1 signoff/cooqclk.toml BENCH --corner ss_hot --at temp=-40 --at vdd=1.14` and
-`--corner ff_cold --at temp=105 --at vdd=1.14` with `--samples 0` (build/cross4/BENCH_ss_cold
-and BENCH_ff_hot). `--at` cannot move the kit's resistor and capacitor corners, so the
-two passive crossings ran through `make -j passives`, which is `python3 benches/passives.py
-BENCH wcs|bcs`: the bench at tt with the res, cap and hbt libraries at wcs or bcs
-(build/cross/BENCH_tt_wcs and BENCH_tt_bcs). The ss crossing carries wcs passives and the
-ff crossing bcs, as their corners do.
+The table comes from one `make -j4 crossings` on the tree with the wider bank read on
+true frequencies, the model bench on true frequencies with its loop figures worst over
+the 195, 200 and 205 MHz lock points, and the pump bench's lock run at 3 ps. The block
+sections further down keep the runs made while each block was designed.
 
-| Bench | Figure | ss, -40 °C, 1.14 V | ff, 105 °C, 1.14 V | tt, wcs passives | tt, bcs passives |
+| Bench | Figure | ss_cold | ff_hot | tt_wcs | tt_bcs |
 |---|---|---|---|---|---|
-| vco | f_low / f_high (GHz) | 6.139 / 6.839 | 6.142 / 6.697 | 6.011 / 6.668 | 6.239 / 6.823 |
-| vco | overlap (MHz) | 55.8 | 54.8 | 49.2 | 58.7 |
-| vco | drift (MHz) / drift_margin (MHz) | -14.68 / 0.58 | -6.94 / 12.22 | -7.7 / 2.80 | -1.5 / 18.04 |
-| vco | tail_vds (V) | **0.140** | 0.214 | 0.214 | 0.180 |
-| qdiv | quad_trimmed (deg) | **2.96** (trim_fail) | 0.76 | 0.75 | 0.87 |
-| qdiv | duty (%) | 49.33 to 49.97 | 51.00 to 51.02 | 50.42 to 50.59 | 50.55 to 50.65 |
-| qdiv | detector residual (deg) | 0.87 | 0.22 | 0.26 | 0.23 |
-| pump | static_offset (ps) / spur (dBc) | 12.45 / -52.0 | 4.10 / -55.2 | 3.39 / -57.1 | 4.38 / -54.9 |
-| model | bw (MHz) / pm (deg) | 3.353 / **54.84** | 3.364 / 56.13 | 3.415 / 56.62 | 3.210 / 56.03 |
-| model | tdiv (ns) | 1.645 | 0.709 | 0.869 | 0.854 |
-| model | lock_us | 7.99 | 6.95 | 7.13 | **not printed** (cal_fail at 195 MHz) |
-| model | drift vctrl (V) | 0.478 to 0.787 | 0.485 to 0.719 | up to 0.757 | 0.500 to 0.708 |
+| vco | f_low / f_high (GHz) | 6.078 / 6.820 | 6.092 / 6.682 | 5.955 / 6.650 | 6.187 / 6.808 |
+| vco | lowest / highest band at vmid (GHz) | 6.112 / 6.771 | 6.127 / 6.640 | 5.983 / 6.602 | 6.2225 / 6.760 |
+| vco | overlap (MHz) | 55.2 | 54.6 | 48.1 | 58.3 |
+| vco | kvco at vmid (MHz/V) | 178.3 | 171.5 | 169.4 | 157.4 |
+| vco | drift (MHz) / drift_margin (MHz) | -14.87 / **-0.50** | -6.87 / 12.00 | -7.87 / 1.12 | -1.43 / 16.71 |
+| vco | tail_vds (V) | **0.140** | 0.212 | 0.214 | 0.181 |
+| qdiv | quad_trimmed (deg) | **2.90** (trim_fail) | 0.76 | 1.07 | 0.86 |
+| qdiv | duty (%) | 49.34 to 50.02 | 51.00 to 51.03 | 50.42 to 50.59 | 50.54 to 50.64 |
+| qdiv | detector residual (deg) | 0.88 | 0.23 | 0.25 | 0.23 |
+| pump | static_offset (ps) / spur (dBc) | 13.99 / -42.5 | 2.00 / -56.7 | 5.12 / -57.3 | 6.28 / -55.4 |
+| model | bw (MHz) / pm (deg), worst lock point | 3.268 / **54.26** | 3.209 / 56.10 | 3.071 / 56.80 | 3.067 / 56.43 |
+| model | tdiv (ns) | 1.645 | 0.708 | 0.869 | 0.854 |
+| model | lock_us, worst of 195, 200, 205 MHz | 7.38 | 7.13 | 7.13 | 6.76 |
+| model | drift vctrl (V) | 0.465 to 0.794 | 0.480 to 0.735 | 0.480 to 0.765 | 0.502 to 0.723 |
 | qdet | residual (deg) / gain (mV/deg) | **0.681** / **8.78** | 0.261 / 16.42 | 0.294 / 16.47 | 0.266 / 20.44 |
 | qdet | decisions wrong / phase sensitivity (deg) | **3** / **0.172** | 0 / 0.056 | 0 / 0.043 | 0 / 0.038 |
-| | CPU a run (s) | 48 to 275 | 40 to 261 | 55 to 285 | 55 to 271 |
+| | bench CPU (s): vco, qdiv, pump, model, qdet | 201, 141, 75, 163, 209 | 198, 100, 76, 176, 225 | 186, 99, 75, 171, 182 | 194, 103, 64, 180, 191 |
 
-Bold figures miss the limit of the row they would feed. Three things stand out.
+Bold figures miss the limit of the row they would feed, and each stands in
+signoff/pending with its reason.
 
-At ss, -40 °C the detector is still the weak block. Its residual of 0.87 deg on the
-divider's phases drives ib to code 63, the divider's late trim reaches only +3.6 deg
-there, and the search ends in trim_fail. The model's cold start now reaches ready, since
-it reads code 32 after the phases have settled (doc/failures/model-ss-cold-crossing.md),
-but its phase margin is 0.16 deg short with 1.645 ns of divider delay.
+The bank now reaches down far enough for a 195 MHz reference at every crossing. With bcs
+passives at tt its lowest band sits at 6.2225 GHz at vmid, 2.8 counts under 6.24 GHz,
+and the model's cold start at 195 MHz reaches ready there (6.76 us on band 20 at
+200 MHz, every start ready). The same bank costs drift margin, because its steps are about
+7 % wider, and at ss, -40 °C the margin is -0.50 MHz (doc/failures/vco-bank-bottom.md).
 
-With bcs passives at tt the bank's lowest frequency rises to 6.239 GHz, 1 MHz under the
-6.24 GHz that a 195 MHz reference needs. The row is met, but the band search finds no
-band whose fine count reaches 195 MHz with vctrl at vmid, so the cold start at 195 MHz
-ends in cal_fail at band 31 (200 and 205 MHz reach ready at 6.59 and 6.43 us). The
-smaller, evenly stepped bank gave up this margin. The vco rows of the table above are
-from that bank and from raw 3 ps readings. The present bank, which spans about 7 % more, and
-the bench on true frequencies are in the vco section below, where band 31 at vmid reads
-6.2225 GHz with bcs passives. On it the model's cold start at 195 MHz with bcs passives
-reaches ready at 7.13 us on band 30 (build/crossings/model_tt_bcs, pm_deg 55.97).
+At ss, -40 °C the detector is still the weak block. Its residual of 0.88 deg on the
+copies of the divider's phases drives ib to code 63, the divider's late trim reaches
+only about +3.6 deg there, and the search ends in trim_fail. The model's phase margin
+there is 54.26 deg at the 205 MHz lock point (55.13 at 195 MHz, 54.68 at 200 MHz), with
+1.645 ns of divider delay and a Kvco of 181.8 MHz/V on band 9. Printing the worst of the
+three lock points and the bank's higher gain both cost margin against the 54.84 deg once
+read at 200 MHz alone.
 
-The pump's static offset moves from +4 to +12.5 ps at ss, -40 °C with the pfd's own
-flip-flops, since the load on refd that centres tt slows the up path most where the gates
-are slowest. It is still within 20 ps.
+The pump bench's spur at ss, -40 °C reads -42.5 dBc because its gain comes from two
+3 ns tank runs, 0.1 V apart on band 16, taken before the varactor gates settle. There
+the two runs read 569.5 MHz/V against 178 MHz/V in the vco bench, so the spur is
+overstated by about 10 dB. The row is still met, and the gain reading was left as it is.
+The static offset moves from +6 to +14 ps at ss, -40 °C, since the load on refd that
+centres tt slows the up path most where the gates are slowest. It is still within 20 ps.
 
-Runs of the pump bench with the kit's flip-flops in the pfd read +3.96 ps at ss, -40 °C
-and -5.54 ps at ff, 105 °C (build/cross/kit_ss_cold, kit_ff_hot). On the divider's phases
-at ss, -40 °C, tspc_div16 counts 17 of 17 clocks at 3.28 GHz on a swing of 0.27 to 0.91 V
-and none at 3.4 GHz (`python3 benches/tspc.py ss_cold GHZ`), where the earlier output
-stage still counted (see crossing_ss_cold_tspc in signoff/pending).
+On the divider's phases at ss, -40 °C, tspc_div16 counts 17 of 17 clocks at 3.28 GHz on
+a swing of 0.27 to 0.91 V and none at 3.4 GHz (`python3 benches/tspc.py ss_cold GHZ`, a
+hand testbench that the crossings configuration does not run; see crossing_ss_cold_tspc
+in signoff/pending).
 
 ## vco bench at the corners and crossings
 
@@ -166,11 +169,10 @@ same two starts as at ss_hot, so the margin differs from ss_hot only through the
 the steps. The tail keeps 0.140 V, as before this work, under the 0.15 V that the plan asks
 for at ss_hot. The other three crossings were not rerun on this design.
 
-The earlier crossings of the old design, for reference. The sign-off tool's `--at` moves
-only vdd, temperature and parameters, not the kit's resistor and capacitor corners, so the
-two passive crossings were hand runs of the signoff tt deck with `res_wcs`/`cap_wcs` or
-`res_bcs`/`cap_bcs` in its library lines (build/cross/vco_tt_wcs and vco_tt_bcs). They
-were not rerun on the present design.
+The earlier crossings of the old design, for reference. Their two passive crossings were
+hand runs of the signoff tt deck with `res_wcs`/`cap_wcs` or `res_bcs`/`cap_bcs` in its
+library lines (build/cross/vco_tt_wcs and vco_tt_bcs), made before benches/crossings.toml
+gave those crossings corners of their own.
 
 | Crossing | f_low_ghz | f_high_ghz | overlap_mhz | kvco at vmid | drift_mhz | drift_margin_mhz | tail_vds_v | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -219,10 +221,10 @@ only place where the band code runs the wrong way (build/sim/fault_vco_tt, 258 C
 
 The qdiv bench was run once at each crossing with `--samples 0`, schematic netlists and
 every detector offset at 0, after the output stage of the phase buffers went to P/N 1.65
-(doc/failures/qdiv-duty-ss-cold.md). signoff's `--at` sets temperature and supply but not
-the passive corners (`--at res=wcs` becomes `.param res=wcs`, which ngspice rejects), so
-the two passive crossings use `python3 benches/qdiv.py --passives wcs|bcs`, which writes
-its own header with the kit's res, cap and hbt corner libraries at tt.
+(doc/failures/qdiv-duty-ss-cold.md). The two passive crossings of this section ran
+through an option of the qdiv script, since removed, which wrote its own header with the
+kit's res, cap and hbt corner libraries at tt. The crossings of this tree at the top of
+the page replace them.
 
 | Crossing | quad_untrimmed_deg | codes q, ib, qb | quad_trimmed_deg | duty_min_pct to duty_max_pct | duty_error_pct | trim step, code 0 and 63 (q) | qdiv_power_mw | tank cm, amplitude | Run | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -244,7 +246,7 @@ read 53.2 to 57.7 % with a trim range of -3.5 and +1.3 deg on q.
 
 ## Pump bench at the crossings
 
-The pump bench (benches/pump.py) ran once at each crossing, outside CI, on the schematics. The two passive crossings are hand runs of the script with a header that loads the kit's res, cap and hbt corner libraries at tt, because `signoff sim --at` moves only vdd, temperature and parameters.
+The pump bench (benches/pump.py) ran once at each crossing, outside CI, on the schematics, while it was designed. The two passive crossings of this section were hand runs of the script with a header that loads the kit's res, cap and hbt corner libraries at tt. The crossings of this tree at the top of the page replace them.
 
 | Crossing | Lock voltage, band | static_offset_ps (signed) | cp_mismatch_pct (signed) | leak_ua (signed) | spur_dbc | ref_to_pump_ns | Run | CPU |
 |---|---|---|---|---|---|---|---|---|
