@@ -91,6 +91,26 @@ class Spice:
     def run(self, folder, name, deck):
         return self.finish(self.start(folder, name, deck))
 
+    def beside(self, first, then):
+        """One run, and a lane of others one after another beside it.
+
+        An item of the lane may be a function that makes its run once the items
+        before it have finished. Every run is waited for before a failure is raised.
+        """
+        running = self.start(*first)
+        errors = []
+        try:
+            for item in then:
+                self.run(*(item() if callable(item) else item))
+        except (BenchError, measure.MeasureError, OSError, ValueError, KeyError, IndexError) as error:
+            errors.append(str(error))
+        try:
+            self.finish(running)
+        except BenchError as error:
+            errors.insert(0, str(error))
+        if errors:
+            raise BenchError("\n".join(errors))
+
     def both(self, first, second):
         """Two runs at once, each (folder, name, deck); both are waited for before a failure is raised."""
         runs = [self.start(*first), self.start(*second)]
@@ -479,6 +499,7 @@ class Pump:
     icp_dn: float
     tpump: float
     hidden: float = 0.0
+    lag: float = float("nan")
 
 
 def read_pump(folder, vdd, name="pump.txt"):
@@ -504,7 +525,8 @@ def read_pump(folder, vdd, name="pump.txt"):
 
     _, dn = pulse("v(div)", 1, -1)
     tpump, up = pulse("v(ref)", 2, 1)
-    return Pump(-hold, capacitance, up, -dn, float(tpump))
+    lag = rising_after(t, wave["v(ref)"], vdd, 0.0)[0] - PUMP_T["ref"][0]
+    return Pump(-hold, capacitance, up, -dn, float(tpump), lag=float(lag))
 
 
 def rising_after(t, v, vdd, after):
@@ -598,7 +620,7 @@ def read_filter(folder, name="filter.txt"):
     return float(r), float(-1.0 / (slope * r))
 
 
-def loop_filter(spice, folder, volts, vdd):
-    """R and C1 of the filter, beside the capacitance that the ramps miss on the pump."""
-    spice.both((folder, "filter", filter_deck(volts)), (folder, "sense", sense_deck(vdd, volts)))
-    return read_filter(folder) + (read_sense(folder),)
+def pump_side(folder, volts, vdd):
+    """The pump side, the filter step and the pump's sense run, one after another."""
+    return [(folder, "pump", pump_deck(vdd, volts)), (folder, "filter", filter_deck(volts)),
+            (folder, "sense", sense_deck(vdd, volts))]

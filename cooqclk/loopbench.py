@@ -4,6 +4,7 @@ import importlib.util
 import math
 import os
 import resource
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -297,6 +298,7 @@ class Start:
     middle: float = None
     jump: float = 0.0
     quiet: float = 0.0
+    settle_quiet: tuple = None
 
     @property
     def tdiv(self):
@@ -332,11 +334,18 @@ class Start:
         return 0.1e-9 if self.timing.first <= QUIET_CYCLES else 0.3e-9
 
 
-def prepare(spice, folder, vdd, library=None):
-    """Band, lock voltage and loads from fits on the top, then the quiet cycles at the lock voltage.
+# The CI run reads the reference source's lag from the pump side, whose ref has the
+# same source, edge and load as the settling run's, so that the transistor run can
+# start beside the settling run's quiet cycles. Those then check it.
+LAG_TOLERANCE = 0.5e-12
 
-    Runs that do not wait for each other go two at a time: the fit's side points, the
-    load fit beside the pump side, and the quiet run beside the settling run's.
+
+def prepare(spice, folder, vdd, library=None):
+    """Band, lock voltage and loads from fits on the top, then the start of the two runs.
+
+    The fit's side points go two at a time, and the load fit runs beside the pump
+    side, the filter step and the sense run. Under the logic a quiet run checks the
+    preset beside the settling run's quiet cycles.
     """
     fit_folder = blocks.run_folder(folder / "fit")
     fitter = blocks.Fitter(spice, fit_folder, vdd)
@@ -344,11 +353,12 @@ def prepare(spice, folder, vdd, library=None):
     band = fitter.search(TARGET, vmid)
     lock = blocks.lock_curve(fitter, band, TARGET, vmid)
     middle = fitter.middle
-    spice.both((fit_folder, "load", blocks.fit_deck(vdd, band, lock.vlock, load=True, data="load.txt", middle=middle)),
-               (fit_folder, "pump", blocks.pump_deck(vdd, lock.vlock)))
+    spice.beside((fit_folder, "load", blocks.fit_deck(vdd, band, lock.vlock, load=True, data="load.txt", middle=middle)),
+                 blocks.pump_side(fit_folder, lock.vlock, vdd))
     point = blocks.read_fit(fit_folder, load=True, name="load.txt")
     pump = blocks.read_pump(fit_folder, vdd)
-    r, c1, pump.hidden = blocks.loop_filter(spice, fit_folder, lock.vlock, vdd)
+    r, c1 = blocks.read_filter(fit_folder)
+    pump.hidden = blocks.read_sense(fit_folder)
     lock = blocks.with_load(lock, point, TARGET)
     tank_to_ck_i, ck_i_to_div, s3_to_div = divider_delay(point.wave, vdd, after=blocks.READ)
     print(f"* band {band}, vlock {lock.vlock:.4f} V, kvco {lock.kvco / 1e6:.1f} MHz/V, "
@@ -369,23 +379,21 @@ def prepare(spice, folder, vdd, library=None):
     start = Start(lock, pump, r, c1, lock.vlock, Schedule(0.0, QUIET_CYCLES), tank_to_ck_i, ck_i_to_div, s3_to_div,
                   middle, point.charge / lock.capacitance)
     settling_folder = blocks.run_folder(folder / "settling")
-    settle_run = (settling_folder, "settle_quiet", settling_deck(vdd, start.oscillator(), 0.0, T_ON))
+    start.settle_quiet = (settling_folder, "settle_quiet", settling_deck(vdd, start.oscillator(), 0.0, T_ON))
     if library is None:
         # Bench sources start the top exactly as in the load fit, so its divider edges,
         # carried on at the reference period, place the reference; the transistor run's
         # own quiet cycles then give the quiet error.
-        spice.run(*settle_run)
-        settle_quiet = measure.read_wrdata(settling_folder / "settle.txt")
-        lag = rising(settle_quiet, "v(ref)", vdd)[0] % T_REF
         quiet = bench_quiet_cycles(point.wave, vdd)
-        start.timing = schedule(point.wave, vdd, quiet, minimum=start.minimum, lag=lag, period=T_REF)
+        start.timing = schedule(point.wave, vdd, quiet, minimum=start.minimum, lag=pump.lag, period=T_REF)
         print(f"* the bench enables the pump after {quiet} quiet cycles")
     else:
         quiet_folder = blocks.run_folder(folder / "quiet")
         probes = TOP_PROBES + ["v(lclk)"]
         spice.both((quiet_folder, "quiet", top_deck(vdd, band, lock.vlock, 0.0, QUIET_RUN, probes, "quiet.txt",
                                                     logic=library, release=1e-12, middle=middle,
-                                                    jump=start.jump)), settle_run)
+                                                    jump=start.jump)), start.settle_quiet)
+        start.settle_quiet = None
         quiet = blocks.read_top(quiet_folder / "quiet.txt")
         error = quiet_error(quiet, vdd)
         print(f"* quiet run at {lock.vlock:.5f} V: divider period error {error * 100:+.4f} %")
@@ -395,10 +403,20 @@ def prepare(spice, folder, vdd, library=None):
         start.timing = schedule(quiet, vdd, first, minimum=start.minimum)
         if abs(error) > QUIET_TOLERANCE:
             start.correct(quiet, vdd, error)
-        settle_quiet = measure.read_wrdata(settling_folder / "settle.txt")
+    return start
 
+
+def settling_start(folder, vdd, lag=None):
+    """The settling run's reference delay from its own quiet cycles, which also check a lag taken elsewhere."""
+    settle_quiet = measure.read_wrdata(Path(folder) / "settle.txt")
     print(f"* settling run's quiet error {quiet_error(settle_quiet, vdd) * 100:+.4f} %")
-    return start, schedule(settle_quiet, vdd).delay
+    if lag is not None:
+        own = rising(settle_quiet, "v(ref)", vdd)[0] % T_REF
+        print(f"* reference lag: {lag * 1e12:.2f} ps on the pump side, {own * 1e12:.2f} ps in the settling run")
+        if abs(own - lag) > LAG_TOLERANCE:
+            raise BenchError(f"the reference lag on the pump side, {lag * 1e12:.2f} ps, is not the settling "
+                             f"run's {own * 1e12:.2f} ps")
+    return schedule(settle_quiet, vdd).delay
 
 
 # closed-loop runs
@@ -469,7 +487,9 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
     print("* top: " + ("cooqclk, detector included" if blocks.Top.detector
                        else "cooqclk_core with the detector's input loads"))
     library = build_logic(spice, folder / "logic") if logic else None
-    start, settle_delay = prepare(spice, folder, vdd, library)
+    began = time.monotonic()
+    start = prepare(spice, folder, vdd, library)
+    prepared = time.monotonic()
     oscillator = start.oscillator()
     print(f"* osc_fit: cvctrl {oscillator.cvctrl * 1e15:.1f} fF, ileak {oscillator.ileak * 1e9:.1f} nA, "
           f"tdiv {oscillator.tdiv * 1e12:.1f} ps")
@@ -486,12 +506,18 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
                         t_on=timing.first * T_REF)
         return transistor_folder, "transistor", deck
 
+    def settling_run():
+        lag = None if library else start.pump.lag
+        delay = settling_start(settling_folder, vdd, lag)
+        stop = T_ON + SETTLING_CYCLES * T_REF + 0.2e-9
+        return settling_folder, "settling", settling_deck(vdd, oscillator, delay, stop)
+
     if settling:
-        settle_stop = T_ON + SETTLING_CYCLES * T_REF + 0.2e-9
-        spice.both(transistor(), (settling_folder, "settling",
-                                  settling_deck(vdd, oscillator, settle_delay, settle_stop)))
+        lane = [start.settle_quiet] if start.settle_quiet else []
+        spice.beside(transistor(), lane + [settling_run])
     else:
         spice.run(*transistor())
+    ran = time.monotonic()
 
     # The transistor run's own quiet cycles check the preset. Under the logic a miss
     # is corrected once more and the run repeated; the CI run only reports it, because
@@ -531,6 +557,9 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
 
     agreement(folder, start.params(vdd), errors)
     print(f"loop_cpu_s = {sum(spice.cpu.values()):.1f}")
+    done = time.monotonic()
+    print(f"* wall time: {prepared - began:.0f} s to prepare, {ran - prepared:.0f} s for the two runs, "
+          f"{done - ran:.0f} s for the model, {done - began:.0f} s in all")
     return errors
 
 
