@@ -439,6 +439,58 @@ def with_load(lock, point, target):
     return Lock(lock.band, vlock, lock.kvco, lock.k2, point.current, point.capacitance, lock.frequencies)
 
 
+# stepped fit, kept to compare with the per-point fits
+#
+# One start, then vctrl steps with the tank running. The first segment is read from
+# READ to SHORT_STOP as a lone fit is, and every later one over the last STEP_READ of
+# its dwell. A step reaches the varactor gates through the varactors themselves, and
+# vvar takes about 10 ns to pull them back, so a stepped point reads a lagging tank.
+
+STEP_READ = 1.0e-9
+STEP_EDGE = 50e-12
+
+
+def step_windows(dwells):
+    starts = np.concatenate([[0.0], np.cumsum(dwells)[:-1]])
+    return [(READ, SHORT_STOP)] + [(start + dwell - STEP_READ, start + dwell)
+                                   for start, dwell in zip(starts[1:], dwells[1:])]
+
+
+def stepped_deck(vdd, band, volts, dwells, data="steps.txt", middle=None):
+    levels = code_bits(band) | {"pd": 0, "preset": 0, "en": 0, "cnt_en": 1, "ref": 0}
+    levels |= {name: 0 for name in ("sel0", "sel1", "chop") if name in top_pins()}
+    points = [(0.0, volts[0])]
+    t = 0.0
+    for dwell, last, new in zip(dwells, volts, volts[1:]):
+        t += dwell
+        points += [(t, last), (t + STEP_EDGE, new)]
+    wave = " ".join(f"{time:.6e} {v:.5f}" for time, v in points)
+    probes = ["v(xtop.outp)", "v(xtop.outn)", "v(src_vctrl)", "v(vctrl)"]
+    return f"""* cooqclk stepped oscillator fit on the top, band {band}
+{includes()}
+vsup vdd 0 {vdd}
+{sources(levels, vdd)}
+v_vctrl src_vctrl 0 pwl({wave})
+r_vctrl src_vctrl vctrl 10
+{output_loads()}
+{top_instance()}
+.ic {tank_kick(vdd, middle)}
+{control(*probes, stop=sum(dwells), data=data)}"""
+
+
+def read_steps(folder, dwells, name="steps.txt"):
+    wave = read_top(Path(folder) / name)
+    t = wave["time"]
+    edges = measure.crossings(t, wave["v(xtop.outp)"] - wave["v(xtop.outn)"], 0.0)
+    frequencies = []
+    for t0, t1 in step_windows(dwells):
+        inside = edges[(edges >= t0) & (edges <= t1)]
+        if inside.size < 4:
+            raise BenchError(f"{inside.size} tank edges from {t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return frequencies
+
+
 # pump side at the lock voltage
 #
 # bias, pfd, cp, lpf and their wires, with vctrl held as in the load fit. The first

@@ -563,6 +563,43 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
     return errors
 
 
+# stepped fits against per-point fits
+
+STEP_DWELL = 3e-9
+
+
+def curve(volts, frequencies, vmid):
+    k2, k1, k0 = np.polyfit(np.asarray(volts) - vmid, frequencies, 2)
+    roots = [r.real for r in np.roots([k2, k1, k0 - TARGET]) if abs(r.imag) < 1e-9]
+    offset = min(roots, key=abs)
+    return vmid + offset, k1 + 2 * k2 * offset, k2
+
+
+def compare_steps(folder, band=16, middle=None):
+    """The lock curve's three points from one stepped run and from three lone fits."""
+    folder = blocks.run_folder(folder)
+    vdd = blocks.vdd()
+    vmid = vdd / 2
+    volts = [vmid, vmid - 0.1, vmid + 0.1]
+    dwells = [blocks.SHORT_STOP] + [STEP_DWELL] * 2
+    middle = blocks.TANK_MIDDLE * vdd if middle is None else middle
+    spice = blocks.Spice()
+    lone = [(folder, f"fit{k}", blocks.fit_deck(vdd, band, v, data=f"fit{k}.txt", middle=middle))
+            for k, v in enumerate(volts)]
+    spice.beside((folder, "steps", blocks.stepped_deck(vdd, band, volts, dwells, middle=middle)), lone)
+    stepped = blocks.read_steps(folder, dwells)
+    single = [blocks.read_fit(folder, name=f"fit{k}.txt").frequency for k in range(len(volts))]
+    for v, f_step, f_single in zip(volts, stepped, single):
+        print(f"* band {band} at {v:.3f} V: stepped {f_step / 1e9:.6f} GHz, lone {f_single / 1e9:.6f} GHz, "
+              f"{(f_step / f_single - 1) * 1e6:+.0f} ppm")
+    for name, frequencies in (("stepped", stepped), ("lone", single)):
+        vlock, kvco, k2 = curve(volts, frequencies, vmid)
+        print(f"* {name}: vlock {vlock:.5f} V, kvco {kvco / 1e6:.2f} MHz/V, k2 {k2 / 1e6:.1f} MHz/V^2")
+    cpu = sum(spice.cpu[f"fit{k}"] for k in range(len(volts)))
+    print(f"* CPU: stepped run {spice.cpu['steps']:.1f} s for {sum(dwells) * 1e9:.0f} ns, "
+          f"lone fits {cpu:.1f} s for {len(volts) * blocks.SHORT_STOP * 1e9:.0f} ns")
+
+
 # runs outside signoff
 
 CORNERS = {

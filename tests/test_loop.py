@@ -543,3 +543,88 @@ def test_load_fit_takes_the_dc_current_from_the_operating_point(tmp_path, leak):
     point = blocks.read_fit(tmp_path, load=True)
     assert point.current == pytest.approx(-leak, rel=1e-6)
     assert point.capacitance == pytest.approx(1.3e-12, rel=0.03)
+
+
+# runs side by side
+
+class LaneSpice(blocks.Spice):
+    """Records the order in which runs start and finish, without ngspice."""
+
+    def __init__(self, failing=()):
+        super().__init__()
+        self.events = []
+        self.failing = failing
+
+    def start(self, folder, name, deck):
+        self.events.append(("start", name))
+        return name
+
+    def finish(self, run):
+        self.events.append(("finish", run))
+        if run in self.failing:
+            raise blocks.BenchError(f"{run} failed")
+        return 0.0
+
+
+def test_beside_runs_the_lane_in_order_and_waits_for_the_first():
+    spice = LaneSpice()
+    made = []
+
+    def later():
+        made.append(("finish", "b") in spice.events)
+        return None, "c", ""
+
+    spice.beside((None, "a", ""), [(None, "b", ""), later])
+    assert spice.events == [("start", "a"), ("start", "b"), ("finish", "b"), ("start", "c"), ("finish", "c"),
+                            ("finish", "a")]
+    assert made == [True]
+
+
+def test_beside_waits_for_the_first_run_before_a_lane_failure():
+    spice = LaneSpice(failing=("b",))
+    with pytest.raises(blocks.BenchError, match="b failed"):
+        spice.beside((None, "a", ""), [(None, "b", ""), (None, "c", "")])
+    assert spice.events[-1] == ("finish", "a")
+    assert ("start", "c") not in spice.events
+
+
+# the settling run's own quiet cycles check the lag taken from the pump side
+
+def settle_quiet(path, lag):
+    wave = quiet_wave(T_REF, lag=lag)
+    write_wrdata(path / "settle.txt", wave)
+
+
+def test_settling_start_accepts_the_pump_side_lag(tmp_path):
+    settle_quiet(tmp_path, 40e-12)
+    assert loopbench.settling_start(tmp_path, VDD, lag=40.2e-12) == pytest.approx(
+        loopbench.schedule(quiet_wave(T_REF), VDD).delay, abs=1e-13)
+
+
+def test_settling_start_rejects_a_wrong_lag(tmp_path):
+    settle_quiet(tmp_path, 40e-12)
+    with pytest.raises(blocks.BenchError):
+        loopbench.settling_start(tmp_path, VDD, lag=41e-12)
+
+
+# stepped fits
+
+def test_step_windows_read_the_first_point_as_a_lone_fit():
+    windows = blocks.step_windows([blocks.SHORT_STOP, 3e-9, 2e-9])
+    flat = [time for window in windows for time in window]
+    assert flat == pytest.approx([blocks.READ, blocks.SHORT_STOP, 5e-9, 6e-9, 7e-9, 8e-9])
+
+
+def test_read_steps_gives_each_segment_its_frequency(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    dwells = [blocks.SHORT_STOP, 3e-9, 3e-9]
+    deck = blocks.stepped_deck(VDD, 16, [0.6, 0.5, 0.7], dwells)
+    assert "pwl(0.000000e+00 0.60000 3.000000e-09 0.60000 3.050000e-09 0.50000 6.000000e-09 0.50000" in deck
+    t = np.linspace(0, sum(dwells), 180001)
+    frequency = np.where(t < 3e-9, 6.40e9, np.where(t < 6e-9, 6.38e9, 6.42e9))
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(np.diff(t) * frequency[1:])])
+    swing = 0.4 * np.sin(phase)
+    write_wrdata(tmp_path / "steps.txt", {"time": t, "v(xtop.outp)": 0.55 + swing, "v(xtop.outn)": 0.55 - swing,
+                                          "v(src_vctrl)": t * 0, "v(vctrl)": t * 0})
+    assert blocks.read_steps(tmp_path, dwells) == pytest.approx([6.40e9, 6.38e9, 6.42e9], rel=1e-4)
