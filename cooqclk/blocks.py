@@ -551,7 +551,6 @@ class Pump:
     icp_dn: float
     tpump: float
     hidden: float = 0.0
-    lag: float = float("nan")
 
 
 def read_pump(folder, vdd, name="pump.txt"):
@@ -577,8 +576,7 @@ def read_pump(folder, vdd, name="pump.txt"):
 
     _, dn = pulse("v(div)", 1, -1)
     tpump, up = pulse("v(ref)", 2, 1)
-    lag = rising_after(t, wave["v(ref)"], vdd, 0.0)[0] - PUMP_T["ref"][0]
-    return Pump(-hold, capacitance, up, -dn, float(tpump), lag=float(lag))
+    return Pump(-hold, capacitance, up, -dn, float(tpump))
 
 
 def rising_after(t, v, vdd, after):

@@ -298,7 +298,6 @@ class Start:
     middle: float = None
     jump: float = 0.0
     quiet: float = 0.0
-    settle_quiet: tuple = None
 
     @property
     def tdiv(self):
@@ -334,18 +333,12 @@ class Start:
         return 0.1e-9 if self.timing.first <= QUIET_CYCLES else 0.3e-9
 
 
-# The CI run reads the reference source's lag from the pump side, whose ref has the
-# same source, edge and load as the settling run's, so that the transistor run can
-# start beside the settling run's quiet cycles. Those then check it.
-LAG_TOLERANCE = 0.5e-12
-
-
 def prepare(spice, folder, vdd, library=None):
-    """Band, lock voltage and loads from fits on the top, then the start of the two runs.
+    """Band, lock voltage and loads from fits on the top, then the quiet cycles at the lock voltage.
 
-    The fit's side points go two at a time, and the load fit runs beside the pump
-    side, the filter step and the sense run. Under the logic a quiet run checks the
-    preset beside the settling run's quiet cycles.
+    Runs that do not wait for each other go two at a time: the fit's side points, the
+    load fit beside the pump side, the filter step and the sense run, and the quiet run
+    beside the settling run's.
     """
     fit_folder = blocks.run_folder(folder / "fit")
     fitter = blocks.Fitter(spice, fit_folder, vdd)
@@ -379,21 +372,23 @@ def prepare(spice, folder, vdd, library=None):
     start = Start(lock, pump, r, c1, lock.vlock, Schedule(0.0, QUIET_CYCLES), tank_to_ck_i, ck_i_to_div, s3_to_div,
                   middle, point.charge / lock.capacitance)
     settling_folder = blocks.run_folder(folder / "settling")
-    start.settle_quiet = (settling_folder, "settle_quiet", settling_deck(vdd, start.oscillator(), 0.0, T_ON))
+    settle_run = (settling_folder, "settle_quiet", settling_deck(vdd, start.oscillator(), 0.0, T_ON))
     if library is None:
         # Bench sources start the top exactly as in the load fit, so its divider edges,
         # carried on at the reference period, place the reference; the transistor run's
         # own quiet cycles then give the quiet error.
+        spice.run(*settle_run)
+        settle_quiet = measure.read_wrdata(settling_folder / "settle.txt")
+        lag = rising(settle_quiet, "v(ref)", vdd)[0] % T_REF
         quiet = bench_quiet_cycles(point.wave, vdd)
-        start.timing = schedule(point.wave, vdd, quiet, minimum=start.minimum, lag=pump.lag, period=T_REF)
+        start.timing = schedule(point.wave, vdd, quiet, minimum=start.minimum, lag=lag, period=T_REF)
         print(f"* the bench enables the pump after {quiet} quiet cycles")
     else:
         quiet_folder = blocks.run_folder(folder / "quiet")
         probes = TOP_PROBES + ["v(lclk)"]
         spice.both((quiet_folder, "quiet", top_deck(vdd, band, lock.vlock, 0.0, QUIET_RUN, probes, "quiet.txt",
                                                     logic=library, release=1e-12, middle=middle,
-                                                    jump=start.jump)), start.settle_quiet)
-        start.settle_quiet = None
+                                                    jump=start.jump)), settle_run)
         quiet = blocks.read_top(quiet_folder / "quiet.txt")
         error = quiet_error(quiet, vdd)
         print(f"* quiet run at {lock.vlock:.5f} V: divider period error {error * 100:+.4f} %")
@@ -403,20 +398,10 @@ def prepare(spice, folder, vdd, library=None):
         start.timing = schedule(quiet, vdd, first, minimum=start.minimum)
         if abs(error) > QUIET_TOLERANCE:
             start.correct(quiet, vdd, error)
-    return start
+        settle_quiet = measure.read_wrdata(settling_folder / "settle.txt")
 
-
-def settling_start(folder, vdd, lag=None):
-    """The settling run's reference delay from its own quiet cycles, which also check a lag taken elsewhere."""
-    settle_quiet = measure.read_wrdata(Path(folder) / "settle.txt")
     print(f"* settling run's quiet error {quiet_error(settle_quiet, vdd) * 100:+.4f} %")
-    if lag is not None:
-        own = rising(settle_quiet, "v(ref)", vdd)[0] % T_REF
-        print(f"* reference lag: {lag * 1e12:.2f} ps on the pump side, {own * 1e12:.2f} ps in the settling run")
-        if abs(own - lag) > LAG_TOLERANCE:
-            raise BenchError(f"the reference lag on the pump side, {lag * 1e12:.2f} ps, is not the settling "
-                             f"run's {own * 1e12:.2f} ps")
-    return schedule(settle_quiet, vdd).delay
+    return start, schedule(settle_quiet, vdd).delay
 
 
 # closed-loop runs
@@ -488,7 +473,7 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
                        else "cooqclk_core with the detector's input loads"))
     library = build_logic(spice, folder / "logic") if logic else None
     began = time.monotonic()
-    start = prepare(spice, folder, vdd, library)
+    start, settle_delay = prepare(spice, folder, vdd, library)
     prepared = time.monotonic()
     oscillator = start.oscillator()
     print(f"* osc_fit: cvctrl {oscillator.cvctrl * 1e15:.1f} fF, ileak {oscillator.ileak * 1e9:.1f} nA, "
@@ -506,15 +491,10 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
                         t_on=timing.first * T_REF)
         return transistor_folder, "transistor", deck
 
-    def settling_run():
-        lag = None if library else start.pump.lag
-        delay = settling_start(settling_folder, vdd, lag)
-        stop = T_ON + SETTLING_CYCLES * T_REF + 0.2e-9
-        return settling_folder, "settling", settling_deck(vdd, oscillator, delay, stop)
-
     if settling:
-        lane = [start.settle_quiet] if start.settle_quiet else []
-        spice.beside(transistor(), lane + [settling_run])
+        settle_stop = T_ON + SETTLING_CYCLES * T_REF + 0.2e-9
+        spice.both(transistor(), (settling_folder, "settling",
+                                  settling_deck(vdd, oscillator, settle_delay, settle_stop)))
     else:
         spice.run(*transistor())
     ran = time.monotonic()
@@ -563,7 +543,7 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
     return errors
 
 
-# stepped fits against per-point fits
+# stepped fits against lone fits
 
 STEP_DWELL = 3e-9
 

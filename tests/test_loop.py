@@ -588,25 +588,6 @@ def test_beside_waits_for_the_first_run_before_a_lane_failure():
     assert ("start", "c") not in spice.events
 
 
-# the settling run's own quiet cycles check the lag taken from the pump side
-
-def settle_quiet(path, lag):
-    wave = quiet_wave(T_REF, lag=lag)
-    write_wrdata(path / "settle.txt", wave)
-
-
-def test_settling_start_accepts_the_pump_side_lag(tmp_path):
-    settle_quiet(tmp_path, 40e-12)
-    assert loopbench.settling_start(tmp_path, VDD, lag=40.2e-12) == pytest.approx(
-        loopbench.schedule(quiet_wave(T_REF), VDD).delay, abs=1e-13)
-
-
-def test_settling_start_rejects_a_wrong_lag(tmp_path):
-    settle_quiet(tmp_path, 40e-12)
-    with pytest.raises(blocks.BenchError):
-        loopbench.settling_start(tmp_path, VDD, lag=41e-12)
-
-
 # stepped fits
 
 def test_step_windows_read_the_first_point_as_a_lone_fit():
