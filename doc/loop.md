@@ -19,7 +19,9 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
    Every top run starts the tank with ±50 mV on outp and outn around the tank's mean
    level while it oscillates. Each fit measures that level, and the next run takes
    it. The first fit starts from 0.455 vdd and is repeated if it lands more than 5 mV
-   away (see Start-up below).
+   away (see Start-up below). Every fit is its own transient. A stepped run that
+   moves vctrl with the tank running reads the tank 200 ppm off, because the step
+   drags the varactor gates and vvar with it (doc/failures/loop-stepped-fits.md).
 2. **Lock voltage.** Fits at vmid and vmid ± 0.1 V on that band give a quadratic,
    its root at 6.4 GHz, the local Kvco and the curvature.
 3. **Loads on vctrl.** A load fit at the lock voltage holds vctrl, then ramps it by
@@ -31,10 +33,11 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
    oscillator's. The load fit's own frequency moves the lock voltage by one more
    Newton step, and its stage edges give the divider delay, stage by stage (tank to
    the divider latch to ck_i, then ck_i through the clock gate and the four TSPC
-   stages to div). Beside it, the pump side gives the up and down currents, read once
-   each has turned on past its switch's spike, and the reference-to-pump delay to half
-   the up current. A step on the filter alone gives R and C1. Beside that step, the cp
-   alone takes the load fit's ramps and then a 20 mV step held for 30 ns. Its dummy
+   stages to div). Three shorter runs go one after another beside it. The pump side
+   gives the up and down currents, read once each has turned on past its switch's
+   spike, and the reference-to-pump delay to half the up current. A step on the filter
+   alone gives R and C1. The cp alone then takes the load fit's ramps and a 20 mV step
+   held for 30 ns. Its dummy
    buffer reads vctrl through a 5 kohm and 0.2 pF sense filter, with the buffer's
    input pair behind the same resistor, and that load settles in 2 to 3 ns, so the
    ramps see little of it. The step's charge over its height, less what the ramps
@@ -68,6 +71,9 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
      wire loads then drive div, because the pfd's inputs are skewed for that edge. It
      has no 6.4 GHz wave, and its 20 ps maximum step, which the pfd's switching needs,
      sets its cost. It runs 150 cycles after four quiet ones and gives held_cycles.
+     It has no early stop. The plan asks for at least 150 cycles, and held_cycles
+     counts the held cycles at the end of the run, so it is not known before the
+     last one.
 6. **Model.** `modelbench.phase_step` runs the model from the same start with the
    corner's figures, and agreement_pct is the largest difference from the transistor
    run, cycle by cycle, over the starting error. The same start includes the tank's
@@ -78,8 +84,9 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
 
 Every run logs its phase error cycle by cycle (`transistor_errors.txt`,
 `settling_errors.txt`, `model_errors.txt` in the run folder), and the bench prints
-fit_cpu_s (fits, pump side, filter), transistor_cpu_s, settling_cpu_s (with its own
-quiet run) and loop_cpu_s (every run), and quiet_cpu_s where a quiet run is made.
+fit_cpu_s (fits, pump side, filter and sense), transistor_cpu_s, settling_cpu_s (with
+its own quiet run) and loop_cpu_s (every run), and quiet_cpu_s where a quiet run is made.
+Its last line gives the wall time to prepare, for the two runs and for the model.
 
 ## Start-up
 

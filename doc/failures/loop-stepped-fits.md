@@ -4,15 +4,15 @@
 
 | vctrl | Lone fit | Stepped | Difference |
 |---|---|---|---|
-| 0.5 V (step of -0.1 V) | 6.387181 GHz | 6.388644 GHz | +229 ppm |
-| 0.6 V (the start) | 6.403199 GHz | 6.403199 GHz | 0 |
-| 0.7 V (step of +0.2 V) | 6.419002 GHz | 6.417698 GHz | -203 ppm |
+| 0.6 V (the start) | 6.403182 GHz | 6.403182 GHz | 0 |
+| 0.5 V (step of -0.1 V) | 6.387162 GHz | 6.388627 GHz | +229 ppm |
+| 0.7 V (step of +0.2 V) | 6.418984 GHz | 6.417685 GHz | -202 ppm |
 
-The lock curve through the stepped points puts vlock 1.9 mV lower (0.57799 against 0.57992 V) and Kvco 8.9 % lower (145.4 against 159.5 MHz/V), with k2 at -2.8 against -10.7 MHz/V². The model takes Kvco and k2 from this curve, and agreement_pct has 1.4 % of room at tt, so the stepped curve can't be used.
+The lock curve through the stepped points puts vlock 1.9 mV lower (0.57811 against 0.58003 V) and Kvco 8.9 % lower (145.41 against 159.54 MHz/V), with k2 at -2.6 against -10.9 MHz/V². The model takes Kvco and k2 from this curve, and agreement_pct has 1.4 % of room at tt, so the stepped curve can't be used. The stepped run took 50.5 CPU-s for its 9 ns and the three lone fits 65.5 CPU-s.
 
-**Cause.** A step on vctrl reaches the varactor gates through the varactors' own capacitance (about a tenth of the step, through the 400 fF coupling cap_cmim), and the gates go back to vvar through their 5.7 kΩ rppd while vvar itself is pulled and recovers over about 10 ns. The tank then reads a vctrl that lags the step. At 0.5 V the lag fell only from +299 ppm after 1.5 ns to +267, +248, +229 and +200 ppm after 2, 2.5, 3 and 4 ns. It decays with vvar's time constant, so a dwell long enough to lose it costs more than a lone fit.
+**Cause.** A step on vctrl reaches the varactor gates through the varactors' own capacitance, against the 400 fF coupling cap_cmim, and 1.5 ns after a step of -0.1 V the gates sat 11 mV low. They go back to vvar through their 5.7 kΩ rppd while vvar itself is pulled and recovers over about 10 ns, so the tank reads a vctrl that lags the step. At 0.5 V the lag fell only from +299 ppm after 1.5 ns to +267, +248, +229 and +200 ppm after 2, 2.5, 3 and 4 ns. A dwell long enough to lose it costs more than a lone fit.
 
-A lone fit's start is cheap. The operating point costs about 2 CPU-s, and the tank reads right 2 ns after its kick. The stepped run took 5.6 CPU-s a nanosecond and the lone fits 6.3 to 6.9, so a stepped point that needs 3 ns of dwell saves at most a tenth of a fit even where it reads right.
+A lone fit's start is cheap. Of a 19.5 CPU-s fit at tt, the operating point took 2.5 s and reading and expanding the netlist 3 s (ngspice's `rusage all`), and the tank reads right 2 ns after its kick. A stepped point that needs 3 ns of dwell saves only the operating point and the netlist, and runs in series where two lone fits run side by side.
 
 **Attempts.**
 1. vctrl steps of 1.5 to 4 ns: the table above, and the lags by dwell.
@@ -21,4 +21,4 @@ A lone fit's start is cheap. The operating point costs about 2 CPU-s, and the ta
 
 **Fix.** The fits stay one transient a point. The loop bench gains its wall time elsewhere (doc/failures/loop-ci-budget-fix.md). `python3 benches/pll.py steps tt` repeats the comparison of the lock curve (build/steps_tt).
 
-**Run.** Hand runs at tt through the header that `pll.py whole` writes, schematic, 3 ps steps, band 16, tank kick centred on 0.5464 V: a stepped run over vmid, vmid - 0.1 V, vmid, vmid + 0.1 V (build/exp/gates_tt, 67.1 CPU-s for 12 ns, with the gate and vvar probes of attempt 2), and one over vmid, vmid - 0.1 V, vmid, vmid + 0.1 V, band 17 and band 15 at vmid (build/exp/steps_tt, 119.9 CPU-s for 24 ns), each beside lone fits of the same points (16.9 to 20.7 CPU-s each). The folders are not committed.
+**Run.** `python3 benches/pll.py steps tt` (build/steps_tt, schematic, the header that `pll.py whole` writes, 3 ps steps, band 16, tank kick centred on 0.546 V) gives the table. The lags by dwell and attempts 2 and 3 come from hand runs of the same decks with more segments, each beside lone fits of its points: vmid, vmid - 0.1 V, vmid, vmid + 0.1 V with gate and vvar probes (build/exp/gates_tt, 67.1 CPU-s for 12 ns), and the same followed by band 17 and band 15 at vmid (build/exp/steps_tt, 119.9 CPU-s for 24 ns). Those two folders are not committed.
