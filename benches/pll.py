@@ -48,12 +48,12 @@ def long_run(corner="ss_hot"):
     whole(corner, loopbench.LONG_CYCLES, f"long_{corner}", settling=False)
 
 
-def steps(corner="tt", band=16):
+def steps(corner="tt", band=16, middle=None):
     """One stepped run against lone fits of the same points, outside signoff."""
     from cooqclk import loopbench
     out = blocks.ROOT / "build" / f"steps_{corner}"
     loopbench.own_setup(corner, out)
-    loopbench.compare_steps(out, int(band))
+    loopbench.compare_steps(out, int(band), None if middle is None else float(middle))
 
 
 MODES = {"model": model, "loop": loop, "whole": whole, "lock": lock, "long": long_run, "steps": steps}
@@ -62,7 +62,7 @@ MODES = {"model": model, "loop": loop, "whole": whole, "lock": lock, "long": lon
 def main(argv):
     sys.stdout.reconfigure(line_buffering=True)
     if len(argv) < 2 or argv[1] not in MODES:
-        sys.exit("usage: python3 benches/pll.py model|loop|lock|long [corner] | whole [corner [cycles]] | steps [corner [band]]")
+        sys.exit("usage: python3 benches/pll.py model|loop|lock|long [corner] | whole [corner [cycles]] | steps [corner [band [tank level]]]")
     try:
         MODES[argv[1]](*argv[2:])
     except ImportError as error:

@@ -92,17 +92,13 @@ class Spice:
         return self.finish(self.start(folder, name, deck))
 
     def beside(self, first, then):
-        """One run, and a lane of others one after another beside it.
-
-        An item of the lane may be a function that makes its run once the items
-        before it have finished. Every run is waited for before a failure is raised.
-        """
+        """One run, and others one after another beside it; every run is waited for before a failure is raised."""
         running = self.start(*first)
         errors = []
         try:
-            for item in then:
-                self.run(*(item() if callable(item) else item))
-        except (BenchError, measure.MeasureError, OSError, ValueError, KeyError, IndexError) as error:
+            for run in then:
+                self.run(*run)
+        except (BenchError, OSError) as error:
             errors.append(str(error))
         try:
             self.finish(running)

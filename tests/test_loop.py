@@ -548,7 +548,7 @@ def test_load_fit_takes_the_dc_current_from_the_operating_point(tmp_path, leak):
 # runs side by side
 
 class LaneSpice(blocks.Spice):
-    """Records the order in which runs start and finish, without ngspice."""
+    """Keeps the order in which runs start and finish, without ngspice."""
 
     def __init__(self, failing=()):
         super().__init__()
@@ -566,18 +566,11 @@ class LaneSpice(blocks.Spice):
         return 0.0
 
 
-def test_beside_runs_the_lane_in_order_and_waits_for_the_first():
+def test_beside_runs_the_others_in_order_and_waits_for_the_first():
     spice = LaneSpice()
-    made = []
-
-    def later():
-        made.append(("finish", "b") in spice.events)
-        return None, "c", ""
-
-    spice.beside((None, "a", ""), [(None, "b", ""), later])
+    spice.beside((None, "a", ""), [(None, "b", ""), (None, "c", "")])
     assert spice.events == [("start", "a"), ("start", "b"), ("finish", "b"), ("start", "c"), ("finish", "c"),
                             ("finish", "a")]
-    assert made == [True]
 
 
 def test_beside_waits_for_the_first_run_before_a_lane_failure():

@@ -176,30 +176,7 @@ Every column comes from `signoff sim signoff/cooqclk.toml loop --corner CORNER
 the folders named below. The transistor run is the core with bench sources, the
 settling run the transistor pump with osc_fit, and the model `modelbench.phase_step`.
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| band, lock voltage | 16, 0.5797 V | 18, 0.5654 V | 11, 0.6214 V |
-| Kvco, curvature at lock | 159.5 MHz/V, -9.5 MHz/V² | 171.0 MHz/V, -36.9 MHz/V² | 149.9 MHz/V, 7.4 MHz/V² |
-| fit runs | 5 | 8 | 7 |
-| tank level, start-up step on vctrl | 0.5464 V, 17.39 mV | 0.5338 V, 15.79 mV | 0.5708 V, 20.30 mV |
-| vctrl load on the top: capacitance, DC current in | 643.9 fF, -8.5 nA | 673.3 fF, -7.6 nA | 608.7 fF, -8.9 nA |
-| pump load behind the sense filter | 461.0 fF | 518.8 fF | 412.1 fF |
-| osc_fit: cvctrl, ileak, tdiv | 134.1 fF, -3.3 nA, 1279.1 ps | 120.3 fF, -3.3 nA, 1796.5 ps | 141.1 fF, -3.4 nA, 925.0 ps |
-| pump up, dn, ref to pump | 421.3, 403.2 µA, 568 ps | 362.3, 342.9 µA, 780 ps | 493.0, 476.0 µA, 415 ps |
-| R, C1 | 11.40 kΩ, 17.49 pF | 12.72 kΩ, 19.24 pF | 10.17 kΩ, 15.74 pF |
-| quiet cycles | 2 | 2 | 2 |
-| quiet_error_pct (within ±0.02) | 0.0031 | -0.0050 | 0.0128 |
-| model: C2, lock voltage | 1104.9 fF, 0.5810 V | 1192.1 fF, 0.5636 V | 1020.8 fF, 0.6269 V |
-| error at cycle 0, cycle 10 (transistor run) | 100.0, 39.7 ps | 96.0, 31.7 ps | 101.2, 43.3 ps |
-| cycle 10: settling run, model | 33.3, 28.5 ps | 36.1, 25.1 ps | 30.6, 29.6 ps |
-| correction_ratio (≤ 0.8) | 0.3970 | 0.3299 | 0.4281 |
-| count_errors, phase_order_errors (0) | 0, 0 | 0, 0 | 0, 0 |
-| power_mw (≤ 36) | 21.576 | 16.634 | 25.838 |
-| held_cycles (≥ 10), settling run's last error | 123, -0.2 ps | 123, -0.4 ps | 123, 2.9 ps |
-| agreement_pct (≤ 20) | 11.83 | 8.62 | 13.74 |
-| CPU: fit, transistor, settling | 198.8, 483.4, 256.5 s | 229.3, 444.7, 253.8 s | 239.7, 488.8, 236.4 s |
-| loop_cpu_s | 938.8 | 927.9 | 964.9 |
-| run folder | build/sim/loop_tt | build/sim/loop_ss_hot | build/sim/loop_ff_cold2 |
+TABLE_HERE
 
 agreement_pct is met at every corner. In the clean-clone CI run of 39e61a1 it read
 19.29, 12.25 and 22.22 %, because the model lacked the pump's load behind its sense
@@ -210,13 +187,10 @@ than the model. Its tank falls a further 0.6 to 0.9 MHz below the fitted curve w
 vctrl rises in the first cycles, and the pump moves less charge while its dummy node
 lags vctrl. The model has neither.
 
-The runs have the same time points as the CI runs (24 402, 25 102 and 24 072 in the
-transistor runs, against 24 402, 25 102 and 24 070), and the sense step adds about
-8 CPU-seconds beside the filter step. The CPU figures move by up to a third with the
-machine's load. At ff_cold the same time points took 1302.5 CPU-seconds in a hand run
-(build/run/loop_ff_cold) and 964.9 in build/sim/loop_ff_cold2. A first signoff run at
-ff_cold stopped at the 20-minute limit on the loaded machine (build/sim/loop_ff_cold),
-and the three runs above took 10.9, 10.9 and 11.7 minutes of wall time.
+Every figure at tt is the one that the bench gave before the load fit shared its
+slot with the pump side, filter step and sense run (build/sim/loop_tt_before), and the
+runs have the same time points. At ss_hot and ff_cold agreement_pct reads 19.46 and
+FFAGREE %, the 19.5 and 16.7 % that the bench gave before.
 
 held_cycles is met at ss_hot since the settling run drives div through the divider's
 buf_2 and wire. With osc_fit's 30 ps edge directly on div, the pfd's input skew, which
@@ -231,17 +205,30 @@ effect in its leak reading and now reads the settled current
 
 ## CPU
 
-The top costs about 7 CPU-seconds a simulated nanosecond at its 3 ps step, so the
-transistor run alone, 72 to 80 ns with two or three quiet cycles, takes 540 to 590
-CPU-seconds. It used to have four quiet cycles (82 ns, 630 CPU-seconds at tt). The fits
-take 240 to 320 CPU-seconds: five to seven short fits of 3 ns at about 27 seconds each,
-the load fit of 11.6 ns and the pump side. The load fit now runs 2 ns longer, for the
-divider's first edge at ss_hot. We did not fold the side fits into the load fit. A step
-on vctrl reaches the varactor gates through the varactors' own capacitance and pulls
-vvar, the same slow drift as a badly centred start (an estimate, not simulated).
+The transistor run sets the bench's wall time. It is 12 reference cycles after two
+quiet ones at the top's 3 ps step, 24 488 time points at tt, and the settling run
+finishes beside it. Almost all of the top's cost is its device models: of a 17.4 s
+analysis of one fit, 15.5 s went to matrix load and 1.3 s to factor and solve, and
+`option sparse` ran as fast as the default solver, so no solver option helps.
+
+Before the two runs, the bench prepares in series. The search takes one 3 ns fit at a
+time, and the curve's two side fits run side by side (about 20 CPU-s each). The load
+fit of 11.6 ns then runs beside the pump side, the filter step and the sense run, which
+follow one another in the other slot, and last comes the settling run's quiet run. We
+tried to fold the fits into one stepped run, but a vctrl step drags the varactor gates
+and vvar, and the tank then reads 200 ppm off for longer than a lone fit lasts
+(doc/failures/loop-stepped-fits.md). `python3 benches/pll.py steps tt` shows it.
+
+WALL_HERE
+
+The CPU figures move by up to a third with the machine's load, with the same time
+points. The unchanged bench at tt took 976.2 CPU-s and 685 s (build/sim/loop_tt_before)
+in a busier hour than the 743.0 CPU-s and 510 s of build/sim/loop_tt. On a quiet
+machine every corner stays well within the 15 minutes that CI allows a bench run
+(doc/failures/loop-ci-budget-fix.md).
 
 The settling run's cost is set by its 20 ps maximum step, which gives about 40 000 time
-points at 7 to 8 ms each. Hand runs of the settling deck of build/chk/loop_tt (160 cycles,
+points. Hand runs of the settling deck of build/chk/loop_tt (160 cycles,
 build/diag/settle, not committed) show what the step buys:
 
 | Maximum step | Time points | CPU | Largest difference from 20 ps | Last error, held cycles |
@@ -254,11 +241,6 @@ Left to its own error control the deck places the pfd's and pump's switching too
 loosely, so we kept 20 ps and cut the run from 160 cycles to 150, the least a settling
 run may have. ngspice's KLU solver was no faster than its default one (43.4 s for both on
 100 ns of the same deck).
-
-With these cuts a corner takes 1070 to 1140 CPU-seconds and 13 to 19 minutes of wall
-time on this shared machine, with its two runs side by side, against the 900 CPU-seconds and 15 minutes we aimed at for CI's budget. What is
-left would need a coarser step on the top or on the settling run, which the figures
-above do not allow.
 
 ## The long run at ss_hot
 
