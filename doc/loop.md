@@ -176,7 +176,31 @@ Every column comes from `signoff sim signoff/cooqclk.toml loop --corner CORNER
 the folders named below. The transistor run is the core with bench sources, the
 settling run the transistor pump with osc_fit, and the model `modelbench.phase_step`.
 
-TABLE_HERE
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, lock voltage | 16, 0.5800 V | 18, 0.5654 V | 11, 0.6215 V |
+| Kvco, curvature at lock | 159.5 MHz/V, -9.5 MHz/V² | 171.0 MHz/V, -36.9 MHz/V² | 149.8 MHz/V, 7.2 MHz/V² |
+| fit runs | 5 | 8 | 7 |
+| tank level, start-up step on vctrl | 0.5464 V, 17.42 mV | 0.5338 V, 15.79 mV | 0.5708 V, 20.31 mV |
+| vctrl load on the top: capacitance, DC current in | 643.8 fF, -8.5 nA | 673.4 fF, -7.6 nA | 608.7 fF, -8.9 nA |
+| pump load behind the sense filter | 461.2 fF | 518.7 fF | 412.2 fF |
+| osc_fit: cvctrl, ileak, tdiv | 134.0 fF, -3.2 nA, 1284.3 ps | 120.4 fF, -3.3 nA, 1804.6 ps | 141.1 fF, -3.4 nA, 934.1 ps |
+| pump up, dn, ref to pump | 421.2, 403.4 µA, 586 ps | 362.5, 343.0 µA, 803 ps | 492.6, 476.1 µA, 429 ps |
+| R, C1 | 11.40 kΩ, 17.49 pF | 12.72 kΩ, 19.24 pF | 10.17 kΩ, 15.74 pF |
+| model: C2, lock voltage | 1105.0 fF, 0.5814 V | 1192.1 fF, 0.5634 V | 1020.9 fF, 0.6271 V |
+| quiet cycles | 2 | 2 | 2 |
+| quiet_error_pct (within ±0.02) | 0.0034 | -0.0051 | 0.0131 |
+| error at cycle 0, cycle 10 (transistor run) | 101.0, 45.9 ps | 99.0, 42.6 ps | 101.2, 46.0 ps |
+| cycle 10: settling run, model | 38.5, 28.7 ps | 43.9, 26.6 ps | 36.8, 29.8 ps |
+| correction_ratio (≤ 0.8) | 0.4546 | 0.4303 | 0.4549 |
+| count_errors, phase_order_errors (0) | 0, 0 | 0, 0 | 0, 0 |
+| power_mw (≤ 36) | 21.989 | 17.081 | 26.461 |
+| held_cycles (≥ 10), settling run's last error | 123, 5.8 ps | 121, 9.7 ps | 121, 6.8 ps |
+| agreement_pct (≤ 20) | 18.62 | 19.46 | 16.71 |
+| CPU: fits, transistor run, settling run | 155.9, 382.5, 204.5 s | 211.8, 368.0, 174.8 s | 237.6, 417.0, 211.7 s |
+| loop_cpu_s | 743.0 | 754.6 | 866.3 |
+| wall: prepare, two runs, model, in all | 126, 383, 2, 510 s | 177, 368, 2, 548 s | 205, 417, 2, 624 s |
+| run folder | build/sim/loop_tt | build/sim/loop_ss_hot | build/sim/loop_ff_cold |
 
 agreement_pct is met at every corner. In the clean-clone CI run of 39e61a1 it read
 19.29, 12.25 and 22.22 %, because the model lacked the pump's load behind its sense
@@ -190,7 +214,7 @@ lags vctrl. The model has neither.
 Every figure at tt is the one that the bench gave before the load fit shared its
 slot with the pump side, filter step and sense run (build/sim/loop_tt_before), and the
 runs have the same time points. At ss_hot and ff_cold agreement_pct reads 19.46 and
-FFAGREE %, the 19.5 and 16.7 % that the bench gave before.
+16.71 %, the 19.5 and 16.7 % that the bench gave before.
 
 held_cycles is met at ss_hot since the settling run drives div through the divider's
 buf_2 and wire. With osc_fit's 30 ps edge directly on div, the pfd's input skew, which
@@ -219,7 +243,10 @@ tried to fold the fits into one stepped run, but a vctrl step drags the varactor
 and vvar, and the tank then reads 200 ppm off for longer than a lone fit lasts
 (doc/failures/loop-stepped-fits.md). `python3 benches/pll.py steps tt` shows it.
 
-WALL_HERE
+At the three corners the fits, with the pump side, filter step and sense run, took 156
+to 238 CPU-s, the transistor run 368 to 417 and the settling run 175 to 212 (Results
+above). A corner took 8.5 to 10.4 minutes of wall time, 126 to 205 s of it to prepare
+and 368 to 417 s for the two runs, and the model took 2 s.
 
 The CPU figures move by up to a third with the machine's load, with the same time
 points. The unchanged bench at tt took 976.2 CPU-s and 685 s (build/sim/loop_tt_before)
