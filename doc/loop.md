@@ -213,8 +213,8 @@ lags vctrl. The model has neither.
 
 Every figure at tt is the one that the bench gave before the load fit shared its
 slot with the pump side, filter step and sense run (build/sim/loop_tt_before), and the
-runs have the same time points. At ss_hot and ff_cold agreement_pct reads 19.46 and
-16.71 %, the 19.5 and 16.7 % that the bench gave before.
+runs have the same time points. The same holds at ss_hot and ff_cold
+(build/sim/loop_ss_hot_before and build/sim/loop_ff_cold_before).
 
 held_cycles is met at ss_hot since the settling run drives div through the divider's
 buf_2 and wire. With osc_fit's 30 ps edge directly on div, the pfd's input skew, which
@@ -249,9 +249,10 @@ above). A corner took 8.5 to 10.4 minutes of wall time, 126 to 205 s of it to pr
 and 368 to 417 s for the two runs, and the model took 2 s.
 
 The CPU figures move by up to a third with the machine's load, with the same time
-points. The unchanged bench at tt took 976.2 CPU-s and 685 s (build/sim/loop_tt_before)
-in a busier hour than the 743.0 CPU-s and 510 s of build/sim/loop_tt. On a quiet
-machine every corner stays well within the 15 minutes that CI allows a bench run
+points. The bench before the load fit shared its slot took 976.2 CPU-s and 685 s at tt
+(build/sim/loop_tt_before) in a busier hour than the 743.0 CPU-s and 510 s of
+build/sim/loop_tt. Even on this shared machine, with other benches running, no corner
+took more than 11.4 minutes, within the 15 minutes that CI allows a bench run
 (doc/failures/loop-ci-budget-fix.md).
 
 The settling run's cost is set by its 20 ps maximum step, which gives about 40 000 time
