@@ -16,9 +16,9 @@ A lone fit's start is cheap. Of a 19.5 CPU-s fit at tt, the operating point took
 
 **Attempts.**
 1. vctrl steps of 1.5 to 4 ns: the table above, and the lags by dwell.
-2. Each stepped point moved by the mean gate voltage of its read window against the start's, times Kvco. This left +51 ppm at 0.5 V and +154 ppm at 0.7 V, because the mean gate voltage under a 1 V swing does not stand for what the varactors see.
+2. Each stepped point moved by the mean gate voltage of its read window against the start's, times Kvco. This left +51 ppm at 0.5 V and +154 ppm at 0.7 V, because the mean gate voltage under the tank's swing does not stand for what the varactors see.
 3. Band steps at vmid. Setting bit 0 (band 16 at 0.7 V to band 17 at 0.6 V) read within +18 ppm of the lone fit after 2.5 ns and +4 ppm after 3 ns, but a step from 17 to 15, which turns bits 1 to 3 on, was still -1105 ppm off after 5 ns. Where it reads right it costs as much as a lone fit, so the search gains nothing.
 
-**Fix.** The fits stay one transient a point. The loop bench gains its wall time elsewhere (doc/failures/loop-ci-budget-fix.md). `python3 benches/pll.py steps tt` repeats the comparison of the lock curve (build/steps_tt).
+**Fix.** The fits stay one transient a point, and the loop bench keeps its cost (doc/failures/loop-ci-budget-fix.md). `python3 benches/pll.py steps tt` repeats the comparison of the lock curve (build/steps_tt).
 
 **Run.** `python3 benches/pll.py steps tt` (build/steps_tt, schematic, the header that `pll.py whole` writes, 3 ps steps, band 16, tank kick centred on 0.546 V) gives the table. The lags by dwell and attempts 2 and 3 come from hand runs of the same decks with more segments, each beside lone fits of its points: vmid, vmid - 0.1 V, vmid, vmid + 0.1 V with gate and vvar probes (build/exp/gates_tt, 67.1 CPU-s for 12 ns), and the same followed by band 17 and band 15 at vmid (build/exp/steps_tt, 119.9 CPU-s for 24 ns). Those two folders are not committed.
