@@ -214,7 +214,8 @@ lags vctrl. The model has neither.
 Every figure at tt is the one that the bench gave before the load fit shared its
 slot with the pump side, filter step and sense run (build/sim/loop_tt_before), and the
 runs have the same time points. The same holds at ss_hot and ff_cold
-(build/sim/loop_ss_hot_before and build/sim/loop_ff_cold_before).
+(build/sim/loop_ss_hot_before and build/sim/loop_ff_cold_before), and a later tt run of
+the bench as committed (build/sim/loop_tt_final) gave every figure again.
 
 held_cycles is met at ss_hot since the settling run drives div through the divider's
 buf_2 and wire. With osc_fit's 30 ps edge directly on div, the pfd's input skew, which

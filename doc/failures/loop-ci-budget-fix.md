@@ -24,4 +24,4 @@ The settling run gets no early stop. The plan asks for at least 150 cycles and t
 | ff_cold | build/sim/loop_ff_cold_before | 121 | 0 | 0.4549 | 0 | 26.461 | 16.71 | 191.2, 422.5, 208.1 | 168, 423, 2, 593 |
 | ff_cold | build/sim/loop_ff_cold | 121 | 0 | 0.4549 | 0 | 26.461 | 16.71 | 237.6, 417.0, 211.7 | 205, 417, 2, 624 |
 
-**Run.** `signoff sim signoff/cooqclk.toml loop --corner CORNER --samples 0 --out build/sim/NAME`, schematic netlists, one corner at a time, two ngspice processes side by side, on a machine shared with other benches. The runs before at ss_hot and ff_cold ran from an export of the tree before the change (build/before_tree, the same netlists), and their wall times come from their files' times. The runs after print their own. The solver check ran one fit deck of build/sim/loop_tt_before with `rusage all`, with and without `option sparse` (build/exp/klu, not committed).
+**Run.** `signoff sim signoff/cooqclk.toml loop --corner CORNER --samples 0 --out build/sim/NAME`, schematic netlists, one corner at a time, two ngspice processes side by side, on a machine shared with other benches. The runs before at ss_hot and ff_cold ran from an export of the tree before the change (build/before_tree, the same netlists), and their wall times come from their files' times. The runs after ran the bench of cfa1b9d and print their own wall times. Its lane helper was simplified afterwards, and a tt run of the final bench (build/sim/loop_tt_final) gave every figure again, in 748.1 CPU-s (145.8, 386.5 and 215.8) and 505 s. The solver check ran one fit deck of build/sim/loop_tt_before with `rusage all`, with and without `option sparse` (build/exp/klu, not committed).
