@@ -4,6 +4,7 @@ import importlib.util
 import math
 import os
 import resource
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -336,7 +337,8 @@ def prepare(spice, folder, vdd, library=None):
     """Band, lock voltage and loads from fits on the top, then the quiet cycles at the lock voltage.
 
     Runs that do not wait for each other go two at a time: the fit's side points, the
-    load fit beside the pump side, and the quiet run beside the settling run's.
+    load fit beside the pump side, the filter step and the sense run, and the quiet run
+    beside the settling run's.
     """
     fit_folder = blocks.run_folder(folder / "fit")
     fitter = blocks.Fitter(spice, fit_folder, vdd)
@@ -344,11 +346,12 @@ def prepare(spice, folder, vdd, library=None):
     band = fitter.search(TARGET, vmid)
     lock = blocks.lock_curve(fitter, band, TARGET, vmid)
     middle = fitter.middle
-    spice.both((fit_folder, "load", blocks.fit_deck(vdd, band, lock.vlock, load=True, data="load.txt", middle=middle)),
-               (fit_folder, "pump", blocks.pump_deck(vdd, lock.vlock)))
+    spice.beside((fit_folder, "load", blocks.fit_deck(vdd, band, lock.vlock, load=True, data="load.txt", middle=middle)),
+                 blocks.pump_side(fit_folder, lock.vlock, vdd))
     point = blocks.read_fit(fit_folder, load=True, name="load.txt")
     pump = blocks.read_pump(fit_folder, vdd)
-    r, c1, pump.hidden = blocks.loop_filter(spice, fit_folder, lock.vlock, vdd)
+    r, c1 = blocks.read_filter(fit_folder)
+    pump.hidden = blocks.read_sense(fit_folder)
     lock = blocks.with_load(lock, point, TARGET)
     tank_to_ck_i, ck_i_to_div, s3_to_div = divider_delay(point.wave, vdd, after=blocks.READ)
     print(f"* band {band}, vlock {lock.vlock:.4f} V, kvco {lock.kvco / 1e6:.1f} MHz/V, "
@@ -469,7 +472,9 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
     print("* top: " + ("cooqclk, detector included" if blocks.Top.detector
                        else "cooqclk_core with the detector's input loads"))
     library = build_logic(spice, folder / "logic") if logic else None
+    began = time.monotonic()
     start, settle_delay = prepare(spice, folder, vdd, library)
+    prepared = time.monotonic()
     oscillator = start.oscillator()
     print(f"* osc_fit: cvctrl {oscillator.cvctrl * 1e15:.1f} fF, ileak {oscillator.ileak * 1e9:.1f} nA, "
           f"tdiv {oscillator.tdiv * 1e12:.1f} ps")
@@ -492,6 +497,7 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
                                   settling_deck(vdd, oscillator, settle_delay, settle_stop)))
     else:
         spice.run(*transistor())
+    ran = time.monotonic()
 
     # The transistor run's own quiet cycles check the preset. Under the logic a miss
     # is corrected once more and the run repeated; the CI run only reports it, because
@@ -531,7 +537,47 @@ def loop(folder, cycles=TRANSISTOR_CYCLES, settling=True, logic=True):
 
     agreement(folder, start.params(vdd), errors)
     print(f"loop_cpu_s = {sum(spice.cpu.values()):.1f}")
+    done = time.monotonic()
+    print(f"* wall time: {prepared - began:.0f} s to prepare, {ran - prepared:.0f} s for the two runs, "
+          f"{done - ran:.0f} s for the model, {done - began:.0f} s in all")
     return errors
+
+
+# stepped fits against lone fits
+
+STEP_DWELL = 3e-9
+
+
+def curve(volts, frequencies, vmid):
+    k2, k1, k0 = np.polyfit(np.asarray(volts) - vmid, frequencies, 2)
+    roots = [r.real for r in np.roots([k2, k1, k0 - TARGET]) if abs(r.imag) < 1e-9]
+    offset = min(roots, key=abs)
+    return vmid + offset, k1 + 2 * k2 * offset, k2
+
+
+def compare_steps(folder, band=16, middle=None):
+    """The lock curve's three points from one stepped run and from three lone fits."""
+    folder = blocks.run_folder(folder)
+    vdd = blocks.vdd()
+    vmid = vdd / 2
+    volts = [vmid, vmid - 0.1, vmid + 0.1]
+    dwells = [blocks.SHORT_STOP] + [STEP_DWELL] * 2
+    middle = blocks.TANK_MIDDLE * vdd if middle is None else middle
+    spice = blocks.Spice()
+    lone = [(folder, f"fit{k}", blocks.fit_deck(vdd, band, v, data=f"fit{k}.txt", middle=middle))
+            for k, v in enumerate(volts)]
+    spice.beside((folder, "steps", blocks.stepped_deck(vdd, band, volts, dwells, middle=middle)), lone)
+    stepped = blocks.read_steps(folder, dwells)
+    single = [blocks.read_fit(folder, name=f"fit{k}.txt").frequency for k in range(len(volts))]
+    for v, f_step, f_single in zip(volts, stepped, single):
+        print(f"* band {band} at {v:.3f} V: stepped {f_step / 1e9:.6f} GHz, lone {f_single / 1e9:.6f} GHz, "
+              f"{(f_step / f_single - 1) * 1e6:+.0f} ppm")
+    for name, frequencies in (("stepped", stepped), ("lone", single)):
+        vlock, kvco, k2 = curve(volts, frequencies, vmid)
+        print(f"* {name}: vlock {vlock:.5f} V, kvco {kvco / 1e6:.2f} MHz/V, k2 {k2 / 1e6:.1f} MHz/V^2")
+    cpu = sum(spice.cpu[f"fit{k}"] for k in range(len(volts)))
+    print(f"* CPU: stepped run {spice.cpu['steps']:.1f} s for {sum(dwells) * 1e9:.0f} ns, "
+          f"lone fits {cpu:.1f} s for {len(volts) * blocks.SHORT_STOP * 1e9:.0f} ns")
 
 
 # runs outside signoff

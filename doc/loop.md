@@ -19,7 +19,9 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
    Every top run starts the tank with ±50 mV on outp and outn around the tank's mean
    level while it oscillates. Each fit measures that level, and the next run takes
    it. The first fit starts from 0.455 vdd and is repeated if it lands more than 5 mV
-   away (see Start-up below).
+   away (see Start-up below). Every fit is its own transient. A stepped run that
+   moves vctrl with the tank running reads the tank 200 ppm off, because the step
+   drags the varactor gates and vvar with it (doc/failures/loop-stepped-fits.md).
 2. **Lock voltage.** Fits at vmid and vmid ± 0.1 V on that band give a quadratic,
    its root at 6.4 GHz, the local Kvco and the curvature.
 3. **Loads on vctrl.** A load fit at the lock voltage holds vctrl, then ramps it by
@@ -31,10 +33,11 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
    oscillator's. The load fit's own frequency moves the lock voltage by one more
    Newton step, and its stage edges give the divider delay, stage by stage (tank to
    the divider latch to ck_i, then ck_i through the clock gate and the four TSPC
-   stages to div). Beside it, the pump side gives the up and down currents, read once
-   each has turned on past its switch's spike, and the reference-to-pump delay to half
-   the up current. A step on the filter alone gives R and C1. Beside that step, the cp
-   alone takes the load fit's ramps and then a 20 mV step held for 30 ns. Its dummy
+   stages to div). Three shorter runs go one after another beside it. The pump side
+   gives the up and down currents, read once each has turned on past its switch's
+   spike, and the reference-to-pump delay to half the up current. A step on the filter
+   alone gives R and C1. The cp alone then takes the load fit's ramps and a 20 mV step
+   held for 30 ns. Its dummy
    buffer reads vctrl through a 5 kohm and 0.2 pF sense filter, with the buffer's
    input pair behind the same resistor, and that load settles in 2 to 3 ns, so the
    ramps see little of it. The step's charge over its height, less what the ramps
@@ -68,6 +71,9 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
      wire loads then drive div, because the pfd's inputs are skewed for that edge. It
      has no 6.4 GHz wave, and its 20 ps maximum step, which the pfd's switching needs,
      sets its cost. It runs 150 cycles after four quiet ones and gives held_cycles.
+     It has no early stop. The plan asks for at least 150 cycles, and held_cycles
+     counts the held cycles at the end of the run, so it is not known before the
+     last one.
 6. **Model.** `modelbench.phase_step` runs the model from the same start with the
    corner's figures, and agreement_pct is the largest difference from the transistor
    run, cycle by cycle, over the starting error. The same start includes the tank's
@@ -78,8 +84,9 @@ Every step below runs at the corner that signoff gives, through `$SIGNOFF_HEADER
 
 Every run logs its phase error cycle by cycle (`transistor_errors.txt`,
 `settling_errors.txt`, `model_errors.txt` in the run folder), and the bench prints
-fit_cpu_s (fits, pump side, filter), transistor_cpu_s, settling_cpu_s (with its own
-quiet run) and loop_cpu_s (every run), and quiet_cpu_s where a quiet run is made.
+fit_cpu_s (fits, pump side, filter and sense), transistor_cpu_s, settling_cpu_s (with
+its own quiet run) and loop_cpu_s (every run), and quiet_cpu_s where a quiet run is made.
+Its last line gives the wall time to prepare, for the two runs and for the model.
 
 ## Start-up
 
@@ -171,28 +178,29 @@ settling run the transistor pump with osc_fit, and the model `modelbench.phase_s
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, lock voltage | 16, 0.5797 V | 18, 0.5654 V | 11, 0.6214 V |
-| Kvco, curvature at lock | 159.5 MHz/V, -9.5 MHz/V² | 171.0 MHz/V, -36.9 MHz/V² | 149.9 MHz/V, 7.4 MHz/V² |
+| band, lock voltage | 16, 0.5800 V | 18, 0.5654 V | 11, 0.6215 V |
+| Kvco, curvature at lock | 159.5 MHz/V, -9.5 MHz/V² | 171.0 MHz/V, -36.9 MHz/V² | 149.8 MHz/V, 7.2 MHz/V² |
 | fit runs | 5 | 8 | 7 |
-| tank level, start-up step on vctrl | 0.5464 V, 17.39 mV | 0.5338 V, 15.79 mV | 0.5708 V, 20.30 mV |
-| vctrl load on the top: capacitance, DC current in | 643.9 fF, -8.5 nA | 673.3 fF, -7.6 nA | 608.7 fF, -8.9 nA |
-| pump load behind the sense filter | 461.0 fF | 518.8 fF | 412.1 fF |
-| osc_fit: cvctrl, ileak, tdiv | 134.1 fF, -3.3 nA, 1279.1 ps | 120.3 fF, -3.3 nA, 1796.5 ps | 141.1 fF, -3.4 nA, 925.0 ps |
-| pump up, dn, ref to pump | 421.3, 403.2 µA, 568 ps | 362.3, 342.9 µA, 780 ps | 493.0, 476.0 µA, 415 ps |
+| tank level, start-up step on vctrl | 0.5464 V, 17.42 mV | 0.5338 V, 15.79 mV | 0.5708 V, 20.31 mV |
+| vctrl load on the top: capacitance, DC current in | 643.8 fF, -8.5 nA | 673.4 fF, -7.6 nA | 608.7 fF, -8.9 nA |
+| pump load behind the sense filter | 461.2 fF | 518.7 fF | 412.2 fF |
+| osc_fit: cvctrl, ileak, tdiv | 134.0 fF, -3.2 nA, 1284.3 ps | 120.4 fF, -3.3 nA, 1804.6 ps | 141.1 fF, -3.4 nA, 934.1 ps |
+| pump up, dn, ref to pump | 421.2, 403.4 µA, 586 ps | 362.5, 343.0 µA, 803 ps | 492.6, 476.1 µA, 429 ps |
 | R, C1 | 11.40 kΩ, 17.49 pF | 12.72 kΩ, 19.24 pF | 10.17 kΩ, 15.74 pF |
+| model: C2, lock voltage | 1105.0 fF, 0.5814 V | 1192.1 fF, 0.5634 V | 1020.9 fF, 0.6271 V |
 | quiet cycles | 2 | 2 | 2 |
-| quiet_error_pct (within ±0.02) | 0.0031 | -0.0050 | 0.0128 |
-| model: C2, lock voltage | 1104.9 fF, 0.5810 V | 1192.1 fF, 0.5636 V | 1020.8 fF, 0.6269 V |
-| error at cycle 0, cycle 10 (transistor run) | 100.0, 39.7 ps | 96.0, 31.7 ps | 101.2, 43.3 ps |
-| cycle 10: settling run, model | 33.3, 28.5 ps | 36.1, 25.1 ps | 30.6, 29.6 ps |
-| correction_ratio (≤ 0.8) | 0.3970 | 0.3299 | 0.4281 |
+| quiet_error_pct (within ±0.02) | 0.0034 | -0.0051 | 0.0131 |
+| error at cycle 0, cycle 10 (transistor run) | 101.0, 45.9 ps | 99.0, 42.6 ps | 101.2, 46.0 ps |
+| cycle 10: settling run, model | 38.5, 28.7 ps | 43.9, 26.6 ps | 36.8, 29.8 ps |
+| correction_ratio (≤ 0.8) | 0.4546 | 0.4303 | 0.4549 |
 | count_errors, phase_order_errors (0) | 0, 0 | 0, 0 | 0, 0 |
-| power_mw (≤ 36) | 21.576 | 16.634 | 25.838 |
-| held_cycles (≥ 10), settling run's last error | 123, -0.2 ps | 123, -0.4 ps | 123, 2.9 ps |
-| agreement_pct (≤ 20) | 11.83 | 8.62 | 13.74 |
-| CPU: fit, transistor, settling | 198.8, 483.4, 256.5 s | 229.3, 444.7, 253.8 s | 239.7, 488.8, 236.4 s |
-| loop_cpu_s | 938.8 | 927.9 | 964.9 |
-| run folder | build/sim/loop_tt | build/sim/loop_ss_hot | build/sim/loop_ff_cold2 |
+| power_mw (≤ 36) | 21.989 | 17.081 | 26.461 |
+| held_cycles (≥ 10), settling run's last error | 123, 5.8 ps | 121, 9.7 ps | 121, 6.8 ps |
+| agreement_pct (≤ 20) | 18.62 | 19.46 | 16.71 |
+| CPU: fits, transistor run, settling run | 155.9, 382.5, 204.5 s | 211.8, 368.0, 174.8 s | 237.6, 417.0, 211.7 s |
+| loop_cpu_s | 743.0 | 754.6 | 866.3 |
+| wall: prepare, two runs, model, in all | 126, 383, 2, 510 s | 177, 368, 2, 548 s | 205, 417, 2, 624 s |
+| run folder | build/sim/loop_tt | build/sim/loop_ss_hot | build/sim/loop_ff_cold |
 
 agreement_pct is met at every corner. In the clean-clone CI run of 39e61a1 it read
 19.29, 12.25 and 22.22 %, because the model lacked the pump's load behind its sense
@@ -203,13 +211,11 @@ than the model. Its tank falls a further 0.6 to 0.9 MHz below the fitted curve w
 vctrl rises in the first cycles, and the pump moves less charge while its dummy node
 lags vctrl. The model has neither.
 
-The runs have the same time points as the CI runs (24 402, 25 102 and 24 072 in the
-transistor runs, against 24 402, 25 102 and 24 070), and the sense step adds about
-8 CPU-seconds beside the filter step. The CPU figures move by up to a third with the
-machine's load. At ff_cold the same time points took 1302.5 CPU-seconds in a hand run
-(build/run/loop_ff_cold) and 964.9 in build/sim/loop_ff_cold2. A first signoff run at
-ff_cold stopped at the 20-minute limit on the loaded machine (build/sim/loop_ff_cold),
-and the three runs above took 10.9, 10.9 and 11.7 minutes of wall time.
+Every figure at tt is the one that the bench gave before the load fit shared its
+slot with the pump side, filter step and sense run (build/sim/loop_tt_before), and the
+runs have the same time points. The same holds at ss_hot and ff_cold
+(build/sim/loop_ss_hot_before and build/sim/loop_ff_cold_before), and a later tt run of
+the bench as committed (build/sim/loop_tt_final) gave every figure again.
 
 held_cycles is met at ss_hot since the settling run drives div through the divider's
 buf_2 and wire. With osc_fit's 30 ps edge directly on div, the pfd's input skew, which
@@ -224,17 +230,34 @@ effect in its leak reading and now reads the settled current
 
 ## CPU
 
-The top costs about 7 CPU-seconds a simulated nanosecond at its 3 ps step, so the
-transistor run alone, 72 to 80 ns with two or three quiet cycles, takes 540 to 590
-CPU-seconds. It used to have four quiet cycles (82 ns, 630 CPU-seconds at tt). The fits
-take 240 to 320 CPU-seconds: five to seven short fits of 3 ns at about 27 seconds each,
-the load fit of 11.6 ns and the pump side. The load fit now runs 2 ns longer, for the
-divider's first edge at ss_hot. We did not fold the side fits into the load fit. A step
-on vctrl reaches the varactor gates through the varactors' own capacitance and pulls
-vvar, the same slow drift as a badly centred start (an estimate, not simulated).
+The transistor run sets the bench's wall time. It is 12 reference cycles after two
+quiet ones at the top's 3 ps step, 24 488 time points at tt, and the settling run
+finishes beside it. Almost all of the top's cost is its device models: of a 17.4 s
+analysis of one fit, 15.5 s went to matrix load and 1.3 s to factor and solve, and
+`option sparse` ran as fast as the default solver, so no solver option helps.
+
+Before the two runs, the bench prepares in series. The search takes one 3 ns fit at a
+time, and the curve's two side fits run side by side (about 20 CPU-s each). The load
+fit of 11.6 ns then runs beside the pump side, the filter step and the sense run, which
+follow one another in the other slot, and last comes the settling run's quiet run. We
+tried to fold the fits into one stepped run, but a vctrl step drags the varactor gates
+and vvar, and the tank then reads 200 ppm off for longer than a lone fit lasts
+(doc/failures/loop-stepped-fits.md). `python3 benches/pll.py steps tt` shows it.
+
+At the three corners the fits, with the pump side, filter step and sense run, took 156
+to 238 CPU-s, the transistor run 368 to 417 and the settling run 175 to 212 (Results
+above). A corner took 8.5 to 10.4 minutes of wall time, 126 to 205 s of it to prepare
+and 368 to 417 s for the two runs, and the model took 2 s.
+
+The CPU figures move by up to a third with the machine's load, with the same time
+points. The bench before the load fit shared its slot took 976.2 CPU-s and 685 s at tt
+(build/sim/loop_tt_before) in a busier hour than the 743.0 CPU-s and 510 s of
+build/sim/loop_tt. Even on this shared machine, with other benches running, no corner
+took more than 11.4 minutes, within the 15 minutes that CI allows a bench run
+(doc/failures/loop-ci-budget-fix.md).
 
 The settling run's cost is set by its 20 ps maximum step, which gives about 40 000 time
-points at 7 to 8 ms each. Hand runs of the settling deck of build/chk/loop_tt (160 cycles,
+points. Hand runs of the settling deck of build/chk/loop_tt (160 cycles,
 build/diag/settle, not committed) show what the step buys:
 
 | Maximum step | Time points | CPU | Largest difference from 20 ps | Last error, held cycles |
@@ -247,11 +270,6 @@ Left to its own error control the deck places the pfd's and pump's switching too
 loosely, so we kept 20 ps and cut the run from 160 cycles to 150, the least a settling
 run may have. ngspice's KLU solver was no faster than its default one (43.4 s for both on
 100 ns of the same deck).
-
-With these cuts a corner takes 1070 to 1140 CPU-seconds and 13 to 19 minutes of wall
-time on this shared machine, with its two runs side by side, against the 900 CPU-seconds and 15 minutes we aimed at for CI's budget. What is
-left would need a coarser step on the top or on the settling run, which the figures
-above do not allow.
 
 ## The long run at ss_hot
 
