@@ -28,19 +28,19 @@ The bench's map also waits longer after bits 2 to 4 flip (3.5 to 6 ns in place o
 3.5 ns), because the codes read just after those flips were up to 5 MHz off a fit of the
 bank at ss_hot and set the widest step.
 
-| Attempt | Change | Corner | Result | Run |
+| Attempt (limit) | Change | Corner | Result | Run |
 |---|---|---|---|---|
-| 1 | bank +8.5 % area, fixed 7.747 um, varactor 13.5 um | tt_bcs | f_bottom 6.2075, band 0 at vmid 6.7510 GHz. The fixed capacitor took band 0 at ff_cold to about 6.555 GHz (scaled from the tt_bcs shift, not run) | build/crossings/try1_vco_tt_bcs |
-| 2 | bank +6.9 %, fixed 7.709 um | ff_cold | f_top 6.5638, f_high 6.6131 GHz | build/sim/try2_vco_ff_cold |
-| 2 | same | ss_hot | drift_margin -0.94 MHz (reach 33.76, widest step 27.10 at code 6 to 7, drift -14.90) | build/sim/try2_vco_ss_hot |
-| 3 | same, map waits 3.5 to 6 ns after bits 2 to 4 | ss_hot | drift_margin 0.11 MHz (reach 34.39, widest step 26.27 at code 1 to 2) | build/sim/try3_vco_ss_hot |
-| 3 | same | tt_bcs | f_bottom 6.2225 GHz | build/crossings/try3_vco_tt_bcs |
-| 4 | same, bits 0 and 1 wait 1.2 ns after turning off | ss_hot, ss_cold | drift_margin -0.64 and -0.79 MHz (widest step 27.54 and 27.84 at code 4 to 5) | build/sim/try4_vco_ss_hot, build/crossings/try4_vco_ss_cold |
+| band bottom 1 | bank +8.5 % area, fixed 7.747 um, varactor 13.5 um | tt_bcs | f_bottom 6.2075, band 0 at vmid 6.7510 GHz. The fixed capacitor took band 0 at ff_cold to about 6.555 GHz (scaled from the tt_bcs shift, not run) | build/crossings/try1_vco_tt_bcs |
+| band bottom 2 | bank +6.9 %, fixed 7.709 um | ff_cold | f_top 6.5638, f_high 6.6131 GHz | build/sim/try2_vco_ff_cold |
+| drift margin 1 | same | ss_hot | drift_margin -0.94 MHz (reach 33.76, widest step 27.10 at code 6 to 7, drift -14.90) | build/sim/try2_vco_ss_hot |
+| drift margin 2 | same, map waits 3.5 to 6 ns after bits 2 to 4 | ss_hot | drift_margin 0.11 MHz (reach 34.39, widest step 26.27 at code 1 to 2) | build/sim/try3_vco_ss_hot |
+| band bottom 2 | same, map waits 3.5 to 6 ns | tt_bcs | f_bottom 6.2225 GHz | build/crossings/try3_vco_tt_bcs |
+| drift margin 3 | same, bits 0 and 1 wait 1.2 ns after turning off | ss_hot, ss_cold | drift_margin -0.64 and -0.79 MHz (widest step 27.54 and 27.84 at code 4 to 5) | build/sim/try4_vco_ss_hot, build/crossings/try4_vco_ss_cold |
 
-Attempt 4 left the codes reached by turning bit 1 off 2 to 3 MHz low, as before, and
-only moved which step read widest, so the bench went back to the waits of attempt 3.
-Those three attempts are the drift_margin record at ss. Its best figure is the one of
-attempt 3, and the map reads single codes to within about 3 MHz, so the margin at ss is
+The third drift-margin attempt left the codes reached by turning bit 1 off 2 to 3 MHz low,
+as before, and only moved which step read widest, so the bench went back to the waits of
+the second. Those three attempts are the drift_margin record at ss. Its best figure is
+the one of the second, and the map reads single codes to within about 3 MHz, so the margin at ss is
 zero to within the bench's own error.
 
 The runs of the final circuit are build/sim/vco_CORNER and build/crossings/vco_CROSSING
