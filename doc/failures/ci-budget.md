@@ -18,3 +18,13 @@ The loop bench was already within a few minutes of its 20-minute wall limit (loo
 **Run.** Two clean-clone runs of `.ci/run` with an empty HOME:
 - 25b8d7e, /usr/bin/time: 11923 s user and 139 s system, 39:21 wall;
 - 17a8606: 10978 s user and 135 s system (185.2 CPU-minutes), 41:35 wall, SIGNOFF FAIL with exit 2, because the loop bench at ff_cold timed out (build/signoff/cooqclk/spec/loop/ff_cold/command.log); the faults were caught, 3 of 3.
+
+**Resolved.** The clean-clone `.ci/run` of e68d513, with nothing else running on the 8-core
+machine, spent 119.1 CPU-minutes (7059 s user and 85 s system) in 22:35 of wall time and
+ended SIGNOFF OPEN with exit 0, the faults caught 3 of 3. That is within the 150
+CPU-minutes that a host 40 % slower on 2 cores can afford. The longest bench run was the
+loop bench at ff_cold, 10.4 minutes of wall time (281 s to prepare, 339 s for the two
+runs), within 15 minutes with minutes = 30 on the model and loop benches. Most of the
+difference from the runs above is the quiet machine: the same loop bench took 726 to 795
+CPU-s a corner there, against 1315 to 1422 with other simulations sharing the machine
+(doc/failures/loop-ci-budget-fix.md).
