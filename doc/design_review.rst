@@ -5,8 +5,8 @@ The plan was reviewed before any design work by reviewers who were given only th
 requirements and the plan. The table keeps each fault they could show, what we
 changed, and the run that covers it now. A second reading of the plan against the
 specification added five cases (R1 to R5), listed after the first eight. The review
-of the first loop (L1 to L6) and of the revised plan (V1 to V5) follow in their own
-tables.
+of the first loop (L1 to L6), of the revised plan (V1 to V5), and of the corners and
+their repairs (C1 to C9, D1 to D5) follow in their own tables.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +267,163 @@ Review of the revised plan
        most of the spread over samples; its own flip-flops at four times the
        kit width hold the five samples within 20 ps
        (doc/failures/pump-offset-samples.md).
+
+Review of the corners and of its repairs
+----------------------------------------
+
+The tree that ran the logic, the model, the trim and every corner was read again as at a
+design review (C1 to C9), and the fixes were read once more by a reviewer who had only the
+specification and the revised plan (D1 to D5). C2, C3, C4 and the retiming of C9 concern
+rows that three recorded attempts have not met, so they are built once the whole
+specification stands, and D2 and D3 with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - In ready the background passes step the live codes once with chop low
+       and once with chop high. With the ss_hot offsets the outputs sit at
+       1.59 deg through one pass and 3.50 deg through the other, and jump by
+       about four codes at each pass change.
+     - Costs quad_trimmed in ready
+     - See D1.
+     - logic bench background_tracking: chop offsets of +-0.4 deg and 3 ms of
+       drifting phases in ready, worst spacing error 0.54 deg against its
+       1.10 deg bound, no code step larger than one; the committed qtrim
+       before the fix failed it at 1.66 deg with a nine-code jump
+       (doc/failures/trim-background-single-chop.md). background_lock_loss
+       and background_reset cover a loss of lock and a reset inside a pair.
+   * - C2
+     - The qdiv bench reads the detector's capacitors on B-source copies of the
+       phases, without latch_cmp, and the qdet bench feeds it from a hand copy
+       of the buffer. The comparator's 2.8 mV sigma is in no sample.
+     - Hides quad_trimmed misses
+     - The trim curves deck hangs qdet and latch_cmp on the divider's own
+       phases and takes each balance point from comparator decisions, in every
+       sample. The qdet bench is fed by the committed buffer.
+     - Not built. It waits until the whole specification stands, since
+       quad_trimmed at ss_hot and quad_trimmed_mismatch have three recorded
+       attempts. signoff/pending (qdet_mismatch) says what the bench reads
+       today.
+   * - C3
+     - Each fixed stack sets its own pulse width, so under mismatch the
+       detector reads -4.3 to +3.3 deg with either chop. At ss_hot each pulse
+       is 36 to 41 ps and the gain falls to 6.8 mV/deg.
+     - Blocks quad_trimmed_mismatch
+     - One stack with chop exchanging its pickers, or fixed stacks sized to the
+       budget, every pulse edge switched from the spine with at most one stage,
+       the detector powered down between decisions. See D2.
+     - Not built. It waits until the whole specification stands (qdet rows
+       and quad_trimmed_mismatch, three recorded attempts each).
+   * - C4
+     - The trim reaches -8.7 and +7.8 deg at tt, +6.3 late at ss_hot and +3.6
+       at ss, -40 C, 1.14 V against a spread of 2.7 deg, and 13 of 1000 draws
+       end in trim_fail.
+     - Costs trim_fail on 1 to 2 % of parts
+     - Reach of at least 4.5 spreads both ways at every corner and crossing,
+       by spending power in the first two buffer stages or trimming off the
+       output driver.
+     - Not built. It waits until the whole specification stands
+       (review_fault_6_trim_convergence, three recorded attempts).
+   * - C5
+     - Trap at 3 ps reads every oscillator 0.12 % (1.25 counts) low. The pump
+       bench's lock run at 8 ps ran its tank 40 to 50 MHz low.
+     - Costs osc_low at a crossing
+     - Frequencies that a row or the model's band decisions use are corrected
+       by w^2 sum(h^3)/(12 sum(h)) over the run's own time points. The pump
+       bench's lock run uses 3 ps, the step of the band search that presets it. See D5.
+     - tests/test_warp.py: an ideal LC tank at 3 and 1.5 ps within 0.02 % of
+       its analytic frequency after correction, and 0.121 % low before it.
+       A 0.75 ps run of the vco bench at tt agreed with the corrected 3 ps
+       run within 0.018 % (doc/failures/vco-trap-warping.md). osc_low,
+       osc_high and the own row band_bottom at every corner in CI, and at the
+       four crossings (make crossings).
+   * - C6
+     - With true frequencies the lowest band at tt with bcs passives is above
+       6.24 GHz, so the model's cold start at 195 MHz ends in cal_fail.
+     - Costs cold_start at a crossing
+     - Every bank capacitor 6.9 % larger, the fixed capacitor from 7.617 to
+       7.709 um square and the varactor from 13.2 to 13.5 um. The own row
+       band_bottom holds the lowest band at vmid at 6.2275 GHz or below.
+     - vco bench: band_bottom at every corner in CI, and 6.2225 GHz at tt
+       with bcs passives (make crossings). The model's cold start at 195 MHz
+       reaches ready there (lock_us 6.76). The wider steps leave drift_margin
+       at -0.50 MHz at ss, -40 C, 1.14 V, which is listed
+       (doc/failures/vco-bank-bottom.md).
+   * - C7
+     - The 'tool:' row for the passive crossings was not true: a configuration
+       with its own corners runs them through signoff sim.
+     - A hand check where signoff serves
+     - benches/crossings.toml defines the four crossings as its own corners
+       and `make crossings` runs every block bench there. benches/passives.py
+       and the 'tool:' row are gone.
+     - doc/corners.md, "Crossings of this tree", every figure from one make
+       crossings run.
+   * - C8
+     - A clean-clone run failed when the loop bench at ff_cold passed its
+       20-minute limit on a slow host, and CI took 185 to 201 CPU-minutes.
+     - Blocks every landing
+     - See D4.
+     - The clean-clone CI run of e68d513 on a quiet 8-core machine: 119.1
+       CPU-minutes and 22.6 minutes of wall time, the longest bench run the
+       loop bench at ff_cold in 10.4 minutes, minutes = 30 on every bench that
+       sets it (README, Results). The loop bench keeps its fits one run a
+       point, since a stepped fit read 200 ppm off
+       (doc/failures/loop-stepped-fits.md).
+   * - C9
+     - The phase margin is 56.2 to 57.2 deg at the corners, 54.84 deg at ss,
+       -40 C, 1.14 V, and about 55.6 deg at ss_hot for a 205 MHz reference;
+       only 200 MHz was printed.
+     - Costs phase_margin at a crossing
+     - pm_deg and bw_mhz are the worst over the 195, 200 and 205 MHz lock
+       points. The retiming of div on ck_i waits with D3.
+     - model bench: pm_deg and bw_mhz over the three lock points at every
+       corner in CI and at the crossings. At ss, -40 C, 1.14 V pm_deg is
+       54.26 deg at 205 MHz, which is listed.
+   * - D1
+     - Shadow codes never reach the detector, so every background pass runs
+       its 24 rounds and sets trim_fail.
+     - Sets trim_fail on every part
+     - In ready the decisions are taken at the live codes with chop
+       alternating, each phase counts its decisions, and a code moves by one
+       at a count of +-4. Only a code at 0 or 63 sets trim_fail in ready.
+     - See C1.
+   * - D2
+     - A 25 ps picker cannot match to 0.26 ps, and a 3-sample check passes a
+       0.6 deg detector in 14 to 22 % of seed sets.
+     - Makes C3's budget unreachable
+     - Each picker's delay times its relative spread within 0.15 ps at
+       ss_hot, and a 30-sample qdet run as a make target.
+     - Not built, with C3.
+   * - D3
+     - Retiming div on ck_i samples the ripple at an arbitrary phase, and a
+       stop on the gated ck_i can leave div unchanged.
+     - Breaks the fine count and the loop delay
+     - Retiming in cascade, the last flop on the ungated ck_i, with dummies on
+       the other phases, and the setup margin printed.
+     - Not built, with C9's retiming.
+   * - D4
+     - 180 CPU-minutes become 252 on a host 40 % slower, and an 18-minute run
+       becomes 29.5 minutes against a 30-minute time-out.
+     - Blocks landings on a slow host
+     - At most 150 CPU-minutes on a quiet machine and every bench run within
+       15 minutes, with minutes = 30.
+     - See C8.
+   * - D5
+     - A transient preset from corrected curves runs 0.121 % slow at 3 ps, six
+       times what the quiet cycles allow.
+     - Costs lock_correction and agreement
+     - Rows and band decisions use true frequencies, and a transient preset
+       from the model or compared with it uses the curve warped at its own
+       step.
+     - The loop bench's fits run at its transistor run's 3 ps step, and the
+       quiet cycles hold the divider period within 0.02 % of the reference's
+       (0.0034, -0.0051 and 0.0131 % at tt, ss_hot and ff_cold). The vco and
+       model benches correct their readings over their own time points.
+       lock_correction and model_agreement at every corner in CI.

@@ -32,47 +32,52 @@ time) and the logic through d_cosim with Verilator (`cooqclk/modelbench.py`).
 ## Results
 
 Figures below come from the whole `signoff run signoff/cooqclk.toml` of commit
-25b8d7e, made by `.ci/run` in a fresh clone (build/signoff/cooqclk/spec), on the
-schematics (no layout is drawn yet), one corner a run.
+e68d513, made by `.ci/run` in a fresh clone (build/signoff/cooqclk/spec), on the
+schematics (no layout is drawn yet), one corner a run. Every oscillator frequency that
+a row or the model's band decisions use is true, with the trapezoidal warping of the
+run's own time steps taken out. The loop bench's fits and transistor run stay at their
+common 3 ps step, since a transient preset from a curve needs the curve warped alike.
 
 | Row (limit) | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|
-| Lowest band frequency (≤ 6.24 GHz) | 6.120 | 6.125 | 6.087 | vco, schematic |
-| Highest band frequency (≥ 6.56 GHz) | 6.742 | 6.819 | 6.627 | vco, schematic |
-| Least band overlap (≥ 1 MHz) | 53.9 | 51.3 | 53.0 | vco, schematic |
-| Drift margin (≥ 0 MHz, own row) | 10.5 | 0.53 | 6.1 | vco, schematic |
-| Quadrature error after trim (≤ 2°) | 0.959 | **2.496** | 0.428 | qdiv with measured detector offsets, qtrim RTL |
-| The same, 10 samples at tt | **2.09 to 7.97** | | | qdiv, qdet and qtrim |
+| Lowest band frequency (≤ 6.24 GHz) | 6.067 | 6.065 | 6.040 | vco, schematic |
+| Highest band frequency (≥ 6.56 GHz) | 6.725 | 6.799 | 6.613 | vco, schematic |
+| Lowest band at vmid (≤ 6.2275 GHz, own row) | 6.098 | 6.099 | 6.068 | vco, schematic |
+| Least band overlap (≥ 1 MHz) | 53.0 | 52.0 | 53.3 | vco, schematic |
+| Drift margin (≥ 0 MHz, own row) | 8.87 | 0.11 | 4.92 | vco, schematic |
+| Quadrature error after trim (≤ 2°) | 0.963 | **2.495** | 0.427 | qdiv with the detector offsets it reads, qtrim RTL |
+| The same, 10 samples at tt | **2.09 to 7.99** | | | qdiv, qdet and qtrim |
 | Trim finishes (own row), 10 samples | **8 of 10** | | | qdiv and qtrim |
-| Quadrature error untrimmed (printed) | 0.102 | 0.109 | 0.116 | qdiv, schematic |
-| The same, 10 samples | 1.54 to 6.84 | | | qdiv, schematic |
-| Duty cycle untrimmed (47 to 53 %) | 50.50 to 50.64 | 49.63 to 49.75 | 50.61 to 50.76 | qdiv at 6.24, 6.4, 6.56 GHz |
-| The same, 10 samples | 50.06 to 51.10 | | | qdiv |
-| Reference spur (≤ −40 dBc) | −56.3 | −55.5 | −59.4 | pump, schematic |
-| The same, 5 samples | −58.2 to −57.5 | | | pump |
-| Static phase offset (≤ 20 ps, own row) | 4.1 | 6.4 | 1.6 | pump, schematic |
-| The same, 5 samples | 5.0 to 16.3 | | | pump |
+| Quadrature error untrimmed (printed) | 0.096 | 0.110 | 0.116 | qdiv, schematic |
+| The same, 10 samples | 1.54 to 6.85 | | | qdiv, schematic |
+| Duty cycle untrimmed (47 to 53 %) | 50.50 to 50.63 | 49.64 to 49.75 | 50.60 to 50.75 | qdiv at 6.24, 6.4, 6.56 GHz |
+| The same, 10 samples | 50.05 to 51.09 | | | qdiv |
+| Reference spur (≤ −40 dBc) | −57.5 | −53.9 | −60.1 | pump, schematic |
+| The same, 5 samples | −58.8 to −56.9 | | | pump |
+| Static phase offset (≤ 20 ps, own row) | 6.3 | 8.1 | 2.1 | pump, schematic |
+| The same, 5 samples | 3.4 to 17.6 | | | pump |
 | Detector residual (within ±0.3°, own row) | 0.279 | **0.825** | 0.192 | qdet, schematic |
 | Detector gain (≥ 10 mV/°, own row) | 18.3 | **6.8** | 13.0 | qdet, schematic |
 | Detector wrong decisions (0) / phase sensitivity (≤ 0.1°), own rows | 0 / 0.042 | **4 / 0.260** | 0 / 0.033 | qdet, schematic |
-| Bandwidth (2 to 5 MHz) | 3.306 | 3.324 | 3.249 | model from block runs |
-| Phase margin (≥ 55°) | 57.23 | 56.23 | 56.79 | model from block runs |
-| Cold start to ready (≤ 20 µs), worst of 195, 200, 205 MHz | 7.13 | 7.07 | 7.13 | model with the RTL and measured detector offsets |
-| Held cycles at the end of the settling run (≥ 10) | 123 | 121 | 121 | loop, transistor pump with fitted oscillator |
-| Correction ratio at cycle 10 (≤ 0.8) | 0.455 | 0.430 | 0.455 | loop, transistors |
+| Bandwidth (2 to 5 MHz), nearest a bound of 195, 200, 205 MHz | 3.166 | 3.023 | 3.216 | model from block runs |
+| Phase margin (≥ 55°), worst of 195, 200, 205 MHz | 56.63 | 55.32 | 56.36 | model from block runs |
+| Cold start to ready (≤ 20 µs), worst of 195, 200, 205 MHz | 6.95 | 7.25 | 7.13 | model with the RTL and the detector offsets |
+| Held cycles at the end of the settling run (≥ 10) | 124 | 122 | 121 | loop, transistor pump with fitted oscillator |
+| Correction ratio at cycle 10 (≤ 0.8) | 0.431 | 0.414 | 0.452 | loop, transistors |
 | Power in lock, 200 fF loads (≤ 36 mW) | 22.0 | | | loop, transistors (core, detector loads as capacitors) |
-| Model agreement (≤ 20 %) | 18.62 | 19.46 | 16.71 | loop against the model |
-| Logic bench failures (0), cases (≥ 5), reset unknowns (0) | **1**, 22, 0 | | | logic, RTL |
+| Model agreement (≤ 20 %) | 16.79 | 18.88 | 16.63 | loop against the model |
+| Logic bench failures (0), cases (≥ 5), reset unknowns (0) | **1**, 25, 0 | | | logic, RTL |
 | Jitter, flow rows | not built | | | |
 
 That run ended SIGNOFF OPEN, every failure is on the pending list, and the three
-planted faults were caught. `.ci/run` in a fresh clone (empty HOME, CI=true) took
-39.4 minutes of wall time on 8 cores and **201.0 CPU-minutes** (user and system time of
-the whole run), over CI's budget of 180 (ci_cpu in signoff/pending). The spec check took
-26.3 minutes and the faults 11.6. Per run the loop bench took 1315 to 1422 CPU-seconds,
-the qdet bench 337 to 387, the vco bench 301 to 382, the model bench 300 to 329, the qdiv
-bench 161 to 172 and the pump bench 66 to 85. The same benches took 25 to 45 % less on a
-lighter-loaded machine.
+planted faults were caught. `.ci/run` in a fresh clone (empty HOME, CI=true, nothing
+else running on the 8-core machine) took 22.6 minutes of wall time and 119.1
+CPU-minutes (user and system time of the whole run), within CI's budget of 150. The
+longest bench run was the loop bench at ff_cold, 10.4 minutes of wall time, within the
+15 minutes that each run is held to (its time-out is 30 minutes). The spec check took
+15.1 minutes and the faults 6.5. Per run the loop bench took 726 to 795 CPU-seconds, the
+model bench 225 to 239, the qdet bench 201 to 222, the vco bench 205 to 215, the qdiv
+bench 73 to 99, the pump bench 37 to 72 and the logic bench 69.
 
 Bold figures miss their limit and stand in `signoff/pending` with the reason, together
 with every part not built yet. The quadrature rows are searched on detector offsets
@@ -90,8 +95,11 @@ the stacks was tried and read worse under mismatch (doc/failures/qdet-chopped-st
 `ctrl` runs on lclk, the reference divided by 2. After reset it waits for the bias,
 presets vctrl to vmid, searches the band on the fine count of the feedback divider,
 then enables the pump, qualifies lock and trims the quadrature in a chop-low and a
-chop-high pass. With warm high at reset release it takes the stored band and trims
-from its `*_in` pins and goes straight to tracking. `doc/logic.md` explains each step.
+chop-high pass. In ready it keeps tracking at the live codes with chop alternating,
+and a code moves by one only after four more agreeing decisions one way than the
+other, so a pair that splits between the chops moves nothing. With warm high at reset
+release it takes the stored band and trims from its `*_in` pins and goes straight to
+tracking. `doc/logic.md` explains each step.
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
@@ -146,10 +154,11 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 ## Documents
 
 - `doc/design_review.rst` keeps the faults found in the plan and in the reviews of the
-  first loop and the revised plan, with the run that covers each.
+  first loop, the revised plan, the corners and their repairs, with the run that
+  covers each.
 - `doc/loop.md`, `doc/model.md`, `doc/qdiv.md`, `doc/qdet.md` and `doc/logic.md`
   describe the benches, the model and the logic with their figures.
-- `doc/corners.md` keeps the runs at the crossings.
+- `doc/corners.md` keeps the runs at the crossings, made by `make -j4 crossings`.
 - `doc/failures/` has a short note for each design failure met so far, with its cause
   and fix.
 - `doc/plots/tuning.png` shows the oscillator bands at the three corners, and
