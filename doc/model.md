@@ -203,12 +203,23 @@ are not printed either. The 200 and 205 MHz points give 3.177 and 3.405 MHz and 
 and 56.36°, on bands 23 and 13. The bench before the correction
 (build/crossings/model_tt_bcs_before) read band 31 at 6.2789 GHz, also ended in
 cal_fail at 195 MHz, and printed bw_mhz 3.211 and pm_deg 56.03 for 200 MHz alone. This
-crossing needs a lower bottom band in the bank.
+crossing needed a lower bottom band in the bank. With the wider bank that followed
+(doc/failures/vco-bank-bottom.md) the same crossing reaches ready at 195 MHz as well,
+lock_us 6.76 µs, with bw_mhz 3.067 and pm_deg 56.43 over the three lock points
+(build/crossings/model_tt_bcs, `make crossings`).
 
 At the crossing ss, −40 °C and 1.14 V the cold starts reached ready by 7.87 µs, but the
 phase margin read 54.77°, because tdiv had grown to 1.73 ns there ("model: ss, −40 °C,
 1.14 V misses phase margin and the trim"). That run predates the true frequencies and
-the three lock points and has not been repeated.
+the three lock points. On the tree with the wider bank, `make crossings` reads 54.26°
+there at the 205 MHz lock point (55.13° at 195 MHz and 54.68° at 200 MHz), with tdiv
+1.645 ns and a Kvco of 181.8 MHz/V on band 9, and every cold start reaches ready by
+7.38 µs (build/crossings/model_ss_cold). That miss is listed in signoff/pending.
+
+The table above was run before the wider bank joined the tree. On the merged tree the
+clean-clone CI run of e68d513 gives bw_mhz 3.166, 3.023 and 3.216 MHz, pm_deg 56.63,
+55.32 and 56.36° and lock_us 6.95, 7.25 and 7.13 µs at tt, ss_hot and ff_cold (README,
+Results). The least margin is again at 205 MHz at ss_hot, on band 8 with 174.3 MHz/V.
 
 ## Temperature drift with the band held
 
