@@ -202,6 +202,12 @@ settling run the transistor pump with osc_fit, and the model `modelbench.phase_s
 | wall: prepare, two runs, model, in all | 126, 383, 2, 510 s | 177, 368, 2, 548 s | 205, 417, 2, 624 s |
 | run folder | build/sim/loop_tt | build/sim/loop_ss_hot | build/sim/loop_ff_cold |
 
+These runs were made before the wider oscillator bank joined the tree. On the merged
+tree the clean-clone CI run of e68d513 gives held_cycles 124, 122 and 121,
+correction_ratio 0.431, 0.414 and 0.452, power 22.0 mW at tt and agreement_pct 16.79,
+18.88 and 16.63 % at tt, ss_hot and ff_cold, with no count or phase-order error. Its loop
+runs took 726 to 795 CPU-s and 9.0 to 10.4 minutes of wall time a corner.
+
 agreement_pct is met at every corner. In the clean-clone CI run of 39e61a1 it read
 19.29, 12.25 and 22.22 %, because the model lacked the pump's load behind its sense
 filter, the transistor run's vctrl sagged below the preset while the sense node charged,
