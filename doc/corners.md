@@ -13,9 +13,12 @@ model figures come from the model bench's own block runs at the crossing.
 
 ## Crossings of this tree
 
-The table comes from one `make -j4 crossings` on the tree with the wider bank read on
-true frequencies, the model bench on true frequencies with its loop figures worst over
-the 195, 200 and 205 MHz lock points, and the pump bench's lock run at 3 ps. The block
+The table comes from the targets of `make crossings`, run in two groups: vco, qdiv and
+qdet on commit 5981234, the tree with the wider bank read on true frequencies, and pump
+and model on commit 579e3c3, which adds the model bench on true frequencies with its
+loop figures worst over the 195, 200 and 205 MHz lock points and the pump bench's lock
+run at 3 ps. Later commits before the CI run of e68d513 change only the loop bench and
+documents, so these benches are the same there. The block
 sections further down keep the runs made while each block was designed.
 
 | Bench | Figure | ss_cold | ff_hot | tt_wcs | tt_bcs |
