@@ -881,11 +881,8 @@ module logic_tb;
              watch_decisions[0], watch_decisions[1], watch_decisions[2], watch_moves));
     endtask
 
-    // loss of lock between the chop-low and chop-high decisions of a pair
-    task automatic case_background_lock_loss();
-        bit  reached;
-        real lost_at;
-        begin_case("background_lock_loss");
+    // ready with chop offsets, stopped between q's chop-low and chop-high decisions
+    task automatic ready_in_split_pair(output bit reached);
         offset_low_deg = tracking_offset_deg;
         offset_high_deg = -tracking_offset_deg;
         power_up();
@@ -895,6 +892,14 @@ module logic_tb;
             split_pair(reached);
             check(reached, "q not between the decisions of a pair");
         end
+    endtask
+
+    // loss of lock between the chop-low and chop-high decisions of a pair
+    task automatic case_background_lock_loss();
+        bit  reached;
+        real lost_at;
+        begin_case("background_lock_loss");
+        ready_in_split_pair(reached);
         if (reached) begin
             // the oscillator drops 100 MHz, past what vctrl can pull back
             bank_shift_hz = -100.0e6;
@@ -919,15 +924,7 @@ module logic_tb;
     task automatic case_background_reset();
         bit reached;
         begin_case("background_reset");
-        offset_low_deg = tracking_offset_deg;
-        offset_high_deg = -tracking_offset_deg;
-        power_up();
-        wait_ready(20.0, reached);
-        check(reached, "ready not asserted within 20 us");
-        if (reached) begin
-            split_pair(reached);
-            check(reached, "q not between the decisions of a pair");
-        end
+        ready_in_split_pair(reached);
         if (reached) begin
             #3300;
             rst_n = 1'b0;
