@@ -815,17 +815,22 @@ module logic_tb;
         end_case();
     endtask
 
+    // power-up to ready with offsets that flip with chop
+    task automatic ready_with_chop_offsets(output bit reached);
+        offset_low_deg = tracking_offset_deg;
+        offset_high_deg = -tracking_offset_deg;
+        power_up();
+        wait_ready(20.0, reached);
+        check(reached, "ready not asserted within 20 us");
+    endtask
+
     // C1: offsets that flip with chop and phases drifting through 3 ms of ready
     task automatic case_background_tracking();
         bit  reached;
         int  rises;
         int  codes_at_ready [0:2];
         begin_case("background_tracking");
-        offset_low_deg = tracking_offset_deg;
-        offset_high_deg = -tracking_offset_deg;
-        power_up();
-        wait_ready(20.0, reached);
-        check(reached, "ready not asserted within 20 us");
+        ready_with_chop_offsets(reached);
         if (reached) begin
             codes_at_ready[0] = trq;
             codes_at_ready[1] = trib;
@@ -883,11 +888,7 @@ module logic_tb;
 
     // ready with chop offsets, stopped between q's chop-low and chop-high decisions
     task automatic ready_in_split_pair(output bit reached);
-        offset_low_deg = tracking_offset_deg;
-        offset_high_deg = -tracking_offset_deg;
-        power_up();
-        wait_ready(20.0, reached);
-        check(reached, "ready not asserted within 20 us");
+        ready_with_chop_offsets(reached);
         if (reached) begin
             split_pair(reached);
             check(reached, "q not between the decisions of a pair");
