@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.sp)
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists check test signoff lock long-run plots cosim-order logic logic-verilator lint-logic trim-search qdet-bench band-sweep trim-draws crossings clean
+.PHONY: all netlists layout layout-plot check test signoff lock long-run plots cosim-order logic logic-verilator lint-logic trim-search qdet-bench band-sweep trim-draws crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -26,8 +26,31 @@ build/pfd.sp: xschem/pfd_ff.sch
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn divider: Magic places and wires it, then KLayout adds the rppd's EXTBlock,
+# which Magic does not write
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+layout: build/qdiv.gds build/qdiv_pex.spice
+
+build/qdiv.gds: layout/qdiv.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f build/layout/qdiv.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/qdiv.tcl
+	@test -s build/layout/qdiv.gds
+	$(PYTHON_EXE) layout/extblock.py build/layout/qdiv.gds $@
+
+# The benches' netlist: signoff's capacitance-only extraction of that GDS (Magic, one instance
+# a finger, schematic net names), with each transistor's fingers joined again.
+build/qdiv_pex.spice: build/qdiv.gds build/qdiv.sp layout/fingers.py
+	rm -rf build/layout/extracted
+	signoff extract -D pex= --out build/layout/extract --to build/layout/extracted signoff/qdiv.toml qdiv
+	$(PYTHON) layout/fingers.py build/layout/extracted/qdiv.spice $@
+
+layout-plot: build/qdiv.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/plots/qdiv_layout.png
+
 # every configuration, whole; the last line of each is its verdict
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -91,7 +114,7 @@ CROSSING_BENCHES := vco qdiv pump model qdet
 
 crossings: $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)_$(corner)/done))
 
-build/crossings/%/done: netlists
+build/crossings/%/done: netlists layout
 	@mkdir -p $(@D)
 	signoff sim benches/crossings.toml $(firstword $(subst _, ,$*)) --corner $(subst $(firstword $(subst _, ,$*))_,,$*) \
 	  --samples 0 --out $(@D) > $(@D).log 2>&1 && touch $@

@@ -154,7 +154,6 @@ cspq ck_q 0 200f
 cspib ck_ib 0 200f
 cspqb ck_qb 0 200f
 xwvco 0 outp outn vctrl vvar vbp band0 band1 band2 band3 band4 wires_vco
-xwqdiv 0 vbn ck_i ck_q ck_ib ck_qb wires_qdiv
 ikick outp outn pulse(0 1m 0.1n 10p 10p 100p 1)"""
 
 

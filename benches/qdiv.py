@@ -26,8 +26,9 @@ TANK_STOP = 3e-9
 TANK_WINDOW = 1e-9
 SETTLED_STOP = 12e-9
 # A run whose phases have not settled by SETTLED_STOP runs again for LONG_STOP. At ss,
-# -40 C and 1.14 V they settle only after 9 ns at 6.56 GHz.
-LONG_STOP = 16e-9
+# -40 C and 1.14 V they settle only after 9 ns at 6.56 GHz, and the drawn divider at ss_hot
+# only after about 14 ns at 6.24 GHz.
+LONG_STOP = 20e-9
 CODE_SETTLE = 1.2e-9
 CODE_CYCLES = 6
 
@@ -88,7 +89,12 @@ class Runner:
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
     def includes(self):
-        files = [self.header, self.netlist] + [ROOT / "spice" / name for name in ("coil.sp", "tspc_div16.sp", "wires.sp")]
+        files = [self.header, self.netlist]
+        # The divider's own configuration extracts qdiv alone, so its tank replica takes the
+        # oscillator and bias from their schematics.
+        cells = included_text(Path(self.netlist))
+        files += [ROOT / "build" / f"{cell}.sp" for cell in ("vco", "bias") if f".subckt {cell} " not in cells]
+        files += [ROOT / "spice" / name for name in ("coil.sp", "tspc_div16.sp", "wires.sp")]
         return "\n".join(f'.include "{name}"' for name in files)
 
     def command(self, name, argv, cwd=None):
@@ -107,6 +113,16 @@ class Runner:
             tail = "\n".join(log.splitlines()[-15:])
             raise BenchError(f"ngspice failed in {name} (exit {code}):\n{tail}")
         return measure.read_wrdata(self.folder / f"{name}.txt", merge_repeats=True)
+
+
+def included_text(path):
+    """A netlist's text with the files it includes, lower case."""
+    text = path.read_text().lower()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == ".include":
+            text += "\n" + included_text(path.parent / words[1].strip('"'))
+    return text
 
 
 # deck pieces
@@ -139,7 +155,7 @@ def code_sources(vdd, schedule):
 
 
 def neighbours(bias=True):
-    """Spine, wires and the clock loads of the feedback divider and its dummies, and the bias cell.
+    """Spine and the clock loads of the feedback divider and its dummies, and the bias cell.
 
     Each phase carries the clock squarer that is the input of tspc_div16 and of tspc_dummy.
     The sampler and clock gate behind it load the phase only through the squarer's own
@@ -154,8 +170,7 @@ def neighbours(bias=True):
     cell = """xbias vdd_load 0 0 icp vbp vbn vmid vvar bias
 v_icp icp_sink 0 0
 r_icp icp icp_sink 1k
-xwqdiv 0 vbn ck_i ck_q ck_ib ck_qb wires_qdiv
-""" if bias else "xwqdiv 0 0 ck_i ck_q ck_ib ck_qb wires_qdiv\n"
+""" if bias else ""
     return f"""{cell}{spine}
 {squarers}
 """
@@ -442,7 +457,29 @@ def detector_offsets(runner, wave):
     return low, high
 
 
+def duty_main(runner):
+    """The drawn divider alone on the driven tank, untrimmed across the tracking range."""
+    tank = tank_run(runner)
+    print(f"* tank: {tank['freq'] / 1e9:.4f} GHz on band {BAND}, common mode {tank['common']:.4f} V, "
+          f"{tank['amplitude']:.4f} V peak a side")
+    results = {}
+    for freq in (UNTRIMMED[0], NOMINAL, UNTRIMMED[1]):
+        name = f"untrimmed_{freq / 1e9:.2f}"
+        results[freq] = held(name, lambda hold: final_run(runner, tank, freq, (32, 32, 32), name, hold))
+        print(describe(f"{freq / 1e9:.2f} GHz untrimmed", results[freq]))
+    duty = np.concatenate([result["duty"] for result in results.values()])
+    print(f"duty_min_pct = {duty.min():.3f}")
+    print(f"duty_max_pct = {duty.max():.3f}")
+    print(f"duty_error_pct = {float(np.max(np.abs(duty - 50.0))):.3f}")
+    print(f"quad_untrimmed_deg = {max(result['quad'] for result in results.values()):.4f}")
+    print(f"qdiv_power_mw = {results[NOMINAL]['power_mw']:.3f}")
+    print(f"qdiv_cpu_s = {sum(runner.cpu.values()):.1f}")
+
+
 def main(argv):
+    if argv == ["duty"]:
+        duty_main(Runner())
+        return
     if argv:
         raise BenchError(f"unknown arguments {argv}; the crossings run through benches/crossings.toml")
     runner = Runner()

@@ -39,7 +39,7 @@ SOURCE_R = 50
 SPINE = "200f"
 
 
-def header(corner):
+def header(corner, qdiv):
     process, passives, temp, vdd, _, _ = CORNERS[corner]
     lines = [f"* tspc_div16 check at {corner}"]
     lines += [f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}",
@@ -52,7 +52,7 @@ def header(corner):
               f".param vdd={vdd}"]
     files = [Path(os.environ.get("PDK_ROOT", "/opt/pdk")) /
              "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-             ROOT / "build" / "qdiv.sp", ROOT / "build" / "tspc_div2.sp"]
+             qdiv, ROOT / "build" / "tspc_div2.sp"]
     files += [ROOT / "spice" / name for name in ("tspc_div16.sp", "wires.sp")]
     lines += [f'.include "{name}"' for name in files]
     return "\n".join(lines)
@@ -67,12 +67,12 @@ def enable_source(vdd):
     return f"v_en en_src 0 pwl({' '.join(points)})\nr_en en_src cnt_en 1k"
 
 
-def deck(corner, clock_hz):
+def deck(corner, clock_hz, qdiv):
     _, _, _, vdd, common, amplitude = CORNERS[corner]
     tank_hz = 2 * clock_hz
     code_32 = " ".join(["0"] * 5 + ["vdd_trim"])
     spines = "\n".join(f"c_spine_{p} ck_{p} 0 {SPINE}" for p in ("i", "q", "ib", "qb"))
-    return f"""{header(corner)}
+    return f"""{header(corner, qdiv)}
 v_sup vdd 0 {vdd}
 v_trim vdd_trim 0 {vdd}
 v_div vdd_div 0 {vdd}
@@ -82,7 +82,6 @@ v_tankn tankn 0 sin({common} {-amplitude} {tank_hz:.6e})
 r_tankp tankp clkp {SOURCE_R}
 r_tankn tankn clkn {SOURCE_R}
 xqdiv vdd 0 clkp clkn vbn {code_32} {code_32} {code_32} ck_i ck_q ck_ib ck_qb qdiv
-xwqdiv 0 vbn ck_i ck_q ck_ib ck_qb wires_qdiv
 {spines}
 {enable_source(vdd)}
 v_pin ck_i ck_pin 0
@@ -145,13 +144,15 @@ def main():
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("ghz", type=float, help="phase clock frequency in GHz")
     parser.add_argument("--out", help="run folder (default build/tspc/CORNER_GHZ)")
+    parser.add_argument("--qdiv", default=str(ROOT / "build" / "qdiv.sp"),
+                        help="qdiv netlist, the schematic or an extraction (default build/qdiv.sp)")
     args = parser.parse_args()
     clock_hz = args.ghz * 1e9
     folder = Path(args.out or ROOT / "build" / "tspc" / f"{args.corner}_{args.ghz:g}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     init = ["set num_threads=1"] + [f"osdi '{MODELS / 'osdi' / name}'" for name in KIT_OSDI]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    (folder / "tspc.sp").write_text(deck(args.corner, clock_hz))
+    (folder / "tspc.sp").write_text(deck(args.corner, clock_hz, Path(args.qdiv).resolve()))
 
     done = subprocess.run(["ngspice", "-b", "tspc.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr

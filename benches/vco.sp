@@ -68,7 +68,6 @@ xload_qb vdd_load vss ck_qb tspc_div2_clock
 
 * wire loads
 xwvco vss outp outn vctrl vvar vbp band0 band1 band2 band3 band4 wires_vco
-xwqdiv vss vbn ck_i ck_q ck_ib ck_qb wires_qdiv
 xwpump vss vss vss vss vss vss vss icp vmid vss vss pd wires_pump
 
 * start-up kick

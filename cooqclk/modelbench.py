@@ -209,7 +209,6 @@ xvco vdd 0 outp outn vctrl vvar band0 band1 band2 band3 band4 vbp vco
 xcoil outp outn coil
 xqdiv vdd 0 outp outn vbn {trims} ck_i ck_q ck_ib ck_qb qdiv
 xwvco 0 outp outn vctrl vvar vbp band0 band1 band2 band3 band4 wires_vco
-xwqdiv 0 vbn ck_i ck_q ck_ib ck_qb wires_qdiv
 {loads}
 {dividers}
 .ic v(outp)={0.55 * vdd + 0.05:.4f} v(outn)={0.55 * vdd - 0.05:.4f}

@@ -50,7 +50,6 @@ xlclk vdd vss ref lclk lclkb tspc_div2
 
 * wire loads
 xwvco vss outp outn vctrl vvar vbp band0 band1 band2 band3 band4 wires_vco
-xwqdiv vss vbn ck_i ck_q ck_ib ck_qb wires_qdiv
 xwdiv vss div cnt_en s0 s1 s2 s3 wires_div
 xwpump vss ref up upb dn dnb wide icp vmid en preset pd wires_pump
 xwlogic vss lclk wires_logic

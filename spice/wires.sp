@@ -16,15 +16,6 @@ cb3 band3 vss 10f
 cb4 band4 vss 10f
 .ends
 
-* divider outputs into the spine drivers, trim buses from the logic
-.subckt wires_qdiv vss vbn ck_i ck_q ck_ib ck_qb
-cvbn vbn vss 20f
-ci ck_i vss 10f
-cq ck_q vss 10f
-cib ck_ib vss 10f
-cqb ck_qb vss 10f
-.ends
-
 * feedback divider and its stage taps to the logic
 .subckt wires_div vss div cnt_en s0 s1 s2 s3
 cdiv div vss 15f

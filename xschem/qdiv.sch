@@ -231,17 +231,30 @@ C {lab_pin.sym} 920 1720 2 0 {name=l160 sig_type=std_logic lab=i_t3}
 C {lab_pin.sym} 880 1750 0 0 {name=l161 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1780 2 0 {name=l162 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1750 2 0 {name=l163 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=Cit4 model=cap_cmim w=1.14e-6 l=40.0e-6 m=1 spiceprefix=X}
+T {bits 4 and 5 are 1.14 x 20 um units in parallel, the longest MIM that the kit's layout generator draws} 1200 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=Cit4a model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1570 2 0 {name=l164 sig_type=std_logic lab=ck_i}
 C {lab_pin.sym} 1200 1630 2 0 {name=l165 sig_type=std_logic lab=i_t4}
+C {sg13g2_pr/cap_cmim.sym} 1270 1600 0 0 {name=Cit4b model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1270 1570 2 0 {name=l164b sig_type=std_logic lab=ck_i}
+C {lab_pin.sym} 1270 1630 2 0 {name=l165b sig_type=std_logic lab=i_t4}
 C {lvnmos.sym} 1200 1750 0 0 {name=Mis4 w=17.6u l=0.13u ng=8 ad=3.344p as=4.004p pd=20.64u ps=25.64u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1720 2 0 {name=l166 sig_type=std_logic lab=i_t4}
 C {lab_pin.sym} 1180 1750 0 0 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1780 2 0 {name=l168 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1750 2 0 {name=l169 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=Cit5 model=cap_cmim w=1.14e-6 l=80.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=Cit5a model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1570 2 0 {name=l170 sig_type=std_logic lab=ck_i}
 C {lab_pin.sym} 1500 1630 2 0 {name=l171 sig_type=std_logic lab=i_t5}
+C {sg13g2_pr/cap_cmim.sym} 1570 1600 0 0 {name=Cit5b model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1570 1570 2 0 {name=l170b sig_type=std_logic lab=ck_i}
+C {lab_pin.sym} 1570 1630 2 0 {name=l171b sig_type=std_logic lab=i_t5}
+C {sg13g2_pr/cap_cmim.sym} 1640 1600 0 0 {name=Cit5c model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1640 1570 2 0 {name=l170c sig_type=std_logic lab=ck_i}
+C {lab_pin.sym} 1640 1630 2 0 {name=l171c sig_type=std_logic lab=i_t5}
+C {sg13g2_pr/cap_cmim.sym} 1710 1600 0 0 {name=Cit5d model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1710 1570 2 0 {name=l170d sig_type=std_logic lab=ck_i}
+C {lab_pin.sym} 1710 1630 2 0 {name=l171d sig_type=std_logic lab=i_t5}
 C {lvnmos.sym} 1500 1750 0 0 {name=Mis5 w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1720 2 0 {name=l172 sig_type=std_logic lab=i_t5}
 C {lab_pin.sym} 1480 1750 0 0 {name=l173 sig_type=std_logic lab=vdd}
@@ -334,17 +347,29 @@ C {lab_pin.sym} 3520 1720 2 0 {name=l236 sig_type=std_logic lab=q_t3}
 C {lab_pin.sym} 3480 1750 0 0 {name=l237 sig_type=std_logic lab=trq3}
 C {lab_pin.sym} 3520 1780 2 0 {name=l238 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3520 1750 2 0 {name=l239 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3800 1600 0 0 {name=Cqt4 model=cap_cmim w=1.14e-6 l=40.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3800 1600 0 0 {name=Cqt4a model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3800 1570 2 0 {name=l240 sig_type=std_logic lab=ck_q}
 C {lab_pin.sym} 3800 1630 2 0 {name=l241 sig_type=std_logic lab=q_t4}
+C {sg13g2_pr/cap_cmim.sym} 3870 1600 0 0 {name=Cqt4b model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3870 1570 2 0 {name=l240b sig_type=std_logic lab=ck_q}
+C {lab_pin.sym} 3870 1630 2 0 {name=l241b sig_type=std_logic lab=q_t4}
 C {lvnmos.sym} 3800 1750 0 0 {name=Mqs4 w=17.6u l=0.13u ng=8 ad=3.344p as=4.004p pd=20.64u ps=25.64u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 1720 2 0 {name=l242 sig_type=std_logic lab=q_t4}
 C {lab_pin.sym} 3780 1750 0 0 {name=l243 sig_type=std_logic lab=trq4}
 C {lab_pin.sym} 3820 1780 2 0 {name=l244 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 1750 2 0 {name=l245 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4100 1600 0 0 {name=Cqt5 model=cap_cmim w=1.14e-6 l=80.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4100 1600 0 0 {name=Cqt5a model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4100 1570 2 0 {name=l246 sig_type=std_logic lab=ck_q}
 C {lab_pin.sym} 4100 1630 2 0 {name=l247 sig_type=std_logic lab=q_t5}
+C {sg13g2_pr/cap_cmim.sym} 4170 1600 0 0 {name=Cqt5b model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4170 1570 2 0 {name=l246b sig_type=std_logic lab=ck_q}
+C {lab_pin.sym} 4170 1630 2 0 {name=l247b sig_type=std_logic lab=q_t5}
+C {sg13g2_pr/cap_cmim.sym} 4240 1600 0 0 {name=Cqt5c model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4240 1570 2 0 {name=l246c sig_type=std_logic lab=ck_q}
+C {lab_pin.sym} 4240 1630 2 0 {name=l247c sig_type=std_logic lab=q_t5}
+C {sg13g2_pr/cap_cmim.sym} 4310 1600 0 0 {name=Cqt5d model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4310 1570 2 0 {name=l246d sig_type=std_logic lab=ck_q}
+C {lab_pin.sym} 4310 1630 2 0 {name=l247d sig_type=std_logic lab=q_t5}
 C {lvnmos.sym} 4100 1750 0 0 {name=Mqs5 w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4120 1720 2 0 {name=l248 sig_type=std_logic lab=q_t5}
 C {lab_pin.sym} 4080 1750 0 0 {name=l249 sig_type=std_logic lab=trq5}
@@ -437,17 +462,29 @@ C {lab_pin.sym} 920 2720 2 0 {name=l312 sig_type=std_logic lab=ib_t3}
 C {lab_pin.sym} 880 2750 0 0 {name=l313 sig_type=std_logic lab=trib3}
 C {lab_pin.sym} 920 2780 2 0 {name=l314 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 2750 2 0 {name=l315 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 2600 0 0 {name=Cibt4 model=cap_cmim w=1.14e-6 l=40.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 2600 0 0 {name=Cibt4a model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 2570 2 0 {name=l316 sig_type=std_logic lab=ck_ib}
 C {lab_pin.sym} 1200 2630 2 0 {name=l317 sig_type=std_logic lab=ib_t4}
+C {sg13g2_pr/cap_cmim.sym} 1270 2600 0 0 {name=Cibt4b model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1270 2570 2 0 {name=l316b sig_type=std_logic lab=ck_ib}
+C {lab_pin.sym} 1270 2630 2 0 {name=l317b sig_type=std_logic lab=ib_t4}
 C {lvnmos.sym} 1200 2750 0 0 {name=Mibs4 w=17.6u l=0.13u ng=8 ad=3.344p as=4.004p pd=20.64u ps=25.64u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2720 2 0 {name=l318 sig_type=std_logic lab=ib_t4}
 C {lab_pin.sym} 1180 2750 0 0 {name=l319 sig_type=std_logic lab=trib4}
 C {lab_pin.sym} 1220 2780 2 0 {name=l320 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 2750 2 0 {name=l321 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 2600 0 0 {name=Cibt5 model=cap_cmim w=1.14e-6 l=80.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 2600 0 0 {name=Cibt5a model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 2570 2 0 {name=l322 sig_type=std_logic lab=ck_ib}
 C {lab_pin.sym} 1500 2630 2 0 {name=l323 sig_type=std_logic lab=ib_t5}
+C {sg13g2_pr/cap_cmim.sym} 1570 2600 0 0 {name=Cibt5b model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1570 2570 2 0 {name=l322b sig_type=std_logic lab=ck_ib}
+C {lab_pin.sym} 1570 2630 2 0 {name=l323b sig_type=std_logic lab=ib_t5}
+C {sg13g2_pr/cap_cmim.sym} 1640 2600 0 0 {name=Cibt5c model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1640 2570 2 0 {name=l322c sig_type=std_logic lab=ck_ib}
+C {lab_pin.sym} 1640 2630 2 0 {name=l323c sig_type=std_logic lab=ib_t5}
+C {sg13g2_pr/cap_cmim.sym} 1710 2600 0 0 {name=Cibt5d model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1710 2570 2 0 {name=l322d sig_type=std_logic lab=ck_ib}
+C {lab_pin.sym} 1710 2630 2 0 {name=l323d sig_type=std_logic lab=ib_t5}
 C {lvnmos.sym} 1500 2750 0 0 {name=Mibs5 w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2720 2 0 {name=l324 sig_type=std_logic lab=ib_t5}
 C {lab_pin.sym} 1480 2750 0 0 {name=l325 sig_type=std_logic lab=trib5}
@@ -540,17 +577,29 @@ C {lab_pin.sym} 3520 2720 2 0 {name=l388 sig_type=std_logic lab=qb_t3}
 C {lab_pin.sym} 3480 2750 0 0 {name=l389 sig_type=std_logic lab=trqb3}
 C {lab_pin.sym} 3520 2780 2 0 {name=l390 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3520 2750 2 0 {name=l391 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3800 2600 0 0 {name=Cqbt4 model=cap_cmim w=1.14e-6 l=40.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3800 2600 0 0 {name=Cqbt4a model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3800 2570 2 0 {name=l392 sig_type=std_logic lab=ck_qb}
 C {lab_pin.sym} 3800 2630 2 0 {name=l393 sig_type=std_logic lab=qb_t4}
+C {sg13g2_pr/cap_cmim.sym} 3870 2600 0 0 {name=Cqbt4b model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3870 2570 2 0 {name=l392b sig_type=std_logic lab=ck_qb}
+C {lab_pin.sym} 3870 2630 2 0 {name=l393b sig_type=std_logic lab=qb_t4}
 C {lvnmos.sym} 3800 2750 0 0 {name=Mqbs4 w=17.6u l=0.13u ng=8 ad=3.344p as=4.004p pd=20.64u ps=25.64u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 2720 2 0 {name=l394 sig_type=std_logic lab=qb_t4}
 C {lab_pin.sym} 3780 2750 0 0 {name=l395 sig_type=std_logic lab=trqb4}
 C {lab_pin.sym} 3820 2780 2 0 {name=l396 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 2750 2 0 {name=l397 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4100 2600 0 0 {name=Cqbt5 model=cap_cmim w=1.14e-6 l=80.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4100 2600 0 0 {name=Cqbt5a model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4100 2570 2 0 {name=l398 sig_type=std_logic lab=ck_qb}
 C {lab_pin.sym} 4100 2630 2 0 {name=l399 sig_type=std_logic lab=qb_t5}
+C {sg13g2_pr/cap_cmim.sym} 4170 2600 0 0 {name=Cqbt5b model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4170 2570 2 0 {name=l398b sig_type=std_logic lab=ck_qb}
+C {lab_pin.sym} 4170 2630 2 0 {name=l399b sig_type=std_logic lab=qb_t5}
+C {sg13g2_pr/cap_cmim.sym} 4240 2600 0 0 {name=Cqbt5c model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4240 2570 2 0 {name=l398c sig_type=std_logic lab=ck_qb}
+C {lab_pin.sym} 4240 2630 2 0 {name=l399c sig_type=std_logic lab=qb_t5}
+C {sg13g2_pr/cap_cmim.sym} 4310 2600 0 0 {name=Cqbt5d model=cap_cmim w=1.14e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4310 2570 2 0 {name=l398d sig_type=std_logic lab=ck_qb}
+C {lab_pin.sym} 4310 2630 2 0 {name=l399d sig_type=std_logic lab=qb_t5}
 C {lvnmos.sym} 4100 2750 0 0 {name=Mqbs5 w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4120 2720 2 0 {name=l400 sig_type=std_logic lab=qb_t5}
 C {lab_pin.sym} 4080 2750 0 0 {name=l401 sig_type=std_logic lab=trqb5}

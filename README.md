@@ -26,6 +26,8 @@ The control logic is SystemVerilog in `rtl/`. Benches are ngspice decks and scri
 `benches/`, with their measurements in `cooqclk/`: `benches/pll.py` is the model and loop bench,
 `benches/qdiv.py` the split divider and trim bench, `benches/pump.py` the pump bench,
 `benches/qdet.py` the detector bench and `benches/logic.py` the logic bench.
+qdiv is drawn in Magic (`layout/qdiv.tcl`), and every bench simulates its
+capacitance-only extraction.
 The model is an ngspice deck with Verilog-A parts (`model/`, compiled by OpenVAF at run
 time) and the logic through d_cosim with Verilator (`cooqclk/modelbench.py`).
 
@@ -90,6 +92,19 @@ block: at ss_hot its pulses are narrow, and under mismatch each of its quarter s
 sets its own pulse width, which chop does not cancel. A detector whose chop also swaps
 the stacks was tried and read worse under mismatch (doc/failures/qdet-chopped-stacks.md).
 
+## Layout
+
+![qdiv layout](doc/plots/qdiv_layout.png)
+
+qdiv, the divide-by-2 with its four phase buffers and trim loads, is the drawn block:
+240.8 x 61.4 um, 14783 um2 (qdiv.area_um2 from `signoff run signoff/qdiv.toml`). The
+latches sit in the middle as mirror images, and the four buffers around them are copies
+of one cell. It passes the kit's KLayout deck with no error and Magic's own check, LVS
+matches build/qdiv.sp, and its duty cycle on the extraction alone meets qdiv_duty at the
+three corners. doc/layout.md has the floorplan and the figures before and after
+extraction. The coil stays a pi model outside it, and the 200 fF spine loads stay in the
+benches.
+
 ## Control logic
 
 `ctrl` runs on lclk, the reference divided by 2. After reset it waits for the bias,
@@ -133,6 +148,8 @@ tracking. `doc/logic.md` explains each step.
 
 ```
 make              # netlists of every leaf cell into build/
+make layout       # qdiv's GDS and its extraction into build/
+make layout-plot  # doc/plots/qdiv_layout.png from the GDS (KLayout's Python, $PYTHON_EXE)
 make check        # pytest, then signoff run on every configuration in signoff/
 make lock         # the 40-cycle transistor loop at tt and doc/plots/lock.png (outside CI)
 make long-run     # 150 all-transistor cycles at ss_hot against the model (outside CI)
@@ -147,7 +164,7 @@ make logic        # the logic bench alone; lint-logic for lint and synthesis
 `make check` is the project's test command, and `.ci/run` installs what it needs and
 calls it. It needs the sign-off tool `signoff` on the PATH, together with ngspice,
 xschem, Verilator, Icarus Verilog, OpenVAF, Yosys and the IHP SG13G2 PDK under
-`$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
+`$PDK_ROOT`, and Magic and KLayout's Python module (`$PYTHON_EXE`) for the layout. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending` with its reason and best figure, and CI prints that list.
 
@@ -159,6 +176,8 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 - `doc/loop.md`, `doc/model.md`, `doc/qdiv.md`, `doc/qdet.md` and `doc/logic.md`
   describe the benches, the model and the logic with their figures.
 - `doc/corners.md` keeps the runs at the crossings, made by `make -j4 crossings`.
+- `doc/layout.md` describes the drawn divider, its checks, and its figures beside the
+  schematic's.
 - `doc/failures/` has a short note for each design failure met so far, with its cause
   and fix.
 - `doc/plots/tuning.png` shows the oscillator bands at the three corners, and

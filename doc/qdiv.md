@@ -23,8 +23,9 @@ corner. The earlier buffer, with the second coupling in front of the third stage
 the output stage DC-coupled to it, is described in doc/failures/qdiv-duty-ss-hot-mismatch.md.
 
 The trim bank on q, ib and qb is six binary-weighted cap_cmim loads (1.14 x 2.5 um
-unit, about 4 fF) switched to ground by NMOS on the output node, and phase i carries
-the code-32 load for good. Its reach is short of the phases' mismatch spread
+unit, about 4 fF; bits 4 and 5 are two and four 1.14 x 20 um plates, the longest that
+the kit's layout generator draws) switched to ground by NMOS on the output node, and
+phase i carries the code-32 load for good. Its reach is short of the phases' mismatch spread
 (doc/failures/trim-reach-mismatch.md). A bank 2.4 times as large reached far enough at
 tt and ff_cold, but at ss, -40 C and 1.14 V it left the phases too small a swing for
 tspc_div16 to count on, so the bank kept its former size.
@@ -106,8 +107,8 @@ phase waveforms within 1.5 mV, and a deck with the bias cell moved ahead of it d
 
 ## Loads
 
-The phases carry the 200 fF spine, the wires of `wires_qdiv` and the clock squarer of
-tspc_div16 each (`tspc_clock_squarer`, the input of both tspc_div16 and `tspc_dummy`).
+The divider runs as its extraction (doc/layout.md), which carries its own wires up to
+its pins. The phases carry the 200 fF spine and the clock squarer of tspc_div16 each (`tspc_clock_squarer`, the input of both tspc_div16 and `tspc_dummy`).
 The sampler and clock gate behind the squarer reach the phase only through the squarer's
 Miller capacitance, but they took more than half of the CPU time of every deck, so the
 bench leaves them off. Without them, a tt run of the previous cell read the duty cycles
@@ -129,6 +130,9 @@ first 40 ns (reset, start and the first decision windows, with the present loads
 on one core (build/trim_search_short, tt).
 
 ## Results
+
+The figures of this section are the schematic's, before the divider was drawn. The same
+bench on the extracted divider, beside the schematic, is in doc/layout.md.
 
 Schematic netlists, `signoff sim -j 1 signoff/cooqclk.toml qdiv --corner CORNER --samples 0
 --out build/sim/qdiv_CORNER`, with the detector offsets measured in the same run. Every
