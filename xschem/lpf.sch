@@ -25,7 +25,7 @@ C {sg13g2_pr/cap_cmim.sym} 1050 -500 0 0 {name=C1d model=cap_cmim w=53.8e-6 l=53
 C {lab_pin.sym} 1050 -530 3 0 {name=l9 sig_type=std_logic lab=zero}
 C {lab_pin.sym} 1050 -470 1 0 {name=l10 sig_type=std_logic lab=vss}
 T {C1 = 17.4 pF as four equal plates (kit: 1.5 fF/um2 plus 40 aF/um of edge)} 300 -380 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C2 model=cap_cmim w=17.3e-6 l=17.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C2 model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 3 0 {name=l11 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 0 -170 1 0 {name=l12 sig_type=std_logic lab=vss}
-T {C2, 0.45 pF, for phase margin at ss_hot; the pump's 0.2 pF buffer filter, the varactors and the wire bring vctrl to about 1.16 pF} 60 -160 0 0 0.15 0.15 {}
+T {C2, 0.35 pF, for phase margin at ss_hot, last cut for the drawn divider's delay; the pump's 0.2 pF buffer filter, the varactors and the wire bring vctrl to about 1.06 pF} 60 -160 0 0 0.15 0.15 {}

@@ -61,22 +61,22 @@ T {about 6 kOhm, gate settles in 3 ns, under 5 % of tank loss} 530 -310 0 0 0.15
 C {sg13g2_pr/rppd.sym} 800 -300 0 0 {name=RVN w=0.5e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -330 3 0 {name=l27 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 800 -270 1 0 {name=l28 sig_type=std_logic lab=gaten}
-C {lvnmos_rf.sym} 500 -150 0 0 {name=MVP w=13.5u l=0.5u ng=6 ad=2.565p as=3.24p pd=16.01u ps=21.17u model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {lvnmos_rf.sym} 500 -150 0 0 {name=MVP w=14.2u l=0.5u ng=6 ad=2.698p as=3.408p pd=16.71u ps=21.87u model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 520 -180 2 0 {name=l29 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 480 -150 0 0 {name=l30 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 520 -120 2 0 {name=l31 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 520 -150 2 0 {name=l32 sig_type=std_logic lab=vss}
-C {lvnmos_rf.sym} 800 -150 0 0 {name=MVN w=13.5u l=0.5u ng=6 ad=2.565p as=3.24p pd=16.01u ps=21.17u model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {lvnmos_rf.sym} 800 -150 0 0 {name=MVN w=14.2u l=0.5u ng=6 ad=2.698p as=3.408p pd=16.71u ps=21.87u model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 820 -180 2 0 {name=l33 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 780 -150 0 0 {name=l34 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 820 -120 2 0 {name=l35 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 820 -150 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {varactor, rfmode=1. 13.5u gives about 165 MHz/V at vmid at tt. Widened from 12u and then 13.2u for reach of the vctrl window, the last time to pay for the wider bank steps} 890 -170 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=CFA model=cap_cmim w=7.709e-6 l=7.709e-6 m=1 spiceprefix=X}
+T {varactor, rfmode=1. Widened from 12u, 13.2u and 13.5u to 14.2u for reach of the vctrl window, the last time for the drawn divider's clock wiring on the tank} 890 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=CFA model=cap_cmim w=7.62e-6 l=7.62e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -480 3 0 {name=l37 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1100 -420 1 0 {name=l38 sig_type=std_logic lab=outn}
-T {fixed tank C. Sized so band 0 at vmid at ff_cold stays just above 6.56 GHz, which leaves the wider bank all its reach at the bottom} 1130 -460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -450 0 0 {name=CFB model=cap_cmim w=7.709e-6 l=7.709e-6 m=1 spiceprefix=X}
+T {fixed tank C. Sized so band 0 at vmid at ff_cold stays just above 6.56 GHz with the drawn divider's clock wiring on the tank, which leaves the wider bank all its reach at the bottom} 1130 -460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -450 0 0 {name=CFB model=cap_cmim w=7.62e-6 l=7.62e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -480 3 0 {name=l39 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1300 -420 1 0 {name=l40 sig_type=std_logic lab=outp}
 C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CB0P model=cap_cmim w=3.29e-6 l=3.29e-6 m=1 spiceprefix=X}

@@ -9,7 +9,9 @@ and tt_bcs), and `make -j4 crossings` runs the vco, qdiv, pump, model and qdet b
 each of them through `signoff sim benches/crossings.toml BENCH --corner CROSSING
 --samples 0 --out build/crossings/BENCH_CROSSING`. That file is kept outside signoff/, so
 CI does not run it. Every figure on this page is from the schematic netlists, and the
-model figures come from the model bench's own block runs at the crossing.
+model figures come from the model bench's own block runs at the crossing. Since qdiv was
+drawn, benches/crossings.toml takes its extraction as signoff/cooqclk.toml does, but the
+crossings have not been run again on it.
 
 ## Crossings of this tree
 

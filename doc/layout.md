@@ -86,14 +86,22 @@ spice/wires.sp with the layout. The delay is `python3 benches/tspc.py tt 3.2` wi
 The extraction loads the tank with about 21 fF of wire a side, which moves every band
 down by 15 to 20 MHz at tt and takes 0.2 MHz of the drift margin. The divider's power
 grows by 6 % with its wire. The untrimmed quadrature error grows from 0.1 to 1.3 deg,
-with q and qb about 1 deg late: the slave's outputs carry the one crossing of the feedback
-that cannot be mirrored. The trim takes it out, and the trimmed error is set by the
-detector's residual and the step of a code, as on the schematic.
+with q and qb, the slave's phases, about 1 deg late; where that comes from was not traced.
+The trim takes it out, and the trimmed error is set by the detector's residual and the
+step of a code, as on the schematic.
+
+Each phase output carries about 64 fF of extracted capacitance besides its devices'
+own, mostly to vdd and vss. A redraw of the output wiring (TopMetal1 only over the trim
+caps, the output stage's drains joined beside it and not under a plate) took the buffer
+alone from 63.2 to 57.4 fF in Magic's extraction. The rest is inside the kit's device
+cells: the Metal1 between the output stage's fingers (about 16 fF to vdd and 8 fF to vss)
+and the trim caps' own TopMetal1 strips. The redraw was not kept, since its 6 fF came with
+one long drain bar carrying the whole output current.
 
 ## What the first layout cost
 
-The first core had its ob half mirrored in its devices but not in its wires. The four
-outputs extracted at 20.8, 21.6, 19.2 and 20.5 fF, and the untrimmed error was 2.5 deg at
-tt. Mirroring every wire of the latch and giving the four outputs the same route brought
-them to 23.0, 23.0, 22.9 and 22.9 fF and the error to 1.3 deg. The other failures of the
-layout are in doc/failures/qdiv-layout-vss-island.md and qdiv-layout-trim-caps.md.
+The first core had its ob half mirrored in its devices but not in its wires, and the
+untrimmed error was 2.5 deg at tt until every wire was mirrored too
+(doc/failures/qdiv-layout-core-symmetry.md). The other failures met on the way are in
+doc/failures/qdiv-layout-vss-island.md, qdiv-layout-trim-caps.md and
+qdiv-extraction-fingers.md.
