@@ -55,40 +55,56 @@ that ties i's bit-5 trim switch to vdd, and LVS catches it.
 
 ## Schematic and extraction
 
-Runs on one tree, both through `signoff sim signoff/cooqclk.toml vco qdiv --samples 0`:
-the schematic with `--schematic` (build/sch), the extraction without it (build/ext). The
-schematic has no wire load on the divider's pins any more, since `wires_qdiv` left
-spice/wires.sp with the layout. The delay is `python3 benches/tspc.py tt 3.2` with
-`--qdiv build/qdiv_pex.spice` for the extraction.
+Both columns are from one tree, commit f86262f, before the oscillator and filter were
+retuned for the layout (below): `signoff sim signoff/cooqclk.toml vco qdiv --samples 0
+--schematic --out build/sch` for the schematic, and the same without `--schematic` for the
+extraction (build/ext). The schematic has no wire load on the divider's pins any more,
+since `wires_qdiv` left spice/wires.sp with the layout. The delay is `python3
+benches/tspc.py tt 3.2`, with `--qdiv build/qdiv_pex.spice` for the extraction. Trim reach
+is where codes 0 and 63 put q, ib and qb against their ideal 90, 180 and 270 deg.
 
-| Figure | Corner | Schematic | Extraction |
-|---|---|---|---|
-| Lowest band f_low (GHz) | tt | 6.0666 | 6.0518 |
-| | ss_hot | 6.0647 | SS_FLOW |
-| | ff_cold | 6.0396 | FF_FLOW |
-| Highest band f_high (GHz) | tt | 6.7252 | 6.7045 |
-| | ss_hot | 6.7993 | SS_FHIGH |
-| | ff_cold | 6.6130 | FF_FHIGH |
-| Lowest band at vmid (GHz) | tt | 6.0978 | 6.0834 |
-| Least overlap (MHz) | tt | 52.96 | 51.61 |
-| Drift margin (MHz) | tt / ss_hot / ff_cold | 8.87 / 0.09 / 4.85 | 8.70 / SS_DRIFT / FF_DRIFT |
-| Duty, 6.24 to 6.56 GHz (%) | tt | 50.51 to 50.64 | 50.21 to 50.35 |
-| | ss_hot | 49.64 to 49.75 | SS_DUTY |
-| | ff_cold | 50.60 to 50.75 | FF_DUTY |
-| Quadrature untrimmed (deg) | tt / ss_hot / ff_cold | 0.10 / 0.11 / 0.10 | 1.29 / SS_QU / FF_QU |
-| Trim step, q, ib and qb (deg a code) | tt | SCH_STEP | 0.236 |
-| Trim reach, codes 0 to 63 (deg) | tt | SCH_REACH | -7.9 to +7.0 |
-| Quadrature trimmed (deg) | tt / ss_hot / ff_cold | 0.68 / 3.26 / 0.43 | 0.85 / SS_QT / FF_QT |
-| Divider power (mW) | tt | 15.19 | 16.14 |
-| ck_i to div delay (ns) | tt, 3.2 GHz | 1.091 | 1.091 |
-| Area (um2) | | | 14783 |
+| Figure | tt, schematic | tt, extraction | ss_hot, schematic | ss_hot, extraction | ff_cold, schematic | ff_cold, extraction |
+|---|---|---|---|---|---|---|
+| Lowest band f_low (GHz) | 6.0666 | 6.0518 | 6.0647 | 6.0492 | 6.0396 | 6.0280 |
+| Highest band f_high (GHz) | 6.7252 | 6.7045 | 6.7993 | 6.7767 | 6.6130 | 6.5969 |
+| Band 0 at vmid (GHz) | 6.6768 | 6.6567 | 6.7540 | 6.7318 | 6.5637 | 6.5481 |
+| Lowest band at vmid (GHz) | 6.0978 | 6.0834 | 6.0991 | 6.0828 | 6.0677 | 6.0555 |
+| Least overlap (MHz) | 52.96 | 51.61 | 52.02 | 51.50 | 53.28 | 52.21 |
+| Drift margin (MHz) | 8.87 | 8.70 | 0.09 | -0.40 | 4.85 | 5.53 |
+| Duty, 6.24 to 6.56 GHz (%) | 50.51 to 50.64 | 50.21 to 50.35 | 49.64 to 49.75 | 49.33 to 49.40 | 50.60 to 50.75 | 50.48 to 50.70 |
+| Quadrature untrimmed (deg) | 0.10 | 1.29 | 0.11 | 1.17 | 0.10 | 1.53 |
+| Trim step (deg a code) | 0.263 | 0.236 | 0.268 | 0.168 | 0.169 | 0.156 |
+| Trim reach, late side of the worst phase (deg) | +7.8 | +6.8 | +6.5 | +4.6 | +5.1 | +4.7 |
+| Trim reach, early side of the worst phase (deg) | -8.8 | -7.1 | -10.4 | -6.1 | -5.5 | -3.8 |
+| Quadrature trimmed (deg) | 0.68 | 0.85 | 3.26 | 4.53 | 0.43 | 0.44 |
+| Detector residual read by the bench (deg) | +0.24 | +0.28 | +1.29 | +2.33 | -0.20 | -0.26 |
+| Divider power (mW) | 15.19 | 16.14 | 11.80 | 10.69 | 17.93 | 19.06 |
+| ck_i to div delay at 3.2 GHz (ns) | 1.091 | 1.091 | | | | |
+
+The area is 14783 um2. On its own configuration, the extracted divider's duty error is
+0.35, 0.67 and 0.70 % at tt, ss_hot and ff_cold (qdiv_duty at most 3;
+`signoff sim signoff/qdiv.toml qdiv`, f86262f).
 
 The extraction loads the tank with about 21 fF of wire a side, which moves every band
-down by 15 to 20 MHz at tt and takes 0.2 MHz of the drift margin. The divider's power
-grows by 6 % with its wire. The untrimmed quadrature error grows from 0.1 to 1.3 deg,
-with q and qb, the slave's phases, about 1 deg late; where that comes from was not traced.
-The trim takes it out, and the trimmed error is set by the detector's residual and the
-step of a code, as on the schematic.
+down by 12 to 23 MHz, and each phase output with about 64 fF more, which costs the trim
+a tenth of its step at tt and a third at ss_hot. The divider's power grows by 6 % at tt
+and ff_cold and falls by 9 % at ss_hot. The untrimmed quadrature error grows from 0.1 to 1.2 to 1.5 deg, with q
+and qb, the slave's phases, about 1 deg late; where that comes from was not traced. The
+trim takes it out at tt and ff_cold. At ss_hot the detector reads a larger residual from
+the drawn phases and the search ends in trim_fail (signoff/pending).
+
+## Retuned for the layout
+
+Three rows fell on the extraction: band 0 at vmid dropped below 6.56 GHz at ff_cold, so
+the cold start at 205 MHz ended in cal_fail; the drift margin at ss_hot went negative;
+and the phase margin at ss_hot fell to 54.87 deg. The fixed tank capacitors, the
+varactors and the filter's C2 were resized for them
+(doc/failures/qdiv-extraction-loop-rows.md). In the clean-clone CI run of 579f789, on the
+extraction, the phase margin reads 57.02, 55.73 and 57.51 deg at tt, ss_hot and ff_cold,
+the drift margin 8.52, 0.90 and 5.07 MHz, band 0 at vmid at ff_cold is back at 6.5601 GHz (0.1 MHz above 6.56 GHz), and every
+cold start is ready by 8.24 us. The smaller C2 costs model agreement: the transistor run,
+which already corrected more slowly than the model, falls further behind it, and
+agreement_pct reads 19.99, 21.86 and 20.99 % (signoff/pending).
 
 Each phase output carries about 64 fF of extracted capacitance besides its devices'
 own, mostly to vdd and vss. A redraw of the output wiring (TopMetal1 only over the trim

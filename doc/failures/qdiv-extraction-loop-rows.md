@@ -12,7 +12,7 @@
 - the varactors go from 13.5 to 14.2 um, for reach;
 - the filter's C2 goes from 0.45 to 0.35 pF, for phase margin.
 
-On the extraction, every vco and model row at tt, ss_hot and ff_cold was met: phase margin at least 55.73 deg (ss_hot), drift margin 0.90 MHz at ss_hot and every cold start ready by 8.24 us.
+On the extraction, every vco and model row at tt, ss_hot and ff_cold was met: phase margin at least 55.73 deg (ss_hot), drift margin 0.90 MHz at ss_hot and every cold start ready by 8.24 us. Band 0 at vmid at ff_cold is back at 6.5601 GHz, only 0.1 MHz above 6.56 GHz (the clean-clone CI run of 579f789). The smaller C2 cost model agreement (signoff/pending).
 
 **Tried on the way.** Varactors at 13.8 um alone gave a drift margin of -0.19 MHz and a phase margin of 54.64 deg at ss_hot. C2 at 0.35 pF alone gave 56.16 deg at ss_hot, but left the ff_cold cold start on cal_fail.
 
