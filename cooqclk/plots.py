@@ -51,7 +51,7 @@ def lock(folder, out):
     axes[2].set_ylabel("V")
     axes[2].legend(fontsize=8, ncol=4)
 
-    figure.suptitle("cooqclk lock at tt (schematic, loop bench)")
+    figure.suptitle("cooqclk lock at tt (loop bench, qdiv extracted)")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -84,7 +84,7 @@ def tuning(logs, out):
     axis.set_xlabel("band code")
     axis.set_ylabel("true frequency over vctrl 0.3 V to vdd - 0.3 V (GHz)")
     axis.legend(fontsize=8)
-    figure.suptitle("cooqclk oscillator bands (schematic, vco bench)")
+    figure.suptitle("cooqclk oscillator bands (vco bench, qdiv extracted)")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

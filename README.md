@@ -186,4 +186,6 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 - `doc/failures/` has a short note for each design failure met so far, with its cause
   and fix.
 - `doc/plots/tuning.png` shows the oscillator bands at the three corners, and
-  `doc/plots/lock.png` a lock transient of the earlier top (`make lock` redraws it).
+  `doc/plots/lock.png` the loop bench's runs at tt, both from the clean-clone CI run of
+  579f789 (`make plots` redraws them from a whole signoff run). `doc/plots/qdiv_layout.png`
+  is the drawn divider (`make layout-plot`).
