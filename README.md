@@ -34,12 +34,12 @@ time) and the logic through d_cosim with Verilator (`cooqclk/modelbench.py`).
 ## Results
 
 Figures below come from the whole `signoff run signoff/cooqclk.toml` of commit
-579f789, made by `.ci/run` in a fresh clone (build/signoff/cooqclk/spec), one corner a
-run. qdiv is its extraction (`make layout`), and every other block its schematic. Every
-oscillator frequency that a row or the model's band decisions use is true, with the
-trapezoidal warping of the run's own time steps taken out. The loop bench's fits and
-transistor run stay at their common 3 ps step, since a transistor run preset from a curve
-needs the curve warped alike.
+4eb241a, made by `.ci/run` in a fresh clone (build/signoff/cooqclk/spec), one corner a
+run; the run of 579f789 gave the same figures to the last digit. qdiv is its extraction
+(`make layout`), and every other block its schematic. Every oscillator frequency that a
+row or the model's band decisions use is true, with the trapezoidal warping of the run's
+own time steps taken out. The loop bench's fits and transistor run stay at their common
+3 ps step, since a transistor run preset from a curve needs the curve warped alike.
 
 | Row (limit) | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|
@@ -73,18 +73,18 @@ needs the curve warped alike.
 | Logic bench failures (0), cases (≥ 5), reset unknowns (0) | **1**, 25, 0 | | | logic, RTL |
 | Jitter, flow rows | not built | | | |
 
-That run ended SIGNOFF FAIL, because model_agreement was not yet on the pending list; it is
-there now, with every other failure, and the three planted faults of signoff/cooqclk.toml
-were caught. `make check` stops at the first configuration that fails, so signoff/qdiv.toml
-did not run in it; run alone on the same tree it passes drc, lvs, pex and the layout fault,
-and meets qdiv_duty at the three corners. `.ci/run` in a fresh clone (empty HOME, CI=true,
-nothing else running on the 8-core machine) took 35.6 minutes of wall time and 179.3
-CPU-minutes. The host was slow that hour: the qdet and logic benches, whose circuits did
-not change, took 27 % more CPU than in the run of e68d513. The longest bench run was the
-loop bench at ff_cold, 14.6 minutes of wall time (its time-out is 30 minutes). Per run the
-loop bench took 1115 to 1166 CPU-seconds (fits 305 to 346, transistor run 536 to 571,
-settling run 259 to 285), the qdiv bench 117 to 181, the vco bench about 316, the model
-bench about 274, the qdet bench about 273, the pump bench about 84 and the logic bench 88.
+That run ended SIGNOFF OPEN for signoff/cooqclk.toml, with every failure on the pending
+list and its three planted faults caught, and SIGNOFF PASS for signoff/qdiv.toml: zero
+errors in the kit's KLayout deck, LVS matched, the extraction accepted, qdiv_duty met at
+0.350, 0.663 and 0.699 % (tt, ss_hot, ff_cold, at most 3) and the layout fault caught.
+`.ci/run` in a fresh clone (empty HOME, CI=true, nothing else running on the 8-core
+machine) took 37.7 minutes of wall time and 194.7 CPU-minutes, over CI's budget of 150
+(ci_cpu in `signoff/pending`). The host ran slow that hour: the qdet and logic benches,
+whose circuits did not change, took 13 to 27 % more CPU than in the run of e68d513. The
+longest bench run was the loop bench at ss_hot, 14.0 minutes of wall time (its time-out
+is 30 minutes). Per run the loop bench took 1109 to 1191 CPU-seconds, the vco bench 407
+to 440, the model bench 255 to 259, the qdet bench 242 to 322, the qdiv bench 149 to 233,
+the pump bench 94 to 117 and the logic bench 78.
 
 Bold figures miss their limit and stand in `signoff/pending` with the reason, together
 with every part not built yet. The quadrature rows are searched on detector offsets

@@ -83,7 +83,9 @@ is where codes 0 and 63 put q, ib and qb against their ideal 90, 180 and 270 deg
 
 The area is 14783 um2. On its own configuration, the extracted divider's duty error is
 0.35, 0.67 and 0.70 % at tt, ss_hot and ff_cold (qdiv_duty at most 3;
-`signoff sim signoff/qdiv.toml qdiv`, f86262f).
+`signoff sim signoff/qdiv.toml qdiv`, f86262f), and 0.350, 0.663 and 0.699 % after the
+retune below (the clean-clone CI run of 4eb241a, which signed signoff/qdiv.toml off with
+SIGNOFF PASS).
 
 The extraction loads the tank with about 21 fF of wire a side, which moves every band
 down by 12 to 23 MHz, and each phase output with about 64 fF more, which costs the trim
