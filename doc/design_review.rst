@@ -373,7 +373,11 @@ specification stands, and D2 and D3 with them.
      - The clean-clone CI run of e68d513 on a quiet 8-core machine: 119.1
        CPU-minutes and 22.6 minutes of wall time, the longest bench run the
        loop bench at ff_cold in 10.4 minutes, minutes = 30 on every bench that
-       sets it (README, Results). The loop bench keeps its fits one run a
+       sets it. With the drawn divider the run of 4877766 took 176.4
+       CPU-minutes and 33.0 minutes, the loop bench at ff_cold 14.95 minutes
+       (README, Results; ci_cpu stays pending). Faults aim at short benches:
+       the bank-bit swap runs with --release and a pump fault in every run
+       (doc/failures/ci-budget.md). The loop bench keeps its fits one run a
        point, since a stepped fit read 200 ppm off
        (doc/failures/loop-stepped-fits.md).
    * - C9

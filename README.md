@@ -34,8 +34,9 @@ time) and the logic through d_cosim with Verilator (`cooqclk/modelbench.py`).
 ## Results
 
 Figures below come from the whole `signoff run signoff/cooqclk.toml` of commit
-4eb241a, made by `.ci/run` in a fresh clone (build/signoff/cooqclk/spec), one corner a
-run; the run of 579f789 gave the same figures to the last digit. qdiv is its extraction
+4877766, made by `.ci/run` in a fresh clone (build/signoff/cooqclk/spec), one corner a
+run; the runs of 4eb241a and 579f789, whose circuits and benches are the same, gave the
+same figures to the last digit. qdiv is its extraction
 (`make layout`), and every other block its schematic. Every oscillator frequency that a
 row or the model's band decisions use is true, with the trapezoidal warping of the run's
 own time steps taken out. The loop bench's fits and transistor run stay at their common
@@ -74,17 +75,19 @@ own time steps taken out. The loop bench's fits and transistor run stay at their
 | Jitter, flow rows | not built | | | |
 
 That run ended SIGNOFF OPEN for signoff/cooqclk.toml, with every failure on the pending
-list and its three planted faults caught, and SIGNOFF PASS for signoff/qdiv.toml: zero
-errors in the kit's KLayout deck, LVS matched, the extraction accepted, qdiv_duty met at
-0.350, 0.663 and 0.699 % (tt, ss_hot, ff_cold, at most 3) and the layout fault caught.
-`.ci/run` in a fresh clone (empty HOME, CI=true, nothing else running on the 8-core
-machine) took 37.7 minutes of wall time and 194.7 CPU-minutes, over CI's budget of 150
-(ci_cpu in `signoff/pending`). The host ran slow that hour: the qdet and logic benches,
-whose circuits did not change, took 13 to 27 % more CPU than in the run of e68d513. The
-longest bench run was the loop bench at ss_hot, 14.0 minutes of wall time (its time-out
-is 30 minutes). Per run the loop bench took 1109 to 1191 CPU-seconds, the vco bench 407
-to 440, the model bench 255 to 259, the qdet bench 242 to 322, the qdiv bench 149 to 233,
-the pump bench 94 to 117 and the logic bench 78.
+list and its three planted faults caught (the pump's down sink at its cascode's length,
+the filter resistor at half its length, and a register out of the logic's reset; the
+bank-bit swap is planted only with `signoff run --release`), and SIGNOFF PASS for
+signoff/qdiv.toml: zero errors in the kit's KLayout deck, LVS matched, the extraction
+accepted, qdiv_duty met at 0.350, 0.663 and 0.699 % (tt, ss_hot, ff_cold, at most 3) and
+the layout fault caught. `.ci/run` in a fresh clone (empty HOME, CI=true, nothing else
+running on the 8-core machine) took 33.0 minutes of wall time and 176.4 CPU-minutes,
+over CI's budget of 150 (ci_cpu in `signoff/pending`,
+doc/failures/ci-budget.md). The longest bench run was the loop bench at ff_cold, 14.95
+minutes of wall time (its time-out is 30 minutes). Per run the loop bench took 1198 to
+1225 CPU-seconds, the vco bench 357 to 378, the model bench 261 to 285, the qdet bench
+286 to 329, the qdiv bench 112 to 212, the pump bench 71 to 91 and the logic bench 92; the
+faults took 1132 CPU-seconds.
 
 Bold figures miss their limit and stand in `signoff/pending` with the reason, together
 with every part not built yet. The quadrature rows are searched on detector offsets

@@ -222,6 +222,11 @@ with the same swap. In a copy of the tree it gives overlap_mhz = -88.64 at tt an
 drift_margin_mhz = -117.97, because band 16 at vmid now sits 276 MHz above band 15, the
 only place where the band code runs the wrong way (build/sim/fault_vco_tt, 258 CPU s).
 
+Since the divider was drawn this fault runs only in `signoff run --release`. It reruns
+the vco bench at three corners, 346 to 379 CPU-s a run in the clean-clone CI run of
+4eb241a, and the plan sizes faults to CI's budget. The pump fault below stands for the
+circuits in every CI run.
+
 ## qdiv at the crossings
 
 The qdiv bench was run once at each crossing with `--samples 0`, schematic netlists and
@@ -265,6 +270,24 @@ Offsets are div minus ref at the pfd pins, and a positive leak flows into vctrl.
 The static offset stays within 10.2 ps, the up/down match within 0.6 % and the spur at or below -55 dBc at every crossing. At ss and -40 °C the bench reads a Kvco of 240 MHz/V from its two tank runs on band 16, well above the other corners. We have not checked it against the vco bench, and it only enters the spur figure.
 
 The pump current follows the bias, which scales it with the filter resistor's corner. Over the vctrl window it reads 348 to 353 uA at ss and -40 °C, 420 to 434 uA at ff and 105 °C, 369 to 374 uA with wcs passives and 445 to 454 uA with bcs passives, against 403 to 410 uA at tt, 339 to 348 uA at ss_hot and 479 to 486 uA at ff_cold.
+
+### Fault
+
+tests/faults/cp_sink_short_length.patch draws the pump's down sink MN5 at its cascode's
+0.5 um length instead of 1 um, at the same width. In a copy of the tree at 54f83f1 with
+the patch applied, `signoff sim signoff/cooqclk.toml pump --corner CORNER --samples 0`
+read these figures (schematics, runs not committed):
+
+| Corner | cp_mismatch_pct | static_offset_ps (limit at most 20) | spur_dbc | CPU |
+|---|---|---|---|---|
+| tt | 17.5 | 86.2 | -47.8 | 114.6 s |
+| ss_hot | 22.3 | 158.1 | -46.2 | 92.3 s |
+| ff_cold | 13.4 | 49.1 | -51.5 | 117.4 s |
+
+static_offset fails at every corner, and the spur still meets its -40 dBc. The sink
+takes 13 to 22 % more than the up source, well under the twice that its W/L alone would
+suggest; why was not traced, since the row fails either way. The fault costs
+three pump runs, about a quarter of the vco bench's three.
 
 ## Model bench at the crossings
 

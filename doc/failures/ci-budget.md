@@ -28,3 +28,67 @@ runs), within 15 minutes with minutes = 30 on the model and loop benches. Most o
 difference from the runs above is the quiet machine: the same loop bench took 726 to 795
 CPU-s a corner there, against 1315 to 1422 with other simulations sharing the machine
 (doc/failures/loop-ci-budget-fix.md).
+
+## Over budget again with the drawn divider
+
+**Seen.** The clean-clone `.ci/run` of 4eb241a passed (SIGNOFF OPEN for cooqclk, SIGNOFF
+PASS for qdiv) but spent 194.7 CPU-minutes (192.7 user, 2.0 system) in 37.7 minutes of
+wall time, against 150 on a quiet machine (D4 of the Design review of the cooqclk plan). The faults alone took about 34 of them: the
+bank-bit swap reruns the vco bench at three corners (346 to 379 CPU-s a run there), the
+filter fault the model bench at three corners (274 to 297), and the logic fault the
+logic bench (108), 2032 CPU-s in all.
+
+**Cause.** Measured this round, each run on its own deck and tree:
+- The extraction costs the oscillator's benches little. `signoff sim signoff/cooqclk.toml
+  vco --corner tt` took 326.0 CPU-s on the extraction and 321.8 with `--schematic`, the
+  two side by side on the 8-core machine. One fit deck of the loop bench took 31.0 CPU-s
+  with the extracted qdiv and 31.1 with build/qdiv.sp in its place, side by side.
+- The host's speed moves far more than any change here. The same fit deck took 21.7 to
+  33.1 CPU-s alone at different hours of one evening, and the settling deck of the loop
+  bench at tt took 224.3 CPU-s alone against 324.5 inside the CI run below. Eight copies
+  of the fit deck at once took 23.4 to 27.3 CPU-s each against 21.7 for one alone, so
+  the benches' own parallel runs add about 15 %. The whole loop bench at tt through
+  `signoff sim` after the CI run, beside only a few short decks, took 1229.8 CPU-s
+  (fits 323.7, transistor run 588.0, settling run 318.1) against 1201.7 inside it.
+- The faults were the one cost that the plan itself had sized to the budget ("faults aim
+  at short benches", C8 and D4), and two of them reran the longest block benches.
+
+**Attempts.**
+1. ngspice's KLU solver, in place of the default, on three decks side by side with the
+   default: one loop fit deck 28.9 to 30.2 CPU-s against 31.3 to 31.6 (three pairs), the
+   qdiv bench's detector deck 68.8 against 65.0, the vco bench at tt 370 against 376, each
+   with the same time points and iterations. At most 6 to 8 % and not on every deck, so
+   it was not taken.
+2. Faults aim at short benches. The bank-bit swap runs only with `signoff run --release`,
+   and a pump fault (tests/faults/cp_sink_short_length.patch: the down sink drawn at its
+   cascode's length) stands for the circuits in every CI run. It fails static_offset at
+   every corner (86.2, 158.1 and 49.1 ps at tt, ss_hot and ff_cold) for three pump runs
+   of 68 to 94 CPU-s (doc/corners.md). The filter fault stays, since one circuit fault
+   must move a model row.
+
+**Result.** The clean-clone `.ci/run` of 4877766 (empty HOME, CI=true, nothing else
+running) ended with exit 0, SIGNOFF OPEN for cooqclk with the faults caught 3 of 3 and
+the bank-bit swap noted as planted only at a release, and SIGNOFF PASS for qdiv. Every
+figure is the one of 4eb241a to the last digit. It spent 176.4 CPU-minutes (174.4 user,
+2.0 system) in 33.0 minutes of wall time, still over
+D4's 150 (ci_cpu in signoff/pending). The faults took 1132 CPU-s against 2032 in the run of 4eb241a (vco 346 to 379 a run, model 274 to 297, logic 108).
+The longest run was the loop bench at ff_cold, 897 s (14.95 minutes) of wall time, just
+within D4's 15 minutes with minutes = 30.
+
+| Bench | Runs | CPU-s a run, 4eb241a | CPU-s a run, 4877766 |
+|---|---|---|---|
+| loop | 3 | 1109 to 1191 | 1198 to 1225 |
+| qdiv | 13 | 149 to 233 | 112 to 212 |
+| vco | 3 | 407 to 440 | 357 to 378 |
+| qdet | 3 | 242 to 322 | 286 to 329 |
+| model | 3 | 255 to 259 | 261 to 285 |
+| pump | 8 | 94 to 117 | 71 to 91 |
+| logic | 1 | 78 | 92 |
+| faults | | vco 3 (346 to 379), model 3 (274 to 297), logic 1 (108) | pump 3 (68 to 94), model 3 (262 to 268), logic 1 (85) |
+
+The loop bench is now a third of the run. Its parts at tt in the CI run were 331.1 CPU-s
+of fits (8 fit runs), 546.1 for the transistor run and 324.5 for the settling run, all of
+which the plan fixes in length and step (doc/failures/loop-ci-budget-fix.md). The levers
+left are a band search that starts nearer the lock band (one fit fewer at tt, about
+40 CPU-s), one Verilator build a tree for the model and qdiv benches in place of one a
+run (about 200 CPU-s over the run), and a host that runs as fast as the one of e68d513.
