@@ -53,7 +53,8 @@ logic bench (108), 2032 CPU-s in all.
 - The faults were the one cost that the plan itself had sized to the budget ("faults aim
   at short benches", C8 and D4), and two of them reran the longest block benches.
 
-**Attempts.**
+**Attempts.** The budget was met from e68d513 on (above), so the attempts on this miss are
+numbered afresh; the loop bench's three earlier ones are in doc/failures/loop-ci-budget-fix.md.
 1. ngspice's KLU solver, in place of the default, on three decks side by side with the
    default: one loop fit deck 28.9 to 30.2 CPU-s against 31.3 to 31.6 (three pairs), the
    qdiv bench's detector deck 68.8 against 65.0, the vco bench at tt 370 against 376, each
@@ -65,6 +66,11 @@ logic bench (108), 2032 CPU-s in all.
    every corner (86.2, 158.1 and 49.1 ps at tt, ss_hot and ff_cold) for three pump runs
    of 68 to 94 CPU-s (doc/corners.md). The filter fault stays, since one circuit fault
    must move a model row.
+3. The settling run at a 40 ps maximum step in place of 20 ps, on the tt settling deck of
+   the CI run below, both steps side by side: 24 170 time points and 244 CPU-s against
+   41 296 and 328, but the phase errors moved by up to 23 ps and held_cycles fell from
+   122 to 9, so the 20 ps step stays. It was tried after the run below and changes
+   nothing in it.
 
 **Result.** The clean-clone `.ci/run` of 4877766 (empty HOME, CI=true, nothing else
 running) ended with exit 0, SIGNOFF OPEN for cooqclk with the faults caught 3 of 3 and
@@ -88,7 +94,8 @@ within D4's 15 minutes with minutes = 30.
 
 The loop bench is now a third of the run. Its parts at tt in the CI run were 331.1 CPU-s
 of fits (8 fit runs), 546.1 for the transistor run and 324.5 for the settling run, all of
-which the plan fixes in length and step (doc/failures/loop-ci-budget-fix.md). The levers
+which the plan fixes in length and step (doc/failures/loop-ci-budget-fix.md). After these
+three attempts the row stands pending with 176.4 CPU-minutes as its best figure. The levers
 left are a band search that starts nearer the lock band (one fit fewer at tt, about
 40 CPU-s), one Verilator build a tree for the model and qdiv benches in place of one a
 run (about 200 CPU-s over the run), and a host that runs as fast as the one of e68d513.
