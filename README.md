@@ -87,7 +87,9 @@ doc/failures/ci-budget.md). The longest bench run was the loop bench at ff_cold,
 minutes of wall time (its time-out is 30 minutes). Per run the loop bench took 1198 to
 1225 CPU-seconds, the vco bench 357 to 378, the model bench 261 to 285, the qdet bench
 286 to 329, the qdiv bench 112 to 212, the pump bench 71 to 91 and the logic bench 92; the
-faults took 1132 CPU-seconds.
+faults took 1132 CPU-seconds. A second clean-clone run of the same benches (14af952) gave
+the same figures and took 182.4 CPU-minutes in 33.6 minutes, its loop bench at ff_cold
+15.5 minutes: the host's speed alone moves the total by a few per cent.
 
 Bold figures miss their limit and stand in `signoff/pending` with the reason, together
 with every part not built yet. The quadrature rows are searched on detector offsets

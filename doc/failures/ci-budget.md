@@ -94,7 +94,11 @@ within D4's 15 minutes with minutes = 30.
 
 The loop bench is now a third of the run. Its parts at tt in the CI run were 331.1 CPU-s
 of fits (8 fit runs), 546.1 for the transistor run and 324.5 for the settling run, all of
-which the plan fixes in length and step (doc/failures/loop-ci-budget-fix.md). After these
+which the plan fixes in length and step (doc/failures/loop-ci-budget-fix.md). A second
+clean-clone run, of 14af952 (documents only since 4877766), gave every figure again to the
+last digit and took 182.4 CPU-minutes (180.4 user, 2.0 system) in 33.6 minutes of wall
+time; its loop bench took 1234 to 1244 CPU-s a corner and 921 to 929 s of wall time, so
+at ff_cold it passed D4's 15 minutes by half a minute (the time-out is 30). After these
 three attempts the row stands pending with 176.4 CPU-minutes as its best figure. The levers
 left are a band search that starts nearer the lock band (one fit fewer at tt, about
 40 CPU-s), one Verilator build a tree for the model and qdiv benches in place of one a
