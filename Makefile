@@ -110,13 +110,16 @@ trim-draws: netlists
 
 # each block bench once at the four crossings of benches/crossings.toml (outside CI)
 CROSSINGS := ss_cold ff_hot tt_wcs tt_bcs
-CROSSING_BENCHES := vco qdiv pump model qdet
+CROSSING_BENCHES := vco qdiv qdiv_span pump model qdet
 
 crossings: $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)_$(corner)/done))
 
+# bench and corner names both hold underscores, so the corner is the known name that ends the stem
+crossing_corner = $(strip $(foreach corner,$(CROSSINGS),$(if $(filter %_$(corner),$(1)),$(corner))))
+
 build/crossings/%/done: netlists layout
 	@mkdir -p $(@D)
-	signoff sim benches/crossings.toml $(firstword $(subst _, ,$*)) --corner $(subst $(firstword $(subst _, ,$*))_,,$*) \
+	signoff sim benches/crossings.toml $(patsubst %_$(call crossing_corner,$*),%,$*) --corner $(call crossing_corner,$*) \
 	  --samples 0 --out $(@D) > $(@D).log 2>&1 && touch $@
 
 # detector bench at the three corners, as CI would run it

@@ -11,7 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from cooqclk import measure, qtrim, trim  # noqa: E402
+from cooqclk import bandsearch, measure, qtrim, trim  # noqa: E402
+from cooqclk.divider import divide_errors  # noqa: E402
 
 PHASES = measure.PHASES
 NOMINAL = 6.4e9
@@ -31,6 +32,14 @@ SETTLED_STOP = 12e-9
 LONG_STOP = 20e-9
 CODE_SETTLE = 1.2e-9
 CODE_CYCLES = 6
+
+# span runs, 6.24 GHz to the fastest band searched with a 205 MHz reference
+# At ss, -40 C and 1.14 V the phases reach their full swing only after about 25 ck_i cycles
+# and do not settle within the run, so the fixed read window is the last 36 of 64 cycles.
+# It holds two whole div periods.
+SPAN_REFERENCE = 205e6
+SPAN_CYCLES = 64
+READ_CYCLES = 36
 
 # both coupling time constants of the phase buffers (106 fF with 11.6 kOhm into the first
 # stage, 0.42 pF with about 3 kOhm into the output stage)
@@ -154,6 +163,10 @@ def code_sources(vdd, schedule):
     return "\n".join(lines)
 
 
+def spine():
+    return "\n".join(f"c_spine_{phase} ck_{phase} 0 200f" for phase in PHASES)
+
+
 def neighbours(bias=True):
     """Spine and the clock loads of the feedback divider and its dummies, and the bias cell.
 
@@ -165,14 +178,25 @@ def neighbours(bias=True):
     inside the divider. The loads and the bias run from vdd_load, so their power stays out
     of the divider's figure.
     """
-    spine = "\n".join(f"c_spine_{phase} ck_{phase} 0 200f" for phase in PHASES)
     squarers = "\n".join(f"xsquare{phase} vdd_load 0 ck_{phase} square_{phase} tspc_clock_squarer" for phase in PHASES)
     cell = """xbias vdd_load 0 0 icp vbp vbn vmid vvar bias
 v_icp icp_sink 0 0
 r_icp icp icp_sink 1k
 """ if bias else ""
-    return f"""{cell}{spine}
+    return f"""{cell}{spine()}
 {squarers}
+"""
+
+
+def feedback_loads(vdd):
+    """Phase loads as in cooqclk_core, with tspc_div16 counting on ck_i and cnt_en high through 1 kOhm."""
+    dummies = "\n".join(f"xdummy{phase} vdd_load 0 ck_{phase} tspc_dummy" for phase in PHASES[1:])
+    return f"""{spine()}
+xdiv vdd_load 0 ck_i cnt_en div s0 s1 s2 s3 tspc_div16
+{dummies}
+xwdiv 0 div cnt_en s0 s1 s2 s3 wires_div
+v_cnt_en src_cnt_en 0 {vdd}
+r_cnt_en src_cnt_en cnt_en 1k
 """
 
 
@@ -190,9 +214,9 @@ wrdata {name}.txt {probes}
 """
 
 
-def tank_deck(runner):
+def tank_deck(runner, band=BAND, name="tank"):
     vdd = runner.vdd
-    bits = "\n".join(f"v_band{k} band{k} 0 {((BAND >> k) & 1) * vdd}" for k in range(5))
+    bits = "\n".join(f"v_band{k} band{k} 0 {((band >> k) & 1) * vdd}" for k in range(5))
     fixed = " ".join(["0"] * 5 + ["vdd_load"])
     return f"""* qdiv bench, the oscillator with the divider on its tank
 {runner.includes()}
@@ -210,11 +234,12 @@ xwvco 0 outp outn vctrl vvar vbp band0 band1 band2 band3 band4 wires_vco
 v_vctrl src_vctrl 0 {vdd / 2}
 r_vctrl src_vctrl vctrl 100
 .ic v(outp)={0.55 * vdd + 0.05:.4f} v(outn)={0.55 * vdd - 0.05:.4f}
-{control(TANK_STOP, "v(outp) v(outn) i(v_probep)", "tank", SHUNT, uic=False)}"""
+{control(TANK_STOP, "v(outp) v(outn) i(v_probep)", name, SHUNT, uic=False)}"""
 
 
-def drive_deck(runner, tank, freq, schedule, stop, name):
+def drive_deck(runner, tank, freq, schedule, stop, name, loads=None, probes=""):
     vdd = runner.vdd
+    loads = loads or neighbours(bias=False)
     drive = trim.tank_drive(freq, tank["amplitude"], tank["admittance"], COIL_L, COIL_R,
                             COIL_END_C + TANK_WIRE_C, COMMON_R)
     common = tank["common"]
@@ -223,7 +248,7 @@ def drive_deck(runner, tank, freq, schedule, stop, name):
 {divider(trim_pins(), vbn="0")}
 v_sup vdd 0 {vdd}
 v_load vdd_load 0 {vdd}
-{neighbours(bias=False)}
+{loads}
 {code_sources(vdd, schedule)}
 xcoil clkp clkn coil
 c_wirep clkp 0 {TANK_WIRE_C:.4e}
@@ -236,15 +261,17 @@ r_commonn clkn common {COMMON_R:g}
 i_drivep 0 clkp sin(0 {drive['current']:.6e} {freq:.6e})
 i_driven 0 clkn sin(0 {-drive['current']:.6e} {freq:.6e})
 .ic v(clkp)={common:.5f} v(clkn)={common:.5f}
-{control(stop, "v(clkp) v(clkn) v(ck_i) v(ck_q) v(ck_ib) v(ck_qb) i(v_sup)", name)}"""
+{control(stop, "v(clkp) v(clkn) v(ck_i) v(ck_q) v(ck_ib) v(ck_qb) i(v_sup)" + probes, name)}"""
 
 
 # measurements
 
-def tank_run(runner):
-    wave = runner.ngspice("tank", tank_deck(runner))
-    return trim.tank_figures(wave["time"], wave["v(outp)"], wave["v(outn)"], wave["i(v_probep)"],
+def tank_run(runner, band=BAND, name="tank"):
+    wave = runner.ngspice(name, tank_deck(runner, band, name))
+    tank = trim.tank_figures(wave["time"], wave["v(outp)"], wave["v(outn)"], wave["i(v_probep)"],
                              NOMINAL, TANK_STOP - TANK_WINDOW, TANK_STOP)
+    tank["true_freq"] = measure.true_frequency(wave["time"], tank["freq"], TANK_STOP - TANK_WINDOW, TANK_STOP)
+    return tank
 
 
 def phase_edges(wave, vdd):
@@ -476,9 +503,97 @@ def duty_main(runner):
     print(f"qdiv_cpu_s = {sum(runner.cpu.values()):.1f}")
 
 
+# span of the tracking range
+
+def search_bands(runner):
+    """Tank runs on the bands that the band search measures with the fastest reference."""
+    tanks = {}
+
+    def freq_of(band):
+        tank = tanks[band] = tank_run(runner, band, f"tank_band{band}")
+        print(f"* band {band}: {tank['true_freq'] / 1e9:.4f} GHz true, {tank['freq'] / 1e9:.4f} GHz at the run's "
+              f"own steps, count {bandsearch.window_count(tank['true_freq'], SPAN_REFERENCE)}, "
+              f"common mode {tank['common']:.4f} V, {tank['amplitude']:.4f} V peak a side")
+        return tank["true_freq"]
+
+    visited, band, fail, top = bandsearch.fastest_band(freq_of, SPAN_REFERENCE)
+    print(f"* band search at {SPAN_REFERENCE / 1e6:.0f} MHz: measures bands {' '.join(map(str, visited))}, "
+          f"settles on band {band}, fail {int(fail)}, fastest band {top}")
+    return tanks, top
+
+
+def span_window(wave, vdd, stop, period):
+    """Settled window to the end of the run when it holds READ_CYCLES, else the last READ_CYCLES."""
+    fixed = stop - READ_CYCLES * period
+    try:
+        start = measure.settled_start(wave["time"], {phase: wave[f"v(ck_{phase})"] for phase in PHASES}, vdd / 2,
+                                      window_cycles=8, gap_s=BUFFER_TAU)
+    except measure.MeasureError as fault:
+        return fixed, f"a fixed window, since no window settles ({fault})"
+    if start > fixed:
+        return fixed, f"a fixed window, since the phases settle only from {start * 1e9:.2f} ns"
+    return start, "a settled window"
+
+
+def span_figures(wave, vdd, freq, stop):
+    """Swing, duty and feedback count of the loaded divider, driven at freq until stop."""
+    t = wave["time"]
+    if t[-1] < stop - 1e-12:
+        raise measure.MeasureError(f"the run ends at {t[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    period = 2.0 / freq
+    start, window = span_window(wave, vdd, stop, period)
+    swing = [measure.swing_pct(t, wave[f"v(ck_{phase})"], vdd, start, stop, period) for phase in PHASES]
+    duty = [measure.duty_error(t, wave[f"v(ck_{phase})"], vdd / 2, start, stop) for phase in PHASES]
+
+    # The ck_i periods are counted as pairs of tank periods. At ss, -40 C and 1.14 V the mean
+    # of ck_i still drifts through the read window, and a level of its own would miss edges.
+    tank = measure.crossings(t, wave["v(clkp)"] - wave["v(clkn)"], 0.0)
+    clock = tank[(tank >= start) & (tank <= stop)][::2]
+    div_rises = measure.crossings(t, wave["v(div)"], vdd / 2)
+    errors = divide_errors(clock, div_rises, start, stop)
+
+    duties = " ".join("none" if value is None else f"{value:.2f}" for value, _ in duty)
+    window = f"read from {start * 1e9:.2f} to {stop * 1e9:.2f} ns, {window}"
+    detail = (f"swing {' '.join(f'{value:.1f}' for value in swing)} % of vdd, duty {duties} % (i q ib qb), "
+              f"{np.count_nonzero((div_rises >= start) & (div_rises <= stop))} div rises, count errors {errors}")
+    return {"swing": min(swing), "duty_error": max(error for _, error in duty), "count_errors": errors,
+            "window": window, "detail": detail}
+
+
+def span_run(runner, tanks, freq):
+    """The loaded divider on the tank of the visited band nearest freq."""
+    band = min(tanks, key=lambda code: abs(tanks[code]["true_freq"] - freq))
+    stop = SPAN_CYCLES * 2.0 / freq
+    name = f"span_{freq / 1e9:.3f}"
+    deck = drive_deck(runner, tanks[band], freq, [(0.0, (32, 32, 32))], stop, name, feedback_loads(runner.vdd),
+                      " v(div)")
+    result = span_figures(runner.ngspice(name, deck), runner.vdd, freq, stop)
+    print(f"* {freq / 1e9:.3f} GHz on the tank of band {band}: {result['window']}")
+    print(f"* {freq / 1e9:.3f} GHz: {result['detail']}")
+    return result
+
+
+def span_main(runner):
+    """The loaded divider from 6.24 GHz to the fastest band that the band search measures."""
+    tanks, top = search_bands(runner)
+    f_top = tanks[top]["true_freq"]
+    if f_top <= UNTRIMMED[0]:
+        raise measure.MeasureError(f"the fastest band measured runs at {f_top / 1e9:.4f} GHz, under 6.24 GHz")
+    results = [span_run(runner, tanks, freq) for freq in (UNTRIMMED[0], 0.5 * (UNTRIMMED[0] + f_top), f_top)]
+    print(f"swing_min_pct = {min(result['swing'] for result in results):.2f}")
+    print(f"duty_error_pct = {max(result['duty_error'] for result in results):.3f}")
+    print(f"count_errors = {sum(result['count_errors'] for result in results)}")
+    print(f"f_top_ghz = {f_top / 1e9:.4f}")
+    print("* cpu: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in runner.cpu.items()))
+    print(f"qdiv_span_cpu_s = {sum(runner.cpu.values()):.1f}")
+
+
+MODES = {"duty": duty_main, "span": span_main}
+
+
 def main(argv):
-    if argv == ["duty"]:
-        duty_main(Runner())
+    if len(argv) == 1 and argv[0] in MODES:
+        MODES[argv[0]](Runner())
         return
     if argv:
         raise BenchError(f"unknown arguments {argv}; the crossings run through benches/crossings.toml")

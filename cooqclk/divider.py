@@ -93,3 +93,24 @@ def _window(t, t0, t1):
     if np.count_nonzero(keep) < 2:
         raise MeasureError(f"fewer than two samples in [{t0:.4g}, {t1:.4g}]")
     return keep
+
+
+def divide_errors(clock_rises, div_rises, t0, t1, ratio=16):
+    """Div periods in [t0, t1] that are not ratio clock periods, and the div rises missing there.
+
+    The window must hold at least two div rises' worth of clock periods, so a divider
+    that never toggles reads at least 2.
+    """
+    clock = _edges(clock_rises, "clock rises", 0)
+    div = _edges(div_rises, "div rises", 0)
+    t0 = _scalar(t0, "t0")
+    t1 = _scalar(t1, "t1")
+    ratio = int(ratio)
+    clock = clock[(clock >= t0) & (clock <= t1)]
+    div = div[(div >= t0) & (div <= t1)]
+    expected = (clock.size - 1) // ratio
+    if expected < 2:
+        raise MeasureError(f"{clock.size} clock rises in [{t0:.4g}, {t1:.4g}] s, "
+                           f"at least {2 * ratio + 1} needed to judge a divide by {ratio}")
+    periods = np.diff(np.searchsorted(clock, div))
+    return int(np.count_nonzero(periods != ratio)) + max(expected - div.size, 0)

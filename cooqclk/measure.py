@@ -216,6 +216,45 @@ def duty_cycle(t, v, level, t0, t1, min_cycles=8):
     return 100.0 * _high_fraction(rises, falls, t0, t1, min_cycles, "duty cycle")
 
 
+def duty_error(t, v, level, t0, t1, min_cycles=8):
+    """Duty cycle in percent and its distance from 50 % over [t0, t1].
+
+    A wave with fewer than min_cycles whole periods there has no duty cycle. It gives
+    None and a distance of 50, so a phase that stops crossing the level fails a duty limit.
+    """
+    t0 = _scalar(t0, "t0")
+    t1 = _scalar(t1, "t1")
+    rises = crossings(t, v, level)
+    if np.count_nonzero((rises >= t0) & (rises <= t1)) - 1 < min_cycles:
+        return None, 50.0
+    duty = duty_cycle(t, v, level, t0, t1, min_cycles)
+    return duty, abs(duty - 50.0)
+
+
+def swing_pct(t, v, vdd, t0, t1, period):
+    """Least peak-to-peak swing of v over the whole periods in [t0, t1], in percent of vdd.
+
+    Each period is taken on its own, so a drift of the mean does not read as swing.
+    """
+    t, v = _waveform(t, v)
+    vdd = _scalar(vdd, "vdd")
+    period = _scalar(period, "period")
+    t0 = _scalar(t0, "t0")
+    if not (vdd > 0 and period > 0):
+        raise MeasureError(f"vdd and period must be positive, got {vdd} and {period}")
+    periods = math.floor((min(_scalar(t1, "t1"), t[-1]) - max(t0, t[0])) / period * (1 + 1e-9))
+    if periods < 1:
+        raise MeasureError(f"no whole period of {period:.4g} s in [{t0:.4g}, {t1:.4g}] s")
+    least = math.inf
+    for k in range(periods):
+        start = max(t0, t[0]) + k * period
+        keep = (t >= start) & (t <= start + period)
+        if np.count_nonzero(keep) < 8:
+            raise MeasureError(f"fewer than 8 samples in the period from {start:.6g} s")
+        least = min(least, float(np.ptp(v[keep])))
+    return 100.0 * least / vdd
+
+
 # Four phases
 
 def _spacings(edges, t0, t1, min_cycles):

@@ -124,3 +124,39 @@ def test_supply_power_refuses_a_window_without_samples():
     t = np.linspace(0.0, 10e-9, 101)
     with pytest.raises(MeasureError):
         divider.supply_power(t, np.ones_like(t), 1.2, 20e-9, 30e-9)
+
+
+# divide by 16
+
+def clock_and_div(delay=1.1e-9, rises=70, period=312.5e-12):
+    clock = period * np.arange(rises)
+    return clock, clock[5::16] + delay
+
+
+def test_divide_errors_of_a_perfect_divider():
+    clock, div = clock_and_div()
+    assert divider.divide_errors(clock, div, 0.0, clock[-1]) == 0
+
+
+def test_divide_errors_of_a_missing_edge():
+    # one div period of 32 clocks and one div rise short
+    clock, div = clock_and_div()
+    assert divider.divide_errors(clock, np.delete(div, 1), 0.0, clock[-1]) == 2
+
+
+def test_divide_errors_of_a_divider_that_never_toggles():
+    clock, _ = clock_and_div()
+    assert divider.divide_errors(clock, [], 0.0, clock[-1]) == 4
+
+
+def test_divide_errors_of_a_divide_by_8():
+    clock, _ = clock_and_div()
+    assert divider.divide_errors(clock, clock[3::8] + 1e-10, 0.0, clock[-1]) == 8
+
+
+def test_divide_errors_needs_two_div_periods_of_clock():
+    clock, div = clock_and_div(rises=30)
+    with pytest.raises(MeasureError):
+        divider.divide_errors(clock, div, 0.0, clock[-1])
+    with pytest.raises(MeasureError):
+        divider.divide_errors(clock[::-1], div, 0.0, clock[0])

@@ -138,6 +138,44 @@ def test_duty_cycle_of_a_truncated_wave_fails():
         measure.duty_cycle(t, v, 0.6, 1e-9, 0.5e-9)
 
 
+# duty error and swing
+
+def test_duty_error_of_a_known_square_wave():
+    t, v = square_wave(0.4)
+    duty, error = measure.duty_error(t, v, 0.6, 0.0, t[-1])
+    assert duty == pytest.approx(40.0, abs=0.01)
+    assert error == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("offset", [0.4, -0.4])
+def test_duty_error_of_a_wave_that_never_crosses_is_fifty(offset):
+    t, v = square_wave(0.5)
+    duty, error = measure.duty_error(t, 0.1 * v + 0.54 + offset, 0.6, 0.0, t[-1])
+    assert duty is None
+    assert error == 50.0
+
+
+def test_swing_of_a_known_square_wave():
+    t, v = square_wave(0.5)
+    assert measure.swing_pct(t, 0.75 * v + 0.1, 1.2, 0.0, t[-1], PERIOD) == pytest.approx(75.0, abs=0.01)
+
+
+def test_swing_takes_the_least_period_and_ignores_a_drifting_mean():
+    t = np.linspace(0.0, 20 * PERIOD, 2001)
+    amplitude = np.where(t < 10 * PERIOD, 0.3, 0.1)
+    v = 0.6 + 0.2 * t / t[-1] + amplitude * np.sin(2 * np.pi * t / PERIOD)
+    # 0.2 V of peak-to-peak, less the 0.005 V that the mean drifts from peak to trough
+    assert measure.swing_pct(t, v, 1.2, 0.0, t[-1], PERIOD) == pytest.approx(100 * 0.195 / 1.2, abs=0.05)
+
+
+def test_swing_of_a_truncated_wave_fails():
+    t, v = square_wave(0.5, cycles=3)
+    with pytest.raises(MeasureError):
+        measure.swing_pct(t, v, 1.2, 2.5 * PERIOD, 10 * PERIOD, PERIOD)
+    with pytest.raises(MeasureError):
+        measure.swing_pct(t, v[:-1], 1.2, 0.0, t[-1], PERIOD)
+
+
 # Four phases
 
 def test_skewed_pair_from_file():

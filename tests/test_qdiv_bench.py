@@ -1,10 +1,12 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import qdiv  # noqa: E402
+from cooqclk import measure  # noqa: E402
 from cooqclk.measure import MeasureError  # noqa: E402
 
 
@@ -45,3 +47,55 @@ def test_driven_loads_are_the_clock_squarers_without_the_bias_cell():
     assert driven.count("tspc_clock_squarer") == 4
     assert "xbias" not in driven and "tspc_dummy" not in driven
     assert "xbias" in qdiv.neighbours(bias=True)
+
+
+# span figures
+
+VDD = 1.14
+TANK = 6.4e9
+SPAN_STOP = qdiv.SPAN_CYCLES * 2 / TANK
+
+
+def span_wave(swing=0.9, div_ratio=16, stop=SPAN_STOP):
+    t = np.arange(0.0, stop + 1e-13, 5e-12)
+    clock = 2 * np.pi * TANK / 2 * t
+    wave = {"time": t, "v(clkp)": 0.55 + 0.45 * np.sin(2 * clock), "v(clkn)": 0.55 - 0.45 * np.sin(2 * clock)}
+    for index, phase in enumerate(qdiv.PHASES):
+        wave[f"v(ck_{phase})"] = VDD / 2 + swing * VDD / 2 * np.tanh(4 * np.sin(clock - index * np.pi / 2))
+    wave["v(div)"] = VDD / 2 + VDD / 2 * np.tanh(8 * np.sin(clock / div_ratio - 1.0))
+    return wave
+
+
+def test_span_figures_of_a_clean_divider():
+    result = qdiv.span_figures(span_wave(), VDD, TANK, SPAN_STOP)
+    assert result["swing"] == pytest.approx(90.0, abs=0.5)
+    assert result["duty_error"] < 0.1
+    assert result["count_errors"] == 0
+    assert "settled" in result["window"]
+
+
+def test_span_figures_of_a_divider_too_small_to_count():
+    wave = span_wave(swing=0.2, div_ratio=1e6)
+    for phase in ("q", "qb"):
+        wave[f"v(ck_{phase})"] += 0.2
+    result = qdiv.span_figures(wave, VDD, TANK, SPAN_STOP)
+    assert result["swing"] == pytest.approx(20.0, abs=0.5)
+    assert result["duty_error"] == 50.0
+    assert result["count_errors"] == 2
+
+
+def test_span_figures_of_a_truncated_run_fail():
+    wave = {name: values[:len(values) // 2] for name, values in span_wave().items()}
+    with pytest.raises(MeasureError):
+        qdiv.span_figures(wave, VDD, TANK, SPAN_STOP)
+
+
+def test_span_figures_of_a_garbled_file_fail(tmp_path):
+    wave = span_wave()
+    path = tmp_path / "span.txt"
+    rows = np.column_stack(list(wave.values()))
+    lines = [" " + " ".join(wave)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    lines[len(lines) // 2] = lines[len(lines) // 2][:40]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        qdiv.span_figures(measure.read_wrdata(path, merge_repeats=True), VDD, TANK, SPAN_STOP)

@@ -25,7 +25,9 @@ feedback divider, the wire loads and the analog top are hand-written SPICE in `s
 The control logic is SystemVerilog in `rtl/`. Benches are ngspice decks and scripts in
 `benches/`, with their measurements in `cooqclk/`: `benches/pll.py` is the model and loop bench,
 `benches/qdiv.py` the split divider and trim bench, `benches/pump.py` the pump bench,
-`benches/qdet.py` the detector bench and `benches/logic.py` the logic bench.
+`benches/qdet.py` the detector bench and `benches/logic.py` the logic bench. The qdiv
+script's span mode (bench qdiv_span) runs the divider with its feedback loads across the
+tracking range at ss, -40 °C and 1.14 V (doc/qdiv.md).
 qdiv is drawn in Magic (`layout/qdiv.tcl`), and every bench simulates its
 capacitance-only extraction.
 The model is an ngspice deck with Verilog-A parts (`model/`, compiled by OpenVAF at run

@@ -5,9 +5,9 @@ count as closed, each block's shortest bench also runs once, outside CI, at the 
 that the specification's ranges allow: ss at -40 °C and 1.14 V, ff at 105 °C and 1.14 V,
 and tt transistors with wcs and with bcs passives. benches/crossings.toml defines these
 four as corners of its own (ss_cold with wcs passives, ff_hot with bcs passives, tt_wcs
-and tt_bcs), and `make -j4 crossings` runs the vco, qdiv, pump, model and qdet benches at
-each of them through `signoff sim benches/crossings.toml BENCH --corner CROSSING
---samples 0 --out build/crossings/BENCH_CROSSING`. That file is kept outside signoff/, so
+and tt_bcs), and `make -j4 crossings` runs the vco, qdiv, qdiv_span, pump, model and
+qdet benches at each of them through `signoff sim benches/crossings.toml BENCH --corner
+CROSSING --samples 0 --out build/crossings/BENCH_CROSSING`. That file is kept outside signoff/, so
 CI does not run it. Every figure on this page is from the schematic netlists, and the
 model figures come from the model bench's own block runs at the crossing. Since qdiv was
 drawn, benches/crossings.toml takes its extraction as signoff/cooqclk.toml does, but the

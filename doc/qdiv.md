@@ -129,6 +129,48 @@ first 40 ns (reset, start and the first decision windows, with the present loads
 238 CPU-s, about 6 CPU-s a simulated nanosecond, so 8 us would take about 13 CPU-hours
 on one core (build/trim_search_short, tt).
 
+## Span at the slow cold crossing
+
+`python3 benches/qdiv.py span` (bench qdiv_span) checks that the drawn divider still clocks
+tspc_div16 over the whole tracking range. It follows the band search of
+rtl/band_search.sv with a 205 MHz reference. Every trial code falls as the reference
+rises, so that reference gives the fastest bands of the range. The tank deck runs once for
+each band that the search measures, and the band's count is floor(32 f / f_ref), with f
+the true frequency of the run (the trapezoidal warping of its own steps taken out). The
+fastest band measured gives f_top_ghz.
+
+The divider then runs on the driven tank at 6.24 GHz, at f_top and halfway between, each
+time with the tank figures of the measured band nearest in frequency and the trims at
+code 32. It carries the loads of cooqclk_core: tspc_div16 on ck_i with cnt_en held high
+through 1 kOhm, tspc_dummy on the other phases, the 200 fF spine and wires_div. A run
+lasts 64 ck_i cycles. Its figures come from the settled window to the end of the run when
+that holds at least 36 cycles, and otherwise from the last 36 cycles, and a comment line
+says which.
+
+swing_min_pct is the least peak-to-peak swing of any phase in one ck_i period, in % of
+vdd. duty_error_pct is the largest distance of a duty cycle at vdd/2 from 50 %, and a
+phase with fewer than 8 whole periods across vdd/2 reads 50. count_errors adds up the div
+periods that do not span 16 ck_i periods and the div rises missing from each window, so a
+divider that never toggles reads 2 a run. The ck_i periods are counted as pairs of tank
+periods, because the mean of ck_i still drifts through the window at the cold crossing.
+
+Three rows of signoff/cooqclk.toml run the bench at ss_hot with the temperature at
+-40 C, that is ss, 1.14 V and wcs passives: qdiv_cold_swing (at least 80 %),
+qdiv_cold_duty (at most 3 %) and qdiv_cold_count (0). On the present extraction all three
+miss (`signoff sim signoff/cooqclk.toml qdiv_span --corner ss_hot --at temp=-40
+--samples 0`, build/span_work/cold, 61.8 CPU-s). The search measures bands 16, 8, 12, 10
+and 9, and band 8 is the fastest at 6.5925 GHz. The phases never settle within a run.
+They swing 0.31 to 0.33 V at 6.24 GHz and only 0.19 to 0.20 V at 6.59 GHz, their duty
+cycles read 51.2 to 55.9 % while their mean still drifts, and tspc_div16 gives no div
+edge at any of the three frequencies. The figures are swing_min_pct 16.53,
+duty_error_pct 5.919 and count_errors 6. The same bench at tt reads 99.84, 0.402 and 0 at
+-40 C (69.7 CPU-s) and 99.00, 0.339 and 0 at 25 C (68.1 CPU-s), with f_top on band 4 at
+6.60 GHz.
+
+The 3 ns tank runs read the bands about 15 MHz faster than the vco bench at this crossing
+(band 16 at 6.419 against 6.405 GHz, band 8 at 6.593 against 6.576 GHz). The path is the
+same, but band 9 counts exactly 1024 here, one count short of a fast decision.
+
 ## Results
 
 The figures of this section are the schematic's, before the divider was drawn. The same
