@@ -44,142 +44,197 @@ proc lab {name layer x y} {
     port make
 }
 
-# phase buffer: coupling cap, self-biased inverter chain, trim bank on the output
+# A transistor by the centre of its diffusion, gate contacts on one side, Metal3 straps over
+# drains and sources. Drains take the odd columns, which the generator calls sources. Via1
+# covers only each strap's end of the fingers, which keeps drain and source Metal2 apart.
+proc mos {inst type x y w nf gate drain offset width} {
+    set up [expr {$gate eq "up"}]
+    set side [expr {$drain eq "up" ? 1 : -1}]
+    set near [expr {$side > 0 ? "-40" : "+40"}]
+    set far [expr {$side > 0 ? "+40" : "-40"}]
+    # The generator centres the cell on its box, which is one contact row short on one side.
+    # Without contacts on that side its guard ring comes within 0.33 um of the gate (pSD.j):
+    # diff_gate_space 0.4 moves the ring out, which also keeps it further from the gate bar.
+    dev $inst $type $x [expr {$up ? $y + 0.095 : $y - 0.095}] w $w l 0.13 nf $nf conn_gates 1 guard 1 \
+        topc $up botc [expr {!$up}] viasrc $near viadrn $far diff_gate_space 0.4
+    foreach parity {1 0} strap_y [list [expr {$y + $side * $offset}] [expr {$y - $side * $offset}]] {
+        set columns {}
+        for {set k $parity} {$k <= $nf} {incr k 2} {
+            lappend columns [expr {$x + ($k - $nf / 2.) * 0.51}]
+            via 2 3 [lindex $columns end] $strap_y
+        }
+        hw metal3 [lindex $columns 0] [lindex $columns end] $strap_y $width
+    }
+}
+
+# a MIM cap with its top and bottom plates led out to a point beside it each, down to Metal4
+proc mim {inst x y size top bottom} {
+    dev $inst cap_cmim $x $y w $size l $size
+    set half [expr {$size / 2.}]
+    foreach point [list $top $bottom] layer {metal6 metal5} width {1.64 0.6} \
+            reach [list [expr {$half - 0.8}] [expr {$half + 0.3}]] plate {6 5} {
+        lassign $point px py
+        if {abs($px - $x) > abs($py - $y)} {
+            hw $layer $px [expr {$px > $x ? $x + $reach : $x - $reach}] $py $width
+        } else {
+            vw $layer $px $py [expr {$py > $y ? $y + $reach : $y - $reach}] $width
+        }
+        via 4 $plate $px $py
+    }
+}
+
+# y on side s of the phase buffer: as given for the upper half, mirrored for the lower
+proc fy {s y} { expr {15 + $s * ($y - 15)} }
+
+# One front stage, drawn for the upper half (s = 1) and mirrored for s = -1: the cap at the
+# rail with the directly driven transistor inside it, then the resistor and the output riser,
+# then the coupled transistor. top names the node on the cap's top plate (drive or gate).
+proc draw_stage {k x0 s size top from direct coupled} {
+    set m [expr {$size / 2. + 0.6}]
+    set xc [expr {$x0 + $m}]
+    set out [expr {$s > 0 ? "up" : "down"}]
+    set in [expr {$s > 0 ? "down" : "up"}]
+
+    # direct transistor, facing the cap
+    lassign $direct type w nf
+    set bar [expr {27.5 - 2 * $m - 2.2}]
+    set y [expr {$bar - $w / 2. - 0.22}]
+    mos M[string index $type 7]$k $type $xc [fy $s $y] $w $nf $out $out 0.45 0.4
+    vw metal3 $xc [fy $s [expr {$y - 0.45}]] [fy $s 0.5] 0.6
+    via 1 3 $xc [fy $s [expr {$y - $w / 2. - 0.73}]]
+
+    # drive input
+    set xd [expr {$xc - $nf * 0.255 - 1.09}]
+    hw metal2 $xd [expr {$xc - $nf * 0.255}] [fy $s $bar] 0.2
+    via 2 4 $xd [fy $s $bar]
+    lassign $from from_x from_y
+    vw metal4 $from_x $from_y [fy $s $bar] 0.4
+    hw metal4 $from_x $xd [fy $s $bar] 0.4
+    vw metal4 $xd [fy $s $bar] [fy $s [expr {$bar + 1.0}]] 0.4
+    set drive [list $xd [fy $s [expr {$bar + 1.0}]]]
+
+    # Coupled transistor, gate on the rail side. Its gate runs level with the cap's top plate
+    # edge less half a TopMetal1 width, so that a tab onto the top plate stays within it.
+    lassign $coupled type w nf
+    set gate 25.88
+    set yt [expr {$gate - $w / 2. - 0.22}]
+    set xg [expr {$xc + $m + 1.2}]
+    set xr [expr {$xg + 1.0}]
+    set xy [expr {$xr + 0.8}]
+    set xt [expr {$xy + 0.6 + $nf * 0.255 + 0.97}]
+    mos M[string index $type 7]$k $type $xt [fy $s $yt] $w $nf $out $in 0.45 0.4
+    foreach dx [expr {$nf > 8 ? "-1.53 1.53" : "0.255"}] {
+        set x [expr {$xt + $dx}]
+        vw metal3 $x [fy $s [expr {$yt + 0.45}]] [fy $s 29.5] 0.6
+        # The gate bar lies along the ring on this side: tie the ring just outside it.
+        set ring [expr {$yt + $w / 2. + 0.92}]
+        vw metal1 $x [fy $s [expr {$ring + 0.2}]] [fy $s [expr {$ring + 0.6}]] 0.4
+        via 1 3 $x [fy $s [expr {$ring + 0.6}]]
+    }
+
+    # coupled gate node
+    dev R$k rppd $xr [fy $s [expr {$gate - 11.24}]] w 0.5 l 22 bar 0 guard 0
+    hw metal2 $xg [expr {$xt - $nf * 0.255}] [fy $s $gate] 0.2
+    via 2 4 $xg [fy $s $gate]
+    set coupled_plate [list $xg [fy $s $gate]]
+    set yc [fy $s [expr {27.5 - $m}]]
+    if {$top eq "drive"} {
+        mim C$k $xc $yc $size $drive $coupled_plate
+    } else {
+        mim C$k $xc $yc $size $coupled_plate $drive
+    }
+
+    # output node
+    set low [expr {$gate - 22.48}]
+    hw metal2 $xr $xy [fy $s $low] 0.2
+    via 2 4 $xy [fy $s $low]
+    vw metal4 $xy [fy $s $low] [fy $s [expr {$yt - 0.45}]] 0.4
+    hw metal3 $xy $xt [fy $s [expr {$yt - 0.45}]] 0.4
+    via 3 4 $xy [fy $s [expr {$yt - 0.45}]]
+    hw metal3 $xc $xy [fy $s [expr {$y + 0.45}]] 0.4
+    via 3 4 $xy [fy $s [expr {$y + 0.45}]]
+
+    return [list [expr {$xt + $nf * 0.255 + 0.97}] $xy]
+}
+
+# phase buffer: three coupled stages, the output stage and its trim bank
 proc draw_buf {} {
-  # supply rails
-  r metal3 0 0 101.2 1
-  r metal3 0 29 101.2 30
-  lab vss metal3 0.6 0.5
-  lab vdd metal3 0.6 29.5
-
-  # Inverter with its gap centred on y = 15: drains face the gap, sources the rails.
-  set inverter {{name x nfp wp nfn wn} {
-    set yn [expr {14.2 - $wn/2. - 0.67}]
-    set yp [expr {15.8 + $wp/2. + 0.67}]
-    dev Mp$name sg13_lv_pmos $x $yp w $wp l 0.13 nf $nfp conn_gates 1 guard 1
-    dev Mn$name sg13_lv_nmos $x $yn w $wn l 0.13 nf $nfn conn_gates 1 guard 1
-
-    for {set k 0} {$k <= $nfp} {incr k} {
-      via 2 3 [expr {$x + ($k - $nfp/2.)*0.51}] [expr {$k % 2 ? $yp + 0.45 : $yp - 0.45}]
-    }
-    for {set k 0} {$k <= $nfn} {incr k} {
-      via 2 3 [expr {$x + ($k - $nfn/2.)*0.51}] [expr {$k % 2 ? $yn - 0.45 : $yn + 0.45}]
-    }
-    set out [expr {$x + 0.8}]
-    hw metal3 [expr {$x - $nfp*0.255}] [expr {max($x + $nfp*0.255, $out)}] [expr {$yp - 0.45}] 0.4
-    hw metal3 [expr {$x - $nfp*0.255}] [expr {$x + $nfp*0.255}] [expr {$yp + 0.45}] 0.4
-    hw metal3 [expr {$x - $nfn*0.255}] [expr {max($x + $nfn*0.255, $out)}] [expr {$yn + 0.45}] 0.4
-    hw metal3 [expr {$x - $nfn*0.255}] [expr {$x + $nfn*0.255}] [expr {$yn - 0.45}] 0.4
-
-    # gate and output
-    # With an even finger count the link lands between two gate contacts.
-    # Widen its foot over both, or Magic flags a notch in Metal2.
-    set gn [expr {$yn + $wn/2. + 0.22}]
-    set gp [expr {$yp - $wp/2. - 0.22}]
-    set foot [expr {$nfn % 2 ? 0.15 : 0.355}]
-    r metal2 [expr {$x - $foot}] $gn [expr {$x + $foot}] [expr {$gn + 0.3}]
-    set foot [expr {$nfp % 2 ? 0.15 : 0.355}]
-    r metal2 [expr {$x - $foot}] [expr {$gp - 0.3}] [expr {$x + $foot}] $gp
-    r metal2 [expr {$x - 0.15}] $gn [expr {$x + 0.15}] $gp
-    via 2 3 $x 15
-    vw metal3 $out [expr {$yn + 0.45}] [expr {$yp - 0.45}] 0.4
-
-    # supplies and guard rings
-    r metal3 [expr {$x - 0.3}] [expr {$yp + 0.45}] [expr {$x + 0.3}] 29.5
-    via 1 3 $x [expr {$yp + $wp/2. + 0.82}]
-    r metal3 [expr {$x - 0.3}] 0.5 [expr {$x + 0.3}] [expr {$yn - 0.45}]
-    via 1 3 $x [expr {$yn - $wn/2. - 0.82}]
-  }}
-
-  # input coupling cap, top plate a
-  via 4 6 1.0 15
+  # Front stages. C1's top plate is on the latch output and C2's and C3's on the coupled gate,
+  # so each bottom plate sits on the stronger node. Each cap tucks in beside the coupled
+  # transistor of the stage before, which sits at the other rail.
   lab a metal4 1.0 15
-  dev Cc cap_cmim 7.0 15 w 8 l 8
-  r metal6 0.2 12.0 8.0 18.0
+  lassign [draw_stage 1 2.0 1 6 drive {1.0 15} {sg13_lv_nmos 2 2} {sg13_lv_pmos 2.2 3}] x y1
+  lassign [draw_stage 2 [expr {$y1 + 0.8}] -1 6 gate [list $y1 15] {sg13_lv_pmos 1.98 5} {sg13_lv_nmos 2 3}] x y2
+  lassign [draw_stage 3 [expr {$y2 + 0.8}] 1 10 gate [list $y2 15] {sg13_lv_nmos 2 8} {sg13_lv_pmos 2.2 14}] x y3
 
-  # node in: Cc bottom plate, Rf top end, inverter 1 gate
-  r metal5 11.5 14.8 12.3 15.2
-  via 3 5 12.1 15
-  hw metal3 12.1 16.8 15 0.4
-  dev Rf rppd 13.5 15 w 0.5 l 22 bar 0 guard 0
-  via 2 3 13.5 26.24
-  vw metal3 13.5 15 26.24 0.4
+  # output coupling cap, top plate on in4
+  set xc [expr {$x + 13.2}]
+  set xi [expr {$xc + 13.8}]
+  mim C4 $xc 15 24 [list $xi 15] [list [expr {$xc - 13.8}] 15]
+  hw metal4 $y3 [expr {$xc - 13.8}] 15 0.4
 
-  # inverters 1 to 3
-  apply $inverter 1 16.8 3 2.2 2 2
-  apply $inverter 2 21.9 5 1.98 3 2
-  apply $inverter 3 28.5 9 2.2 6 2
+  # output stage, gates at the rails
+  set xo [expr {$xi + 8.89}]
+  set yp 18.305
+  set yn 13.0
+  mos Mp4 sg13_lv_pmos $xo $yp 2.53 24 up down 0.65 0.8
+  mos Mn4 sg13_lv_nmos $xo $yn 2 16 down up 0.55 0.6
 
-  # node y1: Rf bottom end, kept on metal4 clear of node in
-  via 3 4 17.6 13.6
-  hw metal4 13.5 17.6 13.6 0.4
-  vw metal4 13.5 3.76 13.6 0.4
-  via 2 4 13.5 3.76
-
-  # y1 and y2 forward
-  hw metal3 17.6 21.9 15 0.4
-  hw metal3 22.7 28.5 15 0.4
-
-  # node y3 onto the Cc4 top plate
-  hw metal3 29.3 32.8 15 0.4
-  via 3 6 32.8 15
-  dev Cc4 cap_cmim 42.6 15 w 16 l 16
-  r metal6 32.0 11.0 44.0 19.0
-
-  # node in4: Cc4 bottom plate, Rf4, inverter 4 gate
-  r metal5 51.0 14.8 51.9 15.2
-  via 3 5 51.7 15
-  hw metal3 51.7 61.6 15 0.4
-  dev Rf4 rppd 53.0 17.94 w 0.5 l 5.4 bar 0 guard 0
-  via 2 3 53.0 15
-  via 2 6 53.0 20.88
-
-  # inverter 4
-  dev Mp4 sg13_lv_pmos 61.6 17.735 w 2.53 l 0.13 nf 24 conn_gates 1 guard 1
-  dev Mn4 sg13_lv_nmos 61.6 12.53 w 2 l 0.13 nf 16 conn_gates 1 guard 1
-  for {set k 0} {$k <= 24} {incr k} {
-    via 2 3 [expr {61.6 + ($k - 12)*0.51}] [expr {$k % 2 ? 18.335 : 17.135}]
+  # node in4
+  set bar_p [expr {$yp + 1.485}]
+  set bar_n [expr {$yn - 1.22}]
+  vw metal4 $xi $bar_n $bar_p 0.4
+  foreach y [list $bar_n $bar_p] end [list [expr {$xo - 4.08}] [expr {$xo - 6.12}]] {
+    hw metal2 $xi $end $y 0.2
+    via 2 4 $xi $y
   }
-  for {set k 0} {$k <= 16} {incr k} {
-    via 2 3 [expr {61.6 + ($k - 8)*0.51}] [expr {$k % 2 ? 12.03 : 13.03}]
-  }
-  hw metal3 55.48 67.72 17.135 0.8
-  hw metal3 55.48 67.72 18.335 0.8
-  hw metal3 57.52 65.68 13.03 0.6
-  hw metal3 57.52 65.68 12.03 0.6
-  # gate link, feet over the contacts
-  r metal2 61.245 13.75 61.955 14.05
-  r metal2 61.245 15.95 61.955 16.25
-  r metal2 61.45 13.75 61.75 16.25
-  via 2 3 61.6 15
+  set xf [expr {$xi + 1.0}]
+  dev Rf4 rppd $xf 15.4 w 0.5 l 5.4 bar 0 guard 0
+  hw metal2 $xi $xf 18.34 0.2
+  via 2 4 $xi 18.34
 
-  # inverter 4 supplies
-  foreach x {57.6 61.6 65.6} {
-    r metal3 [expr {$x - 0.5}] 18.335 [expr {$x + 0.5}] 29.5
-    via 1 3 $x 19.82
-  }
-  foreach x {58.6 61.6 64.6} {
-    r metal3 [expr {$x - 0.5}] 0.5 [expr {$x + 0.5}] 12.03
-    via 1 3 $x 10.71
-  }
+  # node ck, a drain plate down to the TopMetal1 bus
+  set drain_p [expr {$yp - 0.65}]
+  set drain_n [expr {$yn + 0.55}]
+  via 2 3 $xf 12.46
+  vw metal3 $xf 12.46 $drain_n 0.4
+  hw metal3 $xf [expr {$xo - 3.57}] $drain_n 0.6
+  r metal4 [expr {$xo - 6.2}] [expr {$drain_n - 0.3}] [expr {$xo + 7.2}] [expr {$drain_p + 0.4}]
+  for {set k 1} {$k < 24} {incr k 2} { via 3 4 [expr {$xo + ($k - 12) * 0.51}] $drain_p }
+  for {set k 1} {$k < 16} {incr k 2} { via 3 4 [expr {$xo + ($k - 8) * 0.51}] $drain_n }
+  r metal4 [expr {$xo + 5.2}] 7.2 [expr {$xo + 7.2}] [expr {$drain_p + 0.4}]
+  foreach x [list [expr {$xo + 5.4}] [expr {$xo + 6.55}]] { via 4 6 $x 8.0 }
+  r metal5 [expr {$xo + 4.85}] 7.45 [expr {$xo + 7.1}] 8.55
 
-  # node y: drains up to TopMetal1, which runs on over the trim bank
-  foreach x {58.54 60.58 62.62 64.66} { via 3 6 $x 13.03 }
-  foreach x {56.5 58.54 60.58 62.62 64.66 66.7} { via 3 6 $x 17.135 }
-  r metal6 52.2 12.2 69.0 21.7
-  r metal6 69.0 7.0 101.2 27.0
-  lab y metal6 100.8 17.0
+  # output stage supplies and ring ties
+  set ring [expr {$yp + 2.185}]
+  foreach x [list [expr {$xo - 4.08}] $xo [expr {$xo + 4.08}]] {
+    r metal3 [expr {$x - 0.5}] [expr {$yp + 0.65}] [expr {$x + 0.5}] 29.5
+    vw metal1 $x [expr {$ring + 0.2}] [expr {$ring + 0.6}] 0.4
+    via 1 3 $x [expr {$ring + 0.6}]
+  }
+  set ring [expr {$yn - 1.92}]
+  foreach x [list [expr {$xo - 2.04}] $xo [expr {$xo + 2.04}]] {
+    r metal3 [expr {$x - 0.5}] 0.5 [expr {$x + 0.5}] [expr {$yn - 0.55}]
+    vw metal1 $x [expr {$ring - 0.6}] [expr {$ring - 0.2}] 0.4
+    via 1 3 $x [expr {$ring - 0.6}]
+  }
 
   # Trim bank, one column per bit: switch along the vss rail, caps above it.
   # The MIM generator needs cap_surround 0 at w 1.14, else no TopVia1 fits and the top plate floats.
-  foreach {bit x nf w len caps} {
-    0 71.2  1  1.1  2.5 {71.2}
-    1 74.2  1  2.2  5.0 {74.2}
-    2 77.2  2  2.2 10.0 {77.2}
-    3 80.8  4  2.2 20.0 {80.8}
-    4 85.9  8  2.2 20.0 {84.4 87.4}
-    5 94.9 16  2.2 20.0 {90.4 93.4 96.4 99.4}
+  # The caps stand 3.3 um apart so that their TopMetal1 strips need no plate between them.
+  set bank [expr {$xo + 9.0}]
+  set ::taps {}
+  foreach {bit dx nf w len caps} {
+    0  0     1  1.1  2.5 {0}
+    1  3.3   1  2.2  5.0 {3.3}
+    2  6.6   2  2.2 10.0 {6.6}
+    3  9.9   4  2.2 20.0 {9.9}
+    4 14.85  8  2.2 20.0 {13.2 16.5}
+    5 24.75 16  2.2 20.0 {19.8 23.1 26.4 29.7}
   } {
+    set x [expr {$bank + $dx}]
+    set caps [lmap c $caps {expr {$bank + $c}}]
     set y [expr {1.5 + $w/2. + 0.67}]
     set edge [expr {$nf*0.255 + 0.59}]
     dev Ms$bit sg13_lv_nmos $x $y w $w l 0.13 nf $nf conn_gates 1 guard 1
@@ -221,7 +276,20 @@ proc draw_buf {} {
     via 2 4 $xt 1.95
     vw metal4 $xt 0.2 1.95 0.4
     lab t$bit metal4 $xt 0.2
+    lappend ::taps $xt
   }
+
+  # output bus across the lower ends of the caps
+  set width [expr {$bank + 31.5}]
+  r metal6 [expr {$xo + 4.4}] 7.18 $width 8.82
+  lab y metal6 [expr {$width - 0.4}] 8.0
+
+  # supply rails
+  r metal3 0 0 $width 1
+  r metal3 0 29 $width 30
+  lab vss metal3 0.6 0.5
+  lab vdd metal3 0.6 29.5
+  set ::buffer_w $width
 }
 
 # MCML latch with its o half above the tail and the ob half mirrored below
@@ -471,7 +539,6 @@ draw_core
 # to its right. Inputs face the core and outputs leave at the sides. The upper buffers are flipped
 # upside down, so every trim bus leaves at the top or bottom edge.
 load qdiv
-set buffer_w 101.2
 set gap 6.0
 set core_x [expr {$buffer_w + $gap}]
 set core_y 20.09
@@ -497,8 +564,8 @@ proc side {s x} { expr {$s eq "left" ? $x : $::width - $x} }
 r metal3 0 0 $width 1
 r metal3 0 59 $width 60
 foreach s {left right} {
-    set rail [side $s 105.7]
-    set core_edge [side $s 107.4]
+    set rail [side $s [expr {$core_x - 1.5}]]
+    set core_edge [side $s [expr {$core_x + 0.2}]]
     hw metal3 [side $s $buffer_w] $rail 30 2
     vw metal4 $rail 30 [expr {$core_top - 0.5}] 0.4
     via 3 4 $rail 30
@@ -508,28 +575,27 @@ foreach s {left right} {
     via 3 4 $rail 0.5
     via 3 4 $rail [expr {$core_y + 0.5}]
     hw metal3 $rail $core_edge [expr {$core_y + 0.5}] 0.6
-    set riser [side $s 106.7]
+    set riser [side $s [expr {$core_x - 0.5}]]
     vw metal4 $riser [expr {$core_y + 0.5}] 59.5 0.4
     via 3 4 $riser [expr {$core_y + 0.5}]
     via 3 4 $riser 59.5
 
     # latch outputs to the buffer inputs, the same length for all four
     foreach from {34.44 25.56} to {45 15} {
-        set x [side $s 103.7]
+        set x [side $s [expr {$core_x - 3.5}]]
         hw metal3 $core_edge $x $from 0.4
         via 3 4 $x $from
         vw metal4 $x $from $to 0.4
-        hw metal4 $x [side $s 100.2] $to 0.4
+        hw metal4 $x [side $s [expr {$buffer_w - 1.0}]] $to 0.4
     }
 }
 
 # clocks straight down from the core to the bottom edge
-foreach x {118.33 121.33} {
+set clkn_x [expr {$core_x + 11.13}]
+set clkp_x [expr {$core_x + 14.13}]
+foreach x [list $clkn_x $clkp_x] {
     r metal4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$core_y + 0.5}]
 }
-
-# trim bus taps in the phase buffer
-set taps {69.905 72.905 75.65 78.74 82.82 89.78}
 
 # i holds mid-scale: bits 0 to 4 on the vss rail, bit 5 up to a vdd strap
 foreach tap [lrange $taps 0 4] { via 3 4 [expr {$buffer_w - $tap}] 59.5 }
@@ -545,21 +611,21 @@ r metal3 -1.1 29 0 31
 # ports, in the schematic's order
 lab vdd metal3 0.6 30
 lab vss metal3 0.6 0.5
-lab clkp metal4 121.33 0.2
-lab clkn metal4 118.33 0.2
+lab clkp metal4 $clkp_x 0.2
+lab clkn metal4 $clkn_x 0.2
 # vbn is unused inside the divider, kept as a pin for the bias line
-r metal4 111.8 0 112.2 0.8
-lab vbn metal4 112.0 0.4
+r metal4 [expr {$core_x + 4.6}] 0 [expr {$core_x + 5.0}] 0.8
+lab vbn metal4 [expr {$core_x + 4.8}] 0.4
 foreach k {0 1 2 3 4 5} tap $taps { lab trq$k metal4 [expr {$right_x + $tap}] 59.8 }
 foreach k {0 1 2 3 4 5} tap $taps { lab trib$k metal4 [expr {$buffer_w - $tap}] 0.2 }
 foreach k {0 1 2 3 4 5} tap $taps { lab trqb$k metal4 [expr {$right_x + $tap}] 0.2 }
-lab ck_i metal6 0.4 43
-lab ck_q metal6 [expr {$width - 0.4}] 43
-lab ck_ib metal6 0.4 17
-lab ck_qb metal6 [expr {$width - 0.4}] 17
+lab ck_i metal6 0.4 52
+lab ck_q metal6 [expr {$width - 0.4}] 52
+lab ck_ib metal6 0.4 8
+lab ck_qb metal6 [expr {$width - 0.4}] 8
 
 # latch outputs named as in the schematic, for probes
-foreach net {m mb s sb} x {105.0 105.0 134.66 134.66} y {34.44 25.56 34.44 25.56} {
+foreach net {m mb s sb} x [list [expr {$core_x - 2.2}] [expr {$core_x - 2.2}] [expr {$core_x + 27.46}] [expr {$core_x + 27.46}]] y {34.44 25.56 34.44 25.56} {
     box ${x}um ${y}um ${x}um ${y}um
     label $net c metal3
 }
