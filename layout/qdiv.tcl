@@ -174,17 +174,17 @@ proc draw_buf {} {
   hw metal4 $y3 [expr {$xc - 13.8}] 15 0.4
 
   # output stage, gates at the rails
-  set xo [expr {$xi + 8.89}]
+  set xo [expr {$xi + 7.36}]
   set yp 18.305
   set yn 13.0
-  mos Mp4 sg13_lv_pmos $xo $yp 2.53 24 up down 0.65 0.8
-  mos Mn4 sg13_lv_nmos $xo $yn 2 16 down up 0.55 0.6
+  mos Mp4 sg13_lv_pmos $xo $yp 2.53 18 up down 0.65 0.8
+  mos Mn4 sg13_lv_nmos $xo $yn 2 12 down up 0.55 0.6
 
   # node in4
   set bar_p [expr {$yp + 1.485}]
   set bar_n [expr {$yn - 1.22}]
   vw metal4 $xi $bar_n $bar_p 0.4
-  foreach y [list $bar_n $bar_p] end [list [expr {$xo - 4.08}] [expr {$xo - 6.12}]] {
+  foreach y [list $bar_n $bar_p] end [list [expr {$xo - 3.06}] [expr {$xo - 4.59}]] {
     hw metal2 $xi $end $y 0.2
     via 2 4 $xi $y
   }
@@ -198,17 +198,17 @@ proc draw_buf {} {
   set drain_n [expr {$yn + 0.55}]
   via 2 3 $xf 12.46
   vw metal3 $xf 12.46 $drain_n 0.4
-  hw metal3 $xf [expr {$xo - 3.57}] $drain_n 0.6
-  r metal4 [expr {$xo - 6.2}] [expr {$drain_n - 0.3}] [expr {$xo + 7.2}] [expr {$drain_p + 0.4}]
-  for {set k 1} {$k < 24} {incr k 2} { via 3 4 [expr {$xo + ($k - 12) * 0.51}] $drain_p }
-  for {set k 1} {$k < 16} {incr k 2} { via 3 4 [expr {$xo + ($k - 8) * 0.51}] $drain_n }
-  r metal4 [expr {$xo + 5.2}] 7.2 [expr {$xo + 7.2}] [expr {$drain_p + 0.4}]
-  foreach x [list [expr {$xo + 5.4}] [expr {$xo + 6.55}]] { via 4 6 $x 8.0 }
-  r metal5 [expr {$xo + 4.85}] 7.45 [expr {$xo + 7.1}] 8.55
+  hw metal3 $xf [expr {$xo - 2.55}] $drain_n 0.6
+  r metal4 [expr {$xo - 4.67}] [expr {$drain_n - 0.3}] [expr {$xo + 5.67}] [expr {$drain_p + 0.4}]
+  for {set k 1} {$k < 18} {incr k 2} { via 3 4 [expr {$xo + ($k - 9) * 0.51}] $drain_p }
+  for {set k 1} {$k < 12} {incr k 2} { via 3 4 [expr {$xo + ($k - 6) * 0.51}] $drain_n }
+  r metal4 [expr {$xo + 3.67}] 7.2 [expr {$xo + 5.67}] [expr {$drain_p + 0.4}]
+  foreach x [list [expr {$xo + 3.87}] [expr {$xo + 5.02}]] { via 4 6 $x 8.0 }
+  r metal5 [expr {$xo + 3.32}] 7.45 [expr {$xo + 5.57}] 8.55
 
   # output stage supplies and ring ties
   set ring [expr {$yp + 2.185}]
-  foreach x [list [expr {$xo - 4.08}] $xo [expr {$xo + 4.08}]] {
+  foreach x [list [expr {$xo - 3.57}] $xo [expr {$xo + 3.57}]] {
     r metal3 [expr {$x - 0.5}] [expr {$yp + 0.65}] [expr {$x + 0.5}] 29.5
     vw metal1 $x [expr {$ring + 0.2}] [expr {$ring + 0.6}] 0.4
     via 1 3 $x [expr {$ring + 0.6}]
@@ -223,7 +223,7 @@ proc draw_buf {} {
   # Trim bank, one column per bit: switch along the vss rail, caps above it.
   # The MIM generator needs cap_surround 0 at w 1.14, else no TopVia1 fits and the top plate floats.
   # The caps stand 3.3 um apart so that their TopMetal1 strips need no plate between them.
-  set bank [expr {$xo + 9.0}]
+  set bank [expr {$xo + 7.47}]
   set ::taps {}
   foreach {bit dx nf w len caps} {
     0  0     1  1.1  2.5 {0}
@@ -281,7 +281,7 @@ proc draw_buf {} {
 
   # output bus across the lower ends of the caps
   set width [expr {$bank + 31.5}]
-  r metal6 [expr {$xo + 4.4}] 7.18 $width 8.82
+  r metal6 [expr {$xo + 2.87}] 7.18 $width 8.82
   lab y metal6 [expr {$width - 0.4}] 8.0
 
   # supply rails
