@@ -41,8 +41,9 @@ SPAN_REFERENCE = 205e6
 SPAN_CYCLES = 64
 READ_CYCLES = 36
 
-# both coupling time constants of the phase buffers (106 fF with 11.6 kOhm into the first
-# stage, 0.42 pF with about 3 kOhm into the output stage)
+# Settling time constant of the phase buffers' self-bias, 1.2 to 1.3 ns at tt and at ss,
+# -40 C. It is well under the couplings' own RC (0.95 pF with 3 kOhm into the output
+# stage), because each stage's gain speeds its loop.
 BUFFER_TAU = 1.2e-9
 
 # Detector windows on the 100 MHz logic clock. The detector runs on copies of the divider's

@@ -21,8 +21,11 @@ CELLS = ("vco", "qdiv", "tspc_div2", "pfd", "cp", "lpf", "bias", "qdet", "latch_
 
 # Decks set option rshunt=1e9 (1 Gohm from every node to ground): without it the
 # operating point of the whole top fails at ss_hot, because the divider latches and
-# the bias have more than one solution. It leaks 0.6 nA from vctrl.
-OPTIONS = "option method=trap\noption rshunt=1e9"
+# the bias have more than one solution. It leaks 0.6 nA from vctrl. The operating point
+# also starts with gmin stepping (noopiter): at ss_hot the plain Newton start ends where
+# neither gmin nor source stepping recovers the top with its class-A phase buffers. At tt
+# both starts give the same operating point within 1e-11 V.
+OPTIONS = "option method=trap\noption rshunt=1e9\noption noopiter"
 
 
 class BenchError(RuntimeError):

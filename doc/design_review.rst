@@ -5,8 +5,9 @@ The plan was reviewed before any design work by reviewers who were given only th
 requirements and the plan. The table keeps each fault they could show, what we
 changed, and the run that covers it now. A second reading of the plan against the
 specification added five cases (R1 to R5), listed after the first eight. The review
-of the first loop (L1 to L6), of the revised plan (V1 to V5), and of the corners and
-their repairs (C1 to C9, D1 to D5) follow in their own tables.
+of the first loop (L1 to L6), of the revised plan (V1 to V5), of the corners and
+their repairs (C1 to C9, D1 to D5), and of the drawn divider (E1) follow in their own
+tables.
 
 .. list-table::
    :header-rows: 1
@@ -431,3 +432,22 @@ specification stands, and D2 and D3 with them.
        (0.0034, -0.0051 and 0.0131 % at tt, ss_hot and ff_cold). The vco and
        model benches correct their readings over their own time points.
        lock_correction and model_agreement at every corner in CI.
+
+Review of the drawn divider
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At ss, -40 °C, 1.14 V the extracted phase buffers swing 0.2 V and
+       tspc_div16 never counts.
+     - Blocks lock
+     - Class-A front stages, less wire on coupled nodes and outputs.
+     - qdiv_cold_swing, qdiv_cold_duty, qdiv_cold_count in CI; make crossings.

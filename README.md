@@ -109,9 +109,10 @@ the stacks was tried and read worse under mismatch (doc/failures/qdet-chopped-st
 ![qdiv layout](doc/plots/qdiv_layout.png)
 
 qdiv, the divide-by-2 with its four phase buffers and trim loads, is the drawn block:
-240.8 x 61.4 um, 14783 um2 (qdiv.area_um2 from `signoff run signoff/qdiv.toml`). The
+280.8 x 61.4 um, 17240 um2 (qdiv.area_um2 from `signoff run signoff/qdiv.toml`). The
 latches sit in the middle as mirror images, and the four buffers around them are copies
-of one cell. It passes the kit's KLayout deck with no error and Magic's own check, LVS
+of one cell. Each buffer has three class-A front stages, so its phases keep more than
+90 % of vdd of swing at ss, -40 °C and 1.14 V (doc/qdiv.md). It passes the kit's KLayout deck with no error and Magic's own check, LVS
 matches build/qdiv.sp, and its duty cycle on the extraction alone meets qdiv_duty at the
 three corners. doc/layout.md has the floorplan and the figures before and after
 extraction. The coil stays a pi model outside it, and the 200 fF spine loads stay in the

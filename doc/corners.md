@@ -8,69 +8,57 @@ four as corners of its own (ss_cold with wcs passives, ff_hot with bcs passives,
 and tt_bcs), and `make -j4 crossings` runs the vco, qdiv, qdiv_span, pump, model and
 qdet benches at each of them through `signoff sim benches/crossings.toml BENCH --corner
 CROSSING --samples 0 --out build/crossings/BENCH_CROSSING`. That file is kept outside signoff/, so
-CI does not run it. Every figure on this page is from the schematic netlists, and the
-model figures come from the model bench's own block runs at the crossing. Since qdiv was
-drawn, benches/crossings.toml takes its extraction as signoff/cooqclk.toml does, but the
-crossings have not been run again on it.
+CI does not run it. The table at the top of the page comes from the extracted divider; the
+block sections further down keep the runs made on the schematics while each block was
+designed, and say so. The model figures come from the model bench's own block runs at
+the crossing.
 
 ## Crossings of this tree
 
-The table comes from the targets of `make crossings`, run in two groups: vco, qdiv and
-qdet on commit 5981234, the tree with the wider bank read on true frequencies, and pump
-and model on commit 579e3c3, which adds the model bench on true frequencies with its
-loop figures worst over the 195, 200 and 205 MHz lock points and the pump bench's lock
-run at 3 ps. Later commits before the CI run of e68d513 change only the loop bench and
-documents, so these benches are the same there. The block
-sections further down keep the runs made while each block was designed.
+The table comes from `make -j5 crossings` on the extraction of commit ea37312, the class-A
+phase buffers. The model bench's four runs were repeated after its operating point was
+set to start from gmin stepping (cooqclk/blocks.py), and read the same figures to the
+last digit.
 
 | Bench | Figure | ss_cold | ff_hot | tt_wcs | tt_bcs |
 |---|---|---|---|---|---|
-| vco | f_low / f_high (GHz) | 6.078 / 6.820 | 6.092 / 6.682 | 5.955 / 6.650 | 6.187 / 6.808 |
-| vco | lowest / highest band at vmid (GHz) | 6.112 / 6.771 | 6.127 / 6.640 | 5.983 / 6.602 | 6.2225 / 6.760 |
-| vco | overlap (MHz) | 55.2 | 54.6 | 48.1 | 58.3 |
-| vco | kvco at vmid (MHz/V) | 178.3 | 171.5 | 169.4 | 157.4 |
-| vco | drift (MHz) / drift_margin (MHz) | -14.87 / **-0.50** | -6.87 / 12.00 | -7.87 / 1.12 | -1.43 / 16.71 |
-| vco | tail_vds (V) | **0.140** | 0.212 | 0.214 | 0.181 |
-| qdiv | quad_trimmed (deg) | **2.90** (trim_fail) | 0.76 | 1.07 | 0.86 |
-| qdiv | duty (%) | 49.34 to 50.02 | 51.00 to 51.03 | 50.42 to 50.59 | 50.54 to 50.64 |
-| qdiv | detector residual (deg) | 0.88 | 0.23 | 0.25 | 0.23 |
-| pump | static_offset (ps) / spur (dBc) | 13.99 / -42.5 | 2.00 / -56.7 | 5.12 / -57.3 | 6.28 / -55.4 |
-| model | bw (MHz) / pm (deg), worst lock point | 3.268 / **54.26** | 3.209 / 56.10 | 3.071 / 56.80 | 3.067 / 56.43 |
-| model | tdiv (ns) | 1.645 | 0.708 | 0.869 | 0.854 |
-| model | lock_us, worst of 195, 200, 205 MHz | 7.38 | 7.13 | 7.13 | 6.76 |
-| model | drift vctrl (V) | 0.465 to 0.794 | 0.480 to 0.735 | 0.480 to 0.765 | 0.502 to 0.723 |
+| vco | f_low / f_high (GHz) | 6.074 / 6.817 | 6.088 / 6.678 | 5.952 / 6.648 | 6.182 / 6.802 |
+| vco | lowest / highest band at vmid (GHz) | 6.109 / 6.767 | 6.124 / 6.635 | 5.981 / 6.598 | 6.2175 / 6.752 |
+| vco | overlap (MHz) | 57.0 | 56.1 | 50.1 | 60.2 |
+| vco | kvco at vmid (MHz/V) | 162.1 | 179.1 | 174.4 | 161.4 |
+| vco | drift (MHz) / drift_margin (MHz) | -14.68 / 0.18 | -6.76 / 13.07 | -8.17 / 1.99 | -1.51 / 17.17 |
+| vco | tail_vds (V) | **0.140** | 0.211 | 0.214 | 0.181 |
+| qdiv | quad_untrimmed / quad_trimmed (deg) | 1.47 / **2.80** | 1.10 / 1.02 | 1.45 / 0.60 | 1.22 / 0.46 |
+| qdiv | duty (%) | 49.65 to 49.83 | 50.42 to 50.59 | 50.25 to 50.30 | 50.18 to 50.28 |
+| qdiv | detector residual (deg) | 0.92 | 0.25 | 0.29 | 0.30 |
+| qdiv_span | least swing (% of vdd) / duty error (%) / count errors | 91.28 / 0.36 / 0 | 98.21 / 0.59 / 0 | 98.51 / 0.30 / 0 | 98.27 / 0.28 / 0 |
+| qdiv_span | fastest band searched (GHz) | 6.593 | 6.573 | 6.587 | 6.615 |
+| pump | static_offset (ps) / spur (dBc) | 11.77 / -41.5 | 3.81 / -54.7 | 2.67 / -55.4 | 4.80 / -54.3 |
+| model | bw (MHz) / pm (deg), worst lock point | 3.692 / 55.27 | 3.726 / 56.56 | 3.771 / 57.85 | 3.168 / 56.53 |
+| model | tdiv (ns) | 1.430 | 0.707 | 0.861 | 0.845 |
+| model | lock_us, worst of 195, 200, 205 MHz | 6.76 | 7.13 | 7.13 | 7.13 |
+| model | drift vctrl (V) | 0.467 to 0.787 | 0.483 to 0.729 | 0.482 to 0.762 | 0.505 to 0.720 |
 | qdet | residual (deg) / gain (mV/deg) | **0.681** / **8.78** | 0.261 / 16.42 | 0.294 / 16.47 | 0.266 / 20.44 |
 | qdet | decisions wrong / phase sensitivity (deg) | **3** / **0.172** | 0 / 0.056 | 0 / 0.043 | 0 / 0.038 |
-| | bench CPU (s): vco, qdiv, pump, model, qdet | 201, 141, 75, 163, 209 | 198, 100, 76, 176, 225 | 186, 99, 75, 171, 182 | 194, 103, 64, 180, 191 |
+| | bench CPU (s): vco, qdiv, qdiv_span, pump, model, qdet | 160, 57, 67, 39, 114, 129 | 156, 58, 71, 41, 115, 128 | 156, 71, 69, 37, 116, 130 | 159, 55, 74, 38, 114, 126 |
 
 Bold figures miss the limit of the row they would feed, and each stands in
 signoff/pending with its reason.
 
-The bank now reaches down far enough for a 195 MHz reference at every crossing. With bcs
-passives at tt its lowest band sits at 6.2225 GHz at vmid, 2.8 counts under 6.24 GHz,
-and the model's cold start at 195 MHz reaches ready there (6.76 us on band 20 at
-200 MHz, every start ready). The same bank costs drift margin, because its steps are about
-7 % wider, and at ss, -40 °C the margin is -0.50 MHz (doc/failures/vco-bank-bottom.md).
+At ss, -40 °C, 1.14 V the divider's phases keep 91 to 94 % of vdd of swing from 6.24 GHz
+to band 8 at 6.593 GHz, the fastest band that the band search measures with a 205 MHz
+reference there, and tspc_div16 on ck_i divides by exactly 16 at each frequency. The same
+crossing is a row in CI (qdiv_cold_swing, qdiv_cold_duty and qdiv_cold_count). The qdiv
+search finishes there but leaves 2.80 deg, because the detector reads 0.92 deg of
+residual. The model reads a ck_i-to-div delay of 1.430 ns there, against 1.645 ns in the
+earlier crossing run on the former schematic divider, and its phase margin at the worst
+lock point is 55.27 deg, over its limit. The drift margin there reads +0.18 MHz, within the map's own error of about 3 MHz
+of zero. The oscillator tail keeps 0.140 V against the plan's 0.15 V.
 
-At ss, -40 °C the detector is still the weak block. Its residual of 0.88 deg on the
-copies of the divider's phases drives ib to code 63, the divider's late trim reaches
-only about +3.6 deg there, and the search ends in trim_fail. The model's phase margin
-there is 54.26 deg at the 205 MHz lock point (55.13 at 195 MHz, 54.68 at 200 MHz), with
-1.645 ns of divider delay and a Kvco of 181.8 MHz/V on band 9. Printing the worst of the
-three lock points and the bank's higher gain both cost margin against the 54.84 deg once
-read at 200 MHz alone.
-
-The pump bench's spur at ss, -40 °C reads -42.5 dBc because its gain comes from two
-3 ns tank runs, 0.1 V apart on band 16, taken before the varactor gates settle. There
-the two runs read 569.5 MHz/V against 178 MHz/V in the vco bench, so the spur is
-overstated by about 10 dB. The row is still met, and the gain reading was left as it is.
-The static offset moves from +6 to +14 ps at ss, -40 °C, since the load on refd that
-centres tt slows the up path most where the gates are slowest. It is still within 20 ps.
-
-On the divider's phases at ss, -40 °C, tspc_div16 counts 17 of 17 clocks at 3.28 GHz on
-a swing of 0.27 to 0.91 V and none at 3.4 GHz (`python3 benches/tspc.py ss_cold GHZ`, a
-hand testbench that the crossings configuration does not run; see crossing_ss_cold_tspc
-in signoff/pending).
+The pump bench's spur at ss, -40 °C reads -41.5 dBc because its gain comes from two
+3 ns tank runs, 0.1 V apart on band 16, taken before the varactor gates settle, so the
+spur is overstated (design review E6). The row is still met, and the gain reading was
+left as it is.
 
 ## vco bench at the corners and crossings
 
@@ -327,6 +315,10 @@ None of the four crossings has been run yet. The qdet bench takes about 20 CPU-m
 
 ## tspc_div16 at the crossings
 
+These runs clocked tspc_div16 from the schematic divider of their time, with its former
+phase buffers. On the extracted divider the count at the crossings is the qdiv_span
+figure at the top of the page.
+
 Each crossing ran the divider check bench (`python3 benches/tspc.py CROSSING GHZ --out build/tspc/v1_CROSSING_GHZ`, described in doc/failures/tspc-slow-cold.md) once, outside CI, on the schematics with the kit's corner libraries. The ss and ff crossings carry the passives of their corner (wcs with ss, bcs with ff). The design is the one with the self-biased clock squarer, which puts a cap_cmim and an rhigh into tspc_div16 and its dummies, so the tt crossings with wcs and bcs passives were run as well.
 
 | Crossing | Phase clock | Count check | ck duty | ck_i to div | Power | ck_i load | Run | CPU |
@@ -341,6 +333,6 @@ Each crossing ran the divider check bench (`python3 benches/tspc.py CROSSING GHZ
 | tt, wcs passives | 3.4 GHz | 17 of 17 | 50.2 % | 1.142 ns | 1050 µW | 9.82 fF | v1_tt_wcs_3.4 | 152 s |
 | tt, bcs passives | 3.4 GHz | 17 of 17 | 50.7 % | 1.141 ns | 1054 µW | 9.60 fF | v1_tt_bcs_3.4 | 118 s |
 
-The divider counts at 3.4 GHz at every crossing, and from 3.12 to 3.4 GHz at ss and -40 °C, so it covers the lock range up to 3.28 GHz with a margin. At ss and -40 °C it miscounts at 3.5 GHz, where ck_i from qdiv swings only from 0.46 to 1.01 V.
+In those runs the divider counted at 3.4 GHz at every crossing, and from 3.12 to 3.4 GHz at ss and -40 °C. At ss and -40 °C it miscounted at 3.5 GHz, where ck_i from the schematic qdiv of that time swung only from 0.46 to 1.01 V.
 
 The model bench, which stopped in its divider run at this crossing before, now runs through (`signoff sim signoff/cooqclk.toml model --corner ss_hot --at temp=-40 --samples 0 --out build/cross/model_ss_cold`, 394 CPU-s). It reads a ck_i-to-div delay of 1.666 ns, bw_mhz 3.374, lock_us 7.91 and pm_deg 54.43, under its limit of 55°, with lock band 17 at 0.550 V and a drift run from 0.424 to 0.977 V.

@@ -18,21 +18,33 @@ crossings are drawn alike, and dummy stretches of Metal5 keep the four outputs a
 same length. clkp and clkn come up from the bottom edge 3 um apart and reach their
 three gates a latch through routes that mirror each other.
 
-The four phase buffers are copies of one cell (`qdiv_buf`): coupling cap, the first
-feedback resistor, three inverters, the 16 x 16 um cap, the output resistor, the output
-stage, then the trim bank beside the output, each trim cap above its switch. i and ib sit
-left of the core, q and qb right of it, as mirror images, with their inputs facing the
-core and their outputs (ck_i, ck_ib, ck_q, ck_qb on TopMetal1) at the block's sides. The
-upper two are flipped upside down, so the trim buses leave on Metal4 at the top (trq) and
-bottom (trib, trqb) edges. i carries the same bank as the others, held at code 32: its
-bits 0 to 4 are tied to the top vss rail and bit 5 to a short vdd strap above it.
+The four phase buffers are copies of one cell (`qdiv_buf`, 124.3 x 30 um). Its three
+class-A front stages alternate between the two rails. Each stage has its cap at a rail
+with the directly driven transistor just inside it, then the 22 um self-bias resistor and
+the stage's output riser on Metal4, then the coupled transistor at the same rail, and the
+next stage's cap tucks in under that transistor. Every cap has its bottom plate (Metal5)
+on the node that drives it, except the first, whose bottom plate is on the coupled gate
+so that the latch stays light. The 24 x 24 um output coupling, the in4 riser and the
+output resistor follow, then the output stage with its gates at the rails and its drains
+facing each other under a Metal4 plate, then the trim bank, each trim cap above its
+switch on a 3.3 um pitch. The trim caps' TopMetal1 strips stand alone, and one TopMetal1
+bus across their lower ends joins them and carries the phase to the block's side. Every
+transistor has its gate contacts on one side only, which keeps its gate bar short; the
+generator then needs diff_gate_space 0.4 to keep its guard ring clear of the gate (pSD.j).
+i and ib sit left of the core, q and qb right of it, as mirror images, with their inputs
+facing the core and their outputs (ck_i, ck_ib, ck_q, ck_qb on TopMetal1) at the block's
+sides. The upper two are flipped upside down, so the trim buses leave on Metal4 at the
+top (trq) and bottom (trib, trqb) edges. i carries the same bank as the others, held at
+code 32: its bits 0 to 4 are tied to the top vss rail and bit 5 to a short vdd strap
+above it.
 
 vss runs along the top and bottom edges and vdd along the middle, each on Metal3, and
 Metal4 risers beside the core join them to the core's own rails. Every MOS has its own
 guard ring (p-tap or n-tap in NWell), tied to its rail, which also serves the resistors'
 substrate.
 
-The block is 240.8 x 61.4 um, 14783 um2 (qdiv.area_um2 from signoff).
+The block is 280.8 x 61.4 um, 17240 um2 (qdiv.area_um2 from `signoff run signoff/qdiv.toml`
+on commit ea37312).
 
 ## Checks
 
@@ -55,45 +67,58 @@ that ties i's bit-5 trim switch to vdd, and LVS catches it.
 
 ## Schematic and extraction
 
-Both columns are from one tree, commit f86262f, before the oscillator and filter were
-retuned for the layout (below): `signoff sim signoff/cooqclk.toml vco qdiv --samples 0
---schematic --out build/sch` for the schematic, and the same without `--schematic` for the
-extraction (build/ext). The schematic has no wire load on the divider's pins any more,
-since `wires_qdiv` left spice/wires.sp with the layout. The delay is `python3
-benches/tspc.py tt 3.2`, with `--qdiv build/qdiv_pex.spice` for the extraction. Trim reach
-is where codes 0 and 63 put q, ib and qb against their ideal 90, 180 and 270 deg.
+Both columns are from commit ea37312: `signoff sim signoff/cooqclk.toml vco qdiv --corner
+CORNER --samples 0 --schematic --out build/sch_CORNER` for the schematic, and `signoff sim
+signoff/cooqclk.toml vco --corner CORNER` and `... qdiv --corner CORNER` without
+`--schematic` for the extraction (build/chk). The schematic has no wire load on the
+divider's pins. The delay is `python3 benches/tspc.py tt 3.2`, with `--qdiv
+build/qdiv_pex.spice` for the extraction. Trim reach is where codes 0 and 63 put q, ib
+and qb against their ideal 90, 180 and 270 deg, for the phase that reaches least.
 
 | Figure | tt, schematic | tt, extraction | ss_hot, schematic | ss_hot, extraction | ff_cold, schematic | ff_cold, extraction |
 |---|---|---|---|---|---|---|
-| Lowest band f_low (GHz) | 6.0666 | 6.0518 | 6.0647 | 6.0492 | 6.0396 | 6.0280 |
-| Highest band f_high (GHz) | 6.7252 | 6.7045 | 6.7993 | 6.7767 | 6.6130 | 6.5969 |
-| Band 0 at vmid (GHz) | 6.6768 | 6.6567 | 6.7540 | 6.7318 | 6.5637 | 6.5481 |
-| Lowest band at vmid (GHz) | 6.0978 | 6.0834 | 6.0991 | 6.0828 | 6.0677 | 6.0555 |
-| Least overlap (MHz) | 52.96 | 51.61 | 52.02 | 51.50 | 53.28 | 52.21 |
-| Drift margin (MHz) | 8.87 | 8.70 | 0.09 | -0.40 | 4.85 | 5.53 |
-| Duty, 6.24 to 6.56 GHz (%) | 50.51 to 50.64 | 50.21 to 50.35 | 49.64 to 49.75 | 49.33 to 49.40 | 50.60 to 50.75 | 50.48 to 50.70 |
-| Quadrature untrimmed (deg) | 0.10 | 1.29 | 0.11 | 1.17 | 0.10 | 1.53 |
-| Trim step (deg a code) | 0.263 | 0.236 | 0.268 | 0.168 | 0.169 | 0.156 |
-| Trim reach, late side of the worst phase (deg) | +7.8 | +6.8 | +6.5 | +4.6 | +5.1 | +4.7 |
-| Trim reach, early side of the worst phase (deg) | -8.8 | -7.1 | -10.4 | -6.1 | -5.5 | -3.8 |
-| Quadrature trimmed (deg) | 0.68 | 0.85 | 3.26 | 4.53 | 0.43 | 0.44 |
-| Detector residual read by the bench (deg) | +0.24 | +0.28 | +1.29 | +2.33 | -0.20 | -0.26 |
-| Divider power (mW) | 15.19 | 16.14 | 11.80 | 10.69 | 17.93 | 19.06 |
-| ck_i to div delay at 3.2 GHz (ns) | 1.091 | 1.091 | | | | |
+| Lowest band f_low (GHz) | 6.0761 | 6.0621 | 6.0762 | 6.0608 | 6.0485 | 6.0371 |
+| Highest band f_high (GHz) | 6.7410 | 6.7210 | 6.8184 | 6.7962 | 6.6269 | 6.6107 |
+| Band 0 at vmid (GHz) | 6.6906 | 6.6711 | 6.7713 | 6.7497 | 6.5756 | 6.5601 |
+| Lowest band at vmid (GHz) | 6.1086 | 6.0943 | 6.1111 | 6.0960 | 6.0771 | 6.0649 |
+| Least overlap (MHz) | 54.62 | 54.81 | 54.49 | 53.66 | 54.76 | 53.66 |
+| Drift margin (MHz) | 10.02 | 8.70 | 0.39 | 0.90 | 4.76 | 5.03 |
+| Divider input a side, band 16 | 0.110 mS, 47.9 fF | 0.083 mS, 55.7 fF | 0.143 mS, 45.1 fF | 0.108 mS, 53.7 fF | 0.124 mS, 50.8 fF | 0.081 mS, 57.5 fF |
+| Duty, 6.24 to 6.56 GHz (%) | 50.33 to 50.38 | 50.24 to 50.29 | 49.76 to 49.93 | 49.67 to 49.82 | 49.97 to 50.16 | 49.65 to 49.94 |
+| Quadrature untrimmed (deg) | 0.11 | 1.32 | 0.13 | 1.48 | 0.10 | 0.85 |
+| Trim step (deg a code) | 0.305 | 0.277 | 0.332 | 0.285 | 0.191 | 0.169 |
+| Trim reach, late side (deg) | +8.9 | +8.0 | +7.4 | +6.4 | +5.8 | +5.1 |
+| Trim reach, early side (deg) | -10.3 | -8.2 | -13.5 | -10.2 | -6.2 | -4.8 |
+| Quadrature trimmed (deg) | 0.76 | 0.53 | 3.26 | 3.11 | 0.49 | 0.53 |
+| Detector residual read by the bench (deg) | +0.25 | +0.30 | +1.17 | +1.19 | -0.22 | -0.26 |
+| Divider power (mW) | 15.58 | 15.88 | 12.39 | 12.64 | 18.56 | 18.82 |
+| ck_i to div delay at 3.2 GHz (ns) | 1.092 | 1.092 | | | | |
 
-The area is 14783 um2. On its own configuration, the extracted divider's duty error is
-0.35, 0.67 and 0.70 % at tt, ss_hot and ff_cold (qdiv_duty at most 3;
-`signoff sim signoff/qdiv.toml qdiv`, f86262f), and 0.350, 0.663 and 0.699 % after the
-retune below (the clean-clone CI run of 4eb241a, which signed signoff/qdiv.toml off with
-SIGNOFF PASS).
+On its own configuration the extracted divider's duty error is 0.527, 0.273 and 0.30 %
+at tt, ss_hot and ff_cold (qdiv_duty at most 3; `signoff run signoff/qdiv.toml` on
+ea37312, SIGNOFF PASS with DRC, LVS and the layout fault).
 
 The extraction loads the tank with about 21 fF of wire a side, which moves every band
-down by 12 to 23 MHz, and each phase output with about 64 fF more, which costs the trim
-a tenth of its step at tt and a third at ss_hot. The divider's power grows by 6 % at tt
-and ff_cold and falls by 9 % at ss_hot. The untrimmed quadrature error grows from 0.1 to 1.2 to 1.5 deg, with q
-and qb, the slave's phases, about 1 deg late; where that comes from was not traced. The
-trim takes it out at tt and ff_cold. At ss_hot the detector reads a larger residual from
-the drawn phases and the search ends in trim_fail (signoff/pending).
+down by 12 to 22 MHz. The untrimmed quadrature error grows from 0.1 to 0.9 to 1.5 deg,
+with q and qb, the slave's phases, about 1 deg late; that comes from the core's
+feedback crossing, which the buffers do not change. The trim takes it out at tt and
+ff_cold. At ss_hot the detector reads a residual of about 1.2 deg from the phases, and
+the search finishes but leaves 3.1 deg (signoff/pending).
+
+The wire capacitance of buffer i, summed from build/qdiv_pex.spice, against the former
+buffers (the inner nodes were then in, y1, y2, y3 and in4 of four inverters):
+
+| Net | Former (fF) | Now (fF) |
+|---|---|---|
+| latch output m | 23.0 | 23.6 |
+| first coupled gate (former in) | 7.9 | 3.6 |
+| y1, g2, y2, g3 | 13.2, -, 18.4, - | 9.2, 3.3, 13.0, 7.4 |
+| y3 | 19.1 | 24.9 |
+| in4 | 34.5 | 16.9 |
+| ck_i | 64.3 | 35.0 |
+
+Most of what is left on ck_i lies inside the device cells, the trim caps and the bus.
+The bottom plate of the output coupling now sits on y3, which stage 3 drives.
 
 ## Retuned for the layout
 
@@ -107,14 +132,6 @@ the drift margin 8.52, 0.90 and 5.07 MHz, band 0 at vmid at ff_cold is back at 6
 cold start is ready by 8.24 us. The smaller C2 costs model agreement: the transistor run,
 which already corrected more slowly than the model, falls further behind it, and
 agreement_pct reads 19.99, 21.86 and 20.99 % (signoff/pending).
-
-Each phase output carries about 64 fF of extracted capacitance besides its devices'
-own, mostly to vdd and vss. A redraw of the output wiring (TopMetal1 only over the trim
-caps, the output stage's drains joined beside it and not under a plate) took the buffer
-alone from 63.2 to 57.4 fF in Magic's extraction. The rest is inside the kit's device
-cells: the Metal1 between the output stage's fingers (about 16 fF to vdd and 8 fF to vss)
-and the trim caps' own TopMetal1 strips. The redraw was not kept, since its 6 fF came with
-one long drain bar carrying the whole output current.
 
 ## What the first layout cost
 

@@ -10,25 +10,39 @@ curves, and one last transistor run checks the codes that it settles on.
 
 ## Phase buffers and trim
 
-Each phase buffer is a chain of four inverters. The first takes its latch output through
-a 106 fF coupling cap and is self-biased through 11.6 kOhm, the second and third follow
-it directly, and the third drives the output stage through a second coupling cap of
-about 0.42 pF (cap_cmim, 16 x 16 um). The output stage is self-biased from its own
-output through about 3 kOhm, so the mean of each phase sits at that stage's trip point.
-A waveform with straight edges has a mean of vdd times its duty cycle at vdd/2, so the
-duty cycle stays near 50 % both where the stage switches rail to rail into its slow
-rising edge (ss_hot) and where it only swings around its trip point (ss, -40 C, 1.14 V).
-A P/N of 1.9 (60.8 um PMOS, 32 um NMOS) puts that trip point close to vdd/2 at every
-corner. The earlier buffer, with the second coupling in front of the third stage and
-the output stage DC-coupled to it, is described in doc/failures/qdiv-duty-ss-hot-mismatch.md.
+Each phase buffer has three class-A front stages and a self-biased output stage. An
+inverter self-biased at vdd/2 would sit at the threshold of both its devices at ss,
+-40 C and 1.14 V and have no gain left at 3.3 GHz, so each front stage drives one device
+straight from the node before it and couples the other through a cap_cmim, self-biased
+from its own output through 12 kOhm of rppd. Stage 1 takes its NMOS gate (4 um) from the
+latch output, whose common mode sets its current, and couples its PMOS (6.6 um) through
+about 60 fF. Stage 2 takes its PMOS gate (9.9 um) from y1, which sits at stage 1's own
+PMOS gate level, so it carries 1.5 times that current, and couples its NMOS (6 um). Stage
+3 takes its NMOS gate (16 um) from y2 in the same way and couples its PMOS (30.8 um)
+through about 165 fF. Every cap has its bottom plate, which carries the larger
+parasitic, on the node that drives it, except the first, whose bottom plate sits on the
+coupled gate to keep the latch light.
+
+Stage 3 drives the output stage through about 0.95 pF (cap_cmim, 24 x 24 um). The output
+stage is self-biased from its own output through about 3 kOhm, so the mean of each phase
+sits at that stage's trip point. A waveform with straight edges has a mean of vdd times
+its duty cycle at vdd/2, so the duty cycle stays near 50 % at every corner. A P/N of 1.9
+(45.6 um PMOS, 24 um NMOS) puts that trip point close to vdd/2. The stage is no wider,
+because with the steep edges of the class-A front a stronger stage moves its edges less
+for a trim code and shortens the trim's reach. In driven-tank runs of the
+extraction at tt and at ss, -40 C, the duty cycle of ck_i came within 0.05 % of its final
+value about 7 ns after start, a time constant of 1.2 to 1.3 ns. That is well under the
+couplings' own RC, because each stage's gain speeds its self-bias loop. The earlier
+buffers, four inverters self-biased at vdd/2, are described in
+doc/failures/qdiv-duty-ss-hot-mismatch.md and doc/failures/qdiv-ss-cold-buffer-gain.md.
 
 The trim bank on q, ib and qb is six binary-weighted cap_cmim loads (1.14 x 2.5 um
 unit, about 4 fF; bits 4 and 5 are two and four 1.14 x 20 um plates, the longest that
 the kit's layout generator draws) switched to ground by NMOS on the output node, and
 phase i carries the code-32 load for good. Its reach is short of the phases' mismatch spread
 (doc/failures/trim-reach-mismatch.md). A bank 2.4 times as large reached far enough at
-tt and ff_cold, but at ss, -40 C and 1.14 V it left the phases too small a swing for
-tspc_div16 to count on, so the bank kept its former size.
+tt and ff_cold, but with the former buffers at ss, -40 C and 1.14 V it left the phases too
+small a swing for tspc_div16 to count on, so the bank kept its former size.
 
 ## How a run goes
 
@@ -73,10 +87,10 @@ tspc_div16 to count on, so the bank kept its former size.
 Every figure is read from the first window after which two 8-cycle windows, a buffer
 time constant (1.2 ns) apart, agree within 0.1 % of duty and 0.1 deg of spacing
 (`measure.settled_start`). The untrimmed and trimmed runs last 12 ns. A run that finds
-no settled window in that time is run again for 16 ns and says so in its log. Every
-corner and sample in CI settles within 5.3 ns, but at ss, -40 C and 1.14 V the phases
-settle only after about 9 ns at 6.56 GHz, and the two windows and their gap take another
-6.1 ns. A run fails when the phases never settle, when the tank and any phase do not
+no settled window in that time is run again for 20 ns and says so in its log. At tt,
+ff_cold and ss, -40 C, 1.14 V the phases settle within 5.4 ns, but at ss_hot only from
+5.9 to 6.8 ns on, and the two windows and their gap take another 6.1 ns, so the runs
+there go again for 20 ns. A run fails when the phases never settle, when the tank and any phase do not
 divide by exactly 2, or when ngspice fails.
 
 ## Figures
@@ -156,132 +170,75 @@ periods, because the mean of ck_i still drifts through the window at the cold cr
 
 Three rows of signoff/cooqclk.toml run the bench at ss_hot with the temperature at
 -40 C, that is ss, 1.14 V and wcs passives: qdiv_cold_swing (at least 80 %),
-qdiv_cold_duty (at most 3 %) and qdiv_cold_count (0). On the present extraction all three
-miss (`signoff sim signoff/cooqclk.toml qdiv_span --corner ss_hot --at temp=-40
---samples 0`, build/span_work/cold, 61.8 CPU-s). The search measures bands 16, 8, 12, 10
-and 9, and band 8 is the fastest at 6.5925 GHz. The phases never settle within a run.
-They swing 0.31 to 0.33 V at 6.24 GHz and only 0.19 to 0.20 V at 6.59 GHz, their duty
-cycles read 51.2 to 55.9 % while their mean still drifts, and tspc_div16 gives no div
-edge at any of the three frequencies. The figures are swing_min_pct 16.53,
-duty_error_pct 5.919 and count_errors 6. The same bench at tt reads 99.84, 0.402 and 0 at
--40 C (69.7 CPU-s) and 99.00, 0.339 and 0 at 25 C (68.1 CPU-s), with f_top on band 4 at
-6.60 GHz.
+qdiv_cold_duty (at most 3 %) and qdiv_cold_count (0). On the extraction of commit ea37312
+(`signoff sim signoff/cooqclk.toml qdiv_span --corner ss_hot --at temp=-40 --samples 0`,
+71.4 CPU-s) the search measures bands 16, 8, 12, 10, 9 and 10 and settles on band 9, and
+band 8 is the fastest at 6.5928 GHz. Every run reads from a settled window, from 5.2 to
+5.4 ns on.
+
+| Frequency | Least swing (% of vdd) | Duty cycles (%) | div rises, count errors |
+|---|---|---|---|
+| 6.240 GHz | 93.7 | 49.80 to 49.83 | 3, 0 |
+| 6.416 GHz | 92.6 | 49.72 to 49.75 | 3, 0 |
+| 6.593 GHz | 91.3 | 49.64 to 49.67 | 3, 0 |
+
+The figures are swing_min_pct 91.28, duty_error_pct 0.36 and count_errors 0. The former
+phase buffers read 16.53, 5.919 and 6 there, with no div edge at all
+(doc/failures/qdiv-ss-cold-buffer-gain.md).
 
 The 3 ns tank runs read the bands about 15 MHz faster than the vco bench at this crossing
-(band 16 at 6.419 against 6.405 GHz, band 8 at 6.593 against 6.576 GHz). The path is the
-same, but band 9 counts exactly 1024 here, one count short of a fast decision.
+(band 16 at 6.420 against 6.405 GHz, band 8 at 6.593 against 6.576 GHz). The
+fastest band is the same, but band 9 counts 1025 here, one count over the target, so a
+small shift of the tank moves the search's last steps.
 
 ## Results
 
-The figures of this section are the schematic's, before the divider was drawn. The same
-bench on the extracted divider, beside the schematic, is in doc/layout.md.
-
-Schematic netlists, `signoff sim -j 1 signoff/cooqclk.toml qdiv --corner CORNER --samples 0
---out build/sim/qdiv_CORNER`, with the detector offsets measured in the same run. Every
-run divided by exactly 2 (ratio within 0.00012) and settled within 5.3 ns.
+Extracted divider on commit ea37312, `signoff sim signoff/cooqclk.toml qdiv --corner CORNER
+--samples 0 --out build/chk/qdiv_CORNER`, with the detector offsets measured in the same
+run. Every run divided by exactly 2 (ratio within 0.00005). At ss_hot the phases settle
+only from 5.9 to 6.8 ns on, too late for two windows within 12 ns, so each driven run
+there ran again for 20 ns.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| tank common mode, amplitude a side | 0.543 V, 0.495 V | 0.529 V, 0.424 V | 0.567 V, 0.556 V |
-| tank frequency on band 16 at vdd/2 | 6.399 GHz | 6.437 GHz | 6.330 GHz |
-| divider input, a side | 0.117 mS, 47.5 fF | 0.136 mS, 44.9 fF | 0.129 mS, 50.7 fF |
-| quad_untrimmed_deg (6.24, 6.4, 6.56 GHz) | 0.102 | 0.109 | 0.116 |
-| detector_residual_deg | 0.237 | 0.958 | -0.210 |
-| final codes q, ib, qb | 36, 37, 36 | 43, 46, 43 | 31, 30, 31 |
-| quad_trimmed_deg | 0.959 | **2.496** | 0.428 |
-| duty_min_pct to duty_max_pct | 50.50 to 50.63 | 49.63 to 49.75 | 50.61 to 50.76 |
-| duty_error_pct | 0.64 | 0.37 | 0.76 |
-| trim step, code 0 and 63 against code 32 (q) | 0.261 deg, -8.7 and +7.8 deg | 0.260 deg, -10.0 and +6.3 deg | 0.169 deg, -5.4 and +5.2 deg |
-| curve_error_deg | 0.037 | 0.034 | 0.071 |
-| qdiv_power_mw | 15.36 | 11.88 | 18.12 |
-| qdiv_cpu_s | 109.6 | 105.9 | 98.3 |
+| tank on band 16 at the run's own 5 ps steps | 6.349 GHz | 6.382 GHz | 6.287 GHz |
+| tank common mode, amplitude a side | 0.541 V, 0.493 V | 0.531 V, 0.421 V | 0.568 V, 0.555 V |
+| divider input, a side | 0.083 mS, 55.7 fF | 0.108 mS, 53.7 fF | 0.081 mS, 57.5 fF |
+| quad_untrimmed_deg (6.24, 6.4, 6.56 GHz) | 1.323 | 1.480 | 0.852 |
+| detector_residual_deg | +0.300 | +1.190 | -0.258 |
+| final codes q, ib, qb | 31, 35, 31 | 39, 51, 39 | 26, 30, 26 |
+| quad_trimmed_deg | 0.535 | **3.113** | 0.526 |
+| duty_min_pct to duty_max_pct | 50.24 to 50.29 | 49.67 to 49.82 | 49.65 to 49.94 |
+| trim step, code 0 and 63 against code 32 (q) | 0.278 deg, -9.4 and +8.1 deg | 0.285 deg, -11.6 and +6.4 deg | 0.170 deg, -5.5 and +5.2 deg |
+| curve_error_deg | 0.099 | 0.092 | 0.047 |
+| qdiv_power_mw | 15.87 | 12.64 | 18.82 |
+| qdiv_cpu_s | 59.4 | 99.7 | 61.8 |
 
-The same runs of the previous cell (DC-coupled output stage at P/N 1.65) read
-quad_trimmed_deg 0.944, 2.970 and 0.421, duty 49.91 to 50.17, 47.86 to 48.21 and 50.44
-to 50.53 %, trim reach -8.7 and +7.6, -11.3 and +9.0, -5.8 and +5.3 deg, 15.06, 11.54
-and 17.63 mW, and 110.7, 144.4 and 163.9 CPU-s (build/sim/base_CORNER). The duty cycle at
-ss_hot moved from 2.1 % to 0.4 % off 50 %, and at tt from 0.2 % to 0.6 %. The trimmed
-error is set by the detector's residual. It fell by 0.47 deg at ss_hot and rose by
-0.015 deg at tt and 0.007 deg at ff_cold, where the searches end on neighbouring codes.
-The late side of the trim at ss_hot is 2.7 deg shorter than before, because with the
-duty cycle held an added load delays both edges about equally instead of mostly the slow
-rising edge. The tank's frequency and common mode and the divider's input capacitance
-read as before, and its input conductance within 0.01 mS, since the latches and their
-loads did not change, so the vco bench was not run again.
-
-The crossings are in doc/corners.md. The duty cycle holds at all of them, but at ss,
--40 C and 1.14 V the late side of the trim reaches only +3.6 deg and the search ends in
-trim_fail there.
+The untrimmed error of about 1 deg comes from the core's feedback crossing, which puts
+q and qb late (doc/layout.md). The trimmed error is set by the detector's residual, which
+at ss_hot leaves 3.1 deg (signoff/pending). The schematic beside the extraction and the
+crossings are in doc/layout.md and doc/corners.md.
 
 ### Mismatch at tt
 
 `signoff sim -j 2 signoff/cooqclk.toml qdiv --corner tt --samples 10 --out
-build/sim/qdiv_tt_samples`, with the detector offsets read on each sample from qdet's
-capacitors on B-source copies of that sample's phases (step 5 above).
+build/chk/qdiv_tt_mm` on the extraction of ea37312, with the detector offsets read on each
+sample from qdet's capacitors on B-source copies of that sample's phases (step 5 above).
 
 | Sample | quad_untrimmed_deg | detector_residual_deg | codes q, ib, qb | trim_fail | quad_trimmed_deg | duty_min_pct | duty_max_pct | qdiv_cpu_s |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 3.618 | -3.767 | 37, 16, 32 | 0 | 5.711 | 50.24 | 50.62 | 96.5 |
-| 2 | 5.911 | 1.329 | 51, 58, 31 | 0 | 2.090 | 50.25 | 51.10 | 95.0 |
-| 3 | 3.570 | -4.601 | 40, 37, 46 | 0 | 4.981 | 50.32 | 50.91 | 94.7 |
-| 4 | 4.424 | 4.362 | 63, 37, 44 | 1 | 3.782 | 50.06 | 50.97 | 95.3 |
-| 5 | 5.276 | -1.932 | 14, 27, 26 | 0 | 3.544 | 50.38 | 50.75 | 94.1 |
-| 6 | 4.360 | 2.209 | 52, 54, 52 | 0 | 3.103 | 50.34 | 50.82 | 110.4 |
-| 7 | 6.839 | 2.040 | 35, 63, 47 | 1 | 3.070 | 50.16 | 50.71 | 112.8 |
-| 8 | 1.689 | 4.976 | 25, 48, 58 | 0 | 7.966 | 50.44 | 50.75 | 104.2 |
-| 9 | 1.543 | 3.034 | 27, 34, 46 | 0 | 4.497 | 50.39 | 50.77 | 104.3 |
-| 10 | 2.941 | 3.504 | 54, 31, 25 | 0 | 4.131 | 50.22 | 50.75 | 107.2 |
+| 1 | 0.528 | +2.652 | 36, 19, 19 | 0 | 4.807 | 50.28 | 50.41 | 62.3 |
+| 2 | 5.276 | +1.842 | 16, 22, 47 | 0 | 1.904 | 50.01 | 50.64 | 60.0 |
+| 3 | 3.580 | -4.477 | 28, 16, 34 | 0 | 4.731 | 50.14 | 50.56 | 59.9 |
+| 4 | 3.486 | +3.638 | 57, 63, 46 | 1 | 5.445 | 50.00 | 50.57 | 54.1 |
+| 5 | 4.200 | -1.522 | 10, 20, 8 | 0 | 3.011 | 50.22 | 50.49 | 53.9 |
+| 6 | 2.569 | +1.419 | 35, 35, 32 | 0 | 2.466 | 50.09 | 50.49 | 54.4 |
+| 7 | 3.919 | +2.608 | 39, 47, 35 | 0 | 3.368 | 50.27 | 50.80 | 55.0 |
+| 8 | 5.202 | -5.857 | 4, 49, 49 | 0 | 8.118 | 49.67 | 50.24 | 56.3 |
+| 9 | 5.691 | +3.647 | 18, 30, 47 | 0 | 5.286 | 50.14 | 50.73 | 55.0 |
+| 10 | 2.148 | +3.747 | 43, 24, 22 | 0 | 4.147 | 49.86 | 50.53 | 62.2 |
 
-The trimmed error follows the detector's own mismatch (residuals of -4.6 to +5.0 deg),
-so every sample misses 2 deg, and samples 4 and 7 end with a code at 63 and trim_fail,
-as they did with the previous cell (1.50 to 7.38 deg in the CI run of 3c94849). The
-trim covers -8.1 to -9.0 deg and +7.4 to +8.1 deg on every phase over the samples. The
-offsets of q, ib and qb at code 32 against the run without mismatch give an edge spread
-of 1.97 deg, which `make trim-draws` takes from `cooqclk/modelruns.py`.
-
-### Mismatch at ss_hot
-
-CI runs the mismatch rows at tt only. One run with 10 samples at ss_hot checks the duty
-cycle, which had the least margin there (`signoff sim -j 2 signoff/cooqclk.toml qdiv
---corner ss_hot --samples 10 --out build/sim/qdiv_ss_hot_samples`).
-
-| Sample | quad_untrimmed_deg | detector_residual_deg | codes q, ib, qb | trim_fail | quad_trimmed_deg | duty_min_pct | duty_max_pct | qdiv_cpu_s |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 3.071 | 8.060 | 52, 9, 27 | 0 | 12.060 | 49.44 | 49.81 | 104.1 |
-| 2 | 5.841 | 3.753 | 63, 63, 34 | 1 | 4.372 | 49.52 | 50.19 | 95.0 |
-| 3 | 3.122 | 7.066 | 63, 42, 62 | 1 | 6.982 | 49.41 | 49.97 | 97.6 |
-| 4 | 4.075 | 11.808 | 63, 36, 40 | 1 | 2.964 | 49.31 | 50.03 | 107.8 |
-| 5 | 4.778 | -3.085 | 22, 38, 29 | 0 | 3.359 | 49.60 | 49.92 | 109.5 |
-| 6 | 3.528 | 4.657 | 53, 63, 63 | 1 | 4.821 | 49.52 | 49.96 | 103.0 |
-| 7 | 6.303 | 6.106 | 42, 63, 42 | 1 | 4.303 | 49.26 | 49.87 | 101.1 |
-| 8 | 2.753 | 7.382 | 28, 59, 63 | 1 | 8.680 | 49.50 | 49.87 | 92.2 |
-| 9 | 2.037 | 6.269 | 34, 46, 63 | 1 | 7.748 | 49.55 | 49.89 | 90.1 |
-| 10 | 3.085 | 11.491 | 63, 19, 2 | 1 | 8.693 | 49.37 | 49.86 | 93.7 |
-
-The duty cycle of every phase stays within 49.26 to 50.19 % over the samples, against
-46.73 to 47.90 % for the lowest phase with the previous cell. The divider's own spread
-is the same as at tt (an edge spread of 1.92 deg from the offsets at code 32), and the
-trim covers -9.6 to -10.5 deg and +5.9 to +6.8 deg. The detector, however, reads up to
-11.8 deg of residual at ss_hot under mismatch, and in eight samples it drives a code to
-63, so the search ends in trim_fail. These are the detector's errors, not the divider's
-(see qdet_corners in signoff/pending), although the short late side of the trim at
-ss_hot lets them reach the limit sooner. The previous cell was not run with the
-detector at ss_hot under mismatch.
-
-### Earlier runs with the detector
-
-With the detector offsets read on copies of the divider's phases (`--detector`) the figures
-change, because the two chops leave a residual (doc/failures/qdiv-detector-residual.md).
-These runs were made with the earlier output stage (P/N 1.8) and the earlier loads.
-
-| Run (tt) | residual, sel 1, 2, 3 (deg) | codes q, ib, qb | trim_fail | quad_trimmed_deg | CPU |
-|---|---|---|---|---|---|
-| first detector cut, no mismatch | +0.56, +0.19, +0.36 | 38, 39, 38 | 0 | 1.300 | 473 s |
-| current detector, no mismatch | +0.04, +0.05, -0.04 | 33, 33, 33 | 0 | 0.174 | not printed, the run stopped at the first reading |
-| current detector, sample 1 | -2.68, -2.66, -1.82 | 46, 45, 55 | 1 | 2.806 | 817 s |
-| current detector, sample 2 | +0.34, +5.51, -5.99 | 49, 63, 5 | 1 | 8.292 | 849 s |
-| current detector, sample 3 | -3.83, -1.27, +3.31 | 0, 10, 28 | 1 | 8.848 | 874 s |
-
-All three samples tried miss the 2 deg limit and set trim_fail once the detector's own
-mismatch is in the loop, while the CI figures for them (offsets at 0) are 0.19, 0.38
-and 0.23 deg.
+The duty cycle holds within 49.67 to 50.80 %. The trimmed error follows the detector's
+own mismatch (residuals of -5.9 to +3.7 deg), so nine samples miss 2 deg, and sample 4
+ends with ib at 63 and trim_fail (see quad_trimmed_mismatch and qdiv_trim_done_mismatch
+in signoff/pending).
