@@ -36,43 +36,44 @@ time) and the logic through d_cosim with Verilator (`cooqclk/modelbench.py`).
 ## Results
 
 Figures below come from the whole `signoff run signoff/cooqclk.toml` of commit
-4877766, made by `.ci/run` in a fresh clone (build/signoff/cooqclk/spec), one corner a
-run; the runs of 4eb241a and 579f789, whose circuits and benches are the same, gave the
-same figures to the last digit. qdiv is its extraction
-(`make layout`), and every other block its schematic. Every oscillator frequency that a
-row or the model's band decisions use is true, with the trapezoidal warping of the run's
-own time steps taken out. The loop bench's fits and transistor run stay at their common
-3 ps step, since a transistor run preset from a curve needs the curve warped alike.
+bd8a333, made by `.ci/run` in a fresh clone (build/signoff/cooqclk/spec), one corner a
+run. qdiv is its extraction (`make layout`), and every other block its schematic. Every
+oscillator frequency that a row or the model's band decisions use is true, with the
+trapezoidal warping of the run's own time steps taken out. The loop bench's fits and
+transistor run stay at their common 3 ps step, since a transistor run preset from a
+curve needs the curve warped alike.
 
 | Row (limit) | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|
 | Lowest band frequency (≤ 6.24 GHz) | 6.062 | 6.061 | 6.037 | vco, schematic with qdiv extracted |
 | Highest band frequency (≥ 6.56 GHz) | 6.721 | 6.796 | 6.611 | vco |
-| Lowest band at vmid (≤ 6.2275 GHz, own row) | 6.095 | 6.096 | 6.065 | vco |
-| Least band overlap (≥ 1 MHz) | 54.8 | 53.7 | 53.9 | vco |
-| Drift margin (≥ 0 MHz, own row) | 8.52 | 0.90 | 5.07 | vco |
-| Quadrature error after trim (≤ 2°) | 0.858 | **4.543** | 0.442 | qdiv with the detector offsets it reads, qtrim RTL |
-| The same, 10 samples at tt | **1.03 to 7.33** | | | qdiv, qdet and qtrim |
-| Trim finishes (own row) | 1 | **0** | 1 | qdiv and qtrim |
-| The same, 10 samples | **7 of 10** | | | qdiv and qtrim |
-| Quadrature error untrimmed (printed) | 1.291 | 1.164 | 1.532 | qdiv, extracted |
-| The same, 10 samples | 2.00 to 6.49 | | | qdiv |
-| Duty cycle untrimmed (47 to 53 %) | 50.20 to 50.35 | 49.34 to 49.40 | 50.48 to 50.70 | qdiv at 6.24, 6.4, 6.56 GHz |
-| The same, 10 samples | 49.84 to 50.72 | | | qdiv |
-| Reference spur (≤ −40 dBc) | −55.4 | −55.9 | −58.4 | pump |
-| The same, 5 samples | −57.9 to −55.0 | | | pump |
-| Static phase offset (≤ 20 ps, own row) | 3.9 | 5.9 | 0.9 | pump |
-| The same, 5 samples | 1.4 to 14.1 | | | pump |
+| Lowest band at vmid (≤ 6.2275 GHz, own row) | 6.094 | 6.096 | 6.065 | vco |
+| Least band overlap (≥ 1 MHz) | 54.8 | 53.7 | 53.7 | vco |
+| Drift margin (≥ 0 MHz, own row) | 8.70 | 0.90 | 5.03 | vco |
+| Quadrature error after trim (≤ 2°) | 0.535 | **3.113** | 0.526 | qdiv with the detector offsets it reads, qtrim RTL |
+| The same, 10 samples at tt | **1.90 to 8.12** | | | qdiv, qdet and qtrim |
+| Trim finishes (own row) | 1 | 1 | 1 | qdiv and qtrim |
+| The same, 10 samples | **9 of 10** | | | qdiv and qtrim |
+| Quadrature error untrimmed (printed) | 1.323 | 1.480 | 0.852 | qdiv, extracted |
+| The same, 10 samples | 0.53 to 5.69 | | | qdiv |
+| Duty cycle untrimmed (47 to 53 %) | 50.24 to 50.29 | 49.67 to 49.82 | 49.65 to 49.94 | qdiv at 6.24, 6.4, 6.56 GHz |
+| The same, 10 samples | 49.67 to 50.80 | | | qdiv |
+| Least phase swing at ss, -40 °C, 1.14 V (≥ 80 % of vdd, own row) | | 91.28 | | qdiv_span, 6.24 GHz to the fastest band searched |
+| Duty error and tspc_div16 count errors there (≤ 3 %, 0, own rows) | | 0.36, 0 | | qdiv_span |
+| Reference spur (≤ −40 dBc) | −55.4 | −52.4 | −58.3 | pump |
+| The same, 5 samples | −57.9 to −54.8 | | | pump |
+| Static phase offset (≤ 20 ps, own row) | 3.9 | 7.6 | 1.0 | pump |
+| The same, 5 samples | 1.4 to 16.4 | | | pump |
 | Detector residual (within ±0.3°, own row) | 0.279 | **0.825** | 0.192 | qdet, schematic |
 | Detector gain (≥ 10 mV/°, own row) | 18.3 | **6.8** | 13.0 | qdet, schematic |
 | Detector wrong decisions (0) / phase sensitivity (≤ 0.1°), own rows | 0 / 0.042 | **4 / 0.260** | 0 / 0.033 | qdet, schematic |
-| Bandwidth (2 to 5 MHz), nearest a bound of 195, 200, 205 MHz | 3.267 | 3.304 | 3.334 | model from block runs |
-| Phase margin (≥ 55°), worst of 195, 200, 205 MHz | 57.02 | 55.73 | 57.51 | model from block runs |
-| Cold start to ready (≤ 20 µs), worst of 195, 200, 205 MHz | 6.95 | 8.24 | 7.13 | model with the RTL and the detector offsets |
-| Held cycles at the end of the settling run (≥ 10) | 122 | 122 | 121 | loop, transistor pump with fitted oscillator |
-| Correction ratio at cycle 10 (≤ 0.8) | 0.436 | 0.428 | 0.464 | loop, transistors |
-| Power in lock, 200 fF loads (≤ 36 mW) | 22.8 | | | loop, transistors (core, detector loads as capacitors) |
-| Model agreement (≤ 20 %) | 19.99 | **21.86** | **20.99** | loop against the model |
+| Bandwidth (2 to 5 MHz), nearest a bound of 195, 200, 205 MHz | 3.267 | 3.310 | 3.335 | model from block runs |
+| Phase margin (≥ 55°), worst of 195, 200, 205 MHz | 56.95 | 55.89 | 57.52 | model from block runs |
+| Cold start to ready (≤ 20 µs), worst of 195, 200, 205 MHz | 6.95 | 7.13 | 7.13 | model with the RTL and the detector offsets |
+| Held cycles at the end of the settling run (≥ 10) | 123 | 122 | 121 | loop, transistor pump with fitted oscillator |
+| Correction ratio at cycle 10 (≤ 0.8) | 0.437 | 0.432 | 0.439 | loop, transistors |
+| Power in lock, 200 fF loads (≤ 36 mW) | 22.5 | | | loop, transistors (core, detector loads as capacitors) |
+| Model agreement (≤ 20 %) | 19.65 | **22.10** | 17.90 | loop against the model |
 | Logic bench failures (0), cases (≥ 5), reset unknowns (0) | **1**, 25, 0 | | | logic, RTL |
 | Jitter, flow rows | not built | | | |
 
@@ -81,17 +82,15 @@ list and its three planted faults caught (the pump's down sink at its cascode's 
 the filter resistor at half its length, and a register out of the logic's reset; the
 bank-bit swap is planted only with `signoff run --release`), and SIGNOFF PASS for
 signoff/qdiv.toml: zero errors in the kit's KLayout deck, LVS matched, the extraction
-accepted, qdiv_duty met at 0.350, 0.663 and 0.699 % (tt, ss_hot, ff_cold, at most 3) and
-the layout fault caught. `.ci/run` in a fresh clone (empty HOME, CI=true, nothing else
-running on the 8-core machine) took 33.0 minutes of wall time and 176.4 CPU-minutes,
-over CI's budget of 150 (ci_cpu in `signoff/pending`,
-doc/failures/ci-budget.md). The longest bench run was the loop bench at ff_cold, 14.95
-minutes of wall time (its time-out is 30 minutes). Per run the loop bench took 1198 to
-1225 CPU-seconds, the vco bench 357 to 378, the model bench 261 to 285, the qdet bench
-286 to 329, the qdiv bench 112 to 212, the pump bench 71 to 91 and the logic bench 92; the
-faults took 1132 CPU-seconds. A second clean-clone run of the same benches (14af952) gave
-the same figures and took 182.4 CPU-minutes in 33.6 minutes, its loop bench at ff_cold
-15.5 minutes: the host's speed alone moves the total by a few per cent.
+accepted, qdiv_duty met at 0.527 % worst (at most 3) and the layout fault caught.
+`.ci/run` in a fresh clone (empty HOME, CI=true, nothing else running on the 8-core
+machine) took 15.9 minutes of wall time and 83.2 CPU-minutes (82.1 user, 1.2 system),
+29.5 times the 169 CPU-seconds of the vco bench at tt in the same run. The spec check
+took 639 s of wall time in all. Per run the loop bench took 508 to 554 CPU-seconds, the
+vco bench 168 to 171, the model bench 131 to 139, the qdet bench 131 to 146, the qdiv
+bench 59 to 94, the qdiv_span bench 78, the pump bench 36 to 47 and the logic bench 43.
+The tree before the class-A phase buffers had taken 176.4 CPU-minutes on another host (ci_cpu in
+`signoff/pending`, doc/failures/ci-budget.md).
 
 Bold figures miss their limit and stand in `signoff/pending` with the reason, together
 with every part not built yet. The quadrature rows are searched on detector offsets
