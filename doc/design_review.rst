@@ -451,3 +451,8 @@ Review of the drawn divider
      - Blocks lock
      - Class-A front stages, less wire on coupled nodes and outputs.
      - qdiv_cold_swing, qdiv_cold_duty, qdiv_cold_count in CI; make crossings.
+
+E2 (the core's feedback crossing), E3 (the bank's top and the search's shortfall at its
+ends), E4 (the CI budget held in units of a reference deck), E5 (the transistor loop's
+gain) and E6 (the pump bench's oscillator gain) are not built yet and stand in
+signoff/pending.
