@@ -77,6 +77,10 @@ curve needs the curve warped alike.
 | Logic bench failures (0), cases (≥ 5), reset unknowns (0) | **1**, 25, 0 | | | logic, RTL |
 | Jitter, flow rows | not built | | | |
 
+The oscillator rows hold at the corners as listed (ss with wcs, ff with bcs passives);
+with passives crossed against slow or fast transistors the bank does not reach both ends
+of the range (doc/corners.md).
+
 That run ended SIGNOFF OPEN for signoff/cooqclk.toml, with every failure on the pending
 list and its three planted faults caught (the pump's down sink at its cascode's length,
 the filter resistor at half its length, and a register out of the logic's reset; the

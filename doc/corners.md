@@ -5,13 +5,16 @@ count as closed, each block's shortest bench also runs once, outside CI, at the 
 that the specification's ranges allow: ss at -40 °C and 1.14 V, ff at 105 °C and 1.14 V,
 and tt transistors with wcs and with bcs passives. benches/crossings.toml defines these
 four as corners of its own (ss_cold with wcs passives, ff_hot with bcs passives, tt_wcs
-and tt_bcs), and `make -j4 crossings` runs the vco, qdiv, qdiv_span, pump, model and
-qdet benches at each of them through `signoff sim benches/crossings.toml BENCH --corner
-CROSSING --samples 0 --out build/crossings/BENCH_CROSSING`. That file is kept outside signoff/, so
-CI does not run it. The table at the top of the page comes from the extracted divider; the
-block sections further down keep the runs made on the schematics while each block was
-designed, and say so. The model figures come from the model bench's own block runs at
-the crossing.
+and tt_bcs), and `make -j4 crossings` runs the vco, qdiv, qdiv_span, pump, model and qdet
+benches at each of them through `signoff sim benches/crossings.toml BENCH --corner
+CROSSING --samples 0 --out build/crossings/BENCH_CROSSING`. That file is kept outside
+signoff/, so CI does not run it. Passives are crossed only against typical transistors.
+With slow transistors and bcs passives the lowest band does not reach 6.24 GHz, and with
+fast transistors and wcs passives the highest band does not reach 6.56 GHz, so there the
+reference range is narrower than 195 to 205 MHz. The table at the top of the page comes
+from the extracted divider; the block sections further down keep the runs made on the
+schematics while each block was designed, and say so. The model figures come from the
+model bench's own block runs at the crossing.
 
 ## Crossings of this tree
 
