@@ -65,6 +65,16 @@ REPLAY_PERIODS = 8
 GAIN_SKEW = 3.0
 SKIP_PULSES = 2
 
+# Detector on the divider's own phases at fixed codes. The first window only brings the
+# detector to the state that the others start from, while the phases settle. latch_cmp's
+# output is read between its decision and the next window.
+OWN_WINDOWS = [(1, 0)] + DETECTOR_WINDOWS
+OWN_FIRST_RISE = 0.5e-9
+CMP_READ = 3e-9
+# each B moves by 3 to 4 deg against its neighbours between the first two own runs
+OWN_CODE_STEP = (6, -6, 6)
+OWN_LATENESS_STEP = 1.0
+
 # tank replica, from spice/coil.sp and spice/wires.sp
 COIL_L = 0.8e-9
 COIL_R = 2 * math.pi * 6.4e9 * 0.8e-9 / 10
@@ -399,6 +409,30 @@ def detector_times(period):
     return rises, falls, splits
 
 
+def logic_sources(vdd, supply, windows, rises, falls):
+    """Logic clock through a kit buffer, and sel and chop through 1 kOhm, for each window.
+
+    sel and chop change while the capacitors are being reset.
+    """
+    def select(bit):
+        levels = [bit(window) * vdd for window in windows]
+        points = [f"0 {levels[0]}"]
+        for fall, before, level in zip(falls, levels, levels[1:]):
+            points.append(f"{fall + RESET_CHANGE:.6e} {before} {fall + RESET_CHANGE + 50e-12:.6e} {level}")
+        return f"pwl({' '.join(points)})"
+
+    clock_points = " ".join(f"{rise - 25e-12:.6e} 0 {rise + 25e-12:.6e} {vdd} {fall - 25e-12:.6e} {vdd} {fall + 25e-12:.6e} 0"
+                            for rise, fall in zip(rises, falls))
+    return f"""v_lclk lclk_src 0 pwl(0 0 {clock_points})
+xlclk lclk lclk_src {supply} 0 sg13g2_buf_4
+v_sel0 sel0_src 0 {select(lambda window: window[0] & 1)}
+v_sel1 sel1_src 0 {select(lambda window: window[0] >> 1)}
+v_chop chop_src 0 {select(lambda window: window[1])}
+r_sel0 sel0_src sel0 1k
+r_sel1 sel1_src sel1 1k
+r_chop chop_src chop 1k"""
+
+
 def detector_deck(runner, period, shapes):
     vdd = runner.vdd
     rises, falls, splits = detector_times(period)
@@ -413,16 +447,6 @@ def detector_deck(runner, period, shapes):
                                       skew if phase == "i" else None)
         sources += [f"b_{phase} src_{phase} 0 v = {shape}", f"r_{phase} src_{phase} ph_{phase} 10"]
 
-    # sel and chop change while the capacitors are being reset
-    def select(bit):
-        levels = [bit(window) * vdd for window in DETECTOR_WINDOWS]
-        points = [f"0 {levels[0]}"]
-        for fall, before, level in zip(falls, levels, levels[1:]):
-            points.append(f"{fall + RESET_CHANGE:.6e} {before} {fall + RESET_CHANGE + 50e-12:.6e} {level}")
-        return f"pwl({' '.join(points)})"
-
-    clock_points = " ".join(f"{rise - 25e-12:.6e} 0 {rise + 25e-12:.6e} {vdd} {fall - 25e-12:.6e} {vdd} {fall + 25e-12:.6e} 0"
-                            for rise, fall in zip(rises, falls))
     stop = falls[-1] + RUN_AFTER
     newline = "\n"
     return f"""* qdiv bench, detector offsets on copies of the divider's phases
@@ -431,14 +455,7 @@ xqdet vdd_det 0 lclk ph_i ph_q ph_ib ph_qb sel0 sel1 chop outp outn qdet
 xcmp vdd_det 0 lclk outp outn cmp latch_cmp
 v_det vdd_det 0 {vdd}
 {newline.join(sources)}
-v_lclk lclk_src 0 pwl(0 0 {clock_points})
-xlclk lclk lclk_src vdd_det 0 sg13g2_buf_4
-v_sel0 sel0_src 0 {select(lambda window: window[0] & 1)}
-v_sel1 sel1_src 0 {select(lambda window: window[0] >> 1)}
-v_chop chop_src 0 {select(lambda window: window[1])}
-r_sel0 sel0_src sel0 1k
-r_sel1 sel1_src sel1 1k
-r_chop chop_src chop 1k
+{logic_sources(vdd, "vdd_det", DETECTOR_WINDOWS, rises, falls)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -483,6 +500,177 @@ def detector_offsets(runner, wave):
     print(f"detector_residual_deg = {max(residual, key=abs):.4f}")
     print(f"detector_cpu_s = {runner.cpu['detector']:.1f}")
     return low, high
+
+
+# detector on the divider's own phases
+
+def core_loads(vdd, windows, rises, falls):
+    """Phase loads of cooqclk_core: the feedback divider and its dummies, the spine, qdet and latch_cmp."""
+    return f"""{feedback_loads(vdd)}
+xqdet vdd_load 0 lclk ck_i ck_q ck_ib ck_qb sel0 sel1 chop outp outn qdet
+xcmp vdd_load 0 lclk outp outn cmp latch_cmp
+{logic_sources(vdd, "vdd_load", windows, rises, falls)}
+"""
+
+
+def own_times():
+    rises = [OWN_FIRST_RISE + k * DETECTOR_PERIOD for k in range(len(OWN_WINDOWS))]
+    return rises, [rise + DETECTOR_HIGH for rise in rises]
+
+
+def own_run(runner, tank, codes, name):
+    """qdet and latch_cmp on the divider's own phases at fixed codes, one window each selection and chop.
+
+    Returns the true spacings and lateness of q, ib and qb, and for each selection and chop
+    the detector's reading (outp - outn over 16 pulses, signed so that a late B reads
+    positive) and latch_cmp's decision (1 for late).
+    """
+    vdd = runner.vdd
+    rises, falls = own_times()
+    stop = falls[-1] + CMP_READ
+    loads = core_loads(vdd, OWN_WINDOWS, rises, falls)
+    wave = runner.ngspice(name, drive_deck(runner, tank, NOMINAL, [(0.0, codes)], stop, name, loads,
+                                           " v(outp) v(outn) v(cmp) v(xqdet.en_b)"))
+    t = wave["time"]
+    period = 2.0 / NOMINAL
+
+    # the phases must have settled before the first measured window opens
+    keep = t <= stop
+    settled = measure.settled_start(t[keep], {phase: wave[f"v(ck_{phase})"][keep] for phase in PHASES},
+                                    vdd / 2, window_cycles=8, gap_s=BUFFER_TAU)
+    if settled > rises[1]:
+        raise measure.MeasureError(f"{name}: the phases settle only from {settled * 1e9:.2f} ns, after the "
+                                   f"first window at {rises[1] * 1e9:.2f} ns")
+    figures = window_figures(wave, vdd, rises[1], falls[-1], NOMINAL, f"{name} codes {codes}")
+    edges = phase_edges(wave, vdd)
+    drift = max(float(np.max(np.abs(measure.spacings_deg(edges, rise, fall) - figures["spacing"])))
+                for rise, fall in zip(rises[1:], falls[1:]))
+
+    opens = measure.crossings(t, wave["v(xqdet.en_b)"], vdd / 2, rising=False)
+    closes = measure.crossings(t, wave["v(xqdet.en_b)"], vdd / 2)
+    reading = {}
+    decision = {}
+    for (sel, chop), rise, fall in zip(OWN_WINDOWS[1:], rises[1:], falls[1:]):
+        opened = opens[(opens > rise) & (opens < fall)]
+        closed = closes[(closes > fall - 0.1e-9) & (closes < fall + RUN_AFTER)]
+        if opened.size == 0 or closed.size == 0:
+            raise measure.MeasureError(f"{name} sel {sel} chop {chop}: the detector window did not open and close")
+        pulses = round((closed[0] - opened[0]) / period)
+        split = opened[0] + (pulses // 2) * period
+        drops = []
+        for node in ("outn", "outp"):
+            found = trim.window_segments(t, wave[f"v({node})"], opened[0], closed[0], split, period,
+                                         SKIP_PULSES, READ_DELAY)
+            rate = ((found["before"] - SKIP_PULSES) * found["rate_before"]
+                    + (pulses - found["before"]) * found["rate_after"]) / (pulses - SKIP_PULSES)
+            drops.append(found["drop"] - (pulses - DETECTOR_PULSES) * rate)
+
+        # a late B discharges the capacitor of A to B more, and chop swaps the capacitors
+        difference = drops[0] - drops[1]
+        reading[(sel, chop)] = difference if chop == 0 else -difference
+        out = float(np.interp(fall + CMP_READ, t, wave["v(cmp)"])) > vdd / 2
+        decision[(sel, chop)] = int(out) ^ chop
+
+    lateness = [trim.lateness_deg(figures["spacing"], sel) for sel in (1, 2, 3)]
+    print(describe(f"{name}, codes {codes}", figures))
+    print(f"* {name}: the spacings move by at most {drift:.3f} deg from window to window")
+    return {"name": name, "codes": codes, "figures": figures, "angles": np.cumsum(figures["spacing"][:3]),
+            "lateness": lateness, "reading": reading, "decision": decision, "drift": drift}
+
+
+def own_detector(first, second):
+    """Gain and offset of each selection and chop from two own runs whose lateness differs.
+
+    The reading is taken as gain x (lateness - offset) along the line between the two
+    runs' codes. Returns gains in V/deg and offsets in degrees of B lateness, keyed by
+    (sel, chop).
+    """
+    gains, offsets = {}, {}
+    for key in first["reading"]:
+        sel = key[0]
+        step = second["lateness"][sel - 1] - first["lateness"][sel - 1]
+        if abs(step) < OWN_LATENESS_STEP:
+            raise measure.MeasureError(f"sel {sel}: the two runs differ by only {step:.3f} deg of lateness")
+        gains[key] = (second["reading"][key] - first["reading"][key]) / step
+        if gains[key] <= 0:
+            raise measure.MeasureError(f"sel {sel} chop {key[1]}: the detector reads a later B as earlier "
+                                       f"({gains[key] * 1e3:.2f} mV/deg)")
+        offsets[key] = first["lateness"][sel - 1] - first["reading"][key] / gains[key]
+    return gains, offsets
+
+
+def own_report(run, gains):
+    """Lateness, reading and decision of each trimmed phase; offsets as the run reads them."""
+    words = ("early", "late")
+    offsets = {}
+    for sel, phase in zip((1, 2, 3), trim.TRIMMED):
+        late = run["lateness"][sel - 1]
+        read = [run["reading"][(sel, chop)] / gains[(sel, chop)] for chop in (0, 1)]
+        for chop in (0, 1):
+            offsets[(sel, chop)] = late - read[chop]
+        print(f"* {run['name']} {phase}: {late:+.3f} deg late against its neighbours, the detector reads "
+              f"{read[0]:+.3f} and {read[1]:+.3f} deg (chop low, high), latch_cmp decides "
+              f"{words[run['decision'][(sel, 0)]]} and {words[run['decision'][(sel, 1)]]}")
+    return offsets
+
+
+def offset_pair(offsets):
+    return tuple(tuple(offsets[(sel, chop)] for sel in (1, 2, 3)) for chop in (0, 1))
+
+
+def own_main(runner):
+    """The trim search on the detector's offsets read through latch_cmp on the divider's own phases.
+
+    Two own runs a few codes apart give each selection's gain and offset, the search runs
+    on those, and a third own run at the codes it ends with gives the figures.
+    """
+    vdd = runner.vdd
+    tank = tank_run(runner)
+    print(f"* tank: {tank['freq'] / 1e9:.4f} GHz on band {BAND}, common mode {tank['common']:.4f} V, "
+          f"{tank['amplitude']:.4f} V peak a side")
+    untrimmed, curves, _, _ = held("curves", lambda hold: curve_run(runner, tank, hold))
+    print(describe("6.40 GHz untrimmed", untrimmed))
+    program = qtrim.build_search(runner)
+    ideal = qtrim.run_search(runner, curves, ((0.0,) * 3, (0.0,) * 3), program)
+    print(f"* search with an ideal detector: codes {ideal['codes']}")
+
+    runs = []
+    for name, codes in (("own_a", ideal["codes"]),
+                        ("own_b", tuple(min(63, max(0, code + step))
+                                        for code, step in zip(ideal["codes"], OWN_CODE_STEP)))):
+        runs.append(own_run(runner, tank, codes, name))
+    gains, offsets = own_detector(*runs)
+    for sel in (1, 2, 3):
+        print(f"* sel {sel}: gain {gains[(sel, 0)] * 1e3:.2f} and {gains[(sel, 1)] * 1e3:.2f} mV/deg, offset "
+              f"{offsets[(sel, 0)]:+.3f} and {offsets[(sel, 1)]:+.3f} deg (chop low, high)")
+    for run in runs:
+        own_report(run, gains)
+
+    # The own runs carry the loads of cooqclk_core and the curves those of the qdiv bench,
+    # so the search takes the curves through the angles of the first own run.
+    anchored = trim.TrimCurves(curves.codes, {
+        phase: np.array(curves.angles[phase]) + runs[0]["angles"][index] - curves.angle(phase, codes)
+        for index, (phase, codes) in enumerate(zip(trim.TRIMMED, runs[0]["codes"]))})
+    found = qtrim.run_search(runner, anchored, offset_pair(offsets), program)
+    print(f"* search on those offsets: codes {found['codes']}, done {found['done']}, fail {found['fail']}")
+    final = own_run(runner, tank, found["codes"], "own_final")
+    read_offsets = own_report(final, gains)
+    again = qtrim.run_search(runner, anchored, offset_pair(read_offsets), program)
+    moved = max(abs(a - b) for a, b in zip(again["codes"], found["codes"]))
+    print(f"* the search on the offsets read at the final codes ends at {again['codes']}, {moved} codes away")
+
+    residual = [0.5 * (offsets[(sel, 0)] + offsets[(sel, 1)]) for sel in (1, 2, 3)]
+    print(f"quad_untrimmed_deg = {untrimmed['quad']:.4f}")
+    print(f"trim_done = {found['done']}")
+    print(f"trim_fail = {found['fail']}")
+    print(f"own_gain_mv_per_deg = {min(gains.values()) * 1e3:.3f}")
+    print(f"own_residual_deg = {max(residual, key=abs):.4f}")
+    print(f"own_final_reading_deg = {max((final['reading'][key] / gains[key] for key in gains), key=abs):.4f}")
+    print(f"search_moved_codes = {moved}")
+    print(f"own_spacing_drift_deg = {max(run['drift'] for run in runs + [final]):.4f}")
+    print(f"quad_trimmed_deg = {final['figures']['quad']:.4f}")
+    print("* cpu: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in runner.cpu.items()))
+    print(f"qdiv_own_cpu_s = {sum(runner.cpu.values()):.1f}")
 
 
 def duty_main(runner):
@@ -589,7 +777,7 @@ def span_main(runner):
     print(f"qdiv_span_cpu_s = {sum(runner.cpu.values()):.1f}")
 
 
-MODES = {"duty": duty_main, "span": span_main}
+MODES = {"duty": duty_main, "span": span_main, "own": own_main}
 
 
 def main(argv):

@@ -86,11 +86,11 @@ def build_search(runner):
     return program
 
 
-def run_search(runner, curves, offsets):
-    """Build the harness into the run folder, run it on the curves and return its result."""
+def run_search(runner, curves, offsets, program=None):
+    """Run the harness on the curves and return its result, building it first unless given."""
     if not SOURCE.exists():
         raise MeasureError(f"{SOURCE} is missing")
-    program = build_search(runner)
+    program = program or build_search(runner)
     table = runner.folder / "trim_curves.txt"
     table.write_text(curve_table(curves, offsets))
     code, log = runner.command("qtrim_search", [str(program), str(table), str(MAX_CYCLES)])

@@ -6,7 +6,7 @@ requirements and the plan. The table keeps each fault they could show, what we
 changed, and the run that covers it now. A second reading of the plan against the
 specification added five cases (R1 to R5), listed after the first eight. The review
 of the first loop (L1 to L6), of the revised plan (V1 to V5), of the corners and
-their repairs (C1 to C9, D1 to D5), and of the drawn divider (E1) follow in their own
+their repairs (C1 to C9, D1 to D5), and of the drawn divider (E1, E7) follow in their own
 tables.
 
 .. list-table::
@@ -451,6 +451,12 @@ Review of the drawn divider
      - Blocks lock
      - Class-A front stages, less wire on coupled nodes and outputs.
      - qdiv_cold_swing, qdiv_cold_duty, qdiv_cold_count in CI; make crossings.
+   * - E7
+     - At ss_hot qdet misreads the divider's own phases, and the trim ends
+       2.65° off.
+     - Misses a row
+     - None kept after three attempts.
+     - quad_trimmed_own_phases in CI (bench qdiv_own).
 
 E2 (the core's feedback crossing), E3 (the bank's top and the search's shortfall at its
 ends), E4 (the CI budget held in units of a reference deck), E5 (the transistor loop's

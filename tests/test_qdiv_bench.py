@@ -99,3 +99,48 @@ def test_span_figures_of_a_garbled_file_fail(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         qdiv.span_figures(measure.read_wrdata(path, merge_repeats=True), VDD, TANK, SPAN_STOP)
+
+
+def own(lateness, gain, offset):
+    """An own run whose every selection reads gain x (lateness - offset)."""
+    reading = {(sel, chop): gain[sel - 1] * (lateness[sel - 1] - offset[sel - 1][chop])
+               for sel in (1, 2, 3) for chop in (0, 1)}
+    return {"lateness": list(lateness), "reading": reading}
+
+
+def test_own_detector_gives_back_gain_and_offset():
+    gain = (0.0136, 0.0146, 0.0157)
+    offset = ((1.39, 1.38), (-0.15, -0.10), (1.13, 1.16))
+    gains, offsets = qdiv.own_detector(own((0.18, -0.03, 0.11), gain, offset),
+                                       own((3.02, -3.84, 2.96), gain, offset))
+    for sel in (1, 2, 3):
+        for chop in (0, 1):
+            assert gains[(sel, chop)] == pytest.approx(gain[sel - 1])
+            assert offsets[(sel, chop)] == pytest.approx(offset[sel - 1][chop])
+    low, high = qdiv.offset_pair(offsets)
+    assert low == pytest.approx([pair[0] for pair in offset])
+    assert high == pytest.approx([pair[1] for pair in offset])
+
+
+def test_own_detector_fails_on_runs_too_close():
+    gain = (0.014,) * 3
+    offset = ((0.5, 0.5),) * 3
+    with pytest.raises(MeasureError):
+        qdiv.own_detector(own((0.1, 0.1, 0.1), gain, offset), own((0.5, 2.0, 2.0), gain, offset))
+
+
+def test_own_detector_fails_when_a_later_b_reads_earlier():
+    offset = ((0.5, 0.5),) * 3
+    with pytest.raises(MeasureError):
+        qdiv.own_detector(own((0.0, 0.0, 0.0), (0.014, -0.014, 0.014), offset),
+                          own((2.0, -2.0, 2.0), (0.014, -0.014, 0.014), offset))
+
+
+def test_core_loads_hold_the_detector_and_the_feedback_divider():
+    rises, falls = qdiv.own_times()
+    loads = qdiv.core_loads(1.2, qdiv.OWN_WINDOWS, rises, falls)
+    assert "xqdet vdd_load 0 lclk ck_i ck_q ck_ib ck_qb sel0 sel1 chop outp outn qdet" in loads
+    assert "xcmp vdd_load 0 lclk outp outn cmp latch_cmp" in loads
+    assert "xdiv vdd_load 0 ck_i cnt_en div" in loads
+    assert all(f"c_spine_{phase} ck_{phase} 0 200f" in loads for phase in measure.PHASES)
+    assert loads.count("sg13g2_buf_4") == 1

@@ -27,7 +27,8 @@ The control logic is SystemVerilog in `rtl/`. Benches are ngspice decks and scri
 `benches/qdiv.py` the split divider and trim bench, `benches/pump.py` the pump bench,
 `benches/qdet.py` the detector bench and `benches/logic.py` the logic bench. The qdiv
 script's span mode (bench qdiv_span) runs the divider with its feedback loads across the
-tracking range at ss, -40 °C and 1.14 V (doc/qdiv.md).
+tracking range at ss, -40 °C and 1.14 V, and its own mode (bench qdiv_own) runs qdet and
+latch_cmp on the divider's own phases (doc/qdiv.md).
 qdiv is drawn in Magic (`layout/qdiv.tcl`), and every bench simulates its
 capacitance-only extraction.
 The model is an ngspice deck with Verilog-A parts (`model/`, compiled by OpenVAF at run
@@ -52,6 +53,7 @@ curve needs the curve warped alike.
 | Drift margin (≥ 0 MHz, own row) | 8.70 | 0.90 | 5.03 | vco |
 | Quadrature error after trim (≤ 2°) | 0.535 | **3.113** | 0.526 | qdiv with the detector offsets it reads, qtrim RTL |
 | The same, 10 samples at tt | **1.90 to 8.12** | | | qdiv, qdet and qtrim |
+| The same, qdet and latch_cmp on the divider's own phases (own row) | | **2.650** | | qdiv_own, signoff sim on the extraction of ea37312 |
 | Trim finishes (own row) | 1 | 1 | 1 | qdiv and qtrim |
 | The same, 10 samples | **9 of 10** | | | qdiv and qtrim |
 | Quadrature error untrimmed (printed) | 1.323 | 1.480 | 0.852 | qdiv, extracted |
@@ -101,8 +103,9 @@ with every part not built yet. The quadrature rows are searched on detector offs
 that every qdiv run reads from qdet's integrating capacitors, with qdet fed by copies of
 the divider's phases (B sources through 10 ohm, each with its phase's measured duty cycle
 and rise time, at exact quadrature). latch_cmp hangs on the capacitors as a load, and its
-own offset is in no figure. No run yet measures the detector through the comparator's
-decisions on the divider's own phases. The detector is the weak
+own offset is in no figure. The qdiv_own bench reads the detector through latch_cmp on
+the divider's own phases at ss_hot, where it misses 2 deg after trim
+(doc/failures/qdiv-own-phase-trim.md). The detector is the weak
 block: at ss_hot its pulses are narrow, and under mismatch each of its quarter stacks
 sets its own pulse width, which chop does not cancel. A detector whose chop also swaps
 the stacks was tried and read worse under mismatch (doc/failures/qdet-chopped-stacks.md).

@@ -97,3 +97,5 @@ Every qdiv run measures the detector's chop-low and chop-high offsets on copies 
 | tt sample 2 | +0.989 +0.685 -0.367 / +0.682 +0.473 -0.540 | 18.6 | 54, 59, 31 | 1 | 1.303 | 76.3 | |
 | tt sample 3 | +2.965 -4.263 +3.321 / +2.828 -4.429 +3.198 | 18.9 | 40, 40, 49 | 1 | 4.504 | 62.5 | |
 The samples come from `signoff sim signoff/cooqclk.toml qdiv --corner tt --samples 3 --out build/sim/qdiv_samples` (qdiv_cpu_s 210.6 to 229.4). The detector part takes 62 to 82 CPU-s against the 45 CPU-s it was meant to cost. On the divider's own phases, whose edges are slower than the bench's, the sign of the tt and ff_cold offsets differs from the qdet bench, which is a further sign that the window edges sit too close to the pulses. The tt run shows what the search does with a residual common to both chops: it settles about 0.9 deg off, where an ideal detector gave 0.23 deg. At ss_hot the residual of 1.4 deg takes the trimmed spacing to 3.95 deg, over the 2 deg row. Under mismatch the offsets reach 4.4 deg and hardly change with chop, because the width of each quarter stack's pulse depends on its own phase chain and switches, which chop does not swap. Every sample ends with done and no trim_fail (the old detector ended samples 1 to 3 at 2.81, 8.29 and 8.85 deg with trim_fail), but samples 1 and 3 miss the 2 deg row. This is the main weakness of the fixed stacks: the pulse widths must come from matched devices, or chop must swap the stacks' phase chains as well. Doubling the width of the leading and trail switches, of the chain stages behind them, or of both did not bring the sample offsets down (worst 3.72 to 2.71 deg in sample 1, but 4.43 to 4.78 deg in sample 3, with less gain), so the cell was left as it is (doc/failures/qdet-mismatch-residual.md). A fourth attempt swapped the measuring stacks with chop, as proposed there. Two stacks, each fixed to its own path, took their phases through transmission-gate pickers, so every stack, chain and path error changed sign with chop. The delay that chop cannot cancel, from each phase input through its picker, then grew to 70 to 110 ps at tt. In the same three samples the chop means reached -6.25 deg and every search ended in trim_fail (quad_trimmed_deg 5.53 to 11.01), so that cell was not kept either (doc/failures/qdet-chopped-stacks.md).
+
+On the divider's own phases the trim changes the edge that qdet sees as well as its time, and at ss_hot qdet reads a 10 ps faster edge about 10 deg early, against 5 deg at tt. The qdiv_own bench reads the detector through latch_cmp on those phases (doc/qdiv.md, doc/failures/qdiv-own-phase-trim.md).

@@ -133,6 +133,60 @@ off for the same reason. vbn is unused inside the divider, so the driven decks g
 the bias cell out. The tank run keeps the bias cell, which the oscillator needs. The
 loads and the bias cell have their own supply.
 
+## Detector on the divider's own phases
+
+The copies of step 5 stand at exact quadrature with four edges of the same shape, and
+latch_cmp decides nothing there. `python3 benches/qdiv.py own` (bench qdiv_own) runs qdet
+and latch_cmp on the extracted divider's own phases instead. The phases carry the loads
+of cooqclk_core: the 200 fF spine, tspc_div16 on ck_i with cnt_en high, tspc_dummy on the
+other phases, wires_div, and qdet itself. Each own run holds one set of codes on the
+driven tank at 6.4 GHz for seven windows of the 100 MHz logic clock. The first window
+only brings the detector to its working state while the phases settle. The other six
+run sel 1 to 3 with chop low and high. A run reads the true spacings from 10.5 ns on and
+fails when the phases have not settled by then. In each window it takes outp - outn
+over 16 pulses (the drop of each capacitor taken to 16 pulses at its mean rate) and
+latch_cmp's decision 3 ns after clk falls.
+
+The trim changes the edge that qdet sees as well as its time, so a shift of phase i on
+copies does not give the gain along the trim. The bench therefore takes it from two own
+runs:
+
+1. The curves and the search with an ideal detector give the first codes (run own_a).
+2. Run own_b moves q and qb 6 codes later and ib 6 codes earlier, which moves each B
+   by about 3 to 4 deg against its neighbours. The two runs give each selection's gain and
+   offset along that line, with the reading taken as gain x (lateness - offset).
+3. The search runs on those offsets, with the curves shifted through the angles of
+   own_a, since the curves carry the qdiv bench's loads.
+4. Run own_final at the codes it ends with gives quad_trimmed_deg, and prints the true
+   lateness of q, ib and qb against their neighbours, the detector's reading and
+   latch_cmp's decisions. The search is run once more on the offsets read there, and
+   search_moved_codes says how far from own_final's codes that one ends.
+
+| Figure | Meaning |
+|---|---|
+| quad_trimmed_deg | largest deviation of the four spacings from 90 deg in own_final |
+| trim_done, trim_fail | qtrim's flags when the search on the own offsets stopped |
+| own_gain_mv_per_deg | least gain along the trim over the selections and chops |
+| own_residual_deg | largest chop mean of the offsets |
+| own_final_reading_deg | largest reading in own_final, in degrees of that gain |
+| search_moved_codes | largest code step of the search on the offsets read in own_final |
+| own_spacing_drift_deg | largest change of a spacing between windows |
+| qdiv_own_cpu_s | CPU time of every simulation and of the Verilator build |
+
+The row quad_trimmed_own_phases (at most 2 deg) runs it at ss_hot. On the extraction of
+ea37312 (`signoff sim signoff/cooqclk.toml qdiv_own --corner ss_hot --samples 0`, 464
+CPU-s) the gain along the trim is 13.6 to 15.7 mV/deg, and the offsets are +1.39, -0.12
+and +1.14 deg (chop mean, q, ib, qb). The search ends at 37, 42, 36, where the detector
+reads every B within 0.22 deg of balance and latch_cmp agrees in both chops. The true
+lateness there is +1.47, -0.15 and +1.19 deg, and the error after trim is 2.650 deg
+against the row's 2 deg. The search on the offsets read in own_final ends 3 codes away.
+The copies read a gain of 5.7 mV/deg at the same corner. qdet reads a difference in
+edge shape as a difference in time at ss_hot (doc/failures/qdiv-own-phase-trim.md).
+The same bench outside CI (`--corner tt` and `--corner ff_cold`, build/chk/own_tt and
+own_ff_cold, 466 and 468 CPU-s) ends at 32, 34, 32 with 1.184 deg at tt and at 32, 35, 32
+with 0.714 deg at ff_cold. The gains there are 31.0 to 31.9 and 23.9 to 25.0 mV/deg, and
+the offsets +0.56, -0.30, +0.57 and +0.30, -0.16, +0.33 deg.
+
 ## Whole search on transistors
 
 `make trim-search` runs the split search at tt, then the whole search on transistors: the
