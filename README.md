@@ -53,7 +53,7 @@ curve needs the curve warped alike.
 | Drift margin (≥ 0 MHz, own row) | 8.70 | 0.90 | 5.03 | vco |
 | Quadrature error after trim (≤ 2°) | 0.535 | **3.113** | 0.526 | qdiv with the detector offsets it reads, qtrim RTL |
 | The same, 10 samples at tt | **1.90 to 8.12** | | | qdiv, qdet and qtrim |
-| The same, qdet and latch_cmp on the divider's own phases (own row) | | **2.650** | | qdiv_own, signoff sim on the extraction of ea37312 |
+| The same, qdet and latch_cmp on the divider's own phases (own row) | | **2.650** | | qdiv_own, extracted (clean-clone CI run of b395bf3) |
 | Trim finishes (own row) | 1 | 1 | 1 | qdiv and qtrim |
 | The same, 10 samples | **9 of 10** | | | qdiv and qtrim |
 | Quadrature error untrimmed (printed) | 1.323 | 1.480 | 0.852 | qdiv, extracted |
