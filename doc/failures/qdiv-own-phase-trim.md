@@ -47,7 +47,7 @@ shift-only figure. That removes the shape term but leaves the common residual of
 effect 1, which is why the error grows. Attempts 2 and 3 move the window or widen the
 pulses. They leave the offsets where they were. On copies, the common residual at
 ss_hot also stayed at +0.9 to +1.3 deg with the chain stages at twice their width, or
-with the input inverters at twice theirs. The lead and trail drivers at 1.5 times
+with the input inverters at twice theirs. Both the leading and the trailing drivers at 1.5 times
 their width, a trail driver at twice its width, or a lead driver at twice its width
 made the ss_hot reading fall apart (a later B read as earlier). A trail driver at
 0.35 of its width raised the residual to +1.7 deg. None was kept, and the cells are
